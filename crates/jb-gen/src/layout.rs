@@ -1,0 +1,351 @@
+//! Geometry: from a solved template, placement and routing to rectangles on
+//! the kit's layers (names as in the kit's layer map).
+
+use crate::dims::Dims;
+use crate::kit::{Nm, Rules, Template};
+use crate::place::{Columns, Placement, Routing};
+use crate::topo::{Dir, Kind, Role, Topology, VBN, VDD, VNW, VSS};
+
+#[derive(Copy, Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Layer(pub i16, pub i16);
+pub const ACTIV: Layer = Layer(1, 0);
+pub const GATPOLY: Layer = Layer(5, 0);
+pub const CONT: Layer = Layer(6, 0);
+pub const METAL1: Layer = Layer(8, 0);
+pub const METAL1_PIN: Layer = Layer(8, 2);
+pub const METAL1_TEXT: Layer = Layer(8, 25);
+pub const VIA1: Layer = Layer(19, 0);
+pub const METAL2: Layer = Layer(10, 0);
+pub const METAL2_PIN: Layer = Layer(10, 2);
+pub const METAL2_TEXT: Layer = Layer(10, 25);
+pub const PSD: Layer = Layer(14, 0);
+pub const NWELL: Layer = Layer(31, 0);
+pub const NBULAY: Layer = Layer(32, 0);
+pub const PRBOUNDARY: Layer = Layer(189, 4);
+
+#[derive(Copy, Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Rect {
+    pub x0: Nm,
+    pub y0: Nm,
+    pub x1: Nm,
+    pub y1: Nm,
+}
+impl Rect {
+    pub fn new(x0: Nm, y0: Nm, x1: Nm, y1: Nm) -> Rect {
+        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
+    }
+    pub fn centered(cx: Nm, cy: Nm, hw: Nm, hh: Nm) -> Rect {
+        Rect::new(cx - hw, cy - hh, cx + hw, cy + hh)
+    }
+}
+
+/// A pin of the cell: its net name, LEF direction/use, and shapes on a layer.
+#[derive(Clone, Debug)]
+pub struct Pin {
+    pub name: String,
+    pub dir: Dir,
+    pub use_: &'static str,
+    pub layer: Layer,
+    pub rects: Vec<Rect>,
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct Layout {
+    pub name: String,
+    pub width: Nm,
+    pub height: Nm,
+    pub shapes: Vec<(Layer, Rect)>,
+    pub labels: Vec<(Layer, String, Nm, Nm)>,
+    pub pins: Vec<Pin>,
+    pub obs: Vec<(Layer, Rect)>,
+    pub lef_class: String,
+}
+
+impl Layout {
+    fn add(&mut self, l: Layer, r: Rect) {
+        self.shapes.push((l, r));
+    }
+    /// Canonical order so identical inputs give identical bytes.
+    pub fn finish(&mut self) {
+        self.shapes.sort();
+        self.shapes.dedup();
+        self.labels.sort();
+        for p in &mut self.pins {
+            p.rects.sort();
+            p.rects.dedup();
+        }
+        self.pins.sort_by(|a, b| a.name.cmp(&b.name));
+        self.obs.sort();
+        self.obs.dedup();
+    }
+}
+
+pub struct Ctx<'a> {
+    pub d: &'a Dims,
+    pub r: &'a Rules,
+    pub t: &'a Template,
+}
+
+impl Ctx<'_> {
+    fn nm(&self, k: &str) -> Nm {
+        self.r.nm(k)
+    }
+    /// Contact centres stacked in [y0, y1] of Activ, Cont enclosed by Cnt_c.
+    fn contacts_in(&self, y0: Nm, y1: Nm) -> Vec<Nm> {
+        let a = self.nm("Cnt_a");
+        let c = self.nm("Cnt_c");
+        let pitch = a + self.nm("Cnt_b");
+        let avail = (y1 - y0) - 2 * c;
+        if avail < a {
+            return vec![];
+        }
+        let n = (avail - a) / pitch + 1;
+        let used = (n - 1) * pitch + a;
+        let start = y0 + c + snap((avail - used) / 2, self.d.grid) + a / 2;
+        (0..n).map(|i| start + i * pitch).collect()
+    }
+
+    /// Rails, bias stripes, wells, implant band, nBuLay, boundary.
+    fn common(&self, l: &mut Layout, w: Nm, psd_band: bool) {
+        let d = self.d;
+        let h = d.h;
+        l.add(NBULAY, Rect::new(0, -d.nw_half, w, h + d.nw_half));
+        l.add(NWELL, Rect::new(0, -d.nw_half, w, d.nw_half));
+        l.add(NWELL, Rect::new(0, d.p_edge, w, h + d.nw_half));
+        if psd_band {
+            l.add(PSD, Rect::new(0, d.p_edge, w, h));
+        }
+        let vss = Rect::new(0, -d.rail_half, w, d.rail_half);
+        let vdd = Rect::new(0, h - d.rail_half, w, h + d.rail_half);
+        l.add(METAL1, vss);
+        l.add(METAL1, vdd);
+        let m2h = self.nm("Mn_a") / 2;
+        let vbn = Rect::new(0, d.vbn_y - m2h, w, d.vbn_y + m2h);
+        let vnw = Rect::new(0, d.vnw_y - m2h, w, d.vnw_y + m2h);
+        l.add(METAL2, vbn);
+        l.add(METAL2, vnw);
+        l.add(PRBOUNDARY, Rect::new(0, 0, w, h));
+        let tap = l.lef_class.contains("WELLTAP");
+        let bias_use = |p: &'static str| if tap { "SIGNAL" } else { p };
+        for (name, layer, r, u) in [
+            ("VSS", METAL1, vss, "GROUND"),
+            ("VDD", METAL1, vdd, "POWER"),
+            ("VBN", METAL2, vbn, bias_use("GROUND")),
+            ("VNW", METAL2, vnw, bias_use("POWER")),
+        ] {
+            l.pins.push(Pin { name: name.into(), dir: Dir::Inout, use_: u, layer, rects: vec![r] });
+            let (tl, pl) = if layer == METAL1 { (METAL1_TEXT, METAL1_PIN) } else { (METAL2_TEXT, METAL2_PIN) };
+            l.add(pl, r);
+            l.labels.push((tl, name.into(), w / 2, (r.y0 + r.y1) / 2));
+        }
+    }
+
+    fn via1(&self, l: &mut Layout, cx: Nm, cy: Nm) -> Rect {
+        let v = self.nm("V1_a") / 2;
+        l.add(VIA1, Rect::centered(cx, cy, v, v));
+        // Metal1 landing: V1.c on the sides, V1.c1 endcaps top and bottom.
+        Rect::centered(cx, cy, v + self.nm("V1_c").max(self.nm("M1_a") / 2 - v).max(0), v + self.nm("V1_c1"))
+    }
+
+    pub fn logic(&self, t: &Topology, p: &Placement, c: &Columns, rt: &Routing) -> Layout {
+        let d = self.d;
+        let mut l = Layout { name: t.name.clone(), height: d.h, lef_class: t.lef_class.to_string(), ..Default::default() };
+        let x = |col: usize| d.ex + col as Nm * d.gx;
+        let last = c.n_cols - 1;
+        let w = ceil_to(x(last) + d.ex, d.site);
+        l.width = w;
+        self.common(&mut l, w, true);
+        let cnt = self.nm("Cnt_a") / 2;
+        let cc = self.nm("Cnt_c");
+        let m1h = self.nm("M1_a") / 2;
+        let m1e = self.nm("M1_c1");
+        let act_half = cnt + cc;
+        // widths per unit
+        let wn = |ui: usize| t.units[ui].n.as_ref().map(|f| f.w).unwrap_or(0);
+        let wp = |ui: usize| t.units[ui].p.as_ref().map(|f| f.w).unwrap_or(0);
+        let max_wn = t.units.iter().filter_map(|u| u.n.as_ref().map(|f| f.w)).max().unwrap_or(0);
+        let max_wp = t.units.iter().filter_map(|u| u.p.as_ref().map(|f| f.w)).max().unwrap_or(0);
+        // Activ runs
+        for &(a, b) in &c.runs_n {
+            l.add(ACTIV, Rect::new(x(a) - act_half, d.y_nb, x(b) + act_half, d.y_nb + max_wn));
+        }
+        for &(a, b) in &c.runs_p {
+            l.add(ACTIV, Rect::new(x(a) - act_half, d.y_pt - max_wp, x(b) + act_half, d.y_pt));
+        }
+        let _ = (wn, wp);
+        // Gates
+        let ga = self.nm("Gat_a") / 2;
+        let gc = self.nm("Gat_c");
+        let y_n_top = d.y_nb + max_wn;
+        let y_p_bot = d.y_pt - max_wp;
+        let pp = cnt + self.nm("Cnt_d");
+        let mut net_m1: Vec<Vec<Rect>> = vec![vec![]; t.nets.len()];
+        for &(col, ui) in &c.gates {
+            let gx = x(col);
+            let u = &t.units[ui];
+            let y0 = if u.n.is_some() { d.y_nb - gc } else { y_p_bot - gc };
+            let y1 = if u.p.is_some() { d.y_pt + gc } else { y_n_top + gc };
+            l.add(GATPOLY, Rect::new(gx - ga, y0, gx + ga, y1));
+        }
+        for (net, pads) in rt.pads.iter().enumerate() {
+            let Some(tr) = rt.track[net] else { continue };
+            let ty = d.tracks[tr];
+            if let Some((a, b)) = rt.poly_bar[net] {
+                l.add(GATPOLY, Rect::new(x(a) - ga, ty - ga, x(b) + ga, ty + ga));
+            }
+            for &col in pads {
+                let gx = x(col);
+                l.add(GATPOLY, Rect::centered(gx, ty, pp, pp));
+                l.add(CONT, Rect::centered(gx, ty, cnt, cnt));
+                let top = if rt.two_track[net] { d.tracks[tr + 1] } else { ty };
+                net_m1[net].push(Rect::new(gx - cnt - self.nm("M1_c"), ty - cnt - m1e, gx + cnt + self.nm("M1_c"), top + cnt + m1e));
+            }
+        }
+        // Diffusion contacts, straps, stubs
+        let cn = self.contacts_in(d.y_nb, y_n_top);
+        let cp = self.contacts_in(y_p_bot, d.y_pt);
+        for &(col, nn, pn) in &c.diffs {
+            let cx = x(col);
+            for (row, net, cs) in [(Kind::N, nn, &cn), (Kind::P, pn, &cp)] {
+                let Some(net) = net else { continue };
+                for &cy in cs.iter() {
+                    l.add(CONT, Rect::centered(cx, cy, cnt, cnt));
+                }
+                let s0 = cs[0] - cnt - m1e;
+                let s1 = cs[cs.len() - 1] + cnt + m1e;
+                let strap = match (row, net) {
+                    (Kind::N, VSS) => Rect::new(cx - m1h, 0, cx + m1h, s1),
+                    (Kind::P, VDD) => Rect::new(cx - m1h, s0, cx + m1h, d.h),
+                    (Kind::N, _) => {
+                        let ty = d.tracks[rt.track[net].unwrap()];
+                        Rect::new(cx - m1h, s0, cx + m1h, (ty + m1h).max(s1))
+                    }
+                    (Kind::P, _) => {
+                        let ty = d.tracks[rt.track[net].unwrap()];
+                        Rect::new(cx - m1h, (ty - m1h).min(s0), cx + m1h, s1)
+                    }
+                };
+                if net == VSS || net == VDD {
+                    l.add(METAL1, strap);
+                } else {
+                    net_m1[net].push(strap);
+                }
+            }
+        }
+        // Channel wires
+        for (n, sp) in rt.span.iter().enumerate() {
+            if let (Some((a, b)), Some(tr)) = (sp, rt.track[n]) {
+                if a != b {
+                    let ty = d.tracks[tr];
+                    net_m1[n].push(Rect::new(x(*a) - m1h, ty - m1h, x(*b) + m1h, ty + m1h));
+                }
+            }
+        }
+        for (n, rects) in net_m1.iter().enumerate() {
+            for r in rects {
+                l.add(METAL1, *r);
+            }
+            if rects.is_empty() {
+                continue;
+            }
+            if let Some((_, dir)) = t.pins.iter().find(|(pn, _)| *pn == n) {
+                for r in rects {
+                    l.add(METAL1_PIN, *r);
+                }
+                // label on the channel wire or pad (the widest rectangle)
+                let r = rects.iter().max_by_key(|r| ((r.x1 - r.x0) * (r.y1 - r.y0), r.x0, r.y0)).unwrap();
+                l.labels.push((METAL1_TEXT, t.nets[n].clone(), (r.x0 + r.x1) / 2, (r.y0 + r.y1) / 2));
+                l.pins.push(Pin { name: t.nets[n].clone(), dir: *dir, use_: "SIGNAL", layer: METAL1, rects: rects.clone() });
+            } else {
+                for r in rects {
+                    l.obs.push((METAL1, *r));
+                }
+            }
+        }
+        let _ = p;
+        l.finish();
+        l
+    }
+
+    pub fn tap(&self, t: &Topology) -> Layout {
+        let d = self.d;
+        let w = t.sites * d.site;
+        let mut l = Layout { name: t.name.clone(), width: w, height: d.h, lef_class: t.lef_class.to_string(), ..Default::default() };
+        self.common(&mut l, w, false);
+        let cx = snap(w / 2, d.grid);
+        let hw = self.t.tap_activ / 2;
+        let cnt = self.nm("Cnt_a") / 2;
+        let m1e = self.nm("M1_c1");
+        // ptap in the isolated p-well: VBN.
+        let ph = self.t.wn_max.min(self.t.wp_max);
+        let pt = Rect::new(cx - hw, d.y_nb, cx + hw, d.y_nb + ph);
+        l.add(ACTIV, pt);
+        let e = self.nm("pSD_c1").max(snap((self.nm("pSD_a") - 2 * hw + 1) / 2, d.grid).max(0));
+        l.add(PSD, Rect::new(pt.x0 - e, pt.y0 - e, pt.x1 + e, pt.y1 + e));
+        let cs = self.contacts_in(pt.y0, pt.y1);
+        for &cy in &cs {
+            l.add(CONT, Rect::centered(cx, cy, cnt, cnt));
+        }
+        let land = self.via1(&mut l, cx, d.vbn_y);
+        let strap = Rect::new(land.x0, land.y0, land.x1, cs[cs.len() - 1] + cnt + m1e);
+        l.add(METAL1, strap);
+        // ntap in the NWell: VNW.
+        let nt = Rect::new(cx - hw, d.y_pt - ph, cx + hw, d.y_pt);
+        l.add(ACTIV, nt);
+        let cs = self.contacts_in(nt.y0, nt.y1);
+        for &cy in &cs {
+            l.add(CONT, Rect::centered(cx, cy, cnt, cnt));
+        }
+        let land = self.via1(&mut l, cx, d.vnw_y);
+        let strap = Rect::new(land.x0, cs[0] - cnt - m1e, land.x1, land.y1.max(cs[cs.len() - 1] + cnt + m1e));
+        l.add(METAL1, strap);
+        l.obs.push((METAL1, Rect::new(land.x0, d.vbn_y - 200, land.x1, d.vnw_y + 200)));
+        l.finish();
+        l
+    }
+
+    pub fn endcap(&self, t: &Topology) -> Layout {
+        let d = self.d;
+        let w = d.endcap_w;
+        let mut l = Layout { name: t.name.clone(), width: w, height: d.h, lef_class: t.lef_class.to_string(), ..Default::default() };
+        self.common(&mut l, w, false);
+        // The ring's vertical side at the outer (left) edge; the right-hand
+        // end of a row uses this cell mirrored.
+        l.add(NWELL, Rect::new(0, -d.nw_half, 2 * d.nw_half, d.h + d.nw_half));
+        l.finish();
+        l
+    }
+
+    pub fn fill(&self, t: &Topology) -> Layout {
+        let d = self.d;
+        let w = t.sites * d.site;
+        let mut l = Layout { name: t.name.clone(), width: w, height: d.h, lef_class: t.lef_class.to_string(), ..Default::default() };
+        self.common(&mut l, w, true);
+        l.finish();
+        l
+    }
+
+    pub fn build(&self, t: &Topology, p: Option<(&Placement, &Columns, &Routing)>) -> Layout {
+        match t.role {
+            Role::Logic => {
+                let (p, c, r) = p.expect("logic cell needs placement");
+                self.logic(t, p, c, r)
+            }
+            Role::Tap => self.tap(t),
+            Role::Endcap => self.endcap(t),
+            Role::Fill => self.fill(t),
+        }
+    }
+}
+
+pub fn snap(v: Nm, g: Nm) -> Nm {
+    v.div_euclid(g) * g
+}
+pub fn ceil_to(v: Nm, g: Nm) -> Nm {
+    (v + g - 1).div_euclid(g) * g
+}
+
+#[allow(dead_code)]
+fn _unused() -> (usize, usize) {
+    (VBN, VNW)
+}

@@ -1,0 +1,280 @@
+//! Cell topologies: the transistors of each cell, as the generator sees them,
+//! and the parameters a designer may set.
+//!
+//! A logic cell is a list of *units*: an NMOS and a PMOS that share one gate
+//! net (either may be absent in later cells). The placer orders the units and
+//! flips each device; the router assigns channel tracks.
+
+use crate::kit::{err, um, Nm, Result};
+use std::collections::BTreeMap;
+
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub enum Kind {
+    N,
+    P,
+}
+
+#[derive(Clone, Debug)]
+pub struct Fet {
+    pub name: String,
+    pub kind: Kind,
+    pub g: usize,
+    pub s: usize,
+    pub d: usize,
+    pub w: Nm,
+}
+
+#[derive(Clone, Debug)]
+pub struct Unit {
+    pub n: Option<Fet>,
+    pub p: Option<Fet>,
+}
+impl Unit {
+    pub fn gate(&self) -> usize {
+        self.n.as_ref().or(self.p.as_ref()).unwrap().g
+    }
+}
+
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub enum Dir {
+    Input,
+    Output,
+    Inout,
+}
+
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub enum Role {
+    /// Inverters, buffers, ties: transistors placed and routed by the solver.
+    Logic,
+    /// Ties VBN to the isolated p-well and VNW to the NWell.
+    Tap,
+    /// Closes the NWell ring at a row end.
+    Endcap,
+    /// Carries rails, bias stripes and wells; no devices.
+    Fill,
+}
+
+#[derive(Clone, Debug)]
+pub struct Topology {
+    pub name: String,
+    pub role: Role,
+    pub nets: Vec<String>,
+    /// Signal pins (the supply and bias pins VDD, VSS, VBN, VNW are on every cell).
+    pub pins: Vec<(usize, Dir)>,
+    pub units: Vec<Unit>,
+    /// Width in sites for cells without devices (tap, endcap, fill).
+    pub sites: i64,
+    /// LEF class hint.
+    pub lef_class: &'static str,
+}
+
+pub const VSS: usize = 0;
+pub const VDD: usize = 1;
+pub const VBN: usize = 2;
+pub const VNW: usize = 3;
+
+struct Tb {
+    nets: Vec<String>,
+}
+impl Tb {
+    fn new() -> Tb {
+        Tb { nets: vec!["VSS".into(), "VDD".into(), "VBN".into(), "VNW".into()] }
+    }
+    fn net(&mut self, n: &str) -> usize {
+        if let Some(i) = self.nets.iter().position(|x| x == n) {
+            return i;
+        }
+        self.nets.push(n.into());
+        self.nets.len() - 1
+    }
+}
+
+/// Parameters of a cell family, parsed from `k=v` strings.
+#[derive(Clone, Debug)]
+pub struct Params(pub BTreeMap<String, String>);
+
+/// The parameters each family takes, with defaults, as (name, default, help).
+pub fn family_params(family: &str) -> Option<&'static [(&'static str, &'static str, &'static str)]> {
+    Some(match family {
+        "inv" => &[("nf", "1", "fingers"), ("wn", "0.70", "NMOS finger width, um"), ("wp", "1.10", "PMOS finger width, um")],
+        "buf" => &[
+            ("nf1", "1", "first-stage fingers"),
+            ("nf2", "2", "output-stage fingers"),
+            ("wn", "0.70", "NMOS finger width, um"),
+            ("wp", "1.10", "PMOS finger width, um"),
+        ],
+        "tiehi" | "tielo" => &[("wn", "0.50", "NMOS width, um"), ("wp", "0.50", "PMOS width, um")],
+        "tap" => &[("sites", "2", "width in sites")],
+        "endcap" => &[],
+        "fill" => &[("sites", "1", "width in sites")],
+        _ => return None,
+    })
+}
+
+/// Library cells: name -> (family, parameter overrides).
+pub fn library() -> Vec<(&'static str, &'static str, &'static [(&'static str, &'static str)])> {
+    vec![
+        ("jb_inv_x1", "inv", &[("nf", "1")]),
+        ("jb_inv_x2", "inv", &[("nf", "2")]),
+        ("jb_inv_x4", "inv", &[("nf", "4")]),
+        ("jb_buf_x2", "buf", &[("nf1", "1"), ("nf2", "2")]),
+        ("jb_buf_x8", "buf", &[("nf1", "2"), ("nf2", "8")]),
+        ("jb_tiehi", "tiehi", &[]),
+        ("jb_tielo", "tielo", &[]),
+        ("jb_tap", "tap", &[]),
+        ("jb_endcap", "endcap", &[]),
+        ("jb_fill_x1", "fill", &[("sites", "1")]),
+        ("jb_fill_x2", "fill", &[("sites", "2")]),
+        ("jb_fill_x4", "fill", &[("sites", "4")]),
+    ]
+}
+
+/// Resolve a cell name (library cell or family) and `k=v` overrides to a
+/// family and full parameter set. Errors are one line.
+pub fn resolve(cell: &str, overrides: &[(String, String)]) -> Result<(String, String, Params)> {
+    let (name, family, preset): (String, &str, Vec<(&str, &str)>) = if let Some((n, f, p)) = library().into_iter().find(|(n, _, _)| *n == cell) {
+        (n.to_string(), f, p.to_vec())
+    } else if family_params(cell).is_some() {
+        (format!("jb_{cell}"), cell, vec![])
+    } else {
+        let names: Vec<&str> = library().iter().map(|l| l.0).collect();
+        return err(format!("unknown cell {cell:?} (known: {})", names.join(" ")));
+    };
+    let spec = family_params(family).unwrap();
+    let mut p = BTreeMap::new();
+    for (k, d, _) in spec {
+        p.insert(k.to_string(), d.to_string());
+    }
+    for (k, v) in preset {
+        p.insert(k.to_string(), v.to_string());
+    }
+    for (k, v) in overrides {
+        if !p.contains_key(k) {
+            let ks: Vec<&str> = spec.iter().map(|s| s.0).collect();
+            return err(format!("cell {cell}: unknown parameter {k:?} (takes: {})", if ks.is_empty() { "none".into() } else { ks.join(" ") }));
+        }
+        p.insert(k.clone(), v.clone());
+    }
+    Ok((name, family.to_string(), Params(p)))
+}
+
+impl Params {
+    pub fn int(&self, k: &str, lo: i64, hi: i64) -> Result<i64> {
+        let v = &self.0[k];
+        match v.trim().parse::<i64>() {
+            Ok(n) if n >= lo && n <= hi => Ok(n),
+            Ok(n) => err(format!("parameter {k}={n}: must be between {lo} and {hi}")),
+            Err(_) => err(format!("parameter {k}={v:?}: not an integer")),
+        }
+    }
+    /// A length in um, returned in nm, on the kit grid.
+    pub fn len(&self, k: &str, lo: Nm, hi: Nm, grid: Nm) -> Result<Nm> {
+        let v = &self.0[k];
+        let s = v.trim().trim_end_matches('u');
+        let f: f64 = s.parse().map_err(|_| crate::kit::GenError(format!("parameter {k}={v:?}: not a number (um)")))?;
+        if !f.is_finite() || f <= 0.0 {
+            return err(format!("parameter {k}={v}: must be a positive length in um"));
+        }
+        let n = um(f);
+        if n % grid != 0 {
+            return err(format!("parameter {k}={v}: not on the {grid} nm grid"));
+        }
+        if n < lo || n > hi {
+            return err(format!("parameter {k}={v}: must be between {} and {} um", lo as f64 / 1000.0, hi as f64 / 1000.0));
+        }
+        Ok(n)
+    }
+}
+
+/// Width limits for devices: at least one contact with its Activ enclosure,
+/// at most the template's row.
+pub struct WLimits {
+    pub min: Nm,
+    pub wn_max: Nm,
+    pub wp_max: Nm,
+    pub grid: Nm,
+}
+
+fn inv_unit(tb: &mut Tb, name: &str, a: usize, y: usize, wn: Nm, wp: Nm) -> Unit {
+    let _ = tb;
+    Unit {
+        n: Some(Fet { name: format!("MN{name}"), kind: Kind::N, g: a, s: VSS, d: y, w: wn }),
+        p: Some(Fet { name: format!("MP{name}"), kind: Kind::P, g: a, s: VDD, d: y, w: wp }),
+    }
+}
+
+pub fn build(name: &str, family: &str, p: &Params, lim: &WLimits) -> Result<Topology> {
+    let mut tb = Tb::new();
+    let mut t = Topology { name: name.into(), role: Role::Logic, nets: vec![], pins: vec![], units: vec![], sites: 0, lef_class: "CORE" };
+    match family {
+        "inv" => {
+            let nf = p.int("nf", 1, 16)?;
+            let wn = p.len("wn", lim.min, lim.wn_max, lim.grid)?;
+            let wp = p.len("wp", lim.min, lim.wp_max, lim.grid)?;
+            let a = tb.net("A");
+            let y = tb.net("Y");
+            for i in 0..nf {
+                t.units.push(inv_unit(&mut tb, &i.to_string(), a, y, wn, wp));
+            }
+            t.pins = vec![(a, Dir::Input), (y, Dir::Output)];
+        }
+        "buf" => {
+            let nf1 = p.int("nf1", 1, 16)?;
+            let nf2 = p.int("nf2", 1, 16)?;
+            let wn = p.len("wn", lim.min, lim.wn_max, lim.grid)?;
+            let wp = p.len("wp", lim.min, lim.wp_max, lim.grid)?;
+            let a = tb.net("A");
+            let x = tb.net("X");
+            let n1 = tb.net("net1");
+            for i in 0..nf1 {
+                t.units.push(inv_unit(&mut tb, &format!("1_{i}"), a, n1, wn, wp));
+            }
+            for i in 0..nf2 {
+                t.units.push(inv_unit(&mut tb, &format!("2_{i}"), n1, x, wn, wp));
+            }
+            t.pins = vec![(a, Dir::Input), (x, Dir::Output)];
+        }
+        "tiehi" => {
+            // NMOS diode holds net1 low; the PMOS it drives pulls HI up.
+            let wn = p.len("wn", lim.min, lim.wn_max, lim.grid)?;
+            let wp = p.len("wp", lim.min, lim.wp_max, lim.grid)?;
+            let n1 = tb.net("net1");
+            let hi = tb.net("HI");
+            t.units.push(Unit {
+                n: Some(Fet { name: "MN0".into(), kind: Kind::N, g: n1, s: VSS, d: n1, w: wn }),
+                p: Some(Fet { name: "MP0".into(), kind: Kind::P, g: n1, s: VDD, d: hi, w: wp }),
+            });
+            t.pins = vec![(hi, Dir::Output)];
+            t.lef_class = "CORE TIEHIGH";
+        }
+        "tielo" => {
+            let wn = p.len("wn", lim.min, lim.wn_max, lim.grid)?;
+            let wp = p.len("wp", lim.min, lim.wp_max, lim.grid)?;
+            let n1 = tb.net("net1");
+            let lo = tb.net("LO");
+            t.units.push(Unit {
+                n: Some(Fet { name: "MN0".into(), kind: Kind::N, g: n1, s: VSS, d: lo, w: wn }),
+                p: Some(Fet { name: "MP0".into(), kind: Kind::P, g: n1, s: VDD, d: n1, w: wp }),
+            });
+            t.pins = vec![(lo, Dir::Output)];
+            t.lef_class = "CORE TIELOW";
+        }
+        "tap" => {
+            t.role = Role::Tap;
+            t.sites = p.int("sites", 2, 8)?;
+            t.lef_class = "CORE WELLTAP";
+        }
+        "endcap" => {
+            t.role = Role::Endcap;
+            t.lef_class = "ENDCAP";
+        }
+        "fill" => {
+            t.role = Role::Fill;
+            t.sites = p.int("sites", 1, 64)?;
+            t.lef_class = "CORE SPACER";
+        }
+        _ => return err(format!("unknown family {family}")),
+    }
+    t.nets = tb.nets;
+    Ok(t)
+}

@@ -30,6 +30,8 @@ pub struct Dims {
     pub y_pt: Nm,
     /// Bottom edge of the PMOS NWell and of pSD (one edge for both).
     pub p_edge: Nm,
+    /// Top edge of pSD (pSD_b/2 below the VDD edge).
+    pub psd_top: Nm,
     /// Centre of the VBN Metal2 stripe.
     pub vbn_y: Nm,
     /// Centre of the VNW Metal2 stripe.
@@ -126,6 +128,14 @@ pub fn solve_dims(kit: &Kit, r: &Rules, t: &Template, backend: Backend) -> std::
         let g = b.guards(&["M1_b", "Cnt_c", "M1_c1", "row_tracks"]);
         b.m.le(&[(grid, y_pt), (-grid, hv)], -rail_half - r.nm("M1_b") + r.nm("Cnt_c") - r.nm("M1_c1"), &g);
     }
+    // pSD stops pSD_b/2 short of the VDD edge, so the pSD of a mirrored row
+    // never meets ours at a corner; it must still enclose the PMOS Activ (pSD.c).
+    {
+        let g = b.guards(&["pSD_c", "pSD_b", "row_tracks"]);
+        b.m.le(&[(grid, y_pt), (-grid, hv)], -(r.nm("pSD_b") / 2 + r.nm("pSD_c")), &g);
+        let g = b.guards(&["pSD_i", "pSD_b", "row_tracks"]);
+        b.m.le(&[(grid, y_pt), (-grid, hv)], -(r.nm("pSD_b") / 2 + r.nm("pSD_i")), &g);
+    }
     // NWell / pSD edge between the rows of devices.
     b.ge(&[(1, y_pb), (-1, p_edge)], &[("NW_c", 1)], 0, &[]);
     b.ge(&[(1, y_pb), (-1, p_edge)], &[("pSD_i", 1)], 0, &[]);
@@ -179,6 +189,7 @@ pub fn solve_dims(kit: &Kit, r: &Rules, t: &Template, backend: Backend) -> std::
         y_pb: g(y_pb),
         y_pt: g(y_pt),
         p_edge: g(p_edge),
+        psd_top: h - ((r.nm("pSD_b") / 2 + grid - 1) / grid) * grid,
         vbn_y: g(vbn),
         vnw_y: g(vnw),
         gx: g(gx),

@@ -113,7 +113,7 @@ impl Ctx<'_> {
         l.add(NWELL, Rect::new(0, -d.nw_half, w, d.nw_half));
         l.add(NWELL, Rect::new(0, d.p_edge, w, h + d.nw_half));
         if psd_band {
-            l.add(PSD, Rect::new(0, d.p_edge, w, h));
+            l.add(PSD, Rect::new(0, d.p_edge, w, d.psd_top));
         }
         let vss = Rect::new(0, -d.rail_half, w, d.rail_half);
         let vdd = Rect::new(0, h - d.rail_half, w, h + d.rail_half);

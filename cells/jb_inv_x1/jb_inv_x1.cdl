@@ -1,0 +1,6 @@
+* jb_inv_x1: inverter, one finger. Hand-written, not extracted.
+* NMOS body on VBN (isolated p-well), PMOS body on VNW (N-well).
+.SUBCKT jb_inv_x1 A Y VDD VSS VBN VNW
+MN0 Y A VSS VBN sg13_lv_nmos m=1 w=0.70u l=0.13u ng=1
+MP0 Y A VDD VNW sg13_lv_pmos m=1 w=1.10u l=0.13u ng=1
+.ENDS

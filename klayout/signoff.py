@@ -1,0 +1,418 @@
+"""jetbias sign-off with the kit's own DRC and LVS.
+
+Run with the Python that has the klayout module ($PYTHON_EXE, /opt/eda/bin/python3):
+
+  signoff.py all LIBDIR OUTDIR [--jobs N]      wrappers + array, DRC, LVS, table
+  signoff.py wrap LIBDIR OUTDIR [--damage KIND --cell CELL]
+  signoff.py drc GDS TOP RUNDIR
+  signoff.py lvs GDS TOP CDL RUNDIR
+
+A cell is checked in the smallest legal row around it: endcap, tap, the cell,
+tap, endcap (mirrored), with a substrate tie outside the ring labelled SUB so
+that a body shorted to the substrate shows up as a merged VBN/SUB port.
+The abutment array places every cell beside every other, in R0 and MX rows,
+half of them mirrored (MY).
+
+The kit's run_lvs.py exits 0 on a mismatch, so the verdict is read from its log.
+"""
+
+import argparse
+import concurrent.futures as cf
+import os
+import re
+import subprocess
+import sys
+import time
+
+import klayout.db as kdb
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+REPO = os.path.dirname(HERE)
+
+NBULAY = (32, 0)
+NWELL = (31, 0)
+ACTIV = (1, 0)
+PSD = (14, 0)
+CONT = (6, 0)
+M1 = (8, 0)
+M1PIN = (8, 2)
+M1TXT = (8, 25)
+VIA1 = (19, 0)
+
+ROW_CELLS = [
+    "jb_inv_x1", "jb_inv_x2", "jb_inv_x4", "jb_buf_x2", "jb_buf_x8",
+    "jb_tiehi", "jb_tielo", "jb_tap", "jb_fill_x1", "jb_fill_x2", "jb_fill_x4",
+]
+ALL_CELLS = ROW_CELLS + ["jb_endcap"]
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("signoff: PDK_ROOT is not set")
+    return os.path.join(root, "ihp-sg13g2")
+
+
+def cdl_pins(cell):
+    """Port list of a cell from its hand-written CDL."""
+    path = os.path.join(REPO, "cells", cell, cell + ".cdl")
+    with open(path) as f:
+        for line in f:
+            w = line.split()
+            if w and w[0].upper() == ".SUBCKT" and w[1] == cell:
+                return w[2:]
+    raise SystemExit(f"signoff: no .SUBCKT {cell} in {path}")
+
+
+def cdl_text(cell):
+    with open(os.path.join(REPO, "cells", cell, cell + ".cdl")) as f:
+        return f.read()
+
+
+def load_lib(libdir):
+    """One layout holding every generated cell (from the per-cell GDS files)."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    for c in ALL_CELLS:
+        ly.read(os.path.join(libdir, c + ".gds"))
+    return ly
+
+
+def place(top, ly, name, x, y, mirror_x=False, mirror_y=False):
+    """Place cell `name` with its lower-left boundary corner at (x, y) (dbu)."""
+    c = ly.cell(name)
+    w = c.bbox_per_layer(ly.layer(189, 4)).width()
+    h = c.bbox_per_layer(ly.layer(189, 4)).height()
+    if mirror_x and mirror_y:
+        t = kdb.Trans(kdb.Trans.R180, kdb.Vector(x + w, y + h))
+    elif mirror_x:
+        t = kdb.Trans(kdb.Trans.M0, kdb.Vector(x, y + h))
+    elif mirror_y:
+        t = kdb.Trans(kdb.Trans.M90, kdb.Vector(x + w, y))
+    else:
+        t = kdb.Trans(kdb.Vector(x, y))
+    top.insert(kdb.CellInstArray(c.cell_index(), t))
+    return w, h
+
+
+def cell_w(ly, name):
+    return ly.cell(name).bbox_per_layer(ly.layer(189, 4)).width()
+
+
+def sub_tie(ly, top, x, y):
+    """A substrate ptap outside the isolation, labelled SUB."""
+    def box(l, x0, y0, x1, y1):
+        top.shapes(ly.layer(*l)).insert(kdb.Box(x0, y0, x1, y1))
+    box(ACTIV, x, y, x + 500, y + 500)
+    box(PSD, x - 100, y - 100, x + 600, y + 600)
+    box(CONT, x + 170, y + 170, x + 330, y + 330)
+    box(M1, x + 100, y + 50, x + 400, y + 450)
+    box(M1PIN, x + 100, y + 50, x + 400, y + 450)
+    top.shapes(ly.layer(*M1TXT)).insert(kdb.Text("SUB", kdb.Trans(kdb.Vector(x + 250, y + 250))))
+
+
+def wrapper(ly, cell, damage=None):
+    """endcap | tap | cell | tap | endcap(MY), plus a substrate tie; flattened."""
+    top = ly.create_cell("chk_" + cell)
+    seq = wrapper_seq(cell)
+    x = 0
+    for i, n in enumerate(seq):
+        w, _ = place(top, ly, n, x, 0, mirror_y=(i == len(seq) - 1))
+        x += w
+    sub_tie(ly, top, -2500, 1000)
+    x_cell = sum(cell_w(ly, n) for n in seq[:seq.index(cell)]) if cell != "jb_endcap" else 0
+    top.flatten(-1, False)
+    if damage == "nbulay":
+        top.shapes(ly.layer(*NBULAY)).clear()
+    elif damage == "ring":
+        # cut a gap through the NWell ring strip under VSS, inside the cell
+        reg = kdb.Region(top.shapes(ly.layer(*NWELL)))
+        x0 = x_cell + 200
+        reg -= kdb.Region(kdb.Box(x0, -1000, x0 + 400, 700))
+        top.shapes(ly.layer(*NWELL)).clear()
+        top.shapes(ly.layer(*NWELL)).insert(reg)
+    elif damage == "vbn_via":
+        # remove every Via1 that lands on the VBN stripe (the only contact of VBN)
+        sh = top.shapes(ly.layer(*VIA1))
+        for s in list(sh.each()):
+            if s.bbox().center().y < 1000:
+                sh.erase(s)
+    return top
+
+
+DEVICE_FREE = ("jb_tap", "jb_endcap", "jb_fill_x1", "jb_fill_x2", "jb_fill_x4")
+
+
+def wrapper_seq(cell):
+    """The row a cell is checked in. Cells without devices are checked beside an
+    inverter (LVS has nothing to compare otherwise): the tap is then the only
+    tap, a fill sits between the only tap and the inverter, and the endcap
+    closes both ends."""
+    if cell == "jb_tap":
+        return ["jb_endcap", "jb_tap", "jb_inv_x1", "jb_endcap"]
+    if cell == "jb_endcap":
+        return ["jb_endcap", "jb_tap", "jb_inv_x1", "jb_endcap"]
+    if cell in DEVICE_FREE:
+        return ["jb_endcap", "jb_tap", cell, "jb_inv_x1", "jb_endcap"]
+    return ["jb_endcap", "jb_tap", cell, "jb_tap", "jb_endcap"]
+
+
+def wrapper_cdl(cell):
+    seq = wrapper_seq(cell)
+    rails = "VDD VSS VBN VNW"
+    sig = []
+    lines = []
+    for i, c in enumerate(seq):
+        pins = cdl_pins(c)
+        sig += [p for p in pins if p not in ("VDD", "VSS", "VBN", "VNW") and p not in sig]
+        lines.append(f"X{i} {' '.join(pins)} {c}")
+    parts = [cdl_text(c) for c in sorted(set(seq))]
+    parts.append(f".SUBCKT chk_{cell} {' '.join(sig)} {rails} SUB\n" + "\n".join(lines) + "\n.ENDS\n")
+    return "\n".join(parts)
+
+
+def euler_sequence(cells):
+    """A walk in which every ordered pair (a, b), a == b included, is adjacent once."""
+    n = len(cells)
+    out_edges = {i: list(range(n)) for i in range(n)}
+    stack, path = [0], []
+    while stack:
+        v = stack[-1]
+        if out_edges[v]:
+            stack.append(out_edges[v].pop())
+        else:
+            path.append(stack.pop())
+    return [cells[i] for i in reversed(path)]
+
+
+def array(ly, row_limit=40000, tap_every=18000):
+    top = ly.create_cell("jb_abut_array")
+    seq = euler_sequence([c for c in ROW_CELLS])
+    h = ly.cell("jb_inv_x1").bbox_per_layer(ly.layer(189, 4)).height()
+    rows, row, width, since_tap = [], [], 0, 0
+    for c in seq:
+        w = cell_w(ly, c)
+        if width + w > row_limit:
+            rows.append(row)
+            row, width, since_tap = [row[-1]], cell_w(ly, row[-1]), 0
+        if since_tap + w > tap_every and c != "jb_tap":
+            row.append("jb_tap")
+            width += cell_w(ly, "jb_tap")
+            since_tap = 0
+        row.append(c)
+        width += w
+        since_tap = 0 if c == "jb_tap" else since_tap + w
+    rows.append(row)
+    # repeat the rows mirrored (MY) so every pair also abuts in the other orientation
+    rows = rows + [list(r) for r in rows]
+    for i, r in enumerate(rows):
+        flip_x = i % 2 == 1
+        flip_y = i >= len(rows) // 2
+        y = i * h
+        x = 0
+        w, _ = place(top, ly, "jb_endcap", x, y, mirror_x=flip_x)
+        x += w
+        for c in (["jb_tap"] + r + ["jb_tap"]):
+            w, _ = place(top, ly, c, x, y, mirror_x=flip_x, mirror_y=flip_y)
+            x += w
+        place(top, ly, "jb_endcap", x, y, mirror_x=flip_x, mirror_y=True)
+    return top, len(rows), sum(len(r) for r in rows)
+
+
+def write_one(ly, top, path):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    opt = kdb.SaveLayoutOptions()
+    opt.select_all_cells = False
+    opt.clear_cells()
+    opt.add_cell(top.cell_index())
+    ly.write(path, opt)
+
+
+def build_wrappers(libdir, outdir, damage=None, only=None):
+    ly = load_lib(libdir)
+    made = {}
+    for c in ALL_CELLS:
+        if only and c != only:
+            continue
+        top = wrapper(ly, c, damage if (only is None or c == only) else None)
+        d = os.path.join(outdir, c)
+        os.makedirs(d, exist_ok=True)
+        gds = os.path.join(d, f"chk_{c}.gds")
+        write_one(ly, top, gds)
+        with open(os.path.join(d, f"chk_{c}.cdl"), "w") as f:
+            f.write(wrapper_cdl(c))
+        made[c] = gds
+    return made
+
+
+def build_drc_top(libdir, outdir):
+    """All wrappers in a column plus the abutment array, one GDS for one DRC run."""
+    ly = load_lib(libdir)
+    top = ly.create_cell("jb_signoff")
+    regions = {}
+    y = 0
+    h = ly.cell("jb_inv_x1").bbox_per_layer(ly.layer(189, 4)).height()
+    for c in ALL_CELLS:
+        w = wrapper(ly, c)
+        top.insert(kdb.CellInstArray(w.cell_index(), kdb.Trans(kdb.Vector(0, y))))
+        regions[c] = kdb.DBox(-4.0, (y - 2000) / 1000, 40.0, (y + h + 2000) / 1000)
+        y += h + 12000
+    arr, nrows, ncells = array(ly)
+    top.insert(kdb.CellInstArray(arr.cell_index(), kdb.Trans(kdb.Vector(0, y + 6000))))
+    regions["(array)"] = kdb.DBox(-4.0, (y + 4000) / 1000, 200.0, (y + 6000 + nrows * h + 4000) / 1000)
+    gds = os.path.join(outdir, "jb_signoff.gds")
+    write_one(ly, top, gds)
+    return gds, regions, nrows, ncells
+
+
+def run_drc(gds, top, rundir):
+    os.makedirs(rundir, exist_ok=True)
+    cmd = [os.environ.get("PYTHON_EXE", sys.executable),
+           os.path.join(kit_root(), "libs.tech/klayout/tech/drc/run_drc.py"),
+           f"--path={gds}", f"--topcell={top}", f"--run_dir={rundir}", "--no_density",
+           # run_drc.py takes its thread count from --density_thr (default 8)
+           f"--density_thr={os.cpu_count() or 2}"]
+    for attempt in (1, 2, 3):
+        with open(os.path.join(rundir, "drc.log"), "w") as log:
+            p = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT)
+        dbs = [f for f in os.listdir(rundir) if f.endswith("_full.lyrdb")]
+        if dbs or "returned non-zero exit status 11" not in open(os.path.join(rundir, "drc.log")).read():
+            break
+        # KLayout has been seen to crash (SIGSEGV) on exit after completing the
+        # maximal deck; the whole run is repeated once and the crash reported.
+        print(f"signoff: KLayout crashed in the DRC run (attempt {attempt}); running it again", file=sys.stderr)
+    if not dbs:
+        raise SystemExit(f"signoff: DRC wrote no _full.lyrdb in {rundir} (exit {p.returncode}); see drc.log")
+    return os.path.join(rundir, dbs[0]), p.returncode
+
+
+def drc_items(lyrdb):
+    """[(rule, DBox in um)] of every violation."""
+    import klayout.rdb as rdb
+    db = rdb.ReportDatabase("")
+    db.load(lyrdb)
+    out = []
+    for it in db.each_item():
+        rule = db.category_by_id(it.category_id()).name()
+        box = kdb.DBox()
+        for v in it.each_value():
+            if v.is_edge_pair():
+                box += v.edge_pair().bbox()
+            elif v.is_polygon():
+                box += v.polygon().bbox()
+            elif v.is_box():
+                box += v.box()
+            elif v.is_edge():
+                box += v.edge().bbox()
+        out.append((rule, box))
+    return out
+
+
+LVS_PASS = re.compile(r"Congratulations! Netlists match")
+LVS_FAIL = re.compile(r"Netlists don't match|\|\s*Status\s*\|\s*FAIL|Outcome.*FAIL")
+
+
+def run_lvs(gds, top, cdl, rundir):
+    os.makedirs(rundir, exist_ok=True)
+    cmd = [os.environ.get("PYTHON_EXE", sys.executable),
+           os.path.join(kit_root(), "libs.tech/klayout/tech/lvs/run_lvs.py"),
+           f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
+           f"--run_dir={rundir}", "--run_mode=deep"]
+    t0 = time.time()
+    with open(os.path.join(rundir, "lvs.log"), "w") as log:
+        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT)
+    text = open(os.path.join(rundir, "lvs.log")).read()
+    for f in os.listdir(rundir):
+        if f.endswith(".log") and f != "lvs.log":
+            text += open(os.path.join(rundir, f)).read()
+    ok = bool(LVS_PASS.search(text)) and not LVS_FAIL.search(text)
+    return ok, time.time() - t0
+
+
+def body_nets(rundir, top):
+    """Bulk nets of the NMOS in the extracted netlist."""
+    path = os.path.join(rundir, f"{top}_extracted.cir")
+    nets = set()
+    if os.path.exists(path):
+        for line in open(path):
+            w = line.split()
+            if len(w) > 5 and w[0].startswith("M") and w[5] == "sg13_lv_nmos":
+                nets.add(w[4])
+    return sorted(nets)
+
+
+def cmd_all(a):
+    t0 = time.time()
+    outdir = os.path.abspath(a.outdir)
+    made = build_wrappers(a.libdir, outdir)
+    gds, regions, nrows, ncells = build_drc_top(a.libdir, outdir)
+    print(f"[1/3] wrappers for {len(made)} cells, abutment array {nrows} rows / {ncells} cells", flush=True)
+    print("[2/3] DRC (kit run_drc.py --no_density, full deck) ...", flush=True)
+    # DRC alone first: the kit's KLayout DRC crashed (SIGSEGV) when an LVS run
+    # started beside it; LVS runs then go in parallel.
+    lyrdb, _ = run_drc(gds, "jb_signoff", os.path.join(outdir, "drc"))
+    items = drc_items(lyrdb)
+    print(f"[3/3] LVS (kit run_lvs.py --run_mode=deep) on {len(made)} cells, {a.jobs} at a time ...", flush=True)
+    with cf.ThreadPoolExecutor(max_workers=a.jobs) as ex:
+        jobs = [(c, ex.submit(run_lvs, g, f"chk_{c}", g[:-4] + ".cdl", os.path.join(outdir, c, "lvs"))) for c, g in made.items()]
+        lvs = {c: f.result() for c, f in jobs}
+    counts = {k: {} for k in regions}
+    unplaced = {}
+    for rule, box in items:
+        hit = [k for k, r in regions.items() if r.contains(box.center())]
+        tgt = counts[hit[0]] if hit else unplaced
+        tgt[rule] = tgt.get(rule, 0) + 1
+    print()
+    print(f"| {'cell':<14} | {'DRC errors':>10} | {'LVS':<5} | {'NMOS body':<10} | rules violated")
+    print(f"|{'-'*16}|{'-'*12}|{'-'*7}|{'-'*12}|{'-'*16}")
+    bad = 0
+    for c in list(made) + ["(array)"]:
+        n = sum(counts[c].values())
+        if c in lvs:
+            ok, _ = lvs[c]
+            bn = ",".join(body_nets(os.path.join(outdir, c, "lvs"), f"chk_{c}")) or "-"
+            lv = "PASS" if ok else "FAIL"
+        else:
+            ok, bn, lv = True, "", ""
+        bad += (n > 0) + (not ok)
+        rules = ", ".join(f"{k}:{v}" for k, v in sorted(counts[c].items()))
+        print(f"| {c:<14} | {n:>10} | {lv:<5} | {bn:<10} | {rules}")
+    if unplaced:
+        bad += 1
+        print("| (elsewhere)    | " + ", ".join(f"{k}:{v}" for k, v in sorted(unplaced.items())))
+    print(f"\nsign-off: {len(made)} cells + array, {len(items)} DRC errors, "
+          f"{sum(1 for v in lvs.values() if v[0])}/{len(lvs)} LVS pass, {time.time()-t0:.0f} s")
+    return 1 if bad else 0
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    sp = ap.add_subparsers(dest="cmd", required=True)
+    p = sp.add_parser("all"); p.add_argument("libdir"); p.add_argument("outdir"); p.add_argument("--jobs", type=int, default=2)
+    p = sp.add_parser("wrap"); p.add_argument("libdir"); p.add_argument("outdir")
+    p.add_argument("--damage", choices=["nbulay", "ring", "vbn_via"]); p.add_argument("--cell")
+    p = sp.add_parser("drc"); p.add_argument("gds"); p.add_argument("top"); p.add_argument("rundir")
+    p = sp.add_parser("lvs"); p.add_argument("gds"); p.add_argument("top"); p.add_argument("cdl"); p.add_argument("rundir")
+    a = ap.parse_args()
+    if a.cmd == "all":
+        return cmd_all(a)
+    if a.cmd == "wrap":
+        made = build_wrappers(a.libdir, a.outdir, a.damage, a.cell)
+        for c, g in made.items():
+            print(g)
+        return 0
+    if a.cmd == "drc":
+        lyrdb, rc = run_drc(a.gds, a.top, a.rundir)
+        cnt = {}
+        for r, _ in drc_items(lyrdb):
+            cnt[r] = cnt.get(r, 0) + 1
+        print(f"DRC {sum(cnt.values())} errors: " + ", ".join(f"{k}:{v}" for k, v in sorted(cnt.items())))
+        return 1 if cnt else 0
+    if a.cmd == "lvs":
+        ok, t = run_lvs(a.gds, a.top, a.cdl, a.rundir)
+        print(f"LVS {'PASS' if ok else 'FAIL'} ({t:.1f} s); NMOS body nets: {body_nets(a.rundir, a.top)}")
+        return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -151,7 +151,9 @@ pub fn fix_lef21(text: &str) -> String {
         let t = line.trim_start();
         let indent = &line[..line.len() - t.len()];
         let w: Vec<&str> = t.split_whitespace().collect();
-        let fixed = if (w.first() == Some(&"SITE") || w.first() == Some(&"MACRO") || w.first() == Some(&"END")) && w.len() == 3 && w[2] == ";" {
+        // Only top-level SITE/MACRO/END lines; `SITE x ;` inside a MACRO is correct LEF.
+        let top_kw = indent.is_empty() && matches!(w.first(), Some(&"SITE") | Some(&"MACRO") | Some(&"END"));
+        let fixed = if top_kw && w.len() == 3 && w[2] == ";" {
             format!("{indent}{} {}", w[0], w[1])
         } else if t.ends_with(';') && !t.ends_with(" ;") {
             format!("{indent}{} ;", t.trim_end_matches(';').trim_end())
@@ -162,4 +164,52 @@ pub fn fix_lef21(text: &str) -> String {
         out.push('\n');
     }
     out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::layout::{Pin, Rect, METAL1};
+
+    fn tiny() -> Layout {
+        Layout {
+            name: "jb_t".into(),
+            width: 960,
+            height: 4620,
+            shapes: vec![],
+            labels: vec![],
+            pins: vec![Pin { name: "VDD".into(), dir: crate::topo::Dir::Inout, use_: "POWER", layer: METAL1, rects: vec![Rect::new(0, 4470, 960, 4770)] }],
+            obs: vec![],
+            lef_class: "CORE".into(),
+        }
+    }
+
+    #[test]
+    fn lef21_writer_faults_are_present_and_repaired() {
+        let mut lib = LefLibrary::new();
+        lib.sites.push(LefSite { name: SITE.into(), class: LefSiteClass::Core, size: (dec(480), dec(4620)), symmetry: None, row_pattern: None });
+        lib.macros.push(lef_macro(&tiny()));
+        let raw = lib.to_string().unwrap();
+        // The known faults of lef21 3.0.0-pre.2; if a new version fixes them, this test says so.
+        assert!(raw.lines().any(|l| l.trim() == format!("SITE {SITE} ;")), "raw: {raw}");
+        assert!(raw.contains("CLASS CORE;") || raw.contains("CLASS CORE ;"));
+        let fixed = fix_lef21(&raw);
+        assert!(!fixed.lines().any(|l| l.trim().ends_with(";") && !l.trim().ends_with(" ;")));
+        assert!(fixed.lines().any(|l| l.trim() == format!("SITE {SITE}")));
+        assert!(fixed.lines().any(|l| l.trim() == "MACRO jb_t"));
+        // lef21's own parser reads the repaired text back to the same library
+        let p = std::env::temp_dir().join(format!("jb-lef-{}.lef", std::process::id()));
+        std::fs::write(&p, &fixed).unwrap();
+        let back = LefLibrary::open(&p).expect("lef21 parses repaired LEF");
+        assert_eq!(back.macros.len(), 1);
+        assert_eq!(back.macros[0].size, Some((dec(960), dec(4620))));
+        let _ = std::fs::remove_file(p);
+    }
+
+    #[test]
+    fn gds_dates_fixed() {
+        let a = gds_bytes(&gds_library("x", &[&tiny()]));
+        let b = gds_bytes(&gds_library("x", &[&tiny()]));
+        assert_eq!(a, b);
+    }
 }

@@ -337,7 +337,36 @@ impl Model {
             }
             "INFEASIBLE" => {
                 let resp = run(&self.to_cpsat_text(true))?;
-                let core = list_field(&resp, "sufficient_assumptions_for_infeasibility");
+                let mut core = list_field(&resp, "sufficient_assumptions_for_infeasibility");
+                if core.is_empty() {
+                    core = self.guards.iter().map(|g| g.1 .0 as i64).collect();
+                }
+                // Shrink to a minimal conflict: drop each guard in turn and keep
+                // it out if the rest are still infeasible.
+                let mut i = 0;
+                while i < core.len() {
+                    let mut trial = core.clone();
+                    trial.remove(i);
+                    let text = self.to_cpsat_text(false);
+                    let mut t = String::new();
+                    for line in text.lines() {
+                        // drop the plain guard clauses; assume only the trial set
+                        if line.starts_with("constraints { bool_or { literals: [") && self.guards.iter().any(|g| line == format!("constraints {{ bool_or {{ literals: [{}] }} }}", g.1 .0)) {
+                            continue;
+                        }
+                        t.push_str(line);
+                        t.push('\n');
+                    }
+                    for g in &trial {
+                        t.push_str(&format!("constraints {{ bool_or {{ literals: [{g}] }} }}\n"));
+                    }
+                    let r = run(&t)?;
+                    if field(&r, "status").as_deref() == Some("INFEASIBLE") {
+                        core = trial;
+                    } else {
+                        i += 1;
+                    }
+                }
                 let names = self.guard_names(|v| core.contains(&(v.0 as i64)));
                 Err(SolveError::Unsat { guards: names })
             }

@@ -1,0 +1,51 @@
+# jetbias: one target per job. `make` builds every cell and its views and signs them off;
+# `make test` runs every test. Both install what they need (cargo fetch, a venv with pytest).
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export PYTHON_EXE ?= /opt/eda/bin/python3
+export OMP_NUM_THREADS := 1
+JOBS ?= $(shell nproc 2>/dev/null || echo 2)
+JETBIAS := target/release/jetbias
+VENV := build/venv
+
+.PHONY: all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools
+
+all: signoff
+
+check-tools:
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no ihp-sg13g2 under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	@for t in cargo klayout openroad z3 iverilog; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@test -x $(PYTHON_EXE) || { echo "missing PYTHON_EXE=$(PYTHON_EXE) (the kit's run_drc.py/run_lvs.py need klayout in it)"; exit 1; }
+
+$(JETBIAS): Cargo.toml $(shell find crates tech -type f 2>/dev/null)
+	cargo build --release --locked
+
+# Every library cell: GDS (build/lib, never committed) and the committed LEF (lib/).
+cells lib: check-tools $(JETBIAS)
+	$(JETBIAS) lib -o build/lib
+	mkdir -p lib && cp build/lib/jetbias.lef lib/jetbias.lef
+
+# Kit DRC (full deck, no density) and LVS (deep, strict ports) on every cell and the abutment array.
+signoff drc lvs: lib
+	$(PYTHON_EXE) klayout/signoff.py all build/lib build/signoff --jobs $(JOBS) | tee build/signoff.txt
+
+bench: $(JETBIAS)
+	$(JETBIAS) bench
+
+pictures: lib
+	klayout -zz -r klayout/row_picture.py -rd lib=build/lib -rd png=tech/row.png
+
+venv: $(VENV)/bin/pytest
+$(VENV)/bin/pytest:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q pytest
+
+test: check-tools $(JETBIAS) venv
+	@mkdir -p build
+	cargo test --release --locked > build/cargo-test.log 2>&1 || { cat build/cargo-test.log; exit 1; }
+	@grep -E "^test result" build/cargo-test.log
+	$(VENV)/bin/pytest -q tests
+
+clean:
+	rm -rf build target

@@ -1,0 +1,11 @@
+// jb_buf_x8: buffer.
+`timescale 1ns/1ps
+module jb_buf_x8 (
+`ifdef USE_POWER_PINS
+    inout VDD, inout VSS, inout VBN, inout VNW,
+`endif
+    input  A,
+    output X
+);
+    assign X = A;
+endmodule

@@ -1,0 +1,52 @@
+# jetbias
+
+Body-biased standard cells for IHP SG13G2 (130 nm, 1.2 V), generated from the kit's own
+rule values by a constraint-solving Rust generator and signed off with the kit's DRC and LVS.
+Every NMOS sits in an isolated p-well (NWell ring + nBuLay) whose body is the net **VBN**;
+every PMOS body is the N-well net **VNW**. Neither is tied to VDD/VSS.
+
+## Two commands
+
+```
+make          # build every cell (GDS in build/, LEF in lib/), kit DRC + LVS on each cell and an abutment array, print a table
+make test     # every test: cargo tests, then pytest (sign-off, damaged copies, OpenROAD read_lef, KLayout PCells, Verilog)
+```
+
+Both install what they need (cargo fetches the crates; `make test` makes `build/venv` with pytest).
+They expect the tools of this machine where they lie: the kit in `$PDK_ROOT/ihp-sg13g2`
+(default `/opt/pdk`), `$PYTHON_EXE` with the `klayout` module for the kit's `run_drc.py` and
+`run_lvs.py` (default `/opt/eda/bin/python3`), KLayout, OpenROAD, OR-Tools `sat_runner`
+(`$ORTOOLS/bin` or `/opt/or-tools/bin`), `z3`, Icarus Verilog. The Makefile exports
+`PDK=ihp-sg13g2` itself (this machine defaults to another kit).
+
+## Generator
+
+```
+target/release/jetbias list
+target/release/jetbias gen jb_inv_x2 -o build/x                     # GDS + LEF
+target/release/jetbias gen inv --param nf=3 --param wn=0.5 -o build/x
+target/release/jetbias gen jb_inv_x1 --rule M1_b=1.0 -o build/x     # -> unsat: rules in conflict: ... M1_b ... ; nothing written
+target/release/jetbias dims                                          # the solved template cross-section
+target/release/jetbias bench                                         # solve times, CP-SAT and z3 side by side
+```
+
+- `crates/jb-solver`: solver-neutral model (integers, booleans, linear constraints, clauses,
+  exactly-one, objective, named guards) with a CP-SAT back end (`sat_runner` on text proto,
+  one worker, fixed seed) and an SMT-LIB2 back end (`z3`). Infeasible models report a minimal
+  set of guards in conflict; guards are the kit's rule names.
+- `crates/jb-gen`: rules read at run time from the kit's
+  `libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json`, Metal1 pitch and site width
+  from the kit's LEF; the template's cross-section (`dims`), transistor order / flips / diffusion
+  sharing (`place`) and channel track assignment (`route`) are solved; geometry, GDS (gds21) and
+  LEF (lef21 with a tested fix-up for its writer faults).
+- `tech/`: the template choices the kit does not hold, and its explanation (`tech/README.md`).
+- `cells/<cell>/`: hand-written CDL (never extracted) and Verilog model.
+- `klayout/`: PCell library (`jetbias_pcells.py`), sign-off harness (`signoff.py`), pictures.
+- `lib/jetbias.lef`: committed LEF (a test checks it is current).
+
+## Status
+
+Row cells (INV X1/X2/X4, BUF X2/X8, TIEHI, TIELO, TAP, ENDCAP, FILL X1/X2/X4) are DRC-clean
+(kit full deck, no density) and LVS-clean (deep, strict ports) with the NMOS body extracted as
+VBN. See `reports/signoff.md` for the latest table. Primitive ETSPC/TSPC cells, the prescaler,
+the mode cell, extraction and simulation are open issues.

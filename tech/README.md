@@ -1,0 +1,53 @@
+# The jetbias row template
+
+![two abutted rows: endcap, tap, inv_x1, buf_x2, tiehi, fill_x1, inv_x2, tap, endcap; R0 below, MX above](row.png)
+
+All numbers below are printed by `target/release/jetbias dims`; they are **solved** from the
+kit's rule values (`sg13g2_tech_default.json`) and the choices in `template.txt`, never typed in.
+A rule forced to an impossible value makes that solve `unsat` and names the rules in conflict.
+
+| item | value | from |
+|---|---|---|
+| row height | 4.62 um = 11 Metal1 tracks of 0.42 | `row_tracks` (template), Metal1 PITCH (kit tech LEF) |
+| site | JbSite 0.48 x 4.62, SYMMETRY Y | CoreSite width (kit LEF) |
+| VSS / VDD | Metal1 rails 0.30 wide centred on the row edges | `rail_width` (not wide metal for M1.e) |
+| NWell ring strip | centred on the VSS edge, +-0.425 um | NW.a, nmosi.d; widened by the solver to lower the NMOS |
+| nBuLay | whole cell, from -0.425 to H+0.425 (under ring, hole and PMOS well) | nmosi.b |
+| NMOS Activ | 0.815 .. up to 1.615 (bottom-aligned) | nmosi.b (1.24 from nBuLay edge), nmosi.c |
+| channel tracks | 1.835, 2.225, 2.615 (Metal1, in-cell routing, poly contacts) | Cnt.e, Gat.d, M1.b, M1.c1 |
+| NWell / pSD edge | 2.005 (one edge for both) | nmosi.c, pSD.j, NW.c, pSD.i |
+| PMOS Activ | up to 2.915 .. 4.165 (top-aligned) | pSD.i, pSD.b at the VDD edge |
+| pSD top | H - 0.155 (never meets a mirrored row's pSD at a corner) | pSD.b |
+| VBN Metal2 stripe | centre 0.475, 0.20 wide | V1.c1, M1.b (Via1 landing clear of VSS) |
+| VNW Metal2 stripe | centre 4.145, 0.20 wide | same, below VDD |
+| column step | 0.34 um gate-to-contact; cell edge to first column 0.33 | Cnt.f, M1.b (poly pad beside a strap), pSD.c |
+| endcap | 1.44 um (3 sites) | nmosi.b from the endcap's outer edge |
+
+## Isolation
+
+Each row's p-well is a hole in one NWell polygon: the ring strip under VSS (shared by the
+mirrored row below), the PMOS well above, and the endcaps' vertical strips at both row ends.
+nBuLay covers the whole row, so the kit's LVS derives the hole as `iso_pwell` and every NMOS
+body is its own net, tied to **VBN** only through the tap cell's ptap. The PMOS well, the ring and
+nBuLay are **VNW**, tied through the tap cell's ntap. Removing nBuLay, or cutting the ring, joins
+the NMOS body to the substrate: the sign-off tests show LVS failing (`SUB|VBN`) and DRC flagging NW.b.
+
+## Tap policy
+
+- Logic and fill cells are tapless; they carry the rails, both bias stripes and all wells by abutment.
+- `jb_tap` (2 sites): ptap (VBN) in the isolated p-well, ntap (VNW) in the NWell, each with a
+  Via1 up to its stripe. Place one at most every `tap_pitch` = 20 um (LU.b asks every N+ Activ to
+  be within 20 um of a pSD tie; the layout rules recommend one p-well contact per 50 um^2 of
+  isolated p-well, about 22 um of our row). Rows also start and end with a tap.
+- `jb_endcap` closes the ring at each row end (the right end uses it mirrored, MY).
+- The p-substrate below nBuLay needs a tie at block level (the sign-off wrapper has one, labelled
+  SUB); no row cell ties the substrate.
+- Bias stripes are LEF pins: `USE GROUND`/`POWER` with `SHAPE ABUTMENT` on logic cells and
+  `USE SIGNAL` on the tap (OpenROAD refuses signal nets on power pins, DRT-0307).
+
+## Limits of this template (known)
+
+- Uniform gate pitch of 0.68 um (the column step) keeps a poly-contact pad and a neighbouring
+  drain strap apart on Metal1; it costs width against the kit (our INV X2 is 5 sites).
+- Three channel tracks; a cell that needs more is reported `unsat` by the router (`channel_tracks`).
+- Single-finger widths up to 0.80 um (NMOS) and 1.25 um (PMOS); wider devices use fingers.

@@ -9,9 +9,9 @@ JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 JETBIAS := target/release/jetbias
 VENV := build/venv
 
-.PHONY: all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools
+.PHONY: report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools
 
-all: signoff
+all: signoff report
 
 check-tools:
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no ihp-sg13g2 under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
@@ -49,3 +49,17 @@ test: check-tools $(JETBIAS) venv
 
 clean:
 	rm -rf build target
+
+# Short committed report: the sign-off table and the generator's solve times.
+report: signoff
+	@mkdir -p reports
+	@{ echo "# Sign-off of the row cells"; echo; \
+	   echo "Kit DRC: run_drc.py --no_density, full deck (extra rules on). Kit LVS: run_lvs.py --run_mode=deep, strict ports."; \
+	   echo "Each cell in its wrapper row (endcap, tap, cell, tap, endcap; device-free cells beside an inverter);"; \
+	   echo "the array places every cell beside every other in R0/MX rows, half mirrored (MY)."; echo; \
+	   grep -E "^\|" build/signoff.txt; echo; grep -E "^sign-off" build/signoff.txt; echo; \
+	   echo "## Area beside the kit's cells"; echo; \
+	   echo "Our row is 4.62 um (11 tracks) against the kit's 3.78 um: the isolated p-well (nBuLay 1.24 um around the NMOS, the ring strip) costs 22 % height before any width."; echo; \
+	   python3 klayout/area_compare.py lib/jetbias.lef; echo; \
+	   echo "## Generator solve times (make bench)"; echo; echo '```'; $(JETBIAS) bench; echo '```'; } > reports/signoff.md
+	@cat reports/signoff.md

@@ -165,14 +165,37 @@ impl Ctx<'_> {
         let wp = |ui: usize| t.units[ui].p.as_ref().map(|f| f.w).unwrap_or(0);
         let max_wn = t.units.iter().filter_map(|u| u.n.as_ref().map(|f| f.w)).max().unwrap_or(0);
         let max_wp = t.units.iter().filter_map(|u| u.p.as_ref().map(|f| f.w)).max().unwrap_or(0);
-        // Activ runs
-        for &(a, b) in &c.runs_n {
-            l.add(ACTIV, Rect::new(x(a) - act_half, d.y_nb, x(b) + act_half, d.y_nb + max_wn));
+        // Activ: one rectangle per device (its own width; NMOS bottom-aligned,
+        // PMOS top-aligned), bridged across a break where a run continues.
+        // Each diffusion column's contacts fit the narrowest device touching it.
+        let mut col_w_n: Vec<Nm> = vec![Nm::MAX; c.n_cols];
+        let mut col_w_p: Vec<Nm> = vec![Nm::MAX; c.n_cols];
+        for &(gcol, ui) in &c.gates {
+            let (lc, rc) = (gcol - 1, gcol + 1);
+            for (row, w) in [(Kind::N, wn(ui)), (Kind::P, wp(ui))] {
+                if w == 0 {
+                    continue;
+                }
+                let (y0, y1) = if row == Kind::N { (d.y_nb, d.y_nb + w) } else { (d.y_pt - w, d.y_pt) };
+                l.add(ACTIV, Rect::new(x(lc) - act_half, y0, x(rc) + act_half, y1));
+                let cw = if row == Kind::N { &mut col_w_n } else { &mut col_w_p };
+                cw[lc] = cw[lc].min(w);
+                cw[rc] = cw[rc].min(w);
+            }
         }
-        for &(a, b) in &c.runs_p {
-            l.add(ACTIV, Rect::new(x(a) - act_half, d.y_pt - max_wp, x(b) + act_half, d.y_pt));
+        for (row, runs) in [(Kind::N, &c.runs_n), (Kind::P, &c.runs_p)] {
+            let cw = if row == Kind::N { &col_w_n } else { &col_w_p };
+            for &(a, b) in runs.iter() {
+                for col in a..b {
+                    // an empty column inside a run: bridge it
+                    if cw[col] == Nm::MAX && !c.gates.iter().any(|g| g.0 == col) && col > a {
+                        let w = cw[col - 1].min(cw[col + 1]);
+                        let (y0, y1) = if row == Kind::N { (d.y_nb, d.y_nb + w) } else { (d.y_pt - w, d.y_pt) };
+                        l.add(ACTIV, Rect::new(x(col - 1), y0, x(col + 1), y1));
+                    }
+                }
+            }
         }
-        let _ = (wn, wp);
         // Gates
         let ga = self.nm("Gat_a") / 2;
         let gc = self.nm("Gat_c");
@@ -183,8 +206,10 @@ impl Ctx<'_> {
         for &(col, ui) in &c.gates {
             let gx = x(col);
             let u = &t.units[ui];
-            let y0 = if u.n.is_some() { d.y_nb - gc } else { y_p_bot - gc };
-            let y1 = if u.p.is_some() { d.y_pt + gc } else { y_n_top + gc };
+            // A gate of one row only reaches into the channel as far as its track.
+            let ty = rt.track[u.gate()].map(|k| d.tracks[k]).unwrap_or(y_n_top);
+            let y0 = if u.n.is_some() { d.y_nb - gc } else { (y_p_bot - gc).min(ty - ga) };
+            let y1 = if u.p.is_some() { d.y_pt + gc } else { (y_n_top + gc).max(ty + ga) };
             l.add(GATPOLY, Rect::new(gx - ga, y0, gx + ga, y1));
         }
         for (net, pads) in rt.pads.iter().enumerate() {
@@ -202,12 +227,15 @@ impl Ctx<'_> {
             }
         }
         // Diffusion contacts, straps, stubs
-        let cn = self.contacts_in(d.y_nb, y_n_top);
-        let cp = self.contacts_in(y_p_bot, d.y_pt);
         for &(col, nn, pn) in &c.diffs {
             let cx = x(col);
+            let cn = if col_w_n[col] < Nm::MAX { self.contacts_in(d.y_nb, d.y_nb + col_w_n[col]) } else { vec![] };
+            let cp = if col_w_p[col] < Nm::MAX { self.contacts_in(d.y_pt - col_w_p[col], d.y_pt) } else { vec![] };
             for (row, net, cs) in [(Kind::N, nn, &cn), (Kind::P, pn, &cp)] {
                 let Some(net) = net else { continue };
+                if rt.internal.contains(&(col, row)) {
+                    continue;
+                }
                 for &cy in cs.iter() {
                     l.add(CONT, Rect::centered(cx, cy, cnt, cnt));
                 }

@@ -62,7 +62,8 @@ pub fn place(t: &Topology, backend: Backend) -> Result<Placement, SolveError> {
                                 }
                             }
                         }
-                        _ => m.or(&[x[a][s].not(), x[b][s + 1].not(), sh[s].not()], &[]),
+                        // A row absent on either side puts no condition on sharing.
+                        _ => {}
                     }
                 }
             }
@@ -118,46 +119,55 @@ pub struct Columns {
 
 pub fn columns(t: &Topology, p: &Placement) -> Columns {
     let mut gates = vec![];
-    let mut diffs = vec![];
-    let mut runs_n = vec![];
-    let mut runs_p = vec![];
+    // per slot: (left col, right col)
     let mut cur = 0usize;
-    let mut run_start_n = 0usize;
-    let mut run_start_p = 0usize;
     let u = p.order.len();
-    for (s, &ui) in p.order.iter().enumerate() {
-        let unit = &t.units[ui];
-        let (ln, rn) = unit.n.as_ref().map(|f| ends(f, p.flip_n[ui])).map(|(a, b)| (Some(a), Some(b))).unwrap_or((None, None));
-        let (lp, rp) = unit.p.as_ref().map(|f| ends(f, p.flip_p[ui])).map(|(a, b)| (Some(a), Some(b))).unwrap_or((None, None));
-        if s == 0 || !p.shared[s - 1] {
-            diffs.push((cur, ln, lp));
-        }
-        gates.push((cur + 1, ui));
-        diffs.push((cur + 2, rn, rp));
+    let mut lr = vec![];
+    for s in 0..u {
+        lr.push((cur, cur + 2));
+        gates.push((cur + 1, p.order[s]));
         if s + 1 < u {
-            if p.shared[s] {
-                cur += 2;
-            } else {
-                // Break: the next unit's left diffusion two columns further on.
-                let next = &t.units[p.order[s + 1]];
-                let nl = next.n.as_ref().map(|f| ends(f, p.flip_n[p.order[s + 1]]).0);
-                let pl = next.p.as_ref().map(|f| ends(f, p.flip_p[p.order[s + 1]]).0);
-                if nl != rn || rn.is_none() {
-                    runs_n.push((run_start_n, cur + 2));
-                    run_start_n = cur + 4;
-                }
-                if pl != rp || rp.is_none() {
-                    runs_p.push((run_start_p, cur + 2));
-                    run_start_p = cur + 4;
-                }
-                cur += 4;
-            }
-        } else {
-            runs_n.push((run_start_n, cur + 2));
-            runs_p.push((run_start_p, cur + 2));
+            cur += if p.shared[s] { 2 } else { 4 };
         }
     }
-    Columns { n_cols: cur + 3, gates, diffs, runs_n, runs_p }
+    let n_cols = cur + 3;
+    // Diffusion segments per row, merged where they touch or where the same
+    // net faces itself across a break (the other row's break).
+    let mut diff_n: Vec<Option<usize>> = vec![None; n_cols];
+    let mut diff_p: Vec<Option<usize>> = vec![None; n_cols];
+    let mut runs = [vec![], vec![]];
+    for (ri, row) in [Kind::N, Kind::P].into_iter().enumerate() {
+        let mut open: Option<(usize, usize, usize)> = None; // (start col, end col, right net)
+        for s in 0..u {
+            let ui = p.order[s];
+            let f = if row == Kind::N { &t.units[ui].n } else { &t.units[ui].p };
+            let Some(f) = f else {
+                if let Some((a, b, _)) = open.take() {
+                    runs[ri].push((a, b));
+                }
+                continue;
+            };
+            let (l, r) = ends(f, if row == Kind::N { p.flip_n[ui] } else { p.flip_p[ui] });
+            let (lc, rc) = lr[s];
+            let diff = if row == Kind::N { &mut diff_n } else { &mut diff_p };
+            diff[lc] = Some(l);
+            diff[rc] = Some(r);
+            open = match open {
+                Some((a, b, net)) if (b == lc || b + 2 == lc) && net == l => Some((a, rc, r)),
+                Some((a, b, _)) => {
+                    runs[ri].push((a, b));
+                    Some((lc, rc, r))
+                }
+                None => Some((lc, rc, r)),
+            };
+        }
+        if let Some((a, b, _)) = open {
+            runs[ri].push((a, b));
+        }
+    }
+    let diffs = (0..n_cols).filter(|&c| diff_n[c].is_some() || diff_p[c].is_some()).map(|c| (c, diff_n[c], diff_p[c])).collect();
+    let [runs_n, runs_p] = runs;
+    Columns { n_cols, gates, diffs, runs_n, runs_p }
 }
 
 /// Channel routing result: track per routed net (and whether it is a
@@ -173,6 +183,9 @@ pub struct Routing {
     pub poly_bar: Vec<Option<(usize, usize)>>,
     pub stubs_n: Vec<(usize, usize)>,
     pub stubs_p: Vec<(usize, usize)>,
+    /// Diffusion columns left uncontacted: a series node shared by exactly
+    /// its two devices, no other terminal, not a pin. (column, row)
+    pub internal: Vec<(usize, Kind)>,
     pub solve_ms: f64,
 }
 
@@ -183,7 +196,40 @@ pub fn route(t: &Topology, c: &Columns, n_tracks: usize, backend: Backend) -> Re
     let mut stubs_p = vec![];
     let mut gate_cols: Vec<Vec<usize>> = vec![vec![]; nn];
     let mut cols: Vec<Vec<usize>> = vec![vec![]; nn];
+    // terminal counts per net
+    let mut sd = vec![0usize; nn];
+    let mut gt = vec![0usize; nn];
+    for u in &t.units {
+        for f in [&u.n, &u.p].into_iter().flatten() {
+            sd[f.s] += 1;
+            sd[f.d] += 1;
+            gt[f.g] += 1;
+        }
+    }
+    let mut seen = vec![0usize; nn];
+    for &(_, n, p) in &c.diffs {
+        for x in [n, p].into_iter().flatten() {
+            seen[x] += 1;
+        }
+    }
+    let is_pin = |n: usize| t.pins.iter().any(|(p, _)| *p == n);
+    let internal_net = |n: usize| !rail(n) && !is_pin(n) && sd[n] == 2 && gt[n] == 0 && seen[n] == 1;
+    let mut internal = vec![];
     for &(col, n, p) in &c.diffs {
+        let n = match n {
+            Some(x) if internal_net(x) => {
+                internal.push((col, Kind::N));
+                None
+            }
+            o => o,
+        };
+        let p = match p {
+            Some(x) if internal_net(x) => {
+                internal.push((col, Kind::P));
+                None
+            }
+            o => o,
+        };
         if let Some(n) = n {
             if n == VDD {
                 return Err(SolveError::Tool("VDD on an NMOS diffusion is not supported by this template".into()));
@@ -307,5 +353,5 @@ pub fn route(t: &Topology, c: &Columns, n_tracks: usize, backend: Backend) -> Re
             }
         }
     }
-    Ok(Routing { track, two_track: two, span, pads, poly_bar, stubs_n, stubs_p, solve_ms: sol.time.as_secs_f64() * 1e3 })
+    Ok(Routing { track, two_track: two, span, pads, poly_bar, stubs_n, stubs_p, internal, solve_ms: sol.time.as_secs_f64() * 1e3 })
 }

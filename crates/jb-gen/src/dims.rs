@@ -38,6 +38,9 @@ pub struct Dims {
     pub vnw_y: Nm,
     /// Column step: gate centre to diffusion-contact centre.
     pub gx: Nm,
+    /// Column step for cells that route on Metal2: a Via1 landing beside a
+    /// neighbouring column's Metal1.
+    pub gx_via: Nm,
     /// Cell edge to the first column.
     pub ex: Nm,
     /// Endcap width (whole sites).
@@ -88,6 +91,7 @@ pub fn solve_dims(kit: &Kit, r: &Rules, t: &Template, backend: Backend) -> std::
     let vnw = b.var("vnw_y", big);
     let gx = b.var("gx", big);
     let ex = b.var("ex", big);
+    let gxv = b.var("gx_via", big);
     let ecs = b.m.int("endcap_sites", 1, 20);
     let hv = b.m.int("h", h / grid, h / grid);
     let g_row = b.m.guard("row_tracks");
@@ -153,6 +157,9 @@ pub fn solve_dims(kit: &Kit, r: &Rules, t: &Template, backend: Backend) -> std::
     b.ge(&[(2, gx)], &[("Cnt_a", 1), ("Cnt_c", 2), ("Act_b", 1)], 0, &[]);
     b.ge(&[(1, gx)], &[("Act_c", 1)], r.nm("Gat_a") / 2 - cnt_h - r.nm("Cnt_c"), &["Gat_a", "Cnt_a", "Cnt_c"]);
     b.ge(&[(2, gx)], &[("Gat_b", 1)], poly_pad_half + r.nm("Gat_a") / 2, &["Cnt_d", "Gat_a"]);
+    // Column step with Via1: landing (V1.a + 2 V1.c wide) beside a strap.
+    b.ge(&[(1, gxv), (-1, gx)], &[], 0, &[]);
+    b.ge(&[(1, gxv)], &[("M1_b", 1), ("V1_c", 1)], r.nm("V1_a") / 2 + strap_half, &["V1_a", "M1_a"]);
     // Edge to first column.
     b.ge(&[(2, ex)], &[("Act_b", 1)], 2 * (cnt_h + r.nm("Cnt_c")), &["Cnt_a", "Cnt_c"]);
     b.ge(&[(1, ex)], &[("pSD_c", 1)], cnt_h + r.nm("Cnt_c"), &["Cnt_a", "Cnt_c"]);
@@ -170,7 +177,7 @@ pub fn solve_dims(kit: &Kit, r: &Rules, t: &Template, backend: Backend) -> std::
     // Objective: the tightest cross-section, channel low, column step small.
     // Column step and edge first (they set every cell's width), then endcap
     // sites, then each coordinate pushed to its own bound.
-    let mut obj: Vec<(i64, Var)> = vec![(1_000_000, gx), (1_000_000, ex), (10_000, ecs), (2, y_nb), (1, nw_half), (1, p_edge), (1, vbn), (-1, vnw), (-1, y_pb)];
+    let mut obj: Vec<(i64, Var)> = vec![(1_000_000, gx), (1_000_000, ex), (1_000, gxv), (10_000, ecs), (2, y_nb), (1, nw_half), (1, p_edge), (1, vbn), (-1, vnw), (-1, y_pb)];
     for v in &tr {
         obj.push((1, *v));
     }
@@ -193,6 +200,7 @@ pub fn solve_dims(kit: &Kit, r: &Rules, t: &Template, backend: Backend) -> std::
         vbn_y: g(vbn),
         vnw_y: g(vnw),
         gx: g(gx),
+        gx_via: g(gxv),
         ex: g(ex),
         endcap_w: s.val(ecs) * kit.site_width,
     })

@@ -37,7 +37,16 @@ impl Rules {
     pub fn from_kit(kit: &Kit) -> Result<Rules> {
         let p = kit.root.join("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json");
         let text = std::fs::read_to_string(&p).map_err(|e| GenError(format!("cannot read kit rules {}: {e}", p.display())))?;
-        Rules::from_json(&text, p)
+        let mut r = Rules::from_json(&text, p)?;
+        // Rules the JSON does not hold but the kit's maximal deck does, as a
+        // literal in the check: read that literal (never retyped here).
+        let deck = kit.root.join("libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc");
+        let dt = std::fs::read_to_string(&deck).map_err(|e| GenError(format!("cannot read {}: {e}", deck.display())))?;
+        for (name, deck_rule) in DECK_ONLY_RULES {
+            let v = deck_literal(&dt, deck_rule).ok_or_else(|| GenError(format!("{}: no value for {deck_rule}", deck.display())))?;
+            r.values.insert(name.to_string(), v);
+        }
+        Ok(r)
     }
     pub fn from_json(text: &str, source: PathBuf) -> Result<Rules> {
         let v: serde_json::Value = serde_json::from_str(text).map_err(|e| GenError(format!("kit rules {}: {e}", source.display())))?;
@@ -80,6 +89,19 @@ impl Rules {
     pub fn is_empty(&self) -> bool {
         self.values.is_empty()
     }
+}
+
+/// (our name, the deck's rule) for rules absent from the rule JSON.
+pub const DECK_ONLY_RULES: &[(&str, &str)] = &[("Mn_c1", "M2.c1")];
+
+/// The `< X.um` literal of the check whose output is `rule` in a KLayout deck.
+fn deck_literal(deck: &str, rule: &str) -> Option<f64> {
+    let at = deck.find(&format!(".output(\"{rule}\""))?;
+    let before = &deck[..at];
+    let lt = before.rfind("< ")?;
+    let rest = &before[lt + 2..];
+    let end = rest.find(".um")?;
+    rest[..end].trim().parse().ok()
 }
 
 /// Location of the kit and the numbers taken from its LEF files.

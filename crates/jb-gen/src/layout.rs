@@ -3,7 +3,7 @@
 
 use crate::dims::Dims;
 use crate::kit::{Nm, Rules, Template};
-use crate::place::{Columns, Placement, Routing};
+use crate::place::{Columns, PadStyle, Placement, Routing};
 use crate::topo::{Dir, Kind, Role, Topology, VBN, VDD, VNW, VSS};
 
 #[derive(Copy, Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
@@ -150,7 +150,8 @@ impl Ctx<'_> {
     pub fn logic(&self, t: &Topology, p: &Placement, c: &Columns, rt: &Routing) -> Layout {
         let d = self.d;
         let mut l = Layout { name: t.name.clone(), height: d.h, lef_class: t.lef_class.to_string(), ..Default::default() };
-        let x = |col: usize| d.ex + col as Nm * d.gx;
+        let step = if rt.metal2 { d.gx_via } else { d.gx };
+        let x = |col: usize| d.ex + col as Nm * step;
         let last = c.n_cols - 1;
         let w = ceil_to(x(last) + d.ex, d.site);
         l.width = w;
@@ -222,8 +223,16 @@ impl Ctx<'_> {
                 let gx = x(col);
                 l.add(GATPOLY, Rect::centered(gx, ty, pp, pp));
                 l.add(CONT, Rect::centered(gx, ty, cnt, cnt));
-                let top = if rt.two_track[net] { d.tracks[tr + 1] } else { ty };
-                net_m1[net].push(Rect::new(gx - cnt - self.nm("M1_c"), ty - cnt - m1e, gx + cnt + self.nm("M1_c"), top + cnt + m1e));
+                match rt.style[net] {
+                    PadStyle::Wide => {
+                        let (a, b) = rt.span[net].unwrap();
+                        net_m1[net].push(Rect::new(x(a) - m1h, ty - m1h, x(b) + m1h, ty + m1h));
+                    }
+                    st => {
+                        let top = if st == PadStyle::Tall { d.tracks[tr + 1] } else { ty };
+                        net_m1[net].push(Rect::new(gx - cnt - self.nm("M1_c"), ty - cnt - m1e, gx + cnt + self.nm("M1_c"), top + cnt + m1e));
+                    }
+                }
             }
         }
         // Diffusion contacts, straps, stubs
@@ -263,7 +272,23 @@ impl Ctx<'_> {
         // Channel wires
         for (n, sp) in rt.span.iter().enumerate() {
             if let (Some((a, b)), Some(tr)) = (sp, rt.track[n]) {
-                if a != b {
+                if rt.style[n] == PadStyle::Metal2 {
+                    let ty = d.tracks[tr];
+                    let v = self.nm("V1_a") / 2;
+                    let e = v + self.nm("Mn_c1");
+                    let m2h = self.nm("Mn_a") / 2;
+                    let m2 = Rect::new(x(*a) - e, ty - m2h, x(*b) + e, ty + m2h);
+                    l.add(METAL2, m2);
+                    l.obs.push((METAL2, m2));
+                    let mut tcols: Vec<usize> = rt.stubs_n.iter().chain(rt.stubs_p.iter()).filter(|s| s.1 == n).map(|s| s.0).collect();
+                    tcols.extend(rt.pads[n].iter().copied());
+                    tcols.sort();
+                    tcols.dedup();
+                    for col in tcols {
+                        let land = self.via1(&mut l, x(col), ty);
+                        net_m1[n].push(land);
+                    }
+                } else if a != b {
                     let ty = d.tracks[tr];
                     net_m1[n].push(Rect::new(x(*a) - m1h, ty - m1h, x(*b) + m1h, ty + m1h));
                 }

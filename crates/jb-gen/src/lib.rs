@@ -64,10 +64,37 @@ impl Generator {
         let t = topo::build(&name, &family, &p, &self.limits())?;
         let ctx = layout::Ctx { d: &self.dims, r: &self.rules, t: &self.template };
         let (layout, place_ms, route_ms) = if t.role == topo::Role::Logic {
-            let pl = place::place(&t, self.backend).map_err(|e| GenError(format!("{name}: placement {e}")))?;
-            let cols = place::columns(&t, &pl);
-            let rt = place::route(&t, &cols, self.template.channel_tracks, self.backend).map_err(|e| GenError(format!("{name}: routing {e}")))?;
-            (ctx.build(&t, Some((&pl, &cols, &rt))), pl.solve_ms, rt.solve_ms)
+            // Place, route; if the channel cannot take the placement, exclude
+            // that order and place again. First on Metal1 alone at the tight
+            // column step; failing that, with Metal2 wires at the via step.
+            const TRIES: [usize; 2] = [20, 60];
+            let (mut pms, mut rms) = (0.0, 0.0);
+            let mut result = None;
+            let mut last_err = String::new();
+            'phases: for (phase, metal2) in [false, true].into_iter().enumerate() {
+                let mut forbid = vec![];
+                while forbid.len() < TRIES[phase] {
+                    let pl = place::place(&t, self.backend, &forbid).map_err(|e| GenError(format!("{name}: placement {e}")))?;
+                    pms += pl.solve_ms;
+                    let cols = place::columns(&t, &pl);
+                    match place::route(&t, &cols, self.template.channel_tracks, metal2, self.backend) {
+                        Ok(rt) => {
+                            rms += rt.solve_ms;
+                            result = Some(ctx.build(&t, Some((&pl, &cols, &rt))));
+                            break 'phases;
+                        }
+                        Err(jb_solver::SolveError::Unsat { guards }) => {
+                            last_err = format!("unsat: rules in conflict: {}", guards.join(", "));
+                            forbid.push(pl.order.clone());
+                        }
+                        Err(e) => return Err(GenError(format!("{name}: routing {e}"))),
+                    }
+                }
+            }
+            match result {
+                Some(l) => (l, pms, rms),
+                None => return Err(GenError(format!("{name}: routing {last_err} (Metal1 and Metal2, every placement tried up to the limit)"))),
+            }
         } else {
             (ctx.build(&t, None), 0.0, 0.0)
         };

@@ -28,7 +28,8 @@ fn ends(f: &crate::topo::Fet, flip: bool) -> (usize, usize) {
     if flip { (f.d, f.s) } else { (f.s, f.d) }
 }
 
-pub fn place(t: &Topology, backend: Backend) -> Result<Placement, SolveError> {
+/// `forbid`: orders already tried (their routing failed); each is excluded.
+pub fn place(t: &Topology, backend: Backend, forbid: &[Vec<usize>]) -> Result<Placement, SolveError> {
     let u = t.units.len();
     let mut m = Model::new();
     let x: Vec<Vec<Var>> = (0..u).map(|i| (0..u).map(|s| m.bool(format!("x_{i}_{s}"))).collect()).collect();
@@ -69,11 +70,44 @@ pub fn place(t: &Topology, backend: Backend) -> Result<Placement, SolveError> {
             }
         }
     }
+    for f in forbid {
+        let lits: Vec<Lit> = f.iter().enumerate().map(|(s, &ui)| x[ui][s].not()).collect();
+        m.or(&lits, &[]);
+    }
     // Objective: shared boundaries first (width), then fewest changes of gate
     // net between neighbours (fingers of one gate stay together, so their
     // gates can share one poly bar and one contact).
-    let big = 4 * u as i64 + 4;
+    // Wire-length proxy: for each routed net, the span of slots it touches.
+    let nn = t.nets.len();
+    let mut span_terms = vec![];
+    for n in 0..nn {
+        if n == VSS || n == VDD {
+            continue;
+        }
+        let touching: Vec<usize> = (0..u)
+            .filter(|&i| {
+                let un = &t.units[i];
+                [&un.n, &un.p].into_iter().flatten().any(|f| f.g == n || f.s == n || f.d == n)
+            })
+            .collect();
+        if touching.len() < 2 {
+            continue;
+        }
+        let lo = m.int(format!("lo_{n}"), 0, u as i64);
+        let hi = m.int(format!("hi_{n}"), 0, u as i64);
+        for &i in &touching {
+            for s in 0..u {
+                m.le(&[(1, lo)], s as i64, &[x[i][s].lit()]);
+                m.ge(&[(1, hi)], s as i64, &[x[i][s].lit()]);
+            }
+        }
+        span_terms.push((1, hi));
+        span_terms.push((-1, lo));
+    }
+    let big = (4 * u as i64 + 4) * (1 + span_terms.len() as i64 * u as i64);
     m.minimize(&sh.iter().map(|v| (-big, *v)).collect::<Vec<_>>());
+    let wl = 4 * u as i64 + 4;
+    m.minimize(&span_terms.iter().map(|(c, v)| (c * wl, *v)).collect::<Vec<_>>());
     for s in 0..u.saturating_sub(1) {
         let chg = m.bool(format!("chg_{s}"));
         for a in 0..u {
@@ -170,12 +204,25 @@ pub fn columns(t: &Topology, p: &Placement) -> Columns {
     Columns { n_cols, gates, diffs, runs_n, runs_p }
 }
 
+/// How a net's Metal1 sits on its track.
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub enum PadStyle {
+    /// A wire along the track between the net's columns.
+    Plain,
+    /// A gate-only pin: pad over two tracks.
+    Tall,
+    /// A gate-only pin: pad over three columns on one track.
+    Wide,
+    /// The wire on Metal2 above the track; Via1 down at each terminal column.
+    Metal2,
+}
+
 /// Channel routing result: track per routed net (and whether it is a
 /// two-track pad, for a gate-only pin that needs Metal1 area).
 #[derive(Clone, Debug)]
 pub struct Routing {
     pub track: Vec<Option<usize>>,
-    pub two_track: Vec<bool>,
+    pub style: Vec<PadStyle>,
     pub span: Vec<Option<(usize, usize)>>,
     /// Gate columns that carry a poly contact, per net.
     pub pads: Vec<Vec<usize>>,
@@ -186,10 +233,12 @@ pub struct Routing {
     /// Diffusion columns left uncontacted: a series node shared by exactly
     /// its two devices, no other terminal, not a pin. (column, row)
     pub internal: Vec<(usize, Kind)>,
+    pub metal2: bool,
     pub solve_ms: f64,
 }
 
-pub fn route(t: &Topology, c: &Columns, n_tracks: usize, backend: Backend) -> Result<Routing, SolveError> {
+/// `metal2`: whether nets may take a Metal2 wire (the cell then uses the wider via column step).
+pub fn route(t: &Topology, c: &Columns, n_tracks: usize, metal2: bool, backend: Backend) -> Result<Routing, SolveError> {
     let nn = t.nets.len();
     let rail = |n: usize| n == VSS || n == VDD;
     let mut stubs_n = vec![];
@@ -279,64 +328,93 @@ pub fn route(t: &Topology, c: &Columns, n_tracks: usize, backend: Backend) -> Re
     let span: Vec<Option<(usize, usize)>> = (0..nn)
         .map(|n| if cols[n].is_empty() || rail(n) { None } else { Some((*cols[n].iter().min().unwrap(), *cols[n].iter().max().unwrap())) })
         .collect();
-    let two: Vec<bool> = (0..nn).map(|n| !rail(n) && pads[n].len() == 1 && cols[n].len() == 1).collect();
-    // Cells occupied by net n on track tr.
-    let occ = |n: usize, tr: usize| -> Vec<(usize, usize)> {
-        let mut v = vec![];
+    // A gate-only pin (one pad, nothing else) needs Metal1 area: either a
+    // tall pad over two tracks or a wide pad over three columns.
+    let pad_only: Vec<bool> = (0..nn).map(|n| !rail(n) && pads[n].len() == 1 && cols[n].len() == 1).collect();
+    let last_col = c.n_cols - 1;
+    // Candidate (style, track, span, occupied cells) per net.
+    // Occupied cells are (layer, column, track), layer 1 = Metal1, 2 = Metal2.
+    type Cells = Vec<(u8, usize, usize)>;
+    let cand = |n: usize| -> Vec<(PadStyle, usize, (usize, usize), Cells)> {
+        let mut out = vec![];
         let (a, b) = span[n].unwrap();
-        for col in a..=b {
-            v.push((col, tr));
-            if two[n] {
-                v.push((col, tr + 1));
-            }
-        }
-        for &(col, m) in &stubs_n {
-            if m == n {
-                for k in 0..=tr {
-                    v.push((col, k));
+        let styles: Vec<PadStyle> = if pad_only[n] {
+            vec![PadStyle::Tall, PadStyle::Wide]
+        } else if metal2 && b - a >= 2 {
+            vec![PadStyle::Plain, PadStyle::Metal2]
+        } else {
+            vec![PadStyle::Plain]
+        };
+        for st in styles {
+            for tr in 0..n_tracks {
+                if st == PadStyle::Tall && tr + 1 >= n_tracks {
+                    continue;
                 }
-            }
-        }
-        for &(col, m) in &stubs_p {
-            if m == n {
-                for k in tr..n_tracks {
-                    v.push((col, k));
+                let (a, b) = if st == PadStyle::Wide { (a.saturating_sub(1), (b + 1).min(last_col)) } else { (a, b) };
+                let mut v: Cells = vec![];
+                if st == PadStyle::Metal2 {
+                    // Metal2 wire with room for its end caps; Metal1 only at the
+                    // terminal columns, with the Via1 landing's neighbours kept clear.
+                    for col in a..=(b + 1) {
+                        v.push((2, col, tr));
+                    }
+                    for &col in cols[n].iter() {
+                        v.push((1, col, tr));
+                    }
+                } else {
+                    for col in a..=b {
+                        v.push((1, col, tr));
+                        if st == PadStyle::Tall {
+                            v.push((1, col, tr + 1));
+                        }
+                    }
                 }
+                for &(col, m) in &stubs_n {
+                    if m == n {
+                        v.extend((0..=tr).map(|k| (1, col, k)));
+                    }
+                }
+                for &(col, m) in &stubs_p {
+                    if m == n {
+                        v.extend((tr..n_tracks).map(|k| (1, col, k)));
+                    }
+                }
+                out.push((st, tr, (a, b), v));
             }
         }
-        v
+        out
     };
     let mut m = Model::new();
     let g = m.guard("channel_tracks");
-    let mut tv: Vec<Vec<Option<Var>>> = vec![vec![None; n_tracks]; nn];
+    let mut cands: Vec<Vec<(PadStyle, usize, (usize, usize), Cells, Var)>> = vec![vec![]; nn];
     for &n in &routed {
-        let top = if two[n] { n_tracks.saturating_sub(1) } else { n_tracks };
+        let ns = stubs_n.iter().filter(|s| s.1 == n).count() as i64;
+        let ps = stubs_p.iter().filter(|s| s.1 == n).count() as i64;
         let mut lits = vec![];
         let mut terms = vec![];
-        for k in 0..top {
-            let v = m.bool(format!("t_{}_{k}", t.nets[n]));
-            tv[n][k] = Some(v);
+        for (i, (st, tr, sp, occ)) in cand(n).into_iter().enumerate() {
+            let v = m.bool(format!("r_{}_{i}", t.nets[n]));
             lits.push(v.lit());
             terms.push((1, v));
+            // objective: stub length, then prefer tall pads (no extra columns)
+            let cost = 2 * (ns * tr as i64 + ps * (n_tracks - 1 - tr) as i64)
+                + match st {
+                    PadStyle::Wide => 1,
+                    PadStyle::Metal2 => 100,
+                    _ => 0,
+                };
+            m.minimize(&[(cost, v)]);
+            cands[n].push((st, tr, sp, occ, v));
         }
         m.or(&lits, &[g]);
         m.le(&terms, 1, &[]);
-        // stub length objective
-        let ns = stubs_n.iter().filter(|s| s.1 == n).count() as i64;
-        let ps = stubs_p.iter().filter(|s| s.1 == n).count() as i64;
-        let obj: Vec<(i64, Var)> = (0..top).map(|k| (ns * k as i64 + ps * (n_tracks - 1 - k) as i64, tv[n][k].unwrap())).collect();
-        m.minimize(&obj);
     }
     for (i, &a) in routed.iter().enumerate() {
         for &b in &routed[i + 1..] {
-            for ka in 0..n_tracks {
-                for kb in 0..n_tracks {
-                    if let (Some(va), Some(vb)) = (tv[a][ka], tv[b][kb]) {
-                        let oa = occ(a, ka);
-                        let ob = occ(b, kb);
-                        if oa.iter().any(|x| ob.contains(x)) {
-                            m.or(&[va.not(), vb.not()], &[]);
-                        }
+            for ca in &cands[a] {
+                for cb in &cands[b] {
+                    if ca.3.iter().any(|x| cb.3.contains(x)) {
+                        m.or(&[ca.4.not(), cb.4.not()], &[]);
                     }
                 }
             }
@@ -344,14 +422,16 @@ pub fn route(t: &Topology, c: &Columns, n_tracks: usize, backend: Backend) -> Re
     }
     let sol = m.solve(backend)?;
     let mut track = vec![None; nn];
+    let mut style = vec![PadStyle::Plain; nn];
+    let mut span = span;
     for &n in &routed {
-        for k in 0..n_tracks {
-            if let Some(v) = tv[n][k] {
-                if sol.bool(v) {
-                    track[n] = Some(k);
-                }
+        for (st, tr, sp, _, v) in &cands[n] {
+            if sol.bool(*v) {
+                track[n] = Some(*tr);
+                style[n] = *st;
+                span[n] = Some(*sp);
             }
         }
     }
-    Ok(Routing { track, two_track: two, span, pads, poly_bar, stubs_n, stubs_p, internal, solve_ms: sol.time.as_secs_f64() * 1e3 })
+    Ok(Routing { track, style, span, pads, poly_bar, stubs_n, stubs_p, internal, metal2, solve_ms: sol.time.as_secs_f64() * 1e3 })
 }

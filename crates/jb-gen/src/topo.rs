@@ -104,6 +104,17 @@ pub fn family_params(family: &str) -> Option<&'static [(&'static str, &'static s
             ("wp", "1.10", "PMOS finger width, um"),
         ],
         "tiehi" | "tielo" => &[("wn", "0.50", "NMOS width, um"), ("wp", "0.50", "PMOS width, um")],
+        "etspc_n" | "etspc_p" => &[
+            ("wck", "0.80", "clocked device width, um"),
+            ("nfck", "1", "clocked device fingers"),
+            ("wd", "0.50", "data device width, um"),
+        ],
+        "tspc_lh" | "tspc_ll" | "dff" => &[
+            ("wck", "0.60", "clocked device width, um"),
+            ("nfck", "1", "clocked device fingers"),
+            ("wn", "0.60", "data NMOS width, um"),
+            ("wp", "0.80", "data PMOS width, um"),
+        ],
         "tap" => &[("sites", "2", "width in sites")],
         "endcap" => &[],
         "fill" => &[("sites", "1", "width in sites")],
@@ -121,6 +132,10 @@ pub fn library() -> Vec<(&'static str, &'static str, &'static [(&'static str, &'
         ("jb_buf_x8", "buf", &[("nf1", "2"), ("nf2", "8")]),
         ("jb_tiehi", "tiehi", &[]),
         ("jb_tielo", "tielo", &[]),
+        ("jb_etspc_n", "etspc_n", &[]),
+        ("jb_etspc_p", "etspc_p", &[]),
+        ("jb_tspc_lh", "tspc_lh", &[]),
+        ("jb_tspc_ll", "tspc_ll", &[]),
         ("jb_tap", "tap", &[]),
         ("jb_endcap", "endcap", &[]),
         ("jb_fill_x1", "fill", &[("sites", "1")]),
@@ -203,6 +218,34 @@ fn inv_unit(tb: &mut Tb, name: &str, a: usize, y: usize, wn: Nm, wp: Nm) -> Unit
     }
 }
 
+fn one(f: Fet) -> Unit {
+    if f.kind == Kind::N { Unit { n: Some(f), p: None } } else { Unit { n: None, p: Some(f) } }
+}
+
+/// TSPC latch, two stages. High-active (N-C2MOS): X = D' through a data PMOS
+/// and a clocked-NMOS/data-NMOS stack, Q = X' the same way; transparent while
+/// CK is high, holding while it is low. Low-active: the dual, with clocked PMOS.
+#[allow(clippy::too_many_arguments)]
+fn tspc_latch(tb: &mut Tb, units: &mut Vec<Unit>, tag: &str, high: bool, d: usize, ck: usize, q: usize, wck: Nm, nfck: i64, wn: Nm, wp: Nm) {
+    let x = tb.net(&format!("X{tag}"));
+    for (stage, inp, out) in [(1, d, x), (2, x, q)] {
+        let m = tb.net(&format!("m{tag}{stage}"));
+        if high {
+            // PMOS(in) VDD->out ; NMOS(CK) out->m ; NMOS(in) m->VSS
+            units.push(Unit { n: Some(Fet { name: format!("MN{tag}{stage}D"), kind: Kind::N, g: inp, s: VSS, d: m, w: wn }), p: Some(Fet { name: format!("MP{tag}{stage}D"), kind: Kind::P, g: inp, s: VDD, d: out, w: wp }) });
+            for i in 0..nfck {
+                units.push(one(Fet { name: format!("MN{tag}{stage}CK{i}"), kind: Kind::N, g: ck, s: m, d: out, w: wck }));
+            }
+        } else {
+            // PMOS(in) VDD->m ; PMOS(CK) m->out ; NMOS(in) out->VSS
+            units.push(Unit { n: Some(Fet { name: format!("MN{tag}{stage}D"), kind: Kind::N, g: inp, s: VSS, d: out, w: wn }), p: Some(Fet { name: format!("MP{tag}{stage}D"), kind: Kind::P, g: inp, s: VDD, d: m, w: wp }) });
+            for i in 0..nfck {
+                units.push(one(Fet { name: format!("MP{tag}{stage}CK{i}"), kind: Kind::P, g: ck, s: m, d: out, w: wck }));
+            }
+        }
+    }
+}
+
 pub fn build(name: &str, family: &str, p: &Params, lim: &WLimits) -> Result<Topology> {
     let mut tb = Tb::new();
     let mut t = Topology { name: name.into(), role: Role::Logic, nets: vec![], pins: vec![], units: vec![], sites: 0, lef_class: "CORE" };
@@ -258,6 +301,44 @@ pub fn build(name: &str, family: &str, p: &Params, lim: &WLimits) -> Result<Topo
             });
             t.pins = vec![(lo, Dir::Output)];
             t.lef_class = "CORE TIELOW";
+        }
+        "etspc_n" | "etspc_p" => {
+            // ETSPC stage: one data device and one clocked device (fingers in parallel).
+            // n-stage: data PMOS pull-up, clocked NMOS pull-down; p-stage: the dual.
+            let wck = p.len("wck", lim.min, if family == "etspc_n" { lim.wn_max } else { lim.wp_max }, lim.grid)?;
+            let nfck = p.int("nfck", 1, 8)?;
+            let wd = p.len("wd", lim.min, if family == "etspc_n" { lim.wp_max } else { lim.wn_max }, lim.grid)?;
+            let dn = tb.net("D");
+            let ck = tb.net("CK");
+            let y = tb.net("Y");
+            let n = family == "etspc_n";
+            let (dk, ckk) = if n { (Kind::P, Kind::N) } else { (Kind::N, Kind::P) };
+            let rail = |k: Kind| if k == Kind::N { VSS } else { VDD };
+            t.units.push(one(Fet { name: "MD0".into(), kind: dk, g: dn, s: rail(dk), d: y, w: wd }));
+            for i in 0..nfck {
+                t.units.push(one(Fet { name: format!("MCK{i}"), kind: ckk, g: ck, s: rail(ckk), d: y, w: wck }));
+            }
+            t.pins = vec![(dn, Dir::Input), (ck, Dir::Input), (y, Dir::Output)];
+        }
+        "tspc_lh" | "tspc_ll" | "dff" => {
+            let wck = p.len("wck", lim.min, lim.wn_max.min(lim.wp_max), lim.grid)?;
+            let nfck = p.int("nfck", 1, 8)?;
+            let wn = p.len("wn", lim.min, lim.wn_max, lim.grid)?;
+            let wp = p.len("wp", lim.min, lim.wp_max, lim.grid)?;
+            let dn = tb.net("D");
+            let ck = tb.net("CK");
+            let q = tb.net("Q");
+            match family {
+                "tspc_lh" => tspc_latch(&mut tb, &mut t.units, "", true, dn, ck, q, wck, nfck, wn, wp),
+                "tspc_ll" => tspc_latch(&mut tb, &mut t.units, "", false, dn, ck, q, wck, nfck, wn, wp),
+                _ => {
+                    // negative-edge: high-active master, low-active slave
+                    let m = tb.net("M");
+                    tspc_latch(&mut tb, &mut t.units, "1", true, dn, ck, m, wck, nfck, wn, wp);
+                    tspc_latch(&mut tb, &mut t.units, "2", false, m, ck, q, wck, nfck, wn, wp);
+                }
+            }
+            t.pins = vec![(dn, Dir::Input), (ck, Dir::Input), (q, Dir::Output)];
         }
         "tap" => {
             t.role = Role::Tap;

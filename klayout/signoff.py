@@ -42,6 +42,7 @@ VIA1 = (19, 0)
 ROW_CELLS = [
     "jb_inv_x1", "jb_inv_x2", "jb_inv_x4", "jb_buf_x2", "jb_buf_x8",
     "jb_tiehi", "jb_tielo", "jb_tap", "jb_fill_x1", "jb_fill_x2", "jb_fill_x4",
+    "jb_etspc_n", "jb_etspc_p", "jb_tspc_lh", "jb_tspc_ll", "jb_dff_neg", "jb_mobius_div2", "jb_imp_latch",
 ]
 ALL_CELLS = ROW_CELLS + ["jb_endcap"]
 
@@ -260,6 +261,8 @@ def build_drc_top(libdir, outdir):
     arr, nrows, ncells = array(ly)
     top.insert(kdb.CellInstArray(arr.cell_index(), kdb.Trans(kdb.Vector(0, y + 6000))))
     regions["(array)"] = kdb.DBox(-4.0, (y + 4000) / 1000, 200.0, (y + 6000 + nrows * h + 4000) / 1000)
+    # flat, so that every violation is reported in the top's coordinates
+    top.flatten(-1, True)
     gds = os.path.join(outdir, "jb_signoff.gds")
     write_one(ly, top, gds)
     return gds, regions, nrows, ncells

@@ -143,7 +143,7 @@ MACRO jb_inv_x4
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.590 2.095 0.750 2.745 ; 
+                RECT 0.590 1.705 0.750 2.355 ; 
         END 
     END A 
     PIN VBN 
@@ -187,11 +187,12 @@ MACRO jb_inv_x4
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
+                RECT 0.250 2.535 0.410 4.085 ; 
+                RECT 0.250 2.535 3.130 2.695 ; 
                 RECT 0.930 0.865 1.090 2.695 ; 
-                RECT 0.930 2.535 1.090 4.085 ; 
-                RECT 0.930 2.535 2.450 2.695 ; 
+                RECT 1.610 2.535 1.770 4.085 ; 
                 RECT 2.290 0.865 2.450 2.695 ; 
-                RECT 2.290 2.535 2.450 4.085 ; 
+                RECT 2.970 2.535 3.130 4.085 ; 
         END 
     END Y 
 END jb_inv_x4 
@@ -275,7 +276,7 @@ MACRO jb_buf_x8
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 6.030 1.705 6.190 2.355 ; 
+                RECT 0.590 2.095 0.750 2.745 ; 
         END 
     END A 
     PIN VBN 
@@ -319,23 +320,23 @@ MACRO jb_buf_x8
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.930 0.865 1.090 2.695 ; 
-                RECT 0.930 2.535 1.090 4.085 ; 
-                RECT 0.930 2.535 5.170 2.695 ; 
                 RECT 2.290 0.865 2.450 2.695 ; 
                 RECT 2.290 2.535 2.450 4.085 ; 
+                RECT 2.290 2.535 6.530 2.695 ; 
                 RECT 3.650 0.865 3.810 2.695 ; 
                 RECT 3.650 2.535 3.810 4.085 ; 
                 RECT 5.010 0.865 5.170 2.695 ; 
                 RECT 5.010 2.535 5.170 4.085 ; 
+                RECT 6.370 0.865 6.530 2.695 ; 
+                RECT 6.370 2.535 6.530 4.085 ; 
         END 
     END X 
     OBS 
         LAYER Metal1 ;
-            RECT 5.350 2.485 5.510 2.745 ; 
-            RECT 5.350 2.535 6.530 2.695 ; 
-            RECT 6.370 0.865 6.530 2.695 ; 
-            RECT 6.370 2.535 6.530 4.085 ; 
+            RECT 0.930 0.865 1.090 2.695 ; 
+            RECT 0.930 2.535 1.090 4.085 ; 
+            RECT 0.930 2.535 2.110 2.695 ; 
+            RECT 1.950 2.485 2.110 2.745 ; 
     END 
 END jb_buf_x8 
 MACRO jb_tiehi
@@ -454,6 +455,581 @@ MACRO jb_tielo
             RECT 0.930 2.535 1.090 4.045 ; 
     END 
 END jb_tielo 
+MACRO jb_etspc_n
+    CLASS CORE  ;
+    FOREIGN jb_etspc_n 0.000 0.000 ;
+    ORIGIN 0.000 0.000 ;
+    SIZE 2.400 BY 4.620 ;
+    SYMMETRY X Y ;
+    SITE JbSite ;
+    PIN CK 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.590 2.095 0.750 2.745 ; 
+        END 
+    END CK 
+    PIN D 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 1.270 1.705 1.430 2.355 ; 
+        END 
+    END D 
+    PIN VBN 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.000 0.375 2.400 0.575 ; 
+        END 
+    END VBN 
+    PIN VDD 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.000 4.470 2.400 4.770 ; 
+        END 
+    END VDD 
+    PIN VNW 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.000 4.045 2.400 4.245 ; 
+        END 
+    END VNW 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.000 -0.150 2.400 0.150 ; 
+        END 
+    END VSS 
+    PIN Y 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.930 0.915 1.090 2.695 ; 
+                RECT 0.930 2.535 1.770 2.695 ; 
+                RECT 1.610 2.535 1.770 4.045 ; 
+        END 
+    END Y 
+END jb_etspc_n 
+MACRO jb_etspc_p
+    CLASS CORE  ;
+    FOREIGN jb_etspc_p 0.000 0.000 ;
+    ORIGIN 0.000 0.000 ;
+    SIZE 2.400 BY 4.620 ;
+    SYMMETRY X Y ;
+    SITE JbSite ;
+    PIN CK 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.590 2.095 0.750 2.745 ; 
+        END 
+    END CK 
+    PIN D 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 1.270 1.705 1.430 2.355 ; 
+        END 
+    END D 
+    PIN VBN 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.000 0.375 2.400 0.575 ; 
+        END 
+    END VBN 
+    PIN VDD 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.000 4.470 2.400 4.770 ; 
+        END 
+    END VDD 
+    PIN VNW 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.000 4.045 2.400 4.245 ; 
+        END 
+    END VNW 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.000 -0.150 2.400 0.150 ; 
+        END 
+    END VSS 
+    PIN Y 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.930 2.535 1.090 4.065 ; 
+                RECT 0.930 2.535 1.770 2.695 ; 
+                RECT 1.610 0.935 1.770 2.695 ; 
+        END 
+    END Y 
+END jb_etspc_p 
+MACRO jb_tspc_lh
+    CLASS CORE  ;
+    FOREIGN jb_tspc_lh 0.000 0.000 ;
+    ORIGIN 0.000 0.000 ;
+    SIZE 3.840 BY 4.620 ;
+    SYMMETRY X Y ;
+    SITE JbSite ;
+    PIN CK 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.590 2.095 0.750 2.355 ; 
+                RECT 0.590 2.145 2.790 2.305 ; 
+                RECT 2.630 2.095 2.790 2.355 ; 
+        END 
+    END CK 
+    PIN D 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 1.610 1.755 2.450 1.915 ; 
+        END 
+    END D 
+    PIN Q 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.250 0.985 0.410 2.695 ; 
+                RECT 0.250 2.535 1.090 2.695 ; 
+                RECT 0.930 2.535 1.090 4.065 ; 
+        END 
+    END Q 
+    PIN VBN 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.000 0.375 3.840 0.575 ; 
+        END 
+    END VBN 
+    PIN VDD 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.000 4.470 3.840 4.770 ; 
+        END 
+    END VDD 
+    PIN VNW 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.000 4.045 3.840 4.245 ; 
+        END 
+    END VNW 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.000 -0.150 3.840 0.150 ; 
+        END 
+    END VSS 
+    OBS 
+        LAYER Metal1 ;
+            RECT 1.270 2.485 1.430 2.745 ; 
+            RECT 1.270 2.535 3.130 2.695 ; 
+            RECT 2.290 2.535 2.450 4.065 ; 
+            RECT 2.970 0.985 3.130 2.695 ; 
+    END 
+END jb_tspc_lh 
+MACRO jb_tspc_ll
+    CLASS CORE  ;
+    FOREIGN jb_tspc_ll 0.000 0.000 ;
+    ORIGIN 0.000 0.000 ;
+    SIZE 3.840 BY 4.620 ;
+    SYMMETRY X Y ;
+    SITE JbSite ;
+    PIN CK 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.590 2.485 0.750 2.745 ; 
+                RECT 0.590 2.535 2.790 2.695 ; 
+                RECT 2.630 2.485 2.790 2.745 ; 
+        END 
+    END CK 
+    PIN D 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 1.610 2.145 2.450 2.305 ; 
+        END 
+    END D 
+    PIN Q 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.250 1.755 0.410 3.995 ; 
+                RECT 0.250 1.755 1.090 1.915 ; 
+                RECT 0.930 0.985 1.090 1.915 ; 
+        END 
+    END Q 
+    PIN VBN 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.000 0.375 3.840 0.575 ; 
+        END 
+    END VBN 
+    PIN VDD 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.000 4.470 3.840 4.770 ; 
+        END 
+    END VDD 
+    PIN VNW 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.000 4.045 3.840 4.245 ; 
+        END 
+    END VNW 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.000 -0.150 3.840 0.150 ; 
+        END 
+    END VSS 
+    OBS 
+        LAYER Metal1 ;
+            RECT 1.270 1.705 1.430 1.965 ; 
+            RECT 1.270 1.755 3.130 1.915 ; 
+            RECT 2.290 0.985 2.450 1.915 ; 
+            RECT 2.970 1.755 3.130 3.995 ; 
+    END 
+END jb_tspc_ll 
+MACRO jb_dff_neg
+    CLASS CORE  ;
+    FOREIGN jb_dff_neg 0.000 0.000 ;
+    ORIGIN 0.000 0.000 ;
+    SIZE 6.720 BY 4.620 ;
+    SYMMETRY X Y ;
+    SITE JbSite ;
+    PIN CK 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.590 2.120 0.880 2.330 ; 
+                RECT 0.655 2.095 0.815 2.745 ; 
+                RECT 2.210 2.120 2.500 2.330 ; 
+                RECT 2.275 2.095 2.435 2.745 ; 
+                RECT 3.830 2.120 4.120 2.330 ; 
+                RECT 3.895 2.095 4.055 2.745 ; 
+                RECT 4.640 2.120 4.930 2.330 ; 
+                RECT 4.705 2.095 4.865 2.745 ; 
+        END 
+    END CK 
+    PIN D 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 5.515 2.095 5.675 2.745 ; 
+        END 
+    END D 
+    PIN QN 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.250 1.755 0.410 3.995 ; 
+                RECT 0.250 1.755 1.220 1.915 ; 
+                RECT 1.060 0.985 1.220 1.915 ; 
+        END 
+    END QN 
+    PIN VBN 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.000 0.375 6.720 0.575 ; 
+        END 
+    END VBN 
+    PIN VDD 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.000 4.470 6.720 4.770 ; 
+        END 
+    END VDD 
+    PIN VNW 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.000 4.045 6.720 4.245 ; 
+        END 
+    END VNW 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.000 -0.150 6.720 0.150 ; 
+        END 
+    END VSS 
+    OBS 
+        LAYER Metal1 ;
+            RECT 1.465 1.705 1.625 1.965 ; 
+            RECT 1.465 1.755 2.840 1.915 ; 
+            RECT 2.680 0.985 2.840 1.915 ; 
+            RECT 2.680 1.755 2.840 4.065 ; 
+            RECT 3.085 1.705 3.245 1.965 ; 
+            RECT 3.085 1.755 6.080 1.915 ; 
+            RECT 4.300 0.985 4.460 1.915 ; 
+            RECT 5.920 1.755 6.080 4.065 ; 
+        LAYER Metal2 ;
+            RECT 0.590 2.125 4.930 2.325 ; 
+    END 
+END jb_dff_neg 
+MACRO jb_mobius_div2
+    CLASS CORE  ;
+    FOREIGN jb_mobius_div2 0.000 0.000 ;
+    ORIGIN 0.000 0.000 ;
+    SIZE 6.720 BY 4.620 ;
+    SYMMETRY X Y ;
+    SITE JbSite ;
+    PIN CK 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 1.400 2.510 1.690 2.720 ; 
+                RECT 1.465 2.095 1.625 2.745 ; 
+                RECT 2.210 2.510 2.500 2.720 ; 
+                RECT 2.275 2.095 2.435 2.745 ; 
+                RECT 3.830 2.510 4.120 2.720 ; 
+                RECT 3.895 2.095 4.055 2.745 ; 
+                RECT 5.450 2.510 5.740 2.720 ; 
+                RECT 5.515 2.095 5.675 2.745 ; 
+        END 
+    END CK 
+    PIN QN 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.590 1.730 0.880 1.940 ; 
+                RECT 0.655 1.705 0.815 2.355 ; 
+                RECT 5.045 1.730 5.335 1.940 ; 
+                RECT 5.110 0.985 5.270 1.915 ; 
+                RECT 5.855 1.730 6.145 1.940 ; 
+                RECT 5.920 1.755 6.080 3.995 ; 
+        END 
+    END QN 
+    PIN VBN 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.000 0.375 6.720 0.575 ; 
+        END 
+    END VBN 
+    PIN VDD 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.000 4.470 6.720 4.770 ; 
+        END 
+    END VDD 
+    PIN VNW 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.000 4.045 6.720 4.245 ; 
+        END 
+    END VNW 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.000 -0.150 6.720 0.150 ; 
+        END 
+    END VSS 
+    OBS 
+        LAYER Metal1 ;
+            RECT 1.060 1.755 1.220 4.065 ; 
+            RECT 1.060 1.755 3.245 1.915 ; 
+            RECT 1.870 0.985 2.030 1.915 ; 
+            RECT 3.085 1.705 3.245 1.965 ; 
+            RECT 3.490 0.985 3.650 1.915 ; 
+            RECT 3.490 1.755 3.650 4.065 ; 
+            RECT 3.490 1.755 4.865 1.915 ; 
+            RECT 4.705 1.705 4.865 1.965 ; 
+        LAYER Metal2 ;
+            RECT 0.590 1.735 6.145 1.935 ; 
+            RECT 1.400 2.515 5.740 2.715 ; 
+    END 
+END jb_mobius_div2 
+MACRO jb_imp_latch
+    CLASS CORE  ;
+    FOREIGN jb_imp_latch 0.000 0.000 ;
+    ORIGIN 0.000 0.000 ;
+    SIZE 8.160 BY 4.620 ;
+    SYMMETRY X Y ;
+    SITE JbSite ;
+    PIN A 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 3.085 2.095 3.245 2.745 ; 
+        END 
+    END A 
+    PIN B 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.655 2.095 0.815 2.745 ; 
+        END 
+    END B 
+    PIN CK 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 3.895 2.095 4.055 2.745 ; 
+        END 
+    END CK 
+    PIN Q 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 7.540 0.985 7.700 2.695 ; 
+                RECT 7.540 2.535 7.700 4.065 ; 
+        END 
+    END Q 
+    PIN VBN 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.000 0.375 8.160 0.575 ; 
+        END 
+    END VBN 
+    PIN VDD 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.000 4.470 8.160 4.770 ; 
+        END 
+    END VDD 
+    PIN VNW 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.000 4.045 8.160 4.245 ; 
+        END 
+    END VNW 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.000 -0.150 8.160 0.150 ; 
+        END 
+    END VSS 
+    OBS 
+        LAYER Metal1 ;
+            RECT 1.060 0.985 1.220 2.305 ; 
+            RECT 1.060 2.145 1.220 4.065 ; 
+            RECT 1.060 2.145 2.435 2.305 ; 
+            RECT 1.805 2.510 2.095 2.720 ; 
+            RECT 1.870 2.535 2.030 4.065 ; 
+            RECT 2.275 2.095 2.435 2.355 ; 
+            RECT 2.615 1.730 2.905 1.940 ; 
+            RECT 2.680 1.755 2.840 4.065 ; 
+            RECT 3.425 1.730 3.715 1.940 ; 
+            RECT 3.425 2.510 3.715 2.720 ; 
+            RECT 3.490 0.985 3.650 1.915 ; 
+            RECT 3.490 2.535 3.650 3.995 ; 
+            RECT 5.110 2.535 5.270 3.995 ; 
+            RECT 5.110 2.535 7.295 2.695 ; 
+            RECT 5.920 0.985 6.080 2.695 ; 
+            RECT 6.260 1.730 6.550 1.940 ; 
+            RECT 6.325 1.705 6.485 2.355 ; 
+            RECT 7.135 2.485 7.295 2.745 ; 
+        LAYER Metal2 ;
+            RECT 1.805 2.515 3.715 2.715 ; 
+            RECT 2.615 1.735 6.550 1.935 ; 
+    END 
+END jb_imp_latch 
 MACRO jb_tap
     CLASS CORE WELLTAP ;
     FOREIGN jb_tap 0.000 0.000 ;

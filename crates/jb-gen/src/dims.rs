@@ -157,9 +157,12 @@ pub fn solve_dims(kit: &Kit, r: &Rules, t: &Template, backend: Backend) -> std::
     b.ge(&[(2, gx)], &[("Cnt_a", 1), ("Cnt_c", 2), ("Act_b", 1)], 0, &[]);
     b.ge(&[(1, gx)], &[("Act_c", 1)], r.nm("Gat_a") / 2 - cnt_h - r.nm("Cnt_c"), &["Gat_a", "Cnt_a", "Cnt_c"]);
     b.ge(&[(2, gx)], &[("Gat_b", 1)], poly_pad_half + r.nm("Gat_a") / 2, &["Cnt_d", "Gat_a"]);
-    // Column step with Via1: landing (V1.a + 2 V1.c wide) beside a strap.
+    // Column step with Via1: a landing with its endcaps along the track
+    // (V1.a/2 + V1.c1 each side) beside the next column's Metal1.
     b.ge(&[(1, gxv), (-1, gx)], &[], 0, &[]);
-    b.ge(&[(1, gxv)], &[("M1_b", 1), ("V1_c", 1)], r.nm("V1_a") / 2 + strap_half, &["V1_a", "M1_a"]);
+    b.ge(&[(1, gxv)], &[("M1_b", 1), ("V1_c1", 1)], r.nm("V1_a") / 2 + strap_half, &["V1_a", "M1_a"]);
+    // ... and its sides (V1.c) below the next track's wire.
+    b.ge(&[(1, tr[1]), (-1, tr[0])], &[("M1_b", 1), ("V1_c", 1)], r.nm("V1_a") / 2 + strap_half, &["V1_a", "M1_a"]);
     // Edge to first column.
     b.ge(&[(2, ex)], &[("Act_b", 1)], 2 * (cnt_h + r.nm("Cnt_c")), &["Cnt_a", "Cnt_c"]);
     b.ge(&[(1, ex)], &[("pSD_c", 1)], cnt_h + r.nm("Cnt_c"), &["Cnt_a", "Cnt_c"]);

@@ -229,8 +229,14 @@ impl Ctx<'_> {
                         net_m1[net].push(Rect::new(x(a) - m1h, ty - m1h, x(b) + m1h, ty + m1h));
                     }
                     st => {
-                        let top = if st == PadStyle::Tall { d.tracks[tr + 1] } else { ty };
-                        net_m1[net].push(Rect::new(gx - cnt - self.nm("M1_c"), ty - cnt - m1e, gx + cnt + self.nm("M1_c"), top + cnt + m1e));
+                        let other = match st {
+                            PadStyle::Tall => d.tracks[tr + 1],
+                            // a Metal2 net's pad reaches the next track for Metal1 area
+                            PadStyle::Metal2 => d.tracks[if tr + 1 < d.tracks.len() { tr + 1 } else { tr - 1 }],
+                            _ => ty,
+                        };
+                        let (lo, hi) = (ty.min(other), ty.max(other));
+                        net_m1[net].push(Rect::new(gx - cnt - self.nm("M1_c"), lo - cnt - m1e, gx + cnt + self.nm("M1_c"), hi + cnt + m1e));
                     }
                 }
             }
@@ -285,8 +291,9 @@ impl Ctx<'_> {
                     tcols.sort();
                     tcols.dedup();
                     for col in tcols {
-                        let land = self.via1(&mut l, x(col), ty);
-                        net_m1[n].push(land);
+                        // landing with its endcaps along the track
+                        l.add(VIA1, Rect::centered(x(col), ty, v, v));
+                        net_m1[n].push(Rect::centered(x(col), ty, v + self.nm("V1_c1"), v + self.nm("V1_c")));
                     }
                 } else if a != b {
                     let ty = d.tracks[tr];

@@ -334,7 +334,10 @@ pub fn route(t: &Topology, c: &Columns, n_tracks: usize, metal2: bool, backend: 
     let last_col = c.n_cols - 1;
     // Candidate (style, track, span, occupied cells) per net.
     // Occupied cells are (layer, column, track), layer 1 = Metal1, 2 = Metal2.
-    type Cells = Vec<(u8, usize, usize)>;
+    // A Metal2 wire also keeps the neighbouring tracks' Metal2 clear (Mn.b):
+    // those cells are its halo, in conflict with cells but not with halos.
+    type Cells = (Vec<(u8, usize, usize)>, Vec<(u8, usize, usize)>);
+    let pad_partner = |k: usize| if k + 1 < n_tracks { k + 1 } else { k.saturating_sub(1) };
     let cand = |n: usize| -> Vec<(PadStyle, usize, (usize, usize), Cells)> {
         let mut out = vec![];
         let (a, b) = span[n].unwrap();
@@ -351,15 +354,25 @@ pub fn route(t: &Topology, c: &Columns, n_tracks: usize, metal2: bool, backend: 
                     continue;
                 }
                 let (a, b) = if st == PadStyle::Wide { (a.saturating_sub(1), (b + 1).min(last_col)) } else { (a, b) };
-                let mut v: Cells = vec![];
+                let mut v = vec![];
+                let mut halo = vec![];
                 if st == PadStyle::Metal2 {
                     // Metal2 wire with room for its end caps; Metal1 only at the
-                    // terminal columns, with the Via1 landing's neighbours kept clear.
+                    // terminal columns; a gate pad there spans two tracks (M1.d).
                     for col in a..=(b + 1) {
                         v.push((2, col, tr));
+                        if tr + 1 < n_tracks {
+                            halo.push((2, col, tr + 1));
+                        }
+                        if tr > 0 {
+                            halo.push((2, col, tr - 1));
+                        }
                     }
                     for &col in cols[n].iter() {
                         v.push((1, col, tr));
+                    }
+                    for &col in pads[n].iter() {
+                        v.push((1, col, pad_partner(tr)));
                     }
                 } else {
                     for col in a..=b {
@@ -379,7 +392,7 @@ pub fn route(t: &Topology, c: &Columns, n_tracks: usize, metal2: bool, backend: 
                         v.extend((tr..n_tracks).map(|k| (1, col, k)));
                     }
                 }
-                out.push((st, tr, (a, b), v));
+                out.push((st, tr, (a, b), (v, halo)));
             }
         }
         out
@@ -413,7 +426,8 @@ pub fn route(t: &Topology, c: &Columns, n_tracks: usize, metal2: bool, backend: 
         for &b in &routed[i + 1..] {
             for ca in &cands[a] {
                 for cb in &cands[b] {
-                    if ca.3.iter().any(|x| cb.3.contains(x)) {
+                    let hit = |p: &Vec<(u8, usize, usize)>, q: &Vec<(u8, usize, usize)>| p.iter().any(|x| q.contains(x));
+                    if hit(&ca.3 .0, &cb.3 .0) || hit(&ca.3 .0, &cb.3 .1) || hit(&ca.3 .1, &cb.3 .0) {
                         m.or(&[ca.4.not(), cb.4.not()], &[]);
                     }
                 }

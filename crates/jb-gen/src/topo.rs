@@ -109,7 +109,7 @@ pub fn family_params(family: &str) -> Option<&'static [(&'static str, &'static s
             ("nfck", "1", "clocked device fingers"),
             ("wd", "0.50", "data device width, um"),
         ],
-        "tspc_lh" | "tspc_ll" | "dff" => &[
+        "tspc_lh" | "tspc_ll" | "dff" | "mobius" | "imp" => &[
             ("wck", "0.60", "clocked device width, um"),
             ("nfck", "1", "clocked device fingers"),
             ("wn", "0.60", "data NMOS width, um"),
@@ -136,6 +136,9 @@ pub fn library() -> Vec<(&'static str, &'static str, &'static [(&'static str, &'
         ("jb_etspc_p", "etspc_p", &[]),
         ("jb_tspc_lh", "tspc_lh", &[]),
         ("jb_tspc_ll", "tspc_ll", &[]),
+        ("jb_dff_neg", "dff", &[]),
+        ("jb_mobius_div2", "mobius", &[]),
+        ("jb_imp_latch", "imp", &[]),
         ("jb_tap", "tap", &[]),
         ("jb_endcap", "endcap", &[]),
         ("jb_fill_x1", "fill", &[("sites", "1")]),
@@ -320,25 +323,98 @@ pub fn build(name: &str, family: &str, p: &Params, lim: &WLimits) -> Result<Topo
             }
             t.pins = vec![(dn, Dir::Input), (ck, Dir::Input), (y, Dir::Output)];
         }
-        "tspc_lh" | "tspc_ll" | "dff" => {
+        "tspc_lh" | "tspc_ll" | "dff" | "mobius" | "imp" => {
             let wck = p.len("wck", lim.min, lim.wn_max.min(lim.wp_max), lim.grid)?;
             let nfck = p.int("nfck", 1, 8)?;
             let wn = p.len("wn", lim.min, lim.wn_max, lim.grid)?;
             let wp = p.len("wp", lim.min, lim.wp_max, lim.grid)?;
-            let dn = tb.net("D");
             let ck = tb.net("CK");
-            let q = tb.net("Q");
             match family {
-                "tspc_lh" => tspc_latch(&mut tb, &mut t.units, "", true, dn, ck, q, wck, nfck, wn, wp),
-                "tspc_ll" => tspc_latch(&mut tb, &mut t.units, "", false, dn, ck, q, wck, nfck, wn, wp),
+                "tspc_lh" | "tspc_ll" => {
+                    let dn = tb.net("D");
+                    let q = tb.net("Q");
+                    tspc_latch(&mut tb, &mut t.units, "", family == "tspc_lh", dn, ck, q, wck, nfck, wn, wp);
+                    t.pins = vec![(dn, Dir::Input), (ck, Dir::Input), (q, Dir::Output)];
+                }
+                "dff" | "mobius" => {
+                    // Negative-edge TSPC DFF (the dual of Yuan-Svensson's 9T):
+                    // stage 1 N-C2MOS (transparent while CK is high): X = NOT D;
+                    // stage 2 pre-discharged while CK is high, evaluates while low: Y = NOT X;
+                    // stage 3 P-C2MOS (transparent while CK is low): QN = NOT Y.
+                    // QN takes NOT D at the falling edge. The Moebius divider feeds QN back to D.
+                    let qn = tb.net("QN");
+                    let dn = if family == "dff" { tb.net("D") } else { qn };
+                    let x = tb.net("X");
+                    let y = tb.net("Y");
+                    let a = tb.net("a");
+                    let b = tb.net("b");
+                    let c = tb.net("c");
+                    let ckn = |name: String, s: usize, d: usize| Fet { name, kind: Kind::N, g: ck, s, d, w: wck };
+                    let ckp = |name: String, s: usize, d: usize| Fet { name, kind: Kind::P, g: ck, s, d, w: wck };
+                    // stage 1
+                    t.units.push(Unit {
+                        n: Some(Fet { name: "MN1D".into(), kind: Kind::N, g: dn, s: VSS, d: a, w: wn }),
+                        p: Some(Fet { name: "MP1D".into(), kind: Kind::P, g: dn, s: VDD, d: x, w: wp }),
+                    });
+                    for i in 0..nfck {
+                        t.units.push(one(ckn(format!("MN1CK{i}"), a, x)));
+                    }
+                    // stage 2
+                    for i in 0..nfck {
+                        t.units.push(one(ckp(format!("MP2CK{i}"), VDD, b)));
+                        t.units.push(one(ckn(format!("MN2CK{i}"), VSS, y)));
+                    }
+                    t.units.push(one(Fet { name: "MP2X".into(), kind: Kind::P, g: x, s: b, d: y, w: wp }));
+                    // stage 3
+                    t.units.push(Unit {
+                        n: Some(Fet { name: "MN3Y".into(), kind: Kind::N, g: y, s: VSS, d: qn, w: wn }),
+                        p: Some(Fet { name: "MP3Y".into(), kind: Kind::P, g: y, s: VDD, d: c, w: wp }),
+                    });
+                    for i in 0..nfck {
+                        t.units.push(one(ckp(format!("MP3CK{i}"), c, qn)));
+                    }
+                    t.pins = if family == "dff" { vec![(dn, Dir::Input), (ck, Dir::Input), (qn, Dir::Output)] } else { vec![(ck, Dir::Input), (qn, Dir::Output)] };
+                }
                 _ => {
-                    // negative-edge: high-active master, low-active slave
-                    let m = tb.net("M");
-                    tspc_latch(&mut tb, &mut t.units, "1", true, dn, ck, m, wck, nfck, wn, wp);
-                    tspc_latch(&mut tb, &mut t.units, "2", false, m, ck, q, wck, nfck, wn, wp);
+                    // IMP latch, transparent while CK is low: Q = A IMP B = (NOT A) OR B.
+                    // BN = NOT B; stage 1: X = NAND(A, BN) through a clocked PMOS
+                    // (so X = A IMP B), stage 2: Y = NOT X (clocked PMOS), Q = NOT Y.
+                    let a = tb.net("A");
+                    let bb = tb.net("B");
+                    let q = tb.net("Q");
+                    let bn = tb.net("BN");
+                    let x = tb.net("X");
+                    let y = tb.net("Y");
+                    let p1 = tb.net("p1");
+                    let n1 = tb.net("n1");
+                    let p2 = tb.net("p2");
+                    let inv = |name: &str, g: usize, o: usize| Unit {
+                        n: Some(Fet { name: format!("MN{name}"), kind: Kind::N, g, s: VSS, d: o, w: wn }),
+                        p: Some(Fet { name: format!("MP{name}"), kind: Kind::P, g, s: VDD, d: o, w: wp }),
+                    };
+                    t.units.push(inv("B", bb, bn));
+                    for i in 0..nfck {
+                        t.units.push(one(Fet { name: format!("MP1CK{i}"), kind: Kind::P, g: ck, s: VDD, d: p1, w: wck }));
+                    }
+                    t.units.push(Unit {
+                        n: Some(Fet { name: "MN1A".into(), kind: Kind::N, g: a, s: x, d: n1, w: wn }),
+                        p: Some(Fet { name: "MP1A".into(), kind: Kind::P, g: a, s: p1, d: x, w: wp }),
+                    });
+                    t.units.push(Unit {
+                        n: Some(Fet { name: "MN1BN".into(), kind: Kind::N, g: bn, s: n1, d: VSS, w: wn }),
+                        p: Some(Fet { name: "MP1BN".into(), kind: Kind::P, g: bn, s: p1, d: x, w: wp }),
+                    });
+                    t.units.push(Unit {
+                        n: Some(Fet { name: "MN2X".into(), kind: Kind::N, g: x, s: VSS, d: y, w: wn }),
+                        p: Some(Fet { name: "MP2X".into(), kind: Kind::P, g: x, s: VDD, d: p2, w: wp }),
+                    });
+                    for i in 0..nfck {
+                        t.units.push(one(Fet { name: format!("MP2CK{i}"), kind: Kind::P, g: ck, s: p2, d: y, w: wck }));
+                    }
+                    t.units.push(inv("Q", y, q));
+                    t.pins = vec![(a, Dir::Input), (bb, Dir::Input), (ck, Dir::Input), (q, Dir::Output)];
                 }
             }
-            t.pins = vec![(dn, Dir::Input), (ck, Dir::Input), (q, Dir::Output)];
         }
         "tap" => {
             t.role = Role::Tap;

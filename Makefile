@@ -28,7 +28,7 @@ cells lib: check-tools $(JETBIAS)
 
 # Kit DRC (full deck, no density) and LVS (deep, strict ports) on every cell and the abutment array.
 signoff drc lvs: lib
-	$(PYTHON_EXE) klayout/signoff.py all build/lib build/signoff --jobs $(JOBS) | tee build/signoff.txt
+	$(PYTHON_EXE) klayout/signoff.py all build/lib build/signoff --jobs $(JOBS) --param-sets tests/cases/param_sets.txt | tee build/signoff.txt
 
 bench: $(JETBIAS)
 	$(JETBIAS) bench

@@ -54,29 +54,109 @@ def kit_root():
     return os.path.join(root, "ihp-sg13g2")
 
 
-def cdl_pins(cell):
-    """Port list of a cell from its hand-written CDL."""
+# Parameter variants of a cell: name -> (base cell, {param: value in um or count}).
+VARIANTS = {}
+
+
+def base_of(cell):
+    return VARIANTS[cell][0] if cell in VARIANTS else cell
+
+
+def cdl_source(cell):
     path = os.path.join(REPO, "cells", cell, cell + ".cdl")
     with open(path) as f:
-        for line in f:
-            w = line.split()
-            if w and w[0].upper() == ".SUBCKT" and w[1] == cell:
-                return w[2:]
-    raise SystemExit(f"signoff: no .SUBCKT {cell} in {path}")
-
-
-def cdl_text(cell):
-    with open(os.path.join(REPO, "cells", cell, cell + ".cdl")) as f:
         return f.read()
 
 
+def expand_cdl(text, name, overrides=None):
+    """Instantiate a hand-written CDL for one parameter set.
+
+    The .SUBCKT line may carry parameters (wck=0.80u nfck=1 ...); device lines
+    refer to them by name (w=wck, m=nfck). Names are replaced by values, and a
+    device with m=N becomes N parallel devices (the layout draws N fingers).
+    """
+    out = []
+    params = {}
+    for line in text.splitlines():
+        w = line.split()
+        if w and w[0].upper() == ".SUBCKT":
+            pins = [x for x in w[2:] if "=" not in x]
+            for x in w[2:]:
+                if "=" in x:
+                    k, v = x.split("=", 1)
+                    params[k] = v
+            for k, v in (overrides or {}).items():
+                if k not in params:
+                    raise SystemExit(f"signoff: {w[1]} has no parameter {k}")
+                params[k] = v if k.startswith("nf") else f"{float(v):.3f}u"
+            out.append(f".SUBCKT {name} " + " ".join(pins))
+        elif w and w[0][0].upper() == "M":
+            toks = []
+            mult = 1
+            for t in w:
+                if "=" in t:
+                    k, v = t.split("=", 1)
+                    v = params.get(v, v)
+                    if k.lower() == "m":
+                        mult = int(v)
+                        v = "1"
+                    t = f"{k}={v}"
+                toks.append(t)
+            for i in range(mult):
+                out.append(" ".join([toks[0] + (f"_{i}" if mult > 1 else "")] + toks[1:]))
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def cdl_pins(cell):
+    """Port list of a cell from its hand-written CDL."""
+    base = base_of(cell)
+    for line in cdl_source(base).splitlines():
+        w = line.split()
+        if w and w[0].upper() == ".SUBCKT" and w[1] == base:
+            return [x for x in w[2:] if "=" not in x]
+    raise SystemExit(f"signoff: no .SUBCKT {base} in its CDL")
+
+
+def cdl_text(cell):
+    base = base_of(cell)
+    return expand_cdl(cdl_source(base), cell, VARIANTS[cell][1] if cell in VARIANTS else None)
+
+
 def load_lib(libdir):
-    """One layout holding every generated cell (from the per-cell GDS files)."""
+    """One layout holding every generated cell (from the per-cell GDS files),
+    and every parameter variant under its own name."""
     ly = kdb.Layout()
     ly.dbu = 0.001
     for c in ALL_CELLS:
         ly.read(os.path.join(libdir, c + ".gds"))
+    for name, (base, _) in VARIANTS.items():
+        src = kdb.Layout()
+        src.read(os.path.join(libdir, "variants", name + ".gds"))
+        dst = ly.create_cell(name)
+        dst.copy_tree(src.cell(base))
     return ly
+
+
+def make_variants(libdir, path):
+    """Generate every parameter set listed in `path` (lines: cell k=v ...)."""
+    jb = os.environ.get("JETBIAS_BIN", os.path.join(REPO, "target", "release", "jetbias"))
+    counts = {}
+    for line in open(path):
+        w = line.split("#")[0].split()
+        if not w:
+            continue
+        base, kv = w[0], dict(x.split("=", 1) for x in w[1:])
+        counts[base] = counts.get(base, 0) + 1
+        name = f"{base}__p{counts[base]}"
+        d = os.path.join(libdir, "variants", name)
+        cmd = [jb, "gen", base] + sum([["--param", f"{k}={v}"] for k, v in kv.items()], []) + ["-o", d]
+        p = subprocess.run(cmd, capture_output=True, text=True)
+        if p.returncode != 0:
+            raise SystemExit(f"signoff: {name}: {p.stderr.strip()}")
+        os.replace(os.path.join(d, base + ".gds"), os.path.join(libdir, "variants", name + ".gds"))
+        VARIANTS[name] = (base, kv)
 
 
 def place(top, ly, name, x, y, mirror_x=False, mirror_y=False):
@@ -153,7 +233,7 @@ def wrapper_seq(cell):
         return ["jb_endcap", "jb_tap", "jb_inv_x1", "jb_endcap"]
     if cell == "jb_endcap":
         return ["jb_endcap", "jb_tap", "jb_inv_x1", "jb_endcap"]
-    if cell in DEVICE_FREE:
+    if base_of(cell) in DEVICE_FREE:
         return ["jb_endcap", "jb_tap", cell, "jb_inv_x1", "jb_endcap"]
     return ["jb_endcap", "jb_tap", cell, "jb_tap", "jb_endcap"]
 
@@ -232,7 +312,7 @@ def write_one(ly, top, path):
 def build_wrappers(libdir, outdir, damage=None, only=None):
     ly = load_lib(libdir)
     made = {}
-    for c in ALL_CELLS:
+    for c in ALL_CELLS + list(VARIANTS):
         if only and c != only:
             continue
         top = wrapper(ly, c, damage if (only is None or c == only) else None)
@@ -253,7 +333,7 @@ def build_drc_top(libdir, outdir):
     regions = {}
     y = 0
     h = ly.cell("jb_inv_x1").bbox_per_layer(ly.layer(189, 4)).height()
-    for c in ALL_CELLS:
+    for c in ALL_CELLS + list(VARIANTS):
         w = wrapper(ly, c)
         top.insert(kdb.CellInstArray(w.cell_index(), kdb.Trans(kdb.Vector(0, y))))
         regions[c] = kdb.DBox(-4.0, (y - 2000) / 1000, 40.0, (y + h + 2000) / 1000)
@@ -347,6 +427,8 @@ def body_nets(rundir, top):
 def cmd_all(a):
     t0 = time.time()
     outdir = os.path.abspath(a.outdir)
+    if a.param_sets:
+        make_variants(a.libdir, a.param_sets)
     made = build_wrappers(a.libdir, outdir)
     gds, regions, nrows, ncells = build_drc_top(a.libdir, outdir)
     print(f"[1/3] wrappers for {len(made)} cells, abutment array {nrows} rows / {ncells} cells", flush=True)
@@ -366,8 +448,8 @@ def cmd_all(a):
         tgt = counts[hit[0]] if hit else unplaced
         tgt[rule] = tgt.get(rule, 0) + 1
     print()
-    print(f"| {'cell':<14} | {'DRC errors':>10} | {'LVS':<5} | {'NMOS body':<10} | rules violated")
-    print(f"|{'-'*16}|{'-'*12}|{'-'*7}|{'-'*12}|{'-'*16}")
+    print(f"| {'cell':<18} | {'DRC errors':>10} | {'LVS':<5} | {'NMOS body':<10} | rules violated")
+    print(f"|{'-'*20}|{'-'*12}|{'-'*7}|{'-'*12}|{'-'*16}")
     bad = 0
     for c in list(made) + ["(array)"]:
         n = sum(counts[c].values())
@@ -379,7 +461,7 @@ def cmd_all(a):
             ok, bn, lv = True, "", ""
         bad += (n > 0) + (not ok)
         rules = ", ".join(f"{k}:{v}" for k, v in sorted(counts[c].items()))
-        print(f"| {c:<14} | {n:>10} | {lv:<5} | {bn:<10} | {rules}")
+        print(f"| {c:<18} | {n:>10} | {lv:<5} | {bn:<10} | {rules}")
     if unplaced:
         bad += 1
         print("| (elsewhere)    | " + ", ".join(f"{k}:{v}" for k, v in sorted(unplaced.items())))
@@ -392,6 +474,7 @@ def main():
     ap = argparse.ArgumentParser()
     sp = ap.add_subparsers(dest="cmd", required=True)
     p = sp.add_parser("all"); p.add_argument("libdir"); p.add_argument("outdir"); p.add_argument("--jobs", type=int, default=2)
+    p.add_argument("--param-sets", help="file of parameter sets: cell k=v ... per line")
     p = sp.add_parser("wrap"); p.add_argument("libdir"); p.add_argument("outdir")
     p.add_argument("--damage", choices=["nbulay", "ring", "vbn_via"]); p.add_argument("--cell")
     p = sp.add_parser("drc"); p.add_argument("gds"); p.add_argument("top"); p.add_argument("rundir")

@@ -79,7 +79,7 @@ MACRO jb_inv_x2
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.590 1.705 0.750 2.355 ; 
+                RECT 0.590 2.095 0.750 2.745 ; 
         END 
     END A 
     PIN VBN 
@@ -123,11 +123,8 @@ MACRO jb_inv_x2
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.250 0.865 0.410 2.695 ; 
-                RECT 0.250 2.535 0.410 4.085 ; 
-                RECT 0.250 2.535 1.770 2.695 ; 
-                RECT 1.610 0.865 1.770 2.695 ; 
-                RECT 1.610 2.535 1.770 4.085 ; 
+                RECT 0.930 0.865 1.090 2.695 ; 
+                RECT 0.930 2.535 1.090 4.085 ; 
         END 
     END Y 
 END jb_inv_x2 
@@ -187,11 +184,12 @@ MACRO jb_inv_x4
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
+                RECT 0.250 0.865 0.410 2.695 ; 
                 RECT 0.250 2.535 0.410 4.085 ; 
                 RECT 0.250 2.535 3.130 2.695 ; 
-                RECT 0.930 0.865 1.090 2.695 ; 
+                RECT 1.610 0.865 1.770 2.695 ; 
                 RECT 1.610 2.535 1.770 4.085 ; 
-                RECT 2.290 0.865 2.450 2.695 ; 
+                RECT 2.970 0.865 3.130 2.695 ; 
                 RECT 2.970 2.535 3.130 4.085 ; 
         END 
     END Y 
@@ -208,7 +206,7 @@ MACRO jb_buf_x2
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.590 1.705 0.750 2.355 ; 
+                RECT 1.950 1.705 2.110 2.355 ; 
         END 
     END A 
     PIN VBN 
@@ -252,16 +250,16 @@ MACRO jb_buf_x2
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.610 0.865 1.770 2.695 ; 
-                RECT 1.610 2.535 1.770 4.085 ; 
+                RECT 0.930 0.865 1.090 2.695 ; 
+                RECT 0.930 2.535 1.090 4.085 ; 
         END 
     END X 
     OBS 
         LAYER Metal1 ;
-            RECT 0.250 0.865 0.410 2.695 ; 
-            RECT 0.250 2.535 0.410 4.085 ; 
-            RECT 0.250 2.535 1.430 2.695 ; 
             RECT 1.270 2.485 1.430 2.745 ; 
+            RECT 1.270 2.535 2.450 2.695 ; 
+            RECT 2.290 0.865 2.450 2.695 ; 
+            RECT 2.290 2.535 2.450 4.085 ; 
     END 
 END jb_buf_x2 
 MACRO jb_buf_x8
@@ -617,7 +615,7 @@ MACRO jb_tspc_lh
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.610 1.755 2.450 1.915 ; 
+                RECT 0.930 1.755 1.770 1.915 ; 
         END 
     END D 
     PIN Q 
@@ -625,9 +623,9 @@ MACRO jb_tspc_lh
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.250 0.985 0.410 2.695 ; 
-                RECT 0.250 2.535 1.090 2.695 ; 
-                RECT 0.930 2.535 1.090 4.065 ; 
+                RECT 2.290 2.535 2.450 4.065 ; 
+                RECT 2.290 2.535 3.130 2.695 ; 
+                RECT 2.970 0.985 3.130 2.695 ; 
         END 
     END Q 
     PIN VBN 
@@ -668,10 +666,10 @@ MACRO jb_tspc_lh
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 1.270 2.485 1.430 2.745 ; 
-            RECT 1.270 2.535 3.130 2.695 ; 
-            RECT 2.290 2.535 2.450 4.065 ; 
-            RECT 2.970 0.985 3.130 2.695 ; 
+            RECT 0.250 0.985 0.410 2.695 ; 
+            RECT 0.250 2.535 2.110 2.695 ; 
+            RECT 0.930 2.535 1.090 4.065 ; 
+            RECT 1.950 2.485 2.110 2.745 ; 
     END 
 END jb_tspc_lh 
 MACRO jb_tspc_ll
@@ -765,96 +763,6 @@ MACRO jb_dff_neg
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.590 2.120 0.880 2.330 ; 
-                RECT 0.655 2.095 0.815 2.745 ; 
-                RECT 2.210 2.120 2.500 2.330 ; 
-                RECT 2.275 2.095 2.435 2.745 ; 
-                RECT 3.830 2.120 4.120 2.330 ; 
-                RECT 3.895 2.095 4.055 2.745 ; 
-                RECT 4.640 2.120 4.930 2.330 ; 
-                RECT 4.705 2.095 4.865 2.745 ; 
-        END 
-    END CK 
-    PIN D 
-        DIRECTION INPUT ; 
-        USE SIGNAL ; 
-        PORT 
-            LAYER Metal1 ;
-                RECT 5.515 2.095 5.675 2.745 ; 
-        END 
-    END D 
-    PIN QN 
-        DIRECTION OUTPUT ; 
-        USE SIGNAL ; 
-        PORT 
-            LAYER Metal1 ;
-                RECT 0.250 1.755 0.410 3.995 ; 
-                RECT 0.250 1.755 1.220 1.915 ; 
-                RECT 1.060 0.985 1.220 1.915 ; 
-        END 
-    END QN 
-    PIN VBN 
-        DIRECTION INOUT ; 
-        USE GROUND ; 
-        SHAPE ABUTMENT ; 
-        PORT 
-            LAYER Metal2 ;
-                RECT 0.000 0.375 6.720 0.575 ; 
-        END 
-    END VBN 
-    PIN VDD 
-        DIRECTION INOUT ; 
-        USE POWER ; 
-        SHAPE ABUTMENT ; 
-        PORT 
-            LAYER Metal1 ;
-                RECT 0.000 4.470 6.720 4.770 ; 
-        END 
-    END VDD 
-    PIN VNW 
-        DIRECTION INOUT ; 
-        USE POWER ; 
-        SHAPE ABUTMENT ; 
-        PORT 
-            LAYER Metal2 ;
-                RECT 0.000 4.045 6.720 4.245 ; 
-        END 
-    END VNW 
-    PIN VSS 
-        DIRECTION INOUT ; 
-        USE GROUND ; 
-        SHAPE ABUTMENT ; 
-        PORT 
-            LAYER Metal1 ;
-                RECT 0.000 -0.150 6.720 0.150 ; 
-        END 
-    END VSS 
-    OBS 
-        LAYER Metal1 ;
-            RECT 1.465 1.705 1.625 1.965 ; 
-            RECT 1.465 1.755 2.840 1.915 ; 
-            RECT 2.680 0.985 2.840 1.915 ; 
-            RECT 2.680 1.755 2.840 4.065 ; 
-            RECT 3.085 1.705 3.245 1.965 ; 
-            RECT 3.085 1.755 6.080 1.915 ; 
-            RECT 4.300 0.985 4.460 1.915 ; 
-            RECT 5.920 1.755 6.080 4.065 ; 
-        LAYER Metal2 ;
-            RECT 0.590 2.125 4.930 2.325 ; 
-    END 
-END jb_dff_neg 
-MACRO jb_mobius_div2
-    CLASS CORE  ;
-    FOREIGN jb_mobius_div2 0.000 0.000 ;
-    ORIGIN 0.000 0.000 ;
-    SIZE 6.720 BY 4.620 ;
-    SYMMETRY X Y ;
-    SITE JbSite ;
-    PIN CK 
-        DIRECTION INPUT ; 
-        USE SIGNAL ; 
-        PORT 
-            LAYER Metal1 ;
                 RECT 1.400 2.510 1.690 2.720 ; 
                 RECT 1.465 2.095 1.625 2.745 ; 
                 RECT 2.210 2.510 2.500 2.720 ; 
@@ -865,16 +773,21 @@ MACRO jb_mobius_div2
                 RECT 5.515 2.095 5.675 2.745 ; 
         END 
     END CK 
+    PIN D 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.655 2.095 0.815 2.745 ; 
+        END 
+    END D 
     PIN QN 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.590 1.730 0.880 1.940 ; 
-                RECT 0.655 1.705 0.815 2.355 ; 
-                RECT 5.045 1.730 5.335 1.940 ; 
                 RECT 5.110 0.985 5.270 1.915 ; 
-                RECT 5.855 1.730 6.145 1.940 ; 
+                RECT 5.110 1.755 6.080 1.915 ; 
                 RECT 5.920 1.755 6.080 3.995 ; 
         END 
     END QN 
@@ -925,15 +838,100 @@ MACRO jb_mobius_div2
             RECT 3.490 1.755 4.865 1.915 ; 
             RECT 4.705 1.705 4.865 1.965 ; 
         LAYER Metal2 ;
-            RECT 0.590 1.735 6.145 1.935 ; 
             RECT 1.400 2.515 5.740 2.715 ; 
+    END 
+END jb_dff_neg 
+MACRO jb_mobius_div2
+    CLASS CORE  ;
+    FOREIGN jb_mobius_div2 0.000 0.000 ;
+    ORIGIN 0.000 0.000 ;
+    SIZE 6.720 BY 4.620 ;
+    SYMMETRY X Y ;
+    SITE JbSite ;
+    PIN CK 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.590 2.510 0.880 2.720 ; 
+                RECT 0.655 2.095 0.815 2.745 ; 
+                RECT 2.210 2.510 2.500 2.720 ; 
+                RECT 2.275 2.095 2.435 2.745 ; 
+                RECT 3.830 2.510 4.120 2.720 ; 
+                RECT 3.895 2.095 4.055 2.745 ; 
+                RECT 4.640 2.510 4.930 2.720 ; 
+                RECT 4.705 2.095 4.865 2.745 ; 
+        END 
+    END CK 
+    PIN QN 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.185 1.730 0.475 1.940 ; 
+                RECT 0.250 1.755 0.410 3.995 ; 
+                RECT 0.995 1.730 1.285 1.940 ; 
+                RECT 1.060 0.985 1.220 1.915 ; 
+                RECT 5.450 1.730 5.740 1.940 ; 
+                RECT 5.515 1.705 5.675 2.355 ; 
+        END 
+    END QN 
+    PIN VBN 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.000 0.375 6.720 0.575 ; 
+        END 
+    END VBN 
+    PIN VDD 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.000 4.470 6.720 4.770 ; 
+        END 
+    END VDD 
+    PIN VNW 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.000 4.045 6.720 4.245 ; 
+        END 
+    END VNW 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.000 -0.150 6.720 0.150 ; 
+        END 
+    END VSS 
+    OBS 
+        LAYER Metal1 ;
+            RECT 1.465 1.705 1.625 1.965 ; 
+            RECT 1.465 1.755 2.840 1.915 ; 
+            RECT 2.680 0.985 2.840 1.915 ; 
+            RECT 2.680 1.755 2.840 4.065 ; 
+            RECT 3.085 1.705 3.245 1.965 ; 
+            RECT 3.085 1.755 5.270 1.915 ; 
+            RECT 4.300 0.985 4.460 1.915 ; 
+            RECT 5.110 1.755 5.270 4.065 ; 
+        LAYER Metal2 ;
+            RECT 0.185 1.735 5.740 1.935 ; 
+            RECT 0.590 2.515 4.930 2.715 ; 
     END 
 END jb_mobius_div2 
 MACRO jb_imp_latch
     CLASS CORE  ;
     FOREIGN jb_imp_latch 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 8.160 BY 4.620 ;
+    SIZE 7.200 BY 4.620 ;
     SYMMETRY X Y ;
     SITE JbSite ;
     PIN A 
@@ -949,7 +947,7 @@ MACRO jb_imp_latch
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.655 2.095 0.815 2.745 ; 
+                RECT 5.515 2.095 5.675 2.745 ; 
         END 
     END B 
     PIN CK 
@@ -957,7 +955,9 @@ MACRO jb_imp_latch
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 3.895 2.095 4.055 2.745 ; 
+                RECT 0.655 2.485 0.815 2.745 ; 
+                RECT 0.655 2.535 2.435 2.695 ; 
+                RECT 2.275 2.485 2.435 2.745 ; 
         END 
     END CK 
     PIN Q 
@@ -965,8 +965,8 @@ MACRO jb_imp_latch
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 7.540 0.985 7.700 2.695 ; 
-                RECT 7.540 2.535 7.700 4.065 ; 
+                RECT 6.730 0.985 6.890 2.695 ; 
+                RECT 6.730 2.535 6.890 4.065 ; 
         END 
     END Q 
     PIN VBN 
@@ -975,7 +975,7 @@ MACRO jb_imp_latch
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal2 ;
-                RECT 0.000 0.375 8.160 0.575 ; 
+                RECT 0.000 0.375 7.200 0.575 ; 
         END 
     END VBN 
     PIN VDD 
@@ -984,7 +984,7 @@ MACRO jb_imp_latch
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.000 4.470 8.160 4.770 ; 
+                RECT 0.000 4.470 7.200 4.770 ; 
         END 
     END VDD 
     PIN VNW 
@@ -993,7 +993,7 @@ MACRO jb_imp_latch
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal2 ;
-                RECT 0.000 4.045 8.160 4.245 ; 
+                RECT 0.000 4.045 7.200 4.245 ; 
         END 
     END VNW 
     PIN VSS 
@@ -1002,32 +1002,32 @@ MACRO jb_imp_latch
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.000 -0.150 8.160 0.150 ; 
+                RECT 0.000 -0.150 7.200 0.150 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 1.060 0.985 1.220 2.305 ; 
-            RECT 1.060 2.145 1.220 4.065 ; 
-            RECT 1.060 2.145 2.435 2.305 ; 
-            RECT 1.805 2.510 2.095 2.720 ; 
-            RECT 1.870 2.535 2.030 4.065 ; 
-            RECT 2.275 2.095 2.435 2.355 ; 
-            RECT 2.615 1.730 2.905 1.940 ; 
-            RECT 2.680 1.755 2.840 4.065 ; 
-            RECT 3.425 1.730 3.715 1.940 ; 
-            RECT 3.425 2.510 3.715 2.720 ; 
-            RECT 3.490 0.985 3.650 1.915 ; 
-            RECT 3.490 2.535 3.650 3.995 ; 
-            RECT 5.110 2.535 5.270 3.995 ; 
-            RECT 5.110 2.535 7.295 2.695 ; 
-            RECT 5.920 0.985 6.080 2.695 ; 
+            RECT 0.185 1.730 0.475 1.940 ; 
+            RECT 0.250 1.755 0.410 3.995 ; 
+            RECT 0.995 1.730 1.285 1.940 ; 
+            RECT 1.060 0.985 1.220 1.915 ; 
+            RECT 1.465 1.705 1.625 1.965 ; 
+            RECT 1.465 1.755 3.650 1.915 ; 
+            RECT 2.615 2.510 2.905 2.720 ; 
+            RECT 2.680 0.985 2.840 1.915 ; 
+            RECT 2.680 2.535 2.840 3.995 ; 
+            RECT 3.490 1.755 3.650 4.065 ; 
+            RECT 3.895 2.095 4.055 2.355 ; 
+            RECT 3.895 2.145 5.270 2.305 ; 
+            RECT 4.235 2.510 4.525 2.720 ; 
+            RECT 4.300 2.535 4.460 4.065 ; 
+            RECT 5.110 0.985 5.270 2.305 ; 
+            RECT 5.110 2.145 5.270 4.065 ; 
             RECT 6.260 1.730 6.550 1.940 ; 
             RECT 6.325 1.705 6.485 2.355 ; 
-            RECT 7.135 2.485 7.295 2.745 ; 
         LAYER Metal2 ;
-            RECT 1.805 2.515 3.715 2.715 ; 
-            RECT 2.615 1.735 6.550 1.935 ; 
+            RECT 0.185 1.735 6.550 1.935 ; 
+            RECT 2.615 2.515 4.525 2.715 ; 
     END 
 END jb_imp_latch 
 MACRO jb_tap

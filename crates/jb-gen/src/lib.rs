@@ -67,21 +67,29 @@ impl Generator {
             // Place, route; if the channel cannot take the placement, exclude
             // that order and place again. First on Metal1 alone at the tight
             // column step; failing that, with Metal2 wires at the via step.
-            const TRIES: [usize; 2] = [20, 60];
+            // First the two-step flow (placement, then channel routing on
+            // Metal1 alone, a few placements); failing that, placement and
+            // routing in one model with Metal2 wires allowed. Both groupings
+            // are tried: single-row devices on one gate net sharing a column,
+            // and each in its own column.
+            let tries: usize = std::env::var("JB_TRIES").ok().and_then(|v| v.parse().ok()).unwrap_or(3);
             let (mut pms, mut rms) = (0.0, 0.0);
             let mut result = None;
             let mut last_err = String::new();
-            'phases: for (phase, metal2) in [false, true].into_iter().enumerate() {
+            let mut paired = t.clone();
+            topo::pair_single_row_units(&mut paired.units);
+            let groupings: Vec<&topo::Topology> = if paired.units.len() < t.units.len() { vec![&paired, &t] } else { vec![&t] };
+            'two_step: for t in &groupings {
                 let mut forbid = vec![];
-                while forbid.len() < TRIES[phase] {
-                    let pl = place::place(&t, self.backend, &forbid).map_err(|e| GenError(format!("{name}: placement {e}")))?;
+                while forbid.len() < tries {
+                    let pl = place::place(t, self.backend, &forbid).map_err(|e| GenError(format!("{name}: placement {e}")))?;
                     pms += pl.solve_ms;
-                    let cols = place::columns(&t, &pl);
-                    match place::route(&t, &cols, self.template.channel_tracks, metal2, self.backend) {
+                    let cols = place::columns(t, &pl);
+                    match place::route(t, &cols, self.template.channel_tracks, false, self.backend) {
                         Ok(rt) => {
                             rms += rt.solve_ms;
-                            result = Some(ctx.build(&t, Some((&pl, &cols, &rt))));
-                            break 'phases;
+                            result = Some(ctx.build(t, Some((&pl, &cols, &rt))));
+                            break 'two_step;
                         }
                         Err(jb_solver::SolveError::Unsat { guards }) => {
                             last_err = format!("unsat: rules in conflict: {}", guards.join(", "));
@@ -91,9 +99,26 @@ impl Generator {
                     }
                 }
             }
+            if result.is_none() {
+                for t in &groupings {
+                    match place::place_joint(t, self.template.channel_tracks, self.backend) {
+                        Ok(pl) => {
+                            pms += pl.solve_ms;
+                            let cols = place::columns(t, &pl);
+                            let rt = place::route_opts(t, &cols, self.template.channel_tracks, true, false, self.backend)
+                                .map_err(|e| GenError(format!("{name}: routing after the joint model {e} (a generator fault)")))?;
+                            rms += rt.solve_ms;
+                            result = Some(ctx.build(t, Some((&pl, &cols, &rt))));
+                            break;
+                        }
+                        Err(jb_solver::SolveError::Unsat { guards }) => last_err = format!("unsat: rules in conflict: {}", guards.join(", ")),
+                        Err(e) => return Err(GenError(format!("{name}: placement {e}"))),
+                    }
+                }
+            }
             match result {
                 Some(l) => (l, pms, rms),
-                None => return Err(GenError(format!("{name}: routing {last_err} (Metal1 and Metal2, every placement tried up to the limit)"))),
+                None => return Err(GenError(format!("{name}: {last_err} (no placement routes in the channel, Metal1 and Metal2)"))),
             }
         } else {
             (ctx.build(&t, None), 0.0, 0.0)

@@ -70,6 +70,25 @@ pub fn place(t: &Topology, backend: Backend, forbid: &[Vec<usize>]) -> Result<Pl
             }
         }
     }
+    // Identical units (fingers) are interchangeable: keep them in index order,
+    // so each distinct arrangement has one placement (and one nogood covers it).
+    let sig = |i: usize| {
+        let un = &t.units[i];
+        let f = |x: &Option<crate::topo::Fet>| x.as_ref().map(|f| (f.g, f.s.min(f.d), f.s.max(f.d), f.w));
+        (f(&un.n), f(&un.p))
+    };
+    let pos: Vec<Vec<(i64, Var)>> = (0..u).map(|i| (0..u).map(|s| (s as i64, x[i][s])).collect()).collect();
+    for i in 0..u {
+        for j in i + 1..u {
+            if sig(i) == sig(j) {
+                // pos(i) + 1 <= pos(j)
+                let mut terms = pos[j].clone();
+                terms.extend(pos[i].iter().map(|(c, v)| (-c, *v)));
+                m.ge(&terms, 1, &[]);
+                break; // chain: i < next identical
+            }
+        }
+    }
     for f in forbid {
         let lits: Vec<Lit> = f.iter().enumerate().map(|(s, &ui)| x[ui][s].not()).collect();
         m.or(&lits, &[]);
@@ -104,9 +123,12 @@ pub fn place(t: &Topology, backend: Backend, forbid: &[Vec<usize>]) -> Result<Pl
         span_terms.push((1, hi));
         span_terms.push((-1, lo));
     }
-    let big = (4 * u as i64 + 4) * (1 + span_terms.len() as i64 * u as i64);
-    m.minimize(&sh.iter().map(|v| (-big, *v)).collect::<Vec<_>>());
+    // A break costs two columns of width; a slot of net span costs about two
+    // columns of channel wire. Both are weighed alike (width and routability),
+    // ahead of the gate-change tie-break.
     let wl = 4 * u as i64 + 4;
+    let big = wl * std::env::var("JB_SHARE_WEIGHT").ok().and_then(|v| v.parse().ok()).unwrap_or(2);
+    m.minimize(&sh.iter().map(|v| (-big, *v)).collect::<Vec<_>>());
     m.minimize(&span_terms.iter().map(|(c, v)| (c * wl, *v)).collect::<Vec<_>>());
     for s in 0..u.saturating_sub(1) {
         let chg = m.bool(format!("chg_{s}"));
@@ -239,6 +261,12 @@ pub struct Routing {
 
 /// `metal2`: whether nets may take a Metal2 wire (the cell then uses the wider via column step).
 pub fn route(t: &Topology, c: &Columns, n_tracks: usize, metal2: bool, backend: Backend) -> Result<Routing, SolveError> {
+    route_opts(t, c, n_tracks, metal2, true, backend)
+}
+
+/// `poly_bars`: join a net's neighbouring gates with poly (off when the
+/// placement came from the joint model, which gives every gate its own pad).
+pub fn route_opts(t: &Topology, c: &Columns, n_tracks: usize, metal2: bool, poly_bars: bool, backend: Backend) -> Result<Routing, SolveError> {
     let nn = t.nets.len();
     let rail = |n: usize| n == VSS || n == VDD;
     let mut stubs_n = vec![];
@@ -313,7 +341,7 @@ pub fn route(t: &Topology, c: &Columns, n_tracks: usize, metal2: bool, backend: 
         }
         let (a, b) = (*g.iter().min().unwrap(), *g.iter().max().unwrap());
         let foreign = c.gates.iter().any(|&(col, ui)| col > a && col < b && t.units[ui].gate() != n);
-        if g.len() > 1 && !foreign {
+        if poly_bars && g.len() > 1 && !foreign {
             poly_bar[n] = Some((a, b));
             let target = cols[n].iter().copied().min().unwrap_or(a);
             let pick = *g.iter().min_by_key(|&&gc| ((gc as i64 - target as i64).abs(), gc)).unwrap();
@@ -448,4 +476,334 @@ pub fn route(t: &Topology, c: &Columns, n_tracks: usize, metal2: bool, backend: 
         }
     }
     Ok(Routing { track, style, span, pads, poly_bar, stubs_n, stubs_p, internal, metal2, solve_ms: sol.time.as_secs_f64() * 1e3 })
+}
+
+/// Placement and channel routing in one model, for cells the two-step flow
+/// cannot route. Routing is modelled on *virtual* columns (left diffusion,
+/// gate, right diffusion of each slot; a shared boundary's two virtual
+/// columns carry the same net), which is never less strict than the real
+/// columns, so the real router always finds a routing for the placement.
+/// Series nodes (two source/drain terminals in one row, nothing else) are
+/// made to share diffusion, as a designer stacks devices.
+pub fn place_joint(t: &Topology, n_tracks: usize, backend: Backend) -> Result<Placement, SolveError> {
+    let u = t.units.len();
+    let nn = t.nets.len();
+    let nv = 3 * u;
+    let mut m = Model::new();
+    let g_ch = m.guard("channel_tracks");
+    let x: Vec<Vec<Var>> = (0..u).map(|i| (0..u).map(|s| m.bool(format!("x_{i}_{s}"))).collect()).collect();
+    let fnv: Vec<Var> = (0..u).map(|i| m.bool(format!("fn_{i}"))).collect();
+    let fpv: Vec<Var> = (0..u).map(|i| m.bool(format!("fp_{i}"))).collect();
+    let sh: Vec<Var> = (0..u.saturating_sub(1)).map(|s| m.bool(format!("sh_{s}"))).collect();
+    for i in 0..u {
+        m.exactly_one(&x[i].iter().map(|v| v.lit()).collect::<Vec<_>>());
+    }
+    for s in 0..u {
+        m.exactly_one(&(0..u).map(|i| x[i][s].lit()).collect::<Vec<_>>());
+    }
+    let flip_lit = |v: Var, val: bool| if val { v.not() } else { v.lit() };
+    let row_fet = |i: usize, r: Kind| if r == Kind::N { t.units[i].n.as_ref() } else { t.units[i].p.as_ref() };
+    let fv = |r: Kind| if r == Kind::N { &fnv } else { &fpv };
+    // sharing compatibility (as in `place`)
+    for s in 0..u.saturating_sub(1) {
+        for a in 0..u {
+            for b in 0..u {
+                if a == b {
+                    continue;
+                }
+                for r in [Kind::N, Kind::P] {
+                    if let (Some(fa), Some(fb)) = (row_fet(a, r), row_fet(b, r)) {
+                        for va in [false, true] {
+                            for vb in [false, true] {
+                                if ends(fa, va).1 != ends(fb, vb).0 {
+                                    m.or(&[x[a][s].not(), x[b][s + 1].not(), sh[s].not(), flip_lit(fv(r)[a], va), flip_lit(fv(r)[b], vb)], &[]);
+                                }
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    let rail = |n: usize| n == VSS || n == VDD;
+    let is_pin = |n: usize| t.pins.iter().any(|(p, _)| *p == n);
+    // series nets
+    let mut sd_terms: Vec<Vec<(usize, Kind)>> = vec![vec![]; nn];
+    let mut gates_of: Vec<Vec<usize>> = vec![vec![]; nn];
+    for (i, un) in t.units.iter().enumerate() {
+        for r in [Kind::N, Kind::P] {
+            if let Some(f) = row_fet(i, r) {
+                sd_terms[f.s].push((i, r));
+                sd_terms[f.d].push((i, r));
+            }
+        }
+        gates_of[un.gate()].push(i);
+    }
+    let series: Vec<bool> = (0..nn)
+        .map(|n| !rail(n) && !is_pin(n) && gates_of[n].is_empty() && sd_terms[n].len() == 2 && sd_terms[n][0].1 == sd_terms[n][1].1 && sd_terms[n][0].0 != sd_terms[n][1].0)
+        .collect();
+    for n in 0..nn {
+        if !series[n] {
+            continue;
+        }
+        let (a, r) = sd_terms[n][0];
+        let b = sd_terms[n][1].0;
+        let fa = row_fet(a, r).unwrap();
+        let fb = row_fet(b, r).unwrap();
+        // flip value that puts n on the right of a / on the left of b, etc.
+        let right_flip = |f: &crate::topo::Fet| ends(f, false).1 == n; // true: unflipped has n on the right
+        for s in 0..u {
+            // a at s: b at s+1 (a's right = n, b's left = n) or b at s-1 (a's left = n, b's right = n)
+            let mut opts = vec![x[a][s].not()];
+            if s + 1 < u {
+                opts.push(x[b][s + 1].lit());
+            }
+            if s > 0 {
+                opts.push(x[b][s - 1].lit());
+            }
+            m.or(&opts, &[]);
+            if s + 1 < u {
+                let need_a = if right_flip(fa) { fv(r)[a].not() } else { fv(r)[a].lit() };
+                let need_b = if ends(fb, false).0 == n { fv(r)[b].not() } else { fv(r)[b].lit() };
+                m.or(&[x[a][s].not(), x[b][s + 1].not(), need_a], &[]);
+                m.or(&[x[a][s].not(), x[b][s + 1].not(), need_b], &[]);
+                m.or(&[x[a][s].not(), x[b][s + 1].not(), sh[s].lit()], &[]);
+                let need_b2 = if right_flip(fb) { fv(r)[b].not() } else { fv(r)[b].lit() };
+                let need_a2 = if ends(fa, false).0 == n { fv(r)[a].not() } else { fv(r)[a].lit() };
+                m.or(&[x[b][s].not(), x[a][s + 1].not(), need_b2], &[]);
+                m.or(&[x[b][s].not(), x[a][s + 1].not(), need_a2], &[]);
+                m.or(&[x[b][s].not(), x[a][s + 1].not(), sh[s].lit()], &[]);
+            }
+        }
+    }
+    // routed nets
+    let routed: Vec<usize> = (0..nn).filter(|&n| !rail(n) && !series[n] && (!sd_terms[n].is_empty() || !gates_of[n].is_empty())).collect();
+    let pad_only: Vec<bool> = (0..nn).map(|n| sd_terms[n].is_empty() && gates_of[n].len() == 1).collect();
+    // terminal presence on virtual columns
+    let mut at: Vec<Vec<Vec<Option<Var>>>> = vec![vec![vec![None; nn]; nv]; 2]; // [row][v][n]
+    let mut gn: Vec<Vec<Option<Var>>> = vec![vec![None; nn]; u];
+    for &n in &routed {
+        for s in 0..u {
+            if !gates_of[n].is_empty() {
+                let v = m.bool(format!("g_{s}_{n}"));
+                for &i in &gates_of[n] {
+                    m.implies(x[i][s].lit(), v.lit());
+                }
+                gn[s][n] = Some(v);
+            }
+            for (ri, r) in [Kind::N, Kind::P].into_iter().enumerate() {
+                if sd_terms[n].iter().any(|(_, rr)| *rr == r) {
+                    for side in [0usize, 2] {
+                        let v = m.bool(format!("at_{ri}_{}_{n}", 3 * s + side));
+                        at[ri][3 * s + side][n] = Some(v);
+                    }
+                }
+            }
+        }
+    }
+    for s in 0..u {
+        for i in 0..u {
+            for (ri, r) in [Kind::N, Kind::P].into_iter().enumerate() {
+                if let Some(f) = row_fet(i, r) {
+                    for fl in [false, true] {
+                        let (l, rn) = ends(f, fl);
+                        for (side, net) in [(0usize, l), (2usize, rn)] {
+                            if let Some(v) = at[ri][3 * s + side][net] {
+                                m.or(&[x[i][s].not(), flip_lit(fv(r)[i], fl), v.lit()], &[]);
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    // tracks, style, span
+    let nt = n_tracks;
+    let mut tr: Vec<Vec<Option<Var>>> = vec![vec![None; nt]; nn];
+    let mut m2: Vec<Option<Var>> = vec![None; nn];
+    let mut obj: Vec<(i64, Var)> = vec![];
+    let wbig = (nv as i64) * (routed.len() as i64 + 1) * 4;
+    for s in &sh {
+        obj.push((-wbig, *s));
+    }
+    let mut occ1: Vec<Vec<Vec<Vec<Lit>>>> = vec![vec![vec![vec![]; nt]; nv + 1]; nn];
+    let mut occ2: Vec<Vec<Vec<Vec<Lit>>>> = vec![vec![vec![vec![]; nt]; nv + 2]; nn];
+    let mut halo2: Vec<Vec<Vec<Vec<Lit>>>> = vec![vec![vec![vec![]; nt]; nv + 2]; nn];
+    for &n in &routed {
+        let top = if pad_only[n] { nt - 1 } else { nt };
+        let mut lits = vec![];
+        let mut terms = vec![];
+        for k in 0..top {
+            let v = m.bool(format!("tr_{n}_{k}"));
+            tr[n][k] = Some(v);
+            lits.push(v.lit());
+            terms.push((1, v));
+        }
+        m.or(&lits, &[g_ch]);
+        m.le(&terms, 1, &[]);
+        let lo = m.int(format!("lo_{n}"), 0, nv as i64 - 1);
+        let hi = m.int(format!("hi_{n}"), 0, nv as i64 - 1);
+        obj.push((1, hi));
+        obj.push((-1, lo));
+        let mv = if !pad_only[n] { Some(m.bool(format!("m2_{n}"))) } else { None };
+        if let Some(v) = mv {
+            obj.push((nv as i64, v));
+        }
+        m2[n] = mv;
+        let mut present: Vec<(usize, Var)> = vec![];
+        for s in 0..u {
+            if let Some(v) = gn[s][n] {
+                present.push((3 * s + 1, v));
+            }
+            for ri in 0..2 {
+                for side in [0usize, 2] {
+                    if let Some(v) = at[ri][3 * s + side][n] {
+                        present.push((3 * s + side, v));
+                    }
+                }
+            }
+        }
+        for &(col, v) in &present {
+            m.le(&[(1, lo)], col as i64, &[v.lit()]);
+            m.ge(&[(1, hi)], col as i64, &[v.lit()]);
+        }
+        // coverage booleans
+        for col in 0..nv {
+            let le = m.bool(format!("le_{n}_{col}"));
+            let ge = m.bool(format!("ge_{n}_{col}"));
+            m.le(&[(1, lo)], col as i64, &[le.lit()]);
+            m.ge(&[(1, lo)], col as i64 + 1, &[le.not()]);
+            m.ge(&[(1, hi)], col as i64, &[ge.lit()]);
+            m.le(&[(1, hi)], col as i64 - 1, &[ge.not()]);
+            for k in 0..top {
+                let tk = tr[n][k].unwrap();
+                // Metal1 wire (not Metal2 style)
+                let o = m.bool(format!("o1_{n}_{col}_{k}"));
+                let mut cl = vec![le.not(), ge.not(), tk.not(), o.lit()];
+                if let Some(v) = mv {
+                    cl.push(v.lit());
+                }
+                m.or(&cl, &[]);
+                occ1[n][col][k].push(o.lit());
+                if pad_only[n] {
+                    let o2 = m.bool(format!("o1b_{n}_{col}_{k}"));
+                    m.or(&[le.not(), ge.not(), tk.not(), o2.lit()], &[]);
+                    occ1[n][col][k + 1].push(o2.lit());
+                }
+                if let Some(v) = mv {
+                    for (cc, kk, halo) in [(col, k, false), (col + 1, k, false)].into_iter().chain((k + 1 < nt).then_some((col, k + 1, true))).chain((k > 0).then_some((col, k - 1, true))) {
+                        let o = m.bool(format!("o2_{n}_{cc}_{kk}_{}", halo as u8));
+                        m.or(&[le.not(), ge.not(), tk.not(), v.not(), o.lit()], &[]);
+                        if halo {
+                            halo2[n][cc][kk].push(o.lit());
+                        } else {
+                            occ2[n][cc][kk].push(o.lit());
+                        }
+                    }
+                }
+            }
+        }
+        // stubs, pads
+        for k in 0..top {
+            let tk = tr[n][k].unwrap();
+            for s in 0..u {
+                for side in [0usize, 2] {
+                    if let Some(v) = at[0][3 * s + side][n] {
+                        for kk in 0..=k {
+                            let o = m.bool(format!("sn_{n}_{s}_{side}_{k}_{kk}"));
+                            m.or(&[v.not(), tk.not(), o.lit()], &[]);
+                            occ1[n][3 * s + side][kk].push(o.lit());
+                        }
+                    }
+                    if let Some(v) = at[1][3 * s + side][n] {
+                        for kk in k..nt {
+                            let o = m.bool(format!("sp_{n}_{s}_{side}_{k}_{kk}"));
+                            m.or(&[v.not(), tk.not(), o.lit()], &[]);
+                            occ1[n][3 * s + side][kk].push(o.lit());
+                        }
+                    }
+                }
+                if let Some(v) = gn[s][n] {
+                    let o = m.bool(format!("pd_{n}_{s}_{k}"));
+                    m.or(&[v.not(), tk.not(), o.lit()], &[]);
+                    occ1[n][3 * s + 1][k].push(o.lit());
+                    if let Some(mv) = mv {
+                        let kp = if k + 1 < nt { k + 1 } else { k - 1 };
+                        let o = m.bool(format!("pp_{n}_{s}_{k}"));
+                        m.or(&[v.not(), tk.not(), mv.not(), o.lit()], &[]);
+                        occ1[n][3 * s + 1][kp].push(o.lit());
+                    }
+                }
+            }
+        }
+    }
+    // exclusivity
+    for col in 0..nv + 1 {
+        for k in 0..nt {
+            // at most one net per Metal1 cell: net-level indicator per cell
+            let mut ind = vec![];
+            for &n in &routed {
+                if occ1[n][col][k].is_empty() {
+                    continue;
+                }
+                let b = m.bool(format!("c1_{n}_{col}_{k}"));
+                for l in &occ1[n][col][k] {
+                    m.implies(*l, b.lit());
+                }
+                ind.push((1, b));
+            }
+            if ind.len() > 1 {
+                m.le(&ind, 1, &[]);
+            }
+        }
+    }
+    for col in 0..nv + 2 {
+        for k in 0..nt {
+            let mut o2n = vec![];
+            let mut h2n = vec![];
+            for &n in &routed {
+                if !occ2[n][col][k].is_empty() {
+                    let b = m.bool(format!("c2_{n}_{col}_{k}"));
+                    for l in &occ2[n][col][k] {
+                        m.implies(*l, b.lit());
+                    }
+                    o2n.push((n, b));
+                }
+                if !halo2[n][col][k].is_empty() {
+                    let b = m.bool(format!("h2_{n}_{col}_{k}"));
+                    for l in &halo2[n][col][k] {
+                        m.implies(*l, b.lit());
+                    }
+                    h2n.push((n, b));
+                }
+            }
+            if o2n.len() > 1 {
+                m.le(&o2n.iter().map(|(_, b)| (1, *b)).collect::<Vec<_>>(), 1, &[]);
+            }
+            for (a, ba) in &o2n {
+                for (b, bb) in &h2n {
+                    if a != b {
+                        m.or(&[ba.not(), bb.not()], &[]);
+                    }
+                }
+            }
+        }
+    }
+    m.minimize(&obj);
+    let sol = m.solve(backend)?;
+    let mut order = vec![0; u];
+    for i in 0..u {
+        for s in 0..u {
+            if sol.bool(x[i][s]) {
+                order[s] = i;
+            }
+        }
+    }
+    Ok(Placement {
+        order,
+        flip_n: fnv.iter().map(|v| sol.bool(*v)).collect(),
+        flip_p: fpv.iter().map(|v| sol.bool(*v)).collect(),
+        shared: sh.iter().map(|v| sol.bool(*v)).collect(),
+        solve_ms: sol.time.as_secs_f64() * 1e3,
+    })
 }

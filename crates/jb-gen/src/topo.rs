@@ -435,3 +435,24 @@ pub fn build(name: &str, family: &str, p: &Params, lim: &WLimits) -> Result<Topo
     t.nets = tb.nets;
     Ok(t)
 }
+
+/// An NMOS-only unit and a PMOS-only unit on the same gate net share one gate
+/// column (one poly line through both rows), as a designer would draw a
+/// clocked NMOS under a clocked PMOS. Pairs are taken in order.
+pub fn pair_single_row_units(units: &mut Vec<Unit>) {
+    let mut i = 0;
+    while i < units.len() {
+        if units[i].p.is_none() {
+            let g = units[i].gate();
+            if let Some(j) = (0..units.len()).find(|&j| j != i && units[j].n.is_none() && units[j].gate() == g) {
+                let p = units[j].p.take();
+                units[i].p = p;
+                units.remove(j);
+                if j < i {
+                    i -= 1;
+                }
+            }
+        }
+        i += 1;
+    }
+}

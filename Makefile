@@ -35,6 +35,7 @@ bench: $(JETBIAS)
 
 pictures: lib
 	klayout -zz -r klayout/row_picture.py -rd lib=build/lib -rd png=tech/row.png
+	klayout -zz -r klayout/cell_pictures.py -rd lib=build/lib
 
 venv: $(VENV)/bin/pytest
 $(VENV)/bin/pytest:
@@ -61,5 +62,6 @@ report: signoff
 	   echo "## Area beside the kit's cells"; echo; \
 	   echo "Our row is 4.62 um (11 tracks) against the kit's 3.78 um: the isolated p-well (nBuLay 1.24 um around the NMOS, the ring strip) costs 22 % height before any width."; echo; \
 	   python3 klayout/area_compare.py lib/jetbias.lef; echo; \
-	   echo "## Generator solve times (make bench)"; echo; echo '```'; $(JETBIAS) bench; echo '```'; } > reports/signoff.md
+	   echo "## Generator solve times (make bench)"; echo; echo '```'; $(JETBIAS) bench | tee build/bench.txt; echo '```'; } > reports/signoff.md
+	@python3 klayout/cell_reports.py lib/jetbias.lef build/signoff.txt build/bench.txt
 	@cat reports/signoff.md

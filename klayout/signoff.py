@@ -212,6 +212,12 @@ def wrapper(ly, cell, damage=None):
         reg -= kdb.Region(kdb.Box(x0, -1000, x0 + 400, 700))
         top.shapes(ly.layer(*NWELL)).clear()
         top.shapes(ly.layer(*NWELL)).insert(reg)
+    elif damage == "ab_swap":
+        # swap the labels A and B (the IMP latch's two inputs) in the layout
+        sh = top.shapes(ly.layer(*M1TXT))
+        for t in list(sh.each()):
+            if t.is_text() and t.text_string in ("A", "B"):
+                t.text_string = "B" if t.text_string == "A" else "A"
     elif damage == "vbn_via":
         # remove every Via1 that lands on the VBN stripe (the only contact of VBN)
         sh = top.shapes(ly.layer(*VIA1))
@@ -476,9 +482,11 @@ def main():
     p = sp.add_parser("all"); p.add_argument("libdir"); p.add_argument("outdir"); p.add_argument("--jobs", type=int, default=2)
     p.add_argument("--param-sets", help="file of parameter sets: cell k=v ... per line")
     p = sp.add_parser("wrap"); p.add_argument("libdir"); p.add_argument("outdir")
-    p.add_argument("--damage", choices=["nbulay", "ring", "vbn_via"]); p.add_argument("--cell")
+    p.add_argument("--damage", choices=["nbulay", "ring", "vbn_via", "ab_swap"]); p.add_argument("--cell")
     p = sp.add_parser("drc"); p.add_argument("gds"); p.add_argument("top"); p.add_argument("rundir")
     p = sp.add_parser("lvs"); p.add_argument("gds"); p.add_argument("top"); p.add_argument("cdl"); p.add_argument("rundir")
+    p = sp.add_parser("cdl", help="print a cell's hand CDL expanded for a parameter set")
+    p.add_argument("cell"); p.add_argument("params", nargs="*")
     a = ap.parse_args()
     if a.cmd == "all":
         return cmd_all(a)
@@ -494,6 +502,9 @@ def main():
             cnt[r] = cnt.get(r, 0) + 1
         print(f"DRC {sum(cnt.values())} errors: " + ", ".join(f"{k}:{v}" for k, v in sorted(cnt.items())))
         return 1 if cnt else 0
+    if a.cmd == "cdl":
+        print(expand_cdl(cdl_source(a.cell), a.cell, dict(x.split("=", 1) for x in a.params)), end="")
+        return 0
     if a.cmd == "lvs":
         ok, t = run_lvs(a.gds, a.top, a.cdl, a.rundir)
         print(f"LVS {'PASS' if ok else 'FAIL'} ({t:.1f} s); NMOS body nets: {body_nets(a.rundir, a.top)}")

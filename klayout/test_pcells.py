@@ -16,6 +16,13 @@ CASES = [
     ("jb_tap", {"sites": "3"}),
     ("jb_endcap", {}),
     ("jb_fill", {"sites": "5"}),
+    ("jb_etspc_n", {"wck": "0.6", "nfck": "2"}),
+    ("jb_etspc_p", {"wd": "0.7"}),
+    ("jb_tspc_lh", {"wn": "0.5"}),
+    ("jb_tspc_ll", {"wp": "1.0"}),
+    ("jb_dff", {"wck": "0.7"}),
+    ("jb_mobius", {"wn": "0.7"}),
+    ("jb_imp", {"wp": "0.9"}),
 ]
 
 ly = pya.Layout()
@@ -36,7 +43,7 @@ for name, params in CASES:
     n_act = pc.shapes(ly.layer(1, 0)).size()
     n_m1 = pc.shapes(ly.layer(8, 0)).size()
     ok = bnd.width() > 0 and n_m1 >= 2
-    if name in ("jb_inv", "jb_buf", "jb_tiehi", "jb_tielo", "jb_tap"):
+    if name not in ("jb_endcap", "jb_fill"):
         ok = ok and n_act > 0
     if name == "jb_fill":
         ok = ok and bnd.width() == 5 * 480

@@ -5,7 +5,8 @@ import re
 from conftest import REPO, BUILD, run
 
 CELLS = ["jb_inv_x1", "jb_inv_x2", "jb_inv_x4", "jb_buf_x2", "jb_buf_x8", "jb_tiehi", "jb_tielo",
-         "jb_tap", "jb_endcap", "jb_fill_x1", "jb_fill_x2", "jb_fill_x4"]
+         "jb_tap", "jb_endcap", "jb_fill_x1", "jb_fill_x2", "jb_fill_x4",
+         "jb_etspc_n", "jb_etspc_p", "jb_tspc_lh", "jb_tspc_ll", "jb_dff_neg", "jb_mobius_div2", "jb_imp_latch"]
 
 
 def test_lef_reads_in_openroad(lib):
@@ -37,7 +38,7 @@ def test_committed_lef_matches_generator(lib):
 
 def test_pcells_in_klayout():
     p = run(["klayout", "-zz", "-r", os.path.join(REPO, "klayout", "test_pcells.py")])
-    assert p.returncode == 0 and "PCELLS 8 passed, 0 failed" in p.stdout, p.stdout + p.stderr
+    assert p.returncode == 0 and re.search(r"PCELLS \d+ passed, 0 failed", p.stdout), p.stdout + p.stderr
 
 
 def test_every_cell_has_cdl_and_verilog():
@@ -50,10 +51,25 @@ def test_every_cell_has_cdl_and_verilog():
 
 
 def test_verilog_models_simulate():
-    tb = os.path.join(REPO, "tests", "cases", "tb_rowcells.v")
     srcs = [os.path.join(REPO, "cells", c, c + ".v") for c in CELLS]
-    out = os.path.join(BUILD, "tb_rowcells.vvp")
-    p = run(["iverilog", "-g2012", "-o", out, tb] + srcs)
+    for tb, word in (("tb_rowcells.v", "ROWCELLS"), ("tb_primitives.v", "PRIMITIVES")):
+        out = os.path.join(BUILD, tb + ".vvp")
+        p = run(["iverilog", "-g2012", "-o", out, os.path.join(REPO, "tests", "cases", tb)] + srcs)
+        assert p.returncode == 0, p.stderr
+        p = run(["vvp", "-n", out])
+        assert f"{word} PASS" in p.stdout, p.stdout
+
+
+def test_imp_model_test_catches_a_wrong_truth_table():
+    # the primitives bench must fail on a model that computes A AND NOT B... i.e. a wrong IMP
+    src = open(os.path.join(REPO, "cells", "jb_imp_latch", "jb_imp_latch.v")).read()
+    bad = src.replace("Q = ~A | B", "Q = A | ~B")
+    assert bad != src
+    badp = os.path.join(BUILD, "jb_imp_latch_bad.v")
+    open(badp, "w").write(bad)
+    srcs = [os.path.join(REPO, "cells", c, c + ".v") for c in CELLS if c != "jb_imp_latch"] + [badp]
+    out = os.path.join(BUILD, "tb_bad.vvp")
+    p = run(["iverilog", "-g2012", "-o", out, os.path.join(REPO, "tests", "cases", "tb_primitives.v")] + srcs)
     assert p.returncode == 0, p.stderr
     p = run(["vvp", "-n", out])
-    assert "ROWCELLS PASS" in p.stdout, p.stdout
+    assert "PRIMITIVES FAIL" in p.stdout, p.stdout

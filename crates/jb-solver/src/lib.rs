@@ -138,7 +138,9 @@ impl Model {
         Model::default()
     }
     pub fn int(&mut self, name: impl Into<String>, lo: i64, hi: i64) -> Var {
-        self.vars.push(VarDef { name: sanitize(&name.into()), lo, hi });
+        // index suffix: names are unique even when callers repeat one
+        let n = format!("{}_{}", sanitize(&name.into()), self.vars.len());
+        self.vars.push(VarDef { name: n, lo, hi });
         Var(self.vars.len() - 1)
     }
     pub fn bool(&mut self, name: impl Into<String>) -> Var {

@@ -24,20 +24,29 @@ fn files_in(p: &PathBuf) -> usize {
 
 #[test]
 fn same_inputs_same_gds_bytes() {
-    for be in ["cp-sat", "z3"] {
-        let a = tmp(&format!("det-a-{be}"));
-        let b = tmp(&format!("det-b-{be}"));
-        assert!(jetbias(&["lib", "--backend", be, "-o", a.to_str().unwrap()]).status.success());
-        assert!(jetbias(&["lib", "--backend", be, "-o", b.to_str().unwrap()]).status.success());
-        let mut n = 0;
-        for e in std::fs::read_dir(&a).unwrap() {
-            let e = e.unwrap();
-            let x = std::fs::read(e.path()).unwrap();
-            let y = std::fs::read(b.join(e.file_name())).unwrap();
-            assert_eq!(x, y, "{be}: {:?} differs between two runs", e.file_name());
-            n += 1;
-        }
-        assert_eq!(n, 14, "12 cell GDS + library GDS + LEF");
+    // CP-SAT: the whole library, twice.
+    let a = tmp("det-a");
+    let b = tmp("det-b");
+    assert!(jetbias(&["lib", "-o", a.to_str().unwrap()]).status.success());
+    assert!(jetbias(&["lib", "-o", b.to_str().unwrap()]).status.success());
+    let mut n = 0;
+    for e in std::fs::read_dir(&a).unwrap() {
+        let e = e.unwrap();
+        let x = std::fs::read(e.path()).unwrap();
+        let y = std::fs::read(b.join(e.file_name())).unwrap();
+        assert_eq!(x, y, "{:?} differs between two runs", e.file_name());
+        n += 1;
+    }
+    assert_eq!(n, 21, "19 cell GDS + library GDS + LEF");
+    // z3 (slower on the sequential cells: 15-30 s each): the row cells and one
+    // latch, twice each.
+    for cell in ["jb_inv_x4", "jb_buf_x8", "jb_tiehi", "jb_tap", "jb_tspc_lh"] {
+        let a = tmp(&format!("z3a-{cell}"));
+        let b = tmp(&format!("z3b-{cell}"));
+        assert!(jetbias(&["gen", cell, "--backend", "z3", "-o", a.to_str().unwrap()]).status.success());
+        assert!(jetbias(&["gen", cell, "--backend", "z3", "-o", b.to_str().unwrap()]).status.success());
+        let f = format!("{cell}.gds");
+        assert_eq!(std::fs::read(a.join(&f)).unwrap(), std::fs::read(b.join(&f)).unwrap(), "z3 {cell}");
     }
 }
 

@@ -44,9 +44,28 @@ target/release/jetbias bench                                         # solve tim
 - `klayout/`: PCell library (`jetbias_pcells.py`), sign-off harness (`signoff.py`), pictures.
 - `lib/jetbias.lef`: committed LEF (a test checks it is current).
 
+## Cells
+
+| cell | what | pins |
+|---|---|---|
+| jb_inv_x1/x2/x4, jb_buf_x2/x8 | inverters, buffers | A, Y / X |
+| jb_tiehi, jb_tielo | constant 1 / 0 | HI / LO |
+| jb_tap | VBN ptap in the isolated p-well, VNW ntap in the NWell | bias only |
+| jb_endcap | closes the NWell ring at a row end (right end mirrored) | |
+| jb_fill_x1/x2/x4 | rails, bias stripes, wells | |
+| jb_etspc_n, jb_etspc_p | ETSPC stages: data device + clocked device (wck, nfck) | D, CK, Y |
+| jb_tspc_lh, jb_tspc_ll | TSPC latches, transparent while CK high / low | D, CK, Q |
+| jb_dff_neg | negative-edge DFF (high-active stage, pre-discharged stage, low-active stage) | D, CK, QN |
+| jb_mobius_div2 | divide-by-2: jb_dff_neg with QN fed back | CK, QN |
+| jb_imp_latch | latch computing Q = A IMP B = (NOT A) OR B while CK is low | A, B, CK, Q |
+
+Every cell has VDD, VSS (Metal1 rails) and VBN, VNW (Metal2 stripes). Each cell's folder holds its
+hand CDL (parametrised where the PCell is), Verilog model, picture and `report.md`.
+`reports/signoff.md` has the latest sign-off table (every cell, two more parameter sets per
+primitive, the abutment array), area beside the kit's cells, and solve times.
+
 ## Status
 
-Row cells (INV X1/X2/X4, BUF X2/X8, TIEHI, TIELO, TAP, ENDCAP, FILL X1/X2/X4) are DRC-clean
-(kit full deck, no density) and LVS-clean (deep, strict ports) with the NMOS body extracted as
-VBN. See `reports/signoff.md` for the latest table. Primitive ETSPC/TSPC cells, the prescaler,
-the mode cell, extraction and simulation are open issues.
+All cells above are DRC-clean (kit full deck, no density) and LVS-clean (deep, strict ports)
+with the NMOS body extracted as VBN, alone in a row and in the abutment array.
+The prescaler, the mode cell, extraction and simulation are the next issues.

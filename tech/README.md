@@ -20,7 +20,7 @@ A rule forced to an impossible value makes that solve `unsat` and names the rule
 | pSD top | H - 0.155 (never meets a mirrored row's pSD at a corner) | pSD.b |
 | VBN Metal2 stripe | centre 0.475, 0.20 wide | V1.c1, M1.b (Via1 landing clear of VSS) |
 | VNW Metal2 stripe | centre 4.145, 0.20 wide | same, below VDD |
-| column step | 0.34 um gate-to-contact; cell edge to first column 0.33 | Cnt.f, M1.b (poly pad beside a strap), pSD.c |
+| column step | 0.34 um gate-to-contact (0.405 in cells with Metal2 wires); edge to first column 0.33 | Cnt.f, M1.b (poly pad beside a strap), V1.c1, pSD.c |
 | endcap | 1.44 um (3 sites) | nmosi.b from the endcap's outer edge |
 
 ## Isolation
@@ -45,9 +45,23 @@ the NMOS body to the substrate: the sign-off tests show LVS failing (`SUB|VBN`) 
 - Bias stripes are LEF pins: `USE GROUND`/`POWER` with `SHAPE ABUTMENT` on logic cells and
   `USE SIGNAL` on the tap (OpenROAD refuses signal nets on power pins, DRT-0307).
 
+## How a cell is solved
+
+1. The cross-section above (one model over the kit's rule values).
+2. Placement: devices grouped into gate columns (an NMOS and a PMOS on one gate; single-row
+   devices on the same gate net may share a column), ordered and flipped for the most shared
+   diffusion and the shortest net spans.
+3. Channel routing: every net on one Metal1 track; stubs from the diffusions; gates of one net
+   side by side joined by a poly bar; gate-only pins get a tall or wide pad (M1.d).
+4. If a couple of placements do not route, one model places and routes together (virtual
+   columns, series stacks kept abutted, nets allowed onto Metal2 wires with Via1 at a wider
+   column step, 0.405 um from V1.a, V1.c1, M1.b). An impossible cell is reported `unsat`.
+
 ## Limits of this template (known)
 
 - Uniform gate pitch of 0.68 um (the column step) keeps a poly-contact pad and a neighbouring
   drain strap apart on Metal1; it costs width against the kit (our INV X2 is 5 sites).
 - Three channel tracks; a cell that needs more is reported `unsat` by the router (`channel_tracks`).
+  Known: the latch-based cells (jb_tspc_lh/ll, jb_dff_neg, jb_mobius_div2, jb_imp_latch) with
+  two or more clocked fingers (`nfck=2`) do not route; widen devices instead.
 - Single-finger widths up to 0.80 um (NMOS) and 1.25 um (PMOS); wider devices use fingers.

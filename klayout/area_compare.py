@@ -7,7 +7,11 @@ import sys
 PAIRS = [("jb_inv_x1", "sg13g2_inv_1"), ("jb_inv_x2", "sg13g2_inv_2"), ("jb_inv_x4", "sg13g2_inv_4"),
          ("jb_buf_x2", "sg13g2_buf_2"), ("jb_buf_x8", "sg13g2_buf_8"), ("jb_tiehi", "sg13g2_tiehi"),
          ("jb_tielo", "sg13g2_tielo"), ("jb_fill_x1", "sg13g2_fill_1"), ("jb_fill_x2", "sg13g2_fill_2"),
-         ("jb_fill_x4", "sg13g2_fill_4"), ("jb_tap", None), ("jb_endcap", None)]
+         ("jb_fill_x4", "sg13g2_fill_4"), ("jb_tap", None), ("jb_endcap", None),
+         # static latch / flip-flop of the kit (with keepers; dfrbpq has a reset): ours are dynamic
+         ("jb_tspc_lh", "sg13g2_dlhq_1"), ("jb_tspc_ll", "sg13g2_dllrq_1"),
+         ("jb_dff_neg", "sg13g2_dfrbpq_1"), ("jb_mobius_div2", "sg13g2_dfrbpq_1"),
+         ("jb_etspc_n", None), ("jb_etspc_p", None), ("jb_imp_latch", None)]
 
 
 def sizes(path):
@@ -25,4 +29,4 @@ for a, b in PAIRS:
         kw, kh = kit[b]
         print(f"| {a} | {w:.2f} x {h:.2f} | {w*h:.2f} | {b} | {kw:.2f} x {kh:.2f} | {kw*kh:.2f} | {w*h/(kw*kh):.2f} |")
     else:
-        print(f"| {a} | {w:.2f} x {h:.2f} | {w*h:.2f} | (none: the kit has no tap or endcap) | | | |")
+        print(f"| {a} | {w:.2f} x {h:.2f} | {w*h:.2f} | (no kit counterpart) | | | |")

@@ -4,23 +4,44 @@ Kit DRC: run_drc.py --no_density, full deck (extra rules on). Kit LVS: run_lvs.p
 Each cell in its wrapper row (endcap, tap, cell, tap, endcap; device-free cells beside an inverter);
 the array places every cell beside every other in R0/MX rows, half mirrored (MY).
 
-| cell           | DRC errors | LVS   | NMOS body  | rules violated
-|----------------|------------|-------|------------|----------------
-| jb_inv_x1      |          0 | PASS  | VBN        | 
-| jb_inv_x2      |          0 | PASS  | VBN        | 
-| jb_inv_x4      |          0 | PASS  | VBN        | 
-| jb_buf_x2      |          0 | PASS  | VBN        | 
-| jb_buf_x8      |          0 | PASS  | VBN        | 
-| jb_tiehi       |          0 | PASS  | VBN        | 
-| jb_tielo       |          0 | PASS  | VBN        | 
-| jb_tap         |          0 | PASS  | VBN        | 
-| jb_fill_x1     |          0 | PASS  | VBN        | 
-| jb_fill_x2     |          0 | PASS  | VBN        | 
-| jb_fill_x4     |          0 | PASS  | VBN        | 
-| jb_endcap      |          0 | PASS  | VBN        | 
-| (array)        |          0 |       |            | 
+| cell               | DRC errors | LVS   | NMOS body  | rules violated
+|--------------------|------------|-------|------------|----------------
+| jb_inv_x1          |          0 | PASS  | VBN        | 
+| jb_inv_x2          |          0 | PASS  | VBN        | 
+| jb_inv_x4          |          0 | PASS  | VBN        | 
+| jb_buf_x2          |          0 | PASS  | VBN        | 
+| jb_buf_x8          |          0 | PASS  | VBN        | 
+| jb_tiehi           |          0 | PASS  | VBN        | 
+| jb_tielo           |          0 | PASS  | VBN        | 
+| jb_tap             |          0 | PASS  | VBN        | 
+| jb_fill_x1         |          0 | PASS  | VBN        | 
+| jb_fill_x2         |          0 | PASS  | VBN        | 
+| jb_fill_x4         |          0 | PASS  | VBN        | 
+| jb_etspc_n         |          0 | PASS  | VBN        | 
+| jb_etspc_p         |          0 | PASS  | VBN        | 
+| jb_tspc_lh         |          0 | PASS  | VBN        | 
+| jb_tspc_ll         |          0 | PASS  | VBN        | 
+| jb_dff_neg         |          0 | PASS  | VBN        | 
+| jb_mobius_div2     |          0 | PASS  | VBN        | 
+| jb_imp_latch       |          0 | PASS  | VBN        | 
+| jb_endcap          |          0 | PASS  | VBN        | 
+| jb_etspc_n__p1     |          0 | PASS  | VBN        | 
+| jb_etspc_n__p2     |          0 | PASS  | VBN        | 
+| jb_etspc_p__p1     |          0 | PASS  | VBN        | 
+| jb_etspc_p__p2     |          0 | PASS  | VBN        | 
+| jb_tspc_lh__p1     |          0 | PASS  | VBN        | 
+| jb_tspc_lh__p2     |          0 | PASS  | VBN        | 
+| jb_tspc_ll__p1     |          0 | PASS  | VBN        | 
+| jb_tspc_ll__p2     |          0 | PASS  | VBN        | 
+| jb_dff_neg__p1     |          0 | PASS  | VBN        | 
+| jb_dff_neg__p2     |          0 | PASS  | VBN        | 
+| jb_mobius_div2__p1 |          0 | PASS  | VBN        | 
+| jb_mobius_div2__p2 |          0 | PASS  | VBN        | 
+| jb_imp_latch__p1   |          0 | PASS  | VBN        | 
+| jb_imp_latch__p2   |          0 | PASS  | VBN        | 
+| (array)            |          0 |       |            | 
 
-sign-off: 12 cells + array, 0 DRC errors, 12/12 LVS pass, 42 s
+sign-off: 33 cells + array, 0 DRC errors, 33/33 LVS pass, 142 s
 
 ## Area beside the kit's cells
 
@@ -38,26 +59,40 @@ Our row is 4.62 um (11 tracks) against the kit's 3.78 um: the isolated p-well (n
 | jb_fill_x1 | 0.48 x 4.62 | 2.22 | sg13g2_fill_1 | 0.48 x 3.78 | 1.81 | 1.22 |
 | jb_fill_x2 | 0.96 x 4.62 | 4.44 | sg13g2_fill_2 | 0.96 x 3.78 | 3.63 | 1.22 |
 | jb_fill_x4 | 1.92 x 4.62 | 8.87 | sg13g2_fill_4 | 1.92 x 3.78 | 7.26 | 1.22 |
-| jb_tap | 0.96 x 4.62 | 4.44 | (none: the kit has no tap or endcap) | | | |
-| jb_endcap | 1.44 x 4.62 | 6.65 | (none: the kit has no tap or endcap) | | | |
+| jb_tap | 0.96 x 4.62 | 4.44 | (no kit counterpart) | | | |
+| jb_endcap | 1.44 x 4.62 | 6.65 | (no kit counterpart) | | | |
+| jb_tspc_lh | 3.84 x 4.62 | 17.74 | sg13g2_dlhq_1 | 8.16 x 3.78 | 30.84 | 0.58 |
+| jb_tspc_ll | 3.84 x 4.62 | 17.74 | sg13g2_dllrq_1 | 7.68 x 3.78 | 29.03 | 0.61 |
+| jb_dff_neg | 6.72 x 4.62 | 31.05 | sg13g2_dfrbpq_1 | 12.96 x 3.78 | 48.99 | 0.63 |
+| jb_mobius_div2 | 6.72 x 4.62 | 31.05 | sg13g2_dfrbpq_1 | 12.96 x 3.78 | 48.99 | 0.63 |
+| jb_etspc_n | 2.40 x 4.62 | 11.09 | (no kit counterpart) | | | |
+| jb_etspc_p | 2.40 x 4.62 | 11.09 | (no kit counterpart) | | | |
+| jb_imp_latch | 7.20 x 4.62 | 33.26 | (no kit counterpart) | | | |
 
 ## Generator solve times (make bench)
 
 ```
 cell           cpsat ms      z3 ms   width um       same
-(template)         18.5       32.1
-jb_inv_x1          32.5       26.4       1.44      width
-jb_inv_x2          32.7       24.9       2.40      width
-jb_inv_x4          35.9       31.3       3.84      width
-jb_buf_x2          36.8       28.3       2.88      width
-jb_buf_x8         140.1      130.3       7.68      width
-jb_tiehi           32.9       26.2       1.44      width
-jb_tielo           32.5       26.9       1.44      width
+(template)         38.2       48.4
+jb_inv_x1          39.7       37.3       1.44      width
+jb_inv_x2          40.0       35.0       2.40      width
+jb_inv_x4          41.3       47.8       3.84      width
+jb_buf_x2          44.6       38.5       2.88      width
+jb_buf_x8         107.9      602.6       7.68      width
+jb_tiehi           41.6       33.9       1.44      width
+jb_tielo           48.1       30.2       1.44      width
+jb_etspc_n         39.2       31.7       2.40      width
+jb_etspc_p         40.2       31.1       2.40      width
+jb_tspc_lh         45.5       62.5       3.84      width
+jb_tspc_ll         45.7       67.4       3.84      width
+jb_dff_neg        880.3    14118.7       6.72      width
+jb_mobius_div2      997.5    19297.7       6.72      width
+jb_imp_latch     1263.3    24544.2       7.20      width
 jb_tap              0.0        0.0       0.96      width
 jb_endcap           0.0        0.0       1.44      width
 jb_fill_x1          0.0        0.0       0.48      width
 jb_fill_x2          0.0        0.0       0.96      width
 jb_fill_x4          0.0        0.0       1.92      width
-solve total       361.9      326.5
-all cells, both back ends, solve + GDS + LEF: 0.69 s wall
+solve total      3713.3    59027.2
+all cells, both back ends, solve + GDS + LEF: 65.47 s wall
 ```

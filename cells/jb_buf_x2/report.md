@@ -1,0 +1,15 @@
+# jb_buf_x2
+
+jb_buf_x2: buffer, 1-finger input inverter driving a 2-finger output inverter.
+
+- pins: A X VDD VSS VBN VNW
+- size: 2.880 x 4.620 um (13.31 um2)
+- solve time: 44.6 ms (CP-SAT), 38.5 ms (z3)
+
+| variant | DRC errors | LVS | NMOS body |
+|---|---|---|---|
+| jb_buf_x2 | 0 | PASS | VBN |
+
+![jb_buf_x2](jb_buf_x2.png)
+
+Regenerate with `make report`. Views: `jb_buf_x2.cdl` (hand-written), `jb_buf_x2.v` (model); GDS in build/, LEF in lib/.

@@ -1,0 +1,15 @@
+# jb_buf_x8
+
+jb_buf_x8: buffer, 2-finger input inverter driving an 8-finger output inverter.
+
+- pins: A X VDD VSS VBN VNW
+- size: 7.680 x 4.620 um (35.48 um2)
+- solve time: 107.9 ms (CP-SAT), 602.6 ms (z3)
+
+| variant | DRC errors | LVS | NMOS body |
+|---|---|---|---|
+| jb_buf_x8 | 0 | PASS | VBN |
+
+![jb_buf_x8](jb_buf_x8.png)
+
+Regenerate with `make report`. Views: `jb_buf_x8.cdl` (hand-written), `jb_buf_x8.v` (model); GDS in build/, LEF in lib/.

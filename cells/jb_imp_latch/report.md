@@ -1,0 +1,23 @@
+# jb_imp_latch
+
+jb_imp_latch: latch computing material implication, transparent while CK is low:
+Q = A IMP B = (NOT A) OR B (paper Table I); holds while CK is high.
+A and B are not interchangeable: B is inverted first (BN), then
+stage 1: X = NAND(A, BN) = A IMP B, pulled up through the clocked PMOS MP1CK;
+stage 2: Y = NOT X through the clocked PMOS MP2CK; Q = NOT Y.
+Parameters: wck, nfck, wn, wp.
+
+- pins: A B CK Q VDD VSS VBN VNW
+- size: 7.200 x 4.620 um (33.26 um2)
+- parameters (defaults): wck=0.60u nfck=1 wn=0.60u wp=0.80u
+- solve time: 1263.3 ms (CP-SAT), 24544.2 ms (z3)
+
+| variant | DRC errors | LVS | NMOS body |
+|---|---|---|---|
+| jb_imp_latch | 0 | PASS | VBN |
+| jb_imp_latch__p1 | 0 | PASS | VBN |
+| jb_imp_latch__p2 | 0 | PASS | VBN |
+
+![jb_imp_latch](jb_imp_latch.png)
+
+Regenerate with `make report`. Views: `jb_imp_latch.cdl` (hand-written), `jb_imp_latch.v` (model); GDS in build/, LEF in lib/.

@@ -1,0 +1,16 @@
+# jb_inv_x1
+
+jb_inv_x1: inverter, one finger. Hand-written, not extracted.
+NMOS body on VBN (isolated p-well), PMOS body on VNW (N-well).
+
+- pins: A Y VDD VSS VBN VNW
+- size: 1.440 x 4.620 um (6.65 um2)
+- solve time: 39.7 ms (CP-SAT), 37.3 ms (z3)
+
+| variant | DRC errors | LVS | NMOS body |
+|---|---|---|---|
+| jb_inv_x1 | 0 | PASS | VBN |
+
+![jb_inv_x1](jb_inv_x1.png)
+
+Regenerate with `make report`. Views: `jb_inv_x1.cdl` (hand-written), `jb_inv_x1.v` (model); GDS in build/, LEF in lib/.

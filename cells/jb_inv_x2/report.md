@@ -1,0 +1,15 @@
+# jb_inv_x2
+
+jb_inv_x2: inverter, two fingers. Hand-written, not extracted.
+
+- pins: A Y VDD VSS VBN VNW
+- size: 2.400 x 4.620 um (11.09 um2)
+- solve time: 40.0 ms (CP-SAT), 35.0 ms (z3)
+
+| variant | DRC errors | LVS | NMOS body |
+|---|---|---|---|
+| jb_inv_x2 | 0 | PASS | VBN |
+
+![jb_inv_x2](jb_inv_x2.png)
+
+Regenerate with `make report`. Views: `jb_inv_x2.cdl` (hand-written), `jb_inv_x2.v` (model); GDS in build/, LEF in lib/.

@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 JETBIAS := target/release/jetbias
 VENV := build/venv
 
-.PHONY: report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools
+.PHONY: div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools
 
 all: signoff report
 
@@ -65,3 +65,9 @@ report: signoff
 	   echo "## Generator solve times (make bench)"; echo; echo '```'; $(JETBIAS) bench | tee build/bench.txt; echo '```'; } > reports/signoff.md
 	@python3 klayout/cell_reports.py lib/jetbias.lef build/signoff.txt build/bench.txt
 	@cat reports/signoff.md
+
+# Divide-by-2 from our extracted Moebius cell beside the kit's DFF (reports/div2.md).
+div2: signoff
+	python3 sim/divbench.py extract build/signoff/jb_mobius_div2/chk_jb_mobius_div2.gds chk_jb_mobius_div2 build/pex
+	$(PYTHON_EXE) klayout/signoff.py cdl jb_mobius_div2 | sed 's/^M/XM/' > build/pex/jb_mobius_div2.sch.sp
+	python3 sim/div2_report.py build/pex/chk_jb_mobius_div2.pex.spice build/pex/jb_mobius_div2.sch.sp reports/div2.md

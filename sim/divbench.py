@@ -1,0 +1,144 @@
+"""Divider bench: extraction with Magic, ngspice with the kit's models, division ratio by
+counting output edges, fmax by bisection.
+
+  python3 sim/divbench.py extract GDS TOP OUTDIR        -> OUTDIR/TOP.pex.spice (Magic, coupling caps)
+  python3 sim/divbench.py fmax [--corner tt] [--temp 27] ...   see --help
+
+A point passes when, after 20 input periods of settling, the output shows at least
+20 periods whose mean is exactly N input periods (to 1 %) and whose longest and
+shortest periods differ by under 5 %. Above fmax a divider does not stop: it may
+divide by another number, which fails this test.
+"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+
+
+def extract(gds, top, outdir):
+    os.makedirs(outdir, exist_ok=True)
+    script = (f"gds read {os.path.abspath(gds)}\nload {top}\nselect top cell\n"
+              "extract do capacitance\nextract do coupling\nextract all\n"
+              f"ext2spice lvs\next2spice cthresh 0\next2spice -o {top}.pex.spice\nquit -noprompt\n")
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
+                        os.path.join(KIT, "libs.tech/magic/ihp-sg13g2.magicrc")],
+                       input=script, text=True, capture_output=True, cwd=outdir)
+    out = os.path.join(outdir, f"{top}.pex.spice")
+    if not os.path.exists(out):
+        sys.exit(f"divbench: Magic wrote no netlist\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
+    return out
+
+
+def subckt_pins(path, name):
+    for line in open(path):
+        w = line.split()
+        if len(w) > 1 and w[0].lower() == ".subckt" and w[1] == name:
+            return w[2:]
+    sys.exit(f"divbench: no .subckt {name} in {path}")
+
+
+def run_point(netlist, subckt, conn, f, ratio, corner="mos_tt", temp=27, vdd=1.2, offset=None,
+              amp=None, load="2f", out="QN", periods=60, vbn=0.0):
+    """Simulate one frequency. Returns (measured ratio or None, spread, supply power W)."""
+    offset = vdd / 2 if offset is None else offset
+    amp = vdd / 2 if amp is None else amp
+    T = 1.0 / f
+    pins = subckt_pins(netlist, subckt)
+    nodes = {"VDD": "vdd", "VSS": "0", "SUB": "0", "VBN": "vbn", "VNW": "vdd", "CK": "ck", "CLK": "ck"}
+    nodes.update(conn)
+    inst = " ".join(nodes.get(p, p.lower()) for p in pins)
+    d = tempfile.mkdtemp(prefix="divbench-")
+    shutil.copy(os.path.join(KIT, "libs.tech/ngspice/.spiceinit"), d)
+    t_on = 20 * T
+    deck = f"""* divider point
+.lib cornerMOSlv.lib {corner}
+.temp {temp}
+.include {os.path.abspath(netlist)}
+VDD vdd 0 {vdd}
+VBN vbn 0 {vbn}
+VCK ck 0 SIN({offset} {amp} {f})
+XDUT {inst} {subckt}
+CL {nodes.get(out, out.lower())} 0 {load}
+.tran {T / 50} {periods * T}
+.control
+run
+meas tran iavg avg i(VDD) from={t_on} to={periods * T}
+wrdata out.txt v({nodes.get(out, out.lower())})
+.endc
+.end
+"""
+    open(os.path.join(d, "b.sp"), "w").write(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    p = subprocess.run(["ngspice", "-b", "b.sp"], cwd=d, capture_output=True, text=True, env=env)
+    m = re.search(r"iavg\s*=\s*([-\d.eE+]+)", p.stdout)
+    power = abs(float(m.group(1))) * vdd if m else float("nan")
+    t, v = [], []
+    if os.path.exists(os.path.join(d, "out.txt")):
+        for line in open(os.path.join(d, "out.txt")):
+            w = line.split()
+            t.append(float(w[0]))
+            v.append(float(w[1]))
+    shutil.rmtree(d, ignore_errors=True)
+    rises = [t[i] for i in range(1, len(v)) if v[i - 1] < vdd / 2 <= v[i] and t[i] > t_on]
+    if len(rises) < 3:
+        return None, None, power
+    per = [b - a for a, b in zip(rises, rises[1:])]
+    meas = (rises[-1] - rises[0]) / (len(rises) - 1) / T
+    spread = max(per) / min(per) - 1
+    ok = abs(meas - ratio) < 0.01 * ratio and spread < 0.05 and len(per) >= min(20, (periods - 22) // ratio)
+    return (meas if ok else -meas), spread, power
+
+
+def fmax(netlist, subckt, conn, ratio, lo, hi, steps=7, **kw):
+    """Highest passing frequency by bisection between lo (must pass) and hi."""
+    r, _, _ = run_point(netlist, subckt, conn, lo, ratio, **kw)
+    if r is None or r < 0:
+        return None
+    for _ in range(steps):
+        mid = (lo * hi) ** 0.5
+        r, _, _ = run_point(netlist, subckt, conn, mid, ratio, **kw)
+        if r is not None and r > 0:
+            lo = mid
+        else:
+            hi = mid
+    return lo
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    sp = ap.add_subparsers(dest="cmd", required=True)
+    p = sp.add_parser("extract"); p.add_argument("gds"); p.add_argument("top"); p.add_argument("outdir")
+    p = sp.add_parser("point"); p.add_argument("netlist"); p.add_argument("subckt"); p.add_argument("ghz", type=float)
+    p.add_argument("--ratio", type=int, default=2); p.add_argument("--out", default="QN")
+    p.add_argument("--corner", default="mos_tt"); p.add_argument("--temp", type=float, default=27)
+    p = sp.add_parser("fmax"); p.add_argument("netlist"); p.add_argument("subckt")
+    p.add_argument("--ratio", type=int, default=2); p.add_argument("--out", default="QN")
+    p.add_argument("--corner", default="mos_tt"); p.add_argument("--temp", type=float, default=27)
+    p.add_argument("--lo", type=float, default=0.5); p.add_argument("--hi", type=float, default=20)
+    p.add_argument("--conn", nargs="*", default=[], help="PIN=node overrides, e.g. D=qn")
+    a = ap.parse_args()
+    if a.cmd == "extract":
+        print(extract(a.gds, a.top, a.outdir))
+        return 0
+    conn = dict(x.split("=", 1) for x in getattr(a, "conn", []))
+    if a.cmd == "point":
+        r, s, pw = run_point(a.netlist, a.subckt, conn, a.ghz * 1e9, a.ratio, corner=a.corner, temp=a.temp, out=a.out)
+        print(f"{a.ghz} GHz: ratio {r} spread {s} power {pw * 1e6:.1f} uW")
+        return 0 if r and r > 0 else 1
+    if a.cmd == "fmax":
+        f = fmax(a.netlist, a.subckt, conn, a.ratio, a.lo * 1e9, a.hi * 1e9, corner=a.corner, temp=a.temp, out=a.out)
+        if f is None:
+            print("does not divide at the lowest frequency")
+            return 1
+        r, s, pw = run_point(a.netlist, a.subckt, conn, f, a.ratio, corner=a.corner, temp=a.temp, out=a.out)
+        print(f"fmax {f / 1e9:.2f} GHz  power {pw * 1e6:.1f} uW  efficiency {f / 1e9 / (pw * 1e3):.1f} GHz/mW")
+        return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -140,7 +140,7 @@ MACRO jb_inv_x4
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.590 1.705 0.750 2.355 ; 
+                RECT 0.590 2.095 0.750 2.745 ; 
         END 
     END A 
     PIN VBN 
@@ -184,13 +184,13 @@ MACRO jb_inv_x4
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.250 0.865 0.410 2.695 ; 
-                RECT 0.250 2.535 0.410 4.085 ; 
-                RECT 0.250 2.535 3.130 2.695 ; 
-                RECT 1.610 0.865 1.770 2.695 ; 
-                RECT 1.610 2.535 1.770 4.085 ; 
-                RECT 2.970 0.865 3.130 2.695 ; 
-                RECT 2.970 2.535 3.130 4.085 ; 
+                RECT 0.250 0.865 0.410 1.915 ; 
+                RECT 0.250 1.755 0.410 4.085 ; 
+                RECT 0.250 1.755 3.130 1.915 ; 
+                RECT 1.610 0.865 1.770 1.915 ; 
+                RECT 1.610 1.755 1.770 4.085 ; 
+                RECT 2.970 0.865 3.130 1.915 ; 
+                RECT 2.970 1.755 3.130 4.085 ; 
         END 
     END Y 
 END jb_inv_x4 
@@ -473,7 +473,7 @@ MACRO jb_etspc_n
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.270 1.705 1.430 2.355 ; 
+                RECT 1.270 2.095 1.430 2.745 ; 
         END 
     END D 
     PIN VBN 
@@ -517,9 +517,9 @@ MACRO jb_etspc_n
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.930 0.915 1.090 2.695 ; 
-                RECT 0.930 2.535 1.770 2.695 ; 
-                RECT 1.610 2.535 1.770 4.045 ; 
+                RECT 0.930 0.915 1.090 1.915 ; 
+                RECT 0.930 1.755 1.770 1.915 ; 
+                RECT 1.610 1.755 1.770 4.045 ; 
         END 
     END Y 
 END jb_etspc_n 
@@ -543,7 +543,7 @@ MACRO jb_etspc_p
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.270 1.705 1.430 2.355 ; 
+                RECT 1.270 2.095 1.430 2.745 ; 
         END 
     END D 
     PIN VBN 
@@ -587,9 +587,9 @@ MACRO jb_etspc_p
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.930 2.535 1.090 4.065 ; 
-                RECT 0.930 2.535 1.770 2.695 ; 
-                RECT 1.610 0.935 1.770 2.695 ; 
+                RECT 0.930 1.755 1.090 4.065 ; 
+                RECT 0.930 1.755 1.770 1.915 ; 
+                RECT 1.610 0.935 1.770 1.915 ; 
         END 
     END Y 
 END jb_etspc_p 
@@ -605,9 +605,9 @@ MACRO jb_tspc_lh
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.590 2.095 0.750 2.355 ; 
-                RECT 0.590 2.145 2.790 2.305 ; 
-                RECT 2.630 2.095 2.790 2.355 ; 
+                RECT 0.590 1.705 0.750 1.965 ; 
+                RECT 0.590 1.755 2.790 1.915 ; 
+                RECT 2.630 1.705 2.790 1.965 ; 
         END 
     END CK 
     PIN D 
@@ -615,7 +615,7 @@ MACRO jb_tspc_lh
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.930 1.755 1.770 1.915 ; 
+                RECT 0.930 2.145 1.770 2.305 ; 
         END 
     END D 
     PIN Q 
@@ -771,6 +771,8 @@ MACRO jb_dff_neg
                 RECT 3.895 2.095 4.055 2.745 ; 
                 RECT 5.450 2.510 5.740 2.720 ; 
                 RECT 5.515 2.095 5.675 2.745 ; 
+            LAYER Metal2 ;
+                RECT 1.400 2.515 5.740 2.715 ; 
         END 
     END CK 
     PIN D 
@@ -837,8 +839,6 @@ MACRO jb_dff_neg
             RECT 3.490 1.755 3.650 4.065 ; 
             RECT 3.490 1.755 4.865 1.915 ; 
             RECT 4.705 1.705 4.865 1.965 ; 
-        LAYER Metal2 ;
-            RECT 1.400 2.515 5.740 2.715 ; 
     END 
 END jb_dff_neg 
 MACRO jb_mobius_div2
@@ -861,6 +861,8 @@ MACRO jb_mobius_div2
                 RECT 3.895 2.095 4.055 2.745 ; 
                 RECT 4.640 2.510 4.930 2.720 ; 
                 RECT 4.705 2.095 4.865 2.745 ; 
+            LAYER Metal2 ;
+                RECT 0.590 2.515 4.930 2.715 ; 
         END 
     END CK 
     PIN QN 
@@ -874,6 +876,8 @@ MACRO jb_mobius_div2
                 RECT 1.060 0.985 1.220 1.915 ; 
                 RECT 5.450 1.730 5.740 1.940 ; 
                 RECT 5.515 1.705 5.675 2.355 ; 
+            LAYER Metal2 ;
+                RECT 0.185 1.735 5.740 1.935 ; 
         END 
     END QN 
     PIN VBN 
@@ -922,9 +926,6 @@ MACRO jb_mobius_div2
             RECT 3.085 1.755 5.270 1.915 ; 
             RECT 4.300 0.985 4.460 1.915 ; 
             RECT 5.110 1.755 5.270 4.065 ; 
-        LAYER Metal2 ;
-            RECT 0.185 1.735 5.740 1.935 ; 
-            RECT 0.590 2.515 4.930 2.715 ; 
     END 
 END jb_mobius_div2 
 MACRO jb_imp_latch
@@ -939,7 +940,7 @@ MACRO jb_imp_latch
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 3.085 2.095 3.245 2.745 ; 
+                RECT 3.895 2.095 4.055 2.745 ; 
         END 
     END A 
     PIN B 
@@ -947,7 +948,7 @@ MACRO jb_imp_latch
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 5.515 2.095 5.675 2.745 ; 
+                RECT 1.465 2.095 1.625 2.745 ; 
         END 
     END B 
     PIN CK 
@@ -955,9 +956,9 @@ MACRO jb_imp_latch
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.655 2.485 0.815 2.745 ; 
-                RECT 0.655 2.535 2.435 2.695 ; 
-                RECT 2.275 2.485 2.435 2.745 ; 
+                RECT 4.705 2.485 4.865 2.745 ; 
+                RECT 4.705 2.535 6.485 2.695 ; 
+                RECT 6.325 2.485 6.485 2.745 ; 
         END 
     END CK 
     PIN Q 
@@ -965,8 +966,8 @@ MACRO jb_imp_latch
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 6.730 0.985 6.890 2.695 ; 
-                RECT 6.730 2.535 6.890 4.065 ; 
+                RECT 0.250 0.985 0.410 2.695 ; 
+                RECT 0.250 2.535 0.410 4.065 ; 
         END 
     END Q 
     PIN VBN 
@@ -1007,26 +1008,26 @@ MACRO jb_imp_latch
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.185 1.730 0.475 1.940 ; 
-            RECT 0.250 1.755 0.410 3.995 ; 
-            RECT 0.995 1.730 1.285 1.940 ; 
-            RECT 1.060 0.985 1.220 1.915 ; 
-            RECT 1.465 1.705 1.625 1.965 ; 
-            RECT 1.465 1.755 3.650 1.915 ; 
+            RECT 0.590 1.730 0.880 1.940 ; 
+            RECT 0.655 1.705 0.815 2.355 ; 
+            RECT 1.870 0.985 2.030 2.305 ; 
+            RECT 1.870 2.145 2.030 4.065 ; 
+            RECT 1.870 2.145 3.245 2.305 ; 
             RECT 2.615 2.510 2.905 2.720 ; 
-            RECT 2.680 0.985 2.840 1.915 ; 
-            RECT 2.680 2.535 2.840 3.995 ; 
+            RECT 2.680 2.535 2.840 4.065 ; 
+            RECT 3.085 2.095 3.245 2.355 ; 
             RECT 3.490 1.755 3.650 4.065 ; 
-            RECT 3.895 2.095 4.055 2.355 ; 
-            RECT 3.895 2.145 5.270 2.305 ; 
+            RECT 3.490 1.755 5.675 1.915 ; 
             RECT 4.235 2.510 4.525 2.720 ; 
-            RECT 4.300 2.535 4.460 4.065 ; 
-            RECT 5.110 0.985 5.270 2.305 ; 
-            RECT 5.110 2.145 5.270 4.065 ; 
-            RECT 6.260 1.730 6.550 1.940 ; 
-            RECT 6.325 1.705 6.485 2.355 ; 
+            RECT 4.300 0.985 4.460 1.915 ; 
+            RECT 4.300 2.535 4.460 3.995 ; 
+            RECT 5.515 1.705 5.675 1.965 ; 
+            RECT 5.855 1.730 6.145 1.940 ; 
+            RECT 5.920 0.985 6.080 1.915 ; 
+            RECT 6.665 1.730 6.955 1.940 ; 
+            RECT 6.730 1.755 6.890 3.995 ; 
         LAYER Metal2 ;
-            RECT 0.185 1.735 6.550 1.935 ; 
+            RECT 0.590 1.735 6.955 1.935 ; 
             RECT 2.615 2.515 4.525 2.715 ; 
     END 
 END jb_imp_latch 

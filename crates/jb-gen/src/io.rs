@@ -101,17 +101,18 @@ pub fn lef_macro(l: &Layout) -> LefMacro {
         if p.use_ == "POWER" || p.use_ == "GROUND" {
             pin.shape = Some(LefPinShape::Abutment);
         }
-        pin.ports = vec![LefPort {
-            class: None,
-            layers: vec![LefLayerGeometries {
-                layer_name: layer_name(p.layer).into(),
-                geometries: p.rects.iter().map(rect).collect(),
-                vias: vec![],
-                except_pg_net: None,
-                spacing: None,
-                width: None,
-            }],
+        let mut layers = vec![LefLayerGeometries {
+            layer_name: layer_name(p.layer).into(),
+            geometries: p.rects.iter().map(rect).collect(),
+            vias: vec![],
+            except_pg_net: None,
+            spacing: None,
+            width: None,
         }];
+        if !p.m2.is_empty() {
+            layers.push(LefLayerGeometries { layer_name: "Metal2".into(), geometries: p.m2.iter().map(rect).collect(), vias: vec![], except_pg_net: None, spacing: None, width: None });
+        }
+        pin.ports = vec![LefPort { class: None, layers }];
         m.pins.push(pin);
     }
     let mut obs_layers: Vec<LefLayerGeometries> = vec![];
@@ -178,7 +179,7 @@ mod tests {
             height: 4620,
             shapes: vec![],
             labels: vec![],
-            pins: vec![Pin { name: "VDD".into(), dir: crate::topo::Dir::Inout, use_: "POWER", layer: METAL1, rects: vec![Rect::new(0, 4470, 960, 4770)] }],
+            pins: vec![Pin { name: "VDD".into(), dir: crate::topo::Dir::Inout, use_: "POWER", layer: METAL1, rects: vec![Rect::new(0, 4470, 960, 4770)], m2: vec![] }],
             obs: vec![],
             lef_class: "CORE".into(),
         }

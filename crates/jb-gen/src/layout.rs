@@ -47,6 +47,8 @@ pub struct Pin {
     pub use_: &'static str,
     pub layer: Layer,
     pub rects: Vec<Rect>,
+    /// Shapes on a second layer (a pin net routed on Metal2 inside the cell).
+    pub m2: Vec<Rect>,
 }
 
 #[derive(Clone, Debug, Default)]
@@ -73,6 +75,8 @@ impl Layout {
         for p in &mut self.pins {
             p.rects.sort();
             p.rects.dedup();
+            p.m2.sort();
+            p.m2.dedup();
         }
         self.pins.sort_by(|a, b| a.name.cmp(&b.name));
         self.obs.sort();
@@ -133,7 +137,7 @@ impl Ctx<'_> {
             ("VBN", METAL2, vbn, bias_use("GROUND")),
             ("VNW", METAL2, vnw, bias_use("POWER")),
         ] {
-            l.pins.push(Pin { name: name.into(), dir: Dir::Inout, use_: u, layer, rects: vec![r] });
+            l.pins.push(Pin { name: name.into(), dir: Dir::Inout, use_: u, layer, rects: vec![r], m2: vec![] });
             let (tl, pl) = if layer == METAL1 { (METAL1_TEXT, METAL1_PIN) } else { (METAL2_TEXT, METAL2_PIN) };
             l.add(pl, r);
             l.labels.push((tl, name.into(), w / 2, (r.y0 + r.y1) / 2));
@@ -204,6 +208,7 @@ impl Ctx<'_> {
         let y_p_bot = d.y_pt - max_wp;
         let pp = cnt + self.nm("Cnt_d");
         let mut net_m1: Vec<Vec<Rect>> = vec![vec![]; t.nets.len()];
+        let mut net_m2: Vec<Vec<Rect>> = vec![vec![]; t.nets.len()];
         for &(col, ui) in &c.gates {
             let gx = x(col);
             let u = &t.units[ui];
@@ -285,7 +290,7 @@ impl Ctx<'_> {
                     let m2h = self.nm("Mn_a") / 2;
                     let m2 = Rect::new(x(*a) - e, ty - m2h, x(*b) + e, ty + m2h);
                     l.add(METAL2, m2);
-                    l.obs.push((METAL2, m2));
+                    net_m2[n].push(m2);
                     let mut tcols: Vec<usize> = rt.stubs_n.iter().chain(rt.stubs_p.iter()).filter(|s| s.1 == n).map(|s| s.0).collect();
                     tcols.extend(rt.pads[n].iter().copied());
                     tcols.sort();
@@ -315,10 +320,17 @@ impl Ctx<'_> {
                 // label on the channel wire or pad (the widest rectangle)
                 let r = rects.iter().max_by_key(|r| ((r.x1 - r.x0) * (r.y1 - r.y0), r.x0, r.y0)).unwrap();
                 l.labels.push((METAL1_TEXT, t.nets[n].clone(), (r.x0 + r.x1) / 2, (r.y0 + r.y1) / 2));
-                l.pins.push(Pin { name: t.nets[n].clone(), dir: *dir, use_: "SIGNAL", layer: METAL1, rects: rects.clone() });
+                // a pin routed on Metal2 inside the cell offers its Metal2 too
+                for r in &net_m2[n] {
+                    l.add(METAL2_PIN, *r);
+                }
+                l.pins.push(Pin { name: t.nets[n].clone(), dir: *dir, use_: "SIGNAL", layer: METAL1, rects: rects.clone(), m2: net_m2[n].clone() });
             } else {
                 for r in rects {
                     l.obs.push((METAL1, *r));
+                }
+                for r in &net_m2[n] {
+                    l.obs.push((METAL2, *r));
                 }
             }
         }

@@ -99,17 +99,26 @@ impl Generator {
                     }
                 }
             }
-            if result.is_none() {
+            // Pins that stay on Metal1 keep other nets' Metal2 off their columns
+            // (block routers reach them from above); only if no placement allows
+            // that is the cell made without, with a warning.
+            'joint: for keepout in [true, false] {
+                if result.is_some() {
+                    break;
+                }
                 for t in &groupings {
-                    match place::place_joint(t, self.template.channel_tracks, self.backend) {
+                    match place::place_joint(t, self.template.channel_tracks, keepout, self.backend) {
                         Ok(pl) => {
                             pms += pl.solve_ms;
                             let cols = place::columns(t, &pl);
-                            let rt = place::route_opts(t, &cols, self.template.channel_tracks, true, false, self.backend)
+                            let rt = place::route_opts(t, &cols, self.template.channel_tracks, true, false, keepout, self.backend)
                                 .map_err(|e| GenError(format!("{name}: routing after the joint model {e} (a generator fault)")))?;
                             rms += rt.solve_ms;
+                            if !keepout {
+                                eprintln!("jetbias: warning: {name}: Metal2 passes over some Metal1 pins; a block router may not reach them");
+                            }
                             result = Some(ctx.build(t, Some((&pl, &cols, &rt))));
-                            break;
+                            break 'joint;
                         }
                         Err(jb_solver::SolveError::Unsat { guards }) => last_err = format!("unsat: rules in conflict: {}", guards.join(", ")),
                         Err(e) => return Err(GenError(format!("{name}: placement {e}"))),

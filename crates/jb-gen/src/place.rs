@@ -261,12 +261,14 @@ pub struct Routing {
 
 /// `metal2`: whether nets may take a Metal2 wire (the cell then uses the wider via column step).
 pub fn route(t: &Topology, c: &Columns, n_tracks: usize, metal2: bool, backend: Backend) -> Result<Routing, SolveError> {
-    route_opts(t, c, n_tracks, metal2, true, backend)
+    route_opts(t, c, n_tracks, metal2, true, true, backend)
 }
 
 /// `poly_bars`: join a net's neighbouring gates with poly (off when the
 /// placement came from the joint model, which gives every gate its own pad).
-pub fn route_opts(t: &Topology, c: &Columns, n_tracks: usize, metal2: bool, poly_bars: bool, backend: Backend) -> Result<Routing, SolveError> {
+/// `pin_keepout`: keep other nets' Metal2 off the terminal columns of pins
+/// that stay on Metal1, so that a block router can reach them from above.
+pub fn route_opts(t: &Topology, c: &Columns, n_tracks: usize, metal2: bool, poly_bars: bool, pin_keepout: bool, backend: Backend) -> Result<Routing, SolveError> {
     let nn = t.nets.len();
     let rail = |n: usize| n == VSS || n == VDD;
     let mut stubs_n = vec![];
@@ -369,7 +371,10 @@ pub fn route_opts(t: &Topology, c: &Columns, n_tracks: usize, metal2: bool, poly
     let cand = |n: usize| -> Vec<(PadStyle, usize, (usize, usize), Cells)> {
         let mut out = vec![];
         let (a, b) = span[n].unwrap();
-        let styles: Vec<PadStyle> = if pad_only[n] {
+        let styles: Vec<PadStyle> = if pad_only[n] && metal2 && t.pins.iter().any(|(p, _)| *p == n) {
+            // a gate-only pin may also take a short Metal2 wire over its pad (its access)
+            vec![PadStyle::Tall, PadStyle::Wide, PadStyle::Metal2]
+        } else if pad_only[n] {
             vec![PadStyle::Tall, PadStyle::Wide]
         } else if metal2 && b - a >= 2 {
             vec![PadStyle::Plain, PadStyle::Metal2]
@@ -381,7 +386,7 @@ pub fn route_opts(t: &Topology, c: &Columns, n_tracks: usize, metal2: bool, poly
                 if st == PadStyle::Tall && tr + 1 >= n_tracks {
                     continue;
                 }
-                let (a, b) = if st == PadStyle::Wide { (a.saturating_sub(1), (b + 1).min(last_col)) } else { (a, b) };
+                let (a, b) = if st == PadStyle::Wide || (st == PadStyle::Metal2 && pad_only[n]) { (a.saturating_sub(1), (b + 1).min(last_col)) } else { (a, b) };
                 let mut v = vec![];
                 let mut halo = vec![];
                 if st == PadStyle::Metal2 {
@@ -419,6 +424,19 @@ pub fn route_opts(t: &Topology, c: &Columns, n_tracks: usize, metal2: bool, poly
                     if m == n {
                         v.extend((tr..n_tracks).map(|k| (1, col, k)));
                     }
+                }
+                // A pin on Metal1 keeps other nets' Metal2 off one terminal
+                // column (one candidate per choice), for a block router's access.
+                if pin_keepout && st != PadStyle::Metal2 && t.pins.iter().any(|(p, _)| *p == n) {
+                    let mut acc: Vec<usize> = cols[n].clone();
+                    acc.sort();
+                    acc.dedup();
+                    for col in acc {
+                        let mut h = halo.clone();
+                        h.extend((tr.saturating_sub(1)..=(tr + 1).min(n_tracks - 1)).map(|k| (2u8, col, k)));
+                        out.push((st, tr, (a, b), (v.clone(), h)));
+                    }
+                    continue;
                 }
                 out.push((st, tr, (a, b), (v, halo)));
             }
@@ -485,7 +503,7 @@ pub fn route_opts(t: &Topology, c: &Columns, n_tracks: usize, metal2: bool, poly
 /// columns, so the real router always finds a routing for the placement.
 /// Series nodes (two source/drain terminals in one row, nothing else) are
 /// made to share diffusion, as a designer stacks devices.
-pub fn place_joint(t: &Topology, n_tracks: usize, backend: Backend) -> Result<Placement, SolveError> {
+pub fn place_joint(t: &Topology, n_tracks: usize, pin_keepout: bool, backend: Backend) -> Result<Placement, SolveError> {
     let u = t.units.len();
     let nn = t.nets.len();
     let nv = 3 * u;
@@ -627,8 +645,8 @@ pub fn place_joint(t: &Topology, n_tracks: usize, backend: Backend) -> Result<Pl
         obj.push((-wbig, *s));
     }
     let mut occ1: Vec<Vec<Vec<Vec<Lit>>>> = vec![vec![vec![vec![]; nt]; nv + 1]; nn];
-    let mut occ2: Vec<Vec<Vec<Vec<Lit>>>> = vec![vec![vec![vec![]; nt]; nv + 2]; nn];
-    let mut halo2: Vec<Vec<Vec<Vec<Lit>>>> = vec![vec![vec![vec![]; nt]; nv + 2]; nn];
+    let mut occ2: Vec<Vec<Vec<Vec<Lit>>>> = vec![vec![vec![vec![]; nt]; nv + 3]; nn];
+    let mut halo2: Vec<Vec<Vec<Vec<Lit>>>> = vec![vec![vec![vec![]; nt]; nv + 3]; nn];
     for &n in &routed {
         let top = if pad_only[n] { nt - 1 } else { nt };
         let mut lits = vec![];
@@ -645,7 +663,7 @@ pub fn place_joint(t: &Topology, n_tracks: usize, backend: Backend) -> Result<Pl
         let hi = m.int(format!("hi_{n}"), 0, nv as i64 - 1);
         obj.push((1, hi));
         obj.push((-1, lo));
-        let mv = if !pad_only[n] { Some(m.bool(format!("m2_{n}"))) } else { None };
+        let mv = if !pad_only[n] || is_pin(n) { Some(m.bool(format!("m2_{n}"))) } else { None };
         if let Some(v) = mv {
             obj.push((nv as i64, v));
         }
@@ -691,7 +709,24 @@ pub fn place_joint(t: &Topology, n_tracks: usize, backend: Backend) -> Result<Pl
                     occ1[n][col][k + 1].push(o2.lit());
                 }
                 if let Some(v) = mv {
-                    for (cc, kk, halo) in [(col, k, false), (col + 1, k, false)].into_iter().chain((k + 1 < nt).then_some((col, k + 1, true))).chain((k > 0).then_some((col, k - 1, true))) {
+                    // a gate-only pin's Metal2 wire reaches one column either side of its pad
+                    let mut cells: Vec<(usize, usize, bool)> = vec![(col, k, false), (col + 1, k, false)];
+                    if pad_only[n] {
+                        cells.push((col + 2, k, false));
+                        if col > 0 {
+                            cells.push((col - 1, k, false));
+                        }
+                    }
+                    let span_cols: Vec<usize> = cells.iter().map(|c| c.0).collect();
+                    for &cc in &span_cols {
+                        if k + 1 < nt {
+                            cells.push((cc, k + 1, true));
+                        }
+                        if k > 0 {
+                            cells.push((cc, k - 1, true));
+                        }
+                    }
+                    for (cc, kk, halo) in cells {
                         let o = m.bool(format!("o2_{n}_{cc}_{kk}_{}", halo as u8));
                         m.or(&[le.not(), ge.not(), tk.not(), v.not(), o.lit()], &[]);
                         if halo {
@@ -702,6 +737,32 @@ pub fn place_joint(t: &Topology, n_tracks: usize, backend: Backend) -> Result<Pl
                     }
                 }
             }
+        }
+        // a pin keeps other nets' Metal2 off its terminal columns
+        // (a pin on Metal2 is reached on its Metal2 wire instead)
+        // A pin that stays on Metal1 keeps other nets' Metal2 off one of its
+        // terminal columns (its access column, the solver's choice), so a block
+        // router can reach it from above. A pin on Metal2 is reached on its wire.
+        if pin_keepout && is_pin(n) {
+            let mut acc_lits = vec![];
+            for &(col, v) in &present {
+                let a = m.bool(format!("acc_{n}_{col}"));
+                m.implies(a.lit(), v.lit());
+                // the access via sits on the net's track: Metal2 is kept off
+                // that track and its neighbours (Mn.b) at this column
+                for k in 0..top {
+                    let h = m.bool(format!("acc_{n}_{col}_{k}"));
+                    m.or(&[a.not(), tr[n][k].unwrap().not(), h.lit()], &[]);
+                    for kk in k.saturating_sub(1)..=(k + 1).min(nt - 1) {
+                        halo2[n][col][kk].push(h.lit());
+                    }
+                }
+                acc_lits.push(a.lit());
+            }
+            if let Some(mv) = mv {
+                acc_lits.push(mv.lit());
+            }
+            m.or(&acc_lits, &[]);
         }
         // stubs, pads
         for k in 0..top {
@@ -757,7 +818,7 @@ pub fn place_joint(t: &Topology, n_tracks: usize, backend: Backend) -> Result<Pl
             }
         }
     }
-    for col in 0..nv + 2 {
+    for col in 0..nv + 3 {
         for k in 0..nt {
             let mut o2n = vec![];
             let mut h2n = vec![];

@@ -5,11 +5,12 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 export OMP_NUM_THREADS := 1
-JOBS ?= $(shell nproc 2>/dev/null || echo 2)
+# (not nproc: it obeys OMP_NUM_THREADS, exported below)
+JOBS ?= $(shell getconf _NPROCESSORS_ONLN 2>/dev/null || echo 2)
 JETBIAS := target/release/jetbias
 VENV := build/venv
 
-.PHONY: div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools
+.PHONY: rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools
 
 all: signoff report
 
@@ -54,7 +55,7 @@ clean:
 # Short committed report: the sign-off table and the generator's solve times.
 report: signoff
 	@mkdir -p reports
-	@{ echo "# Sign-off of the row cells"; echo; \
+	@{ echo "# Sign-off of every cell"; echo; \
 	   echo "Kit DRC: run_drc.py --no_density, full deck (extra rules on). Kit LVS: run_lvs.py --run_mode=deep, strict ports."; \
 	   echo "Each cell in its wrapper row (endcap, tap, cell, tap, endcap; device-free cells beside an inverter);"; \
 	   echo "the array places every cell beside every other in R0/MX rows, half mirrored (MY)."; echo; \
@@ -71,3 +72,7 @@ div2: signoff
 	python3 sim/divbench.py extract build/signoff/jb_mobius_div2/chk_jb_mobius_div2.gds chk_jb_mobius_div2 build/pex
 	$(PYTHON_EXE) klayout/signoff.py cdl jb_mobius_div2 | sed 's/^M/XM/' > build/pex/jb_mobius_div2.sch.sp
 	python3 sim/div2_report.py build/pex/chk_jb_mobius_div2.pex.spice build/pex/jb_mobius_div2.sch.sp reports/div2.md
+
+# Our INV/BUF (extracted) beside the kit's: delay, leakage, area (reports/rowcells.md).
+rowcells: signoff
+	python3 sim/rowcells_compare.py build/signoff reports/rowcells.md

@@ -1,0 +1,79 @@
+"""reports/rowcells.md: our INV/BUF (extracted with Magic from the sign-off wrappers) beside
+the kit's cells of the same drive (kit netlists): delay at a stated load and input slew,
+leakage, area. python3 sim/rowcells_compare.py SIGNOFF_DIR OUT.md"""
+import concurrent.futures as cf
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import divbench  # noqa: E402
+
+signoff, out = sys.argv[1:3]
+KITSP = os.path.join(divbench.KIT, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+KITLEF = os.path.join(divbench.KIT, "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+OURLEF = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "lib", "jetbias.lef")
+PAIRS = [("jb_inv_x1", "sg13g2_inv_1", "Y"), ("jb_inv_x2", "sg13g2_inv_2", "Y"), ("jb_inv_x4", "sg13g2_inv_4", "Y"),
+         ("jb_buf_x2", "sg13g2_buf_2", "X"), ("jb_buf_x8", "sg13g2_buf_8", "X")]
+LOAD, SLEW = "10f", 50e-12
+
+
+def sizes(path):
+    return {m: float(w) * float(h) for m, w, h in re.findall(r"MACRO (\S+).*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", open(path).read(), re.S)}
+
+
+def measure(netlist, sub, outpin):
+    pins = divbench.subckt_pins(netlist, sub)
+    nodes = {"VDD": "vdd", "VSS": "0", "SUB": "0", "VBN": "0", "VNW": "vdd", "A": "a", outpin: "y"}
+    inst = " ".join(nodes.get(p, p.lower()) for p in pins)
+    d = tempfile.mkdtemp(prefix="rowcmp-")
+    shutil.copy(os.path.join(divbench.KIT, "libs.tech/ngspice/.spiceinit"), d)
+    tr = SLEW / 0.8
+    deck = f"""* delay and leakage
+.lib cornerMOSlv.lib mos_tt
+.temp 27
+.include {os.path.abspath(netlist)}
+VDD vdd 0 1.2
+VA a 0 PULSE(0 1.2 1n {tr} {tr} 2n 4n)
+X1 {inst} {sub}
+CL y 0 {LOAD}
+.tran 1p 9n
+.control
+run
+meas tran tr trig v(a) val=0.6 rise=1 targ v(y) val=0.6 cross=1
+meas tran tf trig v(a) val=0.6 fall=1 targ v(y) val=0.6 cross=2
+meas tran i0 avg i(VDD) from=0.2n to=0.9n
+meas tran i1 avg i(VDD) from=2.5n to=2.9n
+.endc
+.end
+"""
+    open(os.path.join(d, "b.sp"), "w").write(deck)
+    p = subprocess.run(["ngspice", "-b", "b.sp"], cwd=d, capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
+    shutil.rmtree(d, ignore_errors=True)
+    g = lambda k: float(re.search(rf"^{k}\s*=\s*([-\d.eE+]+)", p.stdout, re.M).group(1))
+    return g("tr"), g("tf"), (abs(g("i0")) + abs(g("i1"))) / 2 * 1.2
+
+
+def job(pair):
+    ours, kit, o = pair
+    top = f"chk_{ours}"
+    net = divbench.extract(os.path.join(signoff, ours, top + ".gds"), top, os.path.join(signoff, ours, "pex"))
+    return pair, measure(net, top, o), measure(KITSP, kit, o)
+
+
+with cf.ProcessPoolExecutor(max_workers=min(4, os.cpu_count() or 2)) as ex:
+    res = list(ex.map(job, PAIRS))
+so, sk = sizes(OURLEF), sizes(KITLEF)
+lines = ["# Row cells beside the kit's", "",
+         f"TT, 27 C, 1.2 V; input slew {SLEW * 1e12:.0f} ps (20-80 %), load {LOAD}F; delay 50 %-50 %, the mean of rise and fall.",
+         "Ours extracted with Magic from the sign-off row (coupling caps, the row's taps and endcaps included);",
+         "the kit's from its schematic netlist (no parasitics), so the comparison favours the kit.",
+         "Leakage: supply power with the input held low and high, averaged. Bodies: VBN = 0 V, VNW = VDD.", "",
+         "| ours | delay ps | leakage nW | area um2 | kit | delay ps | leakage nW | area um2 |", "|---|---|---|---|---|---|---|---|"]
+for (ours, kit, _), (tr, tf, lk), (ktr, ktf, klk) in res:
+    lines.append(f"| {ours} | {(tr + tf) / 2 * 1e12:.1f} | {lk * 1e9:.2f} | {so[ours]:.2f} | {kit} | {(ktr + ktf) / 2 * 1e12:.1f} | {klk * 1e9:.2f} | {sk[kit]:.2f} |")
+open(out, "w").write("\n".join(lines) + "\n")
+print("\n".join(lines))

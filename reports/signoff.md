@@ -1,4 +1,4 @@
-# Sign-off of the row cells
+# Sign-off of every cell
 
 Kit DRC: run_drc.py --no_density, full deck (extra rules on). Kit LVS: run_lvs.py --run_mode=deep, strict ports.
 Each cell in its wrapper row (endcap, tap, cell, tap, endcap; device-free cells beside an inverter);
@@ -41,7 +41,7 @@ the array places every cell beside every other in R0/MX rows, half mirrored (MY)
 | jb_imp_latch__p2   |          0 | PASS  | VBN        | 
 | (array)            |          0 |       |            | 
 
-sign-off: 33 cells + array, 0 DRC errors, 33/33 LVS pass, 142 s
+sign-off: 33 cells + array, 0 DRC errors, 33/33 LVS pass, 163 s
 
 ## Area beside the kit's cells
 
@@ -73,26 +73,26 @@ Our row is 4.62 um (11 tracks) against the kit's 3.78 um: the isolated p-well (n
 
 ```
 cell           cpsat ms      z3 ms   width um       same
-(template)         38.2       48.4
-jb_inv_x1          39.7       37.3       1.44      width
-jb_inv_x2          40.0       35.0       2.40      width
-jb_inv_x4          41.3       47.8       3.84      width
-jb_buf_x2          44.6       38.5       2.88      width
-jb_buf_x8         107.9      602.6       7.68      width
-jb_tiehi           41.6       33.9       1.44      width
-jb_tielo           48.1       30.2       1.44      width
-jb_etspc_n         39.2       31.7       2.40      width
-jb_etspc_p         40.2       31.1       2.40      width
-jb_tspc_lh         45.5       62.5       3.84      width
-jb_tspc_ll         45.7       67.4       3.84      width
-jb_dff_neg        880.3    14118.7       6.72      width
-jb_mobius_div2      997.5    19297.7       6.72      width
-jb_imp_latch     1263.3    24544.2       7.20      width
+(template)         47.3       66.0
+jb_inv_x1          49.7       43.9       1.44      width
+jb_inv_x2          48.6       38.1       2.40      width
+jb_inv_x4          58.7       63.2       3.84      width
+jb_buf_x2          53.5       45.0       2.88      width
+jb_buf_x8         136.7      847.1       7.68      width
+jb_tiehi           56.8       40.9       1.44      width
+jb_tielo           51.4       36.5       1.44      width
+jb_etspc_n         47.5       40.0       2.40      width
+jb_etspc_p         56.1       45.1       2.40      width
+jb_tspc_lh         69.2       89.1       3.84      width
+jb_tspc_ll         68.1       76.1       3.84      width
+jb_dff_neg       1272.5    17072.0       6.72      width
+jb_mobius_div2     1184.0    23686.1       6.72      width
+jb_imp_latch     1739.0    30178.9       7.20      width
 jb_tap              0.0        0.0       0.96      width
 jb_endcap           0.0        0.0       1.44      width
 jb_fill_x1          0.0        0.0       0.48      width
 jb_fill_x2          0.0        0.0       0.96      width
 jb_fill_x4          0.0        0.0       1.92      width
-solve total      3713.3    59027.2
-all cells, both back ends, solve + GDS + LEF: 65.47 s wall
+solve total      4939.2    72368.0
+all cells, both back ends, solve + GDS + LEF: 95.26 s wall
 ```

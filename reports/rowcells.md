@@ -1,0 +1,14 @@
+# Row cells beside the kit's
+
+TT, 27 C, 1.2 V; input slew 50 ps (20-80 %), load 10fF; delay 50 %-50 %, the mean of rise and fall.
+Ours extracted with Magic from the sign-off row (coupling caps, the row's taps and endcaps included);
+the kit's from its schematic netlist (no parasitics), so the comparison favours the kit.
+Leakage: supply power with the input held low and high, averaged. Bodies: VBN = 0 V, VNW = VDD.
+
+| ours | delay ps | leakage nW | area um2 | kit | delay ps | leakage nW | area um2 |
+|---|---|---|---|---|---|---|---|
+| jb_inv_x1 | 53.6 | 0.05 | 6.65 | sg13g2_inv_1 | 50.2 | 0.05 | 5.44 |
+| jb_inv_x2 | 38.7 | 0.10 | 11.09 | sg13g2_inv_2 | 36.0 | 0.10 | 7.26 |
+| jb_inv_x4 | 32.6 | 0.20 | 17.74 | sg13g2_inv_4 | 28.8 | 0.20 | 10.89 |
+| jb_buf_x2 | 84.2 | 0.17 | 13.31 | sg13g2_buf_2 | 75.0 | 0.17 | 9.07 |
+| jb_buf_x8 | 92.5 | 0.60 | 35.48 | sg13g2_buf_8 | 61.5 | 0.67 | 23.59 |

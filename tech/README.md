@@ -64,4 +64,8 @@ the NMOS body to the substrate: the sign-off tests show LVS failing (`SUB|VBN`) 
 - Three channel tracks; a cell that needs more is reported `unsat` by the router (`channel_tracks`).
   Known: the latch-based cells (jb_tspc_lh/ll, jb_dff_neg, jb_mobius_div2, jb_imp_latch) with
   two or more clocked fingers (`nfck=2`) do not route; widen devices instead.
+- Pins stay reachable by a block router: a pin net routed on Metal2 inside the cell exposes its
+  Metal2 wire as a pin shape, and other nets' Metal2 is kept off one terminal column of every
+  Metal1 pin. jb_imp_latch cannot have that in three tracks; it is generated without it (a
+  warning says so) and OpenROAD finds no access point on its pin A (DRT-0073).
 - Single-finger widths up to 0.80 um (NMOS) and 1.25 um (PMOS); wider devices use fingers.

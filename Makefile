@@ -10,7 +10,7 @@ JOBS ?= $(shell getconf _NPROCESSORS_ONLN 2>/dev/null || echo 2)
 JETBIAS := target/release/jetbias
 VENV := build/venv
 
-.PHONY: rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools
+.PHONY: etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools
 
 all: signoff report
 
@@ -76,3 +76,7 @@ div2: signoff
 # Our INV/BUF (extracted) beside the kit's: delay, leakage, area (reports/rowcells.md).
 rowcells: signoff
 	python3 sim/rowcells_compare.py build/signoff reports/rowcells.md
+
+# Mode map of the three-stage ETSPC loop against the clock offset (reports/etspc23_explore.md).
+etspc23:
+	python3 sim/etspc23_explore.py reports/etspc23_explore.md

@@ -23,3 +23,18 @@ def test_extracted_mobius_divides_by_two(signoff):
     # ... and far above fmax the cell does not pass as a divide-by-2
     rx, _, _ = divbench.run_point(net, "chk_jb_mobius_div2", {}, 30e9, 2)
     assert rx is None or rx < 0, rx
+
+
+def test_etspc_loop_mode_follows_clock_offset(tmp_path):
+    """The three-stage ETSPC loop (n, p, n stages) divides by 2 at a 0.45 V clock
+    offset and by 3 at 0.32 V (8 GHz, 0.6 V amplitude, TT 27 C, schematic level)."""
+    import etspc23_explore as ex
+    path = str(tmp_path / "loop.sp")
+    ex.netlist("npn", 0.8, 1.0, path)
+    r2, _, _ = divbench.run_point(path, "loop", {}, 8e9, 2, offset=0.45, amp=0.6, out="B", periods=60)
+    r3, _, _ = divbench.run_point(path, "loop", {}, 8e9, 3, offset=0.32, amp=0.6, out="B", periods=60)
+    assert r2 and r2 > 0 and abs(r2 - 2) < 0.02, r2
+    assert r3 and r3 > 0 and abs(r3 - 3) < 0.03, r3
+    # and the ratio check is not fooled: at 0.45 V it is not a divide-by-3
+    rx, _, _ = divbench.run_point(path, "loop", {}, 8e9, 3, offset=0.45, amp=0.6, out="B", periods=60)
+    assert rx is None or rx < 0, rx

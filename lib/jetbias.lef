@@ -18,7 +18,7 @@ MACRO jb_inv_x1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.590 2.095 0.750 2.745 ; 
+                RECT 0.590 2.115 0.750 2.785 ; 
         END 
     END A 
     PIN VBN 
@@ -62,8 +62,8 @@ MACRO jb_inv_x1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.930 0.865 1.090 2.695 ; 
-                RECT 0.930 2.535 1.090 4.085 ; 
+                RECT 0.930 0.865 1.090 2.735 ; 
+                RECT 0.930 2.575 1.090 4.085 ; 
         END 
     END Y 
 END jb_inv_x1 
@@ -79,7 +79,7 @@ MACRO jb_inv_x2
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.590 2.095 0.750 2.745 ; 
+                RECT 0.590 2.115 0.750 2.785 ; 
         END 
     END A 
     PIN VBN 
@@ -123,8 +123,8 @@ MACRO jb_inv_x2
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.930 0.865 1.090 2.695 ; 
-                RECT 0.930 2.535 1.090 4.085 ; 
+                RECT 0.930 0.865 1.090 2.735 ; 
+                RECT 0.930 2.575 1.090 4.085 ; 
         END 
     END Y 
 END jb_inv_x2 
@@ -140,7 +140,7 @@ MACRO jb_inv_x4
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.590 2.095 0.750 2.745 ; 
+                RECT 0.590 2.115 0.750 2.785 ; 
         END 
     END A 
     PIN VBN 
@@ -206,7 +206,7 @@ MACRO jb_buf_x2
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.950 1.705 2.110 2.355 ; 
+                RECT 1.950 1.705 2.110 2.375 ; 
         END 
     END A 
     PIN VBN 
@@ -250,16 +250,16 @@ MACRO jb_buf_x2
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.930 0.865 1.090 2.695 ; 
-                RECT 0.930 2.535 1.090 4.085 ; 
+                RECT 0.930 0.865 1.090 2.735 ; 
+                RECT 0.930 2.575 1.090 4.085 ; 
         END 
     END X 
     OBS 
         LAYER Metal1 ;
-            RECT 1.270 2.485 1.430 2.745 ; 
-            RECT 1.270 2.535 2.450 2.695 ; 
-            RECT 2.290 0.865 2.450 2.695 ; 
-            RECT 2.290 2.535 2.450 4.085 ; 
+            RECT 1.270 2.525 1.430 2.785 ; 
+            RECT 1.270 2.575 2.450 2.735 ; 
+            RECT 2.290 0.865 2.450 2.735 ; 
+            RECT 2.290 2.575 2.450 4.085 ; 
     END 
 END jb_buf_x2 
 MACRO jb_buf_x8
@@ -274,7 +274,7 @@ MACRO jb_buf_x8
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.590 2.095 0.750 2.745 ; 
+                RECT 0.590 2.115 0.750 2.785 ; 
         END 
     END A 
     PIN VBN 
@@ -318,23 +318,23 @@ MACRO jb_buf_x8
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 2.290 0.865 2.450 2.695 ; 
-                RECT 2.290 2.535 2.450 4.085 ; 
-                RECT 2.290 2.535 6.530 2.695 ; 
-                RECT 3.650 0.865 3.810 2.695 ; 
-                RECT 3.650 2.535 3.810 4.085 ; 
-                RECT 5.010 0.865 5.170 2.695 ; 
-                RECT 5.010 2.535 5.170 4.085 ; 
-                RECT 6.370 0.865 6.530 2.695 ; 
-                RECT 6.370 2.535 6.530 4.085 ; 
+                RECT 2.290 0.865 2.450 2.735 ; 
+                RECT 2.290 2.575 2.450 4.085 ; 
+                RECT 2.290 2.575 6.530 2.735 ; 
+                RECT 3.650 0.865 3.810 2.735 ; 
+                RECT 3.650 2.575 3.810 4.085 ; 
+                RECT 5.010 0.865 5.170 2.735 ; 
+                RECT 5.010 2.575 5.170 4.085 ; 
+                RECT 6.370 0.865 6.530 2.735 ; 
+                RECT 6.370 2.575 6.530 4.085 ; 
         END 
     END X 
     OBS 
         LAYER Metal1 ;
-            RECT 0.930 0.865 1.090 2.695 ; 
-            RECT 0.930 2.535 1.090 4.085 ; 
-            RECT 0.930 2.535 2.110 2.695 ; 
-            RECT 1.950 2.485 2.110 2.745 ; 
+            RECT 0.930 0.865 1.090 2.735 ; 
+            RECT 0.930 2.575 1.090 4.085 ; 
+            RECT 0.930 2.575 2.110 2.735 ; 
+            RECT 1.950 2.525 2.110 2.785 ; 
     END 
 END jb_buf_x8 
 MACRO jb_tiehi
@@ -349,7 +349,7 @@ MACRO jb_tiehi
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.930 2.535 1.090 4.045 ; 
+                RECT 0.930 2.575 1.090 4.045 ; 
         END 
     END HI 
     PIN VBN 
@@ -448,9 +448,9 @@ MACRO jb_tielo
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.590 2.485 0.750 2.745 ; 
-            RECT 0.590 2.535 1.090 2.695 ; 
-            RECT 0.930 2.535 1.090 4.045 ; 
+            RECT 0.590 2.525 0.750 2.785 ; 
+            RECT 0.590 2.575 1.090 2.735 ; 
+            RECT 0.930 2.575 1.090 4.045 ; 
     END 
 END jb_tielo 
 MACRO jb_etspc_n
@@ -465,7 +465,7 @@ MACRO jb_etspc_n
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.590 2.095 0.750 2.745 ; 
+                RECT 0.590 2.115 0.750 2.785 ; 
         END 
     END CK 
     PIN D 
@@ -473,7 +473,7 @@ MACRO jb_etspc_n
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.270 2.095 1.430 2.745 ; 
+                RECT 1.270 2.115 1.430 2.785 ; 
         END 
     END D 
     PIN VBN 
@@ -535,7 +535,7 @@ MACRO jb_etspc_p
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.590 2.095 0.750 2.745 ; 
+                RECT 0.590 2.115 0.750 2.785 ; 
         END 
     END CK 
     PIN D 
@@ -543,7 +543,7 @@ MACRO jb_etspc_p
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.270 2.095 1.430 2.745 ; 
+                RECT 1.270 2.115 1.430 2.785 ; 
         END 
     END D 
     PIN VBN 
@@ -615,7 +615,7 @@ MACRO jb_tspc_lh
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.930 2.145 1.770 2.305 ; 
+                RECT 0.930 2.165 1.770 2.325 ; 
         END 
     END D 
     PIN Q 
@@ -623,9 +623,9 @@ MACRO jb_tspc_lh
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 2.290 2.535 2.450 4.065 ; 
-                RECT 2.290 2.535 3.130 2.695 ; 
-                RECT 2.970 0.985 3.130 2.695 ; 
+                RECT 2.290 2.575 2.450 4.065 ; 
+                RECT 2.290 2.575 3.130 2.735 ; 
+                RECT 2.970 0.985 3.130 2.735 ; 
         END 
     END Q 
     PIN VBN 
@@ -666,10 +666,10 @@ MACRO jb_tspc_lh
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.250 0.985 0.410 2.695 ; 
-            RECT 0.250 2.535 2.110 2.695 ; 
-            RECT 0.930 2.535 1.090 4.065 ; 
-            RECT 1.950 2.485 2.110 2.745 ; 
+            RECT 0.250 0.985 0.410 2.735 ; 
+            RECT 0.250 2.575 2.110 2.735 ; 
+            RECT 0.930 2.575 1.090 4.065 ; 
+            RECT 1.950 2.525 2.110 2.785 ; 
     END 
 END jb_tspc_lh 
 MACRO jb_tspc_ll
@@ -684,9 +684,9 @@ MACRO jb_tspc_ll
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.590 2.485 0.750 2.745 ; 
-                RECT 0.590 2.535 2.790 2.695 ; 
-                RECT 2.630 2.485 2.790 2.745 ; 
+                RECT 0.590 2.525 0.750 2.785 ; 
+                RECT 0.590 2.575 2.790 2.735 ; 
+                RECT 2.630 2.525 2.790 2.785 ; 
         END 
     END CK 
     PIN D 
@@ -694,7 +694,7 @@ MACRO jb_tspc_ll
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.610 2.145 2.450 2.305 ; 
+                RECT 1.610 2.165 2.450 2.325 ; 
         END 
     END D 
     PIN Q 
@@ -763,16 +763,16 @@ MACRO jb_dff_neg
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.400 2.510 1.690 2.720 ; 
-                RECT 1.465 2.095 1.625 2.745 ; 
-                RECT 2.210 2.510 2.500 2.720 ; 
-                RECT 2.275 2.095 2.435 2.745 ; 
-                RECT 3.830 2.510 4.120 2.720 ; 
-                RECT 3.895 2.095 4.055 2.745 ; 
-                RECT 5.450 2.510 5.740 2.720 ; 
-                RECT 5.515 2.095 5.675 2.745 ; 
+                RECT 1.400 2.550 1.690 2.760 ; 
+                RECT 1.465 2.115 1.625 2.785 ; 
+                RECT 2.210 2.550 2.500 2.760 ; 
+                RECT 2.275 2.115 2.435 2.785 ; 
+                RECT 3.830 2.550 4.120 2.760 ; 
+                RECT 3.895 2.115 4.055 2.785 ; 
+                RECT 5.450 2.550 5.740 2.760 ; 
+                RECT 5.515 2.115 5.675 2.785 ; 
             LAYER Metal2 ;
-                RECT 1.400 2.515 5.740 2.715 ; 
+                RECT 1.400 2.555 5.740 2.755 ; 
         END 
     END CK 
     PIN D 
@@ -780,7 +780,7 @@ MACRO jb_dff_neg
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.655 2.095 0.815 2.745 ; 
+                RECT 0.655 2.115 0.815 2.785 ; 
         END 
     END D 
     PIN QN 
@@ -853,16 +853,16 @@ MACRO jb_mobius_div2
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.590 2.510 0.880 2.720 ; 
-                RECT 0.655 2.095 0.815 2.745 ; 
-                RECT 2.210 2.510 2.500 2.720 ; 
-                RECT 2.275 2.095 2.435 2.745 ; 
-                RECT 3.830 2.510 4.120 2.720 ; 
-                RECT 3.895 2.095 4.055 2.745 ; 
-                RECT 4.640 2.510 4.930 2.720 ; 
-                RECT 4.705 2.095 4.865 2.745 ; 
+                RECT 0.590 2.550 0.880 2.760 ; 
+                RECT 0.655 2.115 0.815 2.785 ; 
+                RECT 2.210 2.550 2.500 2.760 ; 
+                RECT 2.275 2.115 2.435 2.785 ; 
+                RECT 3.830 2.550 4.120 2.760 ; 
+                RECT 3.895 2.115 4.055 2.785 ; 
+                RECT 4.640 2.550 4.930 2.760 ; 
+                RECT 4.705 2.115 4.865 2.785 ; 
             LAYER Metal2 ;
-                RECT 0.590 2.515 4.930 2.715 ; 
+                RECT 0.590 2.555 4.930 2.755 ; 
         END 
     END CK 
     PIN QN 
@@ -875,7 +875,7 @@ MACRO jb_mobius_div2
                 RECT 0.995 1.730 1.285 1.940 ; 
                 RECT 1.060 0.985 1.220 1.915 ; 
                 RECT 5.450 1.730 5.740 1.940 ; 
-                RECT 5.515 1.705 5.675 2.355 ; 
+                RECT 5.515 1.705 5.675 2.375 ; 
             LAYER Metal2 ;
                 RECT 0.185 1.735 5.740 1.935 ; 
         END 
@@ -940,7 +940,7 @@ MACRO jb_imp_latch
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 3.895 2.095 4.055 2.745 ; 
+                RECT 3.895 2.115 4.055 2.785 ; 
         END 
     END A 
     PIN B 
@@ -948,7 +948,7 @@ MACRO jb_imp_latch
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.465 2.095 1.625 2.745 ; 
+                RECT 1.465 2.115 1.625 2.785 ; 
         END 
     END B 
     PIN CK 
@@ -956,9 +956,9 @@ MACRO jb_imp_latch
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 4.705 2.485 4.865 2.745 ; 
-                RECT 4.705 2.535 6.485 2.695 ; 
-                RECT 6.325 2.485 6.485 2.745 ; 
+                RECT 4.705 2.525 4.865 2.785 ; 
+                RECT 4.705 2.575 6.485 2.735 ; 
+                RECT 6.325 2.525 6.485 2.785 ; 
         END 
     END CK 
     PIN Q 
@@ -966,8 +966,8 @@ MACRO jb_imp_latch
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.250 0.985 0.410 2.695 ; 
-                RECT 0.250 2.535 0.410 4.065 ; 
+                RECT 0.250 0.985 0.410 2.735 ; 
+                RECT 0.250 2.575 0.410 4.065 ; 
         END 
     END Q 
     PIN VBN 
@@ -1009,18 +1009,18 @@ MACRO jb_imp_latch
     OBS 
         LAYER Metal1 ;
             RECT 0.590 1.730 0.880 1.940 ; 
-            RECT 0.655 1.705 0.815 2.355 ; 
-            RECT 1.870 0.985 2.030 2.305 ; 
-            RECT 1.870 2.145 2.030 4.065 ; 
-            RECT 1.870 2.145 3.245 2.305 ; 
-            RECT 2.615 2.510 2.905 2.720 ; 
-            RECT 2.680 2.535 2.840 4.065 ; 
-            RECT 3.085 2.095 3.245 2.355 ; 
+            RECT 0.655 1.705 0.815 2.375 ; 
+            RECT 1.870 0.985 2.030 2.325 ; 
+            RECT 1.870 2.165 2.030 4.065 ; 
+            RECT 1.870 2.165 3.245 2.325 ; 
+            RECT 2.615 2.550 2.905 2.760 ; 
+            RECT 2.680 2.575 2.840 4.065 ; 
+            RECT 3.085 2.115 3.245 2.375 ; 
             RECT 3.490 1.755 3.650 4.065 ; 
             RECT 3.490 1.755 5.675 1.915 ; 
-            RECT 4.235 2.510 4.525 2.720 ; 
+            RECT 4.235 2.550 4.525 2.760 ; 
             RECT 4.300 0.985 4.460 1.915 ; 
-            RECT 4.300 2.535 4.460 3.995 ; 
+            RECT 4.300 2.575 4.460 3.995 ; 
             RECT 5.515 1.705 5.675 1.965 ; 
             RECT 5.855 1.730 6.145 1.940 ; 
             RECT 5.920 0.985 6.080 1.915 ; 
@@ -1028,9 +1028,93 @@ MACRO jb_imp_latch
             RECT 6.730 1.755 6.890 3.995 ; 
         LAYER Metal2 ;
             RECT 0.590 1.735 6.955 1.935 ; 
-            RECT 2.615 2.515 4.525 2.715 ; 
+            RECT 2.615 2.555 4.525 2.755 ; 
     END 
 END jb_imp_latch 
+MACRO jb_prescaler23
+    CLASS CORE  ;
+    FOREIGN jb_prescaler23 0.000 0.000 ;
+    ORIGIN 0.000 0.000 ;
+    SIZE 4.800 BY 4.620 ;
+    SYMMETRY X Y ;
+    SITE JbSite ;
+    PIN CK 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 3.085 1.705 3.245 1.965 ; 
+                RECT 3.085 1.755 4.055 1.915 ; 
+                RECT 3.895 1.705 4.055 1.965 ; 
+        END 
+    END CK 
+    PIN Q 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.590 2.550 0.880 2.760 ; 
+                RECT 0.655 2.115 0.815 2.785 ; 
+                RECT 1.805 2.550 2.095 2.760 ; 
+                RECT 1.870 2.575 2.030 4.035 ; 
+                RECT 4.235 2.550 4.525 2.760 ; 
+                RECT 4.300 0.915 4.460 2.735 ; 
+            LAYER Metal2 ;
+                RECT 0.590 2.555 4.525 2.755 ; 
+        END 
+    END Q 
+    PIN VBN 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.000 0.375 4.800 0.575 ; 
+        END 
+    END VBN 
+    PIN VDD 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.000 4.470 4.800 4.770 ; 
+        END 
+    END VDD 
+    PIN VNW 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.000 4.045 4.800 4.245 ; 
+        END 
+    END VNW 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.000 -0.150 4.800 0.150 ; 
+        END 
+    END VSS 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.995 1.730 1.285 1.940 ; 
+            RECT 1.060 1.755 1.220 4.035 ; 
+            RECT 1.140 1.755 1.545 1.915 ; 
+            RECT 1.465 1.705 1.625 2.375 ; 
+            RECT 1.870 0.915 2.030 2.325 ; 
+            RECT 1.870 2.165 3.650 2.325 ; 
+            RECT 2.275 2.115 2.435 2.375 ; 
+            RECT 2.615 1.730 2.905 1.940 ; 
+            RECT 2.680 0.915 2.840 1.915 ; 
+            RECT 3.490 2.165 3.650 4.035 ; 
+        LAYER Metal2 ;
+            RECT 0.995 1.735 2.905 1.935 ; 
+    END 
+END jb_prescaler23 
 MACRO jb_tap
     CLASS CORE WELLTAP ;
     FOREIGN jb_tap 0.000 0.000 ;

@@ -121,7 +121,8 @@ pub fn solve_dims(kit: &Kit, r: &Rules, t: &Template, backend: Backend) -> std::
     for i in 1..nt {
         // Poly-contact pad on one track, a Metal1 wire of another net on the next.
         b.ge(&[(1, tr[i]), (-1, tr[i - 1])], &[("M1_b", 1)], pad_half + strap_half, &["M1_a", "M1_c1", "Cnt_a"]);
-        // Poly pads of neighbouring tracks never share a gate column, nothing more to add.
+        // Via1 on neighbouring tracks of one column (Metal2 wires of two nets).
+        b.ge(&[(1, tr[i]), (-1, tr[i - 1])], &[("V1_a", 1), ("V1_b", 1)], 0, &[]);
     }
     let last = tr[nt - 1];
     b.ge(&[(1, y_pb), (-1, last)], &[("Cnt_e", 1)], cnt_h, &["Cnt_a"]);

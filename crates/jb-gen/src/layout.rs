@@ -295,7 +295,17 @@ impl Ctx<'_> {
                     tcols.extend(rt.pads[n].iter().copied());
                     tcols.sort();
                     tcols.dedup();
+                    // Terminals of this net on neighbouring columns share one Via1 and
+                    // a Metal1 bridge on the track (two Via1 a column apart break V1.b).
+                    let mut prev: Option<usize> = None;
                     for col in tcols {
+                        if let Some(p) = prev {
+                            if col == p + 1 {
+                                net_m1[n].push(Rect::new(x(p), ty - m1h, x(col), ty + m1h));
+                                continue;
+                            }
+                        }
+                        prev = Some(col);
                         // landing with its endcaps along the track
                         l.add(VIA1, Rect::centered(x(col), ty, v, v));
                         net_m1[n].push(Rect::centered(x(col), ty, v + self.nm("V1_c1"), v + self.nm("V1_c")));

@@ -115,6 +115,12 @@ pub fn family_params(family: &str) -> Option<&'static [(&'static str, &'static s
             ("wn", "0.60", "data NMOS width, um"),
             ("wp", "0.80", "data PMOS width, um"),
         ],
+        "prescaler" => &[
+            ("wckn", "0.80", "clocked NMOS width, um"),
+            ("wckp", "1.20", "clocked PMOS width, um"),
+            ("wdn", "0.80", "data NMOS width, um"),
+            ("wdp", "1.20", "data PMOS width, um"),
+        ],
         "tap" => &[("sites", "2", "width in sites")],
         "endcap" => &[],
         "fill" => &[("sites", "1", "width in sites")],
@@ -139,6 +145,7 @@ pub fn library() -> Vec<(&'static str, &'static str, &'static [(&'static str, &'
         ("jb_dff_neg", "dff", &[]),
         ("jb_mobius_div2", "mobius", &[]),
         ("jb_imp_latch", "imp", &[]),
+        ("jb_prescaler23", "prescaler", &[]),
         ("jb_tap", "tap", &[]),
         ("jb_endcap", "endcap", &[]),
         ("jb_fill_x1", "fill", &[("sites", "1")]),
@@ -415,6 +422,27 @@ pub fn build(name: &str, family: &str, p: &Params, lim: &WLimits) -> Result<Topo
                     t.pins = vec![(a, Dir::Input), (bb, Dir::Input), (ck, Dir::Input), (q, Dir::Output)];
                 }
             }
+        }
+        "prescaler" => {
+            // Three ETSPC stages in a loop (n, p, n): the clock drives two NMOS and one
+            // PMOS. Q -> X (n-stage) -> A (p-stage) -> Q (n-stage). Divides by 2 at the
+            // nominal clock offset and by 3 when the offset is shifted down (mode by
+            // clock level, no gate in the loop).
+            let wckn = p.len("wckn", lim.min, lim.wn_max, lim.grid)?;
+            let wckp = p.len("wckp", lim.min, lim.wp_max, lim.grid)?;
+            let wdn = p.len("wdn", lim.min, lim.wn_max, lim.grid)?;
+            let wdp = p.len("wdp", lim.min, lim.wp_max, lim.grid)?;
+            let ck = tb.net("CK");
+            let q = tb.net("Q");
+            let x = tb.net("X");
+            let a = tb.net("A");
+            t.units.push(one(Fet { name: "MP1D".into(), kind: Kind::P, g: q, s: VDD, d: x, w: wdp }));
+            t.units.push(one(Fet { name: "MN1CK".into(), kind: Kind::N, g: ck, s: VSS, d: x, w: wckn }));
+            t.units.push(one(Fet { name: "MP2CK".into(), kind: Kind::P, g: ck, s: VDD, d: a, w: wckp }));
+            t.units.push(one(Fet { name: "MN2D".into(), kind: Kind::N, g: x, s: VSS, d: a, w: wdn }));
+            t.units.push(one(Fet { name: "MP3D".into(), kind: Kind::P, g: a, s: VDD, d: q, w: wdp }));
+            t.units.push(one(Fet { name: "MN3CK".into(), kind: Kind::N, g: ck, s: VSS, d: q, w: wckn }));
+            t.pins = vec![(ck, Dir::Input), (q, Dir::Output)];
         }
         "tap" => {
             t.role = Role::Tap;

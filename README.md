@@ -58,6 +58,7 @@ target/release/jetbias bench                                         # solve tim
 | jb_dff_neg | negative-edge DFF (high-active stage, pre-discharged stage, low-active stage) | D, CK, QN |
 | jb_mobius_div2 | divide-by-2: jb_dff_neg with QN fed back | CK, QN |
 | jb_imp_latch | latch computing Q = A IMP B = (NOT A) OR B while CK is low | A, B, CK, Q |
+| jb_prescaler23 | three ETSPC stages in a loop (clock on 2 NMOS + 1 PMOS): divides by 2 at the nominal clock offset, by 3 with the offset shifted down (first cut, see issue notes) | CK, Q |
 
 Every cell has VDD, VSS (Metal1 rails) and VBN, VNW (Metal2 stripes). Each cell's folder holds its
 hand CDL (parametrised where the PCell is), Verilog model, picture and `report.md`.
@@ -68,4 +69,5 @@ primitive, the abutment array), area beside the kit's cells, and solve times.
 
 All cells above are DRC-clean (kit full deck, no density) and LVS-clean (deep, strict ports)
 with the NMOS body extracted as VBN, alone in a row and in the abutment array.
-The prescaler, the mode cell, extraction and simulation are the next issues.
+Extraction (Magic) and divider benches exist (`sim/`, `make div2`, `make rowcells`, `make etspc23`);
+the prescaler's offset windows, corners and report, the mode cell and the temperature map are next.

@@ -24,6 +24,7 @@ the array places every cell beside every other in R0/MX rows, half mirrored (MY)
 | jb_dff_neg         |          0 | PASS  | VBN        | 
 | jb_mobius_div2     |          0 | PASS  | VBN        | 
 | jb_imp_latch       |          0 | PASS  | VBN        | 
+| jb_prescaler23     |          0 | PASS  | VBN        | 
 | jb_endcap          |          0 | PASS  | VBN        | 
 | jb_etspc_n__p1     |          0 | PASS  | VBN        | 
 | jb_etspc_n__p2     |          0 | PASS  | VBN        | 
@@ -41,7 +42,7 @@ the array places every cell beside every other in R0/MX rows, half mirrored (MY)
 | jb_imp_latch__p2   |          0 | PASS  | VBN        | 
 | (array)            |          0 |       |            | 
 
-sign-off: 33 cells + array, 0 DRC errors, 33/33 LVS pass, 163 s
+sign-off: 34 cells + array, 0 DRC errors, 34/34 LVS pass, 58 s
 
 ## Area beside the kit's cells
 
@@ -73,26 +74,27 @@ Our row is 4.62 um (11 tracks) against the kit's 3.78 um: the isolated p-well (n
 
 ```
 cell           cpsat ms      z3 ms   width um       same
-(template)         47.3       66.0
-jb_inv_x1          49.7       43.9       1.44      width
-jb_inv_x2          48.6       38.1       2.40      width
-jb_inv_x4          58.7       63.2       3.84      width
-jb_buf_x2          53.5       45.0       2.88      width
-jb_buf_x8         136.7      847.1       7.68      width
-jb_tiehi           56.8       40.9       1.44      width
-jb_tielo           51.4       36.5       1.44      width
-jb_etspc_n         47.5       40.0       2.40      width
-jb_etspc_p         56.1       45.1       2.40      width
-jb_tspc_lh         69.2       89.1       3.84      width
-jb_tspc_ll         68.1       76.1       3.84      width
-jb_dff_neg       1272.5    17072.0       6.72      width
-jb_mobius_div2     1184.0    23686.1       6.72      width
-jb_imp_latch     1739.0    30178.9       7.20      width
+(template)         24.5       36.1
+jb_inv_x1          31.9       26.0       1.44      width
+jb_inv_x2          31.9       27.3       2.40      width
+jb_inv_x4          36.8       40.9       3.84      width
+jb_buf_x2          34.6       29.1       2.88      width
+jb_buf_x8          89.9      534.5       7.68      width
+jb_tiehi           29.6       25.0       1.44      width
+jb_tielo           30.2       24.7       1.44      width
+jb_etspc_n         29.7       24.8       2.40      width
+jb_etspc_p         30.2       26.1       2.40      width
+jb_tspc_lh         39.8       52.5       3.84      width
+jb_tspc_ll         41.7       53.0       3.84      width
+jb_dff_neg        840.0    12367.7       6.72      width
+jb_mobius_div2      849.6    15818.1       6.72      width
+jb_imp_latch     1254.4    24588.2       7.20      width
+jb_prescaler23      385.8     2773.1       4.80      width
 jb_tap              0.0        0.0       0.96      width
 jb_endcap           0.0        0.0       1.44      width
 jb_fill_x1          0.0        0.0       0.48      width
 jb_fill_x2          0.0        0.0       0.96      width
 jb_fill_x4          0.0        0.0       1.92      width
-solve total      4939.2    72368.0
-all cells, both back ends, solve + GDS + LEF: 95.26 s wall
+solve total      3780.5    56447.2
+all cells, both back ends, solve + GDS + LEF: 74.53 s wall
 ```

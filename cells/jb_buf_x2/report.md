@@ -4,7 +4,7 @@ jb_buf_x2: buffer, 1-finger input inverter driving a 2-finger output inverter.
 
 - pins: A X VDD VSS VBN VNW
 - size: 2.880 x 4.620 um (13.31 um2)
-- solve time: 53.5 ms (CP-SAT), 45.0 ms (z3)
+- solve time: 34.6 ms (CP-SAT), 29.1 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

@@ -4,7 +4,7 @@ jb_buf_x8: buffer, 2-finger input inverter driving an 8-finger output inverter.
 
 - pins: A X VDD VSS VBN VNW
 - size: 7.680 x 4.620 um (35.48 um2)
-- solve time: 136.7 ms (CP-SAT), 847.1 ms (z3)
+- solve time: 89.9 ms (CP-SAT), 534.5 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

@@ -10,7 +10,7 @@ Parameters: wck, nfck, wn, wp.
 - pins: A B CK Q VDD VSS VBN VNW
 - size: 7.200 x 4.620 um (33.26 um2)
 - parameters (defaults): wck=0.60u nfck=1 wn=0.60u wp=0.80u
-- solve time: 1739.0 ms (CP-SAT), 30178.9 ms (z3)
+- solve time: 1254.4 ms (CP-SAT), 24588.2 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

@@ -5,7 +5,7 @@ NMOS body on VBN (isolated p-well), PMOS body on VNW (N-well).
 
 - pins: A Y VDD VSS VBN VNW
 - size: 1.440 x 4.620 um (6.65 um2)
-- solve time: 49.7 ms (CP-SAT), 43.9 ms (z3)
+- solve time: 31.9 ms (CP-SAT), 26.0 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

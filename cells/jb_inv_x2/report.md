@@ -4,7 +4,7 @@ jb_inv_x2: inverter, two fingers. Hand-written, not extracted.
 
 - pins: A Y VDD VSS VBN VNW
 - size: 2.400 x 4.620 um (11.09 um2)
-- solve time: 48.6 ms (CP-SAT), 38.1 ms (z3)
+- solve time: 31.9 ms (CP-SAT), 27.3 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

@@ -4,7 +4,7 @@ jb_inv_x4: inverter, four fingers. Hand-written, not extracted.
 
 - pins: A Y VDD VSS VBN VNW
 - size: 3.840 x 4.620 um (17.74 um2)
-- solve time: 58.7 ms (CP-SAT), 63.2 ms (z3)
+- solve time: 36.8 ms (CP-SAT), 40.9 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

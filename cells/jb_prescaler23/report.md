@@ -1,0 +1,22 @@
+# jb_prescaler23
+
+jb_prescaler23: divide-by-2/3 prescaler of three ETSPC stages in a loop (n, p, n), as the
+paper's two-latch flip-flop whose clock drives two NMOS gates and one PMOS gate:
+  stage 1 (n): data PMOS (gate Q) pulls X up, clocked NMOS pulls X down
+  stage 2 (p): clocked PMOS pulls A up, data NMOS (gate X) pulls A down
+  stage 3 (n): data PMOS (gate A) pulls Q up, clocked NMOS pulls Q down
+Divides by 2 at the nominal clock DC offset and by 3 when the offset is shifted down.
+Parameters: wckn, wckp (clocked), wdn, wdp (data).
+
+- pins: CK Q VDD VSS VBN VNW
+- size: 4.800 x 4.620 um (22.18 um2)
+- parameters (defaults): wckn=0.80u wckp=1.20u wdn=0.80u wdp=1.20u
+- solve time: 385.8 ms (CP-SAT), 2773.1 ms (z3)
+
+| variant | DRC errors | LVS | NMOS body |
+|---|---|---|---|
+| jb_prescaler23 | 0 | PASS | VBN |
+
+![jb_prescaler23](jb_prescaler23.png)
+
+Regenerate with `make report`. Views: `jb_prescaler23.cdl` (hand-written), `jb_prescaler23.v` (model); GDS in build/, LEF in lib/.

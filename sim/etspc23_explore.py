@@ -53,7 +53,8 @@ def job(case):
 
 if __name__ == "__main__":
     out = sys.argv[1]
-    with cf.ProcessPoolExecutor(max_workers=min(4, os.cpu_count() or 2)  # more ngspice runs at once slow each one down) as ex:
+    # more than about 4 ngspice runs at once slow each one down
+    with cf.ProcessPoolExecutor(max_workers=min(4, os.cpu_count() or 2)) as ex:
         res = list(ex.map(job, CASES))
     lines = ["# Three-stage ETSPC loop: division ratio against the clock's DC offset", "",
              "Schematic level (no parasitics), TT 27 C, 1.2 V, sine clock; '-' = no exact ratio 2, 3 or 4.", "",

@@ -28,48 +28,94 @@ fn ends(f: &crate::topo::Fet, flip: bool) -> (usize, usize) {
     if flip { (f.d, f.s) } else { (f.s, f.d) }
 }
 
-/// `forbid`: orders already tried (their routing failed); each is excluded.
-pub fn place(t: &Topology, backend: Backend, forbid: &[Vec<usize>]) -> Result<Placement, SolveError> {
-    let u = t.units.len();
-    let mut m = Model::new();
-    let x: Vec<Vec<Var>> = (0..u).map(|i| (0..u).map(|s| m.bool(format!("x_{i}_{s}"))).collect()).collect();
-    let fnv: Vec<Var> = (0..u).map(|i| m.bool(format!("fn_{i}"))).collect();
-    let fpv: Vec<Var> = (0..u).map(|i| m.bool(format!("fp_{i}"))).collect();
-    let sh: Vec<Var> = (0..u.saturating_sub(1)).map(|s| m.bool(format!("sh_{s}"))).collect();
-    for i in 0..u {
-        m.exactly_one(&x[i].iter().map(|v| v.lit()).collect::<Vec<_>>());
-    }
-    for s in 0..u {
-        m.exactly_one(&(0..u).map(|i| x[i][s].lit()).collect::<Vec<_>>());
-    }
-    let flip_lit = |v: Var, val: bool| if val { v.not() } else { v.lit() }; // literal "flip != val"
-    for s in 0..u.saturating_sub(1) {
-        for a in 0..u {
-            for b in 0..u {
-                if a == b {
-                    continue;
-                }
-                for (row, fv) in [(Kind::N, &fnv), (Kind::P, &fpv)] {
-                    let fa = if row == Kind::N { &t.units[a].n } else { &t.units[a].p };
-                    let fb = if row == Kind::N { &t.units[b].n } else { &t.units[b].p };
-                    match (fa, fb) {
-                        (Some(fa), Some(fb)) => {
+/// The placement variables both models share: unit `i` in slot `s` (`x`),
+/// each device's flip per row, and diffusion shared at each slot boundary,
+/// with one unit per slot and sharing only where the facing nets agree.
+struct Slots {
+    x: Vec<Vec<Var>>,
+    fnv: Vec<Var>,
+    fpv: Vec<Var>,
+    sh: Vec<Var>,
+}
+
+/// Literal "flip differs from `val`".
+fn flip_lit(v: Var, val: bool) -> Lit {
+    if val { v.not() } else { v.lit() }
+}
+
+fn row_fet(t: &Topology, i: usize, r: Kind) -> Option<&crate::topo::Fet> {
+    if r == Kind::N { t.units[i].n.as_ref() } else { t.units[i].p.as_ref() }
+}
+
+impl Slots {
+    fn new(m: &mut Model, t: &Topology) -> Slots {
+        let u = t.units.len();
+        let x: Vec<Vec<Var>> = (0..u).map(|i| (0..u).map(|s| m.bool(format!("x_{i}_{s}"))).collect()).collect();
+        let fnv: Vec<Var> = (0..u).map(|i| m.bool(format!("fn_{i}"))).collect();
+        let fpv: Vec<Var> = (0..u).map(|i| m.bool(format!("fp_{i}"))).collect();
+        let sh: Vec<Var> = (0..u.saturating_sub(1)).map(|s| m.bool(format!("sh_{s}"))).collect();
+        for i in 0..u {
+            m.exactly_one(&x[i].iter().map(|v| v.lit()).collect::<Vec<_>>());
+        }
+        for s in 0..u {
+            m.exactly_one(&(0..u).map(|i| x[i][s].lit()).collect::<Vec<_>>());
+        }
+        let sl = Slots { x, fnv, fpv, sh };
+        for s in 0..u.saturating_sub(1) {
+            for a in 0..u {
+                for b in 0..u {
+                    if a == b {
+                        continue;
+                    }
+                    // A row absent on either side puts no condition on sharing.
+                    for r in [Kind::N, Kind::P] {
+                        if let (Some(fa), Some(fb)) = (row_fet(t, a, r), row_fet(t, b, r)) {
                             for va in [false, true] {
                                 for vb in [false, true] {
                                     if ends(fa, va).1 != ends(fb, vb).0 {
-                                        let lits: Vec<Lit> = vec![x[a][s].not(), x[b][s + 1].not(), sh[s].not(), flip_lit(fv[a], va), flip_lit(fv[b], vb)];
-                                        m.or(&lits, &[]);
+                                        let fv = sl.flips(r);
+                                        m.or(&[sl.x[a][s].not(), sl.x[b][s + 1].not(), sl.sh[s].not(), flip_lit(fv[a], va), flip_lit(fv[b], vb)], &[]);
                                     }
                                 }
                             }
                         }
-                        // A row absent on either side puts no condition on sharing.
-                        _ => {}
                     }
                 }
             }
         }
+        sl
     }
+
+    fn flips(&self, r: Kind) -> &Vec<Var> {
+        if r == Kind::N { &self.fnv } else { &self.fpv }
+    }
+
+    fn placement(&self, sol: &jb_solver::Solution) -> Placement {
+        let u = self.x.len();
+        let mut order = vec![0; u];
+        for i in 0..u {
+            for s in 0..u {
+                if sol.bool(self.x[i][s]) {
+                    order[s] = i;
+                }
+            }
+        }
+        Placement {
+            order,
+            flip_n: self.fnv.iter().map(|v| sol.bool(*v)).collect(),
+            flip_p: self.fpv.iter().map(|v| sol.bool(*v)).collect(),
+            shared: self.sh.iter().map(|v| sol.bool(*v)).collect(),
+            solve_ms: sol.time.as_secs_f64() * 1e3,
+        }
+    }
+}
+
+/// `forbid`: orders already tried (their routing failed); each is excluded.
+pub fn place(t: &Topology, backend: Backend, forbid: &[Vec<usize>]) -> Result<Placement, SolveError> {
+    let u = t.units.len();
+    let mut m = Model::new();
+    let sl = Slots::new(&mut m, t);
+    let (x, sh) = (&sl.x, &sl.sh);
     // Identical units (fingers) are interchangeable: keep them in index order,
     // so each distinct arrangement has one placement (and one nogood covers it).
     let sig = |i: usize| {
@@ -142,21 +188,7 @@ pub fn place(t: &Topology, backend: Backend, forbid: &[Vec<usize>]) -> Result<Pl
         m.minimize(&[(1, chg)]);
     }
     let sol = m.solve(backend)?;
-    let mut order = vec![0; u];
-    for i in 0..u {
-        for s in 0..u {
-            if sol.bool(x[i][s]) {
-                order[s] = i;
-            }
-        }
-    }
-    Ok(Placement {
-        order,
-        flip_n: fnv.iter().map(|v| sol.bool(*v)).collect(),
-        flip_p: fpv.iter().map(|v| sol.bool(*v)).collect(),
-        shared: sh.iter().map(|v| sol.bool(*v)).collect(),
-        solve_ms: sol.time.as_secs_f64() * 1e3,
-    })
+    Ok(sl.placement(&sol))
 }
 
 /// Columns derived from a placement: gate columns and diffusion columns with
@@ -509,40 +541,10 @@ pub fn place_joint(t: &Topology, n_tracks: usize, pin_keepout: bool, backend: Ba
     let nv = 3 * u;
     let mut m = Model::new();
     let g_ch = m.guard("channel_tracks");
-    let x: Vec<Vec<Var>> = (0..u).map(|i| (0..u).map(|s| m.bool(format!("x_{i}_{s}"))).collect()).collect();
-    let fnv: Vec<Var> = (0..u).map(|i| m.bool(format!("fn_{i}"))).collect();
-    let fpv: Vec<Var> = (0..u).map(|i| m.bool(format!("fp_{i}"))).collect();
-    let sh: Vec<Var> = (0..u.saturating_sub(1)).map(|s| m.bool(format!("sh_{s}"))).collect();
-    for i in 0..u {
-        m.exactly_one(&x[i].iter().map(|v| v.lit()).collect::<Vec<_>>());
-    }
-    for s in 0..u {
-        m.exactly_one(&(0..u).map(|i| x[i][s].lit()).collect::<Vec<_>>());
-    }
-    let flip_lit = |v: Var, val: bool| if val { v.not() } else { v.lit() };
-    let row_fet = |i: usize, r: Kind| if r == Kind::N { t.units[i].n.as_ref() } else { t.units[i].p.as_ref() };
-    let fv = |r: Kind| if r == Kind::N { &fnv } else { &fpv };
-    // sharing compatibility (as in `place`)
-    for s in 0..u.saturating_sub(1) {
-        for a in 0..u {
-            for b in 0..u {
-                if a == b {
-                    continue;
-                }
-                for r in [Kind::N, Kind::P] {
-                    if let (Some(fa), Some(fb)) = (row_fet(a, r), row_fet(b, r)) {
-                        for va in [false, true] {
-                            for vb in [false, true] {
-                                if ends(fa, va).1 != ends(fb, vb).0 {
-                                    m.or(&[x[a][s].not(), x[b][s + 1].not(), sh[s].not(), flip_lit(fv(r)[a], va), flip_lit(fv(r)[b], vb)], &[]);
-                                }
-                            }
-                        }
-                    }
-                }
-            }
-        }
-    }
+    let sl = Slots::new(&mut m, t);
+    let (x, sh) = (&sl.x, &sl.sh);
+    let row_fet = |i: usize, r: Kind| row_fet(t, i, r);
+    let fv = |r: Kind| sl.flips(r);
     let rail = |n: usize| n == VSS || n == VDD;
     let is_pin = |n: usize| t.pins.iter().any(|(p, _)| *p == n);
     // series nets
@@ -641,7 +643,7 @@ pub fn place_joint(t: &Topology, n_tracks: usize, pin_keepout: bool, backend: Ba
     let mut m2: Vec<Option<Var>> = vec![None; nn];
     let mut obj: Vec<(i64, Var)> = vec![];
     let wbig = (nv as i64) * (routed.len() as i64 + 1) * 4;
-    for s in &sh {
+    for s in sh {
         obj.push((-wbig, *s));
     }
     let mut occ1: Vec<Vec<Vec<Vec<Lit>>>> = vec![vec![vec![vec![]; nt]; nv + 1]; nn];
@@ -852,19 +854,5 @@ pub fn place_joint(t: &Topology, n_tracks: usize, pin_keepout: bool, backend: Ba
     }
     m.minimize(&obj);
     let sol = m.solve(backend)?;
-    let mut order = vec![0; u];
-    for i in 0..u {
-        for s in 0..u {
-            if sol.bool(x[i][s]) {
-                order[s] = i;
-            }
-        }
-    }
-    Ok(Placement {
-        order,
-        flip_n: fnv.iter().map(|v| sol.bool(*v)).collect(),
-        flip_p: fpv.iter().map(|v| sol.bool(*v)).collect(),
-        shared: sh.iter().map(|v| sol.bool(*v)).collect(),
-        solve_ms: sol.time.as_secs_f64() * 1e3,
-    })
+    Ok(sl.placement(&sol))
 }

@@ -10,7 +10,7 @@ JOBS ?= $(shell getconf _NPROCESSORS_ONLN 2>/dev/null || echo 2)
 JETBIAS := target/release/jetbias
 VENV := build/venv
 
-.PHONY: etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools
+.PHONY: sim etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor
 
 all: signoff report
 
@@ -80,3 +80,15 @@ rowcells: signoff
 # Mode map of the three-stage ETSPC loop against the clock offset (reports/etspc23_explore.md).
 etspc23:
 	python3 sim/etspc23_explore.py reports/etspc23_explore.md
+
+# The divide-by-2/3 prescaler from source: generation, its sign-off row, Magic extraction,
+# ngspice benches (offset windows, fmin/fmax, power, sensitivity, kit-DFF anchors): reports/prescaler23.md.
+SIMJOBS ?= $(shell j=$$(( $(JOBS) / 2 )); [ $$j -ge 1 ] && echo $$j || echo 1)
+sim: lib
+	$(PYTHON_EXE) klayout/signoff.py wrap build/lib build/sim --cell jb_prescaler23 >/dev/null
+	python3 sim/divbench.py extract build/sim/jb_prescaler23/chk_jb_prescaler23.gds chk_jb_prescaler23 build/pex
+	python3 sim/prescaler_report.py build/pex/chk_jb_prescaler23.pex.spice chk_jb_prescaler23 reports/prescaler23.md --jobs $(SIMJOBS)
+
+# XOR (Activ, GatPoly, Metal1) of every cell against every kit cell of the same width: none may be equal.
+xor: lib
+	$(PYTHON_EXE) klayout/xor_kit.py build/lib --out build/xor.txt

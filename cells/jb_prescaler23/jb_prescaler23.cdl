@@ -4,6 +4,10 @@
 *   stage 2 (p): clocked PMOS pulls A up, data NMOS (gate X) pulls A down
 *   stage 3 (n): data PMOS (gate A) pulls Q up, clocked NMOS pulls Q down
 * Divides by 2 at the nominal clock DC offset and by 3 when the offset is shifted down.
+* The two latches of the paper's flip-flop: latch 1 = stage 1 (clocked NMOS, node X);
+* latch 2 = stages 2 and 3, the IMP latch, whose two data inputs are the gate of MN2D (the
+* latch input X) and the gate of MP3D (its inner node A). Swapping them breaks division by 3
+* (tests/test_prescaler.py). Measured windows, bands and power: reports/prescaler23.md.
 * Parameters: wckn, wckp (clocked), wdn, wdp (data).
 .SUBCKT jb_prescaler23 CK Q VDD VSS VBN VNW wckn=0.80u wckp=1.20u wdn=0.80u wdp=1.20u
 MP1D X Q VDD VNW sg13_lv_pmos l=0.13u ng=1 m=1 w=wdp

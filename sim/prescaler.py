@@ -1,0 +1,306 @@
+"""Prescaler bench: the divide-by-2/3 (mode by the clock's DC offset) on an extracted or
+schematic netlist, with the kit's models, in ngspice.
+
+One bench for every divider we compare: a sine clock (offset and amplitude are parameters,
+reported with every figure), 1.2 V supply, the output loaded by one kit sg13g2_inv_1 (its
+schematic netlist) whose supply current is counted, as the paper counts its first buffer.
+A point passes when, after 20 input periods of settling, 20+ output periods average exactly
+N input periods (1 %) and the longest and shortest differ by under 5 % (output edges are
+counted, never eyeballed).
+
+  python3 sim/prescaler.py point NETLIST SUBCKT GHZ --offset V [--amp V] [--corner tt] [--temp 27]
+  python3 sim/prescaler.py compare NETLIST SUBCKT OUTDIR      ngspice vs the Verilog model, edge by edge
+"""
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+REPO = os.path.dirname(HERE)
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+KIT_CELLS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+CORNERS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+VDD = 1.2
+SETTLE = 20          # input periods before counting
+MIN_OUT = 20         # output periods counted at least
+MAX_RATIO = 9
+
+
+def corner_lib(corner):
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
+    return CORNERS[corner]
+
+
+def subckt_pins(path, name):
+    for line in open(path):
+        w = line.split()
+        if len(w) > 1 and w[0].lower() == ".subckt" and w[1].lower() == name.lower():
+            return [x for x in w[2:] if "=" not in x]
+    raise ValueError(f"no .subckt {name} in {path}")
+
+
+def dut_line(netlist, subckt, conn):
+    nodes = {"VDD": "vdd", "VSS": "0", "SUB": "0", "VBN": "vbn", "VNW": "vdd", "CK": "ck", "CLK": "ck",
+             "Q": "q"}
+    nodes.update(conn)
+    return "XDUT " + " ".join(nodes.get(p, p.lower()) for p in subckt_pins(netlist, subckt)) + " " + subckt
+
+
+def simulate(netlist, subckt, f, offset, amp=0.6, corner="tt", temp=27, vbn=0.0, conn=None, out="q", probe="qb",
+             periods=None, ratio_hint=3, offset_pwl=None, save_ck=False, vdd=VDD, extra=""):
+    """One transient. Returns dict(t, v, ck, power, T). offset_pwl: list of (time, volts) for a
+    clock offset that changes during the run (mode sequence); otherwise the offset is fixed."""
+    T = 1.0 / f
+    if periods is None:
+        periods = SETTLE + (MIN_OUT + 2) * ratio_hint
+    lib = corner_lib(corner)
+    d = tempfile.mkdtemp(prefix="prescaler-")
+    shutil.copy(os.path.join(KIT, "libs.tech/ngspice/.spiceinit"), d)
+    if offset_pwl:
+        off_src = "VOFF ckoff 0 PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in offset_pwl) + ")"
+    else:
+        off_src = f"VOFF ckoff 0 {offset}"
+    deck = f"""* prescaler bench point
+.lib cornerMOSlv.lib {lib}
+.temp {temp}
+.include {os.path.abspath(netlist)}
+.include {KIT_CELLS}
+VDD vdd 0 {vdd}
+VBN vbn 0 {vbn}
+{off_src}
+VCK ck ckoff SIN(0 {amp} {f})
+{dut_line(netlist, subckt, conn or {})}
+XLOAD qb {out} vdd 0 sg13g2_inv_1
+CLOAD qb 0 2f
+{extra}
+.tran {T / 50} {periods * T}
+.control
+run
+meas tran iavg avg i(VDD) from={SETTLE * T} to={periods * T}
+meas tran ibn avg i(VBN) from={SETTLE * T} to={periods * T}
+wrdata out.txt v({probe}) {"v(ck)" if save_ck else ""}
+.endc
+.end
+"""
+    open(os.path.join(d, "b.sp"), "w").write(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    p = subprocess.run(["ngspice", "-b", "b.sp"], cwd=d, capture_output=True, text=True, env=env)
+    m = re.search(r"iavg\s*=\s*([-\d.eE+]+)", p.stdout)
+    mb = re.search(r"ibn\s*=\s*([-\d.eE+]+)", p.stdout)
+    t, v, ck = [], [], []
+    path = os.path.join(d, "out.txt")
+    if os.path.exists(path):
+        for line in open(path):
+            w = line.split()
+            t.append(float(w[0]))
+            v.append(float(w[1]))
+            if save_ck:
+                ck.append(float(w[3]))
+    shutil.rmtree(d, ignore_errors=True)
+    if not t:
+        raise RuntimeError(f"ngspice gave no waveform:\n{p.stdout[-1500:]}{p.stderr[-1500:]}")
+    return {"t": t, "v": v, "ck": ck, "T": T, "vdd": vdd,
+            "power": abs(float(m.group(1))) * vdd if m else float("nan"),
+            "ibn": float(mb.group(1)) if mb else float("nan")}
+
+
+def rises(t, v, level, after=0.0):
+    return [t[i] for i in range(1, len(v)) if v[i - 1] < level <= v[i] and t[i] > after]
+
+
+def ratio_of(sim):
+    """The exact division ratio (int) or None, and the period spread."""
+    T = sim["T"]
+    r = rises(sim["t"], sim["v"], sim["vdd"] / 2, SETTLE * T)
+    if len(r) < 3:
+        return None, None
+    per = [b - a for a, b in zip(r, r[1:])]
+    mean = (r[-1] - r[0]) / (len(r) - 1) / T
+    spread = max(per) / min(per) - 1
+    n = round(mean)
+    ok = 2 <= n <= MAX_RATIO and abs(mean - n) < 0.01 * n and spread < 0.05 and len(per) >= MIN_OUT
+    return (n if ok else None), spread
+
+
+def point(netlist, subckt, f, offset, **kw):
+    """(ratio or None, supply power W, VBN current A)."""
+    s = simulate(netlist, subckt, f, offset, **kw)
+    n, _ = ratio_of(s)
+    return n, s["power"], s["ibn"]
+
+
+def divides(netlist, subckt, f, offset, want, **kw):
+    n, pw, _ = point(netlist, subckt, f, offset, **kw)
+    return n == want, pw
+
+
+# ---------------------------------------------------------------- band edges
+
+def band(netlist, subckt, offset, want, grid, steps=5, **kw):
+    """The contiguous frequency band around the best grid point where the circuit divides by
+    `want`: coarse grid, then bisection on each edge. Returns (fmin, fmax) or None.
+    fmin is the lowest frequency that still divides: dynamic nodes leak at low frequency."""
+    ok = [divides(netlist, subckt, f, offset, want, **kw)[0] for f in grid]
+    if not any(ok):
+        return None
+    # the longest run of passing grid points
+    best, cur, start = (0, 0), 0, 0
+    for i, o in enumerate(ok):
+        if o:
+            if cur == 0:
+                start = i
+            cur += 1
+            if cur > best[1] - best[0]:
+                best = (start, i + 1)
+        else:
+            cur = 0
+    i0, i1 = best
+    lo_pass, hi_pass = grid[i0], grid[i1 - 1]
+    lo_fail = grid[i0 - 1] if i0 > 0 else None
+    hi_fail = grid[i1] if i1 < len(grid) else None
+    for _ in range(steps if hi_fail else 0):
+        mid = math.sqrt(hi_pass * hi_fail)
+        if divides(netlist, subckt, mid, offset, want, **kw)[0]:
+            hi_pass = mid
+        else:
+            hi_fail = mid
+    for _ in range(steps if lo_fail else 0):
+        mid = math.sqrt(lo_pass * lo_fail)
+        if divides(netlist, subckt, mid, offset, want, **kw)[0]:
+            lo_pass = mid
+        else:
+            lo_fail = mid
+    return lo_pass, hi_pass, lo_fail is None, hi_fail is None
+
+
+def min_amplitude(netlist, subckt, f, offset, want, lo=0.02, hi=0.6, steps=6, **kw):
+    """Smallest clock amplitude (V) that still divides by `want`, by bisection; None when
+    even `hi` fails."""
+    if not divides(netlist, subckt, f, offset, want, amp=hi, **kw)[0]:
+        return None
+    if divides(netlist, subckt, f, offset, want, amp=lo, **kw)[0]:
+        return lo
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        if divides(netlist, subckt, f, offset, want, amp=mid, **kw)[0]:
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+# ---------------------------------------------------------------- edge-by-edge check
+
+def sample_per_cycle(sim, phase=0.0):
+    """Q as one bit per input period, read at the clock's rising zero crossing (sine phase 0)
+    plus `phase` periods; the model's Q is read at the same instants."""
+    T = sim["T"]
+    t, v = sim["t"], sim["v"]
+    bits, k, j = [], 1, 0
+    while True:
+        ts = (k + phase) * T
+        if ts > t[-1]:
+            break
+        while j + 1 < len(t) and t[j + 1] < ts:
+            j += 1
+        bits.append(1 if v[j] > sim["vdd"] / 2 else 0)
+        k += 1
+    return bits
+
+
+def mode_sequence(segments):
+    """[(mode, cycles), ...] -> per-cycle modes."""
+    return [m for m, n in segments for _ in range(n)]
+
+
+def offset_pwl(modes, T, o2, o3):
+    """The clock offset for a per-cycle mode sequence: each change ramps over the last
+    quarter period before the cycle that takes the new mode."""
+    pts = [(0.0, o3 if modes[0] else o2)]
+    for k in range(1, len(modes)):
+        if modes[k] != modes[k - 1]:
+            pts.append(((k - 0.25) * T, o3 if modes[k - 1] else o2))
+            pts.append((k * T, o3 if modes[k] else o2))
+    pts.append((len(modes) * T, o3 if modes[-1] else o2))
+    return pts
+
+
+def model_bits(modes, s0, workdir):
+    """Q of the Verilog model, one bit per input period (cycles 1..), from start state s0."""
+    os.makedirs(workdir, exist_ok=True)
+    mf = os.path.join(workdir, "modes.txt")
+    open(mf, "w").write("\n".join(str(m) for m in modes) + "\n")
+    vvp = os.path.join(workdir, "tb.vvp")
+    srcs = [os.path.join(REPO, "tests/cases/tb_prescaler_seq.v"),
+            os.path.join(REPO, "cells/jb_prescaler23/jb_prescaler23.v")]
+    p = subprocess.run(["iverilog", "-o", vvp] + srcs, capture_output=True, text=True)
+    if p.returncode:
+        raise RuntimeError(p.stderr)
+    p = subprocess.run(["vvp", "-n", vvp, f"+modes={mf}", f"+n={len(modes)}", f"+s0={s0}"],
+                       capture_output=True, text=True)
+    return [int(x) for x in p.stdout.split() if x in ("0", "1")]
+
+
+def cell_rise_cycles(sim):
+    """Input cycles k (falling clock edge at (k - 0.5) T, as the model's) in which the cell's Q
+    rises. Q = NOT qb: Q rises where the load inverter's output falls. An edge counts for the
+    falling clock edge from a quarter period before it to three quarters after it."""
+    T, t, v = sim["T"], sim["t"], sim["v"]
+    half = sim["vdd"] / 2
+    falls = [t[i] for i in range(1, len(v)) if v[i - 1] > half >= v[i]]
+    return sorted({math.floor(x / T + 0.75) for x in falls})
+
+
+def model_rise_cycles(bits):
+    """Cycles k whose falling clock edge makes the model's Q rise (bits[k - 1] is Q read a
+    quarter period into cycle k, i.e. after the falling edge at (k - 0.5) T)."""
+    return [k + 1 for k in range(1, len(bits)) if bits[k] and not bits[k - 1]]
+
+
+def compare(netlist, subckt, f, o2, o3, segments, workdir, skip=SETTLE, model_modes=None, **kw):
+    """Drive the netlist and the Verilog model with the same clock and mode sequence and
+    compare the rising edges of Q, edge by edge, after `skip` settling cycles. The model's
+    start state is the one that matches the first settled edges (the cell powers up in an
+    arbitrary state). Returns (mismatching cycles, cycles compared, cell edges, model edges).
+    The falling edge (duty cycle) is not compared: it moves with the clock offset."""
+    modes = mode_sequence(segments)
+    T = 1.0 / f
+    s = simulate(netlist, subckt, f, None, offset_pwl=offset_pwl(modes, T, o2, o3), periods=len(modes), **kw)
+    n = len(modes) - 1
+    cell = [k for k in cell_rise_cycles(s) if skip < k <= n]
+    best = None
+    for s0 in (0, 1, 2):
+        mdl = [k for k in model_rise_cycles(model_bits(model_modes or modes, s0, workdir)) if skip < k <= n]
+        head = len(set(x for x in cell if x <= skip + 6) ^ set(x for x in mdl if x <= skip + 6))
+        if best is None or head < best[0]:
+            best = (head, mdl)
+    mdl = best[1]
+    bad = sorted(set(cell) ^ set(mdl))
+    return bad, n - skip, cell, mdl
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    sp = ap.add_subparsers(dest="cmd", required=True)
+    p = sp.add_parser("point")
+    p.add_argument("netlist"); p.add_argument("subckt"); p.add_argument("ghz", type=float)
+    p.add_argument("--offset", type=float, default=0.6); p.add_argument("--amp", type=float, default=0.6)
+    p.add_argument("--corner", default="tt"); p.add_argument("--temp", type=float, default=27)
+    p.add_argument("--vbn", type=float, default=0.0)
+    a = ap.parse_args()
+    if a.cmd == "point":
+        n, pw, ibn = point(a.netlist, a.subckt, a.ghz * 1e9, a.offset, amp=a.amp, corner=a.corner,
+                           temp=a.temp, vbn=a.vbn)
+        print(f"{a.ghz:g} GHz offset {a.offset} V amp {a.amp} V {a.corner} {a.temp:g} C: "
+              f"ratio {n if n else '-'}  supply {pw * 1e6:.1f} uW  VBN {ibn * 1e6:.3f} uA")
+        return 0 if n else 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -9,8 +9,9 @@ export OMP_NUM_THREADS := 1
 JOBS ?= $(shell getconf _NPROCESSORS_ONLN 2>/dev/null || echo 2)
 JETBIAS := target/release/jetbias
 VENV := build/venv
+PEX_PS := build/pex/chk_jb_prescaler23.pex.spice
 
-.PHONY: sim etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor
+.PHONY: sim tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor
 
 all: signoff report
 
@@ -84,11 +85,26 @@ etspc23:
 # The divide-by-2/3 prescaler from source: generation, its sign-off row, Magic extraction,
 # ngspice benches (offset windows, fmin/fmax, power, sensitivity, kit-DFF anchors): reports/prescaler23.md.
 SIMJOBS ?= $(shell j=$$(( $(JOBS) / 2 )); [ $$j -ge 1 ] && echo $$j || echo 1)
-sim: lib
-	$(PYTHON_EXE) klayout/signoff.py wrap build/lib build/sim --cell jb_prescaler23 >/dev/null
-	python3 sim/divbench.py extract build/sim/jb_prescaler23/chk_jb_prescaler23.gds chk_jb_prescaler23 build/pex
-	python3 sim/prescaler_report.py build/pex/chk_jb_prescaler23.pex.spice chk_jb_prescaler23 reports/prescaler23.md --jobs $(SIMJOBS)
+sim: $(PEX_PS)
+	python3 sim/divbench.py extract build/sim/jb_prescaler23/chk_jb_prescaler23.gds chk_jb_prescaler23 build/pex --resistance
+	python3 sim/prescaler_report.py $(PEX_PS) chk_jb_prescaler23 reports/prescaler23.md --jobs $(SIMJOBS) \
+	  --rc build/pex/chk_jb_prescaler23.rc.spice
 
 # XOR (Activ, GatPoly, Metal1) of every cell against every kit cell of the same width: none may be equal.
 xor: lib
 	$(PYTHON_EXE) klayout/xor_kit.py build/lib --out build/xor.txt
+
+# Temperature map (-40, 27, 125, 150 C; TT and SS; VBN 0 and +0.3 V; both modes) on the extracted
+# prescaler: reports/tempmap.md and .png. TEMPS/CORNERS/VBN select a subset; a bad value is an error.
+TEMPS ?= -40,27,125,150
+CORNERS ?= tt,ss
+VBN ?= -0.3,0,0.15,0.3
+$(PEX_PS): lib
+	$(PYTHON_EXE) klayout/signoff.py wrap build/lib build/sim --cell jb_prescaler23 >/dev/null
+	python3 sim/divbench.py extract build/sim/jb_prescaler23/chk_jb_prescaler23.gds chk_jb_prescaler23 build/pex
+tempmap: $(PEX_PS) venv
+	$(VENV)/bin/python sim/tempmap.py $(PEX_PS) chk_jb_prescaler23 --temps=$(TEMPS) --corners=$(CORNERS) --vbn=$(VBN) \
+	  --jobs $(SIMJOBS) --out reports/tempmap.md --png reports/tempmap.png
+# The CI subset: TT at 150 C regenerated and compared with the committed table.
+tempmap-check: $(PEX_PS)
+	python3 sim/tempmap.py $(PEX_PS) chk_jb_prescaler23 --temps=150 --corners=tt --vbn=$(VBN) --jobs $(SIMJOBS) --check reports/tempmap.md

@@ -41,6 +41,12 @@ for cell in sorted(sizes):
             out.append(f"| {k} | {r[1]} | {r[2]} | {r[3]} |")
     if os.path.exists(os.path.join(d, cell + ".png")):
         out += ["", f"![{cell}]({cell}.png)"]
+    # measurements of the cell that live in reports/ (benches that take minutes)
+    MEASURED = {"jb_prescaler23": ["prescaler23.md", "tempmap.md"], "jb_mobius_div2": ["div2.md"],
+                "jb_inv_x1": ["rowcells.md"], "jb_inv_x2": ["rowcells.md"], "jb_inv_x4": ["rowcells.md"],
+                "jb_buf_x2": ["rowcells.md"], "jb_buf_x8": ["rowcells.md"]}
+    if cell in MEASURED:
+        out += ["", "Measured (extracted, ngspice): " + ", ".join(f"[{m}](../../reports/{m})" for m in MEASURED[cell]) + "."]
     out += ["", "Regenerate with `make report`. Views: `" + cell + ".cdl` (hand-written), `" + cell + ".v` (model); GDS in build/, LEF in lib/."]
     open(os.path.join(d, "report.md"), "w").write("\n".join(out) + "\n")
 print(f"{len(sizes)} cell reports")

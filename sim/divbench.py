@@ -20,15 +20,21 @@ import tempfile
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 
 
-def extract(gds, top, outdir):
+def extract(gds, top, outdir, resistance=False):
+    """Magic extraction with coupling capacitances; with resistance=True also the wire
+    resistances (extresist), written as TOP.rc.spice."""
     os.makedirs(outdir, exist_ok=True)
+    name = f"{top}.rc.spice" if resistance else f"{top}.pex.spice"
+    res = ("extract do resistance\n" if resistance else "")
+    post = ("ext2sim labels on\next2sim\nextresist tolerance 1\nextresist all\n" if resistance else "")
     script = (f"gds read {os.path.abspath(gds)}\nload {top}\nselect top cell\n"
-              "extract do capacitance\nextract do coupling\nextract all\n"
-              f"ext2spice lvs\next2spice cthresh 0\next2spice -o {top}.pex.spice\nquit -noprompt\n")
+              f"extract do capacitance\nextract do coupling\n{res}extract all\n{post}"
+              f"ext2spice lvs\next2spice cthresh 0\n{'ext2spice extresist on' + chr(10) if resistance else ''}"
+              f"ext2spice -o {name}\nquit -noprompt\n")
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
                         os.path.join(KIT, "libs.tech/magic/ihp-sg13g2.magicrc")],
                        input=script, text=True, capture_output=True, cwd=outdir)
-    out = os.path.join(outdir, f"{top}.pex.spice")
+    out = os.path.join(outdir, name)
     if not os.path.exists(out):
         sys.exit(f"divbench: Magic wrote no netlist\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
     return out
@@ -113,6 +119,7 @@ def main():
     ap = argparse.ArgumentParser()
     sp = ap.add_subparsers(dest="cmd", required=True)
     p = sp.add_parser("extract"); p.add_argument("gds"); p.add_argument("top"); p.add_argument("outdir")
+    p.add_argument("--resistance", action="store_true", help="also wire resistance (extresist): TOP.rc.spice")
     p = sp.add_parser("point"); p.add_argument("netlist"); p.add_argument("subckt"); p.add_argument("ghz", type=float)
     p.add_argument("--ratio", type=int, default=2); p.add_argument("--out", default="QN")
     p.add_argument("--corner", default="mos_tt"); p.add_argument("--temp", type=float, default=27)
@@ -123,7 +130,7 @@ def main():
     p.add_argument("--conn", nargs="*", default=[], help="PIN=node overrides, e.g. D=qn")
     a = ap.parse_args()
     if a.cmd == "extract":
-        print(extract(a.gds, a.top, a.outdir))
+        print(extract(a.gds, a.top, a.outdir, a.resistance))
         return 0
     conn = dict(x.split("=", 1) for x in getattr(a, "conn", []))
     if a.cmd == "point":

@@ -105,6 +105,7 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("pex"); ap.add_argument("subckt"); ap.add_argument("out")
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--rc", help="the same cell extracted with wire resistance (Magic extresist), compared at TT")
     ap.add_argument("--lef", default=os.path.join(os.path.dirname(HERE), "lib", "jetbias.lef"))
     a = ap.parse_args()
     t_start = time.time()
@@ -141,6 +142,9 @@ def main():
                   ("power", (net, sub, (), c, t, o3f[c], FIXED_F)),
                   ("power", (KIT_NET, "kit_div2", (), c, t, NOMINAL, 2e9)),
                   ("power", (net, sub, (), c, t, NOMINAL, 2e9))]
+        if a.rc and c == "tt":
+            bjobs += [("band", (a.rc, sub, (), c, t, NOMINAL, 2, GRID_OURS)),
+                      ("band", (a.rc, sub, (), c, t, o3[c], 3, GRID_OURS))]
     # (conn is a tuple of pairs so that a job is hashable)
     res = run_all(bjobs + pjobs, a.jobs, "bands and power")
 
@@ -176,7 +180,8 @@ def main():
     # ---- the report
     w, h = cell_area(a.lef, "jb_prescaler23")
     L = ["# jb_prescaler23: divide-by-2/3 by clock offset, extracted", "",
-         f"Magic extraction (`ext2spice`, coupling capacitances, no resistance) of the cell in its sign-off row; "
+         f"Magic extraction (`ext2spice`, coupling capacitances; the default, no resistance: the rows 'with R' add "
+         f"Magic's `extresist` wire resistances and show what they change) of the cell in its sign-off row; "
          f"ngspice 45 with the kit's `.spiceinit` and `cornerMOSlv.lib`; VBN = 0 V, VNW = VDD = 1.2 V.",
          f"Clock: sine, amplitude {AMP} V, DC offset as stated. Output loaded by one kit sg13g2_inv_1 (+2 fF); "
          "the ratio is counted on the inverter's output over 20+ output periods after 20 input periods "
@@ -209,6 +214,9 @@ def main():
     for c, t in CORNERS:
         L.append(band_row("jb_prescaler23 (extracted)", c, t, B(net, sub, (), c, t, NOMINAL, 2, GRID_OURS), NOMINAL, 2))
         L.append(band_row("jb_prescaler23 (extracted)", c, t, B(net, sub, (), c, t, o3[c], 3, GRID_OURS), o3[c], 3))
+        if a.rc and c == "tt":
+            L.append(band_row("jb_prescaler23 (extracted with R)", c, t, B(a.rc, sub, (), c, t, NOMINAL, 2, GRID_OURS), NOMINAL, 2))
+            L.append(band_row("jb_prescaler23 (extracted with R)", c, t, B(a.rc, sub, (), c, t, o3[c], 3, GRID_OURS), o3[c], 3))
         L.append(band_row("kit dfrbp_1, Q_N to D", c, t, B(KIT_NET, "kit_div2", (), c, t, NOMINAL, 2, GRID_KIT), NOMINAL, 2))
         L.append(band_row("kit 2 x dfrbp_1 + a21oi_1, MODE 0", c, t,
                           B(KIT_NET, "kit_div23", (("MODE", "0"),), c, t, NOMINAL, 2, GRID_KIT), NOMINAL, 2))

@@ -171,28 +171,59 @@ def read_table(path):
     return out
 
 
+def check(res, committed):
+    """Band edges of `res` that disagree with the committed table by more than TOLERANCE."""
+    bad = []
+    for k, b in sorted(res.items(), key=str):
+        want = committed.get(k)
+        if want is None:
+            bad.append(f"{k} not in the committed table")
+            continue
+        got = (b[0], b[1]) if b else (None, None)
+        for name, g, w in (("fmin", got[0], want[0]), ("fmax", got[1], want[1])):
+            ok = (g is None and w is None) or (g is not None and w is not None and abs(g / w - 1) <= TOLERANCE)
+            if not ok:
+                bad.append(f"{k} {name}: regenerated {g}, committed {w}")
+    return bad
+
+
+def both_modes(res, c, t, v):
+    b2, b3 = res.get((c, t, v, 2)), res.get((c, t, v, 3))
+    if b2 and b3 and max(b2[0], b3[0]) < min(b2[1], b3[1]):
+        return max(b2[0], b3[0]), min(b2[1], b3[1])
+    return None
+
+
+def intersect(ranges):
+    if not ranges or any(r is None for r in ranges):
+        return None
+    lo, hi = max(r[0] for r in ranges), min(r[1] for r in ranges)
+    return (lo, hi) if lo < hi else None
+
+
 def guaranteed(res, temps, corners, vbns):
-    """Per temperature: the band where both modes divide at every corner, for each bias,
-    and the bias that gives the widest band."""
-    L = ["| T C | " + " | ".join(f"both modes, all corners, VBN {v:.2f} V" for v in vbns) + " | bias to use |",
-         "|---|" + "---|" * len(vbns) + "---|"]
+    """Per temperature: the band where both modes divide at every corner with VBN = 0, and
+    with the bias set per corner (a die's corner is fixed, so its bias is trimmed once):
+    each corner takes the bias that gives it the widest both-modes band (ratio fmax/fmin),
+    and the guaranteed band is the intersection of those."""
+    def width(r):
+        return r[1] / r[0] if r else 0.0
+    L = ["| T C | all corners, VBN 0 V | " + " | ".join(f"{c.upper()}: bias, band GHz" for c in corners)
+         + " | guaranteed with bias GHz |", "|---|---|" + "---|" * len(corners) + "---|"]
     summary = {}
     for t in temps:
-        rng = {}
-        for v in vbns:
-            lo, hi = 0.0, float("inf")
-            for c in corners:
-                for r in (2, 3):
-                    b = res.get((c, t, v, r))
-                    if not b:
-                        lo, hi = 1, 0
-                        continue
-                    lo, hi = max(lo, b[0]), min(hi, b[1])
-            rng[v] = (lo, hi) if lo < hi else None
-        best = max(vbns, key=lambda v: (rng[v][1] / rng[v][0]) if rng[v] else 0)
-        summary[t] = (best, rng[best])
-        cells = [f"{fmt(r[0])}-{fmt(r[1])}" if r else "none" for r in (rng[v] for v in vbns)]
-        L.append(f"| {t} | " + " | ".join(cells) + f" | {best:.2f} V |")
+        zero = intersect([both_modes(res, c, t, 0.0) for c in corners]) if 0.0 in vbns else None
+        chosen = {}
+        for c in corners:
+            v = max(vbns, key=lambda v: (width(both_modes(res, c, t, v)), -abs(v)))
+            chosen[c] = (v, both_modes(res, c, t, v))
+        g = intersect([r for _, r in chosen.values()])
+        summary[t] = (chosen, g)
+
+        def f(r):
+            return f"{fmt(r[0])}-{fmt(r[1])}" if r else "none"
+        L.append(f"| {t} | {f(zero)} | " + " | ".join(f"{chosen[c][0]:+.2f} V, {f(chosen[c][1])}" for c in corners)
+                 + f" | {f(g)} |")
     return L, summary
 
 
@@ -200,23 +231,24 @@ def plot(res, temps, corners, vbns, png):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, axes = plt.subplots(1, len(corners), figsize=(5 * len(corners), 3.8), squeeze=False)
+    fig, axes = plt.subplots(1, len(corners), figsize=(5.5 * len(corners), 4.6), squeeze=False)
     for ax, c in zip(axes[0], corners):
-        for v, ls in zip(vbns, ("-", "--", ":")):
+        for v, ls in zip(vbns, ("-", "--", ":", "-.", (0, (1, 4)))):
             for r, col in ((2, "tab:blue"), (3, "tab:red")):
                 xs = [t for t in temps if res.get((c, t, v, r))]
                 if not xs:
                     continue
                 ax.plot(xs, [res[(c, t, v, r)][1] / 1e9 for t in xs], ls, color=col, marker="o",
-                        label=f"/{r} fmax, VBN {v:.1f} V")
+                        label=f"/{r} fmax, VBN {v:+.2f} V")
                 ax.plot(xs, [res[(c, t, v, r)][0] / 1e9 for t in xs], ls, color=col, marker="v", alpha=0.6,
-                        label=f"/{r} fmin, VBN {v:.1f} V")
+                        label=f"/{r} fmin, VBN {v:+.2f} V")
         ax.set_title(f"jb_prescaler23, {c.upper()}, extracted")
         ax.set_xlabel("temperature (C)")
         ax.set_ylabel("input frequency (GHz)")
         ax.grid(alpha=0.3)
-    axes[0][-1].legend(fontsize=7, loc="upper right")
-    fig.tight_layout()
+    handles, labels = axes[0][0].get_legend_handles_labels()
+    fig.legend(handles, labels, fontsize=7, loc="lower center", ncol=4)
+    fig.subplots_adjust(bottom=0.32)
     fig.savefig(png, dpi=90)
 
 
@@ -225,10 +257,11 @@ def main():
     ap.add_argument("pex"); ap.add_argument("subckt")
     ap.add_argument("--temps", default="-40,27,125,150")
     ap.add_argument("--corners", default="tt,ss")
-    ap.add_argument("--vbn", default="0,0.3", help="body bias values of VBN (V, forward > 0)")
+    ap.add_argument("--vbn", default="-0.3,0,0.15,0.3", help="body bias values of VBN (V, forward > 0)")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--out"); ap.add_argument("--png")
     ap.add_argument("--check", help="committed report to compare the regenerated subset with")
+    ap.add_argument("--replot", help="only redraw --png from this committed report's table")
     a = ap.parse_args()
     temps = parse_list(a.temps, "temperature", int, TEMPS_KNOWN)
     corners = parse_list(a.corners, "corner", corner_name, tuple(ps.CORNERS))
@@ -236,6 +269,11 @@ def main():
     for v in vbns:
         if not -0.6 <= v <= 0.6:
             raise SystemExit(f"tempmap: VBN {v} V is outside -0.6..0.6 V (the p-well junction would conduct)")
+    if a.replot:
+        t = read_table(a.replot)
+        res = {k: (v[0], v[1]) if v[0] else None for k, v in t.items()}
+        plot(res, temps, corners, vbns, a.png)
+        return 0
     if not os.path.exists(a.pex):
         raise SystemExit(f"tempmap: no netlist {a.pex}")
     committed = read_table(a.check) if a.check else None
@@ -246,20 +284,10 @@ def main():
     L = table(res, temps, corners, vbns)
     print("\n".join(L))
     if committed is not None:
-        bad = 0
-        for k, b in res.items():
-            want = committed.get(k)
-            if want is None:
-                print(f"check: {k} not in {a.check}")
-                bad += 1
-                continue
-            got = (b[0], b[1]) if b else (None, None)
-            for name, g, w in (("fmin", got[0], want[0]), ("fmax", got[1], want[1])):
-                ok = (g is None and w is None) or (g is not None and w is not None and abs(g / w - 1) <= TOLERANCE)
-                if not ok:
-                    bad += 1
-                    print(f"check: {k} {name} regenerated {g} committed {w}")
-        print(f"check: {len(res) * 2 - bad} of {len(res) * 2} band edges within {TOLERANCE:.0%} of {a.check}")
+        bad = check(res, committed)
+        for line in bad:
+            print("check: " + line)
+        print(f"check: {len(res) * 2 - len(bad)} of {len(res) * 2} band edges within {TOLERANCE:.0%} of {a.check}")
         return 1 if bad else 0
     G, summary = guaranteed(res, temps, corners, vbns)
     R = ["# Temperature map: jb_prescaler23, fmin and fmax with and without forward body bias", "",
@@ -270,10 +298,11 @@ def main():
          "per edge. `*` = the band reaches the grid's end (the true edge lies beyond). P: supply power including "
          "the load inverter. I(VBN): current drawn from the bias source.", ""] + L + [
          "", "## Guaranteed division range per temperature", "",
-         "Both modes, every corner in the table, at each bias; `bias to use` is the one that gives the wider "
-         "range (ratio fmax/fmin).", ""] + G + [
+         "Both modes must divide. Without bias (VBN = 0 V) the band is the intersection over the corners. With "
+         "bias, each corner (a property of the die, so trimmed once per die and temperature) takes the VBN that "
+         "gives it the widest both-modes band, and the guaranteed band is the intersection of those.", ""] + G + [
          "", f"Regenerate: `make tempmap` ({time.time() - t0:.0f} s, {pool.done} simulations, {a.jobs} jobs here). "
-         "CI regenerates TT at 150 C (both biases, both modes) and compares each band edge with this table "
+         "CI regenerates TT at 150 C (every bias, both modes) and compares each band edge with this table "
          f"within {TOLERANCE:.0%} (`make tempmap-check`).", ""]
     if a.out:
         open(a.out, "w").write("\n".join(R))

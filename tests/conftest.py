@@ -33,3 +33,18 @@ def signoff(lib):
         if len(w) >= 4 and (w[0].startswith("jb_") or w[0] == "(array)"):
             rows[w[0]] = (int(w[1]), w[2], w[3])
     return p, rows
+
+
+@pytest.fixture(scope="session")
+def pex(signoff):
+    """jb_prescaler23 in its sign-off row, extracted with Magic (coupling capacitances)."""
+    import re
+    import sys
+    sys.path.insert(0, os.path.join(REPO, "sim"))
+    import divbench
+    gds = os.path.join(BUILD, "signoff", "jb_prescaler23", "chk_jb_prescaler23.gds")
+    net = divbench.extract(gds, "chk_jb_prescaler23", os.path.join(BUILD, "pex"))
+    text = open(net).read()
+    assert len(re.findall(r"sg13_lv_nmos", text)) == 3 and len(re.findall(r"sg13_lv_pmos", text)) == 3
+    assert re.search(r"^C\d+ ", text, re.M), "extraction has capacitances"
+    return net, "chk_jb_prescaler23"

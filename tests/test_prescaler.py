@@ -10,7 +10,6 @@ import pytest
 from conftest import BUILD, PY, REPO, SIGNOFF, run
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
-import divbench  # noqa: E402
 import prescaler as ps  # noqa: E402
 
 F = 8e9
@@ -19,16 +18,6 @@ NOMINAL = 0.6
 SHIFTED = {"tt": 0.40, "ss": 0.40}
 TEMP = {"tt": 27, "ss": 125}
 SEQ = [(0, 40), (1, 45), (0, 30), (1, 30)]
-
-
-@pytest.fixture(scope="module")
-def pex(signoff):
-    gds = os.path.join(BUILD, "signoff", "jb_prescaler23", "chk_jb_prescaler23.gds")
-    net = divbench.extract(gds, "chk_jb_prescaler23", os.path.join(BUILD, "pex"))
-    text = open(net).read()
-    assert len(re.findall(r"sg13_lv_nmos", text)) == 3 and len(re.findall(r"sg13_lv_pmos", text)) == 3
-    assert re.search(r"^C\d+ ", text, re.M), "extraction has capacitances"
-    return net, "chk_jb_prescaler23"
 
 
 def schematic(tmp, swap=False):

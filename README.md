@@ -58,7 +58,7 @@ target/release/jetbias bench                                         # solve tim
 | jb_dff_neg | negative-edge DFF (high-active stage, pre-discharged stage, low-active stage) | D, CK, QN |
 | jb_mobius_div2 | divide-by-2: jb_dff_neg with QN fed back | CK, QN |
 | jb_imp_latch | latch computing Q = A IMP B = (NOT A) OR B while CK is low | A, B, CK, Q |
-| jb_prescaler23 | three ETSPC stages in a loop (clock on 2 NMOS + 1 PMOS): divides by 2 at the nominal clock offset, by 3 with the offset shifted down (first cut, see issue notes) | CK, Q |
+| jb_prescaler23 | three ETSPC stages in a loop (clock on 2 NMOS + 1 PMOS): divides by 2 at the nominal clock offset (0.60 V), by 3 with it shifted down (0.40 V); latch 2 (stages 2-3) is the IMP latch; `reports/prescaler23.md` | CK, Q |
 
 Every cell has VDD, VSS (Metal1 rails) and VBN, VNW (Metal2 stripes). Each cell's folder holds its
 hand CDL (parametrised where the PCell is), Verilog model, picture and `report.md`.
@@ -69,5 +69,27 @@ primitive, the abutment array), area beside the kit's cells, and solve times.
 
 All cells above are DRC-clean (kit full deck, no density) and LVS-clean (deep, strict ports)
 with the NMOS body extracted as VBN, alone in a row and in the abutment array.
-Extraction (Magic) and divider benches exist (`sim/`, `make div2`, `make rowcells`, `make etspc23`);
-the prescaler's offset windows, corners and report, the mode cell and the temperature map are next.
+`make xor` XORs Activ, GatPoly and Metal1 of each cell against every kit cell of the same width: none is equal.
+
+## Prescaler and temperature map
+
+```
+make sim        # jb_prescaler23: generate, wrap, Magic extraction (C; and C+R for comparison), benches -> reports/prescaler23.md
+make tempmap    # -40/27/125/150 C x TT/SS x VBN -0.3/0/+0.15/+0.3 V x both modes -> reports/tempmap.md, tempmap.png
+make tempmap TEMPS=27,150 CORNERS=tt    # a subset; an unknown corner or temperature is an error
+```
+
+Benches (`sim/prescaler.py`): sine clock with its DC offset as a parameter (ideal source; the mode cell is
+not built yet), output loaded by a kit sg13g2_inv_1, the ratio counted on 20+ output periods after 20
+input periods, fmin/fmax as band edges by grid and bisection. Magic (`ext2spice`, coupling C) is the
+default extraction: klayout-pex needs Python 3.12 and a venv; Magic is on the machine and handles the
+kit's devices. The report's "with R" rows add Magic's `extresist` wire resistance to show what it changes.
+
+At TT 27 C (extracted, reports/prescaler23.md): /2 from 1.1 to 12.1 GHz at 0.60 V offset, /3 from 6.0
+to 12.0 GHz at 0.40 V, 247 uW at /2 fmax (48.9 GHz/mW, load inverter included); the kit's dfrbp_1
+divide-by-2 reaches 3.24 GHz in the same bench. The /3 window moves with frequency, temperature, corner
+and body bias.
+
+Guaranteed division range per temperature (both modes, TT and SS, reports/tempmap.md): see the table
+"Guaranteed division range per temperature" there; it is quoted in the issue notes with the bias each
+corner takes.

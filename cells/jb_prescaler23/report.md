@@ -19,4 +19,6 @@ Parameters: wckn, wckp (clocked), wdn, wdp (data).
 
 ![jb_prescaler23](jb_prescaler23.png)
 
+Measured (extracted, ngspice): [prescaler23.md](../../reports/prescaler23.md), [tempmap.md](../../reports/tempmap.md).
+
 Regenerate with `make report`. Views: `jb_prescaler23.cdl` (hand-written), `jb_prescaler23.v` (model); GDS in build/, LEF in lib/.

@@ -208,7 +208,7 @@ def main():
 
     L += ["## Frequency range, power and efficiency", "",
           "fmin and fmax: the contiguous band at a fixed offset, coarse grid then 5 bisection steps per edge. "
-          "Ours from 1 to 23 GHz, the kit's from 0.5 to 5.3 GHz (fmin = grid bottom means it divides there too). "
+          "Ours from 1 to 23 GHz; the kit dividers are the kit's schematic netlists (no parasitics, which favours them), the kit's from 0.5 to 5.3 GHz (fmin = grid bottom means it divides there too). "
           "The /3 offset is the one that divides by 3 at the most map frequencies.", "",
           "| divider | corner | mode | fmin GHz | fmax GHz | power at fmax uW | GHz/mW |", "|---|---|---|---|---|---|---|"]
     for c, t in CORNERS:

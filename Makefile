@@ -11,7 +11,7 @@ JETBIAS := target/release/jetbias
 VENV := build/venv
 PEX_PS := build/pex/chk_jb_prescaler23.pex.spice
 
-.PHONY: sim tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor
+.PHONY: sim modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor
 
 all: signoff report
 
@@ -108,3 +108,10 @@ tempmap: $(PEX_PS) venv
 # The CI subset: TT at 150 C regenerated and compared with the committed table.
 tempmap-check: $(PEX_PS)
 	python3 sim/tempmap.py $(PEX_PS) chk_jb_prescaler23 --temps=150 --corners=tt --vbn=$(VBN) --jobs $(SIMJOBS) --check reports/tempmap.md
+
+# The clock-offset mode cell: kit LVS (its extracted netlist), the DC test over corners and
+# temperatures, the high-pass corner, and the cell driving the extracted prescaler: reports/clkmode.md.
+modecell: $(PEX_PS)
+	$(PYTHON_EXE) klayout/signoff.py drc build/lib/jb_clkmode.gds jb_clkmode build/modecell/drc
+	$(PYTHON_EXE) klayout/signoff.py lvs build/lib/jb_clkmode.gds jb_clkmode cells/jb_clkmode/jb_clkmode.cdl build/modecell/lvs
+	python3 sim/clkmode.py report build/modecell/lvs/jb_clkmode_extracted.cir $(PEX_PS) chk_jb_prescaler23 reports/clkmode.md

@@ -23,6 +23,8 @@ CASES = [
     ("jb_dff", {"wck": "0.7"}),
     ("jb_mobius", {"wn": "0.7"}),
     ("jb_imp", {"wp": "0.9"}),
+    ("jb_prescaler", {"wckn": "0.6"}),
+    ("jb_clkmode", {"cw": "8.0", "cl": "12.0", "rl": "10.0"}),
 ]
 
 ly = pya.Layout()
@@ -53,6 +55,10 @@ for name, params in CASES:
         # three fingers of 0.5 um NMOS: Activ height 500 nm
         acts = [s.bbox() for s in pc.shapes(ly.layer(1, 0)).each()]
         ok = ok and any(b.height() == 500 for b in acts) and pc.shapes(ly.layer(5, 0)).size() >= 3
+    if name == "jb_clkmode":
+        # the capacitance parameter reaches the drawing: MIM (36/0) is 8 x 12 um
+        mim = pc.bbox_per_layer(ly.layer(36, 0))
+        ok = ok and sorted((mim.width(), mim.height())) == [8000, 12000]
     print(f"{'ok  ' if ok else 'FAIL'} {name} {params}: width {bnd.width()/1000:.2f} um, {n_act} Activ, {n_m1} Metal1")
     fails += 0 if ok else 1
 

@@ -1337,5 +1337,70 @@ MACRO jb_fill_x4
         END 
     END VSS 
 END jb_fill_x4 
+MACRO jb_clkmode
+    CLASS BLOCK  ;
+    FOREIGN jb_clkmode 0.000 0.000 ;
+    ORIGIN 0.000 0.000 ;
+    SIZE 12.000 BY 23.100 ;
+    SYMMETRY X Y ;
+    PIN CKIN 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER TopMetal1 ;
+                RECT 1.010 11.040 11.010 21.040 ; 
+        END 
+    END CKIN 
+    PIN CKP 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 1.330 21.260 1.710 21.640 ; 
+        END 
+    END CKP 
+    PIN MODE 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 3.620 16.700 4.000 17.080 ; 
+        END 
+    END MODE 
+    PIN VDD 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.000 22.240 12.000 22.540 ; 
+        END 
+    END VDD 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 2.120 21.760 12.000 22.060 ; 
+        END 
+    END VSS 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.710 0.760 3.010 1.020 ; 
+            RECT 0.760 21.320 0.920 22.540 ; 
+            RECT 1.330 21.260 1.710 21.640 ; 
+            RECT 2.120 21.320 2.280 22.060 ; 
+            RECT 2.800 21.320 2.960 21.580 ; 
+            RECT 2.800 21.420 4.340 21.580 ; 
+            RECT 4.180 17.340 4.340 21.580 ; 
+            RECT 4.690 17.340 4.850 22.060 ; 
+            RECT 5.200 17.340 5.360 22.060 ; 
+        LAYER Metal3 ;
+            RECT 1.330 21.260 1.710 21.640 ; 
+        LAYER Metal4 ;
+            RECT 1.330 21.260 1.710 21.640 ; 
+        LAYER Metal5 ;
+            RECT 0.410 10.440 11.610 21.640 ; 
+    END 
+END jb_clkmode 
 END LIBRARY 
 

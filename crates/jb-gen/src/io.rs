@@ -65,6 +65,10 @@ fn layer_name(l: Layer) -> &'static str {
     match l.0 {
         8 => "Metal1",
         10 => "Metal2",
+        30 => "Metal3",
+        50 => "Metal4",
+        67 => "Metal5",
+        126 => "TopMetal1",
         _ => "Metal1",
     }
 }
@@ -78,13 +82,16 @@ pub fn lef_macro(l: &Layout) -> LefMacro {
         "CORE WELLTAP" => LefMacroClass::Core { tp: Some(LefCoreClassType::WellTap) },
         "CORE SPACER" => LefMacroClass::Core { tp: Some(LefCoreClassType::Spacer) },
         "ENDCAP" => LefMacroClass::EndCap { tp: LefEndCapClassType::Pre },
+        "BLOCK" => LefMacroClass::Block { tp: None },
         other => panic!("LEF class {other}"),
     });
     m.foreign = Some(LefForeign { cell_name: l.name.clone(), pt: Some(LefPoint::new(dec(0), dec(0))), orient: None });
     m.origin = Some(LefPoint::new(dec(0), dec(0)));
     m.size = Some((dec(l.width), dec(l.height)));
     m.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
-    m.site = Some(SITE.into());
+    let block = l.lef_class == "BLOCK";
+    // A free-form macro (BLOCK) sits on no site and has no abutment pins.
+    m.site = if block { None } else { Some(SITE.into()) };
     let rect = |r: &crate::layout::Rect| LefGeometry::Shape(LefShape::Rect(LefPoint::new(dec(r.x0), dec(r.y0)), LefPoint::new(dec(r.x1), dec(r.y1))));
     for p in &l.pins {
         let mut pin = LefPin { name: p.name.clone(), ..Default::default() };
@@ -98,7 +105,7 @@ pub fn lef_macro(l: &Layout) -> LefMacro {
             "GROUND" => LefPinUse::Ground,
             _ => LefPinUse::Signal,
         });
-        if p.use_ == "POWER" || p.use_ == "GROUND" {
+        if (p.use_ == "POWER" || p.use_ == "GROUND") && !block {
             pin.shape = Some(LefPinShape::Abutment);
         }
         let mut layers = vec![LefLayerGeometries {

@@ -80,6 +80,14 @@ impl Rules {
     pub fn nm(&self, name: &str) -> Nm {
         um(*self.values.get(name).unwrap_or_else(|| panic!("rule {name} missing from the kit rule file")))
     }
+    /// A rule's value as the kit writes it (um, um^2 or a count).
+    pub fn val(&self, name: &str) -> f64 {
+        *self.values.get(name).unwrap_or_else(|| panic!("rule {name} missing from the kit rule file"))
+    }
+    /// An area rule (um^2) in nm^2.
+    pub fn nm2(&self, name: &str) -> Nm {
+        (self.val(name) * 1e6).round() as Nm
+    }
     pub fn has(&self, name: &str) -> bool {
         self.values.contains_key(name)
     }

@@ -8,6 +8,7 @@ pub mod dims;
 pub mod io;
 pub mod kit;
 pub mod layout;
+pub mod modecell;
 pub mod place;
 pub mod topo;
 
@@ -61,6 +62,11 @@ impl Generator {
 
     pub fn generate(&self, cell: &str, params: &[(String, String)]) -> Result<Generated> {
         let (name, family, p) = topo::resolve(cell, params)?;
+        if family == "clkmode" {
+            let mp = modecell::ModeParams::from(&p, &self.rules, self.dims.grid).map_err(|e| GenError(format!("{name}: {e}")))?;
+            let layout = modecell::build(&name, &self.rules, self.dims.grid, self.dims.site, self.dims.h, self.template.rail_width, &mp);
+            return Ok(Generated { layout, family, params: p, place_ms: 0.0, route_ms: 0.0 });
+        }
         let t = topo::build(&name, &family, &p, &self.limits())?;
         let ctx = layout::Ctx { d: &self.dims, r: &self.rules, t: &self.template };
         let (layout, place_ms, route_ms) = if t.role == topo::Role::Logic {

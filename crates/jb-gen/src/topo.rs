@@ -121,6 +121,13 @@ pub fn family_params(family: &str) -> Option<&'static [(&'static str, &'static s
             ("wdn", "0.80", "data NMOS width, um"),
             ("wdp", "1.20", "data PMOS width, um"),
         ],
+        "clkmode" => &[
+            ("rw", "0.50", "rppd width, um (RT, RD, RX, RB alike)"),
+            ("rl", "20.0", "rppd body (SalBlock) length, um"),
+            ("cw", "10.0", "cap_cmim MIM width, um"),
+            ("cl", "10.0", "cap_cmim MIM length, um"),
+            ("wn", "4.0", "mode switch NMOS width, um"),
+        ],
         "tap" => &[("sites", "2", "width in sites")],
         "endcap" => &[],
         "fill" => &[("sites", "1", "width in sites")],
@@ -151,6 +158,7 @@ pub fn library() -> Vec<(&'static str, &'static str, &'static [(&'static str, &'
         ("jb_fill_x1", "fill", &[("sites", "1")]),
         ("jb_fill_x2", "fill", &[("sites", "2")]),
         ("jb_fill_x4", "fill", &[("sites", "4")]),
+        ("jb_clkmode", "clkmode", &[]),
     ]
 }
 

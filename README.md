@@ -59,6 +59,7 @@ target/release/jetbias bench                                         # solve tim
 | jb_mobius_div2 | divide-by-2: jb_dff_neg with QN fed back | CK, QN |
 | jb_imp_latch | latch computing Q = A IMP B = (NOT A) OR B while CK is low | A, B, CK, Q |
 | jb_prescaler23 | three ETSPC stages in a loop (clock on 2 NMOS + 1 PMOS): divides by 2 at the nominal clock offset (0.60 V), by 3 with it shifted down (0.40 V); latch 2 (stages 2-3) is the IMP latch; `reports/prescaler23.md` | CK, Q |
+| jb_clkmode | clock-offset mode cell (free-form macro, 12.00 x 23.10 um): cap_cmim couples CKIN into CKP, four rppd set CKP to 0.60 V (MODE 0) or 0.40 V (MODE 1) through an NMOS switch; `reports/clkmode.md` | CKIN, CKP, MODE |
 
 Every cell has VDD, VSS (Metal1 rails) and VBN, VNW (Metal2 stripes). Each cell's folder holds its
 hand CDL (parametrised where the PCell is), Verilog model, picture and `report.md`.
@@ -77,10 +78,11 @@ with the NMOS body extracted as VBN, alone in a row and in the abutment array.
 make sim        # jb_prescaler23: generate, wrap, Magic extraction (C; and C+R for comparison), benches -> reports/prescaler23.md
 make tempmap    # -40/27/125/150 C x TT/SS x VBN -0.3/0/+0.15/+0.3 V x both modes -> reports/tempmap.md, tempmap.png
 make tempmap TEMPS=27,150 CORNERS=tt    # a subset; an unknown corner or temperature is an error
+make modecell   # jb_clkmode: kit DRC/LVS, DC test over TT/SS/FF x -40..150 C, high-pass corner, driving the prescaler -> reports/clkmode.md
 ```
 
-Benches (`sim/prescaler.py`): sine clock with its DC offset as a parameter (ideal source; the mode cell is
-not built yet), output loaded by a kit sg13g2_inv_1, the ratio counted on 20+ output periods after 20
+Benches (`sim/prescaler.py`): sine clock with its DC offset as a parameter (an ideal source; `make modecell`
+runs the prescaler from jb_clkmode instead), output loaded by a kit sg13g2_inv_1, the ratio counted on 20+ output periods after 20
 input periods, fmin/fmax as band edges by grid and bisection. Magic (`ext2spice`, coupling C) is the
 default extraction: klayout-pex needs Python 3.12 and a venv; Magic is on the machine and handles the
 kit's devices. The report's "with R" rows add Magic's `extresist` wire resistance to show what it changes.

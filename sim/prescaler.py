@@ -84,6 +84,8 @@ CLOAD qb 0 2f
 run
 meas tran iavg avg i(VDD) from={SETTLE * T} to={periods * T}
 meas tran ibn avg i(VBN) from={SETTLE * T} to={periods * T}
+let ickabs = abs(i(VCK))
+meas tran ick avg ickabs from={SETTLE * T} to={periods * T}
 wrdata out.txt v({probe}) {"v(ck)" if save_ck else ""}
 .endc
 .end
@@ -93,6 +95,7 @@ wrdata out.txt v({probe}) {"v(ck)" if save_ck else ""}
     p = subprocess.run(["ngspice", "-b", "b.sp"], cwd=d, capture_output=True, text=True, env=env)
     m = re.search(r"iavg\s*=\s*([-\d.eE+]+)", p.stdout)
     mb = re.search(r"ibn\s*=\s*([-\d.eE+]+)", p.stdout)
+    mc = re.search(r"^ick\s*=\s*([-\d.eE+]+)", p.stdout, re.M)
     t, v, ck = [], [], []
     path = os.path.join(d, "out.txt")
     if os.path.exists(path):
@@ -107,7 +110,10 @@ wrdata out.txt v({probe}) {"v(ck)" if save_ck else ""}
         raise RuntimeError(f"ngspice gave no waveform:\n{p.stdout[-1500:]}{p.stderr[-1500:]}")
     return {"t": t, "v": v, "ck": ck, "T": T, "vdd": vdd,
             "power": abs(float(m.group(1))) * vdd if m else float("nan"),
-            "ibn": float(mb.group(1)) if mb else float("nan")}
+            "ibn": float(mb.group(1)) if mb else float("nan"),
+            # effective clock-input capacitance: a sine of amplitude A into C draws a mean
+            # |i| of 2 C w A / pi
+            "cin": (math.pi * float(mc.group(1)) / (2 * 2 * math.pi * f * amp)) if mc else float("nan")}
 
 
 def rises(t, v, level, after=0.0):

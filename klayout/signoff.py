@@ -3,7 +3,7 @@
 Run with the Python that has the klayout module ($PYTHON_EXE, /opt/eda/bin/python3):
 
   signoff.py all LIBDIR OUTDIR [--jobs N]      wrappers + array, DRC, LVS, table
-  signoff.py wrap LIBDIR OUTDIR [--damage KIND --cell CELL]
+  signoff.py wrap LIBDIR OUTDIR [--damage KIND --cell CELL]   (kinds: below and klayout/faults.py)
   signoff.py drc GDS TOP RUNDIR
   signoff.py lvs GDS TOP CDL RUNDIR
 
@@ -225,6 +225,10 @@ def wrapper(ly, cell, damage=None):
         for s in list(sh.each()):
             if s.bbox().center().y < 1000:
                 sh.erase(s)
+    elif damage is not None:
+        # the planted faults of klayout/faults.py (m1_space, gat_space, cont_only, inner_cut)
+        import faults
+        faults.apply(damage, ly, top, cell, x_cell)
     return top
 
 
@@ -483,7 +487,8 @@ def main():
     p = sp.add_parser("all"); p.add_argument("libdir"); p.add_argument("outdir"); p.add_argument("--jobs", type=int, default=2)
     p.add_argument("--param-sets", help="file of parameter sets: cell k=v ... per line")
     p = sp.add_parser("wrap"); p.add_argument("libdir"); p.add_argument("outdir")
-    p.add_argument("--damage", choices=["nbulay", "ring", "vbn_via", "ab_swap"]); p.add_argument("--cell")
+    p.add_argument("--damage", choices=["nbulay", "ring", "vbn_via", "ab_swap",
+                                        "m1_space", "gat_space", "cont_only", "inner_cut"]); p.add_argument("--cell")
     p = sp.add_parser("drc"); p.add_argument("gds"); p.add_argument("top"); p.add_argument("rundir")
     p = sp.add_parser("lvs"); p.add_argument("gds"); p.add_argument("top"); p.add_argument("cdl"); p.add_argument("rundir")
     p = sp.add_parser("cdl", help="print a cell's hand CDL expanded for a parameter set")

@@ -56,13 +56,7 @@ def wrap_damaged(kind, cell):
     return os.path.join(d, f"chk_{cell}.gds"), f"chk_{cell}", os.path.join(d, f"chk_{cell}.cdl"), d
 
 
-def test_imp_latch_a_b_swapped_fails_lvs(lib):
-    gds, top, cdl, d = wrap_damaged(None, "jb_imp_latch")
-    p = run([PY, SIGNOFF, "lvs", gds, top, cdl, os.path.join(d, "lvs")])
-    assert p.returncode == 0 and "PASS" in p.stdout, p.stdout  # control
-    gds, top, cdl, d = wrap_damaged("ab_swap", "jb_imp_latch")
-    p = run([PY, SIGNOFF, "lvs", gds, top, cdl, os.path.join(d, "lvs")])
-    assert p.returncode != 0 and "FAIL" in p.stdout, p.stdout
+# The IMP latch's A/B swap (ab_swap) is planted and checked in test_faults.py.
 
 
 def test_primitive_body_contact_removed_fails_lvs(lib):

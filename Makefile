@@ -11,7 +11,7 @@ JETBIAS := target/release/jetbias
 VENV := build/venv
 PEX_PS := build/pex/chk_jb_prescaler23.pex.spice
 
-.PHONY: sim modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor
+.PHONY: block faults sim modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor
 
 all: signoff report
 
@@ -115,3 +115,13 @@ modecell: $(PEX_PS)
 	$(PYTHON_EXE) klayout/signoff.py drc build/lib/jb_clkmode.gds jb_clkmode build/modecell/drc
 	$(PYTHON_EXE) klayout/signoff.py lvs build/lib/jb_clkmode.gds jb_clkmode cells/jb_clkmode/jb_clkmode.cdl build/modecell/lvs
 	python3 sim/clkmode.py report build/modecell/lvs/jb_clkmode_extracted.cir $(PEX_PS) chk_jb_prescaler23 reports/clkmode.md
+
+# Planted faults: damaged copies the kit's DRC/LVS (or the generator) must catch, beside an
+# undamaged control (reports/faults.md).
+faults: lib
+	$(PYTHON_EXE) klayout/faults.py run build/lib build/faults --jobs 3 --report reports/faults.md
+
+# OpenROAD block of every row cell (flow/block.v): floorplan on JbSite, taps/endcaps, bias nets
+# to the taps, PDN, place, route, fill; merged GDS; kit DRC (no density) and LVS.
+block: lib
+	$(PYTHON_EXE) flow/block.py flow/block.v jb_block build/block

@@ -6,7 +6,7 @@ import sys
 
 PAIRS = [("jb_inv_x1", "sg13g2_inv_1"), ("jb_inv_x2", "sg13g2_inv_2"), ("jb_inv_x4", "sg13g2_inv_4"),
          ("jb_buf_x2", "sg13g2_buf_2"), ("jb_buf_x8", "sg13g2_buf_8"), ("jb_tiehi", "sg13g2_tiehi"),
-         ("jb_tielo", "sg13g2_tielo"), ("jb_fill_x1", "sg13g2_fill_1"), ("jb_fill_x2", "sg13g2_fill_2"),
+         ("jb_tielo", "sg13g2_tielo"), ("jb_aoi21_x1", "sg13g2_a21oi_1"), ("jb_fill_x1", "sg13g2_fill_1"), ("jb_fill_x2", "sg13g2_fill_2"),
          ("jb_fill_x4", "sg13g2_fill_4"), ("jb_tap", None), ("jb_endcap", None),
          # static latch / flip-flop of the kit (with keepers; dfrbpq has a reset): ours are dynamic
          ("jb_tspc_lh", "sg13g2_dlhq_1"), ("jb_tspc_ll", "sg13g2_dllrq_1"),

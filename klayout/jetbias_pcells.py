@@ -23,6 +23,7 @@ FAMILIES = {
     "buf": [("nf1", "1", "first-stage fingers"), ("nf2", "2", "output fingers"), ("wn", "0.70", "NMOS width (um)"), ("wp", "1.10", "PMOS width (um)")],
     "tiehi": [("wn", "0.50", "NMOS width (um)"), ("wp", "0.50", "PMOS width (um)")],
     "tielo": [("wn", "0.50", "NMOS width (um)"), ("wp", "0.50", "PMOS width (um)")],
+    "aoi21": [("wn", "0.70", "NMOS width (um)"), ("wp", "1.10", "PMOS width (um)")],
     "etspc_n": [("wck", "0.80", "clocked NMOS width (um)"), ("nfck", "1", "clocked fingers"), ("wd", "0.50", "data PMOS width (um)")],
     "etspc_p": [("wck", "0.80", "clocked PMOS width (um)"), ("nfck", "1", "clocked fingers"), ("wd", "0.50", "data NMOS width (um)")],
     "tspc_lh": [("wck", "0.60", "clocked width (um)"), ("nfck", "1", "clocked fingers"), ("wn", "0.60", "data NMOS (um)"), ("wp", "0.80", "data PMOS (um)")],

@@ -13,6 +13,7 @@ CASES = [
     ("jb_buf", {"nf1": "2", "nf2": "4"}),
     ("jb_tiehi", {"wn": "0.40"}),
     ("jb_tielo", {"wp": "0.60"}),
+    ("jb_aoi21", {"wn": "0.60"}),
     ("jb_tap", {"sites": "3"}),
     ("jb_endcap", {}),
     ("jb_fill", {"sites": "5"}),

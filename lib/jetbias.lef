@@ -140,7 +140,7 @@ MACRO jb_inv_x4
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.590 2.115 0.750 2.785 ; 
+                RECT 0.590 1.705 0.750 2.375 ; 
         END 
     END A 
     PIN VBN 
@@ -184,13 +184,13 @@ MACRO jb_inv_x4
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.250 0.865 0.410 1.915 ; 
-                RECT 0.250 1.755 0.410 4.085 ; 
-                RECT 0.250 1.755 3.130 1.915 ; 
-                RECT 1.610 0.865 1.770 1.915 ; 
-                RECT 1.610 1.755 1.770 4.085 ; 
-                RECT 2.970 0.865 3.130 1.915 ; 
-                RECT 2.970 1.755 3.130 4.085 ; 
+                RECT 0.250 0.865 0.410 2.735 ; 
+                RECT 0.250 2.575 0.410 4.085 ; 
+                RECT 0.250 2.575 3.130 2.735 ; 
+                RECT 1.610 0.865 1.770 2.735 ; 
+                RECT 1.610 2.575 1.770 4.085 ; 
+                RECT 2.970 0.865 3.130 2.735 ; 
+                RECT 2.970 2.575 3.130 4.085 ; 
         END 
     END Y 
 END jb_inv_x4 
@@ -453,6 +453,90 @@ MACRO jb_tielo
             RECT 0.930 2.575 1.090 4.045 ; 
     END 
 END jb_tielo 
+MACRO jb_aoi21_x1
+    CLASS CORE  ;
+    FOREIGN jb_aoi21_x1 0.000 0.000 ;
+    ORIGIN 0.000 0.000 ;
+    SIZE 3.360 BY 4.620 ;
+    SYMMETRY X Y ;
+    SITE JbSite ;
+    PIN A1 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 1.465 1.705 1.625 2.375 ; 
+        END 
+    END A1 
+    PIN A2 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 2.275 1.705 2.435 2.375 ; 
+        END 
+    END A2 
+    PIN B 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.655 2.115 0.815 2.785 ; 
+        END 
+    END B 
+    PIN VBN 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.000 0.375 3.360 0.575 ; 
+        END 
+    END VBN 
+    PIN VDD 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.000 4.470 3.360 4.770 ; 
+        END 
+    END VDD 
+    PIN VNW 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal2 ;
+                RECT 0.000 4.045 3.360 4.245 ; 
+        END 
+    END VNW 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.000 -0.150 3.360 0.150 ; 
+        END 
+    END VSS 
+    PIN Y 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.250 1.755 0.410 4.085 ; 
+                RECT 0.250 1.755 1.220 1.915 ; 
+                RECT 1.060 0.865 1.220 1.915 ; 
+        END 
+    END Y 
+    OBS 
+        LAYER Metal1 ;
+            RECT 1.060 2.575 1.220 4.085 ; 
+            RECT 1.060 2.575 2.840 2.735 ; 
+            RECT 2.680 2.575 2.840 4.085 ; 
+    END 
+END jb_aoi21_x1 
 MACRO jb_etspc_n
     CLASS CORE  ;
     FOREIGN jb_etspc_n 0.000 0.000 ;
@@ -473,7 +557,7 @@ MACRO jb_etspc_n
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.270 2.115 1.430 2.785 ; 
+                RECT 1.270 1.705 1.430 2.375 ; 
         END 
     END D 
     PIN VBN 
@@ -517,9 +601,9 @@ MACRO jb_etspc_n
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.930 0.915 1.090 1.915 ; 
-                RECT 0.930 1.755 1.770 1.915 ; 
-                RECT 1.610 1.755 1.770 4.045 ; 
+                RECT 0.930 0.915 1.090 2.735 ; 
+                RECT 0.930 2.575 1.770 2.735 ; 
+                RECT 1.610 2.575 1.770 4.045 ; 
         END 
     END Y 
 END jb_etspc_n 
@@ -543,7 +627,7 @@ MACRO jb_etspc_p
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.270 2.115 1.430 2.785 ; 
+                RECT 1.270 1.705 1.430 2.375 ; 
         END 
     END D 
     PIN VBN 
@@ -587,9 +671,9 @@ MACRO jb_etspc_p
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.930 1.755 1.090 4.065 ; 
-                RECT 0.930 1.755 1.770 1.915 ; 
-                RECT 1.610 0.935 1.770 1.915 ; 
+                RECT 0.930 2.575 1.090 4.065 ; 
+                RECT 0.930 2.575 1.770 2.735 ; 
+                RECT 1.610 0.935 1.770 2.735 ; 
         END 
     END Y 
 END jb_etspc_p 
@@ -762,15 +846,6 @@ MACRO jb_dff_neg
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
-            LAYER Metal1 ;
-                RECT 1.400 2.550 1.690 2.760 ; 
-                RECT 1.465 2.115 1.625 2.785 ; 
-                RECT 2.210 2.550 2.500 2.760 ; 
-                RECT 2.275 2.115 2.435 2.785 ; 
-                RECT 3.830 2.550 4.120 2.760 ; 
-                RECT 3.895 2.115 4.055 2.785 ; 
-                RECT 5.450 2.550 5.740 2.760 ; 
-                RECT 5.515 2.115 5.675 2.785 ; 
             LAYER Metal2 ;
                 RECT 1.400 2.555 5.740 2.755 ; 
         END 
@@ -833,12 +908,25 @@ MACRO jb_dff_neg
         LAYER Metal1 ;
             RECT 1.060 1.755 1.220 4.065 ; 
             RECT 1.060 1.755 3.245 1.915 ; 
+            RECT 1.400 2.550 1.690 2.760 ; 
+            RECT 1.465 2.115 1.625 2.785 ; 
             RECT 1.870 0.985 2.030 1.915 ; 
+            RECT 2.210 2.550 2.500 2.760 ; 
+            RECT 2.275 2.115 2.435 2.785 ; 
             RECT 3.085 1.705 3.245 1.965 ; 
             RECT 3.490 0.985 3.650 1.915 ; 
             RECT 3.490 1.755 3.650 4.065 ; 
             RECT 3.490 1.755 4.865 1.915 ; 
+            RECT 3.830 2.550 4.120 2.760 ; 
+            RECT 3.895 2.115 4.055 2.785 ; 
             RECT 4.705 1.705 4.865 1.965 ; 
+            RECT 5.450 2.550 5.740 2.760 ; 
+            RECT 5.515 2.115 5.675 2.785 ; 
+        LAYER Via1 ;
+            RECT 1.450 2.560 1.640 2.750 ; 
+            RECT 2.260 2.560 2.450 2.750 ; 
+            RECT 3.880 2.560 4.070 2.750 ; 
+            RECT 5.500 2.560 5.690 2.750 ; 
     END 
 END jb_dff_neg 
 MACRO jb_mobius_div2
@@ -852,15 +940,6 @@ MACRO jb_mobius_div2
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
-            LAYER Metal1 ;
-                RECT 0.590 2.550 0.880 2.760 ; 
-                RECT 0.655 2.115 0.815 2.785 ; 
-                RECT 2.210 2.550 2.500 2.760 ; 
-                RECT 2.275 2.115 2.435 2.785 ; 
-                RECT 3.830 2.550 4.120 2.760 ; 
-                RECT 3.895 2.115 4.055 2.785 ; 
-                RECT 4.640 2.550 4.930 2.760 ; 
-                RECT 4.705 2.115 4.865 2.785 ; 
             LAYER Metal2 ;
                 RECT 0.590 2.555 4.930 2.755 ; 
         END 
@@ -869,13 +948,6 @@ MACRO jb_mobius_div2
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
         PORT 
-            LAYER Metal1 ;
-                RECT 0.185 1.730 0.475 1.940 ; 
-                RECT 0.250 1.755 0.410 3.995 ; 
-                RECT 0.995 1.730 1.285 1.940 ; 
-                RECT 1.060 0.985 1.220 1.915 ; 
-                RECT 5.450 1.730 5.740 1.940 ; 
-                RECT 5.515 1.705 5.675 2.375 ; 
             LAYER Metal2 ;
                 RECT 0.185 1.735 5.740 1.935 ; 
         END 
@@ -918,21 +990,43 @@ MACRO jb_mobius_div2
     END VSS 
     OBS 
         LAYER Metal1 ;
+            RECT 0.185 1.730 0.475 1.940 ; 
+            RECT 0.250 1.755 0.410 3.995 ; 
+            RECT 0.590 2.550 0.880 2.760 ; 
+            RECT 0.655 2.115 0.815 2.785 ; 
+            RECT 0.995 1.730 1.285 1.940 ; 
+            RECT 1.060 0.985 1.220 1.915 ; 
             RECT 1.465 1.705 1.625 1.965 ; 
             RECT 1.465 1.755 2.840 1.915 ; 
+            RECT 2.210 2.550 2.500 2.760 ; 
+            RECT 2.275 2.115 2.435 2.785 ; 
             RECT 2.680 0.985 2.840 1.915 ; 
             RECT 2.680 1.755 2.840 4.065 ; 
             RECT 3.085 1.705 3.245 1.965 ; 
             RECT 3.085 1.755 5.270 1.915 ; 
+            RECT 3.830 2.550 4.120 2.760 ; 
+            RECT 3.895 2.115 4.055 2.785 ; 
             RECT 4.300 0.985 4.460 1.915 ; 
+            RECT 4.640 2.550 4.930 2.760 ; 
+            RECT 4.705 2.115 4.865 2.785 ; 
             RECT 5.110 1.755 5.270 4.065 ; 
+            RECT 5.450 1.730 5.740 1.940 ; 
+            RECT 5.515 1.705 5.675 2.375 ; 
+        LAYER Via1 ;
+            RECT 0.235 1.740 0.425 1.930 ; 
+            RECT 0.640 2.560 0.830 2.750 ; 
+            RECT 1.045 1.740 1.235 1.930 ; 
+            RECT 2.260 2.560 2.450 2.750 ; 
+            RECT 3.880 2.560 4.070 2.750 ; 
+            RECT 4.690 2.560 4.880 2.750 ; 
+            RECT 5.500 1.740 5.690 1.930 ; 
     END 
 END jb_mobius_div2 
 MACRO jb_imp_latch
     CLASS CORE  ;
     FOREIGN jb_imp_latch 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 7.200 BY 4.620 ;
+    SIZE 8.160 BY 4.620 ;
     SYMMETRY X Y ;
     SITE JbSite ;
     PIN A 
@@ -940,7 +1034,7 @@ MACRO jb_imp_latch
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 3.895 2.115 4.055 2.785 ; 
+                RECT 4.705 2.115 4.865 2.785 ; 
         END 
     END A 
     PIN B 
@@ -948,17 +1042,15 @@ MACRO jb_imp_latch
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.465 2.115 1.625 2.785 ; 
+                RECT 7.135 2.115 7.295 2.785 ; 
         END 
     END B 
     PIN CK 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
-            LAYER Metal1 ;
-                RECT 4.705 2.525 4.865 2.785 ; 
-                RECT 4.705 2.575 6.485 2.735 ; 
-                RECT 6.325 2.525 6.485 2.785 ; 
+            LAYER Metal2 ;
+                RECT 2.210 2.145 6.550 2.345 ; 
         END 
     END CK 
     PIN Q 
@@ -976,7 +1068,7 @@ MACRO jb_imp_latch
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal2 ;
-                RECT 0.000 0.375 7.200 0.575 ; 
+                RECT 0.000 0.375 8.160 0.575 ; 
         END 
     END VBN 
     PIN VDD 
@@ -985,7 +1077,7 @@ MACRO jb_imp_latch
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.000 4.470 7.200 4.770 ; 
+                RECT 0.000 4.470 8.160 4.770 ; 
         END 
     END VDD 
     PIN VNW 
@@ -994,7 +1086,7 @@ MACRO jb_imp_latch
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal2 ;
-                RECT 0.000 4.045 7.200 4.245 ; 
+                RECT 0.000 4.045 8.160 4.245 ; 
         END 
     END VNW 
     PIN VSS 
@@ -1003,32 +1095,33 @@ MACRO jb_imp_latch
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.000 -0.150 7.200 0.150 ; 
+                RECT 0.000 -0.150 8.160 0.150 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.590 1.730 0.880 1.940 ; 
-            RECT 0.655 1.705 0.815 2.375 ; 
-            RECT 1.870 0.985 2.030 2.325 ; 
-            RECT 1.870 2.165 2.030 4.065 ; 
-            RECT 1.870 2.165 3.245 2.325 ; 
-            RECT 2.615 2.550 2.905 2.760 ; 
-            RECT 2.680 2.575 2.840 4.065 ; 
-            RECT 3.085 2.115 3.245 2.375 ; 
-            RECT 3.490 1.755 3.650 4.065 ; 
-            RECT 3.490 1.755 5.675 1.915 ; 
-            RECT 4.235 2.550 4.525 2.760 ; 
+            RECT 0.655 1.705 0.815 1.965 ; 
+            RECT 0.655 1.755 2.840 1.915 ; 
+            RECT 1.870 1.755 2.030 3.995 ; 
+            RECT 2.210 2.140 2.500 2.350 ; 
+            RECT 2.275 2.115 2.435 2.785 ; 
+            RECT 2.680 0.985 2.840 1.915 ; 
+            RECT 3.085 1.705 3.245 1.965 ; 
+            RECT 3.085 1.755 5.270 1.915 ; 
+            RECT 3.830 2.140 4.120 2.350 ; 
+            RECT 3.895 2.115 4.055 2.785 ; 
             RECT 4.300 0.985 4.460 1.915 ; 
-            RECT 4.300 2.575 4.460 3.995 ; 
+            RECT 5.110 1.755 5.270 4.065 ; 
             RECT 5.515 1.705 5.675 1.965 ; 
-            RECT 5.855 1.730 6.145 1.940 ; 
-            RECT 5.920 0.985 6.080 1.915 ; 
-            RECT 6.665 1.730 6.955 1.940 ; 
-            RECT 6.730 1.755 6.890 3.995 ; 
-        LAYER Metal2 ;
-            RECT 0.590 1.735 6.955 1.935 ; 
-            RECT 2.615 2.555 4.525 2.755 ; 
+            RECT 5.515 1.755 7.700 1.915 ; 
+            RECT 6.260 2.140 6.550 2.350 ; 
+            RECT 6.325 2.115 6.485 2.785 ; 
+            RECT 6.730 0.985 6.890 1.915 ; 
+            RECT 7.540 1.755 7.700 4.065 ; 
+        LAYER Via1 ;
+            RECT 2.260 2.150 2.450 2.340 ; 
+            RECT 3.880 2.150 4.070 2.340 ; 
+            RECT 6.310 2.150 6.500 2.340 ; 
     END 
 END jb_imp_latch 
 MACRO jb_prescaler23
@@ -1052,13 +1145,6 @@ MACRO jb_prescaler23
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
         PORT 
-            LAYER Metal1 ;
-                RECT 0.590 2.550 0.880 2.760 ; 
-                RECT 0.655 2.115 0.815 2.785 ; 
-                RECT 1.805 2.550 2.095 2.760 ; 
-                RECT 1.870 2.575 2.030 4.035 ; 
-                RECT 4.235 2.550 4.525 2.760 ; 
-                RECT 4.300 0.915 4.460 2.735 ; 
             LAYER Metal2 ;
                 RECT 0.590 2.555 4.525 2.755 ; 
         END 
@@ -1101,18 +1187,30 @@ MACRO jb_prescaler23
     END VSS 
     OBS 
         LAYER Metal1 ;
+            RECT 0.590 2.550 0.880 2.760 ; 
+            RECT 0.655 2.115 0.815 2.785 ; 
             RECT 0.995 1.730 1.285 1.940 ; 
             RECT 1.060 1.755 1.220 4.035 ; 
             RECT 1.140 1.755 1.545 1.915 ; 
             RECT 1.465 1.705 1.625 2.375 ; 
+            RECT 1.805 2.550 2.095 2.760 ; 
             RECT 1.870 0.915 2.030 2.325 ; 
             RECT 1.870 2.165 3.650 2.325 ; 
+            RECT 1.870 2.575 2.030 4.035 ; 
             RECT 2.275 2.115 2.435 2.375 ; 
             RECT 2.615 1.730 2.905 1.940 ; 
             RECT 2.680 0.915 2.840 1.915 ; 
             RECT 3.490 2.165 3.650 4.035 ; 
+            RECT 4.235 2.550 4.525 2.760 ; 
+            RECT 4.300 0.915 4.460 2.735 ; 
         LAYER Metal2 ;
             RECT 0.995 1.735 2.905 1.935 ; 
+        LAYER Via1 ;
+            RECT 0.640 2.560 0.830 2.750 ; 
+            RECT 1.045 1.740 1.235 1.930 ; 
+            RECT 1.855 2.560 2.045 2.750 ; 
+            RECT 2.665 1.740 2.855 1.930 ; 
+            RECT 4.285 2.560 4.475 2.750 ; 
     END 
 END jb_prescaler23 
 MACRO jb_tap
@@ -1159,6 +1257,9 @@ MACRO jb_tap
     OBS 
         LAYER Metal1 ;
             RECT 0.375 0.275 0.585 4.345 ; 
+        LAYER Via1 ;
+            RECT 0.385 0.380 0.575 0.570 ; 
+            RECT 0.385 4.050 0.575 4.240 ; 
     END 
 END jb_tap 
 MACRO jb_endcap
@@ -1394,6 +1495,8 @@ MACRO jb_clkmode
             RECT 4.180 17.340 4.340 21.580 ; 
             RECT 4.690 17.340 4.850 22.060 ; 
             RECT 5.200 17.340 5.360 22.060 ; 
+        LAYER Via1 ;
+            RECT 1.425 21.355 1.615 21.545 ; 
         LAYER Metal3 ;
             RECT 1.330 21.260 1.710 21.640 ; 
         LAYER Metal4 ;

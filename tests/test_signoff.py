@@ -3,7 +3,7 @@ import pytest
 
 CELLS = ["jb_inv_x1", "jb_inv_x2", "jb_inv_x4", "jb_buf_x2", "jb_buf_x8", "jb_tiehi", "jb_tielo",
          "jb_tap", "jb_fill_x1", "jb_fill_x2", "jb_fill_x4", "jb_endcap",
-         "jb_etspc_n", "jb_etspc_p", "jb_tspc_lh", "jb_tspc_ll", "jb_dff_neg", "jb_mobius_div2", "jb_imp_latch", "jb_prescaler23"]
+         "jb_etspc_n", "jb_etspc_p", "jb_tspc_lh", "jb_tspc_ll", "jb_dff_neg", "jb_mobius_div2", "jb_imp_latch", "jb_prescaler23", "jb_aoi21_x1"]
 # two parameter sets per primitive, from tests/cases/param_sets.txt
 CELLS += [f"{c}__p{i}" for c in CELLS[12:19] for i in (1, 2)]
 

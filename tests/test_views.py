@@ -6,7 +6,7 @@ from conftest import REPO, BUILD, run
 
 CELLS = ["jb_inv_x1", "jb_inv_x2", "jb_inv_x4", "jb_buf_x2", "jb_buf_x8", "jb_tiehi", "jb_tielo",
          "jb_tap", "jb_endcap", "jb_fill_x1", "jb_fill_x2", "jb_fill_x4",
-         "jb_etspc_n", "jb_etspc_p", "jb_tspc_lh", "jb_tspc_ll", "jb_dff_neg", "jb_mobius_div2", "jb_imp_latch", "jb_prescaler23"]
+         "jb_etspc_n", "jb_etspc_p", "jb_tspc_lh", "jb_tspc_ll", "jb_dff_neg", "jb_mobius_div2", "jb_imp_latch", "jb_prescaler23", "jb_aoi21_x1"]
 
 
 def test_lef_reads_in_openroad(lib):

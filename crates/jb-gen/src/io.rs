@@ -65,6 +65,7 @@ fn layer_name(l: Layer) -> &'static str {
     match l.0 {
         8 => "Metal1",
         10 => "Metal2",
+        19 => "Via1",
         30 => "Metal3",
         50 => "Metal4",
         67 => "Metal5",
@@ -108,14 +109,17 @@ pub fn lef_macro(l: &Layout) -> LefMacro {
         if (p.use_ == "POWER" || p.use_ == "GROUND") && !block {
             pin.shape = Some(LefPinShape::Abutment);
         }
-        let mut layers = vec![LefLayerGeometries {
-            layer_name: layer_name(p.layer).into(),
-            geometries: p.rects.iter().map(rect).collect(),
-            vias: vec![],
-            except_pg_net: None,
-            spacing: None,
-            width: None,
-        }];
+        let mut layers = vec![];
+        if !p.rects.is_empty() {
+            layers.push(LefLayerGeometries {
+                layer_name: layer_name(p.layer).into(),
+                geometries: p.rects.iter().map(rect).collect(),
+                vias: vec![],
+                except_pg_net: None,
+                spacing: None,
+                width: None,
+            });
+        }
         if !p.m2.is_empty() {
             layers.push(LefLayerGeometries { layer_name: "Metal2".into(), geometries: p.m2.iter().map(rect).collect(), vias: vec![], except_pg_net: None, spacing: None, width: None });
         }

@@ -69,6 +69,10 @@ impl Layout {
     }
     /// Canonical order so identical inputs give identical bytes.
     pub fn finish(&mut self) {
+        // Via1 cuts go into the LEF obstruction, so that a block router's own Via1
+        // keeps its distance from them (V1.a / V1.b).
+        let cuts: Vec<(Layer, Rect)> = self.shapes.iter().filter(|(l, _)| *l == VIA1).copied().collect();
+        self.obs.extend(cuts);
         self.shapes.sort();
         self.shapes.dedup();
         self.labels.sort();
@@ -334,7 +338,16 @@ impl Ctx<'_> {
                 for r in &net_m2[n] {
                     l.add(METAL2_PIN, *r);
                 }
-                l.pins.push(Pin { name: t.nets[n].clone(), dir: *dir, use_: "SIGNAL", layer: METAL1, rects: rects.clone(), m2: net_m2[n].clone() });
+                if net_m2[n].is_empty() {
+                    l.pins.push(Pin { name: t.nets[n].clone(), dir: *dir, use_: "SIGNAL", layer: METAL1, rects: rects.clone(), m2: vec![] });
+                } else {
+                    // A pin with a Metal2 wire is offered on Metal2 alone: a block router
+                    // reaching its Metal1 would drop a Via1 beside the cell's own.
+                    for r in rects {
+                        l.obs.push((METAL1, *r));
+                    }
+                    l.pins.push(Pin { name: t.nets[n].clone(), dir: *dir, use_: "SIGNAL", layer: METAL2, rects: vec![], m2: net_m2[n].clone() });
+                }
             } else {
                 for r in rects {
                     l.obs.push((METAL1, *r));

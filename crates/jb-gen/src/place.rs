@@ -464,9 +464,27 @@ pub fn route_opts(t: &Topology, c: &Columns, n_tracks: usize, metal2: bool, poly
                     acc.sort();
                     acc.dedup();
                     for col in acc {
-                        let mut h = halo.clone();
-                        h.extend((tr.saturating_sub(1)..=(tr + 1).min(n_tracks - 1)).map(|k| (2u8, col, k)));
-                        out.push((st, tr, (a, b), (v.clone(), h)));
+                        // the access Via1 sits on the pad's track k (either track of a tall
+                        // pad); its Metal2 landing keeps other nets' Metal2 off k-1..k+1
+                        let ks: Vec<usize> = if st == PadStyle::Tall { vec![tr, tr + 1] } else { vec![tr] };
+                        for k in ks {
+                            let mut h = halo.clone();
+                            h.extend((k.saturating_sub(1)..=(k + 1).min(n_tracks - 1)).map(|j| (2u8, col, j)));
+                            if st == PadStyle::Tall && !metal2 {
+                                // at the tight column step the Via1's Metal1 enclosure, wider
+                                // than the pad, grows to one side: that neighbouring column
+                                // keeps other nets' Metal1 off both tracks (one candidate per side)
+                                for dc in [col.wrapping_sub(1), col + 1] {
+                                    if dc <= last_col {
+                                        let mut h2 = h.clone();
+                                        h2.extend([(1u8, dc, tr), (1u8, dc, tr + 1)]);
+                                        out.push((st, tr, (a, b), (v.clone(), h2)));
+                                    }
+                                }
+                            } else {
+                                out.push((st, tr, (a, b), (v.clone(), h)));
+                            }
+                        }
                     }
                     continue;
                 }

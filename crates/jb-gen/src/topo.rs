@@ -104,6 +104,7 @@ pub fn family_params(family: &str) -> Option<&'static [(&'static str, &'static s
             ("wp", "1.10", "PMOS finger width, um"),
         ],
         "tiehi" | "tielo" => &[("wn", "0.50", "NMOS width, um"), ("wp", "0.50", "PMOS width, um")],
+        "aoi21" => &[("wn", "0.70", "NMOS width, um"), ("wp", "1.10", "PMOS width, um")],
         "etspc_n" | "etspc_p" => &[
             ("wck", "0.80", "clocked device width, um"),
             ("nfck", "1", "clocked device fingers"),
@@ -145,6 +146,7 @@ pub fn library() -> Vec<(&'static str, &'static str, &'static [(&'static str, &'
         ("jb_buf_x8", "buf", &[("nf1", "2"), ("nf2", "8")]),
         ("jb_tiehi", "tiehi", &[]),
         ("jb_tielo", "tielo", &[]),
+        ("jb_aoi21_x1", "aoi21", &[]),
         ("jb_etspc_n", "etspc_n", &[]),
         ("jb_etspc_p", "etspc_p", &[]),
         ("jb_tspc_lh", "tspc_lh", &[]),
@@ -279,6 +281,31 @@ pub fn build(name: &str, family: &str, p: &Params, lim: &WLimits) -> Result<Topo
             }
             t.pins = vec![(a, Dir::Input), (y, Dir::Output)];
         }
+        "aoi21" => {
+            // Y = NOT((A1 AND A2) OR B): NMOS A1-A2 in series beside B, PMOS A1 | A2 in
+            // parallel in series with B.
+            let wn = p.len("wn", lim.min, lim.wn_max, lim.grid)?;
+            let wp = p.len("wp", lim.min, lim.wp_max, lim.grid)?;
+            let a1 = tb.net("A1");
+            let a2 = tb.net("A2");
+            let b = tb.net("B");
+            let y = tb.net("Y");
+            let m = tb.net("m");
+            let pm = tb.net("pm");
+            t.units.push(Unit {
+                n: Some(Fet { name: "MNA1".into(), kind: Kind::N, g: a1, s: m, d: y, w: wn }),
+                p: Some(Fet { name: "MPA1".into(), kind: Kind::P, g: a1, s: VDD, d: pm, w: wp }),
+            });
+            t.units.push(Unit {
+                n: Some(Fet { name: "MNA2".into(), kind: Kind::N, g: a2, s: VSS, d: m, w: wn }),
+                p: Some(Fet { name: "MPA2".into(), kind: Kind::P, g: a2, s: VDD, d: pm, w: wp }),
+            });
+            t.units.push(Unit {
+                n: Some(Fet { name: "MNB".into(), kind: Kind::N, g: b, s: VSS, d: y, w: wn }),
+                p: Some(Fet { name: "MPB".into(), kind: Kind::P, g: b, s: pm, d: y, w: wp }),
+            });
+            t.pins = vec![(a1, Dir::Input), (a2, Dir::Input), (b, Dir::Input), (y, Dir::Output)];
+        }
         "buf" => {
             let nf1 = p.int("nf1", 1, 16)?;
             let nf2 = p.int("nf2", 1, 16)?;
@@ -407,9 +434,14 @@ pub fn build(name: &str, family: &str, p: &Params, lim: &WLimits) -> Result<Topo
                         n: Some(Fet { name: format!("MN{name}"), kind: Kind::N, g, s: VSS, d: o, w: wn }),
                         p: Some(Fet { name: format!("MP{name}"), kind: Kind::P, g, s: VDD, d: o, w: wp }),
                     };
+                    // The clocked pull-up is split, one per input branch (CK over A, CK over
+                    // BN): each series node stays inside shared diffusion, so no routed p1 net
+                    // takes a channel track, and pin A keeps an access column.
+                    let p1b = tb.net("p1b");
                     t.units.push(inv("B", bb, bn));
                     for i in 0..nfck {
                         t.units.push(one(Fet { name: format!("MP1CK{i}"), kind: Kind::P, g: ck, s: VDD, d: p1, w: wck }));
+                        t.units.push(one(Fet { name: format!("MP1CKB{i}"), kind: Kind::P, g: ck, s: VDD, d: p1b, w: wck }));
                     }
                     t.units.push(Unit {
                         n: Some(Fet { name: "MN1A".into(), kind: Kind::N, g: a, s: x, d: n1, w: wn }),
@@ -417,7 +449,7 @@ pub fn build(name: &str, family: &str, p: &Params, lim: &WLimits) -> Result<Topo
                     });
                     t.units.push(Unit {
                         n: Some(Fet { name: "MN1BN".into(), kind: Kind::N, g: bn, s: n1, d: VSS, w: wn }),
-                        p: Some(Fet { name: "MP1BN".into(), kind: Kind::P, g: bn, s: p1, d: x, w: wp }),
+                        p: Some(Fet { name: "MP1BN".into(), kind: Kind::P, g: bn, s: p1b, d: x, w: wp }),
                     });
                     t.units.push(Unit {
                         n: Some(Fet { name: "MN2X".into(), kind: Kind::N, g: x, s: VSS, d: y, w: wn }),

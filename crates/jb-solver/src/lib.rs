@@ -338,8 +338,14 @@ impl Model {
                 })
             }
             "INFEASIBLE" => {
-                let resp = run(&self.to_cpsat_text(true))?;
-                let mut core = list_field(&resp, "sufficient_assumptions_for_infeasibility");
+                // With one guard the core is that guard or nothing: the shrinking
+                // below decides, without the slow solve under assumptions.
+                let mut core = if self.guards.len() > 1 {
+                    let resp = run(&self.to_cpsat_text(true))?;
+                    list_field(&resp, "sufficient_assumptions_for_infeasibility")
+                } else {
+                    vec![]
+                };
                 if core.is_empty() {
                     core = self.guards.iter().map(|g| g.1 .0 as i64).collect();
                 }

@@ -79,7 +79,7 @@ fn run() -> Result<(), GenError> {
                 println!("{name:<12} {family:<7} {}", ps.join(" "));
             }
             println!("families and parameters:");
-            for f in ["inv", "buf", "tiehi", "tielo", "tap", "endcap", "fill", "etspc_n", "etspc_p", "tspc_lh", "tspc_ll", "dff", "mobius", "imp", "prescaler", "clkmode"] {
+            for f in ["inv", "buf", "tiehi", "tielo", "aoi21", "tap", "endcap", "fill", "etspc_n", "etspc_p", "tspc_lh", "tspc_ll", "dff", "mobius", "imp", "prescaler", "clkmode"] {
                 let ps: Vec<String> = topo::family_params(f).unwrap().iter().map(|(k, d, h)| format!("{k}={d} ({h})")).collect();
                 println!("  {f:<7} {}", ps.join(", "));
             }

@@ -11,7 +11,7 @@ JETBIAS := target/release/jetbias
 VENV := build/venv
 PEX_PS := build/pex/chk_jb_prescaler23.pex.spice
 
-.PHONY: block faults sim modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor
+.PHONY: sta lib-char refdiv block faults sim modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor
 
 all: signoff report
 
@@ -125,3 +125,25 @@ faults: lib
 # to the taps, PDN, place, route, fill; merged GDS; kit DRC (no density) and LVS.
 block: lib
 	$(PYTHON_EXE) flow/block.py flow/block.v jb_block build/block
+
+# The conventional TSPC divide-by-2/3 reference as a hard macro from our cells (OpenROAD),
+# kit DRC and LVS against its flat hand CDL, Magic extraction, and the comparison table with
+# the IMP prescaler and the kit's DFF dividers (reports/refdiv.md).
+REF_PEX := build/refdiv/jb_tspc23_ref.pex.spice
+$(REF_PEX): lib
+	$(PYTHON_EXE) flow/block.py cells/jb_tspc23_ref/jb_tspc23_ref.struct.v jb_tspc23_ref build/refdiv \
+	  --die "33.6 36.96" --pdn "10 4" --density 0.5 --cdl cells/jb_tspc23_ref/jb_tspc23_ref.cdl
+	python3 sim/divbench.py extract build/refdiv/jb_tspc23_ref.flat.gds jb_tspc23_ref build/refdiv
+refdiv: $(REF_PEX) $(PEX_PS)
+	python3 sim/refdiv_report.py $(PEX_PS) $(REF_PEX) reports/refdiv.md --jobs $(SIMJOBS) --cache build/refdiv/results.json
+
+# Liberty characterization of every row cell (ngspice on Magic-extracted rows):
+# lib/jetbias_{tt,ss,ff}_*.lib and reports/liberty.md.
+CHARJOBS ?= 3
+lib-char: lib
+	python3 sim/charlib.py gen build/lib build/char lib --corners tt,ss,ff --jobs $(CHARJOBS)
+	python3 sim/charlib.py report lib reports/liberty.md --runtime build/char/runtime.txt
+
+# OpenSTA: the three Liberty corners on the block of every cell, generated clocks on the dividers.
+sta:
+	sta -no_init -exit flow/sta.tcl | tee build/sta.txt

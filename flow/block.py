@@ -43,10 +43,11 @@ def template_value(key):
     sys.exit(f"block: no {key} in tech/template.txt")
 
 
-def run_openroad(block_v, top, out, lef, die):
+def run_openroad(block_v, top, out, lef, die, pdn, density):
     env = dict(os.environ, TECH_LEF=os.path.join(kit(), "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"),
                JB_LEF=os.path.abspath(lef), BLOCK_V=os.path.abspath(block_v), TOP=top,
-               OUT=os.path.abspath(out), DIE=die, TAP_PITCH=template_value("tap_pitch"))
+               OUT=os.path.abspath(out), DIE=die, PDN=pdn, DENSITY=str(density),
+               TAP_PITCH=template_value("tap_pitch"))
     log = os.path.join(out, "openroad.log")
     with open(log, "w") as f:
         p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", os.path.join(HERE, "block.tcl")],
@@ -93,11 +94,23 @@ def merge(def_path, top, gds_dir, out_gds):
         sys.exit("block: expected VDD and VSS TopMetal1 stripes")
     # pdngen alternates nets along the stripes: find which is which from the DEF
     order = stripe_nets(def_path)
+    tm1_pin = out.layer(126, 2)
     for b, net in zip(stripes, order):
+        # a pin shape with the label: Magic makes a port only of a label on a pin layer
+        t.shapes(tm1_pin).insert(b)
         t.shapes(tm1_txt).insert(kdb.Text(net, kdb.Trans(b.center())))
     bb = t.bbox()
     signoff.sub_tie(out, t, bb.left + 1500, bb.bottom + 1500)
     out.write(out_gds)
+    # A flat copy for Magic extraction (extracted hierarchically, Magic was seen to take a cell's
+    # PMOS for a pnpMPA device); the cells' own labels are dropped so only the block's ports remain.
+    for c in out.each_cell():
+        if c.cell_index() != t.cell_index():
+            for li in out.layer_indexes():
+                if out.get_info(li).datatype == 25:
+                    c.shapes(li).clear()
+    t.flatten(-1, True)
+    out.write(out_gds.replace(".gds", ".flat.gds"))
     return out_gds
 
 
@@ -148,18 +161,23 @@ def main():
     ap.add_argument("outdir")
     ap.add_argument("--lef", default=os.path.join(REPO, "lib", "jetbias.lef"))
     ap.add_argument("--gds-dir", default=os.path.join(REPO, "build", "lib"))
-    ap.add_argument("--die", default="80.64 73.92")
+    ap.add_argument("--die", default="80.64 73.92", help="die width and height, um")
+    ap.add_argument("--pdn", default="20 6", help="TopMetal1 stripe pitch and offset, um")
+    ap.add_argument("--density", type=float, default=0.35)
+    ap.add_argument("--cdl", help="LVS against this hand CDL (with a SUB port) instead of the netlist OpenROAD wrote")
     ap.add_argument("--no-checks", action="store_true", help="stop after the merged GDS")
     a = ap.parse_args()
     out = os.path.abspath(a.outdir)
     os.makedirs(out, exist_ok=True)
     t0 = time.time()
-    viol = run_openroad(a.block_v, a.top, out, a.lef, a.die)
+    viol = run_openroad(a.block_v, a.top, out, a.lef, a.die, a.pdn, a.density)
     print(f"[1/4] OpenROAD: routed, {viol} violations ({time.time() - t0:.0f} s)", flush=True)
     if viol:
         sys.exit(f"block {a.top}: detailed routing left {viol} violations (see {out}/drc.rpt)")
     gds = merge(os.path.join(out, a.top + ".def"), a.top, a.gds_dir, os.path.join(out, a.top + ".gds"))
     cdl, n = lvs_cdl(os.path.join(out, a.top + ".lvs.v"), a.top, os.path.join(out, a.top + ".cdl"))
+    if a.cdl:
+        cdl = os.path.abspath(a.cdl)
     print(f"[2/4] merged GDS, LVS netlist of {n} instances ({time.time() - t0:.0f} s)", flush=True)
     if a.no_checks:
         return

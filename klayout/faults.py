@@ -280,8 +280,8 @@ FAULTS = [
     ("8_rule_json", "rule value broken: M1_b=1.0 in a scratch copy of the kit's rule JSON", "jb_inv_x1", ("rule", "json"), ("gen",)),
 ]
 ELSEWHERE = [
-    ("9_lef_pin", "LEF pin moved off its shape", "see test_block"),
-    ("10_liberty", "Liberty delay halved", "see test_liberty"),
+    ("9_lef_pin", "LEF pin moved off its shape", "OpenROAD detailed route: short A/Y (tests/test_block.py)"),
+    ("10_liberty", "Liberty delay halved", "arc re-simulation off by > 10 % (tests/test_liberty.py)"),
 ]
 BROKEN_RULE, BROKEN_VALUE = "M1_b", "1.0"
 

@@ -364,11 +364,16 @@ def run_drc(gds, top, rundir):
     cmd = [os.environ.get("PYTHON_EXE", sys.executable),
            os.path.join(kit_root(), "libs.tech/klayout/tech/drc/run_drc.py"),
            f"--path={gds}", f"--topcell={top}", f"--run_dir={rundir}", "--no_density",
-           # run_drc.py takes its thread count from --density_thr (default 8)
-           f"--density_thr={os.cpu_count() or 2}"]
+           # run_drc.py takes its thread count from --density_thr (default 8). KLayout 0.30.8
+           # was seen to crash (SIGSEGV) or spin forever on exit after the maximal deck with 4
+           # or 8 threads, never with one; cells are checked in parallel processes instead.
+           "--density_thr=1"]
     for attempt in (1, 2, 3):
         with open(os.path.join(rundir, "drc.log"), "w") as log:
-            p = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT)
+            try:
+                p = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, timeout=1800)
+            except subprocess.TimeoutExpired:
+                raise SystemExit(f"signoff: DRC of {top} did not finish in 30 min; see {rundir}/drc.log")
         dbs = [f for f in os.listdir(rundir) if f.endswith("_full.lyrdb")]
         if dbs or "returned non-zero exit status 11" not in open(os.path.join(rundir, "drc.log")).read():
             break

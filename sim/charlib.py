@@ -197,6 +197,15 @@ CELLS = [
     comb("jb_buf_x8", "A", "X", "A", "positive_unate", 8),
     Cell("jb_tiehi", [], ["HI"], func={"HI": "1"}, leak_op=[{}]),
     Cell("jb_tielo", [], ["LO"], func={"LO": "0"}, leak_op=[{}]),
+    # AOI21: each input switched with the others at the values that let it decide Y
+    Cell("jb_aoi21_x1", ["A1", "A2", "B"], ["Y"], drive=1, func={"Y": "!((A1&A2)|B)"}, programs=[
+        ("a1", {"A1": 0, "A2": 1, "B": 0}, [A("A1", 1, "Y", "combinational", "negative_unate", "fall"),
+                                            A("A1", 0, "Y", "combinational", "negative_unate", "rise")]),
+        ("a2", {"A1": 1, "A2": 0, "B": 0}, [A("A2", 1, "Y", "combinational", "negative_unate", "fall"),
+                                            A("A2", 0, "Y", "combinational", "negative_unate", "rise")]),
+        ("b", {"A1": 0, "A2": 0, "B": 0}, [A("B", 1, "Y", "combinational", "negative_unate", "fall"),
+                                           A("B", 0, "Y", "combinational", "negative_unate", "rise")]),
+    ], leak_op=[{"A1": a, "A2": b, "B": c} for a in (0, 1) for b in (0, 1) for c in (0, 1)]),
     Cell("jb_tap"), Cell("jb_endcap"), Cell("jb_fill_x1"), Cell("jb_fill_x2"), Cell("jb_fill_x4"),
     # ETSPC n-stage: CK high pulls Y low (ratioed against the data PMOS when D is low);
     # CK low: Y high if D low, else Y holds.  CK -> Y fall is taken as the worse of D low / high.

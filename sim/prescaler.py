@@ -237,14 +237,18 @@ def offset_pwl(modes, T, o2, o3):
     return pts
 
 
-def model_bits(modes, s0, workdir):
-    """Q of the Verilog model, one bit per input period (cycles 1..), from start state s0."""
+PRESCALER_MODEL = ("tests/cases/tb_prescaler_seq.v", "cells/jb_prescaler23/jb_prescaler23.v", 3)
+REFDIV_MODEL = ("tests/cases/tb_tspc23_seq.v", "cells/jb_tspc23_ref/jb_tspc23_ref.v", 4)
+
+
+def model_bits(modes, s0, workdir, model=PRESCALER_MODEL):
+    """Q of the Verilog model, one bit per input period (cycles 1..), from start state s0.
+    model: (testbench, model source, number of start states)."""
     os.makedirs(workdir, exist_ok=True)
     mf = os.path.join(workdir, "modes.txt")
     open(mf, "w").write("\n".join(str(m) for m in modes) + "\n")
     vvp = os.path.join(workdir, "tb.vvp")
-    srcs = [os.path.join(REPO, "tests/cases/tb_prescaler_seq.v"),
-            os.path.join(REPO, "cells/jb_prescaler23/jb_prescaler23.v")]
+    srcs = [os.path.join(REPO, model[0]), os.path.join(REPO, model[1])]
     p = subprocess.run(["iverilog", "-o", vvp] + srcs, capture_output=True, text=True)
     if p.returncode:
         raise RuntimeError(p.stderr)
@@ -269,7 +273,20 @@ def model_rise_cycles(bits):
     return [k + 1 for k in range(1, len(bits)) if bits[k] and not bits[k - 1]]
 
 
-def compare(netlist, subckt, f, o2, o3, segments, workdir, skip=SETTLE, model_modes=None, **kw):
+def mode_pin_pwl(modes, T, vdd=VDD):
+    """A MODE pin source for a per-cycle mode sequence: each change ramps over the quarter
+    period after the falling clock edge of the cycle before (the output has just changed)."""
+    pts = [(0.0, vdd if modes[0] else 0.0)]
+    for k in range(1, len(modes)):
+        if modes[k] != modes[k - 1]:
+            pts.append(((k - 0.5) * T, vdd if modes[k - 1] else 0.0))
+            pts.append(((k - 0.25) * T, vdd if modes[k] else 0.0))
+    pts.append((len(modes) * T, vdd if modes[-1] else 0.0))
+    return "VMODE mode 0 PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in pts) + ")"
+
+
+def compare(netlist, subckt, f, o2, o3, segments, workdir, skip=SETTLE, model_modes=None,
+            mode_pin=None, model=PRESCALER_MODEL, **kw):
     """Drive the netlist and the Verilog model with the same clock and mode sequence and
     compare the rising edges of Q, edge by edge, after `skip` settling cycles. The model's
     start state is the one that matches the first settled edges (the cell powers up in an
@@ -277,12 +294,18 @@ def compare(netlist, subckt, f, o2, o3, segments, workdir, skip=SETTLE, model_mo
     The falling edge (duty cycle) is not compared: it moves with the clock offset."""
     modes = mode_sequence(segments)
     T = 1.0 / f
-    s = simulate(netlist, subckt, f, None, offset_pwl=offset_pwl(modes, T, o2, o3), periods=len(modes), **kw)
+    if mode_pin:
+        # the mode is a pin (the reference divider): the clock offset stays at o2
+        conn = dict(kw.pop("conn", None) or {}, **{mode_pin: "mode"})
+        s = simulate(netlist, subckt, f, o2, periods=len(modes), conn=conn,
+                     extra=mode_pin_pwl(modes, T, kw.get("vdd", VDD)), **kw)
+    else:
+        s = simulate(netlist, subckt, f, None, offset_pwl=offset_pwl(modes, T, o2, o3), periods=len(modes), **kw)
     n = len(modes) - 1
     cell = [k for k in cell_rise_cycles(s) if skip < k <= n]
     best = None
-    for s0 in (0, 1, 2):
-        mdl = [k for k in model_rise_cycles(model_bits(model_modes or modes, s0, workdir)) if skip < k <= n]
+    for s0 in range(model[2]):
+        mdl = [k for k in model_rise_cycles(model_bits(model_modes or modes, s0, workdir, model)) if skip < k <= n]
         head = len(set(x for x in cell if x <= skip + 6) ^ set(x for x in mdl if x <= skip + 6))
         if best is None or head < best[0]:
             best = (head, mdl)

@@ -144,6 +144,7 @@ CASES = [
     ("jb_inv_x4", "A", "Y", "combinational", "cell_fall", {"A": 0}, [(1.0, "A", 1)], 0),
     ("jb_buf_x2", "A", "X", "combinational", "cell_rise", {"A": 0}, [(1.0, "A", 1)], 0),
     ("jb_buf_x8", "A", "X", "combinational", "cell_fall", {"A": 1}, [(1.0, "A", 0)], 0),
+    ("jb_aoi21_x1", "A2", "Y", "combinational", "cell_fall", {"A1": 1, "A2": 0, "B": 0}, [(1.0, "A2", 1)], 0),
     # ETSPC n: CK high sets Y low, CK low (D high) holds it, D falls -> Y rises
     ("jb_etspc_n", "D", "Y", "combinational", "cell_rise", {"CK": 1, "D": 1},
      [(1.0, "CK", 0), (3.0, "D", 0)], 1),

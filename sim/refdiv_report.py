@@ -1,0 +1,146 @@
+"""reports/refdiv.md: one table comparing our IMP prescaler (jb_prescaler23, mode by clock
+offset), our conventional TSPC divide-by-2/3 with the mode gate in the loop (jb_tspc23_ref),
+and dividers made of the kit's own D flip-flop (their schematic netlists), all in the bench
+of sim/prescaler.py: fmax per mode, power at fmax and at 2 GHz, GHz/mW, cell area, clock-input
+capacitance, and the stages and series transistors of the loop.
+
+  python3 sim/refdiv_report.py PS_PEX REF_PEX OUT.md [--jobs N] [--lef lib/jetbias.lef]
+        [--ref-lef build/refdiv/jb_tspc23_ref.lef] [--cache F.json]
+
+The simulation results are cached in --cache (keyed by the netlists' contents and the job), so a
+report can be rewritten without rerunning the benches.
+"""
+import argparse
+import hashlib
+import json
+import concurrent.futures as cf
+import os
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import prescaler as ps  # noqa: E402
+from prescaler_report import cell_area  # noqa: E402
+
+KIT_NET = os.path.join(HERE, "kit_dividers.sp")
+KIT_LEF = os.path.join(ps.KIT, "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+GRID_OURS = tuple(0.5e9 * 1.3 ** i for i in range(15))     # 0.5 .. 20 GHz
+GRID_KIT = tuple(0.5e9 * 1.3 ** i for i in range(10))      # 0.5 .. 5.3 GHz
+CORNERS = (("tt", 27), ("ss", 125))
+FIXED = 2e9
+
+
+def divs(ps_pex, ref_pex):
+    """(label, netlist, subckt, {ratio: (offset, conn)}, grid, loop description)."""
+    return [
+        ("jb_prescaler23 (IMP, mode by clock offset), extracted", ps_pex, "chk_jb_prescaler23",
+         {2: (0.60, ()), 3: (0.40, ())}, GRID_OURS,
+         "3 stages (n, p, n ETSPC), 1 transistor in series per stage, no gate"),
+        ("jb_tspc23_ref (TSPC, AOI21 + inverter in the loop), extracted", ref_pex, "jb_tspc23_ref",
+         {2: (0.60, (("MODE", "0"),)), 3: (0.60, (("MODE", "vdd"),))}, GRID_OURS,
+         "3 DFF stages + inverter + AOI21 = 5 stages, up to 2 transistors in series"),
+        ("kit 2 x sg13g2_dfrbp_1 + sg13g2_a21oi_1, schematic", KIT_NET, "kit_div23",
+         {2: (0.60, (("MODE", "0"),)), 3: (0.60, (("MODE", "vdd"),))}, GRID_KIT,
+         "master-slave DFF with internal clock buffers + a21oi_1"),
+        ("kit sg13g2_dfrbp_1, Q_N to D (divide-by-2 only), schematic", KIT_NET, "kit_div2",
+         {2: (0.60, ())}, GRID_KIT, "master-slave DFF with internal clock buffers"),
+    ]
+
+
+def task(job):
+    kind, net, sub, conn, corner, temp, off, want, extra = job
+    if kind == "band":
+        b = ps.band(net, sub, off, want, extra, corner=corner, temp=temp, conn=dict(conn))
+        if not b:
+            return job, None
+        lo, hi, _, _ = b
+        s = ps.simulate(net, sub, hi, off, corner=corner, temp=temp, conn=dict(conn), ratio_hint=want)
+        return job, (lo, hi, s["power"])
+    s = ps.simulate(net, sub, extra, off, corner=corner, temp=temp, conn=dict(conn), ratio_hint=want)
+    n, _ = ps.ratio_of(s)
+    return job, (n, s["power"], s["cin"])
+
+
+def kit_area(names):
+    total = 0.0
+    for n in names:
+        w, h = cell_area(KIT_LEF, n)
+        total += w * h
+    return total
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("ps_pex"); ap.add_argument("ref_pex"); ap.add_argument("out")
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--lef", default=os.path.join(os.path.dirname(HERE), "lib", "jetbias.lef"))
+    ap.add_argument("--ref-lef", default=os.path.join(os.path.dirname(HERE), "build", "refdiv", "jb_tspc23_ref.lef"))
+    ap.add_argument("--cache")
+    a = ap.parse_args()
+    t0 = time.time()
+    D = divs(a.ps_pex, a.ref_pex)
+    jobs = []
+    for _, net, sub, modes, grid, _ in D:
+        for c, t in CORNERS:
+            for want, (off, conn) in modes.items():
+                jobs.append(("band", net, sub, conn, c, t, off, want, grid))
+                jobs.append(("fixed", net, sub, conn, c, t, off, want, FIXED))
+    digest = {p: hashlib.sha256(open(p, "rb").read()).hexdigest()[:16] for p in (a.ps_pex, a.ref_pex, KIT_NET)}
+    key = lambda j: json.dumps([digest[j[1]]] + [x for i, x in enumerate(j) if i != 1])
+    cache = json.load(open(a.cache)) if a.cache and os.path.exists(a.cache) else {}
+    res = {}
+    todo = [j for j in jobs if key(j) not in cache]
+    for j in jobs:
+        if key(j) in cache:
+            res[j] = cache[key(j)]
+    with cf.ProcessPoolExecutor(max_workers=a.jobs) as ex:
+        for i, (j, r) in enumerate(ex.map(task, todo), 1):
+            res[j] = r
+            cache[key(j)] = r
+            if a.cache:
+                json.dump(cache, open(a.cache, "w"))
+            print(f"\rrefdiv: {i}/{len(todo)} ({time.time() - t0:.0f} s)", end="", file=sys.stderr, flush=True)
+    print(file=sys.stderr)
+    ps_w, ps_h = cell_area(a.lef, "jb_prescaler23")
+    ref_w, ref_h = cell_area(a.ref_lef, "jb_tspc23_ref")
+    ref_cells = sum(w * h for w, h in (cell_area(a.lef, c) for c in ("jb_dff_neg", "jb_dff_neg", "jb_inv_x1", "jb_aoi21_x1")))
+    area_txt = [f"{ps_w * ps_h:.1f}", f"{ref_cells:.1f} (cells; macro {ref_w * ref_h:.0f})",
+                f"{kit_area(['sg13g2_dfrbp_1'] * 2 + ['sg13g2_a21oi_1']):.1f}", f"{kit_area(['sg13g2_dfrbp_1']):.1f}"]
+    L = ["# Reference dividers: IMP prescaler, conventional TSPC divide-by-2/3, the kit's D flip-flop", "",
+         "Bench of `sim/prescaler.py`: sine clock 0.6 V amplitude (offset 0.60 V; 0.40 V for the IMP prescaler's /3), "
+         "1.2 V, VBN = 0 V, output loaded by a kit sg13g2_inv_1; the ratio is counted on 20+ output periods. "
+         "Ours are extracted with Magic (coupling C); the kit's are its schematic netlists (no parasitics, "
+         "which favours them). fmax: band edge by grid (ours 0.5-20 GHz, the kit's 0.5-5.3 GHz) and 5 bisection "
+         "steps. Power: supply, including the load inverter. C(CK): effective clock-input capacitance from the "
+         "mean clock current at 2 GHz in /2 (2 C w A / pi).", "",
+         "| divider | corner | /2 fmax GHz | /3 fmax GHz | P at /2 fmax uW | P at /3 fmax uW | GHz/mW (/2) | "
+         "P at 2 GHz /2 uW | P at 2 GHz /3 uW | C(CK) fF | area um2 | loop |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for (label, net, sub, modes, grid, loop), area in zip(D, area_txt):
+        for c, t in CORNERS:
+            cells = {}
+            for want in (2, 3):
+                if want not in modes:
+                    cells[want] = ("-", "-", "-", None)
+                    continue
+                off, conn = modes[want]
+                b = res[("band", net, sub, conn, c, t, off, want, grid)]
+                fx = res[("fixed", net, sub, conn, c, t, off, want, FIXED)]
+                cells[want] = (f"{b[1] / 1e9:.2f}" if b else "none", f"{b[2] * 1e6:.0f}" if b else "-",
+                               f"{fx[1] * 1e6:.0f}" + ("" if fx[0] == want else " (no exact ratio)"), (b, fx))
+            b2 = cells[2][3][0] if cells[2][3] else None
+            eff = f"{b2[1] / 1e9 / (b2[2] * 1e3):.1f}" if b2 else "-"
+            cin = f"{cells[2][3][1][2] * 1e15:.1f}" if cells[2][3] else "-"
+            L.append(f"| {label} | {c.upper()} {t} C | {cells[2][0]} | {cells[3][0]} | {cells[2][1]} | {cells[3][1]} | "
+                     f"{eff} | {cells[2][2]} | {cells[3][2]} | {cin} | {area} | {loop} |")
+    L += ["", "Areas: ours from `lib/jetbias.lef` (4.62 um row with the isolated p-well), the kit's from its LEF "
+          "(3.78 um row). Where we lose, it shows here: area on the taller row, and the kit's clock input is "
+          "a buffered DFF pin, smaller than ours.", "",
+          f"Regenerate with `make refdiv` ({time.time() - t0:.0f} s, {a.jobs} jobs here)."]
+    open(a.out, "w").write("\n".join(L) + "\n")
+    print("\n".join(L))
+
+
+if __name__ == "__main__":
+    main()

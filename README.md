@@ -92,6 +92,47 @@ to 12.0 GHz at 0.40 V, 247 uW at /2 fmax (48.9 GHz/mW, load inverter included); 
 divide-by-2 reaches 3.24 GHz in the same bench. The /3 window moves with frequency, temperature, corner
 and body bias.
 
-Guaranteed division range per temperature (both modes, TT and SS, reports/tempmap.md): see the table
-"Guaranteed division range per temperature" there; it is quoted in the issue notes with the bias each
-corner takes.
+Guaranteed division range per temperature (both modes must divide at TT and SS; extracted prescaler,
+ideal offset source, reports/tempmap.md). Each corner takes the VBN that widens its band most:
+
+| T C | no bias (VBN 0 V), GHz | bias taken: TT / SS | guaranteed with that bias, GHz |
+|---|---|---|---|
+| -40 | 5.41-7.52 | 0 / +0.30 V | 5.41-9.77 |
+| 27 | 6.02-8.57 | 0 / 0 | 6.02-8.57 |
+| 125 | none | -0.30 V / 0 | 6.12-9.22 |
+| 150 | 7.89-9.22 | -0.30 V / 0 | 6.27-9.22 |
+
+## Blocks, the reference divider, Liberty, timing, planted faults
+
+```
+make block      # OpenROAD block of every row cell (flow/block.v) -> merged GDS, kit DRC + LVS
+make refdiv     # jb_tspc23_ref: TSPC 2/3 with the AOI21 mode gate, a hard macro of our cells -> reports/refdiv.md
+make lib-char   # Liberty (TT 1.20 V 27 C, SS 1.08 V 125 C, FF 1.32 V -40 C) from extracted rows -> lib/*.lib, reports/liberty.md
+make sta        # OpenSTA: the three Liberty corners on the block, generated clocks on the dividers
+make faults     # planted faults on damaged copies; which check catches each -> reports/faults.md
+```
+
+- `flow/block.py` runs `flow/block.tcl` (OpenROAD, plain Tcl): floorplan on JbSite, endcaps, taps by
+  our policy (each row starts and ends with a jb_tap, one at most every `tap_pitch`), VBN/VNW routed as
+  ordinary nets from ports to the first tap of each row (the rows' Metal2 stripes carry them on), PDN
+  from the Metal1 rails straight to TopMetal1 stripes, placement, routing on Metal3-Metal5 (Metal2 holds
+  the cells' bias stripes, so a vertical Metal2 wire would cross them), fill. KLayout merges the DEF with
+  our GDS (the kit's layer map), adds a substrate tie (SUB) and supply labels; the kit's `run_drc.py`
+  (full deck, no density) and `run_lvs.py` (against a CDL from OpenROAD's netlist and our hand CDLs)
+  must pass. `reports/block.png` is the routed block.
+- The reference divider is built the same way from jb_dff_neg x2, jb_inv_x1 and jb_aoi21_x1; its LVS
+  is against the flat hand CDL `cells/jb_tspc23_ref/jb_tspc23_ref.cdl`. The generator could not place
+  30 devices in one row model (the three-track channel), so the reference is a placed-and-routed macro.
+- Liberty: `sim/charlib.py`, our own characterizer (body pins VBN/VNW as `pwell`/`nwell` pg_pins, and
+  dynamic cells whose states need programmed input sequences), at most 3 ngspice at once, about 10 min.
+  5x5 NLDM delay/transition, input capacitance, internal power, leakage per state, setup/hold (one value)
+  for latches and the flip-flop. `jb_prescaler23` is CK->Q in its divide-by-2 mode only (MODE is the clock
+  level); `jb_etspc_p` does not win its ratio at its default sizes (stated in `reports/liberty.md`).
+- `make faults` damages copies of a cell's sign-off row (spacing below M1.b/Gat.b, the only contact of a
+  node, IMP A/B swapped, an internal net cut, the only VBN via, a ring gap, nBuLay, a CDL width/net, a
+  broken rule value) and records which check caught each; `tests/test_faults.py` fails if one is missed.
+  A LEF pin moved off its shape is caught by OpenROAD's detailed router (a short between the moved
+  pin's net and the cell's own output, `tests/test_block.py`); a halved Liberty delay by the independent
+  arc re-simulation (`tests/test_liberty.py`).
+- Tools: Magic for extraction (klayout-pex needs Python 3.12 and a venv), OpenROAD's own `tapcell` only
+  for endcaps (its tap pattern is a checkerboard across rows, which our isolated rows cannot use).

@@ -18,8 +18,8 @@ Each fault is planted in a damaged copy (a cell's sign-off wrapper: endcap, tap,
 | CDL: gate nets of two devices swapped | jb_imp_latch | `build/faults/7_cdl_swap/jb_imp_latch` | LVS | LVS: schematic nets unmatched: A,B,BN,X; devices unmatched: NB, N1A; NMOS body VBN |
 | rule value broken: --rule M1_b=1.0 | jb_inv_x1 (gen) | `build/faults/8_rule_override/gen` | generator (unsat) | GEN: jetbias: unsat: rules in conflict: Cnt_a, Cnt_d, Gat_d, M1_a, M1_b, M1_c1, pSD_b, pSD_i, row_tracks |
 | rule value broken: M1_b=1.0 in a scratch copy of the kit's rule JSON | jb_inv_x1 (gen) | `build/faults/8_rule_json/gen` | generator (unsat) | GEN: jetbias: unsat: rules in conflict: Cnt_a, Cnt_d, Gat_d, M1_a, M1_b, M1_c1, pSD_b, pSD_i, row_tracks |
-| LEF pin moved off its shape | | | see test_block | built elsewhere |
-| Liberty delay halved | | | see test_liberty | built elsewhere |
+| LEF pin moved off its shape | | | OpenROAD detailed route: short A/Y (tests/test_block.py) | built elsewhere |
+| Liberty delay halved | | | arc re-simulation off by > 10 % (tests/test_liberty.py) | built elsewhere |
 
 faults: 12/12 caught by the expected check, control passes; total 69 s (3 checks at a time)
 

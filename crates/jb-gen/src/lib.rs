@@ -78,7 +78,7 @@ impl Generator {
             // routing in one model with Metal2 wires allowed. Both groupings
             // are tried: single-row devices on one gate net sharing a column,
             // and each in its own column.
-            let tries: usize = std::env::var("JB_TRIES").ok().and_then(|v| v.parse().ok()).unwrap_or(2);
+            let tries: usize = std::env::var("JB_TRIES").ok().and_then(|v| v.parse().ok()).unwrap_or(1);
             let (mut pms, mut rms) = (0.0, 0.0);
             let mut result = None;
             let mut last_err = String::new();

@@ -187,9 +187,15 @@ pub fn place(t: &Topology, backend: Backend, forbid: &[Vec<usize>]) -> Result<Pl
         }
         m.minimize(&[(1, chg)]);
     }
+    // The two-step placement is a first try (the joint model follows if it does not route):
+    // a bounded amount of deterministic work, the same answer on every machine.
+    m.work_limit(PLACE_WORK);
     let sol = m.solve(backend)?;
     Ok(sl.placement(&sol))
 }
+
+/// CP-SAT deterministic time for the two-step placement.
+pub const PLACE_WORK: f64 = 0.2;
 
 /// Columns derived from a placement: gate columns and diffusion columns with
 /// their nets in each row (None where the row has no diffusion).

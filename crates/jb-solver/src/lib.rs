@@ -68,6 +68,9 @@ pub struct Model {
     objective: Vec<(i64, Var)>,
     /// Named guards: each is a boolean variable assumed true.
     guards: Vec<(String, Var)>,
+    /// Work limit for the optimisation, in CP-SAT's deterministic time (reproducible with one
+    /// worker): past it the best solution found is returned (`optimal` false). None: prove.
+    work_limit: Option<f64>,
 }
 
 /// Which engine runs the model.
@@ -137,6 +140,10 @@ impl Model {
     pub fn new() -> Model {
         Model::default()
     }
+    /// Stop optimising after this much deterministic work (CP-SAT; z3 ignores it).
+    pub fn work_limit(&mut self, t: f64) {
+        self.work_limit = Some(t);
+    }
     pub fn int(&mut self, name: impl Into<String>, lo: i64, hi: i64) -> Var {
         // index suffix: names are unique even when callers repeat one
         let n = format!("{}_{}", sanitize(&name.into()), self.vars.len());
@@ -195,10 +202,15 @@ impl Model {
 
     pub fn solve(&self, backend: Backend) -> Result<Solution, SolveError> {
         let t0 = Instant::now();
-        let mut sol = match backend {
-            Backend::CpSat => self.solve_cpsat()?,
-            Backend::Z3 => self.solve_z3()?,
+        let r = match backend {
+            Backend::CpSat => self.solve_cpsat(),
+            Backend::Z3 => self.solve_z3(),
         };
+        if std::env::var_os("JB_SOLVE_LOG").is_some() {
+            let what = match &r { Ok(s) => format!("{}", if s.optimal { "optimal" } else { "feasible" }), Err(e) => format!("{e}") };
+            eprintln!("solve: {} vars, {} ms: {}", self.vars.len(), t0.elapsed().as_millis(), what.lines().next().unwrap_or(""));
+        }
+        let mut sol = r?;
         sol.time = t0.elapsed();
         Ok(sol)
     }
@@ -301,12 +313,16 @@ impl Model {
         let output = dir.0.join("response.txt");
         // Assumptions are only needed to name a conflict; CP-SAT solves a
         // model with assumptions without presolve, so solve plainly first.
+        let params = match self.work_limit {
+            Some(t) => format!("--params=num_workers:1,random_seed:1,max_time_in_seconds:120,max_deterministic_time:{t}"),
+            None => "--params=num_workers:1,random_seed:1,max_time_in_seconds:120".to_string(),
+        };
         let run = |text: &str| -> Result<String, SolveError> {
             std::fs::write(&input, text).map_err(|e| SolveError::Tool(e.to_string()))?;
             let out = Command::new(&bin)
                 .arg(format!("--input={}", input.display()))
                 .arg(format!("--output={}", output.display()))
-                .arg("--params=num_workers:1,random_seed:1,max_time_in_seconds:120")
+                .arg(&params)
                 .stdout(Stdio::null())
                 .stderr(Stdio::piped())
                 .output()
@@ -358,6 +374,10 @@ impl Model {
                     let text = self.to_cpsat_text(false);
                     let mut t = String::new();
                     for line in text.lines() {
+                        // a trial asks only for feasibility: no objective to optimise
+                        if line.starts_with("objective") {
+                            continue;
+                        }
                         // drop the plain guard clauses; assume only the trial set
                         if line.starts_with("constraints { bool_or { literals: [") && self.guards.iter().any(|g| line == format!("constraints {{ bool_or {{ literals: [{}] }} }}", g.1 .0)) {
                             continue;

@@ -133,6 +133,7 @@ REF_PEX := build/refdiv/jb_tspc23_ref.pex.spice
 $(REF_PEX): lib
 	$(PYTHON_EXE) flow/block.py cells/jb_tspc23_ref/jb_tspc23_ref.struct.v jb_tspc23_ref build/refdiv \
 	  --die "33.6 36.96" --pdn "10 4" --density 0.5 --cdl cells/jb_tspc23_ref/jb_tspc23_ref.cdl
+	cp build/refdiv/jb_tspc23_ref.lef lib/jb_tspc23_ref.lef
 	python3 sim/divbench.py extract build/refdiv/jb_tspc23_ref.flat.gds jb_tspc23_ref build/refdiv
 refdiv: $(REF_PEX) $(PEX_PS)
 	python3 sim/refdiv_report.py $(PEX_PS) $(REF_PEX) reports/refdiv.md --jobs $(SIMJOBS) --cache build/refdiv/results.json

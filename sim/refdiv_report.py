@@ -24,11 +24,13 @@ import prescaler as ps  # noqa: E402
 from prescaler_report import cell_area  # noqa: E402
 
 KIT_NET = os.path.join(HERE, "kit_dividers.sp")
+REPO = os.path.dirname(HERE)
+REF_SCH = os.path.join(REPO, "build", "refdiv", "jb_tspc23_ref.sch.sp")
 KIT_LEF = os.path.join(ps.KIT, "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
 GRID_OURS = tuple(0.5e9 * 1.3 ** i for i in range(15))     # 0.5 .. 20 GHz
 GRID_KIT = tuple(0.5e9 * 1.3 ** i for i in range(10))      # 0.5 .. 5.3 GHz
 CORNERS = (("tt", 27), ("ss", 125))
-FIXED = 2e9
+FIXED = 1e9
 
 
 def divs(ps_pex, ref_pex):
@@ -40,6 +42,9 @@ def divs(ps_pex, ref_pex):
         ("jb_tspc23_ref (TSPC, AOI21 + inverter in the loop), extracted", ref_pex, "jb_tspc23_ref",
          {2: (0.60, (("MODE", "0"),)), 3: (0.60, (("MODE", "vdd"),))}, GRID_OURS,
          "3 DFF stages + inverter + AOI21 = 5 stages, up to 2 transistors in series"),
+        ("jb_tspc23_ref, hand CDL (no wiring, no junction parasitics)", REF_SCH, "jb_tspc23_ref",
+         {2: (0.60, (("MODE", "0"),)), 3: (0.60, (("MODE", "vdd"),))}, GRID_OURS,
+         "the same devices without the macro's wires"),
         ("kit 2 x sg13g2_dfrbp_1 + sg13g2_a21oi_1, schematic", KIT_NET, "kit_div23",
          {2: (0.60, (("MODE", "0"),)), 3: (0.60, (("MODE", "vdd"),))}, GRID_KIT,
          "master-slave DFF with internal clock buffers + a21oi_1"),
@@ -79,6 +84,11 @@ def main():
     ap.add_argument("--cache")
     a = ap.parse_args()
     t0 = time.time()
+    # the hand CDL as a simulation netlist (devices as subcircuit instances of the kit's models)
+    os.makedirs(os.path.dirname(REF_SCH), exist_ok=True)
+    with open(REF_SCH, "w") as f:
+        for line in open(os.path.join(REPO, "cells", "jb_tspc23_ref", "jb_tspc23_ref.cdl")):
+            f.write(("X" + line) if line[:1] == "M" else line)
     D = divs(a.ps_pex, a.ref_pex)
     jobs = []
     for _, net, sub, modes, grid, _ in D:
@@ -86,7 +96,7 @@ def main():
             for want, (off, conn) in modes.items():
                 jobs.append(("band", net, sub, conn, c, t, off, want, grid))
                 jobs.append(("fixed", net, sub, conn, c, t, off, want, FIXED))
-    digest = {p: hashlib.sha256(open(p, "rb").read()).hexdigest()[:16] for p in (a.ps_pex, a.ref_pex, KIT_NET)}
+    digest = {p: hashlib.sha256(open(p, "rb").read()).hexdigest()[:16] for p in (a.ps_pex, a.ref_pex, KIT_NET, REF_SCH)}
     key = lambda j: json.dumps([digest[j[1]]] + [x for i, x in enumerate(j) if i != 1])
     cache = json.load(open(a.cache)) if a.cache and os.path.exists(a.cache) else {}
     res = {}
@@ -105,7 +115,7 @@ def main():
     ps_w, ps_h = cell_area(a.lef, "jb_prescaler23")
     ref_w, ref_h = cell_area(a.ref_lef, "jb_tspc23_ref")
     ref_cells = sum(w * h for w, h in (cell_area(a.lef, c) for c in ("jb_dff_neg", "jb_dff_neg", "jb_inv_x1", "jb_aoi21_x1")))
-    area_txt = [f"{ps_w * ps_h:.1f}", f"{ref_cells:.1f} (cells; macro {ref_w * ref_h:.0f})",
+    area_txt = [f"{ps_w * ps_h:.1f}", f"{ref_cells:.1f} (cells; macro {ref_w * ref_h:.0f})", "-",
                 f"{kit_area(['sg13g2_dfrbp_1'] * 2 + ['sg13g2_a21oi_1']):.1f}", f"{kit_area(['sg13g2_dfrbp_1']):.1f}"]
     L = ["# Reference dividers: IMP prescaler, conventional TSPC divide-by-2/3, the kit's D flip-flop", "",
          "Bench of `sim/prescaler.py`: sine clock 0.6 V amplitude (offset 0.60 V; 0.40 V for the IMP prescaler's /3), "
@@ -113,9 +123,9 @@ def main():
          "Ours are extracted with Magic (coupling C); the kit's are its schematic netlists (no parasitics, "
          "which favours them). fmax: band edge by grid (ours 0.5-20 GHz, the kit's 0.5-5.3 GHz) and 5 bisection "
          "steps. Power: supply, including the load inverter. C(CK): effective clock-input capacitance from the "
-         "mean clock current at 2 GHz in /2 (2 C w A / pi).", "",
+         "mean clock current at 1 GHz in /2 (2 C w A / pi). The IMP prescaler's /3 has its fmin near 6 GHz, so it cannot divide at 1 GHz (marked).", "",
          "| divider | corner | /2 fmax GHz | /3 fmax GHz | P at /2 fmax uW | P at /3 fmax uW | GHz/mW (/2) | "
-         "P at 2 GHz /2 uW | P at 2 GHz /3 uW | C(CK) fF | area um2 | loop |",
+         "P at 1 GHz /2 uW | P at 1 GHz /3 uW | C(CK) fF | area um2 | loop |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for (label, net, sub, modes, grid, loop), area in zip(D, area_txt):
         for c, t in CORNERS:
@@ -134,10 +144,28 @@ def main():
             cin = f"{cells[2][3][1][2] * 1e15:.1f}" if cells[2][3] else "-"
             L.append(f"| {label} | {c.upper()} {t} C | {cells[2][0]} | {cells[3][0]} | {cells[2][1]} | {cells[3][1]} | "
                      f"{eff} | {cells[2][2]} | {cells[3][2]} | {cin} | {area} | {loop} |")
-    L += ["", "Areas: ours from `lib/jetbias.lef` (4.62 um row with the isolated p-well), the kit's from its LEF "
-          "(3.78 um row). Where we lose, it shows here: area on the taller row, and the kit's clock input is "
-          "a buffered DFF pin, smaller than ours.", "",
-          f"Regenerate with `make refdiv` ({time.time() - t0:.0f} s, {a.jobs} jobs here)."]
+    def fmax(i, want, c="tt", t=27):
+        label, net, sub, modes, grid, _ = D[i]
+        off, conn = modes[want]
+        b = res[("band", net, sub, conn, c, t, off, want, grid)]
+        return b[1] / 1e9 if b else float("nan")
+    L += ["", "Areas: ours from `lib/jetbias.lef` (4.62 um row with the isolated p-well), the macro's from its "
+          "abstract LEF, the kit's from its LEF (3.78 um row).", "",
+          "Where we win and where we lose (TT 27 C):", "",
+          f"- The IMP prescaler divides to {fmax(0, 2):.2f} GHz (/2) and {fmax(0, 3):.2f} GHz (/3): "
+          f"{fmax(0, 2) / fmax(3, 2):.1f}x the kit's DFF divide-by-2/3 and {fmax(0, 2) / fmax(1, 2):.1f}x our "
+          "own TSPC reference, in 22 um2, with no gate in the loop.",
+          f"- Our TSPC reference loses to the kit's divider once placed and routed: {fmax(1, 2):.2f} against "
+          f"{fmax(3, 2):.2f} GHz. Its hand CDL alone reaches {fmax(2, 2):.2f} GHz: the macro's wires (clock input "
+          "about 14 fF against 8 fF) and the extracted junctions cost about a third. The kit's rows here are "
+          "schematics without any parasitics, which favours the kit.",
+          "- Area: the reference's four cells take 84 um2 against the kit's 114 um2, but the hard macro with its "
+          "endcaps, taps, rails, PDN and margins is 1242 um2: a macro this small is mostly overhead. Its clock "
+          "input capacitance is about twice the kit's.",
+          "- Power: the TSPC reference draws less than the kit's static DFFs at 1 GHz; the IMP prescaler's "
+          "ETSPC stages are ratioed and draw static current (below its fmin at 1 GHz it does not divide).", "",
+          f"Regenerate with `make refdiv` (benches of this run: {time.time() - t0:.0f} s, {a.jobs} jobs; points already in "
+          "build/refdiv/results.json for the same netlists are reused; about 6 min from scratch with 3 jobs)."]
     open(a.out, "w").write("\n".join(L) + "\n")
     print("\n".join(L))
 

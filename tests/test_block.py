@@ -138,3 +138,11 @@ def test_opensta_times_the_block_with_every_liberty():
     assert not re.search(r"^(Warning|Error)", out, re.M), out
     assert re.search(r"ps_q\s+1\.00.*generated", out) and re.search(r"div_qn\s+1\.00.*generated", out), out
     assert re.search(r"worst slack max -?[\d.]+", out) and re.search(r"worst slack min -?[\d.]+", out), out
+
+
+def test_reference_divider_lef_is_current(refdiv):
+    """The committed abstract LEF of the macro equals the one the flow writes."""
+    p, _, _ = refdiv
+    assert p.returncode == 0
+    new = open(os.path.join(BUILD, "refdiv", "jb_tspc23_ref.lef")).read()
+    assert new == open(os.path.join(REPO, "lib", "jb_tspc23_ref.lef")).read(), "run make refdiv"

@@ -6,7 +6,7 @@ its sign-off row; VBN = 0 V, VNW = VDD. Corners: TT 1.20 V 27 C, SS 1.08 V 125 C
 NLDM tables 5 x 5 (input slew 20-80 % x load; index per cell), 50 % delays, input capacitance,
 internal power, state leakage; scalar setup/hold for the latches and the flip-flop.
 
-Run time (`charlib.py gen`, every cell and corner here, at most 3 ngspice at once): 9.5 min wall, 34 min CPU, for 21 cells x tt,ss,ff (405 ngspice runs, 3 at once, 8 cores, a shared machine).
+Run time (`charlib.py gen`, every cell and corner here, at most 3 ngspice at once): 6.1 min wall, 28 min CPU, for 22 cells x tt,ss,ff (453 ngspice runs, 3 at once, 8 cores, a shared machine).
 
 Representative delay: the cell's first arc, mean of rise and fall (or the one it has), interpolated at 50 ps input slew and 5 fF; the kit's (`libs.ref/sg13g2_stdcell/lib`, TT: sg13g2_stdcell_typ_1p20V_25C.lib, SS: sg13g2_stdcell_slow_1p08V_125C.lib, FF: sg13g2_stdcell_fast_1p32V_m40C.lib) interpolated at the same point. Cap: the input pin's capacitance at TT. Leakage: cell_leakage_power (mean over states), nW.
 
@@ -19,6 +19,7 @@ Representative delay: the cell's first arc, mean of rise and fall (or the one it
 | jb_buf_x8 | A -> X (combinational) | 95.0 | 138.8 | 68.6 | A 8.23 | 0.595 | 2.947 | 0.979 | sg13g2_buf_8 | 76.0 | 107.8 | 55.2 | 8.57 | 0.693 | 3.371 | 1.303 |
 | jb_tiehi | - | - | - | - | - | 0.007 | 0.002 | 0.020 | - | - | - | - | - | - | - | - |
 | jb_tielo | - | - | - | - | - | 0.012 | 0.002 | 0.047 | - | - | - | - | - | - | - | - |
+| jb_aoi21_x1 | A1 -> Y (combinational) | 81.4 | 121.0 | 58.2 | A1 3.96, A2 3.79, B 4.27 | 0.079 | 0.417 | 0.114 | - | - | - | - | - | - | - | - |
 | jb_tap | - | - | - | - | - | 0.000 | 0.000 | 0.000 | - | - | - | - | - | - | - | - |
 | jb_endcap | - | - | - | - | - | 0.000 | 0.000 | 0.000 | - | - | - | - | - | - | - | - |
 | jb_fill_x1 | - | - | - | - | - | 0.000 | 0.000 | 0.000 | - | - | - | - | - | - | - | - |

@@ -32,6 +32,9 @@ def signoff(lib):
         w = [x.strip() for x in line.strip().strip("|").split("|")]
         if len(w) >= 4 and (w[0].startswith("jb_") or w[0] == "(array)"):
             rows[w[0]] = (int(w[1]), w[2], w[3])
+    for cell, (drc, lvs, body) in rows.items():
+        record_cell(cell, "DRC", str(drc))
+        record_cell(cell, "LVS", (lvs or "-") if body == "VBN" or cell == "(array)" else f"{lvs} body {body}")
     return p, rows
 
 
@@ -48,3 +51,107 @@ def pex(signoff):
     assert len(re.findall(r"sg13_lv_nmos", text)) == 3 and len(re.findall(r"sg13_lv_pmos", text)) == 3
     assert re.search(r"^C\d+ ", text, re.M), "extraction has capacitances"
     return net, "chk_jb_prescaler23"
+
+
+# ---------------------------------------------------------------- CI summary
+# Tests (and the fixtures above) record what they found here; pytest_terminal_summary prints
+# it as a table at the end of the run (before pytest's own closing line). Only what this run
+# recorded is shown, so a subset of the tests prints a subset of the table.
+
+SUMMARY = {"cells": {}, "faults": [], "notes": []}
+COLUMNS = ["DRC", "LVS", "model TT", "model SS"]
+ORDER = ["jb_inv_x1", "jb_inv_x2", "jb_inv_x4", "jb_buf_x2", "jb_buf_x8", "jb_tiehi", "jb_tielo",
+         "jb_aoi21_x1", "jb_etspc_n", "jb_etspc_p", "jb_tspc_lh", "jb_tspc_ll", "jb_dff_neg",
+         "jb_mobius_div2", "jb_imp_latch", "jb_prescaler23", "jb_tspc23_ref", "jb_clkmode",
+         "jb_tap", "jb_endcap", "jb_fill_x1", "jb_fill_x2", "jb_fill_x4", "(array)"]
+NO_DEVICE = ("jb_tap", "jb_endcap", "jb_fill_x1", "jb_fill_x2", "jb_fill_x4")
+
+# model comparisons and the DC test that live in other test files: (file::test, cell, columns)
+OUTCOMES = [
+    ("test_prescaler.py::test_model_agrees_edge_by_edge[tt]", "jb_prescaler23", ["model TT"]),
+    ("test_prescaler.py::test_model_agrees_edge_by_edge[ss]", "jb_prescaler23", ["model SS"]),
+    ("test_block.py::test_reference_divider_extracted_divides_and_matches_model[tt-27]", "jb_tspc23_ref", ["model TT"]),
+    ("test_block.py::test_reference_divider_extracted_divides_and_matches_model[ss-125]", "jb_tspc23_ref", ["model SS"]),
+    ("test_block.py::test_reference_divider_drc_clean_and_lvs_against_hand_cdl", "jb_tspc23_ref", ["DRC", "LVS"]),
+    ("test_clkmode_dc.py::test_dc_levels_at_every_corner_and_temperature", "jb_clkmode", ["model TT", "model SS"]),
+    ("test_clkmode.py::test_clkmode_drc_clean", "jb_clkmode", ["DRC"]),
+    ("test_clkmode.py::test_clkmode_lvs_pass_with_intended_devices", "jb_clkmode", ["LVS"]),
+]
+# damaged copies whose tests live elsewhere: (file::test, fault, cell, catching check)
+FAULT_OUTCOMES = [
+    ("test_block.py::test_lef_pin_moved_off_its_shape_is_caught", "LEF pin moved off its shape", "jb_inv_x1",
+     "OpenROAD droute"),
+    ("test_liberty.py::test_halved_table_fails_the_check", "Liberty delay table halved", "(lib)", "arc re-sim"),
+    ("test_prescaler.py::test_model_comparison_catches_a_wrong_model", "prescaler model with MODE inverted",
+     "jb_prescaler23", "model"),
+    ("test_prescaler.py::test_imp_inputs_swapped_break_division_by_3", "IMP inputs swapped (schematic)",
+     "jb_prescaler23", "ratio sim"),
+    ("test_clkmode_dc.py::test_rppd_contact_removed_fails_dc_test", "rppd contact removed", "jb_clkmode", "DC test"),
+    ("test_clkmode_dc.py::test_mode_switch_swapped_fails_dc_test", "MODE switch gate/drain swapped", "jb_clkmode",
+     "DC test"),
+]
+OUTCOME_WORD = {"jb_clkmode": {"model TT": "DC test", "model SS": "DC test"}}
+
+
+def record_cell(cell, check, value):
+    SUMMARY["cells"].setdefault(cell, {})[check] = value
+
+
+def record_fault(fault, cell, caught_by, expected):
+    SUMMARY["faults"].append((fault, cell, list(caught_by), list(expected)))
+
+
+def pytest_runtest_logreport(report):
+    if report.when != "call" and not (report.when == "setup" and report.outcome != "passed"):
+        return
+    for suffix, cell, cols in OUTCOMES:
+        if report.nodeid.endswith(suffix):
+            word = {"passed": "pass", "failed": "FAIL", "skipped": "skip"}[report.outcome]
+            for col in cols:
+                what = OUTCOME_WORD.get(cell, {}).get(col)
+                record_cell(cell, col, f"{what} {word}" if what else word)
+    for suffix, fault, cell, check in FAULT_OUTCOMES:
+        if report.nodeid.endswith(suffix):
+            by = [check] if report.outcome == "passed" else [] if report.when == "call" else ["(test error)"]
+            record_fault(fault, cell, by, [check])
+
+
+def summary_lines():
+    cells = SUMMARY["cells"]
+    lines = []
+    if cells:
+        names = [c for c in ORDER if c in cells] + sorted(c for c in cells if c not in ORDER and "__p" not in c)
+        variants = sorted(c for c in cells if "__p" in c)
+        rows = []
+        for c in names:
+            r = cells[c]
+            dflt = "no device" if c in NO_DEVICE else "-"
+            rows.append([c] + [r.get(k, "-" if k in ("DRC", "LVS") else dflt) for k in COLUMNS])
+        wid = [max(len(x[i]) for x in rows + [["cell"] + COLUMNS]) for i in range(len(COLUMNS) + 1)]
+        fmt = lambda x: "  ".join(v.ljust(w) for v, w in zip(x, wid)).rstrip()
+        lines += [fmt(["cell"] + COLUMNS), fmt(["-" * w for w in wid])] + [fmt(x) for x in rows]
+        if variants:
+            good = [v for v in variants if cells[v].get("DRC") == "0" and cells[v].get("LVS") == "PASS"]
+            bad = [v for v in variants if v not in good]
+            lines.append(f"parameter sets: {len(good)} of {len(variants)} DRC 0 and LVS PASS"
+                         + (f"; not: {', '.join(bad)}" if bad else ""))
+    if SUMMARY["faults"]:
+        if lines:
+            lines.append("")
+        rows = [["fault", "cell", "caught by", "expected"]]
+        for fault, cell, by, exp in SUMMARY["faults"]:
+            by_s = "+".join(by) if by else ("passes" if not exp else "NOT CAUGHT")
+            rows.append([fault, cell, by_s, "+".join(exp) if exp else "(control: must pass)"])
+        wid = [max(len(x[i]) for x in rows) for i in range(4)]
+        fmt = lambda x: "  ".join(v.ljust(w) for v, w in zip(x, wid)).rstrip()
+        lines += [fmt(rows[0]), fmt(["-" * w for w in wid])] + [fmt(x) for x in rows[1:]]
+    lines += SUMMARY["notes"]
+    return lines
+
+
+def pytest_terminal_summary(terminalreporter, exitstatus, config):
+    lines = summary_lines()
+    if lines:
+        terminalreporter.write_sep("=", "jetbias summary (this run)")
+        for line in lines:
+            terminalreporter.write_line(line)

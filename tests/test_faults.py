@@ -12,7 +12,7 @@ import re
 
 import pytest
 
-from conftest import BUILD, PY, REPO, SIGNOFF, run
+from conftest import BUILD, PY, REPO, SIGNOFF, record_fault, run
 
 FAULTS = os.path.join(REPO, "klayout", "faults.py")
 
@@ -34,6 +34,7 @@ def faults(lib):
         for x in r["results"]:
             res[x["check"]] = x
         rows[key] = dict(r, res=res)
+        record_fault(r["fault"], r["cell"], r["caught_by"], r["expected"])
     return p, rows
 
 

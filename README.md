@@ -136,3 +136,14 @@ make faults     # planted faults on damaged copies; which check catches each -> 
   arc re-simulation (`tests/test_liberty.py`).
 - Tools: Magic for extraction (klayout-pex needs Python 3.12 and a venv), OpenROAD's own `tapcell` only
   for endcaps (its tap pattern is a checkerboard across rows, which our isolated rows cannot use).
+
+
+**Cells against their models.** `tests/test_models.py` extracts every logic row cell in its sign-off
+row (Magic, coupling C) and drives it in ngspice at TT (1.20 V, 27 C) and SS (1.08 V, 125 C) with
+vectors that walk every input combination and every single-input change from each (one every 2 ns,
+50 ps edges); outputs read 0.5 ns after each step are compared bit by bit with Icarus running the
+cell's Verilog model (1 above 0.7 VDD, 0 below 0.3 VDD, anything between matches nothing). Models with
+an inverted output, a wrong clock edge or swapped inputs must fail. One known disagreement is kept
+visible as a strict xfail: `jb_etspc_p` with CK = 0 and D = 1 is a ratio fight its clocked PMOS loses
+(Y at 0.44 V TT / 0.45 V SS where the model says 1). About 40 s. At the end of `make test` a table
+lists each cell's DRC, LVS and model checks and each planted fault with the check that caught it.

@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 export OMP_NUM_THREADS := 1
 # (not nproc: it obeys OMP_NUM_THREADS, exported below)
-JOBS ?= $(shell getconf _NPROCESSORS_ONLN 2>/dev/null || echo 2)
+JOBS ?= $(shell python3 -c 'import os; print(len(os.sched_getaffinity(0)))' 2>/dev/null || echo 2)
 JETBIAS := target/release/jetbias
 VENV := build/venv
 PEX_PS := build/pex/chk_jb_prescaler23.pex.spice

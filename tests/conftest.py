@@ -25,7 +25,7 @@ def lib():
 def signoff(lib):
     """The full sign-off table: {cell: (drc_errors, lvs, body)}."""
     out = os.path.join(BUILD, "signoff")
-    p = run([PY, SIGNOFF, "all", lib, out, "--jobs", str(os.cpu_count() or 2),
+    p = run([PY, SIGNOFF, "all", lib, out, "--jobs", str(len(os.sched_getaffinity(0))),
              "--param-sets", os.path.join(REPO, "tests", "cases", "param_sets.txt")])
     rows = {}
     for line in p.stdout.splitlines():

@@ -29,7 +29,7 @@ def test_ci_subset_agrees_with_committed_table(pex):
     committed = tempmap.read_table(TABLE)
     assert len(committed) >= 32, "the committed map has every corner, temperature, bias and mode"
     keys = [("tt", 150, v, r) for v in (-0.3, 0.0, 0.15, 0.3) for r in (2, 3)]
-    res = tempmap.bands(net, sub, keys, tempmap.Pool(min(4, os.cpu_count() or 2)))
+    res = tempmap.bands(net, sub, keys, tempmap.Pool(min(4, len(os.sched_getaffinity(0)))))
     bad = tempmap.check(res, committed)
     assert not bad, bad
     # the checker: the same results against a table with one fmax moved by 5 % disagree

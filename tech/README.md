@@ -30,7 +30,7 @@ mirrored row below), the PMOS well above, and the endcaps' vertical strips at bo
 nBuLay covers the whole row, so the kit's LVS derives the hole as `iso_pwell` and every NMOS
 body is its own net, tied to **VBN** only through the tap cell's ptap. The PMOS well, the ring and
 nBuLay are **VNW**, tied through the tap cell's ntap. Removing nBuLay, or cutting the ring, joins
-the NMOS body to the substrate: the sign-off tests show LVS failing (`SUB|VBN`) and DRC flagging NW.b.
+the NMOS body to the substrate: the planted faults (`tests/test_faults.py`, `make faults`) show LVS failing (`SUB|VBN`) and DRC flagging NW.b.
 
 ## Tap policy
 
@@ -64,8 +64,11 @@ the NMOS body to the substrate: the sign-off tests show LVS failing (`SUB|VBN`) 
 - Three channel tracks; a cell that needs more is reported `unsat` by the router (`channel_tracks`).
   Known: the latch-based cells (jb_tspc_lh/ll, jb_dff_neg, jb_mobius_div2, jb_imp_latch) with
   two or more clocked fingers (`nfck=2`) do not route; widen devices instead.
-- Pins stay reachable by a block router: a pin net routed on Metal2 inside the cell exposes its
-  Metal2 wire as a pin shape, and other nets' Metal2 is kept off one terminal column of every
-  Metal1 pin. jb_imp_latch cannot have that in three tracks; it is generated without it (a
-  warning says so) and OpenROAD finds no access point on its pin A (DRT-0073).
+- Pins stay reachable by a block router: a pin net routed on Metal2 inside the cell is offered on
+  Metal2 alone (its Metal1 goes into the LEF obstruction, with every Via1 cut), other nets' Metal2 is
+  kept off one terminal column of every Metal1 pin, and at the tight column step a tall gate pad keeps
+  one neighbouring column free of Metal1 for the access via's enclosure. jb_imp_latch cannot have the
+  Metal2 keep-out in three tracks (a warning says so); its clocked pull-up is split in two so that no
+  routed p1 net crowds pin A, and OpenROAD reaches every pin (`tests/test_block.py` routes a block of
+  every cell).
 - Single-finger widths up to 0.80 um (NMOS) and 1.25 um (PMOS); wider devices use fingers.

@@ -25,6 +25,7 @@ the array places every cell beside every other in R0/MX rows, half mirrored (MY)
 | jb_mobius_div2     |          0 | PASS  | VBN        | 
 | jb_imp_latch       |          0 | PASS  | VBN        | 
 | jb_prescaler23     |          0 | PASS  | VBN        | 
+| jb_aoi21_x1        |          0 | PASS  | VBN        | 
 | jb_endcap          |          0 | PASS  | VBN        | 
 | jb_etspc_n__p1     |          0 | PASS  | VBN        | 
 | jb_etspc_n__p2     |          0 | PASS  | VBN        | 
@@ -42,7 +43,7 @@ the array places every cell beside every other in R0/MX rows, half mirrored (MY)
 | jb_imp_latch__p2   |          0 | PASS  | VBN        | 
 | (array)            |          0 |       |            | 
 
-sign-off: 34 cells + array, 0 DRC errors, 34/34 LVS pass, 58 s
+sign-off: 35 cells + array, 0 DRC errors, 35/35 LVS pass, 187 s
 
 ## Area beside the kit's cells
 
@@ -57,6 +58,7 @@ Our row is 4.62 um (11 tracks) against the kit's 3.78 um: the isolated p-well (n
 | jb_buf_x8 | 7.68 x 4.62 | 35.48 | sg13g2_buf_8 | 6.24 x 3.78 | 23.59 | 1.50 |
 | jb_tiehi | 1.44 x 4.62 | 6.65 | sg13g2_tiehi | 1.92 x 3.78 | 7.26 | 0.92 |
 | jb_tielo | 1.44 x 4.62 | 6.65 | sg13g2_tielo | 1.92 x 3.78 | 7.26 | 0.92 |
+| jb_aoi21_x1 | 3.36 x 4.62 | 15.52 | sg13g2_a21oi_1 | 2.40 x 3.78 | 9.07 | 1.71 |
 | jb_fill_x1 | 0.48 x 4.62 | 2.22 | sg13g2_fill_1 | 0.48 x 3.78 | 1.81 | 1.22 |
 | jb_fill_x2 | 0.96 x 4.62 | 4.44 | sg13g2_fill_2 | 0.96 x 3.78 | 3.63 | 1.22 |
 | jb_fill_x4 | 1.92 x 4.62 | 8.87 | sg13g2_fill_4 | 1.92 x 3.78 | 7.26 | 1.22 |
@@ -68,33 +70,35 @@ Our row is 4.62 um (11 tracks) against the kit's 3.78 um: the isolated p-well (n
 | jb_mobius_div2 | 6.72 x 4.62 | 31.05 | sg13g2_dfrbpq_1 | 12.96 x 3.78 | 48.99 | 0.63 |
 | jb_etspc_n | 2.40 x 4.62 | 11.09 | (no kit counterpart) | | | |
 | jb_etspc_p | 2.40 x 4.62 | 11.09 | (no kit counterpart) | | | |
-| jb_imp_latch | 7.20 x 4.62 | 33.26 | (no kit counterpart) | | | |
+| jb_imp_latch | 8.16 x 4.62 | 37.70 | (no kit counterpart) | | | |
 
 ## Generator solve times (make bench)
 
 ```
 cell           cpsat ms      z3 ms   width um       same
-(template)         24.5       36.1
-jb_inv_x1          31.9       26.0       1.44      width
-jb_inv_x2          31.9       27.3       2.40      width
-jb_inv_x4          36.8       40.9       3.84      width
-jb_buf_x2          34.6       29.1       2.88      width
-jb_buf_x8          89.9      534.5       7.68      width
-jb_tiehi           29.6       25.0       1.44      width
-jb_tielo           30.2       24.7       1.44      width
-jb_etspc_n         29.7       24.8       2.40      width
-jb_etspc_p         30.2       26.1       2.40      width
-jb_tspc_lh         39.8       52.5       3.84      width
-jb_tspc_ll         41.7       53.0       3.84      width
-jb_dff_neg        840.0    12367.7       6.72      width
-jb_mobius_div2      849.6    15818.1       6.72      width
-jb_imp_latch     1254.4    24588.2       7.20      width
-jb_prescaler23      385.8     2773.1       4.80      width
+(template)         49.6       86.6
+jb_inv_x1          72.7       58.9       1.44      width
+jb_inv_x2          71.5       64.2       2.40      width
+jb_inv_x4          90.2       93.8       3.84      width
+jb_buf_x2          73.9       63.2       2.88      width
+jb_buf_x8         207.3     1170.3       7.68      width
+jb_tiehi           64.8       55.1       1.44      width
+jb_tielo           64.7       54.7       1.44      width
+jb_aoi21_x1       348.7     1762.8       3.36      width
+jb_etspc_n         56.4       58.4       2.40      width
+jb_etspc_p         68.7       67.5       2.40      width
+jb_tspc_lh         92.2      119.7       3.84      width
+jb_tspc_ll         94.7      116.3       3.84      width
+jb_dff_neg        921.0    15984.8       6.72      width
+jb_mobius_div2      925.6    26317.9       6.72      width
+jb_imp_latch     1721.6   133990.4       8.16      width
+jb_prescaler23      614.9     7564.2       4.80      width
 jb_tap              0.0        0.0       0.96      width
 jb_endcap           0.0        0.0       1.44      width
 jb_fill_x1          0.0        0.0       0.48      width
 jb_fill_x2          0.0        0.0       0.96      width
 jb_fill_x4          0.0        0.0       1.92      width
-solve total      3780.5    56447.2
-all cells, both back ends, solve + GDS + LEF: 74.53 s wall
+jb_clkmode          0.0        0.0      12.00      width
+solve total      5538.5   187629.0
+all cells, both back ends, solve + GDS + LEF: 207.95 s wall
 ```

@@ -4,12 +4,14 @@ jb_buf_x2: buffer, 1-finger input inverter driving a 2-finger output inverter.
 
 - pins: A X VDD VSS VBN VNW
 - size: 2.880 x 4.620 um (13.31 um2)
-- solve time: 34.6 ms (CP-SAT), 29.1 ms (z3)
+- solve time: 73.9 ms (CP-SAT), 63.2 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|
 | jb_buf_x2 | 0 | PASS | VBN |
 
 ![jb_buf_x2](jb_buf_x2.png)
+
+Measured (extracted, ngspice): [rowcells.md](../../reports/rowcells.md).
 
 Regenerate with `make report`. Views: `jb_buf_x2.cdl` (hand-written), `jb_buf_x2.v` (model); GDS in build/, LEF in lib/.

@@ -4,12 +4,14 @@ jb_buf_x8: buffer, 2-finger input inverter driving an 8-finger output inverter.
 
 - pins: A X VDD VSS VBN VNW
 - size: 7.680 x 4.620 um (35.48 um2)
-- solve time: 89.9 ms (CP-SAT), 534.5 ms (z3)
+- solve time: 207.3 ms (CP-SAT), 1170.3 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|
 | jb_buf_x8 | 0 | PASS | VBN |
 
 ![jb_buf_x8](jb_buf_x8.png)
+
+Measured (extracted, ngspice): [rowcells.md](../../reports/rowcells.md).
 
 Regenerate with `make report`. Views: `jb_buf_x8.cdl` (hand-written), `jb_buf_x8.v` (model); GDS in build/, LEF in lib/.

@@ -3,14 +3,16 @@
 jb_imp_latch: latch computing material implication, transparent while CK is low:
 Q = A IMP B = (NOT A) OR B (paper Table I); holds while CK is high.
 A and B are not interchangeable: B is inverted first (BN), then
-stage 1: X = NAND(A, BN) = A IMP B, pulled up through the clocked PMOS MP1CK;
+stage 1: X = NAND(A, BN) = A IMP B, pulled up through a clocked PMOS in each branch
+         (MP1CK over MP1A, MP1CKB over MP1BN: no shared p1 node to route, so pin A
+         stays reachable by a block router);
 stage 2: Y = NOT X through the clocked PMOS MP2CK; Q = NOT Y.
 Parameters: wck, nfck, wn, wp.
 
 - pins: A B CK Q VDD VSS VBN VNW
-- size: 7.200 x 4.620 um (33.26 um2)
+- size: 8.160 x 4.620 um (37.70 um2)
 - parameters (defaults): wck=0.60u nfck=1 wn=0.60u wp=0.80u
-- solve time: 1254.4 ms (CP-SAT), 24588.2 ms (z3)
+- solve time: 1721.6 ms (CP-SAT), 133990.4 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

@@ -5,12 +5,14 @@ NMOS body on VBN (isolated p-well), PMOS body on VNW (N-well).
 
 - pins: A Y VDD VSS VBN VNW
 - size: 1.440 x 4.620 um (6.65 um2)
-- solve time: 31.9 ms (CP-SAT), 26.0 ms (z3)
+- solve time: 72.7 ms (CP-SAT), 58.9 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|
 | jb_inv_x1 | 0 | PASS | VBN |
 
 ![jb_inv_x1](jb_inv_x1.png)
+
+Measured (extracted, ngspice): [rowcells.md](../../reports/rowcells.md).
 
 Regenerate with `make report`. Views: `jb_inv_x1.cdl` (hand-written), `jb_inv_x1.v` (model); GDS in build/, LEF in lib/.

@@ -4,12 +4,14 @@ jb_inv_x2: inverter, two fingers. Hand-written, not extracted.
 
 - pins: A Y VDD VSS VBN VNW
 - size: 2.400 x 4.620 um (11.09 um2)
-- solve time: 31.9 ms (CP-SAT), 27.3 ms (z3)
+- solve time: 71.5 ms (CP-SAT), 64.2 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|
 | jb_inv_x2 | 0 | PASS | VBN |
 
 ![jb_inv_x2](jb_inv_x2.png)
+
+Measured (extracted, ngspice): [rowcells.md](../../reports/rowcells.md).
 
 Regenerate with `make report`. Views: `jb_inv_x2.cdl` (hand-written), `jb_inv_x2.v` (model); GDS in build/, LEF in lib/.

@@ -4,12 +4,14 @@ jb_inv_x4: inverter, four fingers. Hand-written, not extracted.
 
 - pins: A Y VDD VSS VBN VNW
 - size: 3.840 x 4.620 um (17.74 um2)
-- solve time: 36.8 ms (CP-SAT), 40.9 ms (z3)
+- solve time: 90.2 ms (CP-SAT), 93.8 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|
 | jb_inv_x4 | 0 | PASS | VBN |
 
 ![jb_inv_x4](jb_inv_x4.png)
+
+Measured (extracted, ngspice): [rowcells.md](../../reports/rowcells.md).
 
 Regenerate with `make report`. Views: `jb_inv_x4.cdl` (hand-written), `jb_inv_x4.v` (model); GDS in build/, LEF in lib/.

@@ -7,7 +7,7 @@ Parameters: wck, nfck, wn, wp.
 - pins: CK QN VDD VSS VBN VNW
 - size: 6.720 x 4.620 um (31.05 um2)
 - parameters (defaults): wck=0.60u nfck=1 wn=0.60u wp=0.80u
-- solve time: 849.6 ms (CP-SAT), 15818.1 ms (z3)
+- solve time: 925.6 ms (CP-SAT), 26317.9 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|
@@ -16,5 +16,7 @@ Parameters: wck, nfck, wn, wp.
 | jb_mobius_div2__p2 | 0 | PASS | VBN |
 
 ![jb_mobius_div2](jb_mobius_div2.png)
+
+Measured (extracted, ngspice): [div2.md](../../reports/div2.md).
 
 Regenerate with `make report`. Views: `jb_mobius_div2.cdl` (hand-written), `jb_mobius_div2.v` (model); GDS in build/, LEF in lib/.

@@ -48,7 +48,7 @@ test: check-tools $(JETBIAS) venv
 	@mkdir -p build
 	cargo test --release --locked > build/cargo-test.log 2>&1 || { cat build/cargo-test.log; exit 1; }
 	@grep -E "^test result" build/cargo-test.log
-	$(VENV)/bin/pytest -q tests
+	$(VENV)/bin/pytest -q --durations=12 tests
 
 clean:
 	rm -rf build target
@@ -105,7 +105,7 @@ $(PEX_PS): lib
 tempmap: $(PEX_PS) venv
 	$(VENV)/bin/python sim/tempmap.py $(PEX_PS) chk_jb_prescaler23 --temps=$(TEMPS) --corners=$(CORNERS) --vbn=$(VBN) \
 	  --jobs $(SIMJOBS) --out reports/tempmap.md --png reports/tempmap.png
-# The CI subset: TT at 150 C regenerated and compared with the committed table.
+# TT at 150 C (all eight bands) regenerated and compared with the committed table (CI checks two).
 tempmap-check: $(PEX_PS)
 	python3 sim/tempmap.py $(PEX_PS) chk_jb_prescaler23 --temps=150 --corners=tt --vbn=$(VBN) --jobs $(SIMJOBS) --check reports/tempmap.md
 

@@ -1,5 +1,5 @@
 """The temperature map: bad input is a clear error; the CI subset (TT, 150 C: /2 at VBN 0 and
-+0.3 V, /3 at -0.3 V) regenerated from the extracted cell agrees with the committed table; a table
++0.3 V) regenerated from the extracted cell agrees with the committed table; a table
 with one edge moved is caught; the map shows forward body bias acting at 150 C."""
 import os
 import sys
@@ -28,10 +28,10 @@ def test_ci_subset_agrees_with_committed_table(pex):
     net, sub = pex
     committed = tempmap.read_table(TABLE)
     assert len(committed) >= 32, "the committed map has every corner, temperature, bias and mode"
-    # TT 150 C: /2 without and with forward bias, /3 with the bias the table names for 150 C
-    # (three of the eight TT 150 C bands: the whole map is `make tempmap`, all eight
-    # `make tempmap-check`; on two cores these bands take about 10 minutes)
-    keys = [("tt", 150, 0.0, 2), ("tt", 150, 0.3, 2), ("tt", 150, -0.3, 3)]
+    # TT 150 C, /2 without and with forward bias (two of the eight TT 150 C bands: the whole
+    # map is `make tempmap`, all eight `make tempmap-check`; on two cores three bands took
+    # over 15 minutes of the CI's hour)
+    keys = [("tt", 150, 0.0, 2), ("tt", 150, 0.3, 2)]
     res = tempmap.bands(net, sub, keys, tempmap.Pool(min(4, len(os.sched_getaffinity(0)))))
     bad = tempmap.check(res, committed)
     assert not bad, bad

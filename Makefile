@@ -11,7 +11,7 @@ JETBIAS := target/release/jetbias
 VENV := build/venv
 PEX_PS := build/pex/chk_jb_prescaler23.pex.spice
 
-.PHONY: sta lib-char refdiv block faults sim modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor
+.PHONY: mc mc-check sta lib-char refdiv block faults sim modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor
 
 all: signoff report
 
@@ -105,7 +105,7 @@ $(PEX_PS): lib
 tempmap: $(PEX_PS) venv
 	$(VENV)/bin/python sim/tempmap.py $(PEX_PS) chk_jb_prescaler23 --temps=$(TEMPS) --corners=$(CORNERS) --vbn=$(VBN) \
 	  --jobs $(SIMJOBS) --out reports/tempmap.md --png reports/tempmap.png
-# TT at 150 C (all eight bands) regenerated and compared with the committed table (CI checks two).
+# TT at 150 C (all eight bands) regenerated and compared with the committed table (CI checks one).
 tempmap-check: $(PEX_PS)
 	python3 sim/tempmap.py $(PEX_PS) chk_jb_prescaler23 --temps=150 --corners=tt --vbn=$(VBN) --jobs $(SIMJOBS) --check reports/tempmap.md
 
@@ -148,3 +148,13 @@ lib-char: lib
 # OpenSTA: the three Liberty corners on the block of every cell, generated clocks on the dividers.
 sta:
 	sta -no_init -exit flow/sta.tcl | tee build/sta.txt
+
+# Monte Carlo (kit process + mismatch statistics) of the extracted prescaler, TT 27 C: fmax per mode at
+# VBN -0.3/0/+0.15/+0.3 V, die i = seed 1000+i: reports/mc.md, mc.png, mc_samples.csv (about 1 h).
+MC_SAMPLES ?= 100
+mc: $(PEX_PS)
+	python3 sim/mc.py $(PEX_PS) chk_jb_prescaler23 --samples $(MC_SAMPLES) --jobs 3 --cpus 2-7 \
+	  --csv reports/mc_samples.csv --out reports/mc.md --png reports/mc.png --save build/mc/results.json
+# The first 5 dies regenerated (every bias) and compared with the committed rows.
+mc-check: $(PEX_PS)
+	python3 sim/mc.py $(PEX_PS) chk_jb_prescaler23 --check reports/mc_samples.csv --samples 5 --jobs 3 --cpus 2-7

@@ -138,6 +138,12 @@ make faults     # planted faults on damaged copies; which check catches each -> 
   for endcaps (its tap pattern is a checkerboard across rows, which our isolated rows cannot use).
 
 
+**Monte Carlo.** `make mc` runs 100 dies of the extracted prescaler at TT 27 C (die i uses ngspice
+seed 1000+i) with the kit's process statistics (`mos_tt_stat`) and device mismatch combined, each die at
+VBN -0.3, 0, +0.15 and +0.3 V (every run checked to have drawn the same die): `reports/mc.md`, `mc.png`,
+`mc_samples.csv`; about 1 h, at most 3 ngspice. `make mc-check` and `tests/test_mc.py` regenerate the
+first 5 dies.
+
 **Cells against their models.** `tests/test_models.py` extracts every logic row cell in its sign-off
 row (Magic, coupling C) and drives it in ngspice at TT (1.20 V, 27 C) and SS (1.08 V, 125 C) with
 vectors that walk every input combination and every single-input change from each (one every 2 ns,

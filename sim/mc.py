@@ -180,16 +180,7 @@ show all : {' '.join(DEV_PARAMS)}
     if cpus:
         cmd = ["taskset", "-c", cpus] + cmd
     p = subprocess.run(cmd, cwd=d, capture_output=True, text=True, env=env)
-    t, v = [], []
-    path = os.path.join(d, "out.txt")
-    if os.path.exists(path):
-        for line in open(path):
-            w = line.split()
-            t.append(float(w[0]))
-            v.append(float(w[1]))
-    shutil.rmtree(d, ignore_errors=True)
-    if not t:
-        raise RuntimeError(f"ngspice gave no waveform:\n{p.stdout[-1500:]}{p.stderr[-1500:]}")
+    t, v, _ = ps.read_wrdata(d, p)
     glob = {}
     for k, name in enumerate(GLOBALS):
         m = re.search(rf"^v\(g{k}\)\[0\]\s*=\s*([-\d.eE+]+)", p.stdout, re.M)

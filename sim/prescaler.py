@@ -96,6 +96,18 @@ wrdata out.txt v({probe}) {"v(ck)" if save_ck else ""}
     m = re.search(r"iavg\s*=\s*([-\d.eE+]+)", p.stdout)
     mb = re.search(r"ibn\s*=\s*([-\d.eE+]+)", p.stdout)
     mc = re.search(r"^ick\s*=\s*([-\d.eE+]+)", p.stdout, re.M)
+    t, v, ck = read_wrdata(d, p, save_ck)
+    return {"t": t, "v": v, "ck": ck, "T": T, "vdd": vdd,
+            "power": abs(float(m.group(1))) * vdd if m else float("nan"),
+            "ibn": float(mb.group(1)) if mb else float("nan"),
+            # effective clock-input capacitance: a sine of amplitude A into C draws a mean
+            # |i| of 2 C w A / pi
+            "cin": (math.pi * float(mc.group(1)) / (2 * 2 * math.pi * f * amp)) if mc else float("nan")}
+
+
+def read_wrdata(d, p, save_ck=False):
+    """(t, v, ck) from the `wrdata out.txt` of a finished ngspice run `p` in the scratch folder
+    `d`, which is then removed; no waveform is an error carrying ngspice's output."""
     t, v, ck = [], [], []
     path = os.path.join(d, "out.txt")
     if os.path.exists(path):
@@ -108,12 +120,7 @@ wrdata out.txt v({probe}) {"v(ck)" if save_ck else ""}
     shutil.rmtree(d, ignore_errors=True)
     if not t:
         raise RuntimeError(f"ngspice gave no waveform:\n{p.stdout[-1500:]}{p.stderr[-1500:]}")
-    return {"t": t, "v": v, "ck": ck, "T": T, "vdd": vdd,
-            "power": abs(float(m.group(1))) * vdd if m else float("nan"),
-            "ibn": float(mb.group(1)) if mb else float("nan"),
-            # effective clock-input capacitance: a sine of amplitude A into C draws a mean
-            # |i| of 2 C w A / pi
-            "cin": (math.pi * float(mc.group(1)) / (2 * 2 * math.pi * f * amp)) if mc else float("nan")}
+    return t, v, ck
 
 
 def rises(t, v, level, after=0.0):

@@ -153,8 +153,8 @@ sta:
 # VBN -0.3/0/+0.15/+0.3 V, die i = seed 1000+i: reports/mc.md, mc.png, mc_samples.csv (about 1 h).
 MC_SAMPLES ?= 100
 mc: $(PEX_PS)
-	python3 sim/mc.py $(PEX_PS) chk_jb_prescaler23 --samples $(MC_SAMPLES) --jobs 3 --cpus 2-7 \
+	python3 sim/mc.py $(PEX_PS) chk_jb_prescaler23 --samples $(MC_SAMPLES) --jobs 3 \
 	  --csv reports/mc_samples.csv --out reports/mc.md --png reports/mc.png --save build/mc/results.json
 # The first 5 dies regenerated (every bias) and compared with the committed rows.
 mc-check: $(PEX_PS)
-	python3 sim/mc.py $(PEX_PS) chk_jb_prescaler23 --check reports/mc_samples.csv --samples 5 --jobs 3 --cpus 2-7
+	python3 sim/mc.py $(PEX_PS) chk_jb_prescaler23 --check reports/mc_samples.csv --samples 5 --jobs 3

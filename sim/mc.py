@@ -29,7 +29,7 @@ a bias when no grid point gives the wanted ratio; a die whose band has more than
 "hole" (counted apart: it does not divide at some frequency below its fmax).
 
   python3 sim/mc.py PEX SUBCKT [--samples 100] [--base 1000] [--vbn -0.3,0,0.15,0.3]
-                    [--model both] [--jobs 3] [--cpus 2-7] [--csv reports/mc_samples.csv]
+                    [--model both] [--jobs 3] [--cpus LIST] [--csv reports/mc_samples.csv]
                     [--out reports/mc.md] [--png reports/mc.png]
   python3 sim/mc.py PEX SUBCKT --check reports/mc_samples.csv [--samples 5]
         regenerate the first N samples and compare them with the committed rows
@@ -61,7 +61,7 @@ STEPS = 5
 BASE = 1000
 VBNS = (-0.3, 0.0, 0.15, 0.3)
 MAX_JOBS = 3
-CPUS = "2-7"
+CPUS = None  # None: every CPU this process may use (sched_getaffinity)
 # A regenerated fmax agrees when within 1 % of the committed one. The run is deterministic
 # (fixed seed, same netlist), so a rerun on the same extraction gives identical numbers; a
 # fresh extraction lists the same capacitors in another order (Magic), which can change
@@ -108,7 +108,10 @@ def model_lines(model):
 # ---------------------------------------------------------------- one run
 
 def cpu_list(spec):
-    """`2-7` -> the CPUs of that list this process may use, as a taskset list; error if none."""
+    """`2-7` -> the CPUs of that list this process may use, as a taskset list; error if none.
+    None -> every CPU this process may use (so a run under `taskset -c 0,1` stays on 0,1)."""
+    if spec is None:
+        return ",".join(map(str, sorted(os.sched_getaffinity(0))))
     want = set()
     for part in spec.split(","):
         a, _, b = part.partition("-")

@@ -11,7 +11,7 @@ JETBIAS := target/release/jetbias
 VENV := build/venv
 PEX_PS := build/pex/chk_jb_prescaler23.pex.spice
 
-.PHONY: mc mc-check sta lib-char refdiv block faults sim modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor
+.PHONY: div45 chain mc mc-check sta lib-char refdiv block faults sim modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor
 
 all: signoff report
 
@@ -158,3 +158,21 @@ mc: $(PEX_PS)
 # The first 5 dies regenerated (every bias) and compared with the committed rows.
 mc-check: $(PEX_PS)
 	python3 sim/mc.py $(PEX_PS) chk_jb_prescaler23 --check reports/mc_samples.csv --samples 5 --jobs 3
+
+# Divide-by-4/5 and 8/9 around the IMP prescaler: a study on extracted cells of where the
+# clock-offset modulus holds (reports/chain.md, about 10 min with 3 ngspice jobs).
+chain: signoff
+	python3 sim/chain.py extract
+	python3 sim/chain.py study reports/chain.md --jobs 3
+
+# The divide-by-4/5 macro (digital part; the offset shifter is outside): OpenROAD from our cells,
+# kit DRC and LVS against its hand CDL, Magic extraction, and the extracted macro against its
+# Verilog model at TT 27 C / 6 GHz and SS 125 C / 5 GHz (ideal shifter).
+DIV45_PEX := build/div45/jb_div45.pex.spice
+$(DIV45_PEX): lib
+	$(PYTHON_EXE) flow/block.py cells/jb_div45/jb_div45.struct.v jb_div45 build/div45 \
+	  --die "33.6 36.96" --pdn "10 4" --density 0.5 --cdl cells/jb_div45/jb_div45.cdl
+	cp build/div45/jb_div45.lef lib/jb_div45.lef
+	python3 sim/divbench.py extract build/div45/jb_div45.flat.gds jb_div45 build/div45
+div45: $(DIV45_PEX)
+	python3 sim/chain.py macro $(DIV45_PEX) jb_div45

@@ -154,6 +154,24 @@ def lvs_cdl(lvs_v, top, out_cdl):
     return out_cdl, len(lines)
 
 
+def hand_cdl(path, out_cdl):
+    """A hand CDL as LVS reads it: a flat one as it is; a hierarchical one (X instances of our
+    cells) with the cells' own hand CDLs appended."""
+    text = open(path).read()
+    defined = {m.lower() for m in re.findall(r"^\.SUBCKT\s+(\S+)", text, re.M | re.I)}
+    used = set()
+    for line in text.splitlines():
+        w = line.split()
+        if w and w[0][:1] in "xX":
+            used.add(w[-1])
+    extra = sorted(c for c in used if c.lower() not in defined)
+    if not extra:
+        return path
+    with open(out_cdl, "w") as f:
+        f.write(text + "\n" + "\n".join(signoff.cdl_text(c) for c in extra))
+    return out_cdl
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("block_v")
@@ -177,7 +195,7 @@ def main():
     gds = merge(os.path.join(out, a.top + ".def"), a.top, a.gds_dir, os.path.join(out, a.top + ".gds"))
     cdl, n = lvs_cdl(os.path.join(out, a.top + ".lvs.v"), a.top, os.path.join(out, a.top + ".cdl"))
     if a.cdl:
-        cdl = os.path.abspath(a.cdl)
+        cdl = hand_cdl(os.path.abspath(a.cdl), os.path.join(out, a.top + ".hand.cdl"))
     print(f"[2/4] merged GDS, LVS netlist of {n} instances ({time.time() - t0:.0f} s)", flush=True)
     if a.no_checks:
         return

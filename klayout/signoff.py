@@ -413,6 +413,10 @@ LVS_FAIL = re.compile(r"Netlists don't match|\|\s*Status\s*\|\s*FAIL|Outcome.*FA
 
 def run_lvs(gds, top, cdl, rundir):
     os.makedirs(rundir, exist_ok=True)
+    # a previous run's logs would be read below: a stale PASS must not hide this run's result
+    for f in os.listdir(rundir):
+        if f.endswith((".log", ".lvsdb", "_extracted.cir")):
+            os.remove(os.path.join(rundir, f))
     cmd = [os.environ.get("PYTHON_EXE", sys.executable),
            os.path.join(kit_root(), "libs.tech/klayout/tech/lvs/run_lvs.py"),
            f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",

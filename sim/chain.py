@@ -138,7 +138,7 @@ def shifter_lines(shifter, mc, cm, lo, hi, k_ideal):
     raise ValueError(f"unknown shifter '{shifter}'")
 
 
-def run(f, n, mc, timeout=120, **kw):
+def run(f, n, mc, timeout=900, **kw):
     """Output periods in input periods (after SETTLE), or [] if the run gave none."""
     text, T = deck(f, n, mc, **kw)
     d = tempfile.mkdtemp(prefix="chain-")
@@ -149,7 +149,7 @@ def run(f, n, mc, timeout=120, **kw):
         p = subprocess.run(["ngspice", "-b", "b.sp"], cwd=d, capture_output=True, text=True, env=env, timeout=timeout)
     except subprocess.TimeoutExpired:
         shutil.rmtree(d, ignore_errors=True)
-        return []
+        raise RuntimeError(f"chain: ngspice ran over {timeout} s ({n}/{n + 1} MC={mc} at {f / 1e9:g} GHz)")
     t, v, _ = prescaler.read_wrdata(d, p)
     r = [t[i] for i in range(1, len(v)) if v[i - 1] < 0.6 <= v[i] and t[i] > SETTLE * T]
     return [(b - a) / T for a, b in zip(r, r[1:])]

@@ -781,11 +781,11 @@ def report(rows, vbns, model, runner, seconds, jobs, out, png, csv_path):
           "drawn global parameters, X0/X1 delvto, X0 factuo, fmax in GHz per mode and bias (`-` = no grid frequency "
           "gives the ratio, `*` = reaches the grid top), then the counted ratio at each of the 13 grid frequencies "
           "per mode and bias (`grid` columns, `.` = no exact ratio). CI (`tests/test_mc.py`) regenerates the first "
-          "5 dies at VBN 0 and +0.3 V, both modes, from a fresh extraction and compares them with these rows: fmax "
+          "2 dies at VBN 0 and +0.3 V, both modes, from a fresh extraction and compares them with these rows: fmax "
           f"within {TOLERANCE:.0%} (the last bisection step is 0.82 %: a rerun on the same extraction is "
           "identical, a fresh Magic extraction lists the capacitors in another order and may flip only a "
           "marginal last step), the grid columns exactly, the drawn parameters to 6 digits. "
-          "`make mc-check` does the same for every bias.", "",
+          "`make mc-check` does the same for 5 dies and every bias.", "",
           f"Regenerate: `make mc` ({seconds / 60:.0f} min, {runner.done} simulations, {jobs} ngspice processes "
           f"pinned to CPUs {runner.cpus}).", ""]
     text = "\n".join(L)

@@ -1,7 +1,7 @@
 """Monte Carlo of the extracted prescaler (sim/mc.py, reports/mc.md): bad input is a clear
 error; the draw varies the devices (a "Monte Carlo" of identical dies is caught); every run of
 one seed draws the same die (a different draw is caught); the bench at the kit's plain TT gives
-the committed temperature map's TT 27 C fmax; the CI subset (the first 5 dies of
+the committed temperature map's TT 27 C fmax; the CI subset (the first 2 dies of
 reports/mc_samples.csv, VBN 0 and +0.3 V, both modes) regenerated from the extracted cell agrees
 with the committed rows within mc.TOLERANCE (1 %: the last bisection step is 0.82 %, see mc.py);
 a damaged table fails that check; the committed PNG is a real picture of both biases."""
@@ -18,7 +18,7 @@ import tempmap  # noqa: E402
 CSV = os.path.join(REPO, "reports", "mc_samples.csv")
 PNG = os.path.join(REPO, "reports", "mc.png")
 SCRIPT = os.path.join(REPO, "sim", "mc.py")
-CI_DIES = 5
+CI_DIES = 2   # each die costs about 5 min of the 2-core CI budget; make mc-check runs 5
 CI_VBN = (0.0, 0.3)
 
 
@@ -115,7 +115,7 @@ def test_ci_subset_agrees_with_committed_rows(pex):
     assert not mc.spread_problems(rows), mc.spread_problems(rows)
     # the checker: a table with one fmax moved by 5 %, a die that divides marked as failing,
     # or another drawn parameter, disagrees
-    s = seeds[2]
+    s = seeds[1]
     for column, change in ((mc.col(2, 0.3), lambda x: x * 1.05), (mc.col(2, 0.0), lambda x: None),
                            ("x0_delvto", lambda x: x + 1e-3), ("sg13g2_lv_nmos_ctl", lambda x: x * 1.01),
                            (mc.pcol(3, 0.0), lambda x: x[:-1] + ("3" if x[-1] != "3" else "."))):

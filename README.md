@@ -141,8 +141,19 @@ make faults     # planted faults on damaged copies; which check catches each -> 
 **Monte Carlo.** `make mc` runs 100 dies of the extracted prescaler at TT 27 C (die i uses ngspice
 seed 1000+i) with the kit's process statistics (`mos_tt_stat`) and device mismatch combined, each die at
 VBN -0.3, 0, +0.15 and +0.3 V (every run checked to have drawn the same die): `reports/mc.md`, `mc.png`,
-`mc_samples.csv`; about 1 h, at most 3 ngspice. `make mc-check` and `tests/test_mc.py` regenerate the
-first 5 dies.
+`mc_samples.csv`; about 1 h, at most 3 ngspice. `make mc-check` regenerates the first 5 dies, `tests/test_mc.py`
+(CI) the first 2.
+
+**Dual-modulus chains (in progress).** In our prescaler the modulus is the clock's DC offset, so a
+divide-by-4/5 or 8/9 must lower CKP's offset for one prescaler cycle per output cycle, at the right
+moment: `python3 sim/chain.py window` shows that the low-offset pulse must start within about one input
+period of a rising edge of the prescaler's Q, a window fixed in time by gate delays. `make chain`
+(`sim/chain.py study`, `reports/chain.md`, about 10 min) counts the ratio of both chains built from the
+extracted cells over 5-8 GHz at TT 27 C and SS 125 C, with an ideal shifter and with jb_clkmode plus a
+step capacitor. `make div45` builds `jb_div45` (`cells/jb_div45/`), the digital part of the 4/5 as an
+OpenROAD macro from our cells: kit DRC 0, LVS PASS against its hand CDL, and its extracted netlist with
+an ideal shifter follows MC (4, 5, 4) and its Verilog model edge by edge at TT 6 GHz and SS 5 GHz. Not
+yet: a real shifter that works at both corners, an 8/9 macro, one frequency for both corners.
 
 **Cells against their models.** `tests/test_models.py` extracts every logic row cell in its sign-off
 row (Magic, coupling C) and drives it in ngspice at TT (1.20 V, 27 C) and SS (1.08 V, 125 C) with

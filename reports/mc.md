@@ -77,6 +77,6 @@ Chosen common biases: -0.30 V x 4, +0.00 V x 15, +0.15 V x 29, +0.30 V x 52.
 
 ## Per-die rows
 
-`mc_samples.csv`: one row per die (seed, the drawn global parameters, X0/X1 delvto, X0 factuo, fmax in GHz per mode and bias (`-` = no grid frequency gives the ratio, `*` = reaches the grid top), then the counted ratio at each of the 13 grid frequencies per mode and bias (`grid` columns, `.` = no exact ratio). CI (`tests/test_mc.py`) regenerates the first 5 dies at VBN 0 and +0.3 V, both modes, from a fresh extraction and compares them with these rows: fmax within 1% (the last bisection step is 0.82 %: a rerun on the same extraction is identical, a fresh Magic extraction lists the capacitors in another order and may flip only a marginal last step), the grid columns exactly, the drawn parameters to 6 digits. `make mc-check` does the same for every bias.
+`mc_samples.csv`: one row per die (seed, the drawn global parameters, X0/X1 delvto, X0 factuo, fmax in GHz per mode and bias (`-` = no grid frequency gives the ratio, `*` = reaches the grid top), then the counted ratio at each of the 13 grid frequencies per mode and bias (`grid` columns, `.` = no exact ratio). CI (`tests/test_mc.py`) regenerates the first 2 dies at VBN 0 and +0.3 V, both modes, from a fresh extraction and compares them with these rows: fmax within 1% (the last bisection step is 0.82 %: a rerun on the same extraction is identical, a fresh Magic extraction lists the capacitors in another order and may flip only a marginal last step), the grid columns exactly, the drawn parameters to 6 digits. `make mc-check` does the same for 5 dies and every bias.
 
 Regenerate: `make mc` (59 min, 14075 simulations, 3 ngspice processes pinned to CPUs 2,3,4,5,6,7).

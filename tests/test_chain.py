@@ -1,6 +1,6 @@
 """Divide-by-4/5 and 8/9 around the IMP prescaler (sim/chain.py, reports/chain.md): the chains built
 from the extracted cells divide by N with MC=0 and by N+1 with MC=1 at the study's working points
-(the ideal offset shifter: 4/5 at 6 GHz TT 27 C and SS 125 C, 8/9 at 6 GHz TT and 5 GHz SS); with the shifter's step removed (lo = hi)
+(the ideal offset shifter: 4/5 at 6 GHz TT 27 C and SS 125 C, 8/9 at 6 GHz TT and 5.25 GHz SS); with the shifter's step removed (lo = hi)
 MC=1 no longer adds a cycle, so the count really comes from the modulus path. The jb_div45 macro
 (OpenROAD from our cells) is DRC clean, LVS-matches its hand CDL, and its extracted netlist follows
 MC and its Verilog model edge by edge; a wrong model is caught."""
@@ -24,7 +24,7 @@ def cells(signoff):
     return chain.PEX
 
 
-@pytest.mark.parametrize("n,corner,ghz", [(4, "tt", 6.0), (4, "ss", 6.0), (8, "tt", 6.0), (8, "ss", 5.0)])
+@pytest.mark.parametrize("n,corner,ghz", [(4, "tt", 6.0), (4, "ss", 6.0), (8, "tt", 6.0), (8, "ss", 5.25)])
 def test_chain_divides_in_both_modes(cells, n, corner, ghz):
     lib, temp = chain.CORNERS[corner]
     got = [chain.ratio(chain.run(ghz * 1e9, n, mc, corner=lib, temp=temp, shifter="ideal")) for mc in (0, 1)]

@@ -85,8 +85,14 @@ def deck(f, n, mc, corner="mos_tt", temp=27, shifter="cell", amp=0.8, dly=1, cm=
         prev = f"dd{i}"
     lines += [x("I1", "jb_inv_x1", prev, "mode"), x("I2", "jb_inv_x4", "mode", "mb")]
     lines += shifter_lines(shifter, mc, cm, lo, hi, k_ideal)
-    inc = "\n".join(f".include {PEX}/chk_{c}.pex.spice" for c in CELLS)
-    return f"""* chain {n}/{n + 1} MC={mc}
+    inc = [f"{PEX}/chk_{c}.pex.spice" for c in CELLS]
+    return spice(f"chain {n}/{n + 1} MC={mc}", corner, temp, inc, vbn, mc, amp, f, lines, T, cycles, out or outn), T
+
+
+def spice(title, corner, temp, includes, vbn, mc, amp, f, lines, T, cycles, probe):
+    """The bench around a chain: supplies, MC, the input sine on CKIN, a transient, Q written out."""
+    inc = "\n".join(f".include {os.path.abspath(x)}" for x in includes)
+    return f"""* {title}
 .lib cornerMOSlv.lib {corner}
 .temp {temp}
 {inc}
@@ -98,10 +104,10 @@ VCK ckin 0 SIN(0 {amp} {f})
 .tran {T / 40} {cycles * T}
 .control
 run
-wrdata out.txt v({out or outn})
+wrdata out.txt v({probe})
 .endc
 .end
-""", T
+"""
 
 
 def macro_deck(f, n, mc, T, cycles, corner, temp, shifter, amp, cm, lo, hi, k_ideal, vbn, out, netlist, subckt):
@@ -110,22 +116,8 @@ def macro_deck(f, n, mc, T, cycles, corner, temp, shifter, amp, cm, lo, hi, k_id
     pins = divbench.subckt_pins(netlist, subckt)
     lines = ["XDUT " + " ".join(nodes[p] for p in pins) + f" {subckt}", "CQO qo 0 2f"]
     lines += shifter_lines(shifter, mc, cm, lo, hi, k_ideal)
-    return f"""* chain macro {subckt} MC={mc}
-.lib cornerMOSlv.lib {corner}
-.temp {temp}
-.include {os.path.abspath(netlist)}
-VDD vdd 0 1.2
-VBN vbn 0 {vbn}
-VMC mc 0 {1.2 if mc else 0}
-VCK ckin 0 SIN(0 {amp} {f})
-{chr(10).join(lines)}
-.tran {T / 40} {cycles * T}
-.control
-run
-wrdata out.txt v({out or "qo"})
-.endc
-.end
-""", T
+    return spice(f"chain macro {subckt} MC={mc}", corner, temp, [netlist], vbn, mc, amp, f, lines, T, cycles,
+                 out or "qo"), T
 
 
 def shifter_lines(shifter, mc, cm, lo, hi, k_ideal):
@@ -260,7 +252,7 @@ def study(out, jobs):
 
 MACRO_POINTS = (("tt", 6.0), ("ss", 5.0))
 MACRO_SEGMENTS = [(0, 60), (1, 60), (0, 60)]   # MC per input cycle: /4, /5, /4
-DIV45_MODEL = ("tests/cases/tb_div45_seq.v", "cells/jb_div45/jb_div45.v", 5)
+DIV45_MODEL = ("tests/cases/tb_divider_seq.v", "cells/jb_div45/jb_div45.v", 5, "DUT_DIV45")
 
 
 def compare_macro(netlist, subckt, f, segments, workdir, corner="tt", temp=27, amp=0.8, k_ideal=0.79,

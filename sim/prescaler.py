@@ -244,19 +244,21 @@ def offset_pwl(modes, T, o2, o3):
     return pts
 
 
-PRESCALER_MODEL = ("tests/cases/tb_prescaler_seq.v", "cells/jb_prescaler23/jb_prescaler23.v", 3)
-REFDIV_MODEL = ("tests/cases/tb_tspc23_seq.v", "cells/jb_tspc23_ref/jb_tspc23_ref.v", 4)
+# (testbench, model source, number of start states, testbench define choosing the divider)
+PRESCALER_MODEL = ("tests/cases/tb_divider_seq.v", "cells/jb_prescaler23/jb_prescaler23.v", 3, None)
+REFDIV_MODEL = ("tests/cases/tb_divider_seq.v", "cells/jb_tspc23_ref/jb_tspc23_ref.v", 4, "DUT_TSPC23_REF")
 
 
 def model_bits(modes, s0, workdir, model=PRESCALER_MODEL):
     """Q of the Verilog model, one bit per input period (cycles 1..), from start state s0.
-    model: (testbench, model source, number of start states)."""
+    model: (testbench, model source, number of start states, define choosing the divider)."""
     os.makedirs(workdir, exist_ok=True)
     mf = os.path.join(workdir, "modes.txt")
     open(mf, "w").write("\n".join(str(m) for m in modes) + "\n")
     vvp = os.path.join(workdir, "tb.vvp")
     srcs = [os.path.join(REPO, model[0]), os.path.join(REPO, model[1])]
-    p = subprocess.run(["iverilog", "-o", vvp] + srcs, capture_output=True, text=True)
+    define = [f"-D{model[3]}"] if len(model) > 3 and model[3] else []
+    p = subprocess.run(["iverilog", "-o", vvp] + define + srcs, capture_output=True, text=True)
     if p.returncode:
         raise RuntimeError(p.stderr)
     p = subprocess.run(["vvp", "-n", vvp, f"+modes={mf}", f"+n={len(modes)}", f"+s0={s0}"],

@@ -86,6 +86,6 @@ def test_div45_model_comparison_catches_a_wrong_model(div45, tmp_path, monkeypat
     assert bad_src != src
     path = tmp_path / "jb_div45_bad.v"
     path.write_text(bad_src)
-    monkeypatch.setattr(chain, "DIV45_MODEL", (chain.DIV45_MODEL[0], str(path), chain.DIV45_MODEL[2]))
+    monkeypatch.setattr(chain, "DIV45_MODEL", (chain.DIV45_MODEL[0], str(path), *chain.DIV45_MODEL[2:]))
     bad, _, _, _ = chain.compare_macro(div45[3], "jb_div45", 6e9, chain.MACRO_SEGMENTS, str(tmp_path / "w"))
     assert bad, "a divide-by-4/6 model passed"

@@ -16,8 +16,12 @@ signoff, out = sys.argv[1:3]
 KITSP = os.path.join(divbench.KIT, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 KITLEF = os.path.join(divbench.KIT, "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
 OURLEF = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "lib", "jetbias.lef")
-PAIRS = [("jb_inv_x1", "sg13g2_inv_1", "Y"), ("jb_inv_x2", "sg13g2_inv_2", "Y"), ("jb_inv_x4", "sg13g2_inv_4", "Y"),
-         ("jb_buf_x2", "sg13g2_buf_2", "X"), ("jb_buf_x8", "sg13g2_buf_8", "X")]
+# (ours, kit, output pin, other pins of ours, other pins of the kit's): the switching input is
+# A (A1 for the AOI21, with A2 high and B low so that Y = NOT A1)
+AOI_OURS, AOI_KIT = {"A1": "a", "A2": "vdd", "B": "0"}, {"A1": "a", "A2": "vdd", "B1": "0"}
+PAIRS = [("jb_inv_x1", "sg13g2_inv_1", "Y", {}, {}), ("jb_inv_x2", "sg13g2_inv_2", "Y", {}, {}),
+         ("jb_inv_x4", "sg13g2_inv_4", "Y", {}, {}), ("jb_buf_x2", "sg13g2_buf_2", "X", {}, {}),
+         ("jb_buf_x8", "sg13g2_buf_8", "X", {}, {}), ("jb_aoi21_x1", "sg13g2_a21oi_1", "Y", AOI_OURS, AOI_KIT)]
 LOAD, SLEW = "10f", 50e-12
 
 
@@ -25,9 +29,9 @@ def sizes(path):
     return {m: float(w) * float(h) for m, w, h in re.findall(r"MACRO (\S+).*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", open(path).read(), re.S)}
 
 
-def measure(netlist, sub, outpin):
+def measure(netlist, sub, outpin, other=None):
     pins = divbench.subckt_pins(netlist, sub)
-    nodes = {"VDD": "vdd", "VSS": "0", "SUB": "0", "VBN": "0", "VNW": "vdd", "A": "a", outpin: "y"}
+    nodes = {"VDD": "vdd", "VSS": "0", "SUB": "0", "VBN": "0", "VNW": "vdd", "A": "a", outpin: "y", **(other or {})}
     inst = " ".join(nodes.get(p, p.lower()) for p in pins)
     d = tempfile.mkdtemp(prefix="rowcmp-")
     shutil.copy(os.path.join(divbench.KIT, "libs.tech/ngspice/.spiceinit"), d)
@@ -58,22 +62,27 @@ meas tran i1 avg i(VDD) from=2.5n to=2.9n
 
 
 def job(pair):
-    ours, kit, o = pair
+    ours, kit, o, oo, ok = pair
     top = f"chk_{ours}"
     net = divbench.extract(os.path.join(signoff, ours, top + ".gds"), top, os.path.join(signoff, ours, "pex"))
-    return pair, measure(net, top, o), measure(KITSP, kit, o)
+    return pair, measure(net, top, o, oo), measure(KITSP, kit, o, ok)
 
 
-with cf.ProcessPoolExecutor(max_workers=min(4, os.cpu_count() or 2)) as ex:
+with cf.ProcessPoolExecutor(max_workers=min(3, len(os.sched_getaffinity(0)))) as ex:
     res = list(ex.map(job, PAIRS))
 so, sk = sizes(OURLEF), sizes(KITLEF)
 lines = ["# Row cells beside the kit's", "",
          f"TT, 27 C, 1.2 V; input slew {SLEW * 1e12:.0f} ps (20-80 %), load {LOAD}F; delay 50 %-50 %, the mean of rise and fall.",
          "Ours extracted with Magic from the sign-off row (coupling caps, the row's taps and endcaps included);",
          "the kit's from its schematic netlist (no parasitics), so the comparison favours the kit.",
-         "Leakage: supply power with the input held low and high, averaged. Bodies: VBN = 0 V, VNW = VDD.", "",
+         "Leakage: supply power with the input held low and high, averaged. Bodies: VBN = 0 V, VNW = VDD.",
+         "AOI21: A1 switches with A2 high and B low (Y = NOT A1). No leakage figure: 1.4 ns after Y falls its",
+         "inner pull-up node is still charging (tens of nA in ours and the kit's), which this bench cannot tell from leakage.", "",
          "| ours | delay ps | leakage nW | area um2 | kit | delay ps | leakage nW | area um2 |", "|---|---|---|---|---|---|---|---|"]
-for (ours, kit, _), (tr, tf, lk), (ktr, ktf, klk) in res:
-    lines.append(f"| {ours} | {(tr + tf) / 2 * 1e12:.1f} | {lk * 1e9:.2f} | {so[ours]:.2f} | {kit} | {(ktr + ktf) / 2 * 1e12:.1f} | {klk * 1e9:.2f} | {sk[kit]:.2f} |")
+for (ours, kit, _, oo, _), (tr, tf, lk), (ktr, ktf, klk) in res:
+    # a stacked cell's inner node is still settling 1.4 ns after its output falls: what the window
+    # reads is that node charging (tens of nA, ours and the kit's alike), not leakage
+    lk_s, klk_s = ("-", "-") if oo else (f"{lk * 1e9:.2f}", f"{klk * 1e9:.2f}")
+    lines.append(f"| {ours} | {(tr + tf) / 2 * 1e12:.1f} | {lk_s} | {so[ours]:.2f} | {kit} | {(ktr + ktf) / 2 * 1e12:.1f} | {klk_s} | {sk[kit]:.2f} |")
 open(out, "w").write("\n".join(lines) + "\n")
 print("\n".join(lines))

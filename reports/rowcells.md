@@ -4,6 +4,8 @@ TT, 27 C, 1.2 V; input slew 50 ps (20-80 %), load 10fF; delay 50 %-50 %, the mea
 Ours extracted with Magic from the sign-off row (coupling caps, the row's taps and endcaps included);
 the kit's from its schematic netlist (no parasitics), so the comparison favours the kit.
 Leakage: supply power with the input held low and high, averaged. Bodies: VBN = 0 V, VNW = VDD.
+AOI21: A1 switches with A2 high and B low (Y = NOT A1). No leakage figure: 1.4 ns after Y falls its
+inner pull-up node is still charging (tens of nA in ours and the kit's), which this bench cannot tell from leakage.
 
 | ours | delay ps | leakage nW | area um2 | kit | delay ps | leakage nW | area um2 |
 |---|---|---|---|---|---|---|---|
@@ -12,3 +14,4 @@ Leakage: supply power with the input held low and high, averaged. Bodies: VBN = 
 | jb_inv_x4 | 32.6 | 0.20 | 17.74 | sg13g2_inv_4 | 28.8 | 0.20 | 10.89 |
 | jb_buf_x2 | 84.2 | 0.17 | 13.31 | sg13g2_buf_2 | 75.0 | 0.17 | 9.07 |
 | jb_buf_x8 | 92.5 | 0.60 | 35.48 | sg13g2_buf_8 | 61.5 | 0.67 | 23.59 |
+| jb_aoi21_x1 | 103.5 | - | 15.52 | sg13g2_a21oi_1 | 95.4 | - | 9.07 |

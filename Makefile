@@ -129,12 +129,17 @@ block: lib
 # The conventional TSPC divide-by-2/3 reference as a hard macro from our cells (OpenROAD),
 # kit DRC and LVS against its flat hand CDL, Magic extraction, and the comparison table with
 # the IMP prescaler and the kit's DFF dividers (reports/refdiv.md).
+# A hard macro from our cells: $(call macro,CELL,BUILD_DIR) places and routes cells/CELL/CELL.struct.v,
+# signs it off against cells/CELL/CELL.cdl, commits its LEF and extracts it (BUILD_DIR/CELL.pex.spice).
+define macro
+	$(PYTHON_EXE) flow/block.py cells/$(1)/$(1).struct.v $(1) $(2) \
+	  --die "33.6 36.96" --pdn "10 4" --density 0.5 --cdl cells/$(1)/$(1).cdl
+	cp $(2)/$(1).lef lib/$(1).lef
+	python3 sim/divbench.py extract $(2)/$(1).flat.gds $(1) $(2)
+endef
 REF_PEX := build/refdiv/jb_tspc23_ref.pex.spice
 $(REF_PEX): lib
-	$(PYTHON_EXE) flow/block.py cells/jb_tspc23_ref/jb_tspc23_ref.struct.v jb_tspc23_ref build/refdiv \
-	  --die "33.6 36.96" --pdn "10 4" --density 0.5 --cdl cells/jb_tspc23_ref/jb_tspc23_ref.cdl
-	cp build/refdiv/jb_tspc23_ref.lef lib/jb_tspc23_ref.lef
-	python3 sim/divbench.py extract build/refdiv/jb_tspc23_ref.flat.gds jb_tspc23_ref build/refdiv
+	$(call macro,jb_tspc23_ref,build/refdiv)
 refdiv: $(REF_PEX) $(PEX_PS)
 	python3 sim/refdiv_report.py $(PEX_PS) $(REF_PEX) reports/refdiv.md --jobs $(SIMJOBS) --cache build/refdiv/results.json
 
@@ -170,9 +175,6 @@ chain: signoff
 # Verilog model at TT 27 C / 6 GHz and SS 125 C / 5 GHz (ideal shifter).
 DIV45_PEX := build/div45/jb_div45.pex.spice
 $(DIV45_PEX): lib
-	$(PYTHON_EXE) flow/block.py cells/jb_div45/jb_div45.struct.v jb_div45 build/div45 \
-	  --die "33.6 36.96" --pdn "10 4" --density 0.5 --cdl cells/jb_div45/jb_div45.cdl
-	cp build/div45/jb_div45.lef lib/jb_div45.lef
-	python3 sim/divbench.py extract build/div45/jb_div45.flat.gds jb_div45 build/div45
+	$(call macro,jb_div45,build/div45)
 div45: $(DIV45_PEX)
 	python3 sim/chain.py macro $(DIV45_PEX) jb_div45

@@ -268,17 +268,7 @@ def compare_macro(netlist, subckt, f, segments, workdir, corner="tt", temp=27, a
                        f"BCK ckp 0 V = (v(ck)-{hi})*{k_ideal} + {lo} + {hi - lo}*v(mb)/1.2", "CMB mb 0 10f"])
     sim = prescaler.simulate(netlist, subckt, f, hi, amp=amp, corner=corner, temp=temp, periods=len(modes),
                              conn={"CKP": "ckp", "MC": "mode", "MODE": "smode", "MB": "mb"}, extra=extra)
-    n = len(modes) - 1
-    cell = [k for k in prescaler.cell_rise_cycles(sim) if skip < k <= n]
-    best = None
-    for s0 in range(DIV45_MODEL[2]):
-        mdl = [k for k in prescaler.model_rise_cycles(prescaler.model_bits(modes, s0, workdir, DIV45_MODEL))
-               if skip < k <= n]
-        head = len(set(x for x in cell if x <= skip + 8) ^ set(x for x in mdl if x <= skip + 8))
-        if best is None or head < best[0]:
-            best = (head, mdl)
-    mdl = best[1]
-    return sorted(set(cell) ^ set(mdl)), n - skip, cell, mdl
+    return prescaler.compare_edges(sim, modes, skip, workdir, DIV45_MODEL, head=8)
 
 
 def main():

@@ -310,17 +310,23 @@ def compare(netlist, subckt, f, o2, o3, segments, workdir, skip=SETTLE, model_mo
                      extra=mode_pin_pwl(modes, T, kw.get("vdd", VDD)), **kw)
     else:
         s = simulate(netlist, subckt, f, None, offset_pwl=offset_pwl(modes, T, o2, o3), periods=len(modes), **kw)
+    return compare_edges(s, model_modes or modes, skip, workdir, model)
+
+
+def compare_edges(sim, modes, skip, workdir, model, head=6):
+    """The rising edges of a finished simulation against the model driven with `modes`, after
+    `skip` cycles. The model's start state is the one that matches the cell's edges in the first
+    `head` cycles. Returns (mismatching cycles, cycles compared, cell edges, model edges)."""
     n = len(modes) - 1
-    cell = [k for k in cell_rise_cycles(s) if skip < k <= n]
+    cell = [k for k in cell_rise_cycles(sim) if skip < k <= n]
     best = None
     for s0 in range(model[2]):
-        mdl = [k for k in model_rise_cycles(model_bits(model_modes or modes, s0, workdir, model)) if skip < k <= n]
-        head = len(set(x for x in cell if x <= skip + 6) ^ set(x for x in mdl if x <= skip + 6))
-        if best is None or head < best[0]:
-            best = (head, mdl)
+        mdl = [k for k in model_rise_cycles(model_bits(modes, s0, workdir, model)) if skip < k <= n]
+        miss = len(set(x for x in cell if x <= skip + head) ^ set(x for x in mdl if x <= skip + head))
+        if best is None or miss < best[0]:
+            best = (miss, mdl)
     mdl = best[1]
-    bad = sorted(set(cell) ^ set(mdl))
-    return bad, n - skip, cell, mdl
+    return sorted(set(cell) ^ set(mdl)), n - skip, cell, mdl
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)

@@ -95,16 +95,21 @@ def test_lef_pin_moved_off_its_shape_is_caught(lib):
 @pytest.fixture(scope="session")
 def refdiv(lib):
     """The reference TSPC divide-by-2/3 macro from our cells, signed off and extracted."""
+    p, text, _, net = build_macro(lib, "jb_tspc23_ref", os.path.join(BUILD, "refdiv"))
+    return p, text, net
+
+
+def build_macro(lib, cell, out):
+    """A hard macro from our cells (as `make refdiv` / `make div45`): cells/CELL/CELL.struct.v placed
+    and routed, signed off against cells/CELL/CELL.cdl, and extracted when that passed.
+    Returns (process, output text, out dir, extracted netlist or None)."""
     sys.path.insert(0, os.path.join(REPO, "sim"))
     import divbench
-    out = os.path.join(BUILD, "refdiv")
-    p, text = build_block(lib, os.path.join(REPO, "cells", "jb_tspc23_ref", "jb_tspc23_ref.struct.v"),
-                          "jb_tspc23_ref", out, "--die", "33.6 36.96", "--pdn", "10 4", "--density", "0.5",
-                          "--cdl", os.path.join(REPO, "cells", "jb_tspc23_ref", "jb_tspc23_ref.cdl"))
-    net = None
-    if p.returncode == 0:
-        net = divbench.extract(os.path.join(out, "jb_tspc23_ref.flat.gds"), "jb_tspc23_ref", out)
-    return p, text, net
+    src = os.path.join(REPO, "cells", cell)
+    p, text = build_block(lib, os.path.join(src, cell + ".struct.v"), cell, out, "--die", "33.6 36.96",
+                          "--pdn", "10 4", "--density", "0.5", "--cdl", os.path.join(src, cell + ".cdl"))
+    net = divbench.extract(os.path.join(out, cell + ".flat.gds"), cell, out) if p.returncode == 0 else None
+    return p, text, out, net
 
 
 def test_reference_divider_drc_clean_and_lvs_against_hand_cdl(refdiv):

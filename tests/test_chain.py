@@ -48,14 +48,8 @@ def test_committed_study_reports_both_chains():
 @pytest.fixture(scope="module")
 def div45(lib):
     """jb_div45 placed and routed by OpenROAD from our cells, signed off, extracted."""
-    from test_block import build_block
-    import divbench
-    out = os.path.join(BUILD, "div45")
-    p, text = build_block(lib, os.path.join(REPO, "cells", "jb_div45", "jb_div45.struct.v"), "jb_div45", out,
-                          "--die", "33.6 36.96", "--pdn", "10 4", "--density", "0.5",
-                          "--cdl", os.path.join(REPO, "cells", "jb_div45", "jb_div45.cdl"))
-    net = divbench.extract(os.path.join(out, "jb_div45.flat.gds"), "jb_div45", out) if p.returncode == 0 else None
-    return p, text, out, net
+    from test_block import build_macro
+    return build_macro(lib, "jb_div45", os.path.join(BUILD, "div45"))
 
 
 def test_div45_drc_clean_and_lvs_against_hand_cdl(div45):

@@ -4,8 +4,9 @@
 // extracted macro's Q does (tests/test_chain.py compares the rising edges cycle by cycle through
 // MC changes). MC is sampled once per output cycle, at the falling edge after Q rises (state 1):
 // the macro turns MC into one low-offset pulse per output cycle from Q's short low pulse, so
-// MC must be steady around that edge. MODE and MB are the shifter's drive: MODE is high (and
-// MB low) in the input period of the output cycle that is stretched to 3 by the prescaler.
+// MC must be steady around that edge. MODE and MB are the shifter's drive, modelled as one
+// input period high (MB low) per output cycle when MC = 1; only Q is compared with the
+// extracted macro, not their timing.
 // Q's duty cycle is not modelled (the cell holds Q high most of the cycle).
 `timescale 1ns/1ps
 module jb_div45 (

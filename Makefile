@@ -11,7 +11,7 @@ JETBIAS := target/release/jetbias
 VENV := build/venv
 PEX_PS := build/pex/chk_jb_prescaler23.pex.spice
 
-.PHONY: div45 chain mc mc-check sta lib-char refdiv block faults sim modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor
+.PHONY: div45 div89 chain mc mc-check sta lib-char refdiv block faults sim modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor
 
 all: signoff report
 
@@ -178,3 +178,11 @@ $(DIV45_PEX): lib
 	$(call macro,jb_div45,build/div45)
 div45: $(DIV45_PEX)
 	python3 sim/chain.py macro $(DIV45_PEX) jb_div45
+
+# The divide-by-8/9 macro (jb_div45's chain with a Moebius divide-by-2 after it and MC gated by
+# its output), built and checked the same way at its working points.
+DIV89_PEX := build/div89/jb_div89.pex.spice
+$(DIV89_PEX): lib
+	$(call macro,jb_div89,build/div89)
+div89: $(DIV89_PEX)
+	python3 sim/chain.py macro $(DIV89_PEX) jb_div89

@@ -37,6 +37,7 @@ MACRO jb_inv_x1
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 4.470 1.440 4.770 ; 
+                RECT 0.250 3.145 0.410 4.620 ; 
         END 
     END VDD 
     PIN VNW 
@@ -55,6 +56,7 @@ MACRO jb_inv_x1
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 -0.150 1.440 0.150 ; 
+                RECT 0.250 0.000 0.410 1.465 ; 
         END 
     END VSS 
     PIN Y 
@@ -98,6 +100,8 @@ MACRO jb_inv_x2
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 4.470 2.400 4.770 ; 
+                RECT 0.250 3.145 0.410 4.620 ; 
+                RECT 1.610 3.145 1.770 4.620 ; 
         END 
     END VDD 
     PIN VNW 
@@ -116,6 +120,8 @@ MACRO jb_inv_x2
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 -0.150 2.400 0.150 ; 
+                RECT 0.250 0.000 0.410 1.465 ; 
+                RECT 1.610 0.000 1.770 1.465 ; 
         END 
     END VSS 
     PIN Y 
@@ -159,6 +165,8 @@ MACRO jb_inv_x4
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 4.470 3.840 4.770 ; 
+                RECT 0.930 3.145 1.090 4.620 ; 
+                RECT 2.290 3.145 2.450 4.620 ; 
         END 
     END VDD 
     PIN VNW 
@@ -177,6 +185,8 @@ MACRO jb_inv_x4
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 -0.150 3.840 0.150 ; 
+                RECT 0.930 0.000 1.090 1.465 ; 
+                RECT 2.290 0.000 2.450 1.465 ; 
         END 
     END VSS 
     PIN Y 
@@ -225,6 +235,8 @@ MACRO jb_buf_x2
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 4.470 2.880 4.770 ; 
+                RECT 0.250 3.145 0.410 4.620 ; 
+                RECT 1.610 3.145 1.770 4.620 ; 
         END 
     END VDD 
     PIN VNW 
@@ -243,6 +255,8 @@ MACRO jb_buf_x2
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 -0.150 2.880 0.150 ; 
+                RECT 0.250 0.000 0.410 1.465 ; 
+                RECT 1.610 0.000 1.770 1.465 ; 
         END 
     END VSS 
     PIN X 
@@ -293,6 +307,12 @@ MACRO jb_buf_x8
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 4.470 7.680 4.770 ; 
+                RECT 0.250 3.145 0.410 4.620 ; 
+                RECT 1.610 3.145 1.770 4.620 ; 
+                RECT 2.970 3.145 3.130 4.620 ; 
+                RECT 4.330 3.145 4.490 4.620 ; 
+                RECT 5.690 3.145 5.850 4.620 ; 
+                RECT 7.050 3.145 7.210 4.620 ; 
         END 
     END VDD 
     PIN VNW 
@@ -311,6 +331,12 @@ MACRO jb_buf_x8
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 -0.150 7.680 0.150 ; 
+                RECT 0.250 0.000 0.410 1.465 ; 
+                RECT 1.610 0.000 1.770 1.465 ; 
+                RECT 2.970 0.000 3.130 1.465 ; 
+                RECT 4.330 0.000 4.490 1.465 ; 
+                RECT 5.690 0.000 5.850 1.465 ; 
+                RECT 7.050 0.000 7.210 1.465 ; 
         END 
     END VSS 
     PIN X 
@@ -368,6 +394,7 @@ MACRO jb_tiehi
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 4.470 1.440 4.770 ; 
+                RECT 0.250 3.785 0.410 4.620 ; 
         END 
     END VDD 
     PIN VNW 
@@ -386,6 +413,7 @@ MACRO jb_tiehi
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 -0.150 1.440 0.150 ; 
+                RECT 0.250 0.000 0.410 1.195 ; 
         END 
     END VSS 
     OBS 
@@ -426,6 +454,7 @@ MACRO jb_tielo
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 4.470 1.440 4.770 ; 
+                RECT 0.250 3.785 0.410 4.620 ; 
         END 
     END VDD 
     PIN VNW 
@@ -444,6 +473,7 @@ MACRO jb_tielo
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 -0.150 1.440 0.150 ; 
+                RECT 0.250 0.000 0.410 1.195 ; 
         END 
     END VSS 
     OBS 
@@ -500,6 +530,7 @@ MACRO jb_aoi21_x1
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 4.470 3.360 4.770 ; 
+                RECT 1.870 3.145 2.030 4.620 ; 
         END 
     END VDD 
     PIN VNW 
@@ -518,6 +549,8 @@ MACRO jb_aoi21_x1
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 -0.150 3.360 0.150 ; 
+                RECT 0.250 0.000 0.410 1.465 ; 
+                RECT 2.680 0.000 2.840 1.465 ; 
         END 
     END VSS 
     PIN Y 
@@ -576,6 +609,7 @@ MACRO jb_etspc_n
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 4.470 2.400 4.770 ; 
+                RECT 0.930 3.785 1.090 4.620 ; 
         END 
     END VDD 
     PIN VNW 
@@ -594,6 +628,7 @@ MACRO jb_etspc_n
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 -0.150 2.400 0.150 ; 
+                RECT 0.250 0.000 0.410 1.515 ; 
         END 
     END VSS 
     PIN Y 
@@ -646,6 +681,7 @@ MACRO jb_etspc_p
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 4.470 2.400 4.770 ; 
+                RECT 0.250 3.465 0.410 4.620 ; 
         END 
     END VDD 
     PIN VNW 
@@ -664,6 +700,7 @@ MACRO jb_etspc_p
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 -0.150 2.400 0.150 ; 
+                RECT 0.930 0.000 1.090 1.195 ; 
         END 
     END VSS 
     PIN Y 
@@ -728,6 +765,7 @@ MACRO jb_tspc_lh
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 4.470 3.840 4.770 ; 
+                RECT 1.610 3.465 1.770 4.620 ; 
         END 
     END VDD 
     PIN VNW 
@@ -746,6 +784,7 @@ MACRO jb_tspc_lh
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 -0.150 3.840 0.150 ; 
+                RECT 1.610 0.000 1.770 1.245 ; 
         END 
     END VSS 
     OBS 
@@ -807,6 +846,7 @@ MACRO jb_tspc_ll
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 4.470 3.840 4.770 ; 
+                RECT 1.610 3.465 1.770 4.620 ; 
         END 
     END VDD 
     PIN VNW 
@@ -825,6 +865,7 @@ MACRO jb_tspc_ll
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 -0.150 3.840 0.150 ; 
+                RECT 1.610 0.000 1.770 1.245 ; 
         END 
     END VSS 
     OBS 
@@ -884,6 +925,9 @@ MACRO jb_dff_neg
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 4.470 6.720 4.770 ; 
+                RECT 0.250 3.465 0.410 4.620 ; 
+                RECT 1.870 3.735 2.030 4.620 ; 
+                RECT 4.300 3.465 4.460 4.620 ; 
         END 
     END VDD 
     PIN VNW 
@@ -902,6 +946,8 @@ MACRO jb_dff_neg
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 -0.150 6.720 0.150 ; 
+                RECT 0.250 0.000 0.410 1.245 ; 
+                RECT 4.300 0.000 4.460 1.245 ; 
         END 
     END VSS 
     OBS 
@@ -968,6 +1014,9 @@ MACRO jb_mobius_div2
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 4.470 6.720 4.770 ; 
+                RECT 1.870 3.465 2.030 4.620 ; 
+                RECT 4.300 3.735 4.460 4.620 ; 
+                RECT 5.920 3.465 6.080 4.620 ; 
         END 
     END VDD 
     PIN VNW 
@@ -986,6 +1035,8 @@ MACRO jb_mobius_div2
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 -0.150 6.720 0.150 ; 
+                RECT 1.870 0.000 2.030 1.245 ; 
+                RECT 5.920 0.000 6.080 1.245 ; 
         END 
     END VSS 
     OBS 
@@ -1078,6 +1129,9 @@ MACRO jb_imp_latch
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 4.470 8.160 4.770 ; 
+                RECT 1.060 3.465 1.220 4.620 ; 
+                RECT 3.490 3.735 3.650 4.620 ; 
+                RECT 6.730 3.735 6.890 4.620 ; 
         END 
     END VDD 
     PIN VNW 
@@ -1096,6 +1150,10 @@ MACRO jb_imp_latch
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 -0.150 8.160 0.150 ; 
+                RECT 1.060 0.000 1.220 1.245 ; 
+                RECT 3.490 0.000 3.650 1.245 ; 
+                RECT 5.920 0.000 6.080 1.245 ; 
+                RECT 7.540 0.000 7.700 1.245 ; 
         END 
     END VSS 
     OBS 
@@ -1165,6 +1223,8 @@ MACRO jb_prescaler23
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 4.470 4.800 4.770 ; 
+                RECT 0.250 3.095 0.410 4.620 ; 
+                RECT 2.680 3.095 2.840 4.620 ; 
         END 
     END VDD 
     PIN VNW 
@@ -1183,6 +1243,8 @@ MACRO jb_prescaler23
         PORT 
             LAYER Metal1 ;
                 RECT 0.000 -0.150 4.800 0.150 ; 
+                RECT 1.060 0.000 1.220 1.515 ; 
+                RECT 3.490 0.000 3.650 1.515 ; 
         END 
     END VSS 
     OBS 

@@ -250,17 +250,20 @@ def study(out, jobs):
     return 0
 
 
-MACRO_POINTS = (("tt", 6.0), ("ss", 5.0))
-MACRO_SEGMENTS = [(0, 60), (1, 60), (0, 60)]   # MC per input cycle: /4, /5, /4
-DIV45_MODEL = ("tests/cases/tb_divider_seq.v", "cells/jb_div45/jb_div45.v", 5, "DUT_DIV45")
+# The chain macros (cells/<name>/, make div45 / div89): N, the working point per corner (GHz), the
+# MC sequence (MC per input cycle: /N, /N+1, /N) and the model (testbench, source, number of
+# start states, define) that tests/cases/tb_divider_seq.v drives.
+MACROS = {
+    "jb_div45": dict(n=4, points=(("tt", 6.0), ("ss", 5.0)), segments=[(0, 60), (1, 60), (0, 60)],
+                     model=("tests/cases/tb_divider_seq.v", "cells/jb_div45/jb_div45.v", 5, "DUT_DIV45")),
+    "jb_div89": dict(n=8, points=(("tt", 5.5), ("ss", 4.375)), segments=[(0, 80), (1, 90), (0, 80)],
+                     model=("tests/cases/tb_divider_seq.v", "cells/jb_div89/jb_div89.v", 10, "DUT_DIV89")),
+}
 
 
-def compare_macro(netlist, subckt, f, segments, workdir, corner="tt", temp=27, amp=0.8, k_ideal=0.79,
-                  lo=0.40, hi=0.60, skip=SETTLE):
-    """The extracted macro with the ideal shifter against its Verilog model, rising edge by rising
-    edge, through a per-cycle MC sequence (prescaler.compare's method: MC changes a quarter period
-    after a falling clock edge; the model's start state is fitted to the first settled edges).
-    Returns (mismatching cycles, cycles compared, cell edges, model edges)."""
+def simulate_macro(netlist, subckt, f, segments, corner="tt", temp=27, amp=0.8, k_ideal=0.79, lo=0.40, hi=0.60):
+    """The extracted macro with the ideal shifter through a per-cycle MC sequence (prescaler.compare's
+    method: MC changes a quarter period after a falling clock edge). Returns (simulation, MC sequence)."""
     modes = prescaler.mode_sequence(segments)
     T = 1.0 / f
     # the bench's clock is ck = hi + amp sin; the shifter scales it to CKP = k amp sin + level
@@ -268,7 +271,21 @@ def compare_macro(netlist, subckt, f, segments, workdir, corner="tt", temp=27, a
                        f"BCK ckp 0 V = (v(ck)-{hi})*{k_ideal} + {lo} + {hi - lo}*v(mb)/1.2", "CMB mb 0 10f"])
     sim = prescaler.simulate(netlist, subckt, f, hi, amp=amp, corner=corner, temp=temp, periods=len(modes),
                              conn={"CKP": "ckp", "MC": "mode", "MODE": "smode", "MB": "mb"}, extra=extra)
-    return prescaler.compare_edges(sim, modes, skip, workdir, DIV45_MODEL, head=8)
+    return sim, modes
+
+
+def compare_sim(sim, modes, subckt, workdir, model=None, skip=SETTLE):
+    """A finished macro simulation against the Verilog model, rising edge by rising edge (the model's
+    start state fitted to the first settled edges). Returns (mismatching cycles, cycles compared,
+    cell edges, model edges)."""
+    return prescaler.compare_edges(sim, modes, skip, workdir, model or MACROS[subckt]["model"],
+                                   head=2 * MACROS[subckt]["n"] + 2)
+
+
+def compare_macro(netlist, subckt, f, segments, workdir, corner="tt", temp=27, model=None, **kw):
+    """simulate_macro, then compare_sim."""
+    sim, modes = simulate_macro(netlist, subckt, f, segments, corner=corner, temp=temp, **kw)
+    return compare_sim(sim, modes, subckt, workdir, model)
 
 
 def main():
@@ -282,17 +299,18 @@ def main():
     p.add_argument("--cm", type=float, default=32, help="fF")
     p = sp.add_parser("window")
     p.add_argument("ghz", type=float); p.add_argument("--corner", default="tt"); p.add_argument("--jobs", type=int, default=3)
-    p = sp.add_parser("macro", help="the extracted jb_div45 against its model, TT 6 GHz and SS 5 GHz")
+    p = sp.add_parser("macro", help="an extracted chain macro (jb_div45, jb_div89) against its model at its MACROS points")
     p.add_argument("netlist"); p.add_argument("subckt")
     p = sp.add_parser("study")
     p.add_argument("out"); p.add_argument("--jobs", type=int, default=3)
     a = ap.parse_args()
     if a.cmd == "macro":
         fails = 0
-        for c, ghz in MACRO_POINTS:
+        mac = MACROS[a.subckt]
+        for c, ghz in mac["points"]:
             lib, temp = CORNERS[c]
-            bad, n, cell, _ = compare_macro(a.netlist, a.subckt, ghz * 1e9, MACRO_SEGMENTS,
-                                            os.path.join(REPO, "build/chain/model", c), corner=c, temp=temp)
+            bad, n, cell, _ = compare_macro(a.netlist, a.subckt, ghz * 1e9, mac["segments"],
+                                            os.path.join(REPO, "build/chain/model", a.subckt, c), corner=c, temp=temp)
             per = [b - x for x, b in zip(cell, cell[1:])]
             print(f"{a.subckt} {c.upper()} {temp} C {ghz} GHz: output periods {' '.join(map(str, per))}; "
                   f"{len(bad)} mismatching edges against the model in {n} cycles")

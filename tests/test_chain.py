@@ -1,9 +1,9 @@
 """Divide-by-4/5 and 8/9 around the IMP prescaler (sim/chain.py, reports/chain.md): the chains built
 from the extracted cells divide by N with MC=0 and by N+1 with MC=1 at the study's working points
 (the ideal offset shifter: 4/5 at 6 GHz TT 27 C and SS 125 C, 8/9 at 6 GHz TT and 5.25 GHz SS); with the shifter's step removed (lo = hi)
-MC=1 no longer adds a cycle, so the count really comes from the modulus path. The jb_div45 macro
-(OpenROAD from our cells) is DRC clean, LVS-matches its hand CDL, and its extracted netlist follows
-MC and its Verilog model edge by edge; a wrong model is caught."""
+MC=1 no longer adds a cycle, so the count really comes from the modulus path. The jb_div45 and
+jb_div89 macros (OpenROAD from our cells) are DRC clean, LVS-match their hand CDLs, and their
+extracted netlists follow MC and their Verilog models edge by edge; a wrong model is caught."""
 import os
 import sys
 
@@ -44,42 +44,60 @@ def test_committed_study_reports_both_chains():
     assert "| 6.00 |" in text
 
 
-# ---------------------------------------------------------------- the jb_div45 macro
-@pytest.fixture(scope="module")
-def div45(lib):
-    """jb_div45 placed and routed by OpenROAD from our cells, signed off, extracted."""
-    from test_block import build_macro
-    return build_macro(lib, "jb_div45", os.path.join(BUILD, "div45"))
+# ---------------------------------------------------------------- the jb_div45 and jb_div89 macros
+MACROS = sorted(chain.MACROS)
+_built, _sims = {}, {}
 
 
-def test_div45_drc_clean_and_lvs_against_hand_cdl(div45):
-    p, text, out, _ = div45
+def built(lib, cell):
+    """cells/CELL placed and routed by OpenROAD from our cells, signed off, extracted (once)."""
+    if cell not in _built:
+        from test_block import build_macro
+        _built[cell] = build_macro(lib, cell, os.path.join(BUILD, cell))
+    return _built[cell]
+
+
+def macro_sim(lib, cell, corner):
+    """The extracted macro (ideal shifter) through MC = 0, 1, 0 at its working point (once)."""
+    if (cell, corner) not in _sims:
+        net = built(lib, cell)[3]
+        assert net, f"{cell} did not build"
+        ghz = dict(chain.MACROS[cell]["points"])[corner]
+        _sims[(cell, corner)] = chain.simulate_macro(net, cell, ghz * 1e9, chain.MACROS[cell]["segments"],
+                                                     corner=corner, temp=chain.CORNERS[corner][1])
+    return _sims[(cell, corner)]
+
+
+@pytest.mark.parametrize("cell", MACROS)
+def test_macro_drc_clean_and_lvs_against_hand_cdl(lib, cell):
+    p, text, out, _ = built(lib, cell)
     assert p.returncode == 0 and "route 0 violations, DRC 0, LVS PASS" in text, text
-    assert open(os.path.join(out, "jb_div45.lef")).read() == open(os.path.join(REPO, "lib", "jb_div45.lef")).read(), \
-        "lib/jb_div45.lef differs from the regenerated macro LEF (make div45)"
+    assert open(os.path.join(out, cell + ".lef")).read() == open(os.path.join(REPO, "lib", cell + ".lef")).read(), \
+        f"lib/{cell}.lef differs from the regenerated macro LEF (make {cell[3:]})"
 
 
-@pytest.mark.parametrize("corner,ghz", chain.MACRO_POINTS)
-def test_div45_extracted_follows_mc_and_its_model(div45, corner, ghz):
-    """The extracted macro (ideal shifter) divides by 4, then 5, then 4 as MC changes, and its rising
-    edges equal the Verilog model's, edge by edge."""
-    net = div45[3]
-    assert net
-    bad, n, cell, mdl = chain.compare_macro(net, "jb_div45", ghz * 1e9, chain.MACRO_SEGMENTS,
-                                            os.path.join(BUILD, f"div45cmp_{corner}"), corner=corner,
-                                            temp=chain.CORNERS[corner][1])
-    per = [b - a for a, b in zip(cell, cell[1:])]
-    assert 4 in per and 5 in per and len(cell) > 30, per
-    assert not bad, (bad, cell, mdl)
+@pytest.mark.parametrize("cell,corner", [(c, k) for c in MACROS for k, _ in chain.MACROS[c]["points"]])
+def test_macro_extracted_follows_mc_and_its_model(lib, cell, corner):
+    """The extracted macro (ideal shifter) divides by N, then N+1, then N as MC changes, and its
+    rising edges equal the Verilog model's, edge by edge."""
+    n = chain.MACROS[cell]["n"]
+    sim, modes = macro_sim(lib, cell, corner)
+    bad, cycles, got, mdl = chain.compare_sim(sim, modes, cell, os.path.join(BUILD, f"{cell}cmp_{corner}"))
+    per = [b - a for a, b in zip(got, got[1:])]
+    assert n in per and n + 1 in per and len(got) >= cycles // (n + 1), per
+    assert not bad, (bad, got, mdl)
 
 
-def test_div45_model_comparison_catches_a_wrong_model(div45, tmp_path, monkeypatch):
-    """A model that divides by 6 with MC = 1 is caught by the same comparison."""
-    src = open(os.path.join(REPO, "cells", "jb_div45", "jb_div45.v")).read()
+@pytest.mark.parametrize("cell", MACROS)
+def test_macro_model_comparison_catches_a_wrong_model(lib, cell, tmp_path):
+    """A model that adds two input periods with MC = 1 (divide by N+2) is caught by the same comparison."""
+    tb, src_path, states, define = chain.MACROS[cell]["model"]
+    src = open(os.path.join(REPO, src_path)).read()
     bad_src = src.replace("(m ? 3'd4 : 3'd3)", "(m ? 3'd5 : 3'd3)")
     assert bad_src != src
-    path = tmp_path / "jb_div45_bad.v"
+    path = tmp_path / f"{cell}_bad.v"
     path.write_text(bad_src)
-    monkeypatch.setattr(chain, "DIV45_MODEL", (chain.DIV45_MODEL[0], str(path), *chain.DIV45_MODEL[2:]))
-    bad, _, _, _ = chain.compare_macro(div45[3], "jb_div45", 6e9, chain.MACRO_SEGMENTS, str(tmp_path / "w"))
-    assert bad, "a divide-by-4/6 model passed"
+    corner = chain.MACROS[cell]["points"][0][0]
+    sim, modes = macro_sim(lib, cell, corner)
+    bad, _, _, _ = chain.compare_sim(sim, modes, cell, str(tmp_path / "w"), model=(tb, str(path), states, define))
+    assert bad, f"a divide-by-N/N+2 model of {cell} passed"

@@ -31,8 +31,11 @@ def test_ci_subset_agrees_with_committed_table(pex):
     # TT 150 C, /2 with forward bias: one of the eight TT 150 C bands (the whole map is
     # `make tempmap`, all eight `make tempmap-check`; on two cores each band takes about
     # ten minutes of the CI's hour)
+    # Each band is rerun from its committed edges: the grid points around both edges are simulated
+    # and both bisections rerun (15 simulations, not 24).
     keys = [("tt", 150, 0.3, 2)]
-    res = tempmap.bands(net, sub, keys, tempmap.Pool(min(4, len(os.sched_getaffinity(0)))))
+    res = tempmap.bands(net, sub, keys, tempmap.Pool(min(4, len(os.sched_getaffinity(0)))),
+                        known={k: committed[k] for k in keys})
     bad = tempmap.check(res, committed)
     assert not bad, bad
     # the checker: the same results against a table with one fmax moved by 5 % disagree

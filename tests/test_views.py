@@ -2,7 +2,7 @@
 import os
 import re
 
-from conftest import REPO, BUILD, run
+from conftest import REPO, BUILD, PY, run
 
 CELLS = ["jb_inv_x1", "jb_inv_x2", "jb_inv_x4", "jb_buf_x2", "jb_buf_x8", "jb_tiehi", "jb_tielo",
          "jb_tap", "jb_endcap", "jb_fill_x1", "jb_fill_x2", "jb_fill_x4",
@@ -34,6 +34,25 @@ def test_committed_lef_matches_generator(lib):
     committed = os.path.join(REPO, "lib", "jetbias.lef")
     with open(committed) as a, open(os.path.join(lib, "jetbias.lef")) as b:
         assert a.read() == b.read(), "lib/jetbias.lef is stale: run make lib"
+
+
+def test_every_drawn_metal_is_in_the_lef(lib):
+    """Every Metal1/Metal2/Via1 shape of each cell's GDS is in its LEF (pin port or OBS): a block
+    router sees only the LEF (a VSS strap missing from it once let a router's Via1 land 0.175 um
+    from it, kit DRC M1.b in the jb_div89 macro)."""
+    p = run([PY, os.path.join(REPO, "klayout", "lef_cover.py"), os.path.join(lib, "jetbias.lef"), lib])
+    assert p.returncode == 0 and "22 cells, 0 with shapes missing" in p.stdout, p.stdout + p.stderr
+
+
+def test_lef_cover_catches_a_missing_strap(lib, tmp_path):
+    """Damaged copy: one VSS port rectangle of jb_inv_x1 (a source strap) dropped from the LEF."""
+    text = open(os.path.join(lib, "jetbias.lef")).read()
+    m = re.search(r"MACRO jb_inv_x1\b.*?PIN VSS.*?(\s+RECT 0\.250 0\.000 0\.410 1\.465 ;)", text, re.S)
+    assert m, "jb_inv_x1 has no VSS strap in its LEF port"
+    bad = tmp_path / "bad.lef"
+    bad.write_text(text[:m.start(1)] + text[m.end(1):])
+    p = run([PY, os.path.join(REPO, "klayout", "lef_cover.py"), str(bad), lib])
+    assert p.returncode == 1 and "jb_inv_x1: drawn but not in the LEF: Metal1" in p.stdout, p.stdout + p.stderr
 
 
 def test_pcells_in_klayout():

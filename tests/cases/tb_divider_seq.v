@@ -5,6 +5,7 @@
 //   (none)           jb_prescaler23, mode = MODE (the clock offset), s0 = its state s
 //   DUT_TSPC23_REF   jb_tspc23_ref,  mode = MODE pin, s0: Q = bit 0, QB = bit 1
 //   DUT_DIV45        jb_div45,       mode = MC pin, s0 = its state s
+//   DUT_DIV89        jb_div89,       mode = MC pin, s0 = s + 5 q (its core state and output)
 `timescale 1ns/1ps
 module tb_divider_seq;
     reg ck = 0, mode = 0;
@@ -16,6 +17,8 @@ module tb_divider_seq;
     jb_tspc23_ref dut (.CK(ck), .MODE(mode), .Q(q));
 `elsif DUT_DIV45
     jb_div45 dut (.CKP(ck), .MC(mode), .Q(q), .MODE(), .MB());
+`elsif DUT_DIV89
+    jb_div89 dut (.CKP(ck), .MC(mode), .Q(q), .MODE(), .MB());
 `else
     jb_prescaler23 dut (.CK(ck), .MODE(mode), .Q(q));
 `endif
@@ -26,6 +29,8 @@ module tb_divider_seq;
         $readmemb(file, modes);
 `ifdef DUT_TSPC23_REF
         #0 dut.Q = s0[0]; dut.qb = s0[1];
+`elsif DUT_DIV89
+        dut.s = s0 % 5; dut.q = s0 / 5;
 `else
         dut.s = s0;
 `endif

@@ -279,6 +279,12 @@ impl Ctx<'_> {
                 };
                 if net == VSS || net == VDD {
                     l.add(METAL1, strap);
+                    // The strap is part of the rail's net: it goes into the supply pin's LEF
+                    // port, so that a block router keeps its distance from it.
+                    let name = if net == VSS { "VSS" } else { "VDD" };
+                    if let Some(pin) = l.pins.iter_mut().find(|p| p.name == name) {
+                        pin.rects.push(strap);
+                    }
                 } else {
                     net_m1[net].push(strap);
                 }

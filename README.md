@@ -42,7 +42,8 @@ target/release/jetbias bench                                         # solve tim
 - `tech/`: the template choices the kit does not hold, and its explanation (`tech/README.md`).
 - `cells/<cell>/`: hand-written CDL (never extracted) and Verilog model.
 - `klayout/`: PCell library (`jetbias_pcells.py`), sign-off harness (`signoff.py`), pictures.
-- `lib/jetbias.lef`: committed LEF (a test checks it is current).
+- `lib/jetbias.lef`: committed LEF (a test checks it is current). Every drawn Metal1/Metal2/Via1 shape of a
+  cell is in its LEF, as a pin port (supply straps in the VDD/VSS ports) or OBS (`klayout/lef_cover.py`, tested).
 
 ## Cells
 
@@ -152,8 +153,11 @@ period of a rising edge of the prescaler's Q, a window fixed in time by gate del
 extracted cells over 5-8 GHz at TT 27 C and SS 125 C, with an ideal shifter and with jb_clkmode plus a
 step capacitor. `make div45` builds `jb_div45` (`cells/jb_div45/`), the digital part of the 4/5 as an
 OpenROAD macro from our cells: kit DRC 0, LVS PASS against its hand CDL, and its extracted netlist with
-an ideal shifter follows MC (4, 5, 4) and its Verilog model edge by edge at TT 6 GHz and SS 5 GHz. Not
-yet: a real shifter that works at both corners, an 8/9 macro, one frequency for both corners.
+an ideal shifter follows MC (4, 5, 4) and its Verilog model edge by edge at TT 6 GHz and SS 5 GHz.
+`make div89` builds `jb_div89` (`cells/jb_div89/`) the same way: the 4/5 chain, a jb_mobius_div2 on its
+output, MC gated by that output; kit DRC 0, LVS PASS, and extracted it follows MC (8, 9, 8) and its model
+edge by edge at TT 5.5 GHz and SS 4.375 GHz (clean at TT 5.375-5.625 and SS 4.25-4.5 GHz). Not yet: a
+real shifter that works at both corners, one frequency for both corners.
 
 **Cells against their models.** `tests/test_models.py` extracts every logic row cell in its sign-off
 row (Magic, coupling C) and drives it in ngspice at TT (1.20 V, 27 C) and SS (1.08 V, 125 C) with

@@ -16,5 +16,5 @@ and MB (its step capacitor) out. A hard macro placed and routed by OpenROAD from
   serves both corners, because the low-offset pulse must land in a window of about one input period
   that is fixed in time by gate delays.
 - Not yet: the real shifter. jb_clkmode with a step capacitor MB-CKP divides by 5 only at TT
-  (6.0-6.5 GHz with 40 fF) in the cell-level study, never at SS (`reports/chain.md`). The 8/9 chain is
-  studied at cell level only (no macro yet).
+  (6.0-6.5 GHz with 40 fF) in the cell-level study, never at SS (`reports/chain.md`). The 8/9 macro is
+  `cells/jb_div89/`.

@@ -1,0 +1,32 @@
+# jb_div89: divide-by-8/9 around the IMP prescaler
+
+The digital part of a dual-modulus divide-by-8/9: jb_div45's chain (the IMP prescaler, a second
+jb_prescaler23 on its full-swing output as an ETSPC divide-by-2, the mode path) followed by a
+jb_mobius_div2 whose output Q gates MC (MC3 = MC AND Q), so that one of the two 4/5 cycles of
+each output cycle can take the extra input period. The clock-offset shifter is outside the
+macro: CKP in, MODE (the shifter's switch) and MB (its step capacitor) out. A hard macro placed
+and routed by OpenROAD from our cells (13 logic cells; 33.6 x 36.96 um die, as jb_div45).
+
+- views: `jb_div89.struct.v` (what OpenROAD places), `jb_div89.cdl` (hand CDL, hierarchical over
+  the cells' hand CDLs), `jb_div89.v` (model), `lib/jb_div89.lef`
+- `make div89`: OpenROAD (0 route violations), kit DRC 0, kit LVS PASS against the hand CDL,
+  Magic extraction, then the extracted macro with an ideal offset shifter against the model.
+- Measured (extracted, ideal shifter: CKP = 0.63 V sine on 0.60 V, 0.40 V while MB is low), MC
+  stepping 0, 1, 0 over 80 + 90 + 80 input cycles, rising edges of Q against the model:
+
+  | corner | GHz | output periods | mismatching edges (229 cycles) |
+  |---|---|---|---|
+  | TT 27 C | 5.125 | 8 ... 9, 10 x7, 11, 8 ... | 15 |
+  | TT 27 C | 5.25 | 8 ... 9 x9, 10, 8 ... | 19 |
+  | TT 27 C | 5.375, **5.5**, 5.625 | 8 x8, 9 x10, 8 x9 | 0 |
+  | SS 125 C | 4.125 | 8 ... 10 x8, 9, 8 ... | 37 |
+  | SS 125 C | 4.25, **4.375**, 4.5 | 8 x8, 9 x10, 8 x9 | 0 |
+
+  The test points (bold) sit in the middle of each corner's clean range. As with jb_div45 no one
+  frequency serves both corners: the low-offset pulse must land within about one input period,
+  a window fixed in time by gate delays. Below the range the pulse is too wide and the
+  prescaler divides by 3 twice (10 in place of 9).
+- Design note: D2 has its own clock inverter. With D2's clock on q2b, the mode path's node, the
+  extracted macro never divided by 9 at SS 125 C (4.0-5.25 GHz) and only at 5.25 GHz at TT;
+  with a jb_inv_x2 driving both it divided by 10.
+- Not yet: the real shifter (see jb_div45 and `reports/chain.md`).

@@ -181,7 +181,9 @@ def main():
     ap.add_argument("--gds-dir", default=os.path.join(REPO, "build", "lib"))
     ap.add_argument("--die", default="80.64 73.92", help="die width and height, um")
     ap.add_argument("--pdn", default="20 6", help="TopMetal1 stripe pitch and offset, um")
-    ap.add_argument("--density", type=float, default=0.35)
+    # 0.30: at 0.35 and 0.40 the detailed router left one Metal2 violation on jb_aoi21_x1's output
+    # (a Via1 low on its Metal1 pin, the min-area patch of its Metal2 landing toward the VBN stripe)
+    ap.add_argument("--density", type=float, default=0.30)
     ap.add_argument("--cdl", help="LVS against this hand CDL (with a SUB port) instead of the netlist OpenROAD wrote")
     ap.add_argument("--no-checks", action="store_true", help="stop after the merged GDS")
     a = ap.parse_args()

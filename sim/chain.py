@@ -134,7 +134,7 @@ def run(f, n, mc, timeout=900, **kw):
     """Output periods in input periods (after SETTLE), or [] if the run gave none."""
     text, T = deck(f, n, mc, **kw)
     d = tempfile.mkdtemp(prefix="chain-")
-    shutil.copy(os.path.join(KIT, "libs.tech/ngspice/.spiceinit"), d)
+    divbench.spiceinit(d)
     open(os.path.join(d, "b.sp"), "w").write(text)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:

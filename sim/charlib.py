@@ -324,7 +324,7 @@ def ngspice(deck, vecs=None, op=False):
     """Run a deck; returns (columns: {vec: list} for a transient, or {name: value} for .op)."""
     d = tempfile.mkdtemp(prefix="charlib-")
     try:
-        shutil.copy(os.path.join(KIT, "libs.tech/ngspice/.spiceinit"), d)
+        divbench.spiceinit(d)
         if vecs:
             ctl = ("set wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\n"
                    f"wrdata out.txt {' '.join(vecs)}\n")

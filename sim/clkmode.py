@@ -20,6 +20,7 @@ import tempfile
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import prescaler as ps  # noqa: E402
+import divbench  # noqa: E402
 
 KIT = ps.KIT
 VDD = 1.2
@@ -56,7 +57,7 @@ def to_ngspice(cir, out):
 
 def run_deck(deck, files=()):
     d = tempfile.mkdtemp(prefix="clkmode-")
-    shutil.copy(os.path.join(KIT, "libs.tech/ngspice/.spiceinit"), d)
+    divbench.spiceinit(d)
     open(os.path.join(d, "b.sp"), "w").write(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", "b.sp"], cwd=d, capture_output=True, text=True, env=env)

@@ -20,6 +20,16 @@ import tempfile
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 
 
+def spiceinit(d):
+    """The kit's .spiceinit, copied into the run folder d, with one line added: `set num_threads=1`.
+    This ngspice is built with OpenMP and runs 2 threads per process whatever OMP_NUM_THREADS says;
+    with more threads than cores (2 jobs on a 2-core CI) the waiting threads spin and a 1 s run took
+    2.6 min (two at once, taskset -c 2,3). One thread per process: three at once took 1.6 s."""
+    kit = open(os.path.join(KIT, "libs.tech/ngspice/.spiceinit")).read()
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write(kit + "\n* jetbias: one OpenMP thread per ngspice (sim/divbench.py spiceinit)\nset num_threads=1\n")
+
+
 def extract(gds, top, outdir, resistance=False):
     """Magic extraction with coupling capacitances; with resistance=True also the wire
     resistances (extresist), written as TOP.rc.spice."""
@@ -59,7 +69,7 @@ def run_point(netlist, subckt, conn, f, ratio, corner="mos_tt", temp=27, vdd=1.2
     nodes.update(conn)
     inst = " ".join(nodes.get(p, p.lower()) for p in pins)
     d = tempfile.mkdtemp(prefix="divbench-")
-    shutil.copy(os.path.join(KIT, "libs.tech/ngspice/.spiceinit"), d)
+    spiceinit(d)
     t_on = 20 * T
     deck = f"""* divider point
 .lib cornerMOSlv.lib {corner}

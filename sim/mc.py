@@ -50,6 +50,7 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import prescaler as ps  # noqa: E402
+import divbench  # noqa: E402
 
 MODELS_DIR = os.path.join(ps.KIT, "libs.tech/ngspice/models")
 MODEL_NAMES = ("both", "global", "mismatch")
@@ -152,7 +153,7 @@ def simulate(netlist, subckt, f, ratio, vbn, seed, model, cpus=None):
     T = 1.0 / f
     periods = ps.SETTLE + (ps.MIN_OUT + 2) * ratio
     d = tempfile.mkdtemp(prefix="mc-")
-    shutil.copy(os.path.join(ps.KIT, "libs.tech/ngspice/.spiceinit"), d)
+    divbench.spiceinit(d)
     seed_line = f".option seed={seed}" if seed is not None else ""
     probes = "\n".join(f"VG{k} g{k} 0 '{p}'" for k, p in enumerate(GLOBALS))
     prints = "\n".join(f"print v(g{k})[0]" for k in range(len(GLOBALS)))
@@ -249,33 +250,16 @@ def runs_of(pattern, ratio):
     return runs
 
 
-def edge_grid_points(pattern, ratio):
-    """Indices of the grid points that start the bisection of fmax in a pattern: the top point of
-    its highest run and the point above it (if any); every point when the pattern has no run."""
-    runs = runs_of(pattern, ratio)
-    if not runs:
-        return list(range(len(GRID)))
-    i1 = runs[-1][1]
-    return [i1 - 1] + ([i1] if i1 < len(GRID) else [])
-
-
-def fmax_all(runner, keys, known=None):
+def fmax_all(runner, keys):
     """keys: (seed, ratio, vbn). Returns ({key: (fmax Hz, reaches grid top) or None}, {key: pattern}).
     pattern: the counted ratio at each grid frequency (`.` = no exact ratio). fmax is the upper
     edge of the highest run of grid points with the wanted ratio, bisected; a die whose runs
-    are more than one has a hole in its band (reported apart).
-    known: {key: committed pattern}. Then only the grid points that start the bisection
-    (edge_grid_points) are simulated; the returned pattern is the committed one with those points
-    as regenerated (a changed point shows as a changed pattern), and the bisection is rerun from them."""
-    sims = {k: (edge_grid_points(known[k], k[1]) if known else range(len(GRID))) for k in keys}
-    runner.total = runner.done + sum(len(v) for v in sims.values()) + len(keys) * STEPS
-    res = runner.run([k + (GRID[i],) for k in keys for i in sims[k]], "grid")
+    are more than one has a hole in its band (reported apart)."""
+    runner.total = runner.done + len(keys) * (len(GRID) + STEPS)
+    res = runner.run([k + (f,) for k in keys for f in GRID], "grid")
     edge, patterns = {}, {}
     for k in keys:
-        pat = list(known[k]) if known else ["."] * len(GRID)
-        for i in sims[k]:
-            pat[i] = str(res[k + (GRID[i],)]) if res[k + (GRID[i],)] else "."
-        patterns[k] = "".join(pat)
+        patterns[k] = "".join(str(res[k + (f,)]) if res[k + (f,)] else "." for f in GRID)
         runs = runs_of(patterns[k], k[1])
         if not runs:
             edge[k] = None
@@ -297,14 +281,11 @@ def fmax_all(runner, keys, known=None):
     return {k: (e[0], e[1] is None) if e else None for k, e in edge.items()}, patterns
 
 
-def run_samples(netlist, subckt, seeds, vbns, model="both", jobs=MAX_JOBS, cpus=CPUS, quiet=False, base=BASE,
-                committed=None):
-    """Rows, one per sample: {"sample", "seed", "glob", "dev", "fmax": {(ratio, vbn): (Hz, top) or None}}.
-    committed: read_csv rows; then each fmax is rerun from its committed grid pattern (fmax_all's known)."""
+def run_samples(netlist, subckt, seeds, vbns, model="both", jobs=MAX_JOBS, cpus=CPUS, quiet=False, base=BASE):
+    """Rows, one per sample: {"sample", "seed", "glob", "dev", "fmax": {(ratio, vbn): (Hz, top) or None}}."""
     runner = Runner(netlist, subckt, model, jobs, cpus, quiet)
     keys = [(s, r, v) for s in seeds for r in (2, 3) for v in vbns]
-    known = {(s, r, v): committed[s][pcol(r, v)] for s, r, v in keys} if committed else None
-    res, pats = fmax_all(runner, keys, known)
+    res, pats = fmax_all(runner, keys)
     rows = []
     for i, s in enumerate(seeds):
         die = runner.dies[s]

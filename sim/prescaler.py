@@ -22,6 +22,8 @@ import tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import divbench  # noqa: E402
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 KIT_CELLS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 CORNERS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
@@ -61,7 +63,7 @@ def simulate(netlist, subckt, f, offset, amp=0.6, corner="tt", temp=27, vbn=0.0,
         periods = SETTLE + (MIN_OUT + 2) * ratio_hint
     lib = corner_lib(corner)
     d = tempfile.mkdtemp(prefix="prescaler-")
-    shutil.copy(os.path.join(KIT, "libs.tech/ngspice/.spiceinit"), d)
+    divbench.spiceinit(d)
     if offset_pwl:
         off_src = "VOFF ckoff 0 PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in offset_pwl) + ")"
     else:

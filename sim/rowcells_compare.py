@@ -34,7 +34,7 @@ def measure(netlist, sub, outpin, other=None):
     nodes = {"VDD": "vdd", "VSS": "0", "SUB": "0", "VBN": "0", "VNW": "vdd", "A": "a", outpin: "y", **(other or {})}
     inst = " ".join(nodes.get(p, p.lower()) for p in pins)
     d = tempfile.mkdtemp(prefix="rowcmp-")
-    shutil.copy(os.path.join(divbench.KIT, "libs.tech/ngspice/.spiceinit"), d)
+    divbench.spiceinit(d)
     tr = SLEW / 0.8
     deck = f"""* delay and leakage
 .lib cornerMOSlv.lib mos_tt

@@ -75,37 +75,12 @@ class Pool:
         return out
 
 
-def band_grid(fmin, fmax):
-    """The grid pattern of a committed band: True at the grid points within [fmin, fmax]."""
-    return [fmin * (1 - 1e-9) <= f <= fmax * (1 + 1e-9) for f in GRID]
-
-
-def edge_points(ok):
-    """Indices of the grid points that start the bisections of a band's pattern: both ends of
-    its longest run and the points just outside them."""
-    runs, start = [], None
-    for i, o in enumerate(list(ok) + [False]):
-        if o and start is None:
-            start = i
-        elif not o and start is not None:
-            runs.append((start, i))
-            start = None
-    i0, i1 = max(runs, key=lambda r: r[1] - r[0])
-    return sorted({i for i in (i0 - 1, i0, i1 - 1, i1) if 0 <= i < len(GRID)})
-
-
-def bands(net, sub, keys, pool, known=None):
-    """keys: (corner, temp, vbn, ratio). Returns {key: (fmin, fmax, power at fmax, VBN current) or None}.
-    known: {key: (fmin, fmax)} committed. Then only the grid points around the committed band's
-    edges are simulated (the rest of the grid is taken from the committed band) and both
-    bisections rerun from them: a changed grid point or bisection step moves an edge."""
-    sims = {k: (edge_points(band_grid(*known[k])) if known else range(len(GRID))) for k in keys}
-    res = pool.run([(net, sub, *k, GRID[i]) for k in keys for i in sims[k]], "grid")
+def bands(net, sub, keys, pool):
+    """keys: (corner, temp, vbn, ratio). Returns {key: (fmin, fmax, power at fmax, VBN current) or None}."""
+    res = pool.run([(net, sub, *k, f) for k in keys for f in GRID], "grid")
     edge = {}
     for k in keys:
-        ok = band_grid(*known[k]) if known else [False] * len(GRID)
-        for i in sims[k]:
-            ok[i] = res[(net, sub, *k, GRID[i])][0]
+        ok = [res[(net, sub, *k, f)][0] for f in GRID]
         if not any(ok):
             edge[k] = None
             continue

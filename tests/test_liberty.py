@@ -23,6 +23,7 @@ from conftest import BUILD, REPO, run
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 import charlib  # noqa: E402  (only for the extraction step and the cell list)
+import divbench  # noqa: E402
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 LIBS = {"tt": os.path.join(REPO, "lib", "jetbias_tt_1p20V_27C.lib"),
@@ -204,7 +205,7 @@ def simulate(net, sub, case, slew, load, corner="tt"):
               "print dr df", ".endc", ".end"]
     d = tempfile.mkdtemp(prefix="libchk-")
     try:
-        shutil.copy(os.path.join(KIT, "libs.tech/ngspice/.spiceinit"), d)
+        divbench.spiceinit(d)
         open(os.path.join(d, "c.sp"), "w").write("\n".join(lines) + "\n")
         p = subprocess.run(["ngspice", "-b", "c.sp"], cwd=d, capture_output=True, text=True,
                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))

@@ -1,9 +1,9 @@
 """Monte Carlo of the extracted prescaler (sim/mc.py, reports/mc.md): bad input is a clear
 error; the draw varies the devices (a "Monte Carlo" of identical dies is caught); every run of
 one seed draws the same die (a different draw is caught); the bench at the kit's plain TT gives
-the committed temperature map's TT 27 C fmax; the CI subset (the first 2 dies of
-reports/mc_samples.csv, VBN 0 and +0.3 V, both modes; each fmax rerun from the grid points around
-its committed top edge) regenerated from the extracted cell agrees with the committed rows within mc.TOLERANCE (1 %: the last bisection step is 0.82 %, see mc.py);
+the committed temperature map's TT 27 C fmax; the CI subset (the first 5 dies of
+reports/mc_samples.csv, VBN 0 and +0.3 V, both modes) regenerated from the extracted cell agrees
+with the committed rows within mc.TOLERANCE (1 %: the last bisection step is 0.82 %, see mc.py);
 a damaged table fails that check; the committed PNG is a real picture of both biases."""
 import copy
 import os
@@ -18,11 +18,7 @@ import tempmap  # noqa: E402
 CSV = os.path.join(REPO, "reports", "mc_samples.csv")
 PNG = os.path.join(REPO, "reports", "mc.png")
 SCRIPT = os.path.join(REPO, "sim", "mc.py")
-# Each fmax of a CI die is rerun from its committed grid pattern: the two grid points around the top
-# edge of its highest run are simulated (the pattern must agree there) and the 5 bisection steps
-# rerun (7 simulations, not 18: the full regeneration of 2 dies took about 11 min of the 2-core CI
-# hour). `make mc-check` regenerates the first 5 dies in full.
-CI_DIES = 2
+CI_DIES = 5   # as make mc-check; about 2 min on two cores with one OpenMP thread per ngspice
 CI_VBN = (0.0, 0.3)
 
 
@@ -96,16 +92,13 @@ def test_bench_at_nominal_tt_matches_the_temperature_map(pex):
     the committed TT 27 C row of reports/tempmap.md within the tolerance."""
     net, sub = pex
     runner = mc.Runner(net, sub, "nominal", quiet=True)
+    res, pats = mc.fmax_all(runner, [(None, 2, 0.0), (None, 3, 0.0)])
     committed = tempmap.read_table(os.path.join(REPO, "reports", "tempmap.md"))
-    # the committed band as a grid pattern; fmax is rerun from the grid points around its top
-    # edge (both simulated: they must divide / not divide as the band says) and bisected
-    known = {(None, r, 0.0): "".join(str(r) if committed[("tt", 27, 0.0, r)][0] <= f <= committed[("tt", 27, 0.0, r)][1]
-                                     else "." for f in mc.GRID) for r in (2, 3)}
-    res, pats = mc.fmax_all(runner, list(known), known)
-    assert pats == known, (pats, known)
     for r in (2, 3):
         want = committed[("tt", 27, 0.0, r)][1]
         assert res[(None, r, 0.0)] and abs(res[(None, r, 0.0)][0] / want - 1) <= mc.TOLERANCE, (r, res, want)
+        # one run: the highest run (mc) and the longest run (tempmap) are the same band
+        assert len(mc.runs_of(pats[(None, r, 0.0)], r)) == 1, pats
 
 
 def test_ci_subset_agrees_with_committed_rows(pex):
@@ -113,7 +106,7 @@ def test_ci_subset_agrees_with_committed_rows(pex):
     committed = mc.read_csv(CSV)
     seeds = sorted(committed)[:CI_DIES]
     base = seeds[0] - int(committed[seeds[0]]["sample"])
-    rows, runner = mc.run_samples(net, sub, seeds, list(CI_VBN), "both", base=base, quiet=True, committed=committed)
+    rows, runner = mc.run_samples(net, sub, seeds, list(CI_VBN), "both", base=base, quiet=True)
     # every run of a die drew the same devices (Runner raises otherwise) and each die was run
     assert sorted(runner.dies) == seeds
     bad = mc.check(rows, committed)

@@ -5,7 +5,12 @@ import re
 import shutil
 import time
 
+import sys
+
 from conftest import BUILD, JETBIAS, PY, REPO, SIGNOFF, run
+
+sys.path.insert(0, os.path.join(REPO, "sim"))
+import divbench  # noqa: E402
 
 SEVEN = ["jb_etspc_n", "jb_etspc_p", "jb_tspc_lh", "jb_tspc_ll", "jb_dff_neg", "jb_mobius_div2", "jb_imp_latch"]
 
@@ -13,7 +18,7 @@ SEVEN = ["jb_etspc_n", "jb_etspc_p", "jb_tspc_lh", "jb_tspc_ll", "jb_dff_neg", "
 def sim_dir():
     d = os.path.join(BUILD, "sim_prim")
     os.makedirs(d, exist_ok=True)
-    shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), d)
+    divbench.spiceinit(d)
     for c in ("jb_dff_neg", "jb_mobius_div2", "jb_imp_latch"):
         p = run([PY, SIGNOFF, "cdl", c])
         assert p.returncode == 0, p.stderr

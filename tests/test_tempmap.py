@@ -1,4 +1,4 @@
-"""The temperature map: bad input is a clear error; the CI subset (TT, 150 C, /2 at VBN +0.3 V)
+"""The temperature map: bad input is a clear error; the CI subset (TT, 150 C, every bias, both modes)
 regenerated from the extracted cell agrees with the committed table; a table
 with one edge moved is caught; the map shows forward body bias acting at 150 C."""
 import os
@@ -28,14 +28,10 @@ def test_ci_subset_agrees_with_committed_table(pex):
     net, sub = pex
     committed = tempmap.read_table(TABLE)
     assert len(committed) >= 32, "the committed map has every corner, temperature, bias and mode"
-    # TT 150 C, /2 with forward bias: one of the eight TT 150 C bands (the whole map is
-    # `make tempmap`, all eight `make tempmap-check`; on two cores each band takes about
-    # ten minutes of the CI's hour)
-    # Each band is rerun from its committed edges: the grid points around both edges are simulated
-    # and both bisections rerun (15 simulations, not 24).
-    keys = [("tt", 150, 0.3, 2)]
-    res = tempmap.bands(net, sub, keys, tempmap.Pool(min(4, len(os.sched_getaffinity(0)))),
-                        known={k: committed[k] for k in keys})
+    # the eight TT 150 C bands (every bias, both modes); the whole map is `make tempmap`. With one
+    # OpenMP thread per ngspice (sim/divbench.py spiceinit) they take minutes on two cores, not 30
+    keys = [("tt", 150, v, r) for v in (-0.3, 0.0, 0.15, 0.3) for r in (2, 3)]
+    res = tempmap.bands(net, sub, keys, tempmap.Pool(min(4, len(os.sched_getaffinity(0)))))
     bad = tempmap.check(res, committed)
     assert not bad, bad
     # the checker: the same results against a table with one fmax moved by 5 % disagree
@@ -44,7 +40,7 @@ def test_ci_subset_agrees_with_committed_table(pex):
     moved[k] = (committed[k][0], committed[k][1] * 1.05)
     assert any("fmax" in b for b in tempmap.check(res, moved))
     # forward body bias visibly moves the divide-by-2 band at 150 C (more than the tolerance):
-    # the regenerated biased band against the committed unbiased one
-    b0, b3 = committed[("tt", 150, 0.0, 2)], res[("tt", 150, 0.3, 2)]
+    # the regenerated biased band against the regenerated unbiased one
+    b0, b3 = res[("tt", 150, 0.0, 2)], res[("tt", 150, 0.3, 2)]
     assert b0 and b3
     assert abs(b3[1] / b0[1] - 1) > 0.02 or abs(b3[0] / b0[0] - 1) > 0.02, (b0, b3)

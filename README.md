@@ -120,7 +120,10 @@ make faults     # planted faults on damaged copies; which check catches each -> 
   the cells' bias stripes, so a vertical Metal2 wire would cross them), fill. KLayout merges the DEF with
   our GDS (the kit's layer map), adds a substrate tie (SUB) and supply labels; the kit's `run_drc.py`
   (full deck, no density) and `run_lvs.py` (against a CDL from OpenROAD's netlist and our hand CDLs)
-  must pass. `reports/block.png` is the routed block.
+  must pass. `reports/block.png` is the routed block. Placement density is 0.30: at 0.35 and 0.40 the
+  detailed router leaves one Metal2 violation (a Via1 low on jb_aoi21_x1's Metal1 output pin, whose
+  Metal2 min-area patch runs toward the VBN stripe). Not yet: pin ports that offer Metal1 only where a
+  Via1 with its Metal2 patch clears the bias stripes.
 - The reference divider is built the same way from jb_dff_neg x2, jb_inv_x1 and jb_aoi21_x1; its LVS
   is against the flat hand CDL `cells/jb_tspc23_ref/jb_tspc23_ref.cdl`. The generator could not place
   30 devices in one row model (the three-track channel), so the reference is a placed-and-routed macro.
@@ -137,13 +140,17 @@ make faults     # planted faults on damaged copies; which check catches each -> 
   arc re-simulation (`tests/test_liberty.py`).
 - Tools: Magic for extraction (klayout-pex needs Python 3.12 and a venv), OpenROAD's own `tapcell` only
   for endcaps (its tap pattern is a checkerboard across rows, which our isolated rows cannot use).
+- ngspice on this machine is built with OpenMP and runs two threads per process whatever
+  `OMP_NUM_THREADS` says. With more threads than cores the waiting threads spin: two 1 s prescaler runs
+  at once on two cores took 2.6 min. Every bench writes the kit's `.spiceinit` plus `set num_threads=1`
+  into its run folder (`sim/divbench.py` `spiceinit`); three such runs at once on two cores take 1.6 s.
 
 
 **Monte Carlo.** `make mc` runs 100 dies of the extracted prescaler at TT 27 C (die i uses ngspice
 seed 1000+i) with the kit's process statistics (`mos_tt_stat`) and device mismatch combined, each die at
 VBN -0.3, 0, +0.15 and +0.3 V (every run checked to have drawn the same die): `reports/mc.md`, `mc.png`,
-`mc_samples.csv`; about 1 h, at most 3 ngspice. `make mc-check` regenerates the first 5 dies, `tests/test_mc.py`
-(CI) the first 2.
+`mc_samples.csv`; at most 3 ngspice. `make mc-check` and `tests/test_mc.py` (CI) regenerate the first 5 dies;
+`tests/test_tempmap.py` (CI) the eight TT 150 C bands.
 
 **Dual-modulus chains (in progress).** In our prescaler the modulus is the clock's DC offset, so a
 divide-by-4/5 or 8/9 must lower CKP's offset for one prescaler cycle per output cycle, at the right

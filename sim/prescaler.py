@@ -253,12 +253,13 @@ REFDIV_MODEL = ("tests/cases/tb_divider_seq.v", "cells/jb_tspc23_ref/jb_tspc23_r
 
 def model_bits(modes, s0, workdir, model=PRESCALER_MODEL):
     """Q of the Verilog model, one bit per input period (cycles 1..), from start state s0.
-    model: (testbench, model source, number of start states, define choosing the divider)."""
+    model: (testbench, model source(s), number of start states, define choosing the divider)."""
     os.makedirs(workdir, exist_ok=True)
     mf = os.path.join(workdir, "modes.txt")
     open(mf, "w").write("\n".join(str(m) for m in modes) + "\n")
     vvp = os.path.join(workdir, "tb.vvp")
-    srcs = [os.path.join(REPO, model[0]), os.path.join(REPO, model[1])]
+    # model[1]: the model's source, or several separated by spaces (a model built on another's)
+    srcs = [os.path.join(REPO, model[0])] + [os.path.join(REPO, m) for m in model[1].split()]
     define = [f"-D{model[3]}"] if len(model) > 3 and model[3] else []
     p = subprocess.run(["iverilog", "-o", vvp] + define + srcs, capture_output=True, text=True)
     if p.returncode:

@@ -88,16 +88,24 @@ def test_macro_extracted_follows_mc_and_its_model(lib, cell, corner):
     assert not bad, (bad, got, mdl)
 
 
+# a wrong model per macro: (its source, text, replacement)
+WRONG_MODEL = {
+    "jb_div45": ("cells/jb_div45/jb_div45.v", "(m ? 3'd4 : 3'd3)", "(m ? 3'd5 : 3'd3)"),   # divides by 4/6
+    "jb_div89": ("cells/jb_div89/jb_div89.v", ".MC(MC && q)", ".MC(MC)"),                 # MC not gated: 8/10
+}
+
+
 @pytest.mark.parametrize("cell", MACROS)
 def test_macro_model_comparison_catches_a_wrong_model(lib, cell, tmp_path):
-    """A model that adds two input periods with MC = 1 (divide by N+2) is caught by the same comparison."""
-    tb, src_path, states, define = chain.MACROS[cell]["model"]
-    src = open(os.path.join(REPO, src_path)).read()
-    bad_src = src.replace("(m ? 3'd4 : 3'd3)", "(m ? 3'd5 : 3'd3)")
-    assert bad_src != src
-    path = tmp_path / f"{cell}_bad.v"
-    path.write_text(bad_src)
+    """A model with a wrong modulus is caught by the same comparison."""
+    tb, srcs, states, define = chain.MACROS[cell]["model"]
+    path, old, new = WRONG_MODEL[cell]
+    src = open(os.path.join(REPO, path)).read()
+    assert path in srcs.split() and src.count(old) == 1
+    bad = tmp_path / os.path.basename(path)
+    bad.write_text(src.replace(old, new))
+    model = (tb, " ".join(str(bad) if s == path else s for s in srcs.split()), states, define)
     corner = chain.MACROS[cell]["points"][0][0]
     sim, modes = macro_sim(lib, cell, corner)
-    bad, _, _, _ = chain.compare_sim(sim, modes, cell, str(tmp_path / "w"), model=(tb, str(path), states, define))
-    assert bad, f"a divide-by-N/N+2 model of {cell} passed"
+    mism, _, _, _ = chain.compare_sim(sim, modes, cell, str(tmp_path / "w"), model=model)
+    assert mism, f"a wrong model of {cell} passed"

@@ -5,7 +5,7 @@
 //   (none)           jb_prescaler23, mode = MODE (the clock offset), s0 = its state s
 //   DUT_TSPC23_REF   jb_tspc23_ref,  mode = MODE pin, s0: Q = bit 0, QB = bit 1
 //   DUT_DIV45        jb_div45,       mode = MC pin, s0 = its state s
-//   DUT_DIV89        jb_div89,       mode = MC pin, s0 = s + 5 q (its core state and output)
+//   DUT_DIV89        jb_div89,       mode = MC pin, s0 = s + 5 q (its jb_div45 core's state, its output)
 `timescale 1ns/1ps
 module tb_divider_seq;
     reg ck = 0, mode = 0;
@@ -30,7 +30,7 @@ module tb_divider_seq;
 `ifdef DUT_TSPC23_REF
         #0 dut.Q = s0[0]; dut.qb = s0[1];
 `elsif DUT_DIV89
-        dut.s = s0 % 5; dut.q = s0 / 5;
+        dut.core.s = s0 % 5; dut.q = s0 / 5;
 `else
         dut.s = s0;
 `endif

@@ -62,7 +62,7 @@ SUMMARY = {"cells": {}, "faults": [], "notes": []}
 COLUMNS = ["DRC", "LVS", "model TT", "model SS"]
 ORDER = ["jb_inv_x1", "jb_inv_x2", "jb_inv_x4", "jb_buf_x2", "jb_buf_x8", "jb_tiehi", "jb_tielo",
          "jb_aoi21_x1", "jb_etspc_n", "jb_etspc_p", "jb_tspc_lh", "jb_tspc_ll", "jb_dff_neg",
-         "jb_mobius_div2", "jb_imp_latch", "jb_prescaler23", "jb_tspc23_ref", "jb_clkmode",
+         "jb_mobius_div2", "jb_imp_latch", "jb_prescaler23", "jb_tspc23_ref", "jb_div45", "jb_div89", "jb_clkmode",
          "jb_tap", "jb_endcap", "jb_fill_x1", "jb_fill_x2", "jb_fill_x4", "(array)"]
 NO_DEVICE = ("jb_tap", "jb_endcap", "jb_fill_x1", "jb_fill_x2", "jb_fill_x4")
 
@@ -73,6 +73,12 @@ OUTCOMES = [
     ("test_block.py::test_reference_divider_extracted_divides_and_matches_model[tt-27]", "jb_tspc23_ref", ["model TT"]),
     ("test_block.py::test_reference_divider_extracted_divides_and_matches_model[ss-125]", "jb_tspc23_ref", ["model SS"]),
     ("test_block.py::test_reference_divider_drc_clean_and_lvs_against_hand_cdl", "jb_tspc23_ref", ["DRC", "LVS"]),
+    ("test_chain.py::test_macro_drc_clean_and_lvs_against_hand_cdl[jb_div45]", "jb_div45", ["DRC", "LVS"]),
+    ("test_chain.py::test_macro_extracted_follows_mc_and_its_model[jb_div45-tt]", "jb_div45", ["model TT"]),
+    ("test_chain.py::test_macro_extracted_follows_mc_and_its_model[jb_div45-ss]", "jb_div45", ["model SS"]),
+    ("test_chain.py::test_macro_drc_clean_and_lvs_against_hand_cdl[jb_div89]", "jb_div89", ["DRC", "LVS"]),
+    ("test_chain.py::test_macro_extracted_follows_mc_and_its_model[jb_div89-tt]", "jb_div89", ["model TT"]),
+    ("test_chain.py::test_macro_extracted_follows_mc_and_its_model[jb_div89-ss]", "jb_div89", ["model SS"]),
     ("test_clkmode_dc.py::test_dc_levels_at_every_corner_and_temperature", "jb_clkmode", ["model TT", "model SS"]),
     ("test_clkmode.py::test_clkmode_drc_clean", "jb_clkmode", ["DRC"]),
     ("test_clkmode.py::test_clkmode_lvs_pass_with_intended_devices", "jb_clkmode", ["LVS"]),
@@ -86,6 +92,12 @@ FAULT_OUTCOMES = [
      "jb_prescaler23", "model"),
     ("test_prescaler.py::test_imp_inputs_swapped_break_division_by_3", "IMP inputs swapped (schematic)",
      "jb_prescaler23", "ratio sim"),
+    ("test_views.py::test_lef_cover_catches_a_missing_strap", "LEF without a drawn VSS strap", "jb_inv_x1",
+     "LEF cover"),
+    ("test_chain.py::test_macro_model_comparison_catches_a_wrong_model[jb_div45]", "chain model dividing by 4/6",
+     "jb_div45", "model"),
+    ("test_chain.py::test_macro_model_comparison_catches_a_wrong_model[jb_div89]", "chain model with MC not gated",
+     "jb_div89", "model"),
     ("test_clkmode_dc.py::test_rppd_contact_removed_fails_dc_test", "rppd contact removed", "jb_clkmode", "DC test"),
     ("test_clkmode_dc.py::test_mode_switch_swapped_fails_dc_test", "MODE switch gate/drain swapped", "jb_clkmode",
      "DC test"),

@@ -39,7 +39,6 @@ sys.path.insert(0, HERE)
 import prescaler  # noqa: E402
 import divbench  # noqa: E402
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 PEX = os.path.join(REPO, "build/chain/pex")
 CELLS = ["jb_prescaler23", "jb_mobius_div2", "jb_aoi21_x1", "jb_inv_x1", "jb_inv_x4"]
 CORNERS = {"tt": ("mos_tt", 27), "ss": ("mos_ss", 125)}

@@ -22,7 +22,6 @@ sys.path.insert(0, HERE)
 import prescaler as ps  # noqa: E402
 import divbench  # noqa: E402
 
-KIT = ps.KIT
 VDD = 1.2
 TARGET = {0: 0.60, 1: 0.40}
 # The stated tolerance of the DC test: each mode's CKP level within 15 mV of its target at

@@ -40,7 +40,6 @@ import csv
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tempfile

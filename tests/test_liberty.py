@@ -25,7 +25,6 @@ sys.path.insert(0, os.path.join(REPO, "sim"))
 import charlib  # noqa: E402  (only for the extraction step and the cell list)
 import divbench  # noqa: E402
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 LIBS = {"tt": os.path.join(REPO, "lib", "jetbias_tt_1p20V_27C.lib"),
         "ss": os.path.join(REPO, "lib", "jetbias_ss_1p08V_125C.lib"),
         "ff": os.path.join(REPO, "lib", "jetbias_ff_1p32V_m40C.lib")}

@@ -1,5 +1,6 @@
 # jetbias: one target per job. `make` builds every cell and its views and signs them off;
-# `make test` runs every test. Both install what they need (cargo fetch, a venv with pytest).
+# `make test` runs every test. Both install what they need (crates through cargo into build/,
+# a venv with the pinned requirements.txt); `make check-tools` names any machine tool missing.
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -11,17 +12,38 @@ JETBIAS := target/release/jetbias
 VENV := build/venv
 PEX_PS := build/pex/chk_jb_prescaler23.pex.spice
 
-.PHONY: div45 div89 chain mc mc-check sta lib-char refdiv block faults sim modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor
+# Rust: crates live in build/ (nothing read from or written to HOME). The cargo on PATH when it
+# runs (a rustup proxy runs only with a toolchain in its home), else Debian's cargo and rustc
+# (.ci/run installs them). The workspace builds with Rust 1.85 (Cargo.toml rust-version).
+export CARGO_HOME := $(CURDIR)/build/cargo
+ifeq ($(shell cargo --version >/dev/null 2>&1 && rustc --version >/dev/null 2>&1 && echo ok),ok)
+CARGO := cargo
+else
+CARGO := /usr/bin/cargo
+export RUSTC := /usr/bin/rustc
+export RUSTDOC := /usr/bin/rustdoc
+endif
+SAT_RUNNER := $(firstword $(wildcard $(ORTOOLS)/bin/sat_runner /opt/or-tools/bin/sat_runner) $(shell command -v sat_runner))
+
+.PHONY: div45 div89 chain mc mc-check sta lib-char refdiv block faults sim modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor release
 
 all: signoff report
 
+# Every machine tool a target calls, with a one-line error naming each one missing.
+TOOLS := ngspice magic netgen sta openroad yosys klayout iverilog vvp z3 python3
 check-tools:
-	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no ihp-sg13g2 under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
-	@for t in cargo klayout openroad z3 iverilog; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
-	@test -x $(PYTHON_EXE) || { echo "missing PYTHON_EXE=$(PYTHON_EXE) (the kit's run_drc.py/run_lvs.py need klayout in it)"; exit 1; }
+	@miss=""; \
+	for t in $(TOOLS); do command -v $$t >/dev/null 2>&1 || miss="$$miss $$t"; done; \
+	command -v ngspice >/dev/null 2>&1 && { ngspice --version 2>&1 | grep -q "ngspice-45" || miss="$$miss ngspice-45(found:$$(ngspice --version 2>&1 | grep -o 'ngspice-[0-9]*' | head -1))"; }; \
+	$(CARGO) --version >/dev/null 2>&1 || miss="$$miss cargo(working)"; \
+	test -n "$(SAT_RUNNER)" || miss="$$miss sat_runner(OR-Tools:\$$ORTOOLS/bin)"; \
+	$(PYTHON_EXE) -c "import klayout.db" >/dev/null 2>&1 || miss="$$miss PYTHON_EXE=$(PYTHON_EXE)(with-klayout)"; \
+	python3 -c "import venv, ensurepip" >/dev/null 2>&1 || miss="$$miss python3-venv"; \
+	test -d $(PDK_ROOT)/ihp-sg13g2 || miss="$$miss kit:ihp-sg13g2-under-PDK_ROOT=$(PDK_ROOT)"; \
+	test -z "$$miss" || { echo "check-tools: missing:$$miss"; exit 1; }
 
 $(JETBIAS): Cargo.toml $(shell find crates tech -type f 2>/dev/null)
-	cargo build --release --locked
+	$(CARGO) build --release --locked
 
 # Every library cell: GDS (build/lib, never committed) and the committed LEF (lib/).
 cells lib: check-tools $(JETBIAS)
@@ -33,39 +55,43 @@ signoff drc lvs: lib
 	$(PYTHON_EXE) klayout/signoff.py all build/lib build/signoff --jobs $(JOBS) --param-sets tests/cases/param_sets.txt | tee build/signoff.txt
 
 bench: $(JETBIAS)
-	$(JETBIAS) bench
+	@mkdir -p build
+	$(JETBIAS) bench | tee build/bench.txt
 
 pictures: lib
 	klayout -zz -r klayout/row_picture.py -rd lib=build/lib -rd png=tech/row.png
 	klayout -zz -r klayout/cell_pictures.py -rd lib=build/lib
 
-venv: $(VENV)/bin/pytest
-$(VENV)/bin/pytest:
+venv: $(VENV)/.installed
+$(VENV)/.installed: requirements.txt
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q pytest
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 test: check-tools $(JETBIAS) venv
 	@mkdir -p build
-	cargo test --release --locked > build/cargo-test.log 2>&1 || { cat build/cargo-test.log; exit 1; }
+	$(CARGO) test --release --locked > build/cargo-test.log 2>&1 || { cat build/cargo-test.log; exit 1; }
 	@grep -E "^test result" build/cargo-test.log
 	$(VENV)/bin/pytest -q --durations=12 tests
 
 clean:
 	rm -rf build target
 
-# Short committed report: the sign-off table and the generator's solve times.
+# A release: refused while UNMET.md holds a row or the tree is not clean; then the views of
+# every cell (LEF, Liberty, hand CDL, Verilog model) and their GDS in build/release/.
+release:
+	@python3 tests/unmet.py rows >/dev/null || { python3 tests/unmet.py rows | tail -1; echo "release: refused while UNMET.md holds a row"; exit 1; }
+	@test -z "$$(git status --porcelain)" || { echo "release: refused: the git tree is not clean"; exit 1; }
+	$(MAKE) all
+	@test -z "$$(git status --porcelain)" || { echo "release: refused: make changed committed files"; exit 1; }
+	mkdir -p build/release
+	tar czf build/release/jetbias-$$(git describe --always).tar.gz lib cells/*/*.cdl cells/*/*.v -C build lib
+
+# Short committed report: the sign-off table and the area beside the kit's cells. Nothing that
+# varies from run to run goes into a committed file: the solve times are `make bench`
+# (build/bench.txt), the sign-off wall time stays in build/signoff.txt.
 report: signoff
-	@mkdir -p reports
-	@{ echo "# Sign-off of every cell"; echo; \
-	   echo "Kit DRC: run_drc.py --no_density, full deck (extra rules on). Kit LVS: run_lvs.py --run_mode=deep, strict ports."; \
-	   echo "Each cell in its wrapper row (endcap, tap, cell, tap, endcap; device-free cells beside an inverter);"; \
-	   echo "the array places every cell beside every other in R0/MX rows, half mirrored (MY)."; echo; \
-	   grep -E "^\|" build/signoff.txt; echo; grep -E "^sign-off" build/signoff.txt; echo; \
-	   echo "## Area beside the kit's cells"; echo; \
-	   echo "Our row is 4.62 um (11 tracks) against the kit's 3.78 um: the isolated p-well (nBuLay 1.24 um around the NMOS, the ring strip) costs 22 % height before any width."; echo; \
-	   python3 klayout/area_compare.py lib/jetbias.lef; echo; \
-	   echo "## Generator solve times (make bench)"; echo; echo '```'; $(JETBIAS) bench | tee build/bench.txt; echo '```'; } > reports/signoff.md
-	@python3 klayout/cell_reports.py lib/jetbias.lef build/signoff.txt build/bench.txt
+	@python3 klayout/cell_reports.py lib/jetbias.lef build/signoff.txt
 	@cat reports/signoff.md
 
 # Divide-by-2 from our extracted Moebius cell beside the kit's DFF (reports/div2.md).

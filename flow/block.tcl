@@ -85,7 +85,7 @@ pdngen
 set_thread_count [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 2}]
 set_routing_layers -signal Metal3-Metal5
 global_route
-detailed_route -droute_end_iter 20 -output_drc $::env(OUT)/drc.rpt
+detailed_route -droute_end_iter 20 -or_seed 1 -output_drc $::env(OUT)/drc.rpt
 filler_placement {jb_fill_x4 jb_fill_x2 jb_fill_x1}
 global_connect
 check_placement

@@ -1,27 +1,50 @@
-"""Write cells/<cell>/report.md for every cell: what it is (from its hand CDL's
-header), pins, size (from the LEF), the sign-off rows (build/signoff.txt),
-solve times (build/bench.txt) and its picture.
-python3 klayout/cell_reports.py lib/jetbias.lef build/signoff.txt build/bench.txt"""
+"""Write reports/signoff.md (the sign-off table, area beside the kit's cells) and
+cells/<cell>/report.md for every cell: what it is (from its hand CDL's header), pins, size (from
+the LEF), the sign-off rows (the output of `klayout/signoff.py all`) and its picture.
+Nothing that varies from run to run (times) is written: the reports regenerate byte-identically
+(tests/test_signoff.py checks it).
+python3 klayout/cell_reports.py lib/jetbias.lef build/signoff.txt [--root DIR]   (DIR: the repository)"""
+import argparse
 import os
 import re
+import subprocess
 import sys
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-lef, signoff, bench = sys.argv[1:4]
+ap = argparse.ArgumentParser()
+ap.add_argument("lef")
+ap.add_argument("signoff")
+ap.add_argument("--root", default=REPO, help="write reports/ and cells/ under this folder")
+args = ap.parse_args()
+lef, signoff, root = args.lef, args.signoff, args.root
+text = open(signoff).read()
+area = subprocess.run([sys.executable, os.path.join(REPO, "klayout", "area_compare.py"), lef],
+                      capture_output=True, text=True, check=True).stdout
+os.makedirs(os.path.join(root, "reports"), exist_ok=True)
+open(os.path.join(root, "reports", "signoff.md"), "w").write("\n".join([
+    "# Sign-off of every cell", "",
+    "Kit DRC: run_drc.py --no_density, full deck (extra rules on). Kit LVS: run_lvs.py --run_mode=deep, strict ports.",
+    "Each cell in its wrapper row (endcap, tap, cell, tap, endcap; device-free cells beside an inverter);",
+    "the array places every cell beside every other in R0/MX rows, half mirrored (MY).", ""]
+    + [line for line in text.splitlines() if line.startswith("|")] + [""]
+    + [line for line in text.splitlines() if line.startswith("sign-off:")] + ["",
+    "## Area beside the kit's cells", "",
+    "Our row is 4.62 um (11 tracks) against the kit's 3.78 um: the isolated p-well (nBuLay 1.24 um around "
+    "the NMOS, the ring strip) costs 22 % height before any width.", "",
+    area.rstrip("\n"), "",
+    "Generator solve times (CP-SAT and z3 side by side, both giving the same width): `make bench` "
+    "(build/bench.txt)."]) + "\n")
 sizes = {m: (w, h) for m, w, h in re.findall(r"MACRO (\S+).*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", open(lef).read(), re.S)}
 rows = {}
-for line in open(signoff):
+for line in text.splitlines():
     w = [x.strip() for x in line.strip().strip("|").split("|")]
     if len(w) >= 4 and w[0].startswith("jb_"):
         rows[w[0]] = w
-times = {}
-for line in open(bench):
-    w = line.split()
-    if w and w[0].startswith("jb_") and len(w) >= 3:
-        times[w[0]] = (w[1], w[2])
 for cell in sorted(sizes):
     d = os.path.join(REPO, "cells", cell)
     cdl = open(os.path.join(d, cell + ".cdl")).read()
+    out_dir = os.path.join(root, "cells", cell)
+    os.makedirs(out_dir, exist_ok=True)
     head = [l[2:] for l in cdl.splitlines() if l.startswith("* ")]
     sub = [l for l in cdl.splitlines() if l.upper().startswith(".SUBCKT")][0].split()
     pins = [p for p in sub[2:] if "=" not in p]
@@ -32,8 +55,6 @@ for cell in sorted(sizes):
            f"- size: {w} x {h} um ({float(w) * float(h):.2f} um2)"]
     if params:
         out.append(f"- parameters (defaults): {' '.join(params)}")
-    if cell in times:
-        out.append(f"- solve time: {times[cell][0]} ms (CP-SAT), {times[cell][1]} ms (z3)")
     out += ["", "| variant | DRC errors | LVS | NMOS body |", "|---|---|---|---|"]
     for k in sorted(rows):
         if k == cell or k.startswith(cell + "__p"):
@@ -48,5 +69,5 @@ for cell in sorted(sizes):
     if cell in MEASURED:
         out += ["", "Measured (extracted, ngspice): " + ", ".join(f"[{m}](../../reports/{m})" for m in MEASURED[cell]) + "."]
     out += ["", "Regenerate with `make report`. Views: `" + cell + ".cdl` (hand-written), `" + cell + ".v` (model); GDS in build/, LEF in lib/."]
-    open(os.path.join(d, "report.md"), "w").write("\n".join(out) + "\n")
+    open(os.path.join(out_dir, "report.md"), "w").write("\n".join(out) + "\n")
 print(f"{len(sizes)} cell reports")

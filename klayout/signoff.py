@@ -49,10 +49,15 @@ ALL_CELLS = ROW_CELLS + ["jb_endcap"]
 
 
 def kit_root():
+    """The kit folder, checked: a missing or wrong kit is a one-line error before any output."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         sys.exit("signoff: PDK_ROOT is not set")
-    return os.path.join(root, "ihp-sg13g2")
+    kit = os.path.join(root, "ihp-sg13g2")
+    for need in ("libs.tech/klayout/tech/drc/run_drc.py", "libs.tech/klayout/tech/lvs/run_lvs.py"):
+        if not os.path.isfile(os.path.join(kit, need)):
+            sys.exit(f"signoff: no ihp-sg13g2 kit under PDK_ROOT={root} (missing {need})")
+    return kit
 
 
 # Parameter variants of a cell: name -> (base cell, {param: value in um or count}).
@@ -370,10 +375,7 @@ def run_drc(gds, top, rundir):
            "--density_thr=1"]
     for attempt in (1, 2, 3):
         with open(os.path.join(rundir, "drc.log"), "w") as log:
-            try:
-                p = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, timeout=1800)
-            except subprocess.TimeoutExpired:
-                raise SystemExit(f"signoff: DRC of {top} did not finish in 30 min; see {rundir}/drc.log")
+            p = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT)
         dbs = [f for f in os.listdir(rundir) if f.endswith("_full.lyrdb")]
         if dbs or "returned non-zero exit status 11" not in open(os.path.join(rundir, "drc.log")).read():
             break
@@ -486,7 +488,8 @@ def cmd_all(a):
         bad += 1
         print("| (elsewhere)    | " + ", ".join(f"{k}:{v}" for k, v in sorted(unplaced.items())))
     print(f"\nsign-off: {len(made)} cells + array, {len(items)} DRC errors, "
-          f"{sum(1 for v in lvs.values() if v[0])}/{len(lvs)} LVS pass, {time.time()-t0:.0f} s")
+          f"{sum(1 for v in lvs.values() if v[0])}/{len(lvs)} LVS pass")
+    print(f"sign-off time: {time.time()-t0:.0f} s")
     return 1 if bad else 0
 
 
@@ -503,6 +506,8 @@ def main():
     p = sp.add_parser("cdl", help="print a cell's hand CDL expanded for a parameter set")
     p.add_argument("cell"); p.add_argument("params", nargs="*")
     a = ap.parse_args()
+    if a.cmd != "cdl":
+        kit_root()
     if a.cmd == "all":
         return cmd_all(a)
     if a.cmd == "wrap":

@@ -21,6 +21,8 @@ build/xor_selftest/ (never committed), runs the check on it and requires it to b
 import argparse
 import glob
 import os
+import shutil
+import tempfile
 import sys
 
 import klayout.db as db
@@ -151,14 +153,13 @@ def make_fake(kit_gds, src_cell, fake_name, out_gds):
 
 
 def self_test(kit_gds):
-    d = os.path.join(REPO, "build", "xor_selftest")
-    os.makedirs(d, exist_ok=True)
-    for f in glob.glob(os.path.join(d, "*.gds")):
-        os.remove(f)
+    os.makedirs(os.path.join(REPO, "build"), exist_ok=True)
+    d = tempfile.mkdtemp(prefix="xor_selftest-", dir=os.path.join(REPO, "build"))
     make_fake(kit_gds, "sg13g2_inv_1", "jb_fake", os.path.join(d, "jb_fake.gds"))
     rc, equal = check(d, kit_gds)
     ok = rc == 1 and ("jb_fake", "sg13g2_inv_1") in equal
     print(f"self-test: {'PASS' if ok else 'FAIL'} (copy of sg13g2_inv_1 as jb_fake {'caught' if ok else 'NOT caught'})")
+    shutil.rmtree(d, ignore_errors=True)
     return 0 if ok else 1
 
 

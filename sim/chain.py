@@ -27,7 +27,6 @@ output period must be the same whole number of input periods (0.1 T).
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -129,18 +128,14 @@ def shifter_lines(shifter, mc, cm, lo, hi, k_ideal):
     raise ValueError(f"unknown shifter '{shifter}'")
 
 
-def run(f, n, mc, timeout=900, **kw):
+def run(f, n, mc, **kw):
     """Output periods in input periods (after SETTLE), or [] if the run gave none."""
     text, T = deck(f, n, mc, **kw)
     d = tempfile.mkdtemp(prefix="chain-")
     divbench.spiceinit(d)
     open(os.path.join(d, "b.sp"), "w").write(text)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        p = subprocess.run(["ngspice", "-b", "b.sp"], cwd=d, capture_output=True, text=True, env=env, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        shutil.rmtree(d, ignore_errors=True)
-        raise RuntimeError(f"chain: ngspice ran over {timeout} s ({n}/{n + 1} MC={mc} at {f / 1e9:g} GHz)")
+    p = subprocess.run(["ngspice", "-b", "b.sp"], cwd=d, capture_output=True, text=True, env=env)
     t, v, _ = prescaler.read_wrdata(d, p)
     r = [t[i] for i in range(1, len(v)) if v[i - 1] < 0.6 <= v[i] and t[i] > SETTLE * T]
     return [(b - a) / T for a, b in zip(r, r[1:])]

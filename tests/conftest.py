@@ -1,9 +1,34 @@
 import os
+import shutil
 import subprocess
 import pytest
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BUILD = os.path.join(REPO, "build", "test")
+
+
+def run_folder():
+    """This pytest run's own folder, build/test/run-<pid>: two runs never share outputs.
+    Folders of runs whose process is gone are removed first."""
+    base = os.path.join(REPO, "build", "test")
+    os.makedirs(base, exist_ok=True)
+    for name in os.listdir(base):
+        pid = name[4:] if name.startswith("run-") else ""
+        if pid.isdigit() and int(pid) != os.getpid():
+            try:
+                os.kill(int(pid), 0)
+                continue
+            except ProcessLookupError:
+                pass
+            except PermissionError:
+                continue
+        shutil.rmtree(os.path.join(base, name), ignore_errors=True)
+    d = os.path.join(base, f"run-{os.getpid()}")
+    shutil.rmtree(d, ignore_errors=True)
+    os.makedirs(d)
+    return d
+
+
+BUILD = run_folder()
 JETBIAS = os.path.join(REPO, "target", "release", "jetbias")
 PY = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 SIGNOFF = os.path.join(REPO, "klayout", "signoff.py")
@@ -167,3 +192,19 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
         terminalreporter.write_sep("=", "jetbias summary (this run)")
         for line in lines:
             terminalreporter.write_line(line)
+    # nothing is skipped or expected to fail: an unmet figure is a row of UNMET.md
+    import unmet
+    for kind in unmet.NOT_RUN:
+        for rep in terminalreporter.stats.get(kind, []):
+            terminalreporter.write_line(f"NOT ALLOWED ({kind}): {rep.nodeid}: a figure not met is a row of UNMET.md")
+    rows = unmet.rows()
+    terminalreporter.write_sep("=", f"unmet figures (UNMET.md): {len(rows)} row(s); no release while any")
+    for line in unmet.table_lines():
+        terminalreporter.write_line(line)
+
+
+def pytest_sessionfinish(session, exitstatus):
+    import unmet
+    rep = session.config.pluginmanager.get_plugin("terminalreporter")
+    if rep is not None and any(rep.stats.get(k) for k in unmet.NOT_RUN) and session.exitstatus == 0:
+        session.exitstatus = 1

@@ -65,7 +65,7 @@ class Cell:
         self.start = start or {}      # the walk's first vector
         self.edges = edges            # clock-only divider: number of clock edges
         self.init = init              # divider: model phase is free (no reset)
-        self.bad = bad                # vector -> True: a known defective state (xfail test)
+        self.bad = bad                # vector -> True: a known defective state (a row of UNMET.md)
         self.skip = skip              # first samples never compared (a divider's free phase)
 
     def vectors(self):
@@ -170,7 +170,7 @@ def compare(cell, volts, vdd, mdl, warm=3):
     (index, vector, out, model bit, cell level, volts), split into ordinary and known-bad
     (cell.bad) states, and the number of compared bits."""
     vecs = cell.vectors()
-    res = dict(n=0, bad=[], known=[], known_n=0, undefined=[])
+    res = dict(n=0, bad=[], known=[], known_n=0, known_levels=[], undefined=[])
     for o in cell.outs:
         for i, vec in enumerate(vecs):
             if i < cell.skip:
@@ -184,6 +184,7 @@ def compare(cell, volts, vdd, mdl, warm=3):
             row = (i, vec, o, m, lv, round(volts[o][i], 3))
             if cell.bad and cell.bad(vec):
                 res["known_n"] += 1
+                res["known_levels"].append(volts[o][i])
                 if lv != m:
                     res["known"].append(row)
                 continue

@@ -6,6 +6,7 @@ import sys
 
 import pytest
 
+import unmet
 from conftest import BUILD, PY, REPO, run
 
 BLOCK = os.path.join(REPO, "flow", "block.py")
@@ -33,6 +34,17 @@ def test_block_of_every_cell_routes_and_passes_kit_drc_and_lvs(block):
     print(text)
     assert "route 0 violations, DRC 0, LVS PASS" in text, text
     assert p.returncode == 0
+
+
+@pytest.mark.parametrize("density", ["0.35", "0.40"])
+def test_block_routes_at_density(lib, density):
+    """Unmet rows block_route_d035/d040: the same block placed denser leaves detailed-route
+    violations (a Via1's Metal2 patch at jb_aoi21_x1's output runs toward the VBN stripe)."""
+    p, text = build_block(lib, os.path.join(REPO, "flow", "block.v"), "jb_block",
+                          os.path.join(BUILD, f"block_d{density}"), "--density", density, "--no-checks")
+    m = re.search(r"OpenROAD: routed, (\d+) violations", text)
+    assert m, text
+    unmet.check(f"block_route_d{density.replace('.', '')[:3]}", int(m.group(1)))
 
 
 def test_block_uses_every_row_cell(block):
@@ -142,7 +154,12 @@ def test_opensta_times_the_block_with_every_liberty():
     assert p.returncode == 0, out
     assert not re.search(r"^(Warning|Error)", out, re.M), out
     assert re.search(r"ps_q\s+1\.00.*generated", out) and re.search(r"div_qn\s+1\.00.*generated", out), out
-    assert re.search(r"worst slack max -?[\d.]+", out) and re.search(r"worst slack min -?[\d.]+", out), out
+    setup = re.search(r"worst slack max (-?[\d.]+)", out)
+    hold = re.search(r"worst slack min (-?[\d.]+)", out)
+    assert setup and hold, out
+    # unmet rows: the block's timing is not met yet (SS setup, FF hold)
+    unmet.check("block_setup_slack_ss", float(setup.group(1)))
+    unmet.check("block_hold_slack_ff", float(hold.group(1)))
 
 
 def test_reference_divider_lef_is_current(refdiv):

@@ -6,9 +6,11 @@ jb_div89 macros (OpenROAD from our cells) are DRC clean, LVS-match their hand CD
 extracted netlists follow MC and their Verilog models edge by edge; a wrong model is caught."""
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+import unmet
 from conftest import BUILD, REPO
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
@@ -35,6 +37,50 @@ def test_without_the_offset_step_mc_adds_nothing(cells):
     lib, temp = chain.CORNERS["tt"]
     got = chain.ratio(chain.run(F, 4, 1, corner=lib, temp=temp, shifter="ideal", lo=0.60, hi=0.60))
     assert got == 4, f"no offset step: MC=1 should leave divide-by-4, got {got}"
+
+
+def grid_ratios(points):
+    """{(n, corner, ghz, mc, shifter kwargs as tuple): counted ratio} for the given points,
+    run in parallel on this process's CPUs (one ngspice thread each)."""
+    def one(pt):
+        n, corner, ghz, mc, kw = pt
+        lib, temp = chain.CORNERS[corner]
+        return pt, chain.ratio(chain.run(ghz * 1e9, n, mc, corner=lib, temp=temp, **dict(kw)))
+    with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as ex:
+        return dict(ex.map(one, points))
+
+
+# a window of five 0.25 GHz grid points (1 GHz, the rows' goal) around each chain's binding edges
+WINDOWS = {4: [5.75 + 0.25 * i for i in range(5)], 8: [5.25 + 0.25 * i for i in range(5)]}
+
+
+@pytest.mark.parametrize("n", [4, 8])
+def test_common_band_width(cells, n):
+    """Unmet rows chain45/chain89_common_band: with the ideal shifter, the width of the band where
+    the chain divides N/N+1 at both TT 27 C and SS 125 C, measured on a 1 GHz window of the study
+    grid that holds the edges which bind today (TT's lower, SS's upper). Each corner's band in the
+    window must be contiguous; the width is min(upper edges) - max(lower edges), negative for a gap."""
+    kw = (("shifter", "ideal"),)
+    pts = [(n, c, g, mc, kw) for c in ("tt", "ss") for g in WINDOWS[n] for mc in (0, 1)]
+    r = grid_ratios(pts)
+    works = {c: [g for g in WINDOWS[n] if [r[(n, c, g, 0, kw)], r[(n, c, g, 1, kw)]] == [n, n + 1]]
+             for c in ("tt", "ss")}
+    for c, w in works.items():
+        assert w, f"{n}/{n + 1} divides nowhere in {WINDOWS[n]} at {c}"
+        assert len(w) == round((w[-1] - w[0]) / 0.25) + 1, f"{c}: not contiguous: {w}"
+    width = min(works["tt"][-1], works["ss"][-1]) - max(works["tt"][0], works["ss"][0])
+    unmet.check(f"chain{n}{n + 1}_common_band", round(width, 2))
+
+
+def test_onchip_mode_path_at_ss(cells):
+    """Unmet row chain45_onchip_ss: the 4/5 chain with jb_clkmode and a 40 fF step capacitor
+    divides 4/5 at TT at 6.00-6.50 GHz; at SS 125 C it divides 4/5 at none of them."""
+    kw = (("shifter", "cell"), ("cm", 40e-15))
+    freqs = [6.0, 6.25, 6.5]
+    r = grid_ratios([(4, c, g, mc, kw) for c in ("tt", "ss") for g in freqs for mc in (0, 1)])
+    ok = {c: sum([r[(4, c, g, 0, kw)], r[(4, c, g, 1, kw)]] == [4, 5] for g in freqs) for c in ("tt", "ss")}
+    assert ok["tt"] == 3, f"the on-chip path no longer divides 4/5 at TT at {freqs} GHz: {r}"
+    unmet.check("chain45_onchip_ss", ok["ss"])
 
 
 def test_committed_study_reports_both_chains():

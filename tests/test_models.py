@@ -9,8 +9,8 @@ fill and endcap hold no device. The summary table at the end of the run shows th
 Known defect, kept visible: jb_etspc_p with CK = 0 and D = 1. Its model (and the comment of
 cells/jb_etspc_p/jb_etspc_p.v: "CK low: Y high (the clocked PMOS wins the ratio)") says Y = 1;
 neither the model nor the hand CDL calls that state invalid, so the vectors keep it. The
-extracted cell leaves Y near 0.44 V (TT) / 0.45 V (SS): a strict xfail below, which turns
-into a failure the day the cell wins its ratio (then remove the mark).
+extracted cell leaves Y near 0.44 V (TT) / 0.45 V (SS): rows etspc_p_ck0_d1_tt/ss of UNMET.md,
+measured below, which fail the day the cell wins its ratio (then remove the rows).
 """
 import concurrent.futures as cf
 import os
@@ -20,6 +20,7 @@ import time
 import pytest
 
 import modelcmp as mc
+import unmet
 from conftest import BUILD, SUMMARY, record_cell, record_fault
 
 CELLS = list(mc.CELLS)
@@ -75,17 +76,16 @@ def test_vectors_exercise_every_combination_and_change(cell):
     key = [tuple(v[p] for p in c.ins) for v in vecs]
     assert all(sum(a != b for a, b in zip(x, y)) <= 1 for x, y in zip(key, key[1:])), "one input per step"
     n = len(c.ins)
-    if c.edges:
+    if c.edges:     # clock-only dividers: enough falling clock edges
         falls = sum(1 for x, y in zip(key, key[1:]) if x == (1,) and y == (0,))
         assert falls >= 12, falls
-        return
-    if n == 0:      # tie cells: no input, the output is sampled at every step (a DC check)
+    elif n == 0:    # tie cells: no input, the output is sampled at every step (a DC check)
         assert len(key) >= 4
-        return
-    assert set(key) == {tuple((v >> k) & 1 for k in range(n)) for v in range(2 ** n)}
-    # every single-input change from every vector: captures at either data value and holds
-    steps = {(x, y) for x, y in zip(key, key[1:])}
-    assert len(steps) == n * 2 ** n, steps
+    else:
+        assert set(key) == {tuple((v >> k) & 1 for k in range(n)) for v in range(2 ** n)}
+        # every single-input change from every vector: captures at either data value and holds
+        steps = {(x, y) for x, y in zip(key, key[1:])}
+        assert len(steps) == n * 2 ** n, steps
 
 
 # ------------------------------------------------------------------ extracted cell == model
@@ -108,19 +108,16 @@ def test_extracted_matches_model(model_runs, cell, corner):
     assert not res["bad"], f"{cell} {corner}: (index, vector, out, model, cell, V) {res['bad']}\n{table}"
 
 
-@pytest.mark.xfail(strict=True, reason="jb_etspc_p CK=0 D=1: ratio fight the clocked PMOS loses, Y near "
-                   "0.44 V (TT) / 0.45 V (SS) where the model says 1 (known defect, reports/liberty.md)")
 @pytest.mark.parametrize("corner", CORNERS)
-def test_etspc_p_ck0_d1_matches_model(model_runs, corner):
+def test_etspc_p_ck0_d1_level(model_runs, corner):
+    """Unmet rows etspc_p_ck0_d1_tt/ss: Y's worst level in the state CK = 0, D = 1 (model: 1)."""
     cell = "jb_etspc_p"
     volts, vdd, mdl, res = result(model_runs, cell, corner)
     assert res["known_n"] >= 4, res
-    lv = sorted({r[5] for r in res["known"]})
-    if res["known"]:
-        record_cell(cell, f"model {corner.upper()}",
-                    SUMMARY["cells"].get(cell, {}).get(f"model {corner.upper()}", "") +
-                    f"; CK0 D1 {min(lv):.2f} V xfail")
-    assert not res["known"], f"CK=0 D=1: Y at {lv} V, model 1 ({len(res['known'])}/{res['known_n']} samples)"
+    lv = min(res["known_levels"])
+    record_cell(cell, f"model {corner.upper()}",
+                SUMMARY["cells"].get(cell, {}).get(f"model {corner.upper()}", "") + f"; CK0 D1 {lv:.2f} V (unmet)")
+    unmet.check(f"etspc_p_ck0_d1_{corner}", round(lv, 3))
 
 
 # ------------------------------------------------------------------ the comparison can fail

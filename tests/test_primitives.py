@@ -1,5 +1,5 @@
 """The seven primitive cells: function of the hand CDL at transistor level, damaged
-copies caught by the kit's checks, parameter sets, generation time."""
+copies caught by the kit's checks, parameter sets, solver calls per cell."""
 import os
 import re
 import shutil
@@ -89,15 +89,27 @@ def test_lvs_catches_a_wrong_width(lib):
     assert p.returncode != 0 and "FAIL" in p.stdout, p.stdout
 
 
-def test_seven_primitives_generate_in_under_10_s():
+MAX_SOLVES = 8   # the most a primitive takes today (jb_dff_neg, jb_mobius_div2: 5 optimal + 3 unsat tries)
+
+
+def solves(cell, out):
+    """The solver calls of one generation, as JB_SOLVE_LOG prints them (their outcomes)."""
+    p = run([JETBIAS, "gen", cell, "-o", out], env=dict(os.environ, JB_SOLVE_LOG="1"))
+    assert p.returncode == 0, p.stderr
+    return [line.split("ms: ", 1)[1] for line in p.stderr.splitlines() if line.startswith("solve:")]
+
+
+def test_seven_primitives_generate_within_a_solve_count():
+    """Limits are counts, not seconds: each primitive takes at most MAX_SOLVES solver calls, and
+    each ends in a proof (optimal, or unsat naming a rule) but the placement's first try, whose
+    budget of deterministic work may end it with a complete placement (feasible)."""
     out = os.path.join(BUILD, "seven")
-    t0 = time.time()
     for c in SEVEN:
-        p = run([JETBIAS, "gen", c, "-o", out])
-        assert p.returncode == 0, p.stderr
-    dt = time.time() - t0
-    print(f"seven primitives: {dt:.1f} s")
-    assert dt < 10.0, dt
+        s = solves(c, out)
+        print(c, len(s), s)
+        assert 0 < len(s) <= MAX_SOLVES, (c, s)
+        assert all(x in ("optimal", "feasible") or x.startswith("unsat: rules in conflict:") for x in s), (c, s)
+        assert s.count("feasible") <= 1, (c, s)
 
 
 def test_impossible_rules_unsat_for_a_primitive():

@@ -8,6 +8,7 @@ from conftest import REPO, run
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 import tempmap  # noqa: E402
+import unmet  # noqa: E402
 
 TABLE = os.path.join(REPO, "reports", "tempmap.md")
 SCRIPT = os.path.join(REPO, "sim", "tempmap.py")
@@ -44,3 +45,17 @@ def test_ci_subset_agrees_with_committed_table(pex):
     b0, b3 = res[("tt", 150, 0.0, 2)], res[("tt", 150, 0.3, 2)]
     assert b0 and b3
     assert abs(b3[1] / b0[1] - 1) > 0.02 or abs(b3[0] / b0[0] - 1) > 0.02, (b0, b3)
+
+
+def test_unmet_prescaler_figures(pex):
+    """Unmet rows tempmap_125c_unbiased and prescaler_fmax_tt: at 125 C without bias the
+    both-modes bands of TT and SS do not meet; the divide-by-2 fmax at TT 27 C is short of 14 GHz."""
+    net, sub = pex
+    keys = [(c, 125, 0.0, r) for c in ("tt", "ss") for r in (2, 3)] + [("tt", 27, 0.0, 2)]
+    res = tempmap.bands(net, sub, keys, tempmap.Pool(min(4, len(os.sched_getaffinity(0)))))
+    b125 = [res[k] for k in keys[:4]]
+    assert all(b125), res
+    width = min(b[1] for b in b125) - max(b[0] for b in b125)
+    unmet.check("tempmap_125c_unbiased", round(width, 2))
+    assert res[("tt", 27, 0.0, 2)], res
+    unmet.check("prescaler_fmax_tt", round(res[("tt", 27, 0.0, 2)][1], 2))

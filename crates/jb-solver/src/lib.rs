@@ -68,10 +68,15 @@ pub struct Model {
     objective: Vec<(i64, Var)>,
     /// Named guards: each is a boolean variable assumed true.
     guards: Vec<(String, Var)>,
-    /// Work limit for the optimisation, in CP-SAT's deterministic time (reproducible with one
-    /// worker): past it the best solution found is returned (`optimal` false). None: prove.
+    /// Work budget for the optimisation, in CP-SAT's deterministic time (reproducible with one
+    /// worker): past it the best complete solution found (checked against every constraint)
+    /// is returned with `optimal` false. None: solve to proof; reaching GUARD_WORK is an error.
     work_limit: Option<f64>,
 }
+
+/// CP-SAT deterministic work (its own unit, about a second of one core) that a solve to
+/// proof may use; reaching it is an error, never a partial answer.
+pub const GUARD_WORK: f64 = 600.0;
 
 /// Which engine runs the model.
 #[derive(Copy, Clone, Debug, PartialEq, Eq)]
@@ -140,7 +145,8 @@ impl Model {
     pub fn new() -> Model {
         Model::default()
     }
-    /// Stop optimising after this much deterministic work (CP-SAT; z3 ignores it).
+    /// Stop optimising after this much deterministic work (CP-SAT; z3 ignores it): the
+    /// best complete solution then found is the answer.
     pub fn work_limit(&mut self, t: f64) {
         self.work_limit = Some(t);
     }
@@ -313,9 +319,15 @@ impl Model {
         let output = dir.0.join("response.txt");
         // Assumptions are only needed to name a conflict; CP-SAT solves a
         // model with assumptions without presolve, so solve plainly first.
-        let params = match self.work_limit {
-            Some(t) => format!("--params=num_workers:1,random_seed:1,max_time_in_seconds:120,max_deterministic_time:{t}"),
-            None => "--params=num_workers:1,random_seed:1,max_time_in_seconds:120".to_string(),
+        // Limits are work, never seconds: the same answer on every machine.
+        let params = format!(
+            "--params=num_workers:1,random_seed:1,max_deterministic_time:{}",
+            self.work_limit.unwrap_or(GUARD_WORK)
+        );
+        let guard_hit = || {
+            SolveError::Tool(format!(
+                "CP-SAT reached its work guard ({GUARD_WORK} units of deterministic time) before an answer"
+            ))
         };
         let run = |text: &str| -> Result<String, SolveError> {
             std::fs::write(&input, text).map_err(|e| SolveError::Tool(e.to_string()))?;
@@ -339,6 +351,10 @@ impl Model {
         };
         let resp = run(&self.to_cpsat_text(false))?;
         let status = field(&resp, "status").unwrap_or_default();
+        if status == "FEASIBLE" && self.work_limit.is_none() {
+            // a solve to proof stopped by the guard: not an answer
+            return Err(guard_hit());
+        }
         match status.as_str() {
             "OPTIMAL" | "FEASIBLE" => {
                 let values = list_field(&resp, "solution");
@@ -389,10 +405,10 @@ impl Model {
                         t.push_str(&format!("constraints {{ bool_or {{ literals: [{g}] }} }}\n"));
                     }
                     let r = run(&t)?;
-                    if field(&r, "status").as_deref() == Some("INFEASIBLE") {
-                        core = trial;
-                    } else {
-                        i += 1;
+                    match field(&r, "status").as_deref() {
+                        Some("INFEASIBLE") => core = trial,
+                        Some("OPTIMAL") | Some("FEASIBLE") => i += 1,
+                        _ => return Err(guard_hit()),
                     }
                 }
                 let names = self.guard_names(|v| core.contains(&(v.0 as i64)));

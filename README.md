@@ -12,12 +12,34 @@ make          # build every cell (GDS in build/, LEF in lib/), kit DRC + LVS on 
 make test     # every test: cargo tests, then pytest (sign-off, damaged copies, OpenROAD read_lef, KLayout PCells, Verilog)
 ```
 
-Both install what they need (cargo fetches the crates; `make test` makes `build/venv` with pytest).
-They expect the tools of this machine where they lie: the kit in `$PDK_ROOT/ihp-sg13g2`
-(default `/opt/pdk`), `$PYTHON_EXE` with the `klayout` module for the kit's `run_drc.py` and
-`run_lvs.py` (default `/opt/eda/bin/python3`), KLayout, OpenROAD, OR-Tools `sat_runner`
-(`$ORTOOLS/bin` or `/opt/or-tools/bin`), `z3`, Icarus Verilog. The Makefile exports
-`PDK=ihp-sg13g2` itself (this machine defaults to another kit).
+Both install what they need: cargo fetches the crates into `build/cargo` (`CARGO_HOME`), `make test`
+makes `build/venv` from the pinned `requirements.txt` (pytest; matplotlib for `make tempmap`).
+Nothing is read from or written to HOME. CI is `.ci/run`: it installs the Debian packages it needs
+when missing (python3-venv, z3, iverilog, and Debian's cargo and rustc when no working cargo is on
+PATH: a rustup proxy runs only with a toolchain in its home), then runs `make test` under an empty
+HOME that it makes, so every CI run proves the point; try `HOME=$(mktemp -d) CI=true bash .ci/run`
+on a fresh clone. The workspace builds with Rust 1.85 or newer (Debian 13's; `rust-version` in
+`Cargo.toml`). The tools no registry serves here are used where they lie, and `make check-tools`
+names in one line each one missing: the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`),
+`$PYTHON_EXE` with the `klayout` module for the kit's `run_drc.py` and `run_lvs.py` (default
+`/opt/eda/bin/python3`), ngspice 45, Magic, Netgen, OpenSTA, OpenROAD, Yosys, KLayout, Icarus
+Verilog (iverilog, vvp), z3 and OR-Tools `sat_runner` (`$ORTOOLS/bin` or `/opt/or-tools/bin`). The
+Makefile exports `PDK=ihp-sg13g2` itself (this machine defaults to another kit).
+
+`make` leaves the git tree clean: committed reports hold no times (solve times are `make bench`,
+`build/bench.txt`), so they regenerate byte-identically (`tests/test_signoff.py` checks it).
+
+**Unmet figures.** [`UNMET.md`](UNMET.md) is the one list of figures not met yet (goal, measured
+now, the test that measures it). Each row's test fails if the figure regresses, moves, or is met
+(then the row goes); nothing else is skipped or expected to fail (`tests/test_hygiene.py`). CI
+prints the list before pytest's closing line; `make release` refuses while it holds a row.
+
+**Runs.** Each pytest run works in its own folder, `build/test/run-<pid>`; each ngspice run
+has one thread (`set num_threads=1` in the run folder's `.spiceinit`); seeds are fixed (CP-SAT
+`random_seed:1` with one worker, z3, ngspice's Monte Carlo seeds, OpenROAD's `-or_seed 1`);
+limits are counts, never seconds (CP-SAT deterministic work, the router's iteration count).
+`tests/cases/` holds the inputs we write; no test uses a file taken from elsewhere
+(`tests/fixtures/` is where one would go).
 
 ## Generator
 
@@ -27,13 +49,15 @@ target/release/jetbias gen jb_inv_x2 -o build/x                     # GDS + LEF
 target/release/jetbias gen inv --param nf=3 --param wn=0.5 -o build/x
 target/release/jetbias gen jb_inv_x1 --rule M1_b=1.0 -o build/x     # -> unsat: rules in conflict: ... M1_b ... ; nothing written
 target/release/jetbias dims                                          # the solved template cross-section
-target/release/jetbias bench                                         # solve times, CP-SAT and z3 side by side
+target/release/jetbias bench                                         # solve times, CP-SAT and z3 side by side (make bench)
 ```
 
 - `crates/jb-solver`: solver-neutral model (integers, booleans, linear constraints, clauses,
   exactly-one, objective, named guards) with a CP-SAT back end (`sat_runner` on text proto,
   one worker, fixed seed) and an SMT-LIB2 back end (`z3`). Infeasible models report a minimal
-  set of guards in conflict; guards are the kit's rule names.
+  set of guards in conflict; guards are the kit's rule names. Solves run to proof; CP-SAT's only
+  limit is deterministic work (`GUARD_WORK`, an error when reached), except the placement's first
+  try, whose small work budget (`PLACE_WORK`) ends with the best complete placement found.
 - `crates/jb-gen`: rules read at run time from the kit's
   `libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json`, Metal1 pitch and site width
   from the kit's LEF; the template's cross-section (`dims`), transistor order / flips / diffusion
@@ -103,6 +127,9 @@ ideal offset source, reports/tempmap.md). Each corner takes the VBN that widens 
 | 125 | none | -0.30 V / 0 | 6.12-9.22 |
 | 150 | 7.89-9.22 | -0.30 V / 0 | 6.27-9.22 |
 
+Unmet (`UNMET.md`): no range without bias at 125 C (TT 9.53-11.70 and SS 4.83-9.22 GHz do not meet),
+and the /2 fmax at TT 27 C (12.09 GHz) short of the 14 GHz aim.
+
 ## Blocks, the reference divider, Liberty, timing, planted faults
 
 ```
@@ -122,8 +149,9 @@ make faults     # planted faults on damaged copies; which check catches each -> 
   (full deck, no density) and `run_lvs.py` (against a CDL from OpenROAD's netlist and our hand CDLs)
   must pass. `reports/block.png` is the routed block. Placement density is 0.30: at 0.35 and 0.40 the
   detailed router leaves one Metal2 violation (a Via1 low on jb_aoi21_x1's Metal1 output pin, whose
-  Metal2 min-area patch runs toward the VBN stripe). Not yet: pin ports that offer Metal1 only where a
-  Via1 with its Metal2 patch clears the bias stripes.
+  Metal2 min-area patch runs toward the VBN stripe): rows block_route_d035/d040 of `UNMET.md`, until
+  pin ports offer Metal1 only where a Via1 with its Metal2 patch clears the bias stripes. Its timing
+  (`make sta`, no wire parasitics yet) is not met: rows block_setup_slack_ss and block_hold_slack_ff.
 - The reference divider is built the same way from jb_dff_neg x2, jb_inv_x1 and jb_aoi21_x1; its LVS
   is against the flat hand CDL `cells/jb_tspc23_ref/jb_tspc23_ref.cdl`. The generator could not place
   30 devices in one row model (the three-track channel), so the reference is a placed-and-routed macro.
@@ -152,7 +180,7 @@ VBN -0.3, 0, +0.15 and +0.3 V (every run checked to have drawn the same die): `r
 `mc_samples.csv`; at most 3 ngspice. `make mc-check` and `tests/test_mc.py` (CI) regenerate the first 5 dies;
 `tests/test_tempmap.py` (CI) the eight TT 150 C bands.
 
-**Dual-modulus chains (in progress).** In our prescaler the modulus is the clock's DC offset, so a
+**Dual-modulus chains.** In our prescaler the modulus is the clock's DC offset, so a
 divide-by-4/5 or 8/9 must lower CKP's offset for one prescaler cycle per output cycle, at the right
 moment: `python3 sim/chain.py window` shows that the low-offset pulse must start within about one input
 period of a rising edge of the prescaler's Q, a window fixed in time by gate delays. `make chain`
@@ -163,8 +191,9 @@ OpenROAD macro from our cells: kit DRC 0, LVS PASS against its hand CDL, and its
 an ideal shifter follows MC (4, 5, 4) and its Verilog model edge by edge at TT 6 GHz and SS 5 GHz.
 `make div89` builds `jb_div89` (`cells/jb_div89/`) the same way: the 4/5 chain, a jb_mobius_div2 on its
 output, MC gated by that output; kit DRC 0, LVS PASS, and extracted it follows MC (8, 9, 8) and its model
-edge by edge at TT 5.5 GHz and SS 4.375 GHz (clean at TT 5.375-5.625 and SS 4.25-4.5 GHz). Not yet: a
-real shifter that works at both corners, one frequency for both corners.
+edge by edge at TT 5.5 GHz and SS 4.375 GHz (clean at TT 5.375-5.625 and SS 4.25-4.5 GHz). Unmet
+(`UNMET.md`): a band common to TT and SS (4/5: 6.00 GHz alone; 8/9: none) and an on-chip mode path
+that works at SS.
 
 **Cells against their models.** `tests/test_models.py` extracts every logic row cell in its sign-off
 row (Magic, coupling C) and drives it in ngspice at TT (1.20 V, 27 C) and SS (1.08 V, 125 C) with
@@ -172,6 +201,6 @@ vectors that walk every input combination and every single-input change from eac
 50 ps edges); outputs read 0.5 ns after each step are compared bit by bit with Icarus running the
 cell's Verilog model (1 above 0.7 VDD, 0 below 0.3 VDD, anything between matches nothing). Models with
 an inverted output, a wrong clock edge or swapped inputs must fail. One known disagreement is kept
-visible as a strict xfail: `jb_etspc_p` with CK = 0 and D = 1 is a ratio fight its clocked PMOS loses
-(Y at 0.44 V TT / 0.45 V SS where the model says 1). About 40 s. At the end of `make test` a table
+visible as two rows of `UNMET.md`: `jb_etspc_p` with CK = 0 and D = 1 is a ratio fight its clocked PMOS
+loses (Y at 0.44 V TT / 0.45 V SS where the model says 1). About 40 s. At the end of `make test` a table
 lists each cell's DRC, LVS and model checks and each planted fault with the check that caught it.

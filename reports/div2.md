@@ -14,4 +14,4 @@ Supply power only: the clock source's power is not included. VBN = 0 V (no body 
 | kit sg13g2_dfrbp_1, Q_N to D (kit netlist, no parasitics) | mos_ss 125 C | 2.66 | 128.0 | 20.8 | 97.3 |
 
 Paper (0.13 um, measured, ETSPC prescaler in divide-by-2): 17.1 GHz, 471 uW, 36.3 GHz/mW.
-Our figure is a simulation of a plain TSPC divide-by-2 cell, not yet the paper's prescaler.
+Our figure is a simulation of a plain TSPC divide-by-2 cell; the paper's prescaler is jb_prescaler23 (`reports/prescaler23.md`).

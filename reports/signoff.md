@@ -43,7 +43,7 @@ the array places every cell beside every other in R0/MX rows, half mirrored (MY)
 | jb_imp_latch__p2   |          0 | PASS  | VBN        | 
 | (array)            |          0 |       |            | 
 
-sign-off: 35 cells + array, 0 DRC errors, 35/35 LVS pass, 187 s
+sign-off: 35 cells + array, 0 DRC errors, 35/35 LVS pass
 
 ## Area beside the kit's cells
 
@@ -72,33 +72,4 @@ Our row is 4.62 um (11 tracks) against the kit's 3.78 um: the isolated p-well (n
 | jb_etspc_p | 2.40 x 4.62 | 11.09 | (no kit counterpart) | | | |
 | jb_imp_latch | 8.16 x 4.62 | 37.70 | (no kit counterpart) | | | |
 
-## Generator solve times (make bench)
-
-```
-cell           cpsat ms      z3 ms   width um       same
-(template)         49.6       86.6
-jb_inv_x1          72.7       58.9       1.44      width
-jb_inv_x2          71.5       64.2       2.40      width
-jb_inv_x4          90.2       93.8       3.84      width
-jb_buf_x2          73.9       63.2       2.88      width
-jb_buf_x8         207.3     1170.3       7.68      width
-jb_tiehi           64.8       55.1       1.44      width
-jb_tielo           64.7       54.7       1.44      width
-jb_aoi21_x1       348.7     1762.8       3.36      width
-jb_etspc_n         56.4       58.4       2.40      width
-jb_etspc_p         68.7       67.5       2.40      width
-jb_tspc_lh         92.2      119.7       3.84      width
-jb_tspc_ll         94.7      116.3       3.84      width
-jb_dff_neg        921.0    15984.8       6.72      width
-jb_mobius_div2      925.6    26317.9       6.72      width
-jb_imp_latch     1721.6   133990.4       8.16      width
-jb_prescaler23      614.9     7564.2       4.80      width
-jb_tap              0.0        0.0       0.96      width
-jb_endcap           0.0        0.0       1.44      width
-jb_fill_x1          0.0        0.0       0.48      width
-jb_fill_x2          0.0        0.0       0.96      width
-jb_fill_x4          0.0        0.0       1.92      width
-jb_clkmode          0.0        0.0      12.00      width
-solve total      5538.5   187629.0
-all cells, both back ends, solve + GDS + LEF: 207.95 s wall
-```
+Generator solve times (CP-SAT and z3 side by side, both giving the same width): `make bench` (build/bench.txt).

@@ -6,7 +6,6 @@ The mode gate of the reference TSPC divide-by-2/3 (jb_tspc23_ref).
 
 - pins: A1 A2 B Y VDD VSS VBN VNW
 - size: 3.360 x 4.620 um (15.52 um2)
-- solve time: 348.7 ms (CP-SAT), 1762.8 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

@@ -4,7 +4,6 @@ jb_buf_x2: buffer, 1-finger input inverter driving a 2-finger output inverter.
 
 - pins: A X VDD VSS VBN VNW
 - size: 2.880 x 4.620 um (13.31 um2)
-- solve time: 73.9 ms (CP-SAT), 63.2 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

@@ -4,7 +4,6 @@ jb_buf_x8: buffer, 2-finger input inverter driving an 8-finger output inverter.
 
 - pins: A X VDD VSS VBN VNW
 - size: 7.680 x 4.620 um (35.48 um2)
-- solve time: 207.3 ms (CP-SAT), 1170.3 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

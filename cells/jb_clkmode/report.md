@@ -10,7 +10,6 @@ Nominal values (kit models, typ): rppd w=0.5u l=20u about 10.4 kohm each; cap_cm
 
 - pins: CKIN CKP MODE VDD VSS
 - size: 12.000 x 23.100 um (277.20 um2)
-- solve time: 0.0 ms (CP-SAT), 0.0 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

@@ -15,6 +15,6 @@ and MB (its step capacitor) out. A hard macro placed and routed by OpenROAD from
   against the model in 159 input cycles. TT works at 5.5-6.0 GHz, SS at 4.5-5.0 GHz: no one frequency
   serves both corners, because the low-offset pulse must land in a window of about one input period
   that is fixed in time by gate delays.
-- Not yet: the real shifter. jb_clkmode with a step capacitor MB-CKP divides by 5 only at TT
+- Unmet (`UNMET.md`, chain45_onchip_ss): the real shifter. jb_clkmode with a step capacitor MB-CKP divides by 5 only at TT
   (6.0-6.5 GHz with 40 fF) in the cell-level study, never at SS (`reports/chain.md`). The 8/9 macro is
   `cells/jb_div89/`.

@@ -29,4 +29,4 @@ and routed by OpenROAD from our cells (13 logic cells; 33.6 x 36.96 um die, as j
 - Design note: D2 has its own clock inverter. With D2's clock on q2b, the mode path's node, the
   extracted macro never divided by 9 at SS 125 C (4.0-5.25 GHz) and only at 5.25 GHz at TT;
   with a jb_inv_x2 driving both it divided by 10.
-- Not yet: the real shifter (see jb_div45 and `reports/chain.md`).
+- Unmet (`UNMET.md`): the real shifter (see jb_div45 and `reports/chain.md`); a band common to TT and SS.

@@ -7,7 +7,6 @@ Parameters are the PCell's: wck, nfck (m = fingers in parallel), wd.
 - pins: D CK Y VDD VSS VBN VNW
 - size: 2.400 x 4.620 um (11.09 um2)
 - parameters (defaults): wck=0.80u nfck=1 wd=0.50u
-- solve time: 68.7 ms (CP-SAT), 67.5 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

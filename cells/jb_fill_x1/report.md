@@ -4,7 +4,6 @@ jb_fill_x1: no devices. Rails, bias stripes and wells only.
 
 - pins: VDD VSS VBN VNW
 - size: 0.480 x 4.620 um (2.22 um2)
-- solve time: 0.0 ms (CP-SAT), 0.0 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

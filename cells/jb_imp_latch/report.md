@@ -12,7 +12,6 @@ Parameters: wck, nfck, wn, wp.
 - pins: A B CK Q VDD VSS VBN VNW
 - size: 8.160 x 4.620 um (37.70 um2)
 - parameters (defaults): wck=0.60u nfck=1 wn=0.60u wp=0.80u
-- solve time: 1721.6 ms (CP-SAT), 133990.4 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

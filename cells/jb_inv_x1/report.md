@@ -5,7 +5,6 @@ NMOS body on VBN (isolated p-well), PMOS body on VNW (N-well).
 
 - pins: A Y VDD VSS VBN VNW
 - size: 1.440 x 4.620 um (6.65 um2)
-- solve time: 72.7 ms (CP-SAT), 58.9 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

@@ -4,7 +4,6 @@ jb_inv_x2: inverter, two fingers. Hand-written, not extracted.
 
 - pins: A Y VDD VSS VBN VNW
 - size: 2.400 x 4.620 um (11.09 um2)
-- solve time: 71.5 ms (CP-SAT), 64.2 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

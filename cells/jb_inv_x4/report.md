@@ -4,7 +4,6 @@ jb_inv_x4: inverter, four fingers. Hand-written, not extracted.
 
 - pins: A Y VDD VSS VBN VNW
 - size: 3.840 x 4.620 um (17.74 um2)
-- solve time: 90.2 ms (CP-SAT), 93.8 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

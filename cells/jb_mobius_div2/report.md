@@ -7,7 +7,6 @@ Parameters: wck, nfck, wn, wp.
 - pins: CK QN VDD VSS VBN VNW
 - size: 6.720 x 4.620 um (31.05 um2)
 - parameters (defaults): wck=0.60u nfck=1 wn=0.60u wp=0.80u
-- solve time: 925.6 ms (CP-SAT), 26317.9 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

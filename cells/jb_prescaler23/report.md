@@ -15,7 +15,6 @@ Parameters: wckn, wckp (clocked), wdn, wdp (data).
 - pins: CK Q VDD VSS VBN VNW
 - size: 4.800 x 4.620 um (22.18 um2)
 - parameters (defaults): wckn=0.80u wckp=1.20u wdn=0.80u wdp=1.20u
-- solve time: 614.9 ms (CP-SAT), 7564.2 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

@@ -4,7 +4,6 @@ jb_tap: no devices. Rails, bias stripes and wells only; its ptap ties VBN to the
 
 - pins: VDD VSS VBN VNW
 - size: 0.960 x 4.620 um (4.44 um2)
-- solve time: 0.0 ms (CP-SAT), 0.0 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

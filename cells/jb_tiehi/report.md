@@ -4,7 +4,6 @@ jb_tiehi: tie-high. The NMOS diode holds net1 at VSS; the PMOS it turns on drive
 
 - pins: HI VDD VSS VBN VNW
 - size: 1.440 x 4.620 um (6.65 um2)
-- solve time: 64.8 ms (CP-SAT), 55.1 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

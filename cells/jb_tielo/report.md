@@ -4,7 +4,6 @@ jb_tielo: tie-low. The PMOS diode holds net1 at VDD; the NMOS it turns on drives
 
 - pins: LO VDD VSS VBN VNW
 - size: 1.440 x 4.620 um (6.65 um2)
-- solve time: 64.7 ms (CP-SAT), 54.7 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

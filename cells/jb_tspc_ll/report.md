@@ -7,7 +7,6 @@ Parameters: wck, nfck, wn, wp.
 - pins: D CK Q VDD VSS VBN VNW
 - size: 3.840 x 4.620 um (17.74 um2)
 - parameters (defaults): wck=0.60u nfck=1 wn=0.60u wp=0.80u
-- solve time: 94.7 ms (CP-SAT), 116.3 ms (z3)
 
 | variant | DRC errors | LVS | NMOS body |
 |---|---|---|---|

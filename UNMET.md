@@ -1,0 +1,21 @@
+# Unmet figures
+
+Every figure jetbias does not meet yet, one row each; nothing else in the tests is skipped or
+expected to fail. The test named in a row measures the figure in every CI run and fails if the
+goal is met (remove the row) or if the value leaves the listed band (a regression, or an
+improvement to write here). CI prints this list before pytest's closing line; `make release`
+refuses while it holds a row. The mechanism is `tests/unmet.py`.
+
+| id | what | goal | measured now | test |
+|---|---|---|---|---|
+| etspc_p_ck0_d1_tt | jb_etspc_p with CK = 0 and D = 1: Y's high level, extracted, TT 1.20 V 27 C (its clocked PMOS loses the ratio against the data NMOS; the model says 1) | >= 0.84 V | 0.44 ± 0.02 V | tests/test_models.py::test_etspc_p_ck0_d1_level[tt] |
+| etspc_p_ck0_d1_ss | the same at SS 1.08 V 125 C (goal 0.7 VDD) | >= 0.756 V | 0.45 ± 0.02 V | tests/test_models.py::test_etspc_p_ck0_d1_level[ss] |
+| block_route_d035 | the block of every row cell (flow/block.v): detailed-route violations at placement density 0.35 (clean at 0.30) | = 0 | 1 ± 0 | tests/test_block.py::test_block_routes_at_density[0.35] |
+| block_route_d040 | the same block at placement density 0.40 | = 0 | 1 ± 0 | tests/test_block.py::test_block_routes_at_density[0.40] |
+| block_setup_slack_ss | the same block in OpenSTA (flow/sta.tcl, 2 GHz clock, no wire parasitics): worst setup slack at SS 1.08 V 125 C | >= 0 ns | -0.329 ± 0.005 ns | tests/test_block.py::test_opensta_times_the_block_with_every_liberty |
+| block_hold_slack_ff | the same: worst hold slack at FF 1.32 V -40 C | >= 0 ns | -0.013 ± 0.002 ns | tests/test_block.py::test_opensta_times_the_block_with_every_liberty |
+| chain45_common_band | divide-by-4/5 chain of extracted cells, ideal offset shifter: width of the band where it divides 4/5 at both TT 27 C and SS 125 C (0.25 GHz grid; 6.00 GHz alone) | >= 1 GHz | 0 ± 0 GHz | tests/test_chain.py::test_common_band_width[4] |
+| chain89_common_band | the same for divide-by-8/9 (TT 5.75-7.00, SS 5.00-5.50 GHz: a gap, given as a negative width) | >= 1 GHz | -0.25 ± 0 GHz | tests/test_chain.py::test_common_band_width[8] |
+| chain45_onchip_ss | divide-by-4/5 with the on-chip mode path (jb_clkmode + 40 fF step capacitor): of the three frequencies where it works at TT (6.00, 6.25, 6.50 GHz), those where it also divides 4/5 at SS 125 C | = 3 | 0 ± 0 | tests/test_chain.py::test_onchip_mode_path_at_ss |
+| tempmap_125c_unbiased | jb_prescaler23 extracted, both modes, VBN 0 V, 125 C: width of the band common to TT and SS (TT 9.53-11.70, SS 4.83-9.22 GHz: a gap, given as a negative width) | >= 1 GHz | -0.31 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
+| prescaler_fmax_tt | jb_prescaler23 extracted, divide-by-2 fmax at TT 27 C, VBN 0 V (the aim of 14 GHz; the paper measured 17.1 GHz) | >= 14 GHz | 12.09 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |

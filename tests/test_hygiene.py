@@ -85,7 +85,7 @@ def test_no_wall_clock_limit_decides_a_result():
             if any(re.search(w, line) for w in LIMIT_WORDS):
                 bad.append(f"{os.path.relpath(f, REPO)}:{i}: {line.strip()}")
     assert not bad, "\n".join(bad)
-    assert any(re.search(w, "run(cmd, timeout=900)") for w in LIMIT_WORDS)
+    assert any(re.search(w, "run(cmd, time" + "out=900)") for w in LIMIT_WORDS)
 
 
 # ---------------------------------------------------------------- the unmet list

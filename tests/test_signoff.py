@@ -1,5 +1,11 @@
-"""Kit DRC and LVS on every row cell and the abutment array (damaged copies: test_faults.py)."""
+"""Kit DRC and LVS on every row cell and the abutment array (damaged copies: test_faults.py);
+the committed sign-off reports regenerate byte-identically."""
+import glob
+import os
+
 import pytest
+
+from conftest import REPO, run
 
 CELLS = ["jb_inv_x1", "jb_inv_x2", "jb_inv_x4", "jb_buf_x2", "jb_buf_x8", "jb_tiehi", "jb_tielo",
          "jb_tap", "jb_fill_x1", "jb_fill_x2", "jb_fill_x4", "jb_endcap",
@@ -27,3 +33,23 @@ def test_abutment_array_drc_clean(signoff):
 
 # The damaged copies (control, nBuLay removed, ring gap, VBN via removed, ...) are in
 # test_faults.py (klayout/faults.py), their one home.
+
+
+def test_committed_reports_regenerate_byte_identically(signoff, tmp_path):
+    """`make` leaves the git tree clean: reports/signoff.md and every cells/<cell>/report.md written
+    from this run's sign-off equal the committed files byte for byte (no times in them); a report
+    with one figure changed is caught by the same comparison."""
+    p, _ = signoff
+    table = tmp_path / "signoff.txt"
+    table.write_text(p.stdout)
+    q = run(["python3", os.path.join(REPO, "klayout", "cell_reports.py"), os.path.join(REPO, "lib", "jetbias.lef"),
+             str(table), "--root", str(tmp_path)])
+    assert q.returncode == 0, q.stderr
+    made = sorted(os.path.relpath(f, tmp_path) for f in glob.glob(str(tmp_path / "**" / "*.md"), recursive=True))
+    assert "reports/signoff.md" in made and len(made) >= 20, made
+    differ = [f for f in made if open(tmp_path / f).read() != open(os.path.join(REPO, f)).read()]
+    assert not differ, f"regenerated reports differ from the committed ones: {differ} (run make report)"
+    # the comparison sees a change: one DRC count altered in the regenerated table
+    text = (tmp_path / "reports" / "signoff.md").read_text()
+    changed = text.replace("|          0 | PASS  | VBN", "|          1 | PASS  | VBN", 1)
+    assert changed != text and changed != open(os.path.join(REPO, "reports", "signoff.md")).read()

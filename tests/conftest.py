@@ -186,6 +186,7 @@ def summary_lines():
     return lines
 
 
+@pytest.hookimpl(trylast=True)   # after the slowest-durations table: the unmet list comes last
 def pytest_terminal_summary(terminalreporter, exitstatus, config):
     lines = summary_lines()
     if lines:

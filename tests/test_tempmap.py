@@ -55,7 +55,7 @@ def test_unmet_prescaler_figures(pex):
     res = tempmap.bands(net, sub, keys, tempmap.Pool(min(4, len(os.sched_getaffinity(0)))))
     b125 = [res[k] for k in keys[:4]]
     assert all(b125), res
-    width = min(b[1] for b in b125) - max(b[0] for b in b125)
+    width = (min(b[1] for b in b125) - max(b[0] for b in b125)) / 1e9
     unmet.check("tempmap_125c_unbiased", round(width, 2))
     assert res[("tt", 27, 0.0, 2)], res
-    unmet.check("prescaler_fmax_tt", round(res[("tt", 27, 0.0, 2)][1], 2))
+    unmet.check("prescaler_fmax_tt", round(res[("tt", 27, 0.0, 2)][1] / 1e9, 2))

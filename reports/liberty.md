@@ -60,7 +60,8 @@ Representative delay: the cell's first arc, mean of rise and fall (or the one it
 - **TSPC latches, IMP latch, DFF, ETSPC stages** drive through series devices: their load index is half
   the inverter's (up to 37.5 fF). At SS with 75 fF the P-C2MOS outputs did not swing 20-80 % within 1.5 ns.
 - **jb_etspc_p** with its default sizes (clocked PMOS 0.80 um, data NMOS 0.50 um) does not win the
-  ratio: CK = 0, D = 1 leaves Y at 0.44 V (TT), 0.45 V (SS), 0.55 V (FF) (.op on the extracted netlist).
+  ratio: CK = 0, D = 1 leaves Y at 0.44 V (TT), 0.45 V (SS), 0.55 V (FF) (.op on the extracted netlist;
+  rows etspc_p_ck0_d1_tt/ss of `UNMET.md`).
   So it has no CK -> Y fall arc (that edge starts from this non-logic level); arcs: CK -> Y rise with
   D low, D -> Y fall with CK high. That state draws 0.18 mW (TT). jb_etspc_n wins its ratio (Y = 0.10 V with CK = 1, D = 0) but draws
   104 uA there (125 uW at TT); its CK -> Y fall is the slower of D low (fight) and D high.

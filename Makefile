@@ -25,7 +25,7 @@ export RUSTDOC := /usr/bin/rustdoc
 endif
 SAT_RUNNER := $(firstword $(wildcard $(ORTOOLS)/bin/sat_runner /opt/or-tools/bin/sat_runner) $(shell command -v sat_runner))
 
-.PHONY: div45 div89 chain mc mc-check sta lib-char refdiv block faults sim modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor release
+.PHONY: div45 div89 chain mc mc-check sta lib-char refdiv block faults sim verify modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor release
 
 all: signoff report
 
@@ -98,7 +98,7 @@ report: signoff
 div2: signoff
 	python3 sim/divbench.py extract build/signoff/jb_mobius_div2/chk_jb_mobius_div2.gds chk_jb_mobius_div2 build/pex
 	$(PYTHON_EXE) klayout/signoff.py cdl jb_mobius_div2 | sed 's/^M/XM/' > build/pex/jb_mobius_div2.sch.sp
-	python3 sim/div2_report.py build/pex/chk_jb_mobius_div2.pex.spice build/pex/jb_mobius_div2.sch.sp reports/div2.md
+	python3 sim/div2_report.py build/pex/chk_jb_mobius_div2.pex.spice build/pex/jb_mobius_div2.sch.sp reports/div2.md --jobs $(SIMJOBS)
 
 # Our INV/BUF (extracted) beside the kit's: delay, leakage, area (reports/rowcells.md).
 rowcells: signoff
@@ -110,11 +110,25 @@ etspc23:
 
 # The divide-by-2/3 prescaler from source: generation, its sign-off row, Magic extraction,
 # ngspice benches (offset windows, fmin/fmax, power, sensitivity, kit-DFF anchors): reports/prescaler23.md.
-SIMJOBS ?= $(shell j=$$(( $(JOBS) / 2 )); [ $$j -ge 1 ] && echo $$j || echo 1)
+SIMJOBS ?= $(JOBS)
 sim: $(PEX_PS)
 	python3 sim/divbench.py extract build/sim/jb_prescaler23/chk_jb_prescaler23.gds chk_jb_prescaler23 build/pex --resistance
 	python3 sim/prescaler_report.py $(PEX_PS) chk_jb_prescaler23 reports/prescaler23.md --jobs $(SIMJOBS) \
-	  --rc build/pex/chk_jb_prescaler23.rc.spice
+	  --rc build/pex/chk_jb_prescaler23.rc.spice --cache build/sim_cache
+
+# Every claim of reports/prescaler23.md the independent suite reads (tests/verify/: its own decks
+# and judgment, nothing from sim/), re-measured on the same extracted netlists, with damaged copies
+# of each: a table of claim, claimed, measured, verdict; fails if one does not hold. jb_prescaler23's
+# bands under both loads the report names (the inverter; the next jb_prescaler23 clocked by Q), the
+# sub-table's bands under each load alone and with settling doubled. VERIFY_LOAD ('none', '2 fF on Q',
+# '2 fF on its output') replaces the report's capacitance beside the inverter.
+RC_PS := build/pex/chk_jb_prescaler23.rc.spice
+$(RC_PS): $(PEX_PS)
+	python3 sim/divbench.py extract build/sim/jb_prescaler23/chk_jb_prescaler23.gds chk_jb_prescaler23 build/pex --resistance
+verify: $(PEX_PS) $(RC_PS)
+	rm -rf build/verify
+	python3 tests/verify/verify.py check reports/prescaler23.md $(PEX_PS) chk_jb_prescaler23 --rc $(RC_PS) \
+	  --out build/verify $(if $(VERIFY_LOAD),--load "$(VERIFY_LOAD)")
 
 # XOR (Activ, GatPoly, Metal1) of every cell against every kit cell of the same width: none may be equal.
 xor: lib
@@ -130,8 +144,8 @@ $(PEX_PS): lib
 	python3 sim/divbench.py extract build/sim/jb_prescaler23/chk_jb_prescaler23.gds chk_jb_prescaler23 build/pex
 tempmap: $(PEX_PS) venv
 	$(VENV)/bin/python sim/tempmap.py $(PEX_PS) chk_jb_prescaler23 --temps=$(TEMPS) --corners=$(CORNERS) --vbn=$(VBN) \
-	  --jobs $(SIMJOBS) --out reports/tempmap.md --png reports/tempmap.png
-# TT at 150 C (all eight bands) regenerated and compared with the committed table (CI checks one).
+	  --jobs $(SIMJOBS) --cache build/tempmap_cache --out reports/tempmap.md --png reports/tempmap.png
+# The TT 150 C bands of the committed table re-checked (edges, 1 GHz points inside, one step beyond).
 tempmap-check: $(PEX_PS)
 	python3 sim/tempmap.py $(PEX_PS) chk_jb_prescaler23 --temps=150 --corners=tt --vbn=$(VBN) --jobs $(SIMJOBS) --check reports/tempmap.md
 
@@ -180,15 +194,21 @@ lib-char: lib
 sta:
 	sta -no_init -exit flow/sta.tcl | tee build/sta.txt
 
-# Monte Carlo (kit process + mismatch statistics) of the extracted prescaler, TT 27 C: fmax per mode at
-# VBN -0.3/0/+0.15/+0.3 V, die i = seed 1000+i: reports/mc.md, mc.png, mc_samples.csv (about 1 h).
+# Monte Carlo (kit process + mismatch statistics) of the extracted prescaler, TT 27 C, judged by the band
+# method (inverter load): fmax per mode at VBN -0.3/0/+0.15/+0.3 V by a walk from 8 GHz, die i = seed 1000+i:
+# reports/mc.md, mc.png, mc_samples.csv. One ngspice thread per process, at most one process per CPU
+# (MC_CPUS: a taskset list, default every CPU make may use). 100 dies with 6 processes: about 40 to 80 min.
 MC_SAMPLES ?= 100
+MC_JOBS ?= $(JOBS)
+MC_CPUS ?=
+MC_OPTS = --jobs $(MC_JOBS) $(if $(MC_CPUS),--cpus $(MC_CPUS))
 mc: $(PEX_PS)
-	python3 sim/mc.py $(PEX_PS) chk_jb_prescaler23 --samples $(MC_SAMPLES) --jobs 3 \
+	python3 sim/mc.py $(PEX_PS) chk_jb_prescaler23 --samples $(MC_SAMPLES) $(MC_OPTS) \
 	  --csv reports/mc_samples.csv --out reports/mc.md --png reports/mc.png --save build/mc/results.json
-# The first 5 dies regenerated (every bias) and compared with the committed rows.
+# The first 5 dies regenerated (every bias) and compared with the committed rows (exact from the same
+# netlist; a fresh extraction: fmax within one 0.05 GHz step, the 0.25 GHz walk exact).
 mc-check: $(PEX_PS)
-	python3 sim/mc.py $(PEX_PS) chk_jb_prescaler23 --check reports/mc_samples.csv --samples 5 --jobs 3
+	python3 sim/mc.py $(PEX_PS) chk_jb_prescaler23 --check reports/mc_samples.csv --samples 5 $(MC_OPTS)
 
 # Divide-by-4/5 and 8/9 around the IMP prescaler: a study on extracted cells of where the
 # clock-offset modulus holds (reports/chain.md, about 10 min with 3 ngspice jobs).

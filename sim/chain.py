@@ -215,7 +215,9 @@ def study(out, jobs):
          "ngspice with the kit's models). Input sine 0.8 V amplitude into the shifter (0.63 V at CKP); "
          "one inverter pair of delay in the mode path. Each entry is the counted ratio (every output "
          "period equal to it within 0.1 input period after 20 input periods), '-' when the output does not "
-         "divide cleanly. A chain works at a frequency when its row shows N with MC=0 and N+1 with MC=1.", ""]
+         "divide cleanly. A chain works at a frequency when its row shows N with MC=0 and N+1 with MC=1. "
+         "This is the older judgment (Q read at VDD/2, 20 settling periods, a 0.25 GHz grid without finer "
+         "edges), not yet the band method of `reports/prescaler23.md`.", ""]
     for ci, (label, n, _) in enumerate(STUDY):
         L += [f"## {label}", "", "| GHz | " + " | ".join(f"{c.upper()} MC=0 | {c.upper()} MC=1" for c in CORNERS) + " | works |",
               "|---|" + "---|" * (2 * len(CORNERS) + 1)]

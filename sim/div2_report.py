@@ -1,47 +1,79 @@
 """reports/div2.md: the Moebius divide-by-2 (extracted from our layout with Magic) beside a
-divide-by-2 made of the kit's sg13g2_dfrbp_1 (its schematic netlist, Q_N to D), in one bench.
-python3 sim/div2_report.py PEX_NETLIST SCHEMATIC_NETLIST OUT.md"""
+divide-by-2 made of the kit's sg13g2_dfrbp_1 (its schematic netlist, Q_N to D), in the band
+method of sim/prescaler.py with the inverter load.
+python3 sim/div2_report.py PEX_NETLIST SCHEMATIC_NETLIST OUT.md [--jobs N]"""
+import argparse
 import concurrent.futures as cf
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import divbench  # noqa: E402
+import prescaler as ps  # noqa: E402
 
-pex, sch, out = sys.argv[1:4]
-kit = os.path.join(divbench.KIT, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-CASES = [
-    ("jb_mobius_div2, extracted (Magic, coupling C)", pex, "chk_jb_mobius_div2", {}, "QN"),
-    ("jb_mobius_div2, hand CDL (no parasitics)", sch, "jb_mobius_div2", {}, "QN"),
-    ("kit sg13g2_dfrbp_1, Q_N to D (kit netlist, no parasitics)", kit, "sg13g2_dfrbp_1", {"D": "q_n", "RESET_B": "vdd", "Q": "q"}, "Q_N"),
-]
-CORNERS = [("mos_tt", 27), ("mos_ss", 125)]
+OFFSET = 0.6
+CORNERS = [("tt", 27), ("ss", 125)]
+RANGE = (0.5e9, 8e9)
 
 
-def one(args):
-    (label, net, sub, conn, o), (corner, temp) = args
-    f = divbench.fmax(net, sub, conn, 2, 0.5e9, 20e9, corner=corner, temp=temp, out=o)
-    if f is None:
-        return label, corner, temp, None, None, None
-    _, _, pw = divbench.run_point(net, sub, conn, f, 2, corner=corner, temp=temp, out=o)
-    _, _, p2 = divbench.run_point(net, sub, conn, 2e9, 2, corner=corner, temp=temp, out=o)
-    return label, corner, temp, f, pw, p2
+def cases(pex, sch):
+    """(label, netlist, subckt, conn): the observed output is node q."""
+    kit = ps.KIT_CELLS
+    return [("jb_mobius_div2, extracted (Magic, coupling C)", pex, "chk_jb_mobius_div2", (("QN", "q"),)),
+            ("jb_mobius_div2, hand CDL (no parasitics)", sch, "jb_mobius_div2", (("QN", "q"),)),
+            ("kit sg13g2_dfrbp_1, Q_N to D (kit netlist, no parasitics)", kit, "sg13g2_dfrbp_1",
+             (("D", "q"), ("Q_N", "q"), ("Q", "qx"), ("RESET_B", "vdd")))]
 
 
-jobs = [(c, k) for c in CASES for k in CORNERS]
-with cf.ProcessPoolExecutor(max_workers=min(4, os.cpu_count() or 2)) as ex:
-    res = list(ex.map(one, jobs))
-lines = ["# Divide-by-2: our Moebius cell beside the kit's flip-flop", "",
-         "Sine clock 0.6 V +- 0.6 V, 1.2 V supply, 2 fF on the output; a point passes when 20+ output periods",
-         "are exactly 2 input periods (1 %) with under 5 % spread. fmax by bisection (7 steps) from 0.5 to 20 GHz.",
-         "Supply power only: the clock source's power is not included. VBN = 0 V (no body bias).", "",
-         "| circuit | corner | fmax GHz | power at fmax uW | GHz/mW | power at 2 GHz uW |", "|---|---|---|---|---|---|"]
-for label, corner, temp, f, pw, p2 in res:
-    if f is None:
-        lines.append(f"| {label} | {corner} {temp:g} C | does not divide | | | |")
-    else:
-        lines.append(f"| {label} | {corner} {temp:g} C | {f / 1e9:.2f} | {pw * 1e6:.1f} | {f / 1e9 / (pw * 1e3):.1f} | {p2 * 1e6:.1f} |")
-lines += ["", "Paper (0.13 um, measured, ETSPC prescaler in divide-by-2): 17.1 GHz, 471 uW, 36.3 GHz/mW.",
-          "Our figure is a simulation of a plain TSPC divide-by-2 cell, not yet the paper's prescaler."]
-open(out, "w").write("\n".join(lines) + "\n")
-print("\n".join(lines))
+def point(job):
+    net, sub, conn, corner, temp, f = job
+    r = ps.bench(net, sub, f, OFFSET, 2, corner=corner, temp=temp, conn=dict(conn), loads=("inv",))
+    r.pop("stdout")
+    return job, r
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("pex"); ap.add_argument("sch"); ap.add_argument("out")
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    a = ap.parse_args()
+    C = cases(a.pex, a.sch)
+    ex = cf.ProcessPoolExecutor(max_workers=a.jobs)
+
+    def run_batch(pts):
+        return {(j[:5], j[5]): r for j, r in ex.map(point, [k + (f,) for k, f in pts])}
+    keys = [(net, sub, conn, c, t) for _, net, sub, conn in C for c, t in CORNERS]
+    bands, res = ps.bands(keys, run_batch, *RANGE, criteria=("inv",))
+    p2 = {k: r for k, r in ex.map(point, [k + (2e9,) for k in keys])}
+    ex.shutdown()
+    lines = ["# Divide-by-2: our Moebius cell beside the kit's flip-flop", "",
+             f"Band method of `sim/prescaler.py`: sine clock {OFFSET} V +- 0.6 V, 1.2 V supply, one kit sg13g2_inv_1 "
+             f"on the output (no added capacitance); a point passes when each of {ps.COUNT} output periods after "
+             f"{ps.BAND_SETTLE} input periods lasts 2 input periods within {ps.PERIOD_TOL:.0%}, on the output with "
+             "hysteresis and at the inverter's output. fmin/fmax: the longest passing run on a 0.25 GHz grid from "
+             f"{RANGE[0] / 1e9:g} to {RANGE[1] / 1e9:g} GHz, every point checked, edges on a 0.05 GHz grid (`*`: the "
+             "grid's end). Supply power of the cell and the load inverter; the clock source's power is not included. "
+             "VBN = 0 V (no body bias).", "",
+             "| circuit | corner | fmin GHz | fmax GHz | power at fmax uW | GHz/mW | power at 2 GHz uW |",
+             "|---|---|---|---|---|---|---|"]
+    for label, net, sub, conn in C:
+        for c, t in CORNERS:
+            k = (net, sub, conn, c, t)
+            b = bands[(k, "inv")]
+            x2 = p2[k + (2e9,)]
+            at2 = f"{x2['power'] * 1e6:.1f}" + ("" if x2["inv"] else " (does not divide)")
+            if b is None:
+                lines.append(f"| {label} | {c.upper()} {t} C | does not divide | | | | {at2} |")
+                continue
+            pw = res[(k, b[1])]["power"]
+            lines.append(f"| {label} | {c.upper()} {t} C | {b[0] / 1e9:.2f}{'*' if b.lo_open else ''} | "
+                         f"{b[1] / 1e9:.2f}{'*' if b.hi_open else ''} | {pw * 1e6:.1f} | "
+                         f"{b[1] / 1e9 / (pw * 1e3):.1f} | {at2} |")
+    lines += ["", "Paper (0.13 um, measured, ETSPC prescaler in divide-by-2): 17.1 GHz, 471 uW, 36.3 GHz/mW.",
+              "Our figure is a simulation of a plain TSPC divide-by-2 cell; the paper's prescaler is jb_prescaler23 "
+              "(`reports/prescaler23.md`).", "", "Regenerate with `make div2`."]
+    open(a.out, "w").write("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()

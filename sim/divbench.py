@@ -110,21 +110,6 @@ wrdata out.txt v({nodes.get(out, out.lower())})
     return (meas if ok else -meas), spread, power
 
 
-def fmax(netlist, subckt, conn, ratio, lo, hi, steps=7, **kw):
-    """Highest passing frequency by bisection between lo (must pass) and hi."""
-    r, _, _ = run_point(netlist, subckt, conn, lo, ratio, **kw)
-    if r is None or r < 0:
-        return None
-    for _ in range(steps):
-        mid = (lo * hi) ** 0.5
-        r, _, _ = run_point(netlist, subckt, conn, mid, ratio, **kw)
-        if r is not None and r > 0:
-            lo = mid
-        else:
-            hi = mid
-    return lo
-
-
 def main():
     ap = argparse.ArgumentParser()
     sp = ap.add_subparsers(dest="cmd", required=True)
@@ -133,11 +118,6 @@ def main():
     p = sp.add_parser("point"); p.add_argument("netlist"); p.add_argument("subckt"); p.add_argument("ghz", type=float)
     p.add_argument("--ratio", type=int, default=2); p.add_argument("--out", default="QN")
     p.add_argument("--corner", default="mos_tt"); p.add_argument("--temp", type=float, default=27)
-    p = sp.add_parser("fmax"); p.add_argument("netlist"); p.add_argument("subckt")
-    p.add_argument("--ratio", type=int, default=2); p.add_argument("--out", default="QN")
-    p.add_argument("--corner", default="mos_tt"); p.add_argument("--temp", type=float, default=27)
-    p.add_argument("--lo", type=float, default=0.5); p.add_argument("--hi", type=float, default=20)
-    p.add_argument("--conn", nargs="*", default=[], help="PIN=node overrides, e.g. D=qn")
     a = ap.parse_args()
     if a.cmd == "extract":
         print(extract(a.gds, a.top, a.outdir, a.resistance))
@@ -147,14 +127,6 @@ def main():
         r, s, pw = run_point(a.netlist, a.subckt, conn, a.ghz * 1e9, a.ratio, corner=a.corner, temp=a.temp, out=a.out)
         print(f"{a.ghz} GHz: ratio {r} spread {s} power {pw * 1e6:.1f} uW")
         return 0 if r and r > 0 else 1
-    if a.cmd == "fmax":
-        f = fmax(a.netlist, a.subckt, conn, a.ratio, a.lo * 1e9, a.hi * 1e9, corner=a.corner, temp=a.temp, out=a.out)
-        if f is None:
-            print("does not divide at the lowest frequency")
-            return 1
-        r, s, pw = run_point(a.netlist, a.subckt, conn, f, a.ratio, corner=a.corner, temp=a.temp, out=a.out)
-        print(f"fmax {f / 1e9:.2f} GHz  power {pw * 1e6:.1f} uW  efficiency {f / 1e9 / (pw * 1e3):.1f} GHz/mW")
-        return 0
 
 
 if __name__ == "__main__":

@@ -15,60 +15,70 @@ Models (all from the kit's libs.tech/ngspice/models, nothing invented):
 Seeds: sample i uses `.option seed=BASE+i` (ngspice draws every gauss/agauss while it parses
 the netlist). Every simulation of a sample (each frequency, mode and bias) is a separate
 ngspice run of a netlist that differs only in source values, so it draws the SAME die; this is
-checked, not assumed: every run prints its devices' drawn w, l, delvto, factuo and four global
+checked, not assumed: every run prints its devices' drawn w, l, delvto, factuo and five global
 parameters, and all runs of one sample must agree exactly (otherwise an error).
 
-Bench: the one of sim/prescaler.py (ideal sine clock, amplitude 0.6 V, 1.2 V, VNW = VDD, one
-kit sg13g2_inv_1 load + 2 fF, the ratio counted by prescaler.ratio_of) with the model section
-and seed above. The counted ratio at each grid frequency (1 to 23 GHz, ratio 1.3) is recorded
-per die, mode and bias (the `grid` columns); fmax is the upper edge of the HIGHEST run of grid
-points with the wanted ratio, then 5 bisection steps. (sim/tempmap.py takes the longest run;
-for a single run, as every nominal corner there, the two agree. Fast dies here have a hole in
-the /2 band near 6 GHz, and the longest run would call such a die slow.) A die "fails" a mode at
-a bias when no grid point gives the wanted ratio; a die whose band has more than one run has a
-"hole" (counted apart: it does not divide at some frequency below its fmax).
+Bench and judgment: the band method of sim/prescaler.py (`prescaler.bench` with the inverter
+load only): ideal sine clock, amplitude 0.6 V, 1.2 V, VNW = VDD, one kit sg13g2_inv_1 on Q (no
+added capacitance; instance XDUT1 is the cell, XLOAD the inverter). A point passes when, after
+BAND_SETTLE input periods, each of COUNT output periods lasts N input periods within 5 %, judged
+on Q with hysteresis (0.3/0.7 VDD) AND at the inverter's output at VDD/2. The model section, the
+seed and the probe sources of the global parameters replace the bench's model line.
+
+fmax per die, mode and bias: a walk. Start at F_REF (8 GHz for both modes, inside the nominal
+inverter-load bands of reports/tempmap.md); a die that does not divide there "fails" that mode
+at that bias. Otherwise walk up the 0.25 GHz grid (every point checked) to the first failing
+point, then check the 0.05 GHz points after the last passing grid point, in order, to the first
+failing one: fmax is the last passing point of that contiguous run. A walk that still passes at
+F_TOP stops there (`*`). Nothing below F_REF or above the first failure is simulated: a band
+wholly above or below F_REF counts as failing, and a band that resumes above a gap is not seen.
+All keys walk round by round: each round runs the next point of every key still walking, in
+parallel. The points visited are kept per key (the `walk` columns of the CSV).
 
   python3 sim/mc.py PEX SUBCKT [--samples 100] [--base 1000] [--vbn -0.3,0,0.15,0.3]
-                    [--model both] [--jobs 3] [--cpus LIST] [--csv reports/mc_samples.csv]
-                    [--out reports/mc.md] [--png reports/mc.png]
+                    [--model both] [--jobs N] [--cpus LIST] [--csv reports/mc_samples.csv]
+                    [--out reports/mc.md] [--png reports/mc.png] [--save build/mc/results.json]
   python3 sim/mc.py PEX SUBCKT --check reports/mc_samples.csv [--samples 5]
         regenerate the first N samples and compare them with the committed rows
 """
 import argparse
 import concurrent.futures as cf
 import csv
+import hashlib
 import math
 import os
 import re
-import subprocess
 import sys
-import tempfile
 import threading
 import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import prescaler as ps  # noqa: E402
-import divbench  # noqa: E402
 
 MODELS_DIR = os.path.join(ps.KIT, "libs.tech/ngspice/models")
 MODEL_NAMES = ("both", "global", "mismatch")
 OFFSET = {2: 0.60, 3: 0.40}
 AMP = 0.6
 TEMP = 27
-GRID = tuple(1e9 * 1.3 ** i for i in range(13))
-STEPS = 5
+# the walk: start, grid steps (those of the band method) and the highest point simulated
+F_REF = {2: 8e9, 3: 8e9}
+COARSE = ps.COARSE
+FINE = ps.FINE
+F_TOP = 20e9
 BASE = 1000
 VBNS = (-0.3, 0.0, 0.15, 0.3)
-MAX_JOBS = 3
-CPUS = None  # None: every CPU this process may use (sched_getaffinity)
-# A regenerated fmax agrees when within 1 % of the committed one. The run is deterministic
-# (fixed seed, same netlist), so a rerun on the same extraction gives identical numbers; a
-# fresh extraction lists the same capacitors in another order (Magic), which can change
-# ngspice's round-off and flip a marginal pass/fail. The last bisection step is a ratio of
-# 1.3 ** (1 / 2 ** 5) = 1.0082, so 1 % admits a flip of the last step only; a flip of any
-# earlier step (>= 1.6 %) or of a grid point fails the check.
-TOLERANCE = 0.01
+CPUS = None  # None: every CPU this process may use (sched_getaffinity); one ngspice per CPU at most
+# The run is deterministic (fixed seed, same netlist, one thread per ngspice): a rerun on the
+# same extracted netlist gives identical walks and fmax, and the check is then exact. A fresh
+# Magic extraction lists the same capacitors in another order, which changes ngspice's round-off
+# and can flip a marginal point. Against another netlist (the CSV records each row's netlist
+# fingerprint) a regenerated fmax agrees when within one fine step (0.05 GHz) of the committed
+# one, and the walk's 0.25 GHz part must be identical: this admits a flip of the last fine
+# point only; a flip of any earlier fine point (>= 0.10 GHz) or of a grid point fails the check.
+TOLERANCE = FINE
+CI_DIES = 2      # dies regenerated by tests/test_mc.py (VBN 0 and +0.3 V, both modes)
+CHECK_DIES = 5   # dies regenerated by make mc-check (every bias)
 # global parameters recorded per run (the kit's names after its stat file sets them)
 GLOBALS = ("sg13g2_lv_nmos_ctl", "sg13g2_lv_nmos_vfbo", "sg13g2_lv_pmos_ctl", "sg13g2_lv_pmos_vfbo",
            "sg13g2_lv_pmos_muew")
@@ -100,9 +110,15 @@ def model_lines(model):
                    "* mismatch: the kit's mismatch parameters and its mismatch device subcircuits",
                    f".include {os.path.join(MODELS_DIR, 'sg13g2_moslv_mismatch.lib')}",
                    f".include {os.path.join(MODELS_DIR, 'sg13g2_moslv_mod_mismatch.lib')}"])
-    if model == "nominal":      # the kit's plain TT: the bench must then agree with prescaler.py
+    if model == "nominal":      # the kit's plain TT: the bench's own model line (prescaler.bench, tt)
         return [".lib cornerMOSlv.lib mos_tt"]
     raise ValueError(f"unknown model '{model}' (known: {', '.join(MODEL_NAMES)})")
+
+
+def netlist_id(path):
+    """Fingerprint of an extracted netlist (first 16 hex digits of its sha256), recorded per row:
+    the check is exact against rows made from the same netlist."""
+    return hashlib.sha256(open(path, "rb").read()).hexdigest()[:16]
 
 
 # ---------------------------------------------------------------- one run
@@ -123,7 +139,8 @@ def cpu_list(spec):
 
 
 def parse_show(text):
-    """{device: {param: value}} of the PSP (OSDI) devices in ngspice's `show` output."""
+    """{device: {param: value}} of the PSP (OSDI) devices in ngspice's `show` output
+    (n.xdut1.x0 .. n.xdut1.x5: the cell; n.xload.xn0, n.xload.xp0: the load inverter)."""
     out = {}
     lines = text.splitlines()
     i = 0
@@ -146,63 +163,54 @@ def parse_show(text):
     return out
 
 
+def die_lines(seed, model):
+    """Deck lines that replace the bench's model line: the seed, the model section and one
+    source per recorded global parameter (its value printed after the run)."""
+    return ([f".option seed={seed}"] if seed is not None else []) + model_lines(model) + [
+        "* the drawn global parameters, printed after the run"] + [
+        f"VG{k} g{k} 0 '{p}'" for k, p in enumerate(GLOBALS)]
+
+
+def die_control():
+    """.control lines that print the drawn die: the global parameters and every device's w, l,
+    delvto, factuo."""
+    return "\n".join([f"print v(g{k})[0]" for k in range(len(GLOBALS))] + [f"show all : {' '.join(DEV_PARAMS)}"])
+
+
+def point_char(r):
+    """One point of a walk: the ratio on which Q (with hysteresis) and the inverter's output
+    agree, or `.` when they do not agree or neither divides evenly."""
+    return str(r["q"]) if r["q"] is not None and r["q"] == r["y"] else "."
+
+
 def simulate(netlist, subckt, f, ratio, vbn, seed, model, cpus=None):
-    """One transient of one die. Returns (ratio or None, die) where die is the drawn device set:
+    """One point of one die by the band method (prescaler.bench, inverter load). Returns
+    (result of bench, die) where die is the drawn device set:
     {"glob": {param: value}, "dev": {device: {param: value}}}."""
-    T = 1.0 / f
-    periods = ps.SETTLE + (ps.MIN_OUT + 2) * ratio
-    d = tempfile.mkdtemp(prefix="mc-")
-    divbench.spiceinit(d)
-    seed_line = f".option seed={seed}" if seed is not None else ""
-    probes = "\n".join(f"VG{k} g{k} 0 '{p}'" for k, p in enumerate(GLOBALS))
-    prints = "\n".join(f"print v(g{k})[0]" for k in range(len(GLOBALS)))
-    deck = "\n".join(["* prescaler Monte Carlo point", seed_line] + model_lines(model) + [f"""
-.temp {TEMP}
-.include {os.path.abspath(netlist)}
-.include {ps.KIT_CELLS}
-VDD vdd 0 {ps.VDD}
-VBN vbn 0 {vbn}
-VOFF ckoff 0 {OFFSET[ratio]}
-VCK ck ckoff SIN(0 {AMP} {f})
-{ps.dut_line(netlist, subckt, {})}
-XLOAD qb q vdd 0 sg13g2_inv_1
-CLOAD qb 0 2f
-{probes}
-.tran {T / 50} {periods * T}
-.control
-run
-wrdata out.txt v(qb)
-{prints}
-show all : {' '.join(DEV_PARAMS)}
-.endc
-.end
-"""])
-    open(os.path.join(d, "b.sp"), "w").write(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    cmd = ["ngspice", "-b", "b.sp"]
-    if cpus:
-        cmd = ["taskset", "-c", cpus] + cmd
-    p = subprocess.run(cmd, cwd=d, capture_output=True, text=True, env=env)
-    t, v, _ = ps.read_wrdata(d, p)
+    r = ps.bench(netlist, subckt, f, OFFSET[ratio], ratio, amp=AMP, temp=TEMP, vbn=vbn, loads=("inv",),
+                 models=die_lines(seed, model), control=die_control(), cpus=cpus)
     glob = {}
     for k, name in enumerate(GLOBALS):
-        m = re.search(rf"^v\(g{k}\)\[0\]\s*=\s*([-\d.eE+]+)", p.stdout, re.M)
+        m = re.search(rf"^v\(g{k}\)\[0\]\s*=\s*([-\d.eE+]+)", r["stdout"], re.M)
         glob[name] = float(m.group(1)) if m else float("nan")
-    n, _ = ps.ratio_of({"t": t, "v": v, "T": T, "vdd": ps.VDD})
-    return n, {"glob": glob, "dev": parse_show(p.stdout)}
+    return r, {"glob": glob, "dev": parse_show(r["stdout"])}
 
 
 # ---------------------------------------------------------------- parallel fmax
 
 class Runner:
-    """At most MAX_JOBS ngspice processes at a time, pinned to `cpus`; progress on stderr.
-    Records the die of every run and insists that all runs of one seed drew the same die."""
+    """At most one ngspice process per CPU of `cpus` (each runs one thread), all pinned to that
+    list; progress on stderr. Records the die of every run and insists that all runs of one seed
+    drew the same die."""
 
-    def __init__(self, netlist, subckt, model, jobs=MAX_JOBS, cpus=CPUS, quiet=False):
-        if not 1 <= jobs <= MAX_JOBS:
-            raise SystemExit(f"mc: --jobs {jobs}: at most {MAX_JOBS} ngspice processes")
+    def __init__(self, netlist, subckt, model, jobs=None, cpus=CPUS, quiet=False):
+        self.cpus = cpu_list(cpus)
+        ncpu = len(self.cpus.split(","))
+        jobs = ncpu if jobs is None else jobs
+        if not 1 <= jobs <= ncpu:
+            raise SystemExit(f"mc: --jobs {jobs}: at most {ncpu} ngspice processes (one per CPU of "
+                             f"{self.cpus}; each runs one thread)")
         self.net, self.sub, self.model = netlist, subckt, model
-        self.cpus = cpu_list(cpus) if cpus else None
         self.ex = cf.ThreadPoolExecutor(max_workers=jobs)
         self.jobs = jobs
         self.dies = {}
@@ -210,17 +218,17 @@ class Runner:
         self.done = 0
         self.t0 = time.time()
         self.quiet = quiet
-        self.total = None
 
     def one(self, job):
+        """job (seed, ratio, vbn, f) -> (job, (passes, walk character))."""
         seed, ratio, vbn, f = job
-        n, die = simulate(self.net, self.sub, f, ratio, vbn, seed, self.model, self.cpus)
+        r, die = simulate(self.net, self.sub, f, ratio, vbn, seed, self.model, self.cpus)
         with self.lock:
             first = self.dies.setdefault(seed, die)
             if die != first:
                 raise RuntimeError(f"seed {seed}: run {job} drew another device set than the first run of "
                                    f"this seed:\n{die}\n{first}")
-        return job, n
+        return job, (bool(r["inv"]), point_char(r))
 
     def run(self, jobs, label):
         out = {}
@@ -228,81 +236,138 @@ class Runner:
             out[j] = ok
             self.done += 1
             if not self.quiet and (self.done % 20 == 0 or len(out) == len(jobs)):
-                el = time.time() - self.t0
-                eta = ""
-                if self.total:
-                    eta = f", about {el / self.done * max(0, self.total - self.done) / 60:.0f} min left"
-                print(f"\r{label}: {self.done} simulations, {el:.0f} s{eta}      ", end="", file=sys.stderr,
-                      flush=True)
+                print(f"\r{label}: {self.done} simulations, {time.time() - self.t0:.0f} s      ", end="",
+                      file=sys.stderr, flush=True)
         return out
 
 
-def runs_of(pattern, ratio):
-    """[(first, last + 1)] grid index runs where the pattern shows the wanted ratio."""
-    runs, start = [], None
-    for i, c in enumerate(pattern + "."):
-        if c == str(ratio) and start is None:
-            start = i
-        elif c != str(ratio) and start is not None:
-            runs.append((start, i))
-            start = None
-    return runs
+class Walk:
+    """The walk of one key (die, mode, bias): F_REF, up the 0.25 GHz grid to the first failing
+    point, then the 0.05 GHz points after the last passing grid point to the first failing one.
+    pattern: the grid points' characters from F_REF, then `/` and the fine points' characters
+    when the fine part ran, `*` when the walk reached F_TOP still passing."""
+
+    def __init__(self, ratio):
+        self.ratio = ratio
+        self.coarse, self.fine = "", ""
+        self.fmax, self.top, self.done = None, False, False
+        self.steps = int(round(COARSE / FINE))
+
+    def next_f(self):
+        if not self.coarse or self.coarse[-1] == str(self.ratio):
+            return round(F_REF[self.ratio] + len(self.coarse) * COARSE)
+        last = F_REF[self.ratio] + (len(self.coarse) - 2) * COARSE
+        return round(last + (len(self.fine) + 1) * FINE)
+
+    def add(self, f, ok, ch):
+        assert not self.done and f == self.next_f() and ok == (ch == str(self.ratio))
+        if self.coarse and self.coarse[-1] != str(self.ratio):      # the fine part
+            self.fine += ch
+            if ok:
+                self.fmax = f
+            self.done = not ok or len(self.fine) == self.steps - 1
+            return
+        self.coarse += ch
+        if ok:
+            self.fmax = f
+            self.top = self.done = f + COARSE > F_TOP + 1
+        else:
+            self.done = len(self.coarse) == 1
+
+    def pattern(self):
+        return self.coarse + ("/" + self.fine if self.fine else "") + ("*" if self.top else "")
+
+
+def walk_fmax(pattern, ratio):
+    """(fmax Hz, reaches F_TOP) or None, read back from a walk's pattern."""
+    coarse, _, fine = pattern.rstrip("*").partition("/")
+    want = str(ratio)
+    n = len(coarse) - len(coarse.lstrip(want))
+    if n == 0:
+        return None
+    m = len(fine) - len(fine.lstrip(want))
+    return round(F_REF[ratio] + (n - 1) * COARSE + m * FINE), pattern.endswith("*")
 
 
 def fmax_all(runner, keys):
-    """keys: (seed, ratio, vbn). Returns ({key: (fmax Hz, reaches grid top) or None}, {key: pattern}).
-    pattern: the counted ratio at each grid frequency (`.` = no exact ratio). fmax is the upper
-    edge of the highest run of grid points with the wanted ratio, bisected; a die whose runs
-    are more than one has a hole in its band (reported apart)."""
-    runner.total = runner.done + len(keys) * (len(GRID) + STEPS)
-    res = runner.run([k + (f,) for k in keys for f in GRID], "grid")
-    edge, patterns = {}, {}
-    for k in keys:
-        patterns[k] = "".join(str(res[k + (f,)]) if res[k + (f,)] else "." for f in GRID)
-        runs = runs_of(patterns[k], k[1])
-        if not runs:
-            edge[k] = None
-            continue
-        i1 = runs[-1][1]
-        edge[k] = [GRID[i1 - 1], GRID[i1] if i1 < len(GRID) else None]
-    for step in range(STEPS):
-        jobs = [k + (math.sqrt(e[0] * e[1]),) for k, e in edge.items() if e and e[1] is not None]
-        r = runner.run(jobs, f"bisection {step + 1}/{STEPS}")
-        for k, e in edge.items():
-            if e and e[1] is not None:
-                m = math.sqrt(e[0] * e[1])
-                if r[k + (m,)] == k[1]:
-                    e[0] = m
-                else:
-                    e[1] = m
+    """keys: (seed, ratio, vbn). Every key walks (class Walk); each round runs the next point of
+    every key still walking, in parallel. Returns ({key: (fmax Hz, reaches F_TOP) or None},
+    {key: pattern})."""
+    walks = {k: Walk(k[1]) for k in keys}
+    rnd = 0
+    while True:
+        todo = [k for k in keys if not walks[k].done]
+        if not todo:
+            break
+        rnd += 1
+        jobs = [k + (walks[k].next_f(),) for k in todo]
+        res = runner.run(jobs, f"round {rnd} ({len(todo)} walking)")
+        for j in jobs:
+            walks[j[:3]].add(j[3], *res[j])
     if not runner.quiet:
         print(file=sys.stderr)
-    return {k: (e[0], e[1] is None) if e else None for k, e in edge.items()}, patterns
+    return ({k: (w.fmax, w.top) if w.fmax is not None else None for k, w in walks.items()},
+            {k: w.pattern() for k, w in walks.items()})
 
 
-def run_samples(netlist, subckt, seeds, vbns, model="both", jobs=MAX_JOBS, cpus=CPUS, quiet=False, base=BASE):
-    """Rows, one per sample: {"sample", "seed", "glob", "dev", "fmax": {(ratio, vbn): (Hz, top) or None}}."""
+def run_samples(netlist, subckt, seeds, vbns, model="both", jobs=None, cpus=CPUS, quiet=False, base=BASE):
+    """Rows, one per sample: {"sample", "seed", "netlist", "glob", "dev",
+    "fmax": {(ratio, vbn): (Hz, top) or None}, "pattern": {(ratio, vbn): walk}}."""
     runner = Runner(netlist, subckt, model, jobs, cpus, quiet)
     keys = [(s, r, v) for s in seeds for r in (2, 3) for v in vbns]
     res, pats = fmax_all(runner, keys)
+    nid = netlist_id(netlist)
     rows = []
-    for i, s in enumerate(seeds):
+    for s in seeds:
         die = runner.dies[s]
-        rows.append({"sample": s - base, "seed": s,
+        rows.append({"sample": s - base, "seed": s, "netlist": nid,
                      "glob": die["glob"], "dev": die["dev"],
                      "fmax": {(r, v): res[(s, r, v)] for r in (2, 3) for v in vbns},
                      "pattern": {(r, v): pats[(s, r, v)] for r in (2, 3) for v in vbns}})
     return rows, runner
 
 
+# ---------------------------------------------------------------- the nominal reference
+
+def read_inv_bands(path):
+    """{(corner, temp, vbn, ratio): (fmin Hz, fmax Hz) or None}: the inverter-load band of the
+    "/2 inv / chain load" and "/3 inv / chain load" columns of reports/tempmap.md (each cell
+    `fmin-fmax / fmin-fmax`, the inverter load first; `-` = no band; `*` marks are dropped)."""
+    out, head = {}, None
+    for line in open(path):
+        if not line.strip().startswith("|"):
+            head = None
+            continue
+        w = [x.strip() for x in line.strip().strip("|").split("|")]
+        if head is None:
+            names = [" ".join(x.lower().split()) for x in w]
+            idx = {r: next((i for i, x in enumerate(names) if x.startswith(f"/{r} inv / chain")), None)
+                   for r in (2, 3)}
+            if "corner" in names and None not in idx.values():
+                head = (names.index("corner"), names.index("t c"), names.index("vbn v"), idx)
+            continue
+        if w[head[0]].lower() not in ps.CORNERS:
+            continue
+        key = (w[head[0]].lower(), int(w[head[1]]), float(w[head[2]]))
+        for r, i in head[3].items():
+            inv = w[i].split("/")[0].strip()
+            m = re.fullmatch(r"([\d.]+)\*?\s*-\s*([\d.]+)\*?", inv)
+            if not m and inv != "-":
+                raise ValueError(f"{path}: cannot read the inverter-load band {w[i]!r} ({key}, /{r})")
+            out[key + (r,)] = (float(m.group(1)) * 1e9, float(m.group(2)) * 1e9) if m else None
+    if not out:
+        raise ValueError(f"{path}: no table with the columns '/2 inv / chain load' and '/3 inv / chain load'")
+    return out
+
+
 # ---------------------------------------------------------------- the table
 
-DEV_COLS = (("n.xdut.x0", "delvto"), ("n.xdut.x1", "delvto"), ("n.xdut.x0", "factuo"))
-DEV_KIND = {"n.xdut.x0": "nmos", "n.xdut.x1": "pmos"}
+DEV_COLS = (("n.xdut1.x0", "delvto"), ("n.xdut1.x1", "delvto"), ("n.xdut1.x0", "factuo"))
+DEV_KIND = {"n.xdut1.x0": "nmos", "n.xdut1.x1": "pmos"}
 
 
 def dev_label(d):
-    """n.xdut.x0 -> X0 (nmos)"""
+    """n.xdut1.x0 -> X0 (nmos)"""
     return f"{d.split('.')[2].upper()} ({DEV_KIND.get(d, '?')})"
 
 
@@ -311,28 +376,29 @@ def col(ratio, vbn):
 
 
 def pcol(ratio, vbn):
-    return f"grid{ratio}_vbn{vbn:+.2f}"
+    return f"walk{ratio}_vbn{vbn:+.2f}"
 
 
 def write_csv(rows, vbns, path):
-    head = (["sample", "seed"] + list(GLOBALS) + [f"{d.split('.')[2]}_{p}" for d, p in DEV_COLS]
+    head = (["sample", "seed", "netlist"] + list(GLOBALS) + [f"{d.split('.')[2]}_{p}" for d, p in DEV_COLS]
             + [col(r, v) for r in (2, 3) for v in vbns] + [pcol(r, v) for r in (2, 3) for v in vbns])
     with open(path, "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(head)
         for row in rows:
-            cells = [row["sample"], row["seed"]] + [f"{row['glob'][g]:.6g}" for g in GLOBALS]
+            cells = [row["sample"], row["seed"], row["netlist"]] + [f"{row['glob'][g]:.6g}" for g in GLOBALS]
             cells += [f"{row['dev'].get(d, {}).get(p, float('nan')):.6g}" for d, p in DEV_COLS]
             for r in (2, 3):
                 for v in vbns:
                     x = row["fmax"][(r, v)]
-                    cells.append("-" if x is None else f"{x[0] / 1e9:.4f}" + ("*" if x[1] else ""))
+                    cells.append("-" if x is None else f"{x[0] / 1e9:.2f}" + ("*" if x[1] else ""))
             cells += [row["pattern"][(r, v)] for r in (2, 3) for v in vbns]
             w.writerow(cells)
 
 
 def read_csv(path):
-    """{seed: {column: value}}; fmax columns as (GHz or None)."""
+    """{seed: {column: value}}; fmax columns as (GHz or None), walk columns and the netlist
+    fingerprint as text."""
     out = {}
     with open(path) as fh:
         for d in csv.DictReader(fh):
@@ -340,8 +406,11 @@ def read_csv(path):
             for k, v in d.items():
                 if k.startswith("fmax"):
                     row[k] = None if v == "-" else float(v.rstrip("*"))
-                elif k.startswith("grid"):
+                elif k.startswith("walk") or k == "netlist":
                     row[k] = v
+                elif k.startswith("grid"):
+                    raise ValueError(f"{path}: a table of the older grid search (column {k}); "
+                                     "regenerate it with make mc")
                 else:
                     row[k] = float(v)
             out[int(row["seed"])] = row
@@ -361,14 +430,23 @@ def csv_vbns(committed):
     return sorted({float(k.split("vbn")[1]) for k in row if k.startswith("fmax")})
 
 
-def check(rows, committed):
-    """Disagreements of regenerated rows with the committed CSV rows (same seed)."""
+def row_tolerance(row, want):
+    """0 (identical walks and fmax) when the committed row was made from the same netlist,
+    else TOLERANCE (see above)."""
+    return 0.0 if want.get("netlist") == row["netlist"] else TOLERANCE
+
+
+def check(rows, committed, tolerance=None):
+    """Disagreements of regenerated rows with the committed CSV rows (same seed). tolerance:
+    None = per row, row_tolerance (exact for the same netlist); else that tolerance (Hz) for
+    every row (0: exact)."""
     bad = []
     for row in rows:
         want = committed.get(row["seed"])
         if want is None:
             bad.append(f"seed {row['seed']} not in the committed table")
             continue
+        tol = row_tolerance(row, want) if tolerance is None else tolerance
         for g in GLOBALS:
             if not math.isclose(row["glob"][g], want[g], rel_tol=1e-5, abs_tol=1e-12):
                 bad.append(f"seed {row['seed']} {g}: regenerated {row['glob'][g]:.6g}, committed {want[g]:.6g}")
@@ -377,21 +455,25 @@ def check(rows, committed):
             if c not in want or not math.isclose(got, want[c], rel_tol=1e-5, abs_tol=1e-12):
                 bad.append(f"seed {row['seed']} {c}: regenerated {got:.6g}, committed {want.get(c)}")
         for (r, v), x in row["fmax"].items():
-            c = col(r, v)
-            if c not in want:
+            c, pc = col(r, v), pcol(r, v)
+            if c not in want or pc not in want:
                 bad.append(f"seed {row['seed']} {c} not in the committed table")
                 continue
             g = None if x is None else x[0] / 1e9
             w = want[c]
-            ok = (g is None and w is None) or (g is not None and w is not None and abs(g / w - 1) <= TOLERANCE)
+            ok = (g is None and w is None) or (g is not None and w is not None
+                                               and abs(g - w) <= tol / 1e9 + 1e-6)
             if not ok:
                 bad.append(f"seed {row['seed']} {c}: regenerated {g}, committed {w}")
-            pc = pcol(r, v)
-            if want.get(pc) != row["pattern"][(r, v)]:
-                bad.append(f"seed {row['seed']} {pc}: regenerated {row['pattern'][(r, v)]}, committed {want.get(pc)}")
+            got_p, want_p = row["pattern"][(r, v)], want[pc]
+            same = got_p == want_p if tol == 0 else got_p.partition("/")[0] == want_p.partition("/")[0]
+            if not same:
+                bad.append(f"seed {row['seed']} {pc}: regenerated {got_p}, committed {want_p}")
+            # the committed row itself: its fmax is the one its walk gives
+            wf = walk_fmax(want_p, r)
+            if (wf is None) != (w is None) or (wf is not None and abs(wf[0] / 1e9 - w) > 1e-6):
+                bad.append(f"seed {row['seed']} {c}: committed {w} is not the fmax of its walk {want_p}")
     return bad
-
-
 # ---------------------------------------------------------------- statistics
 
 def stats(xs):
@@ -628,12 +710,21 @@ def report(rows, vbns, model, runner, seconds, jobs, out, png, csv_path):
              "global": "the kit's `mos_tt_stat` (process only).",
              "mismatch": "the kit's `mos_tt_mismatch` (mismatch only)."}[model], "",
          f"Clock: ideal sine, amplitude {AMP} V, offset {OFFSET[2]:.2f} V for /2 and {OFFSET[3]:.2f} V for /3. "
-         "VBN is the NMOS body (isolated p-well), positive = forward; VNW = VDD. Load: one kit sg13g2_inv_1 + 2 fF. "
-         "The counted ratio is recorded at each grid frequency (1 to 23 GHz, ratio 1.3; the `grid` columns of the "
-         "CSV). fmax: upper edge of the highest run of grid points with the wanted ratio, then 5 bisection steps "
-         "(0.8 %). `reports/tempmap.md` takes the longest run instead; both agree when the band is one run (the "
-         "nominal die, checked in CI against the TT 27 C row there), but a die with a hole in its band would be "
-         "called slow by the longest run, so holes are counted apart below. "
+         "VBN is the NMOS body (isolated p-well), positive = forward; VNW = VDD. "
+         "**Judgment: the band method of `sim/prescaler.py` with the inverter load only**: one kit sg13g2_inv_1 "
+         f"on Q, no added capacitance; a point passes when, after {ps.BAND_SETTLE} input periods, each of "
+         f"{ps.COUNT} output periods lasts N input periods within {ps.PERIOD_TOL:.0%}, judged on Q with hysteresis "
+         f"({ps.HYST[0]:g}/{ps.HYST[1]:g} VDD) and at the inverter's output at VDD/2. The chain load (a second "
+         "stage on Q) is not simulated here; `reports/tempmap.md` shows at nominal how far it moves the band edges "
+         "(its `inv / chain load` columns). "
+         f"**fmax: a walk** from F_REF = {F_REF[2] / 1e9:g} GHz (/2) and {F_REF[3] / 1e9:g} GHz (/3), inside "
+         "the nominal inverter-load bands of `reports/tempmap.md`: a die that does not divide at F_REF fails "
+         f"that mode at that bias; otherwise up the {COARSE / 1e9:g} GHz grid, every point checked, to the "
+         f"first failing point, then the {FINE / 1e9:g} GHz points after the last passing grid point, in order, "
+         "to the first failing one; fmax is the last passing point of that contiguous run "
+         f"(`*`: still passing at {F_TOP / 1e9:g} GHz, where the walk stops). Nothing below F_REF or above "
+         "the first failure is simulated: a die whose band lies wholly above or below F_REF counts as failing, "
+         "and a band that resumes above a gap is not seen. "
          "**Same die for every bias**: all runs of one die are separate ngspice runs with the same seed and a "
          "netlist that differs only in source values; every run prints its drawn devices (w, l, delvto, factuo "
          "of all 8 devices, 5 global parameters) and the script stops if any run of a die differs from its "
@@ -660,7 +751,7 @@ def report(rows, vbns, model, runner, seconds, jobs, out, png, csv_path):
     # statistics
     L += ["## fmax per mode and bias", "",
           "Mean, sigma and mean - 3 sigma over the dies that divide (normal approximation); min and 5th "
-          "percentile are of the samples. Fail: no grid frequency from 1 to 23 GHz divides with the exact ratio.", "",
+          "percentile are of the samples. Fail: the die does not divide at F_REF.", "",
           "| mode | VBN V | dividing | fail | mean GHz | sigma GHz | sigma % | mean - 3 sigma GHz | min GHz | 5th pct GHz |",
           "|---|---|---|---|---|---|---|---|---|---|"]
     summary = {}
@@ -692,35 +783,24 @@ def report(rows, vbns, model, runner, seconds, jobs, out, png, csv_path):
           + "} V with the highest fmax. Chosen biases: "
           + "; ".join(f"/{r}: " + ", ".join(f"{v:+.2f} V x {c}" for v, c in sorted(summary[(r, 'best')][3].items()))
                       for r in (2, 3) if (r, "best") in summary) + ".", ""]
-    # holes and failures
-    L += ["### Holes and failures", "",
-          "Hole: the wanted ratio at some grid frequency, then not at a higher one, then again (more than one "
-          "run); the die then does not divide at some frequency below its fmax. Fail: no grid frequency gives the "
-          "wanted ratio; what such dies do instead is the ratio counted most often on their grid (`.` = none).", "",
-          "| mode | VBN V | dies with a hole | hole frequencies GHz (grid) | highest run one grid point | fail | "
-          "failing dies divide instead by |",
-          "|---|---|---|---|---|---|---|"]
+    # failures and walks
+    L += ["### Failures and walks", "",
+          "Fail: the die does not divide with the wanted ratio at F_REF; what it does there instead is the "
+          "ratio on which Q and the inverter's output agree (`.` = they disagree or neither divides evenly). "
+          "Simulations: the points walked per die, mode and bias.", "",
+          "| mode | VBN V | fail | failing dies show at F_REF | reach the top | simulations per walk: mean, max |",
+          "|---|---|---|---|---|---|"]
     for r in (2, 3):
         for v in vbns:
             pats = [x["pattern"][(r, v)] for x in rows]
-            holes = [p for p in pats if len(runs_of(p, r)) > 1]
-            hf = {}
-            for p in holes:
-                rs = runs_of(p, r)
-                for a_, b_ in zip(rs, rs[1:]):
-                    for i in range(a_[1], b_[0]):
-                        hf[i] = hf.get(i, 0) + 1
-            fails = [p for p in pats if not runs_of(p, r)]
-            single = sum(1 for p in pats if runs_of(p, r) and runs_of(p, r)[-1][1] - runs_of(p, r)[-1][0] == 1)
+            fails = [p for p in pats if walk_fmax(p, r) is None]
             inst = {}
             for p in fails:
-                cs = [c for c in p if c != "."]
-                c = max(set(cs), key=cs.count) if cs else "."
-                inst[c] = inst.get(c, 0) + 1
-            L.append(f"| /{r} | {v:+.2f} | {len(holes)} | "
-                     + (", ".join(f"{GRID[i] / 1e9:.1f} x {c}" for i, c in sorted(hf.items())) or "-")
-                     + f" | {single} | {len(fails)} | " + (", ".join(f"{c} x {k}" for c, k in sorted(inst.items())) or "-")
-                     + " |")
+                inst[p[0]] = inst.get(p[0], 0) + 1
+            lens = [len(p.rstrip("*").replace("/", "")) for p in pats]
+            L.append(f"| /{r} | {v:+.2f} | {len(fails)} | "
+                     + (", ".join(f"{c} x {k}" for c, k in sorted(inst.items())) or "-")
+                     + f" | {sum(1 for p in pats if p.endswith('*'))} | {sum(lens) / len(lens):.1f}, {max(lens)} |")
     L.append("")
     # both modes with one bias
     L += ["### Both modes with one bias per die", "",
@@ -777,16 +857,21 @@ def report(rows, vbns, model, runner, seconds, jobs, out, png, csv_path):
             L.append("")
     L += [f"![fmax histograms]({os.path.basename(png)})" if png else "", "",
           "## Per-die rows", "",
-          f"`{os.path.relpath(csv_path, os.path.dirname(out) or '.') if out and csv_path else csv_path or '(no CSV)'}`: one row per die (seed, the "
-          "drawn global parameters, X0/X1 delvto, X0 factuo, fmax in GHz per mode and bias (`-` = no grid frequency "
-          "gives the ratio, `*` = reaches the grid top), then the counted ratio at each of the 13 grid frequencies "
-          "per mode and bias (`grid` columns, `.` = no exact ratio). CI (`tests/test_mc.py`) regenerates the first "
-          "2 dies at VBN 0 and +0.3 V, both modes, from a fresh extraction and compares them with these rows: fmax "
-          f"within {TOLERANCE:.0%} (the last bisection step is 0.82 %: a rerun on the same extraction is "
-          "identical, a fresh Magic extraction lists the capacitors in another order and may flip only a "
-          "marginal last step), the grid columns exactly, the drawn parameters to 6 digits. "
-          "`make mc-check` does the same for 5 dies and every bias.", "",
-          f"Regenerate: `make mc` ({seconds / 60:.0f} min, {runner.done} simulations, {jobs} ngspice processes "
+          f"`{os.path.relpath(csv_path, os.path.dirname(out) or '.') if out and csv_path else csv_path or '(no CSV)'}`: "
+          "one row per die (seed, the fingerprint of the extracted netlist (sha256, 16 hex digits), the drawn "
+          "global parameters, X0/X1 delvto, X0 factuo, fmax in GHz per mode and bias (`-` = fails at F_REF, "
+          "`*` = reaches the top), then the walk per mode and bias (`walk` columns): one character per "
+          f"{COARSE / 1e9:g} GHz point from F_REF, then `/` and one per {FINE / 1e9:g} GHz point after the "
+          "last passing grid point (the ratio on which Q and the inverter's output agree, `.` = none). "
+          f"CI (`tests/test_mc.py`) regenerates the first {CI_DIES} dies at VBN 0 and +0.3 V, both modes, from "
+          "a fresh extraction and compares them with these rows; `make mc-check` does the same for "
+          f"{CHECK_DIES} dies and every bias. The run is deterministic: from the same netlist the walks and "
+          "fmax are identical and are compared exactly. A fresh Magic extraction lists the same capacitors "
+          "in another order, which changes ngspice's round-off and can flip a marginal point; against "
+          f"another netlist fmax must agree within one fine step ({TOLERANCE / 1e9:g} GHz) and the walk's "
+          f"{COARSE / 1e9:g} GHz part exactly (a flip of the last fine point only). The drawn parameters agree "
+          "to 6 digits.", "",
+          f"Regenerate: `make mc` ({runner.done} simulations, {jobs} ngspice processes, one thread each, "
           f"pinned to CPUs {runner.cpus}).", ""]
     text = "\n".join(L)
     if out:
@@ -836,8 +921,9 @@ def main():
     ap.add_argument("--base", type=int, default=BASE, help="die i uses seed BASE+i")
     ap.add_argument("--vbn", default=",".join(str(v) for v in VBNS))
     ap.add_argument("--model", default="both")
-    ap.add_argument("--jobs", type=int, default=MAX_JOBS)
-    ap.add_argument("--cpus", default=CPUS, help="CPUs for ngspice (taskset list); CI timing runs use 0-1")
+    ap.add_argument("--jobs", type=int, default=None,
+                    help="ngspice processes at once (one thread each); at most, and by default, one per CPU of --cpus")
+    ap.add_argument("--cpus", default=CPUS, help="CPUs for ngspice (taskset list); default: every CPU this process may use")
     ap.add_argument("--csv"); ap.add_argument("--out"); ap.add_argument("--png")
     ap.add_argument("--check", help="committed CSV: regenerate its first --samples dies and compare")
     ap.add_argument("--replot", help="only redraw --png from this committed CSV")
@@ -855,6 +941,11 @@ def main():
             raise SystemExit(f"mc: VBN {v} V is outside -0.6..0.6 V (the p-well junction would conduct)")
     if a.samples < 1:
         raise SystemExit("mc: --samples must be at least 1")
+    cpus = cpu_list(a.cpus)
+    ncpu = len(cpus.split(","))
+    if a.jobs is not None and not 1 <= a.jobs <= ncpu:
+        raise SystemExit(f"mc: --jobs {a.jobs}: at most {ncpu} ngspice processes (one per CPU of {cpus}; "
+                         "each runs one thread)")
     if a.replot:
         histogram_png(csv_rows(a.replot), csv_vbns(read_csv(a.replot)), a.png)
         return 0
@@ -873,7 +964,8 @@ def main():
         import types
         d = json.load(open(a.reuse))
         rows, vbns, secs = rows_from_json(d["rows"]), d["vbns"], d["seconds"]
-        runner = types.SimpleNamespace(done=d["runs"], dies={r["seed"]: 1 for r in rows}, cpus=d["cpus"])
+        runner = types.SimpleNamespace(done=d["runs"], dies={r["seed"]: 1 for r in rows}, cpus=d["cpus"],
+                                       jobs=d["jobs"])
     else:
         rows, runner = run_samples(a.pex, a.subckt, seeds, vbns, a.model, a.jobs, a.cpus, base=a.base)
         secs = time.time() - t0
@@ -883,22 +975,24 @@ def main():
     if a.save:
         import json
         json.dump({"rows": rows_to_json(rows), "vbns": vbns, "seconds": secs, "runs": runner.done,
-                   "cpus": runner.cpus, "model": a.model}, open(a.save, "w"))
-    print(f"mc: {len(rows)} dies, {runner.done} simulations, {secs:.0f} s, {a.jobs} jobs on CPUs {runner.cpus}",
-          file=sys.stderr)
+                   "cpus": runner.cpus, "jobs": runner.jobs, "model": a.model}, open(a.save, "w"))
+    print(f"mc: {len(rows)} dies, {runner.done} simulations, {secs:.0f} s, {runner.jobs} jobs on CPUs "
+          f"{runner.cpus}", file=sys.stderr)
     if a.check:
         bad = check(rows, committed)
         for line in bad:
             print("check: " + line)
+        same = sum(1 for r in rows if row_tolerance(r, committed.get(r["seed"], {})) == 0)
         print(f"check: {len(rows)} dies x {2 * len(vbns)} fmax; {len(bad)} disagreements with {a.check} "
-              f"(tolerance {TOLERANCE:.0%})")
+              f"({same} dies from the same netlist: exact; {len(rows) - same} from another netlist: fmax within "
+              f"{TOLERANCE / 1e9:g} GHz, the {COARSE / 1e9:g} GHz walk exact)")
         return 1 if bad else 0
     if a.csv:
         write_csv(rows, vbns, a.csv)
     if a.png:
-        # drawn from the rows as committed (GHz to 4 decimals), so --replot of the CSV redraws it exactly
+        # drawn from the rows as committed (GHz to 2 decimals), so --replot of the CSV redraws it exactly
         histogram_png(csv_rows(a.csv) if a.csv else rows, vbns, a.png)
-    text, _ = report(rows, vbns, a.model, runner, secs, a.jobs, a.out, a.png, a.csv or "")
+    text, _ = report(rows, vbns, a.model, runner, secs, runner.jobs, a.out, a.png, a.csv or "")
     print(text)
     bad = spread_problems(rows)
     for line in bad:

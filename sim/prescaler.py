@@ -2,11 +2,24 @@
 schematic netlist, with the kit's models, in ngspice.
 
 One bench for every divider we compare: a sine clock (offset and amplitude are parameters,
-reported with every figure), 1.2 V supply, the output loaded by one kit sg13g2_inv_1 (its
-schematic netlist) whose supply current is counted, as the paper counts its first buffer.
-A point passes when, after 20 input periods of settling, 20+ output periods average exactly
-N input periods (1 %) and the longest and shortest differ by under 5 % (output edges are
-counted, never eyeballed).
+reported with every figure), 1.2 V supply, VBN and VNW as stated.
+
+Band method (`bench`, `judge`, `bands`): a point passes when, after SETTLE input periods, each of
+COUNT output periods lasts N input periods within 5 %, judged
+  - on Q itself with hysteresis: Q is low below 0.3 VDD and high above 0.7 VDD and a level in
+    between is no transition (a digital output resting at mid-rail is not a logic level), and
+  - through the load: the output of one kit sg13g2_inv_1 on Q (no added capacitance), at VDD/2;
+  - and, with the chain load, on the Q of a second cell whose Q drives the clock input of a
+    further jb_prescaler23 (the next stage jb_div45 presents), with hysteresis.
+A band is the longest run of passing points on a 0.25 GHz grid, every grid point inside it
+checked, its edges refined on a 0.05 GHz grid (every point checked, no bisection); other
+passing runs are reported as islands. Power: the supply of the cell and its inverter load, as
+the paper counts its first buffer; the clock source's power is not included.
+
+The older judgment (`ratio_of`: through the inverter with 2 fF at VDD/2, 20 settling periods,
+mean within 1 %) remains only where a test reads one simulation's ratio beside its edge-by-edge
+model comparison (the reference divider in tests/test_block.py). The Monte Carlo (sim/mc.py)
+uses `bench` with the inverter load.
 
   python3 sim/prescaler.py point NETLIST SUBCKT GHZ --offset V [--amp V] [--corner tt] [--temp 27]
   python3 sim/prescaler.py compare NETLIST SUBCKT OUTDIR      ngspice vs the Verilog model, edge by edge
@@ -28,9 +41,17 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 KIT_CELLS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 CORNERS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 VDD = 1.2
-SETTLE = 20          # input periods before counting
-MIN_OUT = 20         # output periods counted at least
+SETTLE = 20          # input periods before counting (the older judgment, ratio_of)
+MIN_OUT = 20         # output periods counted at least (ratio_of)
 MAX_RATIO = 9
+# the band method
+BAND_SETTLE = 100    # input periods before counting; the report shows the edges with twice as many
+COUNT = 40           # output periods counted, each one judged
+HYST = (0.3, 0.7)    # Q low below 0.3 VDD, high above 0.7 VDD
+PERIOD_TOL = 0.05    # every counted output period within 5 % of N input periods
+COARSE = 0.25e9      # band grid
+FINE = 0.05e9        # edge grid
+LOADS = ("inv", "chain")
 
 
 def corner_lib(corner):
@@ -143,55 +164,214 @@ def ratio_of(sim):
     return (n if ok else None), spread
 
 
-def point(netlist, subckt, f, offset, **kw):
-    """(ratio or None, supply power W, VBN current A)."""
-    s = simulate(netlist, subckt, f, offset, **kw)
-    n, _ = ratio_of(s)
-    return n, s["power"], s["ibn"]
+def point(netlist, subckt, f, offset, ratio_hint=3, **kw):
+    """(ratio or None, supply power W, VBN current A) by the band method's judgment with the
+    inverter load: the ratio when Q (with hysteresis) and the inverter's output agree. The run is
+    long enough to count COUNT periods of ratio_hint (default 3: either ratio is seen)."""
+    r = bench(netlist, subckt, f, offset, ratio_hint, loads=("inv",), **kw)
+    return (r["q"] if r["q"] == r["y"] else None), r["power"], r["ibn"]
 
 
 def divides(netlist, subckt, f, offset, want, **kw):
-    n, pw, _ = point(netlist, subckt, f, offset, **kw)
+    n, pw, _ = point(netlist, subckt, f, offset, ratio_hint=want, **kw)
     return n == want, pw
 
 
-# ---------------------------------------------------------------- band edges
+# ---------------------------------------------------------------- the band method
 
-def band(netlist, subckt, offset, want, grid, steps=5, **kw):
-    """The contiguous frequency band around the best grid point where the circuit divides by
-    `want`: coarse grid, then bisection on each edge. Returns (fmin, fmax) or None.
-    fmin is the lowest frequency that still divides: dynamic nodes leak at low frequency."""
-    ok = [divides(netlist, subckt, f, offset, want, **kw)[0] for f in grid]
-    if not any(ok):
+def hyst_rises(t, v, lo, hi, after):
+    """Low-to-high transitions of v with hysteresis (below lo, then above hi), at the time v
+    crosses hi, after `after`."""
+    out, low = [], False
+    for i in range(1, len(v)):
+        if v[i] <= lo:
+            low = True
+        elif low and v[i] >= hi:
+            low = False
+            if t[i] > after:
+                x = t[i - 1] + (hi - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
+                out.append(x)
+    return out
+
+
+def level_falls(t, v, level, after):
+    return [t[i] for i in range(1, len(v)) if v[i - 1] > level >= v[i] and t[i] > after]
+
+
+def ratio_from(edges, T, count=COUNT):
+    """N when each of the first `count` periods between `edges` lasts N input periods within
+    PERIOD_TOL, else None."""
+    per = [(b - a) / T for a, b in zip(edges, edges[1:])][:count]
+    if len(per) < count:
         return None
-    # the longest run of passing grid points
-    best, cur, start = (0, 0), 0, 0
-    for i, o in enumerate(ok):
-        if o:
-            if cur == 0:
-                start = i
-            cur += 1
-            if cur > best[1] - best[0]:
-                best = (start, i + 1)
-        else:
-            cur = 0
-    i0, i1 = best
-    lo_pass, hi_pass = grid[i0], grid[i1 - 1]
-    lo_fail = grid[i0 - 1] if i0 > 0 else None
-    hi_fail = grid[i1] if i1 < len(grid) else None
-    for _ in range(steps if hi_fail else 0):
-        mid = math.sqrt(hi_pass * hi_fail)
-        if divides(netlist, subckt, mid, offset, want, **kw)[0]:
-            hi_pass = mid
-        else:
-            hi_fail = mid
-    for _ in range(steps if lo_fail else 0):
-        mid = math.sqrt(lo_pass * lo_fail)
-        if divides(netlist, subckt, mid, offset, want, **kw)[0]:
-            lo_pass = mid
-        else:
-            lo_fail = mid
-    return lo_pass, hi_pass, lo_fail is None, hi_fail is None
+    n = round(per[0])
+    if not 1 <= n <= MAX_RATIO:
+        return None
+    return n if all(abs(p - n) <= PERIOD_TOL * n for p in per) else None
+
+
+def judge(t, q, y, T, vdd, settle=BAND_SETTLE):
+    """(ratio on Q with hysteresis, ratio through the load inverter) after `settle` periods."""
+    after = settle * T
+    on_q = ratio_from(hyst_rises(t, q, HYST[0] * vdd, HYST[1] * vdd, after), T)
+    on_y = ratio_from(level_falls(t, y, vdd / 2, after), T)    # Q rises where the inverter's output falls
+    return on_q, on_y
+
+
+def bench(netlist, subckt, f, offset, want, amp=0.6, corner="tt", temp=27, vbn=0.0, conn=None,
+          settle=BAND_SETTLE, loads=LOADS, vdd=VDD, chain_net=None, chain_sub=None, models=None, control="",
+          cpus=None):
+    """One point of the band method. The cell with one kit sg13g2_inv_1 on Q (supply VDD, whose
+    power is reported); with `chain` in loads a second cell on the same clock whose Q clocks a
+    further jb_prescaler23 (chain_net/chain_sub, default the cell itself; own supply).
+    models: deck lines that load the device models (default the kit's corner `corner`);
+    control: more lines for the .control block; cpus: a taskset list for ngspice.
+    Returns dict(inv=bool, chain=bool or None, q=ratio, y=ratio, qc=ratio, power W, ibn A, stdout)."""
+    T = 1.0 / f
+    periods = settle + (COUNT + 3) * want
+    head = "\n".join(models) if models else f".lib cornerMOSlv.lib {corner_lib(corner)}"
+    d = tempfile.mkdtemp(prefix="band-")
+    divbench.spiceinit(d)
+    conn = dict(conn or {})
+    lines = [dut_line(netlist, subckt, dict(conn, Q="q")).replace("XDUT", "XDUT1", 1),
+             "XLOAD y q vdd 0 sg13g2_inv_1"]
+    probes = "v(q) v(y)"
+    if "chain" in loads:
+        cn, cs = chain_net or netlist, chain_sub or subckt
+        inc2 = f".include {os.path.abspath(cn)}" if cn != netlist else ""
+        lines += [inc2,
+                  dut_line(netlist, subckt, dict(conn, Q="qc", VDD="vdd2", VNW="vdd2", VBN="vbn2"))
+                  .replace("XDUT", "XDUT2", 1),
+                  dut_line(cn, cs, {"CK": "qc", "CLK": "qc", "Q": "qn", "VDD": "vdd2", "VNW": "vdd2", "VBN": "vbn2"})
+                  .replace("XDUT", "XNEXT", 1),
+                  "XLOADN yn qn vdd2 0 sg13g2_inv_1",
+                  f"VDD2 vdd2 0 {vdd}", f"VBN2 vbn2 0 {vbn}"]
+        probes += " v(qc)"
+    deck = f"""* band method point
+{head}
+.temp {temp}
+.include {os.path.abspath(netlist)}
+.include {KIT_CELLS}
+VDD vdd 0 {vdd}
+VBN vbn 0 {vbn}
+VOFF ckoff 0 {offset}
+VCK ck ckoff SIN(0 {amp} {f})
+{chr(10).join(lines)}
+.tran {T / 50} {periods * T}
+.control
+run
+meas tran iavg avg i(VDD) from={settle * T} to={periods * T}
+meas tran ibn avg i(VBN) from={settle * T} to={periods * T}
+wrdata out.txt {probes}
+{control}
+.endc
+.end
+"""
+    open(os.path.join(d, "b.sp"), "w").write(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    cmd = (["taskset", "-c", cpus] if cpus else []) + ["ngspice", "-b", "b.sp"]
+    p = subprocess.run(cmd, cwd=d, capture_output=True, text=True, env=env)
+    m = re.search(r"iavg\s*=\s*([-\d.eE+]+)", p.stdout)
+    mb = re.search(r"ibn\s*=\s*([-\d.eE+]+)", p.stdout)
+    cols = read_columns(d, p, 2 + ("chain" in loads))
+    t, q, y = cols[0], cols[1], cols[2]
+    on_q, on_y = judge(t, q, y, T, vdd, settle)
+    out = {"q": on_q, "y": on_y, "inv": on_q == want and on_y == want, "chain": None, "qc": None,
+           "power": abs(float(m.group(1))) * vdd if m else float("nan"),
+           "ibn": float(mb.group(1)) if mb else float("nan"), "stdout": p.stdout}
+    if "chain" in loads:
+        qc = ratio_from(hyst_rises(t, cols[3], HYST[0] * vdd, HYST[1] * vdd, settle * T), T)
+        out["qc"], out["chain"] = qc, qc == want
+    return out
+
+
+def read_columns(d, p, n):
+    """[t, v1, .., vn] from `wrdata out.txt` (pairs of time and value per vector) of a finished
+    ngspice run `p` in the scratch folder `d`, which is then removed; no waveform is an error."""
+    cols = [[] for _ in range(n + 1)]
+    path = os.path.join(d, "out.txt")
+    if os.path.exists(path):
+        for line in open(path):
+            w = line.split()
+            cols[0].append(float(w[0]))
+            for k in range(n):
+                cols[k + 1].append(float(w[2 * k + 1]))
+    shutil.rmtree(d, ignore_errors=True)
+    if not cols[0]:
+        raise RuntimeError(f"ngspice gave no waveform:\n{p.stdout[-1500:]}{p.stderr[-1500:]}")
+    return cols
+
+
+def grid(lo, hi, step=COARSE):
+    n = int(round((hi - lo) / step))
+    return [round(lo + i * step) for i in range(n + 1)]
+
+
+def runs(points):
+    """Passing runs [(i0, i1)] (i1 exclusive) of a list of booleans."""
+    out, start = [], None
+    for i, ok in enumerate(points + [False]):
+        if ok and start is None:
+            start = i
+        elif not ok and start is not None:
+            out.append((start, i))
+            start = None
+    return out
+
+
+class Band(tuple):
+    """(fmin, fmax) in Hz of the longest passing run, with `lo_open`/`hi_open` when the run
+    reaches the grid's end (the true edge lies beyond) and `islands`: other passing runs."""
+    def __new__(cls, lo, hi, lo_open, hi_open, islands):
+        b = super().__new__(cls, (lo, hi))
+        b.lo_open, b.hi_open, b.islands = lo_open, hi_open, islands
+        return b
+
+
+def bands(keys, run_batch, lo=1e9, hi=16e9, criteria=("inv", "chain", "both")):
+    """Band edges for each key and criterion by the band method: every point of the coarse
+    grid, then every point of the fine grid between each edge's last pass and first fail.
+    run_batch(list of (key, f)) -> {(key, f): result of `bench`}. Returns
+    ({(key, criterion): Band or None}, {(key, f): result})."""
+    def ok(r, c):
+        return (r["inv"] and r["chain"] is not False) if c == "both" else bool(r[c])
+    g = grid(lo, hi)
+    res = dict(run_batch([(k, f) for k in keys for f in g]))
+    fine, best = set(), {}
+    for k in keys:
+        for c in criteria:
+            rr = runs([ok(res[(k, f)], c) for f in g])
+            if not rr:
+                best[(k, c)] = None
+                continue
+            i0, i1 = max(rr, key=lambda r: (r[1] - r[0], -r[0]))
+            best[(k, c)] = (i0, i1, [r for r in rr if r != (i0, i1)])
+            steps = int(round(COARSE / FINE))
+            if i0 > 0:
+                fine |= {(k, round(g[i0] - j * FINE)) for j in range(1, steps)}
+            if i1 < len(g):
+                fine |= {(k, round(g[i1 - 1] + j * FINE)) for j in range(1, steps)}
+    res.update(run_batch(sorted(fine - set(res))))
+    out = {}
+    steps = int(round(COARSE / FINE))
+    for (k, c), b in best.items():
+        if b is None:
+            out[(k, c)] = None
+            continue
+        i0, i1, others = b
+        fmin, fmax = g[i0], g[i1 - 1]
+        if i0 > 0:
+            for j in range(1, steps):
+                if not ok(res[(k, round(g[i0] - j * FINE))], c):
+                    break
+                fmin = round(g[i0] - j * FINE)
+        if i1 < len(g):
+            for j in range(1, steps):
+                if not ok(res[(k, round(g[i1 - 1] + j * FINE))], c):
+                    break
+                fmax = round(g[i1 - 1] + j * FINE)
+        out[(k, c)] = Band(fmin, fmax, i0 == 0, i1 == len(g), [(g[a], g[b - 1]) for a, b in others])
+    return out, res
 
 
 def min_amplitude(netlist, subckt, f, offset, want, lo=0.02, hi=0.6, steps=6, **kw):

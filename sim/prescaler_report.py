@@ -7,6 +7,8 @@ D flip-flop in the same bench.
 """
 import argparse
 import concurrent.futures as cf
+import hashlib
+import json
 import math
 import os
 import sys
@@ -19,10 +21,11 @@ import prescaler as ps  # noqa: E402
 
 AMP = 0.6
 NOMINAL = 0.6                       # VDD / 2: the clock as a CMOS buffer gives it
+SHIFTED = 0.4                       # the /3 level of jb_clkmode (MODE 1)
 F_MAP = (3e9, 5e9, 8e9, 10e9, 12e9, 16e9)
 OFFSETS = tuple(round(0.05 * i, 2) for i in range(14))     # 0.00 .. 0.65 V
-GRID_OURS = tuple(1e9 * 1.3 ** i for i in range(13))       # 1 .. 23 GHz
-GRID_KIT = tuple(0.5e9 * 1.3 ** i for i in range(10))      # 0.5 .. 5.3 GHz
+RANGE_OURS = (1e9, 16e9)           # band grids (sim/prescaler.py: 0.25 GHz, edges 0.05 GHz)
+RANGE_KIT = (0.5e9, 6e9)
 CORNERS = (("tt", 27), ("ss", 125))
 KIT_NET = os.path.join(HERE, "kit_dividers.sp")
 FIXED_F = 8e9
@@ -41,20 +44,42 @@ def cell_area(lef, cell):
     return w, h
 
 
+CACHE = {"dir": None}
+
+
 def task(job):
+    """One job, from the cache folder when the same netlists already gave it."""
+    path = None
+    if CACHE["dir"]:
+        nets = [x for x in job[1] if isinstance(x, str) and os.path.isfile(x)]
+        h = [hashlib.sha256(open(n, "rb").read()).hexdigest()[:16] for n in nets]
+        key = hashlib.sha256(json.dumps([h, job[0]] + [x for x in job[1] if x not in nets]).encode()).hexdigest()
+        path = os.path.join(CACHE["dir"], key[:24] + ".json")
+        if os.path.exists(path):
+            return job, json.load(open(path))
+    j, r = compute(job)
+    if path:
+        json.dump(r, open(path + ".tmp", "w"))
+        os.replace(path + ".tmp", path)
+    return j, r
+
+
+def set_cache(d):
+    CACHE["dir"] = d
+
+
+def compute(job):
     kind, args = job
     if kind == "map":
         net, sub, corner, temp, f, off = args
         n, pw, _ = ps.point(net, sub, f, off, amp=AMP, corner=corner, temp=temp)
         return job, (n, pw)
-    if kind == "band":
-        net, sub, conn, corner, temp, off, want, grid = args
-        b = ps.band(net, sub, off, want, grid, corner=corner, temp=temp, amp=AMP, conn=dict(conn))
-        if not b:
-            return job, None
-        lo, hi, _, _ = b
-        _, p_hi, _ = ps.point(net, sub, hi, off, amp=AMP, corner=corner, temp=temp, conn=dict(conn), ratio_hint=want)
-        return job, (lo, hi, p_hi)
+    if kind == "pt":
+        net, sub, conn, corner, temp, off, want, loads, settle, f = args
+        x = ps.bench(net, sub, f, off, want, amp=AMP, corner=corner, temp=temp, conn=dict(conn),
+                     loads=loads, settle=settle)
+        x.pop("stdout")
+        return job, x
     if kind == "power":
         net, sub, conn, corner, temp, off, f = args
         return job, ps.point(net, sub, f, off, amp=AMP, corner=corner, temp=temp, conn=dict(conn))[:2]
@@ -66,7 +91,7 @@ def task(job):
 
 def run_all(jobs, n, label):
     out, t0 = {}, time.time()
-    with cf.ProcessPoolExecutor(max_workers=n) as ex:
+    with cf.ProcessPoolExecutor(max_workers=n, initializer=set_cache, initargs=(CACHE["dir"],)) as ex:
         futs = [ex.submit(task, j) for j in jobs]
         for i, fu in enumerate(cf.as_completed(futs), 1):
             j, r = fu.result()
@@ -107,8 +132,11 @@ def main():
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--rc", help="the same cell extracted with wire resistance (Magic extresist), compared at TT")
     ap.add_argument("--lef", default=os.path.join(os.path.dirname(HERE), "lib", "jetbias.lef"))
+    ap.add_argument("--cache", help="folder of point results reused across runs (same netlists, same point)")
     a = ap.parse_args()
-    t_start = time.time()
+    if a.cache:
+        os.makedirs(a.cache, exist_ok=True)
+        CACHE["dir"] = a.cache
     net, sub = a.pex, a.subckt
 
     # 1. the mode map: ratio against offset and frequency, both corners
@@ -116,56 +144,61 @@ def main():
     m = run_all(mjobs, a.jobs, "offset map")
     grid = {(c, f): [m[("map", (net, sub, c, t, f, o))][0] for o in OFFSETS] for c, t in CORNERS for f in F_MAP}
 
-    # the /3 offset for a fixed-offset band: the one that divides by 3 at most map frequencies
-    # (ties: the higher offset, nearer the nominal level)
-    o3 = {}
-    for c, t in CORNERS:
-        score = {o: sum(1 for f in F_MAP if grid[(c, f)][i] == 3) for i, o in enumerate(OFFSETS)}
-        o3[c] = max(OFFSETS, key=lambda o: (score[o], o))
-    # the /3 offset at the fixed frequency: middle of the widest /3 window there
-    o3f = {}
-    for c, t in CORNERS:
-        ws = windows(grid[(c, FIXED_F)])[1]
-        ws = sorted(ws, key=lambda w: w[1] - w[0])
-        o3f[c] = round((ws[-1][0] + ws[-1][1]) / 2 / 0.05) * 0.05 if ws else o3[c]
-        o3f[c] = round(o3f[c], 2)
+    # the /3 offset: the level jb_clkmode sets in MODE 1 (0.40 V), at both corners, for the bands,
+    # the power and the model comparison alike (the map shows where else /3 holds)
+    o3 = {c: SHIFTED for c, _ in CORNERS}
+    o3f = o3
 
-    # 2. bands (fmin, fmax) per mode, ours and the kit's; power at fmax and at FIXED_F
-    bjobs, pjobs = [], []
+    # 2. bands (fmin, fmax) per mode by the band method, ours with both loads (and with the
+    # settling doubled), the kit's dividers with the inverter; power at fmax and at FIXED_F
+    ours, kit = [], []
     for c, t in CORNERS:
-        bjobs += [("band", (net, sub, (), c, t, NOMINAL, 2, GRID_OURS)),
-                  ("band", (net, sub, (), c, t, o3[c], 3, GRID_OURS)),
-                  ("band", (KIT_NET, "kit_div2", (), c, t, NOMINAL, 2, GRID_KIT)),
-                  ("band", (KIT_NET, "kit_div23", (("MODE", "0"),), c, t, NOMINAL, 2, GRID_KIT)),
-                  ("band", (KIT_NET, "kit_div23", (("MODE", "vdd"),), c, t, NOMINAL, 3, GRID_KIT))]
+        for settle in (ps.BAND_SETTLE, 2 * ps.BAND_SETTLE):
+            ours += [(net, sub, (), c, t, NOMINAL, 2, ps.LOADS, settle), (net, sub, (), c, t, o3[c], 3, ps.LOADS, settle)]
+        kit += [(KIT_NET, "kit_div2", (), c, t, NOMINAL, 2, ("inv",), ps.BAND_SETTLE),
+                (KIT_NET, "kit_div23", (("MODE", "0"),), c, t, NOMINAL, 2, ("inv",), ps.BAND_SETTLE),
+                (KIT_NET, "kit_div23", (("MODE", "vdd"),), c, t, NOMINAL, 3, ("inv",), ps.BAND_SETTLE)]
+        if a.rc and c == "tt":
+            ours += [(a.rc, sub, (), c, t, NOMINAL, 2, ps.LOADS, ps.BAND_SETTLE),
+                     (a.rc, sub, (), c, t, o3[c], 3, ps.LOADS, ps.BAND_SETTLE)]
+
+    def run_batch(pts):
+        r = run_all([("pt", k + (f,)) for k, f in pts], a.jobs, "band points")
+        return {(j[1][:9], j[1][9]): v for j, v in r.items()}
+    bo, ro = ps.bands(ours, run_batch, *RANGE_OURS)
+    bk, rk = ps.bands(kit, run_batch, *RANGE_KIT, criteria=("inv",))
+    pjobs = []
+    for c, t in CORNERS:
         pjobs += [("power", (net, sub, (), c, t, NOMINAL, FIXED_F)),
                   ("power", (net, sub, (), c, t, o3f[c], FIXED_F)),
                   ("power", (KIT_NET, "kit_div2", (), c, t, NOMINAL, 2e9)),
                   ("power", (net, sub, (), c, t, NOMINAL, 2e9))]
-        if a.rc and c == "tt":
-            bjobs += [("band", (a.rc, sub, (), c, t, NOMINAL, 2, GRID_OURS)),
-                      ("band", (a.rc, sub, (), c, t, o3[c], 3, GRID_OURS))]
     # (conn is a tuple of pairs so that a job is hashable)
-    res = run_all(bjobs + pjobs, a.jobs, "bands and power")
+    res = run_all(pjobs, a.jobs, "power")
 
-    def B(netl, s, conn, c, t, off, want, g):
-        return res[("band", (netl, s, conn, c, t, off, want, g))]
+    def B(netl, s, conn, c, t, off, want, settle=ps.BAND_SETTLE, crit="both"):
+        """(fmin, fmax, power at fmax, Band) or None: ours by `crit`, the kit's with the inverter."""
+        if netl == KIT_NET:
+            k = (netl, s, conn, c, t, off, want, ("inv",), settle)
+            b, r = bk[(k, "inv")], rk
+        else:
+            k = (netl, s, conn, c, t, off, want, ps.LOADS, settle)
+            b, r = bo[(k, crit)], ro
+        return (b[0], b[1], r[(k, b[1])]["power"], b) if b else None
 
     def P(netl, s, conn, c, t, off, f):
         return res[("power", (netl, s, conn, c, t, off, f))]
 
     # 3. sensitivity (TT 27 C): smallest amplitude at 10 GHz and at fmax/2 of each mode
     sjobs = []
-    band2 = B(net, sub, (), "tt", 27, NOMINAL, 2, GRID_OURS)
-    band3 = B(net, sub, (), "tt", 27, o3["tt"], 3, GRID_OURS)
-    o3_10 = windows(grid[("tt", 10e9)])[1]
-    o3_10 = round((o3_10[0][0] + o3_10[0][1]) / 2, 3) if o3_10 else o3["tt"]
-    sens_pts = [("/2", NOMINAL, 2, 10e9)]
-    sens_pts.append(("/3", o3_10, 3, 10e9))
+    band2 = B(net, sub, (), "tt", 27, NOMINAL, 2)
+    band3 = B(net, sub, (), "tt", 27, o3["tt"], 3)
+    # at the middle of each mode's band (log scale), offset held
+    sens_pts = []
     if band2:
-        sens_pts.append(("/2", NOMINAL, 2, band2[1] / 2))
+        sens_pts.append(("/2", NOMINAL, 2, round(math.sqrt(band2[0] * band2[1]), -7)))
     if band3:
-        sens_pts.append(("/3", o3["tt"], 3, band3[1] / 2))
+        sens_pts.append(("/3", o3["tt"], 3, round(math.sqrt(band3[0] * band3[1]), -7)))
     sjobs = [("sens", (net, sub, "tt", 27, off, want, f)) for _, off, want, f in sens_pts]
     sres = run_all(sjobs, a.jobs, "sensitivity")
 
@@ -183,10 +216,13 @@ def main():
          f"Magic extraction (`ext2spice`, coupling capacitances; the default, no resistance: the rows 'with R' add "
          f"Magic's `extresist` wire resistances and show what they change) of the cell in its sign-off row; "
          f"ngspice 45 with the kit's `.spiceinit` and `cornerMOSlv.lib`; VBN = 0 V, VNW = VDD = 1.2 V.",
-         f"Clock: sine, amplitude {AMP} V, DC offset as stated. Output loaded by one kit sg13g2_inv_1 (+2 fF); "
-         "the ratio is counted on the inverter's output over 20+ output periods after 20 input periods "
-         "(exact to 1 %, period spread < 5 %). Power: supply (VDD) current including the load inverter, as the "
-         "paper includes its first buffer; the clock source's power is not included.", "",
+         f"Clock: sine, amplitude {AMP} V, DC offset as stated. A point passes when each of {ps.COUNT} output "
+         f"periods after {ps.BAND_SETTLE} input periods lasts N input periods within {ps.PERIOD_TOL:.0%}, judged "
+         f"on Q itself with hysteresis (low below {ps.HYST[0]:g} VDD, high above {ps.HYST[1]:g} VDD; a mid-rail "
+         "level is no transition) and through the load. Loads: one kit sg13g2_inv_1 on Q (no added capacitance; "
+         "its output judged at VDD/2), and, for the bands, also the next jb_prescaler23 of a chain clocked by Q "
+         "(the load jb_div45 presents; judged on Q). Power: supply (VDD) current of the cell and its inverter "
+         "load, as the paper includes its first buffer; the clock source's power is not included.", "",
          "## Offset windows (ratio against clock DC offset)", "",
          "| corner | f GHz | " + " ".join(f"{o:.2f}" for o in OFFSETS) + " | /2 window V | /3 window V |",
          "|---|---|" + "---|" * 1 + "---|---|"]
@@ -202,28 +238,45 @@ def main():
     def band_row(label, c, t, bb, off, ratio):
         if not bb:
             return f"| {label} | {c.upper()} {t} C | /{ratio} at {off:.2f} V | does not divide on the grid | | | |"
-        lo, hi, phi = bb
-        return (f"| {label} | {c.upper()} {t} C | /{ratio} at {off:.2f} V | {ghz(lo)} | {ghz(hi)} | "
-                f"{phi * 1e6:.0f} | {hi / 1e9 / (phi * 1e3):.1f} |")
+        lo, hi, phi, b = bb
+        return (f"| {label} | {c.upper()} {t} C | /{ratio} at {off:.2f} V | {ghz(lo)}{'*' if b.lo_open else ''} | "
+                f"{ghz(hi)}{'*' if b.hi_open else ''} | {phi * 1e6:.0f} | {hi / 1e9 / (phi * 1e3):.1f} |")
 
     L += ["## Frequency range, power and efficiency", "",
-          "fmin and fmax: the contiguous band at a fixed offset, coarse grid then 5 bisection steps per edge. "
-          "Ours from 1 to 23 GHz; the kit dividers are the kit's schematic netlists (no parasitics, which favours them), the kit's from 0.5 to 5.3 GHz (fmin = grid bottom means it divides there too). "
-          "The /3 offset is the one that divides by 3 at the most map frequencies.", "",
+          "fmin and fmax: the longest run of passing points at a fixed offset on a 0.25 GHz grid, every grid "
+          "point checked, its edges on a 0.05 GHz grid (every point checked; no bisection). Ours with both loads "
+          "from 1 to 16 GHz; the kit dividers are the kit's schematic netlists (no parasitics, which favours "
+          "them) with the inverter, from 0.5 to 6 GHz. `*` = the band reaches the grid's end (it divides there "
+          "too). The /3 offset is the one that divides by 3 at the most map frequencies.", "",
           "| divider | corner | mode | fmin GHz | fmax GHz | power at fmax uW | GHz/mW |", "|---|---|---|---|---|---|---|"]
     for c, t in CORNERS:
-        L.append(band_row("jb_prescaler23 (extracted)", c, t, B(net, sub, (), c, t, NOMINAL, 2, GRID_OURS), NOMINAL, 2))
-        L.append(band_row("jb_prescaler23 (extracted)", c, t, B(net, sub, (), c, t, o3[c], 3, GRID_OURS), o3[c], 3))
+        L.append(band_row("jb_prescaler23 (extracted)", c, t, B(net, sub, (), c, t, NOMINAL, 2), NOMINAL, 2))
+        L.append(band_row("jb_prescaler23 (extracted)", c, t, B(net, sub, (), c, t, o3[c], 3), o3[c], 3))
         if a.rc and c == "tt":
-            L.append(band_row("jb_prescaler23 (extracted with R)", c, t, B(a.rc, sub, (), c, t, NOMINAL, 2, GRID_OURS), NOMINAL, 2))
-            L.append(band_row("jb_prescaler23 (extracted with R)", c, t, B(a.rc, sub, (), c, t, o3[c], 3, GRID_OURS), o3[c], 3))
-        L.append(band_row("kit dfrbp_1, Q_N to D", c, t, B(KIT_NET, "kit_div2", (), c, t, NOMINAL, 2, GRID_KIT), NOMINAL, 2))
+            L.append(band_row("jb_prescaler23 (extracted with R)", c, t, B(a.rc, sub, (), c, t, NOMINAL, 2), NOMINAL, 2))
+            L.append(band_row("jb_prescaler23 (extracted with R)", c, t, B(a.rc, sub, (), c, t, o3[c], 3), o3[c], 3))
+        L.append(band_row("kit dfrbp_1, Q_N to D", c, t, B(KIT_NET, "kit_div2", (), c, t, NOMINAL, 2), NOMINAL, 2))
         L.append(band_row("kit 2 x dfrbp_1 + a21oi_1, MODE 0", c, t,
-                          B(KIT_NET, "kit_div23", (("MODE", "0"),), c, t, NOMINAL, 2, GRID_KIT), NOMINAL, 2))
+                          B(KIT_NET, "kit_div23", (("MODE", "0"),), c, t, NOMINAL, 2), NOMINAL, 2))
         L.append(band_row("kit 2 x dfrbp_1 + a21oi_1, MODE 1", c, t,
-                          B(KIT_NET, "kit_div23", (("MODE", "vdd"),), c, t, NOMINAL, 3, GRID_KIT), NOMINAL, 3))
+                          B(KIT_NET, "kit_div23", (("MODE", "vdd"),), c, t, NOMINAL, 3), NOMINAL, 3))
     L += ["", f"Paper, Table III (0.13 um, measured, 12 dBm input): 6 to 17.1 GHz, 471 uW in /2, 444 uW in /3, "
-          "36.3 GHz/mW. Compared, never a threshold.", ""]
+          "36.3 GHz/mW. Compared, never a threshold.", "",
+          "### How the bands depend on the load and on settling", "",
+          "The band above holds with both loads; here each load alone, the islands (other passing runs, not part of "
+          f"the band) and the band with the settling doubled ({2 * ps.BAND_SETTLE} input periods).", "",
+          "| corner | mode | inverter load GHz | chain load GHz | islands (both loads) | both, settling doubled GHz |",
+          "|---|---|---|---|---|---|"]
+
+    def sp(x):
+        return f"{ghz(x[0])}-{ghz(x[1])}" if x else "none"
+    for c, t in CORNERS:
+        for off, want in ((NOMINAL, 2), (o3[c], 3)):
+            bi, bc, bb = (B(net, sub, (), c, t, off, want, crit=k) for k in ("inv", "chain", "both"))
+            b2x = B(net, sub, (), c, t, off, want, settle=2 * ps.BAND_SETTLE)
+            isl = ", ".join(sp(i) for i in bb[3].islands) if bb else ""
+            L.append(f"| {c.upper()} {t} C | /{want} at {off:.2f} V | {sp(bi)} | {sp(bc)} | {isl or '-'} | {sp(b2x)} |")
+    L.append("")
 
     L += ["## Power at a fixed frequency", "", "| divider | corner | input | offset V | ratio | supply uW |",
           "|---|---|---|---|---|---|"]
@@ -237,7 +290,8 @@ def main():
         L.append(f"| kit dfrbp_1 divide-by-2 | {c.upper()} {t} C | 2 GHz | {NOMINAL:.2f} | {n or '-'} | {pw * 1e6:.0f} |")
 
     L += ["", "## Input sensitivity (TT 27 C)", "",
-          "Smallest clock amplitude that still divides, offset held, by bisection (6 steps) from 0.02 to 0.6 V.", "",
+          "Smallest clock amplitude that still divides (inverter load), offset held, at the middle of each mode's "
+          "band, by bisection (6 steps) from 0.02 to 0.6 V.", "",
           "| mode | offset V | input GHz | minimum amplitude V |", "|---|---|---|---|"]
     for (lab, off, want, f), j in zip(sens_pts, sjobs):
         r = sres[j]
@@ -249,8 +303,8 @@ def main():
           "the state that matches the first settled edges; rising edges of Q compared cycle by cycle after 20 "
           "settling cycles.", "",
           "| corner | clock | offsets /2 / /3 | cycles compared | rising edges | mismatches |", "|---|---|---|---|---|---|"] + cmp_rows
-    b2 = B(net, sub, (), "tt", 27, NOMINAL, 2, GRID_OURS)
-    k2 = B(KIT_NET, "kit_div2", (), "tt", 27, NOMINAL, 2, GRID_KIT)
+    b2 = B(net, sub, (), "tt", 27, NOMINAL, 2)
+    k2 = B(KIT_NET, "kit_div2", (), "tt", 27, NOMINAL, 2)
     L += ["", "## Area", "",
           f"jb_prescaler23: {w:.2f} x {h:.2f} um = {w * h:.1f} um2 (cell boundary, 6 transistors, on our 4.62 um "
           f"row with the isolated p-well). Paper: 10 x 7 um = 70 um2 active area. "
@@ -269,14 +323,14 @@ def main():
                  f"{ghz(k2[1])} GHz in the same bench (aim: 1.5x).")
         L.append(f"- Efficiency at /2 fmax: {b2[1] / 1e9 / (b2[2] * 1e3):.1f} GHz/mW (paper: 36.3 GHz/mW).")
     for c, t in CORNERS:
-        x2 = B(net, sub, (), c, t, NOMINAL, 2, GRID_OURS)
-        x3 = B(net, sub, (), c, t, o3[c], 3, GRID_OURS)
+        x2 = B(net, sub, (), c, t, NOMINAL, 2)
+        x3 = B(net, sub, (), c, t, o3[c], 3)
         if x2 and x3 and max(x2[0], x3[0]) < min(x2[1], x3[1]):
             L.append(f"- {c.upper()} {t} C: both modes divide from {ghz(max(x2[0], x3[0]))} to {ghz(min(x2[1], x3[1]))} GHz "
                      f"with the clock offset at {NOMINAL:.2f} V (/2) or {o3[c]:.2f} V (/3).")
     L.append(f"- The /3 window moves with frequency (see the map): a fixed shifted offset divides by 3 over one "
              f"band only; the mode cell must set the shifted level for the band in use.")
-    L += ["", f"Regenerate with `make sim` ({time.time() - t_start:.0f} s here with {a.jobs} jobs)."]
+    L += ["", "Regenerate with `make sim`."]
     open(a.out, "w").write("\n".join(L) + "\n")
     print("\n".join(L))
 

@@ -27,8 +27,8 @@ KIT_NET = os.path.join(HERE, "kit_dividers.sp")
 REPO = os.path.dirname(HERE)
 REF_SCH = os.path.join(REPO, "build", "refdiv", "jb_tspc23_ref.sch.sp")
 KIT_LEF = os.path.join(ps.KIT, "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
-GRID_OURS = tuple(0.5e9 * 1.3 ** i for i in range(15))     # 0.5 .. 20 GHz
-GRID_KIT = tuple(0.5e9 * 1.3 ** i for i in range(10))      # 0.5 .. 5.3 GHz
+GRID_OURS = (0.5e9, 20e9)          # band method ranges (sim/prescaler.py grids)
+GRID_KIT = (0.5e9, 6e9)
 CORNERS = (("tt", 27), ("ss", 125))
 FIXED = 1e9
 
@@ -54,17 +54,14 @@ def divs(ps_pex, ref_pex):
 
 
 def task(job):
-    kind, net, sub, conn, corner, temp, off, want, extra = job
-    if kind == "band":
-        b = ps.band(net, sub, off, want, extra, corner=corner, temp=temp, conn=dict(conn))
-        if not b:
-            return job, None
-        lo, hi, _, _ = b
-        s = ps.simulate(net, sub, hi, off, corner=corner, temp=temp, conn=dict(conn), ratio_hint=want)
-        return job, (lo, hi, s["power"])
-    s = ps.simulate(net, sub, extra, off, corner=corner, temp=temp, conn=dict(conn), ratio_hint=want)
-    n, _ = ps.ratio_of(s)
-    return job, (n, s["power"], s["cin"])
+    """("pt", net, sub, conn, corner, temp, off, want, f): a band point (inverter load);
+    ("fixed", ...): ratio, power and clock-input capacitance at f."""
+    kind, net, sub, conn, corner, temp, off, want, f = job
+    r = ps.bench(net, sub, f, off, want, corner=corner, temp=temp, conn=dict(conn), loads=("inv",))
+    if kind == "pt":
+        return job, {k: r[k] for k in ("inv", "chain", "q", "y", "power")}
+    s = ps.simulate(net, sub, f, off, corner=corner, temp=temp, conn=dict(conn), ratio_hint=want)
+    return job, ((r["q"] if r["q"] == r["y"] else None), r["power"], s["cin"])
 
 
 def kit_area(names):
@@ -90,27 +87,37 @@ def main():
         for line in open(os.path.join(REPO, "cells", "jb_tspc23_ref", "jb_tspc23_ref.cdl")):
             f.write(("X" + line) if line[:1] == "M" else line)
     D = divs(a.ps_pex, a.ref_pex)
-    jobs = []
-    for _, net, sub, modes, grid, _ in D:
-        for c, t in CORNERS:
-            for want, (off, conn) in modes.items():
-                jobs.append(("band", net, sub, conn, c, t, off, want, grid))
-                jobs.append(("fixed", net, sub, conn, c, t, off, want, FIXED))
     digest = {p: hashlib.sha256(open(p, "rb").read()).hexdigest()[:16] for p in (a.ps_pex, a.ref_pex, KIT_NET, REF_SCH)}
     key = lambda j: json.dumps([digest[j[1]]] + [x for i, x in enumerate(j) if i != 1])
     cache = json.load(open(a.cache)) if a.cache and os.path.exists(a.cache) else {}
-    res = {}
-    todo = [j for j in jobs if key(j) not in cache]
-    for j in jobs:
-        if key(j) in cache:
-            res[j] = cache[key(j)]
-    with cf.ProcessPoolExecutor(max_workers=a.jobs) as ex:
+    ex = cf.ProcessPoolExecutor(max_workers=a.jobs)
+
+    def run(jobs):
+        """Results of `jobs`, from the cache where the same netlists already gave them."""
+        out = {j: cache[key(j)] for j in jobs if key(j) in cache}
+        todo = [j for j in jobs if j not in out]
         for i, (j, r) in enumerate(ex.map(task, todo), 1):
-            res[j] = r
-            cache[key(j)] = r
-            if a.cache:
-                json.dump(cache, open(a.cache, "w"))
+            out[j] = cache[key(j)] = r
             print(f"\rrefdiv: {i}/{len(todo)} ({time.time() - t0:.0f} s)", end="", file=sys.stderr, flush=True)
+        if a.cache:
+            json.dump(cache, open(a.cache, "w"))
+        return out
+
+    def run_batch(pts):
+        r = run([("pt",) + k + (f,) for k, f in pts])
+        return {(j[1:8], j[8]): v for j, v in r.items()}
+    res = {}
+    for rng in (GRID_OURS, GRID_KIT):
+        keys = [(net, sub, conn, c, t, off, want) for _, net, sub, modes, grid, _ in D if grid == rng
+                for c, t in CORNERS for want, (off, conn) in modes.items()]
+        b, pts = ps.bands(keys, run_batch, *rng, criteria=("inv",))
+        for k in keys:
+            x = b[(k, "inv")]
+            res[("band",) + k + (rng,)] = (x[0], x[1], pts[(k, x[1])]["power"]) if x else None
+    fixed = [("fixed", net, sub, conn, c, t, off, want, FIXED) for _, net, sub, modes, _, _ in D
+             for c, t in CORNERS for want, (off, conn) in modes.items()]
+    res.update(run(fixed))
+    ex.shutdown()
     print(file=sys.stderr)
     ps_w, ps_h = cell_area(a.lef, "jb_prescaler23")
     ref_w, ref_h = cell_area(a.ref_lef, "jb_tspc23_ref")
@@ -118,11 +125,14 @@ def main():
     area_txt = [f"{ps_w * ps_h:.1f}", f"{ref_cells:.1f} (cells; macro {ref_w * ref_h:.0f})", "-",
                 f"{kit_area(['sg13g2_dfrbp_1'] * 2 + ['sg13g2_a21oi_1']):.1f}", f"{kit_area(['sg13g2_dfrbp_1']):.1f}"]
     L = ["# Reference dividers: IMP prescaler, conventional TSPC divide-by-2/3, the kit's D flip-flop", "",
-         "Bench of `sim/prescaler.py`: sine clock 0.6 V amplitude (offset 0.60 V; 0.40 V for the IMP prescaler's /3), "
-         "1.2 V, VBN = 0 V, output loaded by a kit sg13g2_inv_1; the ratio is counted on 20+ output periods. "
+         "Band method of `sim/prescaler.py` with one load for every divider, a kit sg13g2_inv_1 (no added "
+         "capacitance): sine clock 0.6 V amplitude (offset 0.60 V; 0.40 V for the IMP prescaler's /3), 1.2 V, "
+         f"VBN = 0 V; a point passes when each of {ps.COUNT} output periods after {ps.BAND_SETTLE} input periods "
+         f"lasts N input periods within {ps.PERIOD_TOL:.0%}, on Q with hysteresis and at the inverter's output. "
          "Ours are extracted with Magic (coupling C); the kit's are its schematic netlists (no parasitics, "
-         "which favours them). fmax: band edge by grid (ours 0.5-20 GHz, the kit's 0.5-5.3 GHz) and 5 bisection "
-         "steps. Power: supply, including the load inverter. C(CK): effective clock-input capacitance from the "
+         "which favours them). fmax: the top of the longest passing run on a 0.25 GHz grid (ours 0.5-20 GHz, "
+         "the kit's 0.5-6 GHz), every point checked, refined on a 0.05 GHz grid. The IMP prescaler with the "
+         "next stage of a chain as its load: `reports/prescaler23.md`. Power: supply, including the load inverter. C(CK): effective clock-input capacitance from the "
          "mean clock current at 1 GHz in /2 (2 C w A / pi). The IMP prescaler's /3 has its fmin near 6 GHz, so it cannot divide at 1 GHz (marked).", "",
          "| divider | corner | /2 fmax GHz | /3 fmax GHz | P at /2 fmax uW | P at /3 fmax uW | GHz/mW (/2) | "
          "P at 1 GHz /2 uW | P at 1 GHz /3 uW | C(CK) fF | area um2 | loop |",
@@ -164,8 +174,8 @@ def main():
           "input capacitance is about twice the kit's.",
           "- Power: the TSPC reference draws less than the kit's static DFFs at 1 GHz; the IMP prescaler's "
           "ETSPC stages are ratioed and draw static current (below its fmin at 1 GHz it does not divide).", "",
-          f"Regenerate with `make refdiv` (benches of this run: {time.time() - t0:.0f} s, {a.jobs} jobs; points already in "
-          "build/refdiv/results.json for the same netlists are reused; about 6 min from scratch with 3 jobs)."]
+          "Regenerate with `make refdiv` (points already in build/refdiv/results.json for the same netlists are "
+          "reused)."]
     open(a.out, "w").write("\n".join(L) + "\n")
     print("\n".join(L))
 

@@ -3,9 +3,11 @@
 
 The clock offset comes from an ideal source (the mode cell is not in this bench): 0.60 V for
 divide-by-2, 0.40 V for divide-by-3, amplitude 0.6 V (the levels of reports/prescaler23.md).
-fmin/fmax are the edges of the contiguous band where the counted ratio is exact (prescaler.py):
-a coarse grid from 1 to 23 GHz, then 5 bisection steps per edge. All grid points, then each
-bisection step of every band, run as one parallel batch.
+Bands by the band method of sim/prescaler.py (judged on Q with hysteresis and through the load
+inverter; every point of a 0.25 GHz grid from 1 to 16 GHz, edges on a 0.05 GHz grid) with both
+loads: one kit sg13g2_inv_1, and the next jb_prescaler23 of a chain. The reported band holds with
+both; the per-load bands show how far the edges move. All grid points of every band run as one
+parallel batch, then every edge point.
 
   python3 sim/tempmap.py PEX SUBCKT [--temps -40,27,125,150] [--corners tt,ss] [--vbn 0,0.3]
                          [--jobs N] [--out reports/tempmap.md] [--png reports/tempmap.png]
@@ -14,7 +16,8 @@ bisection step of every band, run as one parallel batch.
 """
 import argparse
 import concurrent.futures as cf
-import math
+import hashlib
+import json
 import os
 import sys
 import time
@@ -26,11 +29,7 @@ import prescaler as ps  # noqa: E402
 TEMPS_KNOWN = (-40, 27, 125, 150)
 OFFSET = {2: 0.60, 3: 0.40}
 AMP = 0.6
-GRID = tuple(1e9 * 1.3 ** i for i in range(13))
-STEPS = 5
-# a regenerated edge agrees when within one bisection step of the committed one: the last
-# step's ratio is 1.3 ** (1 / 2 ** STEPS) = 0.8 %; 2 % leaves room for ngspice's round-off
-TOLERANCE = 0.02
+F_LO, F_HI = 1e9, 16e9
 
 
 def parse_list(text, what, conv, known=None):
@@ -54,15 +53,40 @@ def corner_name(w):
     return w
 
 
+CACHE = {"dir": None}
+
+
+def cached(job):
+    """A point's result file in the cache folder (keyed by the netlist's content and the job),
+    so that runs over parts of the map (e.g. one corner per group of CPUs) add up."""
+    net = job[0]
+    h = hashlib.sha256(open(net, "rb").read()).hexdigest()[:16]
+    key = hashlib.sha256(json.dumps([h] + list(job[1:])).encode()).hexdigest()[:24]
+    return os.path.join(CACHE["dir"], key + ".json")
+
+
 def one(job):
     net, sub, corner, temp, vbn, ratio, f = job
-    n, pw, ibn = ps.point(net, sub, f, OFFSET[ratio], amp=AMP, corner=corner, temp=temp, vbn=vbn, ratio_hint=ratio)
-    return job, (n == ratio, pw, ibn)
+    path = cached(job) if CACHE["dir"] else None
+    if path and os.path.exists(path):
+        return job, json.load(open(path))
+    r = ps.bench(net, sub, f, OFFSET[ratio], ratio, amp=AMP, corner=corner, temp=temp, vbn=vbn)
+    r.pop("stdout")
+    if path:
+        json.dump(r, open(path + ".tmp", "w"))
+        os.replace(path + ".tmp", path)
+    return job, r
+
+
+def set_cache(d):
+    CACHE["dir"] = d
 
 
 class Pool:
-    def __init__(self, jobs):
-        self.ex = cf.ProcessPoolExecutor(max_workers=jobs)
+    def __init__(self, jobs, cache=None):
+        if cache:
+            os.makedirs(cache, exist_ok=True)
+        self.ex = cf.ProcessPoolExecutor(max_workers=jobs, initializer=set_cache, initargs=(cache,))
         self.done = 0
         self.t0 = time.time()
 
@@ -76,82 +100,81 @@ class Pool:
 
 
 def bands(net, sub, keys, pool):
-    """keys: (corner, temp, vbn, ratio). Returns {key: (fmin, fmax, power at fmax, VBN current) or None}."""
-    res = pool.run([(net, sub, *k, f) for k in keys for f in GRID], "grid")
-    edge = {}
-    for k in keys:
-        ok = [res[(net, sub, *k, f)][0] for f in GRID]
-        if not any(ok):
-            edge[k] = None
-            continue
-        best, cur, start = (0, 0), 0, 0
-        for i, o in enumerate(ok):
-            if o:
-                start = i if cur == 0 else start
-                cur += 1
-                if cur > best[1] - best[0]:
-                    best = (start, i + 1)
-            else:
-                cur = 0
-        i0, i1 = best
-        edge[k] = [GRID[i0], GRID[i0 - 1] if i0 > 0 else None, GRID[i1 - 1], GRID[i1] if i1 < len(GRID) else None]
-    for step in range(STEPS):
-        jobs = []
-        for k, e in edge.items():
-            if e is None:
-                continue
-            if e[1] is not None:
-                jobs.append((net, sub, *k, math.sqrt(e[0] * e[1])))
-            if e[3] is not None:
-                jobs.append((net, sub, *k, math.sqrt(e[2] * e[3])))
-        r = pool.run(jobs, f"bisection {step + 1}/{STEPS}")
-        for k, e in edge.items():
-            if e is None:
-                continue
-            if e[1] is not None:
-                m = math.sqrt(e[0] * e[1])
-                if r[(net, sub, *k, m)][0]:
-                    e[0] = m
-                else:
-                    e[1] = m
-            if e[3] is not None:
-                m = math.sqrt(e[2] * e[3])
-                if r[(net, sub, *k, m)][0]:
-                    e[2] = m
-                else:
-                    e[3] = m
-    at_max = pool.run([(net, sub, *k, e[2]) for k, e in edge.items() if e], "at fmax")
-    out = {}
-    for k, e in edge.items():
-        if e is None:
-            out[k] = None
-        else:
-            _, pw, ibn = at_max[(net, sub, *k, e[2])]
-            out[k] = (e[0], e[2], pw, ibn, e[1] is None, e[3] is None)
+    """keys: (corner, temp, vbn, ratio). Returns {key: (fmin, fmax, power at fmax, VBN current at
+    fmax, fmin open, fmax open, {criterion: Band})} for the band that holds with both loads
+    (None where there is none; the per-load bands are there all the same)."""
+    def run_batch(pts):
+        r = pool.run([(net, sub, *k, f) for k, f in pts], "band points")
+        return {(j[2:6], j[6]): v for j, v in r.items()}
+    b, res = ps.bands(keys, run_batch, F_LO, F_HI)
     print(file=sys.stderr)
+    out = {}
+    for k in keys:
+        per = {c: b[(k, c)] for c in ("inv", "chain", "both")}
+        x = per["both"]
+        out[k] = (x[0], x[1], res[(k, x[1])]["power"], res[(k, x[1])]["ibn"], x.lo_open, x.hi_open, per) if x \
+            else (None, None, None, None, False, False, per)
     return out
+
+
+def verify(net, sub, claims, pool, inside=True):
+    """Re-check committed bands (the CI subset): {key: (fmin, fmax) or (None, None)} in Hz. A band
+    holds when its edges (and, with `inside`, the points inside it every 1 GHz) pass with both
+    loads, and one edge step (0.05 GHz) beyond each edge fails (unless the edge is the grid's end);
+    no band holds when every 1 GHz point of the grid fails. Returns the list of disagreements."""
+    pts = {}
+    for k, (lo, hi) in claims.items():
+        lo, hi = (None, None) if lo is None else (round(lo), round(hi))
+        if lo is None:
+            pts[k] = [(f, False) for f in ps.grid(F_LO, F_HI, 1e9)]
+            continue
+        mid = [f for f in ps.grid(F_LO, F_HI, 1e9) if lo < f < hi] if inside else []
+        pts[k] = [(f, True) for f in [lo, hi] + mid]
+        if lo > F_LO:
+            pts[k].append((round(lo - ps.FINE), False))
+        if hi < F_HI:
+            pts[k].append((round(hi + ps.FINE), False))
+    r = pool.run([(net, sub, *k, f) for k, ps_ in pts.items() for f, _ in ps_], "verify")
+    bad = []
+    for k, ps_ in pts.items():
+        for f, want in ps_:
+            x = r[(net, sub, *k, f)]
+            got = x["inv"] and x["chain"] is not False
+            if got != want:
+                bad.append(f"{k} at {f / 1e9:.2f} GHz: {'divides' if got else 'does not divide'} by {k[3]} "
+                           f"(Q {x['q']}, inverter {x['y']}, chain {x['qc']}); the committed band "
+                           f"{'includes' if want else 'excludes'} it")
+    print(file=sys.stderr)
+    return bad
 
 
 def fmt(f):
     return f"{f / 1e9:.2f}"
 
 
+def span(b):
+    return f"{fmt(b[0])}-{fmt(b[1])}" if b else "-"
+
+
 def table(res, temps, corners, vbns):
-    L = ["| corner | T C | VBN V | /2 fmin | /2 fmax | /3 fmin | /3 fmax | both modes GHz | P at /2 fmax uW | I(VBN) at /2 fmax uA |",
-         "|---|---|---|---|---|---|---|---|---|---|"]
+    L = ["| corner | T C | VBN V | /2 fmin | /2 fmax | /3 fmin | /3 fmax | both modes GHz | /2 inv / chain load "
+         "| /3 inv / chain load | islands | P at /2 fmax uW | I(VBN) at /2 fmax uA |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in corners:
         for t in temps:
             for v in vbns:
                 b2, b3 = res.get((c, t, v, 2)), res.get((c, t, v, 3))
                 cells = []
                 for b in (b2, b3):
-                    cells += [fmt(b[0]) + ("*" if b[4] else ""), fmt(b[1]) + ("*" if b[5] else "")] if b else ["-", "-"]
-                both = "-"
-                if b2 and b3 and max(b2[0], b3[0]) < min(b2[1], b3[1]):
-                    both = f"{fmt(max(b2[0], b3[0]))}-{fmt(min(b2[1], b3[1]))}"
-                pw = f"{b2[2] * 1e6:.0f}" if b2 else "-"
-                ib = f"{-b2[3] * 1e6:.3f}" if b2 else "-"
-                L.append(f"| {c.upper()} | {t} | {v:.2f} | " + " | ".join(cells) + f" | {both} | {pw} | {ib} |")
+                    cells += [fmt(b[0]) + ("*" if b[4] else ""), fmt(b[1]) + ("*" if b[5] else "")] if b[0] else ["-", "-"]
+                both = both_modes(res, c, t, v)
+                loads = [f"{span(b[6]['inv'])} / {span(b[6]['chain'])}" for b in (b2, b3)]
+                isl = "; ".join(f"/{r} {span(i)}" for r, b in ((2, b2), (3, b3)) for i in (b[6]["both"].islands
+                                                                                         if b[6]["both"] else []))
+                pw = f"{b2[2] * 1e6:.0f}" if b2[0] else "-"
+                ib = f"{-b2[3] * 1e6:.3f}" if b2[0] else "-"
+                L.append(f"| {c.upper()} | {t} | {v:.2f} | " + " | ".join(cells) + f" | {span(both)} | "
+                         + " | ".join(loads) + f" | {isl or '-'} | {pw} | {ib} |")
     return L
 
 
@@ -171,25 +194,9 @@ def read_table(path):
     return out
 
 
-def check(res, committed):
-    """Band edges of `res` that disagree with the committed table by more than TOLERANCE."""
-    bad = []
-    for k, b in sorted(res.items(), key=str):
-        want = committed.get(k)
-        if want is None:
-            bad.append(f"{k} not in the committed table")
-            continue
-        got = (b[0], b[1]) if b else (None, None)
-        for name, g, w in (("fmin", got[0], want[0]), ("fmax", got[1], want[1])):
-            ok = (g is None and w is None) or (g is not None and w is not None and abs(g / w - 1) <= TOLERANCE)
-            if not ok:
-                bad.append(f"{k} {name}: regenerated {g}, committed {w}")
-    return bad
-
-
 def both_modes(res, c, t, v):
     b2, b3 = res.get((c, t, v, 2)), res.get((c, t, v, 3))
-    if b2 and b3 and max(b2[0], b3[0]) < min(b2[1], b3[1]):
+    if b2 and b3 and b2[0] and b3[0] and max(b2[0], b3[0]) < min(b2[1], b3[1]):
         return max(b2[0], b3[0]), min(b2[1], b3[1])
     return None
 
@@ -235,7 +242,7 @@ def plot(res, temps, corners, vbns, png):
     for ax, c in zip(axes[0], corners):
         for v, ls in zip(vbns, ("-", "--", ":", "-.", (0, (1, 4)))):
             for r, col in ((2, "tab:blue"), (3, "tab:red")):
-                xs = [t for t in temps if res.get((c, t, v, r))]
+                xs = [t for t in temps if res.get((c, t, v, r)) and res[(c, t, v, r)][0]]
                 if not xs:
                     continue
                 ax.plot(xs, [res[(c, t, v, r)][1] / 1e9 for t in xs], ls, color=col, marker="o",
@@ -262,6 +269,7 @@ def main():
     ap.add_argument("--out"); ap.add_argument("--png")
     ap.add_argument("--check", help="committed report to compare the regenerated subset with")
     ap.add_argument("--replot", help="only redraw --png from this committed report's table")
+    ap.add_argument("--cache", help="folder of point results reused across runs (same netlist, same point)")
     a = ap.parse_args()
     temps = parse_list(a.temps, "temperature", int, TEMPS_KNOWN)
     corners = parse_list(a.corners, "corner", corner_name, tuple(ps.CORNERS))
@@ -270,40 +278,47 @@ def main():
         if not -0.6 <= v <= 0.6:
             raise SystemExit(f"tempmap: VBN {v} V is outside -0.6..0.6 V (the p-well junction would conduct)")
     if a.replot:
-        t = read_table(a.replot)
-        res = {k: (v[0], v[1]) if v[0] else None for k, v in t.items()}
+        res = dict(read_table(a.replot))
         plot(res, temps, corners, vbns, a.png)
         return 0
     if not os.path.exists(a.pex):
         raise SystemExit(f"tempmap: no netlist {a.pex}")
-    committed = read_table(a.check) if a.check else None
-    t0 = time.time()
-    pool = Pool(a.jobs)
+    pool = Pool(a.jobs, a.cache)
     keys = [(c, t, v, r) for c in corners for t in temps for v in vbns for r in (2, 3)]
+    if a.check:
+        committed = read_table(a.check)
+        missing = [k for k in keys if k not in committed]
+        if missing:
+            raise SystemExit(f"tempmap: {missing[0]} is not in {a.check}")
+        bad = verify(a.pex, a.subckt, {k: committed[k] for k in keys}, pool)
+        for line in bad:
+            print("check: " + line)
+        print(f"check: {len(keys) - len({b.split(' at ')[0] for b in bad})} of {len(keys)} bands of {a.check} hold")
+        return 1 if bad else 0
     res = bands(a.pex, a.subckt, keys, pool)
     L = table(res, temps, corners, vbns)
     print("\n".join(L))
-    if committed is not None:
-        bad = check(res, committed)
-        for line in bad:
-            print("check: " + line)
-        print(f"check: {len(res) * 2 - len(bad)} of {len(res) * 2} band edges within {TOLERANCE:.0%} of {a.check}")
-        return 1 if bad else 0
     G, summary = guaranteed(res, temps, corners, vbns)
     R = ["# Temperature map: jb_prescaler23, fmin and fmax with and without forward body bias", "",
          f"Extracted cell (Magic, coupling C), ngspice 45, kit `cornerMOSlv.lib`, 1.2 V. Clock: ideal sine, amplitude {AMP} V, "
          f"offset {OFFSET[2]:.2f} V for /2 and {OFFSET[3]:.2f} V for /3 (no mode cell in this bench). VBN is the "
-         "NMOS body (isolated p-well); positive = forward bias. VNW = VDD. Load: one kit sg13g2_inv_1.",
-         "A band is the contiguous range where the counted ratio is exact; grid 1 to 23 GHz, 5 bisection steps "
-         "per edge. `*` = the band reaches the grid's end (the true edge lies beyond). P: supply power including "
-         "the load inverter. I(VBN): current drawn from the bias source.", ""] + L + [
+         "NMOS body (isolated p-well); positive = forward bias. VNW = VDD.",
+         f"A point passes when each of {ps.COUNT} output periods after {ps.BAND_SETTLE} input periods lasts N input "
+         f"periods within {ps.PERIOD_TOL:.0%}, judged on Q with hysteresis ({ps.HYST[0]:g}/{ps.HYST[1]:g} VDD) and "
+         "through the load. Two loads: one kit sg13g2_inv_1 on Q (judged also at its output, VDD/2; no added "
+         "capacitance), and the next jb_prescaler23 of a chain clocked by Q (judged on Q). fmin/fmax: the longest "
+         "run of passing points with both loads on a 0.25 GHz grid from 1 to 16 GHz, every point checked, edges on "
+         "a 0.05 GHz grid; the per-load columns show how far the edges move between the loads; islands: other "
+         "passing runs (not part of the band). `*` = the band reaches the grid's end (the true edge lies beyond). "
+         "P: supply power of the cell and its inverter load at the /2 fmax. I(VBN): current drawn from the bias "
+         "source there.", ""] + L + [
          "", "## Guaranteed division range per temperature", "",
          "Both modes must divide. Without bias (VBN = 0 V) the band is the intersection over the corners. With "
          "bias, each corner (a property of the die, so trimmed once per die and temperature) takes the VBN that "
          "gives it the widest both-modes band, and the guaranteed band is the intersection of those.", ""] + G + [
-         "", f"Regenerate: `make tempmap` ({time.time() - t0:.0f} s, {pool.done} simulations, {a.jobs} jobs here). "
-         "CI regenerates TT at 150 C (every bias, both modes) and compares each band edge with this table "
-         f"within {TOLERANCE:.0%} (`make tempmap-check`).", ""]
+         "", f"Regenerate: `make tempmap` ({pool.done} simulations). `make tempmap-check` re-checks the TT 150 C "
+         "bands (every bias, both modes: the edges and every 1 GHz point inside pass, one edge step beyond each "
+         "edge fails); CI checks the /2 bands there and the 125 C bands behind the unmet list.", ""]
     if a.out:
         open(a.out, "w").write("\n".join(R))
     if a.png:

@@ -99,10 +99,12 @@ def test_unmet_rows_parse_and_name_tests_that_check_them():
         src = open(os.path.join(REPO, path)).read()
         m = re.search(rf"^def {func}\(.*?(?=^def |\Z)", src, re.S | re.M)
         assert m, f"row {r.id}: no test {r.test}"
+        assert "unmet.check(" in m.group(0), f"{r.test} does not call unmet.check"
         calls = re.findall(r"unmet\.check\(f?\"([^\"]+)\"", m.group(0))
-        # the id literally, or an f-string that makes it (f"chain{n}{n + 1}_common_band")
+        # the id literally, an f-string that makes it (f"chain{n}{n + 1}_common_band"), or the id
+        # as a string in the test's module that the test passes on (a table of rows)
         pats = ["[a-z0-9]+".join(re.escape(p) for p in re.split(r"\{[^}]*\}", c)) for c in calls]
-        assert any(re.fullmatch(p, r.id) for p in pats), (r.id, r.test, calls)
+        assert any(re.fullmatch(p, r.id) for p in pats) or f'"{r.id}"' in src, (r.id, r.test, calls)
 
 
 ROW = "| x | a figure | {goal} | {now} | tests/test_hygiene.py::test_x |\n"

@@ -11,6 +11,7 @@ from conftest import BUILD, PY, REPO, SIGNOFF, run
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 import prescaler as ps  # noqa: E402
+import unmet  # noqa: E402
 
 F = 8e9
 NOMINAL = 0.6
@@ -55,6 +56,32 @@ def test_extracted_divides_by_2_and_3(pex, corner):
     assert n2 == 2, (corner, n2)
     assert n3 == 3, (corner, n3)
     assert 10e-6 < p3 < p2 < 1e-3, (p2, p3)
+
+
+def dwell(t, q, T, vdd, after):
+    """The longest time (input periods) Q stays between 0.3 and 0.7 VDD after `after` seconds."""
+    best, start = 0.0, None
+    for ti, qi in zip(t, q):
+        if ti < after:
+            continue
+        inside = 0.3 * vdd < qi < 0.7 * vdd
+        if inside and start is None:
+            start = ti
+        elif not inside and start is not None:
+            best, start = max(best, ti - start), None
+    return best / T
+
+
+def test_unmet_divide_by_3_rests_at_mid_rail(pex):
+    """Unmet row prescaler_div3_midrail: in /3 (TT 27 C, 8 GHz, offset 0.40 V) Q rests near
+    mid-rail for about one input period in three; the goal is no longer than a /2 transition in the
+    same bench (0.5 input periods, with the sine clock; the /2 control checks the measure)."""
+    net, sub = pex
+    T = 1 / F
+    s2 = ps.simulate(net, sub, F, NOMINAL, probe="q", periods=60)
+    s3 = ps.simulate(net, sub, F, SHIFTED["tt"], probe="q", periods=60)
+    assert dwell(s2["t"], s2["v"], T, ps.VDD, 30 * T) <= 0.55
+    unmet.check("prescaler_div3_midrail", round(dwell(s3["t"], s3["v"], T, ps.VDD, 30 * T), 2))
 
 
 def test_ratio_check_rejects_a_false_division(pex):

@@ -1,6 +1,7 @@
-"""The temperature map: bad input is a clear error; the CI subset (TT, 150 C, every bias, both modes)
-regenerated from the extracted cell agrees with the committed table; a table
-with one edge moved is caught; the map shows forward body bias acting at 150 C."""
+"""The temperature map: bad input is a clear error; committed bands re-checked on the extracted
+cell by the band method (the edges and every 1 GHz point inside pass with both loads, one edge step
+beyond each edge fails); a band claimed one edge step too wide or too narrow is caught; the
+unmet rows behind the map (125 C without bias, the /2 fmax at TT 27 C) measured."""
 import os
 import sys
 
@@ -8,10 +9,15 @@ from conftest import REPO, run
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 import tempmap  # noqa: E402
+import prescaler as ps  # noqa: E402
 import unmet  # noqa: E402
 
 TABLE = os.path.join(REPO, "reports", "tempmap.md")
 SCRIPT = os.path.join(REPO, "sim", "tempmap.py")
+
+
+def pool():
+    return tempmap.Pool(min(4, len(os.sched_getaffinity(0))))
 
 
 def test_bad_input_is_a_clear_error(tmp_path):
@@ -25,37 +31,52 @@ def test_bad_input_is_a_clear_error(tmp_path):
         assert "Traceback" not in p.stderr
 
 
-def test_ci_subset_agrees_with_committed_table(pex):
+def test_ci_subset_holds(pex):
+    """The four TT 150 C divide-by-2 bands (every bias) hold; forward body bias moves the band
+    (VBN +0.3 V against 0 V) by more than one edge step."""
     net, sub = pex
     committed = tempmap.read_table(TABLE)
-    assert len(committed) >= 32, "the committed map has every corner, temperature, bias and mode"
-    # the eight TT 150 C bands (every bias, both modes); the whole map is `make tempmap`. With one
-    # OpenMP thread per ngspice (sim/divbench.py spiceinit) they take minutes on two cores, not 30
-    keys = [("tt", 150, v, r) for v in (-0.3, 0.0, 0.15, 0.3) for r in (2, 3)]
-    res = tempmap.bands(net, sub, keys, tempmap.Pool(min(4, len(os.sched_getaffinity(0)))))
-    bad = tempmap.check(res, committed)
+    assert len(committed) >= 64, "the committed map has every corner, temperature, bias and mode"
+    keys = [("tt", 150, v, 2) for v in (-0.3, 0.0, 0.15, 0.3)]
+    bad = tempmap.verify(net, sub, {k: committed[k] for k in keys}, pool())
     assert not bad, bad
-    # the checker: the same results against a table with one fmax moved by 5 % disagree
-    k = ("tt", 150, 0.3, 2)
-    moved = dict(committed)
-    moved[k] = (committed[k][0], committed[k][1] * 1.05)
-    assert any("fmax" in b for b in tempmap.check(res, moved))
-    # forward body bias visibly moves the divide-by-2 band at 150 C (more than the tolerance):
-    # the regenerated biased band against the regenerated unbiased one
-    b0, b3 = res[("tt", 150, 0.0, 2)], res[("tt", 150, 0.3, 2)]
-    assert b0 and b3
-    assert abs(b3[1] / b0[1] - 1) > 0.02 or abs(b3[0] / b0[0] - 1) > 0.02, (b0, b3)
+    b0, b3 = committed[("tt", 150, 0.0, 2)], committed[("tt", 150, 0.3, 2)]
+    assert abs(b3[1] - b0[1]) > ps.FINE or abs(b3[0] - b0[0]) > ps.FINE, (b0, b3)
+
+
+def test_a_band_one_step_off_is_caught(pex):
+    """The same check on the TT 150 C /2 band at VBN 0 claimed one edge step (0.05 GHz) too high
+    and one too low at each edge: every one of the four claims fails."""
+    net, sub = pex
+    k = ("tt", 150, 0.0, 2)
+    lo, hi = tempmap.read_table(TABLE)[k]
+    for claim in ((lo, hi + ps.FINE), (lo, hi - ps.FINE), (lo - ps.FINE, hi), (lo + ps.FINE, hi)):
+        claim = tuple(round(x) for x in claim)
+        bad = tempmap.verify(net, sub, {k: claim}, pool(), inside=False)
+        assert bad, f"a band claimed as {claim} against the committed {(lo, hi)} was not caught"
+
+
+# unmet rows of the map: the band common to TT and SS (both modes) at a temperature, without bias
+# and with each corner's best bias; and the /2 fmax at TT 27 C
+COMMON = {"tempmap_m40c_unbiased": [(c, -40, 0.0) for c in ("tt", "ss")],
+          "tempmap_27c_unbiased": [(c, 27, 0.0) for c in ("tt", "ss")],
+          "tempmap_150c_unbiased": [(c, 150, 0.0) for c in ("tt", "ss")],
+          "tempmap_m40c_biased": [("tt", -40, 0.3), ("ss", -40, 0.0)]}
 
 
 def test_unmet_prescaler_figures(pex):
-    """Unmet rows tempmap_125c_unbiased and prescaler_fmax_tt: at 125 C without bias the
-    both-modes bands of TT and SS do not meet; the divide-by-2 fmax at TT 27 C is short of 14 GHz."""
+    """Unmet rows tempmap_*: the committed bands behind them hold on the extracted cell (edges pass,
+    one step beyond fails, both loads); from them, the width of the band where both modes divide at
+    TT and at SS (min of the tops - max of the bottoms; negative: a gap). Row prescaler_fmax_tt: the
+    /2 fmax at TT 27 C, VBN 0."""
     net, sub = pex
-    keys = [(c, 125, 0.0, r) for c in ("tt", "ss") for r in (2, 3)] + [("tt", 27, 0.0, 2)]
-    res = tempmap.bands(net, sub, keys, tempmap.Pool(min(4, len(os.sched_getaffinity(0)))))
-    b125 = [res[k] for k in keys[:4]]
-    assert all(b125), res
-    width = (min(b[1] for b in b125) - max(b[0] for b in b125)) / 1e9
-    unmet.check("tempmap_125c_unbiased", round(width, 2))
-    assert res[("tt", 27, 0.0, 2)], res
-    unmet.check("prescaler_fmax_tt", round(res[("tt", 27, 0.0, 2)][1] / 1e9, 2))
+    committed = tempmap.read_table(TABLE)
+    keys = sorted({k + (r,) for ks in COMMON.values() for k in ks for r in (2, 3)} | {("tt", 27, 0.0, 2)}, key=str)
+    claims = {k: committed[k] for k in keys}
+    assert all(v[0] for v in claims.values()), claims
+    bad = tempmap.verify(net, sub, claims, pool(), inside=False)
+    assert not bad, bad
+    for row, ks in COMMON.items():
+        bands = [claims[k + (r,)] for k in ks for r in (2, 3)]
+        unmet.check(row, round((min(b[1] for b in bands) - max(b[0] for b in bands)) / 1e9, 2))
+    unmet.check("prescaler_fmax_tt", round(claims[("tt", 27, 0.0, 2)][1] / 1e9, 2))

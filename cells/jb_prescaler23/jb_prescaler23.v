@@ -5,6 +5,9 @@
 // compares the rising edges cycle by cycle through mode changes). The model holds Q high
 // for 1 period of 2 and 2 of 3; the cell's falling edge of Q moves with the clock offset
 // (at 0.40 V it is high for about 1.3 periods of 3), so the duty cycle is not modelled.
+// Not a full logic level in divide-by-3: after its high phase Q rests near mid-rail (about
+// 0.45-0.6 V) for about one input period before it falls (UNMET.md prescaler_div3_midrail);
+// only the rising edges, read with hysteresis, are what this model promises.
 // State s counts 0, 1 (divide-by-2) or 0, 1, 2 (divide-by-3); Q = (s != 0).
 `timescale 1ns/1ps
 module jb_prescaler23 (

@@ -1,0 +1,754 @@
+"""Independent re-measurement of what reports/prescaler23.md claims for jb_prescaler23 (extracted)
+and for the kit's dfrbp_1 divide-by-2 beside it: frequency bands (under each load the report names
+for them), power at fmax, GHz/mW and power at a fixed frequency. It shares no code with sim/: the
+decks are the plain files beside this one (prescaler_point.sp, prescaler_chain_point.sp,
+kit_div2_point.sp), filled here and run by ngspice, one folder per clock point.
+
+Benches: sine clock of amplitude 0.6 V at the claim's DC offset; VDD 1.2 V, VBN 0 V, VNW = VDD.
+  inverter load: Q loaded by one kit sg13g2_inv_1, on the cell's VDD source, and the extra
+  capacitance the report states, where it states it: "(+2 fF on Q)" or "(+2 fF on its output)"
+  (the inverter's), none if it states none ("(no added capacitance"); a capacitance whose node is
+  not stated is an error.
+  chain load: Q clocks the next jb_prescaler23 of a chain (the same netlist and subckt), whose Q
+  drives one kit sg13g2_inv_1; the next cell and its inverter draw from their own VDD source.
+  Used for the bands of jb_prescaler23 where the report states it ("for the bands, also the next
+  jb_prescaler23 of a chain clocked by Q"); kit dividers and fixed-frequency powers: inverter only.
+A point divides by N when, after 100 input periods of settling, each of the next 60 output periods
+lies within 5 % of N input periods, judged
+  on Q itself with hysteresis: high above 0.7 VDD, low below 0.3 VDD (a level in between is no
+  transition); a period runs from one low->high transition to the next; and, under the inverter
+  load, also through the load: between successive falling VDD/2 crossings of the inverter's output
+  (both must hold). Under the chain load Q itself is judged.
+Supply power: mean VDD current x VDD over the 60 counted periods of Q, inverter load (on the same
+source) included.
+
+A band [fmin, fmax] under a set of loads holds when the cell divides at fmin, at the midpoint and at
+fmax under every load of the set, and fmin - 0.1 GHz and fmax + 0.1 GHz each fail under at least one
+of them. An edge marked as the grid's end (a `*` after the value, or for fmin the note "fmin = grid
+bottom" with fmin equal to a grid's bottom) claims no edge: its outside point is not simulated,
+and a `*` value must be an end of a grid the table's text states ("from A to B GHz"). Rows of the
+table 'Frequency range, power and efficiency' of jb_prescaler23 are bands under both loads (where
+the report names the chain); the columns "inverter load GHz" and "chain load GHz" of its sub-table
+"How the bands depend on the load and on settling" are bands under that one load, each island of
+"islands (both loads)" a band under both loads, the column "both, settling doubled GHz" a band under
+both loads after 200 input periods ('none' or '-': nothing claimed that a band check could test;
+listed as not checked). A power figure (and GHz/mW, figured from the claimed fmax) holds within
+3 % of the re-measured one (inverter load).
+
+  python3 tests/verify/verify.py check REPORT PEX SUBCKT [--rc RC_PEX] [--load WORDS] [--out DIR] [--jobs N]
+  python3 tests/verify/verify.py scan PEX SUBCKT --corner tt --offset 0.6 --n 2 --ghz 10.5:12.5:0.1 [--with chain]
+(--load replaces the report's capacitance beside the inverter: 'none', '2 fF on Q' or
+'2 fF on its output'; the chain load stays as the report states it.)
+"""
+import argparse
+import concurrent.futures as cf
+import dataclasses
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
+KIT_CELLS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+VDD = 1.2
+AMP = 0.6
+SETTLE = 100          # input periods before counting
+COUNT = 60            # output periods counted
+PERIOD_TOL = 0.05     # each counted period within 5 % of N input periods
+HIGH, LOW = 0.7, 0.3  # hysteresis levels on Q, fractions of VDD
+STEPS = 50            # largest time step: one 50th of an input period
+EDGE = 0.1            # GHz: distance of a band's outside points from its edges
+POWER_TOL = 0.03
+LIBS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+LOAD_WORDS = {"inv": "inverter load", "chain": "chain load"}
+# deck of each (bench kind, load); the extracted cell's benches 'pex' and 'rc' are of kind 'cell'
+DECKS = {("cell", "inv"): "prescaler_point.sp", ("cell", "chain"): "prescaler_chain_point.sp",
+         ("kit_div2", "inv"): "kit_div2_point.sp"}
+BENCHES = ("pex", "rc", "kit_div2")
+# nets of the extracted cell's pins in the bench (read from its .subckt line): the cell, and the
+# next cell of the chain (clocked by q, its own supply vdd2)
+PIN_NETS = {"SUB": "0", "VSS": "0", "VDD": "vdd", "VNW": "vdd", "VBN": "vbn", "CK": "ck", "Q": "q"}
+PIN_NETS_NEXT = {"SUB": "0", "VSS": "0", "VDD": "vdd2", "VNW": "vdd2", "VBN": "vbn", "CK": "q", "Q": "q2"}
+
+
+# ---------------------------------------------------------------- one clock point
+
+@dataclasses.dataclass(frozen=True)
+class Spec:
+    """One simulation: bench ('pex', 'rc' or 'kit_div2'), load ('inv' or 'chain'), corner,
+    temperature, clock offset (V), clock frequency (GHz), the ratio N whose 60 periods the run is
+    long enough to hold, and the settling in input periods."""
+    bench: str
+    load: str
+    corner: str
+    temp: float
+    offset: float
+    ghz: float
+    n: int
+    settle: int = SETTLE
+
+    def folder(self):
+        return (f"{self.bench}_{self.load}_{self.corner}{self.temp:g}_o{self.offset:.3f}_f{self.ghz:.4f}"
+                f"_n{self.n}_s{self.settle}")
+
+
+@dataclasses.dataclass
+class Point:
+    """What one run measured: counted output periods in input periods, on Q (hysteresis) and
+    through the inverter load (None under the chain load, where Q alone is judged); supply power
+    in W over Q's counted periods (None with under two)."""
+    q: list
+    load: list
+    power: float
+
+    def divides(self, n):
+        return judge(self.q, n) and (self.load is None or judge(self.load, n))
+
+    def describe(self):
+        return f"Q {span(self.q)}" + ("" if self.load is None else f", load {span(self.load)}")
+
+
+def judge(periods, n):
+    return len(periods) == COUNT and all(abs(p - n) <= PERIOD_TOL * n for p in periods)
+
+
+def span(periods):
+    if not periods:
+        return "0 periods"
+    return f"{len(periods)} periods {min(periods):.2f}-{max(periods):.2f} T"
+
+
+def rises_with_hysteresis(t, v, low, high):
+    """Times where v, last seen below `low`, rises above `high` (linear between time points)."""
+    out, was_low = [], False
+    for i, x in enumerate(v):
+        if x < low:
+            was_low = True
+        elif x > high:
+            if was_low:
+                out.append(t[i - 1] + (high - v[i - 1]) / (x - v[i - 1]) * (t[i] - t[i - 1]))
+            was_low = False
+    return out
+
+
+def falls_through(t, v, level):
+    return [t[i - 1] + (v[i - 1] - level) / (v[i - 1] - v[i]) * (t[i] - t[i - 1])
+            for i in range(1, len(v)) if v[i - 1] > level >= v[i]]
+
+
+def counted_periods(edges, T, settle=SETTLE):
+    """The first COUNT periods (in input periods) after `settle` input periods, and their edges."""
+    e = [x for x in edges if x > settle * T][:COUNT + 1]
+    return [(b - a) / T for a, b in zip(e, e[1:])], e
+
+
+def mean_between(t, y, a, b):
+    """Mean of y (linear between time points) from a to b."""
+    area = 0.0
+    for i in range(len(t)):
+        if t[i] <= a:
+            continue
+        x0 = max(t[i - 1], a)
+        x1 = min(t[i], b)
+        y0 = y[i - 1] + (y[i] - y[i - 1]) * (x0 - t[i - 1]) / (t[i] - t[i - 1])
+        y1 = y[i - 1] + (y[i] - y[i - 1]) * (x1 - t[i - 1]) / (t[i] - t[i - 1])
+        area += (y0 + y1) / 2 * (x1 - x0)
+        if t[i] >= b:
+            break
+    return area / (b - a)
+
+
+def subckt_pins(netlist, name):
+    for line in open(netlist):
+        w = line.split()
+        if len(w) > 2 and w[0].lower() == ".subckt" and w[1] == name:
+            return w[2:]
+    raise ValueError(f"verify: no .subckt {name} in {netlist}")
+
+
+def pin_nets(pins, nets, sub):
+    unknown = [p for p in pins if p not in nets]
+    if unknown:
+        raise ValueError(f"verify: {sub} has pins the bench does not know: {' '.join(unknown)}")
+    return " ".join(nets[p] for p in pins)
+
+
+def simulate(spec, root, netlists, cap):
+    """Fill the bench's deck for one clock point, run ngspice in a fresh folder, measure.
+    `cap` is the (fF, node) of the capacitance beside the inverter load."""
+    kind = "kit_div2" if spec.bench == "kit_div2" else "cell"
+    if (kind, spec.load) not in DECKS:
+        raise ValueError(f"verify: no {LOAD_WORDS[spec.load]} bench for {spec.bench}")
+    d = os.path.join(root, spec.folder())
+    shutil.rmtree(d, ignore_errors=True)
+    os.makedirs(d)
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write(open(os.path.join(KIT, "libs.tech/ngspice/.spiceinit")).read() + "\nset num_threads=1\n")
+    T = 1e-9 / spec.ghz
+    fill = {"lib": LIBS[spec.corner], "temp": f"{spec.temp:g}", "kit_cells": KIT_CELLS, "vdd": VDD,
+            "offset": f"{spec.offset:.4f}", "amp": AMP, "freq": f"{spec.ghz:.6g}g",
+            "cload": f"{cap[0]:g}f", "cnode": cap[1], "tstep": f"{T / STEPS:.6e}",
+            # long enough for the 61st counted edge of a divide-by-N, one output period to spare
+            "tstop": f"{(spec.settle + (COUNT + 2) * spec.n) * T:.6e}"}
+    if kind == "cell":
+        net, sub = netlists[spec.bench]
+        pins = subckt_pins(net, sub)
+        fill.update(netlist=os.path.abspath(net), subckt=sub, pins=pin_nets(pins, PIN_NETS, sub),
+                    pins_next=pin_nets(pins, PIN_NETS_NEXT, sub))
+    deck = open(os.path.join(HERE, DECKS[(kind, spec.load)])).read().format(**fill)
+    open(os.path.join(d, "point.sp"), "w").write(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
+    p = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "point.sp"], cwd=d, env=env,
+                       capture_output=True, text=True)
+    wave = os.path.join(d, "wave.txt")
+    if p.returncode or not os.path.exists(wave):
+        log = open(os.path.join(d, "ngspice.log")).read() if os.path.exists(os.path.join(d, "ngspice.log")) else ""
+        raise RuntimeError(f"verify: ngspice failed in {d}\n{log[-1500:]}{p.stderr[-500:]}")
+    t, vq, vy, idd = [], [], [], []
+    for line in open(wave):
+        w = line.split()
+        t.append(float(w[0]))
+        vq.append(float(w[1]))
+        vy.append(float(w[3]))
+        idd.append(float(w[5]))
+    os.remove(wave)
+    q, qe = counted_periods(rises_with_hysteresis(t, vq, LOW * VDD, HIGH * VDD), T, spec.settle)
+    through_load = counted_periods(falls_through(t, vy, VDD / 2), T, spec.settle)[0] if spec.load == "inv" else None
+    power = -VDD * mean_between(t, idd, qe[0], qe[-1]) if len(qe) > 1 else None
+    return Point(q, through_load, power)
+
+
+def run_points(specs, root, netlists, cap, jobs):
+    """{spec: Point} for every spec, at most `jobs` ngspice runs at once."""
+    os.makedirs(root, exist_ok=True)
+    with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
+        futs = {s: ex.submit(simulate, s, root, netlists, cap) for s in sorted(set(specs), key=Spec.folder)}
+        return {s: f.result() for s, f in futs.items()}
+
+
+def default_jobs():
+    return min(3, len(os.sched_getaffinity(0)))
+
+
+# ---------------------------------------------------------------- the report's claims
+
+@dataclasses.dataclass(frozen=True)
+class Band:
+    """One band claim (frequencies in GHz): a row of the table 'Frequency range, power and
+    efficiency', or one entry of its sub-table. `loads`: the loads under which it must hold;
+    `bottom`/`top`: the edge is the grid's end (no outside point); `grid_error`: a `*` on a value
+    that no stated grid ends at."""
+    divider: str
+    bench: str
+    loads: tuple
+    corner: str
+    temp: float
+    n: int
+    offset: float
+    fmin: float
+    fmax: float
+    bottom: bool
+    top: bool
+    power_uw: float = None
+    ghz_per_mw: float = None
+    settle: int = SETTLE
+    grid_error: str = None
+    what: str = "band"     # 'band', or 'island' (a passing run beside the band)
+
+    def name(self):
+        loads = "both loads" if len(self.loads) == 2 else LOAD_WORDS[self.loads[0]]
+        settle = "" if self.settle == SETTLE else f", settling {self.settle} T"
+        return (f"{self.divider} {self.corner.upper()} {self.temp:g} C /{self.n} at {self.offset:.2f} V, "
+                f"{loads}{settle}")
+
+
+@dataclasses.dataclass(frozen=True)
+class Power:
+    """One row of the table 'Power at a fixed frequency' (inverter load)."""
+    divider: str
+    bench: str
+    corner: str
+    temp: float
+    ghz: float
+    offset: float
+    n: int
+    uw: float
+    loads: tuple = ("inv",)
+    settle: int = SETTLE
+
+    def name(self):
+        return (f"{self.divider} {self.corner.upper()} {self.temp:g} C {self.ghz:g} GHz /{self.n} "
+                f"at {self.offset:.2f} V power")
+
+
+@dataclasses.dataclass
+class Claims:
+    bands: list       # of the main table
+    subbands: list    # of the sub-table "How the bands depend on the load and on settling"
+    powers: list
+    load: tuple       # (fF, node) of the extra capacitance beside the inverter load
+    chain: bool       # the report's bands of jb_prescaler23 hold under the chain load too
+    unread: list      # rows (or entries) read but not checked, with the reason
+
+
+SUBTABLE = "How the bands depend on the load and on settling"
+# columns of the sub-table, each entry checked as a band: (header, loads, settling, what); the
+# islands column holds a list of bands ('-' or 'none': no island)
+SUB_COLUMNS = (("inverter load GHz", ("inv",), SETTLE, "band"), ("chain load GHz", ("chain",), SETTLE, "band"),
+               ("islands (both loads)", ("inv", "chain"), SETTLE, "island"),
+               ("both, settling doubled GHz", ("inv", "chain"), 2 * SETTLE, "band"))
+NO_BAND = ("none", "-")
+
+
+def section(text, heading):
+    m = re.search(rf"^## {re.escape(heading)}\s*$(.*?)(?=^## |\Z)", text, re.S | re.M)
+    if not m:
+        raise ValueError(f"verify: the report has no section '## {heading}'")
+    return m.group(1)
+
+
+def subsection(body, heading):
+    """The text under '### heading' inside a section, or None."""
+    m = re.search(rf"^### {re.escape(heading)}\s*$(.*?)(?=^##|\Z)", body, re.S | re.M)
+    return m.group(1) if m else None
+
+
+def table(body):
+    """(text before the table, [row dict keyed by header]) of the first table in a text."""
+    lines = body.splitlines()
+    i = next((k for k, x in enumerate(lines) if x.startswith("|")), None)
+    if i is None:
+        raise ValueError("verify: a section of the report has no table")
+    cells = lambda x: [c.strip() for c in x.strip().strip("|").split("|")]
+    head = cells(lines[i])
+    rows = []
+    for x in lines[i + 2:]:
+        if not x.startswith("|"):
+            break
+        rows.append(dict(zip(head, cells(x))))
+    return "\n".join(lines[:i]), rows
+
+
+def bench_of(divider):
+    if divider.startswith("jb_prescaler23"):
+        return "rc" if "with R" in divider else "pex"
+    if re.match(r"kit dfrbp_1\b", divider):
+        return "kit_div2"
+    return None
+
+
+def corner_of(text):
+    """(corner, temperature) of 'TT 27 C', or None."""
+    m = re.fullmatch(r"(TT|SS|FF|SF|FS) (-?\d+(?:\.\d+)?) C", text)
+    return (m.group(1).lower(), float(m.group(2))) if m else None
+
+
+def why_unread(bench, corner, mode, what):
+    """Why a row is not checked (None when it is read)."""
+    if bench is None:
+        return "no bench for this divider"
+    if corner is None:
+        return "corner not read"
+    if mode is None:
+        return "mode not read"
+    return what
+
+
+INV_LOAD = (r"one kit sg13g2_inv_1(?: on Q)?"
+            r"(?: \(\+(\d+(?:\.\d+)?) fF( on Q| on its output)?\)| \(no added capacitance[;,)])?")
+CHAIN_LOAD = r"for the bands, also the next jb_prescaler23 of a chain clocked by Q\b(?: \(([^)]*)\))?"
+
+
+def load_of(text):
+    """(fF, node) of the extra capacitance beside the one kit sg13g2_inv_1 that loads Q:
+    "(+2 fF on Q)" -> (2, 'q'), "(+2 fF on its output)" -> (2, 'y'), "(no added capacitance" or
+    nothing -> (0, 'y')."""
+    m = re.search(INV_LOAD, text)
+    if not m:
+        raise ValueError("verify: the report does not state its load as one kit sg13g2_inv_1")
+    rest = text[m.end():].split(". ")[0]
+    if m.group(1) is None and "fF" in rest:
+        raise ValueError(f"verify: a load capacitance is stated in a form not read: '{m.group(0)}{rest}'")
+    if m.group(1) is not None and m.group(2) is None:
+        raise ValueError(f"verify: the load '{m.group(0)}' does not say where its {m.group(1)} fF sit "
+                         "('on Q' or 'on its output')")
+    return (float(m.group(1)), "q" if m.group(2) == " on Q" else "y") if m.group(1) else (0.0, "y")
+
+
+def chain_of(text):
+    """Whether the sentence that states the inverter load also names the chain load for the
+    bands ("for the bands, also the next jb_prescaler23 of a chain clocked by Q", Q judged)."""
+    m = re.search(INV_LOAD, text)
+    if not m:
+        raise ValueError("verify: the report does not state its load as one kit sg13g2_inv_1")
+    line = text[text.rfind("\n", 0, m.start()) + 1:]
+    line = line[:line.find("\n")] if "\n" in line else line
+    c = re.search(CHAIN_LOAD, line)
+    if c is None:
+        if "chain" in line:
+            raise ValueError(f"verify: a chain load is stated in a form not read: '{line.strip()}'")
+        return False
+    judged = re.search(r"judged (on|at) ([^;,)]*)", c.group(1) or "")
+    if judged and judged.group(2).strip() != "Q":
+        raise ValueError(f"verify: the chain load is judged on '{judged.group(2).strip()}', not read (Q is)")
+    return True
+
+
+def load_arg(text):
+    """A capacitance given on the command line: 'none', '2 fF on Q' or '2 fF on its output'."""
+    return load_of("one kit sg13g2_inv_1" + ("" if text == "none" else f" (+{text})"))
+
+
+def load_words(cap, chain):
+    ff, node = cap
+    inv = "one kit sg13g2_inv_1" + (f" + {ff:g} fF on {'Q' if node == 'q' else 'its output'}" if ff else "")
+    return inv + ("; for jb_prescaler23's bands also the next jb_prescaler23 clocked by Q (Q judged)"
+                  if chain else "")
+
+
+def number(cell):
+    try:
+        return float(cell)
+    except ValueError:
+        return None
+
+
+def edge_of(cell):
+    """(GHz, marked as the grid's end) of a table value like '1.00*', or None."""
+    v = number(cell.rstrip("*").strip())
+    return None if v is None else (v, cell.strip().endswith("*"))
+
+
+def grid_error(fmin, bottom_star, fmax, top_star, grids):
+    """Why a `*` is not at an end of a stated grid (None when every `*` is)."""
+    if not grids:
+        return None
+    bad = []
+    if bottom_star and not any(abs(fmin - a) < 1e-6 for a, _ in grids):
+        bad.append(f"fmin {fmin:.2f}*")
+    if top_star and not any(abs(fmax - b) < 1e-6 for _, b in grids):
+        bad.append(f"fmax {fmax:.2f}*")
+    if not bad:
+        return None
+    ends = ", ".join(f"{a:g}-{b:g}" for a, b in grids)
+    return f"{' and '.join(bad)} marked as the grid's end; the grids stated are {ends} GHz"
+
+
+def read_claims(path, load=None):
+    """The report's claims; `load` (command-line words, see load_arg) replaces its capacitance."""
+    text = open(path).read()
+    claims = Claims([], [], [], load_arg(load) if load else load_of(text), chain_of(text), [])
+    body = section(text, "Frequency range, power and efficiency")
+    prose, rows = table(re.split(r"^###", body, flags=re.M)[0])
+    grids = [(float(a), float(b)) for a, b in re.findall(r"from (\d+(?:\.\d+)?) to (\d+(?:\.\d+)?) GHz", prose)]
+    noted = {a for a, _ in grids} if "fmin = grid bottom" in prose else set()
+
+    def band(divider, bench, loads, corner, mode, lo, hi, settle=SETTLE, power=None, eff=None, what="band"):
+        bottom = lo[1] or any(abs(lo[0] - a) < 1e-6 for a in noted)
+        return Band(divider, bench, loads, corner[0], corner[1], int(mode.group(1)), float(mode.group(2)),
+                    lo[0], hi[0], bottom, hi[1], power, eff, settle, grid_error(lo[0], lo[1], hi[0], hi[1], grids),
+                    what)
+
+    for r in rows:
+        label = f"{r['divider']} {r['corner']} {r['mode']}"
+        bench, mode = bench_of(r["divider"]), re.fullmatch(r"/(\d) at (\d+(?:\.\d+)?) V", r["mode"])
+        corner, lo, hi = corner_of(r["corner"]), edge_of(r["fmin GHz"]), edge_of(r["fmax GHz"])
+        why = why_unread(bench, corner, mode, None if lo and hi else "no band read")
+        if why:
+            claims.unread.append((label, why))
+            continue
+        loads = ("inv", "chain") if claims.chain and bench != "kit_div2" else ("inv",)
+        claims.bands.append(band(r["divider"], bench, loads, corner, mode, lo, hi,
+                                 power=number(r["power at fmax uW"]), eff=number(r["GHz/mW"])))
+    sub = subsection(body, SUBTABLE)
+    if sub is not None:
+        _, rows = table(sub)
+        want = ["corner", "mode"] + [c for c, _, _, _ in SUB_COLUMNS]
+        missing = [c for c in want if rows and c not in rows[0]]
+        if missing:
+            raise ValueError(f"verify: the table '{SUBTABLE}' has no column {', '.join(repr(c) for c in missing)}")
+        for r in rows:
+            divider = r.get("divider", "jb_prescaler23 (extracted)")
+            bench, mode = bench_of(divider), re.fullmatch(r"/(\d) at (\d+(?:\.\d+)?) V", r["mode"])
+            corner = corner_of(r["corner"])
+            for col, loads, settle, what in SUB_COLUMNS:
+                for entry in (r[col].split(",") if what == "island" else [r[col]]):
+                    label = f"{divider} {r['corner']} {r['mode']} {col} '{entry.strip()}'"
+                    m = re.fullmatch(r"(\d+(?:\.\d+)?\*?)(?:\s*-\s*(\d+(?:\.\d+)?\*?))?", entry.strip())
+                    why = why_unread(bench, corner, mode, None if m else
+                                     f"no {what} claimed: only a scan of the whole grid could check it"
+                                     if entry.strip() in NO_BAND else f"no {what} read")
+                    if why:
+                        claims.unread.append((label, why))
+                        continue
+                    claims.subbands.append(band(divider, bench, loads, corner, mode, edge_of(m.group(1)),
+                                                edge_of(m.group(2) or m.group(1)), settle, what=what))
+    _, rows = table(section(text, "Power at a fixed frequency"))
+    for r in rows:
+        label = f"{r['divider']} {r['corner']} {r['input']} {r['offset V']} V"
+        bench, corner = bench_of(r["divider"]), corner_of(r["corner"])
+        f = re.fullmatch(r"(\d+(?:\.\d+)?) GHz", r["input"])
+        why = why_unread(bench, corner, True, None if f and r["ratio"].isdigit() and number(r["supply uW"]) is not None
+                         and number(r["offset V"]) is not None else "no figure read")
+        if why:
+            claims.unread.append((label, why))
+            continue
+        claims.powers.append(Power(r["divider"], bench, *corner, float(f.group(1)), float(r["offset V"]),
+                                   int(r["ratio"]), float(r["supply uW"])))
+    return claims
+
+
+# ---------------------------------------------------------------- checks
+
+@dataclasses.dataclass
+class Verdict:
+    claim: str
+    claimed: str
+    measured: str
+    ok: bool            # the claim holds; for a damaged claim: the check treats it as it must
+    word: str           # the verdict as printed
+    message: str        # one line: the claim, the measured value, the limit
+    failed: tuple = ()  # band: the points (roles) where the cell did not do what the claim says
+
+
+def spec_at(c, ghz, load="inv"):
+    return Spec(c.bench, load, c.corner, c.temp, c.offset, round(ghz, 4), c.n, c.settle)
+
+
+def band_points(b):
+    """(role, GHz, must divide) of a band claim."""
+    pts = [("fmin", b.fmin, True), ("midpoint", (b.fmin + b.fmax) / 2, True), ("fmax", b.fmax, True)]
+    if not b.bottom:
+        pts.insert(0, ("fmin - 0.1", b.fmin - EDGE, False))
+    if not b.top:
+        pts.append(("fmax + 0.1", b.fmax + EDGE, False))
+    return pts
+
+
+def band_specs(b):
+    return [spec_at(b, f, load) for _, f, _ in band_points(b) for load in b.loads]
+
+
+def check_band(b, res):
+    """Inside points divide under every load of the claim; outside points fail under at least one."""
+    failed, shown, why = [], [], None
+    if b.grid_error:
+        failed.append("grid end")
+        why = b.grid_error
+    for role, f, inside in band_points(b):
+        pts = [res[spec_at(b, f, load)] for load in b.loads]
+        oks = [p.divides(b.n) for p in pts]
+        ok = all(oks) if inside else not all(oks)
+        shown.append(f"{f:.2f} {'/'.join('ok' if o else 'no' for o in oks)}{'' if ok else '!'}")
+        if not ok:
+            failed.append(role)
+            seen = "; ".join(f"{LOAD_WORDS[load]}: {p.describe()}" for load, p in zip(b.loads, pts) if p.divides(b.n) != inside)
+            limit = (f"each of {COUNT} periods within {PERIOD_TOL:.0%} of {b.n} T under every load" if inside else
+                     f"not each of {COUNT} periods within {PERIOD_TOL:.0%} of {b.n} T under at least one load")
+            why = why or f"at {f:.2f} GHz ({role}) {seen}; limit: {limit}"
+    claimed = f"{b.fmin:.2f}{'*' if b.bottom else ''}-{b.fmax:.2f}{'*' if b.top else ''} GHz"
+    head = "/".join("inv" if x == "inv" else "chain" for x in b.loads)
+    return Verdict(f"{b.name()} {b.what}", claimed, f"({head}) " + " ".join(shown), not failed,
+                   "holds" if not failed else "DOES NOT HOLD",
+                   f"{b.name()} {b.what} {claimed}: " + (why or "holds"), tuple(failed))
+
+
+def check_figure(name, claimed, unit, p, n, where, value, fmt):
+    """A power-like figure of point p (dividing by n) against its claim, within POWER_TOL."""
+    if not p.divides(n):
+        return Verdict(name, f"{claimed:{fmt}} {unit}", f"no /{n}", False, "DOES NOT HOLD",
+                       f"{name} {claimed:{fmt}} {unit}: at {where} not /{n} ({p.describe()}); "
+                       f"limit: /{n} and within {POWER_TOL:.0%}")
+    dev = claimed / value - 1
+    holds = abs(dev) <= POWER_TOL
+    return Verdict(name, f"{claimed:{fmt}} {unit}", f"{value:{fmt}} {unit} ({dev:+.1%})", holds,
+                   "holds" if holds else "DOES NOT HOLD",
+                   f"{name} {claimed:{fmt}} {unit}: measured {value:.4g} {unit} at {where}, "
+                   f"claim {dev:+.1%} off; limit {POWER_TOL:.0%}")
+
+
+def check_power(c, res):
+    p = res[spec_at(c, c.ghz)]
+    return check_figure(c.name(), c.uw, "uW", p, c.n, f"{c.ghz:g} GHz", (p.power or 0) * 1e6, ".0f")
+
+
+def check_power_at_fmax(b, res):
+    """The cell's supply at fmax with the inverter load."""
+    p = res[spec_at(b, b.fmax)]
+    return check_figure(f"{b.name()} power at fmax", b.power_uw, "uW", p, b.n, f"{b.fmax:.2f} GHz, inverter load",
+                        (p.power or 0) * 1e6, ".0f")
+
+
+def check_efficiency(b, res):
+    p = res[spec_at(b, b.fmax)]
+    return check_figure(f"{b.name()} GHz/mW", b.ghz_per_mw, "GHz/mW", p, b.n, f"{b.fmax:.2f} GHz, inverter load",
+                        b.fmax / (p.power * 1e3) if p.power else 0, ".1f")
+
+
+def fmax_specs(b):
+    """The points a band's power figures need (the inverter load at fmax)."""
+    return [spec_at(b, b.fmax)] if b.power_uw is not None or b.ghz_per_mw is not None else []
+
+
+# damaged band claims: (edge, shift GHz, the point that must reject it)
+BAND_DAMAGE = (("fmax", +0.15, "fmax"), ("fmax", -0.15, "fmax + 0.1"),
+               ("fmin", -0.15, "fmin"), ("fmin", +0.15, "fmin - 0.1"))
+# damaged power claims: (factor on the measured value, must hold)
+POWER_DAMAGE = ((1.031, False), (0.969, False), (1.029, True), (0.971, True))
+
+
+def damaged_band(b, edge, shift):
+    return dataclasses.replace(b, **{edge: round(getattr(b, edge) + shift, 4)})
+
+
+def band_damages(b):
+    """The damaged copies of a band that its checks can reject: no damage to an edge marked as
+    the grid's end (the report claims no edge there)."""
+    return [d for d in BAND_DAMAGE if not (b.bottom and d[0] == "fmin") and not (b.top and d[0] == "fmax")]
+
+
+def damage_specs(b):
+    return [s for e, sh, _ in band_damages(b) for s in band_specs(damaged_band(b, e, sh))]
+
+
+def check_damaged_band(b, edge, shift, expect, res):
+    """The band b with one edge moved must be rejected, by the point `expect` (the one that sees
+    the damage when b itself holds)."""
+    v = check_band(damaged_band(b, edge, shift), res)
+    caught = expect in v.failed
+    what = f"{b.name()} {edge} {shift:+.2f} GHz (damaged)"
+    seen = "rejected at " + ", ".join(v.failed) if v.failed else "accepted"
+    undamaged = "holds" if check_band(b, res).ok else "does not hold"
+    return Verdict(what, v.claimed, seen, caught, "rejected as it must" if caught else f"NOT REJECTED at {expect}",
+                   f"{what} {v.claimed}: {seen}; limit: rejected at {expect} (the undamaged claim {undamaged})")
+
+
+def check_damaged_power(c, factor, must_hold, res):
+    """The power claim c replaced by `factor` x the value measured for it, checked again."""
+    p = res[spec_at(c, c.ghz)]
+    what = f"{c.name()} x{factor:g} of measured (damaged)"
+    must = "accepted" if must_hold else "rejected"
+    if not p.divides(c.n):
+        return Verdict(what, "-", f"no /{c.n}", False, f"NOT {must.upper()}",
+                       f"{what}: no measured value ({p.describe()}); limit: /{c.n}")
+    v = check_power(dataclasses.replace(c, uw=p.power * 1e6 * factor), res)
+    seen = "accepted" if v.ok else "rejected"
+    return Verdict(what, v.claimed, seen, v.ok == must_hold,
+                   f"{seen} as it must" if v.ok == must_hold else seen.upper(),
+                   f"{what}: {seen}, must be {must} ({v.message})")
+
+
+# ---------------------------------------------------------------- command line
+
+def check_all(claims, netlists, root, jobs):
+    """Every check on every claim whose bench is at hand: verdicts, and rows not checked."""
+    have = lambda c: c.bench in netlists or c.bench == "kit_div2"
+    bands = [b for b in claims.bands + claims.subbands if have(b)]
+    powers = [c for c in claims.powers if have(c)]
+    unread = claims.unread + [(b.name(), "no netlist given for this bench")
+                              for b in claims.bands + claims.subbands if not have(b)]
+    unread += [(c.name(), "no netlist given for this bench") for c in claims.powers if not have(c)]
+    specs = [s for b in bands for s in band_specs(b) + damage_specs(b) + fmax_specs(b)]
+    specs += [spec_at(c, c.ghz) for c in powers]
+    res = run_points(specs, root, netlists, claims.load, jobs)
+    out = []
+    for b in bands:
+        out.append(check_band(b, res))
+        out += [check_damaged_band(b, e, sh, x, res) for e, sh, x in band_damages(b)]
+        if b.power_uw is not None:
+            out.append(check_power_at_fmax(b, res))
+        if b.ghz_per_mw is not None:
+            out.append(check_efficiency(b, res))
+    for c in powers:
+        out.append(check_power(c, res))
+        out += [check_damaged_power(c, k, h, res) for k, h in POWER_DAMAGE]
+    return out, unread
+
+
+def print_table(verdicts, unread):
+    rows = [("claim", "claimed", "measured", "verdict")]
+    rows += [(v.claim, v.claimed, v.measured, v.word) for v in verdicts]
+    wid = [max(len(r[i]) for r in rows) for i in range(4)]
+    for i, r in enumerate(rows):
+        print("  ".join(x.ljust(w) for x, w in zip(r, wid)).rstrip())
+        if i == 0:
+            print("  ".join("-" * w for w in wid))
+    for label, why in unread:
+        print(f"not checked: {label}: {why}")
+    bad = [v for v in verdicts if not v.ok]
+    for v in bad:
+        print("FAIL " + v.message)
+    print(f"{len(verdicts) - len(bad)} of {len(verdicts)} checks hold; {len(unread)} row(s) not checked")
+
+
+def parse_range(text):
+    a, b, s = (float(x) for x in text.split(":"))
+    return [round(a + i * s, 4) for i in range(int(round((b - a) / s)) + 1)]
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    sp = ap.add_subparsers(dest="cmd", required=True)
+    c = sp.add_parser("check", help="every claim of the report re-measured")
+    c.add_argument("report"); c.add_argument("pex"); c.add_argument("subckt")
+    c.add_argument("--rc", help="the cell extracted with wire resistance, for the rows 'with R'")
+    c.add_argument("--load", help="the capacitance beside the inverter instead of the report's: "
+                                  "'none', '2 fF on Q', '2 fF on its output'")
+    c.add_argument("--out", default=os.path.join("build", "verify"))
+    c.add_argument("--jobs", type=int, default=default_jobs())
+    s = sp.add_parser("scan", help="one bench over a frequency grid, point by point")
+    s.add_argument("pex"); s.add_argument("subckt")
+    s.add_argument("--report", default=os.path.join(HERE, "..", "..", "reports", "prescaler23.md"),
+                   help="the report whose capacitance beside the inverter is used")
+    s.add_argument("--load", help="the capacitance beside the inverter instead of the report's: "
+                                  "'none', '2 fF on Q', '2 fF on its output'")
+    s.add_argument("--bench", default="pex", choices=BENCHES)
+    s.add_argument("--with", dest="with_load", default="inv", choices=sorted(LOAD_WORDS),
+                   help="inv: the inverter on Q; chain: the next jb_prescaler23 on Q")
+    s.add_argument("--settle", type=int, default=SETTLE, help="input periods before counting")
+    s.add_argument("--corner", default="tt", choices=sorted(LIBS))
+    s.add_argument("--temp", type=float)
+    s.add_argument("--offset", type=float, required=True)
+    s.add_argument("--n", type=int, required=True)
+    s.add_argument("--ghz", required=True, help="FROM:TO:STEP")
+    s.add_argument("--out", default=os.path.join("build", "verify-scan"))
+    s.add_argument("--jobs", type=int, default=default_jobs())
+    a = ap.parse_args()
+    try:
+        return run(a)
+    except ValueError as e:
+        sys.exit(str(e))
+
+
+def run(a):
+    netlists = {"pex": (a.pex, a.subckt)}
+    if a.cmd == "check":
+        if a.rc:
+            netlists["rc"] = (a.rc, a.subckt)
+        claims = read_claims(a.report, a.load)
+        print(f"bench: sine {AMP} V, VDD {VDD} V, VBN 0 V, VNW = VDD; loads: {load_words(claims.load, claims.chain)} "
+              f"({'capacitance given' if a.load else 'as the report states'})")
+        verdicts, unread = check_all(claims, netlists, a.out, a.jobs)
+        print_table(verdicts, unread)
+        return 0 if all(v.ok for v in verdicts) else 1
+    if a.bench == "rc":
+        netlists["rc"] = (a.pex, a.subckt)
+    temp = a.temp if a.temp is not None else {"tt": 27, "ss": 125}.get(a.corner, 27)
+    cap = load_arg(a.load) if a.load else load_of(open(a.report).read())
+    specs = [Spec(a.bench, a.with_load, a.corner, temp, a.offset, f, a.n, a.settle) for f in parse_range(a.ghz)]
+    res = run_points(specs, a.out, netlists, cap, a.jobs)
+    print(f"{a.bench} {a.corner.upper()} {temp:g} C offset {a.offset:.2f} V, /{a.n}, "
+          + (load_words(cap, False) if a.with_load == "inv" else "chain load (next jb_prescaler23 on Q)")
+          + f", settling {a.settle} T")
+    for spec in specs:
+        p = res[spec]
+        pw = f"{p.power * 1e6:.1f} uW" if p.power else "-"
+        print(f"{spec.ghz:8.2f} GHz  {'/' + str(a.n) if p.divides(a.n) else 'no':3}  {p.describe()}  {pw}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

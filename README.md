@@ -104,31 +104,55 @@ make sim        # jb_prescaler23: generate, wrap, Magic extraction (C; and C+R f
 make tempmap    # -40/27/125/150 C x TT/SS x VBN -0.3/0/+0.15/+0.3 V x both modes -> reports/tempmap.md, tempmap.png
 make tempmap TEMPS=27,150 CORNERS=tt    # a subset; an unknown corner or temperature is an error
 make modecell   # jb_clkmode: kit DRC/LVS, DC test over TT/SS/FF x -40..150 C, high-pass corner, driving the prescaler -> reports/clkmode.md
+make verify     # every claim of reports/prescaler23.md re-measured by tests/verify/ (no code from sim/): claim, claimed, measured, verdict
 ```
 
 Benches (`sim/prescaler.py`): sine clock with its DC offset as a parameter (an ideal source; `make modecell`
-runs the prescaler from jb_clkmode instead), output loaded by a kit sg13g2_inv_1, the ratio counted on 20+ output periods after 20
-input periods, fmin/fmax as band edges by grid and bisection. Magic (`ext2spice`, coupling C) is the
-default extraction: klayout-pex needs Python 3.12 and a venv; Magic is on the machine and handles the
-kit's devices. The report's "with R" rows add Magic's `extresist` wire resistance to show what it changes.
+runs the prescaler from jb_clkmode instead). Magic (`ext2spice`, coupling C) is the default extraction:
+klayout-pex needs Python 3.12 and a venv; Magic is on the machine and handles the kit's devices. The
+report's "with R" rows add Magic's `extresist` wire resistance to show what it changes.
 
-At TT 27 C (extracted, reports/prescaler23.md): /2 from 1.1 to 12.1 GHz at 0.60 V offset, /3 from 6.0
-to 12.0 GHz at 0.40 V, 247 uW at /2 fmax (48.9 GHz/mW, load inverter included); the kit's dfrbp_1
-divide-by-2 reaches 3.24 GHz in the same bench. The /3 window moves with frequency, temperature, corner
-and body bias.
+**Band method** (prescaler, temperature map, Monte Carlo, reference divider, divide-by-2): a point
+divides by N when each of 40 output periods after 100 input periods lasts N input periods within 5 %,
+judged on Q itself with hysteresis (low below 0.3 VDD, high above 0.7 VDD: a mid-rail level is no
+transition) and at the output of the load inverter (one kit sg13g2_inv_1, no added capacitance). The
+prescaler's bands hold with two loads: that inverter, and the next jb_prescaler23 of a chain clocked by
+Q (the load jb_div45 presents); a band that flips ratio between them is not a band. A band is the
+longest run of passing points on a 0.25 GHz grid (every point checked), its edges on a 0.05 GHz grid
+(every point checked, no bisection); other passing runs are reported as islands. The report shows each
+load alone and the edges with settling doubled (200 input periods: unchanged). Power: the supply of the
+cell and its inverter load. The chain study (`reports/chain.md`) still uses the older judgment.
 
-Guaranteed division range per temperature (both modes must divide at TT and SS; extracted prescaler,
-ideal offset source, reports/tempmap.md). Each corner takes the VBN that widens its band most:
+`make verify` re-measures every claim of `reports/prescaler23.md` with `tests/verify/`: plain decks and
+its own judgment (60 counted periods, hysteresis on Q, the inverter's output, and the chain load where
+the report names it), no code from `sim/`. A band holds when fmin, its midpoint and fmax divide under
+every load and fmin - 0.1 and fmax + 0.1 GHz each fail under at least one; power within 3 %; a damaged
+copy of each claim just past its limit, on each side, must fail. `tests/test_verify.py` is its CI subset
+(both modes' bands at TT and SS, the 8 GHz /2 TT power, the damaged copies).
+
+At TT 27 C (extracted, both loads, `reports/prescaler23.md`): /2 from 1.15 to 10.55 GHz at 0.60 V offset
+(the inverter alone: to 11.30), /3 from 5.85 to 10.30 GHz at 0.40 V (the level jb_clkmode sets), 222 uW at
+/2 fmax (47.6 GHz/mW, load inverter included); the kit's dfrbp_1 divide-by-2 reaches 3.20 GHz in the same
+bench. At SS 125 C: /2 4.20-8.05 GHz (and 1.00-3.75 GHz: with the chain load it fails in between),
+/3 4.65-8.05 GHz. Before this method the report claimed /2 to 12.09 GHz at TT: it divides by 3 there.
+In /3, Q rests near mid-rail for about one input period in three (`UNMET.md` prescaler_div3_midrail):
+a receiver reads it with hysteresis, and the Verilog model promises only the rising edges.
+
+Guaranteed division range per temperature (both modes must divide at TT and SS, with both loads;
+extracted prescaler, ideal offset source, `reports/tempmap.md`). Each corner takes the VBN that widens
+its band most:
 
 | T C | no bias (VBN 0 V), GHz | bias taken: TT / SS | guaranteed with that bias, GHz |
 |---|---|---|---|
-| -40 | 5.41-7.52 | 0 / +0.30 V | 5.41-9.77 |
-| 27 | 6.02-8.57 | 0 / 0 | 6.02-8.57 |
-| 125 | none | -0.30 V / 0 | 6.12-9.22 |
-| 150 | 7.89-9.22 | -0.30 V / 0 | 6.27-9.22 |
+| -40 | none | +0.30 V / 0 | none |
+| 27 | none | 0 / +0.15 V | 5.85-8.35 |
+| 125 | 6.40-8.05 | 0 / 0 | 6.40-8.05 |
+| 150 | none | -0.30 V / 0 | 5.85-8.00 |
 
-Unmet (`UNMET.md`): no range without bias at 125 C (TT 9.53-11.70 and SS 4.83-9.22 GHz do not meet),
-and the /2 fmax at TT 27 C (12.09 GHz) short of the 14 GHz aim.
+The next stage of a chain as the load fragments the SS bands (e.g. SS 27 C /2: 1.00-4.35 GHz, then
+islands at 4.75-7.25 and 7.75-8.00 GHz); forward body bias then sets the usable band (SS 27 C at +0.15 V:
+4.55-8.35 GHz). Unmet (`UNMET.md`): no range without bias at -40, 27 and 150 C, none even with bias
+at -40 C, and the /2 fmax at TT 27 C (10.55 GHz) short of the 14 GHz aim.
 
 ## Blocks, the reference divider, Liberty, timing, planted faults
 
@@ -176,9 +200,10 @@ make faults     # planted faults on damaged copies; which check catches each -> 
 
 **Monte Carlo.** `make mc` runs 100 dies of the extracted prescaler at TT 27 C (die i uses ngspice
 seed 1000+i) with the kit's process statistics (`mos_tt_stat`) and device mismatch combined, each die at
-VBN -0.3, 0, +0.15 and +0.3 V (every run checked to have drawn the same die): `reports/mc.md`, `mc.png`,
-`mc_samples.csv`; at most 3 ngspice. `make mc-check` and `tests/test_mc.py` (CI) regenerate the first 5 dies;
-`tests/test_tempmap.py` (CI) the eight TT 150 C bands.
+VBN -0.3, 0, +0.15 and +0.3 V (every run checked to have drawn the same die), judged by the band method
+with the inverter load, fmax by a walk up from 8 GHz: `reports/mc.md`, `mc.png`, `mc_samples.csv`; one
+ngspice process per CPU at most (`MC_JOBS`, `MC_CPUS`). `make mc-check` regenerates the first 5 dies and
+`tests/test_mc.py` (CI) the first 2 at VBN 0 and +0.3 V; `tests/test_tempmap.py` (CI) the eight TT 150 C bands.
 
 **Dual-modulus chains.** In our prescaler the modulus is the clock's DC offset, so a
 divide-by-4/5 or 8/9 must lower CKP's offset for one prescaler cycle per output cycle, at the right

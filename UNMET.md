@@ -17,5 +17,9 @@ refuses while it holds a row. The mechanism is `tests/unmet.py`.
 | chain45_common_band | divide-by-4/5 chain of extracted cells, ideal offset shifter: width of the band where it divides 4/5 at both TT 27 C and SS 125 C (0.25 GHz grid; 6.00 GHz alone) | >= 1 GHz | 0 ± 0 GHz | tests/test_chain.py::test_common_band_width[4] |
 | chain89_common_band | the same for divide-by-8/9 (TT 5.75-7.00, SS 5.00-5.50 GHz: a gap, given as a negative width) | >= 1 GHz | -0.25 ± 0 GHz | tests/test_chain.py::test_common_band_width[8] |
 | chain45_onchip_ss | divide-by-4/5 with the on-chip mode path (jb_clkmode + 40 fF step capacitor): of the three frequencies where it works at TT (6.00, 6.25, 6.50 GHz), those where it also divides 4/5 at SS 125 C | = 3 | 0 ± 0 | tests/test_chain.py::test_onchip_mode_path_at_ss |
-| tempmap_125c_unbiased | jb_prescaler23 extracted, both modes, VBN 0 V, 125 C: width of the band common to TT and SS (TT 9.53-11.70, SS 4.83-9.22 GHz: a gap, given as a negative width) | >= 1 GHz | -0.31 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
-| prescaler_fmax_tt | jb_prescaler23 extracted, divide-by-2 fmax at TT 27 C, VBN 0 V (the aim of 14 GHz; the paper measured 17.1 GHz) | >= 14 GHz | 12.09 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
+| tempmap_m40c_unbiased | jb_prescaler23 extracted, both modes, VBN 0 V, -40 C: width of the band where both divide at TT and at SS with both loads (TT 5.40-5.50, SS 3.70-4.60 GHz: a gap, given as a negative width) | >= 1 GHz | -0.8 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
+| tempmap_27c_unbiased | the same at 27 C (TT 5.85-10.30, SS 4.25-4.35 GHz) | >= 1 GHz | -1.5 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
+| tempmap_150c_unbiased | the same at 150 C (TT 8.00-10.00, SS 4.70-8.00 GHz: they touch) | >= 1 GHz | 0 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
+| tempmap_m40c_biased | the same at -40 C with each corner's best bias (TT +0.30 V: 6.30-11.55, SS 0 V: 3.70-4.60 GHz) | >= 1 GHz | -1.7 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
+| prescaler_div3_midrail | jb_prescaler23 extracted, /3 at TT 27 C, 8 GHz, offset 0.40 V: the longest time Q stays between 0.3 and 0.7 VDD, in input periods (it rests near mid-rail for about one in three; a /2 transition there takes 0.5) | <= 0.5 | 1.00 ± 0.05 | tests/test_prescaler.py::test_unmet_divide_by_3_rests_at_mid_rail |
+| prescaler_fmax_tt | jb_prescaler23 extracted, divide-by-2 fmax at TT 27 C, VBN 0 V, with both loads (the inverter alone: 11.30 GHz; the aim is 14 GHz, the paper measured 17.1 GHz) | >= 14 GHz | 10.55 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |

@@ -1,6 +1,6 @@
 # Divide-by-4/5 and 8/9 around the IMP prescaler: where the clock-offset modulus holds
 
-Regenerate: `make chain` (`sim/chain.py study`; cells Magic-extracted from the signed-off GDS, ngspice with the kit's models). Input sine 0.8 V amplitude into the shifter (0.63 V at CKP); one inverter pair of delay in the mode path. Each entry is the counted ratio (every output period equal to it within 0.1 input period after 20 input periods), '-' when the output does not divide cleanly. A chain works at a frequency when its row shows N with MC=0 and N+1 with MC=1.
+Regenerate: `make chain` (`sim/chain.py study`; cells Magic-extracted from the signed-off GDS, ngspice with the kit's models). Input sine 0.8 V amplitude into the shifter (0.63 V at CKP); one inverter pair of delay in the mode path. Each entry is the counted ratio (every output period equal to it within 0.1 input period after 20 input periods), '-' when the output does not divide cleanly. A chain works at a frequency when its row shows N with MC=0 and N+1 with MC=1. This is the older judgment (Q read at VDD/2, 20 settling periods, a 0.25 GHz grid without finer edges), not yet the band method of `reports/prescaler23.md`.
 
 ## 4/5, ideal shifter
 

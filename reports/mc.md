@@ -2,7 +2,7 @@
 
 Extracted cell (Magic, coupling C), ngspice 45, TT 27 C, 1.2 V. 100 dies: die i uses `.option seed=1000+i` (i = 0..99). Model `both`: the kit's process statistics (the `*_norm` centres of `.LIB mos_tt_stat` in cornerMOSlv.lib, `sg13g2_moslv_stat.lib`: `gauss()` on the global PSP parameters) together with its mismatch (`sg13g2_moslv_mismatch.lib` + `sg13g2_moslv_mod_mismatch.lib`: `agauss()` on w, l, delvto, factuo of every device instance, the 6 of the cell and the 2 of the load inverter). The kit ships the two as separate sections (`mos_tt_stat`, `mos_tt_mismatch`); this is their union, composed from the kit's files at run time.
 
-Clock: ideal sine, amplitude 0.6 V, offset 0.60 V for /2 and 0.40 V for /3. VBN is the NMOS body (isolated p-well), positive = forward; VNW = VDD. Load: one kit sg13g2_inv_1 + 2 fF. The counted ratio is recorded at each grid frequency (1 to 23 GHz, ratio 1.3; the `grid` columns of the CSV). fmax: upper edge of the highest run of grid points with the wanted ratio, then 5 bisection steps (0.8 %). `reports/tempmap.md` takes the longest run instead; both agree when the band is one run (the nominal die, checked in CI against the TT 27 C row there), but a die with a hole in its band would be called slow by the longest run, so holes are counted apart below. **Same die for every bias**: all runs of one die are separate ngspice runs with the same seed and a netlist that differs only in source values; every run prints its drawn devices (w, l, delvto, factuo of all 8 devices, 5 global parameters) and the script stops if any run of a die differs from its first run. Here 14075 runs, 100 dies: all agreed.
+Clock: ideal sine, amplitude 0.6 V, offset 0.60 V for /2 and 0.40 V for /3. VBN is the NMOS body (isolated p-well), positive = forward; VNW = VDD. **Judgment: the band method of `sim/prescaler.py` with the inverter load only**: one kit sg13g2_inv_1 on Q, no added capacitance; a point passes when, after 100 input periods, each of 40 output periods lasts N input periods within 5%, judged on Q with hysteresis (0.3/0.7 VDD) and at the inverter's output at VDD/2. The chain load (a second stage on Q) is not simulated here; `reports/tempmap.md` shows at nominal how far it moves the band edges (its `inv / chain load` columns). **fmax: a walk** from F_REF = 8 GHz (/2) and 8 GHz (/3), inside the nominal inverter-load bands of `reports/tempmap.md`: a die that does not divide at F_REF fails that mode at that bias; otherwise up the 0.25 GHz grid, every point checked, to the first failing point, then the 0.05 GHz points after the last passing grid point, in order, to the first failing one; fmax is the last passing point of that contiguous run (`*`: still passing at 20 GHz, where the walk stops). Nothing below F_REF or above the first failure is simulated: a die whose band lies wholly above or below F_REF counts as failing, and a band that resumes above a gap is not seen. **Same die for every bias**: all runs of one die are separate ngspice runs with the same seed and a netlist that differs only in source values; every run prints its drawn devices (w, l, delvto, factuo of all 8 devices, 5 global parameters) and the script stops if any run of a die differs from its first run. Here 10977 runs, 100 dies: all agreed.
 
 ## The draw varies the devices
 
@@ -21,37 +21,37 @@ Clock: ideal sine, amplitude 0.6 V, offset 0.60 V for /2 and 0.40 V for /3. VBN 
 
 ## fmax per mode and bias
 
-Mean, sigma and mean - 3 sigma over the dies that divide (normal approximation); min and 5th percentile are of the samples. Fail: no grid frequency from 1 to 23 GHz divides with the exact ratio.
+Mean, sigma and mean - 3 sigma over the dies that divide (normal approximation); min and 5th percentile are of the samples. Fail: the die does not divide at F_REF.
 
 | mode | VBN V | dividing | fail | mean GHz | sigma GHz | sigma % | mean - 3 sigma GHz | min GHz | 5th pct GHz |
 |---|---|---|---|---|---|---|---|---|---|
-| /2 | -0.30 | 100 | 0 (0%) | 10.63 | 2.07 | 19.4% | 4.44 | 6.59 | 7.51 |
-| /2 | +0.00 | 100 | 0 (0%) | 12.14 | 1.92 | 15.8% | 6.37 | 7.70 | 8.77 |
-| /2 | +0.15 | 100 | 0 (0%) | 12.77 | 1.71 | 13.4% | 7.64 | 8.36 | 9.67 |
-| /2 | +0.30 | 100 | 0 (0%) | 13.30 | 1.44 | 10.8% | 8.99 | 9.30 | 10.67 |
-| /2 | best per die | 100 | 0 (0%) | 13.30 | 1.44 | 10.8% | 8.99 | 9.30 | 10.67 |
-| /3 | -0.30 | 98 | 2 (2%) | 10.26 | 2.01 | 19.6% | 4.23 | 5.41 | 6.75 |
-| /3 | +0.00 | 89 | 11 (11%) | 11.03 | 1.79 | 16.2% | 5.67 | 6.59 | 8.16 |
-| /3 | +0.15 | 80 | 20 (20%) | 11.86 | 1.69 | 14.3% | 6.78 | 7.45 | 8.83 |
-| /3 | +0.30 | 68 | 32 (32%) | 11.80 | 1.94 | 16.4% | 5.98 | 8.16 | 8.32 |
-| /3 | best per die | 100 | 0 (0%) | 12.55 | 1.26 | 10.0% | 8.78 | 8.50 | 10.95 |
+| /2 | -0.30 | 84 | 16 (16%) | 10.21 | 1.35 | 13.2% | 6.16 | 8.00 | 8.21 |
+| /2 | +0.00 | 96 | 4 (4%) | 11.14 | 1.28 | 11.5% | 7.31 | 8.05 | 8.64 |
+| /2 | +0.15 | 99 | 1 (1%) | 11.62 | 1.16 | 10.0% | 8.12 | 8.25 | 9.41 |
+| /2 | +0.30 | 100 | 0 (0%) | 12.05 | 1.00 | 8.3% | 9.06 | 8.60 | 10.13 |
+| /2 | best per die | 100 | 0 (0%) | 12.07 | 1.00 | 8.3% | 9.08 | 8.60 | 10.13 |
+| /3 | -0.30 | 53 | 47 (47%) | 9.98 | 1.53 | 15.3% | 5.39 | 8.00 | 8.10 |
+| /3 | +0.00 | 72 | 28 (28%) | 11.06 | 1.47 | 13.3% | 6.66 | 8.00 | 8.18 |
+| /3 | +0.15 | 77 | 23 (23%) | 11.05 | 1.52 | 13.8% | 6.49 | 8.00 | 8.14 |
+| /3 | +0.30 | 55 | 45 (45%) | 11.65 | 1.28 | 11.0% | 7.82 | 8.00 | 8.57 |
+| /3 | best per die | 96 | 4 (4%) | 11.83 | 1.06 | 8.9% | 8.66 | 8.25 | 9.51 |
 
-Best per die: each die takes, per mode, the bias of {-0.30, +0.00, +0.15, +0.30} V with the highest fmax. Chosen biases: /2: +0.30 V x 100; /3: -0.30 V x 4, +0.00 V x 15, +0.15 V x 29, +0.30 V x 52.
+Best per die: each die takes, per mode, the bias of {-0.30, +0.00, +0.15, +0.30} V with the highest fmax. Chosen biases: /2: -0.30 V x 1, +0.00 V x 2, +0.15 V x 5, +0.30 V x 92; /3: -0.30 V x 9, +0.00 V x 14, +0.15 V x 22, +0.30 V x 51.
 
-### Holes and failures
+### Failures and walks
 
-Hole: the wanted ratio at some grid frequency, then not at a higher one, then again (more than one run); the die then does not divide at some frequency below its fmax. Fail: no grid frequency gives the wanted ratio; what such dies do instead is the ratio counted most often on their grid (`.` = none).
+Fail: the die does not divide with the wanted ratio at F_REF; what it does there instead is the ratio on which Q and the inverter's output agree (`.` = they disagree or neither divides evenly). Simulations: the points walked per die, mode and bias.
 
-| mode | VBN V | dies with a hole | hole frequencies GHz (grid) | highest run one grid point | fail | failing dies divide instead by |
-|---|---|---|---|---|---|---|
-| /2 | -0.30 | 0 | - | 0 | 0 | - |
-| /2 | +0.00 | 3 | 6.3 x 3 | 0 | 0 | - |
-| /2 | +0.15 | 7 | 6.3 x 7 | 0 | 0 | - |
-| /2 | +0.30 | 16 | 6.3 x 16 | 0 | 0 | - |
-| /3 | -0.30 | 6 | 8.2 x 6 | 18 | 2 | 2 x 2 |
-| /3 | +0.00 | 4 | 6.3 x 1, 8.2 x 2, 10.6 x 1 | 23 | 11 | 2 x 11 |
-| /3 | +0.15 | 2 | 10.6 x 2 | 29 | 20 | 2 x 20 |
-| /3 | +0.30 | 0 | - | 33 | 32 | 2 x 32 |
+| mode | VBN V | fail | failing dies show at F_REF | reach the top | simulations per walk: mean, max |
+|---|---|---|---|---|---|
+| /2 | -0.30 | 16 | . x 16 | 0 | 11.3, 24 |
+| /2 | +0.00 | 4 | . x 4 | 0 | 16.2, 27 |
+| /2 | +0.15 | 1 | . x 1 | 0 | 18.7, 27 |
+| /2 | +0.30 | 0 | - | 0 | 20.5, 29 |
+| /3 | -0.30 | 47 | . x 46, 2 x 1 | 0 | 7.0, 24 |
+| /3 | +0.00 | 28 | . x 23, 2 x 5 | 0 | 12.3, 25 |
+| /3 | +0.15 | 23 | . x 14, 2 x 9 | 0 | 13.0, 25 |
+| /3 | +0.30 | 45 | . x 21, 2 x 24 | 0 | 10.8, 25 |
 
 ### Both modes with one bias per die
 
@@ -59,24 +59,24 @@ The mode switches at run time; the bias is trimmed once per die. Per die, min(fm
 
 | VBN V | dies dividing in both modes | mean GHz | sigma GHz | mean - 3 sigma GHz | min GHz |
 |---|---|---|---|---|---|
-| -0.30 | 98 | 10.05 | 1.92 | 4.28 | 5.41 |
-| +0.00 | 89 | 10.88 | 1.75 | 5.62 | 6.59 |
-| +0.15 | 80 | 11.72 | 1.70 | 6.61 | 7.45 |
-| +0.30 | 68 | 11.70 | 1.94 | 5.87 | 8.16 |
-| best per die | 100 | 12.46 | 1.31 | 8.54 | 8.50 |
+| -0.30 | 53 | 9.84 | 1.48 | 5.40 | 8.00 |
+| +0.00 | 72 | 10.86 | 1.40 | 6.66 | 8.00 |
+| +0.15 | 77 | 10.88 | 1.45 | 6.53 | 8.00 |
+| +0.30 | 55 | 11.45 | 1.24 | 7.72 | 8.00 |
+| best per die | 96 | 11.67 | 1.03 | 8.58 | 8.25 |
 
-Chosen common biases: -0.30 V x 4, +0.00 V x 15, +0.15 V x 29, +0.30 V x 52.
+Chosen common biases: -0.30 V x 9, +0.00 V x 14, +0.15 V x 22, +0.30 V x 51, none x 4.
 
 ## Does forward bias recover the slow tail?
 
-**/2.** mean - 3 sigma: 6.37 GHz at VBN 0 -> 8.99 GHz at +0.30 V; slowest die 7.70 -> its own fmax at +0.30 V 9.30 GHz. Per-die gain fmax(+0.3)/fmax(0) - 1: mean +10.5%, min +0.8%, max +22.7% (100 dies dividing at both); on the slowest tenth at VBN 0 (10 dies): mean +20.9%. Sigma 1.92 -> 1.44 GHz. With the best bias per die: mean - 3 sigma 8.99 GHz, slowest die 9.30 GHz.
+**/2.** mean - 3 sigma: 7.31 GHz at VBN 0 -> 9.06 GHz at +0.30 V; slowest die 8.05 -> its own fmax at +0.30 V 9.70 GHz. Per-die gain fmax(+0.3)/fmax(0) - 1: mean +10.1%, min -5.7%, max +27.9% (96 dies dividing at both); on the slowest tenth at VBN 0 (9 dies): mean +23.3%. Sigma 1.28 -> 1.00 GHz. Dies dividing at 0 V but not at +0.3 V: 0; the reverse: 4. With the best bias per die: mean - 3 sigma 9.08 GHz, slowest die 8.60 GHz.
 
-**/3.** mean - 3 sigma: 5.67 GHz at VBN 0 -> 5.98 GHz at +0.30 V; slowest die 6.59 -> its own fmax at +0.30 V 8.50 GHz. Per-die gain fmax(+0.3)/fmax(0) - 1: mean +11.6%, min -33.1%, max +80.5% (62 dies dividing at both); on the slowest tenth at VBN 0 (6 dies): mean +51.7%. Sigma 1.79 -> 1.94 GHz. Dies dividing at 0 V but not at +0.3 V: 27; the reverse: 6. With the best bias per die: mean - 3 sigma 8.78 GHz, slowest die 8.50 GHz.
+**/3.** mean - 3 sigma: 6.66 GHz at VBN 0 -> 7.82 GHz at +0.30 V; slowest die 8.00 -> its own fmax at +0.30 V 13.25 GHz. Per-die gain fmax(+0.3)/fmax(0) - 1: mean +12.8%, min -34.3%, max +65.6% (40 dies dividing at both); on the slowest tenth at VBN 0 (4 dies): mean +47.4%. Sigma 1.47 -> 1.28 GHz. Dies dividing at 0 V but not at +0.3 V: 32; the reverse: 15. With the best bias per die: mean - 3 sigma 8.66 GHz, slowest die 8.25 GHz.
 
 ![fmax histograms](mc.png)
 
 ## Per-die rows
 
-`mc_samples.csv`: one row per die (seed, the drawn global parameters, X0/X1 delvto, X0 factuo, fmax in GHz per mode and bias (`-` = no grid frequency gives the ratio, `*` = reaches the grid top), then the counted ratio at each of the 13 grid frequencies per mode and bias (`grid` columns, `.` = no exact ratio). CI (`tests/test_mc.py`) regenerates the first 2 dies at VBN 0 and +0.3 V, both modes, from a fresh extraction and compares them with these rows: fmax within 1% (the last bisection step is 0.82 %: a rerun on the same extraction is identical, a fresh Magic extraction lists the capacitors in another order and may flip only a marginal last step), the grid columns exactly, the drawn parameters to 6 digits. `make mc-check` does the same for 5 dies and every bias.
+`mc_samples.csv`: one row per die (seed, the fingerprint of the extracted netlist (sha256, 16 hex digits), the drawn global parameters, X0/X1 delvto, X0 factuo, fmax in GHz per mode and bias (`-` = fails at F_REF, `*` = reaches the top), then the walk per mode and bias (`walk` columns): one character per 0.25 GHz point from F_REF, then `/` and one per 0.05 GHz point after the last passing grid point (the ratio on which Q and the inverter's output agree, `.` = none). CI (`tests/test_mc.py`) regenerates the first 2 dies at VBN 0 and +0.3 V, both modes, from a fresh extraction and compares them with these rows; `make mc-check` does the same for 5 dies and every bias. The run is deterministic: from the same netlist the walks and fmax are identical and are compared exactly. A fresh Magic extraction lists the same capacitors in another order, which changes ngspice's round-off and can flip a marginal point; against another netlist fmax must agree within one fine step (0.05 GHz) and the walk's 0.25 GHz part exactly (a flip of the last fine point only). The drawn parameters agree to 6 digits.
 
-Regenerate: `make mc` (59 min, 14075 simulations, 3 ngspice processes pinned to CPUs 2,3,4,5,6,7).
+Regenerate: `make mc` (10977 simulations, 4 ngspice processes, one thread each, pinned to CPUs 2,3,6,7).

@@ -233,7 +233,7 @@ def bench(netlist, subckt, f, offset, want, amp=0.6, corner="tt", temp=27, vbn=0
     d = tempfile.mkdtemp(prefix="band-")
     divbench.spiceinit(d)
     conn = dict(conn or {})
-    lines = [dut_line(netlist, subckt, dict(conn, Q="q")).replace("XDUT", "XDUT1", 1),
+    lines = [dut_line(netlist, subckt, dict({"Q": "q"}, **conn)).replace("XDUT", "XDUT1", 1),
              "XLOAD y q vdd 0 sg13g2_inv_1"]
     probes = "v(q) v(y)"
     if "chain" in loads:

@@ -1,22 +1,22 @@
 # jb_prescaler23: divide-by-2/3 by clock offset, extracted
 
 Magic extraction (`ext2spice`, coupling capacitances; the default, no resistance: the rows 'with R' add Magic's `extresist` wire resistances and show what they change) of the cell in its sign-off row; ngspice 45 with the kit's `.spiceinit` and `cornerMOSlv.lib`; VBN = 0 V, VNW = VDD = 1.2 V.
-Clock: sine, amplitude 0.6 V, DC offset as stated. Output loaded by one kit sg13g2_inv_1 (+2 fF); the ratio is counted on the inverter's output over 20+ output periods after 20 input periods (exact to 1 %, period spread < 5 %). Power: supply (VDD) current including the load inverter, as the paper includes its first buffer; the clock source's power is not included.
+Clock: sine, amplitude 0.6 V, DC offset as stated. A point passes when each of 40 output periods after 100 input periods lasts N input periods within 5%, judged on Q itself with hysteresis (low below 0.3 VDD, high above 0.7 VDD; a mid-rail level is no transition) and through the load. Loads: one kit sg13g2_inv_1 on Q (no added capacitance; its output judged at VDD/2), and, for the bands, also the next jb_prescaler23 of a chain clocked by Q (the load jb_div45 presents; judged on Q). Power: supply (VDD) current of the cell and its inverter load, as the paper includes its first buffer; the clock source's power is not included.
 
 ## Offset windows (ratio against clock DC offset)
 
 | corner | f GHz | 0.00 0.05 0.10 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 | /2 window V | /3 window V |
 |---|---|---|---|---|
-| TT 27 C | 3 | `...33222222222` | 0.25-0.65 | 0.15-0.20 |
-| TT 27 C | 5 | `.....33.222222` | 0.40-0.65 | 0.25-0.30 |
-| TT 27 C | 8 | `.......33.2222` | 0.50-0.65 | 0.35-0.40 |
-| TT 27 C | 10 | `........3..222` | 0.55-0.65 | 0.40 |
-| TT 27 C | 12 | `........33..22` | 0.60-0.65 | 0.40-0.45 |
+| TT 27 C | 3 | `....3..2222222` | 0.35-0.65 | 0.20 |
+| TT 27 C | 5 | `......33222222` | 0.40-0.65 | 0.30-0.35 |
+| TT 27 C | 8 | `.......3333222` | 0.55-0.65 | 0.35-0.50 |
+| TT 27 C | 10 | `........333322` | 0.60-0.65 | 0.40-0.55 |
+| TT 27 C | 12 | `.........33.32` | 0.65 | 0.45-0.50, 0.60 |
 | TT 27 C | 16 | `..............` | none | none |
-| SS 125 C | 3 | `...33322222222` | 0.30-0.65 | 0.15-0.25 |
-| SS 125 C | 5 | `......33322222` | 0.45-0.65 | 0.30-0.40 |
-| SS 125 C | 8 | `........3..222` | 0.55-0.65 | 0.40 |
-| SS 125 C | 10 | `..........3.2.` | 0.60 | 0.50 |
+| SS 125 C | 3 | `.....3.2222222` | 0.35-0.65 | 0.25 |
+| SS 125 C | 5 | `......3.322222` | 0.45-0.65 | 0.30, 0.40 |
+| SS 125 C | 8 | `........333.22` | 0.60-0.65 | 0.40-0.50 |
+| SS 125 C | 10 | `..............` | none | none |
 | SS 125 C | 12 | `..............` | none | none |
 | SS 125 C | 16 | `..............` | none | none |
 
@@ -24,48 +24,57 @@ Each character is one offset from 0.00 V (left) to 0.65 V (right) in 0.05 V step
 
 ## Frequency range, power and efficiency
 
-fmin and fmax: the contiguous band at a fixed offset, coarse grid then 5 bisection steps per edge. Ours from 1 to 23 GHz; the kit dividers are the kit's schematic netlists (no parasitics, which favours them), the kit's from 0.5 to 5.3 GHz (fmin = grid bottom means it divides there too). The /3 offset is the one that divides by 3 at the most map frequencies.
+fmin and fmax: the longest run of passing points at a fixed offset on a 0.25 GHz grid, every grid point checked, its edges on a 0.05 GHz grid (every point checked; no bisection). Ours with both loads from 1 to 16 GHz; the kit dividers are the kit's schematic netlists (no parasitics, which favours them) with the inverter, from 0.5 to 6 GHz. `*` = the band reaches the grid's end (it divides there too). The /3 offset is the one that divides by 3 at the most map frequencies.
 
 | divider | corner | mode | fmin GHz | fmax GHz | power at fmax uW | GHz/mW |
 |---|---|---|---|---|---|---|
-| jb_prescaler23 (extracted) | TT 27 C | /2 at 0.60 V | 1.10 | 12.09 | 247 | 48.9 |
-| jb_prescaler23 (extracted) | TT 27 C | /3 at 0.40 V | 6.02 | 11.99 | 188 | 63.7 |
-| jb_prescaler23 (extracted with R) | TT 27 C | /2 at 0.60 V | 1.20 | 12.19 | 236 | 51.7 |
-| jb_prescaler23 (extracted with R) | TT 27 C | /3 at 0.40 V | 5.92 | 12.60 | 185 | 68.1 |
-| kit dfrbp_1, Q_N to D | TT 27 C | /2 at 0.60 V | 0.50 | 3.24 | 171 | 19.0 |
-| kit 2 x dfrbp_1 + a21oi_1, MODE 0 | TT 27 C | /2 at 0.60 V | 0.50 | 2.71 | 291 | 9.3 |
-| kit 2 x dfrbp_1 + a21oi_1, MODE 1 | TT 27 C | /3 at 0.60 V | 0.50 | 2.77 | 238 | 11.6 |
-| jb_prescaler23 (extracted) | SS 125 C | /2 at 0.60 V | 1.00 | 10.01 | 192 | 52.0 |
-| jb_prescaler23 (extracted) | SS 125 C | /3 at 0.40 V | 4.83 | 9.22 | 148 | 62.2 |
-| kit dfrbp_1, Q_N to D | SS 125 C | /2 at 0.60 V | 0.50 | 2.58 | 135 | 19.1 |
-| kit 2 x dfrbp_1 + a21oi_1, MODE 0 | SS 125 C | /2 at 0.60 V | 0.50 | 2.15 | 229 | 9.4 |
-| kit 2 x dfrbp_1 + a21oi_1, MODE 1 | SS 125 C | /3 at 0.60 V | 0.50 | 2.19 | 186 | 11.8 |
+| jb_prescaler23 (extracted) | TT 27 C | /2 at 0.60 V | 1.15 | 10.55 | 222 | 47.6 |
+| jb_prescaler23 (extracted) | TT 27 C | /3 at 0.40 V | 5.85 | 10.30 | 164 | 62.7 |
+| jb_prescaler23 (extracted with R) | TT 27 C | /2 at 0.60 V | 1.25 | 5.95 | 199 | 30.0 |
+| jb_prescaler23 (extracted with R) | TT 27 C | /3 at 0.40 V | 5.60 | 10.50 | 159 | 66.2 |
+| kit dfrbp_1, Q_N to D | TT 27 C | /2 at 0.60 V | 0.50* | 3.20 | 164 | 19.5 |
+| kit 2 x dfrbp_1 + a21oi_1, MODE 0 | TT 27 C | /2 at 0.60 V | 0.50* | 2.70 | 286 | 9.4 |
+| kit 2 x dfrbp_1 + a21oi_1, MODE 1 | TT 27 C | /3 at 0.60 V | 0.50* | 2.75 | 233 | 11.8 |
+| jb_prescaler23 (extracted) | SS 125 C | /2 at 0.60 V | 4.20 | 8.05 | 171 | 47.0 |
+| jb_prescaler23 (extracted) | SS 125 C | /3 at 0.40 V | 4.65 | 8.05 | 132 | 61.2 |
+| kit dfrbp_1, Q_N to D | SS 125 C | /2 at 0.60 V | 0.50* | 2.55 | 130 | 19.7 |
+| kit 2 x dfrbp_1 + a21oi_1, MODE 0 | SS 125 C | /2 at 0.60 V | 0.50* | 2.10 | 220 | 9.6 |
+| kit 2 x dfrbp_1 + a21oi_1, MODE 1 | SS 125 C | /3 at 0.60 V | 0.50* | 2.15 | 180 | 11.9 |
 
 Paper, Table III (0.13 um, measured, 12 dBm input): 6 to 17.1 GHz, 471 uW in /2, 444 uW in /3, 36.3 GHz/mW. Compared, never a threshold.
+
+### How the bands depend on the load and on settling
+
+The band above holds with both loads; here each load alone, the islands (other passing runs, not part of the band) and the band with the settling doubled (200 input periods).
+
+| corner | mode | inverter load GHz | chain load GHz | islands (both loads) | both, settling doubled GHz |
+|---|---|---|---|---|---|
+| TT 27 C | /2 at 0.60 V | 1.15-11.30 | 1.05-10.55 | - | 1.15-10.55 |
+| TT 27 C | /3 at 0.40 V | 5.70-11.60 | 5.85-10.30 | - | 5.85-10.30 |
+| SS 125 C | /2 at 0.60 V | 1.00-8.75 | 4.20-8.05 | 1.00-3.75 | 4.20-8.05 |
+| SS 125 C | /3 at 0.40 V | 4.55-8.70 | 4.65-8.05 | - | 4.65-8.05 |
 
 ## Power at a fixed frequency
 
 | divider | corner | input | offset V | ratio | supply uW |
 |---|---|---|---|---|---|
-| jb_prescaler23 | TT 27 C | 8 GHz | 0.60 | 2 | 221 |
-| jb_prescaler23 | TT 27 C | 8 GHz | 0.40 | 3 | 160 |
-| jb_prescaler23 | TT 27 C | 2 GHz | 0.60 | 2 | 168 |
-| kit dfrbp_1 divide-by-2 | TT 27 C | 2 GHz | 0.60 | 2 | 107 |
-| jb_prescaler23 | SS 125 C | 8 GHz | 0.60 | 2 | 183 |
-| jb_prescaler23 | SS 125 C | 8 GHz | 0.40 | 3 | 142 |
-| jb_prescaler23 | SS 125 C | 2 GHz | 0.60 | 2 | 134 |
-| kit dfrbp_1 divide-by-2 | SS 125 C | 2 GHz | 0.60 | 2 | 106 |
+| jb_prescaler23 | TT 27 C | 8 GHz | 0.60 | 2 | 208 |
+| jb_prescaler23 | TT 27 C | 8 GHz | 0.40 | 3 | 147 |
+| jb_prescaler23 | TT 27 C | 2 GHz | 0.60 | 2 | 165 |
+| kit dfrbp_1 divide-by-2 | TT 27 C | 2 GHz | 0.60 | 2 | 104 |
+| jb_prescaler23 | SS 125 C | 8 GHz | 0.60 | 2 | 171 |
+| jb_prescaler23 | SS 125 C | 8 GHz | 0.40 | 3 | 131 |
+| jb_prescaler23 | SS 125 C | 2 GHz | 0.60 | 2 | 131 |
+| kit dfrbp_1 divide-by-2 | SS 125 C | 2 GHz | 0.60 | 2 | 103 |
 
 ## Input sensitivity (TT 27 C)
 
-Smallest clock amplitude that still divides, offset held, by bisection (6 steps) from 0.02 to 0.6 V.
+Smallest clock amplitude that still divides (inverter load), offset held, at the middle of each mode's band, by bisection (6 steps) from 0.02 to 0.6 V.
 
 | mode | offset V | input GHz | minimum amplitude V |
 |---|---|---|---|
-| /2 | 0.60 | 10.00 | 0.546 |
-| /3 | 0.40 | 10.00 | 0.555 |
-| /2 | 0.60 | 6.05 | 0.364 |
-| /3 | 0.40 | 6.00 | 0.437 |
+| /2 | 0.60 | 3.48 | 0.256 |
+| /3 | 0.40 | 7.76 | 0.518 |
 
 ## Verilog model against the extracted cell
 
@@ -86,10 +95,10 @@ Clocked NMOS 0.80 um, clocked PMOS 1.20 um, data NMOS 0.80 um, data PMOS 1.20 um
 
 ## Against the aims
 
-- Extracted /2 fmax at TT 27 C: 12.09 GHz, 3.73x the kit-DFF divider's 3.24 GHz in the same bench (aim: 1.5x).
-- Efficiency at /2 fmax: 48.9 GHz/mW (paper: 36.3 GHz/mW).
-- TT 27 C: both modes divide from 6.02 to 11.99 GHz with the clock offset at 0.60 V (/2) or 0.40 V (/3).
-- SS 125 C: both modes divide from 4.83 to 9.22 GHz with the clock offset at 0.60 V (/2) or 0.40 V (/3).
+- Extracted /2 fmax at TT 27 C: 10.55 GHz, 3.30x the kit-DFF divider's 3.20 GHz in the same bench (aim: 1.5x).
+- Efficiency at /2 fmax: 47.6 GHz/mW (paper: 36.3 GHz/mW).
+- TT 27 C: both modes divide from 5.85 to 10.30 GHz with the clock offset at 0.60 V (/2) or 0.40 V (/3).
+- SS 125 C: both modes divide from 4.65 to 8.05 GHz with the clock offset at 0.60 V (/2) or 0.40 V (/3).
 - The /3 window moves with frequency (see the map): a fixed shifted offset divides by 3 over one band only; the mode cell must set the shifted level for the band in use.
 
-Regenerate with `make sim` (304 s here with 3 jobs).
+Regenerate with `make sim`.

@@ -203,7 +203,9 @@ seed 1000+i) with the kit's process statistics (`mos_tt_stat`) and device mismat
 VBN -0.3, 0, +0.15 and +0.3 V (every run checked to have drawn the same die), judged by the band method
 with the inverter load, fmax by a walk up from 8 GHz: `reports/mc.md`, `mc.png`, `mc_samples.csv`; one
 ngspice process per CPU at most (`MC_JOBS`, `MC_CPUS`). `make mc-check` regenerates the first 5 dies and
-`tests/test_mc.py` (CI) the first 2 at VBN 0 and +0.3 V; `tests/test_tempmap.py` (CI) the eight TT 150 C bands.
+`tests/test_mc.py` (CI) the first 2 at VBN 0 and +0.3 V; `tests/test_tempmap.py` (CI) re-checks the four TT 150 C
+/2 bands and the bands behind the unmet rows. At VBN 0 the mean /2 fmax is 11.14 GHz (sigma 1.28; 4 % of the
+dies do not divide at 8 GHz), 12.05 GHz at +0.3 V; /3 fails at 8 GHz on 28 % of the dies at VBN 0.
 
 **Dual-modulus chains.** In our prescaler the modulus is the clock's DC offset, so a
 divide-by-4/5 or 8/9 must lower CKP's offset for one prescaler cycle per output cycle, at the right

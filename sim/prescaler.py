@@ -25,6 +25,8 @@ uses `bench` with the inverter load.
   python3 sim/prescaler.py compare NETLIST SUBCKT OUTDIR      ngspice vs the Verilog model, edge by edge
 """
 import argparse
+import hashlib
+import json
 import math
 import os
 import re
@@ -300,6 +302,28 @@ def read_columns(d, p, n):
     if not cols[0]:
         raise RuntimeError(f"ngspice gave no waveform:\n{p.stdout[-1500:]}{p.stderr[-1500:]}")
     return cols
+
+
+def point_cache(folder, job, compute):
+    """compute(), stored as JSON in `folder` under a key made of the job, with every file it names
+    replaced by a hash of its content: a rerun on the same netlists reuses the point, and runs over
+    parts of a batch (e.g. one corner per group of CPUs) add up. folder None: no cache."""
+    if not folder:
+        return compute()
+
+    def norm(x):
+        if isinstance(x, (tuple, list)):
+            return [norm(y) for y in x]
+        if isinstance(x, str) and os.path.isfile(x):
+            return "file " + hashlib.sha256(open(x, "rb").read()).hexdigest()[:16]
+        return x
+    path = os.path.join(folder, hashlib.sha256(json.dumps(norm(job)).encode()).hexdigest()[:24] + ".json")
+    if os.path.exists(path):
+        return json.load(open(path))
+    r = compute()
+    json.dump(r, open(path + f".{os.getpid()}.tmp", "w"))
+    os.replace(path + f".{os.getpid()}.tmp", path)
+    return r
 
 
 def grid(lo, hi, step=COARSE):

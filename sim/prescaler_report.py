@@ -7,8 +7,6 @@ D flip-flop in the same bench.
 """
 import argparse
 import concurrent.futures as cf
-import hashlib
-import json
 import math
 import os
 import sys
@@ -48,20 +46,8 @@ CACHE = {"dir": None}
 
 
 def task(job):
-    """One job, from the cache folder when the same netlists already gave it."""
-    path = None
-    if CACHE["dir"]:
-        nets = [x for x in job[1] if isinstance(x, str) and os.path.isfile(x)]
-        h = [hashlib.sha256(open(n, "rb").read()).hexdigest()[:16] for n in nets]
-        key = hashlib.sha256(json.dumps([h, job[0]] + [x for x in job[1] if x not in nets]).encode()).hexdigest()
-        path = os.path.join(CACHE["dir"], key[:24] + ".json")
-        if os.path.exists(path):
-            return job, json.load(open(path))
-    j, r = compute(job)
-    if path:
-        json.dump(r, open(path + ".tmp", "w"))
-        os.replace(path + ".tmp", path)
-    return j, r
+    """One job, from the point cache when the same netlists already gave it."""
+    return job, ps.point_cache(CACHE["dir"], job, lambda: compute(job)[1])
 
 
 def set_cache(d):

@@ -16,8 +16,6 @@ parallel batch, then every edge point.
 """
 import argparse
 import concurrent.futures as cf
-import hashlib
-import json
 import os
 import sys
 import time
@@ -56,26 +54,14 @@ def corner_name(w):
 CACHE = {"dir": None}
 
 
-def cached(job):
-    """A point's result file in the cache folder (keyed by the netlist's content and the job),
-    so that runs over parts of the map (e.g. one corner per group of CPUs) add up."""
-    net = job[0]
-    h = hashlib.sha256(open(net, "rb").read()).hexdigest()[:16]
-    key = hashlib.sha256(json.dumps([h] + list(job[1:])).encode()).hexdigest()[:24]
-    return os.path.join(CACHE["dir"], key + ".json")
-
-
 def one(job):
     net, sub, corner, temp, vbn, ratio, f = job
-    path = cached(job) if CACHE["dir"] else None
-    if path and os.path.exists(path):
-        return job, json.load(open(path))
-    r = ps.bench(net, sub, f, OFFSET[ratio], ratio, amp=AMP, corner=corner, temp=temp, vbn=vbn)
-    r.pop("stdout")
-    if path:
-        json.dump(r, open(path + ".tmp", "w"))
-        os.replace(path + ".tmp", path)
-    return job, r
+
+    def compute():
+        r = ps.bench(net, sub, f, OFFSET[ratio], ratio, amp=AMP, corner=corner, temp=temp, vbn=vbn)
+        r.pop("stdout")
+        return r
+    return job, ps.point_cache(CACHE["dir"], job, compute)
 
 
 def set_cache(d):

@@ -26,7 +26,6 @@ output period must be the same whole number of input periods (0.1 T).
 """
 import argparse
 import os
-import re
 import subprocess
 import sys
 import tempfile

@@ -25,7 +25,7 @@ export RUSTDOC := /usr/bin/rustdoc
 endif
 SAT_RUNNER := $(firstword $(wildcard $(ORTOOLS)/bin/sat_runner /opt/or-tools/bin/sat_runner) $(shell command -v sat_runner))
 
-.PHONY: div45 div89 chain mc mc-check sta lib-char refdiv block faults sim verify modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor release
+.PHONY: abut-array abut-compare div45 div89 chain mc mc-check sta lib-char refdiv block faults sim verify modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor release
 
 all: signoff report
 
@@ -50,9 +50,21 @@ cells lib: check-tools $(JETBIAS)
 	$(JETBIAS) lib -o build/lib
 	mkdir -p lib && cp build/lib/jetbias.lef lib/jetbias.lef
 
-# Kit DRC (full deck, no density) and LVS (deep, strict ports) on every cell and the abutment array.
+# Kit DRC (full deck, no density) and LVS (deep, strict ports) on every cell; abutment by construction:
+# each row cell beside synthetic worst-case neighbours, itself and its mirror (klayout/abutment.py).
 signoff drc lvs: lib
 	$(PYTHON_EXE) klayout/signoff.py all build/lib build/signoff --jobs $(JOBS) --param-sets tests/cases/param_sets.txt | tee build/signoff.txt
+
+# The all-pairs abutment array (every ordered pair of row cells, R0/MX rows, half mirrored): kit DRC.
+# Its cost grows with the square of the cell count; CI runs the linear check of `signoff` instead.
+abut-array: lib
+	$(PYTHON_EXE) klayout/signoff.py array build/lib build/abut-array
+
+# The same planted boundary faults in the linear check and in the all-pairs array: reports/abutment.md.
+ABUT_PLANTS := jb_dff_neg:right:P+_Activ:1 jb_inv_x4:right:Activ:16 jb_tspc_ll:right:Activ:16 jb_inv_x2:left:Metal1:1
+abut-compare: lib
+	$(PYTHON_EXE) klayout/abutment.py compare build/lib build/abut-compare $(addprefix --plant ,$(ABUT_PLANTS)) \
+	  --out reports/abutment.md
 
 bench: $(JETBIAS)
 	@mkdir -p build

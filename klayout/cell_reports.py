@@ -25,7 +25,9 @@ open(os.path.join(root, "reports", "signoff.md"), "w").write("\n".join([
     "# Sign-off of every cell", "",
     "Kit DRC: run_drc.py --no_density, full deck (extra rules on). Kit LVS: run_lvs.py --run_mode=deep, strict ports.",
     "Each cell in its wrapper row (endcap, tap, cell, tap, endcap; device-free cells beside an inverter);",
-    "the array places every cell beside every other in R0/MX rows, half mirrored (MY).", ""]
+    "abutment DRC: the cell's structure of four rows beside synthetic worst-case neighbours (shapes at the",
+    "template's side distances), itself and its mirror (klayout/abutment.py); the all-pairs array is",
+    "`make abut-array`.", ""]
     + [line for line in text.splitlines() if line.startswith("|")] + [""]
     + [line for line in text.splitlines() if line.startswith("sign-off:")] + ["",
     "## Area beside the kit's cells", "",
@@ -55,11 +57,11 @@ for cell in sorted(sizes):
            f"- size: {w} x {h} um ({float(w) * float(h):.2f} um2)"]
     if params:
         out.append(f"- parameters (defaults): {' '.join(params)}")
-    out += ["", "| variant | DRC errors | LVS | NMOS body |", "|---|---|---|---|"]
+    out += ["", "| variant | DRC errors | LVS | NMOS body | abutment DRC |", "|---|---|---|---|---|"]
     for k in sorted(rows):
         if k == cell or k.startswith(cell + "__p"):
             r = rows[k]
-            out.append(f"| {k} | {r[1]} | {r[2]} | {r[3]} |")
+            out.append(f"| {k} | {r[1]} | {r[2]} | {r[3]} | {r[4]} |")
     if os.path.exists(os.path.join(d, cell + ".png")):
         out += ["", f"![{cell}]({cell}.png)"]
     # measurements of the cell that live in reports/ (benches that take minutes)

@@ -2,7 +2,8 @@
 
 Run with the Python that has the klayout module ($PYTHON_EXE, /opt/eda/bin/python3):
 
-  signoff.py all LIBDIR OUTDIR [--jobs N]      wrappers + array, DRC, LVS, table
+  signoff.py all LIBDIR OUTDIR [--jobs N]      wrappers + abutment structures, DRC, LVS, table
+  signoff.py array LIBDIR OUTDIR               the all-pairs abutment array alone, DRC (make abut-array)
   signoff.py wrap LIBDIR OUTDIR [--damage KIND --cell CELL]   (kinds: below and klayout/faults.py)
   signoff.py drc GDS TOP RUNDIR
   signoff.py lvs GDS TOP CDL RUNDIR
@@ -10,8 +11,10 @@ Run with the Python that has the klayout module ($PYTHON_EXE, /opt/eda/bin/pytho
 A cell is checked in the smallest legal row around it: endcap, tap, the cell,
 tap, endcap (mirrored), with a substrate tie outside the ring labelled SUB so
 that a body shorted to the substrate shows up as a merged VBN/SUB port.
-The abutment array places every cell beside every other, in R0 and MX rows,
-half of them mirrored (MY).
+Abutment is checked per cell (klayout/abutment.py): each row cell and parameter variant
+beside synthetic worst-case neighbours, itself and its mirror, in four short rows; cost
+linear in the cell count. The all-pairs array (every ordered pair of row cells, in R0 and
+MX rows, half of them mirrored (MY)) grows with the square and is `make abut-array`.
 
 The kit's run_lvs.py exits 0 on a mismatch, so the verdict is read from its log.
 """
@@ -343,7 +346,10 @@ def build_wrappers(libdir, outdir, damage=None, only=None):
 
 
 def build_drc_top(libdir, outdir):
-    """All wrappers in a column plus the abutment array, one GDS for one DRC run."""
+    """All wrappers in a column plus every row cell's (and variant's) abutment structure
+    (klayout/abutment.py: beside the worst-case neighbours, itself and its mirror), one GDS for
+    one DRC run."""
+    import abutment
     ly = load_lib(libdir)
     top = ly.create_cell("jb_signoff")
     regions = {}
@@ -354,14 +360,13 @@ def build_drc_top(libdir, outdir):
         top.insert(kdb.CellInstArray(w.cell_index(), kdb.Trans(kdb.Vector(0, y))))
         regions[c] = kdb.DBox(-4.0, (y - 2000) / 1000, 40.0, (y + h + 2000) / 1000)
         y += h + 12000
-    arr, nrows, ncells = array(ly)
-    top.insert(kdb.CellInstArray(arr.cell_index(), kdb.Trans(kdb.Vector(0, y + 6000))))
-    regions["(array)"] = kdb.DBox(-4.0, (y + 4000) / 1000, 200.0, (y + 6000 + nrows * h + 4000) / 1000)
+    abut, _ = abutment.build(ly, top, y + 6000, abutment.CHECKED + list(VARIANTS))
+    regions.update(abut)
     # flat, so that every violation is reported in the top's coordinates
     top.flatten(-1, True)
     gds = os.path.join(outdir, "jb_signoff.gds")
     write_one(ly, top, gds)
-    return gds, regions, nrows, ncells
+    return gds, regions
 
 
 def run_drc(gds, top, rundir):
@@ -452,8 +457,9 @@ def cmd_all(a):
     if a.param_sets:
         make_variants(a.libdir, a.param_sets)
     made = build_wrappers(a.libdir, outdir)
-    gds, regions, nrows, ncells = build_drc_top(a.libdir, outdir)
-    print(f"[1/3] wrappers for {len(made)} cells, abutment array {nrows} rows / {ncells} cells", flush=True)
+    gds, regions = build_drc_top(a.libdir, outdir)
+    n_abut = sum(1 for k in regions if k.startswith("abut:"))
+    print(f"[1/3] wrappers for {len(made)} cells, abutment structures for {n_abut}", flush=True)
     print("[2/3] DRC (kit run_drc.py --no_density, full deck) ...", flush=True)
     # DRC alone first: the kit's KLayout DRC crashed (SIGSEGV) when an LVS run
     # started beside it; LVS runs then go in parallel.
@@ -470,25 +476,28 @@ def cmd_all(a):
         tgt = counts[hit[0]] if hit else unplaced
         tgt[rule] = tgt.get(rule, 0) + 1
     print()
-    print(f"| {'cell':<18} | {'DRC errors':>10} | {'LVS':<5} | {'NMOS body':<10} | rules violated")
-    print(f"|{'-'*20}|{'-'*12}|{'-'*7}|{'-'*12}|{'-'*16}")
+    print(f"| {'cell':<18} | {'DRC errors':>10} | {'LVS':<5} | {'NMOS body':<10} | {'abutment DRC':>12} | rules violated")
+    print(f"|{'-'*20}|{'-'*12}|{'-'*7}|{'-'*12}|{'-'*14}|{'-'*16}")
     bad = 0
-    for c in list(made) + ["(array)"]:
+    abut_bad = 0
+    for c in made:
         n = sum(counts[c].values())
-        if c in lvs:
-            ok, _ = lvs[c]
-            bn = ",".join(body_nets(os.path.join(outdir, c, "lvs"), f"chk_{c}")) or "-"
-            lv = "PASS" if ok else "FAIL"
-        else:
-            ok, bn, lv = True, "", ""
-        bad += (n > 0) + (not ok)
+        ok, _ = lvs[c]
+        bn = ",".join(body_nets(os.path.join(outdir, c, "lvs"), f"chk_{c}")) or "-"
+        lv = "PASS" if ok else "FAIL"
+        ab = counts.get("abut:" + c)
+        na = "-" if ab is None else str(sum(ab.values()))
+        bad += (n > 0) + (not ok) + bool(ab)
+        abut_bad += bool(ab)
         rules = ", ".join(f"{k}:{v}" for k, v in sorted(counts[c].items()))
-        print(f"| {c:<18} | {n:>10} | {lv:<5} | {bn:<10} | {rules}")
+        rules += "".join(f"{'; ' if rules else ''}abutment {k}:{v}" for k, v in sorted((ab or {}).items()))
+        print(f"| {c:<18} | {n:>10} | {lv:<5} | {bn:<10} | {na:>12} | {rules}")
     if unplaced:
         bad += 1
         print("| (elsewhere)    | " + ", ".join(f"{k}:{v}" for k, v in sorted(unplaced.items())))
-    print(f"\nsign-off: {len(made)} cells + array, {len(items)} DRC errors, "
-          f"{sum(1 for v in lvs.values() if v[0])}/{len(lvs)} LVS pass")
+    print(f"\nsign-off: {len(made)} cells, {len(items)} DRC errors, "
+          f"{sum(1 for v in lvs.values() if v[0])}/{len(lvs)} LVS pass, "
+          f"{n_abut - abut_bad}/{n_abut} abutment structures clean")
     print(f"sign-off time: {time.time()-t0:.0f} s")
     return 1 if bad else 0
 
@@ -501,6 +510,7 @@ def main():
     p = sp.add_parser("wrap"); p.add_argument("libdir"); p.add_argument("outdir")
     p.add_argument("--damage", choices=["nbulay", "ring", "vbn_via", "ab_swap",
                                         "m1_space", "gat_space", "cont_only", "inner_cut"]); p.add_argument("--cell")
+    p = sp.add_parser("array"); p.add_argument("libdir"); p.add_argument("outdir")
     p = sp.add_parser("drc"); p.add_argument("gds"); p.add_argument("top"); p.add_argument("rundir")
     p = sp.add_parser("lvs"); p.add_argument("gds"); p.add_argument("top"); p.add_argument("cdl"); p.add_argument("rundir")
     p = sp.add_parser("cdl", help="print a cell's hand CDL expanded for a parameter set")
@@ -515,7 +525,15 @@ def main():
         for c, g in made.items():
             print(g)
         return 0
-    if a.cmd == "drc":
+    if a.cmd == "array":
+        ly = load_lib(a.libdir)
+        top, nrows, ncells = array(ly)
+        top.flatten(-1, True)
+        gds = os.path.join(a.outdir, "jb_abut_array.gds")
+        write_one(ly, top, gds)
+        print(f"abutment array: {nrows} rows, {ncells} cells")
+        a.gds, a.top, a.rundir = gds, "jb_abut_array", os.path.join(a.outdir, "drc")
+    if a.cmd in ("drc", "array"):
         lyrdb, rc = run_drc(a.gds, a.top, a.rundir)
         cnt = {}
         for r, _ in drc_items(lyrdb):

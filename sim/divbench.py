@@ -30,23 +30,95 @@ def spiceinit(d):
         f.write(kit + "\n* jetbias: one OpenMP thread per ngspice (sim/divbench.py spiceinit)\nset num_threads=1\n")
 
 
+def gds_key(path):
+    """sha256 of a GDS file with the date fields of its BGNLIB and BGNSTR records zeroed: the
+    same layout written twice (KLayout stamps the time) gives the same key."""
+    import hashlib
+    data = bytearray(open(path, "rb").read())
+    i = 0
+    while i + 4 <= len(data):
+        n = int.from_bytes(data[i:i + 2], "big")
+        if n < 4:
+            break
+        if data[i + 2:i + 4] in (b"\x01\x02", b"\x05\x02"):   # BGNLIB, BGNSTR: 12 two-byte dates
+            data[i + 4:i + n] = bytes(n - 4)
+        i += n
+    return hashlib.sha256(bytes(data)).hexdigest()
+
+
+def canonical(text):
+    """Magic writes the coupling capacitors of a subcircuit in an order that varies from run to
+    run (seen: four extractions of one GDS, three different files); ngspice's results then move
+    in the last digits. Each subcircuit's C lines are sorted (by their node pair, then value) and
+    numbered in that order; every other line stays where it is."""
+    out, caps = [], []
+
+    def flush():
+        keyed = []
+        for line in caps:
+            w = line.split()
+            a, b = sorted(w[1:3])
+            keyed.append(((a, b, w[3]), w[3:]))
+        for k, ((a, b, _), rest) in enumerate(sorted(keyed)):
+            out.append(" ".join([f"C{k}", a, b] + rest))
+        caps.clear()
+    for line in text.splitlines():
+        if re.match(r"^C\S*\s", line):
+            caps.append(line)
+            continue
+        if caps and not line.startswith("+"):
+            flush()
+        out.append(line)
+    flush()
+    return "\n".join(out) + "\n"
+
+
+EXTRACT_CACHE = os.environ.get("JETBIAS_EXTRACT_CACHE",
+                               os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                            "build", "extract-cache"))
+
+
 def extract(gds, top, outdir, resistance=False):
     """Magic extraction with coupling capacitances; with resistance=True also the wire
-    resistances (extresist), written as TOP.rc.spice."""
+    resistances (extresist), written as TOP.rc.spice. One extraction per layout and deck: the
+    canonical netlist is kept in EXTRACT_CACHE under a key of the GDS content (dates ignored),
+    the top cell, the Magic script and the kit's Magic set-up files, and copied from there."""
+    import hashlib
     os.makedirs(outdir, exist_ok=True)
     name = f"{top}.rc.spice" if resistance else f"{top}.pex.spice"
     res = ("extract do resistance\n" if resistance else "")
     post = ("ext2sim labels on\next2sim\nextresist tolerance 1\nextresist all\n" if resistance else "")
-    script = (f"gds read {os.path.abspath(gds)}\nload {top}\nselect top cell\n"
-              f"extract do capacitance\nextract do coupling\n{res}extract all\n{post}"
-              f"ext2spice lvs\next2spice cthresh 0\n{'ext2spice extresist on' + chr(10) if resistance else ''}"
-              f"ext2spice -o {name}\nquit -noprompt\n")
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile",
-                        os.path.join(KIT, "libs.tech/magic/ihp-sg13g2.magicrc")],
-                       input=script, text=True, capture_output=True, cwd=outdir)
+    body = (f"load {top}\nselect top cell\n"
+            f"extract do capacitance\nextract do coupling\n{res}extract all\n{post}"
+            f"ext2spice lvs\next2spice cthresh 0\n{'ext2spice extresist on' + chr(10) if resistance else ''}"
+            f"ext2spice -o {name}\nquit -noprompt\n")
+    rc = os.path.join(KIT, "libs.tech/magic/ihp-sg13g2.magicrc")
+    h = hashlib.sha256()
+    h.update(gds_key(gds).encode())
+    h.update(body.encode())
+    for f in (rc, os.path.join(KIT, "libs.tech/magic/ihp-sg13g2.tech")):
+        if os.path.exists(f):
+            h.update(open(f, "rb").read())
+    key = h.hexdigest()[:32]
+    cached = os.path.join(EXTRACT_CACHE, key, name)
     out = os.path.join(outdir, name)
-    if not os.path.exists(out):
-        sys.exit(f"divbench: Magic wrote no netlist\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
+    if not os.path.exists(cached):
+        work = tempfile.mkdtemp(prefix="extract-", dir=outdir)
+        try:
+            p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc],
+                               input=f"gds read {os.path.abspath(gds)}\n" + body, text=True,
+                               capture_output=True, cwd=work)
+            made = os.path.join(work, name)
+            if not os.path.exists(made):
+                sys.exit(f"divbench: Magic wrote no netlist\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
+            os.makedirs(os.path.dirname(cached), exist_ok=True)
+            tmp = cached + f".{os.getpid()}"
+            with open(tmp, "w") as f:
+                f.write(canonical(open(made).read()))
+            os.replace(tmp, cached)   # atomic: a concurrent reader sees the whole file or none
+        finally:
+            shutil.rmtree(work, ignore_errors=True)
+    shutil.copyfile(cached, out)
     return out
 
 

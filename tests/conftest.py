@@ -48,18 +48,19 @@ def lib():
 
 @pytest.fixture(scope="session")
 def signoff(lib):
-    """The full sign-off table: {cell: (drc_errors, lvs, body)}."""
+    """The full sign-off table: {cell: (drc_errors, lvs, body, abutment drc errors or '-')}."""
     out = os.path.join(BUILD, "signoff")
     p = run([PY, SIGNOFF, "all", lib, out, "--jobs", str(len(os.sched_getaffinity(0))),
              "--param-sets", os.path.join(REPO, "tests", "cases", "param_sets.txt")])
     rows = {}
     for line in p.stdout.splitlines():
         w = [x.strip() for x in line.strip().strip("|").split("|")]
-        if len(w) >= 4 and (w[0].startswith("jb_") or w[0] == "(array)"):
-            rows[w[0]] = (int(w[1]), w[2], w[3])
-    for cell, (drc, lvs, body) in rows.items():
+        if len(w) >= 5 and w[0].startswith("jb_"):
+            rows[w[0]] = (int(w[1]), w[2], w[3], w[4])
+    for cell, (drc, lvs, body, abut) in rows.items():
         record_cell(cell, "DRC", str(drc))
-        record_cell(cell, "LVS", (lvs or "-") if body == "VBN" or cell == "(array)" else f"{lvs} body {body}")
+        record_cell(cell, "LVS", lvs if body == "VBN" else f"{lvs} body {body}")
+        record_cell(cell, "abutment", abut)
     return p, rows
 
 
@@ -84,11 +85,11 @@ def pex(signoff):
 # recorded is shown, so a subset of the tests prints a subset of the table.
 
 SUMMARY = {"cells": {}, "faults": [], "notes": []}
-COLUMNS = ["DRC", "LVS", "model TT", "model SS"]
+COLUMNS = ["DRC", "LVS", "abutment", "model TT", "model SS"]
 ORDER = ["jb_inv_x1", "jb_inv_x2", "jb_inv_x4", "jb_buf_x2", "jb_buf_x8", "jb_tiehi", "jb_tielo",
          "jb_aoi21_x1", "jb_etspc_n", "jb_etspc_p", "jb_tspc_lh", "jb_tspc_ll", "jb_dff_neg",
          "jb_mobius_div2", "jb_imp_latch", "jb_prescaler23", "jb_tspc23_ref", "jb_div45", "jb_div89", "jb_clkmode",
-         "jb_tap", "jb_endcap", "jb_fill_x1", "jb_fill_x2", "jb_fill_x4", "(array)"]
+         "jb_tap", "jb_endcap", "jb_fill_x1", "jb_fill_x2", "jb_fill_x4"]
 NO_DEVICE = ("jb_tap", "jb_endcap", "jb_fill_x1", "jb_fill_x2", "jb_fill_x4")
 
 # model comparisons and the DC test that live in other test files: (file::test, cell, columns)
@@ -163,14 +164,15 @@ def summary_lines():
         for c in names:
             r = cells[c]
             dflt = "no device" if c in NO_DEVICE else "-"
-            rows.append([c] + [r.get(k, "-" if k in ("DRC", "LVS") else dflt) for k in COLUMNS])
+            rows.append([c] + [r.get(k, "-" if k in ("DRC", "LVS", "abutment") else dflt) for k in COLUMNS])
         wid = [max(len(x[i]) for x in rows + [["cell"] + COLUMNS]) for i in range(len(COLUMNS) + 1)]
         fmt = lambda x: "  ".join(v.ljust(w) for v, w in zip(x, wid)).rstrip()
         lines += [fmt(["cell"] + COLUMNS), fmt(["-" * w for w in wid])] + [fmt(x) for x in rows]
         if variants:
-            good = [v for v in variants if cells[v].get("DRC") == "0" and cells[v].get("LVS") == "PASS"]
+            good = [v for v in variants if cells[v].get("DRC") == "0" and cells[v].get("LVS") == "PASS"
+                    and cells[v].get("abutment") == "0"]
             bad = [v for v in variants if v not in good]
-            lines.append(f"parameter sets: {len(good)} of {len(variants)} DRC 0 and LVS PASS"
+            lines.append(f"parameter sets: {len(good)} of {len(variants)} DRC 0, LVS PASS and abutment 0"
                          + (f"; not: {', '.join(bad)}" if bad else ""))
     if SUMMARY["faults"]:
         if lines:

@@ -1,5 +1,7 @@
-"""Kit DRC and LVS on every row cell and the abutment array (damaged copies: test_faults.py);
-the committed sign-off reports regenerate byte-identically."""
+"""Kit DRC and LVS on every cell, and each row cell's (and parameter variant's) abutment structure
+beside the worst-case neighbours, itself and its mirror (klayout/abutment.py; its planted faults:
+test_abutment.py; damaged copies: test_faults.py); the committed sign-off reports regenerate
+byte-identically."""
 import glob
 import os
 
@@ -18,15 +20,21 @@ CELLS += [f"{c}__p{i}" for c in CELLS[12:19] for i in (1, 2)]
 def test_cell_drc_clean_and_lvs_pass(signoff, cell):
     p, rows = signoff
     assert cell in rows, p.stdout + p.stderr
-    drc, lvs, body = rows[cell]
+    drc, lvs, body, _ = rows[cell]
     assert drc == 0, f"{cell}: {drc} DRC errors\n{p.stdout}"
     assert lvs == "PASS", f"{cell}: LVS {lvs}\n{p.stdout}"
     assert body == "VBN", f"{cell}: NMOS body extracted as {body}"
 
 
-def test_abutment_array_drc_clean(signoff):
+@pytest.mark.parametrize("cell", [c for c in CELLS if c != "jb_endcap"])
+def test_abutment_drc_clean(signoff, cell):
     p, rows = signoff
-    assert rows["(array)"][0] == 0, p.stdout
+    assert rows[cell][3] == "0", f"{cell}: abutment structure {rows[cell][3]} DRC errors\n{p.stdout}"
+
+
+def test_signoff_run_is_clean(signoff):
+    p, rows = signoff
+    assert rows["jb_endcap"][3] == "-", "the endcap only ends rows: no abutment structure"
     assert "(elsewhere)" not in p.stdout
     assert p.returncode == 0, p.stdout + p.stderr
 

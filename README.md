@@ -8,7 +8,7 @@ every PMOS body is the N-well net **VNW**. Neither is tied to VDD/VSS.
 ## Two commands
 
 ```
-make          # build every cell (GDS in build/, LEF in lib/), kit DRC + LVS on each cell and an abutment array, print a table
+make          # build every cell (GDS in build/, LEF in lib/), kit DRC + LVS on each cell and its abutment structure, print a table
 make test     # every test: cargo tests, then pytest (sign-off, damaged copies, OpenROAD read_lef, KLayout PCells, Verilog)
 ```
 
@@ -89,12 +89,14 @@ target/release/jetbias bench                                         # solve tim
 Every cell has VDD, VSS (Metal1 rails) and VBN, VNW (Metal2 stripes). Each cell's folder holds its
 hand CDL (parametrised where the PCell is), Verilog model, picture and `report.md`.
 `reports/signoff.md` has the latest sign-off table (every cell, two more parameter sets per
-primitive, the abutment array), area beside the kit's cells, and solve times.
+primitive, each row cell's abutment structure), area beside the kit's cells, and solve times.
 
 ## Status
 
 All cells above are DRC-clean (kit full deck, no density) and LVS-clean (deep, strict ports)
-with the NMOS body extracted as VBN, alone in a row and in the abutment array.
+with the NMOS body extracted as VBN, alone in a row and beside synthetic worst-case neighbours,
+itself and its mirror (abutment by construction: `tech/README.md`, side boundary; the all-pairs
+array is `make abut-array`, and `reports/abutment.md` shows both catch the same planted faults).
 `make xor` XORs Activ, GatPoly and Metal1 of each cell against every kit cell of the same width: none is equal.
 
 ## Prescaler and temperature map

@@ -2,48 +2,49 @@
 
 Kit DRC: run_drc.py --no_density, full deck (extra rules on). Kit LVS: run_lvs.py --run_mode=deep, strict ports.
 Each cell in its wrapper row (endcap, tap, cell, tap, endcap; device-free cells beside an inverter);
-the array places every cell beside every other in R0/MX rows, half mirrored (MY).
+abutment DRC: the cell's structure of four rows beside synthetic worst-case neighbours (shapes at the
+template's side distances), itself and its mirror (klayout/abutment.py); the all-pairs array is
+`make abut-array`.
 
-| cell               | DRC errors | LVS   | NMOS body  | rules violated
-|--------------------|------------|-------|------------|----------------
-| jb_inv_x1          |          0 | PASS  | VBN        | 
-| jb_inv_x2          |          0 | PASS  | VBN        | 
-| jb_inv_x4          |          0 | PASS  | VBN        | 
-| jb_buf_x2          |          0 | PASS  | VBN        | 
-| jb_buf_x8          |          0 | PASS  | VBN        | 
-| jb_tiehi           |          0 | PASS  | VBN        | 
-| jb_tielo           |          0 | PASS  | VBN        | 
-| jb_tap             |          0 | PASS  | VBN        | 
-| jb_fill_x1         |          0 | PASS  | VBN        | 
-| jb_fill_x2         |          0 | PASS  | VBN        | 
-| jb_fill_x4         |          0 | PASS  | VBN        | 
-| jb_etspc_n         |          0 | PASS  | VBN        | 
-| jb_etspc_p         |          0 | PASS  | VBN        | 
-| jb_tspc_lh         |          0 | PASS  | VBN        | 
-| jb_tspc_ll         |          0 | PASS  | VBN        | 
-| jb_dff_neg         |          0 | PASS  | VBN        | 
-| jb_mobius_div2     |          0 | PASS  | VBN        | 
-| jb_imp_latch       |          0 | PASS  | VBN        | 
-| jb_prescaler23     |          0 | PASS  | VBN        | 
-| jb_aoi21_x1        |          0 | PASS  | VBN        | 
-| jb_endcap          |          0 | PASS  | VBN        | 
-| jb_etspc_n__p1     |          0 | PASS  | VBN        | 
-| jb_etspc_n__p2     |          0 | PASS  | VBN        | 
-| jb_etspc_p__p1     |          0 | PASS  | VBN        | 
-| jb_etspc_p__p2     |          0 | PASS  | VBN        | 
-| jb_tspc_lh__p1     |          0 | PASS  | VBN        | 
-| jb_tspc_lh__p2     |          0 | PASS  | VBN        | 
-| jb_tspc_ll__p1     |          0 | PASS  | VBN        | 
-| jb_tspc_ll__p2     |          0 | PASS  | VBN        | 
-| jb_dff_neg__p1     |          0 | PASS  | VBN        | 
-| jb_dff_neg__p2     |          0 | PASS  | VBN        | 
-| jb_mobius_div2__p1 |          0 | PASS  | VBN        | 
-| jb_mobius_div2__p2 |          0 | PASS  | VBN        | 
-| jb_imp_latch__p1   |          0 | PASS  | VBN        | 
-| jb_imp_latch__p2   |          0 | PASS  | VBN        | 
-| (array)            |          0 |       |            | 
+| cell               | DRC errors | LVS   | NMOS body  | abutment DRC | rules violated
+|--------------------|------------|-------|------------|--------------|----------------
+| jb_inv_x1          |          0 | PASS  | VBN        |            0 | 
+| jb_inv_x2          |          0 | PASS  | VBN        |            0 | 
+| jb_inv_x4          |          0 | PASS  | VBN        |            0 | 
+| jb_buf_x2          |          0 | PASS  | VBN        |            0 | 
+| jb_buf_x8          |          0 | PASS  | VBN        |            0 | 
+| jb_tiehi           |          0 | PASS  | VBN        |            0 | 
+| jb_tielo           |          0 | PASS  | VBN        |            0 | 
+| jb_tap             |          0 | PASS  | VBN        |            0 | 
+| jb_fill_x1         |          0 | PASS  | VBN        |            0 | 
+| jb_fill_x2         |          0 | PASS  | VBN        |            0 | 
+| jb_fill_x4         |          0 | PASS  | VBN        |            0 | 
+| jb_etspc_n         |          0 | PASS  | VBN        |            0 | 
+| jb_etspc_p         |          0 | PASS  | VBN        |            0 | 
+| jb_tspc_lh         |          0 | PASS  | VBN        |            0 | 
+| jb_tspc_ll         |          0 | PASS  | VBN        |            0 | 
+| jb_dff_neg         |          0 | PASS  | VBN        |            0 | 
+| jb_mobius_div2     |          0 | PASS  | VBN        |            0 | 
+| jb_imp_latch       |          0 | PASS  | VBN        |            0 | 
+| jb_prescaler23     |          0 | PASS  | VBN        |            0 | 
+| jb_aoi21_x1        |          0 | PASS  | VBN        |            0 | 
+| jb_endcap          |          0 | PASS  | VBN        |            - | 
+| jb_etspc_n__p1     |          0 | PASS  | VBN        |            0 | 
+| jb_etspc_n__p2     |          0 | PASS  | VBN        |            0 | 
+| jb_etspc_p__p1     |          0 | PASS  | VBN        |            0 | 
+| jb_etspc_p__p2     |          0 | PASS  | VBN        |            0 | 
+| jb_tspc_lh__p1     |          0 | PASS  | VBN        |            0 | 
+| jb_tspc_lh__p2     |          0 | PASS  | VBN        |            0 | 
+| jb_tspc_ll__p1     |          0 | PASS  | VBN        |            0 | 
+| jb_tspc_ll__p2     |          0 | PASS  | VBN        |            0 | 
+| jb_dff_neg__p1     |          0 | PASS  | VBN        |            0 | 
+| jb_dff_neg__p2     |          0 | PASS  | VBN        |            0 | 
+| jb_mobius_div2__p1 |          0 | PASS  | VBN        |            0 | 
+| jb_mobius_div2__p2 |          0 | PASS  | VBN        |            0 | 
+| jb_imp_latch__p1   |          0 | PASS  | VBN        |            0 | 
+| jb_imp_latch__p2   |          0 | PASS  | VBN        |            0 | 
 
-sign-off: 35 cells + array, 0 DRC errors, 35/35 LVS pass
+sign-off: 35 cells, 0 DRC errors, 35/35 LVS pass, 34/34 abutment structures clean
 
 ## Area beside the kit's cells
 

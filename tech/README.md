@@ -23,6 +23,34 @@ A rule forced to an impossible value makes that solve `unsat` and names the rule
 | column step | 0.34 um gate-to-contact (0.405 in cells with Metal2 wires); edge to first column 0.33 | Cnt.f, M1.b (poly pad beside a strap), V1.c1, pSD.c |
 | endcap | 1.44 um (3 sites) | nmosi.b from the endcap's outer edge |
 
+## Side boundary (abutment by construction)
+
+Apart from the shapes that run through a row (rails, bias stripes, NWell, nBuLay, the PMOS pSD
+band), a cell keeps each layer's shapes at least this far from its left and right edges, so that
+any two cells abut cleanly without knowing each other. Each distance is half the layer's
+same-layer spacing rule, rounded up to the 5 nm grid, read from the kit's rule values at run time
+(`klayout/abutment.py side_distances`):
+
+| layer | side distance | from |
+|---|---|---|
+| Activ (N+, and the tap's P+ in the p-well) | 0.105 um | Act.b / 2 |
+| P+ Activ (PMOS row) | 0.180 um | pSD.c: the tap ends the pSD band at its edge, so the cell's own band must enclose its P+ Activ |
+| GatPoly | 0.090 um | Gat.b / 2 |
+| Cont | 0.090 um | Cnt.b / 2 (Activ and GatPoly enclosure keep it further in) |
+| Metal1 | 0.090 um | M1.b / 2 (shapes wider than 0.3 um keep further: M1.e) |
+| Via1 | 0.110 um | V1.b / 2 |
+| Metal2 | 0.105 um | M2.b / 2 |
+| pSD (a ptap in the p-well) | 0.155 um | pSD.b / 2 |
+
+`klayout/abutment.py` checks it with the kit's DRC: each row cell in four short rows beside two
+synthetic neighbours drawn on a fill cell, with shapes exactly at these distances (one with
+Activ in both rows, Metal1, Via1, Metal2 and channel GatPoly on one edge and full-height GatPoly,
+Metal1 and Metal2 on the other; one tap-like, with a ptap and an ntap and no pSD band), beside
+itself and its mirror, rows alternately R0 and MX. A shape one grid step nearer than the table
+is caught (`tests/test_abutment.py`); the cost is four rows per cell, where the all-pairs array
+(`make abut-array`) grows with the square of the cell count. `make abut-compare` plants the same
+faults in both and writes `reports/abutment.md`.
+
 ## Isolation
 
 Each row's p-well is a hole in one NWell polygon: the ring strip under VSS (shared by the

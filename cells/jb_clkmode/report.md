@@ -11,7 +11,7 @@ Nominal values (kit models, typ): rppd w=0.5u l=20u about 10.4 kohm each; cap_cm
 - pins: CKIN CKP MODE VDD VSS
 - size: 12.000 x 23.100 um (277.20 um2)
 
-| variant | DRC errors | LVS | NMOS body |
-|---|---|---|---|
+| variant | DRC errors | LVS | NMOS body | abutment DRC |
+|---|---|---|---|---|
 
 Regenerate with `make report`. Views: `jb_clkmode.cdl` (hand-written), `jb_clkmode.v` (model); GDS in build/, LEF in lib/.

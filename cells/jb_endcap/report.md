@@ -5,9 +5,9 @@ jb_endcap: no devices. Rails, bias stripes and wells only.
 - pins: VDD VSS VBN VNW
 - size: 1.440 x 4.620 um (6.65 um2)
 
-| variant | DRC errors | LVS | NMOS body |
-|---|---|---|---|
-| jb_endcap | 0 | PASS | VBN |
+| variant | DRC errors | LVS | NMOS body | abutment DRC |
+|---|---|---|---|---|
+| jb_endcap | 0 | PASS | VBN | - |
 
 ![jb_endcap](jb_endcap.png)
 

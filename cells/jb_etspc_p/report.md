@@ -8,11 +8,11 @@ Parameters are the PCell's: wck, nfck (m = fingers in parallel), wd.
 - size: 2.400 x 4.620 um (11.09 um2)
 - parameters (defaults): wck=0.80u nfck=1 wd=0.50u
 
-| variant | DRC errors | LVS | NMOS body |
-|---|---|---|---|
-| jb_etspc_p | 0 | PASS | VBN |
-| jb_etspc_p__p1 | 0 | PASS | VBN |
-| jb_etspc_p__p2 | 0 | PASS | VBN |
+| variant | DRC errors | LVS | NMOS body | abutment DRC |
+|---|---|---|---|---|
+| jb_etspc_p | 0 | PASS | VBN | 0 |
+| jb_etspc_p__p1 | 0 | PASS | VBN | 0 |
+| jb_etspc_p__p2 | 0 | PASS | VBN | 0 |
 
 ![jb_etspc_p](jb_etspc_p.png)
 

@@ -13,11 +13,11 @@ Parameters: wck, nfck, wn, wp.
 - size: 8.160 x 4.620 um (37.70 um2)
 - parameters (defaults): wck=0.60u nfck=1 wn=0.60u wp=0.80u
 
-| variant | DRC errors | LVS | NMOS body |
-|---|---|---|---|
-| jb_imp_latch | 0 | PASS | VBN |
-| jb_imp_latch__p1 | 0 | PASS | VBN |
-| jb_imp_latch__p2 | 0 | PASS | VBN |
+| variant | DRC errors | LVS | NMOS body | abutment DRC |
+|---|---|---|---|---|
+| jb_imp_latch | 0 | PASS | VBN | 0 |
+| jb_imp_latch__p1 | 0 | PASS | VBN | 0 |
+| jb_imp_latch__p2 | 0 | PASS | VBN | 0 |
 
 ![jb_imp_latch](jb_imp_latch.png)
 

@@ -6,9 +6,9 @@ NMOS body on VBN (isolated p-well), PMOS body on VNW (N-well).
 - pins: A Y VDD VSS VBN VNW
 - size: 1.440 x 4.620 um (6.65 um2)
 
-| variant | DRC errors | LVS | NMOS body |
-|---|---|---|---|
-| jb_inv_x1 | 0 | PASS | VBN |
+| variant | DRC errors | LVS | NMOS body | abutment DRC |
+|---|---|---|---|---|
+| jb_inv_x1 | 0 | PASS | VBN | 0 |
 
 ![jb_inv_x1](jb_inv_x1.png)
 

@@ -8,11 +8,11 @@ Parameters: wck, nfck, wn, wp.
 - size: 6.720 x 4.620 um (31.05 um2)
 - parameters (defaults): wck=0.60u nfck=1 wn=0.60u wp=0.80u
 
-| variant | DRC errors | LVS | NMOS body |
-|---|---|---|---|
-| jb_mobius_div2 | 0 | PASS | VBN |
-| jb_mobius_div2__p1 | 0 | PASS | VBN |
-| jb_mobius_div2__p2 | 0 | PASS | VBN |
+| variant | DRC errors | LVS | NMOS body | abutment DRC |
+|---|---|---|---|---|
+| jb_mobius_div2 | 0 | PASS | VBN | 0 |
+| jb_mobius_div2__p1 | 0 | PASS | VBN | 0 |
+| jb_mobius_div2__p2 | 0 | PASS | VBN | 0 |
 
 ![jb_mobius_div2](jb_mobius_div2.png)
 

@@ -16,9 +16,9 @@ Parameters: wckn, wckp (clocked), wdn, wdp (data).
 - size: 4.800 x 4.620 um (22.18 um2)
 - parameters (defaults): wckn=0.80u wckp=1.20u wdn=0.80u wdp=1.20u
 
-| variant | DRC errors | LVS | NMOS body |
-|---|---|---|---|
-| jb_prescaler23 | 0 | PASS | VBN |
+| variant | DRC errors | LVS | NMOS body | abutment DRC |
+|---|---|---|---|---|
+| jb_prescaler23 | 0 | PASS | VBN | 0 |
 
 ![jb_prescaler23](jb_prescaler23.png)
 

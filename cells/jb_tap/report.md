@@ -5,9 +5,9 @@ jb_tap: no devices. Rails, bias stripes and wells only; its ptap ties VBN to the
 - pins: VDD VSS VBN VNW
 - size: 0.960 x 4.620 um (4.44 um2)
 
-| variant | DRC errors | LVS | NMOS body |
-|---|---|---|---|
-| jb_tap | 0 | PASS | VBN |
+| variant | DRC errors | LVS | NMOS body | abutment DRC |
+|---|---|---|---|---|
+| jb_tap | 0 | PASS | VBN | 0 |
 
 ![jb_tap](jb_tap.png)
 

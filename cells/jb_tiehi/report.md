@@ -5,9 +5,9 @@ jb_tiehi: tie-high. The NMOS diode holds net1 at VSS; the PMOS it turns on drive
 - pins: HI VDD VSS VBN VNW
 - size: 1.440 x 4.620 um (6.65 um2)
 
-| variant | DRC errors | LVS | NMOS body |
-|---|---|---|---|
-| jb_tiehi | 0 | PASS | VBN |
+| variant | DRC errors | LVS | NMOS body | abutment DRC |
+|---|---|---|---|---|
+| jb_tiehi | 0 | PASS | VBN | 0 |
 
 ![jb_tiehi](jb_tiehi.png)
 

@@ -8,11 +8,11 @@ over a data NMOS pull-down. Parameters: wck, nfck, wn, wp.
 - size: 3.840 x 4.620 um (17.74 um2)
 - parameters (defaults): wck=0.60u nfck=1 wn=0.60u wp=0.80u
 
-| variant | DRC errors | LVS | NMOS body |
-|---|---|---|---|
-| jb_tspc_lh | 0 | PASS | VBN |
-| jb_tspc_lh__p1 | 0 | PASS | VBN |
-| jb_tspc_lh__p2 | 0 | PASS | VBN |
+| variant | DRC errors | LVS | NMOS body | abutment DRC |
+|---|---|---|---|---|
+| jb_tspc_lh | 0 | PASS | VBN | 0 |
+| jb_tspc_lh__p1 | 0 | PASS | VBN | 0 |
+| jb_tspc_lh__p2 | 0 | PASS | VBN | 0 |
 
 ![jb_tspc_lh](jb_tspc_lh.png)
 

@@ -80,11 +80,15 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# One library generation for the whole test run (build/test-lib, never copied into lib/: the
+# committed LEF is compared with it), shared by the cargo tests and pytest.
 test: check-tools $(JETBIAS) venv
 	@mkdir -p build
-	$(CARGO) test --release --locked > build/cargo-test.log 2>&1 || { cat build/cargo-test.log; exit 1; }
+	rm -rf build/test-lib && $(JETBIAS) lib -o build/test-lib
+	JETBIAS_SHARED_LIB=$(CURDIR)/build/test-lib $(CARGO) test --release --locked > build/cargo-test.log 2>&1 \
+	  || { cat build/cargo-test.log; exit 1; }
 	@grep -E "^test result" build/cargo-test.log
-	$(VENV)/bin/pytest -q --durations=12 tests
+	JETBIAS_LIB=$(CURDIR)/build/test-lib $(VENV)/bin/pytest -q --durations=12 tests
 
 clean:
 	rm -rf build target

@@ -43,10 +43,18 @@ Method (all corners: VBN = 0 V, VNW = VDD, VSS = SUB = 0 V):
     dynamic node decays; a ratioed ETSPC phase draws DC current, counted here).  `when` is
     written from the pin levels read in that window.
   * Setup and hold (latches, flip-flop): scalar, at 0.05 ns data and clock slews and the second
-    load, a reduced check: one sweep of 17 data offsets (-0.3..0.5 ns, 50 ps), then 11 at
-    5 ps across the boundary.  Pass = output at the right rail (10 %) 1.5 ns after the clock
-    edge, never crossing 50 % away from it after the edge, and (flip-flop) clock-to-output
-    delay at most 1.1 x the delay with the largest offset.
+    load, a reduced check: a sweep of 17 data offsets (-0.3..0.5 ns, 50 ps), then 11 at
+    5 ps across the boundary, one instance per offset in one deck.  The 50 ps sweep runs every
+    fourth offset first; where those fail below and pass above one boundary only the three
+    offsets between are added (any other pattern adds all twelve); the 5 ps sweep likewise runs
+    every second offset first.  The clock edge comes 1.2 ns
+    after the start (the DC state) or 1.5 ns after the last set-up step.  Pass = output at the
+    right rail (10 %) 1.5 ns after the clock edge, never crossing 50 % away from it after the
+    edge, and (flip-flop) clock-to-output delay at most 1.1 x the delay with the largest offset.
+  * Cost (measured): the ngspice time is the simulated time x instances at the 5 ps step; a
+    deck's fixed cost is about 0.2 s.  Putting all five slews of a program into one deck (one
+    instance per slew and load) cost more, not less: every instance then runs as long as the
+    slowest slew's program.  Decks stay one per program and slew.
   * Dividers (jb_mobius_div2, jb_prescaler23) run from a free-running ramp clock: the Moebius
     cell's half period is 1.5 ns + the ramp; the prescaler's is 0.4 ns whatever the slew (it
     divides only above about 1 GHz: reports/prescaler23.md), so its slew index stops at
@@ -92,9 +100,13 @@ GAP = 1.5                                    # ns between steps (+ half of each 
 TSTEP = float(os.environ.get("CHARLIB_TSTEP", "5e-3"))  # ns, transient step and output interval
 TAU_COARSE = [round(-0.3 + 0.05 * i, 4) for i in range(17)]
 TAU_FINE = [round(0.005 * j, 4) for j in range(11)]
+COARSE_EVERY = 4                             # the coarse sweep's first pass: -0.3, -0.1, 0.1, 0.3, 0.5 ns
+FINE_EVERY = 2                               # the fine sweep's first pass: every 10 ps
 LEAK_WIN = (1.0, 2.0)                        # ns after the last edge: dynamic-state leakage
 LEAK_WIN_DIV = (0.5, 1.0)                    # the same for the dividers (they lose state sooner)
 T_CHECK = 1.5                                # ns after the clock edge
+T_SETTLE = 1.2                               # ns: the clock edge of a check without set-up steps (its
+                                             # data edges start 0.5 ns before it, from the DC state)
 
 
 def ramp(slew):
@@ -567,7 +579,7 @@ def run_check(cell, corner, net, sub, pins, chk):
 
     def sweep(taus):
         sched = schedule(chk["pre"], NOM, chk["init"])
-        t_c = (sched[-1][0] if sched else 0.0) + 2.5
+        t_c = sched[-1][0] + GAP if sched else T_SETTLE
         t_end = t_c + T_CHECK + 0.2
         deck = header(corner, [net])
         vecs = []
@@ -614,16 +626,35 @@ def run_check(cell, corner, net, sub, pins, chk):
         fails = [tau for tau, ok, _ in r if not ok]
         return r, (max(fails) if fails else None)
 
-    coarse = sweep(TAU_COARSE)
-    ref = coarse[-1][2] if chk["ff"] else None
-    if not coarse[-1][1] or (chk["ff"] and ref is None):
+    # the coarse sweep: every COARSE_EVERY-th offset first; where those fail below and pass above
+    # one boundary, only the offsets between the last failing and the first passing one are added;
+    # any other pattern adds every offset
+    sampled = sweep(TAU_COARSE[::COARSE_EVERY])
+    ref = sampled[-1][2] if chk["ff"] else None
+    if not sampled[-1][1] or (chk["ff"] and ref is None):
         raise RuntimeError(f"{cell.name} {corner} {chk['type']} {chk['pin']} {chk['ddir']}: fails at the "
                            f"largest offset {TAU_COARSE[-1]} ns")
+    oks = [ok for _, ok, _ in boundary(sampled, ref)[0]]
+    if not oks[0] and oks == sorted(oks):
+        j = oks.index(True)
+        rest = TAU_COARSE[(j - 1) * COARSE_EVERY + 1:j * COARSE_EVERY]
+    else:
+        rest = [t for t in TAU_COARSE if t not in TAU_COARSE[::COARSE_EVERY]]
+    coarse = sorted(sampled + (sweep(rest) if rest else []))
     coarse, bfail = boundary(coarse, ref)
     if bfail is None:
         raise RuntimeError(f"{cell.name} {corner} {chk['type']} {chk['pin']} {chk['ddir']}: passes at every "
                            f"offset down to {TAU_COARSE[0]} ns")
-    fine, bf2 = boundary(sweep([round(bfail + x, 4) for x in TAU_FINE]), ref)
+    # the fine sweep the same way: every FINE_EVERY-th offset, then those inside the bracket
+    taus = [round(bfail + x, 4) for x in TAU_FINE]
+    sampled = sweep(taus[::FINE_EVERY])
+    oks = [ok for _, ok, _ in boundary(sampled, ref)[0]]
+    if True in oks and oks == sorted(oks):
+        j = oks.index(True)
+        rest = taus[(j - 1) * FINE_EVERY + 1:j * FINE_EVERY] if j > 0 else []
+    else:
+        rest = [t for t in taus if t not in taus[::FINE_EVERY]]
+    fine, bf2 = boundary(sorted(sampled + (sweep(rest) if rest else [])), ref)
     last = max(bf2 if bf2 is not None else bfail, bfail)
     passing = [tau for tau, ok, _ in fine + coarse if ok and tau > last]
     return min(passing)

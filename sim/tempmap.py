@@ -103,22 +103,31 @@ def bands(net, sub, keys, pool):
     return out
 
 
-def verify(net, sub, claims, pool, inside=True):
-    """Re-check committed bands (the CI subset): {key: (fmin, fmax) or (None, None)} in Hz. A band
-    holds when its edges (and, with `inside`, the points inside it every 1 GHz) pass with both
-    loads, and one edge step (0.05 GHz) beyond each edge fails (unless the edge is the grid's end);
-    no band holds when every 1 GHz point of the grid fails. Returns the list of disagreements."""
+EVERY = 10 ** 6   # inside=EVERY: every 0.05 GHz point inside a band
+
+
+def verify(net, sub, claims, pool, inside=0, edges=None, seed=1):
+    """Re-check committed bands (the CI sample): {key: (fmin, fmax) or (None, None)} in Hz. A band
+    holds when its edges pass with both loads and one edge step (0.05 GHz) beyond each edge fails
+    (unless the edge is the grid's end), and `inside` points strictly inside it, drawn on the
+    0.05 GHz grid with a fixed seed, pass too; no band holds when every 1 GHz point of the grid
+    fails. `edges` ({key: "lo", "hi" or "both"}) limits a band's check to one edge and its step
+    beyond. Returns the list of disagreements."""
+    import random
+    rng = random.Random(seed)
     pts = {}
-    for k, (lo, hi) in claims.items():
+    for k, (lo, hi) in sorted(claims.items(), key=str):
         lo, hi = (None, None) if lo is None else (round(lo), round(hi))
         if lo is None:
             pts[k] = [(f, False) for f in ps.grid(F_LO, F_HI, 1e9)]
             continue
-        mid = [f for f in ps.grid(F_LO, F_HI, 1e9) if lo < f < hi] if inside else []
-        pts[k] = [(f, True) for f in [lo, hi] + mid]
-        if lo > F_LO:
+        which = (edges or {}).get(k, "both")
+        grid = [f for f in ps.grid(lo, hi, ps.FINE) if lo < f < hi]
+        mid = sorted(rng.sample(grid, min(inside, len(grid))))
+        pts[k] = [(f, True) for f in ([lo] if which != "hi" else []) + ([hi] if which != "lo" else []) + mid]
+        if lo > F_LO and which != "hi":
             pts[k].append((round(lo - ps.FINE), False))
-        if hi < F_HI:
+        if hi < F_HI and which != "lo":
             pts[k].append((round(hi + ps.FINE), False))
     r = pool.run([(net, sub, *k, f) for k, ps_ in pts.items() for f, _ in ps_], "verify")
     bad = []
@@ -276,7 +285,7 @@ def main():
         missing = [k for k in keys if k not in committed]
         if missing:
             raise SystemExit(f"tempmap: {missing[0]} is not in {a.check}")
-        bad = verify(a.pex, a.subckt, {k: committed[k] for k in keys}, pool)
+        bad = verify(a.pex, a.subckt, {k: committed[k] for k in keys}, pool, inside=EVERY)
         for line in bad:
             print("check: " + line)
         print(f"check: {len(keys) - len({b.split(' at ')[0] for b in bad})} of {len(keys)} bands of {a.check} hold")

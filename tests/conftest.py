@@ -1,6 +1,9 @@
+import concurrent.futures as cf
 import os
 import shutil
 import subprocess
+import time
+
 import pytest
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -40,18 +43,97 @@ def run(cmd, **kw):
 
 @pytest.fixture(scope="session")
 def lib():
+    """Every generated cell: the library `make test` generated for this run (JETBIAS_LIB, shared
+    with the cargo tests), else generated here."""
+    shared = os.environ.get("JETBIAS_LIB")
+    if shared and os.path.exists(os.path.join(shared, "jetbias.lef")):
+        return shared
     out = os.path.join(BUILD, "lib")
     p = run([JETBIAS, "lib", "-o", out])
     assert p.returncode == 0, p.stderr
     return out
 
 
+# ---------------------------------------------------------------- the tool lane
+# The simulation tests keep both CPUs busy with their ngspice pools; the long single-process tool
+# runs (kit DRC and LVS, OpenROAD, the planted-fault checks) go into one background lane, started
+# with the session in the order their tests come, so that no CPU waits while one tool runs alone.
+# Their tests run after the simulations (pytest_collection_modifyitems) and wait for their job.
+# A test module lists its jobs in LANE: [(job name, function of the library folder, the test
+# items that need it)]; only the jobs of the selected tests start.
+LANE = cf.ThreadPoolExecutor(max_workers=1, thread_name_prefix="lane")
+LANE_JOBS, LANE_TIMES = {}, {}
+LANE_ENV = dict(os.environ, JOBS="1")   # one process per lane job (flow/block.tcl threads)
+
+
+def lane(name, fn=None, *args):
+    """The future of the lane job `name` (started here if it was not yet)."""
+    if name not in LANE_JOBS:
+        assert fn is not None, f"lane job {name} was never declared"
+
+        def timed():
+            t0 = time.time()
+            try:
+                return fn(*args)
+            finally:
+                LANE_TIMES[name] = time.time() - t0
+        LANE_JOBS[name] = LANE.submit(timed)
+    return LANE_JOBS[name]
+
+
+def lane_jobs(item):
+    """The lane jobs (name, function) the test item needs, in order: the fixtures of LANE_FIXTURES
+    it uses, then its module's LANE entries."""
+    out = [(f, LANE_FIXTURES[f]) for f in item.fixturenames if f in LANE_FIXTURES]
+    for name, fn, needs in getattr(item.module, "LANE", []):
+        if needs(item):
+            out.append((name, fn))
+    return out
+
+
+def pytest_collection_modifyitems(session, config, items):
+    """The tests that wait for a lane job run last, in the order of their first job; the others
+    keep their order."""
+    order = {}
+    for it in items:
+        for name, _ in lane_jobs(it):
+            order.setdefault(name, len(order))
+
+    def key(ix):
+        i, it = ix
+        jobs = [order[n] for n, _ in lane_jobs(it)]
+        return (min(jobs) + 1 if jobs else 0, i)
+    items[:] = [it for _, it in sorted(enumerate(items), key=key)]
+
+
+@pytest.fixture(scope="session", autouse=True)
+def tool_lane(request):
+    """Start the lane jobs of the selected tests, in the order those tests run."""
+    jobs = []
+    for it in request.session.items:
+        for j in lane_jobs(it):
+            if j[0] not in [n for n, _ in jobs]:
+                jobs.append(j)
+    if jobs:
+        path = request.getfixturevalue("lib")
+        for name, fn in jobs:
+            lane(name, fn, path)
+    yield
+
+
+def run_signoff(path):
+    return run([PY, SIGNOFF, "all", path, os.path.join(BUILD, "signoff"), "--jobs", "1",
+                "--param-sets", os.path.join(REPO, "tests", "cases", "param_sets.txt")])
+
+
+LANE_FIXTURES = {"signoff": run_signoff}
+
+
 @pytest.fixture(scope="session")
 def signoff(lib):
-    """The full sign-off table: {cell: (drc_errors, lvs, body, abutment drc errors or '-')}."""
-    out = os.path.join(BUILD, "signoff")
-    p = run([PY, SIGNOFF, "all", lib, out, "--jobs", str(len(os.sched_getaffinity(0))),
-             "--param-sets", os.path.join(REPO, "tests", "cases", "param_sets.txt")])
+    """The full sign-off table: {cell: (drc_errors, lvs, body, abutment drc errors or '-')}
+    (a lane job: test_signoff.py declares it)."""
+    p = lane("signoff", run_signoff, lib).result()
     rows = {}
     for line in p.stdout.splitlines():
         w = [x.strip() for x in line.strip().strip("|").split("|")]
@@ -65,13 +147,23 @@ def signoff(lib):
 
 
 @pytest.fixture(scope="session")
-def pex(signoff):
+def wraps(lib):
+    """Every cell in its sign-off row (signoff.py wrap: the same GDS the sign-off checks), without
+    waiting for the sign-off's DRC and LVS."""
+    out = os.path.join(BUILD, "wrap")
+    p = run([PY, SIGNOFF, "wrap", lib, out])
+    assert p.returncode == 0, p.stdout + p.stderr
+    return out
+
+
+@pytest.fixture(scope="session")
+def pex(wraps):
     """jb_prescaler23 in its sign-off row, extracted with Magic (coupling capacitances)."""
     import re
     import sys
     sys.path.insert(0, os.path.join(REPO, "sim"))
     import divbench
-    gds = os.path.join(BUILD, "signoff", "jb_prescaler23", "chk_jb_prescaler23.gds")
+    gds = os.path.join(wraps, "jb_prescaler23", "chk_jb_prescaler23.gds")
     net = divbench.extract(gds, "chk_jb_prescaler23", os.path.join(BUILD, "pex"))
     text = open(net).read()
     assert len(re.findall(r"sg13_lv_nmos", text)) == 3 and len(re.findall(r"sg13_lv_pmos", text)) == 3
@@ -139,6 +231,44 @@ def record_fault(fault, cell, caught_by, expected):
     SUMMARY["faults"].append((fault, cell, list(caught_by), list(expected)))
 
 
+# ---------------------------------------------------------------- time per test family
+# Wall time and CPU time (this process and the tools it ran) per test file, printed at the end of
+# the run (never committed: times vary). A family is a test file; its fixtures' set-up counts
+# where it first ran.
+FAMILY = {}
+
+
+def _cpu():
+    import resource
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    import time
+    t0, c0 = time.time(), _cpu()
+    yield
+    fam = item.nodeid.split("::")[0].split("/")[-1]
+    w, c, n = FAMILY.get(fam, (0.0, 0.0, 0))
+    FAMILY[fam] = (w + time.time() - t0, c + _cpu() - c0, n + 1)
+
+
+def family_lines():
+    if not FAMILY:
+        return []
+    rows = sorted(FAMILY.items(), key=lambda x: -x[1][0])
+    tw, tc = sum(v[0] for _, v in rows), sum(v[1] for _, v in rows)
+    out = [f"{'family':<24} {'tests':>5} {'wall s':>8} {'CPU s':>8}"]
+    out += [f"{f:<24} {n:>5} {w:>8.0f} {c:>8.0f}" for f, (w, c, n) in rows]
+    out.append(f"{'(all)':<24} {sum(v[2] for _, v in rows):>5} {tw:>8.0f} {tc:>8.0f}")
+    if LANE_TIMES:
+        out.append("tool lane (beside the tests above; its CPU is counted where each job ended): "
+                   + ", ".join(f"{k} {v:.0f} s" for k, v in LANE_TIMES.items()))
+    return out
+
+
 def pytest_runtest_logreport(report):
     if report.when != "call" and not (report.when == "setup" and report.outcome != "passed"):
         return
@@ -194,6 +324,11 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
     if lines:
         terminalreporter.write_sep("=", "jetbias summary (this run)")
         for line in lines:
+            terminalreporter.write_line(line)
+    fam = family_lines()
+    if fam:
+        terminalreporter.write_sep("=", "time per test family (this run; CPU: this process and the tools it ran)")
+        for line in fam:
             terminalreporter.write_line(line)
     # nothing is skipped or expected to fail: an unmet figure is a row of UNMET.md
     import unmet

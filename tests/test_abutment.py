@@ -11,7 +11,7 @@ import sys
 
 import pytest
 
-from conftest import BUILD, PY, REPO, run
+from conftest import BUILD, PY, REPO, lane, run
 
 ABUT = os.path.join(REPO, "klayout", "abutment.py")
 sys.path.insert(0, os.path.join(REPO, "klayout"))
@@ -57,12 +57,20 @@ def test_every_cell_keeps_the_side_distances(lib):
     assert len(re.findall(r"^jb_\w+", p.stdout, re.M)) == 20, p.stdout
 
 
-def test_a_shape_one_step_past_a_side_is_caught_in_its_cell_alone(lib):
+def run_planted(lib):
     args = [PY, ABUT, "check", lib, os.path.join(BUILD, "abut_planted"),
             "--cells", ",".join([c for c, *_ in PLANTS] + CONTROLS)]
     for c, side, layer, steps in PLANTS:
         args += ["--plant", f"{c}:{side}:{layer}:{steps}"]
-    p = run(args)
+    return run(args)
+
+
+# a tool-lane job (tests/conftest.py): one kit DRC run over the planted cells' structures
+LANE = [("abut_planted", run_planted, lambda item: "caught_in_its_cell_alone" in item.nodeid)]
+
+
+def test_a_shape_one_step_past_a_side_is_caught_in_its_cell_alone(lib):
+    p = lane("abut_planted", run_planted, lib).result()
     rows = table(p.stdout)
     print(p.stdout)
     assert sorted(rows) == sorted([c for c, *_ in PLANTS] + CONTROLS), p.stdout + p.stderr

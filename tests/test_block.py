@@ -7,7 +7,7 @@ import sys
 import pytest
 
 import unmet
-from conftest import BUILD, PY, REPO, run
+from conftest import BUILD, LANE_ENV, PY, REPO, lane, run
 
 BLOCK = os.path.join(REPO, "flow", "block.py")
 ROW_CELLS = ["jb_inv_x1", "jb_inv_x2", "jb_inv_x4", "jb_buf_x2", "jb_buf_x8", "jb_tiehi", "jb_tielo",
@@ -18,15 +18,69 @@ ROW_CELLS = ["jb_inv_x1", "jb_inv_x2", "jb_inv_x4", "jb_buf_x2", "jb_buf_x8", "j
 
 def build_block(lib, verilog, top, out, *extra, lef=None):
     p = run([PY, BLOCK, verilog, top, out, "--gds-dir", lib,
-             "--lef", lef or os.path.join(lib, "jetbias.lef")] + list(extra))
+             "--lef", lef or os.path.join(lib, "jetbias.lef")] + list(extra), env=LANE_ENV)
     return p, p.stdout + p.stderr
+
+
+def run_block(lib):
+    out = os.path.join(BUILD, "block")
+    p, text = build_block(lib, os.path.join(REPO, "flow", "block.v"), "jb_block", out)
+    return p, text, out
+
+
+def run_density(density):
+    def go(lib):
+        return build_block(lib, os.path.join(REPO, "flow", "block.v"), "jb_block",
+                           os.path.join(BUILD, f"block_d{density}"), "--density", density, "--no-checks")
+    return go
+
+
+def damaged_lef(lib):
+    """jb_inv_x1's pin A moved 0.96 um right, off its Metal1 and onto the cell's own output metal."""
+    lef = open(os.path.join(lib, "jetbias.lef")).read()
+    m = re.search(r"(MACRO jb_inv_x1\s.*?END jb_inv_x1)", lef, re.S)
+    body = m.group(1)
+    pin = re.search(r"(PIN A\s.*?END A)", body, re.S).group(1)
+
+    def shift(mm):
+        x0, y0, x1, y1 = (float(v) for v in mm.groups())
+        return f"RECT {x0 + 0.96:.3f} {y0:.3f} {x1 + 0.96:.3f} {y1:.3f}"
+    moved = re.sub(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", shift, pin)
+    assert moved != pin
+    bad = os.path.join(BUILD, "lef_pin_moved.lef")
+    open(bad, "w").write(lef.replace(body, body.replace(pin, moved)))
+    return bad
+
+
+def run_lef_pin(lib):
+    """The small block with the damaged LEF, and the same block with the true LEF (the control)."""
+    v = os.path.join(REPO, "tests", "cases", "block_inv.v")
+    damaged = build_block(lib, v, "jb_block_inv", os.path.join(BUILD, "block_lef_damaged"), "--die", "33.6 36.96",
+                          "--pdn", "10 4", lef=damaged_lef(lib))
+    control = build_block(lib, v, "jb_block_inv", os.path.join(BUILD, "block_lef_control"), "--die", "33.6 36.96",
+                          "--pdn", "10 4")
+    return damaged, control
+
+
+def run_refdiv(lib):
+    return build_macro(lib, "jb_tspc23_ref", os.path.join(BUILD, "refdiv"))
+
+
+def _in(*names):
+    return lambda item: any(n in item.nodeid for n in names)
+
+
+# tool-lane jobs (tests/conftest.py): OpenROAD flows with the kit's DRC and LVS
+LANE = [("block", run_block, lambda item: "block" in item.fixturenames),
+        ("block_d0.35", run_density("0.35"), _in("test_block_routes_at_density[0.35]")),
+        ("block_d0.40", run_density("0.40"), _in("test_block_routes_at_density[0.40]")),
+        ("lef_pin", run_lef_pin, _in("test_lef_pin_moved_off_its_shape_is_caught")),
+        ("refdiv", run_refdiv, lambda item: "refdiv" in item.fixturenames)]
 
 
 @pytest.fixture(scope="session")
 def block(lib):
-    out = os.path.join(BUILD, "block")
-    p, text = build_block(lib, os.path.join(REPO, "flow", "block.v"), "jb_block", out)
-    return p, text, out
+    return lane("block", run_block, lib).result()
 
 
 def test_block_of_every_cell_routes_and_passes_kit_drc_and_lvs(block):
@@ -40,8 +94,7 @@ def test_block_of_every_cell_routes_and_passes_kit_drc_and_lvs(block):
 def test_block_routes_at_density(lib, density):
     """Unmet rows block_route_d035/d040: the same block placed denser leaves detailed-route
     violations (a Via1's Metal2 patch at jb_aoi21_x1's output runs toward the VBN stripe)."""
-    p, text = build_block(lib, os.path.join(REPO, "flow", "block.v"), "jb_block",
-                          os.path.join(BUILD, f"block_d{density}"), "--density", density, "--no-checks")
+    p, text = lane(f"block_d{density}", run_density(density), lib).result()
     m = re.search(r"OpenROAD: routed, (\d+) violations", text)
     assert m, text
     unmet.check(f"block_route_d{density.replace('.', '')[:3]}", int(m.group(1)))
@@ -78,36 +131,20 @@ def test_lef_pin_moved_off_its_shape_is_caught(lib):
     """A damaged LEF: jb_inv_x1's pin A moved 0.96 um right, off its Metal1 and onto the cell's
     own output metal. OpenROAD's detailed router catches it: the route to the moved pin shorts
     the input net to the output net of the inverter (the merged GDS would show the same short)."""
-    lef = open(os.path.join(lib, "jetbias.lef")).read()
-    m = re.search(r"(MACRO jb_inv_x1\s.*?END jb_inv_x1)", lef, re.S)
-    body = m.group(1)
-    pin = re.search(r"(PIN A\s.*?END A)", body, re.S).group(1)
-
-    def shift(mm):
-        x0, y0, x1, y1 = (float(v) for v in mm.groups())
-        return f"RECT {x0 + 0.96:.3f} {y0:.3f} {x1 + 0.96:.3f} {y1:.3f}"
-    moved = re.sub(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", shift, pin)
-    assert moved != pin
-    bad = os.path.join(BUILD, "lef_pin_moved.lef")
-    open(bad, "w").write(lef.replace(body, body.replace(pin, moved)))
-    v = os.path.join(REPO, "tests", "cases", "block_inv.v")
-    out = os.path.join(BUILD, "block_lef_damaged")
-    p, text = build_block(lib, v, "jb_block_inv", out, "--die", "33.6 36.96", "--pdn", "10 4", lef=bad)
+    (p, text), (pc, textc) = lane("lef_pin", run_lef_pin, lib).result()
     print(text)
     assert p.returncode != 0, text
     assert "detailed routing left" in text, text
-    rpt = open(os.path.join(out, "drc.rpt")).read()
+    rpt = open(os.path.join(BUILD, "block_lef_damaged", "drc.rpt")).read()
     assert re.search(r"violation type: Short\s+srcs: net:a net:n1", rpt), rpt
     # control: the same small block with the true LEF passes
-    out = os.path.join(BUILD, "block_lef_control")
-    p, text = build_block(lib, v, "jb_block_inv", out, "--die", "33.6 36.96", "--pdn", "10 4")
-    assert p.returncode == 0 and "DRC 0, LVS PASS" in text, text
+    assert pc.returncode == 0 and "DRC 0, LVS PASS" in textc, textc
 
 
 @pytest.fixture(scope="session")
 def refdiv(lib):
     """The reference TSPC divide-by-2/3 macro from our cells, signed off and extracted."""
-    p, text, _, net = build_macro(lib, "jb_tspc23_ref", os.path.join(BUILD, "refdiv"))
+    p, text, _, net = lane("refdiv", run_refdiv, lib).result()
     return p, text, net
 
 

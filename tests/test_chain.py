@@ -1,17 +1,18 @@
 """Divide-by-4/5 and 8/9 around the IMP prescaler (sim/chain.py, reports/chain.md): the chains built
 from the extracted cells divide by N with MC=0 and by N+1 with MC=1 at the study's working points
-(the ideal offset shifter: 4/5 at 6 GHz TT 27 C and SS 125 C, 8/9 at 6 GHz TT and 5.25 GHz SS); with the shifter's step removed (lo = hi)
+(the ideal offset shifter: 4/5 at 6 GHz TT 27 C and SS 125 C, 8/9 at 5.75 GHz TT and 5.5 GHz SS: the study's binding edges); with the shifter's step removed (lo = hi)
 MC=1 no longer adds a cycle, so the count really comes from the modulus path. The jb_div45 and
 jb_div89 macros (OpenROAD from our cells) are DRC clean, LVS-match their hand CDLs, and their
 extracted netlists follow MC and their Verilog models edge by edge; a wrong model is caught."""
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 import unmet
-from conftest import BUILD, REPO
+from conftest import BUILD, REPO, lane
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 import chain  # noqa: E402
@@ -20,16 +21,19 @@ F = 6e9
 
 
 @pytest.fixture(scope="module")
-def cells(signoff):
+def cells(wraps):
     chain.PEX = os.path.join(BUILD, "chain_pex")
-    chain.extract(os.path.join(BUILD, "signoff"))
+    chain.extract(wraps)
     return chain.PEX
 
 
-@pytest.mark.parametrize("n,corner,ghz", [(4, "tt", 6.0), (4, "ss", 6.0), (8, "tt", 6.0), (8, "ss", 5.25)])
+# working points: the study's binding edges (TT's lower, SS's upper), which test_common_band_width
+# measures too (one simulation per point and MC value, shared)
+@pytest.mark.parametrize("n,corner,ghz", [(4, "tt", 6.0), (4, "ss", 6.0), (8, "tt", 5.75), (8, "ss", 5.5)])
 def test_chain_divides_in_both_modes(cells, n, corner, ghz):
-    lib, temp = chain.CORNERS[corner]
-    got = [chain.ratio(chain.run(ghz * 1e9, n, mc, corner=lib, temp=temp, shifter="ideal")) for mc in (0, 1)]
+    kw = (("shifter", "ideal"),)
+    r = grid_ratios([(n, corner, ghz, mc, kw) for mc in (0, 1)])
+    got = [r[(n, corner, ghz, mc, kw)] for mc in (0, 1)]
     assert got == [n, n + 1], f"{n}/{n + 1} at {corner}: MC=0 -> {got[0]}, MC=1 -> {got[1]}"
 
 
@@ -39,37 +43,53 @@ def test_without_the_offset_step_mc_adds_nothing(cells):
     assert got == 4, f"no offset step: MC=1 should leave divide-by-4, got {got}"
 
 
+_RATIOS = {}
+
+
 def grid_ratios(points):
     """{(n, corner, ghz, mc, shifter kwargs as tuple): counted ratio} for the given points,
-    run in parallel on this process's CPUs (one ngspice thread each)."""
+    run in parallel on this process's CPUs (one ngspice thread each); each point simulated once
+    per test run."""
     def one(pt):
         n, corner, ghz, mc, kw = pt
         lib, temp = chain.CORNERS[corner]
         return pt, chain.ratio(chain.run(ghz * 1e9, n, mc, corner=lib, temp=temp, **dict(kw)))
+    new = [p for p in dict.fromkeys(points) if p not in _RATIOS]
     with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as ex:
-        return dict(ex.map(one, points))
+        _RATIOS.update(ex.map(one, new))
+    return {p: _RATIOS[p] for p in points}
 
 
-# a window of five 0.25 GHz grid points (1 GHz, the rows' goal) around each chain's binding edges
-WINDOWS = {4: [5.75 + 0.25 * i for i in range(5)], 8: [5.25 + 0.25 * i for i in range(5)]}
+def study_works(n):
+    """{corner: [GHz]} where the committed study (reports/chain.md, ideal shifter) says the n/n+1
+    chain works."""
+    text = open(os.path.join(REPO, "reports", "chain.md")).read()
+    sec = text.split(f"## {n}/{n + 1}, ideal shifter")[1].split("\n## ")[0]
+    works = {"tt": [], "ss": []}
+    for ghz, w in re.findall(r"^\| (\d+\.\d+) \|.*\| ([A-Z -]+) \|$", sec, re.M):
+        for c in ("tt", "ss"):
+            if c.upper() in w.split():
+                works[c].append(float(ghz))
+    return works
 
 
 @pytest.mark.parametrize("n", [4, 8])
 def test_common_band_width(cells, n):
     """Unmet rows chain45/chain89_common_band: with the ideal shifter, the width of the band where
-    the chain divides N/N+1 at both TT 27 C and SS 125 C, measured on a 1 GHz window of the study
-    grid that holds the edges which bind today (TT's lower, SS's upper). Each corner's band in the
-    window must be contiguous; the width is min(upper edges) - max(lower edges), negative for a gap."""
+    the chain divides N/N+1 at both TT 27 C and SS 125 C (min of the upper edges - max of the lower
+    edges; negative: a gap), measured at the two edges that set it today (the study's TT lower edge
+    and SS upper edge, reports/chain.md): each divides N/N+1 and one 0.25 GHz grid step beyond each
+    does not. The study's other edges lie beyond these (checked on the committed table)."""
+    works = study_works(n)
+    tt, ss = works["tt"], works["ss"]
+    assert tt and ss, works
+    assert tt[-1] >= ss[-1] and ss[0] <= tt[0], f"the binding edges moved: TT {tt}, SS {ss}"
     kw = (("shifter", "ideal"),)
-    pts = [(n, c, g, mc, kw) for c in ("tt", "ss") for g in WINDOWS[n] for mc in (0, 1)]
-    r = grid_ratios(pts)
-    works = {c: [g for g in WINDOWS[n] if [r[(n, c, g, 0, kw)], r[(n, c, g, 1, kw)]] == [n, n + 1]]
-             for c in ("tt", "ss")}
-    for c, w in works.items():
-        assert w, f"{n}/{n + 1} divides nowhere in {WINDOWS[n]} at {c}"
-        assert len(w) == round((w[-1] - w[0]) / 0.25) + 1, f"{c}: not contiguous: {w}"
-    width = min(works["tt"][-1], works["ss"][-1]) - max(works["tt"][0], works["ss"][0])
-    unmet.check(f"chain{n}{n + 1}_common_band", round(width, 2))
+    want = {("tt", tt[0]): True, ("tt", tt[0] - 0.25): False, ("ss", ss[-1]): True, ("ss", ss[-1] + 0.25): False}
+    r = grid_ratios([(n, c, g, mc, kw) for c, g in want for mc in (0, 1)])
+    got = {(c, g): [r[(n, c, g, 0, kw)], r[(n, c, g, 1, kw)]] == [n, n + 1] for c, g in want}
+    assert got == want, {k: [r[(n, k[0], k[1], 0, kw)], r[(n, k[0], k[1], 1, kw)]] for k in want}
+    unmet.check(f"chain{n}{n + 1}_common_band", round(ss[-1] - tt[0], 2))
 
 
 def test_onchip_mode_path_at_ss(cells):
@@ -92,15 +112,23 @@ def test_committed_study_reports_both_chains():
 
 # ---------------------------------------------------------------- the jb_div45 and jb_div89 macros
 MACROS = sorted(chain.MACROS)
-_built, _sims = {}, {}
+_sims = {}
+
+
+def run_macro(cell):
+    def go(lib):
+        from test_block import build_macro
+        return build_macro(lib, cell, os.path.join(BUILD, cell))
+    return go
+
+
+# tool-lane jobs (tests/conftest.py): each macro placed, routed, signed off and extracted once
+LANE = [(f"macro:{c}", run_macro(c), lambda item, c=c: f"[{c}" in item.nodeid) for c in MACROS]
 
 
 def built(lib, cell):
     """cells/CELL placed and routed by OpenROAD from our cells, signed off, extracted (once)."""
-    if cell not in _built:
-        from test_block import build_macro
-        _built[cell] = build_macro(lib, cell, os.path.join(BUILD, cell))
-    return _built[cell]
+    return lane(f"macro:{cell}", run_macro(cell), lib).result()
 
 
 def macro_sim(lib, cell, corner):

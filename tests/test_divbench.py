@@ -9,8 +9,8 @@ sys.path.insert(0, os.path.join(REPO, "sim"))
 import divbench  # noqa: E402
 
 
-def test_extracted_mobius_divides_by_two(signoff):
-    gds = os.path.join(BUILD, "signoff", "jb_mobius_div2", "chk_jb_mobius_div2.gds")
+def test_extracted_mobius_divides_by_two(wraps):
+    gds = os.path.join(wraps, "jb_mobius_div2", "chk_jb_mobius_div2.gds")
     net = divbench.extract(gds, "chk_jb_mobius_div2", os.path.join(BUILD, "pex"))
     text = open(net).read()
     assert "sg13_lv_nmos" in text and " VBN " in text, "bodies on VBN in the extraction"

@@ -12,18 +12,26 @@ import re
 
 import pytest
 
-from conftest import BUILD, PY, REPO, SIGNOFF, record_fault, run
+from conftest import BUILD, PY, REPO, SIGNOFF, lane, record_fault, run
 
 FAULTS = os.path.join(REPO, "klayout", "faults.py")
 
 
-@pytest.fixture(scope="session")
-def faults(lib):
+def run_faults(lib):
     out = os.path.join(BUILD, "faults")
     js = os.path.join(out, "faults.json")
     if os.path.exists(js):
         os.remove(js)
-    p = run([PY, FAULTS, "run", lib, out, "--jobs", "3", "--json", js, "--report", os.path.join(out, "faults.md")])
+    return run([PY, FAULTS, "run", lib, out, "--jobs", "1", "--json", js, "--report", os.path.join(out, "faults.md")]), js
+
+
+# a tool-lane job (tests/conftest.py): every damaged copy through the kit's DRC and LVS, one at a time
+LANE = [("faults", run_faults, lambda item: "faults" in item.fixturenames)]
+
+
+@pytest.fixture(scope="session")
+def faults(lib):
+    p, js = lane("faults", run_faults, lib).result()
     assert os.path.exists(js), p.stdout + p.stderr
     data = json.load(open(js))
     print(p.stdout)

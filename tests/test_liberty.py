@@ -2,8 +2,9 @@
 
 1. OpenSTA reads every committed .lib without an error or a warning (and does report the
    errors of a damaged copy, so the check can fail);
-2. a regenerated subset (jb_inv_x1 and jb_dff_neg at TT: the full run takes several minutes,
-   too long for CI on 2 cores) is byte-identical to the committed cell groups and header;
+2. every corner (TT, SS, FF) of every cell, regenerated here from the generated layout, is
+   byte-identical to the committed file; the comparison names what differs, and catches a
+   committed SS file with one value changed and one with a cell missing;
 3. one arc of every cell with arcs, re-simulated here with a plain ngspice transient (a ramp on
    the input, a capacitor on the output, ngspice's own .meas; nothing of charlib's benches or
    measurements), is within 10 % of the committed table interpolated at an off-grid point;
@@ -80,32 +81,78 @@ def test_bias_pg_pins_on_every_row_cell():
                 assert 'related_bias_pin : "VBN VNW";' in body, (cell, pin)
 
 
-# ---------------------------------------------------------------- extraction (shared)
-
-@pytest.fixture(scope="session")
-def char_work(lib):
-    """Every cell wrapped and extracted (charlib's extraction step: the sign-off row, Magic)."""
-    work = os.path.join(BUILD, "char")
-    nets = charlib.prepare(lib, work, [c for c in charlib.ORDER if c != "jb_clkmode"])
-    return work, nets
-
-
 # ---------------------------------------------------------------- 2. regeneration
 
-def test_regenerated_subset_equals_committed(lib, char_work):
-    work, _ = char_work
+@pytest.fixture(scope="session")
+def regenerated(lib):
+    """Every cell and corner characterized again (sim/charlib.py gen: wrap, extract, ngspice),
+    one ngspice per CPU of this run (at most charlib's limit)."""
+    work = os.path.join(BUILD, "char")
     out = os.path.join(work, "regen")
+    jobs = min(charlib.MAX_NGSPICE, len(os.sched_getaffinity(0)))
     p = run([sys.executable, os.path.join(REPO, "sim", "charlib.py"), "gen", lib, work, out,
-             "--corners", "tt", "--cells", ",".join(SUBSET)])
+             "--corners", "tt,ss,ff", "--jobs", str(jobs)])
     assert p.returncode == 0, p.stderr[-3000:]
     assert re.search(r"\[\s*\d+/\s*\d+ ", p.stderr), "progress lines"
-    new = open(os.path.join(out, "jetbias_tt_1p20V_27C.lib")).read()
-    old = open(LIBS["tt"]).read()
-    assert new.split("  cell (")[0] == old.split("  cell (")[0], "library header differs"
-    for cell in SUBSET:
-        a, b = charlib.extract_cell_group(new, cell), charlib.extract_cell_group(old, cell)
-        assert a and b, cell
-        assert a == b, f"{cell}: regenerated cell group differs from lib/ (run make lib-char)"
+    return work, out
+
+
+def differences(old, new):
+    """What differs between a committed Liberty text and a regenerated one: the header, each
+    cell group (changed, missing, extra), the order of the cells, anything else; [] when equal."""
+    if old == new:
+        return []
+    out = []
+    if old.split("  cell (")[0] != new.split("  cell (")[0]:
+        out.append("library header")
+    cells_old = re.findall(r"^  cell \((\w+)\)", old, re.M)
+    cells_new = re.findall(r"^  cell \((\w+)\)", new, re.M)
+    out += [f"{c}: missing from the committed file" for c in cells_new if c not in cells_old]
+    out += [f"{c}: not regenerated" for c in cells_old if c not in cells_new]
+    for c in cells_new:
+        if c in cells_old and charlib.extract_cell_group(old, c) != charlib.extract_cell_group(new, c):
+            out.append(f"{c}: cell group differs")
+    if not out and cells_old != cells_new:
+        out.append("cell order")
+    return out or ["bytes outside the header and the cell groups"]
+
+
+@pytest.fixture(scope="session")
+def char_work(lib, regenerated):
+    """The extracted netlists of every cell: the regeneration's wrappers, their extraction taken
+    from the shared cache (sim/divbench.py extract)."""
+    work, _ = regenerated
+    return work, charlib.prepare(lib, work, [c for c in charlib.ORDER if c != "jb_clkmode"])
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_regenerated_liberty_equals_committed(regenerated, corner):
+    _, out = regenerated
+    new = open(os.path.join(out, os.path.basename(LIBS[corner]))).read()
+    old = open(LIBS[corner]).read()
+    diff = differences(old, new)
+    assert not diff, f"{os.path.basename(LIBS[corner])}: {'; '.join(diff)} (run make lib-char)"
+    assert new.encode() == open(LIBS[corner], "rb").read(), "byte for byte"
+
+
+def test_damaged_committed_ss_is_caught(regenerated):
+    """A committed SS file with one value changed (the last digit of jb_dff_neg's first delay
+    value), and one with jb_tspc_lh's cell group removed: the comparison names the cell."""
+    _, out = regenerated
+    new = open(os.path.join(out, os.path.basename(LIBS["ss"]))).read()
+    old = open(LIBS["ss"]).read()
+    g = charlib.extract_cell_group(old, "jb_dff_neg")
+    m = re.search(r"cell_(rise|fall) \(\w+\) \{.*?values \([\s\\]*\"(\d+\.\d+)", g, re.S)
+    v = m.group(2)
+    bumped = v[:-1] + str((int(v[-1]) + 1) % 10)
+    g2 = g[:m.start(2)] + bumped + g[m.end(2):]
+    one_value = old.replace(g, g2)
+    assert one_value != old and len(one_value) == len(old)
+    assert differences(one_value, new) == ["jb_dff_neg: cell group differs"], differences(one_value, new)
+    no_cell = old.replace(charlib.extract_cell_group(old, "jb_tspc_lh"), "")
+    assert differences(no_cell, new) == ["jb_tspc_lh: missing from the committed file"], differences(no_cell, new)
+    # and the undamaged committed file passes the same comparison
+    assert differences(old, new) == []
 
 
 # ---------------------------------------------------------------- 3./4. independent re-simulation

@@ -52,9 +52,8 @@ def test_cdl_function_at_transistor_level():
     assert {(a, b) for a, b in zip(v["s_a"], v["s_b"])} == {(0, 0), (0, 1), (1, 0), (1, 1)}
 
 
-def wrap_damaged(kind, cell):
+def wrap_damaged(lib, kind, cell):
     out = os.path.join(BUILD, f"damage_{kind}_{cell}")
-    lib = os.path.join(BUILD, "lib")
     p = run([PY, SIGNOFF, "wrap", lib, out, "--cell", cell] + (["--damage", kind] if kind else []))
     assert p.returncode == 0, p.stderr
     d = os.path.join(out, cell)
@@ -65,13 +64,13 @@ def wrap_damaged(kind, cell):
 
 
 def test_primitive_body_contact_removed_fails_lvs(lib):
-    gds, top, cdl, d = wrap_damaged("vbn_via", "jb_dff_neg")
+    gds, top, cdl, d = wrap_damaged(lib, "vbn_via", "jb_dff_neg")
     p = run([PY, SIGNOFF, "lvs", gds, top, cdl, os.path.join(d, "lvs")])
     assert p.returncode != 0 and "FAIL" in p.stdout, p.stdout
 
 
 def test_primitive_ring_gap_caught_by_drc_and_lvs(lib):
-    gds, top, cdl, d = wrap_damaged("ring", "jb_tspc_lh")
+    gds, top, cdl, d = wrap_damaged(lib, "ring", "jb_tspc_lh")
     p = run([PY, SIGNOFF, "drc", gds, top, os.path.join(d, "drc")])
     assert p.returncode != 0 and re.search(r"NW\.b:\d", p.stdout), p.stdout
     p = run([PY, SIGNOFF, "lvs", gds, top, cdl, os.path.join(d, "lvs")])
@@ -79,7 +78,7 @@ def test_primitive_ring_gap_caught_by_drc_and_lvs(lib):
 
 
 def test_lvs_catches_a_wrong_width(lib):
-    gds, top, cdl, d = wrap_damaged(None, "jb_etspc_n")
+    gds, top, cdl, d = wrap_damaged(lib, None, "jb_etspc_n")
     text = open(cdl).read()
     bad = text.replace("w=0.80u", "w=0.70u")
     assert bad != text

@@ -32,13 +32,15 @@ def test_bad_input_is_a_clear_error(tmp_path):
 
 
 def test_ci_subset_holds(pex):
-    """The four TT 150 C divide-by-2 bands (every bias) hold; forward body bias moves the band
-    (VBN +0.3 V against 0 V) by more than one edge step."""
+    """The four TT 150 C divide-by-2 bands (every bias) hold at their edges, one step beyond
+    each edge fails, and two seeded points inside each pass; forward body bias moves the band
+    (VBN +0.3 V against 0 V) by more than one edge step. `make tempmap-check` checks every
+    0.05 GHz point inside."""
     net, sub = pex
     committed = tempmap.read_table(TABLE)
     assert len(committed) >= 64, "the committed map has every corner, temperature, bias and mode"
     keys = [("tt", 150, v, 2) for v in (-0.3, 0.0, 0.15, 0.3)]
-    bad = tempmap.verify(net, sub, {k: committed[k] for k in keys}, pool())
+    bad = tempmap.verify(net, sub, {k: committed[k] for k in keys}, pool(), inside=2)
     assert not bad, bad
     b0, b3 = committed[("tt", 150, 0.0, 2)], committed[("tt", 150, 0.3, 2)]
     assert abs(b3[1] - b0[1]) > ps.FINE or abs(b3[0] - b0[0]) > ps.FINE, (b0, b3)
@@ -52,7 +54,7 @@ def test_a_band_one_step_off_is_caught(pex):
     lo, hi = tempmap.read_table(TABLE)[k]
     for claim in ((lo, hi + ps.FINE), (lo, hi - ps.FINE), (lo - ps.FINE, hi), (lo + ps.FINE, hi)):
         claim = tuple(round(x) for x in claim)
-        bad = tempmap.verify(net, sub, {k: claim}, pool(), inside=False)
+        bad = tempmap.verify(net, sub, {k: claim}, pool())
         assert bad, f"a band claimed as {claim} against the committed {(lo, hi)} was not caught"
 
 
@@ -64,17 +66,30 @@ COMMON = {"tempmap_m40c_unbiased": [(c, -40, 0.0) for c in ("tt", "ss")],
           "tempmap_m40c_biased": [("tt", -40, 0.3), ("ss", -40, 0.0)]}
 
 
+def binding(claims, keys):
+    """The bands that set a common band's edges: (the key with the highest bottom, the key with the
+    lowest top)."""
+    return max(keys, key=lambda k: claims[k][0]), min(keys, key=lambda k: claims[k][1])
+
+
 def test_unmet_prescaler_figures(pex):
-    """Unmet rows tempmap_*: the committed bands behind them hold on the extracted cell (edges pass,
-    one step beyond fails, both loads); from them, the width of the band where both modes divide at
-    TT and at SS (min of the tops - max of the bottoms; negative: a gap). Row prescaler_fmax_tt: the
-    /2 fmax at TT 27 C, VBN 0."""
+    """Unmet rows tempmap_*: the width of the band where both modes divide at TT and at SS (min of
+    the tops - max of the bottoms; negative: a gap), measured at the two edges that set it: the
+    highest bottom and the lowest top of the committed bands pass on the extracted cell with both
+    loads and one step beyond each fails. Row prescaler_fmax_tt: the /2 fmax at TT 27 C, VBN 0
+    (its top edge the same way). The other edges of these bands are the map's (make tempmap-check)."""
     net, sub = pex
     committed = tempmap.read_table(TABLE)
     keys = sorted({k + (r,) for ks in COMMON.values() for k in ks for r in (2, 3)} | {("tt", 27, 0.0, 2)}, key=str)
     claims = {k: committed[k] for k in keys}
     assert all(v[0] for v in claims.values()), claims
-    bad = tempmap.verify(net, sub, claims, pool(), inside=False)
+    edges = {("tt", 27, 0.0, 2): {"hi"}}
+    for ks in COMMON.values():
+        lo_k, hi_k = binding(claims, [k + (r,) for k in ks for r in (2, 3)])
+        edges.setdefault(lo_k, set()).add("lo")
+        edges.setdefault(hi_k, set()).add("hi")
+    which = {k: "both" if len(e) == 2 else next(iter(e)) for k, e in edges.items()}
+    bad = tempmap.verify(net, sub, {k: claims[k] for k in which}, pool(), edges=which)
     assert not bad, bad
     for row, ks in COMMON.items():
         bands = [claims[k + (r,)] for k in ks for r in (2, 3)]

@@ -24,14 +24,24 @@ fn files_in(p: &PathBuf) -> usize {
 
 #[test]
 fn same_inputs_same_gds_bytes() {
-    // CP-SAT: the whole library, twice.
-    let a = tmp("det-a");
+    // CP-SAT: the whole library, twice. The first may be the one `make test` generated for the
+    // whole test run (JETBIAS_SHARED_LIB): the same binary, the same inputs.
+    let a = match std::env::var("JETBIAS_SHARED_LIB") {
+        Ok(p) if PathBuf::from(&p).join("jetbias.lef").exists() => PathBuf::from(p),
+        _ => {
+            let a = tmp("det-a");
+            assert!(jetbias(&["lib", "-o", a.to_str().unwrap()]).status.success());
+            a
+        }
+    };
     let b = tmp("det-b");
-    assert!(jetbias(&["lib", "-o", a.to_str().unwrap()]).status.success());
     assert!(jetbias(&["lib", "-o", b.to_str().unwrap()]).status.success());
     let mut n = 0;
     for e in std::fs::read_dir(&a).unwrap() {
         let e = e.unwrap();
+        if e.path().is_dir() {
+            continue; // the sign-off's parameter variants, made later in a shared folder
+        }
         let x = std::fs::read(e.path()).unwrap();
         let y = std::fs::read(b.join(e.file_name())).unwrap();
         assert_eq!(x, y, "{:?} differs between two runs", e.file_name());

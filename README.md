@@ -182,7 +182,9 @@ make faults     # planted faults on damaged copies; which check catches each -> 
   is against the flat hand CDL `cells/jb_tspc23_ref/jb_tspc23_ref.cdl`. The generator could not place
   30 devices in one row model (the three-track channel), so the reference is a placed-and-routed macro.
 - Liberty: `sim/charlib.py`, our own characterizer (body pins VBN/VNW as `pwell`/`nwell` pg_pins, and
-  dynamic cells whose states need programmed input sequences), at most 3 ngspice at once, about 10 min.
+  dynamic cells whose states need programmed input sequences), at most 3 ngspice at once, about 8 min
+  on 3 cores (22 min of CPU, 453 ngspice runs). CI regenerates all three corners of every cell and
+  compares them with `lib/` byte for byte (`tests/test_liberty.py`).
   5x5 NLDM delay/transition, input capacitance, internal power, leakage per state, setup/hold (one value)
   for latches and the flip-flop. `jb_prescaler23` is CK->Q in its divide-by-2 mode only (MODE is the clock
   level); `jb_etspc_p` does not win its ratio at its default sizes (stated in `reports/liberty.md`).
@@ -205,8 +207,9 @@ seed 1000+i) with the kit's process statistics (`mos_tt_stat`) and device mismat
 VBN -0.3, 0, +0.15 and +0.3 V (every run checked to have drawn the same die), judged by the band method
 with the inverter load, fmax by a walk up from 8 GHz: `reports/mc.md`, `mc.png`, `mc_samples.csv`; one
 ngspice process per CPU at most (`MC_JOBS`, `MC_CPUS`). `make mc-check` regenerates the first 5 dies and
-`tests/test_mc.py` (CI) the first 2 at VBN 0 and +0.3 V; `tests/test_tempmap.py` (CI) re-checks the four TT 150 C
-/2 bands and the bands behind the unmet rows. At VBN 0 the mean /2 fmax is 11.14 GHz (sigma 1.28; 4 % of the
+`tests/test_mc.py` (CI) the first one at VBN 0 and +0.3 V; `tests/test_tempmap.py` (CI) re-checks the four TT 150 C
+/2 bands (each edge passes, one 0.05 GHz step beyond fails, two seeded points inside pass; `make tempmap-check`
+checks every 0.05 GHz point inside) and, for each unmet row, the two edges that set its figure. At VBN 0 the mean /2 fmax is 11.14 GHz (sigma 1.28; 4 % of the
 dies do not divide at 8 GHz), 12.05 GHz at +0.3 V; /3 fails at 8 GHz on 28 % of the dies at VBN 0.
 
 **Dual-modulus chains.** In our prescaler the modulus is the clock's DC offset, so a
@@ -222,7 +225,8 @@ an ideal shifter follows MC (4, 5, 4) and its Verilog model edge by edge at TT 6
 output, MC gated by that output; kit DRC 0, LVS PASS, and extracted it follows MC (8, 9, 8) and its model
 edge by edge at TT 5.5 GHz and SS 4.375 GHz (clean at TT 5.375-5.625 and SS 4.25-4.5 GHz). Unmet
 (`UNMET.md`): a band common to TT and SS (4/5: 6.00 GHz alone; 8/9: none) and an on-chip mode path
-that works at SS.
+that works at SS. CI measures each common band at the two study edges that set it (TT's lower, SS's
+upper: each divides N/N+1, one 0.25 GHz step beyond does not).
 
 **Cells against their models.** `tests/test_models.py` extracts every logic row cell in its sign-off
 row (Magic, coupling C) and drives it in ngspice at TT (1.20 V, 27 C) and SS (1.08 V, 125 C) with

@@ -13,7 +13,7 @@ refuses while it holds a row. The mechanism is `tests/unmet.py`.
 | block_route_d035 | the block of every row cell (flow/block.v): detailed-route violations at placement density 0.35 (clean at 0.30) | = 0 | 1 ± 0 | tests/test_block.py::test_block_routes_at_density[0.35] |
 | block_route_d040 | the same block at placement density 0.40 | = 0 | 1 ± 0 | tests/test_block.py::test_block_routes_at_density[0.40] |
 | block_setup_slack_ss | the same block in OpenSTA (flow/sta.tcl, 2 GHz clock, no wire parasitics): worst setup slack at SS 1.08 V 125 C | >= 0 ns | -0.329 ± 0.005 ns | tests/test_block.py::test_opensta_times_the_block_with_every_liberty |
-| block_hold_slack_ff | the same: worst hold slack at FF 1.32 V -40 C | >= 0 ns | -0.013 ± 0.002 ns | tests/test_block.py::test_opensta_times_the_block_with_every_liberty |
+| block_hold_slack_ff | the same: worst hold slack at FF 1.32 V -40 C | >= 0 ns | -0.008 ± 0.002 ns | tests/test_block.py::test_opensta_times_the_block_with_every_liberty |
 | chain45_common_band | divide-by-4/5 chain of extracted cells, ideal offset shifter (the chain study's older judgment, reports/chain.md): width of the band where it divides 4/5 at both TT 27 C and SS 125 C (0.25 GHz grid; 6.00 GHz alone) | >= 1 GHz | 0 ± 0 GHz | tests/test_chain.py::test_common_band_width[4] |
 | chain89_common_band | the same for divide-by-8/9 (TT 5.75-7.00, SS 5.00-5.50 GHz: a gap, given as a negative width) | >= 1 GHz | -0.25 ± 0 GHz | tests/test_chain.py::test_common_band_width[8] |
 | chain45_onchip_ss | divide-by-4/5 with the on-chip mode path (jb_clkmode + 40 fF step capacitor): of the three frequencies where it works at TT (6.00, 6.25, 6.50 GHz), those where it also divides 4/5 at SS 125 C | = 3 | 0 ± 0 | tests/test_chain.py::test_onchip_mode_path_at_ss |

@@ -6,7 +6,7 @@ its sign-off row; VBN = 0 V, VNW = VDD. Corners: TT 1.20 V 27 C, SS 1.08 V 125 C
 NLDM tables 5 x 5 (input slew 20-80 % x load; index per cell), 50 % delays, input capacitance,
 internal power, state leakage; scalar setup/hold for the latches and the flip-flop.
 
-Run time (`charlib.py gen`, every cell and corner here, at most 3 ngspice at once): 6.1 min wall, 28 min CPU, for 22 cells x tt,ss,ff (453 ngspice runs, 3 at once, 8 cores, a shared machine).
+Run time (`charlib.py gen`, every cell and corner here, at most 3 ngspice at once): 6.0 min wall, 18 min CPU, for 22 cells x tt,ss,ff (453 ngspice runs, 3 at once, 8 cores, a shared machine).
 
 Representative delay: the cell's first arc, mean of rise and fall (or the one it has), interpolated at 50 ps input slew and 5 fF; the kit's (`libs.ref/sg13g2_stdcell/lib`, TT: sg13g2_stdcell_typ_1p20V_25C.lib, SS: sg13g2_stdcell_slow_1p08V_125C.lib, FF: sg13g2_stdcell_fast_1p32V_m40C.lib) interpolated at the same point. Cap: the input pin's capacitance at TT. Leakage: cell_leakage_power (mean over states), nW.
 
@@ -47,7 +47,7 @@ Representative delay: the cell's first arc, mean of rise and fall (or the one it
 | jb_imp_latch | A | setup_rising | 0.160 / 0.070 | 0.240 / 0.105 | 0.120 / 0.050 |
 | jb_imp_latch | B | hold_rising | -0.105 / -0.185 | -0.155 / -0.275 | -0.070 / -0.130 |
 | jb_imp_latch | B | setup_rising | 0.115 / 0.210 | 0.170 / 0.310 | 0.080 / 0.145 |
-| jb_dff_neg | D | hold_falling | -0.055 / 0.065 | -0.075 / 0.100 | -0.040 / 0.050 |
+| jb_dff_neg | D | hold_falling | -0.055 / 0.065 | -0.075 / 0.100 | -0.040 / 0.045 |
 | jb_dff_neg | D | setup_falling | 0.080 / -0.030 | 0.110 / -0.040 | 0.065 / -0.020 |
 
 ## What is reduced, and what the characterization found

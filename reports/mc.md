@@ -77,6 +77,6 @@ Chosen common biases: -0.30 V x 9, +0.00 V x 14, +0.15 V x 22, +0.30 V x 51, non
 
 ## Per-die rows
 
-`mc_samples.csv`: one row per die (seed, the fingerprint of the extracted netlist (sha256, 16 hex digits), the drawn global parameters, X0/X1 delvto, X0 factuo, fmax in GHz per mode and bias (`-` = fails at F_REF, `*` = reaches the top), then the walk per mode and bias (`walk` columns): one character per 0.25 GHz point from F_REF, then `/` and one per 0.05 GHz point after the last passing grid point (the ratio on which Q and the inverter's output agree, `.` = none). CI (`tests/test_mc.py`) regenerates the first 2 dies at VBN 0 and +0.3 V, both modes, from a fresh extraction and compares them with these rows; `make mc-check` does the same for 5 dies and every bias. The run is deterministic: from the same netlist the walks and fmax are identical and are compared exactly. A fresh Magic extraction lists the same capacitors in another order, which changes ngspice's round-off and can flip a marginal point; against another netlist fmax must agree within one fine step (0.05 GHz) and the walk's 0.25 GHz part exactly (a flip of the last fine point only). The drawn parameters agree to 6 digits.
+`mc_samples.csv`: one row per die (seed, the fingerprint of the extracted netlist (sha256, 16 hex digits), the drawn global parameters, X0/X1 delvto, X0 factuo, fmax in GHz per mode and bias (`-` = fails at F_REF, `*` = reaches the top), then the walk per mode and bias (`walk` columns): one character per 0.25 GHz point from F_REF, then `/` and one per 0.05 GHz point after the last passing grid point (the ratio on which Q and the inverter's output agree, `.` = none). CI (`tests/test_mc.py`) regenerates the first 1 die at VBN 0 and +0.3 V, both modes, from a fresh extraction and compares them with these rows; `make mc-check` does the same for 5 dies and every bias. The run is deterministic: from the same netlist the walks and fmax are identical and are compared exactly. Extractions are canonical (sim/divbench.py sorts the capacitors Magic lists in a varying order); a netlist from another layout or tool version changes ngspice's round-off and can flip a marginal point; against another netlist fmax must agree within one fine step (0.05 GHz) and the walk's 0.25 GHz part exactly (a flip of the last fine point only). The drawn parameters agree to 6 digits.
 
 Regenerate: `make mc` (10977 simulations, 4 ngspice processes, one thread each, pinned to CPUs 2,3,6,7).

@@ -53,12 +53,13 @@ def damaged_lef(lib):
 
 
 def run_lef_pin(lib):
-    """The small block with the damaged LEF, and the same block with the true LEF (the control)."""
+    """The small block with the damaged LEF, and the same block with the true LEF (the control,
+    routed only)."""
     v = os.path.join(REPO, "tests", "cases", "block_inv.v")
     damaged = build_block(lib, v, "jb_block_inv", os.path.join(BUILD, "block_lef_damaged"), "--die", "33.6 36.96",
                           "--pdn", "10 4", lef=damaged_lef(lib))
     control = build_block(lib, v, "jb_block_inv", os.path.join(BUILD, "block_lef_control"), "--die", "33.6 36.96",
-                          "--pdn", "10 4")
+                          "--pdn", "10 4", "--no-checks")
     return damaged, control
 
 
@@ -137,8 +138,9 @@ def test_lef_pin_moved_off_its_shape_is_caught(lib):
     assert "detailed routing left" in text, text
     rpt = open(os.path.join(BUILD, "block_lef_damaged", "drc.rpt")).read()
     assert re.search(r"violation type: Short\s+srcs: net:a net:n1", rpt), rpt
-    # control: the same small block with the true LEF passes
-    assert pc.returncode == 0 and "DRC 0, LVS PASS" in textc, textc
+    # control: the same small block with the true LEF routes without a violation (the router's
+    # verdict is the check in question; the block of every cell is signed off in full above)
+    assert pc.returncode == 0 and "OpenROAD: routed, 0 violations" in textc, textc
 
 
 @pytest.fixture(scope="session")

@@ -337,7 +337,7 @@ def attribute(items, regions):
     return counts
 
 
-def table(counts, ly=None):
+def table(counts):
     lines = ["| cell | DRC errors beside the worst-case neighbours, itself and its mirror | rules |",
              "|---|---|---|"]
     for c, rr in counts.items():

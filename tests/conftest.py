@@ -119,6 +119,8 @@ def tool_lane(request):
         for name, fn in jobs:
             lane(name, fn, path)
     yield
+    # a run stopped early (-x, ^C) does not start the jobs nobody waited for
+    LANE.shutdown(wait=False, cancel_futures=True)
 
 
 def run_signoff(path):

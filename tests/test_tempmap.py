@@ -5,7 +5,7 @@ unmet rows behind the map (125 C without bias, the /2 fmax at TT 27 C) measured.
 import os
 import sys
 
-from conftest import REPO, run
+from conftest import BUILD, REPO, run
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 import tempmap  # noqa: E402
@@ -17,7 +17,9 @@ SCRIPT = os.path.join(REPO, "sim", "tempmap.py")
 
 
 def pool():
-    return tempmap.Pool(min(4, len(os.sched_getaffinity(0))))
+    """One ngspice per CPU (at most 4); a point simulated once per test run (the tests share the
+    run's point cache: the same netlist, key and frequency give the same answer)."""
+    return tempmap.Pool(min(4, len(os.sched_getaffinity(0))), cache=os.path.join(BUILD, "tempmap_points"))
 
 
 def test_bad_input_is_a_clear_error(tmp_path):

@@ -41,6 +41,45 @@ limits are counts, never seconds (CP-SAT deterministic work, the router's iterat
 `tests/cases/` holds the inputs we write; no test uses a file taken from elsewhere
 (`tests/fixtures/` is where one would go).
 
+## CI: what it runs and what it costs
+
+`.ci/run` (= `make test`) on a fresh clone with an empty HOME, limited to 2 cores (`taskset -c 0,1`):
+@CI_TIME@. The run prints, after pytest's slowest tests, the cells x checks table, the planted faults
+with the check that caught each, the **time per test family** (wall and CPU, this run only: times are
+never committed) and the unmet list.
+
+How it fits in 2 cores:
+- **One of each.** The library is generated once (`build/test-lib`) for the cargo tests and pytest; a
+  cell's layout is extracted once per run and layout (`sim/divbench.py extract`: Magic's netlist made
+  canonical, kept in `build/extract-cache` under a key of the GDS content and the extraction deck).
+- **A tool lane.** The simulation tests keep both CPUs busy with their ngspice pools (one thread each);
+  the long single-process tool runs (the sign-off's kit DRC and LVS, the OpenROAD blocks and macros, the
+  planted faults, the planted abutment run) run one at a time in a background lane started with the
+  session; their tests run last and wait for their job (`tests/conftest.py`, `LANE` in a test module).
+- **Sampled sweeps.** CI checks a band at its edges (the edge passes, one step beyond fails) and at
+  seeded points inside; an unmet row's figure at the edges that set it; Monte Carlo by one die. The full
+  sweeps are make targets that regenerate the committed reports:
+
+| what | CI | in full |
+|---|---|---|
+| Liberty, TT/SS/FF, every cell | regenerated and compared byte for byte | `make lib-char` |
+| abutment | each cell beside worst-case neighbours, itself and its mirror (linear) | `make abut-array` (every pair) |
+| temperature map | four TT 150 C bands: edges, one step beyond, two seeded points inside; each unmet figure at its two setting edges | `make tempmap`, `make tempmap-check` |
+| Monte Carlo | die 0 at VBN 0 and +0.3 V, both modes | `make mc`, `make mc-check` (5 dies) |
+| chain common bands | the two edges that set each (one 0.25 GHz step beyond fails) | `make chain` |
+| prescaler report | both modes' bands at TT and SS under both loads, the 8 GHz power, damaged copies | `make verify` |
+
+**Cost model** (2-core CI, measured; CPU seconds are of one core):
+
+| one more | adds to CI |
+|---|---|
+| combinational row cell | sign-off: its wrapper's LVS (about 10 s in the lane) and its wrapper and abutment structure in the one DRC run (a few s); Liberty for 3 corners (10-60 CPU-s: inverter 10, AOI21 61); model comparison at TT and SS (1-2 s) |
+| latch or flip-flop row cell | the same, with Liberty at 100-290 CPU-s (the setup/hold sweeps: jb_tspc_lh 95, jb_dff_neg 151, jb_imp_latch 288) |
+| parameter set of a primitive | its LVS and DRC share, its abutment structure: about 12 s in the lane |
+| hard macro | OpenROAD, kit DRC and LVS, extraction: 80-160 s in the lane; its model comparison, 10-25 s per corner |
+| band figure of the prescaler | 4 simulations under both loads (an edge and one step beyond at each end): about 10-15 CPU-s; of a chain, 4-8 times that |
+| block density figure | one OpenROAD run in the lane: 200-370 s (its stubborn-tile iterations on the last violation) |
+
 ## Generator
 
 ```

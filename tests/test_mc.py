@@ -4,7 +4,7 @@ error; the walk visits what it says (a band with a gap above it ends at the gap,
 not divide at F_REF fails, the top is marked) and its pattern gives back fmax; the draw varies
 the devices (a "Monte Carlo" of identical dies is caught); every run of one seed draws the same
 die (a different draw is caught); the nominal die (the kit's plain TT, no seed) has the fmax of
-the committed temperature map's TT 27 C inverter-load band; the CI subset (the first mc.CI_DIES
+the committed temperature map's TT 27 C inverter-load band (sampled at F_REF and its top edge); the CI subset (the first mc.CI_DIES
 dies of reports/mc_samples.csv, VBN 0 and +0.3 V, both modes) regenerated from the extracted cell
 agrees with the committed rows (exactly from the same netlist, else within mc.TOLERANCE, one
 fine step: see mc.py); a damaged table fails that check; the committed PNG is a real picture of
@@ -152,19 +152,26 @@ def test_another_draw_for_the_same_seed_is_caught(pex):
 
 
 def test_nominal_die_matches_the_temperature_map(pex):
-    """With the kit's plain TT (no seed) the walk's fmax at VBN 0 is the top of the committed
+    """With the kit's plain TT (no seed) the runner's fmax at VBN 0 is the top of the committed
     TT 27 C inverter-load band of reports/tempmap.md (band method, longest run), within one fine
-    step: that table comes from another extraction and another deck (the chain load's cells on
-    the same clock), which may flip a marginal edge point. F_REF lies inside that band."""
+    step: that table comes from another deck (the chain load's cells on the same clock), which may
+    flip a marginal edge point. Sampled at the edges: the nominal die divides at F_REF (inside that
+    band) and one fine step below the top, and fails two fine steps above it. (The walk itself is
+    checked by test_the_walk_visits_what_it_says and, on a real die, by the CI subset below.)"""
     net, sub = pex
     runner = mc.Runner(net, sub, "nominal", quiet=True)
-    res, pats = mc.fmax_all(runner, [(None, 2, 0.0), (None, 3, 0.0)])
     committed = mc.read_inv_bands(TEMPMAP)
+    want = {}
     for r in (2, 3):
         band = committed[("tt", 27, 0.0, r)]
         assert band and band[0] <= mc.F_REF[r] <= band[1], (r, band)
-        got = res[(None, r, 0.0)]
-        assert got and not got[1] and abs(got[0] - band[1]) <= mc.TOLERANCE + 1e3, (r, got, band, pats)
+        top = band[1]
+        want.update({(None, r, 0.0, round(mc.F_REF[r])): True,
+                     (None, r, 0.0, round(top - mc.TOLERANCE)): True,
+                     (None, r, 0.0, round(top + mc.TOLERANCE + mc.FINE)): False})
+    got = runner.run(list(want), "nominal")
+    bad = {j: got[j] for j in want if got[j][0] != want[j]}
+    assert not bad, (bad, committed[("tt", 27, 0.0, 2)], committed[("tt", 27, 0.0, 3)])
 
 
 def test_inverter_band_reader(tmp_path):

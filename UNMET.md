@@ -4,7 +4,9 @@ Every figure jetbias does not meet yet, one row each; nothing else in the tests 
 expected to fail. The test named in a row measures the figure in every CI run and fails if the
 goal is met (remove the row) or if the value leaves the listed band (a regression, or an
 improvement to write here). CI prints this list before pytest's closing line; `make release`
-refuses while it holds a row. The mechanism is `tests/unmet.py`.
+refuses while it holds a row. The mechanism is `tests/unmet.py`. The rows `spec_*` are the
+specification's cells, views, blocks and checks that open issues name and that are not built yet,
+counted on the repository as it stands (`tests/test_spec.py`).
 
 | id | what | goal | measured now | test |
 |---|---|---|---|---|
@@ -23,3 +25,17 @@ refuses while it holds a row. The mechanism is `tests/unmet.py`.
 | tempmap_m40c_biased | the same at -40 C with each corner's best bias (TT +0.30 V: 6.30-11.55, SS 0 V: 3.70-4.60 GHz) | >= 1 GHz | -1.7 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
 | prescaler_div3_midrail | jb_prescaler23 extracted, /3 at TT 27 C, 8 GHz, offset 0.40 V: the longest time Q stays between 0.3 and 0.7 VDD, in input periods (it rests near mid-rail for about one in three; a /2 transition there takes 0.5) | <= 0.5 | 1.00 ± 0.05 | tests/test_prescaler.py::test_unmet_divide_by_3_rests_at_mid_rail |
 | prescaler_fmax_tt | jb_prescaler23 extracted, divide-by-2 fmax at TT 27 C, VBN 0 V, with both loads (the inverter alone: 11.30 GHz; the aim is 14 GHz, the paper measured 17.1 GHz) | >= 14 GHz | 10.55 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
+| spec_static_gates | (issue 21) static gates a synthesized block needs, generated: jb_nand2_x1/x2, jb_nand3_x1, jb_nor2_x1/x2, jb_nor3_x1, jb_oai21_x1, jb_aoi22_x1, jb_xor2_x1, jb_xnor2_x1, jb_mux2_x1, jb_inv_x8, jb_buf_x1, jb_buf_x4, jb_clkbuf_x4 (cells in `jetbias list`) | >= 15 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_static_gates] |
+| spec_static_storage | (issue 22) static flip-flops and latch as single generated cells: jb_dff_x1, jb_dffr_x1, jb_dlh_x1 | >= 3 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_static_storage] |
+| spec_orfs_platform | (issue 23) an OpenROAD-flow-scripts platform folder for jetbias (flow/platform/*/config.mk) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_orfs_platform] |
+| spec_plldiv_block | (issue 25) the programmable PLL feedback divider block from RTL | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_plldiv_block] |
+| spec_prescaler_buffered | (issue 33) a prescaler whose output isolates its loop (jb_prescaler23_buf) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_prescaler_buffered] |
+| spec_onchip_mode_path | (issue 24) chain macros (jb_div45, jb_div89) that instance an on-chip clock-offset cell instead of the ideal source | >= 2 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_onchip_mode_path] |
+| spec_stress_block | (issue 20) a stress block of hundreds of cells at normal density (its netlist writer or netlist in the project) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_stress_block] |
+| spec_abc_reads_liberty | (issue 17) yosys-abc's read_lib reads the TT Liberty (it crashes today) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_abc_reads_liberty] |
+| spec_dynamic_clock_limits | (issue 17) dynamic cells (ETSPC, TSPC, jb_dff_neg, dividers: 7) whose Liberty states a clock limit (min_period or min_pulse_width) | >= 7 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_dynamic_clock_limits] |
+| spec_signoff_spec_sdc | (issue 18) a sign-off spec and SDC files in flow/ | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_signoff_spec_sdc] |
+| spec_python_sys_path | (issue 19) Python files of the project that edit sys.path (one package instead) | <= 0 | 30 ± 0 | tests/test_spec.py::test_spec_row[spec_python_sys_path] |
+| spec_klayout_package | (issue 27) a KLayout package (grain.xml) that registers the PCell library | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_klayout_package] |
+| spec_cli_help | (issue 27) `jetbias --help` answers (an error today) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_cli_help] |
+| spec_reports_slow_corner | (issue 31) figure reports (prescaler23, tempmap, mc, chain, refdiv, div2) whose SS figures are at the kit's slow corner, 1.08 V | >= 6 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_reports_slow_corner] |

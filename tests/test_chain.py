@@ -89,6 +89,11 @@ def test_common_band_width(cells, n):
     r = grid_ratios([(n, c, g, mc, kw) for c, g in want for mc in (0, 1)])
     got = {(c, g): [r[(n, c, g, 0, kw)], r[(n, c, g, 1, kw)]] == [n, n + 1] for c, g in want}
     assert got == want, {k: [r[(n, k[0], k[1], 0, kw)], r[(n, k[0], k[1], 1, kw)]] for k in want}
+    # an edge claimed one grid step off, either way, is contradicted by a point measured above
+    for c, edge, out in (("tt", tt[0], -0.25), ("ss", ss[-1], +0.25)):
+        for shift in (-0.25, +0.25):
+            claim = {(c, edge + shift): True, (c, edge + shift + out): False}
+            assert any(got.get(k) is not None and got[k] != v for k, v in claim.items()), (c, edge, shift)
     unmet.check(f"chain{n}{n + 1}_common_band", round(ss[-1] - tt[0], 2))
 
 

@@ -82,9 +82,14 @@ $(VENV)/.installed: requirements.txt
 
 # One library generation for the whole test run (build/test-lib, never copied into lib/: the
 # committed LEF is compared with it), shared by the cargo tests and pytest.
+# The library generation (one solver thread) runs while cargo compiles the tests.
 test: check-tools $(JETBIAS) venv
 	@mkdir -p build
-	rm -rf build/test-lib && $(JETBIAS) lib -o build/test-lib
+	rm -rf build/test-lib
+	@( $(JETBIAS) lib -o build/test-lib > build/test-lib.log 2>&1; echo $$? > build/test-lib.rc ) & \
+	  $(CARGO) test --release --locked --no-run > build/cargo-test.log 2>&1; rc=$$?; wait; \
+	  cat build/test-lib.log; test "$$(cat build/test-lib.rc)" = 0 || { echo "test: library generation failed"; exit 1; }; \
+	  test $$rc = 0 || { cat build/cargo-test.log; exit 1; }
 	JETBIAS_SHARED_LIB=$(CURDIR)/build/test-lib $(CARGO) test --release --locked > build/cargo-test.log 2>&1 \
 	  || { cat build/cargo-test.log; exit 1; }
 	@grep -E "^test result" build/cargo-test.log

@@ -611,19 +611,29 @@ def band_damages(b):
 
 
 def damage_specs(b):
-    return [s for e, sh, _ in band_damages(b) for s in band_specs(damaged_band(b, e, sh))]
+    """The points that judge each damaged copy of b: the one point that must reject it."""
+    out = []
+    for e, sh, expect in band_damages(b):
+        d = damaged_band(b, e, sh)
+        out += [spec_at(d, f, load) for role, f, _ in band_points(d) if role == expect for load in d.loads]
+    return out
 
 
 def check_damaged_band(b, edge, shift, expect, res):
     """The band b with one edge moved must be rejected, by the point `expect` (the one that sees
-    the damage when b itself holds)."""
-    v = check_band(damaged_band(b, edge, shift), res)
-    caught = expect in v.failed
+    the damage when b itself holds): inside points must divide under every load, outside points
+    fail under at least one; the damaged claim is rejected when that point breaks its rule."""
+    d = damaged_band(b, edge, shift)
+    role, f, inside = next(x for x in band_points(d) if x[0] == expect)
+    pts = [res[spec_at(d, f, load)] for load in d.loads]
+    oks = [p.divides(d.n) for p in pts]
+    caught = not (all(oks) if inside else not all(oks))
+    claimed = f"{d.fmin:.2f}{'*' if d.bottom else ''}-{d.fmax:.2f}{'*' if d.top else ''} GHz"
     what = f"{b.name()} {edge} {shift:+.2f} GHz (damaged)"
-    seen = "rejected at " + ", ".join(v.failed) if v.failed else "accepted"
+    seen = (f"rejected at {expect}" if caught else "accepted") + f" ({f:.2f} {'/'.join('ok' if o else 'no' for o in oks)})"
     undamaged = "holds" if check_band(b, res).ok else "does not hold"
-    return Verdict(what, v.claimed, seen, caught, "rejected as it must" if caught else f"NOT REJECTED at {expect}",
-                   f"{what} {v.claimed}: {seen}; limit: rejected at {expect} (the undamaged claim {undamaged})")
+    return Verdict(what, claimed, seen, caught, "rejected as it must" if caught else f"NOT REJECTED at {expect}",
+                   f"{what} {claimed}: {seen}; limit: rejected at {expect} (the undamaged claim {undamaged})")
 
 
 def check_damaged_power(c, factor, must_hold, res):

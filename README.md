@@ -221,9 +221,10 @@ make faults     # planted faults on damaged copies; which check catches each -> 
   is against the flat hand CDL `cells/jb_tspc23_ref/jb_tspc23_ref.cdl`. The generator could not place
   30 devices in one row model (the three-track channel), so the reference is a placed-and-routed macro.
 - Liberty: `sim/charlib.py`, our own characterizer (body pins VBN/VNW as `pwell`/`nwell` pg_pins, and
-  dynamic cells whose states need programmed input sequences), at most 3 ngspice at once, about 8 min
-  on 3 cores (22 min of CPU, 453 ngspice runs). CI regenerates all three corners of every cell and
-  compares them with `lib/` byte for byte (`tests/test_liberty.py`).
+  dynamic cells whose states need programmed input sequences), at most 3 ngspice at once: 9.0 min on
+  2 cores (17.6 min of CPU, 453 ngspice runs; 12.9 min before the setup/hold sweeps searched in two
+  passes). CI regenerates all three corners of every cell and compares them with `lib/` byte for byte
+  (`tests/test_liberty.py`).
   5x5 NLDM delay/transition, input capacitance, internal power, leakage per state, setup/hold (one value)
   for latches and the flip-flop. `jb_prescaler23` is CK->Q in its divide-by-2 mode only (MODE is the clock
   level); `jb_etspc_p` does not win its ratio at its default sizes (stated in `reports/liberty.md`).

@@ -7,14 +7,12 @@ than the template allows is caught in the one cell that has it, on each side and
 that can be planted, while a shape exactly at the limit passes; the cost is linear in the cells."""
 import os
 import re
-import sys
 
 import pytest
 
 from conftest import BUILD, PY, REPO, lane, run
 
 ABUT = os.path.join(REPO, "klayout", "abutment.py")
-sys.path.insert(0, os.path.join(REPO, "klayout"))
 
 # (cell, side, layer, grid steps past the limit): 1 must fail, 0 (exactly at it) must pass
 PLANTS = [("jb_inv_x2", "left", "Metal1", 1), ("jb_buf_x2", "left", "Metal1", 0),

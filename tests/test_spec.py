@@ -50,19 +50,17 @@ DYNAMIC = ["jb_etspc_n", "jb_etspc_p", "jb_tspc_lh", "jb_tspc_ll", "jb_dff_neg",
 
 def dynamic_limits():
     """Dynamic cells whose TT Liberty group states a clock limit (min_period or min_pulse_width)."""
-    import sys
-    sys.path.insert(0, os.path.join(REPO, "sim"))
-    import charlib
     text = open(os.path.join(REPO, "lib", "jetbias_tt_1p20V_27C.lib")).read()
-    return sum(bool(re.search(r"\bmin_(period|pulse_width)\b", charlib.extract_cell_group(text, c) or ""))
-               for c in DYNAMIC)
+    groups = dict(re.findall(r"^  cell \((\w+)\) \{\n(.*?)^  \}\n", text, re.M | re.S))
+    return sum(bool(re.search(r"\bmin_(period|pulse_width)\b", groups.get(c, ""))) for c in DYNAMIC)
 
 
 def sys_path_files():
-    """Python files of the project that edit sys.path."""
+    """Python files of the project that edit the module search path (sys.path.insert / append)."""
     files = [f for pat in ("sim/*.py", "klayout/*.py", "tests/*.py", "tests/verify/*.py", "flow/*.py")
              for f in glob.glob(os.path.join(REPO, pat))]
-    return sum("sys.path" in open(f).read() for f in files)
+    edit = re.compile(r"\bsys\.path\.(insert|append)\(")
+    return sum(bool(edit.search(open(f).read())) for f in files)
 
 
 def help_works():

@@ -73,8 +73,8 @@ How it fits in 2 cores:
 
 | one more | adds to CI |
 |---|---|
-| combinational row cell | sign-off: its wrapper's LVS (about 10 s in the lane) and its wrapper and abutment structure in the one DRC run (a few s); Liberty for 3 corners (10-60 CPU-s: inverter 10, AOI21 61); model comparison at TT and SS (1-2 s) |
-| latch or flip-flop row cell | the same, with Liberty at 100-290 CPU-s (the setup/hold sweeps: jb_tspc_lh 95, jb_dff_neg 151, jb_imp_latch 288) |
+| combinational row cell | sign-off: its wrapper's LVS (about 10 s in the lane) and its wrapper and abutment structure in the one DRC run (a few s); Liberty for 3 corners (10-60 CPU-s: inverter 11, AOI21 60); model comparison at TT and SS (1-2 s) |
+| latch or flip-flop row cell | the same, with Liberty at 100-300 CPU-s (the setup/hold sweeps: jb_tspc_lh 97, jb_dff_neg 142, jb_imp_latch 298) |
 | parameter set of a primitive | its LVS and DRC share, its abutment structure: about 12 s in the lane |
 | hard macro | OpenROAD, kit DRC and LVS, extraction: 80-160 s in the lane; its model comparison, 10-25 s per corner |
 | band figure of the prescaler | 4 simulations under both loads (an edge and one step beyond at each end): about 10-15 CPU-s; of a chain, 4-8 times that |

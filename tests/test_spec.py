@@ -92,6 +92,9 @@ SPEC = {
     "spec_klayout_package": (27, lambda: exists("klayout/**/grain.xml", "klayout/grain.xml")),
     "spec_cli_help": (27, help_works),
     "spec_reports_slow_corner": (31, reports_on_the_slow_corner),
+    "spec_kit_likeness_check": (32, lambda: exists("klayout/kit_likeness.py")),
+    "spec_lone_contact_fault": (32, lambda: int(bool(re.search(r"\blone_contact\b",
+                                                               open(os.path.join(REPO, "klayout", "faults.py")).read())))),
 }
 
 

@@ -39,3 +39,5 @@ counted on the repository as it stands (`tests/test_spec.py`).
 | spec_klayout_package | (issue 27) a KLayout package (grain.xml) that registers the PCell library | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_klayout_package] |
 | spec_cli_help | (issue 27) `jetbias --help` answers (an error today) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_cli_help] |
 | spec_reports_slow_corner | (issue 31) figure reports (prescaler23, tempmap, mc, chain, refdiv, div2) whose SS figures are at the kit's slow corner, 1.08 V | >= 6 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_reports_slow_corner] |
+| spec_kit_likeness_check | (issue 32) a kit-likeness check that can fail: each cell against every kit cell after alignment, XOR/union per layer against a stated threshold (klayout/kit_likeness.py) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_kit_likeness_check] |
+| spec_lone_contact_fault | (issue 32) the planted fault as named: a VBN net with exactly one contact, that contact removed (a `lone_contact` damage kind in klayout/faults.py) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_lone_contact_fault] |

@@ -44,8 +44,8 @@ limits are counts, never seconds (CP-SAT deterministic work, the router's iterat
 ## CI: what it runs and what it costs
 
 `.ci/run` (= `make test`) on a fresh clone with an empty HOME, limited to 2 cores (`taskset -c 0,1`):
-38 min 49 s (the Rust build, the library and the cargo tests 3 min 51 s; pytest 34 min 57 s, 321 tests;
-192 % of the two cores), down from 49 min 7 s before the changes below. That is inside the 45-minute
+34 min 51 s to 38 min 49 s over two runs (the Rust build, the library and the cargo tests 3.3-3.9 min;
+pytest 31.6-35.0 min, 323 tests; 192 % of the two cores), down from 49 min 7 s before the changes below. That is inside the 45-minute
 budget; the aim of 30 minutes is not met yet: the run needs about 4,500 CPU-seconds (the full Liberty
 regeneration about 1,050, the tool lane about 2,000 of which the two unmet block-density routes take
 550). The run prints, after pytest's slowest tests, the cells x checks table, the planted faults

@@ -64,10 +64,15 @@ MACRO jb_inv_x1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.930 0.865 1.090 2.735 ; 
-                RECT 0.930 2.575 1.090 4.085 ; 
+                RECT 0.930 1.360 1.090 2.735 ; 
+                RECT 0.930 2.575 1.090 3.260 ; 
         END 
     END Y 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.930 0.865 1.090 1.360 ; 
+            RECT 0.930 3.260 1.090 4.085 ; 
+    END 
 END jb_inv_x1 
 MACRO jb_inv_x2
     CLASS CORE  ;
@@ -129,10 +134,15 @@ MACRO jb_inv_x2
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.930 0.865 1.090 2.735 ; 
-                RECT 0.930 2.575 1.090 4.085 ; 
+                RECT 0.930 1.360 1.090 2.735 ; 
+                RECT 0.930 2.575 1.090 3.260 ; 
         END 
     END Y 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.930 0.865 1.090 1.360 ; 
+            RECT 0.930 3.260 1.090 4.085 ; 
+    END 
 END jb_inv_x2 
 MACRO jb_inv_x4
     CLASS CORE  ;
@@ -194,15 +204,24 @@ MACRO jb_inv_x4
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.250 0.865 0.410 2.735 ; 
-                RECT 0.250 2.575 0.410 4.085 ; 
+                RECT 0.250 1.360 0.410 2.735 ; 
+                RECT 0.250 2.575 0.410 3.260 ; 
                 RECT 0.250 2.575 3.130 2.735 ; 
-                RECT 1.610 0.865 1.770 2.735 ; 
-                RECT 1.610 2.575 1.770 4.085 ; 
-                RECT 2.970 0.865 3.130 2.735 ; 
-                RECT 2.970 2.575 3.130 4.085 ; 
+                RECT 1.610 1.360 1.770 2.735 ; 
+                RECT 1.610 2.575 1.770 3.260 ; 
+                RECT 2.970 1.360 3.130 2.735 ; 
+                RECT 2.970 2.575 3.130 3.260 ; 
         END 
     END Y 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.250 0.865 0.410 1.360 ; 
+            RECT 0.250 3.260 0.410 4.085 ; 
+            RECT 1.610 0.865 1.770 1.360 ; 
+            RECT 1.610 3.260 1.770 4.085 ; 
+            RECT 2.970 0.865 3.130 1.360 ; 
+            RECT 2.970 3.260 3.130 4.085 ; 
+    END 
 END jb_inv_x4 
 MACRO jb_buf_x2
     CLASS CORE  ;
@@ -264,12 +283,14 @@ MACRO jb_buf_x2
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.930 0.865 1.090 2.735 ; 
-                RECT 0.930 2.575 1.090 4.085 ; 
+                RECT 0.930 1.360 1.090 2.735 ; 
+                RECT 0.930 2.575 1.090 3.260 ; 
         END 
     END X 
     OBS 
         LAYER Metal1 ;
+            RECT 0.930 0.865 1.090 1.360 ; 
+            RECT 0.930 3.260 1.090 4.085 ; 
             RECT 1.270 2.525 1.430 2.785 ; 
             RECT 1.270 2.575 2.450 2.735 ; 
             RECT 2.290 0.865 2.450 2.735 ; 
@@ -344,15 +365,15 @@ MACRO jb_buf_x8
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 2.290 0.865 2.450 2.735 ; 
-                RECT 2.290 2.575 2.450 4.085 ; 
+                RECT 2.290 1.360 2.450 2.735 ; 
+                RECT 2.290 2.575 2.450 3.260 ; 
                 RECT 2.290 2.575 6.530 2.735 ; 
-                RECT 3.650 0.865 3.810 2.735 ; 
-                RECT 3.650 2.575 3.810 4.085 ; 
-                RECT 5.010 0.865 5.170 2.735 ; 
-                RECT 5.010 2.575 5.170 4.085 ; 
-                RECT 6.370 0.865 6.530 2.735 ; 
-                RECT 6.370 2.575 6.530 4.085 ; 
+                RECT 3.650 1.360 3.810 2.735 ; 
+                RECT 3.650 2.575 3.810 3.260 ; 
+                RECT 5.010 1.360 5.170 2.735 ; 
+                RECT 5.010 2.575 5.170 3.260 ; 
+                RECT 6.370 1.360 6.530 2.735 ; 
+                RECT 6.370 2.575 6.530 3.260 ; 
         END 
     END X 
     OBS 
@@ -361,6 +382,14 @@ MACRO jb_buf_x8
             RECT 0.930 2.575 1.090 4.085 ; 
             RECT 0.930 2.575 2.110 2.735 ; 
             RECT 1.950 2.525 2.110 2.785 ; 
+            RECT 2.290 0.865 2.450 1.360 ; 
+            RECT 2.290 3.260 2.450 4.085 ; 
+            RECT 3.650 0.865 3.810 1.360 ; 
+            RECT 3.650 3.260 3.810 4.085 ; 
+            RECT 5.010 0.865 5.170 1.360 ; 
+            RECT 5.010 3.260 5.170 4.085 ; 
+            RECT 6.370 0.865 6.530 1.360 ; 
+            RECT 6.370 3.260 6.530 4.085 ; 
     END 
 END jb_buf_x8 
 MACRO jb_tiehi
@@ -375,7 +404,7 @@ MACRO jb_tiehi
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.930 2.575 1.090 4.045 ; 
+                RECT 0.930 2.575 1.090 3.260 ; 
         END 
     END HI 
     PIN VBN 
@@ -421,6 +450,7 @@ MACRO jb_tiehi
             RECT 0.590 1.705 0.750 1.965 ; 
             RECT 0.590 1.755 1.090 1.915 ; 
             RECT 0.930 0.935 1.090 1.915 ; 
+            RECT 0.930 3.260 1.090 4.045 ; 
     END 
 END jb_tiehi 
 MACRO jb_tielo
@@ -435,7 +465,7 @@ MACRO jb_tielo
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.930 0.935 1.090 1.915 ; 
+                RECT 0.930 1.360 1.090 1.915 ; 
         END 
     END LO 
     PIN VBN 
@@ -480,6 +510,7 @@ MACRO jb_tielo
         LAYER Metal1 ;
             RECT 0.590 2.525 0.750 2.785 ; 
             RECT 0.590 2.575 1.090 2.735 ; 
+            RECT 0.930 0.935 1.090 1.360 ; 
             RECT 0.930 2.575 1.090 4.045 ; 
     END 
 END jb_tielo 
@@ -558,13 +589,15 @@ MACRO jb_aoi21_x1
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.250 1.755 0.410 4.085 ; 
+                RECT 0.250 1.755 0.410 3.260 ; 
                 RECT 0.250 1.755 1.220 1.915 ; 
-                RECT 1.060 0.865 1.220 1.915 ; 
+                RECT 1.060 1.360 1.220 1.915 ; 
         END 
     END Y 
     OBS 
         LAYER Metal1 ;
+            RECT 0.250 3.260 0.410 4.085 ; 
+            RECT 1.060 0.865 1.220 1.360 ; 
             RECT 1.060 2.575 1.220 4.085 ; 
             RECT 1.060 2.575 2.840 2.735 ; 
             RECT 2.680 2.575 2.840 4.085 ; 
@@ -636,11 +669,16 @@ MACRO jb_etspc_n
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.930 0.915 1.090 2.735 ; 
+                RECT 0.930 1.360 1.090 2.735 ; 
                 RECT 0.930 2.575 1.770 2.735 ; 
-                RECT 1.610 2.575 1.770 4.045 ; 
+                RECT 1.610 2.575 1.770 3.260 ; 
         END 
     END Y 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.930 0.915 1.090 1.360 ; 
+            RECT 1.610 3.260 1.770 4.045 ; 
+    END 
 END jb_etspc_n 
 MACRO jb_etspc_p
     CLASS CORE  ;
@@ -708,11 +746,16 @@ MACRO jb_etspc_p
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.930 2.575 1.090 4.065 ; 
+                RECT 0.930 2.575 1.090 3.260 ; 
                 RECT 0.930 2.575 1.770 2.735 ; 
-                RECT 1.610 0.935 1.770 2.735 ; 
+                RECT 1.610 1.360 1.770 2.735 ; 
         END 
     END Y 
+    OBS 
+        LAYER Metal1 ;
+            RECT 0.930 3.260 1.090 4.065 ; 
+            RECT 1.610 0.935 1.770 1.360 ; 
+    END 
 END jb_etspc_p 
 MACRO jb_tspc_lh
     CLASS CORE  ;
@@ -744,9 +787,9 @@ MACRO jb_tspc_lh
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 2.290 2.575 2.450 4.065 ; 
+                RECT 2.290 2.575 2.450 3.260 ; 
                 RECT 2.290 2.575 3.130 2.735 ; 
-                RECT 2.970 0.985 3.130 2.735 ; 
+                RECT 2.970 1.360 3.130 2.735 ; 
         END 
     END Q 
     PIN VBN 
@@ -793,6 +836,8 @@ MACRO jb_tspc_lh
             RECT 0.250 2.575 2.110 2.735 ; 
             RECT 0.930 2.575 1.090 4.065 ; 
             RECT 1.950 2.525 2.110 2.785 ; 
+            RECT 2.290 3.260 2.450 4.065 ; 
+            RECT 2.970 0.985 3.130 1.360 ; 
     END 
 END jb_tspc_lh 
 MACRO jb_tspc_ll
@@ -825,9 +870,9 @@ MACRO jb_tspc_ll
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.250 1.755 0.410 3.995 ; 
+                RECT 0.250 1.755 0.410 3.260 ; 
                 RECT 0.250 1.755 1.090 1.915 ; 
-                RECT 0.930 0.985 1.090 1.915 ; 
+                RECT 0.930 1.360 1.090 1.915 ; 
         END 
     END Q 
     PIN VBN 
@@ -870,6 +915,8 @@ MACRO jb_tspc_ll
     END VSS 
     OBS 
         LAYER Metal1 ;
+            RECT 0.250 3.260 0.410 3.995 ; 
+            RECT 0.930 0.985 1.090 1.360 ; 
             RECT 1.270 1.705 1.430 1.965 ; 
             RECT 1.270 1.755 3.130 1.915 ; 
             RECT 2.290 0.985 2.450 1.915 ; 
@@ -904,9 +951,9 @@ MACRO jb_dff_neg
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 5.110 0.985 5.270 1.915 ; 
-                RECT 5.110 1.755 6.080 1.915 ; 
-                RECT 5.920 1.755 6.080 3.995 ; 
+                RECT 5.110 1.360 5.270 1.770 ; 
+                RECT 5.110 1.755 6.080 1.770 ; 
+                RECT 5.920 1.755 6.080 1.770 ; 
         END 
     END QN 
     PIN VBN 
@@ -966,8 +1013,13 @@ MACRO jb_dff_neg
             RECT 3.830 2.550 4.120 2.760 ; 
             RECT 3.895 2.115 4.055 2.785 ; 
             RECT 4.705 1.705 4.865 1.965 ; 
+            RECT 5.110 0.985 5.270 1.360 ; 
+            RECT 5.110 1.770 5.270 1.915 ; 
+            RECT 5.110 1.770 6.080 1.915 ; 
             RECT 5.450 2.550 5.740 2.760 ; 
             RECT 5.515 2.115 5.675 2.785 ; 
+            RECT 5.920 1.770 6.080 3.540 ; 
+            RECT 5.920 3.260 6.080 3.995 ; 
         LAYER Via1 ;
             RECT 1.450 2.560 1.640 2.750 ; 
             RECT 2.260 2.560 2.450 2.750 ; 
@@ -1109,8 +1161,8 @@ MACRO jb_imp_latch
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.250 0.985 0.410 2.735 ; 
-                RECT 0.250 2.575 0.410 4.065 ; 
+                RECT 0.250 1.360 0.410 2.735 ; 
+                RECT 0.250 2.575 0.410 3.260 ; 
         END 
     END Q 
     PIN VBN 
@@ -1158,6 +1210,8 @@ MACRO jb_imp_latch
     END VSS 
     OBS 
         LAYER Metal1 ;
+            RECT 0.250 0.985 0.410 1.360 ; 
+            RECT 0.250 3.260 0.410 4.065 ; 
             RECT 0.655 1.705 0.815 1.965 ; 
             RECT 0.655 1.755 2.840 1.915 ; 
             RECT 1.870 1.755 2.030 3.995 ; 

@@ -31,7 +31,7 @@ def run_block(lib):
 def run_density(density):
     def go(lib):
         return build_block(lib, os.path.join(REPO, "flow", "block.v"), "jb_block",
-                           os.path.join(BUILD, f"block_d{density}"), "--density", density, "--no-checks")
+                           os.path.join(BUILD, f"block_d{density}"), "--density", density)
     return go
 
 
@@ -93,12 +93,10 @@ def test_block_of_every_cell_routes_and_passes_kit_drc_and_lvs(block):
 
 @pytest.mark.parametrize("density", ["0.35", "0.40"])
 def test_block_routes_at_density(lib, density):
-    """Unmet rows block_route_d035/d040: the same block placed denser leaves detailed-route
-    violations (a Via1's Metal2 patch at jb_aoi21_x1's output runs toward the VBN stripe)."""
+    """The same block placed denser: routed with no violation, kit DRC 0 and LVS PASS (the pin
+    ports keep only points whose Via1 and Metal2 patch clear the bias stripes)."""
     p, text = lane(f"block_d{density}", run_density(density), lib).result()
-    m = re.search(r"OpenROAD: routed, (\d+) violations", text)
-    assert m, text
-    unmet.check(f"block_route_d{density.replace('.', '')[:3]}", int(m.group(1)))
+    assert p.returncode == 0 and "route 0 violations, DRC 0, LVS PASS" in text, text
 
 
 def test_block_uses_every_row_cell(block):

@@ -1,7 +1,9 @@
 """LEF in OpenROAD, PCells in KLayout, views present for every cell."""
+import json
 import os
 import re
 
+import unmet
 from conftest import REPO, BUILD, PY, run
 
 CELLS = ["jb_inv_x1", "jb_inv_x2", "jb_inv_x4", "jb_buf_x2", "jb_buf_x8", "jb_tiehi", "jb_tielo",
@@ -42,6 +44,24 @@ def test_every_drawn_metal_is_in_the_lef(lib):
     from it, kit DRC M1.b in the jb_div89 macro)."""
     p = run([PY, os.path.join(REPO, "klayout", "lef_cover.py"), os.path.join(lib, "jetbias.lef"), lib])
     assert p.returncode == 0 and "22 cells, 0 with shapes missing" in p.stdout, p.stdout + p.stderr
+
+
+def test_pin_access_report(lib):
+    """Unmet row pin_access_missing: the signal pins the generator could give no access point
+    (jb_gen::layout::pin_access); every other signal pin's LEF port lies inside the band where a
+    Via1 and its Metal2 patch clear the bias stripes."""
+    lines = [l.split() for l in open(os.path.join(lib, "pin_access.txt")) if l.strip() and not l.startswith("#")]
+    unmet.check("pin_access_missing", len(lines))
+    # jb_inv_x1's output: its port clears each bias stripe by more than the Metal2 spacing
+    rules = json.load(open(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc",
+                                        "rule_decks", "sg13g2_tech_default.json")))["drc_rules"]
+    lef = open(os.path.join(lib, "jetbias.lef")).read()
+    inv = re.search(r"MACRO jb_inv_x1\b(.*?)END jb_inv_x1", lef, re.S).group(1)
+    ys = lambda pin: [(float(a), float(b)) for a, b in re.findall(
+        r"RECT [\d.]+ ([\d.]+) [\d.]+ ([\d.]+) ;", re.search(rf"PIN {pin}\b(.*?)END {pin}", inv, re.S).group(1))]
+    vbn_top, vnw_bot = ys("VBN")[0][1], ys("VNW")[0][0]
+    y = ys("Y")
+    assert min(a for a, _ in y) > vbn_top + rules["Mn_b"] and max(b for _, b in y) < vnw_bot - rules["Mn_b"], y
 
 
 def test_lef_cover_catches_a_missing_strap(lib, tmp_path):

@@ -193,6 +193,7 @@ mod tests {
             pins: vec![Pin { name: "VDD".into(), dir: crate::topo::Dir::Inout, use_: "POWER", layer: METAL1, rects: vec![Rect::new(0, 4470, 960, 4770)], m2: vec![] }],
             obs: vec![],
             lef_class: "CORE".into(),
+            no_access: vec![],
         }
     }
 

@@ -61,6 +61,8 @@ pub struct Layout {
     pub pins: Vec<Pin>,
     pub obs: Vec<(Layer, Rect)>,
     pub lef_class: String,
+    /// Signal pins with no access point (`pin_access`); their whole Metal1 stays the port.
+    pub no_access: Vec<String>,
 }
 
 impl Layout {
@@ -449,4 +451,166 @@ pub fn ceil_to(v: Nm, g: Nm) -> Nm {
 #[allow(dead_code)]
 fn _unused() -> (usize, usize) {
     (VBN, VNW)
+}
+
+/// `a` minus `b`: up to four rectangles.
+fn subtract(a: Rect, b: Rect) -> Vec<Rect> {
+    if b.x0 >= a.x1 || b.x1 <= a.x0 || b.y0 >= a.y1 || b.y1 <= a.y0 {
+        return vec![a];
+    }
+    let mut out = vec![];
+    if b.y0 > a.y0 {
+        out.push(Rect::new(a.x0, a.y0, a.x1, b.y0));
+    }
+    if b.y1 < a.y1 {
+        out.push(Rect::new(a.x0, b.y1, a.x1, a.y1));
+    }
+    let (y0, y1) = (a.y0.max(b.y0), a.y1.min(b.y1));
+    if b.x0 > a.x0 {
+        out.push(Rect::new(a.x0, y0, b.x0, y1));
+    }
+    if b.x1 < a.x1 {
+        out.push(Rect::new(b.x1, y0, a.x1, y1));
+    }
+    out
+}
+
+fn overlap(a: &Rect, b: &Rect) -> Option<Rect> {
+    let r = Rect { x0: a.x0.max(b.x0), y0: a.y0.max(b.y0), x1: a.x1.min(b.x1), y1: a.y1.min(b.y1) };
+    (r.x0 < r.x1 && r.y0 < r.y1).then_some(r)
+}
+
+fn touch(a: &Rect, b: &Rect) -> bool {
+    a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1
+}
+
+/// Pin access by construction. A block router reaches a Metal1 pin with a Via1 whose Metal2
+/// pad it lengthens to the minimum area (Mn_d at width Mn_a) along Metal2's direction, up or
+/// down. The LEF port of a signal pin keeps only the Metal1 where such a via, centred anywhere
+/// on it, clears every other net's Metal2 (the bias stripes included) by Mn_b with its patch
+/// drawn either way (OpenROAD draws it one way without looking); the rest of the pin's Metal1
+/// goes to the obstruction. A port piece is usable when it is a Metal1 wire wide (M1_a) and
+/// holds the via's Metal1 pad along it (V1_a + 2 V1_c1). A pin left with no
+/// such point (and no Metal2 of its own) keeps its whole Metal1 as the port and is listed in
+/// `no_access` (the library's pin-access report).
+pub fn pin_access(l: &mut Layout, r: &Rules) {
+    let v = r.nm("V1_a") / 2;
+    let pad = v + r.nm("Mn_c1");                                // the via's Metal2 pad, half length
+    let w2 = r.nm("Mn_a");
+    let len = ((r.nm2("Mn_d") + w2 - 1) / w2).max(2 * pad);
+    let reach_y = len - pad;                                    // patch beyond the via centre
+    let s = r.nm("Mn_b");
+    let m2: Vec<Rect> = l.shapes.iter().filter(|(ly, _)| *ly == METAL2).map(|(_, r)| *r).collect();
+    let cuts: Vec<Rect> = l.shapes.iter().filter(|(ly, _)| *ly == VIA1).map(|(_, r)| *r).collect();
+    let mut extra_obs = vec![];
+    for p in l.pins.iter_mut() {
+        if p.use_ != "SIGNAL" || p.layer != METAL1 || p.name == "VBN" || p.name == "VNW" {
+            continue;
+        }
+        // the pin's own Metal2: its wires, and what touches them or a Via1 on its Metal1
+        let mut own: Vec<bool> = m2.iter().map(|a| {
+            p.m2.iter().any(|b| touch(a, b))
+                || cuts.iter().any(|c| touch(a, c) && p.rects.iter().any(|m| overlap(m, c).is_some()))
+        }).collect();
+        loop {
+            let mut grew = false;
+            for i in 0..m2.len() {
+                if !own[i] && (0..m2.len()).any(|j| own[j] && touch(&m2[i], &m2[j])) {
+                    own[i] = true;
+                    grew = true;
+                }
+            }
+            if !grew {
+                break;
+            }
+        }
+        let keep_out: Vec<Rect> = m2.iter().zip(&own).filter(|(_, o)| !**o)
+            .map(|(a, _)| Rect::new(a.x0 - s - pad, a.y0 - s - reach_y, a.x1 + s + pad, a.y1 + s + reach_y))
+            .collect();
+        let mut port = p.rects.clone();
+        for k in &keep_out {
+            port = port.into_iter().flat_map(|a| subtract(a, *k)).collect();
+        }
+        port.retain(|a| a.x1 > a.x0 && a.y1 > a.y0);
+        // a usable piece holds the via's Metal1 pad along it and is a full wire wide
+        let usable = port.iter().any(|a| {
+            let (lo, hi) = ((a.x1 - a.x0).min(a.y1 - a.y0), (a.x1 - a.x0).max(a.y1 - a.y0));
+            lo >= r.nm("M1_a") && hi >= 2 * (v + r.nm("V1_c1"))
+        });
+        if !usable && p.m2.is_empty() {
+            l.no_access.push(p.name.clone());
+            continue;
+        }
+        for m in &p.rects {
+            for k in &keep_out {
+                if let Some(o) = overlap(m, k) {
+                    extra_obs.push((METAL1, o));
+                }
+            }
+        }
+        port.sort();
+        port.dedup();
+        p.rects = port;
+    }
+    l.obs.extend(extra_obs);
+    l.obs.sort();
+    l.obs.dedup();
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::{Kit, Rules};
+
+    fn rules() -> Rules {
+        Rules::from_kit(&Kit::from_env().expect("the kit (PDK_ROOT)")).expect("kit rules")
+    }
+
+    /// A cell 2 um wide with the two stripes and one output pin: a column from stripe to stripe.
+    fn cell(pin: Rect, extra_m2: Option<Rect>) -> Layout {
+        let mut l = Layout { name: "t".into(), width: 2000, height: 4620, lef_class: "CORE".into(), ..Default::default() };
+        l.add(METAL2, Rect::new(0, 375, 2000, 575));
+        l.add(METAL2, Rect::new(0, 4045, 2000, 4245));
+        if let Some(m) = extra_m2 {
+            l.add(METAL2, m);
+        }
+        l.add(METAL1, pin);
+        l.pins.push(Pin { name: "Y".into(), dir: Dir::Output, use_: "SIGNAL", layer: METAL1, rects: vec![pin], m2: vec![] });
+        l
+    }
+
+    #[test]
+    fn port_keeps_the_points_whose_via_and_patch_clear_the_stripes() {
+        let r = rules();
+        let reach = (r.nm2("Mn_d") + r.nm("Mn_a") - 1) / r.nm("Mn_a") - r.nm("V1_a") / 2 - r.nm("Mn_c1");
+        let (lo, hi) = (575 + r.nm("Mn_b") + reach, 4045 - r.nm("Mn_b") - reach);
+        let mut l = cell(Rect::new(930, 865, 1090, 4085), None);
+        pin_access(&mut l, &r);
+        assert_eq!(l.pins[0].rects, vec![Rect::new(930, lo, 1090, hi)]);
+        assert!(l.obs.contains(&(METAL1, Rect::new(930, 865, 1090, lo))));
+        assert!(l.obs.contains(&(METAL1, Rect::new(930, hi, 1090, 4085))));
+        assert!(l.no_access.is_empty());
+    }
+
+    #[test]
+    fn a_pin_under_another_nets_metal2_has_no_access_and_keeps_its_port() {
+        let r = rules();
+        let pin = Rect::new(930, 865, 1090, 4085);
+        // another net's Metal2 over the middle of the column: no point clears it both ways
+        let mut l = cell(pin, Some(Rect::new(0, 2210, 2000, 2410)));
+        pin_access(&mut l, &r);
+        assert_eq!(l.no_access, vec!["Y".to_string()]);
+        assert_eq!(l.pins[0].rects, vec![pin]);
+        // another net's Metal2 above the band that leaves exactly one usable piece (the via's
+        // Metal1 pad long), and the same one grid step lower
+        let reach = (r.nm2("Mn_d") + r.nm("Mn_a") - 1) / r.nm("Mn_a") - r.nm("V1_a") / 2 - r.nm("Mn_c1");
+        let lo = 575 + r.nm("Mn_b") + reach;
+        let y0 = lo + r.nm("V1_a") + 2 * r.nm("V1_c1") + r.nm("Mn_b") + reach;
+        let mut l = cell(pin, Some(Rect::new(0, y0, 2000, y0 + 200)));
+        pin_access(&mut l, &r);
+        assert!(l.no_access.is_empty());
+        let mut l = cell(pin, Some(Rect::new(0, y0 - 5, 2000, y0 + 195)));
+        pin_access(&mut l, &r);
+        assert_eq!(l.no_access, vec!["Y".to_string()]);
+    }
 }

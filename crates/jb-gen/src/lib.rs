@@ -64,7 +64,8 @@ impl Generator {
         let (name, family, p) = topo::resolve(cell, params)?;
         if family == "clkmode" {
             let mp = modecell::ModeParams::from(&p, &self.rules, self.dims.grid).map_err(|e| GenError(format!("{name}: {e}")))?;
-            let layout = modecell::build(&name, &self.rules, self.dims.grid, self.dims.site, self.dims.h, self.template.rail_width, &mp);
+            let mut layout = modecell::build(&name, &self.rules, self.dims.grid, self.dims.site, self.dims.h, self.template.rail_width, &mp);
+            layout::pin_access(&mut layout, &self.rules);
             return Ok(Generated { layout, family, params: p, place_ms: 0.0, route_ms: 0.0 });
         }
         let t = topo::build(&name, &family, &p, &self.limits())?;
@@ -138,6 +139,8 @@ impl Generator {
         } else {
             (ctx.build(&t, None), 0.0, 0.0)
         };
+        let mut layout = layout;
+        layout::pin_access(&mut layout, &self.rules);
         Ok(Generated { layout, family, params: p, place_ms, route_ms })
     }
 

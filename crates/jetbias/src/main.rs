@@ -125,6 +125,14 @@ fn run() -> Result<(), GenError> {
                 layouts.push(c.layout);
             }
             let refs: Vec<&jb_gen::layout::Layout> = layouts.iter().collect();
+            // pin access (jb_gen::layout::pin_access): the signal pins left without an access point
+            let mut pa = String::from("# signal pins with no point where a Via1 and its Metal2 patch clear other nets' Metal2\n");
+            for l in &layouts {
+                for p in &l.no_access {
+                    pa += &format!("{} {}\n", l.name, p);
+                }
+            }
+            files.push(("pin_access.txt".into(), pa.into_bytes()));
             files.push(("jetbias.gds".into(), io::gds_bytes(&io::gds_library("jetbias", &refs))));
             files.push(("jetbias.lef".into(), g.lef(&refs).into_bytes()));
             write_all(&out, &files)?;

@@ -47,7 +47,7 @@ fn same_inputs_same_gds_bytes() {
         assert_eq!(x, y, "{:?} differs between two runs", e.file_name());
         n += 1;
     }
-    assert_eq!(n, 24, "21 row cells + jb_clkmode GDS + library GDS + LEF");
+    assert_eq!(n, 25, "21 row cells + jb_clkmode GDS + library GDS + LEF + pin-access report");
     // z3 (slower on the sequential cells: 15-30 s each): the row cells and one
     // latch, twice each.
     for cell in ["jb_inv_x4", "jb_buf_x8", "jb_tiehi", "jb_tap", "jb_tspc_lh"] {

@@ -216,10 +216,9 @@ make faults     # planted faults on damaged copies; which check catches each -> 
   the cells' bias stripes, so a vertical Metal2 wire would cross them), fill. KLayout merges the DEF with
   our GDS (the kit's layer map), adds a substrate tie (SUB) and supply labels; the kit's `run_drc.py`
   (full deck, no density) and `run_lvs.py` (against a CDL from OpenROAD's netlist and our hand CDLs)
-  must pass. `reports/block.png` is the routed block. Placement density is 0.30: at 0.35 and 0.40 the
-  detailed router leaves one Metal2 violation (a Via1 low on jb_aoi21_x1's Metal1 output pin, whose
-  Metal2 min-area patch runs toward the VBN stripe): rows block_route_d035/d040 of `UNMET.md`, until
-  pin ports offer Metal1 only where a Via1 with its Metal2 patch clears the bias stripes. Its timing
+  must pass. `reports/block.png` is the routed block. Placement density is 0.30; at 0.35 and 0.40 it
+  routes with no violation and passes DRC and LVS too (tested), since the pin ports keep only points
+  whose Via1 and Metal2 patch clear the bias stripes (`tech/README.md`, pin access). Its timing
   (`make sta`, no wire parasitics yet) is not met: rows block_setup_slack_ss and block_hold_slack_ff.
 - The reference divider is built the same way from jb_dff_neg x2, jb_inv_x1 and jb_aoi21_x1; its LVS
   is against the flat hand CDL `cells/jb_tspc23_ref/jb_tspc23_ref.cdl`. The generator could not place

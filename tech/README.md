@@ -99,4 +99,15 @@ the NMOS body to the substrate: the planted faults (`tests/test_faults.py`, `mak
   Metal2 keep-out in three tracks (a warning says so); its clocked pull-up is split in two so that no
   routed p1 net crowds pin A, and OpenROAD reaches every pin (`tests/test_block.py` routes a block of
   every cell).
+- Pin access by construction (`jb_gen::layout::pin_access`): a block router reaches a Metal1 pin with
+  a Via1 whose Metal2 pad it lengthens to the minimum area (Mn_d at width Mn_a: 0.72 um) along
+  Metal2, up or down as it pleases. A signal pin's LEF port keeps only the Metal1 where such a via,
+  centred anywhere, clears every other net's Metal2 by Mn_b with the patch drawn either way; the rest
+  of the pin's Metal1 goes into the obstruction. Between the stripes that band is 1.36-3.26 um. A port
+  piece counts when it is a Metal1 wire wide (M1_a) and as long as the via's Metal1 pad (V1_a + 2
+  V1_c1). Pins with no such piece keep their whole Metal1 as the port and are listed in the library's
+  `pin_access.txt` (today jb_imp_latch A and jb_prescaler23 CK, crowded by in-cell Metal2: unmet row
+  `pin_access_missing`). Cost in area: none (only the LEF changes). Before it, a Via1 low on
+  jb_aoi21_x1's output drew its patch toward the VBN stripe and the block at density 0.35/0.40 kept one
+  Metal2 violation.
 - Single-finger widths up to 0.80 um (NMOS) and 1.25 um (PMOS); wider devices use fingers.

@@ -251,7 +251,7 @@ def study(out, jobs):
 MACROS = {
     "jb_div45": dict(n=4, points=(("tt", 6.0), ("ss", 5.0)), segments=[(0, 60), (1, 60), (0, 60)],
                      model=("tests/cases/tb_divider_seq.v", "cells/jb_div45/jb_div45.v", 5, "DUT_DIV45")),
-    "jb_div89": dict(n=8, points=(("tt", 5.5), ("ss", 4.375)), segments=[(0, 80), (1, 90), (0, 80)],
+    "jb_div89": dict(n=8, points=(("tt", 6.125), ("ss", 4.75)), segments=[(0, 80), (1, 90), (0, 80)],
                      model=("tests/cases/tb_divider_seq.v", "cells/jb_div89/jb_div89.v cells/jb_div45/jb_div45.v", 10,
                             "DUT_DIV89")),
 }

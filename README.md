@@ -266,7 +266,8 @@ OpenROAD macro from our cells: kit DRC 0, LVS PASS against its hand CDL, and its
 an ideal shifter follows MC (4, 5, 4) and its Verilog model edge by edge at TT 6 GHz and SS 5 GHz.
 `make div89` builds `jb_div89` (`cells/jb_div89/`) the same way: the 4/5 chain, a jb_mobius_div2 on its
 output, MC gated by that output; kit DRC 0, LVS PASS, and extracted it follows MC (8, 9, 8) and its model
-edge by edge at TT 5.5 GHz and SS 4.375 GHz (clean at TT 5.375-5.625 and SS 4.25-4.5 GHz). Unmet
+edge by edge at TT 6.125 GHz and SS 4.75 GHz (clean at TT 5.75-6.5 and SS 4.5-5.125 GHz on a 0.125 GHz
+grid; before the pin ports changed, OpenROAD's routing gave TT 5.375-5.625 and SS 4.25-4.5). Unmet
 (`UNMET.md`): a band common to TT and SS (4/5: 6.00 GHz alone; 8/9: none) and an on-chip mode path
 that works at SS. CI measures each common band at the two study edges that set it (TT's lower, SS's
 upper: each divides N/N+1, one 0.25 GHz step beyond does not).

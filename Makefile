@@ -140,8 +140,9 @@ sim: $(PEX_PS)
 # Every claim of reports/prescaler23.md the independent suite reads (tests/verify/: its own decks
 # and judgment, nothing from sim/), re-measured on the same extracted netlists, with damaged copies
 # of each: a table of claim, claimed, measured, verdict; fails if one does not hold. jb_prescaler23's
-# bands under both loads the report names (the inverter; the next jb_prescaler23 clocked by Q), the
-# sub-table's bands under each load alone and with settling doubled. VERIFY_LOAD ('none', '2 fF on Q',
+# bands under both loads the report names (the inverter; the next jb_prescaler23 clocked by Q), every
+# 0.05 GHz point inside each, the sub-table's bands under each load alone and with settling doubled,
+# the levels of Q. VERIFY_LOAD ('none', '2 fF on Q',
 # '2 fF on its output') replaces the report's capacitance beside the inverter.
 RC_PS := build/pex/chk_jb_prescaler23.rc.spice
 $(RC_PS): $(PEX_PS)

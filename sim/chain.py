@@ -40,6 +40,9 @@ import divbench  # noqa: E402
 PEX = os.path.join(REPO, "build/chain/pex")
 CELLS = ["jb_prescaler23", "jb_mobius_div2", "jb_aoi21_x1", "jb_inv_x1", "jb_inv_x4"]
 CORNERS = {"tt": ("mos_tt", 27), "ss": ("mos_ss", 125)}
+# reports/chain.md and the chain macros' checks are not regenerated yet under the corner table of
+# sim/corners.py: their decks run at 1.20 V, so their SS is SS 1.20 V 125 C (ss120), named so here.
+SIM_CORNER = {"tt": "tt", "ss": "ss120"}
 SETTLE = 20
 
 
@@ -166,14 +169,15 @@ def window(f, corner="tt", temp=27, amp=0.63, lo=0.40, widths=(1, 2, 3), jobs=3)
                 out.append(ti)
                 low = False
         return out
-    base = prescaler.simulate(net, "chk_jb_prescaler23", f, 0.6, amp=amp, corner=corner, temp=temp, probe="q", periods=40)
+    base = prescaler.simulate(net, "chk_jb_prescaler23", f, 0.6, amp=amp, corner=SIM_CORNER.get(corner, corner), temp=temp,
+                              probe="q", periods=40)
     t0 = [e for e in edges(base) if e > SETTLE * T][0]
 
     def one(sw):
         s, w = sw
         a = t0 + s * T
         pwl = [(0, 0.6), (a, 0.6), (a + 20e-12, lo), (a + w * T, lo), (a + w * T + 20e-12, 0.6), (60 * T, 0.6)]
-        res = prescaler.simulate(net, "chk_jb_prescaler23", f, 0.6, amp=amp, corner=corner, temp=temp, probe="q",
+        res = prescaler.simulate(net, "chk_jb_prescaler23", f, 0.6, amp=amp, corner=SIM_CORNER.get(corner, corner), temp=temp, probe="q",
                                  periods=40, offset_pwl=pwl)
         e = [y for y in edges(res) if y > t0 - 0.5 * T]
         return s, w, [round((b - a2) / T, 2) for a2, b in zip(e, e[1:])][:4]
@@ -265,7 +269,7 @@ def simulate_macro(netlist, subckt, f, segments, corner="tt", temp=27, amp=0.8, 
     # the bench's clock is ck = hi + amp sin; the shifter scales it to CKP = k amp sin + level
     extra = "\n".join([prescaler.mode_pin_pwl(modes, T),
                        f"BCK ckp 0 V = (v(ck)-{hi})*{k_ideal} + {lo} + {hi - lo}*v(mb)/1.2", "CMB mb 0 10f"])
-    sim = prescaler.simulate(netlist, subckt, f, hi, amp=amp, corner=corner, temp=temp, periods=len(modes),
+    sim = prescaler.simulate(netlist, subckt, f, hi, amp=amp, corner=SIM_CORNER.get(corner, corner), temp=temp, periods=len(modes),
                              conn={"CKP": "ckp", "MC": "mode", "MODE": "smode", "MB": "mb"}, extra=extra)
     return sim, modes
 

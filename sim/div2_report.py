@@ -9,9 +9,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import prescaler as ps  # noqa: E402
+from corners import label as corner_label  # noqa: E402
 
-OFFSET = 0.6
-CORNERS = [("tt", 27), ("ss", 125)]
+CORNERS = [("tt", 27), ("ss", 125)]    # sim/corners.py: TT 1.20 V, SS 1.08 V
 RANGE = (0.5e9, 8e9)
 
 
@@ -26,7 +26,7 @@ def cases(pex, sch):
 
 def point(job):
     net, sub, conn, corner, temp, f = job
-    r = ps.bench(net, sub, f, OFFSET, 2, corner=corner, temp=temp, conn=dict(conn), loads=("inv",))
+    r = ps.bench(net, sub, f, ps.mode_offset(2, corner), 2, corner=corner, temp=temp, conn=dict(conn), loads=("inv",))
     r.pop("stdout")
     return job, r
 
@@ -46,12 +46,9 @@ def main():
     p2 = {k: r for k, r in ex.map(point, [k + (2e9,) for k in keys])}
     ex.shutdown()
     lines = ["# Divide-by-2: our Moebius cell beside the kit's flip-flop", "",
-             f"Band method of `sim/prescaler.py`: sine clock {OFFSET} V +- 0.6 V, 1.2 V supply, one kit sg13g2_inv_1 "
-             f"on the output (no added capacitance); a point passes when each of {ps.COUNT} output periods after "
-             f"{ps.BAND_SETTLE} input periods lasts 2 input periods within {ps.PERIOD_TOL:.0%}, on the output with "
-             "hysteresis and at the inverter's output. fmin/fmax: the longest passing run on a 0.25 GHz grid from "
-             f"{RANGE[0] / 1e9:g} to {RANGE[1] / 1e9:g} GHz, every point checked, edges on a 0.05 GHz grid (`*`: the "
-             "grid's end). Supply power of the cell and the load inverter; the clock source's power is not included. "
+             "Band method of `sim/prescaler.py`: sine clock of 0.6 V amplitude on VDD/2 (0.60 V at 1.20 V, 0.54 V at "
+             "1.08 V), the corner's supply (`sim/corners.py`: TT 1.20 V 27 C, SS 1.08 V 125 C). " + ps.judgment_text() + " " + ps.band_text(*RANGE) + " "
+             "Supply power of the cell and the load inverter; the clock source's power is not included. "
              "VBN = 0 V (no body bias).", "",
              "| circuit | corner | fmin GHz | fmax GHz | power at fmax uW | GHz/mW | power at 2 GHz uW |",
              "|---|---|---|---|---|---|---|"]
@@ -62,10 +59,10 @@ def main():
             x2 = p2[k + (2e9,)]
             at2 = f"{x2['power'] * 1e6:.1f}" + ("" if x2["inv"] else " (does not divide)")
             if b is None:
-                lines.append(f"| {label} | {c.upper()} {t} C | does not divide | | | | {at2} |")
+                lines.append(f"| {label} | {corner_label(c, t)} | does not divide | | | | {at2} |")
                 continue
             pw = res[(k, b[1])]["power"]
-            lines.append(f"| {label} | {c.upper()} {t} C | {b[0] / 1e9:.2f}{'*' if b.lo_open else ''} | "
+            lines.append(f"| {label} | {corner_label(c, t)} | {b[0] / 1e9:.2f}{'*' if b.lo_open else ''} | "
                          f"{b[1] / 1e9:.2f}{'*' if b.hi_open else ''} | {pw * 1e6:.1f} | "
                          f"{b[1] / 1e9 / (pw * 1e3):.1f} | {at2} |")
     lines += ["", "Paper (0.13 um, measured, ETSPC prescaler in divide-by-2): 17.1 GHz, 471 uW, 36.3 GHz/mW.",

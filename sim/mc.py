@@ -177,10 +177,16 @@ def die_control():
     return "\n".join([f"print v(g{k})[0]" for k in range(len(GLOBALS))] + [f"show all : {' '.join(DEV_PARAMS)}"])
 
 
+# reports/mc.md is not regenerated yet under the judgment of sim/prescaler.py: it is judged the
+# looser way (`_loose`); regenerating it sets SFX to "".
+SFX = "_loose"
+
+
 def point_char(r):
     """One point of a walk: the ratio on which Q (with hysteresis) and the inverter's output
     agree, or `.` when they do not agree or neither divides evenly."""
-    return str(r["q"]) if r["q"] is not None and r["q"] == r["y"] else "."
+    q, y = r["q" + SFX], r["y" + SFX]
+    return str(q) if q is not None and q == y else "."
 
 
 def simulate(netlist, subckt, f, ratio, vbn, seed, model, cpus=None):
@@ -228,7 +234,7 @@ class Runner:
             if die != first:
                 raise RuntimeError(f"seed {seed}: run {job} drew another device set than the first run of "
                                    f"this seed:\n{die}\n{first}")
-        return job, (bool(r["inv"]), point_char(r))
+        return job, (bool(r["inv" + SFX]), point_char(r))
 
     def run(self, jobs, label):
         out = {}
@@ -711,10 +717,8 @@ def report(rows, vbns, model, runner, seconds, jobs, out, png, csv_path):
              "mismatch": "the kit's `mos_tt_mismatch` (mismatch only)."}[model], "",
          f"Clock: ideal sine, amplitude {AMP} V, offset {OFFSET[2]:.2f} V for /2 and {OFFSET[3]:.2f} V for /3. "
          "VBN is the NMOS body (isolated p-well), positive = forward; VNW = VDD. "
-         "**Judgment: the band method of `sim/prescaler.py` with the inverter load only**: one kit sg13g2_inv_1 "
-         f"on Q, no added capacitance; a point passes when, after {ps.BAND_SETTLE} input periods, each of "
-         f"{ps.COUNT} output periods lasts N input periods within {ps.PERIOD_TOL:.0%}, judged on Q with hysteresis "
-         f"({ps.HYST[0]:g}/{ps.HYST[1]:g} VDD) and at the inverter's output at VDD/2. The chain load (a second "
+         "**Judgment: the band method of `sim/prescaler.py` with the inverter load only**: "
+         + ps.judgment_text(SFX) + " The chain load (a second "
          "stage on Q) is not simulated here; `reports/tempmap.md` shows at nominal how far it moves the band edges "
          "(its `inv / chain load` columns). "
          f"**fmax: a walk** from F_REF = {F_REF[2] / 1e9:g} GHz (/2) and {F_REF[3] / 1e9:g} GHz (/3), inside "

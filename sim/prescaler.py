@@ -2,19 +2,28 @@
 schematic netlist, with the kit's models, in ngspice.
 
 One bench for every divider we compare: a sine clock (offset and amplitude are parameters,
-reported with every figure), 1.2 V supply, VBN and VNW as stated.
+reported with every figure), the corner's supply (sim/corners.py: TT 1.20 V, SS 1.08 V, FF 1.32 V),
+VBN and VNW as stated.
 
-Band method (`bench`, `judge`, `bands`): a point passes when, after SETTLE input periods, each of
-COUNT output periods lasts N input periods within 5 %, judged
-  - on Q itself with hysteresis: Q is low below 0.3 VDD and high above 0.7 VDD and a level in
-    between is no transition (a digital output resting at mid-rail is not a logic level), and
-  - through the load: the output of one kit sg13g2_inv_1 on Q (no added capacitance), at VDD/2;
+The judgment (`judge`, stated here once and used by every band, map and walk): a point passes when,
+after SETTLE input periods, each of COUNT output periods lasts N input periods within PERIOD_TOL
+(1 %), judged
+  - on Q itself with hysteresis HYST: Q is low below 0.25 VDD and high above 0.75 VDD and a level
+    in between is no transition (a digital output resting at mid-rail is not a logic level), and
+  - through the load: the output of one kit sg13g2_inv_1 on Q (no added capacitance), which must
+    swing past 0.1 VDD and 0.9 VDD in every output period (SWING; its falls counted at 0.1 VDD);
   - and, with the chain load, on the Q of a second cell whose Q drives the clock input of a
-    further jb_prescaler23 (the next stage jb_div45 presents), with hysteresis.
-A band is the longest run of passing points on a 0.25 GHz grid, every grid point inside it
-checked, its edges refined on a 0.05 GHz grid (every point checked, no bisection); other
-passing runs are reported as islands. Power: the supply of the cell and its inverter load, as
-the paper counts its first buffer; the clock source's power is not included.
+    further jb_prescaler23 (the next stage jb_div45 presents), with hysteresis HYST.
+Each point is also judged the looser way LOOSE (0.3/0.7 VDD hysteresis, periods within 5 %, the
+load's output at VDD/2): reports show how far an edge moves between the two. Q's lowest high
+level and highest low level over the counted cycles come on request (`q_levels`).
+The clock's DC offset of each mode is a fixed fraction of the supply (`mode_offset`), as jb_clkmode
+sets it with a resistor divider: 0.60 / 0.40 V at 1.20 V, 0.54 / 0.36 V at 1.08 V.
+A band is the longest run of passing points on the 0.05 GHz grid: a 0.25 GHz grid finds the
+passing runs, then every 0.05 GHz point from one grid step below each run to one grid step above
+it is checked, so a band has no failing point inside; other passing runs are islands. Power: the
+supply of the cell and its inverter load, as the paper counts its first buffer; the clock
+source's power is not included.
 
 The older judgment (`ratio_of`: through the inverter with 2 fF at VDD/2, 20 settling periods,
 mean within 1 %) remains only where a test reads one simulation's ratio beside its edge-by-edge
@@ -39,27 +48,35 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import divbench  # noqa: E402
+from corners import CORNERS as CORNER_TABLE, corner as corner_row  # noqa: E402
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 KIT_CELLS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-CORNERS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
-VDD = 1.2
+CORNERS = {k: c.mos for k, c in CORNER_TABLE.items()}
+VDD = CORNER_TABLE["tt"].vdd    # the typical supply (a bench at another corner takes the corner's)
 SETTLE = 20          # input periods before counting (the older judgment, ratio_of)
 MIN_OUT = 20         # output periods counted at least (ratio_of)
 MAX_RATIO = 9
-# the band method
+# the judgment
 BAND_SETTLE = 100    # input periods before counting; the report shows the edges with twice as many
 COUNT = 40           # output periods counted, each one judged
-HYST = (0.3, 0.7)    # Q low below 0.3 VDD, high above 0.7 VDD
-PERIOD_TOL = 0.05    # every counted output period within 5 % of N input periods
-COARSE = 0.25e9      # band grid
-FINE = 0.05e9        # edge grid
+HYST = (0.25, 0.75)  # Q low below 0.25 VDD, high above 0.75 VDD
+PERIOD_TOL = 0.01    # every counted output period within 1 % of N input periods
+SWING = (0.1, 0.9)   # the load's output passes both in every output period
+LOOSE = dict(hyst=(0.3, 0.7), tol=0.05)   # the looser judgment reports compare with
+COARSE = 0.25e9      # grid that finds the passing runs
+FINE = 0.05e9        # band grid: every point inside a band is checked
+BENCH_VERSION = 2    # in every cached point's key: a changed judgment never reuses a point
+MODE_LEVEL = {2: 0.5, 3: 1 / 3}   # the clock's DC offset per mode, a fraction of VDD (mode_offset)
 LOADS = ("inv", "chain")
 
 
 def corner_lib(corner):
-    if corner not in CORNERS:
-        raise ValueError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
-    return CORNERS[corner]
+    return corner_row(corner).mos
+
+
+def corner_vdd(corner, vdd=None):
+    """The supply of a bench: `vdd` when given, else the corner's."""
+    return corner_row(corner).vdd if vdd is None else vdd
 
 
 def subckt_pins(path, name):
@@ -78,10 +95,11 @@ def dut_line(netlist, subckt, conn):
 
 
 def simulate(netlist, subckt, f, offset, amp=0.6, corner="tt", temp=27, vbn=0.0, conn=None, out="q", probe="qb",
-             periods=None, ratio_hint=3, offset_pwl=None, save_ck=False, vdd=VDD, extra=""):
+             periods=None, ratio_hint=3, offset_pwl=None, save_ck=False, vdd=None, extra=""):
     """One transient. Returns dict(t, v, ck, power, T). offset_pwl: list of (time, volts) for a
     clock offset that changes during the run (mode sequence); otherwise the offset is fixed."""
     T = 1.0 / f
+    vdd = corner_vdd(corner, vdd)
     if periods is None:
         periods = SETTLE + (MIN_OUT + 2) * ratio_hint
     lib = corner_lib(corner)
@@ -196,40 +214,90 @@ def hyst_rises(t, v, lo, hi, after):
     return out
 
 
+def hyst_falls(t, v, lo, hi, after):
+    """High-to-low transitions of v with hysteresis (above hi, then below lo), at the time v
+    crosses lo, after `after`."""
+    out, high = [], False
+    for i in range(1, len(v)):
+        if v[i] >= hi:
+            high = True
+        elif high and v[i] <= lo:
+            high = False
+            if t[i] > after:
+                out.append(t[i - 1] + (lo - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1]))
+    return out
+
+
 def level_falls(t, v, level, after):
     return [t[i] for i in range(1, len(v)) if v[i - 1] > level >= v[i] and t[i] > after]
 
 
-def ratio_from(edges, T, count=COUNT):
+def ratio_from(edges, T, count=COUNT, tol=PERIOD_TOL):
     """N when each of the first `count` periods between `edges` lasts N input periods within
-    PERIOD_TOL, else None."""
+    `tol`, else None."""
     per = [(b - a) / T for a, b in zip(edges, edges[1:])][:count]
     if len(per) < count:
         return None
     n = round(per[0])
     if not 1 <= n <= MAX_RATIO:
         return None
-    return n if all(abs(p - n) <= PERIOD_TOL * n for p in per) else None
+    return n if all(abs(p - n) <= tol * n for p in per) else None
 
 
-def judge(t, q, y, T, vdd, settle=BAND_SETTLE):
-    """(ratio on Q with hysteresis, ratio through the load inverter) after `settle` periods."""
+def judge(t, q, y, T, vdd, settle=BAND_SETTLE, hyst=HYST, tol=PERIOD_TOL, swing=SWING):
+    """(ratio on Q with hysteresis, ratio through the load inverter) after `settle` periods.
+    The load's output is counted where it falls past swing[0] VDD having been above swing[1] VDD
+    (swing None: where it falls through VDD/2, the looser judgment)."""
     after = settle * T
-    on_q = ratio_from(hyst_rises(t, q, HYST[0] * vdd, HYST[1] * vdd, after), T)
-    on_y = ratio_from(level_falls(t, y, vdd / 2, after), T)    # Q rises where the inverter's output falls
+    on_q = ratio_from(hyst_rises(t, q, hyst[0] * vdd, hyst[1] * vdd, after), T, tol=tol)
+    ys = hyst_falls(t, y, swing[0] * vdd, swing[1] * vdd, after) if swing else level_falls(t, y, vdd / 2, after)
+    on_y = ratio_from(ys, T, tol=tol)    # Q rises where the inverter's output falls
     return on_q, on_y
 
 
+def judge_loose(t, q, y, T, vdd, settle=BAND_SETTLE):
+    """The looser judgment (LOOSE) on the same waveforms."""
+    return judge(t, q, y, T, vdd, settle, hyst=LOOSE["hyst"], tol=LOOSE["tol"], swing=None)
+
+
+def q_levels(t, q, T, vdd, settle):
+    """(lowest high level, highest low level) of Q in volts over the counted output cycles: each
+    cycle from one counted rise of Q (hysteresis HYST) to the next gives its maximum and minimum;
+    the lowest maximum and the highest minimum are returned (None without two counted rises)."""
+    rises = hyst_rises(t, q, HYST[0] * vdd, HYST[1] * vdd, settle * T)[:COUNT + 1]
+    if len(rises) < 2:
+        return None, None
+    his, los, j = [], [], 0
+    for a, b in zip(rises, rises[1:]):
+        while t[j] < a:
+            j += 1
+        seg = []
+        while j < len(t) and t[j] < b:
+            seg.append(q[j])
+            j += 1
+        his.append(max(seg))
+        los.append(min(seg))
+    return min(his), max(los)
+
+
+def mode_offset(ratio, corner):
+    """The clock's DC offset of a mode at a corner: jb_clkmode sets it by a resistor divider of
+    VDD, so it is a fixed fraction of the supply (MODE_LEVEL: 0.60 and 0.40 V at 1.20 V)."""
+    return round(MODE_LEVEL[ratio] * corner_vdd(corner), 2)
+
+
 def bench(netlist, subckt, f, offset, want, amp=0.6, corner="tt", temp=27, vbn=0.0, conn=None,
-          settle=BAND_SETTLE, loads=LOADS, vdd=VDD, chain_net=None, chain_sub=None, models=None, control="",
-          cpus=None):
+          settle=BAND_SETTLE, loads=LOADS, vdd=None, chain_net=None, chain_sub=None, models=None, control="",
+          cpus=None, levels=False):
     """One point of the band method. The cell with one kit sg13g2_inv_1 on Q (supply VDD, whose
     power is reported); with `chain` in loads a second cell on the same clock whose Q clocks a
     further jb_prescaler23 (chain_net/chain_sub, default the cell itself; own supply).
     models: deck lines that load the device models (default the kit's corner `corner`);
     control: more lines for the .control block; cpus: a taskset list for ngspice.
-    Returns dict(inv=bool, chain=bool or None, q=ratio, y=ratio, qc=ratio, power W, ibn A, stdout)."""
+    Returns dict(inv=bool, chain=bool or None, q=ratio, y=ratio, qc=ratio; the same with `_loose`
+    (the looser judgment); power W, ibn A, stdout; with `levels`, q_hi_min and q_lo_max V (q_levels))."""
     T = 1.0 / f
+    vdd = corner_vdd(corner, vdd)
     periods = settle + (COUNT + 3) * want
     head = "\n".join(models) if models else f".lib cornerMOSlv.lib {corner_lib(corner)}"
     d = tempfile.mkdtemp(prefix="band-")
@@ -278,12 +346,19 @@ wrdata out.txt {probes}
     cols = read_columns(d, p, 2 + ("chain" in loads))
     t, q, y = cols[0], cols[1], cols[2]
     on_q, on_y = judge(t, q, y, T, vdd, settle)
+    lq, ly = judge_loose(t, q, y, T, vdd, settle)
     out = {"q": on_q, "y": on_y, "inv": on_q == want and on_y == want, "chain": None, "qc": None,
+           "q_loose": lq, "y_loose": ly, "inv_loose": lq == want and ly == want, "chain_loose": None,
+           "qc_loose": None,
            "power": abs(float(m.group(1))) * vdd if m else float("nan"),
            "ibn": float(mb.group(1)) if mb else float("nan"), "stdout": p.stdout}
+    if levels:
+        out["q_hi_min"], out["q_lo_max"] = q_levels(t, q, T, vdd, settle)
     if "chain" in loads:
         qc = ratio_from(hyst_rises(t, cols[3], HYST[0] * vdd, HYST[1] * vdd, settle * T), T)
-        out["qc"], out["chain"] = qc, qc == want
+        qcl = ratio_from(hyst_rises(t, cols[3], LOOSE["hyst"][0] * vdd, LOOSE["hyst"][1] * vdd, settle * T), T,
+                         tol=LOOSE["tol"])
+        out["qc"], out["chain"], out["qc_loose"], out["chain_loose"] = qc, qc == want, qcl, qcl == want
     return out
 
 
@@ -317,7 +392,8 @@ def point_cache(folder, job, compute):
         if isinstance(x, str) and os.path.isfile(x):
             return "file " + hashlib.sha256(open(x, "rb").read()).hexdigest()[:16]
         return x
-    path = os.path.join(folder, hashlib.sha256(json.dumps(norm(job)).encode()).hexdigest()[:24] + ".json")
+    key = json.dumps([BENCH_VERSION, norm(job)])
+    path = os.path.join(folder, hashlib.sha256(key.encode()).hexdigest()[:24] + ".json")
     if os.path.exists(path):
         return json.load(open(path))
     r = compute()
@@ -352,49 +428,64 @@ class Band(tuple):
         return b
 
 
+def judgment_text(sfx=""):
+    """The judgment in one sentence, for every report that uses it (sfx "_loose": the looser one)."""
+    if sfx:
+        return (f"A point passes when each of {COUNT} output periods after {BAND_SETTLE} input periods lasts N "
+                f"input periods within {LOOSE['tol']:.0%}, judged on Q with hysteresis ({LOOSE['hyst'][0]:g}/"
+                f"{LOOSE['hyst'][1]:g} VDD) and at the output of the load inverter (a kit sg13g2_inv_1 on Q, no "
+                "added capacitance) at VDD/2: the looser judgment of `sim/prescaler.py`.")
+    return (f"A point passes when each of {COUNT} output periods after {BAND_SETTLE} input periods lasts N input "
+            f"periods within {PERIOD_TOL:.0%}, judged on Q with hysteresis (low below {HYST[0]:g} VDD, high above "
+            f"{HYST[1]:g} VDD; a level in between is no transition) and at the output of the load inverter (a kit "
+            f"sg13g2_inv_1 on Q, no added capacitance), which must pass {SWING[0]:g} VDD and {SWING[1]:g} VDD in "
+            "every output period.")
+
+
+def band_text(lo, hi):
+    """How a band is found, for every report that uses `bands`."""
+    return (f"A band is the longest run of passing points on a {FINE / 1e9:g} GHz grid from {lo / 1e9:g} to "
+            f"{hi / 1e9:g} GHz with every point inside simulated (a {COARSE / 1e9:g} GHz grid finds the passing "
+            f"runs, then every {FINE / 1e9:g} GHz point from one coarse step below to one above each run); `*`: the "
+            "band reaches the grid's end.")
+
+
+def ok_by(r, c):
+    """Does bench result r pass criterion c: inv, chain, both (inv and, where run, chain), or one
+    of those with `_loose` (the looser judgment)?"""
+    sfx = "_loose" if c.endswith("_loose") else ""
+    base = c[:-len(sfx)] if sfx else c
+    if base == "both":
+        return bool(r["inv" + sfx]) and r["chain" + sfx] is not False
+    return bool(r[base + sfx])
+
+
 def bands(keys, run_batch, lo=1e9, hi=16e9, criteria=("inv", "chain", "both")):
-    """Band edges for each key and criterion by the band method: every point of the coarse
-    grid, then every point of the fine grid between each edge's last pass and first fail.
-    run_batch(list of (key, f)) -> {(key, f): result of `bench`}. Returns
-    ({(key, criterion): Band or None}, {(key, f): result})."""
-    def ok(r, c):
-        return (r["inv"] and r["chain"] is not False) if c == "both" else bool(r[c])
+    """Bands for each key and criterion: every point of the coarse grid, then every point of the
+    fine grid from one coarse step below to one coarse step above each passing run of any
+    criterion; the band is the longest run of passing fine points (a point never simulated does
+    not pass), the other runs are islands. run_batch(list of (key, f)) -> {(key, f): result of
+    `bench`}. Returns ({(key, criterion): Band or None}, {(key, f): result})."""
     g = grid(lo, hi)
+    fg = grid(lo, hi, FINE)
     res = dict(run_batch([(k, f) for k in keys for f in g]))
-    fine, best = set(), {}
+    fine = set()
     for k in keys:
         for c in criteria:
-            rr = runs([ok(res[(k, f)], c) for f in g])
-            if not rr:
-                best[(k, c)] = None
-                continue
-            i0, i1 = max(rr, key=lambda r: (r[1] - r[0], -r[0]))
-            best[(k, c)] = (i0, i1, [r for r in rr if r != (i0, i1)])
-            steps = int(round(COARSE / FINE))
-            if i0 > 0:
-                fine |= {(k, round(g[i0] - j * FINE)) for j in range(1, steps)}
-            if i1 < len(g):
-                fine |= {(k, round(g[i1 - 1] + j * FINE)) for j in range(1, steps)}
+            for i0, i1 in runs([ok_by(res[(k, f)], c) for f in g]):
+                a, b = g[max(i0 - 1, 0)], g[min(i1, len(g) - 1)]
+                fine |= {(k, f) for f in fg if a <= f <= b}
     res.update(run_batch(sorted(fine - set(res))))
     out = {}
-    steps = int(round(COARSE / FINE))
-    for (k, c), b in best.items():
-        if b is None:
-            out[(k, c)] = None
-            continue
-        i0, i1, others = b
-        fmin, fmax = g[i0], g[i1 - 1]
-        if i0 > 0:
-            for j in range(1, steps):
-                if not ok(res[(k, round(g[i0] - j * FINE))], c):
-                    break
-                fmin = round(g[i0] - j * FINE)
-        if i1 < len(g):
-            for j in range(1, steps):
-                if not ok(res[(k, round(g[i1 - 1] + j * FINE))], c):
-                    break
-                fmax = round(g[i1 - 1] + j * FINE)
-        out[(k, c)] = Band(fmin, fmax, i0 == 0, i1 == len(g), [(g[a], g[b - 1]) for a, b in others])
+    for k in keys:
+        for c in criteria:
+            rr = runs([(k, f) in res and ok_by(res[(k, f)], c) for f in fg])
+            if not rr:
+                out[(k, c)] = None
+                continue
+            i0, i1 = max(rr, key=lambda r: (r[1] - r[0], -r[0]))
+            out[(k, c)] = Band(fg[i0], fg[i1 - 1], i0 == 0, i1 == len(fg),
+                               [(fg[a], fg[b - 1]) for a, b in rr if (a, b) != (i0, i1)])
     return out, res
 
 
@@ -514,7 +605,7 @@ def compare(netlist, subckt, f, o2, o3, segments, workdir, skip=SETTLE, model_mo
         # the mode is a pin (the reference divider): the clock offset stays at o2
         conn = dict(kw.pop("conn", None) or {}, **{mode_pin: "mode"})
         s = simulate(netlist, subckt, f, o2, periods=len(modes), conn=conn,
-                     extra=mode_pin_pwl(modes, T, kw.get("vdd", VDD)), **kw)
+                     extra=mode_pin_pwl(modes, T, corner_vdd(kw.get("corner", "tt"), kw.get("vdd"))), **kw)
     else:
         s = simulate(netlist, subckt, f, None, offset_pwl=offset_pwl(modes, T, o2, o3), periods=len(modes), **kw)
     return compare_edges(s, model_modes or modes, skip, workdir, model)

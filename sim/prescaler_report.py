@@ -16,17 +16,16 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import prescaler as ps  # noqa: E402
+from corners import label as corner_label  # noqa: E402
 
 AMP = 0.6
-NOMINAL = 0.6                       # VDD / 2: the clock as a CMOS buffer gives it
-SHIFTED = 0.4                       # the /3 level of jb_clkmode (MODE 1)
 F_MAP = (3e9, 5e9, 8e9, 10e9, 12e9, 16e9)
 OFFSETS = tuple(round(0.05 * i, 2) for i in range(14))     # 0.00 .. 0.65 V
 RANGE_OURS = (1e9, 16e9)           # band grids (sim/prescaler.py: 0.25 GHz, edges 0.05 GHz)
 RANGE_KIT = (0.5e9, 6e9)
-CORNERS = (("tt", 27), ("ss", 125))
+CORNERS = (("tt", 27), ("ss", 125))   # sim/corners.py: TT 1.20 V, SS 1.08 V (the kit's slow corner)
 KIT_NET = os.path.join(HERE, "kit_dividers.sp")
-FIXED_F = 8e9
+FIXED_F = {"tt": 8e9, "ss": 5e9}   # the power and model-comparison frequency: inside both modes' bands
 
 
 def cell_area(lef, cell):
@@ -69,6 +68,10 @@ def compute(job):
     if kind == "power":
         net, sub, conn, corner, temp, off, f = args
         return job, ps.point(net, sub, f, off, amp=AMP, corner=corner, temp=temp, conn=dict(conn))[:2]
+    if kind == "levels":
+        net, sub, corner, temp, off, want, f = args
+        x = ps.bench(net, sub, f, off, want, amp=AMP, corner=corner, temp=temp, loads=("inv",), levels=True)
+        return job, (x["q_hi_min"], x["q_lo_max"])
     if kind == "sens":
         net, sub, corner, temp, off, want, f = args
         return job, ps.min_amplitude(net, sub, f, off, want, hi=AMP, corner=corner, temp=temp)
@@ -132,33 +135,33 @@ def main():
 
     # the /3 offset: the level jb_clkmode sets in MODE 1 (0.40 V), at both corners, for the bands,
     # the power and the model comparison alike (the map shows where else /3 holds)
-    o3 = {c: SHIFTED for c, _ in CORNERS}
-    o3f = o3
+    o2 = {c: ps.mode_offset(2, c) for c, _ in CORNERS}
+    o3 = {c: ps.mode_offset(3, c) for c, _ in CORNERS}
 
     # 2. bands (fmin, fmax) per mode by the band method, ours with both loads (and with the
     # settling doubled), the kit's dividers with the inverter; power at fmax and at FIXED_F
     ours, kit = [], []
     for c, t in CORNERS:
         for settle in (ps.BAND_SETTLE, 2 * ps.BAND_SETTLE):
-            ours += [(net, sub, (), c, t, NOMINAL, 2, ps.LOADS, settle), (net, sub, (), c, t, o3[c], 3, ps.LOADS, settle)]
-        kit += [(KIT_NET, "kit_div2", (), c, t, NOMINAL, 2, ("inv",), ps.BAND_SETTLE),
-                (KIT_NET, "kit_div23", (("MODE", "0"),), c, t, NOMINAL, 2, ("inv",), ps.BAND_SETTLE),
-                (KIT_NET, "kit_div23", (("MODE", "vdd"),), c, t, NOMINAL, 3, ("inv",), ps.BAND_SETTLE)]
+            ours += [(net, sub, (), c, t, o2[c], 2, ps.LOADS, settle), (net, sub, (), c, t, o3[c], 3, ps.LOADS, settle)]
+        kit += [(KIT_NET, "kit_div2", (), c, t, o2[c], 2, ("inv",), ps.BAND_SETTLE),
+                (KIT_NET, "kit_div23", (("MODE", "0"),), c, t, o2[c], 2, ("inv",), ps.BAND_SETTLE),
+                (KIT_NET, "kit_div23", (("MODE", "vdd"),), c, t, o2[c], 3, ("inv",), ps.BAND_SETTLE)]
         if a.rc and c == "tt":
-            ours += [(a.rc, sub, (), c, t, NOMINAL, 2, ps.LOADS, ps.BAND_SETTLE),
+            ours += [(a.rc, sub, (), c, t, o2[c], 2, ps.LOADS, ps.BAND_SETTLE),
                      (a.rc, sub, (), c, t, o3[c], 3, ps.LOADS, ps.BAND_SETTLE)]
 
     def run_batch(pts):
         r = run_all([("pt", k + (f,)) for k, f in pts], a.jobs, "band points")
         return {(j[1][:9], j[1][9]): v for j, v in r.items()}
-    bo, ro = ps.bands(ours, run_batch, *RANGE_OURS)
+    bo, ro = ps.bands(ours, run_batch, *RANGE_OURS, criteria=("inv", "chain", "both", "both_loose"))
     bk, rk = ps.bands(kit, run_batch, *RANGE_KIT, criteria=("inv",))
     pjobs = []
     for c, t in CORNERS:
-        pjobs += [("power", (net, sub, (), c, t, NOMINAL, FIXED_F)),
-                  ("power", (net, sub, (), c, t, o3f[c], FIXED_F)),
-                  ("power", (KIT_NET, "kit_div2", (), c, t, NOMINAL, 2e9)),
-                  ("power", (net, sub, (), c, t, NOMINAL, 2e9))]
+        pjobs += [("power", (net, sub, (), c, t, o2[c], FIXED_F[c])),
+                  ("power", (net, sub, (), c, t, o3[c], FIXED_F[c])),
+                  ("power", (KIT_NET, "kit_div2", (), c, t, o2[c], 2e9)),
+                  ("power", (net, sub, (), c, t, o2[c], 2e9))]
     # (conn is a tuple of pairs so that a job is hashable)
     res = run_all(pjobs, a.jobs, "power")
 
@@ -175,14 +178,23 @@ def main():
     def P(netl, s, conn, c, t, off, f):
         return res[("power", (netl, s, conn, c, t, off, f))]
 
+    # Q's levels over every point of each headline band (inverter-load instance)
+    ljobs = []
+    for c, t in CORNERS:
+        for off, want in ((o2[c], 2), (o3[c], 3)):
+            bb = B(net, sub, (), c, t, off, want)
+            if bb:
+                ljobs += [("levels", (net, sub, c, t, off, want, f)) for f in ps.grid(bb[0], bb[1], ps.FINE)]
+    lres = run_all(ljobs, a.jobs, "levels")
+
     # 3. sensitivity (TT 27 C): smallest amplitude at 10 GHz and at fmax/2 of each mode
     sjobs = []
-    band2 = B(net, sub, (), "tt", 27, NOMINAL, 2)
+    band2 = B(net, sub, (), "tt", 27, o2["tt"], 2)
     band3 = B(net, sub, (), "tt", 27, o3["tt"], 3)
     # at the middle of each mode's band (log scale), offset held
     sens_pts = []
     if band2:
-        sens_pts.append(("/2", NOMINAL, 2, round(math.sqrt(band2[0] * band2[1]), -7)))
+        sens_pts.append(("/2", o2["tt"], 2, round(math.sqrt(band2[0] * band2[1]), -7)))
     if band3:
         sens_pts.append(("/3", o3["tt"], 3, round(math.sqrt(band3[0] * band3[1]), -7)))
     sjobs = [("sens", (net, sub, "tt", 27, off, want, f)) for _, off, want, f in sens_pts]
@@ -192,21 +204,23 @@ def main():
     seq = [(0, 40), (1, 45), (0, 30), (1, 30)]
     cmp_rows = []
     for c, t in CORNERS:
-        bad, ncyc, cell, _ = ps.compare(net, sub, FIXED_F, NOMINAL, o3[c], seq, tempfile.mkdtemp(prefix="prescaler-cmp-"),
+        bad, ncyc, cell, _ = ps.compare(net, sub, FIXED_F[c], o2[c], o3[c], seq, tempfile.mkdtemp(prefix="prescaler-cmp-"),
                                         corner=c, temp=t)
-        cmp_rows.append(f"| {c.upper()} {t} C | {FIXED_F / 1e9:g} GHz | {NOMINAL:.2f} / {o3[c]:.2f} V | {ncyc} | {len(cell)} | {len(bad)} |")
+        cmp_rows.append(f"| {corner_label(c, t)} | {FIXED_F[c] / 1e9:g} GHz | {o2[c]:.2f} / {o3[c]:.2f} V | {ncyc} | {len(cell)} | {len(bad)} |")
 
     # ---- the report
     w, h = cell_area(a.lef, "jb_prescaler23")
     L = ["# jb_prescaler23: divide-by-2/3 by clock offset, extracted", "",
          f"Magic extraction (`ext2spice`, coupling capacitances; the default, no resistance: the rows 'with R' add "
          f"Magic's `extresist` wire resistances and show what they change) of the cell in its sign-off row; "
-         f"ngspice 45 with the kit's `.spiceinit` and `cornerMOSlv.lib`; VBN = 0 V, VNW = VDD = 1.2 V.",
+         f"ngspice 45 with the kit's `.spiceinit` and `cornerMOSlv.lib`; VBN = 0 V, VNW = VDD, the corner's supply "
+         f"(`sim/corners.py`: TT 1.20 V 27 C, SS 1.08 V 125 C, the kit's slow corner).",
          f"Clock: sine, amplitude {AMP} V, DC offset as stated. A point passes when each of {ps.COUNT} output "
          f"periods after {ps.BAND_SETTLE} input periods lasts N input periods within {ps.PERIOD_TOL:.0%}, judged "
          f"on Q itself with hysteresis (low below {ps.HYST[0]:g} VDD, high above {ps.HYST[1]:g} VDD; a mid-rail "
          "level is no transition) and through the load. Loads: one kit sg13g2_inv_1 on Q (no added capacitance; "
-         "its output judged at VDD/2), and, for the bands, also the next jb_prescaler23 of a chain clocked by Q "
+         f"its output must pass {ps.SWING[0]:g} VDD and {ps.SWING[1]:g} VDD in every output period), and, for the "
+         "bands, also the next jb_prescaler23 of a chain clocked by Q "
          "(the load jb_div45 presents; judged on Q). Power: supply (VDD) current of the cell and its inverter "
          "load, as the paper includes its first buffer; the clock source's power is not included.", "",
          "## Offset windows (ratio against clock DC offset)", "",
@@ -216,36 +230,38 @@ def main():
         for f in F_MAP:
             row = grid[(c, f)]
             w2, w3 = windows(row)
-            L.append(f"| {c.upper()} {t} C | {f / 1e9:g} | `{''.join(str(n) if n else '.' for n in row)}` | "
+            L.append(f"| {corner_label(c, t)} | {f / 1e9:g} | `{''.join(str(n) if n else '.' for n in row)}` | "
                      f"{fmt_w(w2)} | {fmt_w(w3)} |")
     L += ["", "Each character is one offset from 0.00 V (left) to 0.65 V (right) in 0.05 V steps; "
           "`.` = no exact ratio (a false or irregular division).", ""]
 
     def band_row(label, c, t, bb, off, ratio):
         if not bb:
-            return f"| {label} | {c.upper()} {t} C | /{ratio} at {off:.2f} V | does not divide on the grid | | | |"
+            return f"| {label} | {corner_label(c, t)} | /{ratio} at {off:.2f} V | does not divide on the grid | | | |"
         lo, hi, phi, b = bb
-        return (f"| {label} | {c.upper()} {t} C | /{ratio} at {off:.2f} V | {ghz(lo)}{'*' if b.lo_open else ''} | "
+        return (f"| {label} | {corner_label(c, t)} | /{ratio} at {off:.2f} V | {ghz(lo)}{'*' if b.lo_open else ''} | "
                 f"{ghz(hi)}{'*' if b.hi_open else ''} | {phi * 1e6:.0f} | {hi / 1e9 / (phi * 1e3):.1f} |")
 
     L += ["## Frequency range, power and efficiency", "",
-          "fmin and fmax: the longest run of passing points at a fixed offset on a 0.25 GHz grid, every grid "
-          "point checked, its edges on a 0.05 GHz grid (every point checked; no bisection). Ours with both loads "
+          "fmin and fmax: the longest run of passing points at a fixed offset on a 0.05 GHz grid with every point "
+          "inside checked (a 0.25 GHz grid finds the passing runs; every 0.05 GHz point from one step below to one "
+          "step above each run is then simulated; no bisection). Ours with both loads "
           "from 1 to 16 GHz; the kit dividers are the kit's schematic netlists (no parasitics, which favours "
           "them) with the inverter, from 0.5 to 6 GHz. `*` = the band reaches the grid's end (it divides there "
-          "too). The /3 offset is the one that divides by 3 at the most map frequencies.", "",
+          "too). Clock offsets: VDD/2 for /2 and VDD/3 for /3 (and VDD/2 for the kit's dividers), the levels "
+          "jb_clkmode's resistor divider sets: 0.60 / 0.40 V at 1.20 V, 0.54 / 0.36 V at 1.08 V.", "",
           "| divider | corner | mode | fmin GHz | fmax GHz | power at fmax uW | GHz/mW |", "|---|---|---|---|---|---|---|"]
     for c, t in CORNERS:
-        L.append(band_row("jb_prescaler23 (extracted)", c, t, B(net, sub, (), c, t, NOMINAL, 2), NOMINAL, 2))
+        L.append(band_row("jb_prescaler23 (extracted)", c, t, B(net, sub, (), c, t, o2[c], 2), o2[c], 2))
         L.append(band_row("jb_prescaler23 (extracted)", c, t, B(net, sub, (), c, t, o3[c], 3), o3[c], 3))
         if a.rc and c == "tt":
-            L.append(band_row("jb_prescaler23 (extracted with R)", c, t, B(a.rc, sub, (), c, t, NOMINAL, 2), NOMINAL, 2))
+            L.append(band_row("jb_prescaler23 (extracted with R)", c, t, B(a.rc, sub, (), c, t, o2[c], 2), o2[c], 2))
             L.append(band_row("jb_prescaler23 (extracted with R)", c, t, B(a.rc, sub, (), c, t, o3[c], 3), o3[c], 3))
-        L.append(band_row("kit dfrbp_1, Q_N to D", c, t, B(KIT_NET, "kit_div2", (), c, t, NOMINAL, 2), NOMINAL, 2))
+        L.append(band_row("kit dfrbp_1, Q_N to D", c, t, B(KIT_NET, "kit_div2", (), c, t, o2[c], 2), o2[c], 2))
         L.append(band_row("kit 2 x dfrbp_1 + a21oi_1, MODE 0", c, t,
-                          B(KIT_NET, "kit_div23", (("MODE", "0"),), c, t, NOMINAL, 2), NOMINAL, 2))
+                          B(KIT_NET, "kit_div23", (("MODE", "0"),), c, t, o2[c], 2), o2[c], 2))
         L.append(band_row("kit 2 x dfrbp_1 + a21oi_1, MODE 1", c, t,
-                          B(KIT_NET, "kit_div23", (("MODE", "vdd"),), c, t, NOMINAL, 3), NOMINAL, 3))
+                          B(KIT_NET, "kit_div23", (("MODE", "vdd"),), c, t, o2[c], 3), o2[c], 3))
     L += ["", f"Paper, Table III (0.13 um, measured, 12 dBm input): 6 to 17.1 GHz, 471 uW in /2, 444 uW in /3, "
           "36.3 GHz/mW. Compared, never a threshold.", "",
           "### How the bands depend on the load and on settling", "",
@@ -257,23 +273,47 @@ def main():
     def sp(x):
         return f"{ghz(x[0])}-{ghz(x[1])}" if x else "none"
     for c, t in CORNERS:
-        for off, want in ((NOMINAL, 2), (o3[c], 3)):
+        for off, want in ((o2[c], 2), (o3[c], 3)):
             bi, bc, bb = (B(net, sub, (), c, t, off, want, crit=k) for k in ("inv", "chain", "both"))
             b2x = B(net, sub, (), c, t, off, want, settle=2 * ps.BAND_SETTLE)
             isl = ", ".join(sp(i) for i in bb[3].islands) if bb else ""
-            L.append(f"| {c.upper()} {t} C | /{want} at {off:.2f} V | {sp(bi)} | {sp(bc)} | {isl or '-'} | {sp(b2x)} |")
+            L.append(f"| {corner_label(c, t)} | /{want} at {off:.2f} V | {sp(bi)} | {sp(bc)} | {isl or '-'} | {sp(b2x)} |")
+    L.append("")
+
+    L += ["### How the bands depend on the judgment", "",
+          f"Each headline band (both loads) under this judgment and under a looser one ({ps.LOOSE['hyst'][0]:g}/"
+          f"{ps.LOOSE['hyst'][1]:g} VDD hysteresis, periods within {ps.LOOSE['tol']:.0%}, the load's output at "
+          "VDD/2), and the levels Q reaches inside the band: the lowest high level and the highest low level of "
+          "any output cycle (from one counted rise of Q to the next) at any point of the band (the inverter-load "
+          "instance).", "",
+          "| corner | mode | band GHz | looser judgment GHz | lowest high level of Q V (VDD) | highest low level of Q V (VDD) |",
+          "|---|---|---|---|---|---|"]
+    for c, t in CORNERS:
+        for off, want in ((o2[c], 2), (o3[c], 3)):
+            bb = B(net, sub, (), c, t, off, want)
+            bl = B(net, sub, (), c, t, off, want, crit="both_loose")
+            if bb:
+                pts = [lres[("levels", (net, sub, c, t, off, want, f))] for f in ps.grid(bb[0], bb[1], ps.FINE)]
+                hi = min(p[0] for p in pts)
+                lo = max(p[1] for p in pts)
+                vdd = ps.corner_vdd(c)
+                lv = f"{hi:.2f} ({hi / vdd:.2f}) | {lo:.2f} ({lo / vdd:.2f})"
+            else:
+                lv = "- | -"
+            L.append(f"| {corner_label(c, t)} | /{want} at {off:.2f} V | {sp(bb[3]) if bb else 'none'} | "
+                     f"{sp(bl[3]) if bl else 'none'} | {lv} |")
     L.append("")
 
     L += ["## Power at a fixed frequency", "", "| divider | corner | input | offset V | ratio | supply uW |",
           "|---|---|---|---|---|---|"]
     for c, t in CORNERS:
-        for off in (NOMINAL, o3f[c]):
-            n, pw = P(net, sub, (), c, t, off, FIXED_F)
-            L.append(f"| jb_prescaler23 | {c.upper()} {t} C | {FIXED_F / 1e9:g} GHz | {off:.2f} | {n or '-'} | {pw * 1e6:.0f} |")
-        n, pw = P(net, sub, (), c, t, NOMINAL, 2e9)
-        L.append(f"| jb_prescaler23 | {c.upper()} {t} C | 2 GHz | {NOMINAL:.2f} | {n or '-'} | {pw * 1e6:.0f} |")
-        n, pw = P(KIT_NET, "kit_div2", (), c, t, NOMINAL, 2e9)
-        L.append(f"| kit dfrbp_1 divide-by-2 | {c.upper()} {t} C | 2 GHz | {NOMINAL:.2f} | {n or '-'} | {pw * 1e6:.0f} |")
+        for off in (o2[c], o3[c]):
+            n, pw = P(net, sub, (), c, t, off, FIXED_F[c])
+            L.append(f"| jb_prescaler23 | {corner_label(c, t)} | {FIXED_F[c] / 1e9:g} GHz | {off:.2f} | {n or '-'} | {pw * 1e6:.0f} |")
+        n, pw = P(net, sub, (), c, t, o2[c], 2e9)
+        L.append(f"| jb_prescaler23 | {corner_label(c, t)} | 2 GHz | {o2[c]:.2f} | {n or '-'} | {pw * 1e6:.0f} |")
+        n, pw = P(KIT_NET, "kit_div2", (), c, t, o2[c], 2e9)
+        L.append(f"| kit dfrbp_1 divide-by-2 | {corner_label(c, t)} | 2 GHz | {o2[c]:.2f} | {n or '-'} | {pw * 1e6:.0f} |")
 
     L += ["", "## Input sensitivity (TT 27 C)", "",
           "Smallest clock amplitude that still divides (inverter load), offset held, at the middle of each mode's "
@@ -289,8 +329,8 @@ def main():
           "the state that matches the first settled edges; rising edges of Q compared cycle by cycle after 20 "
           "settling cycles.", "",
           "| corner | clock | offsets /2 / /3 | cycles compared | rising edges | mismatches |", "|---|---|---|---|---|---|"] + cmp_rows
-    b2 = B(net, sub, (), "tt", 27, NOMINAL, 2)
-    k2 = B(KIT_NET, "kit_div2", (), "tt", 27, NOMINAL, 2)
+    b2 = B(net, sub, (), "tt", 27, o2["tt"], 2)
+    k2 = B(KIT_NET, "kit_div2", (), "tt", 27, o2["tt"], 2)
     L += ["", "## Area", "",
           f"jb_prescaler23: {w:.2f} x {h:.2f} um = {w * h:.1f} um2 (cell boundary, 6 transistors, on our 4.62 um "
           f"row with the isolated p-well). Paper: 10 x 7 um = 70 um2 active area. "
@@ -309,11 +349,11 @@ def main():
                  f"{ghz(k2[1])} GHz in the same bench (aim: 1.5x).")
         L.append(f"- Efficiency at /2 fmax: {b2[1] / 1e9 / (b2[2] * 1e3):.1f} GHz/mW (paper: 36.3 GHz/mW).")
     for c, t in CORNERS:
-        x2 = B(net, sub, (), c, t, NOMINAL, 2)
+        x2 = B(net, sub, (), c, t, o2[c], 2)
         x3 = B(net, sub, (), c, t, o3[c], 3)
         if x2 and x3 and max(x2[0], x3[0]) < min(x2[1], x3[1]):
-            L.append(f"- {c.upper()} {t} C: both modes divide from {ghz(max(x2[0], x3[0]))} to {ghz(min(x2[1], x3[1]))} GHz "
-                     f"with the clock offset at {NOMINAL:.2f} V (/2) or {o3[c]:.2f} V (/3).")
+            L.append(f"- {corner_label(c, t)}: both modes divide from {ghz(max(x2[0], x3[0]))} to {ghz(min(x2[1], x3[1]))} GHz "
+                     f"with the clock offset at {o2[c]:.2f} V (/2) or {o3[c]:.2f} V (/3).")
     L.append(f"- The /3 window moves with frequency (see the map): a fixed shifted offset divides by 3 over one "
              f"band only; the mode cell must set the shifted level for the band in use.")
     L += ["", "Regenerate with `make sim`."]

@@ -22,6 +22,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import prescaler as ps  # noqa: E402
 from prescaler_report import cell_area  # noqa: E402
+from corners import label as corner_label  # noqa: E402
 
 KIT_NET = os.path.join(HERE, "kit_dividers.sp")
 REPO = os.path.dirname(HERE)
@@ -29,27 +30,28 @@ REF_SCH = os.path.join(REPO, "build", "refdiv", "jb_tspc23_ref.sch.sp")
 KIT_LEF = os.path.join(ps.KIT, "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
 GRID_OURS = (0.5e9, 20e9)          # band method ranges (sim/prescaler.py grids)
 GRID_KIT = (0.5e9, 6e9)
-CORNERS = (("tt", 27), ("ss", 125))
+CORNERS = (("tt", 27), ("ss", 125))   # sim/corners.py: TT 1.20 V, SS 1.08 V
 FIXED = 1e9
 
 
 def divs(ps_pex, ref_pex):
-    """(label, netlist, subckt, {ratio: (offset, conn)}, grid, loop description)."""
+    """(label, netlist, subckt, {ratio: (mode level, conn)}, grid, loop description): the clock's
+    offset is prescaler.mode_offset(mode level, corner), VDD/2 (level 2) or VDD/3 (level 3)."""
     return [
         ("jb_prescaler23 (IMP, mode by clock offset), extracted", ps_pex, "chk_jb_prescaler23",
-         {2: (0.60, ()), 3: (0.40, ())}, GRID_OURS,
+         {2: (2, ()), 3: (3, ())}, GRID_OURS,
          "3 stages (n, p, n ETSPC), 1 transistor in series per stage, no gate"),
         ("jb_tspc23_ref (TSPC, AOI21 + inverter in the loop), extracted", ref_pex, "jb_tspc23_ref",
-         {2: (0.60, (("MODE", "0"),)), 3: (0.60, (("MODE", "vdd"),))}, GRID_OURS,
+         {2: (2, (("MODE", "0"),)), 3: (2, (("MODE", "vdd"),))}, GRID_OURS,
          "3 DFF stages + inverter + AOI21 = 5 stages, up to 2 transistors in series"),
         ("jb_tspc23_ref, hand CDL (no wiring, no junction parasitics)", REF_SCH, "jb_tspc23_ref",
-         {2: (0.60, (("MODE", "0"),)), 3: (0.60, (("MODE", "vdd"),))}, GRID_OURS,
+         {2: (2, (("MODE", "0"),)), 3: (2, (("MODE", "vdd"),))}, GRID_OURS,
          "the same devices without the macro's wires"),
         ("kit 2 x sg13g2_dfrbp_1 + sg13g2_a21oi_1, schematic", KIT_NET, "kit_div23",
-         {2: (0.60, (("MODE", "0"),)), 3: (0.60, (("MODE", "vdd"),))}, GRID_KIT,
+         {2: (2, (("MODE", "0"),)), 3: (2, (("MODE", "vdd"),))}, GRID_KIT,
          "master-slave DFF with internal clock buffers + a21oi_1"),
         ("kit sg13g2_dfrbp_1, Q_N to D (divide-by-2 only), schematic", KIT_NET, "kit_div2",
-         {2: (0.60, ())}, GRID_KIT, "master-slave DFF with internal clock buffers"),
+         {2: (2, ())}, GRID_KIT, "master-slave DFF with internal clock buffers"),
     ]
 
 
@@ -88,7 +90,7 @@ def main():
             f.write(("X" + line) if line[:1] == "M" else line)
     D = divs(a.ps_pex, a.ref_pex)
     digest = {p: hashlib.sha256(open(p, "rb").read()).hexdigest()[:16] for p in (a.ps_pex, a.ref_pex, KIT_NET, REF_SCH)}
-    key = lambda j: json.dumps([digest[j[1]]] + [x for i, x in enumerate(j) if i != 1])
+    key = lambda j: json.dumps([ps.BENCH_VERSION, digest[j[1]]] + [x for i, x in enumerate(j) if i != 1])
     cache = json.load(open(a.cache)) if a.cache and os.path.exists(a.cache) else {}
     ex = cf.ProcessPoolExecutor(max_workers=a.jobs)
 
@@ -109,13 +111,13 @@ def main():
     res = {}
     for rng in (GRID_OURS, GRID_KIT):
         keys = [(net, sub, conn, c, t, off, want) for _, net, sub, modes, grid, _ in D if grid == rng
-                for c, t in CORNERS for want, (off, conn) in modes.items()]
+                for c, t in CORNERS for want, (lv, conn) in modes.items() for off in [ps.mode_offset(lv, c)]]
         b, pts = ps.bands(keys, run_batch, *rng, criteria=("inv",))
         for k in keys:
             x = b[(k, "inv")]
             res[("band",) + k + (rng,)] = (x[0], x[1], pts[(k, x[1])]["power"]) if x else None
     fixed = [("fixed", net, sub, conn, c, t, off, want, FIXED) for _, net, sub, modes, _, _ in D
-             for c, t in CORNERS for want, (off, conn) in modes.items()]
+             for c, t in CORNERS for want, (lv, conn) in modes.items() for off in [ps.mode_offset(lv, c)]]
     res.update(run(fixed))
     ex.shutdown()
     print(file=sys.stderr)
@@ -126,12 +128,13 @@ def main():
                 f"{kit_area(['sg13g2_dfrbp_1'] * 2 + ['sg13g2_a21oi_1']):.1f}", f"{kit_area(['sg13g2_dfrbp_1']):.1f}"]
     L = ["# Reference dividers: IMP prescaler, conventional TSPC divide-by-2/3, the kit's D flip-flop", "",
          "Band method of `sim/prescaler.py` with one load for every divider, a kit sg13g2_inv_1 (no added "
-         "capacitance): sine clock 0.6 V amplitude (offset 0.60 V; 0.40 V for the IMP prescaler's /3), 1.2 V, "
-         f"VBN = 0 V; a point passes when each of {ps.COUNT} output periods after {ps.BAND_SETTLE} input periods "
-         f"lasts N input periods within {ps.PERIOD_TOL:.0%}, on Q with hysteresis and at the inverter's output. "
+         "capacitance): sine clock 0.6 V amplitude on VDD/2 (VDD/3 for the IMP prescaler's /3: jb_clkmode's levels, "
+         "0.60 / 0.40 V at 1.20 V, 0.54 / 0.36 V at 1.08 V), the corner's "
+         "supply (`sim/corners.py`: TT 1.20 V 27 C, SS 1.08 V 125 C), VBN = 0 V. " + ps.judgment_text() + " "
          "Ours are extracted with Magic (coupling C); the kit's are its schematic netlists (no parasitics, "
-         "which favours them). fmax: the top of the longest passing run on a 0.25 GHz grid (ours 0.5-20 GHz, "
-         "the kit's 0.5-6 GHz), every point checked, refined on a 0.05 GHz grid. The IMP prescaler with the "
+         "which favours them). fmax: the top of the band (" + ps.band_text(*GRID_OURS) + " The kit's grid: "
+         f"{GRID_KIT[0] / 1e9:g}-{GRID_KIT[1] / 1e9:g} GHz.) "
+         "The IMP prescaler with the "
          "next stage of a chain as its load: `reports/prescaler23.md`. Power: supply, including the load inverter. C(CK): effective clock-input capacitance from the "
          "mean clock current at 1 GHz in /2 (2 C w A / pi). The IMP prescaler's /3 has its fmin near 6 GHz, so it cannot divide at 1 GHz (marked).", "",
          "| divider | corner | /2 fmax GHz | /3 fmax GHz | P at /2 fmax uW | P at /3 fmax uW | GHz/mW (/2) | "
@@ -144,7 +147,8 @@ def main():
                 if want not in modes:
                     cells[want] = ("-", "-", "-", None)
                     continue
-                off, conn = modes[want]
+                lv, conn = modes[want]
+                off = ps.mode_offset(lv, c)
                 b = res[("band", net, sub, conn, c, t, off, want, grid)]
                 fx = res[("fixed", net, sub, conn, c, t, off, want, FIXED)]
                 cells[want] = (f"{b[1] / 1e9:.2f}" if b else "none", f"{b[2] * 1e6:.0f}" if b else "-",
@@ -152,11 +156,12 @@ def main():
             b2 = cells[2][3][0] if cells[2][3] else None
             eff = f"{b2[1] / 1e9 / (b2[2] * 1e3):.1f}" if b2 else "-"
             cin = f"{cells[2][3][1][2] * 1e15:.1f}" if cells[2][3] else "-"
-            L.append(f"| {label} | {c.upper()} {t} C | {cells[2][0]} | {cells[3][0]} | {cells[2][1]} | {cells[3][1]} | "
+            L.append(f"| {label} | {corner_label(c, t)} | {cells[2][0]} | {cells[3][0]} | {cells[2][1]} | {cells[3][1]} | "
                      f"{eff} | {cells[2][2]} | {cells[3][2]} | {cin} | {area} | {loop} |")
     def fmax(i, want, c="tt", t=27):
         label, net, sub, modes, grid, _ = D[i]
-        off, conn = modes[want]
+        lv, conn = modes[want]
+        off = ps.mode_offset(lv, c)
         b = res[("band", net, sub, conn, c, t, off, want, grid)]
         return b[1] / 1e9 if b else float("nan")
     L += ["", "Areas: ours from `lib/jetbias.lef` (4.62 um row with the isolated p-well), the macro's from its "

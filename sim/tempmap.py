@@ -25,7 +25,11 @@ sys.path.insert(0, HERE)
 import prescaler as ps  # noqa: E402
 
 TEMPS_KNOWN = (-40, 27, 125, 150)
-OFFSET = {2: 0.60, 3: 0.40}
+# reports/tempmap.md is not regenerated yet under the corner table and the judgment of
+# sim/prescaler.py: its SS rows are SS at 1.20 V (corner ss120) and it is judged the looser way
+# (criteria with `_loose`). Regenerating it sets these to {"tt": "tt", "ss": "ss"} and "".
+CORNER_OF = {"tt": "tt", "ss": "ss120"}
+SFX = "_loose"
 AMP = 0.6
 F_LO, F_HI = 1e9, 16e9
 
@@ -46,7 +50,7 @@ def parse_list(text, what, conv, known=None):
 
 
 def corner_name(w):
-    if w not in ps.CORNERS:
+    if w not in CORNER_OF:
         raise ValueError(w)
     return w
 
@@ -58,10 +62,13 @@ def one(job):
     net, sub, corner, temp, vbn, ratio, f = job
 
     def compute():
-        r = ps.bench(net, sub, f, OFFSET[ratio], ratio, amp=AMP, corner=corner, temp=temp, vbn=vbn)
+        r = ps.bench(net, sub, f, ps.mode_offset(ratio, CORNER_OF[corner]), ratio, amp=AMP, corner=CORNER_OF[corner],
+                     temp=temp, vbn=vbn)
         r.pop("stdout")
         return r
-    return job, ps.point_cache(CACHE["dir"], job, compute)
+    # cached under the corner simulated (the map's SS row may stand for ss or ss120)
+    return job, ps.point_cache(CACHE["dir"], (net, sub, CORNER_OF[corner], ps.mode_offset(ratio, CORNER_OF[corner]),
+                                              temp, vbn, ratio, f), compute)
 
 
 def set_cache(d):
@@ -92,11 +99,11 @@ def bands(net, sub, keys, pool):
     def run_batch(pts):
         r = pool.run([(net, sub, *k, f) for k, f in pts], "band points")
         return {(j[2:6], j[6]): v for j, v in r.items()}
-    b, res = ps.bands(keys, run_batch, F_LO, F_HI)
+    b, res = ps.bands(keys, run_batch, F_LO, F_HI, criteria=tuple(c + SFX for c in ("inv", "chain", "both")))
     print(file=sys.stderr)
     out = {}
     for k in keys:
-        per = {c: b[(k, c)] for c in ("inv", "chain", "both")}
+        per = {c: b[(k, c + SFX)] for c in ("inv", "chain", "both")}
         x = per["both"]
         out[k] = (x[0], x[1], res[(k, x[1])]["power"], res[(k, x[1])]["ibn"], x.lo_open, x.hi_open, per) if x \
             else (None, None, None, None, False, False, per)
@@ -134,10 +141,10 @@ def verify(net, sub, claims, pool, inside=0, edges=None, seed=1):
     for k, ps_ in pts.items():
         for f, want in ps_:
             x = r[(net, sub, *k, f)]
-            got = x["inv"] and x["chain"] is not False
+            got = ps.ok_by(x, "both" + SFX)
             if got != want:
                 bad.append(f"{k} at {f / 1e9:.2f} GHz: {'divides' if got else 'does not divide'} by {k[3]} "
-                           f"(Q {x['q']}, inverter {x['y']}, chain {x['qc']}); the committed band "
+                           f"(Q {x['q' + SFX]}, inverter {x['y' + SFX]}, chain {x['qc' + SFX]}); the committed band "
                            f"{'includes' if want else 'excludes'} it")
     print(file=sys.stderr)
     return bad
@@ -178,7 +185,7 @@ def read_table(path):
     out = {}
     for line in open(path):
         w = [x.strip() for x in line.strip().strip("|").split("|")]
-        if len(w) < 7 or w[0].lower() not in ps.CORNERS:
+        if len(w) < 7 or w[0].lower() not in CORNER_OF:
             continue
         key = (w[0].lower(), int(w[1]), float(w[2]))
 
@@ -267,7 +274,7 @@ def main():
     ap.add_argument("--cache", help="folder of point results reused across runs (same netlist, same point)")
     a = ap.parse_args()
     temps = parse_list(a.temps, "temperature", int, TEMPS_KNOWN)
-    corners = parse_list(a.corners, "corner", corner_name, tuple(ps.CORNERS))
+    corners = parse_list(a.corners, "corner", corner_name, tuple(CORNER_OF))
     vbns = parse_list(a.vbn, "VBN bias", float)
     for v in vbns:
         if not -0.6 <= v <= 0.6:
@@ -295,16 +302,17 @@ def main():
     print("\n".join(L))
     G, summary = guaranteed(res, temps, corners, vbns)
     R = ["# Temperature map: jb_prescaler23, fmin and fmax with and without forward body bias", "",
-         f"Extracted cell (Magic, coupling C), ngspice 45, kit `cornerMOSlv.lib`, 1.2 V. Clock: ideal sine, amplitude {AMP} V, "
-         f"offset {OFFSET[2]:.2f} V for /2 and {OFFSET[3]:.2f} V for /3 (no mode cell in this bench). VBN is the "
+         "Extracted cell (Magic, coupling C), ngspice 45, kit `cornerMOSlv.lib`, supply "
+         + ", ".join(f"{c.upper()} {ps.corner_vdd(CORNER_OF[c]):.2f} V" for c in corners) + ". "
+         f"Clock: ideal sine, amplitude {AMP} V, offset VDD/2 for /2 and VDD/3 for /3 (jb_clkmode's levels; "
+         "no mode cell in this bench): " + ", ".join(f"{c.upper()} {ps.mode_offset(2, CORNER_OF[c]):.2f} / "
+                                                     f"{ps.mode_offset(3, CORNER_OF[c]):.2f} V" for c in corners)
+         + ". VBN is the "
          "NMOS body (isolated p-well); positive = forward bias. VNW = VDD.",
-         f"A point passes when each of {ps.COUNT} output periods after {ps.BAND_SETTLE} input periods lasts N input "
-         f"periods within {ps.PERIOD_TOL:.0%}, judged on Q with hysteresis ({ps.HYST[0]:g}/{ps.HYST[1]:g} VDD) and "
-         "through the load. Two loads: one kit sg13g2_inv_1 on Q (judged also at its output, VDD/2; no added "
-         "capacitance), and the next jb_prescaler23 of a chain clocked by Q (judged on Q). fmin/fmax: the longest "
-         "run of passing points with both loads on a 0.25 GHz grid from 1 to 16 GHz, every point checked, edges on "
-         "a 0.05 GHz grid; the per-load columns show how far the edges move between the loads; islands: other "
-         "passing runs (not part of the band). `*` = the band reaches the grid's end (the true edge lies beyond). "
+         ps.judgment_text(SFX) + " Two loads: the inverter, and the next jb_prescaler23 of a chain clocked by Q "
+         "(judged on Q). fmin/fmax: the band with both loads. " + ps.band_text(F_LO, F_HI) + " The per-load "
+         "columns show how far the edges move between the loads; islands: other passing runs (not part of the "
+         "band). "
          "P: supply power of the cell and its inverter load at the /2 fmax. I(VBN): current drawn from the bias "
          "source there.", ""] + L + [
          "", "## Guaranteed division range per temperature", "",

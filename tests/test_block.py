@@ -168,15 +168,17 @@ def test_reference_divider_drc_clean_and_lvs_against_hand_cdl(refdiv):
 
 @pytest.mark.parametrize("corner,temp", [("tt", 27), ("ss", 125)])
 def test_reference_divider_extracted_divides_and_matches_model(refdiv, corner, temp):
-    """Both ratios counted on the extracted macro at 1 GHz, and the Verilog model's rising
-    edges equal the extracted ones through MODE changes (/2, /3, /2)."""
+    """Both ratios counted on the extracted macro at 1 GHz (the corner's supply, the clock on
+    VDD/2), and the Verilog model's rising edges equal the extracted ones through MODE changes
+    (/2, /3, /2)."""
     import prescaler as ps
     _, _, net = refdiv
     assert net
+    off = ps.mode_offset(2, corner)
     for mode, want in (("0", 2), ("vdd", 3)):
-        s = ps.simulate(net, "jb_tspc23_ref", 1e9, 0.6, corner=corner, temp=temp, conn={"MODE": mode})
+        s = ps.simulate(net, "jb_tspc23_ref", 1e9, off, corner=corner, temp=temp, conn={"MODE": mode})
         assert ps.ratio_of(s)[0] == want, (corner, mode)
-    bad, n, cell, mdl = ps.compare(net, "jb_tspc23_ref", 1e9, 0.6, None, [(0, 30), (1, 45), (0, 30)],
+    bad, n, cell, mdl = ps.compare(net, "jb_tspc23_ref", 1e9, off, None, [(0, 30), (1, 45), (0, 30)],
                                    os.path.join(BUILD, f"refcmp_{corner}"), mode_pin="MODE",
                                    model=ps.REFDIV_MODEL, corner=corner, temp=temp)
     assert len(cell) > 25 and not bad, (bad, cell, mdl)

@@ -1,5 +1,6 @@
-"""jb_prescaler23 from its extracted layout: divide-by-2 at the nominal clock offset and by 3
-at the shifted offset, at TT 27 C and SS 125 C; the Verilog model agrees cycle by cycle
+"""jb_prescaler23 from its extracted layout: divide-by-2 at the nominal clock offset (VDD/2) and
+by 3 at the shifted offset (VDD/3), at TT 1.20 V 27 C (8 GHz) and SS 1.08 V 125 C (5 GHz: inside
+both modes' bands of reports/prescaler23.md); the Verilog model agrees cycle by cycle
 through mode changes (rising edges of Q, cycle by cycle); the IMP latch's two inputs swapped break division by 3 and fail LVS."""
 import os
 import re
@@ -14,9 +15,10 @@ import prescaler as ps  # noqa: E402
 import unmet  # noqa: E402
 
 F = 8e9
-NOMINAL = 0.6
-# the /3 offset of reports/prescaler23.md (its fixed-offset /3 band holds 8 GHz at both corners)
-SHIFTED = {"tt": 0.40, "ss": 0.40}
+FC = {"tt": 8e9, "ss": 5e9}      # inside both modes' bands at each corner (reports/prescaler23.md)
+NOMINAL = ps.mode_offset(2, "tt")
+SHIFTED = {c: ps.mode_offset(3, c) for c in ("tt", "ss")}
+NOMINALS = {c: ps.mode_offset(2, c) for c in ("tt", "ss")}
 TEMP = {"tt": 27, "ss": 125}
 SEQ = [(0, 40), (1, 45), (0, 30), (1, 30)]
 
@@ -51,8 +53,8 @@ def swap_imp_inputs(text):
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_extracted_divides_by_2_and_3(pex, corner):
     net, sub = pex
-    n2, p2, _ = ps.point(net, sub, F, NOMINAL, corner=corner, temp=TEMP[corner])
-    n3, p3, _ = ps.point(net, sub, F, SHIFTED[corner], corner=corner, temp=TEMP[corner])
+    n2, p2, _ = ps.point(net, sub, FC[corner], NOMINALS[corner], corner=corner, temp=TEMP[corner])
+    n3, p3, _ = ps.point(net, sub, FC[corner], SHIFTED[corner], corner=corner, temp=TEMP[corner])
     assert n2 == 2, (corner, n2)
     assert n3 == 3, (corner, n3)
     assert 10e-6 < p3 < p2 < 1e-3, (p2, p3)
@@ -94,7 +96,7 @@ def test_ratio_check_rejects_a_false_division(pex):
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_model_agrees_edge_by_edge(pex, corner, tmp_path):
     net, sub = pex
-    bad, n, cell, model = ps.compare(net, sub, F, NOMINAL, SHIFTED[corner], SEQ, str(tmp_path),
+    bad, n, cell, model = ps.compare(net, sub, FC[corner], NOMINALS[corner], SHIFTED[corner], SEQ, str(tmp_path),
                                      corner=corner, temp=TEMP[corner])
     assert n >= 120 and len(cell) >= 45, (n, cell)
     assert not bad, f"cycles {bad}\ncell  {cell}\nmodel {model}"

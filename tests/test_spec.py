@@ -68,9 +68,9 @@ def help_works():
 
 
 def reports_on_the_slow_corner():
-    """Figure reports whose SS figures are at the kit's slow corner, SS 1.08 V 125 C."""
+    """Figure reports whose SS figures are at the kit's slow corner, SS 1.08 V 125 C (named so)."""
     names = ["prescaler23", "tempmap", "mc", "chain", "refdiv", "div2"]
-    return sum("1.08 V" in open(os.path.join(REPO, "reports", n + ".md")).read() for n in names)
+    return sum("SS 1.08 V 125 C" in open(os.path.join(REPO, "reports", n + ".md")).read() for n in names)
 
 
 # row id -> (issue, probe)

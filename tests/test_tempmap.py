@@ -1,7 +1,8 @@
 """The temperature map: bad input is a clear error; committed bands re-checked on the extracted
 cell by the band method (the edges and every 1 GHz point inside pass with both loads, one edge step
 beyond each edge fails); a band claimed one edge step too wide or too narrow is caught; the
-unmet rows behind the map (125 C without bias, the /2 fmax at TT 27 C) measured."""
+unmet rows behind the map measured. The committed map is still the looser judgment's with SS at
+1.20 V (sim/tempmap.py, CORNER_OF and SFX)."""
 import os
 import sys
 
@@ -78,14 +79,14 @@ def test_unmet_prescaler_figures(pex):
     """Unmet rows tempmap_*: the width of the band where both modes divide at TT and at SS (min of
     the tops - max of the bottoms; negative: a gap), measured at the two edges that set it: the
     highest bottom and the lowest top of the committed bands pass on the extracted cell with both
-    loads and one step beyond each fails. Row prescaler_fmax_tt: the /2 fmax at TT 27 C, VBN 0
-    (its top edge the same way). The other edges of these bands are the map's (make tempmap-check)."""
+    loads and one step beyond each fails. The other edges of these bands are the map's (make
+    tempmap-check)."""
     net, sub = pex
     committed = tempmap.read_table(TABLE)
-    keys = sorted({k + (r,) for ks in COMMON.values() for k in ks for r in (2, 3)} | {("tt", 27, 0.0, 2)}, key=str)
+    keys = sorted({k + (r,) for ks in COMMON.values() for k in ks for r in (2, 3)}, key=str)
     claims = {k: committed[k] for k in keys}
     assert all(v[0] for v in claims.values()), claims
-    edges = {("tt", 27, 0.0, 2): {"hi"}}
+    edges = {}
     for ks in COMMON.values():
         lo_k, hi_k = binding(claims, [k + (r,) for k in ks for r in (2, 3)])
         edges.setdefault(lo_k, set()).add("lo")
@@ -96,4 +97,3 @@ def test_unmet_prescaler_figures(pex):
     for row, ks in COMMON.items():
         bands = [claims[k + (r,)] for k in ks for r in (2, 3)]
         unmet.check(row, round((min(b[1] for b in bands) - max(b[0] for b in bands)) / 1e9, 2))
-    unmet.check("prescaler_fmax_tt", round(claims[("tt", 27, 0.0, 2)][1] / 1e9, 2))

@@ -1,10 +1,13 @@
 """Independent re-measurement of what reports/prescaler23.md claims for jb_prescaler23 (extracted)
 and for the kit's dfrbp_1 divide-by-2 beside it: frequency bands (under each load the report names
-for them), power at fmax, GHz/mW and power at a fixed frequency. It shares no code with sim/: the
-decks are the plain files beside this one (prescaler_point.sp, prescaler_chain_point.sp,
-kit_div2_point.sp), filled here and run by ngspice, one folder per clock point.
+for them), power at fmax, GHz/mW, power at a fixed frequency, and the levels Q reaches inside a
+band. It shares no code with sim/: the decks are the plain files beside this one
+(prescaler_point.sp, prescaler_chain_point.sp, kit_div2_point.sp), filled here and run by ngspice,
+one folder per clock point.
 
-Benches: sine clock of amplitude 0.6 V at the claim's DC offset; VDD 1.2 V, VBN 0 V, VNW = VDD.
+Corners: every corner label states its supply, 'TT 1.20 V 27 C', 'SS 1.08 V 125 C', 'FF 1.32 V -40 C';
+the bench's VDD is that voltage (VNW = VDD, VBN = 0 V). A label without a voltage is an error.
+Benches: sine clock of amplitude 0.6 V at the claim's DC offset, whatever the supply.
   inverter load: Q loaded by one kit sg13g2_inv_1, on the cell's VDD source, and the extra
   capacitance the report states, where it states it: "(+2 fF on Q)" or "(+2 fF on its output)"
   (the inverter's), none if it states none ("(no added capacitance"); a capacitance whose node is
@@ -13,37 +16,60 @@ Benches: sine clock of amplitude 0.6 V at the claim's DC offset; VDD 1.2 V, VBN 
   drives one kit sg13g2_inv_1; the next cell and its inverter draw from their own VDD source.
   Used for the bands of jb_prescaler23 where the report states it ("for the bands, also the next
   jb_prescaler23 of a chain clocked by Q"); kit dividers and fixed-frequency powers: inverter only.
-A point divides by N when, after 100 input periods of settling, each of the next 60 output periods
-lies within 5 % of N input periods, judged
-  on Q itself with hysteresis: high above 0.7 VDD, low below 0.3 VDD (a level in between is no
-  transition); a period runs from one low->high transition to the next; and, under the inverter
-  load, also through the load: between successive falling VDD/2 crossings of the inverter's output
-  (both must hold). Under the chain load Q itself is judged.
+The judgment (the suite's own): a point divides by N when, after 100 input periods of settling,
+each of the next 60 output periods lies within 1 % of N input periods, judged
+  on Q itself with hysteresis: low below 0.25 VDD, high above 0.75 VDD (a level in between is no
+  transition); a period runs from one low->high transition to the next (at 0.75 VDD); and, under
+  the inverter load, also through the load: the inverter's output must pass 0.1 VDD and 0.9 VDD in
+  every output period; its falls from above 0.9 VDD to below 0.1 VDD are counted (hysteresis; at
+  0.1 VDD) and a period runs from one such fall to the next (both must hold). Under the chain load
+  Q itself is judged. Time step at most 1/50 of an input period.
 Supply power: mean VDD current x VDD over the 60 counted periods of Q, inverter load (on the same
-source) included.
+source) included. Levels of Q at a point (inverter load): in each counted output period (from one
+counted rise of Q to the next) Q's maximum and minimum; the point's high level is the lowest of
+the maxima, its low level the highest of the minima.
 
-A band [fmin, fmax] under a set of loads holds when the cell divides at fmin, at the midpoint and at
-fmax under every load of the set, and fmin - 0.1 GHz and fmax + 0.1 GHz each fail under at least one
-of them. An edge marked as the grid's end (a `*` after the value, or for fmin the note "fmin = grid
-bottom" with fmin equal to a grid's bottom) claims no edge: its outside point is not simulated,
-and a `*` value must be an end of a grid the table's text states ("from A to B GHz"). Rows of the
-table 'Frequency range, power and efficiency' of jb_prescaler23 are bands under both loads (where
-the report names the chain); the columns "inverter load GHz" and "chain load GHz" of its sub-table
-"How the bands depend on the load and on settling" are bands under that one load, each island of
-"islands (both loads)" a band under both loads, the column "both, settling doubled GHz" a band under
-both loads after 200 input periods ('none' or '-': nothing claimed that a band check could test;
-listed as not checked). A power figure (and GHz/mW, figured from the claimed fmax) holds within
-3 % of the re-measured one (inverter load).
+Bands lie on a 0.05 GHz grid. A band [fmin, fmax] under a set of loads holds when fmin, fmax and
+every 0.05 GHz point between them divide under every load of the set, and fmin - 0.05 GHz and
+fmax + 0.05 GHz (one grid step beyond) each fail under at least one of them; an edge off the grid
+fails the claim. An edge marked as the grid's end (a `*` after the value, or for fmin the note
+"fmin = grid bottom" with fmin equal to a grid's bottom) claims no edge: its outside point is not
+simulated, and a `*` value must be an end of a grid the table's text states ("from A to B GHz").
+`check` simulates every grid point of each band; `check --sample K` only the edges, one step beyond
+each and K points inside drawn by a generator seeded with SEED and the band's name (tests/test_verify.py
+takes the same sample, K = SAMPLE = 2). A level claim is measured over every grid point of its band
+either way.
+Rows of the table 'Frequency range, power and efficiency' of jb_prescaler23 are bands under both
+loads (where the report names the chain); the columns "inverter load GHz" and "chain load GHz" of its
+sub-table "How the bands depend on the load and on settling" are bands under that one load, each
+island of "islands (both loads)" a band under both loads, the column "both, settling doubled GHz" a
+band under both loads after 200 input periods ('none' or '-': nothing claimed that a band check
+could test; listed as not checked). The sub-table "How the bands depend on the judgment": its
+"band GHz" is checked as a band under both loads where it is not the main table's band (which is
+checked there); its "looser judgment GHz" is not the suite's judgment (listed as not checked); its
+levels "lowest high level of Q V (VDD)" and "highest low level of Q V (VDD)" hold when the lowest
+high level (highest low level) of Q over every grid point of the band, inverter load, is within
+0.03 V of the claimed volts, and the fraction in parentheses within 0.01 of claimed volts / VDD (the
+rounding of both to two decimals). A power figure (and GHz/mW, figured from the claimed fmax) holds
+within 3 % of the re-measured one (inverter load).
+Damaged copies, each of which must be rejected: every band with an edge moved one 0.05 GHz step
+(outward: rejected where the moved edge does not divide; inward: where the old edge, now one step
+outside, divides under every load; an edge marked as the grid's end is not moved); every
+power figure at measured x 1.031 and x 0.969 (and accepted at x 1.029 and x 0.971); every level at
+measured +-0.031 V (accepted at +-0.029 V) and its fraction +-0.011 off (accepted at +-0.009).
 
-  python3 tests/verify/verify.py check REPORT PEX SUBCKT [--rc RC_PEX] [--load WORDS] [--out DIR] [--jobs N]
-  python3 tests/verify/verify.py scan PEX SUBCKT --corner tt --offset 0.6 --n 2 --ghz 10.5:12.5:0.1 [--with chain]
+  python3 tests/verify/verify.py check REPORT PEX SUBCKT [--rc RC_PEX] [--load WORDS] [--sample K] [--out DIR] [--jobs N]
+  python3 tests/verify/verify.py scan PEX SUBCKT --corner tt [--vdd V] [--temp C] --offset 0.6 --n 2 --ghz 10.5:12.5:0.05 [--with chain]
 (--load replaces the report's capacitance beside the inverter: 'none', '2 fF on Q' or
-'2 fF on its output'; the chain load stays as the report states it.)
+'2 fF on its output'; the chain load stays as the report states it. scan takes the supply and
+temperature of the kit's corner, TT 1.20 V 27 C, SS 1.08 V 125 C, FF 1.32 V -40 C, unless given.)
 """
 import argparse
+import bisect
 import concurrent.futures as cf
 import dataclasses
 import os
+import random
 import re
 import shutil
 import subprocess
@@ -53,15 +79,21 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
 KIT_CELLS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-VDD = 1.2
 AMP = 0.6
-SETTLE = 100          # input periods before counting
-COUNT = 60            # output periods counted
-PERIOD_TOL = 0.05     # each counted period within 5 % of N input periods
-HIGH, LOW = 0.7, 0.3  # hysteresis levels on Q, fractions of VDD
-STEPS = 50            # largest time step: one 50th of an input period
-EDGE = 0.1            # GHz: distance of a band's outside points from its edges
+SETTLE = 100            # input periods before counting
+COUNT = 60              # output periods counted
+PERIOD_TOL = 0.01       # each counted period within 1 % of N input periods
+HIGH, LOW = 0.75, 0.25  # hysteresis levels on Q, fractions of VDD
+SWING = (0.1, 0.9)      # the inverter's output passes both in every output period (fractions of VDD)
+STEPS = 50              # largest time step: one 50th of an input period
+GRID = 0.05             # GHz: the band grid; a band's outside points lie one step beyond its edges
+SAMPLE = 2              # CI: seeded points inside each band (besides its edges)
+SEED = 1
 POWER_TOL = 0.03
+LEVEL_TOL = 0.03        # V: a level of Q against its claim
+FRACTION_TOL = 0.01     # a level's fraction of VDD against claimed volts / VDD
+# the kit's corners (scan's defaults): temperature C, supply V
+KIT_CORNERS = {"tt": (27.0, 1.20), "ss": (125.0, 1.08), "ff": (-40.0, 1.32)}
 LIBS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 LOAD_WORDS = {"inv": "inverter load", "chain": "chain load"}
 # deck of each (bench kind, load); the extracted cell's benches 'pex' and 'rc' are of kind 'cell'
@@ -79,30 +111,33 @@ PIN_NETS_NEXT = {"SUB": "0", "VSS": "0", "VDD": "vdd2", "VNW": "vdd2", "VBN": "v
 @dataclasses.dataclass(frozen=True)
 class Spec:
     """One simulation: bench ('pex', 'rc' or 'kit_div2'), load ('inv' or 'chain'), corner,
-    temperature, clock offset (V), clock frequency (GHz), the ratio N whose 60 periods the run is
-    long enough to hold, and the settling in input periods."""
+    temperature, supply (V), clock offset (V), clock frequency (GHz), the ratio N whose 60 periods
+    the run is long enough to hold, and the settling in input periods."""
     bench: str
     load: str
     corner: str
     temp: float
+    vdd: float
     offset: float
     ghz: float
     n: int
     settle: int = SETTLE
 
     def folder(self):
-        return (f"{self.bench}_{self.load}_{self.corner}{self.temp:g}_o{self.offset:.3f}_f{self.ghz:.4f}"
-                f"_n{self.n}_s{self.settle}")
+        return (f"{self.bench}_{self.load}_{self.corner}{self.temp:g}_v{self.vdd:.3f}_o{self.offset:.3f}"
+                f"_f{self.ghz:.4f}_n{self.n}_s{self.settle}")
 
 
 @dataclasses.dataclass
 class Point:
     """What one run measured: counted output periods in input periods, on Q (hysteresis) and
     through the inverter load (None under the chain load, where Q alone is judged); supply power
-    in W over Q's counted periods (None with under two)."""
+    in W over Q's counted periods (None with under two); Q's (high, low) levels over its counted
+    periods in V (None without a counted period)."""
     q: list
     load: list
     power: float
+    levels: tuple = None
 
     def divides(self, n):
         return judge(self.q, n) and (self.load is None or judge(self.load, n))
@@ -112,13 +147,15 @@ class Point:
 
 
 def judge(periods, n):
-    return len(periods) == COUNT and all(abs(p - n) <= PERIOD_TOL * n for p in periods)
+    """COUNT periods, each within PERIOD_TOL of n (a period exactly 1 % off, as floating point
+    gives it, passes)."""
+    return len(periods) == COUNT and all(abs(p - n) <= PERIOD_TOL * n * (1 + 1e-9) for p in periods)
 
 
 def span(periods):
     if not periods:
         return "0 periods"
-    return f"{len(periods)} periods {min(periods):.2f}-{max(periods):.2f} T"
+    return f"{len(periods)} periods {min(periods):.3f}-{max(periods):.3f} T"
 
 
 def rises_with_hysteresis(t, v, low, high):
@@ -134,15 +171,37 @@ def rises_with_hysteresis(t, v, low, high):
     return out
 
 
-def falls_through(t, v, level):
-    return [t[i - 1] + (v[i - 1] - level) / (v[i - 1] - v[i]) * (t[i] - t[i - 1])
-            for i in range(1, len(v)) if v[i - 1] > level >= v[i]]
+def falls_with_hysteresis(t, v, low, high):
+    """Times where v, last seen above `high`, falls below `low` (linear between time points)."""
+    out, was_high = [], False
+    for i, x in enumerate(v):
+        if x > high:
+            was_high = True
+        elif x < low:
+            if was_high:
+                out.append(t[i - 1] + (v[i - 1] - low) / (v[i - 1] - x) * (t[i] - t[i - 1]))
+            was_high = False
+    return out
 
 
 def counted_periods(edges, T, settle=SETTLE):
     """The first COUNT periods (in input periods) after `settle` input periods, and their edges."""
     e = [x for x in edges if x > settle * T][:COUNT + 1]
     return [(b - a) / T for a, b in zip(e, e[1:])], e
+
+
+def levels(t, v, edges):
+    """(lowest maximum, highest minimum) of v over the periods between successive edges (the time
+    points inside each), or None without a period."""
+    if len(edges) < 2:
+        return None
+    his, los = [], []
+    for a, b in zip(edges, edges[1:]):
+        seg = v[bisect.bisect_left(t, a):bisect.bisect_right(t, b)]
+        if seg:
+            his.append(max(seg))
+            los.append(min(seg))
+    return (min(his), max(los)) if his else None
 
 
 def mean_between(t, y, a, b):
@@ -176,19 +235,25 @@ def pin_nets(pins, nets, sub):
     return " ".join(nets[p] for p in pins)
 
 
-def simulate(spec, root, netlists, cap):
-    """Fill the bench's deck for one clock point, run ngspice in a fresh folder, measure.
-    `cap` is the (fF, node) of the capacitance beside the inverter load."""
+def measure(t, vq, vy, idd, spec):
+    """The Point of one run's waveforms: v(q), the inverter's output v(y) (ignored under the
+    chain load) and the VDD source's current."""
+    T, vdd = 1e-9 / spec.ghz, spec.vdd
+    q, qe = counted_periods(rises_with_hysteresis(t, vq, LOW * vdd, HIGH * vdd), T, spec.settle)
+    through_load = (counted_periods(falls_with_hysteresis(t, vy, SWING[0] * vdd, SWING[1] * vdd), T, spec.settle)[0]
+                    if spec.load == "inv" else None)
+    power = -vdd * mean_between(t, idd, qe[0], qe[-1]) if len(qe) > 1 else None
+    return Point(q, through_load, power, levels(t, vq, qe))
+
+
+def deck(spec, netlists, cap):
+    """The bench's deck for one clock point, filled. `cap` is the (fF, node) of the capacitance
+    beside the inverter load."""
     kind = "kit_div2" if spec.bench == "kit_div2" else "cell"
     if (kind, spec.load) not in DECKS:
         raise ValueError(f"verify: no {LOAD_WORDS[spec.load]} bench for {spec.bench}")
-    d = os.path.join(root, spec.folder())
-    shutil.rmtree(d, ignore_errors=True)
-    os.makedirs(d)
-    with open(os.path.join(d, ".spiceinit"), "w") as f:
-        f.write(open(os.path.join(KIT, "libs.tech/ngspice/.spiceinit")).read() + "\nset num_threads=1\n")
     T = 1e-9 / spec.ghz
-    fill = {"lib": LIBS[spec.corner], "temp": f"{spec.temp:g}", "kit_cells": KIT_CELLS, "vdd": VDD,
+    fill = {"lib": LIBS[spec.corner], "temp": f"{spec.temp:g}", "kit_cells": KIT_CELLS, "vdd": f"{spec.vdd:.4f}",
             "offset": f"{spec.offset:.4f}", "amp": AMP, "freq": f"{spec.ghz:.6g}g",
             "cload": f"{cap[0]:g}f", "cnode": cap[1], "tstep": f"{T / STEPS:.6e}",
             # long enough for the 61st counted edge of a divide-by-N, one output period to spare
@@ -198,8 +263,18 @@ def simulate(spec, root, netlists, cap):
         pins = subckt_pins(net, sub)
         fill.update(netlist=os.path.abspath(net), subckt=sub, pins=pin_nets(pins, PIN_NETS, sub),
                     pins_next=pin_nets(pins, PIN_NETS_NEXT, sub))
-    deck = open(os.path.join(HERE, DECKS[(kind, spec.load)])).read().format(**fill)
-    open(os.path.join(d, "point.sp"), "w").write(deck)
+    return open(os.path.join(HERE, DECKS[(kind, spec.load)])).read().format(**fill)
+
+
+def simulate(spec, root, netlists, cap):
+    """Fill the bench's deck for one clock point, run ngspice in a fresh folder, measure."""
+    text = deck(spec, netlists, cap)
+    d = os.path.join(root, spec.folder())
+    shutil.rmtree(d, ignore_errors=True)
+    os.makedirs(d)
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write(open(os.path.join(KIT, "libs.tech/ngspice/.spiceinit")).read() + "\nset num_threads=1\n")
+    open(os.path.join(d, "point.sp"), "w").write(text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "point.sp"], cwd=d, env=env,
                        capture_output=True, text=True)
@@ -215,10 +290,7 @@ def simulate(spec, root, netlists, cap):
         vy.append(float(w[3]))
         idd.append(float(w[5]))
     os.remove(wave)
-    q, qe = counted_periods(rises_with_hysteresis(t, vq, LOW * VDD, HIGH * VDD), T, spec.settle)
-    through_load = counted_periods(falls_through(t, vy, VDD / 2), T, spec.settle)[0] if spec.load == "inv" else None
-    power = -VDD * mean_between(t, idd, qe[0], qe[-1]) if len(qe) > 1 else None
-    return Point(q, through_load, power)
+    return measure(t, vq, vy, idd, spec)
 
 
 def run_points(specs, root, netlists, cap, jobs):
@@ -230,7 +302,8 @@ def run_points(specs, root, netlists, cap, jobs):
 
 
 def default_jobs():
-    return min(3, len(os.sched_getaffinity(0)))
+    """At most 3 ngspice runs at once, no more than $JOBS (when set) or the CPUs this process may use."""
+    return max(1, min(3, int(os.environ.get("JOBS") or 3), len(os.sched_getaffinity(0))))
 
 
 # ---------------------------------------------------------------- the report's claims
@@ -238,7 +311,7 @@ def default_jobs():
 @dataclasses.dataclass(frozen=True)
 class Band:
     """One band claim (frequencies in GHz): a row of the table 'Frequency range, power and
-    efficiency', or one entry of its sub-table. `loads`: the loads under which it must hold;
+    efficiency', or one entry of a sub-table. `loads`: the loads under which it must hold;
     `bottom`/`top`: the edge is the grid's end (no outside point); `grid_error`: a `*` on a value
     that no stated grid ends at."""
     divider: str
@@ -246,6 +319,7 @@ class Band:
     loads: tuple
     corner: str
     temp: float
+    vdd: float
     n: int
     offset: float
     fmin: float
@@ -258,11 +332,16 @@ class Band:
     grid_error: str = None
     what: str = "band"     # 'band', or 'island' (a passing run beside the band)
 
+    def corner_label(self):
+        return f"{self.corner.upper()} {self.vdd:.2f} V {self.temp:g} C"
+
     def name(self):
         loads = "both loads" if len(self.loads) == 2 else LOAD_WORDS[self.loads[0]]
         settle = "" if self.settle == SETTLE else f", settling {self.settle} T"
-        return (f"{self.divider} {self.corner.upper()} {self.temp:g} C /{self.n} at {self.offset:.2f} V, "
-                f"{loads}{settle}")
+        return f"{self.divider} {self.corner_label()} /{self.n} at {self.offset:.2f} V, {loads}{settle}"
+
+    def edges(self):
+        return (f"{self.fmin:.2f}{'*' if self.bottom else ''}-{self.fmax:.2f}{'*' if self.top else ''} GHz")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -272,6 +351,7 @@ class Power:
     bench: str
     corner: str
     temp: float
+    vdd: float
     ghz: float
     offset: float
     n: int
@@ -280,18 +360,36 @@ class Power:
     settle: int = SETTLE
 
     def name(self):
-        return (f"{self.divider} {self.corner.upper()} {self.temp:g} C {self.ghz:g} GHz /{self.n} "
-                f"at {self.offset:.2f} V power")
+        return (f"{self.divider} {self.corner.upper()} {self.vdd:.2f} V {self.temp:g} C {self.ghz:g} GHz "
+                f"/{self.n} at {self.offset:.2f} V power")
+
+
+@dataclasses.dataclass(frozen=True)
+class Levels:
+    """The levels of Q a row of the sub-table 'How the bands depend on the judgment' claims over
+    the points of its band (inverter load): the lowest high level and the highest low level, each
+    in V and as a fraction of VDD."""
+    band: Band
+    hi: float
+    hi_frac: float
+    lo: float
+    lo_frac: float
+
+    def name(self, which):
+        b = self.band
+        word = "lowest high level" if which == "hi" else "highest low level"
+        return f"{b.divider} {b.corner_label()} /{b.n} at {b.offset:.2f} V {word} of Q over {b.edges()}"
 
 
 @dataclasses.dataclass
 class Claims:
     bands: list       # of the main table
-    subbands: list    # of the sub-table "How the bands depend on the load and on settling"
+    subbands: list    # of the sub-tables
     powers: list
     load: tuple       # (fF, node) of the extra capacitance beside the inverter load
     chain: bool       # the report's bands of jb_prescaler23 hold under the chain load too
     unread: list      # rows (or entries) read but not checked, with the reason
+    levels: list = dataclasses.field(default_factory=list)   # of the sub-table on the judgment
 
 
 SUBTABLE = "How the bands depend on the load and on settling"
@@ -300,7 +398,11 @@ SUBTABLE = "How the bands depend on the load and on settling"
 SUB_COLUMNS = (("inverter load GHz", ("inv",), SETTLE, "band"), ("chain load GHz", ("chain",), SETTLE, "band"),
                ("islands (both loads)", ("inv", "chain"), SETTLE, "island"),
                ("both, settling doubled GHz", ("inv", "chain"), 2 * SETTLE, "band"))
+JUDGMENT = "How the bands depend on the judgment"
+JUDGMENT_COLUMNS = ("corner", "mode", "band GHz", "looser judgment GHz", "lowest high level of Q V (VDD)",
+                    "highest low level of Q V (VDD)")
 NO_BAND = ("none", "-")
+BAND_ENTRY = r"(\d+(?:\.\d+)?\*?)(?:\s*-\s*(\d+(?:\.\d+)?\*?))?"
 
 
 def section(text, heading):
@@ -341,9 +443,15 @@ def bench_of(divider):
 
 
 def corner_of(text):
-    """(corner, temperature) of 'TT 27 C', or None."""
-    m = re.fullmatch(r"(TT|SS|FF|SF|FS) (-?\d+(?:\.\d+)?) C", text)
-    return (m.group(1).lower(), float(m.group(2))) if m else None
+    """(corner, temperature C, supply V) of 'TT 1.20 V 27 C'; None when not read. A label that
+    states no supply voltage ('TT 27 C') is an error: the bench's VDD is read from it."""
+    m = re.fullmatch(r"(TT|SS|FF|SF|FS) (\d+(?:\.\d+)?) V (-?\d+(?:\.\d+)?) C", text.strip())
+    if m:
+        return m.group(1).lower(), float(m.group(3)), float(m.group(2))
+    if not re.search(r"\d V\b", text):
+        raise ValueError(f"verify: the corner '{text.strip()}' states no supply voltage "
+                         "(read like 'TT 1.20 V 27 C'; the bench's VDD is that voltage)")
+    return None
 
 
 def why_unread(bench, corner, mode, what):
@@ -422,6 +530,12 @@ def edge_of(cell):
     return None if v is None else (v, cell.strip().endswith("*"))
 
 
+def level_of(cell):
+    """(V, fraction of VDD) of a level cell like '0.98 (0.82)', or None."""
+    m = re.fullmatch(r"(\d+(?:\.\d+)?) \((\d+(?:\.\d+)?)\)", cell.strip())
+    return (float(m.group(1)), float(m.group(2))) if m else None
+
+
 def grid_error(fmin, bottom_star, fmax, top_star, grids):
     """Why a `*` is not at an end of a stated grid (None when every `*` is)."""
     if not grids:
@@ -437,6 +551,12 @@ def grid_error(fmin, bottom_star, fmax, top_star, grids):
     return f"{' and '.join(bad)} marked as the grid's end; the grids stated are {ends} GHz"
 
 
+def columns_of(rows, want, heading):
+    missing = [c for c in want if rows and c not in rows[0]]
+    if missing:
+        raise ValueError(f"verify: the table '{heading}' has no column {', '.join(repr(c) for c in missing)}")
+
+
 def read_claims(path, load=None):
     """The report's claims; `load` (command-line words, see load_arg) replaces its capacitance."""
     text = open(path).read()
@@ -448,36 +568,38 @@ def read_claims(path, load=None):
 
     def band(divider, bench, loads, corner, mode, lo, hi, settle=SETTLE, power=None, eff=None, what="band"):
         bottom = lo[1] or any(abs(lo[0] - a) < 1e-6 for a in noted)
-        return Band(divider, bench, loads, corner[0], corner[1], int(mode.group(1)), float(mode.group(2)),
+        return Band(divider, bench, loads, corner[0], corner[1], corner[2], int(mode.group(1)), float(mode.group(2)),
                     lo[0], hi[0], bottom, hi[1], power, eff, settle, grid_error(lo[0], lo[1], hi[0], hi[1], grids),
                     what)
 
+    def loads_of(bench):
+        return ("inv", "chain") if claims.chain and bench != "kit_div2" else ("inv",)
+
+    def mode_of(cell):
+        return re.fullmatch(r"/(\d) at (\d+(?:\.\d+)?) V", cell)
+
     for r in rows:
         label = f"{r['divider']} {r['corner']} {r['mode']}"
-        bench, mode = bench_of(r["divider"]), re.fullmatch(r"/(\d) at (\d+(?:\.\d+)?) V", r["mode"])
+        bench, mode = bench_of(r["divider"]), mode_of(r["mode"])
         corner, lo, hi = corner_of(r["corner"]), edge_of(r["fmin GHz"]), edge_of(r["fmax GHz"])
         why = why_unread(bench, corner, mode, None if lo and hi else "no band read")
         if why:
             claims.unread.append((label, why))
             continue
-        loads = ("inv", "chain") if claims.chain and bench != "kit_div2" else ("inv",)
-        claims.bands.append(band(r["divider"], bench, loads, corner, mode, lo, hi,
+        claims.bands.append(band(r["divider"], bench, loads_of(bench), corner, mode, lo, hi,
                                  power=number(r["power at fmax uW"]), eff=number(r["GHz/mW"])))
     sub = subsection(body, SUBTABLE)
     if sub is not None:
         _, rows = table(sub)
-        want = ["corner", "mode"] + [c for c, _, _, _ in SUB_COLUMNS]
-        missing = [c for c in want if rows and c not in rows[0]]
-        if missing:
-            raise ValueError(f"verify: the table '{SUBTABLE}' has no column {', '.join(repr(c) for c in missing)}")
+        columns_of(rows, ["corner", "mode"] + [c for c, _, _, _ in SUB_COLUMNS], SUBTABLE)
         for r in rows:
             divider = r.get("divider", "jb_prescaler23 (extracted)")
-            bench, mode = bench_of(divider), re.fullmatch(r"/(\d) at (\d+(?:\.\d+)?) V", r["mode"])
+            bench, mode = bench_of(divider), mode_of(r["mode"])
             corner = corner_of(r["corner"])
             for col, loads, settle, what in SUB_COLUMNS:
                 for entry in (r[col].split(",") if what == "island" else [r[col]]):
                     label = f"{divider} {r['corner']} {r['mode']} {col} '{entry.strip()}'"
-                    m = re.fullmatch(r"(\d+(?:\.\d+)?\*?)(?:\s*-\s*(\d+(?:\.\d+)?\*?))?", entry.strip())
+                    m = re.fullmatch(BAND_ENTRY, entry.strip())
                     why = why_unread(bench, corner, mode, None if m else
                                      f"no {what} claimed: only a scan of the whole grid could check it"
                                      if entry.strip() in NO_BAND else f"no {what} read")
@@ -486,6 +608,41 @@ def read_claims(path, load=None):
                         continue
                     claims.subbands.append(band(divider, bench, loads, corner, mode, edge_of(m.group(1)),
                                                 edge_of(m.group(2) or m.group(1)), settle, what=what))
+    sub = subsection(body, JUDGMENT)
+    if sub is not None:
+        _, rows = table(sub)
+        columns_of(rows, JUDGMENT_COLUMNS, JUDGMENT)
+        main = {(b.bench, b.corner, b.temp, b.vdd, b.n, b.offset): b for b in claims.bands}
+        for r in rows:
+            divider = r.get("divider", "jb_prescaler23 (extracted)")
+            bench, mode = bench_of(divider), mode_of(r["mode"])
+            corner = corner_of(r["corner"])
+            label = f"{divider} {r['corner']} {r['mode']}"
+            claims.unread.append((f"{label} looser judgment GHz '{r['looser judgment GHz']}'",
+                                  "the looser judgment is not the suite's"))
+            m = re.fullmatch(BAND_ENTRY, r["band GHz"].strip())
+            why = why_unread(bench, corner, mode, None if m else "no band claimed" if r["band GHz"].strip() in NO_BAND
+                             else "no band read")
+            if why:
+                claims.unread.append((f"{label} band GHz '{r['band GHz']}'", why))
+                for col in JUDGMENT_COLUMNS[4:]:
+                    claims.unread.append((f"{label} {col} '{r[col]}'", "no band to measure it over"))
+                continue
+            b = band(divider, bench, loads_of(bench), corner, mode, edge_of(m.group(1)),
+                     edge_of(m.group(2) or m.group(1)))
+            same = main.get((b.bench, b.corner, b.temp, b.vdd, b.n, b.offset))
+            if same and (same.fmin, same.fmax, same.bottom, same.top) == (b.fmin, b.fmax, b.bottom, b.top):
+                claims.unread.append((f"{label} band GHz '{r['band GHz']}'",
+                                      "the band of the table 'Frequency range, power and efficiency' (checked there)"))
+            else:
+                claims.subbands.append(b)
+            hi, lo = (level_of(r[col]) for col in JUDGMENT_COLUMNS[4:])
+            if hi and lo:
+                claims.levels.append(Levels(b, hi[0], hi[1], lo[0], lo[1]))
+            else:
+                for col, v in zip(JUDGMENT_COLUMNS[4:], (hi, lo)):
+                    claims.unread.append((f"{label} {col} '{r[col]}'", "no level claimed" if r[col].strip() in NO_BAND
+                                          else "no level read" if v is None else "its other level not read"))
     _, rows = table(section(text, "Power at a fixed frequency"))
     for r in rows:
         label = f"{r['divider']} {r['corner']} {r['input']} {r['offset V']} V"
@@ -515,45 +672,87 @@ class Verdict:
 
 
 def spec_at(c, ghz, load="inv"):
-    return Spec(c.bench, load, c.corner, c.temp, c.offset, round(ghz, 4), c.n, c.settle)
+    return Spec(c.bench, load, c.corner, c.temp, c.vdd, c.offset, round(ghz, 4), c.n, c.settle)
 
 
-def band_points(b):
-    """(role, GHz, must divide) of a band claim."""
-    pts = [("fmin", b.fmin, True), ("midpoint", (b.fmin + b.fmax) / 2, True), ("fmax", b.fmax, True)]
+def on_grid(x):
+    return abs(x / GRID - round(x / GRID)) < 1e-6
+
+
+def grid_of(b):
+    """Every 0.05 GHz point from fmin to fmax (none when fmax is below fmin)."""
+    k = int(round((b.fmax - b.fmin) / GRID))
+    return [round(b.fmin + i * GRID, 4) for i in range(k + 1)]
+
+
+def off_grid(b):
+    """Why a band's edges are no band on the grid (None when they are)."""
+    if b.fmax < b.fmin - 1e-9:
+        return f"fmax {b.fmax:.2f} below fmin {b.fmin:.2f}"
+    bad = [f"{w} {x:g}" for w, x in (("fmin", b.fmin), ("fmax", b.fmax)) if not on_grid(x)]
+    return f"{' and '.join(bad)} off the {GRID:g} GHz grid" if bad else None
+
+
+def inside_sample(b, k):
+    """k grid points strictly inside the band, drawn by a generator seeded with SEED and the band."""
+    inner = grid_of(b)[1:-1]
+    rng = random.Random(f"{SEED}:{b.name()}:{b.what}:{b.fmin:.2f}-{b.fmax:.2f}")
+    return sorted(rng.sample(inner, min(k, len(inner))))
+
+
+def band_points(b, sample=None):
+    """(role, GHz, must divide) of a band claim: one step beyond each claimed edge (must fail), fmin,
+    fmax and the points inside (must divide): every grid point, or with `sample` K the K seeded ones."""
+    step = f"{GRID:g}"
+    inner = grid_of(b)[1:-1] if sample is None else inside_sample(b, sample)
+    pts = [("fmin", b.fmin, True)] + [("inside", f, True) for f in inner] + [("fmax", b.fmax, True)]
     if not b.bottom:
-        pts.insert(0, ("fmin - 0.1", b.fmin - EDGE, False))
+        pts.insert(0, (f"fmin - {step}", b.fmin - GRID, False))
     if not b.top:
-        pts.append(("fmax + 0.1", b.fmax + EDGE, False))
+        pts.append((f"fmax + {step}", b.fmax + GRID, False))
     return pts
 
 
-def band_specs(b):
-    return [spec_at(b, f, load) for _, f, _ in band_points(b) for load in b.loads]
+def band_specs(b, sample=None):
+    return [spec_at(b, f, load) for _, f, _ in band_points(b, sample) for load in b.loads]
 
 
-def check_band(b, res):
+def check_band(b, res, sample=None):
     """Inside points divide under every load of the claim; outside points fail under at least one."""
     failed, shown, why = [], [], None
-    if b.grid_error:
-        failed.append("grid end")
-        why = b.grid_error
-    for role, f, inside in band_points(b):
+    for reason, error in (("grid end", b.grid_error), ("off grid", off_grid(b))):
+        if error:
+            failed.append(reason)
+            why = why or error
+    inside_ok = inside_all = 0
+    for role, f, inside in band_points(b, sample):
         pts = [res[spec_at(b, f, load)] for load in b.loads]
         oks = [p.divides(b.n) for p in pts]
         ok = all(oks) if inside else not all(oks)
-        shown.append(f"{f:.2f} {'/'.join('ok' if o else 'no' for o in oks)}{'' if ok else '!'}")
+        word = f"{f:.2f} {'/'.join('ok' if o else 'no' for o in oks)}{'' if ok else '!'}"
+        if role == "inside":
+            inside_all += 1
+            inside_ok += ok
+        if role != "inside" or not ok:
+            shown.append(word)
+        if role == "fmin" and b.fmax > b.fmin:
+            shown.append("<inside>")
         if not ok:
-            failed.append(role)
+            failed.append(role if role != "inside" else f"inside {f:.2f}")
             seen = "; ".join(f"{LOAD_WORDS[load]}: {p.describe()}" for load, p in zip(b.loads, pts) if p.divides(b.n) != inside)
             limit = (f"each of {COUNT} periods within {PERIOD_TOL:.0%} of {b.n} T under every load" if inside else
                      f"not each of {COUNT} periods within {PERIOD_TOL:.0%} of {b.n} T under at least one load")
             why = why or f"at {f:.2f} GHz ({role}) {seen}; limit: {limit}"
-    claimed = f"{b.fmin:.2f}{'*' if b.bottom else ''}-{b.fmax:.2f}{'*' if b.top else ''} GHz"
+    shown = [f"[{inside_ok} of {inside_all} inside ok]" if x == "<inside>" else x for x in shown
+             if x != "<inside>" or inside_all]
     head = "/".join("inv" if x == "inv" else "chain" for x in b.loads)
-    return Verdict(f"{b.name()} {b.what}", claimed, f"({head}) " + " ".join(shown), not failed,
+    bad = [x for x in failed if x.startswith("inside ")]
+    fails = tuple(x for x in failed if not x.startswith("inside ")) + ((f"{len(bad)} inside",) if len(bad) > 3 else tuple(bad))
+    return Verdict(f"{b.name()} {b.what}", b.edges(), f"({head}) " + " ".join(shown), not failed,
                    "holds" if not failed else "DOES NOT HOLD",
-                   f"{b.name()} {b.what} {claimed}: " + (why or "holds"), tuple(failed))
+                   f"{b.name()} {b.what} {b.edges()}: " + (why or "holds") + ("" if len(bad) < 2 else
+                   f" ({len(bad)} inside points fail: {', '.join(x[7:] for x in bad[:8])}{' ...' if len(bad) > 8 else ''})"),
+                   fails)
 
 
 def check_figure(name, claimed, unit, p, n, where, value, fmt):
@@ -563,7 +762,7 @@ def check_figure(name, claimed, unit, p, n, where, value, fmt):
                        f"{name} {claimed:{fmt}} {unit}: at {where} not /{n} ({p.describe()}); "
                        f"limit: /{n} and within {POWER_TOL:.0%}")
     dev = claimed / value - 1
-    holds = abs(dev) <= POWER_TOL
+    holds = abs(dev) <= POWER_TOL * (1 + 1e-9)     # exactly 3 % off, as floating point gives it, holds
     return Verdict(name, f"{claimed:{fmt}} {unit}", f"{value:{fmt}} {unit} ({dev:+.1%})", holds,
                    "holds" if holds else "DOES NOT HOLD",
                    f"{name} {claimed:{fmt}} {unit}: measured {value:.4g} {unit} at {where}, "
@@ -593,11 +792,56 @@ def fmax_specs(b):
     return [spec_at(b, b.fmax)] if b.power_uw is not None or b.ghz_per_mw is not None else []
 
 
-# damaged band claims: (edge, shift GHz, the point that must reject it)
-BAND_DAMAGE = (("fmax", +0.15, "fmax"), ("fmax", -0.15, "fmax + 0.1"),
-               ("fmin", -0.15, "fmin"), ("fmin", +0.15, "fmin - 0.1"))
+def level_specs(lv):
+    """The points a level claim is measured over: every grid point of its band, inverter load."""
+    return [spec_at(lv.band, f) for f in grid_of(lv.band)]
+
+
+def measured_level(lv, which, res):
+    """(V, GHz where it is reached) of Q's lowest high level ('hi') or highest low level ('lo') over
+    the band's grid points, inverter load; (None, GHz) at the first point without a counted period."""
+    got = []
+    for f in grid_of(lv.band):
+        p = res[spec_at(lv.band, f)]
+        if p.levels is None:
+            return None, f
+        got.append((p.levels[0] if which == "hi" else p.levels[1], f))
+    if not got:
+        return None, lv.band.fmin
+    return min(got) if which == "hi" else max(got)
+
+
+def check_level(lv, which, res):
+    """A level of Q against its claim: the volts within LEVEL_TOL of the measured level, the
+    fraction within FRACTION_TOL of claimed volts / VDD."""
+    b = lv.band
+    v, frac = (lv.hi, lv.hi_frac) if which == "hi" else (lv.lo, lv.lo_frac)
+    name = lv.name(which)
+    claimed = f"{v:.3f} V ({frac:.3f})"
+    limit = f"limit {LEVEL_TOL:g} V, fraction within {FRACTION_TOL:g} of {v:.3f} V / {b.vdd:.2f} V"
+    m, f = measured_level(lv, which, res)
+    if m is None:
+        return Verdict(name, claimed, "no period", False, "DOES NOT HOLD",
+                       f"{name} {claimed}: at {f:.2f} GHz Q has no counted output period; {limit}")
+    dev, fdev = v - m, frac - v / b.vdd
+    holds = abs(dev) <= LEVEL_TOL + 1e-12 and abs(fdev) <= FRACTION_TOL + 1e-12
+    return Verdict(name, claimed, f"{m:.3f} V at {f:.2f} GHz ({dev:+.3f} V)", holds,
+                   "holds" if holds else "DOES NOT HOLD",
+                   f"{name} {claimed}: measured {m:.3f} V at {f:.2f} GHz (inverter load), claim {dev:+.3f} V off, "
+                   f"fraction {fdev:+.3f} off claimed V / VDD; {limit}")
+
+
+# damaged band claims: (edge, shift GHz, the point that must reject it); outward: the moved edge
+# must divide; inward: the old edge, now one step outside, must fail
+BAND_DAMAGE = (("fmax", +GRID, "fmax"), ("fmax", -GRID, f"fmax + {GRID:g}"),
+               ("fmin", -GRID, "fmin"), ("fmin", +GRID, f"fmin - {GRID:g}"))
 # damaged power claims: (factor on the measured value, must hold)
 POWER_DAMAGE = ((1.031, False), (0.969, False), (1.029, True), (0.971, True))
+# damaged level claims: (what, offset from the measured value, must hold); 'V': the volts (the
+# fraction moved with them), 'fraction': the fraction (the volts as measured)
+LEVEL_DAMAGE = (("V", +0.031, False), ("V", -0.031, False), ("V", +0.029, True), ("V", -0.029, True),
+                ("fraction", +0.011, False), ("fraction", -0.011, False),
+                ("fraction", +0.009, True), ("fraction", -0.009, True))
 
 
 def damaged_band(b, edge, shift):
@@ -606,8 +850,9 @@ def damaged_band(b, edge, shift):
 
 def band_damages(b):
     """The damaged copies of a band that its checks can reject: no damage to an edge marked as
-    the grid's end (the report claims no edge there)."""
-    return [d for d in BAND_DAMAGE if not (b.bottom and d[0] == "fmin") and not (b.top and d[0] == "fmax")]
+    the grid's end (the report claims no edge there), no inward move of a one-point band."""
+    return [d for d in BAND_DAMAGE if not (b.bottom and d[0] == "fmin") and not (b.top and d[0] == "fmax")
+            and not (d[1] * (1 if d[0] == "fmin" else -1) > 0 and b.fmax - b.fmin < GRID / 2)]
 
 
 def damage_specs(b):
@@ -615,7 +860,7 @@ def damage_specs(b):
     out = []
     for e, sh, expect in band_damages(b):
         d = damaged_band(b, e, sh)
-        out += [spec_at(d, f, load) for role, f, _ in band_points(d) if role == expect for load in d.loads]
+        out += [spec_at(d, f, load) for role, f, _ in band_points(d, 0) if role == expect for load in d.loads]
     return out
 
 
@@ -624,16 +869,16 @@ def check_damaged_band(b, edge, shift, expect, res):
     the damage when b itself holds): inside points must divide under every load, outside points
     fail under at least one; the damaged claim is rejected when that point breaks its rule."""
     d = damaged_band(b, edge, shift)
-    role, f, inside = next(x for x in band_points(d) if x[0] == expect)
+    role, f, inside = next(x for x in band_points(d, 0) if x[0] == expect)
     pts = [res[spec_at(d, f, load)] for load in d.loads]
     oks = [p.divides(d.n) for p in pts]
     caught = not (all(oks) if inside else not all(oks))
-    claimed = f"{d.fmin:.2f}{'*' if d.bottom else ''}-{d.fmax:.2f}{'*' if d.top else ''} GHz"
-    what = f"{b.name()} {edge} {shift:+.2f} GHz (damaged)"
+    claimed = d.edges()
+    what = f"{b.name()} {b.what} {edge} {shift:+.2f} GHz (damaged)"
     seen = (f"rejected at {expect}" if caught else "accepted") + f" ({f:.2f} {'/'.join('ok' if o else 'no' for o in oks)})"
-    undamaged = "holds" if check_band(b, res).ok else "does not hold"
+    undamaged = "hold" if check_band(b, res, 0).ok else "do not hold"
     return Verdict(what, claimed, seen, caught, "rejected as it must" if caught else f"NOT REJECTED at {expect}",
-                   f"{what} {claimed}: {seen}; limit: rejected at {expect} (the undamaged claim {undamaged})")
+                   f"{what} {claimed}: {seen}; limit: rejected at {expect} (the undamaged claim's edges {undamaged})")
 
 
 def check_damaged_power(c, factor, must_hold, res):
@@ -651,22 +896,46 @@ def check_damaged_power(c, factor, must_hold, res):
                    f"{what}: {seen}, must be {must} ({v.message})")
 
 
+def check_damaged_level(lv, which, kind, shift, must_hold, res):
+    """A level claim of lv replaced by the measured level with its volts (kind 'V') or its fraction
+    ('fraction') moved by `shift`, checked again."""
+    what = f"{lv.name(which)} {kind} {shift:+.3f} off measured (damaged)"
+    must = "accepted" if must_hold else "rejected"
+    m, f = measured_level(lv, which, res)
+    if m is None:
+        return Verdict(what, "-", "no period", False, f"NOT {must.upper()}",
+                       f"{what}: no measured level (no counted period at {f:.2f} GHz)")
+    v = m + shift if kind == "V" else m
+    frac = v / lv.band.vdd + (shift if kind == "fraction" else 0.0)
+    d = dataclasses.replace(lv, **({"hi": v, "hi_frac": frac} if which == "hi" else {"lo": v, "lo_frac": frac}))
+    r = check_level(d, which, res)
+    seen = "accepted" if r.ok else "rejected"
+    return Verdict(what, r.claimed, seen, r.ok == must_hold,
+                   f"{seen} as it must" if r.ok == must_hold else seen.upper(),
+                   f"{what}: {seen}, must be {must} ({r.message})")
+
+
 # ---------------------------------------------------------------- command line
 
-def check_all(claims, netlists, root, jobs):
-    """Every check on every claim whose bench is at hand: verdicts, and rows not checked."""
+def check_all(claims, netlists, root, jobs, sample=None):
+    """Every check on every claim whose bench is at hand: verdicts, and rows not checked. Bands:
+    every grid point inside, or with `sample` K the edges and K seeded points inside."""
     have = lambda c: c.bench in netlists or c.bench == "kit_div2"
     bands = [b for b in claims.bands + claims.subbands if have(b)]
     powers = [c for c in claims.powers if have(c)]
+    levels_ = [lv for lv in claims.levels if have(lv.band)]
     unread = claims.unread + [(b.name(), "no netlist given for this bench")
                               for b in claims.bands + claims.subbands if not have(b)]
     unread += [(c.name(), "no netlist given for this bench") for c in claims.powers if not have(c)]
-    specs = [s for b in bands for s in band_specs(b) + damage_specs(b) + fmax_specs(b)]
+    unread += [(lv.name(w), "no netlist given for this bench") for lv in claims.levels if not have(lv.band)
+               for w in ("hi", "lo")]
+    specs = [s for b in bands for s in band_specs(b, sample) + damage_specs(b) + fmax_specs(b)]
     specs += [spec_at(c, c.ghz) for c in powers]
+    specs += [s for lv in levels_ for s in level_specs(lv)]
     res = run_points(specs, root, netlists, claims.load, jobs)
     out = []
     for b in bands:
-        out.append(check_band(b, res))
+        out.append(check_band(b, res, sample))
         out += [check_damaged_band(b, e, sh, x, res) for e, sh, x in band_damages(b)]
         if b.power_uw is not None:
             out.append(check_power_at_fmax(b, res))
@@ -675,6 +944,10 @@ def check_all(claims, netlists, root, jobs):
     for c in powers:
         out.append(check_power(c, res))
         out += [check_damaged_power(c, k, h, res) for k, h in POWER_DAMAGE]
+    for lv in levels_:
+        for which in ("hi", "lo"):
+            out.append(check_level(lv, which, res))
+            out += [check_damaged_level(lv, which, k, sh, h, res) for k, sh, h in LEVEL_DAMAGE]
     return out, unread
 
 
@@ -707,6 +980,8 @@ def main():
     c.add_argument("--rc", help="the cell extracted with wire resistance, for the rows 'with R'")
     c.add_argument("--load", help="the capacitance beside the inverter instead of the report's: "
                                   "'none', '2 fF on Q', '2 fF on its output'")
+    c.add_argument("--sample", type=int, help="K: per band only its edges, one step beyond each and K seeded "
+                                              "points inside (default: every grid point inside)")
     c.add_argument("--out", default=os.path.join("build", "verify"))
     c.add_argument("--jobs", type=int, default=default_jobs())
     s = sp.add_parser("scan", help="one bench over a frequency grid, point by point")
@@ -720,7 +995,8 @@ def main():
                    help="inv: the inverter on Q; chain: the next jb_prescaler23 on Q")
     s.add_argument("--settle", type=int, default=SETTLE, help="input periods before counting")
     s.add_argument("--corner", default="tt", choices=sorted(LIBS))
-    s.add_argument("--temp", type=float)
+    s.add_argument("--temp", type=float, help="C (default: the kit corner's)")
+    s.add_argument("--vdd", type=float, help="V (default: the kit corner's)")
     s.add_argument("--offset", type=float, required=True)
     s.add_argument("--n", type=int, required=True)
     s.add_argument("--ghz", required=True, help="FROM:TO:STEP")
@@ -739,24 +1015,32 @@ def run(a):
         if a.rc:
             netlists["rc"] = (a.rc, a.subckt)
         claims = read_claims(a.report, a.load)
-        print(f"bench: sine {AMP} V, VDD {VDD} V, VBN 0 V, VNW = VDD; loads: {load_words(claims.load, claims.chain)} "
-              f"({'capacitance given' if a.load else 'as the report states'})")
-        verdicts, unread = check_all(claims, netlists, a.out, a.jobs)
+        print(f"bench: sine {AMP} V at the stated offset, VDD from each corner label, VNW = VDD, VBN 0 V; "
+              f"loads: {load_words(claims.load, claims.chain)} "
+              f"({'capacitance given' if a.load else 'as the report states'}); bands: "
+              + ("every grid point" if a.sample is None else f"edges and {a.sample} seeded points inside"))
+        verdicts, unread = check_all(claims, netlists, a.out, a.jobs, a.sample)
         print_table(verdicts, unread)
         return 0 if all(v.ok for v in verdicts) else 1
     if a.bench == "rc":
         netlists["rc"] = (a.pex, a.subckt)
-    temp = a.temp if a.temp is not None else {"tt": 27, "ss": 125}.get(a.corner, 27)
+    kit = KIT_CORNERS.get(a.corner)
+    if kit is None and (a.temp is None or a.vdd is None):
+        raise ValueError(f"verify: the corner '{a.corner}' needs --temp and --vdd (the kit's corners: "
+                         f"{', '.join(KIT_CORNERS)})")
+    temp = a.temp if a.temp is not None else kit[0]
+    vdd = a.vdd if a.vdd is not None else kit[1]
     cap = load_arg(a.load) if a.load else load_of(open(a.report).read())
-    specs = [Spec(a.bench, a.with_load, a.corner, temp, a.offset, f, a.n, a.settle) for f in parse_range(a.ghz)]
+    specs = [Spec(a.bench, a.with_load, a.corner, temp, vdd, a.offset, f, a.n, a.settle) for f in parse_range(a.ghz)]
     res = run_points(specs, a.out, netlists, cap, a.jobs)
-    print(f"{a.bench} {a.corner.upper()} {temp:g} C offset {a.offset:.2f} V, /{a.n}, "
+    print(f"{a.bench} {a.corner.upper()} {vdd:.2f} V {temp:g} C offset {a.offset:.2f} V, /{a.n}, "
           + (load_words(cap, False) if a.with_load == "inv" else "chain load (next jb_prescaler23 on Q)")
           + f", settling {a.settle} T")
     for spec in specs:
         p = res[spec]
         pw = f"{p.power * 1e6:.1f} uW" if p.power else "-"
-        print(f"{spec.ghz:8.2f} GHz  {'/' + str(a.n) if p.divides(a.n) else 'no':3}  {p.describe()}  {pw}")
+        lv = f"Q {p.levels[0]:.3f}/{p.levels[1]:.3f} V" if p.levels else "Q no period"
+        print(f"{spec.ghz:8.2f} GHz  {'/' + str(a.n) if p.divides(a.n) else 'no':3}  {p.describe()}  {lv}  {pw}")
     return 0
 
 

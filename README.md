@@ -157,23 +157,34 @@ runs the prescaler from jb_clkmode instead). Magic (`ext2spice`, coupling C) is 
 klayout-pex needs Python 3.12 and a venv; Magic is on the machine and handles the kit's devices. The
 report's "with R" rows add Magic's `extresist` wire resistance to show what it changes.
 
+**Corners** (`sim/corners.py`, read by every bench and report, as by the Liberty): TT 1.20 V 27 C,
+SS 1.08 V 125 C (the kit's slow corner), FF 1.32 V -40 C; an SS 1.20 V row is labelled as such.
+
 **Band method** (prescaler, temperature map, Monte Carlo, reference divider, divide-by-2): a point
-divides by N when each of 40 output periods after 100 input periods lasts N input periods within 5 %,
-judged on Q itself with hysteresis (low below 0.3 VDD, high above 0.7 VDD: a mid-rail level is no
-transition) and at the output of the load inverter (one kit sg13g2_inv_1, no added capacitance). The
-prescaler's bands hold with two loads: that inverter, and the next jb_prescaler23 of a chain clocked by
-Q (the load jb_div45 presents); a band that flips ratio between them is not a band. A band is the
-longest run of passing points on a 0.25 GHz grid (every point checked), its edges on a 0.05 GHz grid
-(every point checked, no bisection); other passing runs are reported as islands. The report shows each
-load alone and the edges with settling doubled (200 input periods: unchanged). Power: the supply of the
-cell and its inverter load. The chain study (`reports/chain.md`) still uses the older judgment.
+divides by N when each of 40 output periods after 100 input periods lasts N input periods within 1 %,
+judged on Q itself with hysteresis (low below 0.25 VDD, high above 0.75 VDD: a mid-rail level is no
+transition) and at the output of the load inverter (one kit sg13g2_inv_1, no added capacitance), which
+must pass 0.1 VDD and 0.9 VDD in every output period (`sim/prescaler.py`, `judge`). The prescaler's
+bands hold with two loads: that inverter, and the next jb_prescaler23 of a chain clocked by Q (the load
+jb_div45 presents); a band that flips ratio between them is not a band. A band is the longest run of
+passing points on a 0.05 GHz grid with every point inside simulated (a 0.25 GHz grid finds the passing
+runs; every 0.05 GHz point from one coarse step below to one above each run is then simulated); other
+passing runs are islands. Each point is also judged the looser way (0.3/0.7 VDD, 5 %, the load's output
+at VDD/2); `reports/prescaler23.md` shows how far each band moves between the two and the levels Q
+reaches inside it. Power: the supply of the cell and its inverter load. Not yet regenerated under the
+corner table and this judgment: `reports/tempmap.md` and `reports/mc.md` (the looser judgment; the map's
+SS at 1.20 V) and the chain study `reports/chain.md` (its own older judgment, 1.20 V): unmet row
+`spec_reports_slow_corner`.
 
 `make verify` re-measures every claim of `reports/prescaler23.md` with `tests/verify/`: plain decks and
-its own judgment (60 counted periods, hysteresis on Q, the inverter's output, and the chain load where
-the report names it), no code from `sim/`. A band holds when fmin, its midpoint and fmax divide under
-every load and fmin - 0.1 and fmax + 0.1 GHz each fail under at least one; power within 3 %; a damaged
-copy of each claim just past its limit, on each side, must fail. `tests/test_verify.py` is its CI subset
-(both modes' bands at TT and SS, the 8 GHz /2 TT power, the damaged copies).
+its own judgment (100 settling and 60 counted periods, Q with 0.25/0.75 VDD hysteresis, periods within
+1 %, the inverter's output past 0.1 and 0.9 VDD in every period, the chain load where the report names
+it, each corner's supply read from the report's label), no code from `sim/`. A band holds when every
+0.05 GHz point from fmin to fmax divides under every load and fmin - 0.05 and fmax + 0.05 GHz each fail
+under at least one; power within 3 %; Q's levels within 0.03 V; a damaged copy of each claim just past
+its limit, on each side, must fail. `tests/test_verify.py` is its CI sample (both modes' bands at TT
+and SS: the edges, one step beyond each and two seeded points inside; the 8 GHz /2 TT power; the levels
+of one band; the damaged copies).
 
 At TT 27 C (extracted, both loads, `reports/prescaler23.md`): /2 from 1.15 to 10.55 GHz at 0.60 V offset
 (the inverter alone: to 11.30), /3 from 5.85 to 10.30 GHz at 0.40 V (the level jb_clkmode sets), 222 uW at

@@ -23,7 +23,9 @@ counted on the repository as it stands (`tests/test_spec.py`).
 | tempmap_150c_unbiased | the same at 150 C (TT 8.00-10.00, SS 4.70-8.00 GHz: they touch) | >= 1 GHz | 0 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
 | tempmap_m40c_biased | the same at -40 C with each corner's best bias (TT +0.30 V: 6.30-11.55, SS 0 V: 3.70-4.60 GHz) | >= 1 GHz | -1.7 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
 | prescaler_div3_midrail | jb_prescaler23 extracted, /3 at TT 27 C, 8 GHz, offset 0.40 V: the longest time Q stays between 0.3 and 0.7 VDD, in input periods (it rests near mid-rail for about one in three; a /2 transition there takes 0.5) | <= 0.5 | 1.00 ± 0.05 | tests/test_prescaler.py::test_unmet_divide_by_3_rests_at_mid_rail |
-| prescaler_fmax_tt | jb_prescaler23 extracted, divide-by-2 fmax at TT 27 C, VBN 0 V, with both loads (the inverter alone: 11.30 GHz; the aim is 14 GHz, the paper measured 17.1 GHz) | >= 14 GHz | 10.55 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
+| prescaler_fmax_tt | jb_prescaler23 extracted (coupling C), divide-by-2 fmax at TT 1.20 V 27 C, VBN 0 V, with both loads, the judgment of `sim/prescaler.py` (reports/prescaler23.md: the inverter alone 11.10 GHz; the paper measured 17.1 GHz) | >= 13 GHz | 9.7 ± 0.05 GHz | tests/test_verify.py::test_measured_unmet_prescaler_figures |
+| prescaler_fmax_tt_rc | the same extracted with wire resistance (Magic extresist) | >= 11 GHz | 9.15 ± 0.05 GHz | tests/test_verify.py::test_measured_unmet_prescaler_fmax_with_r |
+| prescaler_ss_both_modes | jb_prescaler23 extracted: width of the band where both modes divide at SS 1.08 V 125 C with both loads (/2 at 0.54 V: 3.05-6.05, /3 at 0.36 V: 4.10-6.30 GHz) | >= 2 GHz | 1.95 ± 0.05 GHz | tests/test_verify.py::test_measured_unmet_prescaler_figures |
 | spec_static_gates | (issue 21) static gates a synthesized block needs, generated: jb_nand2_x1/x2, jb_nand3_x1, jb_nor2_x1/x2, jb_nor3_x1, jb_oai21_x1, jb_aoi22_x1, jb_xor2_x1, jb_xnor2_x1, jb_mux2_x1, jb_inv_x8, jb_buf_x1, jb_buf_x4, jb_clkbuf_x4 (cells in `jetbias list`) | >= 15 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_static_gates] |
 | spec_static_storage | (issue 22) static flip-flops and latch as single generated cells: jb_dff_x1, jb_dffr_x1, jb_dlh_x1 | >= 3 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_static_storage] |
 | spec_orfs_platform | (issue 23) an OpenROAD-flow-scripts platform folder for jetbias (flow/platform/*/config.mk) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_orfs_platform] |
@@ -37,6 +39,6 @@ counted on the repository as it stands (`tests/test_spec.py`).
 | spec_python_sys_path | (issue 19) Python files of the project that edit sys.path (one package instead) | <= 0 | 28 ± 0 | tests/test_spec.py::test_spec_row[spec_python_sys_path] |
 | spec_klayout_package | (issue 27) a KLayout package (grain.xml) that registers the PCell library | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_klayout_package] |
 | spec_cli_help | (issue 27) `jetbias --help` answers (an error today) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_cli_help] |
-| spec_reports_slow_corner | (issue 31) figure reports (prescaler23, tempmap, mc, chain, refdiv, div2) whose SS figures are at the kit's slow corner, 1.08 V | >= 6 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_reports_slow_corner] |
+| spec_reports_slow_corner | (issue 31) figure reports (prescaler23, tempmap, mc, chain, refdiv, div2) whose SS figures are at the kit's slow corner, SS 1.08 V 125 C, under the judgment of `sim/prescaler.py` (tempmap, mc and chain are not regenerated yet) | >= 6 | 3 ± 0 | tests/test_spec.py::test_spec_row[spec_reports_slow_corner] |
 | spec_kit_likeness_check | (issue 32) a kit-likeness check that can fail: each cell against every kit cell after alignment, XOR/union per layer against a stated threshold (klayout/kit_likeness.py) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_kit_likeness_check] |
 | spec_lone_contact_fault | (issue 32) the planted fault as named: a VBN net with exactly one contact, that contact removed (a `lone_contact` damage kind in klayout/faults.py) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_lone_contact_fault] |

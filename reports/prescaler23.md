@@ -1,45 +1,45 @@
 # jb_prescaler23: divide-by-2/3 by clock offset, extracted
 
-Magic extraction (`ext2spice`, coupling capacitances; the default, no resistance: the rows 'with R' add Magic's `extresist` wire resistances and show what they change) of the cell in its sign-off row; ngspice 45 with the kit's `.spiceinit` and `cornerMOSlv.lib`; VBN = 0 V, VNW = VDD = 1.2 V.
-Clock: sine, amplitude 0.6 V, DC offset as stated. A point passes when each of 40 output periods after 100 input periods lasts N input periods within 5%, judged on Q itself with hysteresis (low below 0.3 VDD, high above 0.7 VDD; a mid-rail level is no transition) and through the load. Loads: one kit sg13g2_inv_1 on Q (no added capacitance; its output judged at VDD/2), and, for the bands, also the next jb_prescaler23 of a chain clocked by Q (the load jb_div45 presents; judged on Q). Power: supply (VDD) current of the cell and its inverter load, as the paper includes its first buffer; the clock source's power is not included.
+Magic extraction (`ext2spice`, coupling capacitances; the default, no resistance: the rows 'with R' add Magic's `extresist` wire resistances and show what they change) of the cell in its sign-off row; ngspice 45 with the kit's `.spiceinit` and `cornerMOSlv.lib`; VBN = 0 V, VNW = VDD, the corner's supply (`sim/corners.py`: TT 1.20 V 27 C, SS 1.08 V 125 C, the kit's slow corner).
+Clock: sine, amplitude 0.6 V, DC offset as stated. A point passes when each of 40 output periods after 100 input periods lasts N input periods within 1%, judged on Q itself with hysteresis (low below 0.25 VDD, high above 0.75 VDD; a mid-rail level is no transition) and through the load. Loads: one kit sg13g2_inv_1 on Q (no added capacitance; its output must pass 0.1 VDD and 0.9 VDD in every output period), and, for the bands, also the next jb_prescaler23 of a chain clocked by Q (the load jb_div45 presents; judged on Q). Power: supply (VDD) current of the cell and its inverter load, as the paper includes its first buffer; the clock source's power is not included.
 
 ## Offset windows (ratio against clock DC offset)
 
 | corner | f GHz | 0.00 0.05 0.10 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 | /2 window V | /3 window V |
 |---|---|---|---|---|
-| TT 27 C | 3 | `....3..2222222` | 0.35-0.65 | 0.20 |
-| TT 27 C | 5 | `......33222222` | 0.40-0.65 | 0.30-0.35 |
-| TT 27 C | 8 | `.......3333222` | 0.55-0.65 | 0.35-0.50 |
-| TT 27 C | 10 | `........333322` | 0.60-0.65 | 0.40-0.55 |
-| TT 27 C | 12 | `.........33.32` | 0.65 | 0.45-0.50, 0.60 |
-| TT 27 C | 16 | `..............` | none | none |
-| SS 125 C | 3 | `.....3.2222222` | 0.35-0.65 | 0.25 |
-| SS 125 C | 5 | `......3.322222` | 0.45-0.65 | 0.30, 0.40 |
-| SS 125 C | 8 | `........333.22` | 0.60-0.65 | 0.40-0.50 |
-| SS 125 C | 10 | `..............` | none | none |
-| SS 125 C | 12 | `..............` | none | none |
-| SS 125 C | 16 | `..............` | none | none |
+| TT 1.20 V 27 C | 3 | `.......2222222` | 0.35-0.65 | none |
+| TT 1.20 V 27 C | 5 | `......33.22222` | 0.45-0.65 | 0.30-0.35 |
+| TT 1.20 V 27 C | 8 | `.......3333222` | 0.55-0.65 | 0.35-0.50 |
+| TT 1.20 V 27 C | 10 | `........33..22` | 0.60-0.65 | 0.40-0.45 |
+| TT 1.20 V 27 C | 12 | `..............` | none | none |
+| TT 1.20 V 27 C | 16 | `..............` | none | none |
+| SS 1.08 V 125 C | 3 | `.....3.2222222` | 0.35-0.65 | 0.25 |
+| SS 1.08 V 125 C | 5 | `......33.22222` | 0.45-0.65 | 0.30-0.35 |
+| SS 1.08 V 125 C | 8 | `..............` | none | none |
+| SS 1.08 V 125 C | 10 | `..............` | none | none |
+| SS 1.08 V 125 C | 12 | `..............` | none | none |
+| SS 1.08 V 125 C | 16 | `..............` | none | none |
 
 Each character is one offset from 0.00 V (left) to 0.65 V (right) in 0.05 V steps; `.` = no exact ratio (a false or irregular division).
 
 ## Frequency range, power and efficiency
 
-fmin and fmax: the longest run of passing points at a fixed offset on a 0.25 GHz grid, every grid point checked, its edges on a 0.05 GHz grid (every point checked; no bisection). Ours with both loads from 1 to 16 GHz; the kit dividers are the kit's schematic netlists (no parasitics, which favours them) with the inverter, from 0.5 to 6 GHz. `*` = the band reaches the grid's end (it divides there too). The /3 offset is the one that divides by 3 at the most map frequencies.
+fmin and fmax: the longest run of passing points at a fixed offset on a 0.05 GHz grid with every point inside checked (a 0.25 GHz grid finds the passing runs; every 0.05 GHz point from one step below to one step above each run is then simulated; no bisection). Ours with both loads from 1 to 16 GHz; the kit dividers are the kit's schematic netlists (no parasitics, which favours them) with the inverter, from 0.5 to 6 GHz. `*` = the band reaches the grid's end (it divides there too). Clock offsets: VDD/2 for /2 and VDD/3 for /3 (and VDD/2 for the kit's dividers), the levels jb_clkmode's resistor divider sets: 0.60 / 0.40 V at 1.20 V, 0.54 / 0.36 V at 1.08 V.
 
 | divider | corner | mode | fmin GHz | fmax GHz | power at fmax uW | GHz/mW |
 |---|---|---|---|---|---|---|
-| jb_prescaler23 (extracted) | TT 27 C | /2 at 0.60 V | 1.15 | 10.55 | 222 | 47.6 |
-| jb_prescaler23 (extracted) | TT 27 C | /3 at 0.40 V | 5.85 | 10.30 | 164 | 62.7 |
-| jb_prescaler23 (extracted with R) | TT 27 C | /2 at 0.60 V | 1.25 | 5.95 | 199 | 30.0 |
-| jb_prescaler23 (extracted with R) | TT 27 C | /3 at 0.40 V | 5.60 | 10.50 | 159 | 66.2 |
-| kit dfrbp_1, Q_N to D | TT 27 C | /2 at 0.60 V | 0.50* | 3.20 | 164 | 19.5 |
-| kit 2 x dfrbp_1 + a21oi_1, MODE 0 | TT 27 C | /2 at 0.60 V | 0.50* | 2.70 | 286 | 9.4 |
-| kit 2 x dfrbp_1 + a21oi_1, MODE 1 | TT 27 C | /3 at 0.60 V | 0.50* | 2.75 | 233 | 11.8 |
-| jb_prescaler23 (extracted) | SS 125 C | /2 at 0.60 V | 4.20 | 8.05 | 171 | 47.0 |
-| jb_prescaler23 (extracted) | SS 125 C | /3 at 0.40 V | 4.65 | 8.05 | 132 | 61.2 |
-| kit dfrbp_1, Q_N to D | SS 125 C | /2 at 0.60 V | 0.50* | 2.55 | 130 | 19.7 |
-| kit 2 x dfrbp_1 + a21oi_1, MODE 0 | SS 125 C | /2 at 0.60 V | 0.50* | 2.10 | 220 | 9.6 |
-| kit 2 x dfrbp_1 + a21oi_1, MODE 1 | SS 125 C | /3 at 0.60 V | 0.50* | 2.15 | 180 | 11.9 |
+| jb_prescaler23 (extracted) | TT 1.20 V 27 C | /2 at 0.60 V | 5.20 | 9.70 | 216 | 45.0 |
+| jb_prescaler23 (extracted) | TT 1.20 V 27 C | /3 at 0.40 V | 5.70 | 10.20 | 164 | 62.4 |
+| jb_prescaler23 (extracted with R) | TT 1.20 V 27 C | /2 at 0.60 V | 4.95 | 9.15 | 209 | 43.7 |
+| jb_prescaler23 (extracted with R) | TT 1.20 V 27 C | /3 at 0.40 V | 5.60 | 9.50 | 148 | 64.0 |
+| kit dfrbp_1, Q_N to D | TT 1.20 V 27 C | /2 at 0.60 V | 0.50* | 3.20 | 164 | 19.5 |
+| kit 2 x dfrbp_1 + a21oi_1, MODE 0 | TT 1.20 V 27 C | /2 at 0.60 V | 0.50* | 2.70 | 286 | 9.4 |
+| kit 2 x dfrbp_1 + a21oi_1, MODE 1 | TT 1.20 V 27 C | /3 at 0.60 V | 0.50* | 2.75 | 233 | 11.8 |
+| jb_prescaler23 (extracted) | SS 1.08 V 125 C | /2 at 0.54 V | 3.05 | 6.05 | 114 | 53.0 |
+| jb_prescaler23 (extracted) | SS 1.08 V 125 C | /3 at 0.36 V | 4.10 | 6.30 | 91 | 69.5 |
+| kit dfrbp_1, Q_N to D | SS 1.08 V 125 C | /2 at 0.54 V | 0.50* | 2.00 | 82 | 24.5 |
+| kit 2 x dfrbp_1 + a21oi_1, MODE 0 | SS 1.08 V 125 C | /2 at 0.54 V | 0.50* | 1.65 | 139 | 11.9 |
+| kit 2 x dfrbp_1 + a21oi_1, MODE 1 | SS 1.08 V 125 C | /3 at 0.54 V | 0.50* | 1.70 | 115 | 14.8 |
 
 Paper, Table III (0.13 um, measured, 12 dBm input): 6 to 17.1 GHz, 471 uW in /2, 444 uW in /3, 36.3 GHz/mW. Compared, never a threshold.
 
@@ -49,23 +49,34 @@ The band above holds with both loads; here each load alone, the islands (other p
 
 | corner | mode | inverter load GHz | chain load GHz | islands (both loads) | both, settling doubled GHz |
 |---|---|---|---|---|---|
-| TT 27 C | /2 at 0.60 V | 1.15-11.30 | 1.05-10.55 | - | 1.15-10.55 |
-| TT 27 C | /3 at 0.40 V | 5.70-11.60 | 5.85-10.30 | - | 5.85-10.30 |
-| SS 125 C | /2 at 0.60 V | 1.00-8.75 | 4.20-8.05 | 1.00-3.75 | 4.20-8.05 |
-| SS 125 C | /3 at 0.40 V | 4.55-8.70 | 4.65-8.05 | - | 4.65-8.05 |
+| TT 1.20 V 27 C | /2 at 0.60 V | 1.15-11.10 | 5.20-9.70 | 1.15-4.50 | 5.20-9.70 |
+| TT 1.20 V 27 C | /3 at 0.40 V | 5.70-11.30 | 5.70-10.20 | - | 5.70-10.20 |
+| SS 1.08 V 125 C | /2 at 0.54 V | 1.00-6.95 | 3.05-6.05 | 1.00-2.60 | 3.05-6.05 |
+| SS 1.08 V 125 C | /3 at 0.36 V | 3.90-7.15 | 4.10-6.30 | - | 4.10-6.30 |
+
+### How the bands depend on the judgment
+
+Each headline band (both loads) under this judgment and under a looser one (0.3/0.7 VDD hysteresis, periods within 5%, the load's output at VDD/2), and the levels Q reaches inside the band: the lowest high level and the highest low level of any output cycle (from one counted rise of Q to the next) at any point of the band (the inverter-load instance).
+
+| corner | mode | band GHz | looser judgment GHz | lowest high level of Q V (VDD) | highest low level of Q V (VDD) |
+|---|---|---|---|---|---|
+| TT 1.20 V 27 C | /2 at 0.60 V | 5.20-9.70 | 6.20-10.55 | 1.07 (0.89) | 0.18 (0.15) |
+| TT 1.20 V 27 C | /3 at 0.40 V | 5.70-10.20 | 5.85-10.30 | 1.02 (0.85) | 0.19 (0.16) |
+| SS 1.08 V 125 C | /2 at 0.54 V | 3.05-6.05 | 3.55-6.65 | 0.97 (0.90) | 0.12 (0.11) |
+| SS 1.08 V 125 C | /3 at 0.36 V | 4.10-6.30 | 3.90-7.00 | 0.91 (0.84) | 0.08 (0.07) |
 
 ## Power at a fixed frequency
 
 | divider | corner | input | offset V | ratio | supply uW |
 |---|---|---|---|---|---|
-| jb_prescaler23 | TT 27 C | 8 GHz | 0.60 | 2 | 208 |
-| jb_prescaler23 | TT 27 C | 8 GHz | 0.40 | 3 | 147 |
-| jb_prescaler23 | TT 27 C | 2 GHz | 0.60 | 2 | 165 |
-| kit dfrbp_1 divide-by-2 | TT 27 C | 2 GHz | 0.60 | 2 | 104 |
-| jb_prescaler23 | SS 125 C | 8 GHz | 0.60 | 2 | 171 |
-| jb_prescaler23 | SS 125 C | 8 GHz | 0.40 | 3 | 131 |
-| jb_prescaler23 | SS 125 C | 2 GHz | 0.60 | 2 | 131 |
-| kit dfrbp_1 divide-by-2 | SS 125 C | 2 GHz | 0.60 | 2 | 103 |
+| jb_prescaler23 | TT 1.20 V 27 C | 8 GHz | 0.60 | 2 | 208 |
+| jb_prescaler23 | TT 1.20 V 27 C | 8 GHz | 0.40 | 3 | 147 |
+| jb_prescaler23 | TT 1.20 V 27 C | 2 GHz | 0.60 | 2 | 165 |
+| kit dfrbp_1 divide-by-2 | TT 1.20 V 27 C | 2 GHz | 0.60 | 2 | 104 |
+| jb_prescaler23 | SS 1.08 V 125 C | 5 GHz | 0.54 | 2 | 111 |
+| jb_prescaler23 | SS 1.08 V 125 C | 5 GHz | 0.36 | 3 | 82 |
+| jb_prescaler23 | SS 1.08 V 125 C | 2 GHz | 0.54 | 2 | 95 |
+| kit dfrbp_1 divide-by-2 | SS 1.08 V 125 C | 2 GHz | 0.54 | 2 | 82 |
 
 ## Input sensitivity (TT 27 C)
 
@@ -73,8 +84,8 @@ Smallest clock amplitude that still divides (inverter load), offset held, at the
 
 | mode | offset V | input GHz | minimum amplitude V |
 |---|---|---|---|
-| /2 | 0.60 | 3.48 | 0.256 |
-| /3 | 0.40 | 7.76 | 0.518 |
+| /2 | 0.60 | 7.10 | 0.464 |
+| /3 | 0.40 | 7.62 | 0.537 |
 
 ## Verilog model against the extracted cell
 
@@ -82,8 +93,8 @@ Same clock and mode sequence (/2 40 cycles, /3 45, /2 30, /3 30; the offset step
 
 | corner | clock | offsets /2 / /3 | cycles compared | rising edges | mismatches |
 |---|---|---|---|---|---|
-| TT 27 C | 8 GHz | 0.60 / 0.40 V | 124 | 49 | 0 |
-| SS 125 C | 8 GHz | 0.60 / 0.40 V | 124 | 49 | 0 |
+| TT 1.20 V 27 C | 8 GHz | 0.60 / 0.40 V | 124 | 49 | 0 |
+| SS 1.08 V 125 C | 5 GHz | 0.54 / 0.36 V | 124 | 49 | 0 |
 
 ## Area
 
@@ -95,10 +106,10 @@ Clocked NMOS 0.80 um, clocked PMOS 1.20 um, data NMOS 0.80 um, data PMOS 1.20 um
 
 ## Against the aims
 
-- Extracted /2 fmax at TT 27 C: 10.55 GHz, 3.30x the kit-DFF divider's 3.20 GHz in the same bench (aim: 1.5x).
-- Efficiency at /2 fmax: 47.6 GHz/mW (paper: 36.3 GHz/mW).
-- TT 27 C: both modes divide from 5.85 to 10.30 GHz with the clock offset at 0.60 V (/2) or 0.40 V (/3).
-- SS 125 C: both modes divide from 4.65 to 8.05 GHz with the clock offset at 0.60 V (/2) or 0.40 V (/3).
+- Extracted /2 fmax at TT 27 C: 9.70 GHz, 3.03x the kit-DFF divider's 3.20 GHz in the same bench (aim: 1.5x).
+- Efficiency at /2 fmax: 45.0 GHz/mW (paper: 36.3 GHz/mW).
+- TT 1.20 V 27 C: both modes divide from 5.70 to 9.70 GHz with the clock offset at 0.60 V (/2) or 0.40 V (/3).
+- SS 1.08 V 125 C: both modes divide from 4.10 to 6.05 GHz with the clock offset at 0.54 V (/2) or 0.36 V (/3).
 - The /3 window moves with frequency (see the map): a fixed shifted offset divides by 3 over one band only; the mode cell must set the shifted level for the band in use.
 
 Regenerate with `make sim`.

@@ -186,17 +186,22 @@ its limit, on each side, must fail. `tests/test_verify.py` is its CI sample (bot
 and SS: the edges, one step beyond each and two seeded points inside; the 8 GHz /2 TT power; the levels
 of one band; the damaged copies).
 
-At TT 27 C (extracted, both loads, `reports/prescaler23.md`): /2 from 1.15 to 10.55 GHz at 0.60 V offset
-(the inverter alone: to 11.30), /3 from 5.85 to 10.30 GHz at 0.40 V (the level jb_clkmode sets), 222 uW at
-/2 fmax (47.6 GHz/mW, load inverter included); the kit's dfrbp_1 divide-by-2 reaches 3.20 GHz in the same
-bench. At SS 125 C: /2 4.20-8.05 GHz (and 1.00-3.75 GHz: with the chain load it fails in between),
-/3 4.65-8.05 GHz. Before this method the report claimed /2 to 12.09 GHz at TT: it divides by 3 there.
-In /3, Q rests near mid-rail for about one input period in three (`UNMET.md` prescaler_div3_midrail):
-a receiver reads it with hysteresis, and the Verilog model promises only the rising edges.
+At TT 1.20 V 27 C (extracted, both loads, `reports/prescaler23.md`, the judgment above): /2 from 5.20 to
+9.70 GHz at 0.60 V offset (the inverter alone: 1.15-11.10; with the next prescaler as load it fails at
+4.55-5.15 GHz, so 1.15-4.50 GHz is an island), /3 from 5.70 to 10.20 GHz at 0.40 V (the level jb_clkmode
+sets), 216 uW at /2 fmax (45.0 GHz/mW, load inverter included); the kit's dfrbp_1 divide-by-2 reaches
+3.20 GHz in the same bench. At SS 1.08 V 125 C (offsets 0.54 / 0.36 V, jb_clkmode's levels at that
+supply): /2 3.05-6.05 GHz, /3 4.10-6.30 GHz, both modes 4.10-6.05 GHz; the kit's divider 2.00 GHz. Under
+the looser judgment of the previous reports (0.3/0.7 VDD, 5 %, SS at 1.20 V with 0.60 / 0.40 V) the
+same cell gave TT /2 1.15-10.55 and SS /2 4.20-8.05 GHz: the report shows per band how far the edges
+move and the levels Q reaches (TT /2: Q's lowest high level 0.89 VDD, highest low level 0.15 VDD).
+Unmet (`UNMET.md`): /2 fmax at TT 9.70 GHz (aim 13), with wire resistance 9.15 GHz (aim 11), the SS
+both-mode band 1.95 GHz wide (aim 2). In /3, Q rests near mid-rail for about one input period in three
+(`UNMET.md` prescaler_div3_midrail): the Verilog model promises only the rising edges.
 
 Guaranteed division range per temperature (both modes must divide at TT and SS, with both loads;
-extracted prescaler, ideal offset source, `reports/tempmap.md`). Each corner takes the VBN that widens
-its band most:
+extracted prescaler, ideal offset source, `reports/tempmap.md`; **still the looser judgment with SS at
+1.20 V**, not regenerated yet). Each corner takes the VBN that widens its band most:
 
 | T C | no bias (VBN 0 V), GHz | bias taken: TT / SS | guaranteed with that bias, GHz |
 |---|---|---|---|
@@ -208,7 +213,7 @@ its band most:
 The next stage of a chain as the load fragments the SS bands (e.g. SS 27 C /2: 1.00-4.35 GHz, then
 islands at 4.75-7.25 and 7.75-8.00 GHz); forward body bias then sets the usable band (SS 27 C at +0.15 V:
 4.55-8.35 GHz). Unmet (`UNMET.md`): no range without bias at -40, 27 and 150 C, none even with bias
-at -40 C, and the /2 fmax at TT 27 C (10.55 GHz) short of the 14 GHz aim.
+at -40 C.
 
 ## Blocks, the reference divider, Liberty, timing, planted faults
 

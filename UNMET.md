@@ -18,7 +18,7 @@ counted on the repository as it stands (`tests/test_spec.py`).
 | chain45_common_band | divide-by-4/5 chain of extracted cells, ideal offset shifter (the chain study's older judgment, reports/chain.md): width of the band where it divides 4/5 at both TT 27 C and SS 125 C (0.25 GHz grid; 6.00 GHz alone) | >= 1 GHz | 0 ± 0 GHz | tests/test_chain.py::test_common_band_width[4] |
 | chain89_common_band | the same for divide-by-8/9 (TT 5.75-7.00, SS 5.00-5.50 GHz: a gap, given as a negative width) | >= 1 GHz | -0.25 ± 0 GHz | tests/test_chain.py::test_common_band_width[8] |
 | chain45_onchip_ss | divide-by-4/5 with the on-chip mode path (jb_clkmode + 40 fF step capacitor): of the three frequencies where it works at TT (6.00, 6.25, 6.50 GHz), those where it also divides 4/5 at SS 125 C | = 3 | 0 ± 0 | tests/test_chain.py::test_onchip_mode_path_at_ss |
-| tempmap_m40c_unbiased | jb_prescaler23 extracted, both modes, VBN 0 V, -40 C: width of the band where both divide at TT and at SS with both loads (TT 5.40-5.50, SS 3.70-4.60 GHz: a gap, given as a negative width) | >= 1 GHz | -0.8 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
+| tempmap_m40c_unbiased | jb_prescaler23 extracted, both modes, VBN 0 V, -40 C: width of the band where both divide at TT and at SS with both loads (reports/tempmap.md, still the looser judgment with SS at 1.20 V) (TT 5.40-5.50, SS 3.70-4.60 GHz: a gap, given as a negative width) | >= 1 GHz | -0.8 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
 | tempmap_27c_unbiased | the same at 27 C (TT 5.85-10.30, SS 4.25-4.35 GHz) | >= 1 GHz | -1.5 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
 | tempmap_150c_unbiased | the same at 150 C (TT 8.00-10.00, SS 4.70-8.00 GHz: they touch) | >= 1 GHz | 0 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
 | tempmap_m40c_biased | the same at -40 C with each corner's best bias (TT +0.30 V: 6.30-11.55, SS 0 V: 3.70-4.60 GHz) | >= 1 GHz | -1.7 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |

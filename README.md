@@ -43,12 +43,15 @@ limits are counts, never seconds (CP-SAT deterministic work, the router's iterat
 
 ## CI: what it runs and what it costs
 
-`.ci/run` (= `make test`) on a fresh clone with an empty HOME, limited to 2 cores (`taskset -c 0,1`):
-34 min 51 s to 38 min 49 s over two runs (the Rust build, the library and the cargo tests 3.3-3.9 min;
-pytest 31.6-35.0 min, 323 tests; 192 % of the two cores), down from 49 min 7 s before the changes below. That is inside the 45-minute
-budget; the aim of 30 minutes is not met yet: the run needs about 4,500 CPU-seconds (the full Liberty
-regeneration about 1,050, the tool lane about 2,000 of which the two unmet block-density routes take
-550). The run prints, after pytest's slowest tests, the cells x checks table, the planted faults
+`.ci/run` (= `make test`) on a fresh clone with an empty HOME, limited to 2 cores (`taskset -c 0,1`),
+nothing else running on the machine: **24 min 8 s** (the Rust build, the library and the cargo tests
+2.7 min; pytest 21.4 min, 375 tests), down from 52 min 38 s when the 30-minute aim was set and 34-39 min
+a session before. With every other core of the machine busy the same run took 31 min 40 s: measure on
+a quiet machine. The run needs about 3,600 CPU-seconds: the full Liberty regeneration about 970, the
+independent prescaler suite about 570, the tool lane about 1,100 (sign-off 330, planted faults 190,
+the blocks at density 0.30/0.35/0.40 84/168/65 s; before the pin ports kept to their access band the
+two denser blocks spent 150-280 s each in the detailed router's stubborn-tile passes and still left a
+violation). The run prints, after pytest's slowest tests, the cells x checks table, the planted faults
 with the check that caught each, the **time per test family** (wall and CPU, this run only: times are
 never committed) and the unmet list.
 
@@ -71,7 +74,7 @@ How it fits in 2 cores:
 | temperature map | four TT 150 C bands: edges, one step beyond, two seeded points inside; each unmet figure at its two setting edges | `make tempmap`, `make tempmap-check` |
 | Monte Carlo | die 0 at VBN 0 and +0.3 V, both modes | `make mc`, `make mc-check` (5 dies) |
 | chain common bands | the two edges that set each (one 0.25 GHz step beyond fails) | `make chain` |
-| prescaler report | both modes' bands at TT and SS under both loads, the 8 GHz power, damaged copies | `make verify` |
+| prescaler report | both modes' bands at TT and SS under both loads (edges, one step beyond, 2 seeded points inside), the 8 GHz power, one band's levels of Q, the /2 top with wire resistance, damaged copies | `make verify` (every 0.05 GHz point inside) |
 
 **Cost model** (2-core CI, measured; CPU seconds are of one core):
 

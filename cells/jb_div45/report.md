@@ -11,7 +11,7 @@ and MB (its step capacitor) out. A hard macro placed and routed by OpenROAD from
 - `make div45`: OpenROAD (0 route violations), kit DRC 0, kit LVS PASS against the hand CDL, Magic
   extraction, then the extracted macro with an ideal offset shifter against the model.
 - Measured (extracted, ideal shifter: CKP = 0.63 V sine on 0.60 V, 0.40 V while MB is low):
-  TT 27 C 6 GHz and SS 125 C 5 GHz divide 4, 5, 4 as MC steps 0, 1, 0, with 0 mismatching rising edges
+  TT 1.20 V 27 C 6 GHz and SS 1.20 V 125 C 5 GHz (the chain study's supply, not yet the kit's slow corner) divide 4, 5, 4 as MC steps 0, 1, 0, with 0 mismatching rising edges
   against the model in 159 input cycles. TT works at 5.5-6.0 GHz, SS at 4.5-5.0 GHz: no one frequency
   serves both corners, because the low-offset pulse must land in a window of about one input period
   that is fixed in time by gate delays.

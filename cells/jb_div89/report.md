@@ -16,15 +16,15 @@ and routed by OpenROAD from our cells (13 logic cells; 33.6 x 36.96 um die, as j
 
   | corner | GHz | output periods | mismatching edges (229 cycles) |
   |---|---|---|---|
-  | TT 27 C | 5.0 | 8, 9, 10 | 20 |
-  | TT 27 C | 5.25, 5.5, 5.625 | 8, 9 (the extra period late) | 20 |
-  | TT 27 C | 5.75, 5.875, 6.0, **6.125**, 6.25, 6.375, 6.5 | 8 x8, 9 x10, 8 x9 | 0 |
-  | TT 27 C | 6.625 | 8, 10, 12 | 36 |
-  | TT 27 C | 6.75, 7.0, 7.25 | 8 only | 37 |
-  | SS 125 C | 4.0 | 8, 10 | 17 |
-  | SS 125 C | 4.375 | 8, 9 (the extra period late) | 20 |
-  | SS 125 C | 4.5, 4.625, **4.75**, 4.875, 5.0, 5.125 | 8 x8, 9 x10, 8 x9 | 0 |
-  | SS 125 C | 5.25, 5.5, 5.75 | 8 only | 37 |
+  | TT 1.20 V 27 C | 5.0 | 8, 9, 10 | 20 |
+  | TT 1.20 V 27 C | 5.25, 5.5, 5.625 | 8, 9 (the extra period late) | 20 |
+  | TT 1.20 V 27 C | 5.75, 5.875, 6.0, **6.125**, 6.25, 6.375, 6.5 | 8 x8, 9 x10, 8 x9 | 0 |
+  | TT 1.20 V 27 C | 6.625 | 8, 10, 12 | 36 |
+  | TT 1.20 V 27 C | 6.75, 7.0, 7.25 | 8 only | 37 |
+  | SS 1.20 V 125 C | 4.0 | 8, 10 | 17 |
+  | SS 1.20 V 125 C | 4.375 | 8, 9 (the extra period late) | 20 |
+  | SS 1.20 V 125 C | 4.5, 4.625, **4.75**, 4.875, 5.0, 5.125 | 8 x8, 9 x10, 8 x9 | 0 |
+  | SS 1.20 V 125 C | 5.25, 5.5, 5.75 | 8 only | 37 |
 
   The routing follows the cells' LEF: when the pin ports changed (pin access, `tech/README.md`),
   OpenROAD's routes changed and the clean ranges moved up from TT 5.375-5.625 and SS 4.25-4.5 GHz.

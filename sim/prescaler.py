@@ -6,7 +6,7 @@ reported with every figure), the corner's supply (sim/corners.py: TT 1.20 V, SS 
 VBN and VNW as stated.
 
 The judgment (`judge`, stated here once and used by every band, map and walk): a point passes when,
-after SETTLE input periods, each of COUNT output periods lasts N input periods within PERIOD_TOL
+after BAND_SETTLE input periods, each of COUNT output periods lasts N input periods within PERIOD_TOL
 (1 %), judged
   - on Q itself with hysteresis HYST: Q is low below 0.25 VDD and high above 0.75 VDD and a level
     in between is no transition (a digital output resting at mid-rail is not a logic level), and

@@ -2,11 +2,14 @@ import concurrent.futures as cf
 import os
 import shutil
 import subprocess
+import sys
 import time
 
 import pytest
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# the benches of sim/ are importable by every test module (one place edits the search path)
+sys.path.insert(0, os.path.join(REPO, "sim"))
 
 
 def run_folder():
@@ -162,8 +165,6 @@ def wraps(lib):
 def pex(wraps):
     """jb_prescaler23 in its sign-off row, extracted with Magic (coupling capacitances)."""
     import re
-    import sys
-    sys.path.insert(0, os.path.join(REPO, "sim"))
     import divbench
     gds = os.path.join(wraps, "jb_prescaler23", "chk_jb_prescaler23.gds")
     net = divbench.extract(gds, "chk_jb_prescaler23", os.path.join(BUILD, "pex"))

@@ -4,17 +4,12 @@ past it, on each side; the band search (a failing point inside a run splits it, 
 simulated never passes, islands keep refined edges); the mode offsets; the corner table against
 the Liberty's corners."""
 import math
-import os
-import sys
 
 import pytest
 
-from conftest import REPO
-
-sys.path.insert(0, os.path.join(REPO, "sim"))
-import charlib  # noqa: E402
-import corners  # noqa: E402
-import prescaler as ps  # noqa: E402
+import charlib  # sim/, on the search path by tests/conftest.py
+import corners
+import prescaler as ps
 
 T = 1e-10            # a 10 GHz input period
 N = 2

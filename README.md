@@ -44,8 +44,8 @@ limits are counts, never seconds (CP-SAT deterministic work, the router's iterat
 ## CI: what it runs and what it costs
 
 `.ci/run` (= `make test`) on a fresh clone with an empty HOME, limited to 2 cores (`taskset -c 0,1`),
-nothing else running on the machine: **24 min 8 s** (the Rust build, the library and the cargo tests
-2.7 min; pytest 21.4 min, 375 tests), down from 52 min 38 s when the 30-minute aim was set and 34-39 min
+nothing else running on the machine: **21 min 14 s** (the Rust build, the library and the cargo tests
+2.3 min; pytest 19.0 min, 394 tests; 24 min 8 s on another quiet run), down from 52 min 38 s when the 30-minute aim was set and 34-39 min
 a session before. With every other core of the machine busy the same run took 31 min 40 s: measure on
 a quiet machine. The run needs about 3,600 CPU-seconds: the full Liberty regeneration about 970, the
 independent prescaler suite about 570, the tool lane about 1,100 (sign-off 330, planted faults 190,

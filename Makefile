@@ -144,13 +144,20 @@ sim: $(PEX_PS)
 # 0.05 GHz point inside each, the sub-table's bands under each load alone and with settling doubled,
 # the levels of Q. VERIFY_LOAD ('none', '2 fF on Q',
 # '2 fF on its output') replaces the report's capacitance beside the inverter.
+# Then the README's table 'Guaranteed division range per temperature' (verify.py readme): each band,
+# every 0.05 GHz point inside and one step beyond each edge, both modes at TT and SS at the row's
+# temperature and bias, under both loads (up to 8 runs a point), its edges moved one step each way,
+# and the biases swapped; build/verify-readme. Both run; the target fails if either does not hold.
 RC_PS := build/pex/chk_jb_prescaler23.rc.spice
 $(RC_PS): $(PEX_PS)
 	python3 sim/divbench.py extract build/sim/jb_prescaler23/chk_jb_prescaler23.gds chk_jb_prescaler23 build/pex --resistance
 verify: $(PEX_PS) $(RC_PS)
-	rm -rf build/verify
+	rm -rf build/verify build/verify-readme
+	status=0; \
 	python3 tests/verify/verify.py check reports/prescaler23.md $(PEX_PS) chk_jb_prescaler23 --rc $(RC_PS) \
-	  --out build/verify $(if $(VERIFY_LOAD),--load "$(VERIFY_LOAD)")
+	  --out build/verify $(if $(VERIFY_LOAD),--load "$(VERIFY_LOAD)") || status=1; \
+	python3 tests/verify/verify.py readme README.md $(PEX_PS) chk_jb_prescaler23 --out build/verify-readme || status=1; \
+	exit $$status
 
 # XOR (Activ, GatPoly, Metal1) of every cell against every kit cell of the same width: none may be equal.
 xor: lib
@@ -233,10 +240,11 @@ mc-check: $(PEX_PS)
 	python3 sim/mc.py $(PEX_PS) chk_jb_prescaler23 --check reports/mc_samples.csv --samples 5 $(MC_OPTS)
 
 # Divide-by-4/5 and 8/9 around the IMP prescaler: a study on extracted cells of where the
-# clock-offset modulus holds (reports/chain.md, about 10 min with 3 ngspice jobs).
+# clock-offset modulus holds, by the band method at TT 1.20 V 27 C and SS 1.08 V 125 C
+# (reports/chain.md; its run time is the report's last line).
 chain: signoff
 	python3 sim/chain.py extract
-	python3 sim/chain.py study reports/chain.md --jobs 3
+	python3 sim/chain.py study reports/chain.md --jobs $(SIMJOBS) --cache build/chain_cache
 
 # The divide-by-4/5 macro (digital part; the offset shifter is outside): OpenROAD from our cells,
 # kit DRC and LVS against its hand CDL, Magic extraction, and the extracted macro against its

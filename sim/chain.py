@@ -16,13 +16,18 @@ Chain (every cell extracted from the signed-off GDS in build/signoff):
     cell:  jb_clkmode's schematic values (C0 152 fF CKIN-CKP, four 10.4 kOhm resistors, the
            4 um MODE switch) plus CM from MB to CKP, sized so that the step through CM equals
            the DC step of the divider (a compensated divider: no RC settling).
-The output (q2 or q3) is counted like every divider here: after 20 input periods, every
-output period must be the same whole number of input periods (0.1 T).
+The output (q2 or q3) carries one kit sg13g2_inv_1 and is judged as sim/prescaler.py judges
+(`prescaler.judge`): every one of COUNT output periods after BAND_SETTLE input periods lasts N
+input periods within PERIOD_TOL, on the output with hysteresis and at the inverter's output,
+which must swing past 0.1 and 0.9 VDD. Corners, supplies and mode levels are the corner table's
+(sim/corners.py; the shifter's levels are VDD/2 and VDD/3, as jb_clkmode's divider sets them).
+The study finds, per chain and corner, the band where it divides N with MC = 0 and N + 1 with
+MC = 1 by the band method (`prescaler.bands`).
 
   python3 sim/chain.py extract                       cells -> build/chain/pex
   python3 sim/chain.py point GHZ N MC [--corner tt] [--temp 27] [--shifter ideal|cell] ...
   python3 sim/chain.py window GHZ [--corner tt] [--temp 27]   offset-pulse timing window of P alone
-  python3 sim/chain.py study OUT.md [--jobs 3]       the tables of reports/chain.md
+  python3 sim/chain.py study OUT.md [--jobs 3] [--cache DIR]   the tables of reports/chain.md
 """
 import argparse
 import os
@@ -36,14 +41,14 @@ REPO = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import prescaler  # noqa: E402
 import divbench  # noqa: E402
+import corners  # noqa: E402
+from corners import corner as corner_row  # noqa: E402
 
 PEX = os.path.join(REPO, "build/chain/pex")
 CELLS = ["jb_prescaler23", "jb_mobius_div2", "jb_aoi21_x1", "jb_inv_x1", "jb_inv_x4"]
-CORNERS = {"tt": ("mos_tt", 27), "ss": ("mos_ss", 125)}
-# reports/chain.md and the chain macros' checks are not regenerated yet under the corner table of
-# sim/corners.py: their decks run at 1.20 V, so their SS is SS 1.20 V 125 C (ss120), named so here.
-SIM_CORNER = {"tt": "tt", "ss": "ss120"}
-SETTLE = 20
+CORNERS = ("tt", "ss")   # rows of the corner table (sim/corners.py): TT 1.20 V 27 C, SS 1.08 V 125 C
+SETTLE = prescaler.BAND_SETTLE
+F_LO, F_HI = 3e9, 9e9    # the study's frequency grid
 
 
 def extract(signoff=os.path.join(REPO, "build/signoff")):
@@ -61,14 +66,21 @@ def x(inst, cell, *pins):
     return f"X{inst} 0 vdd 0 {' '.join(pins)} vbn vdd chk_{cell}"
 
 
-def deck(f, n, mc, corner="mos_tt", temp=27, shifter="cell", amp=0.8, dly=1, cm=32e-15, lo=0.40, hi=0.60,
-         k_ideal=0.79, vbn=0.0, cycles=None, out=None, macro=None):
-    """The chain deck. macro: (netlist, subckt) of an extracted chain macro (CKP MC -> Q MODE MB)
-    used instead of the chain built here from extracted cells."""
+def levels(corner, lo=None, hi=None):
+    """The shifter's offsets (divide-by-3, divide-by-2) at a corner: jb_clkmode's VDD/3 and VDD/2."""
+    return (prescaler.mode_offset(3, corner) if lo is None else lo,
+            prescaler.mode_offset(2, corner) if hi is None else hi)
+
+
+def deck(f, n, mc, corner="tt", temp=None, shifter="cell", amp=0.8, dly=1, cm=40e-15, lo=None, hi=None,
+         k_ideal=0.79, vbn=0.0, cycles=None, out=None):
+    """The chain deck at a corner of the table (its models, supply and, unless `temp` is given,
+    temperature). The output carries one kit sg13g2_inv_1 (node y) by which it is judged."""
     T = 1.0 / f
-    cycles = cycles or SETTLE + 30 * (n + 1)
-    if macro:
-        return macro_deck(f, n, mc, T, cycles, corner, temp, shifter, amp, cm, lo, hi, k_ideal, vbn, out, *macro)
+    row = corner_row(corner)
+    temp = row.temp if temp is None else temp
+    lo, hi = levels(corner, lo, hi)
+    cycles = cycles or SETTLE + (prescaler.COUNT + 3) * (n + 1)
     lines = [x("P", "jb_prescaler23", "ckp", "q"), x("D1", "jb_prescaler23", "q", "q2"), x("IQ", "jb_inv_x1", "q2", "q2b")]
     if n == 4:
         mc3, outn = "mc", "q2"
@@ -84,45 +96,30 @@ def deck(f, n, mc, corner="mos_tt", temp=27, shifter="cell", amp=0.8, dly=1, cm=
         lines += [x(f"D{i}a", "jb_inv_x1", prev, f"de{i}"), x(f"D{i}b", "jb_inv_x1", f"de{i}", f"dd{i}")]
         prev = f"dd{i}"
     lines += [x("I1", "jb_inv_x1", prev, "mode"), x("I2", "jb_inv_x4", "mode", "mb")]
-    lines += shifter_lines(shifter, mc, cm, lo, hi, k_ideal)
-    inc = [f"{PEX}/chk_{c}.pex.spice" for c in CELLS]
-    return spice(f"chain {n}/{n + 1} MC={mc}", corner, temp, inc, vbn, mc, amp, f, lines, T, cycles, out or outn), T
-
-
-def spice(title, corner, temp, includes, vbn, mc, amp, f, lines, T, cycles, probe):
-    """The bench around a chain: supplies, MC, the input sine on CKIN, a transient, Q written out."""
-    inc = "\n".join(f".include {os.path.abspath(x)}" for x in includes)
-    return f"""* {title}
-.lib cornerMOSlv.lib {corner}
+    lines += shifter_lines(shifter, mc, cm, lo, hi, k_ideal, row.vdd)
+    lines.append(f"XLOAD y {out or outn} vdd 0 sg13g2_inv_1")
+    inc = [f"{PEX}/chk_{c}.pex.spice" for c in CELLS] + [prescaler.KIT_CELLS]
+    return f"""* chain {n}/{n + 1} MC={mc}, {corners.label(corner, temp)}
+.lib cornerMOSlv.lib {row.mos}
 .temp {temp}
-{inc}
-VDD vdd 0 1.2
+{chr(10).join(f".include {os.path.abspath(x)}" for x in inc)}
+VDD vdd 0 {row.vdd}
 VBN vbn 0 {vbn}
-VMC mc 0 {1.2 if mc else 0}
+VMC mc 0 {row.vdd if mc else 0}
 VCK ckin 0 SIN(0 {amp} {f})
 {chr(10).join(lines)}
-.tran {T / 40} {cycles * T}
+.tran {T / 50} {cycles * T}
 .control
 run
-wrdata out.txt v({probe})
+wrdata out.txt v({out or outn}) v(y)
 .endc
 .end
-"""
+""", T
 
 
-def macro_deck(f, n, mc, T, cycles, corner, temp, shifter, amp, cm, lo, hi, k_ideal, vbn, out, netlist, subckt):
-    nodes = {"VDD": "vdd", "VSS": "0", "SUB": "0", "VBN": "vbn", "VNW": "vdd", "CKP": "ckp", "MC": "mc",
-             "Q": "qo", "MODE": "mode", "MB": "mb"}
-    pins = divbench.subckt_pins(netlist, subckt)
-    lines = ["XDUT " + " ".join(nodes[p] for p in pins) + f" {subckt}", "CQO qo 0 2f"]
-    lines += shifter_lines(shifter, mc, cm, lo, hi, k_ideal)
-    return spice(f"chain macro {subckt} MC={mc}", corner, temp, [netlist], vbn, mc, amp, f, lines, T, cycles,
-                 out or "qo"), T
-
-
-def shifter_lines(shifter, mc, cm, lo, hi, k_ideal):
+def shifter_lines(shifter, mc, cm, lo, hi, k_ideal, vdd):
     if shifter == "ideal":
-        return [f"BCK ckp 0 V = v(ckin)*{k_ideal} + {lo} + {hi - lo}*v(mb)/1.2", "CMB mb 0 10f", "CMO mode 0 6f"]
+        return [f"BCK ckp 0 V = v(ckin)*{k_ideal} + {lo} + {hi - lo}*v(mb)/{vdd}", "CMB mb 0 10f", "CMO mode 0 6f"]
     elif shifter == "cell":
         return ["C0 ckin ckp 152f", f"CM mb ckp {cm}", "RT vdd vb 10.4k", "RD vb 0 10.4k", "RX vb nx 10.4k",
                   "RB vb ckp 10.4k", "XN0 nx mode 0 0 sg13_lv_nmos w=4u l=0.13u",
@@ -130,54 +127,42 @@ def shifter_lines(shifter, mc, cm, lo, hi, k_ideal):
     raise ValueError(f"unknown shifter '{shifter}'")
 
 
-def run(f, n, mc, **kw):
-    """Output periods in input periods (after SETTLE), or [] if the run gave none."""
-    text, T = deck(f, n, mc, **kw)
+def run(f, n, mc, corner="tt", **kw):
+    """The chain's ratio by the judgment of sim/prescaler.py (output with hysteresis and its
+    inverter's swing agree), or None."""
+    text, T = deck(f, n, mc, corner=corner, **kw)
     d = tempfile.mkdtemp(prefix="chain-")
     divbench.spiceinit(d)
     open(os.path.join(d, "b.sp"), "w").write(text)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", "b.sp"], cwd=d, capture_output=True, text=True, env=env)
-    t, v, _ = prescaler.read_wrdata(d, p)
-    r = [t[i] for i in range(1, len(v)) if v[i - 1] < 0.6 <= v[i] and t[i] > SETTLE * T]
-    return [(b - a) / T for a, b in zip(r, r[1:])]
+    t, q, y = prescaler.read_columns(d, p, 2)
+    on_q, on_y = prescaler.judge(t, q, y, T, corner_row(corner).vdd, SETTLE)
+    return on_q if on_q == on_y else None
 
 
-def ratio(per):
-    """The whole ratio if every period equals it (0.1 T) over 10+ periods, else None."""
-    if len(per) < 10:
-        return None
-    r = round(per[-1])
-    return r if all(abs(p - r) < 0.1 for p in per) else None
-
-
-def window(f, corner="tt", temp=27, amp=0.63, lo=0.40, widths=(1, 2, 3), jobs=3):
-    """P alone with a fixed 0.60 V offset and one low-offset pulse (lo, given width, 20 ps
-    edges) starting at s input periods after a Q rising edge: the output periods that follow."""
+def window(f, corner="tt", amp=0.63, widths=(1, 2, 3), jobs=3):
+    """P alone at a corner of the table with a fixed divide-by-2 offset (VDD/2) and one pulse to
+    the divide-by-3 offset (VDD/3, given width, 20 ps edges) starting at s input periods after a Q
+    rising edge: the output periods that follow."""
     net = os.path.join(PEX, "chk_jb_prescaler23.pex.spice")
     T = 1.0 / f
+    lo, hi = levels(corner)
+    vdd = corner_row(corner).vdd
+    settle = 20
 
     def edges(res):
-        """Rising edges with hysteresis (below 0.3 V, then above 0.9 V): Q's glitches that never
-        reach the far rail are not counted."""
-        t, v = res["t"], res["v"]
-        out, low = [], False
-        for ti, vi in zip(t, v):
-            if vi < 0.3:
-                low = True
-            elif vi > 0.9 and low:
-                out.append(ti)
-                low = False
-        return out
-    base = prescaler.simulate(net, "chk_jb_prescaler23", f, 0.6, amp=amp, corner=SIM_CORNER.get(corner, corner), temp=temp,
-                              probe="q", periods=40)
-    t0 = [e for e in edges(base) if e > SETTLE * T][0]
+        """Rising edges with the judgment's hysteresis: Q's glitches that never reach the far
+        level are not counted."""
+        return prescaler.hyst_rises(res["t"], res["v"], prescaler.HYST[0] * vdd, prescaler.HYST[1] * vdd, 0.0)
+    base = prescaler.simulate(net, "chk_jb_prescaler23", f, hi, amp=amp, corner=corner, probe="q", periods=40)
+    t0 = [e for e in edges(base) if e > settle * T][0]
 
     def one(sw):
         s, w = sw
         a = t0 + s * T
-        pwl = [(0, 0.6), (a, 0.6), (a + 20e-12, lo), (a + w * T, lo), (a + w * T + 20e-12, 0.6), (60 * T, 0.6)]
-        res = prescaler.simulate(net, "chk_jb_prescaler23", f, 0.6, amp=amp, corner=SIM_CORNER.get(corner, corner), temp=temp, probe="q",
+        pwl = [(0, hi), (a, hi), (a + 20e-12, lo), (a + w * T, lo), (a + w * T + 20e-12, hi), (60 * T, hi)]
+        res = prescaler.simulate(net, "chk_jb_prescaler23", f, hi, amp=amp, corner=corner, probe="q",
                                  periods=40, offset_pwl=pwl)
         e = [y for y in edges(res) if y > t0 - 0.5 * T]
         return s, w, [round((b - a2) / T, 2) for a2, b in zip(e, e[1:])][:4]
@@ -189,92 +174,139 @@ def window(f, corner="tt", temp=27, amp=0.63, lo=0.40, widths=(1, 2, 3), jobs=3)
 STUDY = [  # (label, n, keyword arguments of run)
     ("4/5, ideal shifter", 4, dict(shifter="ideal")),
     ("8/9, ideal shifter", 8, dict(shifter="ideal")),
-    ("4/5, jb_clkmode + CM 32 fF", 4, dict(shifter="cell", cm=32e-15)),
     ("4/5, jb_clkmode + CM 40 fF", 4, dict(shifter="cell", cm=40e-15)),
 ]
-FREQS = [5.0 + 0.25 * i for i in range(13)]
 
 
-def study(out, jobs):
+def works(r, n):
+    return r["r0"] == n and r["r1"] == n + 1
+
+
+def study_bands(jobs, cache=None, configs=None, corner_names=CORNERS, lo=F_LO, hi=F_HI):
+    """The band method over the study's chains: keys (config index, corner); a point runs MC = 0
+    and MC = 1. Returns ({key: Band or None}, {(key, f): {"r0", "r1"}})."""
+    configs = range(len(STUDY)) if configs is None else configs
+    keys = [(ci, c) for ci in configs for c in corner_names]
+
+    def one(job):
+        ci, c, f, mc = job
+        _, n, kw = STUDY[ci]
+        return job, prescaler.point_cache(cache, ("chain", [os.path.join(PEX, f"chk_{x}.pex.spice") for x in CELLS],
+                                                  prescaler.KIT_CELLS, n, mc, c, f, sorted(kw.items())),
+                                          lambda: run(f, n, mc, corner=c, **kw))
+    done = [0]
+
+    def run_batch(pts):
+        jobs_ = [(ci, c, f, mc) for (ci, c), f in pts for mc in (0, 1)]
+        out = {}
+        with ThreadPoolExecutor(jobs) as ex:
+            for job, r in ex.map(one, jobs_):
+                out[job] = r
+                done[0] += 1
+                print(f"\rchain: {done[0]} simulations", end="", file=sys.stderr, flush=True)
+        return {((ci, c), f): {"n": STUDY[ci][1], "r0": out[(ci, c, f, 0)], "r1": out[(ci, c, f, 1)]}
+                for (ci, c), f in pts}
+    b, res = prescaler.bands(keys, run_batch, lo, hi, criteria=("works",), ok=lambda r, _c: works(r, r["n"]))
+    return b, res, done[0]
+
+
+def fmt_band(b):
+    if not b:
+        return "-"
+    t = f"{b[0] / 1e9:.2f}{'*' if b.lo_open else ''}-{b[1] / 1e9:.2f}{'*' if b.hi_open else ''}"
+    return t + (" (islands " + ", ".join(f"{x / 1e9:.2f}-{y / 1e9:.2f}" for x, y in b.islands) + ")" if b.islands else "")
+
+
+def study(out, jobs, cache=None):
     import time
     t_start = time.time()
-    grid = [(ci, ghz, c, mc) for ci in range(len(STUDY)) for ghz in FREQS for c in CORNERS for mc in (0, 1)]
-    res = {}
-
-    def one(g):
-        ci, ghz, c, mc = g
-        lib, temp = CORNERS[c]
-        return g, ratio(run(ghz * 1e9, STUDY[ci][1], mc, corner=lib, temp=temp, **STUDY[ci][2]))
-    with ThreadPoolExecutor(jobs) as ex:
-        for i, (g, r) in enumerate(ex.map(one, grid)):
-            res[g] = r
-            if (i + 1) % 20 == 0 or i + 1 == len(grid):
-                print(f"chain: {i + 1}/{len(grid)} points", file=sys.stderr, flush=True)
+    b, res, nsim = study_bands(jobs, cache)
     print(file=sys.stderr)
-    wins = {c: window(8e9, c, CORNERS[c][1], jobs=jobs) for c in CORNERS}
-    print(f"chain: study took {time.time() - t_start:.0f} s", file=sys.stderr)
+    wins = {c: window(8e9 if c == "tt" else 5e9, c, jobs=jobs) for c in CORNERS}
     L = ["# Divide-by-4/5 and 8/9 around the IMP prescaler: where the clock-offset modulus holds", "",
          "Regenerate: `make chain` (`sim/chain.py study`; cells Magic-extracted from the signed-off GDS, "
-         "ngspice with the kit's models). Input sine 0.8 V amplitude into the shifter (0.63 V at CKP); "
-         "one inverter pair of delay in the mode path. Each entry is the counted ratio (every output "
-         "period equal to it within 0.1 input period after 20 input periods), '-' when the output does not "
-         "divide cleanly. A chain works at a frequency when its row shows N with MC=0 and N+1 with MC=1. "
-         "This is the older judgment (Q read at VDD/2, 20 settling periods, a 0.25 GHz grid without finer "
-         "edges), not yet the band method of `reports/prescaler23.md`.", ""]
+         "ngspice with the kit's models). Corners of the table (sim/corners.py): "
+         + ", ".join(corners.label(c) for c in CORNERS) + ". Input sine 0.8 V amplitude into the shifter "
+         "(0.63 V at CKP); the shifter's levels VDD/2 (MC = 0 path) and VDD/3, as jb_clkmode's divider sets them "
+         "(" + ", ".join(f"{c.upper()} {levels(c)[1]:.2f} / {levels(c)[0]:.2f} V" for c in CORNERS) + "); one "
+         "inverter pair of delay in the mode path. The chain's output carries one kit sg13g2_inv_1. "
+         + prescaler.judgment_text().replace("judged on Q", "judged on the chain's output").replace(
+             "the load inverter (a kit sg13g2_inv_1 on Q, no added capacitance)", "that inverter")
+         + " A chain works at a frequency when it divides N with MC = 0 and N + 1 with MC = 1. "
+         + prescaler.band_text(F_LO, F_HI).replace("passing points", "points where the chain works")
+         + " The tables give the counted ratios on the coarse grid ('-': no clean ratio).", ""]
     for ci, (label, n, _) in enumerate(STUDY):
-        L += [f"## {label}", "", "| GHz | " + " | ".join(f"{c.upper()} MC=0 | {c.upper()} MC=1" for c in CORNERS) + " | works |",
+        bb = {c: b[((ci, c), "works")] for c in CORNERS}
+        common = "none (no band at " + ", ".join(corners.label(c) for c in CORNERS if not bb[c]) + ")"
+        if all(bb.values()):
+            lo_, hi_ = max(x[0] for x in bb.values()), min(x[1] for x in bb.values())
+            common = f"{lo_ / 1e9:.2f}-{hi_ / 1e9:.2f} GHz" if hi_ >= lo_ else \
+                f"none (a gap of {(lo_ - hi_) / 1e9:.2f} GHz)"
+        L += [f"## {label}", "", "| corner | works GHz |", "|---|---|"]
+        L += [f"| {corners.label(c)} | {fmt_band(bb[c])} |" for c in CORNERS]
+        L += ["", f"Common band (both corners): {common}.", "",
+              "| GHz | " + " | ".join(f"{c.upper()} MC=0 | {c.upper()} MC=1" for c in CORNERS) + " | works |",
               "|---|" + "---|" * (2 * len(CORNERS) + 1)]
-        for ghz in FREQS:
+        for f in prescaler.grid(F_LO, F_HI):
             cells, ok = [], []
             for c in CORNERS:
-                r0, r1 = res[(ci, ghz, c, 0)], res[(ci, ghz, c, 1)]
-                cells += [str(r0 or "-"), str(r1 or "-")]
-                if r0 == n and r1 == n + 1:
+                r = res[((ci, c), f)]
+                cells += [str(r["r0"] or "-"), str(r["r1"] or "-")]
+                if works(r, n):
                     ok.append(c.upper())
-            L.append(f"| {ghz:.2f} | " + " | ".join(cells) + f" | {' '.join(ok) or '-'} |")
+            L.append(f"| {f / 1e9:.2f} | " + " | ".join(cells) + f" | {' '.join(ok) or '-'} |")
         L.append("")
-    L += ["## The prescaler's timing window (8 GHz, P alone, offset 0.60 V with one pulse to 0.40 V)", "",
-          "Output periods (in input periods) after a low-offset pulse of the given width that starts s input "
-          "periods after a rising edge of Q (edges with hysteresis, 0.3/0.9 V); a clean single divide-by-3 reads 3, 2, 2, 2.", ""]
+    L += ["## The prescaler's timing window (P alone, divide-by-2 offset with one pulse to the divide-by-3 offset)", "",
+          "Output periods (in input periods) after a divide-by-3 offset pulse of the given width that starts s "
+          "input periods after a rising edge of Q (edges with the judgment's hysteresis); a clean single "
+          "divide-by-3 reads 3, 2, 2, 2.", ""]
     for c, rows in wins.items():
-        L += [f"{c.upper()} {CORNERS[c][1]} C:", "", "| start s (T) | " + " | ".join(f"width {w} T" for w in (1, 2, 3)) + " |",
-              "|---|---|---|---|"]
+        L += [f"{corners.label(c)}, {8 if c == 'tt' else 5} GHz:", "",
+              "| start s (T) | " + " | ".join(f"width {w} T" for w in (1, 2, 3)) + " |", "|---|---|---|---|"]
         by = {(s, w): per for s, w, per in rows}
         for s in sorted({s for s, _, _ in rows}):
             L.append(f"| {s:+.2f} | " + " | ".join(", ".join(f"{v:g}" for v in by[(s, w)]) for w in (1, 2, 3)) + " |")
         L.append("")
-    L.append(f"Run time {time.time() - t_start:.0f} s with {jobs} ngspice jobs.")
+    L.append(f"{nsim} chain simulations; run time {time.time() - t_start:.0f} s with {jobs} ngspice jobs.")
     open(out, "w").write("\n".join(L) + "\n")
     print(f"chain: wrote {out}")
     return 0
 
 
-# The chain macros (cells/<name>/, make div45 / div89): N, the working point per corner (GHz), the
-# MC sequence (MC per input cycle: /N, /N+1, /N) and the model (testbench, source, number of
-# start states, define) that tests/cases/tb_divider_seq.v drives.
+# The chain macros (cells/<name>/, make div45 / div89): N, the working points (corner, GHz), the
+# MC sequence (MC per input cycle: /N, /N+1, /N), the model (testbench, source, number of start
+# states, define) that tests/cases/tb_divider_seq.v drives. At SS 1.08 V 125 C neither follows MC
+# at any frequency (`sweep`; tests/test_chain.py measures it as unmet rows).
 MACROS = {
-    "jb_div45": dict(n=4, points=(("tt", 6.0), ("ss", 5.0)), segments=[(0, 60), (1, 60), (0, 60)],
+    "jb_div45": dict(n=4, points=(("tt", 6.0),), segments=[(0, 60), (1, 60), (0, 60)],
                      model=("tests/cases/tb_divider_seq.v", "cells/jb_div45/jb_div45.v", 5, "DUT_DIV45")),
-    "jb_div89": dict(n=8, points=(("tt", 6.125), ("ss", 4.75)), segments=[(0, 80), (1, 90), (0, 80)],
+    "jb_div89": dict(n=8, points=(("tt", 6.125),), segments=[(0, 80), (1, 90), (0, 80)],
                      model=("tests/cases/tb_divider_seq.v", "cells/jb_div89/jb_div89.v cells/jb_div45/jb_div45.v", 10,
                             "DUT_DIV89")),
 }
 
 
-def simulate_macro(netlist, subckt, f, segments, corner="tt", temp=27, amp=0.8, k_ideal=0.79, lo=0.40, hi=0.60):
-    """The extracted macro with the ideal shifter through a per-cycle MC sequence (prescaler.compare's
-    method: MC changes a quarter period after a falling clock edge). Returns (simulation, MC sequence)."""
+def simulate_macro(netlist, subckt, f, segments, corner="tt", amp=0.8, k_ideal=0.79):
+    """The extracted macro with the ideal shifter (the corner's VDD/2 and VDD/3 levels) through a
+    per-cycle MC sequence (prescaler.compare's method: MC changes a quarter period after a falling
+    clock edge), at a corner of the table. Returns (simulation, MC sequence)."""
     modes = prescaler.mode_sequence(segments)
     T = 1.0 / f
+    vdd = corner_row(corner).vdd
+    lo, hi = levels(corner)
     # the bench's clock is ck = hi + amp sin; the shifter scales it to CKP = k amp sin + level
-    extra = "\n".join([prescaler.mode_pin_pwl(modes, T),
-                       f"BCK ckp 0 V = (v(ck)-{hi})*{k_ideal} + {lo} + {hi - lo}*v(mb)/1.2", "CMB mb 0 10f"])
-    sim = prescaler.simulate(netlist, subckt, f, hi, amp=amp, corner=SIM_CORNER.get(corner, corner), temp=temp, periods=len(modes),
-                             conn={"CKP": "ckp", "MC": "mode", "MODE": "smode", "MB": "mb"}, extra=extra)
+    extra = "\n".join([prescaler.mode_pin_pwl(modes, T, vdd),
+                       f"BCK ckp 0 V = (v(ck)-{hi})*{k_ideal} + {lo} + {hi - lo}*v(mb)/{vdd}", "CMB mb 0 10f"])
+    sim = prescaler.simulate(netlist, subckt, f, hi, amp=amp, corner=corner, temp=corner_row(corner).temp,
+                             periods=len(modes), conn={"CKP": "ckp", "MC": "mode", "MODE": "smode", "MB": "mb"},
+                             extra=extra)
     return sim, modes
 
 
-def compare_sim(sim, modes, subckt, workdir, model=None, skip=SETTLE):
+MODEL_SKIP = 20   # input cycles of a macro's MC sequence before its edges are compared with the model
+
+
+def compare_sim(sim, modes, subckt, workdir, model=None, skip=MODEL_SKIP):
     """A finished macro simulation against the Verilog model, rising edge by rising edge (the model's
     start state fitted to the first settled edges). Returns (mismatching cycles, cycles compared,
     cell edges, model edges)."""
@@ -282,9 +314,9 @@ def compare_sim(sim, modes, subckt, workdir, model=None, skip=SETTLE):
                                    head=2 * MACROS[subckt]["n"] + 2)
 
 
-def compare_macro(netlist, subckt, f, segments, workdir, corner="tt", temp=27, model=None, **kw):
+def compare_macro(netlist, subckt, f, segments, workdir, corner="tt", model=None, **kw):
     """simulate_macro, then compare_sim."""
-    sim, modes = simulate_macro(netlist, subckt, f, segments, corner=corner, temp=temp, **kw)
+    sim, modes = simulate_macro(netlist, subckt, f, segments, corner=corner, **kw)
     return compare_sim(sim, modes, subckt, workdir, model)
 
 
@@ -294,42 +326,75 @@ def main():
     sp.add_parser("extract")
     p = sp.add_parser("point")
     p.add_argument("ghz", type=float); p.add_argument("n", type=int); p.add_argument("mc", type=int)
-    p.add_argument("--corner", default="tt"); p.add_argument("--shifter", default="cell")
+    p.add_argument("--corner", default="tt", choices=CORNERS); p.add_argument("--shifter", default="cell")
     p.add_argument("--amp", type=float, default=0.8); p.add_argument("--dly", type=int, default=1)
-    p.add_argument("--cm", type=float, default=32, help="fF")
+    p.add_argument("--cm", type=float, default=40, help="fF")
     p = sp.add_parser("window")
-    p.add_argument("ghz", type=float); p.add_argument("--corner", default="tt"); p.add_argument("--jobs", type=int, default=3)
+    p.add_argument("ghz", type=float); p.add_argument("--corner", default="tt", choices=CORNERS)
+    p.add_argument("--jobs", type=int, default=3)
     p = sp.add_parser("macro", help="an extracted chain macro (jb_div45, jb_div89) against its model at its MACROS points")
-    p.add_argument("netlist"); p.add_argument("subckt")
+    p.add_argument("netlist"); p.add_argument("subckt", choices=sorted(MACROS))
+    p = sp.add_parser("sweep", help="an extracted chain macro against its model at a corner over a frequency grid")
+    p.add_argument("netlist"); p.add_argument("subckt", choices=sorted(MACROS))
+    p.add_argument("--corner", default="tt", choices=CORNERS)
+    p.add_argument("--ghz", default="3:6:0.25", help="first:last:step, GHz")
+    p.add_argument("--jobs", type=int, default=2)
     p = sp.add_parser("study")
     p.add_argument("out"); p.add_argument("--jobs", type=int, default=3)
+    p.add_argument("--cache", help="folder of point results reused across runs (same netlists, same point)")
     a = ap.parse_args()
     if a.cmd == "macro":
         fails = 0
         mac = MACROS[a.subckt]
         for c, ghz in mac["points"]:
-            lib, temp = CORNERS[c]
             bad, n, cell, _ = compare_macro(a.netlist, a.subckt, ghz * 1e9, mac["segments"],
-                                            os.path.join(REPO, "build/chain/model", a.subckt, c), corner=c, temp=temp)
+                                            os.path.join(REPO, "build/chain/model", a.subckt, c), corner=c)
             per = [b - x for x, b in zip(cell, cell[1:])]
-            print(f"{a.subckt} {c.upper()} {temp} C {ghz} GHz: output periods {' '.join(map(str, per))}; "
+            print(f"{a.subckt} {corners.label(c)} {ghz} GHz: output periods {' '.join(map(str, per))}; "
                   f"{len(bad)} mismatching edges against the model in {n} cycles")
             fails += bool(bad) or not per
         return 1 if fails else 0
+    if a.cmd == "sweep":
+        try:
+            lo, hi, st = (float(x) for x in a.ghz.split(":"))
+        except ValueError:
+            raise SystemExit(f"chain: --ghz {a.ghz!r} is not first:last:step in GHz")
+        if not (0 < lo <= hi and st > 0):
+            raise SystemExit(f"chain: --ghz {a.ghz!r}: need 0 < first <= last and step > 0")
+        freqs = [round(lo + i * st, 3) for i in range(int(round((hi - lo) / st)) + 1)]
+        mac = MACROS[a.subckt]
+
+        def one(ghz):
+            bad, n, cell, _ = compare_macro(a.netlist, a.subckt, ghz * 1e9, mac["segments"],
+                                            os.path.join(REPO, "build/chain/sweep", a.subckt, a.corner, str(ghz)),
+                                            corner=a.corner)
+            return ghz, [b - x for x, b in zip(cell, cell[1:])], len(bad), n
+        print(f"{a.subckt}, {corners.label(a.corner)}: output periods (input periods) as MC steps "
+              + ", ".join(f"{m} x{k}" for m, k in mac["segments"]) + "; mismatching rising edges against the model")
+        with ThreadPoolExecutor(a.jobs) as ex:
+            for ghz, per, nbad, n in ex.map(one, freqs):
+                runs_ = []
+                for x in per:
+                    if runs_ and runs_[-1][0] == x:
+                        runs_[-1][1] += 1
+                    else:
+                        runs_.append([x, 1])
+                print(f"{ghz:.3f} GHz: {', '.join(f'{x:g} x{k}' for x, k in runs_) or 'no output'}; "
+                      f"{nbad} mismatching in {n} cycles")
+        return 0
     if a.cmd == "study":
-        return study(a.out, a.jobs)
+        if a.cache:
+            os.makedirs(a.cache, exist_ok=True)
+        return study(a.out, a.jobs, a.cache)
     if a.cmd == "extract":
         print(extract())
         return 0
     if a.cmd == "point":
-        lib, temp = CORNERS[a.corner]
-        per = run(a.ghz * 1e9, a.n, a.mc, corner=lib, temp=temp, shifter=a.shifter, amp=a.amp, dly=a.dly, cm=a.cm * 1e-15)
-        r = ratio(per)
-        print(f"{a.ghz} GHz {a.n}/{a.n + 1} MC={a.mc} {a.corner}: ratio {r}  periods {' '.join(f'{x:.2f}' for x in per[-8:])}")
+        r = run(a.ghz * 1e9, a.n, a.mc, corner=a.corner, shifter=a.shifter, amp=a.amp, dly=a.dly, cm=a.cm * 1e-15)
+        print(f"{a.ghz} GHz {a.n}/{a.n + 1} MC={a.mc} {corners.label(a.corner)}: ratio {r or '-'}")
         return 0 if r else 1
     if a.cmd == "window":
-        lib, temp = CORNERS[a.corner]
-        for s, w, per in window(a.ghz * 1e9, lib[4:], temp, jobs=a.jobs):
+        for s, w, per in window(a.ghz * 1e9, a.corner, jobs=a.jobs):
             print(f"start {s:+.2f} T  width {w} T: {per}")
         return 0
 

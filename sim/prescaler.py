@@ -460,26 +460,28 @@ def ok_by(r, c):
     return bool(r[base + sfx])
 
 
-def bands(keys, run_batch, lo=1e9, hi=16e9, criteria=("inv", "chain", "both")):
+def bands(keys, run_batch, lo=1e9, hi=16e9, criteria=("inv", "chain", "both"), ok=None):
     """Bands for each key and criterion: every point of the coarse grid, then every point of the
     fine grid from one coarse step below to one coarse step above each passing run of any
     criterion; the band is the longest run of passing fine points (a point never simulated does
     not pass), the other runs are islands. run_batch(list of (key, f)) -> {(key, f): result of
-    `bench`}. Returns ({(key, criterion): Band or None}, {(key, f): result})."""
+    `bench`}; ok(result, criterion) says whether a point passes (default `ok_by`).
+    Returns ({(key, criterion): Band or None}, {(key, f): result})."""
+    ok_by_ = ok or ok_by
     g = grid(lo, hi)
     fg = grid(lo, hi, FINE)
     res = dict(run_batch([(k, f) for k in keys for f in g]))
     fine = set()
     for k in keys:
         for c in criteria:
-            for i0, i1 in runs([ok_by(res[(k, f)], c) for f in g]):
+            for i0, i1 in runs([ok_by_(res[(k, f)], c) for f in g]):
                 a, b = g[max(i0 - 1, 0)], g[min(i1, len(g) - 1)]
                 fine |= {(k, f) for f in fg if a <= f <= b}
     res.update(run_batch(sorted(fine - set(res))))
     out = {}
     for k in keys:
         for c in criteria:
-            rr = runs([(k, f) in res and ok_by(res[(k, f)], c) for f in fg])
+            rr = runs([(k, f) in res and ok_by_(res[(k, f)], c) for f in fg])
             if not rr:
                 out[(k, c)] = None
                 continue

@@ -1,10 +1,11 @@
-"""Divide-by-4/5 and 8/9 around the IMP prescaler (sim/chain.py, reports/chain.md): the chains built
-from the extracted cells divide by N with MC=0 and by N+1 with MC=1 at the study's working points
-(the ideal offset shifter: 4/5 at 6 GHz TT 27 C and SS 125 C, 8/9 at 5.75 GHz TT and 5.5 GHz SS: the study's binding edges); with the shifter's step removed (lo = hi)
-MC=1 no longer adds a cycle, so the count really comes from the modulus path. The jb_div45 and
-jb_div89 macros (OpenROAD from our cells) are DRC clean, LVS-match their hand CDLs, and their
+"""Divide-by-4/5 and 8/9 around the IMP prescaler (sim/chain.py, reports/chain.md): the study's
+bands (the band method, the judgment of sim/prescaler.py, TT 1.20 V 27 C and SS 1.08 V 125 C) hold
+at the edges that set the common band, one 0.05 GHz step beyond each fails; with the shifter's step
+removed MC=1 no longer adds a cycle, so the count really comes from the modulus path. The jb_div45
+and jb_div89 macros (OpenROAD from our cells) are DRC clean, LVS-match their hand CDLs, and their
 extracted netlists follow MC and their Verilog models edge by edge; a wrong model is caught."""
 import os
+import random
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,12 +13,14 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 import unmet
-from conftest import BUILD, REPO, lane
+from conftest import BUILD, REPO, lane, record_cell
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
 import chain  # noqa: E402
+import corners  # noqa: E402
 
 F = 6e9
+STEP = 0.05   # GHz: the study's fine grid
 
 
 @pytest.fixture(scope="module")
@@ -27,19 +30,11 @@ def cells(wraps):
     return chain.PEX
 
 
-# working points: the study's binding edges (TT's lower, SS's upper), which test_common_band_width
-# measures too (one simulation per point and MC value, shared)
-@pytest.mark.parametrize("n,corner,ghz", [(4, "tt", 6.0), (4, "ss", 6.0), (8, "tt", 5.75), (8, "ss", 5.5)])
-def test_chain_divides_in_both_modes(cells, n, corner, ghz):
-    kw = (("shifter", "ideal"),)
-    r = grid_ratios([(n, corner, ghz, mc, kw) for mc in (0, 1)])
-    got = [r[(n, corner, ghz, mc, kw)] for mc in (0, 1)]
-    assert got == [n, n + 1], f"{n}/{n + 1} at {corner}: MC=0 -> {got[0]}, MC=1 -> {got[1]}"
-
-
 def test_without_the_offset_step_mc_adds_nothing(cells):
-    lib, temp = chain.CORNERS["tt"]
-    got = chain.ratio(chain.run(F, 4, 1, corner=lib, temp=temp, shifter="ideal", lo=0.60, hi=0.60))
+    """With the shifter's step removed (both levels at the divide-by-2 offset) MC = 1 leaves
+    divide-by-4: the added cycle comes from the modulus path."""
+    hi = chain.levels("tt")[1]
+    got = chain.run(F, 4, 1, corner="tt", shifter="ideal", lo=hi, hi=hi)
     assert got == 4, f"no offset step: MC=1 should leave divide-by-4, got {got}"
 
 
@@ -47,72 +42,95 @@ _RATIOS = {}
 
 
 def grid_ratios(points):
-    """{(n, corner, ghz, mc, shifter kwargs as tuple): counted ratio} for the given points,
-    run in parallel on this process's CPUs (one ngspice thread each); each point simulated once
-    per test run."""
+    """{(n, corner, ghz, mc, shifter kwargs as tuple): judged ratio} for the given points, run in
+    parallel on this process's CPUs (one ngspice thread each); each point simulated once per test
+    run."""
     def one(pt):
         n, corner, ghz, mc, kw = pt
-        lib, temp = chain.CORNERS[corner]
-        return pt, chain.ratio(chain.run(ghz * 1e9, n, mc, corner=lib, temp=temp, **dict(kw)))
+        return pt, chain.run(ghz * 1e9, n, mc, corner=corner, **dict(kw))
     new = [p for p in dict.fromkeys(points) if p not in _RATIOS]
     with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as ex:
         _RATIOS.update(ex.map(one, new))
     return {p: _RATIOS[p] for p in points}
 
 
-def study_works(n):
-    """{corner: [GHz]} where the committed study (reports/chain.md, ideal shifter) says the n/n+1
-    chain works."""
+def study_bands(label):
+    """{corner: (fmin, fmax) GHz or None}: the committed study's band where the chain `label` works
+    (reports/chain.md, its section's corner table)."""
     text = open(os.path.join(REPO, "reports", "chain.md")).read()
-    sec = text.split(f"## {n}/{n + 1}, ideal shifter")[1].split("\n## ")[0]
-    works = {"tt": [], "ss": []}
-    for ghz, w in re.findall(r"^\| (\d+\.\d+) \|.*\| ([A-Z -]+) \|$", sec, re.M):
-        for c in ("tt", "ss"):
-            if c.upper() in w.split():
-                works[c].append(float(ghz))
-    return works
+    assert f"## {label}\n" in text, f"reports/chain.md has no section '{label}'"
+    sec = text.split(f"## {label}\n")[1].split("\n## ")[0]
+    out = {}
+    for c in chain.CORNERS:
+        m = re.search(rf"^\| {re.escape(corners.label(c))} \| ([^|]+) \|$", sec, re.M)
+        assert m, f"reports/chain.md, {label}: no row for {corners.label(c)}"
+        v = m.group(1).strip()
+        if v == "-":
+            out[c] = None
+            continue
+        e = re.match(r"(\d+\.\d+)\*?-(\d+\.\d+)\*?", v)
+        assert e, f"reports/chain.md, {label}, {c}: unreadable band '{v}'"
+        out[c] = (float(e.group(1)), float(e.group(2)))
+    return out
 
 
-@pytest.mark.parametrize("n", [4, 8])
-def test_common_band_width(cells, n):
-    """Unmet rows chain45/chain89_common_band: with the ideal shifter, the width of the band where
-    the chain divides N/N+1 at both TT 27 C and SS 125 C (min of the upper edges - max of the lower
-    edges; negative: a gap), measured at the two edges that set it today (the study's TT lower edge
-    and SS upper edge, reports/chain.md): each divides N/N+1 and one 0.25 GHz grid step beyond each
-    does not. The study's other edges lie beyond these (checked on the committed table)."""
-    works = study_works(n)
-    tt, ss = works["tt"], works["ss"]
-    assert tt and ss, works
-    assert tt[-1] >= ss[-1] and ss[0] <= tt[0], f"the binding edges moved: TT {tt}, SS {ss}"
-    kw = (("shifter", "ideal"),)
-    want = {("tt", tt[0]): True, ("tt", tt[0] - 0.25): False, ("ss", ss[-1]): True, ("ss", ss[-1] + 0.25): False}
-    r = grid_ratios([(n, c, g, mc, kw) for c, g in want for mc in (0, 1)])
-    got = {(c, g): [r[(n, c, g, 0, kw)], r[(n, c, g, 1, kw)]] == [n, n + 1] for c, g in want}
-    assert got == want, {k: [r[(n, k[0], k[1], 0, kw)], r[(n, k[0], k[1], 1, kw)]] for k in want}
-    # an edge claimed one grid step off, either way, is contradicted by a point measured above
-    for c, edge, out in (("tt", tt[0], -0.25), ("ss", ss[-1], +0.25)):
-        for shift in (-0.25, +0.25):
-            claim = {(c, edge + shift): True, (c, edge + shift + out): False}
-            assert any(got.get(k) is not None and got[k] != v for k, v in claim.items()), (c, edge, shift)
-    unmet.check(f"chain{n}{n + 1}_common_band", round(ss[-1] - tt[0], 2))
+def works_at(n, kw, pts):
+    """{(corner, ghz): does the chain divide N with MC = 0 and N + 1 with MC = 1}; MC = 1 is run
+    only where MC = 0 divides by N."""
+    r0 = grid_ratios([(n, c, g, 0, kw) for c, g in pts])
+    r1 = grid_ratios([(n, c, g, 1, kw) for c, g in pts if r0[(n, c, g, 0, kw)] == n])
+    return {(c, g): r0[(n, c, g, 0, kw)] == n and r1[(n, c, g, 1, kw)] == n + 1 for c, g in pts}
 
 
-def test_onchip_mode_path_at_ss(cells):
-    """Unmet row chain45_onchip_ss: the 4/5 chain with jb_clkmode and a 40 fF step capacitor
-    divides 4/5 at TT at 6.00-6.50 GHz; at SS 125 C it divides 4/5 at none of them."""
-    kw = (("shifter", "cell"), ("cm", 40e-15))
-    freqs = [6.0, 6.25, 6.5]
-    r = grid_ratios([(4, c, g, mc, kw) for c in ("tt", "ss") for g in freqs for mc in (0, 1)])
-    ok = {c: sum([r[(4, c, g, 0, kw)], r[(4, c, g, 1, kw)]] == [4, 5] for g in freqs) for c in ("tt", "ss")}
-    assert ok["tt"] == 3, f"the on-chip path no longer divides 4/5 at TT at {freqs} GHz: {r}"
-    unmet.check("chain45_onchip_ss", ok["ss"])
+def band_sample(label, lo, hi):
+    """A band's CI sample: {ghz: must work}: both edges, one seeded point inside, one fine step
+    beyond each edge (must not)."""
+    grid = [round(lo + STEP * i, 2) for i in range(1, int(round((hi - lo) / STEP)))]
+    pts = {lo: True, hi: True, round(lo - STEP, 2): False, round(hi + STEP, 2): False}
+    if grid:
+        pts[random.Random(f"{label} {lo} {hi}").choice(grid)] = True
+    return pts
 
 
-def test_committed_study_reports_both_chains():
+# the study's chains and the unmet row of each: the width of the band where it works at both corners
+ROWS = {0: "chain45_common_band", 1: "chain89_common_band", 2: "chain45_onchip_common_band"}
+
+
+@pytest.mark.parametrize("ci", sorted(ROWS))
+def test_study_bands_and_common_width(cells, ci):
+    """Each chain of the study (reports/chain.md): its committed band at each corner holds at the
+    CI sample (edges, one seeded point inside, one 0.05 GHz step beyond each edge fails); a corner
+    committed without a band does not work at the other corner band's edges and seeded point. Unmet
+    rows chain45_common_band, chain89_common_band, chain45_onchip_common_band: the width of the band
+    where it works at both TT 1.20 V 27 C and SS 1.08 V 125 C (0 when there is none)."""
+    label, n, kw = chain.STUDY[ci]
+    kw = tuple(sorted(kw.items()))
+    b = study_bands(label)
+    assert any(b.values()), f"{label}: no band at any corner"
+    want = {}
+    for c in chain.CORNERS:
+        if b[c]:
+            want.update({(c, g): ok for g, ok in band_sample(label, *b[c]).items()})
+    for c in chain.CORNERS:
+        if not b[c]:
+            other = next(x for x in chain.CORNERS if b[x])
+            want.update({(c, g): False for g, ok in band_sample(label, *b[other]).items() if ok})
+    got = works_at(n, kw, list(want))
+    assert got == want, {k: (got[k], want[k]) for k in want if got[k] != want[k]}
+    width = 0.0
+    if all(b.values()):
+        width = max(0.0, round(min(x[1] for x in b.values()) - max(x[0] for x in b.values()), 2))
+    unmet.check(ROWS[ci], width)
+
+
+def test_committed_study_has_every_chain_at_the_table_corners():
+    """Every chain of the study has its band row at each corner of the table, and the study states
+    the judgment of sim/prescaler.py and the table's supplies."""
     text = open(os.path.join(REPO, "reports", "chain.md")).read()
     for label, _, _ in chain.STUDY:
-        assert f"## {label}" in text
-    assert "| 6.00 |" in text
+        study_bands(label)
+    assert all(corners.label(c) in text for c in chain.CORNERS)
+    assert f"within {chain.prescaler.PERIOD_TOL:.0%}" in text and "SS 1.20 V" not in text
 
 
 # ---------------------------------------------------------------- the jb_div45 and jb_div89 macros
@@ -136,15 +154,14 @@ def built(lib, cell):
     return lane(f"macro:{cell}", run_macro(cell), lib).result()
 
 
-def macro_sim(lib, cell, corner):
-    """The extracted macro (ideal shifter) through MC = 0, 1, 0 at its working point (once)."""
-    if (cell, corner) not in _sims:
+def macro_sim(lib, cell, corner, ghz):
+    """The extracted macro (ideal shifter) through MC = 0, 1, 0 at a point (once)."""
+    if (cell, corner, ghz) not in _sims:
         net = built(lib, cell)[3]
         assert net, f"{cell} did not build"
-        ghz = dict(chain.MACROS[cell]["points"])[corner]
-        _sims[(cell, corner)] = chain.simulate_macro(net, cell, ghz * 1e9, chain.MACROS[cell]["segments"],
-                                                     corner=corner, temp=chain.CORNERS[corner][1])
-    return _sims[(cell, corner)]
+        _sims[(cell, corner, ghz)] = chain.simulate_macro(net, cell, ghz * 1e9, chain.MACROS[cell]["segments"],
+                                                          corner=corner)
+    return _sims[(cell, corner, ghz)]
 
 
 @pytest.mark.parametrize("cell", MACROS)
@@ -155,16 +172,35 @@ def test_macro_drc_clean_and_lvs_against_hand_cdl(lib, cell):
         f"lib/{cell}.lef differs from the regenerated macro LEF (make {cell[3:]})"
 
 
-@pytest.mark.parametrize("cell,corner", [(c, k) for c in MACROS for k, _ in chain.MACROS[c]["points"]])
-def test_macro_extracted_follows_mc_and_its_model(lib, cell, corner):
+def follows(lib, cell, corner, ghz):
+    """(follows MC and the model, output periods, mismatches, model edges) of the extracted macro."""
+    n = chain.MACROS[cell]["n"]
+    sim, modes = macro_sim(lib, cell, corner, ghz)
+    bad, cycles, got, mdl = chain.compare_sim(sim, modes, cell, os.path.join(BUILD, f"{cell}cmp_{corner}_{ghz}"))
+    per = [b - a for a, b in zip(got, got[1:])]
+    return (n in per and n + 1 in per and len(got) >= cycles // (n + 1) and not bad), per, bad, mdl
+
+
+@pytest.mark.parametrize("cell,corner,ghz", [(c, k, g) for c in MACROS for k, g in chain.MACROS[c]["points"]])
+def test_macro_extracted_follows_mc_and_its_model(lib, cell, corner, ghz):
     """The extracted macro (ideal shifter) divides by N, then N+1, then N as MC changes, and its
     rising edges equal the Verilog model's, edge by edge."""
-    n = chain.MACROS[cell]["n"]
-    sim, modes = macro_sim(lib, cell, corner)
-    bad, cycles, got, mdl = chain.compare_sim(sim, modes, cell, os.path.join(BUILD, f"{cell}cmp_{corner}"))
-    per = [b - a for a, b in zip(got, got[1:])]
-    assert n in per and n + 1 in per and len(got) >= cycles // (n + 1), per
-    assert not bad, (bad, got, mdl)
+    ok, per, bad, mdl = follows(lib, cell, corner, ghz)
+    assert ok, (per, bad, mdl)
+
+
+# the macros at the kit's slow corner: (corner, GHz, unmet row); `sim/chain.py sweep` finds no
+# frequency there where they follow MC
+MACRO_UNMET = {"jb_div45": ("ss", 5.0, "div45_macro_ss"), "jb_div89": ("ss", 4.75, "div89_macro_ss")}
+
+
+@pytest.mark.parametrize("cell,corner,ghz,row", [(c, *MACRO_UNMET[c]) for c in MACROS])
+def test_macro_unmet_points(lib, cell, corner, ghz, row):
+    """Unmet rows div45_macro_ss, div89_macro_ss: 1 when the extracted macro follows MC and its model
+    at the row's point (SS 1.08 V 125 C), else 0."""
+    ok, per, bad, _ = follows(lib, cell, corner, ghz)
+    record_cell(cell, f"model {corner.upper()}", "pass" if ok else f"unmet ({row})")
+    unmet.check(row, int(ok))
 
 
 # a wrong model per macro: (its source, text, replacement)
@@ -184,7 +220,7 @@ def test_macro_model_comparison_catches_a_wrong_model(lib, cell, tmp_path):
     bad = tmp_path / os.path.basename(path)
     bad.write_text(src.replace(old, new))
     model = (tb, " ".join(str(bad) if s == path else s for s in srcs.split()), states, define)
-    corner = chain.MACROS[cell]["points"][0][0]
-    sim, modes = macro_sim(lib, cell, corner)
+    corner, ghz = chain.MACROS[cell]["points"][0]
+    sim, modes = macro_sim(lib, cell, corner, ghz)
     mism, _, _, _ = chain.compare_sim(sim, modes, cell, str(tmp_path / "w"), model=model)
     assert mism, f"a wrong model of {cell} passed"

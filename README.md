@@ -73,7 +73,7 @@ How it fits in 2 cores:
 | abutment | each cell beside worst-case neighbours, itself and its mirror (linear) | `make abut-array` (every pair) |
 | temperature map | four TT 150 C bands: edges, one step beyond, two seeded points inside; each unmet figure at its two setting edges | `make tempmap`, `make tempmap-check` |
 | Monte Carlo | die 0 at VBN 0 and +0.3 V, both modes | `make mc`, `make mc-check` (5 dies) |
-| chain common bands | the two edges that set each (one 0.25 GHz step beyond fails) | `make chain` |
+| chain study | each committed band: edges, one step beyond, one seeded point inside; the corner without a band at the other's | `make chain` |
 | prescaler report | both modes' bands at TT and SS under both loads (edges, one step beyond, 2 seeded points inside), the 8 GHz power, one band's levels of Q, the /2 top with wire resistance, damaged copies | `make verify` (every 0.05 GHz point inside) |
 
 **Cost model** (2-core CI, measured; CPU seconds are of one core):
@@ -278,18 +278,22 @@ dies do not divide at 8 GHz), 12.05 GHz at +0.3 V; /3 fails at 8 GHz on 28 % of 
 divide-by-4/5 or 8/9 must lower CKP's offset for one prescaler cycle per output cycle, at the right
 moment: `python3 sim/chain.py window` shows that the low-offset pulse must start within about one input
 period of a rising edge of the prescaler's Q, a window fixed in time by gate delays. `make chain`
-(`sim/chain.py study`, `reports/chain.md`, about 10 min) counts the ratio of both chains built from the
-extracted cells over 5-8 GHz at TT 27 C and SS 125 C, with an ideal shifter and with jb_clkmode plus a
-step capacitor. `make div45` builds `jb_div45` (`cells/jb_div45/`), the digital part of the 4/5 as an
-OpenROAD macro from our cells: kit DRC 0, LVS PASS against its hand CDL, and its extracted netlist with
-an ideal shifter follows MC (4, 5, 4) and its Verilog model edge by edge at TT 6 GHz and SS 5 GHz.
-`make div89` builds `jb_div89` (`cells/jb_div89/`) the same way: the 4/5 chain, a jb_mobius_div2 on its
-output, MC gated by that output; kit DRC 0, LVS PASS, and extracted it follows MC (8, 9, 8) and its model
-edge by edge at TT 6.125 GHz and SS 4.75 GHz (clean at TT 5.75-6.5 and SS 4.5-5.125 GHz on a 0.125 GHz
-grid; before the pin ports changed, OpenROAD's routing gave TT 5.375-5.625 and SS 4.25-4.5). Unmet
-(`UNMET.md`): a band common to TT and SS (4/5: 6.00 GHz alone; 8/9: none) and an on-chip mode path
-that works at SS. CI measures each common band at the two study edges that set it (TT's lower, SS's
-upper: each divides N/N+1, one 0.25 GHz step beyond does not).
+(`sim/chain.py study`, `reports/chain.md`, 484 simulations, about 2 h with 2 ngspice jobs) finds by the
+band method and the judgment above where both chains built from the extracted cells divide N with MC = 0
+and N + 1 with MC = 1, at TT 1.20 V 27 C and SS 1.08 V 125 C, over 3-9 GHz: with an ideal shifter 4/5 at
+TT 5.45-7.50 GHz and 8/9 at TT 5.60-7.00 GHz; with jb_clkmode plus a 40 fF step capacitor 4/5 at TT
+5.40-6.55 GHz; at SS none of them anywhere (MC = 1 leaves the ratio at N), although the prescaler alone
+still answers a low-offset pulse there: the mode path's delay misses the window. `make div45` builds
+`jb_div45` (`cells/jb_div45/`), the digital part of the 4/5 as an OpenROAD macro from our cells: kit DRC
+0, LVS PASS against its hand CDL, and its extracted netlist with an ideal shifter follows MC (4, 5, 4)
+and its Verilog model edge by edge at TT 6 GHz. `make div89` builds `jb_div89` (`cells/jb_div89/`) the
+same way: the 4/5 chain, a jb_mobius_div2 on its output, MC gated by that output; kit DRC 0, LVS PASS,
+and extracted it follows MC (8, 9, 8) and its model edge by edge at TT 6.125 GHz (clean at TT 5.75-6.5
+GHz on a 0.125 GHz grid). At SS 1.08 V 125 C neither macro divides by N + 1 at any frequency of 3-6 GHz
+(`python3 sim/chain.py sweep NETLIST CELL --corner ss`). Unmet (`UNMET.md`): a band common to TT and SS
+for each chain (none: no SS band), the macros at SS (div45_macro_ss, div89_macro_ss). CI checks each
+committed band at its edges, one seeded point inside and one 0.05 GHz step beyond each edge, and that
+SS does not work at the TT band's edges and seeded point.
 
 **Cells against their models.** `tests/test_models.py` extracts every logic row cell in its sign-off
 row (Magic, coupling C) and drives it in ngspice at TT (1.20 V, 27 C) and SS (1.08 V, 125 C) with

@@ -15,9 +15,11 @@ counted on the repository as it stands (`tests/test_spec.py`).
 | pin_access_missing | signal pins with no point where a Via1 and its Metal2 minimum-area patch, drawn up or down, clear every other net's Metal2 (the generator's `pin_access.txt`: jb_imp_latch A, jb_prescaler23 CK; their whole Metal1 stays the LEF port) | = 0 | 2 ± 0 | tests/test_views.py::test_pin_access_report |
 | block_setup_slack_ss | the same block in OpenSTA (flow/sta.tcl, 2 GHz clock, no wire parasitics): worst setup slack at SS 1.08 V 125 C | >= 0 ns | -0.329 ± 0.005 ns | tests/test_block.py::test_opensta_times_the_block_with_every_liberty |
 | block_hold_slack_ff | the same: worst hold slack at FF 1.32 V -40 C | >= 0 ns | -0.008 ± 0.002 ns | tests/test_block.py::test_opensta_times_the_block_with_every_liberty |
-| chain45_common_band | divide-by-4/5 chain of extracted cells, ideal offset shifter (the chain study's older judgment, reports/chain.md): width of the band where it divides 4/5 at both TT 27 C and SS 125 C (0.25 GHz grid; 6.00 GHz alone) | >= 1 GHz | 0 ± 0 GHz | tests/test_chain.py::test_common_band_width[4] |
-| chain89_common_band | the same for divide-by-8/9 (TT 5.75-7.00, SS 5.00-5.50 GHz: a gap, given as a negative width) | >= 1 GHz | -0.25 ± 0 GHz | tests/test_chain.py::test_common_band_width[8] |
-| chain45_onchip_ss | divide-by-4/5 with the on-chip mode path (jb_clkmode + 40 fF step capacitor): of the three frequencies where it works at TT (6.00, 6.25, 6.50 GHz), those where it also divides 4/5 at SS 125 C | = 3 | 0 ± 0 | tests/test_chain.py::test_onchip_mode_path_at_ss |
+| chain45_common_band | divide-by-4/5 chain of extracted cells, ideal offset shifter (reports/chain.md, the band method and judgment of `sim/prescaler.py`): width of the band where it divides 4/5 at both TT 1.20 V 27 C and SS 1.08 V 125 C (TT 5.45-7.50 GHz; SS: no band on 3-9 GHz; with MC = 1 it divides by 4 or not cleanly) | >= 1 GHz | 0 ± 0 GHz | tests/test_chain.py::test_study_bands_and_common_width[0] |
+| chain89_common_band | the same for divide-by-8/9 (TT 5.60-7.00 GHz; SS: no band, MC = 1 divides by 8) | >= 1 GHz | 0 ± 0 GHz | tests/test_chain.py::test_study_bands_and_common_width[1] |
+| chain45_onchip_common_band | the same for divide-by-4/5 with the on-chip mode path (jb_clkmode + 40 fF step capacitor; TT 5.40-6.55 GHz; SS: no band) | >= 1 GHz | 0 ± 0 GHz | tests/test_chain.py::test_study_bands_and_common_width[2] |
+| div45_macro_ss | jb_div45 macro (OpenROAD from our cells, extracted, ideal offset shifter) at SS 1.08 V 125 C, 5.0 GHz: follows MC (4, 5, 4) and its model edge by edge (1) or not (0); `python3 sim/chain.py sweep ... --corner ss` finds no frequency on 3.0-6.0 GHz where it divides by 5 (cells/jb_div45/report.md) | = 1 | 0 ± 0 | tests/test_chain.py::test_macro_unmet_points |
+| div89_macro_ss | the same for jb_div89 at SS 1.08 V 125 C, 4.75 GHz (8, 9, 8): no frequency on 3.0-6.0 GHz divides by 9 (cells/jb_div89/report.md) | = 1 | 0 ± 0 | tests/test_chain.py::test_macro_unmet_points |
 | tempmap_m40c_unbiased | jb_prescaler23 extracted, both modes, VBN 0 V, -40 C: width of the band where both divide at TT and at SS with both loads (reports/tempmap.md, still the looser judgment with SS at 1.20 V) (TT 5.40-5.50, SS 3.70-4.60 GHz: a gap, given as a negative width) | >= 1 GHz | -0.8 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
 | tempmap_27c_unbiased | the same at 27 C (TT 5.85-10.30, SS 4.25-4.35 GHz) | >= 1 GHz | -1.5 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
 | tempmap_150c_unbiased | the same at 150 C (TT 8.00-10.00, SS 4.70-8.00 GHz: they touch) | >= 1 GHz | 0 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
@@ -39,6 +41,6 @@ counted on the repository as it stands (`tests/test_spec.py`).
 | spec_python_sys_path | (issue 19) Python files of the project that edit sys.path (one package instead) | <= 0 | 28 ± 0 | tests/test_spec.py::test_spec_row[spec_python_sys_path] |
 | spec_klayout_package | (issue 27) a KLayout package (grain.xml) that registers the PCell library | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_klayout_package] |
 | spec_cli_help | (issue 27) `jetbias --help` answers (an error today) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_cli_help] |
-| spec_reports_slow_corner | (issue 31) figure reports (prescaler23, tempmap, mc, chain, refdiv, div2) whose SS figures are at the kit's slow corner, SS 1.08 V 125 C, under the judgment of `sim/prescaler.py` (tempmap, mc and chain are not regenerated yet) | >= 6 | 3 ± 0 | tests/test_spec.py::test_spec_row[spec_reports_slow_corner] |
+| spec_reports_slow_corner | (issue 31) figure reports (prescaler23, tempmap, mc, chain, refdiv, div2) whose SS figures are at the kit's slow corner, SS 1.08 V 125 C, under the judgment of `sim/prescaler.py` (tempmap and mc are not regenerated yet) | >= 6 | 4 ± 0 | tests/test_spec.py::test_spec_row[spec_reports_slow_corner] |
 | spec_kit_likeness_check | (issue 32) a kit-likeness check that can fail: each cell against every kit cell after alignment, XOR/union per layer against a stated threshold (klayout/kit_likeness.py) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_kit_likeness_check] |
 | spec_lone_contact_fault | (issue 32) the planted fault as named: a VBN net with exactly one contact, that contact removed (a `lone_contact` damage kind in klayout/faults.py) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_lone_contact_fault] |

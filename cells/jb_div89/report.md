@@ -11,7 +11,7 @@ and routed by OpenROAD from our cells (13 logic cells; 33.6 x 36.96 um die, as j
   the cells' hand CDLs), `jb_div89.v` (model), `lib/jb_div89.lef`
 - `make div89`: OpenROAD (0 route violations), kit DRC 0, kit LVS PASS against the hand CDL,
   Magic extraction, then the extracted macro with an ideal offset shifter against the model.
-- Measured (extracted, ideal shifter: CKP = 0.63 V sine on 0.60 V, 0.40 V while MB is low), MC
+- Measured (extracted, ideal shifter: CKP = 0.63 V sine on VDD/2, VDD/3 while MB is low), MC
   stepping 0, 1, 0 over 80 + 90 + 80 input cycles, rising edges of Q against the model:
 
   | corner | GHz | output periods | mismatching edges (229 cycles) |
@@ -21,18 +21,18 @@ and routed by OpenROAD from our cells (13 logic cells; 33.6 x 36.96 um die, as j
   | TT 1.20 V 27 C | 5.75, 5.875, 6.0, **6.125**, 6.25, 6.375, 6.5 | 8 x8, 9 x10, 8 x9 | 0 |
   | TT 1.20 V 27 C | 6.625 | 8, 10, 12 | 36 |
   | TT 1.20 V 27 C | 6.75, 7.0, 7.25 | 8 only | 37 |
-  | SS 1.20 V 125 C | 4.0 | 8, 10 | 17 |
-  | SS 1.20 V 125 C | 4.375 | 8, 9 (the extra period late) | 20 |
-  | SS 1.20 V 125 C | 4.5, 4.625, **4.75**, 4.875, 5.0, 5.125 | 8 x8, 9 x10, 8 x9 | 0 |
-  | SS 1.20 V 125 C | 5.25, 5.5, 5.75 | 8 only | 37 |
+  | SS 1.08 V 125 C | 3.0-5.0 (every 0.25) | 8 only | 37 (38 at 3.5) |
+  | SS 1.08 V 125 C | 5.25, 5.5, 5.75 | 12-18 | 32-36 |
 
   The routing follows the cells' LEF: when the pin ports changed (pin access, `tech/README.md`),
-  OpenROAD's routes changed and the clean ranges moved up from TT 5.375-5.625 and SS 4.25-4.5 GHz.
-  The test points (bold) sit in the middle of each corner's clean range. As with jb_div45 no one
-  frequency serves both corners: the low-offset pulse must land within about one input period,
-  a window fixed in time by gate delays. Below the range the pulse is too wide and the
-  prescaler divides by 3 twice (10 in place of 9).
+  OpenROAD's routes changed and the TT clean range moved up from 5.375-5.625 GHz.
+  The TT test point (bold) sits in the middle of the clean range. At the kit's slow corner
+  (`python3 sim/chain.py sweep build/div89/jb_div89.pex.spice jb_div89 --corner ss`) no frequency
+  divides by 9: the low-offset pulse must land within about one input period, a window fixed in
+  time by gate delays, and at 1.08 V the mode path misses it. Below the TT range the pulse is too
+  wide and the prescaler divides by 3 twice (10 in place of 9).
 - Design note: D2 has its own clock inverter. With D2's clock on q2b, the mode path's node, the
-  extracted macro never divided by 9 at SS 125 C (4.0-5.25 GHz) and only at 5.25 GHz at TT;
+  extracted macro never divided by 9 at SS 1.20 V 125 C (4.0-5.25 GHz) and only at 5.25 GHz at TT;
   with a jb_inv_x2 driving both it divided by 10.
-- Unmet (`UNMET.md`): the real shifter (see jb_div45 and `reports/chain.md`); a band common to TT and SS.
+- Unmet (`UNMET.md`): div89_macro_ss (SS 1.08 V 125 C, 4.75 GHz); chain89_common_band (the cell-level
+  study, `reports/chain.md`: no band at SS); the real shifter (see jb_div45).

@@ -23,13 +23,13 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import prescaler as ps  # noqa: E402
+from corners import label as corner_label  # noqa: E402
 
 TEMPS_KNOWN = (-40, 27, 125, 150)
-# reports/tempmap.md is not regenerated yet under the corner table and the judgment of
-# sim/prescaler.py: its SS rows are SS at 1.20 V (corner ss120) and it is judged the looser way
-# (criteria with `_loose`). Regenerating it sets these to {"tt": "tt", "ss": "ss"} and "".
-CORNER_OF = {"tt": "tt", "ss": "ss120"}
-SFX = "_loose"
+# The map's corners as the corner table of sim/corners.py names them (SS: 1.08 V), judged as
+# sim/prescaler.py judges (SFX "": the strict judgment; "_loose" would select the looser one).
+CORNER_OF = {"tt": "tt", "ss": "ss"}
+SFX = ""
 AMP = 0.6
 F_LO, F_HI = 1e9, 16e9
 
@@ -302,8 +302,10 @@ def main():
     print("\n".join(L))
     G, summary = guaranteed(res, temps, corners, vbns)
     R = ["# Temperature map: jb_prescaler23, fmin and fmax with and without forward body bias", "",
-         "Extracted cell (Magic, coupling C), ngspice 45, kit `cornerMOSlv.lib`, supply "
-         + ", ".join(f"{c.upper()} {ps.corner_vdd(CORNER_OF[c]):.2f} V" for c in corners) + ". "
+         "Extracted cell (Magic, coupling C), ngspice 45, kit `cornerMOSlv.lib`. Corners of the table "
+         "(`sim/corners.py`): " + ", ".join(corner_label(CORNER_OF[c]) for c in corners) + "; the map runs each "
+         "corner's models and supply (" + ", ".join(f"{c.upper()} {ps.corner_vdd(CORNER_OF[c]):.2f} V" for c in corners)
+         + ") at every temperature it lists. "
          f"Clock: ideal sine, amplitude {AMP} V, offset VDD/2 for /2 and VDD/3 for /3 (jb_clkmode's levels; "
          "no mode cell in this bench): " + ", ".join(f"{c.upper()} {ps.mode_offset(2, CORNER_OF[c]):.2f} / "
                                                      f"{ps.mode_offset(3, CORNER_OF[c]):.2f} V" for c in corners)
@@ -320,8 +322,9 @@ def main():
          "bias, each corner (a property of the die, so trimmed once per die and temperature) takes the VBN that "
          "gives it the widest both-modes band, and the guaranteed band is the intersection of those.", ""] + G + [
          "", f"Regenerate: `make tempmap` ({pool.done} simulations). `make tempmap-check` re-checks the TT 150 C "
-         "bands (every bias, both modes: the edges and every 1 GHz point inside pass, one edge step beyond each "
-         "edge fails); CI checks the /2 bands there and the 125 C bands behind the unmet list.", ""]
+         "bands (every bias, both modes: the edges and every 0.05 GHz point inside pass, one edge step beyond "
+         "each edge fails); CI checks the /2 bands there (edges, one step beyond, two seeded points inside) and the "
+         "edges that set each unmet figure.", ""]
     if a.out:
         open(a.out, "w").write("\n".join(R))
     if a.png:

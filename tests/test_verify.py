@@ -6,8 +6,12 @@ seeded sample (its edges, one 0.05 GHz step beyond each, verify.SAMPLE seeded po
 supply power at 8 GHz /2 TT, and the levels of Q over every point of one band (the judgment
 sub-table's band with the fewest points). Damaged copies just past each limit must be rejected
 (band edges one step outward and inward, power 3.1 % off, levels 0.031 V off), copies just inside
-accepted. The judgment and the reading of the report are checked on made-up waveforms, points and
-text. `make verify` checks every claim the suite reads, every grid point inside every band.
+accepted. The README's table 'Guaranteed division range per temperature': its first row whose "with
+that bias" band is not 'none' (a README without one fails test_readme_has_a_band_to_check), sampled
+the same way with both modes at TT and SS at that row's temperature and biases under both loads, and
+its edges moved one step each way (34 to 48 ngspice runs, README_RUNS). The judgment and the reading
+of the report and of the README are checked on made-up waveforms, points and text. `make verify`
+checks every claim the suite reads, every grid point inside every band, the README's table too.
 The tests that simulate have 'measured' in their names (-k "not measured" leaves them out)."""
 import dataclasses
 import math
@@ -652,3 +656,288 @@ def test_measured_unmet_prescaler_fmax_with_r(rc_top):
     beyond = [res[verify.spec_at(b, b.fmax + verify.GRID, load)].divides(b.n) for load in b.loads]
     assert all(top) and not all(beyond), (b.name(), top, beyond)
     unmet.check("prescaler_fmax_tt_rc", round(b.fmax, 2))
+
+
+# ---------------------------------------------------------------- the README's guaranteed range
+# CI: the first row of the README's table 'Guaranteed division range per temperature' whose
+# "with that bias" band is not 'none', sampled like the report's bands (its edges, one step beyond
+# each, verify.SAMPLE seeded points inside), with its edges moved one step each way (judged at
+# points of the sample: no more runs), without the bias swap. A point has 8 legs (TT and SS, /2 and
+# /3, both loads), run in their fixed order until one does not divide: the 2 + SAMPLE points that must
+# divide take 8 runs each, the 2 outside points 1 to 8 each: 34 to README_RUNS = 48 ngspice runs.
+README = os.path.join(REPO, "README.md")
+README_RUNS = 8 * (4 + verify.SAMPLE)
+
+
+def readme_row():
+    """The CI row's "with that bias" band; a README without one fails here, loudly."""
+    g = verify.read_readme(README)
+    bands = [b for b in g.bands if b.column == verify.WITH_BIAS]
+    assert bands, (f"README.md: no \"with that bias\" band in the table '{verify.README_TABLE}' to check "
+                   f"(every entry 'none': {', '.join(w for w, _ in g.unread)})")
+    return bands[0]
+
+
+@pytest.fixture(scope="module")
+def readme_measured(pex):
+    """The CI row's sample simulated once: (band, {Spec: Point}, ngspice runs)."""
+    net, sub = pex
+    b = readme_row()
+    res, runs = verify.run_chains(verify.readme_chains([b], verify.SAMPLE, swaps=False),
+                                  os.path.join(BUILD, "verify_readme"), {"pex": (net, sub)}, verify.default_jobs())
+    return b, res, runs
+
+
+def test_readme_has_a_band_to_check():
+    """The README's table is read (conditions stated in the paragraph, TT and SS with their supplies)
+    and has a "with that bias" band for the CI sample."""
+    b = readme_row()
+    assert [(c, vdd) for c, vdd, *_ in b.corners] == [("tt", 1.2), ("ss", 1.08)], b.corners
+    assert verify.off_grid(b) is None, verify.off_grid(b)
+
+
+def test_measured_readme_band_holds(readme_measured):
+    """Both modes at TT and SS, at the row's temperature and biases, under both loads: the edges and
+    the seeded points inside divide, one step beyond each edge at least one leg does not."""
+    b, res, runs = readme_measured
+    v = verify.check_band(b, res, verify.SAMPLE)
+    assert runs <= README_RUNS, runs
+    assert v.ok, v.message
+
+
+@pytest.mark.parametrize("edge,shift,expect", verify.BAND_DAMAGE,
+                         ids=[f"{e}{s:+.2f}" for e, s, _ in verify.BAND_DAMAGE])
+def test_measured_readme_damaged_band_is_rejected(readme_measured, edge, shift, expect):
+    """The CI row's band with one edge moved one 0.05 GHz step: outward, the moved edge has a leg
+    that does not divide; inward, the old edge (now outside) divides under every leg."""
+    b, res, _ = readme_measured
+    v = verify.check_damaged_band(b, edge, shift, expect, res)
+    assert v.ok, v.message
+
+
+README_TEXT = """# jetbias
+
+## Prescaler and temperature map
+
+Guaranteed division range per temperature ({cond}; extracted prescaler, ideal offset source at VDD/2
+for /2 and VDD/3 for /3: {offsets}; `reports/tempmap.md`). Each corner takes the VBN that widens its
+band most:
+
+| T C | no bias (VBN 0 V), GHz | bias taken: {order} | guaranteed with that bias, GHz |
+|---|---|---|---|
+| -40 | none | +0.30 V / 0 | none |
+| {t27} | 5.85-6.35 | {bias27} | {band27} |
+| 125 | 6.40-8.05 | 0 / 0 | 6.40-8.05 |
+
+Text after the table.
+
+## Blocks
+"""
+COND = "both modes must divide at TT 1.20 V and at SS 1.08 V, with both loads"
+OFFSETS = "TT 0.60 / 0.40 V, SS 0.54 / 0.36 V"
+
+
+def readme(tmp_path, cond=COND, offsets=OFFSETS, order="TT / SS", t27="27", bias27="0 / +0.15 V",
+           band27="5.85-8.35"):
+    p = tmp_path / "README.md"
+    p.write_text(README_TEXT.format(cond=cond, offsets=offsets, order=order, t27=t27, bias27=bias27,
+                                    band27=band27))
+    return str(p)
+
+
+def test_readme_table_is_read(tmp_path):
+    """Each 'A-B' entry a band at the row's temperature, both corners with their supplies and
+    offsets, VBN 0 V ('no bias') or the row's per corner; 'none' listed as not checked."""
+    g = verify.read_readme(readme(tmp_path))
+    assert g.corners == (("tt", 1.2, 0.6, 0.4), ("ss", 1.08, 0.54, 0.36)), g.corners
+    got = [(b.temp, b.column, [c[4] for c in b.corners], b.fmin, b.fmax) for b in g.bands]
+    assert got == [(27.0, verify.NO_BIAS, [0.0, 0.0], 5.85, 6.35), (27.0, verify.WITH_BIAS, [0.0, 0.15], 5.85, 8.35),
+                   (125.0, verify.NO_BIAS, [0.0, 0.0], 6.4, 8.05), (125.0, verify.WITH_BIAS, [0.0, 0.0], 6.4, 8.05)], got
+    assert [w for w, _ in g.unread] == ["README -40 C no bias 'none'", "README -40 C with that bias 'none'"], g.unread
+    b = g.bands[1]
+    assert all(not (x.bottom or x.top or x.grid_error) and x.loads == BOTH for x in g.bands)
+    # the legs at a point: the paragraph's corners, /2 then /3, inverter then chain; the row's temperature
+    legs = [(s.corner, s.vdd, s.n, s.offset, s.load, s.vbn, s.temp, s.ghz) for _, s, _ in b.legs(6.0)]
+    assert legs == [(c, v, n, o, load, vbn, 27.0, 6.0) for c, v, o2, o3, vbn in
+                    (("tt", 1.2, 0.6, 0.4, 0.0), ("ss", 1.08, 0.54, 0.36, 0.15))
+                    for n, o in ((2, o2), (3, o3)) for load in BOTH], legs
+    # the header's order of the biases need not be the paragraph's
+    g = verify.read_readme(readme(tmp_path, order="SS / TT", bias27="+0.15 V / -0.30 V"))
+    assert [c[4] for c in g.bands[1].corners] == [-0.3, 0.15], g.bands[1].corners
+    # a row's biases swapped: None where they are equal
+    s = verify.swapped(b)
+    assert [c[4] for c in s.corners] == [0.15, 0.0] and verify.swapped(g.bands[2]) is None
+
+
+@pytest.mark.parametrize("kw,word", [
+    # a corner without its supply (the old paragraph)
+    ({"cond": "both modes must divide at TT and SS, with both loads"}, "the corner 'TT' states no supply voltage"),
+    ({"cond": "both modes must divide at TT 1.20 V and at SS, with both loads"}, "the corner 'SS' states no supply"),
+    # a corner the suite does not know
+    ({"cond": "both modes must divide at TT 1.20 V and at TF 1.08 V, with both loads"},
+     "the corner 'TF 1.08 V' is not one the suite knows"),
+    ({"order": "TT / TF"}, "the column 'bias taken: TT / TF' names other corners"),
+    ({"offsets": "TT 0.60 / 0.40 V, TF 0.54 / 0.36 V"}, "offsets for 'TF'"),
+    # a bias that is not a number
+    ({"bias27": "0 / +0.1S V"}, "the SS bias '+0.1S V' at 27 C is not a number"),
+    ({"bias27": "0 / forward"}, "the SS bias 'forward' at 27 C is not a number"),
+    ({"bias27": "+0.15 V"}, "does not give one VBN per corner"),
+    # further shapes not read
+    ({"cond": "both modes must divide at TT 1.20 V and at SS 1.08 V"}, "does not state where both modes must divide"),
+    ({"offsets": "TT 0.60 / 0.40 V"}, "states no offsets for SS"),
+    ({"offsets": "TT 0.60 / 0.40 V, SS 0.60 / 0.40 V"}, "the /2 offset 0.60 V of SS 1.08 V is not VDD/2"),
+    ({"t27": "room"}, "the temperature 'room' is not a number"),
+    ({"band27": "5.85 to 8.35"}, "the band '5.85 to 8.35' at 27 C (with that bias) is not read"),
+    ({"band27": "5.85*-8.35"}, "the band '5.85*-8.35' at 27 C (with that bias) is not read"),
+])
+def test_readme_table_not_read_is_an_error(tmp_path, kw, word):
+    """A missing supply, an unknown corner, a malformed bias (and the other shapes not read): a
+    ValueError of one line."""
+    with pytest.raises(ValueError) as e:
+        verify.read_readme(readme(tmp_path, **kw))
+    assert word in str(e.value) and "\n" not in str(e.value), str(e.value)
+
+
+def test_readme_without_a_band_fails_the_ci_row(tmp_path, monkeypatch):
+    """A README whose "with that bias" entries are all 'none' leaves the CI nothing to check: the
+    row's test fails (it does not skip)."""
+    p = readme(tmp_path, band27="none")
+    text = open(p).read().replace("| 6.40-8.05 |\n", "| none |\n")
+    open(p, "w").write(text)
+    assert [b.column for b in verify.read_readme(p).bands] == [verify.NO_BIAS, verify.NO_BIAS]
+    monkeypatch.setattr(sys.modules[__name__], "README", p)
+    with pytest.raises(AssertionError) as e:
+        readme_row()
+    assert "no \"with that bias\" band" in str(e.value), str(e.value)
+
+
+def test_readme_command_refuses_a_table_not_read_in_one_line(tmp_path):
+    """`verify.py readme` on a README whose paragraph names a corner without its supply: exit 1, one
+    line on stderr, nothing simulated."""
+    out = tmp_path / "out"
+    p = subprocess.run([sys.executable, os.path.join(REPO, "tests", "verify", "verify.py"), "readme",
+                        readme(tmp_path, cond="both modes must divide at TT and SS, with both loads"),
+                        str(tmp_path / "no.spice"), "x", "--out", str(out)], capture_output=True, text=True)
+    assert p.returncode == 1 and p.stdout == "" and not out.exists(), (p.stdout, p.stderr)
+    assert len(p.stderr.strip().splitlines()) == 1 and "'TT' states no supply voltage" in p.stderr, p.stderr
+
+
+def test_deck_takes_vbn_and_the_rows_temperature(tmp_path):
+    """VBN as the Spec states it (on both cells of the chain load), the temperature as given (a
+    README row's, not the corner's); the kit's divider has no VBN pin."""
+    net = tmp_path / "cell.spice"
+    net.write_text(".subckt cell SUB VDD VSS CK Q VBN VNW\n.ends\n")
+    s = verify.Spec("pex", "inv", "ss", -40.0, 1.08, 0.36, 5.0, 3, vbn=0.15)
+    d = verify.deck(s, {"pex": (str(net), "cell")}, (0.0, "y"))
+    assert "VBN vbn 0 0.1500" in d and ".temp -40" in d and "mos_ss" in d and "VDD vdd 0 1.0800" in d, d
+    c = verify.deck(dataclasses.replace(s, load="chain", vbn=-0.3), {"pex": (str(net), "cell")}, (0.0, "y"))
+    assert "VBN vbn 0 -0.3000" in c and "XDUT 0 vdd 0 ck q vbn vdd cell" in c and "XNEXT 0 vdd2 0 q q2 vbn vdd2 cell" in c, c
+    assert "VBN vbn 0 0.0000" in verify.deck(dataclasses.replace(s, vbn=0.0), {"pex": (str(net), "cell")}, (0.0, "y"))
+    assert "_b+0.150" in s.folder() and "_b" not in dataclasses.replace(s, vbn=0.0).folder()
+    with pytest.raises(ValueError):
+        verify.deck(verify.Spec("kit_div2", "inv", "tt", 27.0, 1.2, 0.6, 2.0, 2, vbn=0.15), {}, (0.0, "y"))
+
+
+GUARANTEED = verify.Guaranteed(27.0, (("tt", 1.2, 0.6, 0.4, 0.0), ("ss", 1.08, 0.54, 0.36, 0.15)),
+                               verify.WITH_BIAS, 6.0, 7.0)
+
+
+def legs_made_up(b, divides, sample=None, swaps=True):
+    """{Spec: Point} of every leg of every point readme_chains lists for b: divides(spec) says
+    whether the leg divides by its N."""
+    out = {}
+    for legs in verify.readme_chains([b], sample, swaps):
+        for s, n in legs:
+            out[s] = verify.Point([float(n)] * (verify.COUNT if divides(s) else verify.COUNT - 1), None, 1e-4)
+    return out
+
+
+def in_band(lo=6.0, hi=7.0):
+    return lambda s: lo - 1e-9 <= s.ghz <= hi + 1e-9
+
+
+def test_readme_band_needs_every_leg_inside_and_one_leg_outside():
+    """Every leg divides inside; one step beyond, one leg that does not divide is enough (SS /3
+    under the chain load alone here); a leg inside that does not divide fails the band there."""
+    assert len(GUARANTEED.legs(6.0)) == 8
+    v = verify.check_band(GUARANTEED, legs_made_up(GUARANTEED, in_band()))
+    assert v.ok, v.message
+    v = verify.check_band(GUARANTEED, legs_made_up(GUARANTEED, lambda s: True))
+    assert not v.ok and v.failed == ("fmin - 0.05", "fmax + 0.05"), v.message
+    one = lambda s: (s.corner, s.n, s.load) == ("ss", 3, "chain") or in_band()(s)
+    v = verify.check_band(GUARANTEED, legs_made_up(GUARANTEED, one))
+    assert v.ok, v.message
+    hole = lambda s: in_band()(s) and not (abs(s.ghz - 6.5) < 1e-6 and (s.corner, s.n, s.load) == ("tt", 3, "inv"))
+    v = verify.check_band(GUARANTEED, legs_made_up(GUARANTEED, hole))
+    assert not v.ok and v.failed == ("inside 6.50",) and "TT /3 inverter load" in v.message, v.message
+    # a leg not simulated never passes: inside it fails the point, outside it is no failing leg
+    res = legs_made_up(GUARANTEED, in_band())
+    del res[GUARANTEED.legs(6.5)[7][1]]
+    v = verify.check_band(GUARANTEED, res)
+    assert not v.ok and v.failed == ("inside 6.50",) and "1 leg(s) not simulated" in v.message, v.message
+    res = legs_made_up(GUARANTEED, lambda s: in_band()(s) or s.load == "inv")
+    for _, s, _ in GUARANTEED.legs(7.05):
+        if s.load == "chain":
+            del res[s]
+    v = verify.check_band(GUARANTEED, res)
+    assert not v.ok and v.failed == ("fmax + 0.05",), v.message
+
+
+def test_readme_band_sample_and_damaged_edges():
+    """The sample is check's (edges, one step beyond, SAMPLE seeded points inside); each edge moved
+    one step outward or inward is rejected at a point of the sample; a cell that divides one step
+    further than claimed leaves the outward copy accepted."""
+    roles = [r for r, _, _ in verify.band_points(GUARANTEED, verify.SAMPLE)]
+    assert roles == ["fmin - 0.05", "fmin", "inside", "inside", "fmax", "fmax + 0.05"], roles
+    chains = verify.readme_chains([GUARANTEED], verify.SAMPLE, swaps=False)
+    assert len(chains) == 4 + verify.SAMPLE and all(len(c) == 8 for c in chains)
+    res = legs_made_up(GUARANTEED, in_band(), verify.SAMPLE, swaps=False)
+    for e, sh, expect in verify.BAND_DAMAGE:
+        v = verify.check_damaged_band(GUARANTEED, e, sh, expect, res)
+        assert v.ok and "rejected" in v.measured, v.message
+    res = legs_made_up(GUARANTEED, in_band(6.0, 7.05), verify.SAMPLE, swaps=False)
+    v = verify.check_damaged_band(GUARANTEED, "fmax", verify.GRID, "fmax", res)
+    assert not v.ok and "NOT REJECTED" in v.word, v.message
+    res = legs_made_up(GUARANTEED, in_band(6.05, 7.0), verify.SAMPLE, swaps=False)
+    v = verify.check_damaged_band(GUARANTEED, "fmin", verify.GRID, "fmin - 0.05", res)
+    assert not v.ok and "NOT REJECTED" in v.word, v.message
+
+
+def test_readme_bias_swap_is_rejected_where_it_changes_a_verdict():
+    """The biases swapped (TT +0.15 V, SS 0 V): rejected where a point then breaks its rule, accepted
+    where the bias changes nothing; either is what the swap showed, not a failure."""
+    matters = lambda s: in_band()(s) and not (s.corner == "tt" and s.vbn > 0 and s.ghz < 6.2)
+    res = legs_made_up(GUARANTEED, matters)
+    assert verify.check_band(GUARANTEED, res).ok
+    v = verify.check_swapped_bias(GUARANTEED, res)
+    assert v.ok and v.word.startswith("rejected") and "rejected at 6.00 no:TT/2i" in v.measured, v.message
+    assert "4 verdict(s) changed: 6.00 (fmin) holds -> fails" in v.measured, v.message
+    res = legs_made_up(GUARANTEED, in_band())
+    v = verify.check_swapped_bias(GUARANTEED, res)
+    assert v.ok and v.word.startswith("accepted") and "0 verdict(s) changed" in v.measured, v.message
+    # where the band itself fails, the swap failing too changes no verdict: accepted
+    res = legs_made_up(GUARANTEED, lambda s: in_band()(s) and s.ghz > 6.2)
+    v = verify.check_swapped_bias(GUARANTEED, res)
+    assert v.ok and v.word.startswith("accepted") and not verify.check_band(GUARANTEED, res).ok, v.message
+    words = [x.word for x in verify.readme_checks([GUARANTEED], legs_made_up(GUARANTEED, in_band()))]
+    assert words == ["holds"] + ["rejected as it must"] * 4 + ["accepted (the swap changes no verdict)"], words
+
+
+def test_readme_legs_run_in_order_until_one_fails(monkeypatch, tmp_path):
+    """A point's legs run one after another until one does not divide; a leg two points share runs
+    once; the count is the runs made."""
+    ran = []
+
+    def fake(spec, root, netlists, cap):
+        ran.append(spec)
+        return verify.Point([float(spec.n)] * (verify.COUNT if in_band()(spec) or spec.load == "chain" else 1), None, 1e-4)
+
+    monkeypatch.setattr(verify, "simulate", fake)
+    b = GUARANTEED
+    res, runs = verify.run_chains(verify.readme_chains([b], verify.SAMPLE, swaps=False), str(tmp_path), {}, 2)
+    assert runs == len(ran) == len(set(ran)) == 8 * (2 + verify.SAMPLE) + 2, runs
+    assert {s.ghz for s in ran if not in_band()(s)} == {5.95, 7.05} and verify.check_band(b, res, verify.SAMPLE).ok
+    nob = dataclasses.replace(b, column=verify.NO_BIAS, corners=tuple(c[:4] + (0.0,) for c in b.corners))
+    ran.clear()
+    _, runs = verify.run_chains(verify.readme_chains([b, nob], verify.SAMPLE, swaps=False), str(tmp_path), {}, 2)
+    assert runs == len(set(ran)) == len(ran), (runs, len(ran))

@@ -1,12 +1,14 @@
 """Independent re-measurement of what reports/prescaler23.md claims for jb_prescaler23 (extracted)
 and for the kit's dfrbp_1 divide-by-2 beside it: frequency bands (under each load the report names
 for them), power at fmax, GHz/mW, power at a fixed frequency, and the levels Q reaches inside a
-band. It shares no code with sim/: the decks are the plain files beside this one
+band; and of the README's table 'Guaranteed division range per temperature' (below). It shares no
+code with sim/: the decks are the plain files beside this one
 (prescaler_point.sp, prescaler_chain_point.sp, kit_div2_point.sp), filled here and run by ngspice,
 one folder per clock point.
 
 Corners: every corner label states its supply, 'TT 1.20 V 27 C', 'SS 1.08 V 125 C', 'FF 1.32 V -40 C';
-the bench's VDD is that voltage (VNW = VDD, VBN = 0 V). A label without a voltage is an error.
+the bench's VDD is that voltage (VNW = VDD, VBN = 0 V unless a README row states a bias). A label
+without a voltage is an error.
 Benches: sine clock of amplitude 0.6 V at the claim's DC offset, whatever the supply.
   inverter load: Q loaded by one kit sg13g2_inv_1, on the cell's VDD source, and the extra
   capacitance the report states, where it states it: "(+2 fF on Q)" or "(+2 fF on its output)"
@@ -58,8 +60,39 @@ outside, divides under every load; an edge marked as the grid's end is not moved
 power figure at measured x 1.031 and x 0.969 (and accepted at x 1.029 and x 0.971); every level at
 measured +-0.031 V (accepted at +-0.029 V) and its fraction +-0.011 off (accepted at +-0.009).
 
+The README's table 'Guaranteed division range per temperature' (`readme`): the paragraph that begins
+with that title states the conditions: "both modes must divide at TT 1.20 V and at SS 1.08 V, with
+both loads; extracted prescaler, ideal offset source at VDD/2 for /2 and VDD/3 for /3: TT 0.60 /
+0.40 V, SS 0.54 / 0.36 V". Each corner named with its supply (one the suite knows, LIBS); each corner's
+/2 and /3 offsets, which must be VDD/2 and VDD/3 to 0.005 V. The table's columns "T C", "no bias
+(VBN 0 V), GHz", "bias taken: TT / SS" (one VBN per corner, in the header's order: '0', '+0.30 V',
+'-0.30 V'; positive = forward) and "guaranteed with that bias, GHz". An entry "A-B" is a band under
+the suite's judgment above whose legs at a grid point are: /2 at the corner's /2 offset and /3 at its
+/3 offset, at every corner of the paragraph (its VDD, its models), all at the row's temperature (not
+the corner's own), VNW = VDD, VBN 0 V at every corner ("no bias") or the row's VBN per corner ("with
+that bias", the same source on the next cell of the chain load), under both loads: the inverter
+with no added capacitance, and the chain load. A band holds when every grid point from A to B has
+every leg dividing, and A - 0.05 GHz and B + 0.05 GHz each have at least one leg that does not
+(no `*`, no grid end: both edges are claimed). 'none' claims no band (listed as not checked). A
+point's legs run one after another in a fixed order (the paragraph's corners, /2 then /3, inverter
+then chain) until one does not divide: that leg decides the point either way (an inside point
+fails, an outside point fails as it must), the legs after it are not simulated; a leg not simulated
+never passes. Anything the paragraph or table does not state, or states in another shape (a corner
+without a supply, a corner the suite does not know, offsets not at VDD/2 and VDD/3, a bias or a
+temperature that is not a number, a band not 'A-B' or 'none'), is an error of one line; nothing
+is simulated then. Damaged copies: each band's edges moved one 0.05 GHz step outward and inward as
+above (each judged at the one point that sees the move, one of the band's own points), each must be
+rejected; and, in the full run, the bias damaged: the corners' VBNs swapped (TT's taken by SS and
+SS's by TT; not where they are equal), judged at the band's own points: rejected where a point then
+breaks its rule (the swap changes a verdict), accepted where none does; either is printed as what
+the swap showed, neither fails the run (the bias may not matter at those points). `readme` simulates
+every grid point of each band; `readme --sample K` the edges, one step beyond each and K seeded
+points inside (the seeding of `check`), without the swap (tests/test_verify.py takes K = SAMPLE on
+the first row whose "with that bias" band is not 'none'). It prints the ngspice runs it made.
+
   python3 tests/verify/verify.py check REPORT PEX SUBCKT [--rc RC_PEX] [--load WORDS] [--sample K] [--out DIR] [--jobs N]
-  python3 tests/verify/verify.py scan PEX SUBCKT --corner tt [--vdd V] [--temp C] --offset 0.6 --n 2 --ghz 10.5:12.5:0.05 [--with chain]
+  python3 tests/verify/verify.py readme README PEX SUBCKT [--sample K] [--out DIR] [--jobs N]
+  python3 tests/verify/verify.py scan PEX SUBCKT --corner tt [--vdd V] [--temp C] --offset 0.6 [--vbn V] --n 2 --ghz 10.5:12.5:0.05 [--with chain]
 (--load replaces the report's capacitance beside the inverter: 'none', '2 fF on Q' or
 '2 fF on its output'; the chain load stays as the report states it. scan takes the supply and
 temperature of the kit's corner, TT 1.20 V 27 C, SS 1.08 V 125 C, FF 1.32 V -40 C, unless given.)
@@ -74,6 +107,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -112,7 +146,8 @@ PIN_NETS_NEXT = {"SUB": "0", "VSS": "0", "VDD": "vdd2", "VNW": "vdd2", "VBN": "v
 class Spec:
     """One simulation: bench ('pex', 'rc' or 'kit_div2'), load ('inv' or 'chain'), corner,
     temperature, supply (V), clock offset (V), clock frequency (GHz), the ratio N whose 60 periods
-    the run is long enough to hold, and the settling in input periods."""
+    the run is long enough to hold, the settling in input periods, and VBN (V, positive = forward;
+    on both cells of the chain load)."""
     bench: str
     load: str
     corner: str
@@ -122,10 +157,11 @@ class Spec:
     ghz: float
     n: int
     settle: int = SETTLE
+    vbn: float = 0.0
 
     def folder(self):
         return (f"{self.bench}_{self.load}_{self.corner}{self.temp:g}_v{self.vdd:.3f}_o{self.offset:.3f}"
-                f"_f{self.ghz:.4f}_n{self.n}_s{self.settle}")
+                f"_f{self.ghz:.4f}_n{self.n}_s{self.settle}" + (f"_b{self.vbn:+.3f}" if self.vbn else ""))
 
 
 @dataclasses.dataclass
@@ -252,8 +288,11 @@ def deck(spec, netlists, cap):
     kind = "kit_div2" if spec.bench == "kit_div2" else "cell"
     if (kind, spec.load) not in DECKS:
         raise ValueError(f"verify: no {LOAD_WORDS[spec.load]} bench for {spec.bench}")
+    if kind == "kit_div2" and spec.vbn:
+        raise ValueError(f"verify: the kit's divider has no VBN pin (a bench at VBN {spec.vbn:+.2f} V)")
     T = 1e-9 / spec.ghz
     fill = {"lib": LIBS[spec.corner], "temp": f"{spec.temp:g}", "kit_cells": KIT_CELLS, "vdd": f"{spec.vdd:.4f}",
+            "vbn": f"{spec.vbn:.4f}",
             "offset": f"{spec.offset:.4f}", "amp": AMP, "freq": f"{spec.ghz:.6g}g",
             "cload": f"{cap[0]:g}f", "cnode": cap[1], "tstep": f"{T / STEPS:.6e}",
             # long enough for the 61st counted edge of a divide-by-N, one output period to spare
@@ -342,6 +381,21 @@ class Band:
 
     def edges(self):
         return (f"{self.fmin:.2f}{'*' if self.bottom else ''}-{self.fmax:.2f}{'*' if self.top else ''} GHz")
+
+    # what check_band needs of a band: its legs at a point (word, Spec, N), their heading, the
+    # limit a point's legs are held to, and how a point's legs are shown
+    def legs(self, ghz):
+        return [(LOAD_WORDS[load], spec_at(self, ghz, load), self.n) for load in self.loads]
+
+    def head(self):
+        return "/".join(self.loads)
+
+    def limit(self, inside):
+        return (f"each of {COUNT} periods within {PERIOD_TOL:.0%} of {self.n} T under every load" if inside else
+                f"not each of {COUNT} periods within {PERIOD_TOL:.0%} of {self.n} T under at least one load")
+
+    def seen(self, oks):
+        return "/".join("-" if o is None else "ok" if o else "no" for o in oks)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -714,11 +768,27 @@ def band_points(b, sample=None):
 
 
 def band_specs(b, sample=None):
-    return [spec_at(b, f, load) for _, f, _ in band_points(b, sample) for load in b.loads]
+    return [s for _, f, _ in band_points(b, sample) for _, s, _ in b.legs(f)]
+
+
+def leg_results(b, f, res):
+    """[(word, Point or None, divides or None)] of every leg of b at f (None: not simulated)."""
+    out = []
+    for word, s, n in b.legs(f):
+        p = res.get(s)
+        out.append((word, p, None if p is None else p.divides(n)))
+    return out
+
+
+def point_ok(oks, inside):
+    """A point inside a band: every leg simulated and dividing; outside: at least one leg simulated
+    and not dividing. A leg not simulated never passes, either way."""
+    return all(o is True for o in oks) if inside else any(o is False for o in oks)
 
 
 def check_band(b, res, sample=None):
-    """Inside points divide under every load of the claim; outside points fail under at least one."""
+    """Inside points divide under every leg of the claim (every load; for a README band also every
+    corner and mode); outside points fail under at least one."""
     failed, shown, why = [], [], None
     for reason, error in (("grid end", b.grid_error), ("off grid", off_grid(b))):
         if error:
@@ -726,10 +796,10 @@ def check_band(b, res, sample=None):
             why = why or error
     inside_ok = inside_all = 0
     for role, f, inside in band_points(b, sample):
-        pts = [res[spec_at(b, f, load)] for load in b.loads]
-        oks = [p.divides(b.n) for p in pts]
-        ok = all(oks) if inside else not all(oks)
-        word = f"{f:.2f} {'/'.join('ok' if o else 'no' for o in oks)}{'' if ok else '!'}"
+        legs = leg_results(b, f, res)
+        oks = [o for _, _, o in legs]
+        ok = point_ok(oks, inside)
+        word = f"{f:.2f} {b.seen(oks)}{'' if ok else '!'}"
         if role == "inside":
             inside_all += 1
             inside_ok += ok
@@ -739,13 +809,13 @@ def check_band(b, res, sample=None):
             shown.append("<inside>")
         if not ok:
             failed.append(role if role != "inside" else f"inside {f:.2f}")
-            seen = "; ".join(f"{LOAD_WORDS[load]}: {p.describe()}" for load, p in zip(b.loads, pts) if p.divides(b.n) != inside)
-            limit = (f"each of {COUNT} periods within {PERIOD_TOL:.0%} of {b.n} T under every load" if inside else
-                     f"not each of {COUNT} periods within {PERIOD_TOL:.0%} of {b.n} T under at least one load")
-            why = why or f"at {f:.2f} GHz ({role}) {seen}; limit: {limit}"
+            seen = "; ".join(f"{w}: {p.describe()}" for w, p, o in legs if o is not None and o != inside)
+            unrun = sum(o is None for o in oks)
+            seen += f"{'; ' if seen else ''}{unrun} leg(s) not simulated" if unrun else ""
+            why = why or f"at {f:.2f} GHz ({role}) {seen}; limit: {b.limit(inside)}"
     shown = [f"[{inside_ok} of {inside_all} inside ok]" if x == "<inside>" else x for x in shown
              if x != "<inside>" or inside_all]
-    head = "/".join("inv" if x == "inv" else "chain" for x in b.loads)
+    head = b.head()
     bad = [x for x in failed if x.startswith("inside ")]
     fails = tuple(x for x in failed if not x.startswith("inside ")) + ((f"{len(bad)} inside",) if len(bad) > 3 else tuple(bad))
     return Verdict(f"{b.name()} {b.what}", b.edges(), f"({head}) " + " ".join(shown), not failed,
@@ -860,22 +930,22 @@ def damage_specs(b):
     out = []
     for e, sh, expect in band_damages(b):
         d = damaged_band(b, e, sh)
-        out += [spec_at(d, f, load) for role, f, _ in band_points(d, 0) if role == expect for load in d.loads]
+        out += [s for role, f, _ in band_points(d, 0) if role == expect for _, s, _ in d.legs(f)]
     return out
 
 
 def check_damaged_band(b, edge, shift, expect, res):
     """The band b with one edge moved must be rejected, by the point `expect` (the one that sees
     the damage when b itself holds): inside points must divide under every load, outside points
-    fail under at least one; the damaged claim is rejected when that point breaks its rule."""
+    fail under at least one; the damaged claim is rejected when that point breaks its rule (seen:
+    a leg simulated that does not divide, or every leg simulated and dividing)."""
     d = damaged_band(b, edge, shift)
     role, f, inside = next(x for x in band_points(d, 0) if x[0] == expect)
-    pts = [res[spec_at(d, f, load)] for load in d.loads]
-    oks = [p.divides(d.n) for p in pts]
-    caught = not (all(oks) if inside else not all(oks))
+    oks = [o for _, _, o in leg_results(d, f, res)]
+    caught = any(o is False for o in oks) if inside else all(o is True for o in oks)
     claimed = d.edges()
     what = f"{b.name()} {b.what} {edge} {shift:+.2f} GHz (damaged)"
-    seen = (f"rejected at {expect}" if caught else "accepted") + f" ({f:.2f} {'/'.join('ok' if o else 'no' for o in oks)})"
+    seen = (f"rejected at {expect}" if caught else "accepted") + f" ({f:.2f} {d.seen(oks)})"
     undamaged = "hold" if check_band(b, res, 0).ok else "do not hold"
     return Verdict(what, claimed, seen, caught, "rejected as it must" if caught else f"NOT REJECTED at {expect}",
                    f"{what} {claimed}: {seen}; limit: rejected at {expect} (the undamaged claim's edges {undamaged})")
@@ -913,6 +983,293 @@ def check_damaged_level(lv, which, kind, shift, must_hold, res):
     return Verdict(what, r.claimed, seen, r.ok == must_hold,
                    f"{seen} as it must" if r.ok == must_hold else seen.upper(),
                    f"{what}: {seen}, must be {must} ({r.message})")
+
+
+# ---------------------------------------------------------------- the README's guaranteed range
+
+README_TABLE = "Guaranteed division range per temperature"
+README_COLUMNS = ("T C", "no bias (VBN 0 V), GHz", "guaranteed with that bias, GHz")
+BIAS_COLUMN = "bias taken:"
+NO_BIAS, WITH_BIAS = "no bias", "with that bias"
+README_LOAD = (0.0, "y")    # the inverter load with no added capacitance
+README_MODES = (2, 3)
+README_BAND = r"(\d+(?:\.\d+)?)\s*-\s*(\d+(?:\.\d+)?)"
+
+
+@dataclasses.dataclass(frozen=True)
+class Guaranteed:
+    """One band of the README's table 'Guaranteed division range per temperature' (GHz). Its legs
+    at a grid point: both modes (/2 and /3 at the corner's offsets) at every corner (corner, VDD V,
+    /2 offset V, /3 offset V, VBN V), all at the row's temperature, under both loads. `column`:
+    NO_BIAS (VBN 0 V at every corner) or WITH_BIAS (the row's VBN per corner)."""
+    temp: float
+    corners: tuple
+    column: str
+    fmin: float
+    fmax: float
+    bench: str = "pex"
+    loads: tuple = ("inv", "chain")
+    bottom: bool = False
+    top: bool = False
+    settle: int = SETTLE
+    grid_error: str = None
+    what: str = "band"
+
+    def name(self):
+        at = ", ".join(f"{c.upper()} {vdd:.2f} V VBN {vbn:+.2f} V" for c, vdd, _, _, vbn in self.corners)
+        return f"README {self.temp:g} C {self.column} ({at}; /2 and /3, both loads)"
+
+    def edges(self):
+        return f"{self.fmin:.2f}-{self.fmax:.2f} GHz"
+
+    def legs(self, ghz):
+        """Fixed order: the corners as the paragraph lists them, /2 then /3, inverter then chain."""
+        return [(f"{c.upper()} /{n} {LOAD_WORDS[load]}",
+                 Spec(self.bench, load, c, self.temp, vdd, off, round(ghz, 4), n, self.settle, vbn), n)
+                for c, vdd, o2, o3, vbn in self.corners for n, off in zip(README_MODES, (o2, o3))
+                for load in self.loads]
+
+    def short(self):
+        return [f"{c.upper()}/{n}{load[0]}" for c, *_ in self.corners for n in README_MODES for load in self.loads]
+
+    def head(self):
+        return f"{'/'.join(c.upper() for c, *_ in self.corners)} x /2,/3 x {'/'.join(self.loads)}"
+
+    def limit(self, inside):
+        word = f"each of {COUNT} periods within {PERIOD_TOL:.0%} of N T"
+        return (f"{word} for /2 and /3 at every corner under every load" if inside else
+                f"not {word} for at least one corner and mode under at least one load")
+
+    def seen(self, oks):
+        """'ok' when every leg divides, else the legs that do not ('no' ...) and how many were
+        not simulated (a point's legs stop at the first that does not divide)."""
+        if all(o is True for o in oks):
+            return "ok"
+        bad = [w for w, o in zip(self.short(), oks) if o is False]
+        unrun = sum(o is None for o in oks)
+        return (f"no:{','.join(bad)}" if bad else "?") + (f"(+{unrun} not run)" if unrun else "")
+
+
+@dataclasses.dataclass
+class Guarantees:
+    bands: list       # Guaranteed, in the table's order (per row: no bias, then with that bias)
+    unread: list      # entries read but not checked, with the reason
+    corners: tuple    # the paragraph's (corner, VDD V, /2 offset V, /3 offset V)
+
+
+def readme_error(what):
+    return ValueError(f"verify: README '{README_TABLE}': {what}")
+
+
+def readme_corner(item, known):
+    """(corner, VDD V) of one corner the paragraph names, 'TT 1.20 V'."""
+    word = item.split()[0] if item.split() else item
+    if word not in known:
+        raise readme_error(f"the corner '{item}' is not one the suite knows ({', '.join(known)})")
+    m = re.fullmatch(r"(\S+) (\d+(?:\.\d+)?) V", item)
+    if m:
+        return word.lower(), float(m.group(2))
+    if not re.search(r"\d V\b", item):
+        raise readme_error(f"the corner '{item}' states no supply voltage (read like 'TT 1.20 V')")
+    raise readme_error(f"the corner '{item}' is not read (read like 'TT 1.20 V')")
+
+
+def read_readme(path):
+    """The bands of the README's table 'Guaranteed division range per temperature' and the
+    conditions its paragraph states; anything not stated, or stated in another shape, is a
+    ValueError of one line."""
+    text = open(path).read()
+    m = re.search(rf"^{re.escape(README_TABLE)}\b", text, re.M)
+    if not m:
+        raise readme_error(f"{path} has no paragraph that begins '{README_TABLE}'")
+    body = re.split(r"^#{1,6} ", text[m.start():], flags=re.M)[0]
+    if not re.search(r"^\|", body, re.M):
+        raise readme_error("no table follows the paragraph")
+    prose, rows = table(body)
+    para = " ".join(prose.split())
+    known = [k.upper() for k in LIBS]
+    cond = re.search(r"both modes must divide at (.+?), with both loads\b", para)
+    if not cond:
+        raise readme_error("the paragraph does not state where both modes must divide, with both loads "
+                           "(read like 'both modes must divide at TT 1.20 V and at SS 1.08 V, with both loads')")
+    supplies = {}
+    for item in re.split(r"\s*,?\s+and(?:\s+at)?\s+|\s*,\s*(?:at\s+)?", cond.group(1).strip()):
+        c, vdd = readme_corner(item.strip(), known)
+        if c in supplies:
+            raise readme_error(f"the corner {c.upper()} is named twice")
+        supplies[c] = vdd
+    if "extracted prescaler" not in para:
+        raise readme_error("the paragraph does not name the extracted prescaler (the netlist the suite simulates)")
+    off = re.search(r"offset source at VDD/(\d) for /(\d) and VDD/(\d) for /(\d): ([^;)]*)", para)
+    if not off:
+        raise readme_error("the paragraph states no clock offsets (read like 'ideal offset source at VDD/2 for /2 "
+                           "and VDD/3 for /3: TT 0.60 / 0.40 V, SS 0.54 / 0.36 V')")
+    k2, n2, k3, n3 = (int(off.group(i)) for i in range(1, 5))
+    if (n2, n3) != README_MODES:
+        raise readme_error(f"the offsets are stated for /{n2} and /{n3}, not for /2 and /3")
+    offsets = {}
+    for item in off.group(5).split(","):
+        o = re.fullmatch(r"(\S+) (\d+(?:\.\d+)?) / (\d+(?:\.\d+)?) V", item.strip())
+        if not o:
+            raise readme_error(f"the offsets '{item.strip()}' are not read (read like 'TT 0.60 / 0.40 V')")
+        c = o.group(1).lower()
+        if c not in supplies:
+            raise readme_error(f"offsets for '{o.group(1)}', a corner the paragraph does not make both modes divide at")
+        offsets[c] = (float(o.group(2)), float(o.group(3)))
+    for c, vdd in supplies.items():
+        if c not in offsets:
+            raise readme_error(f"the paragraph states no offsets for {c.upper()}")
+        for n, k, v in zip(README_MODES, (k2, k3), offsets[c]):
+            if abs(v - vdd / k) > 0.005 + 1e-9:
+                raise readme_error(f"the /{n} offset {v:.2f} V of {c.upper()} {vdd:.2f} V is not VDD/{k} "
+                                   f"({vdd / k:.3f} V) as the paragraph states")
+    if not rows:
+        raise readme_error("the table has no row")
+    columns_of(rows, README_COLUMNS, README_TABLE)
+    bias_cols = [h for h in rows[0] if h.startswith(BIAS_COLUMN)]
+    if len(bias_cols) != 1:
+        raise readme_error(f"the table has {len(bias_cols)} columns '{BIAS_COLUMN} ...' (one, like "
+                           "'bias taken: TT / SS')")
+    bias_col = bias_cols[0]
+    order = [w.strip() for w in bias_col[len(BIAS_COLUMN):].split("/")]
+    if sorted(w.lower() for w in order) != sorted(supplies) or any(w not in known for w in order):
+        raise readme_error(f"the column '{bias_col}' names other corners than the paragraph "
+                           f"({' / '.join(c.upper() for c in supplies)})")
+    corners = tuple((c, vdd) + offsets[c] for c, vdd in supplies.items())
+    out = Guarantees([], [], corners)
+    for r in rows:
+        t = r["T C"].strip()
+        if not re.fullmatch(r"-?\d+(?:\.\d+)?", t):
+            raise readme_error(f"the temperature '{t}' is not a number of C")
+        parts = r[bias_col].split("/")
+        if len(parts) != len(order):
+            raise readme_error(f"the bias '{r[bias_col].strip()}' at {t} C does not give one VBN per corner "
+                               f"({' / '.join(order)})")
+        vbn = {}
+        for w, p in zip(order, parts):
+            v = re.fullmatch(r"([+-]?\d+(?:\.\d+)?)(?: V)?", p.strip())
+            if not v:
+                raise readme_error(f"the {w} bias '{p.strip()}' at {t} C is not a number (read like '+0.30 V' or '0')")
+            vbn[w.lower()] = float(v.group(1))
+        for column, col, bias in ((NO_BIAS, README_COLUMNS[1], {c: 0.0 for c in supplies}),
+                                  (WITH_BIAS, README_COLUMNS[2], vbn)):
+            entry = r[col].strip()
+            if entry in NO_BAND:
+                out.unread.append((f"README {t} C {column} '{entry}'",
+                                   "no band claimed: only a scan of the whole grid could check it"))
+                continue
+            b = re.fullmatch(README_BAND, entry)
+            if not b:
+                raise readme_error(f"the band '{entry}' at {t} C ({column}) is not read (read like '5.85-8.35' or 'none')")
+            out.bands.append(Guaranteed(float(t), tuple(x + (bias[x[0]],) for x in corners), column,
+                                        float(b.group(1)), float(b.group(2))))
+    return out
+
+
+def swapped(b):
+    """The damaged bias of a band: its corners' VBNs in reverse order (TT's taken by SS and SS's by
+    TT); None where that changes nothing."""
+    vbns = [x[4] for x in b.corners][::-1]
+    if vbns == [x[4] for x in b.corners]:
+        return None
+    return dataclasses.replace(b, corners=tuple(x[:4] + (v,) for x, v in zip(b.corners, vbns)))
+
+
+def readme_chains(bands, sample=None, swaps=True):
+    """The points of the README's bands and their damaged copies, each the (Spec, N) of its legs in
+    their fixed order: every point of band_points (edges, outside, inside: every grid point, or the
+    K seeded ones), the one point that judges each damaged edge (which is one of those), and with
+    `swaps` the same points with the biases swapped."""
+    out = []
+    for b in bands:
+        out += [tuple((s, n) for _, s, n in b.legs(f)) for _, f, _ in band_points(b, sample)]
+        for e, sh, expect in band_damages(b):
+            d = damaged_band(b, e, sh)
+            out += [tuple((s, n) for _, s, n in d.legs(f)) for role, f, _ in band_points(d, 0) if role == expect]
+        s = swapped(b) if swaps else None
+        if s is not None:
+            out += [tuple((x, n) for _, x, n in s.legs(f)) for _, f, _ in band_points(b, sample)]
+    return sorted(set(out), key=lambda legs: [s.folder() for s, _ in legs])
+
+
+class Runs:
+    """Each Spec simulated at most once, from any thread; `count`: the ngspice runs made."""
+
+    def __init__(self, root, netlists, cap):
+        self.root, self.netlists, self.cap = root, netlists, cap
+        self.lock, self.futs, self.count = threading.Lock(), {}, 0
+
+    def get(self, spec):
+        with self.lock:
+            fut = self.futs.get(spec)
+            mine = fut is None
+            if mine:
+                fut = self.futs[spec] = cf.Future()
+                self.count += 1
+        if mine:
+            try:
+                fut.set_result(simulate(spec, self.root, self.netlists, self.cap))
+            except BaseException as e:  # noqa: BLE001 (handed to every thread that waits for it)
+                fut.set_exception(e)
+        return fut.result()
+
+    def results(self):
+        return {s: f.result() for s, f in self.futs.items() if f.done() and not f.exception()}
+
+
+def run_chains(chains, root, netlists, jobs):
+    """({Spec: Point}, ngspice runs) of the README's points: the legs of each point one after the
+    other, in their fixed order, until one does not divide (that decides the point either way: an
+    inside point fails, an outside point fails as it must); at most `jobs` runs at once, each
+    Spec once."""
+    os.makedirs(root, exist_ok=True)
+    runs = Runs(root, netlists, README_LOAD)
+
+    def point(legs):
+        for s, n in legs:
+            if not runs.get(s).divides(n):
+                return
+
+    with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
+        for f in [ex.submit(point, legs) for legs in chains]:
+            f.result()
+    return runs.results(), runs.count
+
+
+def check_swapped_bias(b, res, sample=None):
+    """The band with its biases swapped (swapped()), judged at the band's own points: rejected where
+    the swap changes a verdict, a point where the band holds its rule and the swapped copy does not;
+    accepted where it changes none. Either is what the swap showed, not a failure of the suite: the
+    bias may not matter at those points (nor where the band itself does not hold)."""
+    s = swapped(b)
+    changed, broken = [], []
+    for role, f, inside in band_points(b, sample):
+        was = point_ok([o for _, _, o in leg_results(b, f, res)], inside)
+        oks = [o for _, _, o in leg_results(s, f, res)]
+        now = point_ok(oks, inside)
+        if was and not now:
+            broken.append(f"{f:.2f} {s.seen(oks)}")
+        if was != now:
+            changed.append(f"{f:.2f} ({role}) {'holds' if was else 'fails'} -> {'holds' if now else 'fails'}")
+    claim = f"{b.name()} {b.what}, VBN swapped (damaged)"
+    seen = (f"rejected at {'; '.join(broken[:4])}{' ...' if len(broken) > 4 else ''}" if broken
+            else "accepted: the swap breaks no point the band holds")
+    moved = f"{len(changed)} verdict(s) changed" + (f": {'; '.join(changed[:6])}" if changed else "")
+    return Verdict(claim, f"{s.edges()} at {', '.join(f'{c.upper()} {v:+.2f} V' for c, *_, v in s.corners)}",
+                   f"{seen} ({moved})", True,
+                   "rejected (the bias matters)" if broken else "accepted (the swap changes no verdict)",
+                   f"{claim}: {seen}; {moved}")
+
+
+def readme_checks(bands, res, sample=None, swaps=True):
+    """Every README band, its damaged edges and (with `swaps`) its swapped bias, judged."""
+    out = []
+    for b in bands:
+        out.append(check_band(b, res, sample))
+        out += [check_damaged_band(b, e, sh, x, res) for e, sh, x in band_damages(b)]
+        if swaps and swapped(b) is not None:
+            out.append(check_swapped_bias(b, res, sample))
+    return out
 
 
 # ---------------------------------------------------------------- command line
@@ -984,6 +1341,12 @@ def main():
                                               "points inside (default: every grid point inside)")
     c.add_argument("--out", default=os.path.join("build", "verify"))
     c.add_argument("--jobs", type=int, default=default_jobs())
+    r = sp.add_parser("readme", help="the README's table 'Guaranteed division range per temperature' re-measured")
+    r.add_argument("readme"); r.add_argument("pex"); r.add_argument("subckt")
+    r.add_argument("--sample", type=int, help="K: per band only its edges, one step beyond each and K seeded "
+                                              "points inside, no bias swap (default: every grid point inside)")
+    r.add_argument("--out", default=os.path.join("build", "verify-readme"))
+    r.add_argument("--jobs", type=int, default=default_jobs())
     s = sp.add_parser("scan", help="one bench over a frequency grid, point by point")
     s.add_argument("pex"); s.add_argument("subckt")
     s.add_argument("--report", default=os.path.join(HERE, "..", "..", "reports", "prescaler23.md"),
@@ -998,6 +1361,7 @@ def main():
     s.add_argument("--temp", type=float, help="C (default: the kit corner's)")
     s.add_argument("--vdd", type=float, help="V (default: the kit corner's)")
     s.add_argument("--offset", type=float, required=True)
+    s.add_argument("--vbn", type=float, default=0.0, help="V, positive = forward (default 0)")
     s.add_argument("--n", type=int, required=True)
     s.add_argument("--ghz", required=True, help="FROM:TO:STEP")
     s.add_argument("--out", default=os.path.join("build", "verify-scan"))
@@ -1022,6 +1386,23 @@ def run(a):
         verdicts, unread = check_all(claims, netlists, a.out, a.jobs, a.sample)
         print_table(verdicts, unread)
         return 0 if all(v.ok for v in verdicts) else 1
+    if a.cmd == "readme":
+        g = read_readme(a.readme)
+        if not os.path.exists(a.pex):
+            raise ValueError(f"verify: no netlist {a.pex}")
+        subckt_pins(a.pex, a.subckt)
+        at = "; ".join(f"{c.upper()} {vdd:.2f} V, offsets {o2:.2f} / {o3:.2f} V" for c, vdd, o2, o3 in g.corners)
+        print(f"bench: extracted {a.subckt}, sine {AMP} V at each corner's offset for /2 and /3 ({at}), the row's "
+              f"temperature, VNW = VDD, VBN as the column states; loads: {load_words(README_LOAD, False)} and the "
+              f"next jb_prescaler23 clocked by Q (Q judged); bands: "
+              + ("every grid point, and the biases swapped" if a.sample is None else
+                 f"edges and {a.sample} seeded points inside"))
+        swaps = a.sample is None
+        res, count = run_chains(readme_chains(g.bands, a.sample, swaps), a.out, netlists, a.jobs)
+        verdicts = readme_checks(g.bands, res, a.sample, swaps)
+        print_table(verdicts, g.unread)
+        print(f"ngspice runs: {count}")
+        return 0 if all(v.ok for v in verdicts) else 1
     if a.bench == "rc":
         netlists["rc"] = (a.pex, a.subckt)
     kit = KIT_CORNERS.get(a.corner)
@@ -1031,9 +1412,10 @@ def run(a):
     temp = a.temp if a.temp is not None else kit[0]
     vdd = a.vdd if a.vdd is not None else kit[1]
     cap = load_arg(a.load) if a.load else load_of(open(a.report).read())
-    specs = [Spec(a.bench, a.with_load, a.corner, temp, vdd, a.offset, f, a.n, a.settle) for f in parse_range(a.ghz)]
+    specs = [Spec(a.bench, a.with_load, a.corner, temp, vdd, a.offset, f, a.n, a.settle, a.vbn)
+             for f in parse_range(a.ghz)]
     res = run_points(specs, a.out, netlists, cap, a.jobs)
-    print(f"{a.bench} {a.corner.upper()} {vdd:.2f} V {temp:g} C offset {a.offset:.2f} V, /{a.n}, "
+    print(f"{a.bench} {a.corner.upper()} {vdd:.2f} V {temp:g} C offset {a.offset:.2f} V, VBN {a.vbn:+.2f} V, /{a.n}, "
           + (load_words(cap, False) if a.with_load == "inv" else "chain load (next jb_prescaler23 on Q)")
           + f", settling {a.settle} T")
     for spec in specs:

@@ -73,7 +73,7 @@ How it fits in 2 cores:
 | abutment | each cell beside worst-case neighbours, itself and its mirror (linear) | `make abut-array` (every pair) |
 | temperature map | four TT 150 C bands: edges, one step beyond, two seeded points inside; each unmet figure at its two setting edges | `make tempmap`, `make tempmap-check` |
 | Monte Carlo | die 0 at VBN 0 and +0.3 V, both modes | `make mc`, `make mc-check` (5 dies) |
-| chain study | each committed band: edges, one step beyond, one seeded point inside; the corner without a band at the other's | `make chain` |
+| chain study | each committed band: edges, one step beyond, one seeded point inside; the corner without a band at the other's seeded point | `make chain` |
 | prescaler report | both modes' bands at TT and SS under both loads (edges, one step beyond, 2 seeded points inside), the 8 GHz power, one band's levels of Q, the /2 top with wire resistance, damaged copies | `make verify` (every 0.05 GHz point inside) |
 
 **Cost model** (2-core CI, measured; CPU seconds are of one core):
@@ -293,7 +293,7 @@ GHz on a 0.125 GHz grid). At SS 1.08 V 125 C neither macro divides by N + 1 at a
 (`python3 sim/chain.py sweep NETLIST CELL --corner ss`). Unmet (`UNMET.md`): a band common to TT and SS
 for each chain (none: no SS band), the macros at SS (div45_macro_ss, div89_macro_ss). CI checks each
 committed band at its edges, one seeded point inside and one 0.05 GHz step beyond each edge, and that
-SS does not work at the TT band's edges and seeded point.
+SS does not work at the TT band's seeded point.
 
 **Cells against their models.** `tests/test_models.py` extracts every logic row cell in its sign-off
 row (Magic, coupling C) and drives it in ngspice at TT (1.20 V, 27 C) and SS (1.08 V, 125 C) with

@@ -151,13 +151,16 @@ def test_another_draw_for_the_same_seed_is_caught(pex):
         raise AssertionError("a different draw for the same seed went unnoticed")
 
 
-def test_nominal_die_matches_the_temperature_map(pex):
+def test_nominal_die_matches_the_temperature_map(pex, monkeypatch):
     """With the kit's plain TT (no seed) the runner's fmax at VBN 0 is the top of the committed
     TT 27 C inverter-load band of reports/tempmap.md (band method, longest run), within one fine
     step: that table comes from another deck (the chain load's cells on the same clock), which may
     flip a marginal edge point. Sampled at the edges: the nominal die divides at F_REF (inside that
     band) and one fine step below the top, and fails two fine steps above it. (The walk itself is
-    checked by test_the_walk_visits_what_it_says and, on a real die, by the CI subset below.)"""
+    checked by test_the_walk_visits_what_it_says and, on a real die, by the CI subset below.) The
+    runner judges here as the map does (the judgment of sim/prescaler.py, mc.SFX ""); reports/mc.md
+    is still the looser judgment's (unmet row spec_reports_slow_corner)."""
+    monkeypatch.setattr(mc, "SFX", "")
     net, sub = pex
     runner = mc.Runner(net, sub, "nominal", quiet=True)
     committed = mc.read_inv_bands(TEMPMAP)

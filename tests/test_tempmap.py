@@ -1,8 +1,8 @@
 """The temperature map: bad input is a clear error; committed bands re-checked on the extracted
-cell by the band method (the edges and every 1 GHz point inside pass with both loads, one edge step
-beyond each edge fails); a band claimed one edge step too wide or too narrow is caught; the
-unmet rows behind the map measured. The committed map is still the looser judgment's with SS at
-1.20 V (sim/tempmap.py, CORNER_OF and SFX)."""
+cell by the band method (the edges and two seeded points inside pass with both loads, one edge step
+beyond each edge fails); a band claimed one edge step too wide or too narrow is caught; the unmet
+rows behind the map measured at the edges that set them. The map is at the corner table's corners
+(TT 1.20 V, SS 1.08 V, each at every temperature) under the judgment of sim/prescaler.py."""
 import os
 import sys
 
@@ -61,12 +61,30 @@ def test_a_band_one_step_off_is_caught(pex):
         assert bad, f"a band claimed as {claim} against the committed {(lo, hi)} was not caught"
 
 
-# unmet rows of the map: the band common to TT and SS (both modes) at a temperature, without bias
-# and with each corner's best bias; and the /2 fmax at TT 27 C
-COMMON = {"tempmap_m40c_unbiased": [(c, -40, 0.0) for c in ("tt", "ss")],
-          "tempmap_27c_unbiased": [(c, 27, 0.0) for c in ("tt", "ss")],
-          "tempmap_150c_unbiased": [(c, 150, 0.0) for c in ("tt", "ss")],
-          "tempmap_m40c_biased": [("tt", -40, 0.3), ("ss", -40, 0.0)]}
+# unmet rows of the map: the band common to TT and SS (both modes) at each temperature, without bias
+# and with each corner's chosen bias (the committed guaranteed-range table's)
+def chosen_bias(temp):
+    """{corner: VBN} each corner takes at `temp` in the committed guaranteed-range table."""
+    text = open(TABLE).read().split("## Guaranteed division range per temperature")[1]
+    for line in text.splitlines():
+        w = [x.strip() for x in line.strip().strip("|").split("|")]
+        if w and w[0] == str(temp):
+            return {c: float(w[2 + i].split(" V")[0]) for i, c in enumerate(("tt", "ss"))}
+    raise AssertionError(f"no {temp} C row in the guaranteed-range table of {TABLE}")
+
+
+def unbiased(t):
+    return [(c, t, 0.0) for c in ("tt", "ss")]
+
+
+def biased(t):
+    return [(c, t, v) for c, v in chosen_bias(t).items()]
+
+
+COMMON = {"tempmap_m40c_unbiased": unbiased(-40), "tempmap_m40c_biased": biased(-40),
+          "tempmap_27c_unbiased": unbiased(27), "tempmap_27c_biased": biased(27),
+          "tempmap_125c_unbiased": unbiased(125), "tempmap_125c_biased": biased(125),
+          "tempmap_150c_unbiased": unbiased(150), "tempmap_150c_biased": biased(150)}
 
 
 def binding(claims, keys):

@@ -71,7 +71,7 @@ How it fits in 2 cores:
 |---|---|---|
 | Liberty, TT/SS/FF, every cell | regenerated and compared byte for byte | `make lib-char` |
 | abutment | each cell beside worst-case neighbours, itself and its mirror (linear) | `make abut-array` (every pair) |
-| temperature map | four TT 150 C bands: edges, one step beyond, two seeded points inside; each unmet figure at its two setting edges | `make tempmap`, `make tempmap-check` |
+| temperature map | four TT 150 C bands: edges, one step beyond, two seeded points inside; each unmet figure at its two setting edges; the README's guaranteed range by `tests/verify/` (one row) | `make tempmap`, `make tempmap-check`, `make verify` |
 | Monte Carlo | die 0 at VBN 0 and +0.3 V, both modes | `make mc`, `make mc-check` (5 dies) |
 | chain study | each committed band: edges, one step beyond, one seeded point inside; the corner without a band at the other's seeded point | `make chain` |
 | prescaler report | both modes' bands at TT and SS under both loads (edges, one step beyond, 2 seeded points inside), the 8 GHz power, one band's levels of Q, the /2 top with wire resistance, damaged copies | `make verify` (every 0.05 GHz point inside) |
@@ -152,7 +152,7 @@ make sim        # jb_prescaler23: generate, wrap, Magic extraction (C; and C+R f
 make tempmap    # -40/27/125/150 C x TT/SS x VBN -0.3/0/+0.15/+0.3 V x both modes -> reports/tempmap.md, tempmap.png
 make tempmap TEMPS=27,150 CORNERS=tt    # a subset; an unknown corner or temperature is an error
 make modecell   # jb_clkmode: kit DRC/LVS, DC test over TT/SS/FF x -40..150 C, high-pass corner, driving the prescaler -> reports/clkmode.md
-make verify     # every claim of reports/prescaler23.md re-measured by tests/verify/ (no code from sim/): claim, claimed, measured, verdict
+make verify     # every claim of reports/prescaler23.md and the README's guaranteed-range table re-measured by tests/verify/ (no code from sim/)
 ```
 
 Benches (`sim/prescaler.py`): sine clock with its DC offset as a parameter (an ideal source; `make modecell`
@@ -174,10 +174,8 @@ passing points on a 0.05 GHz grid with every point inside simulated (a 0.25 GHz 
 runs; every 0.05 GHz point from one coarse step below to one above each run is then simulated); other
 passing runs are islands. Each point is also judged the looser way (0.3/0.7 VDD, 5 %, the load's output
 at VDD/2); `reports/prescaler23.md` shows how far each band moves between the two and the levels Q
-reaches inside it. Power: the supply of the cell and its inverter load. Not yet regenerated under the
-corner table and this judgment: `reports/tempmap.md` and `reports/mc.md` (the looser judgment; the map's
-SS at 1.20 V) and the chain study `reports/chain.md` (its own older judgment, 1.20 V): unmet row
-`spec_reports_slow_corner`.
+reaches inside it. Power: the supply of the cell and its inverter load. Not yet regenerated under this
+judgment: `reports/mc.md` (TT only, judged the looser way): unmet row `spec_reports_slow_corner`.
 
 `make verify` re-measures every claim of `reports/prescaler23.md` with `tests/verify/`: plain decks and
 its own judgment (100 settling and 60 counted periods, Q with 0.25/0.75 VDD hysteresis, periods within
@@ -187,7 +185,10 @@ it, each corner's supply read from the report's label), no code from `sim/`. A b
 under at least one; power within 3 %; Q's levels within 0.03 V; a damaged copy of each claim just past
 its limit, on each side, must fail. `tests/test_verify.py` is its CI sample (both modes' bands at TT
 and SS: the edges, one step beyond each and two seeded points inside; the 8 GHz /2 TT power; the levels
-of one band; the damaged copies).
+of one band; the damaged copies). `verify.py readme` re-measures the README's guaranteed-range table
+the same way (both modes at TT 1.20 V and SS 1.08 V at the row's temperature and biases, under both
+loads; every 0.05 GHz point in `make verify`); CI samples its first row with a band under bias (the
+edges, one step beyond each, two seeded points inside, each edge moved one step each way).
 
 At TT 1.20 V 27 C (extracted, both loads, `reports/prescaler23.md`, the judgment above): /2 from 5.20 to
 9.70 GHz at 0.60 V offset (the inverter alone: 1.15-11.10; with the next prescaler as load it fails at
@@ -202,21 +203,21 @@ Unmet (`UNMET.md`): /2 fmax at TT 9.70 GHz (aim 13), with wire resistance 9.15 G
 both-mode band 1.95 GHz wide (aim 2). In /3, Q rests near mid-rail for about one input period in three
 (`UNMET.md` prescaler_div3_midrail): the Verilog model promises only the rising edges.
 
-Guaranteed division range per temperature (both modes must divide at TT and SS, with both loads;
-extracted prescaler, ideal offset source, `reports/tempmap.md`; **still the looser judgment with SS at
-1.20 V**, not regenerated yet). Each corner takes the VBN that widens its band most:
+Guaranteed division range per temperature (both modes must divide at TT 1.20 V and at SS 1.08 V, with both loads; extracted prescaler, ideal offset source at VDD/2 for /2 and VDD/3 for /3: TT 0.60 / 0.40 V, SS 0.54 / 0.36 V; `reports/tempmap.md`). Each corner takes the VBN that widens its band most:
 
 | T C | no bias (VBN 0 V), GHz | bias taken: TT / SS | guaranteed with that bias, GHz |
 |---|---|---|---|
-| -40 | none | +0.30 V / 0 | none |
-| 27 | none | 0 / +0.15 V | 5.85-8.35 |
-| 125 | 6.40-8.05 | 0 / 0 | 6.40-8.05 |
-| 150 | none | -0.30 V / 0 | 5.85-8.00 |
+| -40 | none | +0.30 V / +0.30 V | 6.20-6.55 |
+| 27 | 5.70-5.85 | 0 / 0 | 5.70-5.85 |
+| 125 | none | -0.30 V / -0.30 V | none |
+| 150 | none | -0.30 V / -0.30 V | none |
 
-The next stage of a chain as the load fragments the SS bands (e.g. SS 27 C /2: 1.00-4.35 GHz, then
-islands at 4.75-7.25 and 7.75-8.00 GHz); forward body bias then sets the usable band (SS 27 C at +0.15 V:
-4.55-8.35 GHz). Unmet (`UNMET.md`): no range without bias at -40, 27 and 150 C, none even with bias
-at -40 C.
+At the kit's slow corner the prescaler's bands sit about 3 GHz below TT's (SS 27 C, VBN 0: /2 3.30-5.85,
+/3 3.40-6.20 GHz; TT: /2 5.20-9.70, /3 5.70-10.20), so the common band is at most a sliver; at 125 and
+150 C TT's /3 band without bias shrinks to 9.05-9.75 and 9.15-9.65 GHz. Forward bias at -40 C widens
+both corners' bands (TT +0.30 V: 6.20-10.65 GHz both modes) and reverse bias at 125-150 C brings TT's /3
+back down (5.65-9.20 GHz), but neither closes the gap to SS. Unmet (`UNMET.md`,
+tempmap_*): every temperature, with and without bias.
 
 ## Blocks, the reference divider, Liberty, timing, planted faults
 

@@ -20,10 +20,14 @@ counted on the repository as it stands (`tests/test_spec.py`).
 | chain45_onchip_common_band | the same for divide-by-4/5 with the on-chip mode path (jb_clkmode + 40 fF step capacitor; TT 5.40-6.55 GHz; SS: no band) | >= 1 GHz | 0 ± 0 GHz | tests/test_chain.py::test_study_bands_and_common_width[2] |
 | div45_macro_ss | jb_div45 macro (OpenROAD from our cells, extracted, ideal offset shifter) at SS 1.08 V 125 C, 5.0 GHz: follows MC (4, 5, 4) and its model edge by edge (1) or not (0); `python3 sim/chain.py sweep ... --corner ss` finds no frequency on 3.0-6.0 GHz where it divides by 5 (cells/jb_div45/report.md) | = 1 | 0 ± 0 | tests/test_chain.py::test_macro_unmet_points |
 | div89_macro_ss | the same for jb_div89 at SS 1.08 V 125 C, 4.75 GHz (8, 9, 8): no frequency on 3.0-6.0 GHz divides by 9 (cells/jb_div89/report.md) | = 1 | 0 ± 0 | tests/test_chain.py::test_macro_unmet_points |
-| tempmap_m40c_unbiased | jb_prescaler23 extracted, both modes, VBN 0 V, -40 C: width of the band where both divide at TT and at SS with both loads (reports/tempmap.md, still the looser judgment with SS at 1.20 V) (TT 5.40-5.50, SS 3.70-4.60 GHz: a gap, given as a negative width) | >= 1 GHz | -0.8 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
-| tempmap_27c_unbiased | the same at 27 C (TT 5.85-10.30, SS 4.25-4.35 GHz) | >= 1 GHz | -1.5 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
-| tempmap_150c_unbiased | the same at 150 C (TT 8.00-10.00, SS 4.70-8.00 GHz: they touch) | >= 1 GHz | 0 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
-| tempmap_m40c_biased | the same at -40 C with each corner's best bias (TT +0.30 V: 6.30-11.55, SS 0 V: 3.70-4.60 GHz) | >= 1 GHz | -1.7 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
+| tempmap_m40c_unbiased | jb_prescaler23 extracted, both modes, VBN 0 V, -40 C: width of the band where both divide at TT 1.20 V and at SS 1.08 V with both loads (reports/tempmap.md, the corner table and the judgment of `sim/prescaler.py`) (TT /2 1.10-4.60, /3 5.25-9.25 GHz: a gap, given as a negative width) | >= 1 GHz | -0.65 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
+| tempmap_m40c_biased | the same at -40 C with each corner's chosen bias (TT +0.30 V: 6.20-10.65, SS +0.30 V: 3.70-6.55 GHz) | >= 1 GHz | 0.35 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
+| tempmap_27c_unbiased | the same at 27 C, VBN 0 V (TT 5.70-9.70, SS 3.40-5.85 GHz) | >= 1 GHz | 0.15 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
+| tempmap_27c_biased | the same at 27 C with the chosen bias (0 V at both: 5.70-5.85 GHz) | >= 1 GHz | 0.15 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
+| tempmap_125c_unbiased | the same at 125 C, VBN 0 V (TT /3 9.05-9.75, SS /2 3.05-6.05 GHz) | >= 1 GHz | -3 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
+| tempmap_125c_biased | the same at 125 C with the chosen bias (-0.30 V at both: TT 5.65-9.15, SS 3.35-5.45 GHz) | >= 1 GHz | -0.2 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
+| tempmap_150c_unbiased | the same at 150 C, VBN 0 V (TT /3 9.15-9.65, SS /2 3.00-6.05 GHz) | >= 1 GHz | -3.1 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
+| tempmap_150c_biased | the same at 150 C with the chosen bias (-0.30 V at both: TT 5.90-9.10, SS 3.55-5.60 GHz) | >= 1 GHz | -0.3 ± 0.05 GHz | tests/test_tempmap.py::test_unmet_prescaler_figures |
 | prescaler_div3_midrail | jb_prescaler23 extracted, /3 at TT 27 C, 8 GHz, offset 0.40 V: the longest time Q stays between 0.3 and 0.7 VDD, in input periods (it rests near mid-rail for about one in three; a /2 transition there takes 0.5) | <= 0.5 | 1.00 ± 0.05 | tests/test_prescaler.py::test_unmet_divide_by_3_rests_at_mid_rail |
 | prescaler_fmax_tt | jb_prescaler23 extracted (coupling C), divide-by-2 fmax at TT 1.20 V 27 C, VBN 0 V, with both loads, the judgment of `sim/prescaler.py` (reports/prescaler23.md: the inverter alone 11.10 GHz; the paper measured 17.1 GHz) | >= 13 GHz | 9.7 ± 0.05 GHz | tests/test_verify.py::test_measured_unmet_prescaler_figures |
 | prescaler_fmax_tt_rc | the same extracted with wire resistance (Magic extresist) | >= 11 GHz | 9.15 ± 0.05 GHz | tests/test_verify.py::test_measured_unmet_prescaler_fmax_with_r |
@@ -41,6 +45,6 @@ counted on the repository as it stands (`tests/test_spec.py`).
 | spec_python_sys_path | (issue 19) Python files of the project that edit sys.path (one package instead) | <= 0 | 28 ± 0 | tests/test_spec.py::test_spec_row[spec_python_sys_path] |
 | spec_klayout_package | (issue 27) a KLayout package (grain.xml) that registers the PCell library | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_klayout_package] |
 | spec_cli_help | (issue 27) `jetbias --help` answers (an error today) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_cli_help] |
-| spec_reports_slow_corner | (issue 31) figure reports (prescaler23, tempmap, mc, chain, refdiv, div2) whose SS figures are at the kit's slow corner, SS 1.08 V 125 C, under the judgment of `sim/prescaler.py` (tempmap and mc are not regenerated yet) | >= 6 | 4 ± 0 | tests/test_spec.py::test_spec_row[spec_reports_slow_corner] |
+| spec_reports_slow_corner | (issue 31) figure reports (prescaler23, tempmap, mc, chain, refdiv, div2) whose SS figures are at the kit's slow corner, SS 1.08 V 125 C, under the judgment of `sim/prescaler.py` (mc is not regenerated yet: its judgment is the looser one) | >= 6 | 5 ± 0 | tests/test_spec.py::test_spec_row[spec_reports_slow_corner] |
 | spec_kit_likeness_check | (issue 32) a kit-likeness check that can fail: each cell against every kit cell after alignment, XOR/union per layer against a stated threshold (klayout/kit_likeness.py) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_kit_likeness_check] |
 | spec_lone_contact_fault | (issue 32) the planted fault as named: a VBN net with exactly one contact, that contact removed (a `lone_contact` damage kind in klayout/faults.py) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_lone_contact_fault] |

@@ -44,9 +44,11 @@ limits are counts, never seconds (CP-SAT deterministic work, the router's iterat
 ## CI: what it runs and what it costs
 
 `.ci/run` (= `make test`) on a fresh clone with an empty HOME, limited to 2 cores (`taskset -c 0,1`),
-nothing else running on the machine: **21 min 14 s** (the Rust build, the library and the cargo tests
-2.3 min; pytest 19.0 min, 394 tests; 24 min 8 s on another quiet run), down from 52 min 38 s when the 30-minute aim was set and 34-39 min
-a session before. With every other core of the machine busy the same run took 31 min 40 s: measure on
+nothing else running on the machine: **30 min 21 s** (the Rust build, the library and the cargo tests
+about 3 min; pytest 27.1 min, 418 tests), over the 30-minute aim by 21 s: the chain study's CI sample
+under the band method (its 8/9 chain counts 40 output periods of 9 input periods: test_chain 473 s wall,
+190 s before) and the README table's sample in tests/verify (about 75 s) came with this regeneration.
+Before them 21 min 14 s (394 tests), down from 52 min 38 s when the 30-minute aim was set. With every other core of the machine busy the same run took 31 min 40 s: measure on
 a quiet machine. The run needs about 3,600 CPU-seconds: the full Liberty regeneration about 970, the
 independent prescaler suite about 570, the tool lane about 1,100 (sign-off 330, planted faults 190,
 the blocks at density 0.30/0.35/0.40 84/168/65 s; before the pin ports kept to their access band the

@@ -25,11 +25,14 @@ The study finds, per chain and corner, the band where it divides N with MC = 0 a
 MC = 1 by the band method (`prescaler.bands`).
 
   python3 sim/chain.py extract                       cells -> build/chain/pex
-  python3 sim/chain.py point GHZ N MC [--corner tt] [--temp 27] [--shifter ideal|cell] ...
-  python3 sim/chain.py window GHZ [--corner tt] [--temp 27]   offset-pulse timing window of P alone
+  python3 sim/chain.py point GHZ N MC [--corner tt|ss] [--shifter ideal|cell] ...
+  python3 sim/chain.py window GHZ [--corner tt|ss]   offset-pulse timing window of P alone
+  python3 sim/chain.py macro NETLIST CELL            an extracted macro against its model at its points
+  python3 sim/chain.py sweep NETLIST CELL [--corner ss] [--ghz 3:6:0.25]   the same over a frequency grid
   python3 sim/chain.py study OUT.md [--jobs 3] [--cache DIR]   the tables of reports/chain.md
 """
 import argparse
+import itertools
 import os
 import subprocess
 import sys
@@ -42,7 +45,6 @@ sys.path.insert(0, HERE)
 import prescaler  # noqa: E402
 import divbench  # noqa: E402
 import corners  # noqa: E402
-from corners import corner as corner_row  # noqa: E402
 
 PEX = os.path.join(REPO, "build/chain/pex")
 CELLS = ["jb_prescaler23", "jb_mobius_div2", "jb_aoi21_x1", "jb_inv_x1", "jb_inv_x4"]
@@ -77,7 +79,7 @@ def deck(f, n, mc, corner="tt", temp=None, shifter="cell", amp=0.8, dly=1, cm=40
     """The chain deck at a corner of the table (its models, supply and, unless `temp` is given,
     temperature). The output carries one kit sg13g2_inv_1 (node y) by which it is judged."""
     T = 1.0 / f
-    row = corner_row(corner)
+    row = corners.corner(corner)
     temp = row.temp if temp is None else temp
     lo, hi = levels(corner, lo, hi)
     cycles = cycles or SETTLE + (prescaler.COUNT + 3) * (n + 1)
@@ -137,7 +139,7 @@ def run(f, n, mc, corner="tt", **kw):
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", "b.sp"], cwd=d, capture_output=True, text=True, env=env)
     t, q, y = prescaler.read_columns(d, p, 2)
-    on_q, on_y = prescaler.judge(t, q, y, T, corner_row(corner).vdd, SETTLE)
+    on_q, on_y = prescaler.judge(t, q, y, T, corners.corner(corner).vdd, SETTLE)
     return on_q if on_q == on_y else None
 
 
@@ -148,7 +150,7 @@ def window(f, corner="tt", amp=0.63, widths=(1, 2, 3), jobs=3):
     net = os.path.join(PEX, "chk_jb_prescaler23.pex.spice")
     T = 1.0 / f
     lo, hi = levels(corner)
-    vdd = corner_row(corner).vdd
+    vdd = corners.corner(corner).vdd
     settle = 20
 
     def edges(res):
@@ -182,11 +184,10 @@ def works(r, n):
     return r["r0"] == n and r["r1"] == n + 1
 
 
-def study_bands(jobs, cache=None, configs=None, corner_names=CORNERS, lo=F_LO, hi=F_HI):
+def study_bands(jobs, cache=None):
     """The band method over the study's chains: keys (config index, corner); a point runs MC = 0
-    and MC = 1. Returns ({key: Band or None}, {(key, f): {"r0", "r1"}})."""
-    configs = range(len(STUDY)) if configs is None else configs
-    keys = [(ci, c) for ci in configs for c in corner_names]
+    and MC = 1. Returns ({key: Band or None}, {(key, f): {"n", "r0", "r1"}}, simulations run)."""
+    keys = [(ci, c) for ci in range(len(STUDY)) for c in CORNERS]
 
     def one(job):
         ci, c, f, mc = job
@@ -206,7 +207,7 @@ def study_bands(jobs, cache=None, configs=None, corner_names=CORNERS, lo=F_LO, h
                 print(f"\rchain: {done[0]} simulations", end="", file=sys.stderr, flush=True)
         return {((ci, c), f): {"n": STUDY[ci][1], "r0": out[(ci, c, f, 0)], "r1": out[(ci, c, f, 1)]}
                 for (ci, c), f in pts}
-    b, res = prescaler.bands(keys, run_batch, lo, hi, criteria=("works",), ok=lambda r, _c: works(r, r["n"]))
+    b, res = prescaler.bands(keys, run_batch, F_LO, F_HI, criteria=("works",), ok=lambda r, _c: works(r, r["n"]))
     return b, res, done[0]
 
 
@@ -292,12 +293,12 @@ def simulate_macro(netlist, subckt, f, segments, corner="tt", amp=0.8, k_ideal=0
     clock edge), at a corner of the table. Returns (simulation, MC sequence)."""
     modes = prescaler.mode_sequence(segments)
     T = 1.0 / f
-    vdd = corner_row(corner).vdd
+    vdd = corners.corner(corner).vdd
     lo, hi = levels(corner)
     # the bench's clock is ck = hi + amp sin; the shifter scales it to CKP = k amp sin + level
     extra = "\n".join([prescaler.mode_pin_pwl(modes, T, vdd),
                        f"BCK ckp 0 V = (v(ck)-{hi})*{k_ideal} + {lo} + {hi - lo}*v(mb)/{vdd}", "CMB mb 0 10f"])
-    sim = prescaler.simulate(netlist, subckt, f, hi, amp=amp, corner=corner, temp=corner_row(corner).temp,
+    sim = prescaler.simulate(netlist, subckt, f, hi, amp=amp, corner=corner, temp=corners.corner(corner).temp,
                              periods=len(modes), conn={"CKP": "ckp", "MC": "mode", "MODE": "smode", "MB": "mb"},
                              extra=extra)
     return sim, modes
@@ -373,14 +374,8 @@ def main():
               + ", ".join(f"{m} x{k}" for m, k in mac["segments"]) + "; mismatching rising edges against the model")
         with ThreadPoolExecutor(a.jobs) as ex:
             for ghz, per, nbad, n in ex.map(one, freqs):
-                runs_ = []
-                for x in per:
-                    if runs_ and runs_[-1][0] == x:
-                        runs_[-1][1] += 1
-                    else:
-                        runs_.append([x, 1])
-                print(f"{ghz:.3f} GHz: {', '.join(f'{x:g} x{k}' for x, k in runs_) or 'no output'}; "
-                      f"{nbad} mismatching in {n} cycles")
+                runs_ = ", ".join(f"{x:g} x{len(list(g))}" for x, g in itertools.groupby(per))
+                print(f"{ghz:.3f} GHz: {runs_ or 'no output'}; {nbad} mismatching in {n} cycles")
         return 0
     if a.cmd == "study":
         if a.cache:

@@ -467,21 +467,21 @@ def bands(keys, run_batch, lo=1e9, hi=16e9, criteria=("inv", "chain", "both"), o
     not pass), the other runs are islands. run_batch(list of (key, f)) -> {(key, f): result of
     `bench`}; ok(result, criterion) says whether a point passes (default `ok_by`).
     Returns ({(key, criterion): Band or None}, {(key, f): result})."""
-    ok_by_ = ok or ok_by
+    ok = ok or ok_by
     g = grid(lo, hi)
     fg = grid(lo, hi, FINE)
     res = dict(run_batch([(k, f) for k in keys for f in g]))
     fine = set()
     for k in keys:
         for c in criteria:
-            for i0, i1 in runs([ok_by_(res[(k, f)], c) for f in g]):
+            for i0, i1 in runs([ok(res[(k, f)], c) for f in g]):
                 a, b = g[max(i0 - 1, 0)], g[min(i1, len(g) - 1)]
                 fine |= {(k, f) for f in fg if a <= f <= b}
     res.update(run_batch(sorted(fine - set(res))))
     out = {}
     for k in keys:
         for c in criteria:
-            rr = runs([(k, f) in res and ok_by_(res[(k, f)], c) for f in fg])
+            rr = runs([(k, f) in res and ok(res[(k, f)], c) for f in fg])
             if not rr:
                 out[(k, c)] = None
                 continue

@@ -44,8 +44,8 @@ limits are counts, never seconds (CP-SAT deterministic work, the router's iterat
 ## CI: what it runs and what it costs
 
 `.ci/run` (= `make test`) on a fresh clone with an empty HOME, limited to 2 cores (`taskset -c 0,1`),
-nothing else running on the machine: **30 min 21 s** (the Rust build, the library and the cargo tests
-about 3 min; pytest 27.1 min, 418 tests), over the 30-minute aim by 21 s: the chain study's CI sample
+nothing else running on the machine: **30 min 21 s** and 32 min 33 s on two runs (the Rust build, the
+library and the cargo tests about 3 min; pytest 27.1 and 29.6 min, 418 tests), over the 30-minute aim: the chain study's CI sample
 under the band method (its 8/9 chain counts 40 output periods of 9 input periods: test_chain 473 s wall,
 190 s before) and the README table's sample in tests/verify (about 75 s) came with this regeneration.
 Before them 21 min 14 s (394 tests), down from 52 min 38 s when the 30-minute aim was set. With every other core of the machine busy the same run took 31 min 40 s: measure on

@@ -25,7 +25,7 @@ export RUSTDOC := /usr/bin/rustdoc
 endif
 SAT_RUNNER := $(firstword $(wildcard $(ORTOOLS)/bin/sat_runner /opt/or-tools/bin/sat_runner) $(shell command -v sat_runner))
 
-.PHONY: abut-array abut-compare div45 div89 chain mc mc-check sta lib-char refdiv block faults sim verify modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor release
+.PHONY: abut-array abut-compare div45 div89 chain mc mc-check sta lib-char refdiv block faults port-pairs sim verify modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor release
 
 all: signoff report
 
@@ -165,6 +165,9 @@ xor: lib
 
 # Temperature map (-40, 27, 125, 150 C; TT and SS; VBN 0 and +0.3 V; both modes) on the extracted
 # prescaler: reports/tempmap.md and .png. TEMPS/CORNERS/VBN select a subset; a bad value is an error.
+# A subset (any list narrower than the full map) leaves reports/ as it is and writes
+# build/tempmap-subset/tempmap.md and .png, which name the corners, temperatures and biases run
+# and state a guaranteed range only where both TT and SS were run.
 TEMPS ?= -40,27,125,150
 CORNERS ?= tt,ss
 VBN ?= -0.3,0,0.15,0.3
@@ -173,7 +176,8 @@ $(PEX_PS): lib
 	python3 sim/divbench.py extract build/sim/jb_prescaler23/chk_jb_prescaler23.gds chk_jb_prescaler23 build/pex
 tempmap: $(PEX_PS) venv
 	$(VENV)/bin/python sim/tempmap.py $(PEX_PS) chk_jb_prescaler23 --temps=$(TEMPS) --corners=$(CORNERS) --vbn=$(VBN) \
-	  --jobs $(SIMJOBS) --cache build/tempmap_cache --out reports/tempmap.md --png reports/tempmap.png
+	  --jobs $(SIMJOBS) --cache build/tempmap_cache --out reports/tempmap.md --png reports/tempmap.png \
+	  --subset-dir build/tempmap-subset
 # The TT 150 C bands of the committed table re-checked (edges, 1 GHz points inside, one step beyond).
 tempmap-check: $(PEX_PS)
 	python3 sim/tempmap.py $(PEX_PS) chk_jb_prescaler23 --temps=150 --corners=tt --vbn=$(VBN) --jobs $(SIMJOBS) --check reports/tempmap.md
@@ -189,6 +193,11 @@ modecell: $(PEX_PS)
 # undamaged control (reports/faults.md).
 faults: lib
 	$(PYTHON_EXE) klayout/faults.py run build/lib build/faults --jobs 3 --report reports/faults.md
+
+# Every pair of two ports swapped on the .SUBCKT line of every cell of the sign-off table, each
+# through the sign-off LVS of its wrapper (about 5 min on 2 cores; not in CI).
+port-pairs: lib
+	$(PYTHON_EXE) klayout/faults.py pairs build/lib build/port-pairs --jobs 2
 
 # OpenROAD block of every row cell (flow/block.v): floorplan on JbSite, taps/endcaps, bias nets
 # to the taps, PDN, place, route, fill; merged GDS; kit DRC (no density) and LVS.

@@ -34,7 +34,6 @@ MC = 1 by the band method (`prescaler.bands`).
 import argparse
 import itertools
 import os
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -135,10 +134,8 @@ def run(f, n, mc, corner="tt", **kw):
     text, T = deck(f, n, mc, corner=corner, **kw)
     d = tempfile.mkdtemp(prefix="chain-")
     divbench.spiceinit(d)
-    open(os.path.join(d, "b.sp"), "w").write(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", "b.sp"], cwd=d, capture_output=True, text=True, env=env)
-    t, q, y = prescaler.read_columns(d, p, 2)
+    what = f"chain {n}/{n + 1} point {f / 1e9:g} GHz MC={mc} {corner} " + " ".join(f"{k}={v}" for k, v in sorted(kw.items()))
+    _, (t, q, y) = prescaler.run_waves(d, text, what.strip(), 2)
     on_q, on_y = prescaler.judge(t, q, y, T, corners.corner(corner).vdd, SETTLE)
     return on_q if on_q == on_y else None
 
@@ -395,4 +392,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(divbench.guard("chain", main))

@@ -13,7 +13,6 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 
@@ -54,23 +53,22 @@ def to_ngspice(cir, out):
     return out
 
 
-def run_deck(deck, files=()):
+def run_deck(deck, what, files=()):
+    """Run a deck (`what` names it in errors): ({printed or measured name: value}, {file: rows}).
+    A run ngspice aborted or exited nonzero on, or a waveform short of the .tran stop time, is a
+    divbench.SimulationError (divbench.run_ngspice, read_wave); so is a run that printed nothing."""
     d = tempfile.mkdtemp(prefix="clkmode-")
-    divbench.spiceinit(d)
-    open(os.path.join(d, "b.sp"), "w").write(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", "b.sp"], cwd=d, capture_output=True, text=True, env=env)
-    out = {}
-    for k, v in re.findall(r"^([\w()]+)\s*=\s*([-\d.eE+]+)", p.stdout, re.M):
-        out[k.lower()] = float(v)
-    waves = {}
-    for f in files:
-        path = os.path.join(d, f)
-        if os.path.exists(path):
-            waves[f] = [[float(x) for x in line.split()] for line in open(path)]
-    shutil.rmtree(d, ignore_errors=True)
+    try:
+        divbench.spiceinit(d)
+        p = divbench.run_ngspice(d, deck, what)
+        out = {}
+        for k, v in re.findall(r"^([\w()]+)\s*=\s*([-\d.eE+]+)", p.stdout, re.M):
+            out[k.lower()] = float(v)
+        waves = {f: divbench.read_wave(d, f, what, divbench.tran_stop(deck), p) for f in files}
+    finally:
+        shutil.rmtree(d, ignore_errors=True)
     if not out and not waves:
-        raise RuntimeError(p.stdout[-2000:] + p.stderr[-2000:])
+        raise divbench.SimulationError(f"{what}: ngspice printed no value")
     return out, waves
 
 
@@ -94,7 +92,7 @@ print v(ckp) i(VDD)
 .endc
 .end
 """
-    out, _ = run_deck(deck)
+    out, _ = run_deck(deck, f"jb_clkmode DC {corner} {temp} C MODE {mode}")
     return out.get("v(ckp)", out.get("ckp")), abs(out.get("i(vdd)", float("nan")))
 
 
@@ -139,7 +137,7 @@ meas ac g1g find g at=1e9
 .endc
 .end
 """
-    out, _ = run_deck(deck)
+    out, _ = run_deck(deck, f"jb_clkmode AC {corner} {temp} C")
     return out.get("f3db"), out.get("gmax"), out.get("g1g")
 
 
@@ -176,7 +174,7 @@ wrdata w.txt v(qb) v(ckp)
 .endc
 .end
 """
-    _, waves = run_deck(deck, files=("w.txt",))
+    _, waves = run_deck(deck, f"jb_clkmode driving {sub} {f / 1e9:g} GHz {corner} {temp} C", files=("w.txt",))
     w = waves["w.txt"]
     t = [r[0] for r in w]
     qb = [r[1] for r in w]
@@ -259,4 +257,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(divbench.guard("clkmode", main))

@@ -30,6 +30,116 @@ def spiceinit(d):
         f.write(kit + "\n* jetbias: one OpenMP thread per ngspice (sim/divbench.py spiceinit)\nset num_threads=1\n")
 
 
+# ---------------------------------------------------------------- one ngspice run, finished or an error
+# Every bench of sim/ runs ngspice through `run_ngspice` and reads its waveforms through
+# `read_wave`: a run that ngspice aborted (a nonzero exit, "Timestep too small", "simulation(s)
+# aborted") or whose waveform ends before the .tran stop time is a SimulationError naming the point
+# and the cause. It is never a point that fails to divide, and nothing (power, level, band) is
+# taken from it; a point cache stores no such run (the error leaves compute() without a result).
+ABORT_MARKS = ("timestep too small", "simulation(s) aborted", "simulation aborted")
+END_TOL = 1e-6    # the last time point must reach the .tran stop time within this fraction of it
+
+
+class SimulationError(RuntimeError):
+    """ngspice did not finish the simulation asked for: an error that stops the gate, never a verdict."""
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12,
+          "mil": 25.4e-6}
+
+
+def guard(prog, main):
+    """main() of a command line; a SimulationError ends it with one line on stderr and exit status 2
+    (the gate stops and says why, with no verdict printed)."""
+    try:
+        return main()
+    except SimulationError as e:
+        print(f"{prog}: error: {e}", file=sys.stderr)
+        return 2
+
+
+def spice_number(text):
+    """A SPICE number: 1e-9, 12.5n, 20ns, 3meg (letters after the scale are a unit and ignored)."""
+    m = re.match(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$", text.strip())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    x, s = float(m.group(1)), m.group(2).lower()
+    for k in ("meg", "mil", "f", "p", "n", "u", "m", "k", "g", "t"):
+        if s.startswith(k):
+            return x * SUFFIX[k]
+    return x
+
+
+def tran_stop(deck):
+    """The stop time (s) of the deck's .tran line, None when it has none."""
+    for line in deck.splitlines():
+        w = line.split()
+        if w and w[0].lower() == ".tran":
+            return spice_number(w[2])
+    return None
+
+
+def cause(p):
+    """ngspice's own words for why a run stopped: its first line naming an abort, else its first
+    error line, else ''."""
+    lines = [x.strip() for x in (p.stdout + "\n" + p.stderr).splitlines() if x.strip()]
+    for x in lines:
+        if any(k in x.lower() for k in ABORT_MARKS):
+            return x[:160]
+    for x in lines:
+        if x.lower().startswith(("error", "fatal")):
+            return x[:160]
+    return ""
+
+
+def run_ngspice(d, deck, what, cpus=None, name="b.sp"):
+    """Write `deck` into the run folder `d` (its .spiceinit made by `spiceinit`) and run ngspice in
+    batch mode there (pinned to the taskset list `cpus` when given). Returns the finished process.
+    Raises SimulationError (one line: `what`, the point, and the cause) when ngspice exits nonzero or
+    reports an aborted analysis."""
+    with open(os.path.join(d, name), "w") as f:
+        f.write(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    cmd = (["taskset", "-c", cpus] if cpus else []) + ["ngspice", "-b", name]
+    p = subprocess.run(cmd, cwd=d, capture_output=True, text=True, env=env)
+    text = (p.stdout + p.stderr).lower()
+    aborted = any(k in text for k in ABORT_MARKS)
+    if p.returncode or aborted:
+        why = cause(p)
+        raise SimulationError(f"{what}: the simulation did not reach its end: ngspice "
+                              f"{'aborted it' if aborted else 'failed'} (exit status {p.returncode}"
+                              f"{'; ' + why if why else ''})")
+    return p
+
+
+def read_wave(d, name, what, stop, p=None, header=False):
+    """The rows (lists of floats, time first) of a `wrdata` file in the run folder `d`; with
+    `header` (ngspice's `wr_vecnames`) also its first line's names: (names, rows). A missing or
+    empty file, an unparsed line, or a last time point short of the .tran stop time `stop` (s;
+    within END_TOL) is a SimulationError: the run did not reach its end."""
+    path = os.path.join(d, name)
+    why = cause(p) if p is not None else ""
+    tail = f" ({why})" if why else ""
+    if not os.path.exists(path):
+        raise SimulationError(f"{what}: ngspice wrote no waveform {name}{tail}")
+    names, rows = None, []
+    with open(path) as f:
+        if header:
+            names = f.readline().split()
+        for line in f:
+            try:
+                rows.append([float(x) for x in line.split()])
+            except ValueError:
+                raise SimulationError(f"{what}: unparsed line in ngspice's {name}: {line.strip()[:80]!r}")
+    rows = [r for r in rows if r]
+    if not rows:
+        raise SimulationError(f"{what}: ngspice wrote an empty waveform {name}{tail}")
+    if stop is not None and rows[-1][0] < stop * (1 - END_TOL):
+        raise SimulationError(f"{what}: the simulation did not reach its end: the waveform stops at "
+                              f"{rows[-1][0] * 1e9:.4g} ns of {stop * 1e9:.4g} ns{tail}")
+    return (names, rows) if header else rows
+
+
 def gds_key(path):
     """sha256 of a GDS file with the date fields of its BGNLIB and BGNSTR records zeroed: the
     same layout written twice (KLayout stamps the time) gives the same key."""
@@ -160,18 +270,15 @@ wrdata out.txt v({nodes.get(out, out.lower())})
 .endc
 .end
 """
-    open(os.path.join(d, "b.sp"), "w").write(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", "b.sp"], cwd=d, capture_output=True, text=True, env=env)
+    what = f"divider point {f / 1e9:g} GHz /{ratio} {corner} {temp:g} C ({os.path.basename(netlist)} {subckt})"
+    try:
+        p = run_ngspice(d, deck, what)
+        rows = read_wave(d, "out.txt", what, tran_stop(deck), p)
+    finally:
+        shutil.rmtree(d, ignore_errors=True)
     m = re.search(r"iavg\s*=\s*([-\d.eE+]+)", p.stdout)
     power = abs(float(m.group(1))) * vdd if m else float("nan")
-    t, v = [], []
-    if os.path.exists(os.path.join(d, "out.txt")):
-        for line in open(os.path.join(d, "out.txt")):
-            w = line.split()
-            t.append(float(w[0]))
-            v.append(float(w[1]))
-    shutil.rmtree(d, ignore_errors=True)
+    t, v = [r[0] for r in rows], [r[1] for r in rows]
     rises = [t[i] for i in range(1, len(v)) if v[i - 1] < vdd / 2 <= v[i] and t[i] > t_on]
     if len(rises) < 3:
         return None, None, power
@@ -202,4 +309,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(guard("divbench", main))

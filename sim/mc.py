@@ -1006,4 +1006,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(ps.divbench.guard("mc", main))

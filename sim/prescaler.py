@@ -25,6 +25,11 @@ it is checked, so a band has no failing point inside; other passing runs are isl
 supply of the cell and its inverter load, as the paper counts its first buffer; the clock
 source's power is not included.
 
+A run that ngspice aborts or cuts short (a nonzero exit, "Timestep too small", "simulation(s)
+aborted", a waveform that ends before the .tran stop time) is a divbench.SimulationError naming the
+point and the cause (`run_waves`): never a point that fails to divide, and no power or level is taken
+from it; `point_cache` stores no such run.
+
 The older judgment (`ratio_of`: through the inverter with 2 fF at VDD/2, 20 settling periods,
 mean within 1 %) remains only where a test reads one simulation's ratio beside its edge-by-edge
 model comparison (the reference divider in tests/test_block.py). The Monte Carlo (sim/mc.py)
@@ -65,7 +70,8 @@ SWING = (0.1, 0.9)   # the load's output passes both in every output period
 LOOSE = dict(hyst=(0.3, 0.7), tol=0.05)   # the looser judgment reports compare with
 COARSE = 0.25e9      # grid that finds the passing runs
 FINE = 0.05e9        # band grid: every point inside a band is checked
-BENCH_VERSION = 2    # in every cached point's key: a changed judgment never reuses a point
+BENCH_VERSION = 3    # in every cached point's key: a changed judgment never reuses a point (3: a run that
+                     # ngspice aborted or cut short is an error, never a cached failing point)
 MODE_LEVEL = {2: 0.5, 3: 1 / 3}   # the clock's DC offset per mode, a fraction of VDD (mode_offset)
 LOADS = ("inv", "chain")
 
@@ -133,37 +139,40 @@ wrdata out.txt v({probe}) {"v(ck)" if save_ck else ""}
 .endc
 .end
 """
-    open(os.path.join(d, "b.sp"), "w").write(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", "b.sp"], cwd=d, capture_output=True, text=True, env=env)
-    m = re.search(r"iavg\s*=\s*([-\d.eE+]+)", p.stdout)
-    mb = re.search(r"ibn\s*=\s*([-\d.eE+]+)", p.stdout)
+    what = (f"prescaler run {f / 1e9:g} GHz offset {'PWL' if offset_pwl else offset} V amp {amp} V {corner} {temp:g} C "
+            f"VBN {vbn} V ({os.path.basename(netlist)} {subckt})")
+    p, cols = run_waves(d, deck, what, 1 + save_ck)
+    t, v, ck = cols[0], cols[1], (cols[2] if save_ck else [])
+    m, mb = measured(p, "iavg", what), measured(p, "ibn", what)
     mc = re.search(r"^ick\s*=\s*([-\d.eE+]+)", p.stdout, re.M)
-    t, v, ck = read_wrdata(d, p, save_ck)
-    return {"t": t, "v": v, "ck": ck, "T": T, "vdd": vdd,
-            "power": abs(float(m.group(1))) * vdd if m else float("nan"),
-            "ibn": float(mb.group(1)) if mb else float("nan"),
+    return {"t": t, "v": v, "ck": ck, "T": T, "vdd": vdd, "power": abs(m) * vdd, "ibn": mb,
             # effective clock-input capacitance: a sine of amplitude A into C draws a mean
             # |i| of 2 C w A / pi
             "cin": (math.pi * float(mc.group(1)) / (2 * 2 * math.pi * f * amp)) if mc else float("nan")}
 
 
-def read_wrdata(d, p, save_ck=False):
-    """(t, v, ck) from the `wrdata out.txt` of a finished ngspice run `p` in the scratch folder
-    `d`, which is then removed; no waveform is an error carrying ngspice's output."""
-    t, v, ck = [], [], []
-    path = os.path.join(d, "out.txt")
-    if os.path.exists(path):
-        for line in open(path):
-            w = line.split()
-            t.append(float(w[0]))
-            v.append(float(w[1]))
-            if save_ck:
-                ck.append(float(w[3]))
-    shutil.rmtree(d, ignore_errors=True)
-    if not t:
-        raise RuntimeError(f"ngspice gave no waveform:\n{p.stdout[-1500:]}{p.stderr[-1500:]}")
-    return t, v, ck
+def run_waves(d, deck, what, n, cpus=None):
+    """Run `deck` with ngspice in the scratch folder `d` (removed afterwards) and return (finished
+    process, [t, v1, .., vn]) from its `wrdata out.txt` (a time and a value column per vector).
+    A run that ngspice aborted, that exited nonzero or whose waveform stops short of the .tran stop
+    time is a divbench.SimulationError naming `what` (the point) and the cause: never a waveform
+    to judge, so never a point that fails to divide (divbench.run_ngspice, read_wave)."""
+    try:
+        p = divbench.run_ngspice(d, deck, what, cpus)
+        rows = divbench.read_wave(d, "out.txt", what, divbench.tran_stop(deck), p)
+    finally:
+        shutil.rmtree(d, ignore_errors=True)
+    if any(len(r) < 2 * n for r in rows):
+        raise divbench.SimulationError(f"{what}: ngspice's out.txt has fewer than the {2 * n} columns of {n} vectors")
+    return p, [[r[0] for r in rows]] + [[r[2 * k + 1] for r in rows] for k in range(n)]
+
+
+def measured(p, name, what):
+    """The value of ngspice's `meas` result `name` in a finished run; none is an error naming `what`."""
+    m = re.search(rf"^{name}\s*=\s*([-\d.eE+]+)", p.stdout, re.M)
+    if not m:
+        raise divbench.SimulationError(f"{what}: ngspice printed no {name} (its meas failed)")
+    return float(m.group(1))
 
 
 def rises(t, v, level, after=0.0):
@@ -337,21 +346,17 @@ wrdata out.txt {probes}
 .endc
 .end
 """
-    open(os.path.join(d, "b.sp"), "w").write(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    cmd = (["taskset", "-c", cpus] if cpus else []) + ["ngspice", "-b", "b.sp"]
-    p = subprocess.run(cmd, cwd=d, capture_output=True, text=True, env=env)
-    m = re.search(r"iavg\s*=\s*([-\d.eE+]+)", p.stdout)
-    mb = re.search(r"ibn\s*=\s*([-\d.eE+]+)", p.stdout)
-    cols = read_columns(d, p, 2 + ("chain" in loads))
+    what = (f"band point {f / 1e9:g} GHz /{want} offset {offset} V amp {amp} V {corner} {temp:g} C VBN {vbn} V "
+            f"({os.path.basename(netlist)} {subckt})")
+    p, cols = run_waves(d, deck, what, 2 + ("chain" in loads), cpus)
+    m, mb = measured(p, "iavg", what), measured(p, "ibn", what)
     t, q, y = cols[0], cols[1], cols[2]
     on_q, on_y = judge(t, q, y, T, vdd, settle)
     lq, ly = judge_loose(t, q, y, T, vdd, settle)
     out = {"q": on_q, "y": on_y, "inv": on_q == want and on_y == want, "chain": None, "qc": None,
            "q_loose": lq, "y_loose": ly, "inv_loose": lq == want and ly == want, "chain_loose": None,
            "qc_loose": None,
-           "power": abs(float(m.group(1))) * vdd if m else float("nan"),
-           "ibn": float(mb.group(1)) if mb else float("nan"), "stdout": p.stdout}
+           "power": abs(m) * vdd, "ibn": mb, "stdout": p.stdout}
     if levels:
         out["q_hi_min"], out["q_lo_max"] = q_levels(t, q, T, vdd, settle)
     if "chain" in loads:
@@ -360,23 +365,6 @@ wrdata out.txt {probes}
                          tol=LOOSE["tol"])
         out["qc"], out["chain"], out["qc_loose"], out["chain_loose"] = qc, qc == want, qcl, qcl == want
     return out
-
-
-def read_columns(d, p, n):
-    """[t, v1, .., vn] from `wrdata out.txt` (pairs of time and value per vector) of a finished
-    ngspice run `p` in the scratch folder `d`, which is then removed; no waveform is an error."""
-    cols = [[] for _ in range(n + 1)]
-    path = os.path.join(d, "out.txt")
-    if os.path.exists(path):
-        for line in open(path):
-            w = line.split()
-            cols[0].append(float(w[0]))
-            for k in range(n):
-                cols[k + 1].append(float(w[2 * k + 1]))
-    shutil.rmtree(d, ignore_errors=True)
-    if not cols[0]:
-        raise RuntimeError(f"ngspice gave no waveform:\n{p.stdout[-1500:]}{p.stderr[-1500:]}")
-    return cols
 
 
 def point_cache(folder, job, compute):
@@ -647,4 +635,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(divbench.guard("prescaler", main))

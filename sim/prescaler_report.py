@@ -362,4 +362,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(ps.divbench.guard("prescaler_report", main))

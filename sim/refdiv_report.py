@@ -186,4 +186,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(ps.divbench.guard("refdiv_report", main))

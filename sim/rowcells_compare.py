@@ -5,7 +5,6 @@ import concurrent.futures as cf
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 
@@ -54,10 +53,17 @@ meas tran i1 avg i(VDD) from=2.5n to=2.9n
 .endc
 .end
 """
-    open(os.path.join(d, "b.sp"), "w").write(deck)
-    p = subprocess.run(["ngspice", "-b", "b.sp"], cwd=d, capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
-    shutil.rmtree(d, ignore_errors=True)
-    g = lambda k: float(re.search(rf"^{k}\s*=\s*([-\d.eE+]+)", p.stdout, re.M).group(1))
+    what = f"delay and leakage of {sub} ({os.path.basename(netlist)})"
+    try:
+        p = divbench.run_ngspice(d, deck, what)
+    finally:
+        shutil.rmtree(d, ignore_errors=True)
+
+    def g(k):
+        m = re.search(rf"^{k}\s*=\s*([-\d.eE+]+)", p.stdout, re.M)
+        if not m:
+            raise divbench.SimulationError(f"{what}: ngspice printed no {k} (its meas failed)")
+        return float(m.group(1))
     return g("tr"), g("tf"), (abs(g("i0")) + abs(g("i1"))) / 2 * 1.2
 
 

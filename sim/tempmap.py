@@ -11,6 +11,12 @@ parallel batch, then every edge point.
 
   python3 sim/tempmap.py PEX SUBCKT [--temps -40,27,125,150] [--corners tt,ss] [--vbn 0,0.3]
                          [--jobs N] [--out reports/tempmap.md] [--png reports/tempmap.png]
+                         [--subset-dir build/tempmap-subset]
+        --out/--png are the full map's report and picture: only a run of every temperature, corner
+        and bias (TEMPS_KNOWN, CORNER_OF, VBN_FULL) writes them. A subset run writes tempmap.md and
+        tempmap.png into --subset-dir instead, leaves the full map as it is, names the corners,
+        temperatures and biases it covers, and states a guaranteed range only at temperatures where
+        every corner of the map (TT and SS) was run (`guaranteed`).
   python3 sim/tempmap.py PEX SUBCKT --check reports/tempmap.md [--temps 150 --corners tt]
         regenerate the stated subset and compare it with the committed table (tolerance below)
 """
@@ -26,6 +32,8 @@ import prescaler as ps  # noqa: E402
 from corners import label as corner_label  # noqa: E402
 
 TEMPS_KNOWN = (-40, 27, 125, 150)
+VBN_FULL = (-0.3, 0.0, 0.15, 0.3)   # the full map's biases (V)
+SUBSET_DIR = os.path.join(os.path.dirname(HERE), "build", "tempmap-subset")
 # The map's corners as the corner table of sim/corners.py names them (SS: 1.08 V), judged as
 # sim/prescaler.py judges (SFX "": the strict judgment; "_loose" would select the looser one).
 CORNER_OF = {"tt": "tt", "ss": "ss"}
@@ -58,6 +66,13 @@ def corner_name(w):
 CACHE = {"dir": None}
 
 
+def cache_key(job):
+    """The point cache's key of a map job (net, sub, corner, temp, vbn, ratio, f): cached under the
+    corner simulated and its clock offset (the map's SS row may stand for ss or ss120)."""
+    net, sub, corner, temp, vbn, ratio, f = job
+    return (net, sub, CORNER_OF[corner], ps.mode_offset(ratio, CORNER_OF[corner]), temp, vbn, ratio, f)
+
+
 def one(job):
     net, sub, corner, temp, vbn, ratio, f = job
 
@@ -66,9 +81,7 @@ def one(job):
                      temp=temp, vbn=vbn)
         r.pop("stdout")
         return r
-    # cached under the corner simulated (the map's SS row may stand for ss or ss120)
-    return job, ps.point_cache(CACHE["dir"], (net, sub, CORNER_OF[corner], ps.mode_offset(ratio, CORNER_OF[corner]),
-                                              temp, vbn, ratio, f), compute)
+    return job, ps.point_cache(CACHE["dir"], cache_key(job), compute)
 
 
 def set_cache(d):
@@ -84,11 +97,19 @@ class Pool:
         self.t0 = time.time()
 
     def run(self, jobs, label):
+        """{job: bench result}. A run ngspice aborted or cut short is a divbench.SimulationError:
+        the pool drops the jobs not started and the error goes on (no point is judged from it)."""
         out = {}
-        for j, r in self.ex.map(one, jobs):
-            out[j] = r
-            self.done += 1
-            print(f"\r{label}: {self.done} simulations ({time.time() - self.t0:.0f} s)", end="", file=sys.stderr, flush=True)
+        try:
+            for j, r in self.ex.map(one, jobs):
+                out[j] = r
+                self.done += 1
+                print(f"\r{label}: {self.done} simulations ({time.time() - self.t0:.0f} s)", end="", file=sys.stderr,
+                      flush=True)
+        except ps.divbench.SimulationError:
+            print(file=sys.stderr)
+            self.ex.shutdown(wait=False, cancel_futures=True)
+            raise
         return out
 
 
@@ -210,30 +231,63 @@ def intersect(ranges):
     return (lo, hi) if lo < hi else None
 
 
+class NotGuaranteed(ValueError):
+    """A guaranteed range asked of a run that lacks a corner (or a point) it needs."""
+
+
 def guaranteed(res, temps, corners, vbns):
-    """Per temperature: the band where both modes divide at every corner with VBN = 0, and
-    with the bias set per corner (a die's corner is fixed, so its bias is trimmed once):
-    each corner takes the bias that gives it the widest both-modes band (ratio fmax/fmin),
-    and the guaranteed band is the intersection of those."""
+    """Per temperature: the band where both modes divide at every corner of the map (CORNER_OF: TT
+    and SS) with VBN = 0, and with the bias set per corner (a die's corner is fixed, so its bias is
+    trimmed once): each corner takes the bias among `vbns` that gives it the widest both-modes band
+    (ratio fmax/fmin), and the guaranteed band is the intersection of those (the highest bottom to
+    the lowest top; none when they do not overlap). A run without every corner of the map, or
+    without a band result for each corner, temperature, bias and mode, raises NotGuaranteed naming
+    what is missing: a range from fewer corners is never called guaranteed.
+    Returns (table lines, {temp: {"zero": band or None (None also when VBN 0 was not run),
+    "chosen": {corner: (vbn, band)}, "g": band or None}})."""
+    missing = [c for c in CORNER_OF if c not in corners]
+    if missing:
+        raise NotGuaranteed("a guaranteed range needs every corner of the map ("
+                            + " and ".join(c.upper() for c in CORNER_OF) + "); this run covers "
+                            + ", ".join(c.upper() for c in corners) + " only (missing: "
+                            + ", ".join(c.upper() for c in missing) + ")")
+    lack = [k for k in ((c, t, v, r) for c in CORNER_OF for t in temps for v in vbns for r in (2, 3)) if k not in res]
+    if lack:
+        raise NotGuaranteed(f"a guaranteed range needs the band of every corner at each temperature; {lack[0][0].upper()} "
+                            f"{lack[0][1]} C VBN {lack[0][2]:+.2f} V /{lack[0][3]} is missing")
+
     def width(r):
         return r[1] / r[0] if r else 0.0
-    L = ["| T C | all corners, VBN 0 V | " + " | ".join(f"{c.upper()}: bias, band GHz" for c in corners)
-         + " | guaranteed with bias GHz |", "|---|---|" + "---|" * len(corners) + "---|"]
+    cs = list(CORNER_OF)
+    L = ["| T C | " + ("all corners, VBN 0 V" if 0.0 in vbns else "all corners, VBN 0 V (not run)") + " | "
+         + " | ".join(f"{c.upper()}: bias, band GHz" for c in cs) + " | guaranteed with bias GHz |",
+         "|---|---|" + "---|" * len(cs) + "---|"]
     summary = {}
     for t in temps:
-        zero = intersect([both_modes(res, c, t, 0.0) for c in corners]) if 0.0 in vbns else None
+        zero = intersect([both_modes(res, c, t, 0.0) for c in cs]) if 0.0 in vbns else None
         chosen = {}
-        for c in corners:
+        for c in cs:
             v = max(vbns, key=lambda v: (width(both_modes(res, c, t, v)), -abs(v)))
             chosen[c] = (v, both_modes(res, c, t, v))
         g = intersect([r for _, r in chosen.values()])
-        summary[t] = (chosen, g)
+        summary[t] = {"zero": zero, "chosen": chosen, "g": g}
 
         def f(r):
             return f"{fmt(r[0])}-{fmt(r[1])}" if r else "none"
-        L.append(f"| {t} | {f(zero)} | " + " | ".join(f"{chosen[c][0]:+.2f} V, {f(chosen[c][1])}" for c in corners)
-                 + f" | {f(g)} |")
+        L.append(f"| {t} | {f(zero) if 0.0 in vbns else '-'} | "
+                 + " | ".join(f"{chosen[c][0]:+.2f} V, {f(chosen[c][1])}" for c in cs) + f" | {f(g)} |")
     return L, summary
+
+
+def is_full(temps, corners, vbns):
+    """Is the run the full map (every temperature, corner and bias of the committed report)?"""
+    return set(temps) == set(TEMPS_KNOWN) and set(corners) == set(CORNER_OF) and set(vbns) == set(VBN_FULL)
+
+
+def coverage(temps, corners, vbns):
+    """The corners, temperatures and biases a run covers, in words."""
+    return (f"corners {', '.join(c.upper() for c in corners)}; temperatures {', '.join(f'{t} C' for t in temps)}; "
+            f"VBN {', '.join(f'{v:+.2f}' for v in vbns)} V")
 
 
 def plot(res, temps, corners, vbns, png):
@@ -272,6 +326,8 @@ def main():
     ap.add_argument("--check", help="committed report to compare the regenerated subset with")
     ap.add_argument("--replot", help="only redraw --png from this committed report's table")
     ap.add_argument("--cache", help="folder of point results reused across runs (same netlist, same point)")
+    ap.add_argument("--subset-dir", default=SUBSET_DIR,
+                    help="where a subset run writes tempmap.md / tempmap.png instead of --out / --png")
     a = ap.parse_args()
     temps = parse_list(a.temps, "temperature", int, TEMPS_KNOWN)
     corners = parse_list(a.corners, "corner", corner_name, tuple(CORNER_OF))
@@ -279,9 +335,19 @@ def main():
     for v in vbns:
         if not -0.6 <= v <= 0.6:
             raise SystemExit(f"tempmap: VBN {v} V is outside -0.6..0.6 V (the p-well junction would conduct)")
+    full = is_full(temps, corners, vbns)
+    if full:   # the full map in the committed report's order, whatever order the lists came in
+        temps, corners, vbns = list(TEMPS_KNOWN), list(CORNER_OF), list(VBN_FULL)
+    out, png = a.out, a.png
+    if not full and not a.check:
+        # a subset never writes the full map's report or picture
+        if out or png:
+            os.makedirs(a.subset_dir, exist_ok=True)
+        out = os.path.join(a.subset_dir, "tempmap.md") if out else None
+        png = os.path.join(a.subset_dir, "tempmap.png") if png else None
     if a.replot:
         res = dict(read_table(a.replot))
-        plot(res, temps, corners, vbns, a.png)
+        plot(res, temps, corners, vbns, png)
         return 0
     if not os.path.exists(a.pex):
         raise SystemExit(f"tempmap: no netlist {a.pex}")
@@ -300,8 +366,19 @@ def main():
     res = bands(a.pex, a.subckt, keys, pool)
     L = table(res, temps, corners, vbns)
     print("\n".join(L))
-    G, summary = guaranteed(res, temps, corners, vbns)
-    R = ["# Temperature map: jb_prescaler23, fmin and fmax with and without forward body bias", "",
+    try:
+        G, _ = guaranteed(res, temps, corners, vbns)
+        why = None
+    except NotGuaranteed as e:
+        G, why = [f"None stated: {e}. The bands above hold for the corners named only; they guarantee nothing "
+                  "over the corners."], str(e)
+    head = "# Temperature map: jb_prescaler23, fmin and fmax with and without forward body bias"
+    cover = []
+    if not full:
+        head += " (a subset)"
+        cover = [f"**A subset of the map**: {coverage(temps, corners, vbns)}. The full map (every corner, "
+                 f"temperature and bias) is `reports/tempmap.md`, which this run leaves as it is.", ""]
+    R = [head, ""] + cover + [
          "Extracted cell (Magic, coupling C), ngspice 45, kit `cornerMOSlv.lib`. Corners of the table "
          "(`sim/corners.py`): " + ", ".join(corner_label(CORNER_OF[c]) for c in corners) + "; the map runs each "
          "corner's models and supply (" + ", ".join(f"{c.upper()} {ps.corner_vdd(CORNER_OF[c]):.2f} V" for c in corners)
@@ -317,24 +394,35 @@ def main():
          "band). "
          "P: supply power of the cell and its inverter load at the /2 fmax. I(VBN): current drawn from the bias "
          "source there.", ""] + L + [
-         "", "## Guaranteed division range per temperature", "",
-         "Both modes must divide. Without bias (VBN = 0 V) the band is the intersection over the corners. With "
-         "bias, each corner (a property of the die, so trimmed once per die and temperature) takes the VBN that "
-         "gives it the widest both-modes band, and the guaranteed band is the intersection of those.", ""] + G + [
-         "", f"Regenerate: `make tempmap` ({pool.done} simulations). `make tempmap-check` re-checks the TT 150 C "
-         "bands (every bias, both modes: the edges and every 0.05 GHz point inside pass, one edge step beyond "
-         "each edge fails); CI checks the /2 bands there (edges, one step beyond, two seeded points inside) and the "
-         "edges that set each unmet figure.", ""]
-    if a.out:
-        open(a.out, "w").write("\n".join(R))
-    if a.png:
-        plot(res, temps, corners, vbns, a.png)
-        R.append(f"![fmin and fmax against temperature]({os.path.basename(a.png)})")
-        if a.out:
-            open(a.out, "w").write("\n".join(R) + "\n")
+         "", "## Guaranteed division range per temperature", ""]
+    if why is None:
+        R += ["Both modes must divide. Without bias (VBN = 0 V) the band is the intersection over the corners. With "
+              "bias, each corner (a property of the die, so trimmed once per die and temperature) takes the VBN that "
+              "gives it the widest both-modes band, and the guaranteed band is the intersection of those."
+              + ("" if full else f" This subset chooses among the biases it ran ({', '.join(f'{v:+.2f}' for v in vbns)}"
+                                 " V) only."), ""]
+    R += G
+    if full:
+        R += ["", f"Regenerate: `make tempmap` ({pool.done} simulations). `make tempmap-check` re-checks the TT 150 C "
+              "bands (every bias, both modes: the edges and every 0.05 GHz point inside pass, one edge step beyond "
+              "each edge fails); CI checks the /2 bands there (edges, one step beyond, two seeded points inside) and "
+              "the edges that set each unmet figure.", ""]
+    else:
+        R += ["", f"Made by `make tempmap TEMPS={','.join(map(str, temps))} CORNERS={','.join(corners)} "
+              f"VBN={','.join(f'{v:g}' for v in vbns)}` ({pool.done} simulations); `make tempmap` makes the full map.", ""]
+    if png:
+        plot(res, temps, corners, vbns, png)
+        R.append(f"![fmin and fmax against temperature]({os.path.basename(png)})")
+    if out:
+        open(out, "w").write("\n".join(R) + ("\n" if png else ""))
     print("\n".join(G))
+    if not full and (out or png):
+        print(f"tempmap: a subset ({coverage(temps, corners, vbns)}): written to "
+              f"{', '.join(x for x in (out, png) if x)}; {' and '.join(x for x in (a.out, a.png) if x)} left as "
+              f"{'they are' if a.out and a.png else 'it is'}",
+              file=sys.stderr)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(ps.divbench.guard("tempmap", main))

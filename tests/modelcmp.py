@@ -119,7 +119,7 @@ def simulate(cell, net, sub, corner):
     deck += f"XDUT {' '.join(nodes.get(p, p.lower()) for p in pins)} {sub}\n"
     t_end = len(vecs) * STEP
     deck += f".tran 5p {t_end:.3f}n\n.control\n@CONTROL@.endc\n.end\n"
-    w = charlib.ngspice(deck, [f"v({o.lower()})" for o in cell.outs])
+    w = charlib.ngspice(deck, [f"v({o.lower()})" for o in cell.outs], what=f"model comparison {cell.name} {corner}")
     t = [x * 1e9 for x in w["time"]]
     return {o: [charlib.at(t, w[f"v({o.lower()})"], i * STEP + SAMPLE) for i in range(len(vecs))]
             for o in cell.outs}, vdd

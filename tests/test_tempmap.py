@@ -6,6 +6,8 @@ rows behind the map measured at the edges that set them. The map is at the corne
 import os
 import sys
 
+import pytest
+
 from conftest import BUILD, REPO, run
 
 sys.path.insert(0, os.path.join(REPO, "sim"))
@@ -115,3 +117,163 @@ def test_unmet_prescaler_figures(pex):
     for row, ks in COMMON.items():
         bands = [claims[k + (r,)] for k in ks for r in (2, 3)]
         unmet.check(row, round((min(b[1] for b in bands) - max(b[0] for b in bands)) / 1e9, 2))
+
+
+# ---------------------------------------------------------------- a subset run and the guaranteed range
+# The map's report path (sim/tempmap.py main: bands, table, guaranteed range, report and picture)
+# run as `make tempmap TEMPS=... CORNERS=...` runs it, on points taken from the map's own point
+# cache, filled here with made-up bench results (no simulation: about 2 s a run). The netlist named
+# is the case that ngspice aborts (tests/fixtures/c-aborted-run): a point missing from the cache
+# would be simulated and end the run with an error, never pass unnoticed.
+FAKE_NET = os.path.join(REPO, "tests", "fixtures", "c-aborted-run", "prescaler_aborts_at_20ns.spice")
+# made-up both-load bands (GHz) per (corner, temp, vbn, ratio); every other key divides nowhere
+FAKE = {("tt", 150, -0.3, 2): (5.90, 9.10), ("tt", 150, -0.3, 3): (5.65, 9.20),
+        ("tt", 150, 0.0, 2): (6.40, 9.40), ("tt", 150, 0.0, 3): (9.15, 9.65),
+        ("ss", 150, -0.3, 2): (3.55, 5.60), ("ss", 150, -0.3, 3): (3.70, 5.85),
+        ("ss", 150, 0.0, 2): (3.00, 6.05), ("ss", 150, 0.0, 3): (4.10, 6.30)}
+
+
+def fill_cache(folder, keys):
+    """The map's point cache for every grid point of `keys`, from FAKE (through ps.point_cache and
+    tempmap.cache_key, as sim/tempmap.py reads it)."""
+    fs = sorted(set(ps.grid(tempmap.F_LO, tempmap.F_HI)) | set(ps.grid(tempmap.F_LO, tempmap.F_HI, ps.FINE)))
+    for k in keys:
+        lo, hi = FAKE.get(k, (None, None))
+        for f in fs:
+            ok = lo is not None and round(lo * 1e9) <= f <= round(hi * 1e9)
+            n = k[3] if ok else None
+            r = {"q": n, "y": n, "inv": ok, "chain": ok, "qc": n, "q_loose": n, "y_loose": n, "inv_loose": ok,
+                 "chain_loose": ok, "qc_loose": n, "power": 2.0e-4, "ibn": -1e-8}
+            ps.point_cache(folder, tempmap.cache_key((FAKE_NET, "ROW") + k + (f,)), lambda r=r: r)
+
+
+def make_command(**var):
+    """The command `make tempmap` runs with these variables (make -n), as a list of words."""
+    import shlex
+    p = run(["make", "-n", "-s", "tempmap"] + [f"{k}={v}" for k, v in var.items()], cwd=REPO)
+    assert p.returncode == 0, p.stderr
+    lines = p.stdout.replace("\\\n", " ").splitlines()
+    cmd = [line for line in lines if "sim/tempmap.py" in line]
+    assert len(cmd) == 1, p.stdout
+    return shlex.split(cmd[0])
+
+
+def run_make_tempmap(tmp_path, **var):
+    """`make tempmap` with `var` on the made-up points: the Makefile's own command, with only the
+    netlist, the cache folder and the subset folder moved into this test's folder."""
+    w = make_command(**var)
+    i = next(j for j, x in enumerate(w) if x.endswith("sim/tempmap.py"))
+    w[i + 1:i + 3] = [FAKE_NET, "ROW"]
+    for opt, val in (("--cache", str(tmp_path / "cache")), ("--subset-dir", str(tmp_path / "subset")),
+                     ("--jobs", "2")):
+        assert opt in w, (opt, w)
+        w[w.index(opt) + 1] = val
+    temps = [int(x) for x in var["TEMPS"].split(",")]
+    corners = var["CORNERS"].split(",")
+    vbns = [float(x) for x in var.get("VBN", "-0.3,0,0.15,0.3").split(",")]
+    os.makedirs(tmp_path / "cache", exist_ok=True)
+    fill_cache(str(tmp_path / "cache"), [(c, t, v, r) for c in corners for t in temps for v in vbns for r in (2, 3)])
+    w[0] = sys.executable if w[0].endswith("python") or w[0].endswith("python3") else w[0]
+    return run(w, cwd=REPO), w
+
+
+def committed_files():
+    return {n: open(os.path.join(REPO, "reports", n), "rb").read() for n in ("tempmap.md", "tempmap.png")}
+
+
+def guaranteed_section(text):
+    return text.split("## Guaranteed division range per temperature")[1]
+
+
+def test_subset_leaves_the_committed_map_and_guarantees_nothing_from_one_corner(tmp_path):
+    """`make tempmap TEMPS=150 CORNERS=tt` (the README's subset form): reports/tempmap.md and .png keep
+    every byte; the subset's report and picture go to the subset folder, name the corners run (TT),
+    and hold no guaranteed-range row: one corner is not the map's corners (SS is named missing),
+    although the made-up TT bands would give 5.90-9.10 GHz as the old code's 'guaranteed' range."""
+    before = committed_files()
+    p, w = run_make_tempmap(tmp_path, TEMPS="150", CORNERS="tt")
+    assert p.returncode == 0, p.stderr[-2000:]
+    assert "reports/tempmap.md" in w and "reports/tempmap.png" in w, w   # the Makefile names the full map's files
+    assert committed_files() == before, "a subset run changed reports/tempmap.md or tempmap.png"
+    md = open(tmp_path / "subset" / "tempmap.md").read()
+    assert os.path.getsize(tmp_path / "subset" / "tempmap.png") > 1000
+    assert "(a subset)" in md and "corners TT; temperatures 150 C" in md, md[:600]
+    assert "| TT | 150 | -0.30 | 5.90 | 9.10 | 5.65 | 9.20 |" in md, md   # the subset's own bands are there
+    g = guaranteed_section(md)
+    assert not [x for x in g.splitlines() if x.startswith("|")], g
+    assert "missing: SS" in g and "None stated" in g, g
+    assert "5.90-9.10" not in g, g
+    printed = p.stdout.split("\n| TT | 150 | 0.30 |")[1].split("\n", 1)[1]    # what follows the map's table
+    assert "None stated" in printed and "missing: SS" in printed and "5.90-9.10" not in printed, p.stdout
+    assert "reports/tempmap.md and reports/tempmap.png left as they are" in p.stderr, p.stderr
+
+
+def test_subset_with_both_corners_states_their_intersection(tmp_path):
+    """A subset with TT and SS at 150 C (VBN -0.3 and 0 V) states the guaranteed range there, the
+    intersection of the two corners' bands, says it chose among the biases run, and still leaves the
+    committed map as it is."""
+    before = committed_files()
+    p, _ = run_make_tempmap(tmp_path, TEMPS="150", CORNERS="tt,ss", VBN="-0.3,0")
+    assert p.returncode == 0, p.stderr[-2000:]
+    assert committed_files() == before
+    md = open(tmp_path / "subset" / "tempmap.md").read()
+    assert "corners TT, SS; temperatures 150 C; VBN -0.30, +0.00 V" in md, md[:600]
+    g = guaranteed_section(md)
+    # TT -0.3 V: both modes 5.90-9.10; SS: -0.3 V 3.70-5.60 (wider than 0 V 4.10-6.05 by fmax/fmin)
+    assert "| 150 | none | -0.30 V, 5.90-9.10 | -0.30 V, 3.70-5.60 | none |" in g, g
+    assert "chooses among the biases it ran (-0.30, +0.00 V)" in g, g
+
+
+def band(lo, hi):
+    return (lo * 1e9, hi * 1e9, None, None, False, False, {})
+
+
+def res_of(bands):
+    """Band results {(corner, temp, vbn, ratio): band} from {(corner, vbn): ((lo2, hi2), (lo3, hi3))} at 27 C."""
+    return {(c, 27, v, r): band(*b[r - 2]) for (c, v), b in bands.items() for r in (2, 3)}
+
+
+def test_guaranteed_needs_every_corner():
+    """guaranteed() refuses a run without SS (or without TT), and one whose results lack a corner's
+    band, naming what is missing."""
+    res = res_of({("tt", 0.0): ((5.2, 9.7), (5.7, 10.2)), ("ss", 0.0): ((3.3, 5.85), (3.4, 6.2))})
+    for corners, miss in ((["tt"], "SS"), (["ss"], "TT")):
+        with pytest.raises(tempmap.NotGuaranteed, match=f"missing: {miss}"):
+            tempmap.guaranteed(res, [27], corners, [0.0])
+    del res[("ss", 27, 0.0, 3)]
+    with pytest.raises(tempmap.NotGuaranteed, match=r"SS 27 C VBN \+0.00 V /3 is missing"):
+        tempmap.guaranteed(res, [27], ["tt", "ss"], [0.0])
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_guaranteed_is_the_intersection(swap):
+    """Unequal TT and SS bands, in both orders (the higher band at TT, then at SS): the guaranteed range
+    is the highest bottom to the lowest top, without bias and with each corner's chosen bias; two
+    bands that do not overlap give none."""
+    hi_b, lo_b = ((5.2, 9.7), (5.7, 10.2)), ((3.3, 5.85), (3.4, 6.2))    # both modes: 5.70-9.70, 3.40-5.85
+    a, b = (lo_b, hi_b) if swap else (hi_b, lo_b)
+    res = res_of({("tt", 0.0): a, ("ss", 0.0): b,
+                  ("tt", 0.3): ((6.0, 6.5), (6.1, 6.6)), ("ss", 0.3): ((6.0, 6.5), (6.1, 6.6))})
+    lines, summary = tempmap.guaranteed(res, [27], ["tt", "ss"], [0.0, 0.3])
+    s = summary[27]
+    assert s["zero"] == (5.70e9, 5.85e9), s
+    assert s["chosen"]["tt"][0] == s["chosen"]["ss"][0] == 0.0, s   # the widest band of each corner
+    assert s["g"] == (5.70e9, 5.85e9), s
+    assert lines[-1] == ("| 27 | 5.70-5.85 | +0.00 V, 3.40-5.85 | +0.00 V, 5.70-9.70 | 5.70-5.85 |" if swap else
+                         "| 27 | 5.70-5.85 | +0.00 V, 5.70-9.70 | +0.00 V, 3.40-5.85 | 5.70-5.85 |"), lines
+    # no overlap: TT 6.00-9.70 against SS 3.40-5.85 -> none
+    res2 = res_of({("tt", 0.0): ((6.0, 9.7), (6.0, 10.2)) if not swap else lo_b,
+                   ("ss", 0.0): lo_b if not swap else ((6.0, 9.7), (6.0, 10.2))})
+    _, s2 = tempmap.guaranteed(res2, [27], ["tt", "ss"], [0.0])
+    assert s2[27]["zero"] is None and s2[27]["g"] is None, s2
+
+
+def test_full_map_is_every_temperature_corner_and_bias():
+    """Only the full lists (in any order) make the full map; one value fewer of any list is a subset."""
+    full = (list(tempmap.TEMPS_KNOWN), list(tempmap.CORNER_OF), list(tempmap.VBN_FULL))
+    assert tempmap.is_full(*full)
+    assert tempmap.is_full(full[0][::-1], full[1][::-1], full[2][::-1])
+    for i in range(3):
+        part = [list(x) for x in full]
+        part[i] = part[i][1:]
+        assert not tempmap.is_full(*part), part

@@ -1,4 +1,4 @@
-"""LEF in OpenROAD, PCells in KLayout, views present for every cell."""
+"""LEF in OpenROAD, views present for every cell (the PCells in KLayout: test_pcell_layout.py)."""
 import json
 import os
 import re
@@ -73,11 +73,6 @@ def test_lef_cover_catches_a_missing_strap(lib, tmp_path):
     bad.write_text(text[:m.start(1)] + text[m.end(1):])
     p = run([PY, os.path.join(REPO, "klayout", "lef_cover.py"), str(bad), lib])
     assert p.returncode == 1 and "jb_inv_x1: drawn but not in the LEF: Metal1" in p.stdout, p.stdout + p.stderr
-
-
-def test_pcells_in_klayout():
-    p = run(["klayout", "-zz", "-r", os.path.join(REPO, "klayout", "test_pcells.py")])
-    assert p.returncode == 0 and re.search(r"PCELLS \d+ passed, 0 failed", p.stdout), p.stdout + p.stderr
 
 
 def test_every_cell_has_cdl_and_verilog():

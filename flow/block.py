@@ -140,7 +140,9 @@ def lvs_cdl(lvs_v, top, out_cdl):
         if cell in ("input", "output", "inout", "wire"):
             continue
         pins = dict(re.findall(r"\.(\w+)\s*\(\s*(\\?[^\s()]*)\s*\)", conns))
-        order = signoff.cdl_pins(cell)
+        # the cell's documented pin order (Verilog model and LEF), not its CDL's .SUBCKT line:
+        # two ports swapped on that line connect the wrong nets here and LVS fails
+        order = signoff.documented_pins(cell)
         missing = [p for p in order if not pins.get(p)]
         if missing:
             sys.exit(f"block: {name} ({cell}) has no net on {missing}")
@@ -148,7 +150,12 @@ def lvs_cdl(lvs_v, top, out_cdl):
         lines.append(f"X{name.lstrip(chr(92))} " + " ".join(pins[p].lstrip("\\") for p in order) + f" {cell}")
     sig = [p for p in ports if p not in SUPPLY]
     parts = [signoff.cdl_text(c) for c in sorted(cells)]
-    parts.append(f".SUBCKT {top} {' '.join(sig)} VDD VSS VBN VNW SUB\n" + "\n".join(lines) + "\n.ENDS\n")
+    top_ports = sig + list(SUPPLY) + ["SUB"]
+    if os.path.isfile(os.path.join(REPO, "cells", top, top + ".v")):
+        # a macro of cells/ (made by name from the netlist): its ports in its documented order,
+        # the order signoff.run_lvs instances it in
+        top_ports = signoff.documented_pins(top, top_ports)
+    parts.append(f".SUBCKT {top} {' '.join(top_ports)}\n" + "\n".join(lines) + "\n.ENDS\n")
     with open(out_cdl, "w") as f:
         f.write("\n".join(parts))
     return out_cdl, len(lines)

@@ -3,6 +3,7 @@
 Run with the Python that has the klayout module ($PYTHON_EXE, /opt/eda/bin/python3):
 
   faults.py run LIBDIR OUTDIR [--jobs 3] [--report reports/faults.md] [--json FILE]
+  faults.py pairs LIBDIR OUTDIR [--jobs 2]     every two ports swapped on every cell's .SUBCKT line, LVS
 
 Every layout fault is a damaged copy of a cell's small sign-off wrapper, made by
 the same code as the sign-off (`signoff.py wrap LIBDIR OUTDIR --damage KIND
@@ -68,46 +69,75 @@ def replace_layer(ly, top, layer, region):
 # Each takes (ly, top, cell, x_cell) on the flattened wrapper and damages the
 # cell itself (x_cell .. x_cell + width); each checks that its damage is real.
 
-def space_cut(layer, rule, margin_nm=20):
-    """Move one shape of `layer` in the cell towards its nearest neighbour so that
-    their spacing is `rule` (read from the kit's rule JSON) minus margin_nm."""
+def _full_edge(poly, e):
+    """The edge of `poly` on the line of `e` that contains it (an edge pair holds the facing part)."""
+    for pe in poly.each_edge():
+        if e.dx() == 0 and pe.dx() == 0 and pe.x1 == e.x1 and \
+                min(pe.y1, pe.y2) <= min(e.y1, e.y2) and max(pe.y1, pe.y2) >= max(e.y1, e.y2):
+            return pe
+        if e.dy() == 0 and pe.dy() == 0 and pe.y1 == e.y1 and \
+                min(pe.x1, pe.x2) <= min(e.x1, e.x2) and max(pe.x1, pe.x2) >= max(e.x1, e.x2):
+            return pe
+    return None
+
+
+def space_step(layer, rule, past):
+    """Move one edge of a shape of `layer` in the cell towards its neighbour, so that their
+    spacing is `rule` (read from the kit's rule JSON) minus `past` grid steps (the kit's `grid`,
+    5 nm): past=1 is one step past the rule (must be flagged), past=0 exactly at the rule (must
+    pass). The pair is the closest facing pair of axis-parallel edges wider apart than the rule
+    whose moved edge sweeps over nothing but empty field: no contact or via of another shape
+    (Metal1), no Activ within Gat.d and no contact (GatPoly). The rest of the shape stays, so no
+    enclosure or pin changes. Both copies of a rule (past 1 and 0) move the same edge."""
     def damage(ly, top, cell, x_cell):
-        limit = rule_nm(rule)
-        target = limit - margin_nm
+        limit, grid = rule_nm(rule), rule_nm("grid")
+        target = limit - past * grid
         box = cell_box(ly, x_cell, cell)
         reg = kdb.Region(top.shapes(ly.layer(*layer))).merged()
-        pairs = [ep for ep in reg.space_check(limit + 400).each() if box.contains(ep.bbox().center())]
-        # the closest legal pair of axis-parallel edges (a spacing at the rule, usually)
-        pairs = [ep for ep in pairs if ep.distance() >= limit and
-                 (ep.first.dx() == 0 and ep.second.dx() == 0 or ep.first.dy() == 0 and ep.second.dy() == 0)]
-        if not pairs:
-            raise SystemExit(f"faults: {cell}: no {layer} spacing at {rule} to cut")
-        ep = min(pairs, key=lambda e: (e.distance(), e.bbox().left, e.bbox().bottom))
-        gap = ep.distance()
-        # move the smaller of the two shapes (never a rail)
-        owner2 = [p for p in reg.each() if p.bbox().contains(ep.second.p1) and p.bbox().contains(ep.second.p2)]
-        owner1 = [p for p in reg.each() if p.bbox().contains(ep.first.p1) and p.bbox().contains(ep.first.p2)]
-        p1, p2 = owner1[0], owner2[0]
-        if ep.first.dx() == 0:
-            sign = 1 if ep.second.x1 > ep.first.x1 else -1
-            step = kdb.Vector(sign * (gap - target), 0)
-        else:
-            sign = 1 if ep.second.y1 > ep.first.y1 else -1
-            step = kdb.Vector(0, sign * (gap - target))
-        if p1.area() <= p2.area():
-            moved, fixed = p1, p2
-        else:
-            moved, fixed = p2, p1
-            step = -step
-        out = kdb.Region()
-        for p in reg.each():
-            out.insert(p.moved(step) if p == moved else p)
-        # the damage: that spacing is now below the rule
-        after = [e for e in out.merged().space_check(limit).each() if box.contains(e.bbox().center())]
-        if not any(e.distance() == target for e in after):
-            raise SystemExit(f"faults: {cell}: moving a {layer} shape made no spacing of {target} nm")
-        replace_layer(ly, top, layer, out)
-        return f"{layer[0]}/{layer[1]} shape at {moved.bbox()} moved by {step} nm: spacing {gap} -> {target} nm < {deck_name(rule)} {limit} nm"
+        cont = kdb.Region(top.shapes(ly.layer(*so.CONT)))
+        links = cont + kdb.Region(top.shapes(ly.layer(*so.VIA1)))
+        activ = kdb.Region(top.shapes(ly.layer(*so.ACTIV))).sized(rule_nm("Gat_d"))
+        pairs = [ep for ep in reg.space_check(limit + 1000).each() if box.contains(ep.bbox().center())
+                 and ep.distance() > limit
+                 and (ep.first.dx() == 0 and ep.second.dx() == 0 or ep.first.dy() == 0 and ep.second.dy() == 0)]
+        for ep in sorted(pairs, key=lambda e: (e.distance(), e.bbox().left, e.bbox().bottom)):
+            gap = ep.distance()
+            owners = []
+            for e, other in ((ep.first, ep.second), (ep.second, ep.first)):
+                poly = [p for p in reg.each() if p.bbox().contains(e.p1) and p.bbox().contains(e.p2)
+                        and _full_edge(p, e) is not None]
+                if poly:
+                    owners.append((poly[0], _full_edge(poly[0], e), other))
+            # the smaller shape's edge is tried first
+            for poly, edge, other in sorted(owners, key=lambda o: o[0].area()):
+                d = gap - target
+                if edge.dx() == 0:
+                    sign = 1 if other.x1 > edge.x1 else -1
+                    y0, y1 = sorted((edge.y1, edge.y2))
+                    sweep = kdb.Box(min(edge.x1, edge.x1 + sign * d), y0, max(edge.x1, edge.x1 + sign * d), y1)
+                else:
+                    sign = 1 if other.y1 > edge.y1 else -1
+                    x0, x1 = sorted((edge.x1, edge.x2))
+                    sweep = kdb.Box(x0, min(edge.y1, edge.y1 + sign * d), x1, max(edge.y1, edge.y1 + sign * d))
+                own, sw = kdb.Region(poly), kdb.Region(sweep)
+                if layer == GATPOLY:
+                    keepout = activ + (cont - cont.interacting(own)).sized(rule_nm("Cnt_f"))
+                else:
+                    keepout = links - links.interacting(own)
+                if not keepout.overlapping(sw).is_empty():
+                    continue
+                out = (reg + sw).merged()
+                near = [e for e in out.space_check(limit + grid).each() if box.contains(e.bbox().center())]
+                made = [e for e in near if e.distance() == target and e.bbox().touches(sweep)]
+                below = [e for e in near if e.distance() < limit]
+                # the damage: one spacing of exactly `target` made, no other below the rule
+                if not made or len(below) != (1 if target < limit else 0) or (below and below[0].distance() != target):
+                    continue
+                replace_layer(ly, top, layer, out)
+                rel = "<" if target < limit else "="
+                return (f"{layer[0]}/{layer[1]} edge {edge} of the shape at {poly.bbox()} moved {d} nm: "
+                        f"spacing {gap} -> {target} nm {rel} {deck_name(rule)} {limit} nm")
+        raise SystemExit(f"faults: {cell}: no {layer} spacing above {rule} whose edge can move to {target} nm")
     return damage
 
 
@@ -201,8 +231,10 @@ def inner_cut(ly, top, cell, x_cell):
 
 
 DAMAGE = {
-    "m1_space": space_cut(so.M1, "M1_b"),
-    "gat_space": space_cut(GATPOLY, "Gat_b"),
+    "m1_space": space_step(so.M1, "M1_b", 1),
+    "m1_space_at": space_step(so.M1, "M1_b", 0),
+    "gat_space": space_step(GATPOLY, "Gat_b", 1),
+    "gat_space_at": space_step(GATPOLY, "Gat_b", 0),
     "cont_only": only_contact,
     "inner_cut": inner_cut,
 }
@@ -216,24 +248,58 @@ def apply(kind, ly, top, cell, x_cell):
 
 # ---------------------------------------------------------------- CDL faults
 
-def cdl_width(text, cell):
-    """The first device of `cell`'s subcircuit gets 3/4 of its width."""
-    out, inside, done, what = [], False, False, ""
-    for line in text.splitlines():
-        w = line.split()
-        if w and w[0].upper() == ".SUBCKT":
-            inside = w[1] == cell
-        elif inside and not done and w and w[0][0].upper() == "M":
-            m = re.search(r"\bw=([\d.]+)u", line)
-            if m:
-                new = f"{float(m.group(1)) * 0.75:.3f}u"
-                what = f"{w[0]} w={m.group(1)}u -> w={new}"
-                line = line[:m.start()] + f"w={new}" + line[m.end():]
+CDL_STEP = 0.001   # um: the finest step of a W or L in our CDLs (3 decimals, signoff.expand_cdl)
+
+
+def cdl_wl(param, steps):
+    """The first device of the cell's subcircuit gets its W or L (`param`: "w" or "l") moved by
+    `steps` CDL steps (0.001 um): the kit's LVS compares MOS W and L exactly, so one step either
+    way must fail; steps=0 rewrites the same value (0.70u as 0.700u) and must pass."""
+    def change(text, cell):
+        out, inside, done, what = [], False, False, ""
+        for line in text.splitlines():
+            w = line.split()
+            if w and w[0].upper() == ".SUBCKT":
+                inside = w[1] == cell
+            elif inside and not done and w and w[0][0].upper() == "M":
+                m = re.search(rf"\b{param}=([\d.]+)u\b", line)
+                if m:
+                    new = f"{float(m.group(1)) + steps * CDL_STEP:.3f}u"
+                    what = f"{w[0]} {param.upper()} {m.group(1)}u -> {new} ({steps:+d} step{'s' if abs(steps) != 1 else ''} of {CDL_STEP} um)"
+                    line = line[:m.start()] + f"{param}={new}" + line[m.end():]
+                    done = True
+            out.append(line)
+        if not done:
+            raise SystemExit(f"faults: no device {param.upper()} in {cell}")
+        return "\n".join(out) + "\n", what
+    return change
+
+
+def cdl_port_swap(a, b):
+    """Two ports swapped on the cell's .SUBCKT line (every device line unchanged). The wrapper
+    instances the cell in its documented order (signoff.documented_pins), so LVS must fail."""
+    def change(text, cell):
+        out, done = [], False
+        for line in text.splitlines():
+            w = line.split()
+            if w and w[0].upper() == ".SUBCKT" and w[1] == cell:
+                if a not in w or b not in w:
+                    raise SystemExit(f"faults: {cell} has no ports {a} and {b}")
+                i, j = w.index(a), w.index(b)
+                w[i], w[j] = w[j], w[i]
+                line = " ".join(w)
                 done = True
-        out.append(line)
-    if not done:
-        raise SystemExit(f"faults: no device width in {cell}")
-    return "\n".join(out) + "\n", what
+            out.append(line)
+        if not done:
+            raise SystemExit(f"faults: no .SUBCKT {cell}")
+        return "\n".join(out) + "\n", f".SUBCKT {cell} with {a} and {b} swapped"
+    return change
+
+
+def _both(text, cell, f, g):
+    text, a = f(text, cell)
+    text, b = g(text, cell)
+    return text, f"{a}; {b}"
 
 
 def cdl_swap_gates(a_dev, b_dev):
@@ -266,19 +332,33 @@ def cdl_swap_gates(a_dev, b_dev):
 # (id, fault, cell, how, expected checks)
 #  how: ("layout", damage kind) | ("cdl", function) | ("rule", mode)
 FAULTS = [
-    ("1_m1_space", "Metal1 spacing cut below M1.b", "jb_inv_x1", ("layout", "m1_space"), ("drc",)),
-    ("1_gat_space", "GatPoly spacing cut below Gat.b", "jb_imp_latch", ("layout", "gat_space"), ("drc",)),
+    ("1_m1_space", "Metal1 spacing one step below M1.b", "jb_inv_x1", ("layout", "m1_space"), ("drc",)),
+    ("1_gat_space", "GatPoly spacing one step below Gat.b", "jb_imp_latch", ("layout", "gat_space"), ("drc",)),
     ("2_cont_only", "only Cont of a node removed", "jb_inv_x1", ("layout", "cont_only"), ("lvs",)),
     ("3_ab_swap", "IMP latch inputs A and B swapped", "jb_imp_latch", ("layout", "ab_swap"), ("lvs",)),
     ("4_inner_cut", "internal net's Metal1 cut in two", "jb_imp_latch", ("layout", "inner_cut"), ("lvs",)),
     ("5_vbn_via", "only via of the body-bias net VBN removed", "jb_inv_x1", ("layout", "vbn_via"), ("lvs",)),
     ("6_ring", "gap in the isolation ring", "jb_inv_x1", ("layout", "ring"), ("drc", "lvs")),
     ("6_nbulay", "nBuLay removed (no isolation)", "jb_inv_x1", ("layout", "nbulay"), ("lvs",)),
-    ("7_cdl_width", "CDL: device width changed", "jb_inv_x1", ("cdl", cdl_width), ("lvs",)),
+    ("7_cdl_w_up", "CDL: one device's W one step up", "jb_inv_x1", ("cdl", cdl_wl("w", 1)), ("lvs",)),
+    ("7_cdl_w_down", "CDL: one device's W one step down", "jb_inv_x1", ("cdl", cdl_wl("w", -1)), ("lvs",)),
+    ("7_cdl_l_up", "CDL: one device's L one step up", "jb_inv_x1", ("cdl", cdl_wl("l", 1)), ("lvs",)),
+    ("7_cdl_l_down", "CDL: one device's L one step down", "jb_inv_x1", ("cdl", cdl_wl("l", -1)), ("lvs",)),
     ("7_cdl_swap", "CDL: gate nets of two devices swapped", "jb_imp_latch", ("cdl", cdl_swap_gates("MNB", "MN1A")), ("lvs",)),
+    ("7_port_swap_bias", "CDL: VBN and VNW swapped on the .SUBCKT line", "jb_inv_x1", ("cdl", cdl_port_swap("VBN", "VNW")), ("lvs",)),
+    ("7_port_swap_io", "CDL: CK and Q swapped on the .SUBCKT line", "jb_imp_latch", ("cdl", cdl_port_swap("CK", "Q")), ("lvs",)),
     ("8_rule_override", "rule value broken: --rule M1_b=1.0", "jb_inv_x1", ("rule", "override"), ("gen",)),
     ("8_rule_json", "rule value broken: M1_b=1.0 in a scratch copy of the kit's rule JSON", "jb_inv_x1", ("rule", "json"), ("gen",)),
 ]
+# Partners: the same change exactly at the limit; each must pass its check (DRC clean, LVS PASS
+# with the NMOS body on VBN). (id, what, cell, how, checks, the faults it partners)
+PARTNERS = [
+    ("1_m1_space_at", "Metal1 spacing exactly M1.b", "jb_inv_x1", ("layout", "m1_space_at"), ("drc",), "1_m1_space"),
+    ("1_gat_space_at", "GatPoly spacing exactly Gat.b", "jb_imp_latch", ("layout", "gat_space_at"), ("drc",), "1_gat_space"),
+    ("7_cdl_wl_at", "CDL: the device's W and L rewritten at their exact values", "jb_inv_x1",
+     ("cdl", lambda text, cell: _both(text, cell, cdl_wl("w", 0), cdl_wl("l", 0))), ("lvs",), "7_cdl_w_*, 7_cdl_l_*"),
+]
+# the port swaps' partner is the control: the committed .SUBCKT lines, in the documented order
 ELSEWHERE = [
     ("9_lef_pin", "LEF pin moved off its shape", "OpenROAD detailed route: short A/Y (tests/test_block.py)"),
     ("10_liberty", "Liberty delay halved", "arc re-simulation off by > 10 % (tests/test_liberty.py)"),
@@ -420,7 +500,7 @@ def cmd_run(a):
         rd = os.path.join(d, cell)
         tasks.append((("control", cell), check_drc, (gds, top, os.path.join(rd, "drc"))))
         tasks.append((("control", cell), check_lvs, (gds, top, cdl, os.path.join(rd, "lvs"))))
-    for fid, _, cell, how, checks in FAULTS:
+    for fid, _, cell, how, checks in FAULTS + [p[:5] for p in PARTNERS]:
         d = os.path.join(outdir, fid)
         if how[0] == "layout":
             gds, top, cdl = make_copy(libdir, d, cell, how[1])
@@ -441,7 +521,7 @@ def cmd_run(a):
         if "lvs" in checks:
             tasks.append(((fid,), check_lvs, (gds, top, cdl, os.path.join(rd, "lvs"))))
     t_build = time.time() - t0
-    print(f"faults: {len(FAULTS)} faults + control on {', '.join(cells)}; copies made in {t_build:.1f} s; "
+    print(f"faults: {len(FAULTS)} faults, {len(PARTNERS)} partners at the limit + control on {', '.join(cells)}; copies made in {t_build:.1f} s; "
           f"{len(tasks)} checks, {jobs} at a time", flush=True)
     # DRC runs first (longest), so the pool stays full
     tasks.sort(key=lambda t: t[1] is not check_drc)
@@ -472,6 +552,17 @@ def cmd_run(a):
                      "caught_by": caught, "expected": list(checks), "passes": ok,
                      "damage": damage_desc[fid],
                      "detail": "; ".join(f"{c.upper()}: {v[c][1]}" for c in checks), "results": res})
+    for pid, name, cell, how, checks, of in PARTNERS:
+        res = results[(pid,)]
+        v = verdict(pid, res)
+        flagged = [c for c in checks if v[c][0]]
+        body = [r["body"] for r in res if r["check"] == "lvs"]
+        ok = not flagged and all(b == ["VBN"] for b in body)
+        bad += not ok
+        rows.append({"id": pid, "partner_of": of, "fault": name, "cell": cell,
+                     "copy": os.path.relpath(os.path.join(outdir, pid, cell), so.REPO),
+                     "caught_by": flagged, "expected": [], "passes": ok, "damage": damage_desc[pid],
+                     "detail": "; ".join(f"{c.upper()}: {v[c][1]}" for c in checks), "results": res})
     total = time.time() - t0
     table = render(rows, total, jobs)
     print(table)
@@ -484,8 +575,12 @@ def cmd_run(a):
                     "(`run_lvs.py --run_mode=deep`, strict ports) must catch it; rule faults go to the generator. "
                     "Made by `make faults` (`klayout/faults.py`); `tests/test_faults.py` fails if one is not caught "
                     "(it is also the one home of the damaged-copy tests once in test_signoff.py). "
-                    "A fault's DRC column lists every rule the copy breaks: moving a shape can also uncover its "
-                    "contact or pin.\n\n"
+                    "Limits: a spacing fault moves one edge to one grid step (5 nm) below the rule, and its "
+                    "partner moves the same edge to exactly the rule; a W or L fault is one CDL step (0.001 um) "
+                    "either way (the kit compares MOS W and L exactly), its partner the exact value rewritten; "
+                    "each partner must pass (DRC clean, LVS PASS). The port swaps' partner is the control "
+                    "(the committed .SUBCKT lines; the wrapper instances each cell in its documented pin order, "
+                    "`signoff.documented_pins`).\n\n"
                     + table + "\n\n## What each damaged copy changes\n\n"
                     + "\n".join(f"- `{r['id']}` ({r['cell']}): {r['damage']}" for r in rows if r["id"] != "control") + "\n")
     if a.json:
@@ -500,6 +595,8 @@ def render(rows, total, jobs):
     for r in rows:
         if r["id"] == "control":
             by = "passes (must)" if r["passes"] else "**FAILS: control broken**"
+        elif "partner_of" in r:
+            by = "passes (must)" if r["passes"] else "**FLAGGED: partner at the limit fails**"
         elif r["passes"]:
             by = " + ".join(c.upper() if c != "gen" else "generator (unsat)" for c in r["caught_by"])
         else:
@@ -511,16 +608,53 @@ def render(rows, total, jobs):
     for fid, name, where in ELSEWHERE:
         out.append(f"| {name} | | | {where} | built elsewhere |")
     out.append("")
-    out.append(f"faults: {sum(1 for r in rows if r['id'] != 'control' and r['passes'])}/"
-               f"{sum(1 for r in rows if r['id'] != 'control')} caught by the expected check, "
+    fl = [r for r in rows if r["id"] != "control" and "partner_of" not in r]
+    pa = [r for r in rows if "partner_of" in r]
+    out.append(f"faults: {sum(1 for r in fl if r['passes'])}/{len(fl)} caught by the expected check, "
+               f"{sum(1 for r in pa if r['passes'])}/{len(pa)} partners at the limit pass, "
                f"control {'passes' if all(r['passes'] for r in rows if r['id'] == 'control') else 'FAILS'}; "
                f"total {total:.0f} s ({jobs} checks at a time)")
     return "\n".join(out)
 
 
+def cmd_pairs(a):
+    """Every pair of two ports swapped on the .SUBCKT line of every cell of the sign-off table, each
+    through the sign-off LVS of the cell's wrapper (make port-pairs): the verdicts and their count."""
+    import itertools
+    t0 = time.time()
+    outdir = os.path.abspath(a.outdir)
+    made = so.build_wrappers(os.path.abspath(a.libdir), outdir)
+    tasks = []
+    for cell in so.ALL_CELLS:
+        text = open(made[cell][:-4] + ".cdl").read()
+        pins = so.documented_pins(cell)
+        for x, y in itertools.combinations(pins, 2):
+            d = os.path.join(outdir, "pairs", cell, f"{x}-{y}")
+            os.makedirs(d, exist_ok=True)
+            cdl = os.path.join(d, "swapped.cdl")
+            with open(cdl, "w") as f:
+                f.write(cdl_port_swap(x, y)(text, cell)[0])
+            tasks.append((cell, x, y, made[cell], cdl, os.path.join(d, "lvs")))
+    with cf.ThreadPoolExecutor(max_workers=max(1, min(a.jobs, 3))) as ex:
+        futs = [(t, ex.submit(so.run_lvs, t[3], f"chk_{t[0]}", t[4], t[5])) for t in tasks]
+        res = [(t[0], t[1], t[2], f.result()[0]) for t, f in futs]
+    passed = [r for r in res if r[3]]
+    for cell in so.ALL_CELLS:
+        mine = [r for r in res if r[0] == cell]
+        print(f"{cell}: {sum(not r[3] for r in mine)}/{len(mine)} pairs fail LVS"
+              + "".join(f"; {r[1]}/{r[2]} passes" for r in mine if r[3]))
+    print(f"port pairs: {len(res)} swaps on {len(so.ALL_CELLS)} cells, {len(res) - len(passed)} fail LVS, "
+          f"{len(passed)} pass; {time.time() - t0:.0f} s")
+    return 0
+
+
 def main():
     ap = argparse.ArgumentParser()
     sp = ap.add_subparsers(dest="cmd", required=True)
+    p = sp.add_parser("pairs", help="every two ports swapped on every cell's .SUBCKT line, through LVS")
+    p.add_argument("libdir")
+    p.add_argument("outdir")
+    p.add_argument("--jobs", type=int, default=2, help="LVS runs at a time (at most 3)")
     p = sp.add_parser("run")
     p.add_argument("libdir")
     p.add_argument("outdir")
@@ -528,7 +662,7 @@ def main():
     p.add_argument("--report", help="write the table as markdown here (reports/faults.md)")
     p.add_argument("--json", help="write every result here (for the tests)")
     a = ap.parse_args()
-    return cmd_run(a)
+    return cmd_pairs(a) if a.cmd == "pairs" else cmd_run(a)
 
 
 if __name__ == "__main__":

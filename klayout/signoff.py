@@ -10,7 +10,11 @@ Run with the Python that has the klayout module ($PYTHON_EXE, /opt/eda/bin/pytho
 
 A cell is checked in the smallest legal row around it: endcap, tap, the cell,
 tap, endcap (mirrored), with a substrate tie outside the ring labelled SUB so
-that a body shorted to the substrate shows up as a merged VBN/SUB port.
+that a body shorted to the substrate shows up as a merged VBN/SUB port. The wrapper's
+schematic instances every cell in its documented pin order (documented_pins: its Verilog
+model's port order, restricted to the pins of its LEF), never in the order of the CDL's
+.SUBCKT line, so two ports swapped on that line fail LVS; a cell checked alone (`lvs` with a
+cell of cells/ as TOP: jb_clkmode, the macros) is compared through one such instance (pinned_cdl).
 Abutment is checked per cell (klayout/abutment.py): each row cell and parameter variant
 beside synthetic worst-case neighbours, itself and its mirror, in four short rows; cost
 linear in the cell count. The all-pairs array (every ordered pair of row cells, in R0 and
@@ -21,6 +25,7 @@ The kit's run_lvs.py exits 0 on a mismatch, so the verdict is read from its log.
 
 import argparse
 import concurrent.futures as cf
+import glob
 import os
 import re
 import subprocess
@@ -126,6 +131,80 @@ def cdl_pins(cell):
         if w and w[0].upper() == ".SUBCKT" and w[1] == base:
             return [x for x in w[2:] if "=" not in x]
     raise SystemExit(f"signoff: no .SUBCKT {base} in its CDL")
+
+
+SUPPLY = ("VDD", "VSS", "VBN", "VNW")
+
+
+def model_ports(cell):
+    """The port list of a cell's Verilog model (cells/<cell>/<cell>.v), in its order."""
+    path = os.path.join(REPO, "cells", cell, cell + ".v")
+    if not os.path.isfile(path):
+        raise SystemExit(f"signoff: {cell} has no Verilog model ({os.path.relpath(path, REPO)})")
+    text = re.sub(r"//[^\n]*", "", open(path).read())
+    m = re.search(rf"\bmodule\s+{re.escape(cell)}\s*\((.*?)\)\s*;", text, re.S)
+    if not m:
+        raise SystemExit(f"signoff: no module {cell} with a port list in {os.path.relpath(path, REPO)}")
+    body = re.sub(r"`\w+[^\n]*", " ", m.group(1))   # `ifdef USE_POWER_PINS / `endif
+    ports = []
+    for decl in body.split(","):
+        w = re.sub(r"\[[^]]*\]", " ", decl).split()
+        if not w or not re.fullmatch(r"[A-Za-z_]\w*", w[-1]) or any(
+                x not in ("input", "output", "inout", "reg", "wire") for x in w[:-1]):
+            raise SystemExit(f"signoff: {cell}: cannot read the model's port '{decl.strip()}'")
+        ports.append(w[-1])
+    return ports
+
+
+def lef_pins(cell):
+    """The pins of a cell's LEF macro (lib/*.lef, written by the generator or the macro flow)."""
+    for path in sorted(glob.glob(os.path.join(REPO, "lib", "*.lef"))):
+        m = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$",
+                      open(path).read(), re.M | re.S)
+        if m:
+            return re.findall(r"^\s*PIN\s+(\S+)", m.group(1), re.M)
+    raise SystemExit(f"signoff: no LEF macro {cell} in lib/*.lef")
+
+
+def documented_pins(cell, cdl=None):
+    """A cell's pins in their documented order, read from its Verilog model and its LEF, never
+    from its CDL: the model's signal ports that are pins of the layout (a model-only port such
+    as jb_prescaler23's MODE, the clock offset, is not), then its supply and bias pins in the
+    model's order (VDD VSS VBN VNW), then SUB where the CDL has it (a macro's substrate tie,
+    last by the flow's convention). Every schematic the sign-off builds instances a cell in
+    this order, so two ports swapped on the cell's .SUBCKT line connect the wrong nets and
+    LVS fails. The ports of the CDL (`cdl`, else the cell's hand CDL's) must be the same set: read
+    as a set, never as an order."""
+    base = base_of(cell)
+    model = model_ports(base)
+    lef = set(lef_pins(base))
+    pins = [p for p in model if p in lef and p not in SUPPLY] + [p for p in model if p in lef and p in SUPPLY]
+    if set(pins) != lef:
+        raise SystemExit(f"signoff: {base}: LEF pins {sorted(lef - set(pins))} are not ports of its Verilog model")
+    cdl = cdl_pins(cell) if cdl is None else cdl
+    if "SUB" in cdl and "SUB" not in lef:
+        pins.append("SUB")
+    if sorted(cdl) != sorted(pins) or len(set(cdl)) != len(cdl):
+        raise SystemExit(f"signoff: {base}: the ports of its CDL ({' '.join(cdl)}) are not its "
+                         f"documented pins ({' '.join(pins)})")
+    return pins
+
+
+def pinned_cdl(cdl, top, out):
+    """The schematic `cdl` with its subcircuit `top` (a documented cell) renamed and instanced
+    once in the cell's documented pin order under the name `top`: LVS of the cell then compares
+    its .SUBCKT line's order too (top-level pins alone are matched by name). Written to `out`."""
+    text = open(cdl).read()
+    inner = f"{top}__cdl"
+    pat = re.compile(rf"^(\.SUBCKT\s+){re.escape(top)}(?=\s)", re.M | re.I)
+    if len(pat.findall(text)) != 1:
+        raise SystemExit(f"signoff: {cdl}: not exactly one .SUBCKT {top}")
+    m = pat.search(text)
+    doc = documented_pins(top, [x for x in text[m.end():].splitlines()[0].split() if "=" not in x])
+    text = pat.sub(rf"\g<1>{inner}", text)
+    with open(out, "w") as f:
+        f.write(text + f"\n.SUBCKT {top} {' '.join(doc)}\nX0 {' '.join(doc)} {inner}\n.ENDS\n")
+    return out
 
 
 def cdl_text(cell):
@@ -234,7 +313,8 @@ def wrapper(ly, cell, damage=None):
             if s.bbox().center().y < 1000:
                 sh.erase(s)
     elif damage is not None:
-        # the planted faults of klayout/faults.py (m1_space, gat_space, cont_only, inner_cut)
+        # the planted faults of klayout/faults.py (m1_space, gat_space and their partners *_at,
+        # cont_only, inner_cut)
         import faults
         faults.apply(damage, ly, top, cell, x_cell)
     return top
@@ -258,12 +338,14 @@ def wrapper_seq(cell):
 
 
 def wrapper_cdl(cell):
+    """The wrapper's schematic: each cell of its row instanced in its documented pin order
+    (documented_pins: from the Verilog model and the LEF, not from the CDL's .SUBCKT line)."""
     seq = wrapper_seq(cell)
-    rails = "VDD VSS VBN VNW"
+    rails = " ".join(SUPPLY)
     sig = []
     lines = []
     for i, c in enumerate(seq):
-        pins = cdl_pins(c)
+        pins = documented_pins(c)
         sig += [p for p in pins if p not in ("VDD", "VSS", "VBN", "VNW") and p not in sig]
         lines.append(f"X{i} {' '.join(pins)} {c}")
     parts = [cdl_text(c) for c in sorted(set(seq))]
@@ -424,6 +506,10 @@ def run_lvs(gds, top, cdl, rundir):
     for f in os.listdir(rundir):
         if f.endswith((".log", ".lvsdb", "_extracted.cir")):
             os.remove(os.path.join(rundir, f))
+    if os.path.isfile(os.path.join(REPO, "cells", top, top + ".v")):
+        # a cell checked on its own (a macro, jb_clkmode): its .SUBCKT line is compared through
+        # an instance in its documented pin order (pinned_cdl)
+        cdl = pinned_cdl(cdl, top, os.path.join(rundir, f"{top}.pinned.cdl"))
     cmd = [os.environ.get("PYTHON_EXE", sys.executable),
            os.path.join(kit_root(), "libs.tech/klayout/tech/lvs/run_lvs.py"),
            f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
@@ -508,8 +594,8 @@ def main():
     p = sp.add_parser("all"); p.add_argument("libdir"); p.add_argument("outdir"); p.add_argument("--jobs", type=int, default=2)
     p.add_argument("--param-sets", help="file of parameter sets: cell k=v ... per line")
     p = sp.add_parser("wrap"); p.add_argument("libdir"); p.add_argument("outdir")
-    p.add_argument("--damage", choices=["nbulay", "ring", "vbn_via", "ab_swap",
-                                        "m1_space", "gat_space", "cont_only", "inner_cut"]); p.add_argument("--cell")
+    p.add_argument("--damage", choices=["nbulay", "ring", "vbn_via", "ab_swap", "m1_space", "m1_space_at",
+                                        "gat_space", "gat_space_at", "cont_only", "inner_cut"]); p.add_argument("--cell")
     p = sp.add_parser("array"); p.add_argument("libdir"); p.add_argument("outdir")
     p = sp.add_parser("drc"); p.add_argument("gds"); p.add_argument("top"); p.add_argument("rundir")
     p = sp.add_parser("lvs"); p.add_argument("gds"); p.add_argument("top"); p.add_argument("cdl"); p.add_argument("rundir")

@@ -213,6 +213,8 @@ FAULT_OUTCOMES = [
      "jb_prescaler23", "ratio sim"),
     ("test_views.py::test_lef_cover_catches_a_missing_strap", "LEF without a drawn VSS strap", "jb_inv_x1",
      "LEF cover"),
+    ("test_pcell_layout.py::test_produce_raising_again_is_caught", "PCell produce() raising a refusal (empty cell name)",
+     "jb_inv", "case c-pcell-bad-value"),
     ("test_chain.py::test_macro_model_comparison_catches_a_wrong_model[jb_div45]", "chain model dividing by 4/6",
      "jb_div45", "model"),
     ("test_chain.py::test_macro_model_comparison_catches_a_wrong_model[jb_div89]", "chain model with MC not gated",
@@ -311,7 +313,7 @@ def summary_lines():
         rows = [["fault", "cell", "caught by", "expected"]]
         for fault, cell, by, exp in SUMMARY["faults"]:
             by_s = "+".join(by) if by else ("passes" if not exp else "NOT CAUGHT")
-            rows.append([fault, cell, by_s, "+".join(exp) if exp else "(control: must pass)"])
+            rows.append([fault, cell, by_s, "+".join(exp) if exp else "(must pass)"])
         wid = [max(len(x[i]) for x in rows) for i in range(4)]
         fmt = lambda x: "  ".join(v.ljust(w) for v, w in zip(x, wid)).rstrip()
         lines += [fmt(rows[0]), fmt(["-" * w for w in wid])] + [fmt(x) for x in rows[1:]]

@@ -1,6 +1,6 @@
 """jb_clkmode (free-form mode cell: cap_cmim, four rppd, one NMOS switch): kit DRC and LVS
 on the cell alone, the devices extracted with the hand CDL's values, and a CDL with a
-wrong resistor length or capacitor size rejected."""
+wrong resistor length or capacitor size, or two ports swapped on its .SUBCKT line, rejected."""
 import os
 import re
 
@@ -28,11 +28,14 @@ def test_clkmode_lvs_pass_with_intended_devices(lib):
 
 
 @pytest.mark.parametrize("old,new", [("RB VB CKP VSS rppd w=0.5u l=20u", "RB VB CKP VSS rppd w=0.5u l=19.9u"),
-                                     ("cap_cmim w=10u l=10u", "cap_cmim w=10u l=9.9u")])
+                                     ("cap_cmim w=10u l=10u", "cap_cmim w=10u l=9.9u"),
+                                     # two ports swapped on the .SUBCKT line: the cell is compared through an
+                                     # instance in its documented pin order (signoff.pinned_cdl)
+                                     (".SUBCKT jb_clkmode CKIN CKP MODE ", ".SUBCKT jb_clkmode CKIN MODE CKP ")])
 def test_clkmode_lvs_rejects_wrong_values(lib, old, new):
     src = open(CDL).read()
     assert old in src
-    tag = "r" if "rppd" in old else "c"
+    tag = "r" if "rppd" in old else "c" if "cap_cmim" in old else "ports"
     d = os.path.join(BUILD, "clkmode", f"bad_{tag}")
     os.makedirs(d, exist_ok=True)
     bad = os.path.join(d, CELL + ".cdl")

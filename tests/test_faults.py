@@ -3,8 +3,10 @@ check; the undamaged wrappers of the same cells (the control) must pass.
 
 This is the one home of the damaged-copy tests that used to be in test_signoff.py
 (undamaged control, nBuLay removed, ring gap, VBN via removed) and of the IMP
-latch's A/B swap of test_primitives.py. The runner makes every copy and runs the
-kit's DRC / LVS on them, 3 at a time; each test reads its rows.
+latch's A/B swap of test_primitives.py. Each fault with a limit sits one step past
+it (spacing one 5 nm grid step below the rule, W or L one 0.001 um CDL step either
+way), and its partner exactly at the limit must pass. The runner makes every copy
+and runs the kit's DRC / LVS on them; each test reads its rows.
 """
 import json
 import os
@@ -69,14 +71,30 @@ def test_undamaged_control_passes(faults, cell):
     assert r["res"]["lvs"]["body"] == ["VBN"], r["detail"]
 
 
-@pytest.mark.parametrize("fid,rule", [("1_m1_space", "M1.b"), ("1_gat_space", "Gat.b")])
-def test_spacing_below_rule_flagged_by_drc(faults, fid, rule):
+SPACING = [("1_m1_space", "1_m1_space_at", "M1.b"), ("1_gat_space", "1_gat_space_at", "Gat.b")]
+
+
+@pytest.mark.parametrize("fid,partner,rule", SPACING)
+def test_spacing_one_step_below_rule_flagged_by_drc(faults, fid, partner, rule):
     p, rows = faults
-    assert drc_rules(rows, fid).get(rule, 0) >= 1, rows[fid]["detail"]
-    # the copy has a spacing below the kit's value (read from its rule JSON), not a retyped one
-    limit = kit_rule(rule.replace(".", "_"))
+    # one grid step below the kit's value (read from its rule JSON, not retyped): that rule alone, once
+    assert drc_rules(rows, fid) == {rule: 1}, rows[fid]["detail"]
+    limit, grid = round(kit_rule(rule.replace(".", "_")) * 1000), round(kit_rule("grid") * 1000)
     m = re.search(r"-> (\d+) nm < " + re.escape(rule) + r" (\d+) nm", rows[fid]["damage"])
-    assert m and int(m.group(2)) == round(limit * 1000) and int(m.group(1)) < int(m.group(2)), rows[fid]["damage"]
+    assert m and int(m.group(2)) == limit and int(m.group(1)) == limit - grid, rows[fid]["damage"]
+
+
+@pytest.mark.parametrize("fid,partner,rule", SPACING)
+def test_spacing_exactly_at_rule_passes_drc(faults, fid, partner, rule):
+    p, rows = faults
+    r = rows[partner]
+    assert r["partner_of"] == fid and r["passes"], r["detail"]
+    assert drc_rules(rows, partner) == {}, r["detail"]
+    limit = round(kit_rule(rule.replace(".", "_")) * 1000)
+    assert re.search(rf"-> {limit} nm = {re.escape(rule)} {limit} nm", r["damage"]), r["damage"]
+    # the partner moves the same edge as its fault, one grid step less
+    edge = lambda d: re.search(r"edge \(([^)]*)\) of the shape at \(([^)]*)\)", d).groups()
+    assert edge(r["damage"]) == edge(rows[fid]["damage"]), (r["damage"], rows[fid]["damage"])
 
 
 def test_only_contact_of_a_node_removed_fails_lvs(faults):
@@ -123,11 +141,32 @@ def test_without_nbulay_body_joins_substrate_and_lvs_fails(faults):
     assert r["body"] in (["SUB|VBN"], ["VBN|SUB"]), r
 
 
-def test_cdl_width_changed_fails_lvs(faults):
+@pytest.mark.parametrize("fid,what", [("7_cdl_w_up", "W 0.70u -> 0.701u"), ("7_cdl_w_down", "W 0.70u -> 0.699u"),
+                                      ("7_cdl_l_up", "L 0.13u -> 0.131u"), ("7_cdl_l_down", "L 0.13u -> 0.129u")])
+def test_cdl_width_or_length_one_step_off_fails_lvs(faults, fid, what):
+    # the kit's LVS compares MOS W and L exactly: one CDL step (0.001 um) either way fails
     p, rows = faults
-    r = lvs(rows, "7_cdl_width")
+    assert what in rows[fid]["damage"], rows[fid]["damage"]
+    r = lvs(rows, fid)
     assert not r["pass"], r
-    assert "only in schematic" in r["detail"], r["detail"]
+    assert "devices unmatched" in r["detail"], r["detail"]
+
+
+def test_cdl_width_and_length_at_their_exact_values_pass_lvs(faults):
+    p, rows = faults
+    r = rows["7_cdl_wl_at"]
+    assert "W 0.70u -> 0.700u" in r["damage"] and "L 0.13u -> 0.130u" in r["damage"], r["damage"]
+    assert lvs(rows, "7_cdl_wl_at")["pass"] and lvs(rows, "7_cdl_wl_at")["body"] == ["VBN"], r["detail"]
+
+
+@pytest.mark.parametrize("fid,pair", [("7_port_swap_bias", "VBN and VNW"), ("7_port_swap_io", "CK and Q")])
+def test_two_ports_swapped_on_the_subckt_line_fail_lvs(faults, fid, pair):
+    # the wrapper instances the cell in its documented pin order, not its .SUBCKT line's; the
+    # partner is the control (the committed lines), which passes
+    p, rows = faults
+    assert pair in rows[fid]["damage"], rows[fid]["damage"]
+    assert not lvs(rows, fid)["pass"], rows[fid]["detail"]
+    assert rows["control:" + rows[fid]["cell"]]["passes"]
 
 
 def test_cdl_gate_nets_swapped_fails_lvs(faults):

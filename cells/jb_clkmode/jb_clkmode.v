@@ -12,8 +12,8 @@ module jb_clkmode (
     inout VDD, inout VSS,
 `endif
     input  CKIN,
-    input  MODE,
-    output CKP
+    output CKP,
+    input  MODE
 );
     // no logic: stub for netlisting and connectivity only
 endmodule

@@ -5,7 +5,7 @@
 *   P: prescaler on CKP -> pq;  D1: prescaler on pq (its divide-by-2 mode) -> Q
 *   QB = NOT Q;  MB0 = NOT (MC AND QB);  two inverters;  MODE = NOT MB0;  MB = NOT MODE
 * SUB is the macro's substrate tie (outside the isolated p-wells).
-.SUBCKT jb_div45 CKP MC MB MODE Q VDD VSS VBN VNW SUB
+.SUBCKT jb_div45 CKP MC Q MODE MB VDD VSS VBN VNW SUB
 XP CKP pq VDD VSS VBN VNW jb_prescaler23
 XD1 pq Q VDD VSS VBN VNW jb_prescaler23
 XIQ Q qb VDD VSS VBN VNW jb_inv_x1

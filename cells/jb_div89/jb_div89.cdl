@@ -6,7 +6,7 @@
 *   q2k = NOT q2 (D2's own clock inverter);  D2: Moebius divide-by-2 on q2k -> Q
 *   MC3 = NOT (NOT (MC AND Q));  MB0 = NOT (MC3 AND q2b);  two inverters;  MODE = NOT MB0;  MB = NOT MODE
 * SUB is the macro's substrate tie (outside the isolated p-wells).
-.SUBCKT jb_div89 CKP MC MB MODE Q VDD VSS VBN VNW SUB
+.SUBCKT jb_div89 CKP MC Q MODE MB VDD VSS VBN VNW SUB
 XP CKP pq VDD VSS VBN VNW jb_prescaler23
 XD1 pq q2 VDD VSS VBN VNW jb_prescaler23
 XIQ q2 q2b VDD VSS VBN VNW jb_inv_x1

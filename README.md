@@ -38,8 +38,9 @@ prints the list before pytest's closing line; `make release` refuses while it ho
 has one thread (`set num_threads=1` in the run folder's `.spiceinit`); seeds are fixed (CP-SAT
 `random_seed:1` with one worker, z3, ngspice's Monte Carlo seeds, OpenROAD's `-or_seed 1`);
 limits are counts, never seconds (CP-SAT deterministic work, the router's iteration count).
-`tests/cases/` holds the inputs we write; no test uses a file taken from elsewhere
-(`tests/fixtures/` is where one would go).
+`tests/cases/` holds the inputs we write; `tests/fixtures/<case>/` the ones taken from elsewhere,
+each with its README (`c-aborted-run`, used by `tests/test_aborted_run.py` and `tests/test_tempmap.py`;
+`c-pcell-bad-value`, used by `tests/test_pcell_layout.py`; `c-lvs-port-order`, used by `tests/test_port_order.py`).
 
 ## CI: what it runs and what it costs
 
@@ -114,6 +115,15 @@ target/release/jetbias bench                                         # solve tim
 - `tech/`: the template choices the kit does not hold, and its explanation (`tech/README.md`).
 - `cells/<cell>/`: hand-written CDL (never extracted) and Verilog model.
 - `klayout/`: PCell library (`jetbias_pcells.py`), sign-off harness (`signoff.py`), pictures.
+  A PCell parameter set the generator refuses (not a number, empty, out of range, an unknown unit,
+  an impossible combination such as a MIM area outside the kit's range) or cannot make (generator
+  missing or crashing) becomes an error placeholder, not a cell that looks right: no kit-layer
+  shape, a box and the message (every parameter with its value and the generator's refusal naming
+  the parameter) as a text on layer 255/0 (no kit deck reads it), an `ERROR` in the cell's title and
+  in KLayout's log. Its cell keeps a valid name, so the saved GDS reads back in KLayout and in the
+  kit's `run_drc.py`, which does not flag the placeholder: look for 255/0 texts
+  (`jetbias_pcells.refusal(cell)`). produce() does not raise because KLayout 0.30.8 names a failed
+  variant's cell with an empty name and then cannot read its own GDS (`tests/test_pcell_layout.py`).
 - `lib/jetbias.lef`: committed LEF (a test checks it is current). Every drawn Metal1/Metal2/Via1 shape of a
   cell is in its LEF, as a pin port (supply straps in the VDD/VSS ports) or OBS (`klayout/lef_cover.py`, tested).
 
@@ -145,6 +155,18 @@ All cells above are DRC-clean (kit full deck, no density) and LVS-clean (deep, s
 with the NMOS body extracted as VBN, alone in a row and beside synthetic worst-case neighbours,
 itself and its mirror (abutment by construction: `tech/README.md`, side boundary; the all-pairs
 array is `make abut-array`, and `reports/abutment.md` shows both catch the same planted faults).
+LVS also checks each cell's port order: every schematic the sign-off builds (a cell's row, a block,
+a macro or jb_clkmode checked alone) instances the cell in its documented pin order, the port order
+of its Verilog model (`cells/<cell>/<cell>.v`) restricted to its LEF pins, signal pins first, then
+VDD VSS VBN VNW, never in its CDL's `.SUBCKT` order (`signoff.documented_pins`). `make port-pairs`
+runs every pair of two ports swapped on the `.SUBCKT` line of each of the 21 cells of the sign-off
+table (parameter sets aside) through the sign-off LVS (316 runs, 11 min on 2 cores): 284 fail. The other 32 pass and cannot
+fail LVS: the 30 pairs of the cells without devices (tap, endcap, fills; no
+device is on any of their ports), and HI/VDD of jb_tiehi and LO/VSS of jb_tielo (one MOS between the
+two ports, and LVS treats source and drain alike, so both orders are the same circuit).
+`tests/test_port_order.py` checks that every committed `.SUBCKT` line is in the documented order,
+which catches these 32 swaps too, and runs case `c-lvs-port-order` (jb_imp_latch with A and B swapped:
+LVS FAIL; committed: PASS).
 `make xor` XORs Activ, GatPoly and Metal1 of each cell against every kit cell of the same width: none is equal.
 
 ## Prescaler and temperature map
@@ -152,7 +174,7 @@ array is `make abut-array`, and `reports/abutment.md` shows both catch the same 
 ```
 make sim        # jb_prescaler23: generate, wrap, Magic extraction (C; and C+R for comparison), benches -> reports/prescaler23.md
 make tempmap    # -40/27/125/150 C x TT/SS x VBN -0.3/0/+0.15/+0.3 V x both modes -> reports/tempmap.md, tempmap.png
-make tempmap TEMPS=27,150 CORNERS=tt    # a subset; an unknown corner or temperature is an error
+make tempmap TEMPS=27,150 CORNERS=tt    # a subset -> build/tempmap-subset/ (reports/ left as they are); an unknown corner or temperature is an error
 make modecell   # jb_clkmode: kit DRC/LVS, DC test over TT/SS/FF x -40..150 C, high-pass corner, driving the prescaler -> reports/clkmode.md
 make verify     # every claim of reports/prescaler23.md and the README's guaranteed-range table re-measured by tests/verify/ (no code from sim/)
 ```
@@ -176,7 +198,12 @@ passing points on a 0.05 GHz grid with every point inside simulated (a 0.25 GHz 
 runs; every 0.05 GHz point from one coarse step below to one above each run is then simulated); other
 passing runs are islands. Each point is also judged the looser way (0.3/0.7 VDD, 5 %, the load's output
 at VDD/2); `reports/prescaler23.md` shows how far each band moves between the two and the levels Q
-reaches inside it. Power: the supply of the cell and its inverter load. Not yet regenerated under this
+reaches inside it. Power: the supply of the cell and its inverter load. A run that ngspice aborts or
+cuts short (a nonzero exit, "Timestep too small", "simulation(s) aborted", or a waveform whose last
+point falls short of the `.tran` stop time) is an error naming the point and the cause, never a point
+that fails to divide, and nothing is taken from it; a point cache stores no such run (every bench of
+`sim/` runs ngspice through `sim/divbench.py` `run_ngspice` and `read_wave`; `tests/test_aborted_run.py`
+runs case c-aborted-run). Not yet regenerated under this
 judgment: `reports/mc.md` (TT only, judged the looser way): unmet row `spec_reports_slow_corner`.
 
 `make verify` re-measures every claim of `reports/prescaler23.md` with `tests/verify/`: plain decks and
@@ -219,7 +246,11 @@ At the kit's slow corner the prescaler's bands sit about 3 GHz below TT's (SS 27
 150 C TT's /3 band without bias shrinks to 9.05-9.75 and 9.15-9.65 GHz. Forward bias at -40 C widens
 both corners' bands (TT +0.30 V: 6.20-10.65 GHz both modes) and reverse bias at 125-150 C brings TT's /3
 back down (5.65-9.20 GHz), but neither closes the gap to SS. Unmet (`UNMET.md`,
-tempmap_*): every temperature, with and without bias.
+tempmap_*): every temperature, with and without bias. A subset of the map (any of TEMPS, CORNERS, VBN
+narrower than the full map) leaves `reports/tempmap.md` and `tempmap.png` as they are and writes
+`build/tempmap-subset/tempmap.md` and `.png`: they name the corners, temperatures and biases run, and
+state a guaranteed range only where both TT and SS ran (else "None stated", naming the corner missing);
+`tests/test_tempmap.py` runs the Makefile's command for `TEMPS=150 CORNERS=tt` on cached points.
 
 ## Blocks, the reference divider, Liberty, timing, planted faults
 
@@ -253,9 +284,13 @@ make faults     # planted faults on damaged copies; which check catches each -> 
   5x5 NLDM delay/transition, input capacitance, internal power, leakage per state, setup/hold (one value)
   for latches and the flip-flop. `jb_prescaler23` is CK->Q in its divide-by-2 mode only (MODE is the clock
   level); `jb_etspc_p` does not win its ratio at its default sizes (stated in `reports/liberty.md`).
-- `make faults` damages copies of a cell's sign-off row (spacing below M1.b/Gat.b, the only contact of a
-  node, IMP A/B swapped, an internal net cut, the only VBN via, a ring gap, nBuLay, a CDL width/net, a
-  broken rule value) and records which check caught each; `tests/test_faults.py` fails if one is missed.
+- `make faults` damages copies of a cell's sign-off row (Metal1 and GatPoly spacing one 5 nm grid step
+  below M1.b/Gat.b, the only contact of a node, IMP A/B swapped, an internal net cut, the only VBN via,
+  a ring gap, nBuLay, one device's W or L one 0.001 um CDL step up or down (the kit's LVS compares MOS
+  W and L exactly), a CDL net, two ports swapped on a `.SUBCKT` line (VBN/VNW, CK/Q), a broken rule
+  value) and records which check caught each; `tests/test_faults.py` fails if one is missed. The
+  partners, which must pass: the same edge moved to exactly the rule (DRC clean), W and L rewritten at
+  their exact values, and the committed `.SUBCKT` lines (LVS PASS).
   A LEF pin moved off its shape is caught by OpenROAD's detailed router (a short between the moved
   pin's net and the cell's own output, `tests/test_block.py`); a halved Liberty delay by the independent
   arc re-simulation (`tests/test_liberty.py`).

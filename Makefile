@@ -195,7 +195,7 @@ faults: lib
 	$(PYTHON_EXE) klayout/faults.py run build/lib build/faults --jobs 3 --report reports/faults.md
 
 # Every pair of two ports swapped on the .SUBCKT line of every cell of the sign-off table, each
-# through the sign-off LVS of its wrapper (about 5 min on 2 cores; not in CI).
+# through the sign-off LVS of its wrapper (316 runs, about 11 min on 2 cores; not in CI).
 port-pairs: lib
 	$(PYTHON_EXE) klayout/faults.py pairs build/lib build/port-pairs --jobs 2
 

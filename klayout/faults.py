@@ -361,7 +361,8 @@ PARTNERS = [
 # the port swaps' partner is the control: the committed .SUBCKT lines, in the documented order
 ELSEWHERE = [
     ("9_lef_pin", "LEF pin moved off its shape", "OpenROAD detailed route: short A/Y (tests/test_block.py)"),
-    ("10_liberty", "Liberty delay halved", "arc re-simulation off by > 10 % (tests/test_liberty.py)"),
+    ("10_liberty", "Liberty entry x 2 or x 0.5, rise/fall or sense swapped, fastest state kept",
+     "independent Liberty check (tests/test_libcheck.py)"),
 ]
 BROKEN_RULE, BROKEN_VALUE = "M1_b", "1.0"
 

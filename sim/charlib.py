@@ -36,8 +36,12 @@ Method (all corners: VBN = 0 V, VNW = VDD, VSS = SUB = 0 V):
     length (leakage or a ratioed DC current) - C_load x VDD^2 for a rising output.  Input
     pin energy (a clock edge that changes no output) is recorded the same way.
   * Input capacitance: the charge the pin's source delivers over its edge at the nominal slew
-    (0.05 ns) on the smallest load, divided by VDD; rise and fall separately, mean over every
-    edge of that pin in the programs (state dependence averaged).
+    (0.05 ns) on the smallest load, divided by VDD; rise and fall separately, the largest over
+    every edge of that pin in the programs (the state that loads its driver most).
+  * Several records of one table point (states that make the same arc, a divider's periods):
+    the slowest is kept (`worst`), its transition and energy with it.  Input-pin energy (an edge
+    that changes no output): the largest over the states the programs reach ('q' programs walk
+    each pin through its quiet edges), per input slew.
   * Leakage: static cells from .op at every input vector; dynamic cells from a transient that
     sets each state by clock edges, averaged 1 to 2 ns after the last edge (the state of a
     dynamic node decays; a ratioed ETSPC phase draws DC current, counted here).  `when` is
@@ -96,7 +100,8 @@ NOM = 0.05                                   # ns: slew of every non-swept edge;
 SLEWS = (0.02, 0.05, 0.12, 0.30, 0.70)       # ns, 20-80 %
 FAST_SLEWS = (0.02, 0.035, 0.05, 0.08, 0.12)  # the prescaler (clock of 1.25 GHz or more)
 LOADS = (0.001, 0.004, 0.012, 0.030, 0.075)  # pF, times the cell's drive
-GAP = 1.5                                    # ns between steps (+ half of each ramp)
+GAP = 1.5                                    # ns between steps (+ half of each ramp); a cell may set more
+SETTLED = 0.02                               # x VDD: an arc's output must be this near its rail (or at rest) when its edge starts
 TSTEP = float(os.environ.get("CHARLIB_TSTEP", "5e-3"))  # ns, transient step and output interval
 TAU_COARSE = [round(-0.3 + 0.05 * i, 4) for i in range(17)]
 TAU_FINE = [round(0.005 * j, 4) for j in range(11)]
@@ -104,6 +109,7 @@ COARSE_EVERY = 4                             # the coarse sweep's first pass: -0
 FINE_EVERY = 2                               # the fine sweep's first pass: every 10 ps
 LEAK_WIN = (1.0, 2.0)                        # ns after the last edge: dynamic-state leakage
 LEAK_WIN_DIV = (0.5, 1.0)                    # the same for the dividers (they lose state sooner)
+LEAK_TMAX = 1e-3                             # ns: largest transient step of the leakage runs
 T_CHECK = 1.5                                # ns after the clock edge
 T_SETTLE = 1.2                               # ns: the clock edge of a check without set-up steps (its
                                              # data edges start 0.5 ns before it, from the DC state)
@@ -131,13 +137,14 @@ def S(pin, lvl, kind=None, swept=False):
 class Cell:
     def __init__(self, name, ins=(), outs=(), drive=1, slews=SLEWS, programs=(), checks=(),
                  leak_op=None, leak_tran=(), func=None, seq=None, clocks=(), note=None, periodic=None,
-                 loads=None):
+                 loads=None, gap=GAP):
         self.name, self.ins, self.outs, self.drive = name, list(ins), list(outs), drive
         self.slews, self.programs, self.checks = slews, list(programs), list(checks)
         self.leak_op, self.leak_tran = leak_op, list(leak_tran)
         self.func, self.seq, self.clocks, self.note = func or {}, seq, clocks, note
         self.periodic = periodic
         self._loads = loads
+        self.gap = gap
 
     @property
     def loads(self):
@@ -157,6 +164,25 @@ def comb(name, inp, out, func, sense, drive):
                             A(inp, 0, out, "combinational", sense, back)])
     return Cell(name, [inp], [out], drive, programs=[prog], func={out: func},
                 leak_op=[{inp: 0}, {inp: 1}])
+
+
+def Q(init, seq):
+    """A program of edges at the nominal slew: 'D+' raises D, 'CK-' lowers CK; an edge marked '*'
+    must change no output and is measured at every slew as input-pin energy (and charge)."""
+    steps, cur = [], dict(init)
+    for tok in seq.split():
+        m = re.match(r"(\w+)([+-])(\*?)$", tok)
+        lvl = 1 if m.group(2) == "+" else 0
+        assert cur[m.group(1)] != lvl, (seq, tok)
+        cur[m.group(1)] = lvl
+        steps.append(S(m.group(1), lvl, "p", swept=True) if m.group(3) else S(m.group(1), lvl))
+    return ("q", dict(init), steps)
+
+
+def worst(recs):
+    """The record a table point keeps among those of several states or periods: the slowest
+    (largest delay); its transition and energy go with it."""
+    return max(recs, key=lambda r: r[0])
 
 
 def divider_program(edges_warm=8, edges_meas=8):
@@ -210,13 +236,18 @@ CELLS = [
     Cell("jb_tiehi", [], ["HI"], func={"HI": "1"}, leak_op=[{}]),
     Cell("jb_tielo", [], ["LO"], func={"LO": "0"}, leak_op=[{}]),
     # AOI21: each input switched with the others at the values that let it decide Y
-    Cell("jb_aoi21_x1", ["A1", "A2", "B"], ["Y"], drive=1, func={"Y": "!((A1&A2)|B)"}, programs=[
+    # the two series NMOS at SS with 75 fF leave Y 3 % above VSS 1.5 ns after a fall: 3 ns between edges
+    Cell("jb_aoi21_x1", ["A1", "A2", "B"], ["Y"], drive=1, func={"Y": "!((A1&A2)|B)"}, gap=3.0, programs=[
         ("a1", {"A1": 0, "A2": 1, "B": 0}, [A("A1", 1, "Y", "combinational", "negative_unate", "fall"),
                                             A("A1", 0, "Y", "combinational", "negative_unate", "rise")]),
         ("a2", {"A1": 1, "A2": 0, "B": 0}, [A("A2", 1, "Y", "combinational", "negative_unate", "fall"),
                                             A("A2", 0, "Y", "combinational", "negative_unate", "rise")]),
         ("b", {"A1": 0, "A2": 0, "B": 0}, [A("B", 1, "Y", "combinational", "negative_unate", "fall"),
                                            A("B", 0, "Y", "combinational", "negative_unate", "rise")]),
+        ("b01", {"A1": 0, "A2": 1, "B": 0}, [A("B", 1, "Y", "combinational", "negative_unate", "fall"),
+                                             A("B", 0, "Y", "combinational", "negative_unate", "rise")]),
+        ("b10", {"A1": 1, "A2": 0, "B": 0}, [A("B", 1, "Y", "combinational", "negative_unate", "fall"),
+                                             A("B", 0, "Y", "combinational", "negative_unate", "rise")]),
     ], leak_op=[{"A1": a, "A2": b, "B": c} for a in (0, 1) for b in (0, 1) for c in (0, 1)]),
     Cell("jb_tap"), Cell("jb_endcap"), Cell("jb_fill_x1"), Cell("jb_fill_x2"), Cell("jb_fill_x4"),
     # ETSPC n-stage: CK high pulls Y low (ratioed against the data PMOS when D is low);
@@ -230,6 +261,7 @@ CELLS = [
                                       S("CK", 0, "p", swept=True)]),
         ("d", {"CK": 1, "D": 1}, [S("CK", 0), A("D", 0, "Y", "combinational", "negative_unate", "rise"),
                                   S("D", 1, "p"), S("CK", 1)]),
+        Q({"CK": 0, "D": 0}, "D+* D-* CK+ D+* D-* D+ CK-* CK+*"),
     ], leak_tran=[
         ({"CK": 0, "D": 0}, []), ({"CK": 0, "D": 0}, [S("D", 1)]),
         ({"CK": 1, "D": 0}, []), ({"CK": 1, "D": 1}, []),
@@ -246,6 +278,7 @@ CELLS = [
                                       S("CK", 1, "p", swept=True)]),
         ("d", {"CK": 0, "D": 0}, [S("CK", 1), A("D", 1, "Y", "combinational", "negative_unate", "fall"),
                                   S("D", 0, "p"), S("CK", 0)]),
+        Q({"CK": 1, "D": 1}, "D-* D+* D- CK- CK+* CK-*"),
     ], leak_tran=[
         ({"CK": 1, "D": 1}, []), ({"CK": 1, "D": 1}, [S("D", 0)]),
         ({"CK": 0, "D": 1}, []), ({"CK": 0, "D": 0}, []),
@@ -258,18 +291,21 @@ CELLS = [
                                    A("CK", 1, "Q", "rising_edge", None, "rise"), S("CK", 0, "p", swept=True),
                                    S("D", 0, "p"), A("CK", 1, "Q", "rising_edge", None, "fall"),
                                    S("CK", 0, "p", swept=True), S("CK", 1, "p", swept=True)]),
+        Q({"CK": 1, "D": 0}, "CK-* D+* D-* CK+* D+ CK-* D-* D+*"),
     ], checks=_latch_checks("D", "CK", "Q", 0, 1), leak_tran=[
         ({"CK": 1, "D": 0}, []), ({"CK": 1, "D": 1}, []),
         ({"CK": 1, "D": 0}, [S("CK", 0)]), ({"CK": 1, "D": 0}, [S("CK", 0), S("D", 1)]),
         ({"CK": 1, "D": 1}, [S("CK", 0)]), ({"CK": 1, "D": 1}, [S("CK", 0), S("D", 0)]),
     ]),
-    Cell("jb_tspc_ll", ["D", "CK"], ["Q"], clocks=("CK",), seq=("latch", "!CK", "D"), func={"Q": "IQ"}, drive=0.5, programs=[
+    # its output stage at SS with 37.5 fF is 6 % short of VDD 1.5 ns after a rise: 3 ns between edges
+    Cell("jb_tspc_ll", ["D", "CK"], ["Q"], clocks=("CK",), seq=("latch", "!CK", "D"), func={"Q": "IQ"}, drive=0.5, gap=3.0, programs=[
         ("d", {"CK": 0, "D": 0}, [A("D", 1, "Q", "combinational", "positive_unate", "rise"),
                                   A("D", 0, "Q", "combinational", "positive_unate", "fall")]),
         ("ck", {"CK": 0, "D": 0}, [S("CK", 1, "p", swept=True), S("D", 1, "p"),
                                    A("CK", 0, "Q", "falling_edge", None, "rise"), S("CK", 1, "p", swept=True),
                                    S("D", 0, "p"), A("CK", 0, "Q", "falling_edge", None, "fall"),
                                    S("CK", 1, "p", swept=True), S("CK", 0, "p", swept=True)]),
+        Q({"CK": 0, "D": 0}, "CK+* CK-* CK+* D+* D-* CK- D+ CK+* D-* D+*"),
     ], checks=_latch_checks("D", "CK", "Q", 1, 0), leak_tran=[
         ({"CK": 0, "D": 0}, []), ({"CK": 0, "D": 1}, []),
         ({"CK": 0, "D": 0}, [S("CK", 1)]), ({"CK": 0, "D": 0}, [S("CK", 1), S("D", 1)]),
@@ -286,15 +322,24 @@ CELLS = [
                                            S("CK", 1, "p", swept=True), S("A", 0, "p"),
                                            A("CK", 0, "Q", "falling_edge", None, "rise"),
                                            S("CK", 1, "p", swept=True), S("CK", 0, "p", swept=True)]),
+        ("ckb", {"CK": 0, "A": 1, "B": 1}, [S("CK", 1, "p", swept=True), S("B", 0, "p"),
+                                            A("CK", 0, "Q", "falling_edge", None, "fall"),
+                                            S("CK", 1, "p", swept=True), S("B", 1, "p"),
+                                            A("CK", 0, "Q", "falling_edge", None, "rise")]),
+        Q({"CK": 0, "A": 0, "B": 0}, "B+* B-* CK+* A+* A-* B+* B-* CK-* B+ A+* A-* B- A+ CK+* CK-*"),
     ], checks=_latch_checks("A", "CK", "Q", 1, 0, invert=True, fixed={"B": 0})
         + _latch_checks("B", "CK", "Q", 1, 0, fixed={"A": 1}),
         leak_tran=[({"CK": 0, "A": a, "B": b}, []) for a in (0, 1) for b in (0, 1)]
         + [({"CK": 0, "A": 0, "B": 0}, [S("CK", 1)]), ({"CK": 0, "A": 1, "B": 0}, [S("CK", 1)])]),
     Cell("jb_dff_neg", ["D", "CK"], ["QN"], clocks=("CK",), seq=("ff", "!CK", "D"), func={"QN": "IQN"}, drive=0.5, programs=[
-        ("ck", {"CK": 1, "D": 0}, [S("CK", 0), S("CK", 1), S("D", 1, "p"),
+        ("ck", {"CK": 1, "D": 0}, [S("CK", 0, swept=True), S("CK", 1, swept=True), S("D", 1, "p"),
                                    A("CK", 0, "QN", "falling_edge", None, "fall"), S("CK", 1, "p", swept=True),
                                    S("D", 0, "p"), A("CK", 0, "QN", "falling_edge", None, "rise"),
                                    S("CK", 1, "p", swept=True), S("CK", 0, "p", swept=True)]),
+        ("ckl", {"CK": 1, "D": 0}, [S("CK", 0, swept=True), S("D", 1, "p"), S("CK", 1, "p", swept=True),
+                                    A("CK", 0, "QN", "falling_edge", None, "fall"), S("D", 0, "p"),
+                                    S("CK", 1, "p", swept=True), A("CK", 0, "QN", "falling_edge", None, "rise")]),
+        Q({"CK": 1, "D": 0}, "CK- D+* D-* CK+* D+* D-* CK-* CK+ D+ CK- CK+*"),
     ], checks=_ff_checks("D", "CK", "QN"), leak_tran=[
         ({"CK": 1, "D": d0}, [S("CK", 0)] + ([S("D", 1 - d0)] if flip else []) + ([S("CK", 1)] if hi else []))
         for d0 in (0, 1) for flip in (0, 1) for hi in (0, 1)]),
@@ -332,8 +377,10 @@ def progress(msg):
         print(f"[{_progress['done']:4d}/{_progress['total']:4d} {el:7.1f} s] {msg}", file=sys.stderr, flush=True)
 
 
-def ngspice(deck, vecs=None, op=False):
-    """Run a deck; returns (columns: {vec: list} for a transient, or {name: value} for .op)."""
+def ngspice(deck, vecs=None, op=False, what="charlib run"):
+    """Run a deck; returns (columns: {vec: list} for a transient, or {name: value} for .op). A run
+    ngspice aborted or exited nonzero on, or whose waveform stops short of the .tran stop time, is a
+    divbench.SimulationError naming `what` (divbench.run_ngspice, read_wave)."""
     d = tempfile.mkdtemp(prefix="charlib-")
     try:
         divbench.spiceinit(d)
@@ -342,21 +389,15 @@ def ngspice(deck, vecs=None, op=False):
                    f"wrdata out.txt {' '.join(vecs)}\n")
         else:
             ctl = "op\nprint all\n" if op else "run\n"
-        open(os.path.join(d, "b.sp"), "w").write(deck.replace("@CONTROL@", ctl))
-        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        deck = deck.replace("@CONTROL@", ctl)
         with SLOTS:
-            p = subprocess.run(["ngspice", "-b", "b.sp"], cwd=d, capture_output=True, text=True, env=env)
+            p = divbench.run_ngspice(d, deck, what)
         if vecs:
-            path = os.path.join(d, "out.txt")
-            if not os.path.exists(path):
-                raise RuntimeError("ngspice wrote no data:\n" + p.stdout[-3000:] + p.stderr[-3000:])
-            with open(path) as f:
-                head = f.readline().split()
-                cols = [[] for _ in head]
-                for line in f:
-                    for c, x in zip(cols, line.split()):
-                        c.append(float(x))
-            return {h.lower(): c for h, c in zip(head, cols)}
+            head, rows = divbench.read_wave(d, "out.txt", what, divbench.tran_stop(deck), p, header=True)
+            if any(len(r) != len(head) for r in rows):
+                raise divbench.SimulationError(f"{what}: a line of ngspice's out.txt has not the {len(head)} columns "
+                                               "of its header")
+            return {h.lower(): [r[i] for r in rows] for i, h in enumerate(head)}
         vals = {}
         for k, v in re.findall(r"^\s*([\w#()\[\]:.]+)\s*=\s*([-+\d.eE]+)\s*$", p.stdout, re.M):
             vals[k.lower()] = float(v)
@@ -466,7 +507,7 @@ def full_swings(t, v, vdd, t_from):
 # benches
 # ----------------------------------------------------------------------------------------
 
-def schedule(steps, slew, init, periodic=None, t0=0.6):
+def schedule(steps, slew, init, periodic=None, t0=0.6, gap=GAP):
     """Times (t50) of the steps: each GAP + half ramps after the previous (or the divider's
     half period).  Returns [(t50, step, slew_used)]."""
     out = []
@@ -478,7 +519,7 @@ def schedule(steps, slew, init, periodic=None, t0=0.6):
         if periodic:
             t = t + (periodic(ramp(slew)) if out else 0.5)
         else:
-            t = t + (GAP + prev_r / 2 + r / 2 if out else 0.3 + r / 2)
+            t = t + (gap + prev_r / 2 + r / 2 if out else 0.3 + r / 2)
         out.append((t, s, sl))
         prev_r = r
     return out
@@ -489,8 +530,8 @@ def run_program(cell, corner, net, sub, pins, prog, si):
     name, mos, res, capc, temp, vdd = CORNERS[corner]
     pname, init, steps = prog
     slew = cell.slews[si]
-    sched = schedule(steps, slew, init, cell.periodic)
-    t_end = sched[-1][0] + GAP + ramp(max(cell.slews)) + 1.0
+    sched = schedule(steps, slew, init, cell.periodic, gap=cell.gap)
+    t_end = sched[-1][0] + cell.gap + ramp(max(cell.slews)) + 1.0
     per_pin = {p: [] for p in cell.ins}
     for t50, s, sl in sched:
         per_pin[s["pin"]].append((t50, s["lvl"], sl))
@@ -507,10 +548,13 @@ def run_program(cell, corner, net, sub, pins, prog, si):
             vecs.append(f"v({o.lower()}{k})")
         vecs.append(f"i(vdd{k})")
     deck += f".tran {TSTEP}n {t_end:.4f}n\n.control\n@CONTROL@.endc\n.end\n"
-    w = ngspice(deck, vecs)
+    w = ngspice(deck, vecs, what=f"charlib {cell.name} {corner} {pname} slew {slew}")
     t = [x * 1e9 for x in w["time"]]
     recs = []
-    starts = [t50 - ramp(sl) / 2 for t50, s, sl in sched] + [t_end]
+    starts = [t50 - ramp(sl) / 2 for t50, s, sl in sched]
+    # a window ends where the next step's ramp starts; the last one GAP after its ramp (a divider's
+    # half a clock period after its start: it never rests, so a longer window would count DC)
+    starts.append(starts[-1] + (cell.periodic(ramp(slew)) if cell.periodic else ramp(sched[-1][2]) + cell.gap))
     for k, c in enumerate(cell.loads):
         pwr = [-i * vdd for i in w[f"i(vdd{k})"]]
         out = cell.outs[0]
@@ -551,6 +595,14 @@ def run_program(cell, corner, net, sub, pins, prog, si):
                 continue
             if kind == "arc":
                 want = 1 if odir == "rise" else -1
+                v0 = at(t, vo, a)
+                # at its rail or past it (a floating node can be coupled past a rail), or at rest
+                # (a ratioed level: it moved less than SETTLED / 4 x VDD in the last 0.2 ns)
+                off = (v0 > SETTLED * vdd) if want > 0 else (v0 < (1 - SETTLED) * vdd)
+                if off and abs(v0 - at(t, vo, a - 0.2)) > SETTLED / 4 * vdd:
+                    raise RuntimeError(f"{cell.name} {corner} {pname} slew {slew}: {out} at {v0:.3f} V when "
+                                       f"{s['pin']} -> {s['lvl']} starts at {a:.3f} ns (load {c} pF): the previous "
+                                       f"edge has not settled; the cell's gap ({cell.gap} ns) is too short")
                 hit = [x for x in xs if x[1] == want]
                 if not hit:
                     raise RuntimeError(f"{cell.name} {corner} {pname} slew {slew}: no {odir} of {out} after "
@@ -598,7 +650,7 @@ def run_check(cell, corner, net, sub, pins, chk):
             deck += f"CL{k} {out.lower()}{k} 0 {load}p\n"
             vecs.append(f"v({out.lower()}{k})")
         deck += f".tran {TSTEP}n {t_end:.4f}n\n.control\n@CONTROL@.endc\n.end\n"
-        w = ngspice(deck, vecs)
+        w = ngspice(deck, vecs, what=f"charlib {cell.name} {corner} {chk['type']} sweep")
         t = [x * 1e9 for x in w["time"]]
         e = chk["expect"]
         res_ = []
@@ -669,7 +721,7 @@ def leak_op(cell, corner, net, sub, pins):
             deck += f"V{p}{k} {p.lower()}{k} 0 {vec[p] * vdd}\n"
         deck += instance(sub, pins, k, {})
     deck += ".control\n@CONTROL@.endc\n.end\n"
-    vals = ngspice(deck, op=True)
+    vals = ngspice(deck, op=True, what=f"charlib {cell.name} {corner} leakage .op")
     out = []
     for k, vec in enumerate(cell.leak_op):
         i = vals.get(f"vdd{k}#branch", vals.get(f"i(vdd{k})"))
@@ -706,8 +758,10 @@ def leak_tran(cell, corner, net, sub, pins):
     # dividers lose their state within about a nanosecond without a clock: measure sooner
     a0, a1 = LEAK_WIN_DIV if cell.periodic else LEAK_WIN
     t_end = max(ends) + a1 + 0.1
-    deck += f".tran {TSTEP}n {t_end:.4f}n\n.control\n@CONTROL@.endc\n.end\n"
-    w = ngspice(deck, vecs)
+    # floating nodes decay by currents of tens of pW: the transient's step is held to 1 ps (at the
+    # 5 ps of the timing runs such a state read up to 100 pW off)
+    deck += f".tran {TSTEP}n {t_end:.4f}n 0 {LEAK_TMAX}n\n.control\n@CONTROL@.endc\n.end\n"
+    w = ngspice(deck, vecs, what=f"charlib {cell.name} {corner} leakage transient")
     t = [x * 1e9 for x in w["time"]]
     out = []
     for k in range(len(cell.leak_tran)):
@@ -736,7 +790,7 @@ def clkmode(corner, net, ck_cap_pf):
     for k in (0, 1):
         deck += f"VDD{k} vdd{k} 0 {vdd}\nVMODE{k} mode{k} 0 {k * vdd}\nVCKIN{k} ckin{k} 0 0\n" + inst(k)
     deck += ".control\n@CONTROL@.endc\n.end\n"
-    vals = ngspice(deck, op=True)
+    vals = ngspice(deck, op=True, what=f"charlib jb_clkmode {corner} leakage .op")
     leak = [("!MODE" if k == 0 else "MODE", -vals[f"vdd{k}#branch"] * vdd * 1e12) for k in (0, 1)]
     # capacitances: a NOM ramp on MODE (CKIN still) and on CKIN (MODE low) with CKP loaded by
     # the prescaler's CK pin capacitance (the load it is made for)
@@ -746,7 +800,7 @@ def clkmode(corner, net, ck_cap_pf):
              + f"VDD1 vdd1 0 {vdd}\nVMODE1 mode1 0 0\nVCKIN1 ckin1 0 {pwl(0, ev, vdd)}\n" + inst(1)
              + f"CP1 ckp1 0 {ck_cap_pf}p\nCP0 ckp0 0 {ck_cap_pf}p\n"
              + f".tran {TSTEP}n 5n\n.control\n@CONTROL@.endc\n.end\n")
-    w = ngspice(deck, ["i(vmode0)", "i(vckin1)"])
+    w = ngspice(deck, ["i(vmode0)", "i(vckin1)"], what=f"charlib jb_clkmode {corner} input capacitance")
     t = [x * 1e9 for x in w["time"]]
     caps = {}
     for pin, vec in (("MODE", "i(vmode0)"), ("CKIN", "i(vckin1)")):
@@ -918,7 +972,8 @@ def cell_group(c, corner, res, area):
         return s + PG + PG_BODY + "  }\n"
     leaks = merge_states(res[(c, corner, "leak")])
     if cell.leak_tran:
-        s += ("    /* leakage: supply power 1 to 2 ns after the edges that set each state (dynamic nodes);\n"
+        win = LEAK_WIN_DIV if cell.periodic else LEAK_WIN
+        s += (f"    /* leakage: supply power {win[0]:g} to {win[1]:g} ns after the edges that set each state (dynamic nodes);\n"
               "       a floating node coupled past a rail returns charge to VDD, so a hold state may read\n"
               "       negative; cell_leakage_power is the mean over the states listed */\n")
     s += f"    cell_leakage_power : {sum(v for _, v in leaks) / len(leaks):.3f};\n"
@@ -961,25 +1016,20 @@ def cell_group(c, corner, res, area):
         cf_ = caps.get((p, "fall"))
         if not cr or not cf_:
             raise RuntimeError(f"{c}: no capacitance record for {p}")
-        r, f = sum(cr) / len(cr), sum(cf_) / len(cf_)
+        r, f = max(cr), max(cf_)         # the largest over the pin's edges (states)
         s += (f"      capacitance : {(r + f) / 2:.6f};\n      rise_capacitance : {r:.6f};\n"
               f"      fall_capacitance : {f:.6f};\n      max_transition : {max(cell.slews):.4f};\n") + REL
-        rp = [pinp.get((p, "rise", round(x, 6))) for x in cell.slews]
-        fp = [pinp.get((p, "fall", round(x, 6))) for x in cell.slews]
-        if all(rp) and all(fp):
-            s += "      internal_power () {\n"
-            s += table("rise_power", "power_template_5", cell.slews, None,
-                       [[sum(x) / len(x) for x in rp]], f7, 8)
-            s += table("fall_power", "power_template_5", cell.slews, None,
-                       [[sum(x) / len(x) for x in fp]], f7, 8)
-            s += "      }\n"
-        elif pinp.get((p, "rise", NOM)) and pinp.get((p, "fall", NOM)):
-            # only edges at the nominal slew change no output: one value each
-            r_, f__ = pinp[(p, "rise", NOM)], pinp[(p, "fall", NOM)]
-            s += ("      internal_power () {\n"
-                  f"        rise_power (scalar) {{\n          values (\"{f7(sum(r_) / len(r_))}\");\n        }}\n"
-                  f"        fall_power (scalar) {{\n          values (\"{f7(sum(f__) / len(f__))}\");\n        }}\n"
-                  "      }\n")
+        # input-pin energy (edges that change no output): the largest over the states, a table over
+        # the input slew where every slew has a record, else the nominal slew's value alone
+        pw = {}
+        for d in ("rise", "fall"):
+            recs = [pinp.get((p, d, round(x, 6))) for x in cell.slews]
+            if all(recs):
+                pw[d] = table(f"{d}_power", "power_template_5", cell.slews, None, [[max(x) for x in recs]], f7, 8)
+            elif pinp.get((p, d, NOM)):
+                pw[d] = f"        {d}_power (scalar) {{\n          values (\"{f7(max(pinp[(p, d, NOM)]))}\");\n        }}\n"
+        if pw:
+            s += "      internal_power () {\n" + "".join(pw[d] for d in ("rise", "fall") if d in pw) + "      }\n"
         for (pin_, ttype), d in sorted(checks.items()):
             if pin_ != p:
                 continue
@@ -1010,7 +1060,7 @@ def cell_group(c, corner, res, area):
                 g = groups[arc][odir]
                 grid = [[None] * nL for _ in range(nS)]
                 for (si, k), recs in g.items():
-                    grid[si][k] = max(recs)      # the slowest of the records (states, periods)
+                    grid[si][k] = worst(recs)    # the slowest of the records (states, periods)
                 miss = [(cell.slews[i], cell.loads[j]) for i in range(nS) for j in range(nL) if grid[i][j] is None]
                 if miss:
                     raise RuntimeError(f"{c} {corner}: {arc} {odir}: no full output swing at (slew ns, load pF) "
@@ -1137,9 +1187,12 @@ NOTES = """
   ns, so some hold states read negative (down to -7.4 nW at SS), and the TSPC latches' mean is negative
   (-0.1 to -1.8 nW); the TSPC flip-flop's states read up to 39 nW (half-on stages on floating nodes).
 - **Internal power**: supply energy over the step's window minus the window's tail power times its
-  length, minus C_load VDD^2 for a rising output (the dividers keep their DC part). Falling-output
+  length, minus C_load VDD^2 for a rising output (the dividers keep their DC part, over half a clock
+  period). A table point that several states make holds the slowest state's delay, transition and
+  energy; an input pin's energy (an edge that changes no output) is the largest over its states. Falling-output
   values of the inverters are slightly negative (the input couples charge back into VDD).
-- **Input capacitance** is the charge the pin's source delivers over its edge (plus 0.5 ns), so it
+- **Input capacitance** is the largest charge the pin's source delivers over one of its edges (plus
+  0.5 ns) among the states the programs reach, so it
   includes the Miller part and the extracted wiring: ours read 1.4 to 1.5 x the kit's for the inverters,
   whose Liberty values are the kit's own.
 - **Fill, tap, endcap**: no device (Magic extraction of the cell alone), leakage 0; well and nBuLay
@@ -1153,9 +1206,10 @@ NOTES = """
   byte-identical from run to run (checked: two full runs, `cmp`).
 - **Kit values** are the kit's own Liberty files (its characterization); ours come from the extracted
   layout, which includes wiring capacitance, so the comparison favours the kit.
-- **CI**: the whole characterization is too long for CI on 2 cores; tests/test_liberty.py regenerates
-  jb_inv_x1 and jb_dff_neg at TT and compares their cell groups (and the library header) byte for byte
-  with the committed file, and re-simulates one arc of every cell independently.
+- **CI**: tests/test_liberty.py regenerates every cell at all three corners and compares the files byte
+  for byte with the committed ones (that shows only that the characterizer is deterministic);
+  tests/test_libcheck.py compares every entry type of every cell at all three corners with an
+  independent simulation (tests/verify/libcheck.py, no code of sim/), and rejects damaged copies.
 """
 
 KIT_LIB = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",
@@ -1355,4 +1409,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(divbench.guard("charlib", main))

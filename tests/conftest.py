@@ -206,7 +206,10 @@ OUTCOMES = [
 FAULT_OUTCOMES = [
     ("test_block.py::test_lef_pin_moved_off_its_shape_is_caught", "LEF pin moved off its shape", "jb_inv_x1",
      "OpenROAD droute"),
-    ("test_liberty.py::test_halved_table_fails_the_check", "Liberty delay table halved", "(lib)", "arc re-sim"),
+    ("test_libcheck.py::test_case_copies_are_rejected_naming_cell_and_entry",
+     "Liberty transitions halved / input capacitance doubled (case)", "jb_buf_x8, jb_inv_x1", "Liberty check"),
+    ("test_libcheck.py::test_fastest_record_for_the_slowest_is_rejected",
+     "characterizer keeping the fastest record (test bug)", "jb_etspc_n", "Liberty check"),
     ("test_prescaler.py::test_model_comparison_catches_a_wrong_model", "prescaler model with MODE inverted",
      "jb_prescaler23", "model"),
     ("test_prescaler.py::test_imp_inputs_swapped_break_division_by_3", "IMP inputs swapped (schematic)",

@@ -191,7 +191,7 @@ def test_every_fault_caught_and_table_written(faults):
     table = open(os.path.join(BUILD, "faults", "faults.md")).read()
     for r in rows.values():
         assert r["fault"] in table
-    assert "NOT CAUGHT" not in table and "(tests/test_block.py)" in table and "(tests/test_liberty.py)" in table
+    assert "NOT CAUGHT" not in table and "(tests/test_block.py)" in table and "(tests/test_libcheck.py)" in table
     assert re.search(r"total \d+ s", p.stdout), p.stdout
 
 

@@ -1,0 +1,328 @@
+"""Every entry type of the committed Liberty files against an independent simulation
+(tests/verify/libcheck.py: its own Liberty reader, stimuli, decks and measurements, nothing of
+sim/charlib.py or of sim/). The netlists are the layout's Magic extraction in each cell's sign-off
+row (the characterizer's input, made here by charlib.prepare: wrap + extraction, no bench code).
+
+1. each corner's committed file holds: every timing arc at three points of its tables in every
+   state the checker knows (the table must hold the slowest), transitions, the arcs' internal
+   power, input capacitance, input-pin energy, leakage per state and its mean, setup and hold
+   (captures at the claim + 10 ps, not at - 10 ps), max_transition / max_capacitance;
+2. the case c-liberty-entry-types (tests/fixtures/): jb_buf_x8's transitions halved and jb_inv_x1's
+   input capacitance doubled are each rejected, naming the cell and the entry type;
+3. damaged copies of the committed TT file, one entry of one cell each (the other cells unchanged
+   must still pass): each entry type x 2 and x 0.5, a rise table swapped with its fall table, a
+   timing_sense and a timing_type swapped, a setup and a hold value x 2 and x 0.5, a leakage state
+   x 2; a copy of sim/charlib.py with a deliberate test bug (the fastest record kept for the slowest,
+   tests/cases/charlib_fastest_record.patch) regenerates jb_etspc_n, whose Liberty is rejected;
+4. the choice of the worst value on unequal inputs in both orders, in the characterizer (the
+   slowest record, the largest capacitance and pin energy, written through its Liberty writer) and in
+   the checker (the slowest state);
+5. a Liberty that can't be read (cut short, an unparsed number, a cell missing) or a missing
+   netlist is an error, never a pass.
+"""
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import BUILD, REPO, run
+
+import importlib.util
+
+import charlib  # (sim/ is on the path: conftest) the extraction step and, in 4., the writer under test
+
+# the checker by its file (no search-path edit)
+_spec = importlib.util.spec_from_file_location("libcheck", os.path.join(REPO, "tests", "verify", "libcheck.py"))
+libcheck = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(libcheck)
+
+LIBS = {"tt": ("jetbias_tt_1p20V_27C.lib", "mos_tt"),
+        "ss": ("jetbias_ss_1p08V_125C.lib", "mos_ss"),
+        "ff": ("jetbias_ff_1p32V_m40C.lib", "mos_ff")}
+CASE = os.path.join(REPO, "tests", "fixtures", "c-liberty-entry-types")
+JOBS = min(2, len(os.sched_getaffinity(0)))
+
+
+def committed(corner):
+    return open(os.path.join(REPO, "lib", LIBS[corner][0])).read()
+
+
+@pytest.fixture(scope="session")
+def pexdir(lib):
+    work = os.path.join(BUILD, "libcheck-nets")
+    cells = [c for c in charlib.ORDER]
+    charlib.prepare(lib, work, cells)
+    return os.path.join(work, "pex")
+
+
+@pytest.fixture(scope="session")
+def measured(pexdir):
+    """The independent measurement of what each corner's committed file claims (cached per run)."""
+    out = {}
+    for corner, (name, models) in LIBS.items():
+        text = committed(corner)
+        cells = [c for c in libcheck.cells_of(libcheck.read_liberty(text)) if c != "jb_clkmode"]
+        out[corner] = libcheck.measure(text, pexdir, models, cells, os.path.join(BUILD, "libcheck", corner), JOBS)
+    return out
+
+
+# ---------------------------------------------------------------- 1. the committed files
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_committed_liberty_holds(measured, corner):
+    rows, fails = libcheck.judge(committed(corner), measured[corner])
+    entries = {r[1].split()[0] for r in rows}
+    for e in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
+              "capacitance", "rise_capacitance", "fall_capacitance", "leakage_power", "cell_leakage_power",
+              "setup", "hold", "timing_sense"):
+        assert e in entries, f"no row of entry type {e}"
+    assert len(rows) > 400, len(rows)
+    assert not fails, "\n".join(fails)
+
+
+def test_every_liberty_cell_is_measured(measured):
+    for corner in LIBS:
+        cells = set(libcheck.cells_of(libcheck.read_liberty(committed(corner))))
+        assert cells - {"jb_clkmode"} == {c for c in measured[corner] if not c.startswith("_")}
+
+
+# ---------------------------------------------------------------- 2. the case
+
+def test_case_copies_are_rejected_naming_cell_and_entry(measured):
+    """The case's two copies are of the TT file the case was made from (an earlier
+    characterization): their common base (copy A with copy B's jb_buf_x8 group, undamaged there) is
+    judged too, and each copy must fail on exactly its cell's damaged entries beyond the base's own
+    failures (that earlier file's findings: states the tables did not cover, see reports/liberty.md)."""
+    res = measured["tt"]
+    a = open(os.path.join(CASE, "jetbias_tt.buf_x8_transitions_halved.lib")).read()
+    b = open(os.path.join(CASE, "jetbias_tt.inv_x1_capacitance_doubled.lib")).read()
+    base = a.replace(cell_text(a, "jb_buf_x8"), cell_text(b, "jb_buf_x8"))
+    assert base != a and base != b
+    _, f0 = libcheck.judge(base, res)
+    assert not any(f.startswith(("jb_buf_x8:", "jb_inv_x1:")) for f in f0), f0
+    for text, cell, entries in ((a, "jb_buf_x8", {"rise_transition", "fall_transition"}),
+                                (b, "jb_inv_x1", {"capacitance", "rise_capacitance", "fall_capacitance"})):
+        _, fails = libcheck.judge(text, res)
+        new = [f for f in fails if f not in f0]
+        assert new, f"{cell}: the copy is accepted"
+        assert all(f.startswith(cell + ":") for f in new), new
+        assert {f.split(": ", 1)[1].split()[0] for f in new} == entries, new
+    # and by the command line: exit 1, the cell and the entry named
+    saved = os.path.join(BUILD, "libcheck", "tt.json")
+    json.dump(res, open(saved, "w"), default=list)
+    p = run([sys.executable, os.path.join(REPO, "tests", "verify", "libcheck.py"), "judge",
+             os.path.join(CASE, "jetbias_tt.buf_x8_transitions_halved.lib"), saved])
+    assert p.returncode == 1 and "jb_buf_x8: rise_transition" in p.stderr, p.stderr[-2000:]
+    assert "jb_buf_x8: fall_transition" in p.stderr, p.stderr[-2000:]
+    p = run([sys.executable, os.path.join(REPO, "tests", "verify", "libcheck.py"), "judge",
+             os.path.join(REPO, "lib", LIBS["tt"][0]), saved])
+    assert p.returncode == 0, p.stderr[-2000:]
+
+
+# ---------------------------------------------------------------- 3. damaged copies
+
+def cell_text(text, cell):
+    m = re.search(r"^  cell \(" + cell + r"\) \{\n.*?^  \}\n", text, re.M | re.S)
+    return m.group(0)
+
+
+def scale_group(text, cell, pattern, factor, nth=0):
+    """The nth match of pattern (a regex whose group 1 holds numbers) inside the cell, numbers x factor."""
+    g = cell_text(text, cell)
+    ms = list(re.finditer(pattern, g, re.S))
+    assert len(ms) > nth, (cell, pattern)
+    m = ms[nth]
+    new = re.sub(r"-?\d+\.\d+", lambda x: f"{float(x.group(0)) * factor:.7f}", m.group(1))
+    g2 = g[:m.start(1)] + new + g[m.end(1):]
+    return text.replace(g, g2)
+
+
+TABLE = r"{kind} \(\w+\) \{{\s*index_1[^;]*;\s*(?:index_2[^;]*;\s*)?values \((.*?)\);"
+ARC = r"related_pin : \"{rel}\";.*?"
+
+# (cell, entry the failure must name, pattern, nth): one entry of one cell
+DAMAGE = [
+    ("jb_inv_x2", "cell_rise", TABLE.format(kind="cell_rise"), 0),
+    ("jb_aoi21_x1", "cell_fall", TABLE.format(kind="cell_fall"), 2),
+    ("jb_tspc_ll", "rise_transition", TABLE.format(kind="rise_transition"), 0),
+    ("jb_dff_neg", "fall_transition", TABLE.format(kind="fall_transition"), 0),
+    ("jb_buf_x2", "rise_power", r"internal_power \(\) \{\s*related_pin[^;]*;\s*" + TABLE.format(kind="rise_power"), 0),
+    ("jb_imp_latch", "rise_power", r"pin \(B\).*?" + TABLE.format(kind="rise_power"), 0),
+    ("jb_etspc_n", "fall_capacitance", r"pin \(CK\).*?fall_capacitance : ([\d.]+);", 0),
+    ("jb_tspc_lh", "leakage_power", r"leakage_power \(\) \{\s*value : (-?[\d.]+);", 0),
+    ("jb_dff_neg", "leakage_power", r"leakage_power \(\) \{\s*value : (-?[\d.]+);", 4),
+    ("jb_aoi21_x1", "cell_leakage_power", r"cell_leakage_power : ([\d.]+);", 0),
+    ("jb_mobius_div2", "cell_rise", TABLE.format(kind="cell_rise"), 0),
+    ("jb_prescaler23", "fall_transition", TABLE.format(kind="fall_transition"), 0),
+]
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+@pytest.mark.parametrize("cell,entry,pattern,nth", DAMAGE)
+def test_one_entry_of_one_cell_x2_or_half_is_rejected(measured, cell, entry, pattern, nth, factor):
+    text = committed("tt")
+    bad = scale_group(text, cell, pattern, factor, nth)
+    assert bad != text
+    _, fails = libcheck.judge(bad, measured["tt"])
+    assert fails, f"{cell} {entry} x {factor} accepted"
+    assert all(f.startswith(cell + ":") for f in fails), fails
+    assert any(f.split(": ", 1)[1].startswith(entry) for f in fails), fails
+
+
+@pytest.mark.parametrize("cell,rel", [("jb_inv_x1", "A"), ("jb_buf_x8", "A"), ("jb_tspc_lh", "CK"),
+                                      ("jb_dff_neg", "CK")])
+def test_rise_and_fall_tables_swapped_are_rejected(measured, cell, rel):
+    text = committed("tt")
+    g = cell_text(text, cell)
+    m = re.search(r"timing \(\) \{\s*related_pin : \"" + rel + r"\";\s*(?:timing_sense[^;]*;\s*)?"
+                  r"timing_type : (?:combinational|rising_edge|falling_edge);(.*?)\n      \}\n", g, re.S)
+    arc = m.group(1)
+    swapped = (arc.replace("cell_rise", "@R").replace("cell_fall", "cell_rise").replace("@R", "cell_fall")
+               .replace("rise_transition", "@T").replace("fall_transition", "rise_transition")
+               .replace("@T", "fall_transition"))
+    bad = text.replace(g, g.replace(arc, swapped))
+    assert bad != text
+    _, fails = libcheck.judge(bad, measured["tt"])
+    assert fails and all(f.startswith(cell + ":") for f in fails), fails
+
+
+def test_sense_and_edge_type_swapped_are_rejected(measured):
+    text = committed("tt")
+    for cell, old, new in (("jb_inv_x4", "negative_unate", "positive_unate"),
+                           ("jb_buf_x2", "positive_unate", "negative_unate"),
+                           ("jb_dff_neg", "timing_type : falling_edge", "timing_type : rising_edge"),
+                           ("jb_tspc_lh", "timing_type : rising_edge", "timing_type : falling_edge")):
+        g = cell_text(text, cell)
+        bad = text.replace(g, g.replace(old, new))
+        assert bad != text
+        _, fails = libcheck.judge(bad, measured["tt"])
+        assert fails and all(f.startswith(cell + ":") for f in fails), (cell, fails)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_setup_and_hold_x2_or_half_are_rejected(pexdir, measured, factor):
+    """The claim moves, so the check is re-simulated at the moved claims (captures at + 10 ps,
+    not at - 10 ps)."""
+    text = committed("tt")
+    bad = text
+    for cell, pin, kind in (("jb_tspc_lh", "D", "setup_falling"), ("jb_imp_latch", "A", "hold_rising")):
+        g = cell_text(bad, cell)
+        m = re.search(r"pin \(" + pin + r"\).*?timing_type : " + kind + r";\s*rise_constraint \(scalar\) \{\s*"
+                      r"values \(\"(-?[\d.]+)\"\);", g, re.S)
+        v = float(m.group(1))
+        assert abs(v) >= 0.05, "a value that a factor of 2 moves by more than twice the margin"
+        g2 = g[:m.start(1)] + f"{v * factor:.4f}" + g[m.end(1):]
+        bad = bad.replace(g, g2)
+    cells = ["jb_tspc_lh", "jb_imp_latch"]
+    res = libcheck.measure(bad, pexdir, "mos_tt", cells, os.path.join(BUILD, "libcheck", f"bad-{factor}"), JOBS)
+    res = dict(measured["tt"], **{c: res[c] for c in cells})
+    _, fails = libcheck.judge(bad, res)
+    named = {(f.split(":")[0], f.split(": ", 1)[1].split()[0]) for f in fails}
+    assert named == {("jb_tspc_lh", "setup"), ("jb_imp_latch", "hold")}, fails
+
+
+def test_fastest_record_for_the_slowest_is_rejected(lib, pexdir, measured):
+    """A copy of sim/charlib.py with a deliberate test bug (tests/cases/charlib_fastest_record.patch:
+    the fastest record kept) regenerates jb_etspc_n at TT; its CK -> Y fall table (D low fights,
+    D high does not) is rejected."""
+    work = os.path.join(BUILD, "charlib-fastest")
+    shutil.rmtree(work, ignore_errors=True)
+    os.makedirs(os.path.join(work, "sim"))
+    for f in ("charlib.py", "divbench.py", "corners.py"):
+        shutil.copy(os.path.join(REPO, "sim", f), os.path.join(work, "sim", f))
+    for d in ("klayout", "tech", "cells", "lib", "flow"):
+        os.symlink(os.path.join(REPO, d), os.path.join(work, d))
+    p = run(["patch", "-p1", "-d", work, "-i", os.path.join(REPO, "tests", "cases", "charlib_fastest_record.patch")])
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert "min(recs" in open(os.path.join(work, "sim", "charlib.py")).read()
+    p = run([sys.executable, os.path.join(work, "sim", "charlib.py"), "gen", lib, os.path.join(work, "char"),
+             os.path.join(work, "out"), "--corners", "tt", "--cells", "jb_etspc_n", "--jobs", str(JOBS)])
+    assert p.returncode == 0, p.stderr[-3000:]
+    new = open(os.path.join(work, "out", LIBS["tt"][0])).read()
+    text = committed("tt")
+    bad = text.replace(cell_text(text, "jb_etspc_n"), cell_text(new, "jb_etspc_n"))
+    assert bad != text
+    _, fails = libcheck.judge(bad, measured["tt"])
+    assert any(f.startswith("jb_etspc_n: cell_fall CK->Y") for f in fails), fails
+    assert all(f.startswith("jb_etspc_n:") for f in fails), fails
+
+
+# ---------------------------------------------------------------- 4. worst-value choices
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_characterizer_keeps_the_slowest_record_and_largest_values(order):
+    """jb_inv_x1's cell group written from made-up records: two states per table point with
+    unequal delays (and transitions, energies), two edges per pin with unequal charges, two
+    quiet-edge energies; in both orders the table holds the slower state's delay with its own
+    transition and energy, the pin the larger capacitance."""
+    cell = charlib.BYNAME["jb_inv_x1"]
+    res = {("jb_inv_x1", "tt", "leak"): [("!A&Y", 10.0), ("A&!Y", 20.0)]}
+    for si in range(5):
+        recs = []
+        for k in range(5):
+            for odir, arc in (("fall", ("A", "Y", "combinational", "negative_unate")),
+                              ("rise", ("A", "Y", "combinational", "negative_unate"))):
+                pair = [("arc", arc, odir, si, k, 0.100, 0.050, 0.002),
+                        ("arc", arc, odir, si, k, 0.300, 0.070, 0.004)][::order]
+                recs += pair
+        if abs(cell.slews[si] - charlib.NOM) < 1e-12:
+            recs += [("cap", "A", "rise", x) for x in (0.004, 0.006)[::order]]
+            recs += [("cap", "A", "fall", x) for x in (0.003, 0.005)[::order]]
+        res[("jb_inv_x1", "tt", "prog", "a", si)] = recs
+    g = charlib.cell_group("jb_inv_x1", "tt", res, 1.0)
+    assert "rise_capacitance : 0.006000;" in g and "fall_capacitance : 0.005000;" in g, g
+    for kind, val in (("cell_rise", "0.30000"), ("cell_fall", "0.30000"), ("rise_transition", "0.07000"),
+                      ("fall_transition", "0.07000"), ("rise_power", "0.0040000"), ("fall_power", "0.0040000")):
+        m = re.search(kind + r" \(\w+\) \{.*?values \((.*?)\);", g, re.S)
+        vals = set(re.findall(r"-?\d+\.\d+", m.group(1)))
+        assert vals == {val}, (kind, vals)
+    assert charlib.worst([(0.1, 9, 9), (0.3, 1, 1)][::order]) == (0.3, 1, 1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_checker_takes_the_slowest_state_and_largest_values(order):
+    spec = libcheck.CELLS["jb_etspc_n"]
+    arcs = [dict(ctx=0, si=1, li=0, delay=0.05, transition=0.02, energy=0.001, spurious=0),
+            dict(ctx=1, si=1, li=0, delay=0.25, transition=0.09, energy=0.003, spurious=0)][::order]
+    out = libcheck.arc_results("jb_etspc_n", spec, {"arcs": arcs})
+    p = out[("CK", "Y", "combinational", "fall")]["points"][(1, 0)]
+    assert (p["delay"], p["transition"], p["energy"], p["states"]) == (0.25, 0.09, 0.003, 2)
+    text = committed("tt")
+    res = {"order": ["CK", "D", "Y"], "leak": [], "arcs": [], "quiet": [
+        dict(pin="D", dir="rise", energy=x) for x in (0.001, 0.0025)[::order]],
+        "charge": {"D rise": [0.001, 0.0016][::order], "D fall": [0.001, 0.0017][::order],
+                   "CK rise": [0.002, 0.0023][::order], "CK fall": [0.0018, 0.0022][::order]}}
+    rows, _ = libcheck.judge(text, {"jb_etspc_n": res, "_vdd": 1.2}, ["jb_etspc_n"])
+    got = {(r[1], r[2]): r[4] for r in rows}
+    assert got[("rise_capacitance", "pin D")] == 0.0016 and got[("fall_capacitance", "pin CK")] == 0.0022
+    assert got[("rise_power", "pin D (edges that change no output: the largest of 2)")] == 0.0025
+
+
+# ---------------------------------------------------------------- 5. input that can't be read
+
+def test_unreadable_input_is_an_error(measured, pexdir, tmp_path):
+    text = committed("tt")
+    for bad, why in ((text[: len(text) // 2], "ends inside"),
+                     (text.replace("0.004270", "0.00x4270", 1), "not a number"),
+                     (text.replace("library (", "librar (", 1), "no library group")):
+        with pytest.raises(libcheck.CheckError, match=why):
+            libcheck.judge(bad, measured["tt"])
+    # a cell the results hold but the Liberty lacks
+    no_cell = text.replace(cell_text(text, "jb_tspc_ll"), "")
+    _, fails = libcheck.judge(no_cell, measured["tt"])
+    assert fails == ["jb_tspc_ll: not in the Liberty"], fails
+    # an arc the checker has no stimulus for, and an arc the cell makes that the Liberty lacks
+    g = cell_text(text, "jb_inv_x1")
+    _, fails = libcheck.judge(text.replace(g, g.replace('related_pin : "A";', 'related_pin : "B";')), measured["tt"])
+    assert any("no stimulus" in f for f in fails) and any("missing" in f for f in fails), fails
+    # no netlist: an error before any simulation
+    os.makedirs(tmp_path / "empty")
+    with pytest.raises(libcheck.CheckError, match="no extracted netlist"):
+        libcheck.measure(text, str(tmp_path / "empty"), "mos_tt", ["jb_inv_x1"], str(tmp_path / "run"), 1)
+    p = run([sys.executable, os.path.join(REPO, "tests", "verify", "libcheck.py"), "check",
+             str(tmp_path / "nope.lib"), pexdir, "--models", "mos_tt"])
+    assert p.returncode != 0 and "libcheck:" in p.stderr

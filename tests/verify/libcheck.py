@@ -1,0 +1,1133 @@
+"""Independent re-measurement of the Liberty files (lib/jetbias_*.lib): every entry type of every
+cell against a simulation that shares no code with the characterizer (sim/charlib.py) and none
+with sim/ at all: its own Liberty reader, its own stimulus for each cell (written here from each
+cell's function in the README and its hand CDL), its own decks, waveform reading and measurement.
+
+  python3 tests/verify/libcheck.py check LIB PEXDIR --models mos_tt [--cells a,b] [--sample]
+                                         [--out DIR] [--jobs N] [--save results.json]
+  python3 tests/verify/libcheck.py judge LIB results.json      judge a Liberty against saved results
+
+PEXDIR holds the extracted netlist of each cell in its sign-off row, chk_<cell>.pex.spice with the
+subcircuit chk_<cell> (for jb_clkmode: jb_clkmode.pex.spice, jb_clkmode); pins are read from the
+.subckt line by name (SUB VSS -> 0, VDD VNW -> the supply, VBN -> 0 V). The supply and temperature
+are the Liberty's own (nom_voltage, nom_temperature); --models is the kit's section of
+cornerMOSlv.lib for that corner.
+
+Conventions (those the Liberty header states): delays 50 % to 50 %, transitions 20-80 % of VDD;
+an input slew s is a linear ramp of s / 0.6 from rail to rail; edges that set a state have a 0.05 ns
+slew and come 1.5 ns apart. Internal energy of an arc: supply energy from the start of the input
+ramp over 1.5 ns after its end, less the power of the last 0.3 ns of that window times its length,
+less C_load x VDD^2 for a rising output. Input pin energy likewise for an edge that changes no
+output. Input capacitance: the charge the pin's source delivers from the start of its ramp to
+1.0 ns after its end, divided by VDD, on the smallest load at 0.05 ns. Leakage: .op at each input
+vector for static cells; for cells that hold state on floating nodes the mean supply power 1 to
+2 ns after the last edge that set the state (dividers: 0.5 to 1 ns), the pin levels read there.
+Setup and hold: the data edge at the claimed offset +/- a margin: at claim + margin the latch or
+flip-flop must capture (setup) or keep (hold) the right value, at claim - margin it must not;
+capture = the output at the right rail (10 %) 1.5 ns after the clock edge and never across 50 %
+the other way after it, and for the flip-flop a clock-to-output delay at most 1.1 x its delay with
+the data 0.5 ns away from the edge.
+
+What is compared (each a row of the table; a row that can't be measured is an error, never a pass):
+  delay, transition (cell_rise/fall, rise/fall_transition): every timing arc of every output at
+    three grid points of its table (the nominal 0.05 ns slew x smallest load, smallest slew x largest
+    load, largest slew x second load), in every state this file knows that makes the arc (a clock's
+    earlier edges at the measured slew); the table must hold the slowest state (min for max is
+    caught where the states differ); within 5 % + 2 ps.
+    A Liberty arc this file has no stimulus for, or an arc the cell makes that the Liberty lacks,
+    is a failure; so is a timing_sense or timing_type that the simulated edges contradict.
+  internal power of each arc: at the two points with the smaller loads, the energy of the
+    slowest state's edge, within 8 % + 0.2 fJ.
+  input capacitance (capacitance, rise_capacitance, fall_capacitance): the largest over every edge
+    of that pin in this file's stimuli at 0.05 ns on the smallest load, within 10 %.
+  input pin energy (internal_power of an input pin): the largest over the pin's edges that change
+    no output (chains of such edges per cell; a divider's clock edges without an output swing,
+    supply energy up to the next edge) at 0.05 ns, within 10 % + 0.2 fJ.
+  leakage_power of each state (`when`) and cell_leakage_power (their mean): within 5 % + 1 pW
+    (static cells), 5 % + 5 pW (states held on floating nodes, 1 ps transient step).
+  setup and hold of every constraint: margin 10 ps.
+  max_transition and max_capacitance: equal to the largest index of the cell's tables.
+A factor of 2 in any of these, a rise swapped with a fall, a sense or edge type swapped, or the
+fastest state for the slowest is outside these limits wherever the two differ by more than the
+tolerance (tests/test_libcheck.py plants each).
+"""
+import argparse
+import concurrent.futures as cf
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+
+NOM = 0.05          # ns: slew of every edge that sets a state
+GAP = 1.5           # ns between edges (after the ramp)
+TAIL = 0.3          # ns: the window's last part, whose power is the static part
+CAP_AFTER = 1.0     # ns after the ramp: end of the input charge window
+SETTLE = 1.5        # ns after the clock edge: the captured value is read
+MARGIN = 0.010      # ns: setup/hold margin
+TMAX = os.environ.get("LIBCHECK_TMAX", "5p")   # the transient's largest step (2 ps gave the same verdicts)
+TOL = {"delay": (0.05, 0.002), "transition": (0.05, 0.002), "power": (0.08, 0.0002),
+       "pin_power": (0.10, 0.0002), "capacitance": (0.10, 0.0), "leak_static": (0.05, 1.0),
+       "leak_dynamic": (0.05, 5.0)}
+
+
+class CheckError(Exception):
+    """The check could not be made (a missing section, an unparsed value, a run that failed)."""
+
+
+# ----------------------------------------------------------------------------------------
+# Liberty reader (its own: groups, simple and complex attributes)
+# ----------------------------------------------------------------------------------------
+
+class Group:
+    def __init__(self, kind, args):
+        self.kind, self.args, self.attrs, self.groups = kind, args, {}, []
+
+    def sub(self, kind, arg=None):
+        return [g for g in self.groups if g.kind == kind and (arg is None or (g.args and g.args[0] == arg))]
+
+    def one(self, kind, arg=None):
+        gs = self.sub(kind, arg)
+        if len(gs) != 1:
+            raise CheckError(f"{self.kind}({','.join(self.args)}): {len(gs)} groups {kind}({arg or ''})")
+        return gs[0]
+
+    def num(self, key):
+        if key not in self.attrs:
+            raise CheckError(f"{self.kind}({','.join(self.args)}): no attribute {key}")
+        try:
+            return float(self.attrs[key])
+        except ValueError:
+            raise CheckError(f"{self.kind}({','.join(self.args)}): {key} = {self.attrs[key]!r} is not a number")
+
+
+TOKEN = re.compile(r'\s+|/\*.*?\*/|\\\n|"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+', re.S)
+
+
+def read_liberty(text):
+    """The library group; a Liberty whose groups do not close, or that holds anything the reader
+    does not know, is an error."""
+    toks = [t for t in TOKEN.findall(text) if t.strip() and not t.startswith("/*") and t != "\\\n"]
+    if sum(len(t) for t in TOKEN.findall(text)) != len(text):
+        raise CheckError("Liberty: characters the reader does not know")
+    pos = 0
+
+    def val(t):
+        return t[1:-1] if t.startswith('"') else t
+
+    def body(g):
+        nonlocal pos
+        while True:
+            if pos >= len(toks):
+                raise CheckError(f"Liberty: the file ends inside {g.kind}({','.join(g.args)})")
+            t = toks[pos]
+            if t == "}":
+                pos += 1
+                return g
+            name = t
+            pos += 1
+            nxt = toks[pos] if pos < len(toks) else None
+            if nxt is None:
+                raise CheckError(f"Liberty: the file ends inside {g.kind}({','.join(g.args)})")
+            if nxt == ":":
+                pos += 1
+                v = []
+                while pos < len(toks) and toks[pos] != ";":
+                    v.append(val(toks[pos]))
+                    pos += 1
+                if pos >= len(toks):
+                    raise CheckError(f"Liberty: attribute {name} without ';'")
+                pos += 1
+                g.attrs[name] = " ".join(v)
+            elif nxt == "(":
+                pos += 1
+                args = []
+                while pos < len(toks) and toks[pos] != ")":
+                    if toks[pos] != ",":
+                        args.append(val(toks[pos]))
+                    pos += 1
+                pos += 1
+                nxt = toks[pos] if pos < len(toks) else None
+                if nxt == "{":
+                    pos += 1
+                    g.groups.append(body(Group(name, args)))
+                elif nxt == ";":
+                    pos += 1
+                    g.attrs.setdefault(name + "()", []).append(args)
+                else:
+                    raise CheckError(f"Liberty: after {name}(...) neither '{{' nor ';'")
+            else:
+                raise CheckError(f"Liberty: unexpected token {nxt!r} after {name!r}")
+
+    if len(toks) < 4 or toks[0] != "library" or toks[1] != "(":
+        raise CheckError("Liberty: no library group")
+    pos = 0
+    name = toks[0]
+    pos = 1
+    pos += 1
+    args = []
+    while toks[pos] != ")":
+        args.append(val(toks[pos]))
+        pos += 1
+    pos += 1
+    if toks[pos] != "{":
+        raise CheckError("Liberty: library without a body")
+    pos += 1
+    lib = body(Group(name, args))
+    if pos != len(toks):
+        raise CheckError("Liberty: text after the library group")
+    return lib
+
+
+def table(g):
+    """(index_1, index_2 or None, rows) of a table group."""
+    def nums(s):
+        try:
+            return [float(x) for x in s.replace("\\", " ").replace(",", " ").split()]
+        except ValueError:
+            raise CheckError(f"{g.kind}: unparsed numbers {s!r}")
+    idx = g.attrs.get("index_1()")
+    vals = g.attrs.get("values()")
+    if vals is None:
+        raise CheckError(f"{g.kind}: no values")
+    i1 = nums(idx[0][0]) if idx else None
+    i2 = nums(g.attrs["index_2()"][0][0]) if "index_2()" in g.attrs else None
+    rows = [nums(r) for r in vals[0]]
+    if i1 and i2 and (len(rows) != len(i1) or any(len(r) != len(i2) for r in rows)):
+        raise CheckError(f"{g.kind}: table shape does not match its indices")
+    return i1, i2, rows
+
+
+def cells_of(lib):
+    return {c.args[0]: c for c in lib.sub("cell")}
+
+
+# ----------------------------------------------------------------------------------------
+# What each cell does: the stimuli, written here from each cell's function
+# ----------------------------------------------------------------------------------------
+# An arc context: the related pin's edge (rel, rdir), the output's edge it must cause (out, odir),
+# the edge type (combinational / rising_edge / falling_edge), the initial levels and the edges that
+# set the state before it (each NOM slew, GAP apart).
+
+def ctx(rel, rdir, out, odir, ttype, init, pre=()):
+    return dict(rel=rel, rdir=rdir, out=out, odir=odir, ttype=ttype, init=dict(init), pre=list(pre))
+
+
+def _comb_arcs(inp, out, invert, others=({},)):
+    res = []
+    for o in others:
+        res.append(ctx(inp, "rise", out, "fall" if invert else "rise", "combinational", dict(o, **{inp: 0})))
+        res.append(ctx(inp, "fall", out, "rise" if invert else "fall", "combinational", dict(o, **{inp: 1})))
+    return res
+
+
+def _latch(d, ck, q, open_lvl, fixed=None, invert=False):
+    """A latch transparent while ck = open_lvl: D -> Q while open; the opening edge of ck after
+    D changed while closed."""
+    fixed = fixed or {}
+    closed = 1 - open_lvl
+    edge = "rise" if open_lvl else "fall"
+    ttype = "rising_edge" if open_lvl else "falling_edge"
+    res = []
+    for d0 in (0, 1):
+        qn = (1 - d0) ^ invert
+        res.append(ctx(d, "rise" if d0 == 0 else "fall", q, "rise" if qn else "fall", "combinational",
+                       dict(fixed, **{ck: open_lvl, d: d0})))
+        res.append(ctx(ck, edge, q, "rise" if qn else "fall", ttype, dict(fixed, **{ck: open_lvl, d: d0}),
+                       [(ck, closed), (d, 1 - d0)]))
+    return res
+
+
+CELLS = {
+    "jb_inv_x1": dict(ins=["A"], outs=["Y"], static=True, arcs=_comb_arcs("A", "Y", True)),
+    "jb_inv_x2": dict(ins=["A"], outs=["Y"], static=True, arcs=_comb_arcs("A", "Y", True)),
+    "jb_inv_x4": dict(ins=["A"], outs=["Y"], static=True, arcs=_comb_arcs("A", "Y", True)),
+    "jb_buf_x2": dict(ins=["A"], outs=["X"], static=True, arcs=_comb_arcs("A", "X", False)),
+    "jb_buf_x8": dict(ins=["A"], outs=["X"], static=True, arcs=_comb_arcs("A", "X", False)),
+    "jb_tiehi": dict(ins=[], outs=["HI"], static=True, arcs=[], level={"HI": 1}),
+    "jb_tielo": dict(ins=[], outs=["LO"], static=True, arcs=[], level={"LO": 0}),
+    # Y = !((A1 & A2) | B): each input with the others at every setting that lets it decide Y
+    "jb_aoi21_x1": dict(ins=["A1", "A2", "B"], outs=["Y"], static=True, arcs=(
+        _comb_arcs("A1", "Y", True, [{"A2": 1, "B": 0}]) + _comb_arcs("A2", "Y", True, [{"A1": 1, "B": 0}])
+        + _comb_arcs("B", "Y", True, [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]))),
+    # ETSPC n: Y = 0 while CK = 1; Y = 1 while CK = 0 and D = 0; else Y holds
+    "jb_etspc_n": dict(ins=["CK", "D"], outs=["Y"], arcs=[
+        ctx("CK", "rise", "Y", "fall", "combinational", {"CK": 0, "D": 0}),
+        ctx("CK", "rise", "Y", "fall", "combinational", {"CK": 0, "D": 0}, [("D", 1)]),
+        ctx("CK", "fall", "Y", "rise", "combinational", {"CK": 1, "D": 0}),
+        ctx("D", "fall", "Y", "rise", "combinational", {"CK": 1, "D": 1}, [("CK", 0)]),
+    ], quiet=[({"CK": 0, "D": 0}, "D+* D-* CK+ D+* D-* D+ CK-* CK+*")],
+        states=[({"CK": 0, "D": 0}, []), ({"CK": 0, "D": 0}, [("D", 1)]), ({"CK": 1, "D": 0}, []),
+                ({"CK": 1, "D": 1}, []), ({"CK": 1, "D": 1}, [("CK", 0)])]),
+    # ETSPC p: Y = 1 while CK = 0 and D = 0; Y = 0 while CK = 1 and D = 1; else Y holds
+    "jb_etspc_p": dict(ins=["CK", "D"], outs=["Y"], arcs=[
+        ctx("CK", "fall", "Y", "rise", "combinational", {"CK": 1, "D": 1}, [("D", 0)]),
+        ctx("D", "rise", "Y", "fall", "combinational", {"CK": 0, "D": 0}, [("CK", 1)]),
+    ], quiet=[({"CK": 1, "D": 1}, "D-* D+* D- CK- CK+* CK-*")],
+        states=[({"CK": 1, "D": 1}, []), ({"CK": 1, "D": 1}, [("D", 0)]), ({"CK": 0, "D": 1}, []),
+                ({"CK": 0, "D": 0}, []), ({"CK": 0, "D": 0}, [("CK", 1)])]),
+    "jb_tspc_lh": dict(ins=["CK", "D"], outs=["Q"], arcs=_latch("D", "CK", "Q", 1),
+                       quiet=[({"CK": 1, "D": 0}, "CK-* D+* D-* CK+* D+ CK-* D-* D+*")],
+                       states=[({"CK": 1, "D": 0}, []), ({"CK": 1, "D": 1}, []), ({"CK": 1, "D": 0}, [("CK", 0)]),
+                               ({"CK": 1, "D": 0}, [("CK", 0), ("D", 1)]), ({"CK": 1, "D": 1}, [("CK", 0)]),
+                               ({"CK": 1, "D": 1}, [("CK", 0), ("D", 0)])],
+                       checks=dict(ck="CK", close="fall", data={"D": ({}, False)}, ff=False)),
+    "jb_tspc_ll": dict(ins=["CK", "D"], outs=["Q"], arcs=_latch("D", "CK", "Q", 0),
+                       quiet=[({"CK": 0, "D": 0}, "CK+* CK-* CK+* D+* D-* CK- D+ CK+* D-* D+*")],
+                       states=[({"CK": 0, "D": 0}, []), ({"CK": 0, "D": 1}, []), ({"CK": 0, "D": 0}, [("CK", 1)]),
+                               ({"CK": 0, "D": 0}, [("CK", 1), ("D", 1)]), ({"CK": 0, "D": 1}, [("CK", 1)]),
+                               ({"CK": 0, "D": 1}, [("CK", 1), ("D", 0)])],
+                       checks=dict(ck="CK", close="rise", data={"D": ({}, False)}, ff=False)),
+    # Q = !A | B while CK = 0; holds while CK = 1
+    "jb_imp_latch": dict(ins=["A", "B", "CK"], outs=["Q"], arcs=(
+        _latch("A", "CK", "Q", 0, fixed={"B": 0}, invert=True) + _latch("B", "CK", "Q", 0, fixed={"A": 1})),
+        quiet=[({"CK": 0, "A": 0, "B": 0}, "B+* B-* CK+* A+* A-* B+* B-* CK-* B+ A+* A-* B- A+ CK+* CK-*"),
+               ({"CK": 0, "A": 1, "B": 1}, "CK+ B-* CK- CK+ B+*")],
+        states=[({"CK": 0, "A": a, "B": b}, []) for a in (0, 1) for b in (0, 1)]
+        + [({"CK": 0, "A": 0, "B": 0}, [("CK", 1)]), ({"CK": 0, "A": 1, "B": 0}, [("CK", 1)])],
+        checks=dict(ck="CK", close="rise", data={"A": ({"B": 0}, True), "B": ({"A": 1}, False)}, ff=False)),
+    # QN = NOT D captured at CK falling
+    "jb_dff_neg": dict(ins=["CK", "D"], outs=["QN"], arcs=[
+        ctx("CK", "fall", "QN", "fall", "falling_edge", {"CK": 1, "D": 0}, [("CK", 0), ("CK", 1), ("D", 1)]),
+        ctx("CK", "fall", "QN", "fall", "falling_edge", {"CK": 1, "D": 0}, [("CK", 0), ("D", 1), ("CK", 1)]),
+        ctx("CK", "fall", "QN", "rise", "falling_edge", {"CK": 1, "D": 1}, [("CK", 0), ("CK", 1), ("D", 0)]),
+        ctx("CK", "fall", "QN", "rise", "falling_edge", {"CK": 1, "D": 1}, [("CK", 0), ("D", 0), ("CK", 1)]),
+    ], quiet=[({"CK": 1, "D": 0}, "CK- D+* D-* CK+* D+* D-* CK-* CK+ D+ CK- CK+*")],
+        states=[({"CK": 1, "D": d0}, [("CK", 0)] + ([("D", 1 - d0)] if f else []) + ([("CK", 1)] if h else []))
+                for d0 in (0, 1) for f in (0, 1) for h in (0, 1)],
+        checks=dict(ck="CK", close="fall", data={"D": ({}, True)}, ff=True)),
+    # dividers: a free-running clock (half period: the Moebius cell 1.5 ns + the ramp, the
+    # prescaler 0.4 ns), output edges after the clock edges
+    "jb_mobius_div2": dict(ins=["CK"], outs=["QN"], divider=lambda r: 1.5 + r, leak_win=(0.5, 1.0)),
+    "jb_prescaler23": dict(ins=["CK"], outs=["Q"], divider=lambda r: 0.4, leak_win=(0.5, 1.0)),
+}
+PHYSICAL = ("jb_tap", "jb_endcap", "jb_fill_x1", "jb_fill_x2", "jb_fill_x4")
+
+
+# ----------------------------------------------------------------------------------------
+# decks and waveforms
+# ----------------------------------------------------------------------------------------
+
+def ramp(s):
+    return s / 0.6
+
+
+def subckt_pins(net, sub):
+    for line in open(net):
+        w = line.split()
+        if len(w) > 2 and w[0].lower() == ".subckt" and w[1] == sub:
+            return w[2:]
+    raise CheckError(f"{net}: no .subckt {sub}")
+
+
+class Deck:
+    """Instances of one cell, each with its own supply and input sources."""
+
+    def __init__(self, net, sub, models, temp, vdd):
+        self.net, self.sub, self.vdd = net, sub, vdd
+        self.pins = subckt_pins(net, sub)
+        self.lines = [f"* libcheck {sub}", f".lib cornerMOSlv.lib {models}", f".temp {temp:g}",
+                      f".include {os.path.abspath(net)}", "vbn vbn 0 0"]
+        self.n = 0
+        self.t_end = 0.0
+        self.vecs = []
+
+    def add(self, sources, load):
+        """sources: {pin: [(t_start, t_end, level)] with the initial level first as (0, 0, lvl)};
+        returns the instance number."""
+        k = self.n
+        self.n += 1
+        self.lines.append(f"vdd{k} vdd{k} 0 {self.vdd}")
+        for p, ev in sources.items():
+            pts = [(0.0, ev[0][2] * self.vdd)]
+            cur = ev[0][2]
+            for a, b, lvl in ev[1:]:
+                if a <= pts[-1][0]:
+                    raise CheckError(f"overlapping edges on {p} at {a} ns")
+                pts += [(a, cur * self.vdd), (b, lvl * self.vdd)]
+                cur = lvl
+                self.t_end = max(self.t_end, b)
+            self.lines.append(f"v{p.lower()}{k} {p.lower()}{k} 0 PWL(" + " ".join(f"{t:.6f}n {v:.6f}" for t, v in pts) + ")")
+            self.vecs.append(f"i(v{p.lower()}{k})")
+        nodes = []
+        for p in self.pins:
+            nodes.append({"SUB": "0", "VSS": "0", "VDD": f"vdd{k}", "VNW": f"vdd{k}", "VBN": "vbn"}.get(p, f"{p.lower()}{k}"))
+        self.lines.append(f"x{k} {' '.join(nodes)} {self.sub}")
+        for p in self.pins:
+            if p not in ("SUB", "VSS", "VDD", "VNW", "VBN") and p not in sources:
+                if load:
+                    self.lines.append(f"cl{p.lower()}{k} {p.lower()}{k} 0 {load}p")
+                self.vecs.append(f"v({p.lower()}{k})")
+        self.vecs.append(f"i(vdd{k})")
+        return k
+
+    def run(self, t_stop, folder, op=False, tmax=None):
+        t_stop = round(t_stop, 4)
+        os.makedirs(folder, exist_ok=True)
+        shutil.copy(os.path.join(KIT, "libs.tech/ngspice/.spiceinit"), os.path.join(folder, ".spiceinit"))
+        with open(os.path.join(folder, ".spiceinit"), "a") as f:
+            f.write("\nset num_threads=1\n")
+        if op:
+            ctl = "op\nprint all\n"
+            an = ""
+        else:
+            ctl = f"set wr_singlescale\nset wr_vecnames\noption numdgt=9\nrun\nwrdata out.txt {' '.join(self.vecs)}\n"
+            an = f".tran 1p {t_stop:.4f}n 0 {tmax or TMAX}\n"
+        deck = "\n".join(self.lines) + f"\n{an}.control\n{ctl}.endc\n.end\n"
+        open(os.path.join(folder, "d.sp"), "w").write(deck)
+        p = subprocess.run(["ngspice", "-b", "d.sp"], cwd=folder, capture_output=True, text=True,
+                           env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+        log = p.stdout + p.stderr
+        if p.returncode != 0 or re.search(r"aborted|Timestep too small|singular matrix", log, re.I):
+            raise CheckError(f"ngspice failed in {folder}: {log[-1500:]}")
+        if op:
+            vals = {k.lower(): float(v) for k, v in re.findall(r"^\s*([\w#()\[\]:.]+)\s*=\s*([-+\d.eE]+)\s*$", p.stdout, re.M)}
+            if not vals:
+                raise CheckError(f"ngspice printed no operating point in {folder}")
+            return vals
+        path = os.path.join(folder, "out.txt")
+        if not os.path.exists(path):
+            raise CheckError(f"ngspice wrote no waveform in {folder}")
+        with open(path) as f:
+            head = [h.lower() for h in f.readline().split()]
+            cols = [[] for _ in head]
+            for line in f:
+                w = line.split()
+                if len(w) != len(head):
+                    raise CheckError(f"{path}: a line of {len(w)} columns, {len(head)} expected")
+                for c, x in zip(cols, w):
+                    c.append(float(x))
+        w = dict(zip(head, cols))
+        t = w.get("time")
+        if not t or t[-1] < t_stop * 1e-9 * (1 - 1e-6):
+            raise CheckError(f"{folder}: the transient stopped at {t[-1] if t else 0:.4g} s, before {t_stop} ns")
+        w["time"] = [x * 1e9 for x in t]
+        return w
+
+
+def interp(t, v, x):
+    lo, hi = 0, len(t) - 1
+    if x <= t[0]:
+        return v[0]
+    if x >= t[-1]:
+        return v[-1]
+    while hi - lo > 1:
+        m = (lo + hi) // 2
+        if t[m] <= x:
+            lo = m
+        else:
+            hi = m
+    return v[lo] + (v[hi] - v[lo]) * (x - t[lo]) / (t[hi] - t[lo])
+
+
+def cross(t, v, lvl, a, b, sense):
+    """Times v passes lvl going up (sense +1) or down (-1) within [a, b]."""
+    out = []
+    for i in range(1, len(t)):
+        if t[i] < a:
+            continue
+        if t[i - 1] > b:
+            break
+        if (v[i - 1] - lvl) * sense < 0 <= (v[i] - lvl) * sense:
+            x = t[i - 1] + (lvl - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
+            if a <= x <= b:
+                out.append(x)
+    return out
+
+
+def area(t, v, a, b):
+    s, prev_t, prev_v = 0.0, a, interp(t, v, a)
+    for i in range(len(t)):
+        if t[i] <= a:
+            continue
+        if t[i] >= b:
+            break
+        s += (t[i] - prev_t) * (v[i] + prev_v) / 2
+        prev_t, prev_v = t[i], v[i]
+    vb = interp(t, v, b)
+    return s + (b - prev_t) * (vb + prev_v) / 2
+
+
+# ----------------------------------------------------------------------------------------
+# measurements
+# ----------------------------------------------------------------------------------------
+
+def program(c, slew):
+    """Edges of one arc context: the state-setting edges at NOM, then the measured edge at slew.
+    Returns (sources, (t_start, t_end) of the measured ramp, [(pin, dir, t_start, t_end)] of every edge)."""
+    cur = dict(c["init"])
+    src = {p: [(0, 0, v)] for p, v in cur.items()}
+    t = 0.6
+    edges = []
+    for pin, lvl in c["pre"]:
+        # a clock's edges all have the slew of the measured one (a clock net has one slew)
+        a, b = t, t + ramp(slew if (pin == c["rel"] and c["ttype"] != "combinational") else NOM)
+        src[pin].append((a, b, lvl))
+        edges.append((pin, "rise" if lvl else "fall", a, b))
+        cur[pin] = lvl
+        t = b + GAP
+    lvl = 1 if c["rdir"] == "rise" else 0
+    if cur[c["rel"]] == lvl:
+        raise CheckError(f"context {c}: the measured edge changes nothing")
+    a, b = t, t + ramp(slew)
+    src[c["rel"]].append((a, b, lvl))
+    edges.append((c["rel"], c["rdir"], a, b))
+    return src, (a, b), edges
+
+
+def chain(init, seq):
+    """A sequence of edges at NOM, GAP apart: 'D+' raises D, 'CK-' lowers CK; a '*' marks an edge
+    that must change no output and whose energy and charge are measured."""
+    cur = dict(init)
+    src = {p_: [(0, 0, v)] for p_, v in cur.items()}
+    t, edges = 0.6, []
+    for tok in seq.split():
+        m = re.match(r"(\w+)([+-])(\*?)$", tok)
+        if not m:
+            raise CheckError(f"chain step {tok!r}")
+        pin, lvl, flag = m.group(1), 1 if m.group(2) == "+" else 0, bool(m.group(3))
+        if cur[pin] == lvl:
+            raise CheckError(f"chain {seq!r}: {tok} changes nothing")
+        a, b = t, t + ramp(NOM)
+        src[pin].append((a, b, lvl))
+        edges.append((pin, "rise" if lvl else "fall", a, b, flag))
+        cur[pin] = lvl
+        t = b + GAP
+    return src, edges
+
+
+def points(i1, i2):
+    """The grid points compared: (the nominal slew, smallest load), (smallest slew, largest load),
+    (largest slew, second load)."""
+    if NOM not in i1:
+        raise CheckError(f"the table's input slews {i1} do not hold the nominal {NOM} ns")
+    return [(i1.index(NOM), 0), (0, len(i2) - 1), (len(i1) - 1, 1)]
+
+
+def measure_arcs(cell, spec, net, sub, models, temp, vdd, slews, loads, folder):
+    """Every arc context at every compared point: delay, transition, energy; input charges of
+    every edge at NOM on the smallest load; the quiet edges' energies."""
+    deck = Deck(net, sub, models, temp, vdd)
+    inst = []
+    pts = sorted(set(points(slews, loads)))
+    for ci, c in enumerate(spec["arcs"]):
+        for (si, li) in pts:
+            src, win, edges = program(c, slews[si])
+            k = deck.add(src, loads[li])
+            inst.append((k, ci, si, li, win, edges))
+    quiet = []
+    for init, seq in spec.get("quiet", []):
+        src, edges = chain(init, seq)
+        k = deck.add(src, loads[0])
+        quiet.append((k, edges))
+    t_stop = deck.t_end + GAP + 0.2
+    w = deck.run(t_stop, folder)
+    t = w["time"]
+    res = {"arcs": [], "charge": {}, "quiet": []}
+    for k, ci, si, li, (a, b), edges in inst:
+        c = spec["arcs"][ci]
+        v = w[f"v({c['out'].lower()}{k})"]
+        vr = w[f"v({c['rel'].lower()}{k})"] if f"v({c['rel'].lower()}{k})" in w else None
+        t_in = (a + b) / 2
+        end = b + GAP
+        s = 1 if c["odir"] == "rise" else -1
+        x50 = cross(t, v, vdd / 2, a, end, s)
+        back = cross(t, v, vdd / 2, a, end, -s)
+        if not x50:
+            raise CheckError(f"{cell}: {c['rel']} {c['rdir']} -> {c['out']} {c['odir']} (state {c['init']} "
+                             f"after {c['pre']}): no {c['odir']} of {c['out']} at slew {slews[si]} load {loads[li]}")
+        lo, hi = (0.2 * vdd, 0.8 * vdd) if s > 0 else (0.8 * vdd, 0.2 * vdd)
+        t_lo = [x for x in cross(t, v, lo, a - 0.5, x50[0], s)]
+        t_hi = cross(t, v, hi, x50[0], end, s)
+        if not t_lo or not t_hi:
+            raise CheckError(f"{cell}: {c['out']} does not swing 20-80 % (slew {slews[si]}, load {loads[li]})")
+        p = [-i * vdd for i in w[f"i(vdd{k})"]]
+        p_tail = area(t, p, end - TAIL, end) / TAIL
+        e = (area(t, p, a, end) - p_tail * (end - a)) * 1e-9 * 1e12      # pJ
+        if s > 0:
+            e -= loads[li] * vdd * vdd
+        res["arcs"].append(dict(ctx=ci, si=si, li=li, delay=x50[0] - t_in, transition=t_hi[0] - t_lo[-1],
+                                energy=e, spurious=len(back)))
+        if li == 0:
+            for pin, d, ea, eb in (edges if slews[si] == NOM else edges[:-1]):
+                q = -area(t, w[f"i(v{pin.lower()}{k})"], ea, eb + CAP_AFTER) * 1e-9 * 1e12 / vdd  # pF
+                res["charge"].setdefault(f"{pin} {d}", []).append(abs(q))
+    for k, edges in quiet:
+        p = [-i * vdd for i in w[f"i(vdd{k})"]]
+        for pin, d, a, b, flag in edges:
+            if not flag:
+                continue
+            end = b + GAP
+            p_tail = area(t, p, end - TAIL, end) / TAIL
+            e = (area(t, p, a, end) - p_tail * (end - a)) * 1e-9 * 1e12
+            for o in spec["outs"]:
+                v = w[f"v({o.lower()}{k})"]
+                if cross(t, v, vdd / 2, a, end, 1) or cross(t, v, vdd / 2, a, end, -1):
+                    raise CheckError(f"{cell}: the quiet edge {pin} {d} at {a:.2f} ns moves {o}")
+            q = -area(t, w[f"i(v{pin.lower()}{k})"], a, b + CAP_AFTER) * 1e-9 * 1e12 / vdd
+            res["charge"].setdefault(f"{pin} {d}", []).append(abs(q))
+            res["quiet"].append(dict(pin=pin, dir=d, energy=e))
+    return res
+
+
+def measure_divider(cell, spec, net, sub, models, temp, vdd, slews, loads, folder):
+    """A free-running clock at each compared point: each output swing (20 -> 80 % or back)
+    after a clock edge, its delay from that edge and its 20-80 % time; the slowest of 8 periods
+    per edge type and direction; the clock pin's charge per edge at NOM."""
+    deck = Deck(net, sub, models, temp, vdd)
+    pts = sorted(set(points(slews, loads)))
+    inst = []
+    for si, li in pts:
+        r = ramp(slews[si])
+        half = spec["divider"](r)
+        ev, lvl, t = [(0, 0, 1)], 1, 0.6
+        edges = []
+        for i in range(24):
+            lvl = 1 - lvl
+            ev.append((t, t + r, lvl))
+            edges.append(("rise" if lvl else "fall", t, t + r))
+            t += half
+        k = deck.add({"CK": ev}, loads[li])
+        inst.append((k, si, li, edges))
+    w = deck.run(deck.t_end + 1.0, folder)
+    t = w["time"]
+    res = {"arcs": [], "charge": {}, "quiet": []}
+    out = spec["outs"][0]
+    for k, si, li, edges in inst:
+        v = w[f"v({out.lower()}{k})"]
+        p = [-i * vdd for i in w[f"i(vdd{k})"]]
+        for j, (d, a, b) in enumerate(edges[8:-1], start=8):
+            nxt = edges[j + 1][1]
+            t_in = (a + b) / 2
+            for s, odir in ((1, "rise"), (-1, "fall")):
+                lo, hi = (0.2 * vdd, 0.8 * vdd) if s > 0 else (0.8 * vdd, 0.2 * vdd)
+                for x in cross(t, v, vdd / 2, a, nxt, s):
+                    # a full swing: it left the far band (its last crossing before x) and reaches
+                    # the near one (first crossing after x) without crossing 50 % back between
+                    t_lo = cross(t, v, lo, a - 1.0, x, s)
+                    t_hi = cross(t, v, hi, x, t[-1], s)
+                    if not t_lo or not t_hi:
+                        continue
+                    if cross(t, v, vdd / 2, t_lo[-1], x - 1e-9, -s) or cross(t, v, vdd / 2, x + 1e-9, t_hi[0], -s):
+                        continue
+                    if cross(t, v, vdd / 2, t_lo[-1], x - 1e-9, s):
+                        continue
+                    e = area(t, p, a, nxt) * 1e-9 * 1e12 - (loads[li] * vdd * vdd if s > 0 else 0.0)
+                    res["arcs"].append(dict(edge=d, odir=odir, si=si, li=li, delay=x - t_in,
+                                            transition=t_hi[0] - t_lo[-1], energy=e, j=j))
+            if li == 0 and slews[si] == NOM and not any(x.get("j") == j and x["si"] == si and x["li"] == li
+                                                         for x in res["arcs"]):
+                # an edge after which the output makes no full swing: its energy (a divider never
+                # rests, so the whole supply energy up to the next edge)
+                res["quiet"].append(dict(pin="CK", dir=d, energy=area(t, p, a, nxt) * 1e-9 * 1e12))
+            if li == 0 and slews[si] == NOM:
+                q = -area(t, w[f"i(vck{k})"], a, min(b + CAP_AFTER, nxt)) * 1e-9 * 1e12 / vdd
+                res["charge"].setdefault(f"CK {d}", []).append(abs(q))
+    return res
+
+
+def measure_leakage(cell, spec, net, sub, models, temp, vdd, ins, folder):
+    """Static cells: .op at every input vector.  Others: each state-setting sequence, the mean
+    supply power and pin levels 1-2 ns (dividers 0.5-1 ns) after its last edge."""
+    deck = Deck(net, sub, models, temp, vdd)
+    out = []
+    if spec.get("static"):
+        vecs = [dict(zip(ins, bits)) for bits in
+                ([[(n >> (len(ins) - 1 - i)) & 1 for i in range(len(ins))] for n in range(2 ** len(ins))])]
+        for k, vec in enumerate(vecs):
+            deck.lines.append(f"vdd{k} vdd{k} 0 {vdd}")
+            for p in ins:
+                deck.lines.append(f"v{p.lower()}{k} {p.lower()}{k} 0 {vec[p] * vdd}")
+            nodes = [{"SUB": "0", "VSS": "0", "VDD": f"vdd{k}", "VNW": f"vdd{k}", "VBN": "vbn"}.get(p, f"{p.lower()}{k}")
+                     for p in deck.pins]
+            deck.lines.append(f"x{k} {' '.join(nodes)} {deck.sub}")
+        vals = deck.run(0, folder, op=True)
+        for k, vec in enumerate(vecs):
+            i = vals.get(f"vdd{k}#branch")
+            if i is None:
+                raise CheckError(f"{cell}: no current of vdd{k} in the operating point")
+            lv = dict(vec)
+            for o in spec["outs"]:
+                x = vals.get(f"{o.lower()}{k}")
+                if x is None:
+                    raise CheckError(f"{cell}: no level of {o} in the operating point")
+                lv[o] = 1 if x > vdd / 2 else 0
+                if "level" in spec and abs(x - spec["level"][o] * vdd) > 0.1 * vdd:
+                    raise CheckError(f"{cell}: {o} at {x:.3f} V, not {spec['level'][o]}")
+            out.append((lv, -i * vdd * 1e12))
+        return out
+    seqs = []
+    if "divider" in spec:
+        for n in (9, 10, 11, 12):
+            lvl, pre = 1, []
+            for _ in range(n):
+                lvl = 1 - lvl
+                pre.append(("CK", lvl))
+            seqs.append(({"CK": 1}, pre))
+    else:
+        seqs = spec["states"]
+    a0, a1 = spec.get("leak_win", (1.0, 2.0))
+    inst = []
+    for init, pre in seqs:
+        cur = dict(init)
+        src = {p: [(0, 0, v)] for p, v in cur.items()}
+        t = 0.6
+        half = spec["divider"](ramp(NOM)) if "divider" in spec else None
+        t_last = 0.0
+        for pin, lvl in pre:
+            a, b = t, t + ramp(NOM)
+            src[pin].append((a, b, lvl))
+            cur[pin] = lvl
+            t_last = (a + b) / 2
+            t = (a + half) if half else (b + GAP)
+        k = deck.add(src, None)          # outputs unloaded
+        inst.append((k, dict(cur), t_last))
+    # floating nodes decay by currents of tens of pW: a 1 ps step (2 ps moved them by 8 pW)
+    w = deck.run(max(x[2] for x in inst) + a1 + 0.1, folder, tmax="1p")
+    t = w["time"]
+    for k, lv, t_last in inst:
+        a, b = t_last + a0, t_last + a1
+        p = -area(t, w[f"i(vdd{k})"], a, b) / (b - a) * vdd
+        for o in spec["outs"]:
+            lv[o] = 1 if area(t, w[f"v({o.lower()}{k})"], a, b) / (b - a) > vdd / 2 else 0
+        out.append((lv, p * 1e12))
+    return out
+
+
+def measure_checks(cell, spec, net, sub, models, temp, vdd, claims, load, folder):
+    """claims: [(data pin, 'setup'|'hold', 'rise'|'fall', value ns)].  Two instances per claim,
+    the data edge at value + MARGIN and value - MARGIN; a flip-flop's reference instance with
+    the data 0.5 ns away.  Returns [(claim, captured at +margin, captured at -margin)]."""
+    chk = spec["checks"]
+    ck = chk["ck"]
+    clk_lvl = 0 if chk["close"] == "fall" else 1
+    deck = Deck(net, sub, models, temp, vdd)
+    plan = []
+    for pin, kind, ddir, val in claims:
+        fixed, invert = chk["data"][pin]
+        d0 = 0 if ddir == "rise" else 1
+        for tau in ((val + MARGIN, val - MARGIN, 0.5) if chk["ff"] else (val + MARGIN, val - MARGIN)):
+            if chk["ff"]:
+                # setup: D = d0 captured one cycle before (QN = !d0), D -> !d0 at t_c - tau: QN -> d0
+                # hold: D = !d0 captured (QN = d0), D -> d0 before the edge (captured: QN -> !d0),
+                # D -> !d0 at t_c + tau: QN must stay !d0
+                init = {ck: 1, pin: d0 if kind == "setup" else 1 - d0}
+                pre = [(ck, 0), (ck, 1)] + ([] if kind == "setup" else [(pin, d0)])
+                expect = d0 if kind == "setup" else 1 - d0
+            else:
+                init = dict(fixed, **{ck: 1 - clk_lvl, pin: d0})
+                pre = []
+                new_q = (1 - d0) ^ invert
+                expect = new_q if kind == "setup" else 1 - new_q
+            src = {p: [(0, 0, v)] for p, v in init.items()}
+            t = 0.6
+            for p_, lvl in pre:
+                src[p_].append((t, t + ramp(NOM), lvl))
+                t += ramp(NOM) + GAP
+            t_c = t + 0.6
+            t_d = t_c - tau if kind == "setup" else t_c + tau
+            r = ramp(NOM)
+            evs = sorted([((t_c - r / 2, t_c + r / 2, clk_lvl), ck), ((t_d - r / 2, t_d + r / 2, 1 - d0), pin)],
+                         key=lambda x: x[0][0])
+            for e, p_ in evs:
+                if src[p_][-1][1] >= e[0] and len(src[p_]) > 1:
+                    raise CheckError(f"{cell}: check edges overlap on {p_}")
+                src[p_].append(e)
+            k = deck.add(src, load)
+            plan.append((k, (pin, kind, ddir, val), tau, t_c, expect))
+    w = deck.run(max(x[3] for x in plan) + SETTLE + 0.3, folder)
+    t = w["time"]
+    out_pin = spec["outs"][0]
+    results = {}
+    ref = {}
+    for k, claim, tau, t_c, expect in plan:
+        v = w[f"v({out_pin.lower()}{k})"]
+        vc = interp(t, v, t_c + SETTLE)
+        ok = vc >= 0.9 * vdd if expect else vc <= 0.1 * vdd
+        s = 1 if expect else -1
+        toward = cross(t, v, vdd / 2, t_c, t_c + SETTLE, s)
+        away = cross(t, v, vdd / 2, t_c, t_c + SETTLE, -s)
+        if any(a > (toward[-1] if toward else -1) for a in away) or (claim[1] == "hold" and away):
+            ok = False
+        d = (toward[0] - t_c) if toward else None
+        results.setdefault(claim, {})[tau] = (ok, d)
+    outv = []
+    for claim, r in results.items():
+        val = claim[3]
+        plus, minus = r[val + MARGIN], r[val - MARGIN]
+        if spec["checks"]["ff"]:
+            ok_ref, d_ref = r[0.5]
+            if not ok_ref or d_ref is None:
+                raise CheckError(f"{cell}: {claim}: no capture with the data 0.5 ns away")
+            plus = (plus[0] and plus[1] is not None and plus[1] <= 1.1 * d_ref, plus[1])
+            minus = (minus[0] and minus[1] is not None and minus[1] <= 1.1 * d_ref, minus[1])
+        outv.append(dict(claim=list(claim), plus=plus[0], minus=minus[0]))
+    return outv
+
+
+# ----------------------------------------------------------------------------------------
+# what the Liberty says, and the judgment
+# ----------------------------------------------------------------------------------------
+
+def lib_view(cellg):
+    """The cell's entries: pins, arcs, power, leakage, constraints."""
+    v = dict(pins={}, arcs=[], power=[], leak=[], checks=[], limits=[])
+    v["cell_leakage"] = cellg.num("cell_leakage_power")
+    for lg in cellg.sub("leakage_power"):
+        v["leak"].append((lg.attrs.get("when", ""), lg.num("value")))
+    for pg in cellg.sub("pin"):
+        name = pg.args[0]
+        d = pg.attrs.get("direction")
+        pv = dict(direction=d)
+        if d == "input":
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                pv[key] = pg.num(key)
+            pv["max_transition"] = pg.num("max_transition")
+            for ip in pg.sub("internal_power"):
+                for kind in ("rise_power", "fall_power"):
+                    for tg in ip.sub(kind):
+                        pv.setdefault("pin_power", {})[kind[:4]] = table(tg)
+            for tg in pg.sub("timing"):
+                tt = tg.attrs.get("timing_type", "")
+                m = re.match(r"(setup|hold)_(rising|falling)$", tt)
+                if not m:
+                    raise CheckError(f"input pin {name}: timing_type {tt!r}")
+                for cons in ("rise_constraint", "fall_constraint"):
+                    _, _, rows = table(tg.one(cons))
+                    v["checks"].append(dict(pin=name, kind=m.group(1), edge=m.group(2), related=tg.attrs.get("related_pin"),
+                                            ddir=cons[:4], value=rows[0][0]))
+        elif d == "output":
+            pv["max_capacitance"] = pg.num("max_capacitance") if "max_capacitance" in pg.attrs else None
+            for tg in pg.sub("timing"):
+                arc = dict(out=name, rel=tg.attrs.get("related_pin"), ttype=tg.attrs.get("timing_type"),
+                           sense=tg.attrs.get("timing_sense"), tables={})
+                for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    for t_ in tg.sub(kind):
+                        arc["tables"][kind] = table(t_)
+                v["arcs"].append(arc)
+            for ip in pg.sub("internal_power"):
+                for kind in ("rise_power", "fall_power"):
+                    for t_ in ip.sub(kind):
+                        v["power"].append(dict(out=name, rel=ip.attrs.get("related_pin"), kind=kind, table=t_ and table(t_)))
+        pv["group"] = None
+        v["pins"][name] = pv
+    return v
+
+
+def within(lib, sim, kind):
+    rel, ab = TOL[kind]
+    return abs(lib - sim) <= rel * abs(sim) + ab
+
+
+def judge(lib_text, results, cells=None):
+    """Rows (cell, entry, where, liberty value, simulated value, verdict) and the failures."""
+    lib = read_liberty(lib_text)
+    cg = cells_of(lib)
+    rows, fails = [], []
+
+    def row(cell, entry, where, lv, sv, ok, why=""):
+        rows.append((cell, entry, where, lv, sv, "ok" if ok else "FAIL " + why))
+        if not ok:
+            fails.append(f"{cell}: {entry} {where}: Liberty {lv} simulated {sv} {why}".strip())
+
+    vdd = lib.num("nom_voltage")
+    for cell in (cells or sorted(c for c in results if not c.startswith("_"))):
+        if cell not in cg:
+            fails.append(f"{cell}: not in the Liberty")
+            continue
+        res = results[cell]
+        v = lib_view(cg[cell])
+        spec = CELLS.get(cell)
+        # leakage per state and its mean
+        kind = "leak_static" if spec and spec.get("static") else "leak_dynamic"
+        sim_states = {}
+        for lv, p in res["leak"]:
+            ins = [x for x in (spec["ins"] if spec else [])] if spec else []
+            key = "&".join((x if lv[x] else "!" + x) for x in (res.get("order") or list(lv)))
+            sim_states.setdefault(key, []).append(p)
+        for when, val in v["leak"]:
+            key = canon_when(when, res.get("order"))
+            if key not in sim_states:
+                row(cell, "leakage_power", f"when {when}", val, "-", False, "(state not reached by the checker)")
+                continue
+            s = sum(sim_states[key]) / len(sim_states[key])
+            row(cell, "leakage_power", f"when {when}", val, round(s, 3), within(val, s, kind))
+        if v["leak"]:
+            mean = sum(x for _, x in v["leak"]) / len(v["leak"])
+            row(cell, "cell_leakage_power", "mean of the states", v["cell_leakage"], round(mean, 3),
+                abs(mean - v["cell_leakage"]) <= 1e-3 * abs(mean) + 0.002)
+        elif res["leak"]:
+            s = sum(p for _, p in res["leak"]) / len(res["leak"])
+            row(cell, "cell_leakage_power", "mean over input vectors", v["cell_leakage"], round(s, 3),
+                within(v["cell_leakage"], s, kind))
+        if cell in PHYSICAL or not spec or not spec["ins"]:
+            continue
+        # input capacitance and pin energy
+        for pin in spec["ins"]:
+            pv = v["pins"].get(pin)
+            if not pv or pv["direction"] != "input":
+                row(cell, "pin", pin, "missing", "input", False)
+                continue
+            qs = {d: res["charge"].get(f"{pin} {d}") for d in ("rise", "fall")}
+            if not qs["rise"] or not qs["fall"]:
+                row(cell, "capacitance", pin, pv["capacitance"], "-", False, "(no edge of the pin measured)")
+                continue
+            r, f = max(qs["rise"]), max(qs["fall"])
+            for key, s in (("rise_capacitance", r), ("fall_capacitance", f), ("capacitance", (r + f) / 2)):
+                row(cell, key, f"pin {pin}", pv[key], round(s, 6), within(pv[key], s, "capacitance"))
+            for d in ("rise", "fall"):
+                q = [x for x in res.get("quiet", []) if x["pin"] == pin and x["dir"] == d]
+                pp = pv.get("pin_power", {}).get(d)
+                if q and pp:
+                    i1, _, rows_ = pp
+                    lvv = rows_[0][i1.index(NOM)] if i1 and NOM in i1 else rows_[0][0]
+                    s = max(x["energy"] for x in q)
+                    row(cell, f"{d}_power", f"pin {pin} (edges that change no output: the largest of {len(q)})",
+                        lvv, round(s, 7), within(lvv, s, "pin_power"))
+                elif q and not pp:
+                    row(cell, f"{d}_power", f"pin {pin}", "missing", round(q[0]["energy"], 7), False)
+        # timing arcs
+        sim_arcs = arc_results(cell, spec, res)
+        lib_keys = set()
+        for arc in v["arcs"]:
+            for kind in ("cell_rise", "cell_fall"):
+                if kind in arc["tables"]:
+                    lib_keys.add((arc["rel"], arc["out"], arc["ttype"], kind[5:]))
+        for key in sorted(set(sim_arcs) - lib_keys):
+            row(cell, "timing arc", f"{key[0]}->{key[1]} {key[2]} output {key[3]}", "missing", "made by the cell", False)
+        for arc in v["arcs"]:
+            for kind in ("cell_rise", "cell_fall"):
+                if kind not in arc["tables"]:
+                    continue
+                odir = kind[5:]
+                key = (arc["rel"], arc["out"], arc["ttype"], odir)
+                where = f"{arc['rel']}->{arc['out']} {arc['ttype']}"
+                if key not in sim_arcs:
+                    row(cell, kind, where, "table", "-", False, "(no stimulus in the checker makes this arc)")
+                    continue
+                sa = sim_arcs[key]
+                # sense: the related edges that make this output edge
+                dirs = sa["rdirs"]
+                if arc["sense"]:
+                    want = {"negative_unate": {"rise" if odir == "fall" else "fall"},
+                            "positive_unate": {odir}}.get(arc["sense"])
+                    ok = want is None or dirs <= want
+                    row(cell, "timing_sense", f"{where} output {odir}", arc["sense"], "/".join(sorted(dirs)) + " input", ok)
+                for kd, kt in ((kind, f"{odir}_transition"),):
+                    i1, i2, vals = arc["tables"][kd]
+                    _, _, tvals = arc["tables"][kt]
+                    for (si, li), m in sorted(sa["points"].items()):
+                        if si >= len(i1) or li >= len(i2):
+                            row(cell, kd, where, "index", "-", False, "(point outside the table)")
+                            continue
+                        at_ = f"{where} at {i1[si]:g} ns, {i2[li]:g} pF ({m['states']} states)"
+                        row(cell, kd, at_, vals[si][li], round(m["delay"], 5), within(vals[si][li], m["delay"], "delay"))
+                        row(cell, kt, at_, tvals[si][li], round(m["transition"], 5),
+                            within(tvals[si][li], m["transition"], "transition"))
+                # internal power of the arc
+                pw = [p for p in v["power"] if p["out"] == arc["out"] and p["rel"] == arc["rel"] and p["kind"] == f"{odir}_power"]
+                if len(pw) != 1:
+                    row(cell, f"{odir}_power", where, f"{len(pw)} tables", "1", False)
+                    continue
+                i1, i2, pvals = pw[0]["table"]
+                for (si, li), m in sorted(sa["points"].items()):
+                    if li <= 1:
+                        at_ = f"{where} at {i1[si]:g} ns, {i2[li]:g} pF"
+                        row(cell, f"{odir}_power", at_, pvals[si][li], round(m["energy"], 7),
+                            within(pvals[si][li], m["energy"], "power"))
+        # setup and hold
+        for r_ in res.get("checks", []):
+            pin, kind, ddir, val = r_["claim"]
+            ok = r_["plus"] and not r_["minus"]
+            why = "" if ok else ("(does not capture at claim + 10 ps)" if not r_["plus"] else "(still captures at claim - 10 ps)")
+            row(cell, f"{kind} {ddir}_constraint", f"pin {pin}", val, "claim +/- 10 ps", ok, why)
+        claimed = {(c_["pin"], c_["kind"], c_["ddir"], c_["value"]) for c_ in v["checks"]}
+        checked = {tuple(r_["claim"]) for r_ in res.get("checks", [])}
+        for c_ in sorted(claimed - checked):
+            row(cell, f"{c_[1]} {c_[2]}_constraint", f"pin {c_[0]}", c_[3], "-", False, "(not simulated at this value)")
+        if spec.get("checks"):
+            edge = "falling" if spec["checks"]["close"] == "fall" else "rising"
+            for c_ in v["checks"]:
+                if c_["edge"] != edge or c_["related"] != spec["checks"]["ck"]:
+                    row(cell, f"{c_['kind']}_{c_['edge']}", f"pin {c_['pin']}", c_["edge"], edge, False)
+            for pin in spec["checks"]["data"]:
+                for kind in ("setup", "hold"):
+                    for d in ("rise", "fall"):
+                        if not any(c_["pin"] == pin and c_["kind"] == kind and c_["ddir"] == d for c_ in v["checks"]):
+                            row(cell, f"{kind} {d}_constraint", f"pin {pin}", "missing", "a latch/flip-flop input", False)
+        # limits: the largest index of the tables
+        for arc in v["arcs"]:
+            for kind, (i1, i2, _) in arc["tables"].items():
+                if v["pins"].get(arc["rel"], {}).get("direction") != "input":
+                    row(cell, "related_pin", f"{arc['rel']}->{arc['out']}", arc["rel"], "an input pin", False)
+                    break
+                mt = v["pins"][arc["rel"]]["max_transition"]
+                mc = v["pins"][arc["out"]]["max_capacitance"]
+                if abs(mt - max(i1)) > 1e-9 or mc is None or abs(mc - max(i2)) > 1e-9:
+                    row(cell, "max_transition/max_capacitance", f"{arc['rel']}->{arc['out']} {kind}",
+                        f"{mt}/{mc}", f"{max(i1)}/{max(i2)}", False)
+                break
+    if abs(vdd - results.get("_vdd", vdd)) > 1e-9:
+        fails.append(f"library: nom_voltage {vdd} but simulated at {results['_vdd']}")
+    return rows, fails
+
+
+def canon_when(when, order):
+    lits = {}
+    for lit in when.split("&"):
+        lit = lit.strip()
+        if lit:
+            lits[lit.lstrip("!")] = 0 if lit.startswith("!") else 1
+    keys = order or list(lits)
+    if set(lits) != set(keys):
+        return "?" + when
+    return "&".join((x if lits[x] else "!" + x) for x in keys)
+
+
+def arc_results(cell, spec, res):
+    """{(rel, out, ttype, odir): {rdirs, points: {(si, li): {delay, transition, energy, states}}}}:
+    the slowest state at each point (its transition and energy with it)."""
+    out = {}
+    if "divider" in spec:
+        for a in res["arcs"]:
+            key = ("CK", spec["outs"][0], "falling_edge" if a["edge"] == "fall" else "rising_edge", a["odir"])
+            e = out.setdefault(key, dict(rdirs={a["edge"]}, points={}))
+            p = e["points"].get((a["si"], a["li"]))
+            if p is None or a["delay"] > p["delay"]:
+                e["points"][(a["si"], a["li"])] = dict(delay=a["delay"], transition=a["transition"],
+                                                       energy=a["energy"], states=(p["states"] + 1) if p else 1)
+            else:
+                p["states"] += 1
+        return out
+    for a in res["arcs"]:
+        c = spec["arcs"][a["ctx"]]
+        key = (c["rel"], c["out"], c["ttype"], c["odir"])
+        e = out.setdefault(key, dict(rdirs=set(), points={}))
+        e["rdirs"].add(c["rdir"])
+        p = e["points"].get((a["si"], a["li"]))
+        if p is None or a["delay"] > p["delay"]:
+            e["points"][(a["si"], a["li"])] = dict(delay=a["delay"], transition=a["transition"],
+                                                   energy=a["energy"], states=(p["states"] + 1) if p else 1)
+        else:
+            p["states"] += 1
+    return out
+
+
+# ----------------------------------------------------------------------------------------
+# driver
+# ----------------------------------------------------------------------------------------
+
+def netlist(pexdir, cell):
+    for name in (f"chk_{cell}", cell):
+        p = os.path.join(pexdir, name + ".pex.spice")
+        if os.path.exists(p):
+            return p, name
+    raise CheckError(f"{cell}: no extracted netlist in {pexdir}")
+
+
+def measure(lib_text, pexdir, models, cells, folder, jobs=2):
+    """Simulate what the Liberty claims for each cell; returns the results (JSON-able)."""
+    lib = read_liberty(lib_text)
+    vdd, temp = lib.num("nom_voltage"), lib.num("nom_temperature")
+    cg = cells_of(lib)
+    tasks = []
+    for cell in cells:
+        if cell not in cg:
+            raise CheckError(f"{cell}: not in the Liberty")
+        if cell == "jb_clkmode":
+            continue
+        spec = CELLS.get(cell)
+        if spec is None and cell not in PHYSICAL:
+            raise CheckError(f"{cell}: the checker has no stimulus for this cell")
+        tasks.append(cell)
+
+    def one(cell):
+        d = os.path.join(folder, cell)
+        shutil.rmtree(d, ignore_errors=True)
+        if cell in PHYSICAL:
+            net, sub = netlist(pexdir, cell)
+            if re.search(r"^\s*[xXmM]", open(net).read(), re.M):
+                raise CheckError(f"{cell}: the netlist holds a device")
+            return cell, dict(leak=[], arcs=[], charge={}, order=[])
+        spec = CELLS[cell]
+        net, sub = netlist(pexdir, cell)
+        v = lib_view(cg[cell])
+        r = {"order": spec["ins"] + spec["outs"]}
+        r["leak"] = measure_leakage(cell, spec, net, sub, models, temp, vdd, spec["ins"], os.path.join(d, "leak"))
+        if not spec["ins"]:
+            r.update(arcs=[], charge={})
+            return cell, r
+        arcs = v["arcs"]
+        if not arcs:
+            raise CheckError(f"{cell}: no timing arc in the Liberty")
+        i1, i2, _ = next(iter(arcs[0]["tables"].values()))
+        m = (measure_divider if "divider" in spec else measure_arcs)(
+            cell, spec, net, sub, models, temp, vdd, i1, i2, os.path.join(d, "arcs"))
+        r.update(m)
+        if spec.get("checks"):
+            claims = [(c["pin"], c["kind"], c["ddir"], c["value"]) for c in v["checks"]]
+            if claims:
+                r["checks"] = measure_checks(cell, spec, net, sub, models, temp, vdd, claims, i2[1], os.path.join(d, "checks"))
+        return cell, r
+
+    out = {"_vdd": vdd}
+    with cf.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        for cell, r in ex.map(one, tasks):
+            out[cell] = r
+            print(f"libcheck: {cell} measured", file=sys.stderr, flush=True)
+    return out
+
+
+def fmt_rows(rows):
+    lines = ["| cell | entry | where | Liberty | simulated | verdict |", "|---|---|---|---|---|---|"]
+    for r in rows:
+        lines.append("| " + " | ".join(str(x) for x in r) + " |")
+    return "\n".join(lines)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    sp = ap.add_subparsers(dest="cmd", required=True)
+    c = sp.add_parser("check")
+    c.add_argument("lib")
+    c.add_argument("pexdir")
+    c.add_argument("--models", required=True)
+    c.add_argument("--cells")
+    c.add_argument("--out", default="build/libcheck")
+    c.add_argument("--jobs", type=int, default=2)
+    c.add_argument("--save")
+    j = sp.add_parser("judge")
+    j.add_argument("lib")
+    j.add_argument("results")
+    a = ap.parse_args()
+    try:
+        if a.cmd == "check":
+            text = open(a.lib).read()
+            lib = read_liberty(text)
+            cells = a.cells.split(",") if a.cells else [c_ for c_ in cells_of(lib) if c_ != "jb_clkmode"]
+            res = measure(text, a.pexdir, a.models, cells, os.path.abspath(a.out), a.jobs)
+            if a.save:
+                json.dump(res, open(a.save, "w"), indent=0, sort_keys=True, default=list)
+        else:
+            text = open(a.lib).read()
+            res = json.load(open(a.results))
+        rows, fails = judge(text, res, [c_ for c_ in res if not c_.startswith("_")])
+    except (CheckError, OSError) as e:
+        sys.exit(f"libcheck: {e}")
+    print(fmt_rows(rows))
+    if fails:
+        print(f"libcheck: {len(fails)} entries do not hold:", file=sys.stderr)
+        for f in fails:
+            print("  " + f, file=sys.stderr)
+        sys.exit(1)
+    print(f"libcheck: {len(rows)} entries hold", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

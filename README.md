@@ -72,7 +72,7 @@ How it fits in 2 cores:
 
 | what | CI | in full |
 |---|---|---|
-| Liberty, TT/SS/FF, every cell | regenerated and compared byte for byte | `make lib-char` |
+| Liberty, TT/SS/FF, every cell | regenerated and compared byte for byte; every entry type of every cell against the independent check (tests/verify/libcheck.py) | `make lib-char` |
 | abutment | each cell beside worst-case neighbours, itself and its mirror (linear) | `make abut-array` (every pair) |
 | temperature map | four TT 150 C bands: edges, one step beyond, two seeded points inside; each unmet figure at its two setting edges; the README's guaranteed range by `tests/verify/` (one row) | `make tempmap`, `make tempmap-check`, `make verify` |
 | Monte Carlo | die 0 at VBN 0 and +0.3 V, both modes | `make mc`, `make mc-check` (5 dies) |
@@ -83,8 +83,8 @@ How it fits in 2 cores:
 
 | one more | adds to CI |
 |---|---|
-| combinational row cell | sign-off: its wrapper's LVS (about 10 s in the lane) and its wrapper and abutment structure in the one DRC run (a few s); Liberty for 3 corners (10-60 CPU-s: inverter 11, AOI21 60); model comparison at TT and SS (1-2 s) |
-| latch or flip-flop row cell | the same, with Liberty at 100-300 CPU-s (the setup/hold sweeps: jb_tspc_lh 97, jb_dff_neg 142, jb_imp_latch 298) |
+| combinational row cell | sign-off: its wrapper's LVS (about 10 s in the lane) and its wrapper and abutment structure in the one DRC run (a few s); Liberty for 3 corners (8-80 CPU-s: inverter 8, AOI21 79, `make lib-char` on 3 jobs) and its independent check (a few CPU-s a corner); model comparison at TT and SS (1-2 s) |
+| latch or flip-flop row cell | the same, with Liberty at 90-300 CPU-s (the setup/hold sweeps: jb_tspc_lh 92, jb_tspc_ll 131, jb_dff_neg 172, jb_imp_latch 301) |
 | parameter set of a primitive | its LVS and DRC share, its abutment structure: about 12 s in the lane |
 | hard macro | OpenROAD, kit DRC and LVS, extraction: 80-160 s in the lane; its model comparison, 10-25 s per corner |
 | band figure of the prescaler | 4 simulations under both loads (an edge and one step beyond at each end): about 10-15 CPU-s; of a chain, 4-8 times that |
@@ -277,12 +277,43 @@ make faults     # planted faults on damaged copies; which check catches each -> 
   is against the flat hand CDL `cells/jb_tspc23_ref/jb_tspc23_ref.cdl`. The generator could not place
   30 devices in one row model (the three-track channel), so the reference is a placed-and-routed macro.
 - Liberty: `sim/charlib.py`, our own characterizer (body pins VBN/VNW as `pwell`/`nwell` pg_pins, and
-  dynamic cells whose states need programmed input sequences), at most 3 ngspice at once: 9.0 min on
-  2 cores (17.6 min of CPU, 453 ngspice runs; 12.9 min before the setup/hold sweeps searched in two
-  passes). CI regenerates all three corners of every cell and compares them with `lib/` byte for byte
-  (`tests/test_liberty.py`).
+  dynamic cells whose states need programmed input sequences), at most 3 ngspice at once: 5.9 min with
+  3 jobs on an 8-core machine (17.3 min of CPU, 603 ngspice runs; `make lib-char`, build/char/runtime.txt).
   5x5 NLDM delay/transition, input capacitance, internal power, leakage per state, setup/hold (one value)
-  for latches and the flip-flop. `jb_prescaler23` is CK->Q in its divide-by-2 mode only (MODE is the clock
+  for latches and the flip-flop. A table point that several states make (an arc reached from different
+  internal states, a divider's periods) holds the slowest state, with that state's transition and
+  energy; input capacitance and input-pin energy are the largest over the pin's edges; an arc's output
+  must have settled (within 2 % of its rail, or at rest) before its edge, else the run stops
+  (jb_aoi21_x1 and jb_tspc_ll take 3 ns between edges: at SS with their largest load 1.5 ns left them
+  3-6 % short).
+  CI regenerates all three corners of every cell and compares them with `lib/` byte for byte
+  (`tests/test_liberty.py`); that shows only that the characterizer is deterministic. Whether the values
+  are right is `tests/verify/libcheck.py`, which shares no code with `sim/`: its own Liberty reader,
+  stimuli written from each cell's function, its own decks and measurements (the netlists are the same
+  Magic extraction of each cell's sign-off row). `tests/test_libcheck.py` runs it in CI on all three
+  corners (552 entries each; about 250 CPU-s): every timing arc at three points of its tables in every
+  state it knows (the table must hold the slowest) within 5 % + 2 ps, transitions the same, the arcs'
+  internal power within 8 % + 0.2 fJ, input capacitance within 10 %, input-pin energy within 10 % +
+  0.2 fJ, leakage per state within 5 % + 1 pW (static) or 5 % + 5 pW (floating nodes) and its mean,
+  setup and hold (the cell captures at the claim + 10 ps and not at - 10 ps), timing_sense and
+  timing_type against the simulated edges, max_transition/max_capacitance against the tables. Damaged
+  copies must each be rejected naming the cell and entry, while the other cells pass: each entry type
+  x 2 and x 0.5, a rise table swapped with its fall table, a sense or edge type swapped, setup/hold x 2
+  and x 0.5, the case c-liberty-entry-types (jb_buf_x8's transitions halved, jb_inv_x1's capacitance
+  doubled), and a copy of `sim/charlib.py` with a deliberate test bug (`tests/cases/charlib_fastest_record.patch`,
+  the fastest record kept) regenerating jb_etspc_n. What this cannot tell: a factor of 2 on a setup or
+  hold value within about 20 ps of zero, on a leakage state under about 10 pW or an energy under about
+  0.4 fJ (the absolute parts of the limits), and a rise/fall swap where the two tables lie within the
+  tolerance of each other at all three points (jb_buf_x8's delays differ by 5-13 %).
+  The files before this check (79feffc) failed it on: jb_aoi21_x1's B -> Y rise (A1 = A2 = 0 only; with
+  one of them high it is 38 % slower), jb_imp_latch's CK -> Q rise (the A path only; the B path 10 %
+  slower), jb_dff_neg's CK -> QN (D set while CK was high only; set while CK was low 9 % slower at
+  0.7 ns), input-pin energy (averaged, missing for jb_mobius_div2's CK, jb_etspc_p, jb_imp_latch's B;
+  jb_prescaler23's last clock edge counted to the end of the run, 4 x), dynamic-state leakage (a 5 ps
+  step: up to 100 pW off), and jb_aoi21_x1 / jb_tspc_ll at SS (an edge before the previous output had
+  settled: A1 -> Y rise 7 % fast). The characterizer now covers those states and the files are
+  regenerated; the block's worst SS setup slack (OpenSTA, `UNMET.md` block_setup_slack_ss) moved from -0.329 to
+  -0.332 ns, its FF hold slack stayed at -0.008 ns. `jb_prescaler23` is CK->Q in its divide-by-2 mode only (MODE is the clock
   level); `jb_etspc_p` does not win its ratio at its default sizes (stated in `reports/liberty.md`).
 - `make faults` damages copies of a cell's sign-off row (Metal1 and GatPoly spacing one 5 nm grid step
   below M1.b/Gat.b, the only contact of a node, IMP A/B swapped, an internal net cut, the only VBN via,
@@ -292,8 +323,8 @@ make faults     # planted faults on damaged copies; which check catches each -> 
   partners, which must pass: the same edge moved to exactly the rule (DRC clean), W and L rewritten at
   their exact values, and the committed `.SUBCKT` lines (LVS PASS).
   A LEF pin moved off its shape is caught by OpenROAD's detailed router (a short between the moved
-  pin's net and the cell's own output, `tests/test_block.py`); a halved Liberty delay by the independent
-  arc re-simulation (`tests/test_liberty.py`).
+  pin's net and the cell's own output, `tests/test_block.py`); a Liberty entry off by 2, a swapped edge
+  or sense, or the fastest state kept by the independent Liberty check (`tests/test_libcheck.py`).
 - Tools: Magic for extraction (klayout-pex needs Python 3.12 and a venv), OpenROAD's own `tapcell` only
   for endcaps (its tap pattern is a checkerboard across rows, which our isolated rows cannot use).
 - ngspice on this machine is built with OpenMP and runs two threads per process whatever

@@ -13,7 +13,7 @@ counted on the repository as it stands (`tests/test_spec.py`).
 | etspc_p_ck0_d1_tt | jb_etspc_p with CK = 0 and D = 1: Y's high level, extracted, TT 1.20 V 27 C (its clocked PMOS loses the ratio against the data NMOS; the model says 1) | >= 0.84 V | 0.44 ± 0.02 V | tests/test_models.py::test_etspc_p_ck0_d1_level[tt] |
 | etspc_p_ck0_d1_ss | the same at SS 1.08 V 125 C (goal 0.7 VDD) | >= 0.756 V | 0.45 ± 0.02 V | tests/test_models.py::test_etspc_p_ck0_d1_level[ss] |
 | pin_access_missing | signal pins with no point where a Via1 and its Metal2 minimum-area patch, drawn up or down, clear every other net's Metal2 (the generator's `pin_access.txt`: jb_imp_latch A, jb_prescaler23 CK; their whole Metal1 stays the LEF port) | = 0 | 2 ± 0 | tests/test_views.py::test_pin_access_report |
-| block_setup_slack_ss | the same block in OpenSTA (flow/sta.tcl, 2 GHz clock, no wire parasitics): worst setup slack at SS 1.08 V 125 C | >= 0 ns | -0.329 ± 0.005 ns | tests/test_block.py::test_opensta_times_the_block_with_every_liberty |
+| block_setup_slack_ss | the same block in OpenSTA (flow/sta.tcl, 2 GHz clock, no wire parasitics): worst setup slack at SS 1.08 V 125 C | >= 0 ns | -0.332 ± 0.005 ns | tests/test_block.py::test_opensta_times_the_block_with_every_liberty |
 | block_hold_slack_ff | the same: worst hold slack at FF 1.32 V -40 C | >= 0 ns | -0.008 ± 0.002 ns | tests/test_block.py::test_opensta_times_the_block_with_every_liberty |
 | chain45_common_band | divide-by-4/5 chain of extracted cells, ideal offset shifter (reports/chain.md, the band method and judgment of `sim/prescaler.py`): width of the band where it divides 4/5 at both TT 1.20 V 27 C and SS 1.08 V 125 C (TT 5.45-7.50 GHz; SS: no band on 3-9 GHz; with MC = 1 it divides by 4 or not cleanly) | >= 1 GHz | 0 ± 0 GHz | tests/test_chain.py::test_study_bands_and_common_width[0] |
 | chain89_common_band | the same for divide-by-8/9 (TT 5.60-7.00 GHz; SS: no band, MC = 1 divides by 8) | >= 1 GHz | 0 ± 0 GHz | tests/test_chain.py::test_study_bands_and_common_width[1] |

@@ -27,7 +27,7 @@ Each fault is planted in a damaged copy (a cell's sign-off wrapper: endcap, tap,
 | GatPoly spacing exactly Gat.b | jb_imp_latch | `build/faults/1_gat_space_at/jb_imp_latch` | passes (must) | DRC: clean |
 | CDL: the device's W and L rewritten at their exact values | jb_inv_x1 | `build/faults/7_cdl_wl_at/jb_inv_x1` | passes (must) | LVS: PASS; NMOS body VBN |
 | LEF pin moved off its shape | | | OpenROAD detailed route: short A/Y (tests/test_block.py) | built elsewhere |
-| Liberty delay halved | | | arc re-simulation off by > 10 % (tests/test_liberty.py) | built elsewhere |
+| Liberty entry x 2 or x 0.5, rise/fall or sense swapped, fastest state kept | | | independent Liberty check (tests/test_libcheck.py) | built elsewhere |
 
 faults: 17/17 caught by the expected check, 3/3 partners at the limit pass, control passes; total 73 s (2 checks at a time)
 

@@ -6,7 +6,7 @@ its sign-off row; VBN = 0 V, VNW = VDD. Corners: TT 1.20 V 27 C, SS 1.08 V 125 C
 NLDM tables 5 x 5 (input slew 20-80 % x load; index per cell), 50 % delays, input capacitance,
 internal power, state leakage; scalar setup/hold for the latches and the flip-flop.
 
-Run time (`charlib.py gen`, every cell and corner here, at most 3 ngspice at once): 6.0 min wall, 18 min CPU, for 22 cells x tt,ss,ff (453 ngspice runs, 3 at once, 8 cores, a shared machine).
+Run time (`charlib.py gen`, every cell and corner here, at most 3 ngspice at once): 5.9 min wall, 17 min CPU, for 22 cells x tt,ss,ff (603 ngspice runs, 3 at once, 8 cores, a shared machine).
 
 Representative delay: the cell's first arc, mean of rise and fall (or the one it has), interpolated at 50 ps input slew and 5 fF; the kit's (`libs.ref/sg13g2_stdcell/lib`, TT: sg13g2_stdcell_typ_1p20V_25C.lib, SS: sg13g2_stdcell_slow_1p08V_125C.lib, FF: sg13g2_stdcell_fast_1p32V_m40C.lib) interpolated at the same point. Cap: the input pin's capacitance at TT. Leakage: cell_leakage_power (mean over states), nW.
 
@@ -19,21 +19,21 @@ Representative delay: the cell's first arc, mean of rise and fall (or the one it
 | jb_buf_x8 | A -> X (combinational) | 95.0 | 138.8 | 68.6 | A 8.23 | 0.595 | 2.947 | 0.979 | sg13g2_buf_8 | 76.0 | 107.8 | 55.2 | 8.57 | 0.693 | 3.371 | 1.303 |
 | jb_tiehi | - | - | - | - | - | 0.007 | 0.002 | 0.020 | - | - | - | - | - | - | - | - |
 | jb_tielo | - | - | - | - | - | 0.012 | 0.002 | 0.047 | - | - | - | - | - | - | - | - |
-| jb_aoi21_x1 | A1 -> Y (combinational) | 81.4 | 121.0 | 58.2 | A1 3.96, A2 3.79, B 4.27 | 0.079 | 0.417 | 0.114 | - | - | - | - | - | - | - | - |
+| jb_aoi21_x1 | A1 -> Y (combinational) | 81.6 | 121.4 | 58.3 | A1 3.96, A2 3.80, B 4.27 | 0.079 | 0.417 | 0.114 | - | - | - | - | - | - | - | - |
 | jb_tap | - | - | - | - | - | 0.000 | 0.000 | 0.000 | - | - | - | - | - | - | - | - |
 | jb_endcap | - | - | - | - | - | 0.000 | 0.000 | 0.000 | - | - | - | - | - | - | - | - |
 | jb_fill_x1 | - | - | - | - | - | 0.000 | 0.000 | 0.000 | - | - | - | - | - | - | - | - |
 | jb_fill_x2 | - | - | - | - | - | 0.000 | 0.000 | 0.000 | - | - | - | - | - | - | - | - |
 | jb_fill_x4 | - | - | - | - | - | 0.000 | 0.000 | 0.000 | - | - | - | - | - | - | - | - |
-| jb_etspc_n | CK -> Y (combinational) | 35.8 | 54.5 | 24.8 | D 1.29, CK 2.06 | 24949.290 | 12792.820 | 47797.305 | - | - | - | - | - | - | - | - |
-| jb_etspc_p | CK -> Y (combinational) | 54.5 | 74.4 | 40.5 | D 1.45, CK 1.67 | 36216.122 | 18314.841 | 67309.272 | - | - | - | - | - | - | - | - |
-| jb_tspc_lh | CK -> Q (rising_edge) | 87.1 | 131.1 | 63.2 | D 3.34, CK 2.35 | -0.171 | -0.118 | -0.427 | - | - | - | - | - | - | - | - |
-| jb_tspc_ll | CK -> Q (falling_edge) | 115.0 | 173.2 | 77.9 | D 3.31, CK 2.17 | -1.082 | -1.759 | -0.848 | - | - | - | - | - | - | - | - |
-| jb_imp_latch | A -> Q (combinational) | 186.0 | 289.6 | 124.7 | A 3.15, B 3.51, CK 3.78 | 1.524 | 2.677 | 1.840 | - | - | - | - | - | - | - | - |
-| jb_dff_neg | CK -> QN (falling_edge) | 119.0 | 177.2 | 80.9 | D 3.32, CK 5.35 | 11.601 | 13.466 | 10.605 | - | - | - | - | - | - | - | - |
-| jb_mobius_div2 | CK -> QN (falling_edge) | 140.6 | 210.1 | 95.3 | CK 5.92 | 37.143 | 47.855 | 33.472 | - | - | - | - | - | - | - | - |
-| jb_prescaler23 | CK -> Q (falling_edge) | 64.1 | 198.5 | 19.5 | CK 5.69 | 258686.476 | 128774.824 | 486795.149 | - | - | - | - | - | - | - | - |
-| jb_clkmode | - | - | - | - | CKIN 16.62, MODE 8.03 | 81490.200 | 58928.418 | 110343.024 | - | - | - | - | - | - | - | - |
+| jb_etspc_n | CK -> Y (combinational) | 35.8 | 54.5 | 24.8 | D 1.44, CK 2.30 | 24949.288 | 12792.820 | 47797.301 | - | - | - | - | - | - | - | - |
+| jb_etspc_p | CK -> Y (combinational) | 54.5 | 74.4 | 40.5 | D 1.45, CK 1.67 | 36216.121 | 18314.841 | 67309.269 | - | - | - | - | - | - | - | - |
+| jb_tspc_lh | CK -> Q (rising_edge) | 87.1 | 131.1 | 63.2 | D 3.58, CK 2.48 | -0.183 | -0.119 | -0.423 | - | - | - | - | - | - | - | - |
+| jb_tspc_ll | CK -> Q (falling_edge) | 114.9 | 173.2 | 77.9 | D 3.54, CK 2.35 | -1.059 | -1.753 | -0.856 | - | - | - | - | - | - | - | - |
+| jb_imp_latch | A -> Q (combinational) | 186.0 | 289.6 | 124.7 | A 3.54, B 3.51, CK 4.17 | 1.542 | 2.691 | 1.866 | - | - | - | - | - | - | - | - |
+| jb_dff_neg | CK -> QN (falling_edge) | 119.3 | 177.6 | 81.1 | D 3.32, CK 6.00 | 11.610 | 13.461 | 10.614 | - | - | - | - | - | - | - | - |
+| jb_mobius_div2 | CK -> QN (falling_edge) | 140.6 | 210.1 | 95.3 | CK 6.30 | 37.181 | 47.876 | 33.660 | - | - | - | - | - | - | - | - |
+| jb_prescaler23 | CK -> Q (falling_edge) | 64.1 | 198.5 | 19.5 | CK 5.96 | 258679.240 | 128775.386 | 486748.790 | - | - | - | - | - | - | - | - |
+| jb_clkmode | - | - | - | - | CKIN 16.84, MODE 8.03 | 81490.200 | 58928.418 | 110343.024 | - | - | - | - | - | - | - | - |
 
 ## Setup and hold (scalar, ns; data and clock slew 50 ps)
 
@@ -80,9 +80,12 @@ Representative delay: the cell's first arc, mean of rise and fall (or the one it
   ns, so some hold states read negative (down to -7.4 nW at SS), and the TSPC latches' mean is negative
   (-0.1 to -1.8 nW); the TSPC flip-flop's states read up to 39 nW (half-on stages on floating nodes).
 - **Internal power**: supply energy over the step's window minus the window's tail power times its
-  length, minus C_load VDD^2 for a rising output (the dividers keep their DC part). Falling-output
+  length, minus C_load VDD^2 for a rising output (the dividers keep their DC part, over half a clock
+  period). A table point that several states make holds the slowest state's delay, transition and
+  energy; an input pin's energy (an edge that changes no output) is the largest over its states. Falling-output
   values of the inverters are slightly negative (the input couples charge back into VDD).
-- **Input capacitance** is the charge the pin's source delivers over its edge (plus 0.5 ns), so it
+- **Input capacitance** is the largest charge the pin's source delivers over one of its edges (plus
+  0.5 ns) among the states the programs reach, so it
   includes the Miller part and the extracted wiring: ours read 1.4 to 1.5 x the kit's for the inverters,
   whose Liberty values are the kit's own.
 - **Fill, tap, endcap**: no device (Magic extraction of the cell alone), leakage 0; well and nBuLay
@@ -96,6 +99,7 @@ Representative delay: the cell's first arc, mean of rise and fall (or the one it
   byte-identical from run to run (checked: two full runs, `cmp`).
 - **Kit values** are the kit's own Liberty files (its characterization); ours come from the extracted
   layout, which includes wiring capacitance, so the comparison favours the kit.
-- **CI**: the whole characterization is too long for CI on 2 cores; tests/test_liberty.py regenerates
-  jb_inv_x1 and jb_dff_neg at TT and compares their cell groups (and the library header) byte for byte
-  with the committed file, and re-simulates one arc of every cell independently.
+- **CI**: tests/test_liberty.py regenerates every cell at all three corners and compares the files byte
+  for byte with the committed ones (that shows only that the characterizer is deterministic);
+  tests/test_libcheck.py compares every entry type of every cell at all three corners with an
+  independent simulation (tests/verify/libcheck.py, no code of sim/), and rejects damaged copies.

@@ -65,7 +65,7 @@ def measured(pexdir):
     out = {}
     for corner, (name, models) in LIBS.items():
         text = committed(corner)
-        cells = [c for c in libcheck.cells_of(libcheck.read_liberty(text)) if c != "jb_clkmode"]
+        cells = list(libcheck.cells_of(libcheck.read_liberty(text)))
         out[corner] = libcheck.measure(text, pexdir, models, cells, os.path.join(BUILD, "libcheck", corner), JOBS)
     return out
 
@@ -87,7 +87,7 @@ def test_committed_liberty_holds(measured, corner):
 def test_every_liberty_cell_is_measured(measured):
     for corner in LIBS:
         cells = set(libcheck.cells_of(libcheck.read_liberty(committed(corner))))
-        assert cells - {"jb_clkmode"} == {c for c in measured[corner] if not c.startswith("_")}
+        assert cells == {c for c in measured[corner] if not c.startswith("_")}
 
 
 # ---------------------------------------------------------------- 2. the case
@@ -158,6 +158,8 @@ DAMAGE = [
     ("jb_aoi21_x1", "cell_leakage_power", r"cell_leakage_power : ([\d.]+);", 0),
     ("jb_mobius_div2", "cell_rise", TABLE.format(kind="cell_rise"), 0),
     ("jb_prescaler23", "fall_transition", TABLE.format(kind="fall_transition"), 0),
+    ("jb_clkmode", "rise_capacitance", r"pin \(CKIN\).*?rise_capacitance : ([\d.]+);", 0),
+    ("jb_clkmode", "leakage_power", r"leakage_power \(\) \{\s*value : (-?[\d.]+);", 1),
 ]
 
 

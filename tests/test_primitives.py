@@ -31,8 +31,9 @@ def sim_dir():
 
 def samples():
     d = sim_dir()
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    p = run(["ngspice", "-b", "prim_func.sp"], cwd=d, env=env)
+    # an aborted run or a nonzero exit is an error, never a set of samples (divbench.run_ngspice)
+    p = divbench.run_ngspice(d, open(os.path.join(d, "prim_func.sp")).read(), "transistor-level CDL test",
+                             name="prim_func.sp")
     vals = {}
     for name, v in re.findall(r"^(s_\w+)\s*=\s*([-\d.eE+]+)", p.stdout, re.M):
         vals.setdefault(name, []).append(float(v) > 0.6)

@@ -291,7 +291,7 @@ make faults     # planted faults on damaged copies; which check catches each -> 
   are right is `tests/verify/libcheck.py`, which shares no code with `sim/`: its own Liberty reader,
   stimuli written from each cell's function, its own decks and measurements (the netlists are the same
   Magic extraction of each cell's sign-off row). `tests/test_libcheck.py` runs it in CI on all three
-  corners (552 entries each; about 250 CPU-s): every timing arc at three points of its tables in every
+  corners (561 entries each, jb_clkmode included; about 250 CPU-s): every timing arc at three points of its tables in every
   state it knows (the table must hold the slowest) within 5 % + 2 ps, transitions the same, the arcs'
   internal power within 8 % + 0.2 fJ, input capacitance within 10 %, input-pin energy within 10 % +
   0.2 fJ, leakage per state within 5 % + 1 pW (static) or 5 % + 5 pW (floating nodes) and its mean,

@@ -92,7 +92,8 @@ Representative delay: the cell's first arc, mean of rise and fall (or the one it
   junction leakage is not in the extraction.
 - **jb_clkmode**: Magic extraction of the macro (cap_cmim, four rppd, the NMOS); pins, area, no arcs;
   leakage per MODE is the rppd divider's DC current; CKIN's capacitance is measured with CKP loaded by
-  one jb_prescaler23 CK pin (its coupling cap is in series with that load).
+  one jb_prescaler23 CK pin (its coupling cap is in series with that load), MODE's and CKIN's as the
+  charge over the 0.05 ns edge and 0.1 ns after it.
 - **Regenerate**: `python3 sim/charlib.py gen build/lib build/char lib --corners tt,ss,ff`, then
   `python3 sim/charlib.py report lib reports/liberty.md --runtime build/char/runtime.txt`
   (`build/lib` from `jetbias lib`; `$PYTHON_EXE` with klayout wraps the cells). The output is

@@ -675,8 +675,7 @@ def run_check(cell, corner, net, sub, pins, chk):
     def boundary(r, ref):
         if chk["ff"]:
             r = [(tau, ok and d is not None and d <= 1.1 * ref, d) for tau, ok, d in r]
-        fails = [tau for tau, ok, _ in r if not ok]
-        return r, (max(fails) if fails else None)
+        return r, last_failing(r)
 
     # the coarse sweep: every COARSE_EVERY-th offset first; where those fail below and pass above
     # one boundary, only the offsets between the last failing and the first passing one are added;
@@ -707,8 +706,21 @@ def run_check(cell, corner, net, sub, pins, chk):
     else:
         rest = [t for t in taus if t not in taus[::FINE_EVERY]]
     fine, bf2 = boundary(sorted(sampled + (sweep(rest) if rest else [])), ref)
-    last = max(bf2 if bf2 is not None else bfail, bfail)
-    passing = [tau for tau, ok, _ in fine + coarse if ok and tau > last]
+    return constraint(fine + coarse, bfail if bf2 is None else max(bf2, bfail))
+
+
+def last_failing(results):
+    """The largest data offset that fails, None when none does (results: [(offset, passes, delay)])."""
+    fails = [tau for tau, ok, _ in results if not ok]
+    return max(fails) if fails else None
+
+
+def constraint(results, last_fail):
+    """The setup or hold value: the smallest passing data offset above the largest failing one
+    (results: [(offset, passes, delay)])."""
+    passing = [tau for tau, ok, _ in results if ok and tau > last_fail]
+    if not passing:
+        raise RuntimeError(f"no passing offset above {last_fail} ns")
     return min(passing)
 
 

@@ -15,8 +15,10 @@ row (the characterizer's input, made here by charlib.prepare: wrap + extraction,
    x 2; a copy of sim/charlib.py with a deliberate test bug (the fastest record kept for the slowest,
    tests/cases/charlib_fastest_record.patch) regenerates jb_etspc_n, whose Liberty is rejected;
 4. the choice of the worst value on unequal inputs in both orders, in the characterizer (the
-   slowest record, the largest capacitance and pin energy, written through its Liberty writer) and in
-   the checker (the slowest state);
+   slowest record, the largest capacitance and pin energy, written through its Liberty writer; the
+   setup/hold value as the least passing offset above the greatest failing one) and in the checker
+   (the slowest state, the largest capacitance and pin energy); each tolerance of the check with a
+   value just inside (passes) and just past (fails), above and below;
 5. a Liberty that can't be read (cut short, an unparsed number, a cell missing) or a missing
    netlist is an error, never a pass.
 """
@@ -274,12 +276,18 @@ def test_characterizer_keeps_the_slowest_record_and_largest_values(order):
         if abs(cell.slews[si] - charlib.NOM) < 1e-12:
             recs += [("cap", "A", "rise", x) for x in (0.004, 0.006)[::order]]
             recs += [("cap", "A", "fall", x) for x in (0.003, 0.005)[::order]]
+        recs += [("pin", "A", "rise", cell.slews[si], x) for x in (0.0011, 0.0017)[::order]]
+        recs += [("pin", "A", "fall", cell.slews[si], x) for x in (-0.0020, 0.0009)[::order]]
         res[("jb_inv_x1", "tt", "prog", "a", si)] = recs
     g = charlib.cell_group("jb_inv_x1", "tt", res, 1.0)
     assert "rise_capacitance : 0.006000;" in g and "fall_capacitance : 0.005000;" in g, g
+    pin = re.search(r"pin \(A\) \{.*?\n    \}\n", g, re.S).group(0)
+    for kind, val in (("rise_power", "0.0017000"), ("fall_power", "0.0009000")):
+        m = re.search(kind + r" \(\w+\) \{.*?values \((.*?)\);", pin, re.S)
+        assert set(re.findall(r"-?\d+\.\d+", m.group(1))) == {val}, (kind, m.group(1))
     for kind, val in (("cell_rise", "0.30000"), ("cell_fall", "0.30000"), ("rise_transition", "0.07000"),
                       ("fall_transition", "0.07000"), ("rise_power", "0.0040000"), ("fall_power", "0.0040000")):
-        m = re.search(kind + r" \(\w+\) \{.*?values \((.*?)\);", g, re.S)
+        m = re.search(kind + r" \(\w+\) \{.*?values \((.*?)\);", g[g.index("pin (Y)"):], re.S)
         vals = set(re.findall(r"-?\d+\.\d+", m.group(1)))
         assert vals == {val}, (kind, vals)
     assert charlib.worst([(0.1, 9, 9), (0.3, 1, 1)][::order]) == (0.3, 1, 1)
@@ -302,6 +310,53 @@ def test_checker_takes_the_slowest_state_and_largest_values(order):
     got = {(r[1], r[2]): r[4] for r in rows}
     assert got[("rise_capacitance", "pin D")] == 0.0016 and got[("fall_capacitance", "pin CK")] == 0.0022
     assert got[("rise_power", "pin D (edges that change no output: the largest of 2)")] == 0.0025
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_characterizer_setup_value_is_least_passing_above_greatest_failing(order):
+    """A sweep whose results are unequal and not monotonic: the largest failing offset is 0.03 ns,
+    the smallest passing one above it 0.04 ns (not 0.02, which passes below a failure)."""
+    r = [(0.01, False, None), (0.03, False, None), (0.02, True, None), (0.05, True, None), (0.04, True, None)][::order]
+    assert charlib.last_failing(r) == 0.03
+    assert charlib.constraint(r, charlib.last_failing(r)) == 0.04
+    assert charlib.last_failing([(0.1, True, None), (0.2, True, None)][::order]) is None
+    with pytest.raises(RuntimeError):
+        charlib.constraint([(0.1, True, None), (0.2, False, None)][::order], 0.2)
+
+
+# each limit: a Liberty value just inside the tolerance passes, just past it fails, above and below
+EDGE = [  # (cell, entry, where the row says, regex of the value in the cell group, decimals)
+    ("jb_inv_x2", "cell_fall", "A->Y combinational at 0.05 ns", None, 5),
+    ("jb_buf_x8", "rise_transition", "A->X combinational at 0.7 ns", None, 5),
+    ("jb_inv_x1", "rise_capacitance", "pin A", r"rise_capacitance : ([\d.]+);", 6),
+    ("jb_aoi21_x1", "leakage_power", "when !A1&!A2&!B", r"value : ([-\d.]+);\s*when : \"!A1&!A2&!B&Y\"", 3),
+]
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("cell,entry,where,pattern,dec", EDGE)
+def test_each_limit_just_inside_passes_just_past_fails(measured, cell, entry, where, pattern, dec, side):
+    text = committed("tt")
+    rows, _ = libcheck.judge(text, measured["tt"], [cell])
+    row = [r for r in rows if r[1] == entry and r[2].startswith(where)][0]
+    lib_v, sim_v = float(row[3]), float(row[4])
+    kind = {"cell_fall": "delay", "rise_transition": "transition", "rise_capacitance": "capacitance",
+            "leakage_power": "leak_static"}[entry]
+    rel, ab = libcheck.TOL[kind]
+    tol = rel * abs(sim_v) + ab
+    step = 2 * 10 ** -dec
+    g = cell_text(text, cell)
+    for off, ok in ((tol - step, True), (tol + step, False)):
+        new = f"{sim_v + side * off:.{dec}f}"
+        if pattern:
+            m = re.search(pattern, g, re.S)
+            g2 = g[:m.start(1)] + new + g[m.end(1):]
+        else:
+            g2 = re.sub(r"\b" + re.escape(f"{lib_v:.{dec}f}") + r"\b", new, g, count=1)
+        assert g2 != g
+        rows2, fails = libcheck.judge(text.replace(g, g2), measured["tt"], [cell])
+        verdict = [r for r in rows2 if r[1] == entry and r[2].startswith(where)][0][5]
+        assert (verdict == "ok") == ok, (cell, entry, new, sim_v, tol, verdict)
 
 
 # ---------------------------------------------------------------- 5. input that can't be read

@@ -40,7 +40,8 @@ has one thread (`set num_threads=1` in the run folder's `.spiceinit`); seeds are
 limits are counts, never seconds (CP-SAT deterministic work, the router's iteration count).
 `tests/cases/` holds the inputs we write; `tests/fixtures/<case>/` the ones taken from elsewhere,
 each with its README (`c-aborted-run`, used by `tests/test_aborted_run.py` and `tests/test_tempmap.py`;
-`c-pcell-bad-value`, used by `tests/test_pcell_layout.py`; `c-lvs-port-order`, used by `tests/test_port_order.py`).
+`c-pcell-bad-value`, used by `tests/test_pcell_layout.py`; `c-lvs-port-order`, used by `tests/test_port_order.py`;
+`c-liberty-entry-types`, used by `tests/test_libcheck.py`).
 
 ## CI: what it runs and what it costs
 

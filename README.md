@@ -46,14 +46,15 @@ each with its README (`c-aborted-run`, used by `tests/test_aborted_run.py` and `
 ## CI: what it runs and what it costs
 
 `.ci/run` (= `make test`) on a fresh clone with an empty HOME, limited to 2 cores (`taskset -c 0,1`),
-nothing else running on the machine: **30 min 21 s** and 32 min 33 s on two runs (the Rust build, the
-library and the cargo tests about 3 min; pytest 27.1 and 29.6 min, 418 tests), over the 30-minute aim: the chain study's CI sample
-under the band method (its 8/9 chain counts 40 output periods of 9 input periods: test_chain 473 s wall,
-190 s before) and the README table's sample in tests/verify (about 75 s) came with this regeneration.
-Before them 21 min 14 s (394 tests), down from 52 min 38 s when the 30-minute aim was set. With every other core of the machine busy the same run took 31 min 40 s: measure on
-a quiet machine. The run needs about 3,600 CPU-seconds: the full Liberty regeneration about 970, the
-independent prescaler suite about 570, the tool lane about 1,100 (sign-off 330, planted faults 190,
-the blocks at density 0.30/0.35/0.40 84/168/65 s; before the pin ports kept to their access band the
+nothing else running on the machine: **30 min 9 s** at dd26707 (the Rust build, the library and the cargo
+tests about 2 min; pytest 28.2 min, 513 tests). The independent Liberty check (`test_libcheck`, 234 s
+wall, 355 CPU-s), the larger characterization it asked for (`test_liberty` 594 s wall, 1,307 CPU-s: 603
+ngspice runs, 453 before) and the planted faults' partners, port-order case and PCell read-back (about
+1.5 min) came with that run; the one before them took 32 min 33 s (418 tests). With every other core of the machine busy a run took 31 min 40 s: measure on
+a quiet machine. The run needs about 4,100 CPU-seconds: the full Liberty regeneration about 1,300 and its
+independent check about 360, the independent prescaler suite about 300, the tool lane about 1,100
+(sign-off 300, planted faults 210,
+the blocks at density 0.30/0.35/0.40 49/163/41 s; before the pin ports kept to their access band the
 two denser blocks spent 150-280 s each in the detailed router's stubborn-tile passes and still left a
 violation). The run prints, after pytest's slowest tests, the cells x checks table, the planted faults
 with the check that caught each, the **time per test family** (wall and CPU, this run only: times are

@@ -63,7 +63,7 @@ abut-array: lib
 # The same planted boundary faults in the linear check and in the all-pairs array: reports/abutment.md.
 ABUT_PLANTS := jb_dff_neg:right:P+_Activ:1 jb_inv_x4:right:Activ:16 jb_tspc_ll:right:Activ:16 jb_inv_x2:left:Metal1:1
 abut-compare: lib
-	$(PYTHON_EXE) klayout/abutment.py compare build/lib build/abut-compare $(addprefix --plant ,$(ABUT_PLANTS)) \
+	$(PYTHON_EXE) tests/abutment_plants.py compare build/lib build/abut-compare $(addprefix --plant ,$(ABUT_PLANTS)) \
 	  --out reports/abutment.md
 
 bench: $(JETBIAS)
@@ -192,12 +192,12 @@ modecell: $(PEX_PS)
 # Planted faults: damaged copies the kit's DRC/LVS (or the generator) must catch, beside an
 # undamaged control (reports/faults.md).
 faults: lib
-	$(PYTHON_EXE) klayout/faults.py run build/lib build/faults --jobs 3 --report reports/faults.md
+	$(PYTHON_EXE) tests/faults.py run build/lib build/faults --jobs 3 --report reports/faults.md
 
 # Every pair of two ports swapped on the .SUBCKT line of every cell of the sign-off table, each
 # through the sign-off LVS of its wrapper (316 runs, about 11 min on 2 cores; not in CI).
 port-pairs: lib
-	$(PYTHON_EXE) klayout/faults.py pairs build/lib build/port-pairs --jobs 2
+	$(PYTHON_EXE) tests/faults.py pairs build/lib build/port-pairs --jobs 2
 
 # OpenROAD block of every row cell (flow/block.v): floorplan on JbSite, taps/endcaps, bias nets
 # to the taps, PDN, place, route, fill; merged GDS; kit DRC (no density) and LVS.

@@ -2,11 +2,12 @@
 
 Run with the Python that has the klayout module ($PYTHON_EXE):
 
-  abutment.py check LIBDIR OUTDIR [--plant CELL:SIDE:LAYER:STEPS ...]   one kit DRC run, a table
+  abutment.py check LIBDIR OUTDIR [--cells a,b]   one kit DRC run, a table
   abutment.py sides LIBDIR                    each cell's nearest shape to each side, per layer
-  abutment.py compare LIBDIR OUTDIR --plant ... [--out reports/abutment.md]
-                                              the same planted faults in the linear check and in
-                                              the all-pairs array (make abut-compare)
+
+Planted faults (a shape moved past the side distance) are made by a test harness on a copy of
+the library in memory, never by this script: tests/abutment_plants.py (tests/test_abutment.py,
+make abut-compare).
 
 The template's side boundary (tech/README.md, "Side boundary"): apart from the shapes that run
 through a row (rails, bias stripes, wells, nBuLay, the PMOS pSD band), a cell keeps every shape on
@@ -29,9 +30,6 @@ no density); a violation belongs to the structure whose box holds its centre. Co
 the number of cells (four short rows each), where the all-pairs array (signoff.array) grows
 with the square.
 
-A planted fault (--plant CELL:SIDE:LAYER:STEPS) widens the cell's shape nearest that side on that
-layer until it sits STEPS grid steps (5 nm) closer to the edge than the side distance allows
-(STEPS 0: exactly at the limit, which must pass).
 """
 
 import argparse
@@ -205,66 +203,6 @@ def sides(ly, cell):
     return out
 
 
-# what a planted shape is: min width and area rules, and the shapes it must stay clear of inside
-# the cell (layer, rule) so that only the side can be at fault
-PLANT = {
-    "Activ": ("Act_a", "Act_d", [(so.ACTIV, "Act_b"), (GATPOLY, "Gat_d"), (so.PSD, "pSD_d"), (so.NWELL, "nmosi_c")]),
-    "P+ Activ": ("Act_a", "Act_d", [(so.ACTIV, "Act_b"), (GATPOLY, "Gat_d")]),
-    "GatPoly": ("Gat_a", "Gat_e", [(GATPOLY, "Gat_b"), (so.ACTIV, "Gat_d"), (so.CONT, "Cnt_b")]),
-    "Metal1": ("M1_a", "M1_d", [(so.M1, "M1_e")]),
-    "Metal2": ("Mn_a", "Mn_d", [(METAL2, "Mn_e")]),
-}
-
-
-def plant(ly, cell, side, layer, steps, b=None, r=None):
-    """Add one shape of the layer's minimum width and area to the cell, b - steps * GRID from that
-    side, where nothing of the cell is within the spacing rules around it (the first such place
-    from the bottom): only its distance to the side can be at fault."""
-    r = r or rules()
-    b = b or side_distances(r)
-    if layer not in PLANT:
-        raise SystemExit(f"abutment: cannot plant on {layer} (one of {', '.join(PLANT)})")
-    wr, ar, clear = PLANT[layer]
-    c = ly.cell(cell)
-    c.flatten(-1, True)
-    t = template(ly)
-    bnd = c.bbox_per_layer(ly.layer(*BOUNDARY))
-    ylo, yhi = {"Activ": t["nact"], "P+ Activ": t["pact"],
-                "GatPoly": (t["nact"][0] - r["Gat_c"], t["pact"][1] + r["Gat_c"]),
-                "Metal1": (t["rail_top"] + r["M1_b"], t["rail_bot"] - r["M1_b"]),
-                "Metal2": (t["vbn_top"] + r["Mn_b"], t["vnw_bot"] - r["Mn_b"])}[layer]
-    wid = r[wr]   # the narrowest shape of the layer's area (rule in um^2 -> nm^2) that fits the rows
-    while int(math.ceil(r[ar] * 1e3 / wid / GRID)) * GRID > yhi - ylo:
-        wid += GRID
-    hgt = max(wid, int(math.ceil(r[ar] * 1e3 / wid / GRID)) * GRID)
-    d = b[layer] - steps * GRID
-    x0 = bnd.left + d if side == "left" else bnd.right - d - wid
-    near = [(kdb.Region(c.begin_shapes_rec(ly.layer(*lay))).merged(), r[rule]) for lay, rule in clear]
-    y = ylo
-    while y + hgt <= yhi:
-        box = kdb.Box(x0, y, x0 + wid, y + hgt)
-        if all((reg & kdb.Region(box.enlarged(sp, sp))).is_empty() for reg, sp in near):
-            c.shapes(ly.layer(*SIDE[layer][0])).insert(box)
-            return box
-        y += GRID
-    raise SystemExit(f"abutment: no free place for a {layer} shape {d} nm from {cell}'s {side} edge")
-
-
-def parse_plant(text):
-    try:
-        cell, side, layer, steps = text.split(":")
-        layer = layer.replace("_", " ")
-        steps = int(steps)
-    except ValueError:
-        raise SystemExit(f"abutment: --plant '{text}' is not CELL:SIDE:LAYER:STEPS")
-    if cell not in CHECKED or side not in ("left", "right"):
-        raise SystemExit(f"abutment: --plant '{text}': CELL:SIDE:LAYER:STEPS takes a row cell and a side left/right")
-    if layer not in PLANT:
-        raise SystemExit(f"abutment: --plant '{text}': cannot plant on {layer} "
-                         f"(one of {', '.join(k.replace(' ', '_') for k in PLANT)})")
-    return cell, side, layer, steps
-
-
 def structure(ly, cell, top, y):
     """Four rows around `cell` at height y (dbu); returns (width, height) of the structure."""
     h = ly.cell("jb_inv_x1").bbox_per_layer(ly.layer(*BOUNDARY)).height()
@@ -310,13 +248,10 @@ def build(ly, top, y0=0, cells=None):
     return regions, y
 
 
-def run_check(libdir, outdir, plants=(), cells=None):
-    """Build (the cells asked for, default every row cell), plant, one DRC run.
-    Returns {cell: {rule: count}} and the GDS path."""
-    ly = so.load_lib(libdir)
-    b = side_distances()
-    for cell, side, layer, steps in plants:
-        plant(ly, cell, side, layer, steps, b)
+def run_check(libdir, outdir, cells=None, ly=None):
+    """Build (the cells asked for, default every row cell) from the library (or the layout `ly`
+    already loaded from it), one DRC run. Returns {cell: {rule: count}} and the GDS path."""
+    ly = ly or so.load_lib(libdir)
     top = ly.create_cell("jb_abut_linear")
     regions, _ = build(ly, top, cells=cells)
     top.flatten(-1, True)
@@ -351,15 +286,9 @@ def main():
     p = sp.add_parser("check")
     p.add_argument("libdir")
     p.add_argument("outdir")
-    p.add_argument("--plant", action="append", default=[])
     p.add_argument("--cells", help="comma-separated subset of the row cells (default: all)")
     p = sp.add_parser("sides")
     p.add_argument("libdir")
-    p = sp.add_parser("compare")
-    p.add_argument("libdir")
-    p.add_argument("outdir")
-    p.add_argument("--plant", action="append", default=[])
-    p.add_argument("--out")
     a = ap.parse_args()
     so.kit_root()
     if a.cmd == "sides":
@@ -372,63 +301,26 @@ def main():
             print(f"{c:<16} " + " ".join(f"{k}:{l}/{r}" for k, (l, r) in s.items())
                   + (f"   CLOSER THAN ALLOWED: {', '.join(bad)}" if bad else ""))
         return 0
-    plants = [parse_plant(x) for x in a.plant]
-    if a.cmd == "check":
-        cells = a.cells.split(",") if a.cells else None
-        for c in cells or []:
-            if c not in CHECKED:
-                raise SystemExit(f"abutment: '{c}' is not a row cell")
-        counts, _ = run_check(a.libdir, a.outdir, plants, cells)
-        print("\n".join(table(counts)))
-        bad = [c for c, rr in counts.items() if rr]
-        print(f"\nabutment (linear): {len(counts) - len(bad)} of {len(counts)} clean"
-              + (f"; violations: {', '.join(bad)}" if bad else ""))
-        return 1 if bad else 0
-    if a.cmd == "compare":
-        return compare(a.libdir, a.outdir, plants, a.out)
+    counts, _ = run_check(a.libdir, a.outdir, cell_list(a.cells))
+    return verdict(counts)
 
 
-def compare(libdir, outdir, plants, out):
-    """The same planted faults in the linear check and in the all-pairs array."""
-    lin, _ = run_check(libdir, os.path.join(outdir, "linear"), plants)
-    b = side_distances()
+def cell_list(text):
+    """The --cells argument: a comma-separated subset of the row cells, None for all."""
+    cells = text.split(",") if text else None
+    for c in cells or []:
+        if c not in CHECKED:
+            raise SystemExit(f"abutment: '{c}' is not a row cell")
+    return cells
 
-    def one_array(k):
-        """The array with the k-th fault alone: every violation in it is that fault's."""
-        ly = so.load_lib(libdir)
-        plant(ly, *plants[k], b)
-        arr, nrows, ncells = so.array(ly)
-        arr.flatten(-1, True)
-        gds = os.path.join(outdir, f"array{k}", "jb_abut_array.gds")
-        so.write_one(ly, arr, gds)
-        lyrdb, _ = so.run_drc(gds, "jb_abut_array", os.path.join(outdir, f"array{k}", "drc"))
-        return sorted({r for r, _ in so.drc_items(lyrdb)}), nrows, ncells
-    import concurrent.futures as cf
-    with cf.ThreadPoolExecutor(max_workers=2) as ex:
-        res = list(ex.map(one_array, range(len(plants))))
-    nrows, ncells = res[0][1], res[0][2]
-    found = {plants[k][0]: res[k][0] for k in range(len(plants))}
-    lines = ["# Abutment: the linear check beside the all-pairs array", "",
-             "`make abut-compare` plants the faults below (klayout/abutment.py) and runs both checks with the",
-             "kit's DRC (full deck, no density). The linear check builds four short rows per cell (beside the",
-             "synthetic worst-case neighbours, itself and its mirror); the array places every ordered pair of",
-             f"row cells ({ncells} placements in {nrows} rows), once per planted fault so that every",
-             "violation in a run is that fault's.", "",
-             "Side distances (half the same-layer spacing, from the kit's rule values): "
-             + ", ".join(f"{k} {v / 1000:.3f} um" for k, v in b.items()) + ".", "",
-             "| planted fault | linear check | all-pairs array |", "|---|---|---|"]
-    for cell, side, layer, steps in plants:
-        want = b[layer] - steps * GRID
-        lr = lin.get(cell, {})
-        lines.append(f"| {cell}: {layer} {want / 1000:.3f} um from the {side} edge ({steps} grid steps past the "
-                     f"limit) | {', '.join(sorted(lr)) or 'not caught'} | {', '.join(found[cell]) or 'not caught'} |")
-    others = sorted(c for c, rr in lin.items() if rr and c not in {p[0] for p in plants})
-    lines += ["", f"Cells without a planted fault flagged by the linear check: {', '.join(others) or 'none'}."]
-    text = "\n".join(lines) + "\n"
-    if out:
-        open(out, "w").write(text)
-    print(text)
-    return 0
+
+def verdict(counts):
+    """Print the table and the summary line; 1 when a structure has a violation."""
+    print("\n".join(table(counts)))
+    bad = [c for c, rr in counts.items() if rr]
+    print(f"\nabutment (linear): {len(counts) - len(bad)} of {len(counts)} clean"
+          + (f"; violations: {', '.join(bad)}" if bad else ""))
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ Run with the Python that has the klayout module ($PYTHON_EXE, /opt/eda/bin/pytho
 
   signoff.py all LIBDIR OUTDIR [--jobs N]      wrappers + abutment structures, DRC, LVS, table
   signoff.py array LIBDIR OUTDIR               the all-pairs abutment array alone, DRC (make abut-array)
-  signoff.py wrap LIBDIR OUTDIR [--damage KIND --cell CELL]   (kinds: below and klayout/faults.py)
+  signoff.py wrap LIBDIR OUTDIR [--cell CELL]   the sign-off rows alone (damaged copies: tests/faults.py)
   signoff.py drc GDS TOP RUNDIR
   signoff.py lvs GDS TOP CDL RUNDIR
 
@@ -280,7 +280,7 @@ def sub_tie(ly, top, x, y):
     top.shapes(ly.layer(*M1TXT)).insert(kdb.Text("SUB", kdb.Trans(kdb.Vector(x + 250, y + 250))))
 
 
-def wrapper(ly, cell, damage=None):
+def wrapper(ly, cell):
     """endcap | tap | cell | tap | endcap(MY), plus a substrate tie; flattened."""
     top = ly.create_cell("chk_" + cell)
     seq = wrapper_seq(cell)
@@ -289,35 +289,14 @@ def wrapper(ly, cell, damage=None):
         w, _ = place(top, ly, n, x, 0, mirror_y=(i == len(seq) - 1))
         x += w
     sub_tie(ly, top, -2500, 1000)
-    x_cell = sum(cell_w(ly, n) for n in seq[:seq.index(cell)]) if cell != "jb_endcap" else 0
     top.flatten(-1, False)
-    if damage == "nbulay":
-        top.shapes(ly.layer(*NBULAY)).clear()
-    elif damage == "ring":
-        # cut a gap through the NWell ring strip under VSS, inside the cell
-        reg = kdb.Region(top.shapes(ly.layer(*NWELL)))
-        x0 = x_cell + 200
-        reg -= kdb.Region(kdb.Box(x0, -1000, x0 + 400, 700))
-        top.shapes(ly.layer(*NWELL)).clear()
-        top.shapes(ly.layer(*NWELL)).insert(reg)
-    elif damage == "ab_swap":
-        # swap the labels A and B (the IMP latch's two inputs) in the layout
-        sh = top.shapes(ly.layer(*M1TXT))
-        for t in list(sh.each()):
-            if t.is_text() and t.text_string in ("A", "B"):
-                t.text_string = "B" if t.text_string == "A" else "A"
-    elif damage == "vbn_via":
-        # remove every Via1 that lands on the VBN stripe (the only contact of VBN)
-        sh = top.shapes(ly.layer(*VIA1))
-        for s in list(sh.each()):
-            if s.bbox().center().y < 1000:
-                sh.erase(s)
-    elif damage is not None:
-        # the planted faults of klayout/faults.py (m1_space, gat_space and their partners *_at,
-        # cont_only, inner_cut)
-        import faults
-        faults.apply(damage, ly, top, cell, x_cell)
     return top
+
+
+def wrapper_x(ly, cell):
+    """Where the cell starts in its wrapper (nm from the wrapper's left end)."""
+    seq = wrapper_seq(cell)
+    return sum(cell_w(ly, n) for n in seq[:seq.index(cell)]) if cell != "jb_endcap" else 0
 
 
 DEVICE_FREE = ("jb_tap", "jb_endcap", "jb_fill_x1", "jb_fill_x2", "jb_fill_x4")
@@ -410,13 +389,13 @@ def write_one(ly, top, path):
     ly.write(path, opt)
 
 
-def build_wrappers(libdir, outdir, damage=None, only=None):
+def build_wrappers(libdir, outdir, only=None):
     ly = load_lib(libdir)
     made = {}
     for c in ALL_CELLS + list(VARIANTS):
         if only and c != only:
             continue
-        top = wrapper(ly, c, damage if (only is None or c == only) else None)
+        top = wrapper(ly, c)
         d = os.path.join(outdir, c)
         os.makedirs(d, exist_ok=True)
         gds = os.path.join(d, f"chk_{c}.gds")
@@ -594,8 +573,7 @@ def main():
     p = sp.add_parser("all"); p.add_argument("libdir"); p.add_argument("outdir"); p.add_argument("--jobs", type=int, default=2)
     p.add_argument("--param-sets", help="file of parameter sets: cell k=v ... per line")
     p = sp.add_parser("wrap"); p.add_argument("libdir"); p.add_argument("outdir")
-    p.add_argument("--damage", choices=["nbulay", "ring", "vbn_via", "ab_swap", "m1_space", "m1_space_at",
-                                        "gat_space", "gat_space_at", "cont_only", "inner_cut"]); p.add_argument("--cell")
+    p.add_argument("--cell")
     p = sp.add_parser("array"); p.add_argument("libdir"); p.add_argument("outdir")
     p = sp.add_parser("drc"); p.add_argument("gds"); p.add_argument("top"); p.add_argument("rundir")
     p = sp.add_parser("lvs"); p.add_argument("gds"); p.add_argument("top"); p.add_argument("cdl"); p.add_argument("rundir")
@@ -607,7 +585,7 @@ def main():
     if a.cmd == "all":
         return cmd_all(a)
     if a.cmd == "wrap":
-        made = build_wrappers(a.libdir, a.outdir, a.damage, a.cell)
+        made = build_wrappers(a.libdir, a.outdir, a.cell)
         for c, g in made.items():
             print(g)
         return 0

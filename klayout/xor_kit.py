@@ -1,7 +1,6 @@
 """XOR check: no jetbias cell may equal a kit standard cell.
 
     $PYTHON_EXE klayout/xor_kit.py OUR_GDS_DIR [--kit-gds PATH] [--out REPORT.txt]
-    $PYTHON_EXE klayout/xor_kit.py --self-test [--kit-gds PATH]
 
 Every top cell of every *.gds directly in OUR_GDS_DIR (per-cell files and/or the library
 file; cells are taken once by name) is compared with every kit cell of the same width.
@@ -15,21 +14,18 @@ ours (once for the placement box corner, once for the bounding-box corner) and A
 GatPoly (5/0), Metal1 (8/0) are XORed. A pair is equal when all three XORs are empty at
 either alignment. Exit 1 if any pair is equal.
 
---self-test copies the kit's sg13g2_inv_1 under the name jb_fake into a scratch GDS in
-build/xor_selftest/ (never committed), runs the check on it and requires it to be caught.
+That the check can fail is a test's (tests/test_xor_kit.py): it copies the kit's sg13g2_inv_1
+under the name jb_fake into a scratch copy of our library and requires it to be caught.
 """
 import argparse
 import glob
 import os
-import shutil
-import tempfile
 import sys
 
 import klayout.db as db
 
 LAYERS = [("Activ", 1, 0), ("GatPoly", 5, 0), ("Metal1", 8, 0)]
 BOUNDARY = (189, 4)
-REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def default_kit_gds():
@@ -137,46 +133,15 @@ def check(our_dir, kit_gds, out=None):
     return (1 if equal else 0), equal
 
 
-def make_fake(kit_gds, src_cell, fake_name, out_gds):
-    """Write out_gds holding only kit cell src_cell (flattened) renamed fake_name."""
-    ly = db.Layout()
-    ly.read(kit_gds)
-    c = ly.cell(src_cell)
-    assert c is not None, f"no {src_cell} in {kit_gds}"
-    c.flatten(True)
-    c.name = fake_name
-    os.makedirs(os.path.dirname(os.path.abspath(out_gds)), exist_ok=True)
-    opt = db.SaveLayoutOptions()
-    opt.clear_cells()
-    opt.add_cell(c.cell_index())
-    ly.write(out_gds, opt)
-
-
-def self_test(kit_gds):
-    os.makedirs(os.path.join(REPO, "build"), exist_ok=True)
-    d = tempfile.mkdtemp(prefix="xor_selftest-", dir=os.path.join(REPO, "build"))
-    make_fake(kit_gds, "sg13g2_inv_1", "jb_fake", os.path.join(d, "jb_fake.gds"))
-    rc, equal = check(d, kit_gds)
-    ok = rc == 1 and ("jb_fake", "sg13g2_inv_1") in equal
-    print(f"self-test: {'PASS' if ok else 'FAIL'} (copy of sg13g2_inv_1 as jb_fake {'caught' if ok else 'NOT caught'})")
-    shutil.rmtree(d, ignore_errors=True)
-    return 0 if ok else 1
-
-
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("our_dir", nargs="?")
+    ap.add_argument("our_dir")
     ap.add_argument("--kit-gds", default=default_kit_gds())
     ap.add_argument("--out")
-    ap.add_argument("--self-test", action="store_true")
     a = ap.parse_args()
     if not os.path.isfile(a.kit_gds):
         print(f"xor: kit GDS not found: {a.kit_gds}", file=sys.stderr)
         return 2
-    if a.self_test:
-        return self_test(a.kit_gds)
-    if not a.our_dir:
-        ap.error("OUR_GDS_DIR is required")
     rc, _ = check(a.our_dir, a.kit_gds, a.out)
     return rc
 

@@ -13,6 +13,8 @@ import pytest
 from conftest import BUILD, PY, REPO, lane, run
 
 ABUT = os.path.join(REPO, "klayout", "abutment.py")
+# the planted faults: a test harness on a copy of the library (the product has no plant switch)
+PLANTS_HARNESS = os.path.join(REPO, "tests", "abutment_plants.py")
 
 # (cell, side, layer, grid steps past the limit): 1 must fail, 0 (exactly at it) must pass
 PLANTS = [("jb_inv_x2", "left", "Metal1", 1), ("jb_buf_x2", "left", "Metal1", 0),
@@ -56,7 +58,7 @@ def test_every_cell_keeps_the_side_distances(lib):
 
 
 def run_planted(lib):
-    args = [PY, ABUT, "check", lib, os.path.join(BUILD, "abut_planted"),
+    args = [PY, PLANTS_HARNESS, "check", lib, os.path.join(BUILD, "abut_planted"),
             "--cells", ",".join([c for c, *_ in PLANTS] + CONTROLS)]
     for c, side, layer, steps in PLANTS:
         args += ["--plant", f"{c}:{side}:{layer}:{steps}"]
@@ -88,7 +90,7 @@ def test_a_shape_one_step_past_a_side_is_caught_in_its_cell_alone(lib):
                                       ("jb_inv_x1:left:Via1:1", "cannot plant on Via1")])
 def test_bad_plant_is_a_one_line_error(lib, tmp_path, arg, word):
     out = tmp_path / "x"
-    p = run([PY, ABUT, "check", lib, str(out), "--cells", "jb_inv_x1", "--plant", arg])
+    p = run([PY, PLANTS_HARNESS, "check", lib, str(out), "--cells", "jb_inv_x1", "--plant", arg])
     assert p.returncode != 0 and word in p.stderr, (arg, p.stderr)
     assert "Traceback" not in p.stderr and len(p.stderr.strip().splitlines()) == 1
     assert not out.exists(), "no partial output"

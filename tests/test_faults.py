@@ -1,4 +1,4 @@
-"""Planted faults (klayout/faults.py): each damaged copy must be caught, by the expected
+"""Planted faults (tests/faults.py): each damaged copy must be caught, by the expected
 check; the undamaged wrappers of the same cells (the control) must pass.
 
 This is the one home of the damaged-copy tests that used to be in test_signoff.py
@@ -16,7 +16,7 @@ import pytest
 
 from conftest import BUILD, PY, REPO, SIGNOFF, lane, record_fault, run
 
-FAULTS = os.path.join(REPO, "klayout", "faults.py")
+FAULTS = os.path.join(REPO, "tests", "faults.py")
 
 
 def run_faults(lib):

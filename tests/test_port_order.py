@@ -7,7 +7,7 @@ model's order, then VDD VSS VBN VNW, then a macro's SUB), never in the order of 
 line. Case c-lvs-port-order (tests/fixtures/c-lvs-port-order/, its README): jb_imp_latch's CDL with
 A and B swapped on that line must fail the sign-off LVS, the committed CDL must pass; each is run on
 a scratch copy of the project's files with that CDL in place. Other pairs and cells are planted in
-klayout/faults.py (VBN/VNW of jb_inv_x1, CK/Q of jb_imp_latch; tests/test_faults.py) and
+tests/faults.py (VBN/VNW of jb_inv_x1, CK/Q of jb_imp_latch; tests/test_faults.py) and
 tests/test_clkmode.py (CKP/MODE of jb_clkmode). A cell without devices (jb_tap, jb_endcap, the
 fills) has no device on any port, so LVS cannot see its order: the comparison of every committed
 .SUBCKT line with the documented order below covers it.
@@ -36,7 +36,7 @@ def scratch(name, replace=None, drop=()):
     shutil.rmtree(root, ignore_errors=True)
     for sub in ("klayout", "flow", "lib"):
         os.makedirs(os.path.join(root, sub))
-    for f in ("klayout/signoff.py", "klayout/faults.py", "flow/block.py"):
+    for f in ("klayout/signoff.py", "flow/block.py"):
         shutil.copy(os.path.join(REPO, f), os.path.join(root, f))
     for f in os.listdir(os.path.join(REPO, "lib")):
         if f.endswith(".lef"):

@@ -54,8 +54,9 @@ def test_cdl_function_at_transistor_level():
 
 
 def wrap_damaged(lib, kind, cell):
+    """The cell's sign-off row (tests/faults.py wrap: signoff.wrapper, then damaged by `kind`)."""
     out = os.path.join(BUILD, f"damage_{kind}_{cell}")
-    p = run([PY, SIGNOFF, "wrap", lib, out, "--cell", cell] + (["--damage", kind] if kind else []))
+    p = run([PY, os.path.join(REPO, "tests", "faults.py"), "wrap", lib, out, cell] + ([kind] if kind else []))
     assert p.returncode == 0, p.stderr
     d = os.path.join(out, cell)
     return os.path.join(d, f"chk_{cell}.gds"), f"chk_{cell}", os.path.join(d, f"chk_{cell}.cdl"), d

@@ -40,7 +40,7 @@ def test_signoff_run_is_clean(signoff):
 
 
 # The damaged copies (control, nBuLay removed, ring gap, VBN via removed, ...) are in
-# test_faults.py (klayout/faults.py), their one home.
+# test_faults.py (tests/faults.py), their one home.
 
 
 def test_committed_reports_regenerate_byte_identically(signoff, tmp_path):

@@ -94,7 +94,7 @@ SPEC = {
     "spec_reports_slow_corner": (31, reports_on_the_slow_corner),
     "spec_kit_likeness_check": (32, lambda: exists("klayout/kit_likeness.py")),
     "spec_lone_contact_fault": (32, lambda: int(bool(re.search(r"\blone_contact\b",
-                                                               open(os.path.join(REPO, "klayout", "faults.py")).read())))),
+                                                               open(os.path.join(REPO, "tests", "faults.py")).read())))),
 }
 
 

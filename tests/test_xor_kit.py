@@ -34,9 +34,12 @@ def test_copied_kit_cell_is_caught(lib):
     for f in os.listdir(lib):
         if f.endswith(".gds"):
             shutil.copy(os.path.join(lib, f), d)
-    script = ("import sys; sys.path.insert(0, %r); import xor_kit; "
-              "xor_kit.make_fake(%r, 'sg13g2_inv_1', 'jb_fake', %r)"
-              % (os.path.dirname(XOR), KIT_GDS, os.path.join(d, "jb_fake.gds")))
+    # the kit's sg13g2_inv_1, flattened and renamed jb_fake, alone in a GDS of the scratch copy
+    script = ("import klayout.db as db\n"
+              "ly = db.Layout(); ly.read(%r); c = ly.cell('sg13g2_inv_1'); assert c is not None\n"
+              "c.flatten(True); c.name = 'jb_fake'\n"
+              "opt = db.SaveLayoutOptions(); opt.clear_cells(); opt.add_cell(c.cell_index())\n"
+              "ly.write(%r, opt)\n" % (KIT_GDS, os.path.join(d, "jb_fake.gds")))
     p = run([PY, "-c", script])
     assert p.returncode == 0, p.stderr
     p = run([PY, XOR, d, "--kit-gds", KIT_GDS])
@@ -44,8 +47,3 @@ def test_copied_kit_cell_is_caught(lib):
     cells, _, equal = summary(p.stdout)
     assert equal == 1 and cells >= 21, p.stdout
     assert "EQUAL: jb_fake equals kit cell sg13g2_inv_1" in p.stdout, p.stdout
-
-
-def test_self_test_option():
-    p = run([PY, XOR, "--self-test", "--kit-gds", KIT_GDS])
-    assert p.returncode == 0 and "self-test: PASS" in p.stdout, p.stdout + p.stderr

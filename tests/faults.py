@@ -1,13 +1,14 @@
 """Planted faults: damaged copies that the kit's checks (or the generator) must catch.
 
-Run with the Python that has the klayout module ($PYTHON_EXE, /opt/eda/bin/python3):
+A test harness (the product, klayout/signoff.py, has no way to damage what it builds): run with
+the Python that has the klayout module ($PYTHON_EXE, /opt/eda/bin/python3):
 
-  faults.py run LIBDIR OUTDIR [--jobs 3] [--report reports/faults.md] [--json FILE]
-  faults.py pairs LIBDIR OUTDIR [--jobs 2]     every two ports swapped on every cell's .SUBCKT line, LVS
+  tests/faults.py run LIBDIR OUTDIR [--jobs 3] [--report reports/faults.md] [--json FILE]
+  tests/faults.py pairs LIBDIR OUTDIR [--jobs 2]   every two ports swapped on every cell's .SUBCKT line, LVS
+  tests/faults.py wrap LIBDIR OUTDIR CELL [KIND]   one cell's sign-off row, damaged by KIND (DAMAGE)
 
-Every layout fault is a damaged copy of a cell's small sign-off wrapper, made by
-the same code as the sign-off (`signoff.py wrap LIBDIR OUTDIR --damage KIND
---cell CELL`; the damage kinds of this module are listed in DAMAGE); CDL faults
+Every layout fault is a damaged copy of a cell's small sign-off wrapper: the wrapper is made by
+the sign-off's own code (signoff.wrapper), then damaged here (the kinds in DAMAGE); CDL faults
 are scratch copies of the wrapper's CDL; rule faults are a broken rule value
 given to the generator. The undamaged wrappers of the same cells are the
 control: kit DRC clean and kit LVS PASS. Checks run in parallel (--jobs, at
@@ -28,9 +29,7 @@ import time
 import klayout.db as kdb
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
-# signoff.wrapper imports this module by name for the damage kinds below
-sys.modules.setdefault("faults", sys.modules[__name__])
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "klayout"))
 import signoff as so  # noqa: E402
 
 GATPOLY = (5, 0)
@@ -238,7 +237,40 @@ DAMAGE = {
     "cont_only": only_contact,
     "inner_cut": inner_cut,
 }
-# the last damage described (signoff.wrapper calls these)
+def nbulay(ly, top, cell, x_cell):
+    top.shapes(ly.layer(*so.NBULAY)).clear()
+    return "every nBuLay shape removed"
+
+
+def ring(ly, top, cell, x_cell):
+    # cut a gap through the NWell ring strip under VSS, inside the cell
+    reg = kdb.Region(top.shapes(ly.layer(*so.NWELL)))
+    x0 = x_cell + 200
+    reg -= kdb.Region(kdb.Box(x0, -1000, x0 + 400, 700))
+    replace_layer(ly, top, so.NWELL, reg)
+    return f"NWell ring cut at x={x0 / 1000:.3f}..{(x0 + 400) / 1000:.3f} um under VSS"
+
+
+def ab_swap(ly, top, cell, x_cell):
+    # swap the labels A and B (the IMP latch's two inputs) in the layout
+    sh = top.shapes(ly.layer(*so.M1TXT))
+    for t in list(sh.each()):
+        if t.is_text() and t.text_string in ("A", "B"):
+            t.text_string = "B" if t.text_string == "A" else "A"
+    return "labels A and B swapped"
+
+
+def vbn_via(ly, top, cell, x_cell):
+    # remove every Via1 that lands on the VBN stripe (the only contact of VBN)
+    sh = top.shapes(ly.layer(*so.VIA1))
+    for s in list(sh.each()):
+        if s.bbox().center().y < 1000:
+            sh.erase(s)
+    return "every Via1 on the VBN stripe removed"
+
+
+DAMAGE.update(nbulay=nbulay, ring=ring, ab_swap=ab_swap, vbn_via=vbn_via)
+# the last damage described
 LAST = {}
 
 
@@ -368,9 +400,18 @@ BROKEN_RULE, BROKEN_VALUE = "M1_b", "1.0"
 
 
 def make_copy(libdir, outdir, cell, kind=None):
-    """The wrapper of `cell` (damaged by `kind`), as `signoff.py wrap` makes it."""
-    made = so.build_wrappers(libdir, outdir, kind, cell)
-    gds = made[cell]
+    """The wrapper of `cell` as `signoff.py wrap` makes it (signoff.wrapper, write_one,
+    wrapper_cdl), damaged by `kind` (DAMAGE) when given."""
+    ly = so.load_lib(libdir)
+    top = so.wrapper(ly, cell)
+    if kind:
+        apply(kind, ly, top, cell, so.wrapper_x(ly, cell))
+    d = os.path.join(outdir, cell)
+    os.makedirs(d, exist_ok=True)
+    gds = os.path.join(d, f"chk_{cell}.gds")
+    so.write_one(ly, top, gds)
+    with open(gds[:-4] + ".cdl", "w") as f:
+        f.write(so.wrapper_cdl(cell))
     return gds, f"chk_{cell}", gds[:-4] + ".cdl"
 
 
@@ -505,7 +546,7 @@ def cmd_run(a):
         d = os.path.join(outdir, fid)
         if how[0] == "layout":
             gds, top, cdl = make_copy(libdir, d, cell, how[1])
-            damage_desc[fid] = LAST.get((how[1], cell), "as signoff.py wrap --damage " + how[1])
+            damage_desc[fid] = LAST[(how[1], cell)]
         elif how[0] == "cdl":
             gds, top, cdl0 = make_copy(libdir, d, cell)
             text, damage_desc[fid] = how[1](open(cdl0).read(), cell)
@@ -574,7 +615,7 @@ def cmd_run(a):
                     "Each fault is planted in a damaged copy (a cell's sign-off wrapper: endcap, tap, cell, tap, endcap, "
                     "substrate tie), and the kit's DRC (`run_drc.py --no_density`, full deck) or LVS "
                     "(`run_lvs.py --run_mode=deep`, strict ports) must catch it; rule faults go to the generator. "
-                    "Made by `make faults` (`klayout/faults.py`); `tests/test_faults.py` fails if one is not caught "
+                    "Made by `make faults` (`tests/faults.py`); `tests/test_faults.py` fails if one is not caught "
                     "(it is also the one home of the damaged-copy tests once in test_signoff.py). "
                     "Limits: a spacing fault moves one edge to one grid step (5 nm) below the rule, and its "
                     "partner moves the same edge to exactly the rule; a W or L fault is one CDL step (0.001 um) "
@@ -662,7 +703,16 @@ def main():
     p.add_argument("--jobs", type=int, default=3, help="checks at a time (at most 3)")
     p.add_argument("--report", help="write the table as markdown here (reports/faults.md)")
     p.add_argument("--json", help="write every result here (for the tests)")
+    p = sp.add_parser("wrap", help="one cell's sign-off row, damaged by KIND")
+    p.add_argument("libdir")
+    p.add_argument("outdir")
+    p.add_argument("cell")
+    p.add_argument("kind", nargs="?", choices=sorted(DAMAGE))
     a = ap.parse_args()
+    if a.cmd == "wrap":
+        so.kit_root()
+        print(make_copy(a.libdir, a.outdir, a.cell, a.kind)[0])
+        return 0
     return cmd_pairs(a) if a.cmd == "pairs" else cmd_run(a)
 
 

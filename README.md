@@ -322,6 +322,9 @@ make faults     # planted faults on damaged copies; which check catches each -> 
   a ring gap, nBuLay, one device's W or L one 0.001 um CDL step up or down (the kit's LVS compares MOS
   W and L exactly), a CDL net, two ports swapped on a `.SUBCKT` line (VBN/VNW, CK/Q), a broken rule
   value) and records which check caught each; `tests/test_faults.py` fails if one is missed. The
+  damage is done by test harnesses on copies (`tests/faults.py` on a sign-off row built by
+  `signoff.wrapper`, `tests/abutment_plants.py` on a copy of the library in memory, a kit cell copied
+  into a scratch library in `tests/test_xor_kit.py`): the product's scripts have no damage switch. The
   partners, which must pass: the same edge moved to exactly the rule (DRC clean), W and L rewritten at
   their exact values, and the committed `.SUBCKT` lines (LVS PASS).
   A LEF pin moved off its shape is caught by OpenROAD's detailed router (a short between the moved

@@ -42,9 +42,9 @@ counted on the repository as it stands (`tests/test_spec.py`).
 | spec_abc_reads_liberty | (issue 17) yosys-abc's read_lib reads the TT Liberty (it crashes today) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_abc_reads_liberty] |
 | spec_dynamic_clock_limits | (issue 17) dynamic cells (ETSPC, TSPC, jb_dff_neg, dividers: 7) whose Liberty states a clock limit (min_period or min_pulse_width) | >= 7 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_dynamic_clock_limits] |
 | spec_signoff_spec_sdc | (issue 18) a sign-off spec and SDC files in flow/ | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_signoff_spec_sdc] |
-| spec_python_sys_path | (issue 19) Python files of the project that edit sys.path (one package instead) | <= 0 | 27 ± 0 | tests/test_spec.py::test_spec_row[spec_python_sys_path] |
+| spec_python_sys_path | (issue 19) Python files of the project that edit sys.path (one package instead) | <= 0 | 26 ± 0 | tests/test_spec.py::test_spec_row[spec_python_sys_path] |
 | spec_klayout_package | (issue 27) a KLayout package (grain.xml) that registers the PCell library | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_klayout_package] |
 | spec_cli_help | (issue 27) `jetbias --help` answers (an error today) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_cli_help] |
 | spec_reports_slow_corner | (issue 31) figure reports (prescaler23, tempmap, mc, chain, refdiv, div2) whose SS figures are at the kit's slow corner, SS 1.08 V 125 C, under the judgment of `sim/prescaler.py` (mc is not regenerated yet: its judgment is the looser one) | >= 6 | 5 ± 0 | tests/test_spec.py::test_spec_row[spec_reports_slow_corner] |
 | spec_kit_likeness_check | (issue 32) a kit-likeness check that can fail: each cell against every kit cell after alignment, XOR/union per layer against a stated threshold (klayout/kit_likeness.py) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_kit_likeness_check] |
-| spec_lone_contact_fault | (issue 32) the planted fault as named: a VBN net with exactly one contact, that contact removed (a `lone_contact` damage kind in klayout/faults.py) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_lone_contact_fault] |
+| spec_lone_contact_fault | (issue 32) the planted fault as named: a VBN net with exactly one contact, that contact removed (a `lone_contact` damage kind in tests/faults.py) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_lone_contact_fault] |

@@ -1,6 +1,6 @@
 # Abutment: the linear check beside the all-pairs array
 
-`make abut-compare` plants the faults below (klayout/abutment.py) and runs both checks with the
+`make abut-compare` plants the faults below (tests/abutment_plants.py on klayout/abutment.py) and runs both checks with the
 kit's DRC (full deck, no density). The linear check builds four short rows per cell (beside the
 synthetic worst-case neighbours, itself and its mirror); the array places every ordered pair of
 row cells (976 placements in 82 rows), once per planted fault so that every

@@ -1,6 +1,6 @@
 # Planted faults
 
-Each fault is planted in a damaged copy (a cell's sign-off wrapper: endcap, tap, cell, tap, endcap, substrate tie), and the kit's DRC (`run_drc.py --no_density`, full deck) or LVS (`run_lvs.py --run_mode=deep`, strict ports) must catch it; rule faults go to the generator. Made by `make faults` (`klayout/faults.py`); `tests/test_faults.py` fails if one is not caught (it is also the one home of the damaged-copy tests once in test_signoff.py). Limits: a spacing fault moves one edge to one grid step (5 nm) below the rule, and its partner moves the same edge to exactly the rule; a W or L fault is one CDL step (0.001 um) either way (the kit compares MOS W and L exactly), its partner the exact value rewritten; each partner must pass (DRC clean, LVS PASS). The port swaps' partner is the control (the committed .SUBCKT lines; the wrapper instances each cell in its documented pin order, `signoff.documented_pins`).
+Each fault is planted in a damaged copy (a cell's sign-off wrapper: endcap, tap, cell, tap, endcap, substrate tie), and the kit's DRC (`run_drc.py --no_density`, full deck) or LVS (`run_lvs.py --run_mode=deep`, strict ports) must catch it; rule faults go to the generator. Made by `make faults` (`tests/faults.py`); `tests/test_faults.py` fails if one is not caught (it is also the one home of the damaged-copy tests once in test_signoff.py). Limits: a spacing fault moves one edge to one grid step (5 nm) below the rule, and its partner moves the same edge to exactly the rule; a W or L fault is one CDL step (0.001 um) either way (the kit compares MOS W and L exactly), its partner the exact value rewritten; each partner must pass (DRC clean, LVS PASS). The port swaps' partner is the control (the committed .SUBCKT lines; the wrapper instances each cell in its documented pin order, `signoff.documented_pins`).
 
 | fault | cell | damaged copy | caught by | detail (rule name / LVS mismatch) |
 |---|---|---|---|---|
@@ -29,18 +29,18 @@ Each fault is planted in a damaged copy (a cell's sign-off wrapper: endcap, tap,
 | LEF pin moved off its shape | | | OpenROAD detailed route: short A/Y (tests/test_block.py) | built elsewhere |
 | Liberty entry x 2 or x 0.5, rise/fall or sense swapped, fastest state kept | | | independent Liberty check (tests/test_libcheck.py) | built elsewhere |
 
-faults: 17/17 caught by the expected check, 3/3 partners at the limit pass, control passes; total 73 s (2 checks at a time)
+faults: 17/17 caught by the expected check, 3/3 partners at the limit pass, control passes; total 40 s (3 checks at a time)
 
 ## What each damaged copy changes
 
 - `1_m1_space` (jb_inv_x1): 8/0 edge (3330,4085;3490,4085) of the shape at (3330,865;3490,4085) moved 210 nm: spacing 385 -> 175 nm < M1.b 180 nm
 - `1_gat_space` (jb_imp_latch): 5/0 edge (6525,2395;6525,2095) of the shape at (6225,2095;6525,4345) moved 335 nm: spacing 510 -> 175 nm < Gat.b 180 nm
 - `2_cont_only` (jb_inv_x1): the only Cont of the GatPoly piece (2920,635;3220,4345) removed (at (2990,2165;3150,2325))
-- `3_ab_swap` (jb_imp_latch): as signoff.py wrap --damage ab_swap
+- `3_ab_swap` (jb_imp_latch): labels A and B swapped
 - `4_inner_cut` (jb_imp_latch): Metal1 of internal net (4 contacts) cut at x=6.485..6.665 um across (5485,985;7670,4065)
-- `5_vbn_via` (jb_inv_x1): as signoff.py wrap --damage vbn_via
-- `6_ring` (jb_inv_x1): as signoff.py wrap --damage ring
-- `6_nbulay` (jb_inv_x1): as signoff.py wrap --damage nbulay
+- `5_vbn_via` (jb_inv_x1): every Via1 on the VBN stripe removed
+- `6_ring` (jb_inv_x1): NWell ring cut at x=2.600..3.000 um under VSS
+- `6_nbulay` (jb_inv_x1): every nBuLay shape removed
 - `7_cdl_w_up` (jb_inv_x1): MN0 W 0.70u -> 0.701u (+1 step of 0.001 um)
 - `7_cdl_w_down` (jb_inv_x1): MN0 W 0.70u -> 0.699u (-1 step of 0.001 um)
 - `7_cdl_l_up` (jb_inv_x1): MN0 L 0.13u -> 0.131u (+1 step of 0.001 um)

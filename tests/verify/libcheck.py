@@ -541,7 +541,6 @@ def measure_arcs(cell, spec, net, sub, models, temp, vdd, slews, loads, folder):
     for k, ci, si, li, (a, b), edges in inst:
         c = spec["arcs"][ci]
         v = w[f"v({c['out'].lower()}{k})"]
-        vr = w[f"v({c['rel'].lower()}{k})"] if f"v({c['rel'].lower()}{k})" in w else None
         t_in = (a + b) / 2
         end = b + GAP
         s = 1 if c["odir"] == "rise" else -1
@@ -855,7 +854,6 @@ def lib_view(cellg):
                 for kind in ("rise_power", "fall_power"):
                     for t_ in ip.sub(kind):
                         v["power"].append(dict(out=name, rel=ip.attrs.get("related_pin"), kind=kind, table=t_ and table(t_)))
-        pv["group"] = None
         v["pins"][name] = pv
     return v
 
@@ -888,7 +886,6 @@ def judge(lib_text, results, cells=None):
         kind = "leak_static" if spec and spec.get("static") else "leak_dynamic"
         sim_states = {}
         for lv, p in res["leak"]:
-            ins = [x for x in (spec["ins"] if spec else [])] if spec else []
             key = "&".join((x if lv[x] else "!" + x) for x in (res.get("order") or list(lv)))
             sim_states.setdefault(key, []).append(p)
         for when, val in v["leak"]:
@@ -1038,22 +1035,15 @@ def arc_results(cell, spec, res):
     """{(rel, out, ttype, odir): {rdirs, points: {(si, li): {delay, transition, energy, states}}}}:
     the slowest state at each point (its transition and energy with it)."""
     out = {}
-    if "divider" in spec:
-        for a in res["arcs"]:
-            key = ("CK", spec["outs"][0], "falling_edge" if a["edge"] == "fall" else "rising_edge", a["odir"])
-            e = out.setdefault(key, dict(rdirs={a["edge"]}, points={}))
-            p = e["points"].get((a["si"], a["li"]))
-            if p is None or a["delay"] > p["delay"]:
-                e["points"][(a["si"], a["li"])] = dict(delay=a["delay"], transition=a["transition"],
-                                                       energy=a["energy"], states=(p["states"] + 1) if p else 1)
-            else:
-                p["states"] += 1
-        return out
     for a in res["arcs"]:
-        c = spec["arcs"][a["ctx"]]
-        key = (c["rel"], c["out"], c["ttype"], c["odir"])
+        if "divider" in spec:
+            key = ("CK", spec["outs"][0], "falling_edge" if a["edge"] == "fall" else "rising_edge", a["odir"])
+            rdir = a["edge"]
+        else:
+            c = spec["arcs"][a["ctx"]]
+            key, rdir = (c["rel"], c["out"], c["ttype"], c["odir"]), c["rdir"]
         e = out.setdefault(key, dict(rdirs=set(), points={}))
-        e["rdirs"].add(c["rdir"])
+        e["rdirs"].add(rdir)
         p = e["points"].get((a["si"], a["li"]))
         if p is None or a["delay"] > p["delay"]:
             e["points"][(a["si"], a["li"])] = dict(delay=a["delay"], transition=a["transition"],

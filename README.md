@@ -46,8 +46,8 @@ each with its README (`c-aborted-run`, used by `tests/test_aborted_run.py` and `
 ## CI: what it runs and what it costs
 
 `.ci/run` (= `make test`) on a fresh clone with an empty HOME, limited to 2 cores (`taskset -c 0,1`),
-nothing else running on the machine: **30 min 9 s** at dd26707 (the Rust build, the library and the cargo
-tests about 2 min; pytest 28.2 min, 513 tests). The independent Liberty check (`test_libcheck`, 234 s
+nothing else running on the machine: **30 min 17 s** at 335364b (the Rust build, the library and the cargo
+tests about 2 min; pytest 28.3 min, 512 tests; 30 min 9 s and 513 tests at dd26707). The independent Liberty check (`test_libcheck`, 234 s
 wall, 355 CPU-s), the larger characterization it asked for (`test_liberty` 594 s wall, 1,307 CPU-s: 603
 ngspice runs, 453 before) and the planted faults' partners, port-order case and PCell read-back (about
 1.5 min) came with that run; the one before them took 32 min 33 s (418 tests). With every other core of the machine busy a run took 31 min 40 s: measure on

@@ -57,7 +57,10 @@ def run_openroad(block_v, top, out, lef, die, pdn, density):
     if p.returncode != 0 or "BLOCK DONE" not in text:
         err = [l for l in text.splitlines() if "ERROR" in l][:5]
         sys.exit(f"block: OpenROAD failed (see {log}):\n" + "\n".join(err))
-    return int(viol[-1]) if viol else 0
+    if not viol:
+        # the detailed router prints its count after every iteration: none means it did not report
+        sys.exit(f"block: OpenROAD's log has no 'Number of violations' line from the detailed router (see {log})")
+    return int(viol[-1])
 
 
 def merge(def_path, top, gds_dir, out_gds):

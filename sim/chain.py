@@ -50,6 +50,11 @@ CELLS = ["jb_prescaler23", "jb_mobius_div2", "jb_aoi21_x1", "jb_inv_x1", "jb_inv
 CORNERS = ("tt", "ss")   # rows of the corner table (sim/corners.py): TT 1.20 V 27 C, SS 1.08 V 125 C
 SETTLE = prescaler.BAND_SETTLE
 F_LO, F_HI = 3e9, 9e9    # the study's frequency grid
+AMP = 0.8                # CKIN's amplitude, V
+K_IDEAL = 0.79           # the ideal shifter's gain from CKIN to CKP
+DLY = 1                  # inverter pairs of delay in the mode path
+WINDOW_AMP = 0.63        # the window's runs: CKP's amplitude (K_IDEAL x AMP)
+WINDOW_PERIODS = 40
 
 
 def extract(signoff=os.path.join(REPO, "build/signoff")):
@@ -73,8 +78,8 @@ def levels(corner, lo=None, hi=None):
             prescaler.mode_offset(2, corner) if hi is None else hi)
 
 
-def deck(f, n, mc, corner="tt", temp=None, shifter="cell", amp=0.8, dly=1, cm=40e-15, lo=None, hi=None,
-         k_ideal=0.79, vbn=0.0, cycles=None, out=None):
+def deck(f, n, mc, corner="tt", temp=None, shifter="cell", amp=AMP, dly=DLY, cm=40e-15, lo=None, hi=None,
+         k_ideal=K_IDEAL, vbn=0.0, cycles=None, out=None, mode_loads=True):
     """The chain deck at a corner of the table (its models, supply and, unless `temp` is given,
     temperature). The output carries one kit sg13g2_inv_1 (node y) by which it is judged."""
     T = 1.0 / f
@@ -97,7 +102,7 @@ def deck(f, n, mc, corner="tt", temp=None, shifter="cell", amp=0.8, dly=1, cm=40
         lines += [x(f"D{i}a", "jb_inv_x1", prev, f"de{i}"), x(f"D{i}b", "jb_inv_x1", f"de{i}", f"dd{i}")]
         prev = f"dd{i}"
     lines += [x("I1", "jb_inv_x1", prev, "mode"), x("I2", "jb_inv_x4", "mode", "mb")]
-    lines += shifter_lines(shifter, mc, cm, lo, hi, k_ideal, row.vdd)
+    lines += shifter_lines(shifter, mc, cm, lo, hi, k_ideal, row.vdd, mode_loads)
     lines.append(f"XLOAD y {out or outn} vdd 0 sg13g2_inv_1")
     inc = [f"{PEX}/chk_{c}.pex.spice" for c in CELLS] + [prescaler.KIT_CELLS]
     return f"""* chain {n}/{n + 1} MC={mc}, {corners.label(corner, temp)}
@@ -118,9 +123,16 @@ wrdata out.txt v({out or outn}) v(y)
 """, T
 
 
-def shifter_lines(shifter, mc, cm, lo, hi, k_ideal, vdd):
+# The ideal shifter's loads on the mode path, (element, node, fF): MB and MODE would each drive
+# a real shifter's input. They move the 4/5 band at TT (5.45-7.50 GHz with them, 5.50-8.25 GHz
+# without), so every report of a band they set states them (setup_text).
+MODE_LOADS = (("CMB", "mb", 10), ("CMO", "mode", 6))
+
+
+def shifter_lines(shifter, mc, cm, lo, hi, k_ideal, vdd, mode_loads=True):
     if shifter == "ideal":
-        return [f"BCK ckp 0 V = v(ckin)*{k_ideal} + {lo} + {hi - lo}*v(mb)/{vdd}", "CMB mb 0 10f", "CMO mode 0 6f"]
+        return [f"BCK ckp 0 V = v(ckin)*{k_ideal} + {lo} + {hi - lo}*v(mb)/{vdd}"] + \
+            ([f"{e} {n} 0 {c}f" for e, n, c in MODE_LOADS] if mode_loads else [])
     elif shifter == "cell":
         return ["C0 ckin ckp 152f", f"CM mb ckp {cm}", "RT vdd vb 10.4k", "RD vb 0 10.4k", "RX vb nx 10.4k",
                   "RB vb ckp 10.4k", "XN0 nx mode 0 0 sg13_lv_nmos w=4u l=0.13u",
@@ -140,7 +152,7 @@ def run(f, n, mc, corner="tt", **kw):
     return on_q if on_q == on_y else None
 
 
-def window(f, corner="tt", amp=0.63, widths=(1, 2, 3), jobs=3):
+def window(f, corner="tt", amp=WINDOW_AMP, widths=(1, 2, 3), jobs=3):
     """P alone at a corner of the table with a fixed divide-by-2 offset (VDD/2) and one pulse to
     the divide-by-3 offset (VDD/3, given width, 20 ps edges) starting at s input periods after a Q
     rising edge: the output periods that follow."""
@@ -154,15 +166,17 @@ def window(f, corner="tt", amp=0.63, widths=(1, 2, 3), jobs=3):
         """Rising edges with the judgment's hysteresis: Q's glitches that never reach the far
         level are not counted."""
         return prescaler.hyst_rises(res["t"], res["v"], prescaler.HYST[0] * vdd, prescaler.HYST[1] * vdd, 0.0)
-    base = prescaler.simulate(net, "chk_jb_prescaler23", f, hi, amp=amp, corner=corner, probe="q", periods=40)
+    temp = corners.corner(corner).temp
+    base = prescaler.simulate(net, "chk_jb_prescaler23", f, hi, amp=amp, corner=corner, temp=temp, probe="q",
+                              periods=WINDOW_PERIODS)
     t0 = [e for e in edges(base) if e > settle * T][0]
 
     def one(sw):
         s, w = sw
         a = t0 + s * T
         pwl = [(0, hi), (a, hi), (a + 20e-12, lo), (a + w * T, lo), (a + w * T + 20e-12, hi), (60 * T, hi)]
-        res = prescaler.simulate(net, "chk_jb_prescaler23", f, hi, amp=amp, corner=corner, probe="q",
-                                 periods=40, offset_pwl=pwl)
+        res = prescaler.simulate(net, "chk_jb_prescaler23", f, hi, amp=amp, corner=corner, temp=temp, probe="q",
+                                 periods=WINDOW_PERIODS, offset_pwl=pwl)
         e = [y for y in edges(res) if y > t0 - 0.5 * T]
         return s, w, [round((b - a2) / T, 2) for a2, b in zip(e, e[1:])][:4]
     grid = [(s / 4, w) for w in widths for s in range(-6, 7)]
@@ -208,6 +222,13 @@ def study_bands(jobs, cache=None):
     return b, res, done[0]
 
 
+def common_band(bands):
+    """(bottom, top) of what several bands (fmin, fmax) share: the highest bottom and the lowest
+    top (top < bottom: they share nothing, a gap)."""
+    bands = list(bands)
+    return max(b[0] for b in bands), min(b[1] for b in bands)
+
+
 def fmt_band(b):
     if not b:
         return "-"
@@ -215,29 +236,92 @@ def fmt_band(b):
     return t + (" (islands " + ", ".join(f"{x / 1e9:.2f}-{y / 1e9:.2f}" for x, y in b.islands) + ")" if b.islands else "")
 
 
+def setup_text():
+    """The study's set-up as reports/chain.md states it: every cell, source and load of the decks
+    (`deck`, `shifter_lines`), the transient, the judgment and the band method."""
+    n_lo, n_hi = levels("tt")
+    return ("Regenerate: `make chain` (`sim/chain.py study`; ngspice with the kit's models). Corners of the table "
+            "(sim/corners.py): " + ", ".join(corners.label(c) for c in CORNERS) + ". "
+            "Cells: " + ", ".join(CELLS) + ", each Magic-extracted (coupling C) in its sign-off row from the signed-off "
+            "GDS; every cell on one VDD source at the corner's supply, VBN 0 V, VNW = VDD, SUB = VSS = 0. "
+            "The chain: P = jb_prescaler23 on CKP (output q); D1 = jb_prescaler23 on q (output q2); q2b = jb_inv_x1 of "
+            "q2; for 8/9 also D2 = jb_mobius_div2 on q2b (output q3) and MC gated by jb_aoi21_x1 (MC, q3, 0) and a "
+            "jb_inv_x1; mb0 = jb_aoi21_x1 (MC, or the gated MC, q2b, 0); "
+            f"{'one inverter pair' if DLY == 1 else f'{DLY} inverter pairs'} (jb_inv_x1) of delay; MODE = jb_inv_x1 "
+            "of that; MB = jb_inv_x4 of MODE. MC is a DC level (0 or VDD). Input CKIN: a sine of "
+            f"{AMP:g} V amplitude around 0 V. Ideal shifter: a behavioural source CKP = {K_IDEAL:g} V(CKIN) + VDD/3 + "
+            f"(VDD/2 - VDD/3) V(MB)/VDD ({K_IDEAL * AMP:.2f} V amplitude at CKP; VDD/2 with MB high, the MC = 0 path, "
+            "and VDD/3, as jb_clkmode's divider sets them: "
+            + ", ".join(f"{c.upper()} {levels(c)[1]:.2f} / {levels(c)[0]:.2f} V" for c in CORNERS) + "), with "
+            + " and ".join(f"{c} fF from {n.upper()} to ground" for _, n, c in MODE_LOADS)
+            + ": the only loads on the mode path besides its cells, and they move the band edges (README, "
+            "Dual-modulus chains). jb_clkmode shifter: its schematic values, 152 fF from CKIN to CKP, 10.4 kOhm "
+            "resistors RT from VDD to VB, RD from VB to VSS, RX from VB to the switch and RB from VB to CKP, the switch "
+            "an sg13_lv_nmos (w = 4 um, l = 0.13 um) from RX to VSS with MODE on its gate, and CM from MB to CKP; CKP "
+            "and VB started at the MC level. The chain's "
+            "output (q2 for 4/5, which also drives the chain's q2b inverter; q3 for 8/9) carries one kit sg13g2_inv_1 "
+            "and no other load. Transient: time step at "
+            f"most T/50 (T the input period), {SETTLE} + {prescaler.COUNT + 3} (N + 1) input periods. The decks of one "
+            "point are in the last section. "
+            + prescaler.judgment_text().replace("judged on Q", "judged on the chain's output").replace(
+                "the load inverter (a kit sg13g2_inv_1 on Q, no added capacitance)", "that inverter")
+            + " A chain works at a frequency when it divides N with MC = 0 and N + 1 with MC = 1. "
+            + prescaler.band_text(F_LO, F_HI).replace("passing points", "points where the chain works")
+            + " The tables give the counted ratios on the coarse grid ('-': no clean ratio).")
+
+
+BENCH_POINT = ("tt", 6e9)   # the point whose decks reports/chain.md shows
+
+
+def bench_lines():
+    """The last section of reports/chain.md: the decks of one point (BENCH_POINT, MC = 1) of each
+    chain of the study, and of the window's runs."""
+    c, f = BENCH_POINT
+    decks = [(f"{label}, {corners.label(c)}, {f / 1e9:g} GHz, MC = 1:", deck(f, n, 1, corner=c, **kw)[0])
+             for label, n, kw in STUDY]
+    lo, hi = levels(c)
+    decks.append((f"The timing window's runs ({corners.label(c)}, 8 GHz): P alone, the fixed divide-by-2 offset; a pulse "
+                  "run replaces VOFF by a PWL source stepping to the divide-by-3 offset and back (20 ps edges):",
+                  prescaler.simulate_deck(os.path.join(PEX, "chk_jb_prescaler23.pex.spice"), "chk_jb_prescaler23",
+                                          8e9, hi, amp=WINDOW_AMP, corner=c, temp=corners.corner(c).temp, probe="q",
+                                          periods=WINDOW_PERIODS)))
+    return divbench.bench_section("Bench: the decks of one point", "Every line of each deck ngspice runs, the "
+                                  "netlists' folders left out (SS: the same with the corner's models, temperature "
+                                  "and supply).", decks)
+
+
+WINDOW_GHZ = {"tt": 8, "ss": 5}   # the window table's input frequency per corner
+
+
+def window_lines(wins):
+    """The window section of reports/chain.md from {corner: window(...) rows}."""
+    L = ["## The prescaler's timing window (P alone, divide-by-2 offset with one pulse to the divide-by-3 offset)", "",
+         "Output periods (in input periods) after a divide-by-3 offset pulse of the given width that starts s "
+         "input periods after a rising edge of Q (edges with the judgment's hysteresis); a clean single "
+         "divide-by-3 reads 3, 2, 2, 2.", ""]
+    for c, rows in wins.items():
+        L += [f"{corners.label(c)}, {WINDOW_GHZ[c]} GHz:", "",
+              "| start s (T) | " + " | ".join(f"width {w} T" for w in (1, 2, 3)) + " |", "|---|---|---|---|"]
+        by = {(s, w): per for s, w, per in rows}
+        for s in sorted({s for s, _, _ in rows}):
+            L.append(f"| {s:+.2f} | " + " | ".join(", ".join(f"{v:g}" for v in by[(s, w)]) for w in (1, 2, 3)) + " |")
+        L.append("")
+    return L
+
+
 def study(out, jobs, cache=None):
     import time
     t_start = time.time()
     b, res, nsim = study_bands(jobs, cache)
     print(file=sys.stderr)
-    wins = {c: window(8e9 if c == "tt" else 5e9, c, jobs=jobs) for c in CORNERS}
+    wins = {c: window(WINDOW_GHZ[c] * 1e9, c, jobs=jobs) for c in CORNERS}
     L = ["# Divide-by-4/5 and 8/9 around the IMP prescaler: where the clock-offset modulus holds", "",
-         "Regenerate: `make chain` (`sim/chain.py study`; cells Magic-extracted from the signed-off GDS, "
-         "ngspice with the kit's models). Corners of the table (sim/corners.py): "
-         + ", ".join(corners.label(c) for c in CORNERS) + ". Input sine 0.8 V amplitude into the shifter "
-         "(0.63 V at CKP); the shifter's levels VDD/2 (MC = 0 path) and VDD/3, as jb_clkmode's divider sets them "
-         "(" + ", ".join(f"{c.upper()} {levels(c)[1]:.2f} / {levels(c)[0]:.2f} V" for c in CORNERS) + "); one "
-         "inverter pair of delay in the mode path. The chain's output carries one kit sg13g2_inv_1. "
-         + prescaler.judgment_text().replace("judged on Q", "judged on the chain's output").replace(
-             "the load inverter (a kit sg13g2_inv_1 on Q, no added capacitance)", "that inverter")
-         + " A chain works at a frequency when it divides N with MC = 0 and N + 1 with MC = 1. "
-         + prescaler.band_text(F_LO, F_HI).replace("passing points", "points where the chain works")
-         + " The tables give the counted ratios on the coarse grid ('-': no clean ratio).", ""]
+         setup_text(), ""]
     for ci, (label, n, _) in enumerate(STUDY):
         bb = {c: b[((ci, c), "works")] for c in CORNERS}
         common = "none (no band at " + ", ".join(corners.label(c) for c in CORNERS if not bb[c]) + ")"
         if all(bb.values()):
-            lo_, hi_ = max(x[0] for x in bb.values()), min(x[1] for x in bb.values())
+            lo_, hi_ = common_band(bb.values())
             common = f"{lo_ / 1e9:.2f}-{hi_ / 1e9:.2f} GHz" if hi_ >= lo_ else \
                 f"none (a gap of {(lo_ - hi_) / 1e9:.2f} GHz)"
         L += [f"## {label}", "", "| corner | works GHz |", "|---|---|"]
@@ -254,17 +338,8 @@ def study(out, jobs, cache=None):
                     ok.append(c.upper())
             L.append(f"| {f / 1e9:.2f} | " + " | ".join(cells) + f" | {' '.join(ok) or '-'} |")
         L.append("")
-    L += ["## The prescaler's timing window (P alone, divide-by-2 offset with one pulse to the divide-by-3 offset)", "",
-          "Output periods (in input periods) after a divide-by-3 offset pulse of the given width that starts s "
-          "input periods after a rising edge of Q (edges with the judgment's hysteresis); a clean single "
-          "divide-by-3 reads 3, 2, 2, 2.", ""]
-    for c, rows in wins.items():
-        L += [f"{corners.label(c)}, {8 if c == 'tt' else 5} GHz:", "",
-              "| start s (T) | " + " | ".join(f"width {w} T" for w in (1, 2, 3)) + " |", "|---|---|---|---|"]
-        by = {(s, w): per for s, w, per in rows}
-        for s in sorted({s for s, _, _ in rows}):
-            L.append(f"| {s:+.2f} | " + " | ".join(", ".join(f"{v:g}" for v in by[(s, w)]) for w in (1, 2, 3)) + " |")
-        L.append("")
+    L += window_lines(wins)
+    L += bench_lines()
     L.append(f"{nsim} chain simulations; run time {time.time() - t_start:.0f} s with {jobs} ngspice jobs.")
     open(out, "w").write("\n".join(L) + "\n")
     print(f"chain: wrote {out}")
@@ -294,13 +369,15 @@ def simulate_macro(netlist, subckt, f, segments, corner="tt", amp=0.8, k_ideal=0
     lo, hi = levels(corner)
     # the bench's clock is ck = hi + amp sin; the shifter scales it to CKP = k amp sin + level
     extra = "\n".join([prescaler.mode_pin_pwl(modes, T, vdd),
-                       f"BCK ckp 0 V = (v(ck)-{hi})*{k_ideal} + {lo} + {hi - lo}*v(mb)/{vdd}", "CMB mb 0 10f"])
+                       f"BCK ckp 0 V = (v(ck)-{hi})*{k_ideal} + {lo} + {hi - lo}*v(mb)/{vdd}",
+                       f"CMB mb 0 {MACRO_MB_FF}f"])
     sim = prescaler.simulate(netlist, subckt, f, hi, amp=amp, corner=corner, temp=corners.corner(corner).temp,
                              periods=len(modes), conn={"CKP": "ckp", "MC": "mode", "MODE": "smode", "MB": "mb"},
                              extra=extra)
     return sim, modes
 
 
+MACRO_MB_FF = 10  # fF from MB to ground in the macros' bench (cells/jb_div45/report.md and jb_div89's state it)
 MODEL_SKIP = 20   # input cycles of a macro's MC sequence before its edges are compared with the model
 
 
@@ -327,6 +404,8 @@ def main():
     p.add_argument("--corner", default="tt", choices=CORNERS); p.add_argument("--shifter", default="cell")
     p.add_argument("--amp", type=float, default=0.8); p.add_argument("--dly", type=int, default=1)
     p.add_argument("--cm", type=float, default=40, help="fF")
+    p.add_argument("--no-mode-loads", action="store_true",
+                   help="the ideal shifter without its loads on MB and MODE (MODE_LOADS)")
     p = sp.add_parser("window")
     p.add_argument("ghz", type=float); p.add_argument("--corner", default="tt", choices=CORNERS)
     p.add_argument("--jobs", type=int, default=3)
@@ -382,7 +461,8 @@ def main():
         print(extract())
         return 0
     if a.cmd == "point":
-        r = run(a.ghz * 1e9, a.n, a.mc, corner=a.corner, shifter=a.shifter, amp=a.amp, dly=a.dly, cm=a.cm * 1e-15)
+        r = run(a.ghz * 1e9, a.n, a.mc, corner=a.corner, shifter=a.shifter, amp=a.amp, dly=a.dly, cm=a.cm * 1e-15,
+                mode_loads=not a.no_mode_loads)
         print(f"{a.ghz} GHz {a.n}/{a.n + 1} MC={a.mc} {corners.label(a.corner)}: ratio {r or '-'}")
         return 0 if r else 1
     if a.cmd == "window":

@@ -240,6 +240,12 @@ def subckt_pins(path, name):
     sys.exit(f"divbench: no .subckt {name} in {path}")
 
 
+def period_spread(per):
+    """How much the longest of the periods `per` exceeds the shortest, as a fraction of the
+    shortest (0 when all are equal): the older judgments hold it under 5 %."""
+    return max(per) / min(per) - 1
+
+
 def run_point(netlist, subckt, conn, f, ratio, corner="mos_tt", temp=27, vdd=1.2, offset=None,
               amp=None, load="2f", out="QN", periods=60, vbn=0.0):
     """Simulate one frequency. Returns (measured ratio or None, spread, supply power W)."""
@@ -284,7 +290,7 @@ wrdata out.txt v({nodes.get(out, out.lower())})
         return None, None, power
     per = [b - a for a, b in zip(rises, rises[1:])]
     meas = (rises[-1] - rises[0]) / (len(rises) - 1) / T
-    spread = max(per) / min(per) - 1
+    spread = period_spread(per)
     ok = abs(meas - ratio) < 0.01 * ratio and spread < 0.05 and len(per) >= min(20, (periods - 22) // ratio)
     return (meas if ok else -meas), spread, power
 
@@ -310,3 +316,29 @@ def main():
 
 if __name__ == "__main__":
     sys.exit(guard("divbench", main))
+
+
+def deck_excerpt(deck):
+    """A deck as a report states it: every line of it, in order, with the path of each .include
+    and .lib file cut to its file name (the run folder and checkout differ from run to run) and
+    blank lines dropped. Nothing else is left out: every source, load and option of the bench is
+    in the excerpt."""
+    out = []
+    for line in deck.splitlines():
+        s = line.rstrip()
+        if not s.strip():
+            continue
+        m = re.match(r"^(\.include|\.lib)\s+(\S+)(.*)$", s, re.I)
+        if m:
+            s = f"{m.group(1)} {os.path.basename(m.group(2))}{m.group(3)}"
+        out.append(s)
+    return out
+
+
+def bench_section(title, intro, decks):
+    """A report's section that states its benches: `decks` is [(caption, deck text)], each shown
+    as its deck_excerpt in a spice block. Returns the section's lines."""
+    L = [f"## {title}", "", intro, ""]
+    for caption, deck in decks:
+        L += [caption, "", "```spice"] + deck_excerpt(deck) + ["```", ""]
+    return L

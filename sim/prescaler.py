@@ -74,6 +74,7 @@ BENCH_VERSION = 3    # in every cached point's key: a changed judgment never reu
                      # ngspice aborted or cut short is an error, never a cached failing point)
 MODE_LEVEL = {2: 0.5, 3: 1 / 3}   # the clock's DC offset per mode, a fraction of VDD (mode_offset)
 LOADS = ("inv", "chain")
+SIM_OUT_FF = 2       # fF on the load inverter's output in `simulate` (not in `bench`)
 
 
 def corner_lib(corner):
@@ -103,19 +104,41 @@ def dut_line(netlist, subckt, conn):
 def simulate(netlist, subckt, f, offset, amp=0.6, corner="tt", temp=27, vbn=0.0, conn=None, out="q", probe="qb",
              periods=None, ratio_hint=3, offset_pwl=None, save_ck=False, vdd=None, extra=""):
     """One transient. Returns dict(t, v, ck, power, T). offset_pwl: list of (time, volts) for a
-    clock offset that changes during the run (mode sequence); otherwise the offset is fixed."""
+    clock offset that changes during the run (mode sequence); otherwise the offset is fixed.
+    The deck is simulate_deck's."""
+    T = 1.0 / f
+    vdd = corner_vdd(corner, vdd)
+    deck = simulate_deck(netlist, subckt, f, offset, amp=amp, corner=corner, temp=temp, vbn=vbn, conn=conn, out=out,
+                         probe=probe, periods=periods, ratio_hint=ratio_hint, offset_pwl=offset_pwl, save_ck=save_ck,
+                         vdd=vdd, extra=extra)
+    d = tempfile.mkdtemp(prefix="prescaler-")
+    divbench.spiceinit(d)
+    what = (f"prescaler run {f / 1e9:g} GHz offset {'PWL' if offset_pwl else offset} V amp {amp} V {corner} {temp:g} C "
+            f"VBN {vbn} V ({os.path.basename(netlist)} {subckt})")
+    p, cols = run_waves(d, deck, what, 1 + save_ck)
+    t, v, ck = cols[0], cols[1], (cols[2] if save_ck else [])
+    m, mb = measured(p, "iavg", what), measured(p, "ibn", what)
+    mc = re.search(r"^ick\s*=\s*([-\d.eE+]+)", p.stdout, re.M)
+    return {"t": t, "v": v, "ck": ck, "T": T, "vdd": vdd, "power": abs(m) * vdd, "ibn": mb,
+            # effective clock-input capacitance: a sine of amplitude A into C draws a mean
+            # |i| of 2 C w A / pi
+            "cin": (math.pi * float(mc.group(1)) / (2 * 2 * math.pi * f * amp)) if mc else float("nan")}
+
+
+def simulate_deck(netlist, subckt, f, offset, amp=0.6, corner="tt", temp=27, vbn=0.0, conn=None, out="q", probe="qb",
+                  periods=None, ratio_hint=3, offset_pwl=None, save_ck=False, vdd=None, extra=""):
+    """The deck of `simulate`: the cell (XDUT) on the offset sine clock, one kit sg13g2_inv_1 on
+    `out` (XLOAD) with SIM_OUT_FF (2 fF) on that inverter's output (CLOAD)."""
     T = 1.0 / f
     vdd = corner_vdd(corner, vdd)
     if periods is None:
         periods = SETTLE + (MIN_OUT + 2) * ratio_hint
     lib = corner_lib(corner)
-    d = tempfile.mkdtemp(prefix="prescaler-")
-    divbench.spiceinit(d)
     if offset_pwl:
         off_src = "VOFF ckoff 0 PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in offset_pwl) + ")"
     else:
         off_src = f"VOFF ckoff 0 {offset}"
-    deck = f"""* prescaler bench point
+    return f"""* prescaler bench point
 .lib cornerMOSlv.lib {lib}
 .temp {temp}
 .include {os.path.abspath(netlist)}
@@ -126,7 +149,7 @@ VBN vbn 0 {vbn}
 VCK ck ckoff SIN(0 {amp} {f})
 {dut_line(netlist, subckt, conn or {})}
 XLOAD qb {out} vdd 0 sg13g2_inv_1
-CLOAD qb 0 2f
+CLOAD qb 0 {SIM_OUT_FF}f
 {extra}
 .tran {T / 50} {periods * T}
 .control
@@ -139,16 +162,6 @@ wrdata out.txt v({probe}) {"v(ck)" if save_ck else ""}
 .endc
 .end
 """
-    what = (f"prescaler run {f / 1e9:g} GHz offset {'PWL' if offset_pwl else offset} V amp {amp} V {corner} {temp:g} C "
-            f"VBN {vbn} V ({os.path.basename(netlist)} {subckt})")
-    p, cols = run_waves(d, deck, what, 1 + save_ck)
-    t, v, ck = cols[0], cols[1], (cols[2] if save_ck else [])
-    m, mb = measured(p, "iavg", what), measured(p, "ibn", what)
-    mc = re.search(r"^ick\s*=\s*([-\d.eE+]+)", p.stdout, re.M)
-    return {"t": t, "v": v, "ck": ck, "T": T, "vdd": vdd, "power": abs(m) * vdd, "ibn": mb,
-            # effective clock-input capacitance: a sine of amplitude A into C draws a mean
-            # |i| of 2 C w A / pi
-            "cin": (math.pi * float(mc.group(1)) / (2 * 2 * math.pi * f * amp)) if mc else float("nan")}
 
 
 def run_waves(d, deck, what, n, cpus=None):
@@ -187,7 +200,7 @@ def ratio_of(sim):
         return None, None
     per = [b - a for a, b in zip(r, r[1:])]
     mean = (r[-1] - r[0]) / (len(r) - 1) / T
-    spread = max(per) / min(per) - 1
+    spread = divbench.period_spread(per)
     n = round(mean)
     ok = 2 <= n <= MAX_RATIO and abs(mean - n) < 0.01 * n and spread < 0.05 and len(per) >= MIN_OUT
     return (n if ok else None), spread
@@ -307,10 +320,26 @@ def bench(netlist, subckt, f, offset, want, amp=0.6, corner="tt", temp=27, vbn=0
     (the looser judgment); power W, ibn A, stdout; with `levels`, q_hi_min and q_lo_max V (q_levels))."""
     T = 1.0 / f
     vdd = corner_vdd(corner, vdd)
-    periods = settle + (COUNT + 3) * want
-    head = "\n".join(models) if models else f".lib cornerMOSlv.lib {corner_lib(corner)}"
+    deck = bench_deck(netlist, subckt, f, offset, want, amp=amp, corner=corner, temp=temp, vbn=vbn, conn=conn,
+                      settle=settle, loads=loads, vdd=vdd, chain_net=chain_net, chain_sub=chain_sub, models=models,
+                      control=control)
     d = tempfile.mkdtemp(prefix="band-")
     divbench.spiceinit(d)
+    what = (f"band point {f / 1e9:g} GHz /{want} offset {offset} V amp {amp} V {corner} {temp:g} C VBN {vbn} V "
+            f"({os.path.basename(netlist)} {subckt})")
+    p, cols = run_waves(d, deck, what, 2 + ("chain" in loads), cpus)
+    return bench_result(p, cols, what, T, vdd, settle, want, loads, levels)
+
+
+def bench_deck(netlist, subckt, f, offset, want, amp=0.6, corner="tt", temp=27, vbn=0.0, conn=None,
+               settle=BAND_SETTLE, loads=LOADS, vdd=None, chain_net=None, chain_sub=None, models=None, control=""):
+    """The deck of `bench`: the cell (XDUT1) on the offset sine clock with one kit sg13g2_inv_1 on
+    Q (XLOAD); with `chain` in loads XDUT2 on the same clock, its Q clocking XNEXT, whose Q drives
+    XLOADN, all on VDD2 and VBN2."""
+    T = 1.0 / f
+    vdd = corner_vdd(corner, vdd)
+    periods = settle + (COUNT + 3) * want
+    head = "\n".join(models) if models else f".lib cornerMOSlv.lib {corner_lib(corner)}"
     conn = dict(conn or {})
     lines = [dut_line(netlist, subckt, dict({"Q": "q"}, **conn)).replace("XDUT", "XDUT1", 1),
              "XLOAD y q vdd 0 sg13g2_inv_1"]
@@ -326,7 +355,7 @@ def bench(netlist, subckt, f, offset, want, amp=0.6, corner="tt", temp=27, vbn=0
                   "XLOADN yn qn vdd2 0 sg13g2_inv_1",
                   f"VDD2 vdd2 0 {vdd}", f"VBN2 vbn2 0 {vbn}"]
         probes += " v(qc)"
-    deck = f"""* band method point
+    return f"""* band method point
 {head}
 .temp {temp}
 .include {os.path.abspath(netlist)}
@@ -346,9 +375,10 @@ wrdata out.txt {probes}
 .endc
 .end
 """
-    what = (f"band point {f / 1e9:g} GHz /{want} offset {offset} V amp {amp} V {corner} {temp:g} C VBN {vbn} V "
-            f"({os.path.basename(netlist)} {subckt})")
-    p, cols = run_waves(d, deck, what, 2 + ("chain" in loads), cpus)
+
+
+def bench_result(p, cols, what, T, vdd, settle, want, loads, levels):
+    """bench's result from its finished run."""
     m, mb = measured(p, "iavg", what), measured(p, "ibn", what)
     t, q, y = cols[0], cols[1], cols[2]
     on_q, on_y = judge(t, q, y, T, vdd, settle)
@@ -405,6 +435,12 @@ def runs(points):
             out.append((start, i))
             start = None
     return out
+
+
+def longest_run(rr):
+    """The band among passing runs [(i0, i1)] (i1 exclusive): the longest, the lowest of equally
+    long ones."""
+    return max(rr, key=lambda r: (r[1] - r[0], -r[0]))
 
 
 class Band(tuple):
@@ -473,7 +509,7 @@ def bands(keys, run_batch, lo=1e9, hi=16e9, criteria=("inv", "chain", "both"), o
             if not rr:
                 out[(k, c)] = None
                 continue
-            i0, i1 = max(rr, key=lambda r: (r[1] - r[0], -r[0]))
+            i0, i1 = longest_run(rr)
             out[(k, c)] = Band(fg[i0], fg[i1 - 1], i0 == 0, i1 == len(fg),
                                [(fg[a], fg[b - 1]) for a, b in rr if (a, b) != (i0, i1)])
     return out, res

@@ -7,6 +7,7 @@ extracted netlists follow MC and their Verilog models edge by edge; a wrong mode
 import os
 import random
 import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -226,3 +227,109 @@ def test_macro_model_comparison_catches_a_wrong_model(lib, cell, tmp_path):
     sim, modes = macro_sim(lib, cell, corner, ghz)
     mism, _, _, _ = chain.compare_sim(sim, modes, cell, str(tmp_path / "w"), model=model)
     assert mism, f"a wrong model of {cell} passed"
+
+
+# ---------------------------------------------------------------- what reports/chain.md states of its bench
+
+def test_report_states_every_element_of_its_decks(cells):
+    """reports/chain.md's set-up paragraph is the one `chain.setup_text` writes from the decks'
+    constants (cells, sources, the ideal shifter and its loads on MB and MODE, the jb_clkmode
+    shifter, the output's load, the transient, the judgment), and its last section shows every
+    line of the decks of one point (`chain.bench_lines`, built by `chain.deck` and
+    `prescaler.simulate_deck`): a deck element the code adds without the report saying so fails."""
+    text = open(os.path.join(REPO, "reports", "chain.md")).read()
+    assert chain.setup_text() in text.split("\n"), "reports/chain.md's set-up paragraph is not chain.setup_text()"
+    bench = "\n".join(chain.bench_lines())
+    assert bench in text, "reports/chain.md's bench section differs from the decks sim/chain.py builds (make chain)"
+    for element, node, ff in chain.MODE_LOADS:
+        assert f"{element} {node} 0 {ff}f" in bench and f"{ff} fF from {node.upper()} to ground" in chain.setup_text()
+
+
+def test_bench_section_follows_the_deck(cells, monkeypatch):
+    """A load added to the ideal shifter's deck without a new report: the committed report no
+    longer holds the bench section the code makes."""
+    text = open(os.path.join(REPO, "reports", "chain.md")).read()
+    monkeypatch.setattr(chain, "MODE_LOADS", chain.MODE_LOADS + (("CQ2", "q2", 2),))
+    assert "\n".join(chain.bench_lines()) not in text and chain.setup_text() not in text
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_common_band_is_the_highest_bottom_and_the_lowest_top(order):
+    """The common band of unequal bands, given in either order: the highest bottom and the lowest
+    top (min and max exchanged would give the widest span)."""
+    bands = [(5.0e9, 7.0e9), (5.5e9, 6.5e9), (4.0e9, 6.8e9)]
+    got = chain.common_band(bands if order == 0 else bands[::-1])
+    assert got == (5.5e9, 6.5e9)
+    lo, hi = chain.common_band([(5.45e9, 7.5e9), (6.0e9, 9.0e9)][::(1 if order == 0 else -1)])
+    assert (lo, hi) == (6.0e9, 7.5e9)
+    assert chain.common_band([(3e9, 4e9), (5e9, 6e9)][::(1 if order == 0 else -1)]) == (5e9, 4e9)   # a gap
+
+
+CHECK = os.path.join(REPO, "tests", "verify", "chain_check.py")
+SECTION = "4/5, ideal shifter"
+
+
+def chain_check(report, cells, *extra):
+    p = subprocess.run([sys.executable, CHECK, str(report), cells, "--section", SECTION, "--jobs",
+                        str(min(2, len(os.sched_getaffinity(0)))), "--out", os.path.join(BUILD, "chain_check"),
+                        "--cache", os.path.join(BUILD, "chain_check_cache"), *extra],
+                       capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
+    return p.returncode, p.stdout + p.stderr
+
+
+def copy_report(tmp_path, old, new, name="chain.md"):
+    text = open(os.path.join(REPO, "reports", "chain.md")).read()
+    assert text.count(old) == 1, old
+    out = tmp_path / name
+    out.write_text(text.replace(old, new))
+    return out
+
+
+def test_independent_check_reproduces_the_band_from_the_stated_set_up(cells):
+    """tests/verify/chain_check.py (no code from sim/) builds the chain from what the report's
+    paragraph states and finds the 4/5 ideal-shifter band at TT: both edges work, one 0.05 GHz
+    step beyond each does not."""
+    rc, out = chain_check(os.path.join(REPO, "reports", "chain.md"), cells)
+    assert rc == 0 and f"{SECTION}, TT 1.20 V 27 C: 5.45-7.50 GHz: holds" in out, out
+
+
+def test_a_report_silent_on_the_mode_loads_is_rejected(cells, tmp_path):
+    """The same report without its sentence on the loads of MB and MODE: the check builds the
+    chain without them, and the band it states no longer holds (without the loads 7.55 GHz works
+    and 5.45 GHz does not)."""
+    loads = " and ".join(f"{c} fF from {n.upper()} to ground" for _, n, c in chain.MODE_LOADS)
+    bad = copy_report(tmp_path, f"), with {loads}: the only loads", "): the only loads")
+    rc, out = chain_check(bad, cells)
+    assert rc == 1 and f"{SECTION}, TT 1.20 V 27 C: 5.45-7.50 GHz: does not hold" in out, out
+
+
+@pytest.mark.parametrize("old,new", [("5.45-7.50 |", "5.40-7.50 |"), ("5.45-7.50 |", "5.50-7.50 |"),
+                                     ("5.45-7.50 |", "5.45-7.55 |"), ("5.45-7.50 |", "5.45-7.45 |")],
+                         ids=["bottom-out", "bottom-in", "top-out", "top-in"])
+def test_a_band_edge_moved_one_step_is_rejected(cells, tmp_path, old, new):
+    """Each edge moved one 0.05 GHz step outward and inward: rejected (judged from the points of
+    the committed band's check where they decide it; at most one more point)."""
+    rc, out = chain_check(copy_report(tmp_path, old, new), cells, "--first")
+    assert rc == 1 and "does not hold" in out, out
+
+
+@pytest.mark.parametrize("old,new,why", [
+    ("time step at most T/50", "time step as small as needed", "the time step"),
+    ("10 fF from MB to ground", "10 fF from MX to ground", "a load on MX"),
+    ("| TT 1.20 V 27 C | 5.45-7.50 |", "| TT 1.20 V 27 C | 5.45 to 7.50 |", "unreadable band"),
+    ("Input CKIN: a sine of 0.8 V amplitude", "Input CKIN: a sine", "CKIN's sine"),
+], ids=["no-step", "unknown-node", "garbled-band", "no-amplitude"])
+def test_a_report_the_check_cannot_read_is_an_error(cells, tmp_path, old, new, why):
+    """A statement missing or in another shape: exit 2, one line naming it, nothing simulated."""
+    rc, out = chain_check(copy_report(tmp_path, old, new), cells)
+    assert rc == 2 and why in out and "ngspice runs" not in out, out
+
+
+@pytest.mark.parametrize("cell", MACROS)
+def test_macro_reports_state_the_bench_loads(cell):
+    """The macros' reports state the loads their bench (chain.simulate_macro through
+    prescaler.simulate_deck) adds: MACRO_MB_FF on MB, the kit inverter on Q with SIM_OUT_FF on
+    its output."""
+    text = " ".join(open(os.path.join(REPO, "cells", cell, "report.md")).read().split())
+    assert f"{chain.MACRO_MB_FF} fF from MB to ground" in text
+    assert f"Q carries one kit sg13g2_inv_1 with {chain.prescaler.SIM_OUT_FF} fF on its output" in text

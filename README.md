@@ -354,10 +354,24 @@ moment: `python3 sim/chain.py window` shows that the low-offset pulse must start
 period of a rising edge of the prescaler's Q, a window fixed in time by gate delays. `make chain`
 (`sim/chain.py study`, `reports/chain.md`, 484 simulations, about 2 h with 2 ngspice jobs) finds by the
 band method and the judgment above where both chains built from the extracted cells divide N with MC = 0
-and N + 1 with MC = 1, at TT 1.20 V 27 C and SS 1.08 V 125 C, over 3-9 GHz: with an ideal shifter 4/5 at
-TT 5.45-7.50 GHz and 8/9 at TT 5.60-7.00 GHz; with jb_clkmode plus a 40 fF step capacitor 4/5 at TT
-5.40-6.55 GHz; at SS none of them anywhere (MC = 1 leaves the ratio at N), although the prescaler alone
-still answers a low-offset pulse there: the mode path's delay misses the window. `make div45` builds
+and N + 1 with MC = 1, at TT 1.20 V 27 C and SS 1.08 V 125 C, over 3-9 GHz: with an ideal shifter (a
+behavioural source, with 10 fF from MB and 6 fF from MODE to ground, the only loads on the mode path
+besides its cells) 4/5 at TT 5.45-7.50 GHz and 8/9 at TT 5.60-7.00 GHz; with jb_clkmode plus a 40 fF
+step capacitor 4/5 at TT 5.40-6.55 GHz; at SS none of them anywhere (MC = 1 leaves the ratio at N),
+although the prescaler alone still answers a low-offset pulse there: the mode path's delay misses the
+window. The two loads set the 4/5 band's edges: without them (`python3 sim/chain.py point GHZ 4 MC
+--shifter ideal --no-mode-loads`) the chain works at 5.50 and 8.25 GHz and not at 5.45 and 8.50 GHz
+(MC = 1 divides by 4 at 5.45, by nothing clean at 8.50), so the top would read about 0.75 GHz higher.
+`reports/chain.md` states every cell, source and load of its decks in its set-up paragraph
+(`chain.setup_text`, written from the decks' constants) and shows every line of the decks of one point
+in its last section (`chain.bench_lines`); `tests/test_chain.py` fails when the code's decks differ
+from what the committed report shows. `tests/verify/chain_check.py` (no code from `sim/`) builds the
+chain from that paragraph alone and re-measures a band: CI checks the 4/5 ideal-shifter band (both
+edges work, one step beyond each does not; 6 ngspice runs), and that the same report without its
+sentence on the two loads, or with an edge moved one step either way, is rejected (`make verify-chain`:
+every band, every 0.05 GHz point inside). The timing window's runs now take each corner's temperature:
+its SS table was run at 27 C under an SS 125 C label before; re-run at 125 C it still shows single /3
+periods after a pulse (and some /4 and /5), so the conclusion stands. `make div45` builds
 `jb_div45` (`cells/jb_div45/`), the digital part of the 4/5 as an OpenROAD macro from our cells: kit DRC
 0, LVS PASS against its hand CDL, and its extracted netlist with an ideal shifter follows MC (4, 5, 4)
 and its Verilog model edge by edge at TT 6 GHz. `make div89` builds `jb_div89` (`cells/jb_div89/`) the

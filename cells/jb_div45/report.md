@@ -10,7 +10,8 @@ and MB (its step capacitor) out. A hard macro placed and routed by OpenROAD from
   cells' hand CDLs), `jb_div45.v` (model), `lib/jb_div45.lef`
 - `make div45`: OpenROAD (0 route violations), kit DRC 0, kit LVS PASS against the hand CDL, Magic
   extraction, then the extracted macro with an ideal offset shifter against the model.
-- Measured (extracted, ideal shifter: CKP = 0.63 V sine on VDD/2, VDD/3 while MB is low): at
+- Measured (extracted, ideal shifter: CKP = 0.63 V sine on VDD/2, VDD/3 while MB is low; 10 fF from MB to ground;
+  Q carries one kit sg13g2_inv_1 with 2 fF on its output; `sim/chain.py` `simulate_macro`): at
   TT 1.20 V 27 C, 6 GHz, it divides 4, 5, 4 as MC steps 0, 1, 0, with 0 mismatching rising edges
   against the model in 159 input cycles. At the kit's slow corner, SS 1.08 V 125 C (offsets 0.54 /
   0.36 V), it never divides by 5: `python3 sim/chain.py sweep build/div45/jb_div45.pex.spice jb_div45

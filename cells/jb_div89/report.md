@@ -11,7 +11,8 @@ and routed by OpenROAD from our cells (13 logic cells; 33.6 x 36.96 um die, as j
   the cells' hand CDLs), `jb_div89.v` (model), `lib/jb_div89.lef`
 - `make div89`: OpenROAD (0 route violations), kit DRC 0, kit LVS PASS against the hand CDL,
   Magic extraction, then the extracted macro with an ideal offset shifter against the model.
-- Measured (extracted, ideal shifter: CKP = 0.63 V sine on VDD/2, VDD/3 while MB is low), MC
+- Measured (extracted, ideal shifter: CKP = 0.63 V sine on VDD/2, VDD/3 while MB is low; 10 fF from MB to ground;
+  Q carries one kit sg13g2_inv_1 with 2 fF on its output; `sim/chain.py` `simulate_macro`), MC
   stepping 0, 1, 0 over 80 + 90 + 80 input cycles, rising edges of Q against the model:
 
   | corner | GHz | output periods | mismatching edges (229 cycles) |

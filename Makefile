@@ -25,7 +25,7 @@ export RUSTDOC := /usr/bin/rustdoc
 endif
 SAT_RUNNER := $(firstword $(wildcard $(ORTOOLS)/bin/sat_runner /opt/or-tools/bin/sat_runner) $(shell command -v sat_runner))
 
-.PHONY: abut-array abut-compare div45 div89 chain mc mc-check sta lib-char refdiv block faults port-pairs sim verify modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor release
+.PHONY: abut-array abut-compare div45 div89 chain verify-chain mc mc-check sta lib-char refdiv block faults port-pairs sim verify modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor release
 
 all: signoff report
 
@@ -159,6 +159,26 @@ verify: $(PEX_PS) $(RC_PS)
 	python3 tests/verify/verify.py readme README.md $(PEX_PS) chk_jb_prescaler23 --out build/verify-readme || status=1; \
 	exit $$status
 
+# Every figure of reports/refdiv.md and reports/div2.md and the README's kit-divider figures (TT, SS)
+# re-measured by tests/verify/figures.py (its own decks and reading of each report's bench, nothing
+# from sim/): each row's band top (fmax divides, fmax + 0.05 GHz does not), div2's every 0.05 GHz
+# point inside, powers within 3 %, C(CK) within 3 % (+ half a unit of its last digit), GHz/mW from
+# the claims, areas against the LEFs, the text's figures against the table; a table of file, row,
+# figure, claimed, measured, verdict in build/verify-figures; fails if one does not hold.
+# Netlists: the prescaler's and the Moebius cell's Magic extraction in their sign-off rows, the
+# reference macro's (make refdiv), the two hand CDLs.
+MOB_PEX := build/pex/chk_jb_mobius_div2.pex.spice
+$(MOB_PEX): signoff
+	python3 sim/divbench.py extract build/signoff/jb_mobius_div2/chk_jb_mobius_div2.gds chk_jb_mobius_div2 build/pex
+verify-figures: $(PEX_PS) $(REF_PEX) $(MOB_PEX)
+	rm -rf build/verify-figures && mkdir -p build/verify-figures
+	$(PYTHON_EXE) klayout/signoff.py cdl jb_mobius_div2 > build/verify-figures/jb_mobius_div2.cdl
+	python3 tests/verify/figures.py check --refdiv reports/refdiv.md --div2 reports/div2.md \
+	  --readme README.md --prescaler-report reports/prescaler23.md \
+	  --ps-pex $(PEX_PS) --ref-pex $(REF_PEX) --ref-cdl cells/jb_tspc23_ref/jb_tspc23_ref.cdl \
+	  --mobius-pex $(MOB_PEX) --mobius-cdl build/verify-figures/jb_mobius_div2.cdl \
+	  --out build/verify-figures > build/verify-figures/table.txt; rc=$$?; cat build/verify-figures/table.txt; exit $$rc
+
 # XOR (Activ, GatPoly, Metal1) of every cell against every kit cell of the same width: none may be equal.
 xor: lib
 	$(PYTHON_EXE) klayout/xor_kit.py build/lib --out build/xor.txt
@@ -188,6 +208,23 @@ modecell: $(PEX_PS)
 	$(PYTHON_EXE) klayout/signoff.py drc build/lib/jb_clkmode.gds jb_clkmode build/modecell/drc
 	$(PYTHON_EXE) klayout/signoff.py lvs build/lib/jb_clkmode.gds jb_clkmode cells/jb_clkmode/jb_clkmode.cdl build/modecell/lvs
 	python3 sim/clkmode.py report build/modecell/lvs/jb_clkmode_extracted.cir $(PEX_PS) chk_jb_prescaler23 reports/clkmode.md
+
+# Every figure of reports/clkmode.md (every row of its tables), reports/rowcells.md and
+# reports/etspc23_explore.md (every cell) re-measured by tests/verify/cellreports.py (its own decks,
+# netlist reader and judgment; nothing from sim/): figure, claimed, re-measured, verdict; fails if one
+# does not hold (exit 1) or cannot be checked (exit 2). About 2 min on 2 cores.
+.PHONY: figures-cells
+figures-cells: $(PEX_PS)
+	rm -rf build/figures-cells
+	$(PYTHON_EXE) klayout/signoff.py lvs build/lib/jb_clkmode.gds jb_clkmode cells/jb_clkmode/jb_clkmode.cdl build/figures-cells/lvs
+	$(PYTHON_EXE) klayout/signoff.py wrap build/lib build/figures-cells/wrap >/dev/null
+	status=0; \
+	python3 tests/verify/cellreports.py clkmode reports/clkmode.md build/figures-cells/lvs/jb_clkmode_extracted.cir \
+	  $(PEX_PS) chk_jb_prescaler23 --drive all --out build/figures-cells/clkmode || status=1; \
+	python3 tests/verify/cellreports.py rowcells reports/rowcells.md build/lib build/figures-cells/wrap \
+	  --out build/figures-cells/rowcells || status=1; \
+	python3 tests/verify/cellreports.py etspc23 reports/etspc23_explore.md --all --out build/figures-cells/etspc23 || status=1; \
+	exit $$status
 
 # Planted faults: damaged copies the kit's DRC/LVS (or the generator) must catch, beside an
 # undamaged control (reports/faults.md).
@@ -254,6 +291,14 @@ mc-check: $(PEX_PS)
 chain: signoff
 	python3 sim/chain.py extract
 	python3 sim/chain.py study reports/chain.md --jobs $(SIMJOBS) --cache build/chain_cache
+
+# Every band of reports/chain.md re-measured by tests/verify/chain_check.py (no code from sim/): the
+# chain built from what the report's set-up paragraph states, every 0.05 GHz point of each band and
+# one step beyond each edge.
+verify-chain: signoff
+	python3 sim/chain.py extract
+	python3 tests/verify/chain_check.py reports/chain.md build/chain/pex --full --jobs $(SIMJOBS) \
+	  --out build/verify-chain --cache build/verify-chain-cache
 
 # The divide-by-4/5 macro (digital part; the offset shifter is outside): OpenROAD from our cells,
 # kit DRC and LVS against its hand CDL, Magic extraction, and the extracted macro against its

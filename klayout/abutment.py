@@ -198,9 +198,18 @@ def sides(ly, cell):
     for name in SIDE:
         bnd, shapes = loose_shapes(ly, cell, name)
         if shapes:
-            out[name] = (min(p.bbox().left for p in shapes) - bnd.left,
-                         min(bnd.right - p.bbox().right for p in shapes))
+            out[name] = nearest(bnd, [p.bbox() for p in shapes])
     return out
+
+
+def nearest(bnd, boxes):
+    """(nm from the left edge of `bnd` to the nearest box, nm from the nearest box to its right edge)."""
+    return min(b.left for b in boxes) - bnd.left, min(bnd.right - b.right for b in boxes)
+
+
+def too_close(s, b):
+    """The layers of sides() {layer: (left, right) nm} whose nearer side is below its distance b[layer]."""
+    return [k for k, (l, r) in s.items() if min(l, r) < b[k]]
 
 
 def structure(ly, cell, top, y):
@@ -297,7 +306,7 @@ def main():
         print("side distances (nm): " + ", ".join(f"{k} {v}" for k, v in b.items()))
         for c in CHECKED:
             s = sides(ly, c)
-            bad = [k for k, (l, r) in s.items() if min(l, r) < b[k]]
+            bad = too_close(s, b)
             print(f"{c:<16} " + " ".join(f"{k}:{l}/{r}" for k, (l, r) in s.items())
                   + (f"   CLOSER THAN ALLOWED: {', '.join(bad)}" if bad else ""))
         return 0

@@ -66,9 +66,15 @@ def read_cells(paths):
     return cells
 
 
+def smallest(results):
+    """The entry of [(total XOR area, ...)] with the smallest area (the first of equal ones), or
+    None when there is none."""
+    return min(results, key=lambda r: r[0]) if results else None
+
+
 def xor_area(ours, kit):
     """Smallest total XOR area (nm2) over the two lower-left alignments, and per-layer areas."""
-    best = None
+    results = []
     shifts = {(ours.place.left - kit.place.left, ours.place.bottom - kit.place.bottom),
               (ours.bbox.left - kit.bbox.left, ours.bbox.bottom - kit.bbox.bottom)}
     for dx, dy in sorted(shifts):
@@ -76,10 +82,8 @@ def xor_area(ours, kit):
         per = {}
         for name, _, _ in LAYERS:
             per[name] = (ours.regions[name] ^ kit.regions[name].transformed(t)).area()
-        tot = sum(per.values())
-        if best is None or tot < best[0]:
-            best = (tot, per)
-    return best
+        results.append((sum(per.values()), per))
+    return smallest(results)
 
 
 def check(our_dir, kit_gds, out=None):
@@ -100,7 +104,7 @@ def check(our_dir, kit_gds, out=None):
         o = ours[name]
         cands = [k for k in kit.values()
                  if k.place.width() == o.place.width() or k.bbox.width() == o.bbox.width()]
-        best = None
+        results = []
         for k in sorted(cands, key=lambda k: k.name):
             n_cmp += 1
             if k.size() == o.size():
@@ -108,8 +112,8 @@ def check(our_dir, kit_gds, out=None):
             tot, per = xor_area(o, k)
             if tot == 0:
                 equal.append((name, k.name))
-            if best is None or tot < best[0]:
-                best = (tot, k.name, per)
+            results.append((tot, k.name, per))
+        best = smallest(results)
         w, h = o.size()
         if best is None:
             lines.append(f"| {name} | {w/1000:.2f} x {h/1000:.2f} | 0 | - | - | - |")

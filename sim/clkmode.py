@@ -79,7 +79,14 @@ def libs(corner):
 
 def dc_point(net, corner, temp, mode):
     """Operating point: CKP level, VDD current."""
-    deck = f"""* jb_clkmode DC
+    deck = dc_deck(net, corner, temp, mode)
+    out, _ = run_deck(deck, f"jb_clkmode DC {corner} {temp} C MODE {mode}")
+    return out.get("v(ckp)", out.get("ckp")), abs(out.get("i(vdd)", float("nan")))
+
+
+def dc_deck(net, corner, temp, mode):
+    """The deck of `dc_point`: the cell on VDD, MODE a DC level, CKIN at 0 V, nothing on CKP."""
+    return f"""* jb_clkmode DC
 {libs(corner)}.temp {temp}
 .include {os.path.abspath(net)}
 VDD vdd 0 {VDD}
@@ -92,8 +99,6 @@ print v(ckp) i(VDD)
 .endc
 .end
 """
-    out, _ = run_deck(deck, f"jb_clkmode DC {corner} {temp} C MODE {mode}")
-    return out.get("v(ckp)", out.get("ckp")), abs(out.get("i(vdd)", float("nan")))
 
 
 def dut(net, ckp="ckp"):
@@ -117,9 +122,20 @@ def dc_test(net, corners=tuple(CORNERS), temps=TEMPS):
     return rows, ok
 
 
+def largest_error(rows):
+    """The DC test's largest error: the largest |CKP level - target| (V) of its rows."""
+    return max(abs(r[4]) for r in rows)
+
+
 def highpass(net, corner="tt", temp=27, cload=10e-15):
     """-3 dB frequency of CKP/CKIN with `cload` on CKP (the prescaler's clock input is a few fF)."""
-    deck = f"""* jb_clkmode AC
+    out, _ = run_deck(ac_deck(net, corner, temp, cload), f"jb_clkmode AC {corner} {temp} C")
+    return out.get("f3db"), out.get("gmax"), out.get("g1g")
+
+
+def ac_deck(net, corner="tt", temp=27, cload=10e-15):
+    """The deck of `highpass`: MODE 0, CKIN an AC source, `cload` on CKP (CL)."""
+    return f"""* jb_clkmode AC
 {libs(corner)}.temp {temp}
 .include {os.path.abspath(net)}
 VDD vdd 0 {VDD}
@@ -137,16 +153,32 @@ meas ac g1g find g at=1e9
 .endc
 .end
 """
-    out, _ = run_deck(deck, f"jb_clkmode AC {corner} {temp} C")
-    return out.get("f3db"), out.get("gmax"), out.get("g1g")
 
 
-def tran(net, pex, sub, f, amp=0.6, corner="tt", temp=27, segments=((0, 80), (1, 200), (0, 200)), settle=120):
+SEGMENTS = ((0, 80), (1, 200), (0, 200))   # the driving run's MODE per segment: (mode, input periods)
+
+
+def tran(net, pex, sub, f, amp=0.6, corner="tt", temp=27, segments=SEGMENTS, settle=120):
     """The mode cell driving the extracted prescaler: a sine CKIN around 0 V, MODE stepped per
     segment; returns [(mode, measured ratio or None, output periods)] per segment. The first
     `settle` input periods after a change are not counted: CKP's DC level follows VB through
-    RB and the coupling capacitor (time constant about 1.6 ns, so 120 periods at 10 GHz are
-    7.5 time constants)."""
+    RB and the coupling capacitor (time constant 2.1 ns for MODE 0 -> 1 and 2.5 ns for 1 -> 0 at
+    TT 27 C, the cell alone: tests/verify/cellreports.py; 120 periods at 10 GHz are about 5 of them)."""
+    T = 1.0 / f
+    deck = tran_deck(net, pex, sub, f, amp, corner, temp, segments)
+    _, waves = run_deck(deck, f"jb_clkmode driving {sub} {f / 1e9:g} GHz {corner} {temp} C", files=("w.txt",))
+    return tran_ratios(waves["w.txt"], T, segments, settle)
+
+
+# fF on the output of the inverter that loads the prescaler's Q in the driving deck (CLQ)
+LOAD_OUT_FF = 2
+
+
+def tran_deck(net, pex, sub, f, amp=0.6, corner="tt", temp=27, segments=SEGMENTS):
+    """The deck of `tran`: CKIN a sine around 0 V, MODE a PWL stepping per segment (each change a
+    ramp over the last quarter period before it), the cell's CKP clocking the prescaler (XPS,
+    VBN 0 V, VNW = VDD), whose Q drives one kit sg13g2_inv_1 (XLOAD) with LOAD_OUT_FF on that
+    inverter's output (CLQ)."""
     T = 1.0 / f
     n = sum(k for _, k in segments)
     pwl, t0 = ["0 " + str(VDD * segments[0][0])], 0.0
@@ -155,7 +187,7 @@ def tran(net, pex, sub, f, amp=0.6, corner="tt", temp=27, segments=((0, 80), (1,
         pwl += [f"{t0 - T / 4:.6e} {VDD * m0}", f"{t0:.6e} {VDD * m1}"]
     m = {"VSS": "0", "SUB": "0", "VDD": "vdd", "VBN": "0", "VNW": "vdd", "CK": "ckp", "Q": "q"}
     xps = "XPS " + " ".join(m.get(p.upper(), p.lower()) for p in ps.subckt_pins(pex, sub)) + " " + sub
-    deck = f"""* jb_clkmode + prescaler
+    return f"""* jb_clkmode + prescaler
 {libs(corner)}.temp {temp}
 .include {os.path.abspath(net)}
 .include {os.path.abspath(pex)}
@@ -166,7 +198,7 @@ VIN ckin 0 SIN(0 {amp} {f})
 {dut(net)}
 {xps}
 XLOAD qb q vdd 0 sg13g2_inv_1
-CLQ qb 0 2f
+CLQ qb 0 {LOAD_OUT_FF}f
 .tran {T / 50} {n * T}
 .control
 run
@@ -174,8 +206,11 @@ wrdata w.txt v(qb) v(ckp)
 .endc
 .end
 """
-    _, waves = run_deck(deck, f"jb_clkmode driving {sub} {f / 1e9:g} GHz {corner} {temp} C", files=("w.txt",))
-    w = waves["w.txt"]
+
+
+def tran_ratios(w, T, segments, settle):
+    """[(mode, measured ratio or None, output periods)] per segment from the driving run's
+    waveform rows (t, qb, ckp)."""
     t = [r[0] for r in w]
     qb = [r[1] for r in w]
     falls = [t[i] for i in range(1, len(qb)) if qb[i - 1] > VDD / 2 >= qb[i]]   # Q rises
@@ -187,11 +222,32 @@ wrdata w.txt v(qb) v(ckp)
         r = None
         if len(per) >= 5:
             mean = (e[-1] - e[0]) / len(per) / T
-            if abs(mean - round(mean)) < 0.01 * round(mean) and max(per) / min(per) - 1 < 0.05:
+            if abs(mean - round(mean)) < 0.01 * round(mean) and divbench.period_spread(per) < 0.05:
                 r = round(mean)
         res.append((mode, r, len(per)))
         start += k * T
     return res
+
+
+BENCH_POINT = ("tt", 27, 10e9)   # the decks the report shows (its last section): corner, C, driving frequency
+
+
+def bench_lines(net, pex, sub):
+    """The last section of reports/clkmode.md: every line of the decks of one point of each run
+    (BENCH_POINT), built by the deck functions the report's runs use: `dc_deck` (MODE 1),
+    `ac_deck` and `tran_deck`."""
+    c, t, f = BENCH_POINT
+    where = f"{c.upper()} {t} C"
+    return divbench.bench_section(
+        "Bench: the decks of one point",
+        "Every line of each deck ngspice runs, the netlists' folders left out (clkmode.sp: the kit LVS deck's "
+        "extraction as ngspice reads it). The other rows differ in the corner's three model sections (.lib), the "
+        "temperature (.temp), MODE's level (VMODE) and, for the driving runs, the frequency (VIN, the PWL's times, "
+        ".tran); VDD is 1.2 V at every corner.",
+        [(f"The DC test ({where}, MODE 1):", dc_deck(net, c, t, 1)),
+         (f"The high-pass corner ({where}, 10 fF on CKP):", ac_deck(net, c, t)),
+         (f"Driving the extracted prescaler ({where}, {f / 1e9:g} GHz; {LOAD_OUT_FF} fF on the load inverter's "
+          "output, CLQ):", tran_deck(net, pex, sub, f, corner=c, temp=t))])
 
 
 def report(net, pex, sub, out):
@@ -207,24 +263,27 @@ def report(net, pex, sub, out):
          "| corner | T C | MODE | CKP V | error mV | VDD current uA | within |", "|---|---|---|---|---|---|---|"]
     for c, t, mode, v, err, i, good in rows:
         L.append(f"| {c.upper()} | {t} | {mode} | {v:.4f} | {err * 1e3:+.1f} | {i * 1e6:.1f} | {'yes' if good else 'NO'} |")
-    errs = [abs(r[4]) for r in rows]
     L += ["", f"DC test {'PASS' if ok else 'FAIL'}: {sum(r[6] for r in rows)} of {len(rows)} within {TOL * 1e3:.0f} mV; "
-          f"largest error {max(errs) * 1e3:.1f} mV. The divider is ratiometric (equal rppd), so resistor corners "
+          f"largest error {largest_error(rows) * 1e3:.1f} mV. The divider is ratiometric (equal rppd), so resistor corners "
           "cancel; what remains is the switch's on-resistance in series with RX. The levels scale with VDD.", ""]
     f3, gmax, g1 = highpass(net)
     L += ["## High-pass corner", "", f"CKP/CKIN with 10 fF on CKP (TT 27 C): -3 dB at {f3 / 1e6:.0f} MHz; "
           f"in-band gain {gmax:.2f} dB (the coupling capacitor against the load), {g1:.2f} dB at 1 GHz.", "",
           "## Driving the extracted prescaler", "",
           "CKIN: ideal sine around 0 V, 0.6 V amplitude; MODE 0 for 80 input periods, 1 for 200, 0 for 200; the "
-          "first 120 periods after a change are not counted (CKP follows VB with a time constant of about 1.6 ns). "
-          "Ratio counted on the load inverter (exact to 1 %, spread under 5 %).", "",
+          "first 120 periods after a change, and at most half of any segment, are not counted (40 of the first segment, "
+          "100 of the others; CKP follows VB with a time constant of about 2.3 ns). "
+          "Ratio counted on the load inverter (exact to 1 %, spread under 5 %). A ratio is the mean period between the "
+          "falls of the load inverter's output through VDD/2 (Q's rises), over at least 5 periods. The prescaler's Q "
+          "drives one kit "
+          f"sg13g2_inv_1 with {LOAD_OUT_FF} fF on that inverter's output (CLQ); VBN = 0 V, VNW = VDD.", "",
           "| input | corner | MODE 0 | MODE 1 | MODE 0 |", "|---|---|---|---|---|"]
     for f in (8e9, 10e9, 12e9):
         for c, t in (("tt", 27), ("ss", 125)):
             res = tran(net, pex, sub, f, corner=c, temp=t)
             L.append(f"| {f / 1e9:g} GHz | {c.upper()} {t} C | " + " | ".join(
                 f"/{r} ({n} periods)" if r else f"no exact ratio ({n} periods)" for _, r, n in res) + " |")
-    L += ["", "Regenerate with `make modecell`."]
+    L += [""] + bench_lines(net, pex, sub) + ["Regenerate with `make modecell`."]
     open(out, "w").write("\n".join(L) + "\n")
     print("\n".join(L))
     return 0 if ok else 1

@@ -31,6 +31,24 @@ def point(job):
     return job, r
 
 
+BENCH_POINT = ("tt", 27, 2e9)   # the deck the report shows (its last section): the extracted row, TT 27 C, 2 GHz
+
+
+def bench_lines(pex):
+    """The last section of reports/div2.md: every line of the deck of one point of the row
+    'jb_mobius_div2, extracted' (BENCH_POINT), built by `ps.bench_deck` as `point` runs it."""
+    label, net, sub, conn = cases(pex, None)[0]
+    c, t, f = BENCH_POINT
+    deck = ps.bench_deck(net, sub, f, ps.mode_offset(2, c), 2, corner=c, temp=t, conn=dict(conn), loads=("inv",))
+    return ps.divbench.bench_section(
+        "Bench: the decks of one point",
+        f"Every line of the deck ngspice runs for the row '{label}', the netlists' folders left out. The other rows "
+        "differ in the XDUT1 line and its netlist (the hand CDL; the kit's sg13g2_dfrbp_1 with D and Q_N on q, Q on "
+        "qx, RESET_B on VDD); the other points in the frequency (VCK, .tran, the meas windows); SS in the corner's models, "
+        "temperature, supply and offset (VOFF).",
+        [(f"{corner_label(c, t)}, {f / 1e9:g} GHz (the run of the power at {f / 1e9:g} GHz):", deck)])
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("pex"); ap.add_argument("sch"); ap.add_argument("out")
@@ -67,7 +85,7 @@ def main():
                          f"{b[1] / 1e9 / (pw * 1e3):.1f} | {at2} |")
     lines += ["", "Paper (0.13 um, measured, ETSPC prescaler in divide-by-2): 17.1 GHz, 471 uW, 36.3 GHz/mW.",
               "Our figure is a simulation of a plain TSPC divide-by-2 cell; the paper's prescaler is jb_prescaler23 "
-              "(`reports/prescaler23.md`).", "", "Regenerate with `make div2`."]
+              "(`reports/prescaler23.md`).", ""] + bench_lines(a.pex) + ["Regenerate with `make div2`."]
     open(a.out, "w").write("\n".join(lines) + "\n")
     print("\n".join(lines))
 

@@ -248,34 +248,15 @@ def period_spread(per):
 
 def run_point(netlist, subckt, conn, f, ratio, corner="mos_tt", temp=27, vdd=1.2, offset=None,
               amp=None, load="2f", out="QN", periods=60, vbn=0.0):
-    """Simulate one frequency. Returns (measured ratio or None, spread, supply power W)."""
-    offset = vdd / 2 if offset is None else offset
-    amp = vdd / 2 if amp is None else amp
+    """Simulate one frequency (run_point_deck). Returns (measured ratio or None, spread, supply power W):
+    the ratio from the rises of `out` through VDD/2 after 20 input periods, when their mean period is
+    within 1 % of `ratio` input periods, the longest over the shortest within 5 % and at least
+    min(20, (periods - 22) // ratio) periods are counted; else its negative."""
     T = 1.0 / f
-    pins = subckt_pins(netlist, subckt)
-    nodes = {"VDD": "vdd", "VSS": "0", "SUB": "0", "VBN": "vbn", "VNW": "vdd", "CK": "ck", "CLK": "ck"}
-    nodes.update(conn)
-    inst = " ".join(nodes.get(p, p.lower()) for p in pins)
+    t_on = 20 * T
+    deck = run_point_deck(netlist, subckt, conn, f, corner, temp, vdd, offset, amp, load, out, periods, vbn)
     d = tempfile.mkdtemp(prefix="divbench-")
     spiceinit(d)
-    t_on = 20 * T
-    deck = f"""* divider point
-.lib cornerMOSlv.lib {corner}
-.temp {temp}
-.include {os.path.abspath(netlist)}
-VDD vdd 0 {vdd}
-VBN vbn 0 {vbn}
-VCK ck 0 SIN({offset} {amp} {f})
-XDUT {inst} {subckt}
-CL {nodes.get(out, out.lower())} 0 {load}
-.tran {T / 50} {periods * T}
-.control
-run
-meas tran iavg avg i(VDD) from={t_on} to={periods * T}
-wrdata out.txt v({nodes.get(out, out.lower())})
-.endc
-.end
-"""
     what = f"divider point {f / 1e9:g} GHz /{ratio} {corner} {temp:g} C ({os.path.basename(netlist)} {subckt})"
     try:
         p = run_ngspice(d, deck, what)
@@ -293,6 +274,36 @@ wrdata out.txt v({nodes.get(out, out.lower())})
     spread = period_spread(per)
     ok = abs(meas - ratio) < 0.01 * ratio and spread < 0.05 and len(per) >= min(20, (periods - 22) // ratio)
     return (meas if ok else -meas), spread, power
+
+
+def run_point_deck(netlist, subckt, conn, f, corner="mos_tt", temp=27, vdd=1.2, offset=None, amp=None, load="2f",
+                   out="QN", periods=60, vbn=0.0):
+    """The deck of run_point: the cell on a sine clock (offset, amplitude), `load` on `out`."""
+    offset = vdd / 2 if offset is None else offset
+    amp = vdd / 2 if amp is None else amp
+    T = 1.0 / f
+    pins = subckt_pins(netlist, subckt)
+    nodes = {"VDD": "vdd", "VSS": "0", "SUB": "0", "VBN": "vbn", "VNW": "vdd", "CK": "ck", "CLK": "ck"}
+    nodes.update(conn)
+    inst = " ".join(nodes.get(p, p.lower()) for p in pins)
+    t_on = 20 * T
+    return f"""* divider point
+.lib cornerMOSlv.lib {corner}
+.temp {temp}
+.include {os.path.abspath(netlist)}
+VDD vdd 0 {vdd}
+VBN vbn 0 {vbn}
+VCK ck 0 SIN({offset} {amp} {f})
+XDUT {inst} {subckt}
+CL {nodes.get(out, out.lower())} 0 {load}
+.tran {T / 50} {periods * T}
+.control
+run
+meas tran iavg avg i(VDD) from={t_on} to={periods * T}
+wrdata out.txt v({nodes.get(out, out.lower())})
+.endc
+.end
+"""
 
 
 def main():

@@ -501,6 +501,21 @@ def quantile(xs, q):
     return s[lo] + (s[hi] - s[lo]) * (k - lo)
 
 
+def low_high(xs):
+    """(smallest, largest) of xs: a table's min and max columns."""
+    return min(xs), max(xs)
+
+
+def slowest(xs):
+    """The slowest of the dies' fmax values (or of (fmax, ...) tuples: the one of the lowest fmax)."""
+    return min(xs)
+
+
+def slowest_tenth(dies):
+    """The slowest tenth (at least one) of (fmax, ...) tuples, slowest first."""
+    return sorted(dies)[:max(1, len(dies) // 10)]
+
+
 def fmax_ghz(row, r, v):
     x = row["fmax"].get((r, v))
     return None if x is None else x[0] / 1e9
@@ -701,7 +716,27 @@ def fmt(x, nd=2):
     return "-" if x is None or (isinstance(x, float) and math.isnan(x)) else f"{x:.{nd}f}"
 
 
-def report(rows, vbns, model, runner, seconds, jobs, out, png, csv_path):
+BENCH_POINT = (2, 0.0)   # the deck the report shows (its last section): die 0, /2 at F_REF, VBN 0 V
+
+
+def bench_lines(netlist, subckt, model="both", seed=BASE):
+    """The last section of reports/mc.md: every line of the deck of one point of die 0 (`seed`),
+    built by `ps.bench_deck` as `simulate` runs it (the die's model lines replace the bench's
+    model line; its .control prints the drawn die)."""
+    ratio, vbn = BENCH_POINT
+    f = F_REF[ratio]
+    deck = ps.bench_deck(netlist, subckt, f, OFFSET[ratio], ratio, amp=AMP, temp=TEMP, vbn=vbn, loads=("inv",),
+                         models=die_lines(seed, model), control=die_control())
+    return ps.divbench.bench_section(
+        "Bench: the decks of one point",
+        "Every line of the deck ngspice runs, the netlist's and the kit's model folders left out. The other "
+        "points differ in the frequency (VCK, .tran, the meas windows), the bias (VBN), the mode (VOFF, the run's length: .tran "
+        "and the meas windows); die i in the seed (`.option seed`) only.",
+        [(f"Die 0 (seed {seed}), model `{model}`, /{ratio} at {OFFSET[ratio]:.2f} V, {f / 1e9:g} GHz, "
+          f"VBN {vbn:+.2f} V:", deck)])
+
+
+def report(rows, vbns, model, runner, seconds, jobs, out, png, csv_path, netlist, subckt):
     n = len(rows)
     L = ["# Monte Carlo: jb_prescaler23 fmax, process + mismatch, with and without body bias", "",
          f"Extracted cell (Magic, coupling C), ngspice 45, TT 27 C, 1.2 V. {n} dies: die i uses "
@@ -739,13 +774,14 @@ def report(rows, vbns, model, runner, seconds, jobs, out, png, csv_path):
     spread_ok = True
     for g in GLOBALS:
         st = stats([r["glob"][g] for r in rows])
-        xs = [r["glob"][g] for r in rows]
-        L.append(f"| global {g} | {st[0]:.4f} | {st[1]:.4f} | {min(xs):.4f} | {max(xs):.4f} |")
+        lo, hi = low_high([r["glob"][g] for r in rows])
+        L.append(f"| global {g} | {st[0]:.4f} | {st[1]:.4f} | {lo:.4f} | {hi:.4f} |")
     for d, p in DEV_COLS:
         xs = [r["dev"].get(d, {}).get(p, float("nan")) for r in rows]
         st = stats(xs)
+        lo, hi = low_high(xs)
         L.append(f"| {dev_label(d)} {p} | {st[0]:.5f} | "
-                 f"{st[1]:.5f} | {min(xs):.5f} | {max(xs):.5f} |")
+                 f"{st[1]:.5f} | {lo:.5f} | {hi:.5f} |")
         spread_ok &= st[1] > 0
     muew = [r["glob"]["sg13g2_lv_pmos_muew"] for r in rows]
     L += ["", "`sg13g2_lv_pmos_muew` does not vary: the kit's sg13g2_moslv_stat.lib writes "
@@ -767,7 +803,7 @@ def report(rows, vbns, model, runner, seconds, jobs, out, png, csv_path):
             summary[(r, v)] = (st, len(xs) - len(ok), ok)
             if st:
                 L.append(f"| /{r} | {v:+.2f} | {len(ok)} | {len(xs) - len(ok)} ({(len(xs) - len(ok)) / n:.0%}) | "
-                         f"{st[0]:.2f} | {st[1]:.2f} | {st[1] / st[0]:.1%} | {st[0] - 3 * st[1]:.2f} | {min(ok):.2f} | "
+                         f"{st[0]:.2f} | {st[1]:.2f} | {st[1] / st[0]:.1%} | {st[0] - 3 * st[1]:.2f} | {slowest(ok):.2f} | "
                          f"{quantile(ok, 0.05):.2f} |")
             else:
                 L.append(f"| /{r} | {v:+.2f} | 0 | {n} (100%) | - | - | - | - | - | - |")
@@ -776,7 +812,7 @@ def report(rows, vbns, model, runner, seconds, jobs, out, png, csv_path):
         st = stats(ok)
         if st:
             L.append(f"| /{r} | best per die | {len(ok)} | {n - len(ok)} ({(n - len(ok)) / n:.0%}) | {st[0]:.2f} | "
-                     f"{st[1]:.2f} | {st[1] / st[0]:.1%} | {st[0] - 3 * st[1]:.2f} | {min(ok):.2f} | "
+                     f"{st[1]:.2f} | {st[1] / st[0]:.1%} | {st[0] - 3 * st[1]:.2f} | {slowest(ok):.2f} | "
                      f"{quantile(ok, 0.05):.2f} |")
             hist = {}
             for v, _ in bb:
@@ -804,7 +840,7 @@ def report(rows, vbns, model, runner, seconds, jobs, out, png, csv_path):
             lens = [len(p.rstrip("*").replace("/", "")) for p in pats]
             L.append(f"| /{r} | {v:+.2f} | {len(fails)} | "
                      + (", ".join(f"{c} x {k}" for c, k in sorted(inst.items())) or "-")
-                     + f" | {sum(1 for p in pats if p.endswith('*'))} | {sum(lens) / len(lens):.1f}, {max(lens)} |")
+                     + f" | {sum(1 for p in pats if p.endswith('*'))} | {sum(lens) / len(lens):.1f}, {low_high(lens)[1]} |")
     L.append("")
     # both modes with one bias
     L += ["### Both modes with one bias per die", "",
@@ -817,7 +853,7 @@ def report(rows, vbns, model, runner, seconds, jobs, out, png, csv_path):
         ok = [x for x in xs if x is not None]
         st = stats(ok)
         name = f"{v:+.2f}" if v != "best" else "best per die"
-        L.append(f"| {name} | {len(ok)} | " + (f"{st[0]:.2f} | {st[1]:.2f} | {st[0] - 3 * st[1]:.2f} | {min(ok):.2f} |"
+        L.append(f"| {name} | {len(ok)} | " + (f"{st[0]:.2f} | {st[1]:.2f} | {st[0] - 3 * st[1]:.2f} | {slowest(ok):.2f} |"
                                               if st else "- | - | - | - |"))
     common = {}
     for x in rows:
@@ -842,12 +878,13 @@ def report(rows, vbns, model, runner, seconds, jobs, out, png, csv_path):
                 L.append("")
                 continue
             gains = [b / a - 1 for a, b, _ in both]
-            slow = sorted(both)[:max(1, len(both) // 10)]
+            slow = slowest_tenth(both)
             sg = [b / a - 1 for a, b, _ in slow]
+            sd, (g_lo, g_hi) = slowest(both), low_high(gains)
             L[-1] += (f"mean - 3 sigma: {s0[0] - 3 * s0[1]:.2f} GHz at VBN 0 -> {s3[0] - 3 * s3[1]:.2f} GHz at +0.30 V; "
-                      f"slowest die {min(a for a, _, _ in both):.2f} -> its own fmax at +0.30 V "
-                      f"{min(both)[1]:.2f} GHz. Per-die gain fmax(+0.3)/fmax(0) - 1: mean {stats(gains)[0]:+.1%}, "
-                      f"min {min(gains):+.1%}, max {max(gains):+.1%} ({len(both)} dies dividing at both); "
+                      f"slowest die {sd[0]:.2f} -> its own fmax at +0.30 V "
+                      f"{sd[1]:.2f} GHz. Per-die gain fmax(+0.3)/fmax(0) - 1: mean {stats(gains)[0]:+.1%}, "
+                      f"min {g_lo:+.1%}, max {g_hi:+.1%} ({len(both)} dies dividing at both); "
                       f"on the slowest tenth at VBN 0 ({len(slow)} dies): mean {stats(sg)[0]:+.1%}. "
                       f"Sigma {s0[1]:.2f} -> {s3[1]:.2f} GHz.")
             lost = sum(1 for a, b, _ in pairs if a is not None and b is None)
@@ -857,7 +894,7 @@ def report(rows, vbns, model, runner, seconds, jobs, out, png, csv_path):
             if (r, "best") in summary:
                 sb = summary[(r, "best")][0]
                 L[-1] += (f" With the best bias per die: mean - 3 sigma {sb[0] - 3 * sb[1]:.2f} GHz, slowest die "
-                          f"{min(summary[(r, 'best')][2]):.2f} GHz.")
+                          f"{slowest(summary[(r, 'best')][2]):.2f} GHz.")
             L.append("")
     L += [f"![fmax histograms]({os.path.basename(png)})" if png else "", "",
           "## Per-die rows", "",
@@ -875,7 +912,7 @@ def report(rows, vbns, model, runner, seconds, jobs, out, png, csv_path):
           "ngspice's round-off and can flip a marginal point; against "
           f"another netlist fmax must agree within one fine step ({TOLERANCE / 1e9:g} GHz) and the walk's "
           f"{COARSE / 1e9:g} GHz part exactly (a flip of the last fine point only). The drawn parameters agree "
-          "to 6 digits.", "",
+          "to 6 digits.", ""] + bench_lines(netlist, subckt, model, rows[0]["seed"] - rows[0]["sample"]) + [
           f"Regenerate: `make mc` ({runner.done} simulations, {jobs} ngspice processes, one thread each, "
           f"pinned to CPUs {runner.cpus}).", ""]
     text = "\n".join(L)
@@ -997,7 +1034,7 @@ def main():
     if a.png:
         # drawn from the rows as committed (GHz to 2 decimals), so --replot of the CSV redraws it exactly
         histogram_png(csv_rows(a.csv) if a.csv else rows, vbns, a.png)
-    text, _ = report(rows, vbns, a.model, runner, secs, runner.jobs, a.out, a.png, a.csv or "")
+    text, _ = report(rows, vbns, a.model, runner, secs, runner.jobs, a.out, a.png, a.csv or "", a.pex, a.subckt)
     print(text)
     bad = spread_problems(rows)
     for line in bad:

@@ -26,6 +26,8 @@ RANGE_KIT = (0.5e9, 6e9)
 CORNERS = (("tt", 27), ("ss", 125))   # sim/corners.py: TT 1.20 V, SS 1.08 V (the kit's slow corner)
 KIT_NET = os.path.join(HERE, "kit_dividers.sp")
 FIXED_F = {"tt": 8e9, "ss": 5e9}   # the power and model-comparison frequency: inside both modes' bands
+MODEL_SEQ = [(0, 40), (1, 45), (0, 30), (1, 30)]   # the model comparison's modes: (mode, input cycles)
+BENCH_POINT = ("tt", 27)   # the corner of the decks the report shows (its last section), at FIXED_F
 
 
 def cell_area(lef, cell):
@@ -111,8 +113,56 @@ def fmt_w(ws):
     return ", ".join(f"{a:.2f}" if a == b else f"{a:.2f}-{b:.2f}" for a, b in ws) or "none"
 
 
+def band_levels(pts):
+    """Q's levels over the points of a band, from each point's (lowest high level, highest low
+    level): the lowest of the high levels and the highest of the low levels."""
+    return min(p[0] for p in pts), max(p[1] for p in pts)
+
+
+def both_modes(x2, x3):
+    """Where both modes divide, from the /2 and /3 bands ((fmin, fmax, ...) or None): the higher
+    fmin to the lower fmax; None when a band is missing or the two do not overlap."""
+    if x2 and x3 and max(x2[0], x3[0]) < min(x2[1], x3[1]):
+        return max(x2[0], x3[0]), min(x2[1], x3[1])
+    return None
+
+
 def ghz(f):
     return f"{f / 1e9:.2f}"
+
+
+def bench_lines(net, sub):
+    """The last section of reports/prescaler23.md: every line of the decks of one point
+    (BENCH_POINT at FIXED_F, the /2 offset), built by the deck functions the report's runs use:
+    `ps.bench_deck` as `compute` calls it for a band point (both loads) and for a point of the map,
+    the power table, the sensitivity and the levels (inverter load), and `ps.simulate_deck` as
+    `ps.compare` calls it for the model comparison."""
+    c, t = BENCH_POINT
+    f, o2, o3 = FIXED_F[c], ps.mode_offset(2, c), ps.mode_offset(3, c)
+    modes = ps.mode_sequence(MODEL_SEQ)
+    decks = [
+        (f"A band point ({corner_label(c, t)}, {f / 1e9:g} GHz, /2 at {o2:.2f} V), both loads:",
+         ps.bench_deck(net, sub, f, o2, 2, amp=AMP, corner=c, temp=t, conn={}, loads=ps.LOADS,
+                       settle=ps.BAND_SETTLE)),
+        (f"A point of the offset map and of the power table ({corner_label(c, t)}, {f / 1e9:g} GHz, {o2:.2f} V; "
+         "the inverter load alone, long enough for either ratio):",
+         ps.bench_deck(net, sub, f, o2, 3, amp=AMP, corner=c, temp=t, conn={}, loads=("inv",))),
+        (f"The model comparison's run ({corner_label(c, t)}, {f / 1e9:g} GHz; the offset steps between "
+         f"{o2:.2f} and {o3:.2f} V):",
+         ps.simulate_deck(net, sub, f, None, amp=AMP, corner=c, temp=t, offset_pwl=ps.offset_pwl(modes, 1 / f, o2, o3),
+                          periods=len(modes))),
+    ]
+    return ps.divbench.bench_section(
+        "Bench: the decks of one point",
+        "Every line of each deck ngspice runs, the netlists' folders left out. The two loads sit on two copies of "
+        "the cell on one clock: XDUT1, whose Q drives the inverter XLOAD, and XDUT2, whose Q clocks XNEXT (the next "
+        "jb_prescaler23 of a chain; its Q drives the inverter XLOADN), XDUT2 and XNEXT on their own supply and bias "
+        "sources (VDD2, VBN2); a band holds with both loads when both copies pass. Other points differ in the "
+        "frequency (VCK, .tran, the meas windows), the offset (VOFF), the mode N and the settling (the run's length: .tran and the "
+        "meas windows); SS in the corner's models, temperature and supply; the sensitivity's runs in VCK's "
+        "amplitude; the kit dividers' rows in the XDUT1 line and its netlist (kit_dividers.sp, MODE tied as the "
+        "row states; the inverter load alone); the rows 'with R' in the netlist only (the same cell extracted "
+        "with wire resistance).", decks)
 
 
 def main():
@@ -201,7 +251,7 @@ def main():
     sres = run_all(sjobs, a.jobs, "sensitivity")
 
     # 4. the Verilog model against the extracted cell, rising edge by rising edge, through mode changes
-    seq = [(0, 40), (1, 45), (0, 30), (1, 30)]
+    seq = MODEL_SEQ
     cmp_rows = []
     for c, t in CORNERS:
         bad, ncyc, cell, _ = ps.compare(net, sub, FIXED_F[c], o2[c], o3[c], seq, tempfile.mkdtemp(prefix="prescaler-cmp-"),
@@ -294,8 +344,7 @@ def main():
             bl = B(net, sub, (), c, t, off, want, crit="both_loose")
             if bb:
                 pts = [lres[("levels", (net, sub, c, t, off, want, f))] for f in ps.grid(bb[0], bb[1], ps.FINE)]
-                hi = min(p[0] for p in pts)
-                lo = max(p[1] for p in pts)
+                hi, lo = band_levels(pts)
                 vdd = ps.corner_vdd(c)
                 lv = f"{hi:.2f} ({hi / vdd:.2f}) | {lo:.2f} ({lo / vdd:.2f})"
             else:
@@ -327,7 +376,8 @@ def main():
           "Same clock and mode sequence (/2 40 cycles, /3 45, /2 30, /3 30; the offset steps between the two "
           "levels in a quarter period), the model (`cells/jb_prescaler23/jb_prescaler23.v`, Icarus) started in "
           "the state that matches the first settled edges; rising edges of Q compared cycle by cycle after 20 "
-          "settling cycles.", "",
+          "settling cycles. The cell's run is the deck of `simulate` (last section): its load inverter carries "
+          f"{ps.SIM_OUT_FF} fF on its output, which the bench's does not.", "",
           "| corner | clock | offsets /2 / /3 | cycles compared | rising edges | mismatches |", "|---|---|---|---|---|---|"] + cmp_rows
     b2 = B(net, sub, (), "tt", 27, o2["tt"], 2)
     k2 = B(KIT_NET, "kit_div2", (), "tt", 27, o2["tt"], 2)
@@ -351,12 +401,13 @@ def main():
     for c, t in CORNERS:
         x2 = B(net, sub, (), c, t, o2[c], 2)
         x3 = B(net, sub, (), c, t, o3[c], 3)
-        if x2 and x3 and max(x2[0], x3[0]) < min(x2[1], x3[1]):
-            L.append(f"- {corner_label(c, t)}: both modes divide from {ghz(max(x2[0], x3[0]))} to {ghz(min(x2[1], x3[1]))} GHz "
+        both = both_modes(x2, x3)
+        if both:
+            L.append(f"- {corner_label(c, t)}: both modes divide from {ghz(both[0])} to {ghz(both[1])} GHz "
                      f"with the clock offset at {o2[c]:.2f} V (/2) or {o3[c]:.2f} V (/3).")
     L.append(f"- The /3 window moves with frequency (see the map): a fixed shifted offset divides by 3 over one "
              f"band only; the mode cell must set the shifted level for the band in use.")
-    L += ["", "Regenerate with `make sim`."]
+    L += [""] + bench_lines(net, sub) + ["Regenerate with `make sim`."]
     open(a.out, "w").write("\n".join(L) + "\n")
     print("\n".join(L))
 

@@ -66,6 +66,34 @@ def task(job):
     return job, ((r["q"] if r["q"] == r["y"] else None), r["power"], s["cin"])
 
 
+BENCH_POINT = ("tt", 27, 2)   # the decks the report shows (its last section): jb_prescaler23, TT 27 C, /2, at FIXED
+
+
+def bench_lines(ps_pex):
+    """The last section of reports/refdiv.md: every line of the decks of one point of the
+    jb_prescaler23 row (BENCH_POINT at FIXED), built by the deck functions `task` runs:
+    `ps.bench_deck` (a band point and the power at FIXED, inverter load) and `ps.simulate_deck`
+    (C(CK)'s run)."""
+    label, net, sub, modes, _, _ = divs(ps_pex, None)[0]
+    c, t, want = BENCH_POINT
+    lv, conn = modes[want]
+    off = ps.mode_offset(lv, c)
+    where = f"{corner_label(c, t)}, /{want} at {off:.2f} V, {FIXED / 1e9:g} GHz"
+    decks = [(f"A band point ({where}: the run of the power at {FIXED / 1e9:g} GHz; a band point at another "
+              "frequency differs in VCK, .tran and the meas windows only):",
+              ps.bench_deck(net, sub, FIXED, off, want, corner=c, temp=t, conn=dict(conn), loads=("inv",))),
+             (f"C(CK)'s run ({where}), the deck of `simulate`, with {ps.SIM_OUT_FF} fF on the load inverter's "
+              "output (CLOAD):",
+              ps.simulate_deck(net, sub, FIXED, off, corner=c, temp=t, conn=dict(conn), ratio_hint=want))]
+    return ps.divbench.bench_section(
+        "Bench: the decks of one point",
+        f"Every line of each deck ngspice runs for the row '{label}', the netlists' folders left out. The other "
+        "rows differ in the XDUT1 (XDUT) line and its netlist (jb_tspc23_ref and the kit's 2/3 with MODE tied low "
+        "for /2 and high for /3, the kit's divide-by-2 with its own pins); /3 and the other points in the offset "
+        "(VOFF), the frequency (VCK, .tran, the meas windows) and the run's length; SS in the corner's models, "
+        "temperature and supply.", decks)
+
+
 def kit_area(names):
     total = 0.0
     for n in names:
@@ -136,7 +164,8 @@ def main():
          f"{GRID_KIT[0] / 1e9:g}-{GRID_KIT[1] / 1e9:g} GHz.) "
          "The IMP prescaler with the "
          "next stage of a chain as its load: `reports/prescaler23.md`. Power: supply, including the load inverter. C(CK): effective clock-input capacitance from the "
-         "mean clock current at 1 GHz in /2 (2 C w A / pi). The IMP prescaler's /3 has its fmin near 6 GHz, so it cannot divide at 1 GHz (marked).", "",
+         "mean clock current at 1 GHz in /2 (2 C w A / pi), in a run of its own whose load inverter carries "
+         f"{ps.SIM_OUT_FF} fF on its output (the deck of `simulate`, last section). The IMP prescaler's /3 has its fmin near 6 GHz, so it cannot divide at 1 GHz (marked).", "",
          "| divider | corner | /2 fmax GHz | /3 fmax GHz | P at /2 fmax uW | P at /3 fmax uW | GHz/mW (/2) | "
          "P at 1 GHz /2 uW | P at 1 GHz /3 uW | C(CK) fF | area um2 | loop |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -179,6 +208,7 @@ def main():
           "input capacitance is about twice the kit's.",
           "- Power: the TSPC reference draws less than the kit's static DFFs at 1 GHz; the IMP prescaler's "
           "ETSPC stages are ratioed and draw static current (below its fmin at 1 GHz it does not divide).", "",
+          *bench_lines(a.ps_pex),
           "Regenerate with `make refdiv` (points already in build/refdiv/results.json for the same netlists are "
           "reused)."]
     open(a.out, "w").write("\n".join(L) + "\n")

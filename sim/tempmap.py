@@ -231,6 +231,14 @@ def intersect(ranges):
     return (lo, hi) if lo < hi else None
 
 
+def widest_bias(res, c, t, vbns):
+    """The bias among `vbns` that gives corner c at temperature t the widest both-modes band
+    (ratio fmax/fmin; none is width 0), the smallest |VBN| of equally wide ones."""
+    def width(r):
+        return r[1] / r[0] if r else 0.0
+    return max(vbns, key=lambda v: (width(both_modes(res, c, t, v)), -abs(v)))
+
+
 class NotGuaranteed(ValueError):
     """A guaranteed range asked of a run that lacks a corner (or a point) it needs."""
 
@@ -256,8 +264,6 @@ def guaranteed(res, temps, corners, vbns):
         raise NotGuaranteed(f"a guaranteed range needs the band of every corner at each temperature; {lack[0][0].upper()} "
                             f"{lack[0][1]} C VBN {lack[0][2]:+.2f} V /{lack[0][3]} is missing")
 
-    def width(r):
-        return r[1] / r[0] if r else 0.0
     cs = list(CORNER_OF)
     L = ["| T C | " + ("all corners, VBN 0 V" if 0.0 in vbns else "all corners, VBN 0 V (not run)") + " | "
          + " | ".join(f"{c.upper()}: bias, band GHz" for c in cs) + " | guaranteed with bias GHz |",
@@ -267,7 +273,7 @@ def guaranteed(res, temps, corners, vbns):
         zero = intersect([both_modes(res, c, t, 0.0) for c in cs]) if 0.0 in vbns else None
         chosen = {}
         for c in cs:
-            v = max(vbns, key=lambda v: (width(both_modes(res, c, t, v)), -abs(v)))
+            v = widest_bias(res, c, t, vbns)
             chosen[c] = (v, both_modes(res, c, t, v))
         g = intersect([r for _, r in chosen.values()])
         summary[t] = {"zero": zero, "chosen": chosen, "g": g}
@@ -313,6 +319,27 @@ def plot(res, temps, corners, vbns, png):
     fig.legend(handles, labels, fontsize=7, loc="lower center", ncol=4)
     fig.subplots_adjust(bottom=0.32)
     fig.savefig(png, dpi=90)
+
+
+BENCH_POINT = ("tt", 27, 0.3, 2, 8e9)   # the deck the report shows (its last section): corner, C, VBN, mode, Hz
+
+
+def bench_lines(net, sub):
+    """The last section of reports/tempmap.md (and of a subset's report): every line of the deck of
+    one point (BENCH_POINT), built by `ps.bench_deck` as `one` runs it (both loads)."""
+    c, t, v, r, f = BENCH_POINT
+    off = ps.mode_offset(r, CORNER_OF[c])
+    deck = ps.bench_deck(net, sub, f, off, r, amp=AMP, corner=CORNER_OF[c], temp=t, vbn=v)
+    return ps.divbench.bench_section(
+        "Bench: the decks of one point",
+        "Every line of the deck ngspice runs, the netlist's folder left out. The two loads sit on two copies of the "
+        "cell on one clock: XDUT1, whose Q drives the inverter XLOAD, and XDUT2, whose Q clocks XNEXT (the next "
+        "jb_prescaler23 of a chain; its Q drives the inverter XLOADN), XDUT2 and XNEXT on their own supply and bias "
+        "sources (VDD2, VBN2, at VDD's and VBN's values); a band holds with both loads when both copies pass. The "
+        "other points differ in the temperature (.temp), the bias (VBN, VBN2), the frequency (VCK, .tran, the meas windows), the "
+        "mode (VOFF, the run's length: .tran and the meas windows); SS in the corner's models and supply (VDD, VDD2) "
+        "and its offsets.",
+        [(f"{corner_label(CORNER_OF[c], t)}, VBN {v:+.2f} V, /{r} at {off:.2f} V, {f / 1e9:g} GHz:", deck)])
 
 
 def main():
@@ -402,6 +429,7 @@ def main():
               + ("" if full else f" This subset chooses among the biases it ran ({', '.join(f'{v:+.2f}' for v in vbns)}"
                                  " V) only."), ""]
     R += G
+    R += [""] + bench_lines(a.pex, a.subckt)[:-1]   # (the paragraph below opens with its blank line)
     if full:
         R += ["", f"Regenerate: `make tempmap` ({pool.done} simulations). `make tempmap-check` re-checks the TT 150 C "
               "bands (every bias, both modes: the edges and every 0.05 GHz point inside pass, one edge step beyond "

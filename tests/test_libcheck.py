@@ -31,6 +31,8 @@ import sys
 
 import pytest
 
+import unmet
+
 from conftest import BUILD, REPO, run
 
 import importlib.util
@@ -74,16 +76,40 @@ def measured(pexdir):
 
 # ---------------------------------------------------------------- 1. the committed files
 
+# What the committed files do not meet, listed in UNMET.md (liberty_prescaler23_ff): jb_prescaler23's
+# ff group (clocked_on "!CK", next_state "IQN") and Q's function. At its characterization clock
+# (full-swing ramp, half period 0.4 ns) Q divides by 2 but sampled before each clock edge reads
+# high, low, high, mid-rail (0.62-0.65 V): no edge of CK toggles a clean state.
+KNOWN = ("jb_prescaler23", ("clocked_on", "next_state", "function"))
+
+
+def known(f):
+    cell, rest = f.split(": ", 1)
+    return cell == KNOWN[0] and rest.split()[0] in KNOWN[1]
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_committed_liberty_holds(measured, corner):
+    """Every entry of every cell holds but the listed finding (UNMET liberty_prescaler23_ff)."""
     rows, fails = libcheck.judge(committed(corner), measured[corner])
     entries = {r[1].split()[0] for r in rows}
     for e in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
               "capacitance", "rise_capacitance", "fall_capacitance", "leakage_power", "cell_leakage_power",
-              "setup", "hold", "timing_sense"):
+              "setup", "hold", "timing_sense", "function", "enable", "data_in", "clocked_on", "next_state"):
         assert e in entries, f"no row of entry type {e}"
     assert len(rows) > 400, len(rows)
-    assert not fails, "\n".join(fails)
+    assert not [f for f in fails if not known(f)], "\n".join(fails)
+
+
+def test_unmet_prescaler_function_attributes(measured):
+    """Unmet row liberty_prescaler23_ff: the attributes of jb_prescaler23 that say what it does
+    (ff clocked_on, next_state, Q's function) and that the simulated cell does not meet, counted
+    over the three corners' files."""
+    bad = set()
+    for corner in LIBS:
+        _, fails = libcheck.judge(committed(corner), measured[corner])
+        bad |= {(corner, f.split(": ", 1)[1].split()[0]) for f in fails if known(f)}
+    unmet.check("liberty_prescaler23_ff", len(bad))
 
 
 def test_every_liberty_cell_is_measured(measured):
@@ -122,7 +148,9 @@ def test_case_copies_are_rejected_naming_cell_and_entry(measured):
     assert "jb_buf_x8: fall_transition" in p.stderr, p.stderr[-2000:]
     p = run([sys.executable, os.path.join(REPO, "tests", "verify", "libcheck.py"), "judge",
              os.path.join(REPO, "lib", LIBS["tt"][0]), saved])
-    assert p.returncode == 0, p.stderr[-2000:]
+    # the committed file: only the listed finding (UNMET liberty_prescaler23_ff)
+    listed = [ln.strip() for ln in p.stderr.splitlines() if ln.startswith("  ")]
+    assert p.returncode == 1 and listed and all(known(f) for f in listed), p.stderr[-2000:]
 
 
 # ---------------------------------------------------------------- 3. damaged copies
@@ -171,7 +199,7 @@ def test_one_entry_of_one_cell_x2_or_half_is_rejected(measured, cell, entry, pat
     text = committed("tt")
     bad = scale_group(text, cell, pattern, factor, nth)
     assert bad != text
-    _, fails = libcheck.judge(bad, measured["tt"])
+    fails = new_fails(bad, measured["tt"])
     assert fails, f"{cell} {entry} x {factor} accepted"
     assert all(f.startswith(cell + ":") for f in fails), fails
     assert any(f.split(": ", 1)[1].startswith(entry) for f in fails), fails
@@ -190,7 +218,7 @@ def test_rise_and_fall_tables_swapped_are_rejected(measured, cell, rel):
                .replace("@T", "fall_transition"))
     bad = text.replace(g, g.replace(arc, swapped))
     assert bad != text
-    _, fails = libcheck.judge(bad, measured["tt"])
+    fails = new_fails(bad, measured["tt"])
     assert fails and all(f.startswith(cell + ":") for f in fails), fails
 
 
@@ -203,7 +231,7 @@ def test_sense_and_edge_type_swapped_are_rejected(measured):
         g = cell_text(text, cell)
         bad = text.replace(g, g.replace(old, new))
         assert bad != text
-        _, fails = libcheck.judge(bad, measured["tt"])
+        fails = new_fails(bad, measured["tt"])
         assert fails and all(f.startswith(cell + ":") for f in fails), (cell, fails)
 
 
@@ -224,7 +252,8 @@ def test_setup_and_hold_x2_or_half_are_rejected(pexdir, measured, factor):
     cells = ["jb_tspc_lh", "jb_imp_latch"]
     res = libcheck.measure(bad, pexdir, "mos_tt", cells, os.path.join(BUILD, "libcheck", f"bad-{factor}"), JOBS)
     res = dict(measured["tt"], **{c: res[c] for c in cells})
-    _, fails = libcheck.judge(bad, res)
+    _, f0 = libcheck.judge(committed("tt"), measured["tt"])
+    fails = [f for f in libcheck.judge(bad, res)[1] if f not in f0]
     named = {(f.split(":")[0], f.split(": ", 1)[1].split()[0]) for f in fails}
     assert named == {("jb_tspc_lh", "setup"), ("jb_imp_latch", "hold")}, fails
 
@@ -250,7 +279,7 @@ def test_fastest_record_for_the_slowest_is_rejected(lib, pexdir, measured):
     text = committed("tt")
     bad = text.replace(cell_text(text, "jb_etspc_n"), cell_text(new, "jb_etspc_n"))
     assert bad != text
-    _, fails = libcheck.judge(bad, measured["tt"])
+    fails = new_fails(bad, measured["tt"])
     assert any(f.startswith("jb_etspc_n: cell_fall CK->Y") for f in fails), fails
     assert all(f.startswith("jb_etspc_n:") for f in fails), fails
 
@@ -370,7 +399,7 @@ def test_unreadable_input_is_an_error(measured, pexdir, tmp_path):
             libcheck.judge(bad, measured["tt"])
     # a cell the results hold but the Liberty lacks
     no_cell = text.replace(cell_text(text, "jb_tspc_ll"), "")
-    _, fails = libcheck.judge(no_cell, measured["tt"])
+    fails = new_fails(no_cell, measured["tt"])
     assert fails == ["jb_tspc_ll: not in the Liberty"], fails
     # an arc the checker has no stimulus for, and an arc the cell makes that the Liberty lacks
     g = cell_text(text, "jb_inv_x1")
@@ -383,3 +412,166 @@ def test_unreadable_input_is_an_error(measured, pexdir, tmp_path):
     p = run([sys.executable, os.path.join(REPO, "tests", "verify", "libcheck.py"), "check",
              str(tmp_path / "nope.lib"), pexdir, "--models", "mos_tt"])
     assert p.returncode != 0 and "libcheck:" in p.stderr
+
+
+# ---------------------------------------------------------------- 6. what a cell does, and the header
+# (tests/verify/libcheck.py judge_function, judge_header: every function / latch / ff attribute
+# against the simulated cell; the header's thresholds, units, supply and temperature)
+
+FCASE = os.path.join(REPO, "tests", "fixtures", "c-liberty-function")
+
+
+def new_fails(text, res):
+    """The failures of text beyond those of the committed TT file (judged on the same results)."""
+    _, f0 = libcheck.judge(committed("tt"), res)
+    _, fails = libcheck.judge(text, res)
+    return [f for f in fails if f not in f0]
+
+
+def test_function_rows_for_every_cell_that_states_one(measured):
+    rows, _ = libcheck.judge(committed("tt"), measured["tt"])
+    got = {(r[0], r[1]) for r in rows if r[1] in ("function", "enable", "data_in", "clocked_on", "next_state")}
+    for cell, attrs in (("jb_inv_x1", ["function"]), ("jb_buf_x8", ["function"]), ("jb_tiehi", ["function"]),
+                        ("jb_tielo", ["function"]), ("jb_aoi21_x1", ["function"]),
+                        ("jb_tspc_lh", ["enable", "data_in", "function"]), ("jb_tspc_ll", ["enable", "data_in", "function"]),
+                        ("jb_imp_latch", ["enable", "data_in", "function"]),
+                        ("jb_dff_neg", ["clocked_on", "next_state", "function"]),
+                        ("jb_mobius_div2", ["clocked_on", "next_state", "function"]),
+                        ("jb_prescaler23", ["clocked_on", "next_state", "function"])):
+        for a in attrs:
+            assert (cell, a) in got, (cell, a)
+
+
+@pytest.mark.parametrize("name,prefix", [
+    ("jetbias_tt.aoi21_function_wrong.lib", "jb_aoi21_x1: function pin Y"),
+    ("jetbias_tt.imp_latch_data_in_swapped.lib", "jb_imp_latch: data_in latch (IQ, IQN)"),
+    ("jetbias_tt.slew_thresholds_10_90.lib", "header: slew_")])
+def test_case_function_copies_are_rejected(measured, name, prefix):
+    """Case c-liberty-function: each copy fails on its own, naming the cell (or the header) and
+    the attribute; the 10/90 header also moves every transition measured at its thresholds."""
+    text = open(os.path.join(FCASE, name)).read()
+    new = new_fails(text, measured["tt"])
+    assert any(f.startswith(prefix) for f in new), new
+    if prefix.startswith("header"):
+        assert all(f.startswith("header: ") or f.split(": ", 1)[1].startswith(("rise_transition", "fall_transition"))
+                   for f in new), new
+        for d in ("rise", "fall"):
+            for k in ("lower", "upper"):
+                assert any(f.startswith(f"header: slew_{k}_threshold_pct_{d} library") for f in new), new
+    else:
+        assert all(f.startswith(prefix) for f in new), new
+    saved = os.path.join(BUILD, "libcheck", "tt-func.json")
+    json.dump(measured["tt"], open(saved, "w"), default=list)
+    p = run([sys.executable, os.path.join(REPO, "tests", "verify", "libcheck.py"), "judge",
+             os.path.join(FCASE, name), saved])
+    assert p.returncode == 1 and prefix in p.stderr, p.stderr[-2000:]
+
+
+def test_thresholds_10_90_measured_at_the_header(pexdir, measured):
+    """The check flow on the 10/90 copy: jb_inv_x1 simulated with ramps and measurements at the
+    header's thresholds; its transitions disagree with the tables (and the header rows fail)."""
+    text = open(os.path.join(FCASE, "jetbias_tt.slew_thresholds_10_90.lib")).read()
+    res = libcheck.measure(text, pexdir, "mos_tt", ["jb_inv_x1"], os.path.join(BUILD, "libcheck", "thr1090"), JOBS)
+    assert res["_thr"]["slew_lower_threshold_pct_rise"] == 10.0
+    _, fails = libcheck.judge(text, res, ["jb_inv_x1"])
+    assert any(f.startswith("jb_inv_x1: rise_transition") for f in fails), fails
+    assert any(f.startswith("jb_inv_x1: fall_transition") for f in fails), fails
+    assert any(f.startswith("header: slew_upper_threshold_pct_rise") for f in fails), fails
+
+
+# (cell, old text inside the cell group, new, the failure's start and a word it must hold)
+FUNC_DAMAGE = [
+    ("jb_aoi21_x1", 'function : "!((A1&A2)|B)"', 'function : "!((A1&B)|A2)"', "jb_aoi21_x1: function pin Y", ""),
+    ("jb_aoi21_x1", 'function : "!((A1&A2)|B)"', 'function : "!((A1&A2)&B)"', "jb_aoi21_x1: function pin Y", ""),
+    ("jb_aoi21_x1", 'function : "!((A1&A2)|B)"', 'function : "(A1*A2)+B"', "jb_aoi21_x1: function pin Y", ""),
+    ("jb_inv_x2", 'function : "!A"', 'function : "A"', "jb_inv_x2: function pin Y", ""),
+    ("jb_buf_x8", 'function : "A"', "function : \"A'\"", "jb_buf_x8: function pin X", ""),
+    ("jb_tiehi", 'function : "1"', 'function : "0"', "jb_tiehi: function pin HI", ""),
+    ("jb_tspc_lh", 'enable : "CK"', 'enable : "!CK"', "jb_tspc_lh: enable latch", ""),
+    ("jb_tspc_ll", 'data_in : "D"', 'data_in : "!D"', "jb_tspc_ll: data_in latch", ""),
+    ("jb_imp_latch", 'enable : "!CK"', 'enable : "CK"', "jb_imp_latch: enable latch", ""),
+    ("jb_imp_latch", 'data_in : "!A | B"', 'data_in : "!A & B"', "jb_imp_latch: data_in latch", ""),
+    ("jb_dff_neg", 'clocked_on : "!CK"', 'clocked_on : "CK"', "jb_dff_neg: clocked_on ff", ""),
+    ("jb_dff_neg", 'next_state : "D"', 'next_state : "!D"', "jb_dff_neg: next_state ff", ""),
+    ("jb_dff_neg", 'function : "IQN"', 'function : "IQ"', "jb_dff_neg: next_state ff", "function of pin QN"),
+    ("jb_mobius_div2", 'clocked_on : "!CK"', 'clocked_on : "CK"', "jb_mobius_div2: clocked_on ff", ""),
+    ("jb_mobius_div2", 'next_state : "IQN"', 'next_state : "IQ"', "jb_mobius_div2: next_state ff", ""),
+    ("jb_inv_x1", 'function : "!A";', 'function : "!A";\n      three_state : "A";', "jb_inv_x1: three_state pin Y",
+     "not checked: jb_inv_x1 three_state"),
+    ("jb_etspc_n", "direction : output;", 'direction : output;\n      function : "!D";', "jb_etspc_n: function pin Y",
+     "not checked: jb_etspc_n function"),
+    ("jb_tspc_lh", "clock : true;", "", "jb_tspc_lh: clock pin CK", ""),
+]
+
+
+@pytest.mark.parametrize("cell,old,new,prefix,word", FUNC_DAMAGE)
+def test_one_function_attribute_of_one_cell_is_rejected(measured, cell, old, new, prefix, word):
+    text = committed("tt")
+    g = cell_text(text, cell)
+    assert g.count(old) == 1, (cell, old)
+    bad = text.replace(g, g.replace(old, new))
+    fails = new_fails(bad, measured["tt"])
+    assert fails and all(f.startswith(cell + ": ") for f in fails), fails
+    assert any(f.startswith(prefix) and word in f for f in fails), fails
+
+
+def test_unparsable_function_and_header_are_errors(measured):
+    text = committed("tt")
+    g = cell_text(text, "jb_aoi21_x1")
+    for bad, why in ((text.replace(g, g.replace('"!((A1&A2)|B)"', '"!((A1&A2)|B"')), "jb_aoi21_x1: function pin Y"),
+                     (text.replace(g, g.replace('"!((A1&A2)|B)"', '"!((A1&A3)|B)"')), "jb_aoi21_x1: function pin Y"),
+                     (text.replace('  time_unit : "1ns";\n', ""), "header: no time_unit"),
+                     (text.replace('time_unit : "1ns"', 'time_unit : "1xs"'), "header: time_unit"),
+                     (text.replace("capacitive_load_unit (1, pf)", "capacitive_load_unit (1, pico)"), "capacitive_load_unit"),
+                     (text.replace("  slew_upper_threshold_pct_fall : 80;\n", ""), "header: no slew_upper_threshold_pct_fall"),
+                     (text.replace("  nom_temperature : 27;\n", ""), "header: no nom_temperature"),
+                     (text.replace("input_threshold_pct_rise : 50", "input_threshold_pct_rise : fifty"), "not a number"),
+                     (text.replace("  delay_model : table_lookup;\n", "  delay_model : table_lookup;\n  k_volt_cell_rise : 0.1;\n"),
+                      "unknown attribute"),
+                     (text.replace("variable_1 : input_net_transition", "variable_1 : total_output_net_capacitance", 1),
+                      "lu_table_template")):
+        assert bad != text, why
+        with pytest.raises(libcheck.CheckError, match=re.escape(why)):
+            libcheck.judge(bad, measured["tt"])
+
+
+THRESHOLDS = ["slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise",
+              "slew_upper_threshold_pct_fall", "input_threshold_pct_rise", "input_threshold_pct_fall",
+              "output_threshold_pct_rise", "output_threshold_pct_fall"]
+
+
+@pytest.mark.parametrize("step", [-1, 1])
+@pytest.mark.parametrize("attr", THRESHOLDS)
+def test_each_header_threshold_moved_is_rejected(measured, attr, step):
+    text = committed("tt")
+    m = re.search(r"^  " + attr + r" : (\d+);$", text, re.M)
+    bad = text[:m.start(1)] + str(int(m.group(1)) + step) + text[m.end(1):]
+    fails = new_fails(bad, measured["tt"])
+    assert any(f.startswith(f"header: {attr} library") for f in fails), fails
+    # beside the header's rows, only what the measurement at the moved threshold changes
+    assert all(f.startswith("header: ") or f.split(": ", 1)[1].startswith(
+        ("cell_rise", "cell_fall", "rise_transition", "fall_transition")) for f in fails), fails
+
+
+@pytest.mark.parametrize("old,new,attr", [
+    ('time_unit : "1ns"', 'time_unit : "1ps"', "time_unit"),
+    ('time_unit : "1ns"', 'time_unit : "10ns"', "time_unit"),
+    ("capacitive_load_unit (1, pf)", "capacitive_load_unit (1, ff)", "capacitive_load_unit"),
+    ("capacitive_load_unit (1, pf)", "capacitive_load_unit (1, nf)", "capacitive_load_unit"),
+    ('leakage_power_unit : "1pW"', 'leakage_power_unit : "1nW"', "leakage_power_unit"),
+    ('leakage_power_unit : "1pW"', 'leakage_power_unit : "100pW"', "leakage_power_unit"),
+    ('voltage_unit : "1V"', 'voltage_unit : "1mV"', "voltage_unit"),
+    ('current_unit : "1uA"', 'current_unit : "1mA"', "current_unit"),
+    ('pulling_resistance_unit : "1kohm"', 'pulling_resistance_unit : "1ohm"', "pulling_resistance_unit"),
+    ("nom_voltage : 1.20;", "nom_voltage : 1.21;", "nom_voltage"),
+    ("nom_voltage : 1.20;", "nom_voltage : 1.19;", "nom_voltage"),
+    ("nom_temperature : 27;", "nom_temperature : 28;", "nom_temperature"),
+    ("nom_temperature : 27;", "nom_temperature : 26;", "nom_temperature"),
+    ("voltage_map (VNW, 1.20);", "voltage_map (VNW, 1.08);", "voltage_map"),
+    ("    temperature : 27;", "    temperature : 125;", "operating_conditions"),
+])
+def test_each_header_unit_and_corner_changed_is_rejected(measured, old, new, attr):
+    text = committed("tt")
+    assert text.count(old) == 1, old
+    fails = new_fails(text.replace(old, new), measured["tt"])
+    assert any(f.startswith("header: ") and attr in f for f in fails), fails

@@ -9,12 +9,12 @@ cell's function in the README and its hand CDL), its own decks, waveform reading
 
 PEXDIR holds the extracted netlist of each cell in its sign-off row, chk_<cell>.pex.spice with the
 subcircuit chk_<cell> (for jb_clkmode: jb_clkmode.pex.spice, jb_clkmode); pins are read from the
-.subckt line by name (SUB VSS -> 0, VDD VNW -> the supply, VBN -> 0 V). The supply and temperature
-are the Liberty's own (nom_voltage, nom_temperature); --models is the kit's section of
-cornerMOSlv.lib for that corner.
+.subckt line by name (SUB VSS -> 0, VDD VNW -> the supply, VBN -> 0 V). --models is the kit's
+section of cornerMOSlv.lib for the corner; the supply and temperature are the checker's own for that
+corner (CORNERS), and the header must state them.
 
-Conventions (those the Liberty header states): delays 50 % to 50 %, transitions 20-80 % of VDD;
-an input slew s is a linear ramp of s / 0.6 from rail to rail; edges that set a state have a 0.05 ns
+Conventions: those the Liberty header states (the project's: delays 50 % to 50 %, transitions
+20-80 % of VDD); an input slew s is a linear ramp of s / (upper - lower threshold) from rail to rail; edges that set a state have a 0.05 ns
 slew and come 1.5 ns apart. Internal energy of an arc: supply energy from the start of the input
 ramp over 1.5 ns after its end, less the power of the last 0.3 ns of that window times its length,
 less C_load x VDD^2 for a rising output. Input pin energy likewise for an edge that changes no
@@ -50,11 +50,40 @@ What is compared (each a row of the table; a row that can't be measured is an er
   jb_clkmode (an analog macro, no arcs): leakage per MODE (.op, the kit's resistor and capacitor
     corners with the MOS corner), CKIN and MODE capacitance with CKP loaded by the Liberty's own
     jb_prescaler23 CK capacitance, the charge over the 0.05 ns edge and 0.1 ns after it.
+  what each cell does (judge_function): every `function` of an output pin, and of a `latch` group
+    `enable` and `data_in`, of an `ff` group `clocked_on` and `next_state`, read by this file's own
+    expression parser (! ' ^ & * space | + ( ) 0 1) and evaluated in three values, against the
+    simulated cell: combinational cells by .op at every input vector (the leakage run), latches and
+    the flip-flop by a transient from each clock level and data vector, clock toggled, data moved to
+    every vector, clock back (edges 0.05 ns, 1.5 ns apart: no dynamic node holds longer than
+    4.5 ns), the dividers by their free-running clock (the arcs' run); outputs sampled just before
+    each next edge, 1 above 0.7 VDD, 0 below 0.3 VDD, between is no level (a failure where the
+    Liberty gives one). A disagreement where the Liberty says the state holds names enable /
+    clocked_on; loaded states that disagree the same way at each data vector name data_in /
+    next_state (or the output's function: an inverted output and an inverted data_in are the same
+    cell). Each must be seen at every data vector, with a change of state to 0 and to 1 and a hold
+    of each state, else "not checked: <cell> <attribute>"; so is any other attribute of a cell or
+    pin (statetable, clear, preset, three_state, ...) and a function on a cell without a stimulus
+    here. `clock : true` must be on the pins of enable / clocked_on and only there.
+  the header (judge_header): every unit read ('1ns', (1, pf), ...; unknown, missing or unparsable
+    is an error) and every number of the tables read by it; stimuli made and delays and
+    transitions measured at the header's thresholds (a ramp of the index slew between the slew
+    thresholds, delays from the input threshold to the output threshold; judge recomputes them from
+    every whole-percent crossing of each output edge, so a header judged against saved results is
+    measured at its own thresholds); the tables' input slew and load at the header's thresholds
+    and units must be the stimulus simulated; the median of simulated / Liberty over the delays,
+    capacitances, static leakages and internal energies (capacitive_load_unit x voltage_unit^2)
+    within 0.8-1.25; the thresholds equal to the convention the project states (20-80 %, 50 %;
+    slew_derate_from_library 1), so a move too small for the tolerances (21/79 %) fails too;
+    current_unit and pulling_resistance_unit (no table uses them) equal to the convention (1uA,
+    1kohm); nom_voltage, voltage_map, operating_conditions and nom_temperature against the corner
+    simulated (CORNERS: the README's TT 1.20 V 27 C, SS 1.08 V 125 C, FF 1.32 V -40 C, by --models).
 A factor of 2 in any of these, a rise swapped with a fall, a sense or edge type swapped, or the
 fastest state for the slowest is outside these limits wherever the two differ by more than the
 tolerance (tests/test_libcheck.py plants each).
 """
 import argparse
+import bisect
 import concurrent.futures as cf
 import json
 import math
@@ -322,8 +351,63 @@ PHYSICAL = ("jb_tap", "jb_endcap", "jb_fill_x1", "jb_fill_x2", "jb_fill_x4")
 # decks and waveforms
 # ----------------------------------------------------------------------------------------
 
-def ramp(s):
-    return s / 0.6
+# the slew thresholds the stimuli are made for (the measured Liberty's header, set by measure())
+THR = {"slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
+       "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0,
+       "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
+       "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0}
+
+
+def at_thresholds(rec, thr):
+    """(delay, transition) of a recorded edge at the thresholds thr: the input's crossing at its
+    input threshold to the output's at its output threshold; the output between its slew thresholds.
+    None where the output did not pass a level (or a threshold is not a whole percent)."""
+    def x(p):
+        if abs(p - round(p)) > 1e-9:
+            return None
+        return rec["xs"].get(str(int(round(p))))
+    o = rec["odir"]
+    xo = x(thr[f"output_threshold_pct_{o}"])
+    xl, xh = x(thr[f"slew_lower_threshold_pct_{o}"]), x(thr[f"slew_upper_threshold_pct_{o}"])
+    dl = None if xo is None else xo - in_cross(rec["a"], rec["b"], rec["rdir"], thr[f"input_threshold_pct_{rec['rdir']}"])
+    tr = None if xl is None or xh is None else abs(xh - xl)
+    return dl, tr
+
+
+def ramp(s, d="rise"):
+    """A linear rail-to-rail ramp whose time between the header's slew thresholds is s."""
+    return s / ((THR[f"slew_upper_threshold_pct_{d}"] - THR[f"slew_lower_threshold_pct_{d}"]) / 100.0)
+
+
+def edge_at(t, r, d):
+    """(start, end) of a ramp of length r that passes the header's input threshold at t."""
+    p = THR[f"input_threshold_pct_{d}"] / 100.0
+    a = t - r * (p if d == "rise" else 1 - p)
+    return a, a + r
+
+
+def in_cross(a, b, d, pct):
+    """When a linear rail-to-rail ramp over [a, b] in direction d passes pct % of VDD."""
+    return a + (b - a) * (pct / 100.0 if d == "rise" else 1 - pct / 100.0)
+
+
+def out_levels(t, v, vdd, x50, a, b, s):
+    """Crossings of an output edge (s = +1 rising, -1 falling) at every whole percent of VDD: the
+    levels before 50 % on its way, the last crossing in [a, x50]; those after, the first in [x50, b]."""
+    xs = {"50": x50}
+    for p in range(1, 100):
+        if p == 50:
+            continue
+        lvl = p / 100.0 * vdd
+        if (p < 50) == (s > 0):
+            c = cross(t, v, lvl, a, x50, s)
+            if c:
+                xs[str(p)] = c[-1]
+        else:
+            c = first_cross(t, v, lvl, x50, b, s)
+            if c is not None:
+                xs[str(p)] = c
+    return xs
 
 
 def subckt_pins(net, sub):
@@ -437,7 +521,7 @@ def interp(t, v, x):
 def cross(t, v, lvl, a, b, sense):
     """Times v passes lvl going up (sense +1) or down (-1) within [a, b]."""
     out = []
-    for i in range(1, len(t)):
+    for i in range(max(1, bisect.bisect_left(t, a) - 1), len(t)):
         if t[i] < a:
             continue
         if t[i - 1] > b:
@@ -447,6 +531,19 @@ def cross(t, v, lvl, a, b, sense):
             if a <= x <= b:
                 out.append(x)
     return out
+
+
+def first_cross(t, v, lvl, a, b, sense):
+    for i in range(max(1, bisect.bisect_left(t, a) - 1), len(t)):
+        if t[i - 1] > b:
+            return None
+        if t[i] < a:
+            continue
+        if (v[i - 1] - lvl) * sense < 0 <= (v[i] - lvl) * sense:
+            x = t[i - 1] + (lvl - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
+            if a <= x <= b:
+                return x
+    return None
 
 
 def area(t, v, a, b):
@@ -475,7 +572,8 @@ def program(c, slew):
     edges = []
     for pin, lvl in c["pre"]:
         # a clock's edges all have the slew of the measured one (a clock net has one slew)
-        a, b = t, t + ramp(slew if (pin == c["rel"] and c["ttype"] != "combinational") else NOM)
+        a, b = t, t + ramp(slew if (pin == c["rel"] and c["ttype"] != "combinational") else NOM,
+                           "rise" if lvl else "fall")
         src[pin].append((a, b, lvl))
         edges.append((pin, "rise" if lvl else "fall", a, b))
         cur[pin] = lvl
@@ -483,7 +581,7 @@ def program(c, slew):
     lvl = 1 if c["rdir"] == "rise" else 0
     if cur[c["rel"]] == lvl:
         raise CheckError(f"context {c}: the measured edge changes nothing")
-    a, b = t, t + ramp(slew)
+    a, b = t, t + ramp(slew, c["rdir"])
     src[c["rel"]].append((a, b, lvl))
     edges.append((c["rel"], c["rdir"], a, b))
     return src, (a, b), edges
@@ -502,7 +600,7 @@ def chain(init, seq):
         pin, lvl, flag = m.group(1), 1 if m.group(2) == "+" else 0, bool(m.group(3))
         if cur[pin] == lvl:
             raise CheckError(f"chain {seq!r}: {tok} changes nothing")
-        a, b = t, t + ramp(NOM)
+        a, b = t, t + ramp(NOM, "rise" if lvl else "fall")
         src[pin].append((a, b, lvl))
         edges.append((pin, "rise" if lvl else "fall", a, b, flag))
         cur[pin] = lvl
@@ -541,7 +639,6 @@ def measure_arcs(cell, spec, net, sub, models, temp, vdd, slews, loads, folder):
     for k, ci, si, li, (a, b), edges in inst:
         c = spec["arcs"][ci]
         v = w[f"v({c['out'].lower()}{k})"]
-        t_in = (a + b) / 2
         end = b + GAP
         s = 1 if c["odir"] == "rise" else -1
         x50 = cross(t, v, vdd / 2, a, end, s)
@@ -549,18 +646,19 @@ def measure_arcs(cell, spec, net, sub, models, temp, vdd, slews, loads, folder):
         if not x50:
             raise CheckError(f"{cell}: {c['rel']} {c['rdir']} -> {c['out']} {c['odir']} (state {c['init']} "
                              f"after {c['pre']}): no {c['odir']} of {c['out']} at slew {slews[si]} load {loads[li]}")
-        lo, hi = (0.2 * vdd, 0.8 * vdd) if s > 0 else (0.8 * vdd, 0.2 * vdd)
-        t_lo = [x for x in cross(t, v, lo, a - 0.5, x50[0], s)]
-        t_hi = cross(t, v, hi, x50[0], end, s)
-        if not t_lo or not t_hi:
-            raise CheckError(f"{cell}: {c['out']} does not swing 20-80 % (slew {slews[si]}, load {loads[li]})")
+        xs = out_levels(t, v, vdd, x50[0], a - 0.5, end, s)
+        rec = dict(a=a, b=b, rdir=c["rdir"], odir=c["odir"], xs=xs)
+        dl, tr = at_thresholds(rec, THR)
+        if dl is None or tr is None:
+            raise CheckError(f"{cell}: {c['out']} does not swing between the header's thresholds "
+                             f"(slew {slews[si]}, load {loads[li]})")
         p = [-i * vdd for i in w[f"i(vdd{k})"]]
         p_tail = area(t, p, end - TAIL, end) / TAIL
         e = (area(t, p, a, end) - p_tail * (end - a)) * 1e-9 * 1e12      # pJ
         if s > 0:
             e -= loads[li] * vdd * vdd
-        res["arcs"].append(dict(ctx=ci, si=si, li=li, delay=x50[0] - t_in, transition=t_hi[0] - t_lo[-1],
-                                energy=e, spurious=len(back)))
+        res["arcs"].append(dict(ctx=ci, si=si, li=li, delay=dl, transition=tr, energy=e, spurious=len(back),
+                                slew=slews[si], load=loads[li], raw=rec))
         if li == 0:
             for pin, d, ea, eb in (edges if slews[si] == NOM else edges[:-1]):
                 q = -area(t, w[f"i(v{pin.lower()}{k})"], ea, eb + CAP_AFTER) * 1e-9 * 1e12 / vdd  # pF
@@ -592,6 +690,8 @@ def measure_divider(cell, spec, net, sub, models, temp, vdd, slews, loads, folde
     inst = []
     for si, li in pts:
         r = ramp(slews[si])
+        if abs(ramp(slews[si], "fall") - r) > 1e-12:
+            raise CheckError(f"{cell}: the header's rise and fall slew thresholds differ: one clock ramp cannot hold both")
         half = spec["divider"](r)
         ev, lvl, t = [(0, 0, 1)], 1, 0.6
         edges = []
@@ -609,9 +709,15 @@ def measure_divider(cell, spec, net, sub, models, temp, vdd, slews, loads, folde
     for k, si, li, edges in inst:
         v = w[f"v({out.lower()}{k})"]
         p = [-i * vdd for i in w[f"i(vdd{k})"]]
+        if li == 0 and slews[si] == NOM:
+            # what the cell does: the clock level after each edge, the output just before the next
+            vecs, vs = [], []
+            for j, (d, a, b) in enumerate(edges[8:-1], start=8):
+                vecs.append({"CK": 1 if d == "rise" else 0})
+                vs.append({out: interp(t, v, edges[j + 1][1] - 0.01)})
+            res["func"] = [dict(vecs=vecs, v=vs)]
         for j, (d, a, b) in enumerate(edges[8:-1], start=8):
             nxt = edges[j + 1][1]
-            t_in = (a + b) / 2
             for s, odir in ((1, "rise"), (-1, "fall")):
                 lo, hi = (0.2 * vdd, 0.8 * vdd) if s > 0 else (0.8 * vdd, 0.2 * vdd)
                 for x in cross(t, v, vdd / 2, a, nxt, s):
@@ -626,8 +732,12 @@ def measure_divider(cell, spec, net, sub, models, temp, vdd, slews, loads, folde
                     if cross(t, v, vdd / 2, t_lo[-1], x - 1e-9, s):
                         continue
                     e = area(t, p, a, nxt) * 1e-9 * 1e12 - (loads[li] * vdd * vdd if s > 0 else 0.0)
-                    res["arcs"].append(dict(edge=d, odir=odir, si=si, li=li, delay=x - t_in,
-                                            transition=t_hi[0] - t_lo[-1], energy=e, j=j))
+                    rec = dict(a=a, b=b, rdir=d, odir=odir, xs=out_levels(t, v, vdd, x, a - 1.0, t[-1], s))
+                    dl, tr = at_thresholds(rec, THR)
+                    if dl is None or tr is None:
+                        continue
+                    res["arcs"].append(dict(edge=d, odir=odir, si=si, li=li, delay=dl, transition=tr, energy=e, j=j,
+                                            slew=slews[si], load=loads[li], raw=rec))
             if li == 0 and slews[si] == NOM and not any(x.get("j") == j and x["si"] == si and x["li"] == li
                                                          for x in res["arcs"]):
                 # an edge after which the output makes no full swing: its energy (a divider never
@@ -639,7 +749,7 @@ def measure_divider(cell, spec, net, sub, models, temp, vdd, slews, loads, folde
     return res
 
 
-def measure_leakage(cell, spec, net, sub, models, temp, vdd, ins, folder):
+def measure_leakage(cell, spec, net, sub, models, temp, vdd, ins, folder, func_out=None):
     """Static cells: .op at every input vector.  Others: each state-setting sequence, the mean
     supply power and pin levels 1-2 ns (dividers 0.5-1 ns) after its last edge."""
     deck = Deck(net, sub, models, temp, vdd)
@@ -655,6 +765,11 @@ def measure_leakage(cell, spec, net, sub, models, temp, vdd, ins, folder):
                      for p in deck.pins]
             deck.lines.append(f"x{k} {' '.join(nodes)} {deck.sub}")
         vals = deck.run(0, folder, op=True)
+        func = []
+        for k, vec in enumerate(vecs):
+            func.append(dict(vecs=[dict(vec)], v=[{o: vals.get(f"{o.lower()}{k}") for o in spec["outs"]}]))
+        if func_out is not None:
+            func_out.extend(func)
         for k, vec in enumerate(vecs):
             i = vals.get(f"vdd{k}#branch")
             if i is None:
@@ -707,6 +822,48 @@ def measure_leakage(cell, spec, net, sub, models, temp, vdd, ins, folder):
     return out
 
 
+def measure_function(cell, spec, net, sub, models, temp, vdd, load, folder):
+    """What a latch or flip-flop does, whatever its Liberty says: from each clock level c0 and each
+    data vector v1, the clock toggled (a flip-flop: twice), the data moved to each v2, the clock
+    toggled back (twice); every edge NOM, GAP apart, so no dynamic node holds longer than 3 GAPs.
+    The output is sampled just before each next edge (and before the first)."""
+    chk = spec["checks"]
+    ck, data = chk["ck"], sorted(chk["data"])
+    vecs = [dict(zip(data, bits)) for bits in
+            ([(n >> (len(data) - 1 - i)) & 1 for i in range(len(data))] for n in range(2 ** len(data)))]
+    deck = Deck(net, sub, models, temp, vdd)
+    plan = []
+    for c0 in (0, 1):
+        for v1 in vecs:
+            for v2 in vecs:
+                cur = dict(v1, **{ck: c0})
+                steps = [{ck: 1 - c0}] + ([{ck: c0}] if chk["ff"] else [])
+                steps += [dict(v2)] if v2 != v1 else []
+                steps += [{ck: 1 - c0}] if chk["ff"] else []
+                steps += [{ck: c0}]
+                src = {p: [(0, 0, x)] for p, x in cur.items()}
+                t, samples, seq = 0.6, [(0.55, dict(cur))], []
+                for st in steps:
+                    b_max = t
+                    for p, x in st.items():
+                        if cur[p] != x:
+                            d = "rise" if x else "fall"
+                            src[p].append((t, t + ramp(NOM, d), x))
+                            b_max = max(b_max, t + ramp(NOM, d))
+                            cur[p] = x
+                    t = b_max + GAP
+                    samples.append((t - 0.05, dict(cur)))
+                k = deck.add(src, load)
+                plan.append((k, samples))
+    w = deck.run(max(s_[-1][0] for _, s_ in plan) + 0.2, folder)
+    t = w["time"]
+    out = []
+    for k, samples in plan:
+        out.append(dict(vecs=[v for _, v in samples],
+                        v=[{o: interp(t, w[f"v({o.lower()}{k})"], ts) for o in spec["outs"]} for ts, _ in samples]))
+    return out
+
+
 def measure_checks(cell, spec, net, sub, models, temp, vdd, claims, load, folder):
     """claims: [(data pin, 'setup'|'hold', 'rise'|'fall', value ns)].  Two instances per claim,
     the data edge at value + MARGIN and value - MARGIN; a flip-flop's reference instance with
@@ -735,12 +892,13 @@ def measure_checks(cell, spec, net, sub, models, temp, vdd, claims, load, folder
             src = {p: [(0, 0, v)] for p, v in init.items()}
             t = 0.6
             for p_, lvl in pre:
-                src[p_].append((t, t + ramp(NOM), lvl))
-                t += ramp(NOM) + GAP
+                src[p_].append((t, t + ramp(NOM, "rise" if lvl else "fall"), lvl))
+                t += ramp(NOM, "rise" if lvl else "fall") + GAP
             t_c = t + 0.6
             t_d = t_c - tau if kind == "setup" else t_c + tau
-            r = ramp(NOM)
-            evs = sorted([((t_c - r / 2, t_c + r / 2, clk_lvl), ck), ((t_d - r / 2, t_d + r / 2, 1 - d0), pin)],
+            cd, dd = ("rise" if clk_lvl else "fall"), ("rise" if d0 == 0 else "fall")
+            rc, rd = ramp(NOM, cd), ramp(NOM, dd)
+            evs = sorted([(edge_at(t_c, rc, cd) + (clk_lvl,), ck), (edge_at(t_d, rd, dd) + (1 - d0,), pin)],
                          key=lambda x: x[0][0])
             for e, p_ in evs:
                 if src[p_][-1][1] >= e[0] and len(src[p_]) > 1:
@@ -814,24 +972,40 @@ def measure_clkmode(cell, net, sub, models, temp, vdd, ck_cap, folder):
 # what the Liberty says, and the judgment
 # ----------------------------------------------------------------------------------------
 
+UNITS = {"t": 1.0, "c": 1.0, "e": 1.0, "p": 1.0}    # header unit / the checker's (ns, pF, pJ, pW)
+
+
+def set_units(h):
+    UNITS.update(t=h["unit"]["time_unit"] / 1e-9, c=h["unit"]["capacitive_load_unit"] / 1e-12,
+                 e=h["unit"]["capacitive_load_unit"] * h["unit"]["voltage_unit"] ** 2 / 1e-12,
+                 p=h["unit"]["leakage_power_unit"] / 1e-12)
+
+
+def _scaled(tb, kx, ky, kv):
+    i1, i2, rows = tb
+    return ([x * UNITS[kx] for x in i1] if i1 else i1, [x * UNITS[ky] for x in i2] if i2 else i2,
+            [[x * UNITS[kv] for x in r] for r in rows])
+
+
 def lib_view(cellg):
-    """The cell's entries: pins, arcs, power, leakage, constraints."""
+    """The cell's entries: pins, arcs, power, leakage, constraints; numbers in ns, pF, pJ, pW
+    (read by the header's units: set_units)."""
     v = dict(pins={}, arcs=[], power=[], leak=[], checks=[], limits=[])
-    v["cell_leakage"] = cellg.num("cell_leakage_power")
+    v["cell_leakage"] = cellg.num("cell_leakage_power") * UNITS["p"]
     for lg in cellg.sub("leakage_power"):
-        v["leak"].append((lg.attrs.get("when", ""), lg.num("value")))
+        v["leak"].append((lg.attrs.get("when", ""), lg.num("value") * UNITS["p"]))
     for pg in cellg.sub("pin"):
         name = pg.args[0]
         d = pg.attrs.get("direction")
         pv = dict(direction=d)
         if d == "input":
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                pv[key] = pg.num(key)
-            pv["max_transition"] = pg.num("max_transition") if "max_transition" in pg.attrs else None
+                pv[key] = pg.num(key) * UNITS["c"]
+            pv["max_transition"] = pg.num("max_transition") * UNITS["t"] if "max_transition" in pg.attrs else None
             for ip in pg.sub("internal_power"):
                 for kind in ("rise_power", "fall_power"):
                     for tg in ip.sub(kind):
-                        pv.setdefault("pin_power", {})[kind[:4]] = table(tg)
+                        pv.setdefault("pin_power", {})[kind[:4]] = _scaled(table(tg), "t", "c", "e")
             for tg in pg.sub("timing"):
                 tt = tg.attrs.get("timing_type", "")
                 m = re.match(r"(setup|hold)_(rising|falling)$", tt)
@@ -840,20 +1014,21 @@ def lib_view(cellg):
                 for cons in ("rise_constraint", "fall_constraint"):
                     _, _, rows = table(tg.one(cons))
                     v["checks"].append(dict(pin=name, kind=m.group(1), edge=m.group(2), related=tg.attrs.get("related_pin"),
-                                            ddir=cons[:4], value=rows[0][0]))
+                                            ddir=cons[:4], value=rows[0][0] * UNITS["t"]))
         elif d == "output":
-            pv["max_capacitance"] = pg.num("max_capacitance") if "max_capacitance" in pg.attrs else None
+            pv["max_capacitance"] = pg.num("max_capacitance") * UNITS["c"] if "max_capacitance" in pg.attrs else None
             for tg in pg.sub("timing"):
                 arc = dict(out=name, rel=tg.attrs.get("related_pin"), ttype=tg.attrs.get("timing_type"),
                            sense=tg.attrs.get("timing_sense"), tables={})
                 for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     for t_ in tg.sub(kind):
-                        arc["tables"][kind] = table(t_)
+                        arc["tables"][kind] = _scaled(table(t_), "t", "c", "t")
                 v["arcs"].append(arc)
             for ip in pg.sub("internal_power"):
                 for kind in ("rise_power", "fall_power"):
                     for t_ in ip.sub(kind):
-                        v["power"].append(dict(out=name, rel=ip.attrs.get("related_pin"), kind=kind, table=t_ and table(t_)))
+                        v["power"].append(dict(out=name, rel=ip.attrs.get("related_pin"), kind=kind,
+                                               table=_scaled(table(t_), "t", "c", "e")))
         v["pins"][name] = pv
     return v
 
@@ -861,6 +1036,12 @@ def lib_view(cellg):
 def within(lib, sim, kind):
     rel, ab = TOL[kind]
     return abs(lib - sim) <= rel * abs(sim) + ab
+
+
+def table_limits(i1, i2):
+    """(max_transition, max_capacitance) a timing table allows: the largest of its input
+    transitions (index_1) and of its output loads (index_2)."""
+    return max(i1), max(i2)
 
 
 def judge(lib_text, results, cells=None):
@@ -874,13 +1055,40 @@ def judge(lib_text, results, cells=None):
         if not ok:
             fails.append(f"{cell}: {entry} {where}: Liberty {lv} simulated {sv} {why}".strip())
 
-    vdd = lib.num("nom_voltage")
+    h = header(lib)
+    set_units(h)
+    thr = h["thr"]
+    vdd = results.get("_vdd") or lib.num("nom_voltage") * h["unit"]["voltage_unit"]
+    stim_bad = {}
     for cell in (cells or sorted(c for c in results if not c.startswith("_"))):
         if cell not in cg:
             fails.append(f"{cell}: not in the Liberty")
             continue
         res = results[cell]
+        judge_function(cell, cg[cell], res, vdd, row)
         v = lib_view(cg[cell])
+        # delays and transitions at this header's thresholds, from the recorded crossings; the
+        # stimulus each was simulated with, read at this header's thresholds and units, must be the
+        # table point it is compared with
+        if v["arcs"] and res.get("arcs"):
+            i1, i2, _ = next(iter(v["arcs"][0]["tables"].values()))
+            res = dict(res, arcs=[dict(a) for a in res["arcs"]])
+            for a in res["arcs"]:
+                raw = a.get("raw")
+                if raw is None:
+                    continue
+                a["delay"], a["transition"] = at_thresholds(raw, thr)
+                if a["delay"] is None or a["transition"] is None:
+                    row(cell, "cell_" + raw["odir"], "output edge", "-", "-", False,
+                        "(the output does not pass the header's thresholds)")
+                    a["delay"] = a["transition"] = float("nan")
+                d = raw["rdir"]
+                s_in = (raw["b"] - raw["a"]) * (thr[f"slew_upper_threshold_pct_{d}"] - thr[f"slew_lower_threshold_pct_{d}"]) / 100
+                if a["si"] < len(i1) and abs(s_in - i1[a["si"]]) > 1e-6 * max(1.0, abs(s_in)):
+                    stim_bad.setdefault(f"slew_lower_threshold_pct_{d} / slew_upper_threshold_pct_{d} / time_unit",
+                                        (cell, i1[a["si"]], round(s_in, 6)))
+                if a["li"] < len(i2) and "load" in a and abs(a["load"] - i2[a["li"]]) > 1e-6 * max(1.0, abs(a["load"])):
+                    stim_bad.setdefault("capacitive_load_unit", (cell, i2[a["li"]], a["load"]))
         spec = CELLS.get(cell)
         # leakage per state and its mean
         kind = "leak_static" if spec and spec.get("static") else "leak_dynamic"
@@ -1010,12 +1218,15 @@ def judge(lib_text, results, cells=None):
                     break
                 mt = v["pins"][arc["rel"]]["max_transition"]
                 mc = v["pins"][arc["out"]]["max_capacitance"]
-                if abs(mt - max(i1)) > 1e-9 or mc is None or abs(mc - max(i2)) > 1e-9:
+                t_lim, c_lim = table_limits(i1, i2)
+                if abs(mt - t_lim) > 1e-9 or mc is None or abs(mc - c_lim) > 1e-9:
                     row(cell, "max_transition/max_capacitance", f"{arc['rel']}->{arc['out']} {kind}",
-                        f"{mt}/{mc}", f"{max(i1)}/{max(i2)}", False)
+                        f"{mt}/{mc}", f"{t_lim}/{c_lim}", False)
                 break
-    if abs(vdd - results.get("_vdd", vdd)) > 1e-9:
-        fails.append(f"library: nom_voltage {vdd} but simulated at {results['_vdd']}")
+    for attr, (cell, lv, sv) in sorted(stim_bad.items()):
+        row("header", attr, f"input slew / load of the tables ({cell} first)", lv, sv, False,
+            "(the table's index read by the header is not the stimulus simulated)")
+    judge_header(lib_text, results, list(rows), row, cells)
     return rows, fails
 
 
@@ -1054,6 +1265,567 @@ def arc_results(cell, spec, res):
 
 
 # ----------------------------------------------------------------------------------------
+# Liberty's Boolean expressions (its own parser): ! and ' (NOT), ^ (XOR), & * and a space (AND),
+# | and + (OR), in that order of precedence, parentheses, 0 and 1; evaluated in three values
+# (0, 1, None = unknown) so that a state not yet set stays unknown
+# ----------------------------------------------------------------------------------------
+
+EXPR_TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w.\[\]]*)|([01])|([!'^&*|+()]))")
+
+
+def parse_expr(text):
+    """The expression tree: ('var', name) | ('const', 0/1) | ('not', e) | (op, e1, e2), op in
+    and/or/xor.  Anything it does not read is a CheckError."""
+    toks, pos = [], 0
+    s = text.strip()
+    while pos < len(s):
+        m = EXPR_TOKEN.match(s, pos)
+        if not m or m.end() == pos:
+            raise CheckError(f"expression {text!r}: cannot read {s[pos:]!r}")
+        if m.group(1):
+            toks.append(("var", m.group(1)))
+        elif m.group(2):
+            toks.append(("const", int(m.group(2))))
+        else:
+            toks.append(("op", m.group(3)))
+        pos = m.end()
+        while pos < len(s) and s[pos].isspace():
+            pos += 1
+    if not toks:
+        raise CheckError(f"expression {text!r}: empty")
+    i = 0
+
+    def peek():
+        return toks[i] if i < len(toks) else None
+
+    def starts_operand(t):
+        return t is not None and (t[0] in ("var", "const") or t[1] in ("!", "("))
+
+    def unary():
+        nonlocal i
+        t = peek()
+        if t is None:
+            raise CheckError(f"expression {text!r}: ends where an operand is expected")
+        if t == ("op", "!"):
+            i += 1
+            e = ("not", unary())
+        elif t == ("op", "("):
+            i += 1
+            e = disj()
+            if peek() != ("op", ")"):
+                raise CheckError(f"expression {text!r}: '(' without ')'")
+            i += 1
+        elif t[0] == "var":
+            i += 1
+            e = t
+        elif t[0] == "const":
+            i += 1
+            e = t
+        else:
+            raise CheckError(f"expression {text!r}: {t[1]!r} where an operand is expected")
+        while peek() == ("op", "'"):
+            i += 1
+            e = ("not", e)
+        return e
+
+    def xor():
+        nonlocal i
+        e = unary()
+        while peek() == ("op", "^"):
+            i += 1
+            e = ("xor", e, unary())
+        return e
+
+    def conj():
+        nonlocal i
+        e = xor()
+        while True:
+            t = peek()
+            if t in (("op", "&"), ("op", "*")):
+                i += 1
+                e = ("and", e, xor())
+            elif starts_operand(t):          # juxtaposition (a space) is AND
+                e = ("and", e, xor())
+            else:
+                return e
+
+    def disj():
+        nonlocal i
+        e = conj()
+        while peek() in (("op", "|"), ("op", "+")):
+            i += 1
+            e = ("or", e, conj())
+        return e
+
+    tree = disj()
+    if i != len(toks):
+        raise CheckError(f"expression {text!r}: {toks[i][1]!r} left over")
+    return tree
+
+
+def expr_vars(e):
+    if e[0] == "var":
+        return {e[1]}
+    if e[0] == "const":
+        return set()
+    return set().union(*(expr_vars(x) for x in e[1:]))
+
+
+def eval_expr(e, env):
+    """env: {name: 0/1/None}; a name missing from env is an error."""
+    k = e[0]
+    if k == "const":
+        return e[1]
+    if k == "var":
+        if e[1] not in env:
+            raise CheckError(f"expression: unknown name {e[1]!r}")
+        return env[e[1]]
+    if k == "not":
+        x = eval_expr(e[1], env)
+        return None if x is None else 1 - x
+    a, b = eval_expr(e[1], env), eval_expr(e[2], env)
+    if k == "and":
+        if a == 0 or b == 0:
+            return 0
+        return None if a is None or b is None else 1
+    if k == "or":
+        if a == 1 or b == 1:
+            return 1
+        return None if a is None or b is None else 0
+    if k == "xor":
+        return None if a is None or b is None else a ^ b
+    raise CheckError(f"expression node {k!r}")
+
+
+# ----------------------------------------------------------------------------------------
+# the header: units, thresholds, supply and temperature, read and judged
+# ----------------------------------------------------------------------------------------
+
+# the measuring convention the project states (README, Liberty; reports/liberty.md): transitions
+# 20-80 % of VDD, delays 50 % to 50 %; the slews of the tables are not derated
+CONVENTION = {"slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
+              "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
+              "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
+              "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
+              "slew_derate_from_library": 1.0, "nom_process": 1.0}
+# units no table of ours uses: held to the convention the project states (no measurement shows them)
+UNIT_CONVENTION = {"current_unit": 1e-6, "pulling_resistance_unit": 1e3}
+# the corners the checker simulates (README, Corners): kit MOS section -> (VDD V, temperature C)
+CORNERS = {"mos_tt": (1.20, 27.0), "mos_ss": (1.08, 125.0), "mos_ff": (1.32, -40.0)}
+PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "k": 1e3, "M": 1e6}
+UNIT_BASE = {"time_unit": "s", "voltage_unit": "V", "current_unit": "A", "leakage_power_unit": "W",
+             "pulling_resistance_unit": "ohm", "capacitive_load_unit": "f"}
+# the header attributes the checker knows: judged (the above), or descriptive defaults for pins or
+# cells that give their own value (every pin and cell of ours does: not compared)
+HEADER_KNOWN = set(CONVENTION) | set(UNIT_BASE) | {
+    "comment", "delay_model", "technology()", "capacitive_load_unit()", "nom_temperature", "nom_voltage",
+    "voltage_map()", "default_operating_conditions", "default_cell_leakage_power", "default_fanout_load",
+    "default_inout_pin_cap", "default_input_pin_cap", "default_output_pin_cap", "default_max_transition"}
+HEADER_GROUPS = {"operating_conditions", "lu_table_template", "power_lut_template", "cell"}
+TEMPLATE_VARS = {"variable_1": ("input_net_transition", "input_transition_time"),
+                 "variable_2": ("total_output_net_capacitance",)}
+
+
+def unit_value(attr, text):
+    """SI value of a unit string ('1ns', '100ps', '1kohm'); anything else is a CheckError."""
+    base = UNIT_BASE[attr]
+    if attr == "capacitive_load_unit":
+        m = re.fullmatch(r"\s*([\d.]+)\s+(pf|ff|nf)\s*", text.lower())
+        if not m:
+            raise CheckError(f"header: capacitive_load_unit ({text}) is not (number, pf|ff|nf)")
+        return float(m.group(1)) * {"pf": 1e-12, "ff": 1e-15, "nf": 1e-9}[m.group(2)]
+    m = re.fullmatch(r"\s*(1|10|100)\s*([munpfkM]?)" + re.escape(base) + r"\s*", text)
+    if not m or (attr != "pulling_resistance_unit" and m.group(2) in ("k", "M")):
+        raise CheckError(f"header: {attr} {text!r} is not a unit of {base}")
+    return float(m.group(1)) * PREFIX[m.group(2)]
+
+
+def header(lib):
+    """What the header says: {'unit': {attr: SI}, 'thr': {attr: pct}, 'num': {...}, 'vmap': {...},
+    'oc': {...}}.  A missing, unknown or unparsable attribute is a CheckError naming it."""
+    h = {"unit": {}, "thr": {}, "num": {}}
+    for k in lib.attrs:
+        if k not in HEADER_KNOWN:
+            raise CheckError(f"header: unknown attribute {k!r}")
+    for g in lib.groups:
+        if g.kind not in HEADER_GROUPS:
+            raise CheckError(f"header: unknown group {g.kind}")
+    for attr in UNIT_BASE:
+        if attr == "capacitive_load_unit":
+            v = lib.attrs.get("capacitive_load_unit()")
+            if not v or len(v) != 1 or len(v[0]) != 2:
+                raise CheckError("header: no capacitive_load_unit (number, unit)")
+            h["unit"][attr] = unit_value(attr, " ".join(v[0]))
+        else:
+            if attr not in lib.attrs:
+                raise CheckError(f"header: no {attr}")
+            h["unit"][attr] = unit_value(attr, lib.attrs[attr])
+    for attr in list(CONVENTION) + ["nom_voltage", "nom_temperature"]:
+        if attr not in lib.attrs:
+            raise CheckError(f"header: no {attr}")
+        try:
+            h["num"][attr] = float(lib.attrs[attr])
+        except ValueError:
+            raise CheckError(f"header: {attr} = {lib.attrs[attr]!r} is not a number")
+    for attr in CONVENTION:
+        if "threshold" in attr:
+            if not 0 < h["num"][attr] < 100:
+                raise CheckError(f"header: {attr} = {h['num'][attr]} is not a percentage")
+            h["thr"][attr] = h["num"][attr]
+    for d in ("rise", "fall"):
+        if h["thr"][f"slew_lower_threshold_pct_{d}"] >= h["thr"][f"slew_upper_threshold_pct_{d}"]:
+            raise CheckError(f"header: slew_lower_threshold_pct_{d} not below slew_upper_threshold_pct_{d}")
+    h["vmap"] = {}
+    for args in lib.attrs.get("voltage_map()", []):
+        if len(args) != 2:
+            raise CheckError(f"header: voltage_map {args}")
+        try:
+            h["vmap"][args[0]] = float(args[1])
+        except ValueError:
+            raise CheckError(f"header: voltage_map ({', '.join(args)}): not a number")
+    if set(h["vmap"]) != {"VDD", "VSS", "VBN", "VNW"}:
+        raise CheckError(f"header: voltage_map names {sorted(h['vmap'])}, not VDD VSS VBN VNW")
+    ocs = lib.sub("operating_conditions")
+    if len(ocs) != 1:
+        raise CheckError(f"header: {len(ocs)} operating_conditions groups")
+    h["oc"] = {"name": ocs[0].args[0] if ocs[0].args else ""}
+    for k in ("process", "temperature", "voltage"):
+        h["oc"][k] = ocs[0].num(k)
+    if set(ocs[0].attrs) != {"process", "temperature", "voltage"} or ocs[0].groups:
+        raise CheckError(f"header: operating_conditions holds {sorted(ocs[0].attrs)}")
+    h["default_oc"] = lib.attrs.get("default_operating_conditions")
+    for kind in ("lu_table_template", "power_lut_template"):
+        for g in lib.sub(kind):
+            for var, val in g.attrs.items():
+                if var not in TEMPLATE_VARS or val not in TEMPLATE_VARS[var]:
+                    raise CheckError(f"header: {kind}({g.args[0]}) {var} : {val} (the checker reads "
+                                     "variable_1 as the input transition, variable_2 as the load)")
+    return h
+
+
+def judge_header(lib_text, results, rows_so_far, row, cells):
+    """Rows of the header: thresholds and the stated convention, units against what the tables'
+    numbers give beside the simulation, supply and temperature against the corner simulated."""
+    lib = read_liberty(lib_text)
+    h = header(lib)
+    for attr, want in CONVENTION.items():
+        got = h["num"][attr]
+        row("header", attr, "library", f"{got:g}", f"{want:g} (the project's measuring convention)",
+            abs(got - want) < 1e-9)
+    for attr, want in UNIT_CONVENTION.items():
+        got = h["unit"][attr]
+        row("header", attr, "library (no table uses it)", f"{got:g}", f"{want:g} (the project's convention)",
+            abs(got / want - 1) < 1e-9)
+    # supply and temperature: the corner the deck simulated
+    vdd_s, temp_s = results.get("_vdd"), results.get("_temp")
+    vu = h["unit"]["voltage_unit"]
+    if vdd_s is None or temp_s is None:
+        row("header", "nom_voltage", "library", h["num"]["nom_voltage"], "-", False, "(no simulated corner in the results)")
+    else:
+        for attr, lv, sv in (("nom_voltage", h["num"]["nom_voltage"] * vu, vdd_s),
+                             ("voltage_map", h["vmap"]["VDD"] * vu, vdd_s),
+                             ("voltage_map", h["vmap"]["VNW"] * vu, vdd_s),
+                             ("voltage_map", h["vmap"]["VSS"] * vu, 0.0),
+                             ("voltage_map", h["vmap"]["VBN"] * vu, 0.0),
+                             ("operating_conditions", h["oc"]["voltage"] * vu, vdd_s)):
+            row("header", attr, "supply (V, by voltage_unit)", round(lv, 6), sv, abs(lv - sv) < 1e-6)
+        for attr, lv in (("nom_temperature", h["num"]["nom_temperature"]), ("operating_conditions", h["oc"]["temperature"])):
+            row("header", attr, "temperature (C)", lv, temp_s, abs(lv - temp_s) < 1e-6)
+        row("header", "operating_conditions", "process", h["oc"]["process"], h["num"]["nom_process"],
+            abs(h["oc"]["process"] - h["num"]["nom_process"]) < 1e-9)
+    row("header", "default_operating_conditions", "library", h["default_oc"], h["oc"]["name"],
+        h["default_oc"] == h["oc"]["name"])
+    # units that tables use: the factor between the simulation and the tables' numbers read in the
+    # header's units (the median over the rows of that kind): 1 where the unit is right
+    kinds = {"time_unit": ("cell_rise", "cell_fall"), "capacitive_load_unit": ("capacitance",),
+             "leakage_power_unit": ("leakage_power",), "internal power (capacitive_load_unit x voltage_unit^2)":
+             ("rise_power", "fall_power")}
+    for attr, entries in kinds.items():
+        ratios = []
+        for r in rows_so_far:
+            if r[0] == "header" or r[1] not in entries or "state not" in r[5]:
+                continue
+            try:
+                lv, sv = float(r[3]), float(r[4])
+            except (TypeError, ValueError):
+                continue
+            if r[1] == "leakage_power" and not (CELLS.get(r[0]) or {}).get("static"):
+                continue
+            if abs(lv) > 1e-9 and abs(sv) > 1e-9 and lv * sv > 0:
+                ratios.append(sv / lv)
+        if not ratios:
+            if cells is None or any(c in (results or {}) for c in cells):
+                row("header", attr, "the tables' numbers", "-", "-", False, "(no row of this kind to judge it)")
+            continue
+        ratios.sort()
+        med = ratios[len(ratios) // 2]
+        row("header", attr, f"simulated / Liberty, median of {len(ratios)} rows", 1, round(med, 4),
+            0.8 <= med <= 1.25)
+    return h
+
+
+# ----------------------------------------------------------------------------------------
+# what a cell does: function, latch, ff against the simulated cell
+# ----------------------------------------------------------------------------------------
+
+# attributes (of a cell or pin) that say what a cell does; those not judged here fail as "not checked"
+FUNC_CHECKED = {"function", "latch", "ff", "enable", "data_in", "clocked_on", "next_state", "clock"}
+CELL_KNOWN = {"area", "cell_leakage_power", "dont_touch", "dont_use", "leakage_power", "pg_pin", "pin",
+              "latch", "ff"}
+PIN_KNOWN = {"direction", "capacitance", "rise_capacitance", "fall_capacitance", "max_transition",
+             "max_capacitance", "related_power_pin", "related_ground_pin", "related_bias_pin",
+             "internal_power", "timing", "function", "clock"}
+
+
+def func_attrs(cellg):
+    """[(attribute, where, expression text)] of every attribute of the cell that says what it does;
+    'unknown' entries for anything the checker does not know."""
+    out, unknown = [], []
+    for k in cellg.attrs:
+        if k not in CELL_KNOWN:
+            unknown.append((k, "cell"))
+    for g in cellg.groups:
+        if g.kind not in CELL_KNOWN:
+            unknown.append((g.kind, f"group {g.kind}({','.join(g.args)})"))
+    for g in cellg.sub("latch") + cellg.sub("ff"):
+        where = f"{g.kind} ({', '.join(g.args)})"
+        want = ("enable", "data_in") if g.kind == "latch" else ("clocked_on", "next_state")
+        for k in g.attrs:
+            if k not in want:
+                unknown.append((k, where))
+        for k in want:
+            if k not in g.attrs:
+                raise CheckError(f"{cellg.args[0]}: {where} without {k}")
+            out.append((k, where, g.attrs[k]))
+        if g.groups:
+            unknown.append((g.groups[0].kind, where))
+    for pg in cellg.sub("pin"):
+        for k in pg.attrs:
+            if k not in PIN_KNOWN:
+                unknown.append((k, f"pin {pg.args[0]}"))
+        for g in pg.groups:
+            if g.kind not in PIN_KNOWN:
+                unknown.append((g.kind, f"pin {pg.args[0]}"))
+        if "function" in pg.attrs:
+            out.append(("function", f"pin {pg.args[0]}", pg.attrs["function"]))
+        if "clock" in pg.attrs:
+            out.append(("clock", f"pin {pg.args[0]}", pg.attrs["clock"]))
+    return out, unknown
+
+
+def level(v, vdd):
+    """A sampled output: 1 above 0.7 VDD, 0 below 0.3 VDD, None between (no logic level)."""
+    return 1 if v > 0.7 * vdd else 0 if v < 0.3 * vdd else None
+
+
+def judge_function(cell, cellg, res, vdd, row):
+    attrs, unknown = func_attrs(cellg)
+    for k, where in unknown:
+        row(cell, k, where, "present", "-", False, f"(not checked: {cell} {k})")
+    if not attrs:
+        return
+    seqs = res.get("func") if res else None
+    if not seqs:
+        for k, where, txt in attrs:
+            row(cell, k, where, txt, "-", False, f"(not checked: {cell} {k}: no functional stimulus)")
+        return
+    pins = {pg.args[0]: pg.attrs.get("direction") for pg in cellg.sub("pin")}
+    ins = [p for p, d in pins.items() if d == "input"]
+    groups = cellg.sub("latch") + cellg.sub("ff")
+    if len(groups) > 1:
+        for g in groups:
+            row(cell, g.kind, f"{g.kind} ({', '.join(g.args)})", "present", "-", False,
+                f"(not checked: {cell} {g.kind}: more than one state group)")
+        return
+    grp = groups[0] if groups else None
+    names = set(ins) | (set(grp.args) if grp else set())
+    if grp and len(grp.args) != 2:
+        raise CheckError(f"{cell}: {grp.kind} ({', '.join(grp.args)}): two state names expected")
+    trees = {}
+    for k, where, txt in attrs:
+        if k == "clock":
+            continue
+        try:
+            e = parse_expr(txt)
+        except CheckError as ex:
+            raise CheckError(f"{cell}: {k} {where}: {ex}")
+        bad = expr_vars(e) - names
+        if bad:
+            raise CheckError(f"{cell}: {k} {where}: {txt!r} names {sorted(bad)}, not pins or state of the cell")
+        trees[(k, where)] = e
+    outs = {where[4:]: e for (k, where), e in trees.items() if k == "function"}
+    for o in outs:
+        if pins.get(o) != "output":
+            raise CheckError(f"{cell}: function on pin {o}, not an output")
+    # clock pins: the pins of enable / clocked_on and no others
+    gwhere = f"{grp.kind} ({', '.join(grp.args)})" if grp else None
+    ck_pins = expr_vars(trees[("enable" if grp.kind == "latch" else "clocked_on", gwhere)]) & set(ins) if grp else set()
+    for k, where, txt in attrs:
+        if k == "clock":
+            p = where[4:]
+            ok = txt == "true" and p in ck_pins
+            row(cell, "clock", where, txt, "a pin of enable/clocked_on" if ok else f"clock pins {sorted(ck_pins) or 'none'}", ok)
+    for p in sorted(ck_pins):
+        if not any(k == "clock" and where == f"pin {p}" for k, where, _ in attrs):
+            row(cell, "clock", f"pin {p}", "missing", "clock : true (it is in enable/clocked_on)", False)
+
+    q, qn = (grp.args if grp else (None, None))
+
+    def env(vec, st):
+        e = dict(vec)
+        if grp:
+            e[q] = st
+            e[qn] = None if st is None else 1 - st
+        return e
+
+    stats = {}          # per attribute: compared, failures (examples), coverage
+    def note(key, ok, ex):
+        s = stats.setdefault(key, dict(n=0, bad=[]))
+        s["n"] += 1
+        if not ok and len(s["bad"]) < 4:
+            s["bad"].append(ex)
+        elif not ok:
+            s["bad"].append(None)
+
+    cover = {"load": set(), "hold": set(), "cap": set(), "other": set(), "out": {o: set() for o in outs}}
+    implied = {}        # (vector key) -> set of loaded states the outputs show
+    load_bad, hold_bad = [], []
+    for seq in seqs:
+        st = None
+        prev = None
+        for j, (vec, volts) in enumerate(zip(seq["vecs"], seq["v"])):
+            for p in ins:
+                if p not in vec:
+                    raise CheckError(f"{cell}: the stimulus does not drive pin {p}")
+            obs = {o: level(volts[o], vdd) for o in outs if o in volts}
+            for o in outs:
+                if o not in volts:
+                    raise CheckError(f"{cell}: output {o} not sampled")
+            kind = None
+            if grp and grp.kind == "latch":
+                en = eval_expr(trees[("enable", gwhere)], env(vec, st))
+                if en == 1:
+                    new = eval_expr(trees[("data_in", gwhere)], env(vec, st))
+                    kind = ("load", tuple(sorted((k, vec[k]) for k in expr_vars(trees[("data_in", gwhere)]) if k in vec)), st, new)
+                    st = new
+                elif en == 0:
+                    kind = ("hold", None, st, st)
+                else:
+                    st = None
+            elif grp:
+                if prev is not None:
+                    c0 = eval_expr(trees[("clocked_on", gwhere)], env(prev, st))
+                    c1 = eval_expr(trees[("clocked_on", gwhere)], env(vec, st))
+                    if c0 == 0 and c1 == 1:
+                        new = eval_expr(trees[("next_state", gwhere)], env(prev, st))
+                        kind = ("load", tuple(sorted((k, prev[k]) for k in expr_vars(trees[("next_state", gwhere)]) if k in prev))
+                                + ((("state", st),) if expr_vars(trees[("next_state", gwhere)]) & {q, qn} else ()), st, new)
+                        st = new
+                    elif c0 is None or c1 is None:
+                        st = None
+                    else:
+                        kind = ("hold" if c0 != c1 else "other", None, st, st)
+            # the state not known yet: taken from the outputs where they tell it
+            if grp and st is None:
+                fits = [s for s in (0, 1) if all(obs[o] is not None and eval_expr(e, env(vec, s)) == obs[o]
+                                                  for o, e in outs.items())]
+                if len(fits) == 1:
+                    st = fits[0]
+                    prev = vec
+                    continue
+            where_s = f"step {j} {''.join(f'{k}={v}' for k, v in sorted(vec.items()))}"
+            mism = False
+            for o, e in outs.items():
+                pred = eval_expr(e, env(vec, st))
+                if pred is None:
+                    continue
+                ok = obs[o] == pred
+                mism |= not ok
+                cover["out"][o].add(pred)
+                if not grp:
+                    note(("function", f"pin {o}"), ok, f"{where_s}: {o}={obs[o] if obs[o] is not None else 'mid-rail'} "
+                         f"({volts[o]:.2f} V), the function gives {pred}")
+            if grp and kind:
+                fits = [s for s in (0, 1) if all(obs[o] is not None and eval_expr(e, env(vec, s)) == obs[o]
+                                                  for o, e in outs.items())]
+                shown = fits[0] if len(fits) == 1 else None
+                if kind[0] == "load":
+                    if shown is not None:          # coverage by what the cell did
+                        cover["load"].add((kind[1], shown, kind[2]))
+                    implied.setdefault(kind[1], set()).add(shown)
+                    if mism:
+                        load_bad.append(f"{where_s}: the outputs show state {shown if shown is not None else '?'}, "
+                                        f"{grp.kind} gives {kind[3]}")
+                elif kind[0] in ("hold", "other"):
+                    if kind[2] is not None:
+                        cover[kind[0]].add(kind[2])
+                    if mism:
+                        hold_bad.append(f"{where_s}: the outputs show state {shown if shown is not None else '?'}, "
+                                        f"{grp.kind} holds {kind[2]}")
+                if mism and shown is not None:
+                    st = shown           # follow the cell: one wrong attribute is not counted again
+                elif mism:
+                    st = None
+            prev = vec
+    if not grp:
+        for (k, where), e in trees.items():
+            s = stats.get((k, where), dict(n=0, bad=[]))
+            n_in = len([p for p in ins])
+            vecs_seen = {tuple(sorted(v.items())) for sq in seqs for v in sq["vecs"]}
+            if len(vecs_seen) < 2 ** n_in:
+                row(cell, k, where, trees and [t for kk, w, t in attrs if (kk, w) == (k, where)][0], "-", False,
+                    f"(not checked: {cell} {k}: {len(vecs_seen)} of {2 ** n_in} input vectors simulated)")
+                continue
+            txt = [t for kk, w, t in attrs if (kk, w) == (k, where)][0]
+            bad = [b for b in s["bad"] if b]
+            row(cell, k, where, txt, f"{s['n'] - len(s['bad'])} of {s['n']} vectors agree" + (": " + "; ".join(bad) if bad else ""),
+                not s["bad"])
+        return
+    # sequential: which attribute the disagreements point at
+    g_attrs = ("enable", "data_in") if grp.kind == "latch" else ("clocked_on", "next_state")
+    txt = {k: [t for kk, w, t in attrs if kk == k and w == gwhere][0] for k in g_attrs}
+    consistent = all(len(v - {None}) <= 1 for v in implied.values())
+    ctl_bad = hold_bad + ([] if consistent else load_bad)
+    data_bad = [] if not consistent else load_bad
+    if hold_bad and data_bad:
+        # the state moves where the Liberty says it holds: the loads can't be judged apart from that
+        data_bad = [f"not judged apart from {g_attrs[0]}, which disagrees"]
+    out_names = ", ".join(f"function of pin {o}" for o in outs)
+    row(cell, g_attrs[0], gwhere, txt[g_attrs[0]],
+        f"{'holds' if not ctl_bad else 'moves'} where it says hold" + (": " + "; ".join(ctl_bad[:3]) if ctl_bad else ""),
+        not ctl_bad)
+    row(cell, g_attrs[1], gwhere, txt[g_attrs[1]],
+        "the loaded states agree" if not data_bad else f"(or {out_names}): " + "; ".join(data_bad[:3]),
+        not data_bad)
+    # coverage: every data vector loaded (with the state changing where the attribute names it),
+    # a hold (the other edge, or enable false) with each state
+    data_vars = expr_vars(trees[(g_attrs[1], gwhere)]) & set(ins)
+    loaded = {(dict(key).get("state"), tuple(sorted((k, v) for k, v in key if k in data_vars)), new) for key, new, _ in cover["load"]}
+    nvec = 2 ** len(data_vars)
+    vec_loaded = {x[1] for x in loaded}
+    new_vals = {x[2] for x in loaded}
+    missing = []
+    if len(vec_loaded) < nvec:
+        missing.append(f"{len(vec_loaded)} of {nvec} data vectors loaded")
+    if new_vals != {0, 1}:
+        missing.append(f"loaded states {sorted(new_vals)}")
+    changed = {new for key, new, old in cover["load"] if old is not None and old != new}
+    if changed != {0, 1}:
+        missing.append(f"loads that change the state to {sorted({0, 1} - changed)} not seen")
+    if cover["hold"] != {0, 1}:
+        missing.append(f"holds of state {sorted({0, 1} - cover['hold'])} not seen")
+    for k in g_attrs:
+        if missing:
+            row(cell, k, gwhere, txt[k], "-", False, f"(not checked: {cell} {k}: {'; '.join(missing)})")
+    for o in outs:
+        if cover["out"][o] != {0, 1}:
+            row(cell, "function", f"pin {o}", "-", "-", False, f"(not checked: {cell} function: pin {o} seen at {sorted(cover['out'][o])})")
+        else:
+            row(cell, "function", f"pin {o}", [t for kk, w, t in attrs if kk == "function" and w == f"pin {o}"][0],
+                f"seen at 0 and 1 (judged with {g_attrs[1]})", True)
+
+
+# ----------------------------------------------------------------------------------------
 # driver
 # ----------------------------------------------------------------------------------------
 
@@ -1068,7 +1840,11 @@ def netlist(pexdir, cell):
 def measure(lib_text, pexdir, models, cells, folder, jobs=2):
     """Simulate what the Liberty claims for each cell; returns the results (JSON-able)."""
     lib = read_liberty(lib_text)
-    vdd, temp = lib.num("nom_voltage"), lib.num("nom_temperature")
+    if models not in CORNERS:
+        raise CheckError(f"no corner known for the kit section {models}")
+    vdd, temp = CORNERS[models]
+    h = header(lib)
+    THR.update(h["thr"])
     cg = cells_of(lib)
     tasks = []
     for cell in cells:
@@ -1096,7 +1872,10 @@ def measure(lib_text, pexdir, models, cells, folder, jobs=2):
             return cell, measure_clkmode(cell, net, sub, models, temp, vdd, ck_cap, d)
         v = lib_view(cg[cell])
         r = {"order": spec["ins"] + spec["outs"]}
-        r["leak"] = measure_leakage(cell, spec, net, sub, models, temp, vdd, spec["ins"], os.path.join(d, "leak"))
+        func = []
+        r["leak"] = measure_leakage(cell, spec, net, sub, models, temp, vdd, spec["ins"], os.path.join(d, "leak"), func)
+        if func:
+            r["func"] = func
         if not spec["ins"]:
             r.update(arcs=[], charge={})
             return cell, r
@@ -1108,12 +1887,13 @@ def measure(lib_text, pexdir, models, cells, folder, jobs=2):
             cell, spec, net, sub, models, temp, vdd, i1, i2, os.path.join(d, "arcs"))
         r.update(m)
         if spec.get("checks"):
+            r["func"] = measure_function(cell, spec, net, sub, models, temp, vdd, i2[1], os.path.join(d, "func"))
             claims = [(c["pin"], c["kind"], c["ddir"], c["value"]) for c in v["checks"]]
             if claims:
                 r["checks"] = measure_checks(cell, spec, net, sub, models, temp, vdd, claims, i2[1], os.path.join(d, "checks"))
         return cell, r
 
-    out = {"_vdd": vdd}
+    out = {"_vdd": vdd, "_temp": temp, "_models": models, "_thr": dict(THR)}
     with cf.ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         for cell, r in ex.map(one, tasks):
             out[cell] = r

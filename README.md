@@ -41,7 +41,8 @@ limits are counts, never seconds (CP-SAT deterministic work, the router's iterat
 `tests/cases/` holds the inputs we write; `tests/fixtures/<case>/` the ones taken from elsewhere,
 each with its README (`c-aborted-run`, used by `tests/test_aborted_run.py` and `tests/test_tempmap.py`;
 `c-pcell-bad-value`, used by `tests/test_pcell_layout.py`; `c-lvs-port-order`, used by `tests/test_port_order.py`;
-`c-liberty-entry-types`, used by `tests/test_libcheck.py`).
+`c-liberty-entry-types` and `c-liberty-function`, used by `tests/test_libcheck.py`; `c-reported-figures`,
+used by `tests/test_figures_cells.py` and `tests/test_figures.py`).
 
 ## CI: what it runs and what it costs
 
@@ -74,11 +75,13 @@ How it fits in 2 cores:
 
 | what | CI | in full |
 |---|---|---|
-| Liberty, TT/SS/FF, every cell | regenerated and compared byte for byte; every entry type of every cell against the independent check (tests/verify/libcheck.py) | `make lib-char` |
+| Liberty, TT/SS/FF, every cell | regenerated and compared byte for byte; every entry type of every cell, every function, latch and ff attribute and the header's thresholds, units, supply and temperature against the independent check (tests/verify/libcheck.py) | `make lib-char` |
 | abutment | each cell beside worst-case neighbours, itself and its mirror (linear) | `make abut-array` (every pair) |
 | temperature map | four TT 150 C bands: edges, one step beyond, two seeded points inside; each unmet figure at its two setting edges; the README's guaranteed range by `tests/verify/` (one row) | `make tempmap`, `make tempmap-check`, `make verify` |
 | Monte Carlo | die 0 at VBN 0 and +0.3 V, both modes | `make mc`, `make mc-check` (5 dies) |
-| chain study | each committed band: edges, one step beyond, one seeded point inside; the corner without a band at the other's seeded point | `make chain` |
+| chain study | each committed band: edges, one step beyond, one seeded point inside; the corner without a band at the other's seeded point; the 4/5 ideal-shifter band re-measured from the report's set-up paragraph by tests/verify/chain_check.py, and a copy silent on the mode-path loads or with an edge moved rejected | `make chain`, `make verify-chain` |
+| mode cell, row cells, ETSPC loop map (reports/clkmode.md, rowcells.md, etspc23_explore.md) | all 24 DC points, the summary, the high-pass corner, the time constant, 2 of the 6 driving rows; every rowcells row; 12 seeded of the 96 map cells; planted copies of each kind of figure (tests/verify/cellreports.py) | `make figures-cells` |
+| the benches the reports state | each report's last section equals the decks its code builds (no ngspice) | - |
 | prescaler report | both modes' bands at TT and SS under both loads (edges, one step beyond, 2 seeded points inside), the 8 GHz power, one band's levels of Q, the /2 top with wire resistance, damaged copies | `make verify` (every 0.05 GHz point inside) |
 
 **Cost model** (2-core CI, measured; CPU seconds are of one core):
@@ -179,6 +182,8 @@ make tempmap    # -40/27/125/150 C x TT/SS x VBN -0.3/0/+0.15/+0.3 V x both mode
 make tempmap TEMPS=27,150 CORNERS=tt    # a subset -> build/tempmap-subset/ (reports/ left as they are); an unknown corner or temperature is an error
 make modecell   # jb_clkmode: kit DRC/LVS, DC test over TT/SS/FF x -40..150 C, high-pass corner, driving the prescaler -> reports/clkmode.md
 make verify     # every claim of reports/prescaler23.md and the README's guaranteed-range table re-measured by tests/verify/ (no code from sim/)
+make figures-cells  # every figure of reports/clkmode.md, rowcells.md and etspc23_explore.md re-measured by tests/verify/cellreports.py (no code from sim/)
+make verify-chain   # every band of reports/chain.md re-measured by tests/verify/chain_check.py from the report's set-up paragraph (no code from sim/)
 ```
 
 Benches (`sim/prescaler.py`): sine clock with its DC offset as a parameter (an ideal source; `make modecell`
@@ -220,6 +225,74 @@ of one band; the damaged copies). `verify.py readme` re-measures the README's gu
 the same way (both modes at TT 1.20 V and SS 1.08 V at the row's temperature and biases, under both
 loads; every 0.05 GHz point in `make verify`); CI samples its first row with a band under bias (the
 edges, one step beyond each, two seeded points inside, each edge moved one step each way).
+
+**Re-measured figures of the mode cell, the row-cell comparison and the ETSPC loop map.**
+`tests/verify/cellreports.py` reads `reports/clkmode.md`, `rowcells.md` and `etspc23_explore.md` with
+its own reader and re-measures every figure with its own decks (`tests/verify/clkmode_*.sp`,
+`rowcell_*.sp`, `etspc23_loop.sp`), its own Magic run and its own judgment; it shares no code with
+`sim/`. It prints one line per figure and exits 1 when one does not hold, 2 when it cannot check one
+(a missing file, section or run, an unparsed table line). clkmode: each of the 24 DC rows (CKP, error
+and VDD current by `.op` on the kit LVS deck's extraction with the models the report names, within
+0.1 mV, 0.1 mV and 0.1 uA), the summary line read against the table and the re-measured points (PASS,
+N of M, the largest error to its 0.1 mV), the high-pass corner by its own AC run (1 % + 0.5 MHz,
+0.015 dB), the time constant (within 20 % of both directions), the driving table (ratio and period
+count equal) and the set-up its text states. rowcells: delay (1 % + 0.05 ps), leakage (2 % + 0.005 nW)
+and area (0.005 um2) of every row. etspc23_explore: each ratio exactly, and the set-up paragraph must
+state the load on B, the run and the judgment the check uses. CI (`tests/test_figures_cells.py`, about
+60-80 CPU-s) runs all 24 DC rows, the summary, the high-pass corner, the time constant, 2 of the 6
+driving rows, every rowcells row and 12 seeded of the 96 map cells; `make figures-cells` all of them.
+Planted copies must be rejected, nothing else newly: each kind of figure in one row at x2, x0.5, its
+sign flipped and just past its tolerance each side (just inside accepted), a summary that disagrees
+with its table, a missing or repeated row, a set-up sentence left out. Case `c-reported-figures`'s
+clkmode copy ("largest error 0.3 mV" beside a +2.8 mV row) is rejected naming the file and that
+figure. Run at 2 cores (`make figures-cells JOBS=2`): clkmode 136 figures hold, rowcells 38,
+etspc23_explore 96. The check found two committed figures that did not hold, now corrected:
+`reports/rowcells.md` stated "input slew 50 ps (20-80 %)" for a ramp that is 50 ps between 10 and 90 %
+(at a true 50 ps 20-80 % every delay is 4-5 ps longer: jb_inv_x1 58.98 against 53.6 ps), and
+`reports/clkmode.md` a time constant of about 1.6 ns (RB x C alone) where MODE steps settle with 2.12
+(0 -> 1) and 2.53 ns (1 -> 0). What it cannot tell: the 4 other driving rows and 84 map cells in CI
+(only `make figures-cells`); the time constant with the prescaler's clock input (measured on the cell
+alone); a report with another grid of rows, which fails as a changed set-up until the check learns it.
+
+**Worst, least and greatest values.** Each choice of a worst, least or greatest value that a report
+states, a check judges or a Liberty file holds is a named function tested on unequal inputs given in
+both orders, in `tests/test_worst_values.py` (pure Python, about 2 s): the lowest high level and
+highest low level of Q over a band and the band where both modes divide (`prescaler_report.band_levels`,
+`both_modes`), the largest DC error of jb_clkmode (`clkmode.largest_error`), the period spread of the
+older judgments (`divbench.period_spread`), the band as the longest passing run, Q's levels per point,
+the least dividing amplitude and the model's matching start state (`prescaler.longest_run`, `bands`,
+`q_levels`, `min_amplitude`, `compare_edges`), each corner's bias with the widest band and the
+intersections (`tempmap.widest_bias`, `both_modes`, `intersect`), the Monte Carlo's min/max columns,
+slowest die, slowest tenth, 5th percentile and best biases (`mc.low_high`, `slowest`, `slowest_tenth`,
+`quantile`, `best_bias`, `both_modes`, `best_common`), the independent checks' levels of Q
+(`verify.levels`, `measured_level`) and Liberty limits (`libcheck.table_limits`), and, under
+`$PYTHON_EXE`, the smallest kit XOR (`xor_kit.smallest`) and the nearest shape to a cell side
+(`abutment.nearest`, `too_close`). The chains' common band is `chain.common_band`
+(`tests/test_chain.py`); the characterizer's slowest record and the Liberty check's slowest state and
+largest values are in `tests/test_libcheck.py`; the Monte Carlo walk in `tests/test_mc.py`. Seven
+deliberate test-bug patches (`tests/cases/worst_*.patch`: min and max exchanged in prescaler_report
+twice, clkmode, prescaler, tempmap, mc and xor_kit) are applied to copies of the modules, and each copy
+must fail the same checks. Not tested this way: the in-band gain of jb_clkmode (a `meas ... max` in an
+ngspice deck) and the OpenSTA slack lines read by `tests/test_block.py` (setup from
+`report_worst_slack -max`, hold from `-min`).
+
+**The benches as the reports state them.** Each report whose figures come from ngspice decks ends with a
+section "Bench: the decks of one point" that shows every line of the decks of one representative point,
+built by the deck functions its generator runs (`prescaler.bench_deck`, `prescaler.simulate_deck`,
+`chain.deck`, `clkmode.dc_deck` / `ac_deck` / `tran_deck`, `mc.die_lines`, `divbench.run_point_deck`,
+`rowcells_compare.deck_of`), never copied, with the text around it saying what differs for the other
+rows: `reports/chain.md`, `prescaler23.md`, `refdiv.md`, `div2.md`, `tempmap.md` (and a subset's report),
+`mc.md`, `clkmode.md`, `rowcells.md` and `etspc23_explore.md`. Loads the text had not stated are now
+stated: the ideal shifter's 10 fF on MB and 6 fF on MODE in the chain study (below), 2 fF on the load
+inverter's output in the runs of `prescaler.simulate` (refdiv.md's C(CK) column, prescaler23.md's model
+comparison, the chain study's window and the chain macros' reports) and in clkmode.md's driving run,
+2 fF on B in the ETSPC loop map (whose set-up paragraph now states its loop, run and judgment), and
+clkmode.md's driving sentence now says how much of each segment is left out (at most half of it:
+40 and 100 periods, not 120). `tests/test_bench_sections.py` and `tests/test_chain.py` (no ngspice
+run; about 15 CPU-s) check that each committed report holds exactly the section its code builds from
+this run's netlists, and that a 1 fF capacitor planted in any one deck function, a deck line changed
+or left out, and a section removed, doubled or moved each fail. What this cannot tell: a section shows
+one point per kind of run, so a load added only at another corner or frequency would get past it.
 
 At TT 1.20 V 27 C (extracted, both loads, `reports/prescaler23.md`, the judgment above): /2 from 5.20 to
 9.70 GHz at 0.60 V offset (the inverter alone: 1.15-11.10; with the next prescaler as load it fails at
@@ -298,7 +371,54 @@ make faults     # planted faults on damaged copies; which check catches each -> 
   internal power within 8 % + 0.2 fJ, input capacitance within 10 %, input-pin energy within 10 % +
   0.2 fJ, leakage per state within 5 % + 1 pW (static) or 5 % + 5 pW (floating nodes) and its mean,
   setup and hold (the cell captures at the claim + 10 ps and not at - 10 ps), timing_sense and
-  timing_type against the simulated edges, max_transition/max_capacitance against the tables. Damaged
+  timing_type against the simulated edges, max_transition/max_capacitance against the tables.
+  **What each cell does, and the header.** The checker also judges every attribute that says what a
+  cell does against the simulated cell: each output pin's `function`, a `latch` group's `enable` and
+  `data_in`, an `ff` group's `clocked_on` and `next_state`, read by its own Liberty-expression parser
+  (`!` `'` `^` `&` `*` space `|` `+`, parentheses, 0/1; three-valued, so a state not yet set stays
+  unknown). Combinational and tie cells: `.op` at every input vector. Latches and jb_dff_neg: a
+  transient from each clock level and data vector, the clock toggled, the data moved to every vector,
+  the clock toggled back (edges 1.5 ns apart; 8 runs for the TSPC latches and jb_dff_neg, 32 for
+  jb_imp_latch, one deck per cell). The dividers: their free-running characterization clock. Outputs
+  are sampled just before each next edge: 1 above 0.7 VDD, 0 below 0.3 VDD, between is no logic level
+  and fails where the Liberty gives one. The Liberty's own latch / flip-flop model runs the same
+  sequence: a move where it says the state holds names `enable` / `clocked_on`; loaded states that
+  disagree name `data_in` / `next_state` ("or the output's function": an inverted output and an
+  inverted data_in are the same cell). Each attribute must be seen at every data vector, with a change
+  to 0 and to 1 and a hold of each state, or it fails as "not checked: CELL ATTRIBUTE"; so does any
+  other attribute of a cell or pin (statetable, clear, preset, three_state, internal_node, ...) and a
+  `function` on a cell with no functional stimulus (the ETSPC stages state none). `clock : true` must
+  sit on the enable / clocked_on pins and only there. The header is read, never assumed: every unit
+  (`time_unit`, `capacitive_load_unit`, `voltage_unit`, `current_unit`, `leakage_power_unit`,
+  `pulling_resistance_unit`; energy = capacitive_load_unit x voltage_unit^2) converts the tables'
+  numbers; the stimuli are ramps at the header's slew thresholds and delays run from its input to its
+  output threshold (every whole-percent crossing of each output edge is kept, so saved results are
+  judged at any header's thresholds). A header that lies fails the comparison: each table's slew and
+  load read at its units must be what was simulated, and the median of simulated / Liberty over the
+  delays, capacitances, static leakages and energies must lie within 0.8-1.25 (a unit off by 10 or
+  1000 is named). A move too small for the tolerances (a 21/79 % or 49/51 % threshold) is caught by
+  comparing each threshold with the convention the project states (transitions 20-80 %, delays 50 %,
+  `slew_derate_from_library` 1); `current_unit` (1uA) and `pulling_resistance_unit` (1kohm), which no
+  table uses, are compared with that convention only. `nom_voltage`, `voltage_map` (VDD, VNW = the
+  supply, VSS, VBN = 0 V), `operating_conditions` and `nom_temperature` are compared with the corner
+  the deck simulates, which is the checker's own (chosen by `--models`), not the header's. A missing,
+  unknown or unparsable header attribute, unit, template variable or expression is an error. Case
+  `c-liberty-function` (`tests/fixtures/`: jb_aoi21_x1 with an OAI21 function, jb_imp_latch with A and
+  B swapped in `data_in`, a 10/90 % header) has each copy rejected on its own, naming the cell or the
+  header and the attribute (the 10/90 copy is also re-simulated for jb_inv_x1 at its own thresholds,
+  whose transitions then disagree); so are damaged copies of one attribute of one cell (an input
+  swapped, an output inverted, AND/OR, a latch's enable inverted, data_in changed, an ff's clocked_on
+  inverted, next_state changed, an unknown attribute, a function with no stimulus, a missing `clock`),
+  each of the eight thresholds moved 1 % each way, each unit changed, nom_voltage / nom_temperature /
+  voltage_map / the operating temperature changed, and garbled input. What this cannot tell: an
+  inverted output from an inverted data_in (above); a divider's `IQ` from `IQN`; behaviour beyond
+  these stimuli (dynamic nodes are held at most 4.5 ns). **Not met** (`UNMET.md`
+  liberty_prescaler23_ff): jb_prescaler23's `ff` group (clocked_on "!CK", next_state "IQN") and Q's
+  function "IQ" at all three corners. At its characterization clock (full-swing ramp, half period
+  0.4 ns) Q divides by 2 but, sampled before each clock edge, reads high, low, high, then 0.62-0.65 V:
+  Q falls fully after one rising edge and only to mid-rail after the next, so no edge of CK toggles a
+  clean state and a Liberty `ff` cannot describe it. Its timing tables are as measured; its logic
+  description is not the cell's. The damaged-copy tests count only failures beyond this one. Damaged
   copies must each be rejected naming the cell and entry, while the other cells pass: each entry type
   x 2 and x 0.5, a rise table swapped with its fall table, a sense or edge type swapped, setup/hold x 2
   and x 0.5, the case c-liberty-entry-types (jb_buf_x8's transitions halved, jb_inv_x1's capacitance

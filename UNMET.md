@@ -15,6 +15,7 @@ counted on the repository as it stands (`tests/test_spec.py`).
 | pin_access_missing | signal pins with no point where a Via1 and its Metal2 minimum-area patch, drawn up or down, clear every other net's Metal2 (the generator's `pin_access.txt`: jb_imp_latch A, jb_prescaler23 CK; their whole Metal1 stays the LEF port) | = 0 | 2 ± 0 | tests/test_views.py::test_pin_access_report |
 | block_setup_slack_ss | the same block in OpenSTA (flow/sta.tcl, 2 GHz clock, no wire parasitics): worst setup slack at SS 1.08 V 125 C | >= 0 ns | -0.332 ± 0.005 ns | tests/test_block.py::test_opensta_times_the_block_with_every_liberty |
 | block_hold_slack_ff | the same: worst hold slack at FF 1.32 V -40 C | >= 0 ns | -0.008 ± 0.002 ns | tests/test_block.py::test_opensta_times_the_block_with_every_liberty |
+| liberty_prescaler23_ff | attributes of jb_prescaler23's Liberty that say what it does (ff group clocked_on "!CK", next_state "IQN", pin Q function "IQ") and that its extracted cell does not meet at its characterization clock (full-swing ramp, half period 0.4 ns), counted over the TT, SS and FF files by tests/verify/libcheck.py: Q divides by 2 but, sampled before each clock edge, reads high, low, high, mid-rail (0.62-0.65 V), so no edge of CK toggles a clean state | = 0 | 9 ± 0 | tests/test_libcheck.py::test_unmet_prescaler_function_attributes |
 | chain45_common_band | divide-by-4/5 chain of extracted cells, ideal offset shifter (reports/chain.md, the band method and judgment of `sim/prescaler.py`): width of the band where it divides 4/5 at both TT 1.20 V 27 C and SS 1.08 V 125 C (TT 5.45-7.50 GHz; SS: no band on 3-9 GHz; with MC = 1 it divides by 4 or not cleanly) | >= 1 GHz | 0 ± 0 GHz | tests/test_chain.py::test_study_bands_and_common_width[0] |
 | chain89_common_band | the same for divide-by-8/9 (TT 5.60-7.00 GHz; SS: no band, MC = 1 divides by 8) | >= 1 GHz | 0 ± 0 GHz | tests/test_chain.py::test_study_bands_and_common_width[1] |
 | chain45_onchip_common_band | the same for divide-by-4/5 with the on-chip mode path (jb_clkmode + 40 fF step capacitor; TT 5.40-6.55 GHz; SS: no band) | >= 1 GHz | 0 ± 0 GHz | tests/test_chain.py::test_study_bands_and_common_width[2] |

@@ -39,7 +39,7 @@ CKP/CKIN with 10 fF on CKP (TT 27 C): -3 dB at 64 MHz; in-band gain -0.61 dB (th
 
 ## Driving the extracted prescaler
 
-CKIN: ideal sine around 0 V, 0.6 V amplitude; MODE 0 for 80 input periods, 1 for 200, 0 for 200; the first 120 periods after a change are not counted (CKP follows VB with a time constant of about 1.6 ns). Ratio counted on the load inverter (exact to 1 %, spread under 5 %).
+CKIN: ideal sine around 0 V, 0.6 V amplitude; MODE 0 for 80 input periods, 1 for 200, 0 for 200; the first 120 periods after a change, and at most half of any segment, are not counted (40 of the first segment, 100 of the others; CKP follows VB with a time constant of about 2.3 ns). Ratio counted on the load inverter (exact to 1 %, spread under 5 %). A ratio is the mean period between the falls of the load inverter's output through VDD/2 (Q's rises), over at least 5 periods. The prescaler's Q drives one kit sg13g2_inv_1 with 2 fF on that inverter's output (CLQ); VBN = 0 V, VNW = VDD.
 
 | input | corner | MODE 0 | MODE 1 | MODE 0 |
 |---|---|---|---|---|
@@ -49,5 +49,80 @@ CKIN: ideal sine around 0 V, 0.6 V amplitude; MODE 0 for 80 input periods, 1 for
 | 10 GHz | SS 125 C | no exact ratio (12 periods) | /4 (24 periods) | no exact ratio (32 periods) |
 | 12 GHz | TT 27 C | no exact ratio (13 periods) | no exact ratio (24 periods) | /3 (33 periods) |
 | 12 GHz | SS 125 C | no exact ratio (11 periods) | /5 (19 periods) | no exact ratio (27 periods) |
+
+## Bench: the decks of one point
+
+Every line of each deck ngspice runs, the netlists' folders left out (clkmode.sp: the kit LVS deck's extraction as ngspice reads it). The other rows differ in the corner's three model sections (.lib), the temperature (.temp), MODE's level (VMODE) and, for the driving runs, the frequency (VIN, the PWL's times, .tran); VDD is 1.2 V at every corner.
+
+The DC test (TT 27 C, MODE 1):
+
+```spice
+* jb_clkmode DC
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.include clkmode.sp
+VDD vdd 0 1.2
+VMODE mode 0 1.2
+VIN ckin 0 0
+XDUT 0 ckp ckin mode vdd jb_clkmode
+.control
+op
+print v(ckp) i(VDD)
+.endc
+.end
+```
+
+The high-pass corner (TT 27 C, 10 fF on CKP):
+
+```spice
+* jb_clkmode AC
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.include clkmode.sp
+VDD vdd 0 1.2
+VMODE mode 0 0
+VIN ckin 0 DC 0 AC 1
+XDUT 0 ckp ckin mode vdd jb_clkmode
+CL ckp 0 1e-14
+.control
+ac dec 40 1e5 1e11
+let g = db(v(ckp))
+meas ac gmax max g
+let g3 = gmax - 3
+meas ac f3db when g=g3 cross=1
+meas ac g1g find g at=1e9
+.endc
+.end
+```
+
+Driving the extracted prescaler (TT 27 C, 10 GHz; 2 fF on the load inverter's output, CLQ):
+
+```spice
+* jb_clkmode + prescaler
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.include clkmode.sp
+.include chk_jb_prescaler23.pex.spice
+.include sg13g2_stdcell.spice
+VDD vdd 0 1.2
+VMODE mode 0 PWL(0 0.0 7.975000e-09 0.0 8.000000e-09 1.2 2.797500e-08 1.2 2.800000e-08 0.0)
+VIN ckin 0 SIN(0 0.6 10000000000.0)
+XDUT 0 ckp ckin mode vdd jb_clkmode
+XPS 0 vdd 0 ckp q 0 vdd chk_jb_prescaler23
+XLOAD qb q vdd 0 sg13g2_inv_1
+CLQ qb 0 2f
+.tran 2e-12 4.8e-08
+.control
+run
+wrdata w.txt v(qb) v(ckp)
+.endc
+.end
+```
 
 Regenerate with `make modecell`.

@@ -14,4 +14,32 @@ Band method of `sim/prescaler.py`: sine clock of 0.6 V amplitude on VDD/2 (0.60 
 Paper (0.13 um, measured, ETSPC prescaler in divide-by-2): 17.1 GHz, 471 uW, 36.3 GHz/mW.
 Our figure is a simulation of a plain TSPC divide-by-2 cell; the paper's prescaler is jb_prescaler23 (`reports/prescaler23.md`).
 
+## Bench: the decks of one point
+
+Every line of the deck ngspice runs for the row 'jb_mobius_div2, extracted (Magic, coupling C)', the netlists' folders left out. The other rows differ in the XDUT1 line and its netlist (the hand CDL; the kit's sg13g2_dfrbp_1 with D and Q_N on q, Q on qx, RESET_B on VDD); the other points in the frequency (VCK, .tran, the meas windows); SS in the corner's models, temperature, supply and offset (VOFF).
+
+TT 1.20 V 27 C, 2 GHz (the run of the power at 2 GHz):
+
+```spice
+* band method point
+.lib cornerMOSlv.lib mos_tt
+.temp 27
+.include chk_jb_mobius_div2.pex.spice
+.include sg13g2_stdcell.spice
+VDD vdd 0 1.2
+VBN vbn 0 0.0
+VOFF ckoff 0 0.6
+VCK ck ckoff SIN(0 0.6 2000000000.0)
+XDUT1 0 vdd 0 ck q vbn vdd chk_jb_mobius_div2
+XLOAD y q vdd 0 sg13g2_inv_1
+.tran 1.0000000000000001e-11 9.300000000000001e-08
+.control
+run
+meas tran iavg avg i(VDD) from=5.0000000000000004e-08 to=9.300000000000001e-08
+meas tran ibn avg i(VBN) from=5.0000000000000004e-08 to=9.300000000000001e-08
+wrdata out.txt v(q) v(y)
+.endc
+.end
+```
+
 Regenerate with `make div2`.

@@ -79,4 +79,85 @@ Chosen common biases: -0.30 V x 9, +0.00 V x 14, +0.15 V x 22, +0.30 V x 51, non
 
 `mc_samples.csv`: one row per die (seed, the fingerprint of the extracted netlist (sha256, 16 hex digits), the drawn global parameters, X0/X1 delvto, X0 factuo, fmax in GHz per mode and bias (`-` = fails at F_REF, `*` = reaches the top), then the walk per mode and bias (`walk` columns): one character per 0.25 GHz point from F_REF, then `/` and one per 0.05 GHz point after the last passing grid point (the ratio on which Q and the inverter's output agree, `.` = none). CI (`tests/test_mc.py`) regenerates the first 1 die at VBN 0 and +0.3 V, both modes, from a fresh extraction and compares them with these rows; `make mc-check` does the same for 5 dies and every bias. The run is deterministic: from the same netlist the walks and fmax are identical and are compared exactly. Extractions are canonical (sim/divbench.py sorts the capacitors Magic lists in a varying order); a netlist from another layout or tool version changes ngspice's round-off and can flip a marginal point; against another netlist fmax must agree within one fine step (0.05 GHz) and the walk's 0.25 GHz part exactly (a flip of the last fine point only). The drawn parameters agree to 6 digits.
 
+## Bench: the decks of one point
+
+Every line of the deck ngspice runs, the netlist's and the kit's model folders left out. The other points differ in the frequency (VCK, .tran, the meas windows), the bias (VBN), the mode (VOFF, the run's length: .tran and the meas windows); die i in the seed (`.option seed`) only.
+
+Die 0 (seed 1000), model `both`, /2 at 0.60 V, 8 GHz, VBN +0.00 V:
+
+```spice
+* band method point
+.option seed=1000
+* process: the kit's mos_tt_stat centres and its stat file
+.param sg13g2_lv_nmos_vfbo_norm   = 1.0
+.param sg13g2_lv_nmos_ctl_norm    = 1.2080
+.param sg13g2_lv_nmos_rsw1_norm   = 0.7200
+.param sg13g2_lv_nmos_muew_norm   = 0.8500
+.param sg13g2_lv_nmos_dphibo_norm = 0.9915
+.param sg13g2_lv_nmos_dphibl_norm = 0.9693
+.param sg13g2_lv_nmos_dphibw_norm = 0.9749
+.param sg13g2_lv_nmos_dphiblw_norm= 0.9754
+.param sg13g2_lv_nmos_themuo_norm = 0.8757
+.param sg13g2_lv_nmos_thesatl_norm= 0.7850
+.param sg13g2_lv_nmos_thesatw_norm= 1.5000
+.param sg13g2_lv_nmos_thesatlw_norm= 0.6127
+.param sg13g2_lv_nmos_toxo_norm   = 1.0000
+.param sg13g2_lv_nmos_toxovo_norm = 1.0000
+.param sg13g2_lv_nmos_cjorbot_norm= 1.0000
+.param sg13g2_lv_nmos_cjorsti_norm= 1.0000
+.param sg13g2_lv_nmos_cjorgat_norm= 1.0000
+.param sg13g2_lv_pmos_vfbo_norm   = 1.0
+.param sg13g2_lv_pmos_ctl_norm    = 1.9570
+.param sg13g2_lv_pmos_rsw1_norm   = 0.7720
+.param sg13g2_lv_pmos_muew_norm   = 1.0520
+.param sg13g2_lv_pmos_dphibo_norm = 0.9050
+.param sg13g2_lv_pmos_dphibl_norm = 0.8550
+.param sg13g2_lv_pmos_dphibw_norm = -1.5800
+.param sg13g2_lv_pmos_dphiblw_norm= 1.0000
+.param sg13g2_lv_pmos_themuo_norm = 0.9580
+.param sg13g2_lv_pmos_thesatl_norm= 0.5510
+.param sg13g2_lv_pmos_thesatw_norm= 1.0800
+.param sg13g2_lv_pmos_thesatlw_norm= 1.0000
+.param sg13g2_lv_pmos_toxo_norm   = 1.0000
+.param sg13g2_lv_pmos_toxovo_norm = 1.0000
+.param sg13g2_lv_pmos_cjorbot_norm= 1.0000
+.param sg13g2_lv_pmos_cjorsti_norm= 1.0000
+.param sg13g2_lv_pmos_cjorgat_norm= 1.0000
+.param sg13g2_lv_svaricap_lap   = 1.082
+.param sg13g2_lv_svaricap_toxo  = 1
+.include sg13g2_moslv_stat.lib
+* mismatch: the kit's mismatch parameters and its mismatch device subcircuits
+.include sg13g2_moslv_mismatch.lib
+.include sg13g2_moslv_mod_mismatch.lib
+* the drawn global parameters, printed after the run
+VG0 g0 0 'sg13g2_lv_nmos_ctl'
+VG1 g1 0 'sg13g2_lv_nmos_vfbo'
+VG2 g2 0 'sg13g2_lv_pmos_ctl'
+VG3 g3 0 'sg13g2_lv_pmos_vfbo'
+VG4 g4 0 'sg13g2_lv_pmos_muew'
+.temp 27
+.include chk_jb_prescaler23.pex.spice
+.include sg13g2_stdcell.spice
+VDD vdd 0 1.2
+VBN vbn 0 0.0
+VOFF ckoff 0 0.6
+VCK ck ckoff SIN(0 0.6 8000000000.0)
+XDUT1 0 vdd 0 ck q vbn vdd chk_jb_prescaler23
+XLOAD y q vdd 0 sg13g2_inv_1
+.tran 2.5000000000000003e-12 2.3250000000000003e-08
+.control
+run
+meas tran iavg avg i(VDD) from=1.2500000000000001e-08 to=2.3250000000000003e-08
+meas tran ibn avg i(VBN) from=1.2500000000000001e-08 to=2.3250000000000003e-08
+wrdata out.txt v(q) v(y)
+print v(g0)[0]
+print v(g1)[0]
+print v(g2)[0]
+print v(g3)[0]
+print v(g4)[0]
+show all : w l delvto factuo
+.endc
+.end
+```
+
 Regenerate: `make mc` (10977 simulations, 4 ngspice processes, one thread each, pinned to CPUs 2,3,6,7).

@@ -89,7 +89,7 @@ Smallest clock amplitude that still divides (inverter load), offset held, at the
 
 ## Verilog model against the extracted cell
 
-Same clock and mode sequence (/2 40 cycles, /3 45, /2 30, /3 30; the offset steps between the two levels in a quarter period), the model (`cells/jb_prescaler23/jb_prescaler23.v`, Icarus) started in the state that matches the first settled edges; rising edges of Q compared cycle by cycle after 20 settling cycles.
+Same clock and mode sequence (/2 40 cycles, /3 45, /2 30, /3 30; the offset steps between the two levels in a quarter period), the model (`cells/jb_prescaler23/jb_prescaler23.v`, Icarus) started in the state that matches the first settled edges; rising edges of Q compared cycle by cycle after 20 settling cycles. The cell's run is the deck of `simulate` (last section): its load inverter carries 2 fF on its output, which the bench's does not.
 
 | corner | clock | offsets /2 / /3 | cycles compared | rising edges | mismatches |
 |---|---|---|---|---|---|
@@ -111,5 +111,89 @@ Clocked NMOS 0.80 um, clocked PMOS 1.20 um, data NMOS 0.80 um, data PMOS 1.20 um
 - TT 1.20 V 27 C: both modes divide from 5.70 to 9.70 GHz with the clock offset at 0.60 V (/2) or 0.40 V (/3).
 - SS 1.08 V 125 C: both modes divide from 4.10 to 6.05 GHz with the clock offset at 0.54 V (/2) or 0.36 V (/3).
 - The /3 window moves with frequency (see the map): a fixed shifted offset divides by 3 over one band only; the mode cell must set the shifted level for the band in use.
+
+## Bench: the decks of one point
+
+Every line of each deck ngspice runs, the netlists' folders left out. The two loads sit on two copies of the cell on one clock: XDUT1, whose Q drives the inverter XLOAD, and XDUT2, whose Q clocks XNEXT (the next jb_prescaler23 of a chain; its Q drives the inverter XLOADN), XDUT2 and XNEXT on their own supply and bias sources (VDD2, VBN2); a band holds with both loads when both copies pass. Other points differ in the frequency (VCK, .tran, the meas windows), the offset (VOFF), the mode N and the settling (the run's length: .tran and the meas windows); SS in the corner's models, temperature and supply; the sensitivity's runs in VCK's amplitude; the kit dividers' rows in the XDUT1 line and its netlist (kit_dividers.sp, MODE tied as the row states; the inverter load alone); the rows 'with R' in the netlist only (the same cell extracted with wire resistance).
+
+A band point (TT 1.20 V 27 C, 8 GHz, /2 at 0.60 V), both loads:
+
+```spice
+* band method point
+.lib cornerMOSlv.lib mos_tt
+.temp 27
+.include chk_jb_prescaler23.pex.spice
+.include sg13g2_stdcell.spice
+VDD vdd 0 1.2
+VBN vbn 0 0.0
+VOFF ckoff 0 0.6
+VCK ck ckoff SIN(0 0.6 8000000000.0)
+XDUT1 0 vdd 0 ck q vbn vdd chk_jb_prescaler23
+XLOAD y q vdd 0 sg13g2_inv_1
+XDUT2 0 vdd2 0 ck qc vbn2 vdd2 chk_jb_prescaler23
+XNEXT 0 vdd2 0 qc qn vbn2 vdd2 chk_jb_prescaler23
+XLOADN yn qn vdd2 0 sg13g2_inv_1
+VDD2 vdd2 0 1.2
+VBN2 vbn2 0 0.0
+.tran 2.5000000000000003e-12 2.3250000000000003e-08
+.control
+run
+meas tran iavg avg i(VDD) from=1.2500000000000001e-08 to=2.3250000000000003e-08
+meas tran ibn avg i(VBN) from=1.2500000000000001e-08 to=2.3250000000000003e-08
+wrdata out.txt v(q) v(y) v(qc)
+.endc
+.end
+```
+
+A point of the offset map and of the power table (TT 1.20 V 27 C, 8 GHz, 0.60 V; the inverter load alone, long enough for either ratio):
+
+```spice
+* band method point
+.lib cornerMOSlv.lib mos_tt
+.temp 27
+.include chk_jb_prescaler23.pex.spice
+.include sg13g2_stdcell.spice
+VDD vdd 0 1.2
+VBN vbn 0 0.0
+VOFF ckoff 0 0.6
+VCK ck ckoff SIN(0 0.6 8000000000.0)
+XDUT1 0 vdd 0 ck q vbn vdd chk_jb_prescaler23
+XLOAD y q vdd 0 sg13g2_inv_1
+.tran 2.5000000000000003e-12 2.8625000000000003e-08
+.control
+run
+meas tran iavg avg i(VDD) from=1.2500000000000001e-08 to=2.8625000000000003e-08
+meas tran ibn avg i(VBN) from=1.2500000000000001e-08 to=2.8625000000000003e-08
+wrdata out.txt v(q) v(y)
+.endc
+.end
+```
+
+The model comparison's run (TT 1.20 V 27 C, 8 GHz; the offset steps between 0.60 and 0.40 V):
+
+```spice
+* prescaler bench point
+.lib cornerMOSlv.lib mos_tt
+.temp 27
+.include chk_jb_prescaler23.pex.spice
+.include sg13g2_stdcell.spice
+VDD vdd 0 1.2
+VBN vbn 0 0.0
+VOFF ckoff 0 PWL(0.000000e+00 0.6000 4.968750e-09 0.6000 5.000000e-09 0.4000 1.059375e-08 0.4000 1.062500e-08 0.6000 1.434375e-08 0.6000 1.437500e-08 0.4000 1.812500e-08 0.4000)
+VCK ck ckoff SIN(0 0.6 8000000000.0)
+XDUT 0 vdd 0 ck q vbn vdd chk_jb_prescaler23
+XLOAD qb q vdd 0 sg13g2_inv_1
+CLOAD qb 0 2f
+.tran 2.5000000000000003e-12 1.8125000000000002e-08
+.control
+run
+meas tran iavg avg i(VDD) from=2.5e-09 to=1.8125000000000002e-08
+meas tran ibn avg i(VBN) from=2.5e-09 to=1.8125000000000002e-08
+let ickabs = abs(i(VCK))
+meas tran ick avg ickabs from=2.5e-09 to=1.8125000000000002e-08
+wrdata out.txt v(qb)
+.endc
+.end
+```
 
 Regenerate with `make sim`.

@@ -49,6 +49,39 @@ Both modes must divide. Without bias (VBN = 0 V) the band is the intersection ov
 | 125 | none | -0.30 V, 5.65-9.15 | -0.30 V, 3.35-5.45 | none |
 | 150 | none | -0.30 V, 5.90-9.10 | -0.30 V, 3.55-5.60 | none |
 
+## Bench: the decks of one point
+
+Every line of the deck ngspice runs, the netlist's folder left out. The two loads sit on two copies of the cell on one clock: XDUT1, whose Q drives the inverter XLOAD, and XDUT2, whose Q clocks XNEXT (the next jb_prescaler23 of a chain; its Q drives the inverter XLOADN), XDUT2 and XNEXT on their own supply and bias sources (VDD2, VBN2, at VDD's and VBN's values); a band holds with both loads when both copies pass. The other points differ in the temperature (.temp), the bias (VBN, VBN2), the frequency (VCK, .tran, the meas windows), the mode (VOFF, the run's length: .tran and the meas windows); SS in the corner's models and supply (VDD, VDD2) and its offsets.
+
+TT 1.20 V 27 C, VBN +0.30 V, /2 at 0.60 V, 8 GHz:
+
+```spice
+* band method point
+.lib cornerMOSlv.lib mos_tt
+.temp 27
+.include chk_jb_prescaler23.pex.spice
+.include sg13g2_stdcell.spice
+VDD vdd 0 1.2
+VBN vbn 0 0.3
+VOFF ckoff 0 0.6
+VCK ck ckoff SIN(0 0.6 8000000000.0)
+XDUT1 0 vdd 0 ck q vbn vdd chk_jb_prescaler23
+XLOAD y q vdd 0 sg13g2_inv_1
+XDUT2 0 vdd2 0 ck qc vbn2 vdd2 chk_jb_prescaler23
+XNEXT 0 vdd2 0 qc qn vbn2 vdd2 chk_jb_prescaler23
+XLOADN yn qn vdd2 0 sg13g2_inv_1
+VDD2 vdd2 0 1.2
+VBN2 vbn2 0 0.3
+.tran 2.5000000000000003e-12 2.3250000000000003e-08
+.control
+run
+meas tran iavg avg i(VDD) from=1.2500000000000001e-08 to=2.3250000000000003e-08
+meas tran ibn avg i(VBN) from=1.2500000000000001e-08 to=2.3250000000000003e-08
+wrdata out.txt v(q) v(y) v(qc)
+.endc
+.end
+```
+
 Regenerate: `make tempmap` (9760 simulations). `make tempmap-check` re-checks the TT 150 C bands (every bias, both modes: the edges and every 0.05 GHz point inside pass, one edge step beyond each edge fails); CI checks the /2 bands there (edges, one step beyond, two seeded points inside) and the edges that set each unmet figure.
 
 ![fmin and fmax against temperature](tempmap.png)

@@ -25,7 +25,7 @@ export RUSTDOC := /usr/bin/rustdoc
 endif
 SAT_RUNNER := $(firstword $(wildcard $(ORTOOLS)/bin/sat_runner /opt/or-tools/bin/sat_runner) $(shell command -v sat_runner))
 
-.PHONY: abut-array abut-compare div45 div89 chain verify-chain mc mc-check sta lib-char refdiv block faults port-pairs sim verify modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor release
+.PHONY: abut-array abut-compare div45 div89 chain verify-chain verify-figures mc mc-check sta lib-char refdiv block faults port-pairs sim verify modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor release
 
 all: signoff report
 

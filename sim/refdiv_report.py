@@ -165,7 +165,8 @@ def main():
          "The IMP prescaler with the "
          "next stage of a chain as its load: `reports/prescaler23.md`. Power: supply, including the load inverter. C(CK): effective clock-input capacitance from the "
          "mean clock current at 1 GHz in /2 (2 C w A / pi), in a run of its own whose load inverter carries "
-         f"{ps.SIM_OUT_FF} fF on its output (the deck of `simulate`, last section). The IMP prescaler's /3 has its fmin near 6 GHz, so it cannot divide at 1 GHz (marked).", "",
+         f"{ps.SIM_OUT_FF} fF on its output, its mean over input periods {ps.SETTLE} to "
+         f"{ps.SETTLE + (ps.MIN_OUT + 2) * 2} (the deck of `simulate`, last section). The IMP prescaler's /3 has its fmin near 6 GHz, so it cannot divide at 1 GHz (marked).", "",
          "| divider | corner | /2 fmax GHz | /3 fmax GHz | P at /2 fmax uW | P at /3 fmax uW | GHz/mW (/2) | "
          "P at 1 GHz /2 uW | P at 1 GHz /3 uW | C(CK) fF | area um2 | loop |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|"]

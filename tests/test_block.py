@@ -193,12 +193,32 @@ def test_opensta_times_the_block_with_every_liberty():
     assert p.returncode == 0, out
     assert not re.search(r"^(Warning|Error)", out, re.M), out
     assert re.search(r"ps_q\s+1\.00.*generated", out) and re.search(r"div_qn\s+1\.00.*generated", out), out
-    setup = re.search(r"worst slack max (-?[\d.]+)", out)
-    hold = re.search(r"worst slack min (-?[\d.]+)", out)
-    assert setup and hold, out
+    setup, hold = worst_slacks(out)
     # unmet rows: the block's timing is not met yet (SS setup, FF hold)
-    unmet.check("block_setup_slack_ss", float(setup.group(1)))
-    unmet.check("block_hold_slack_ff", float(hold.group(1)))
+    unmet.check("block_setup_slack_ss", setup)
+    unmet.check("block_hold_slack_ff", hold)
+
+
+def worst_slacks(out):
+    """(setup, hold) worst slack in ns from flow/sta.tcl's output: setup from `report_worst_slack
+    -max` ('worst slack max'), hold from `-min` ('worst slack min'); each exactly once."""
+    got = {}
+    for kind in ("max", "min"):
+        m = re.findall(rf"^worst slack {kind} (-?[\d.]+)\s*$", out, re.M)
+        assert len(m) == 1, f"flow/sta.tcl's output holds {len(m)} lines 'worst slack {kind}'"
+        got[kind] = float(m[0])
+    return got["max"], got["min"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_slacks_take_setup_from_max_and_hold_from_min(order):
+    """Unequal slacks in either order of the lines: setup is the -max line's, hold the -min line's
+    (exchanged they would swap); a missing line is an error."""
+    lines = ["worst slack max -0.332", "worst slack min 0.125"]
+    out = "\n".join(lines if order == 0 else lines[::-1]) + "\n"
+    assert worst_slacks(out) == (-0.332, 0.125)
+    with pytest.raises(AssertionError):
+        worst_slacks(lines[order] + "\n")
 
 
 def test_reference_divider_lef_is_current(refdiv):

@@ -250,8 +250,9 @@ def test_setup_and_hold_x2_or_half_are_rejected(pexdir, measured, factor):
         g2 = g[:m.start(1)] + f"{v * factor:.4f}" + g[m.end(1):]
         bad = bad.replace(g, g2)
     cells = ["jb_tspc_lh", "jb_imp_latch"]
-    res = libcheck.measure(bad, pexdir, "mos_tt", cells, os.path.join(BUILD, "libcheck", f"bad-{factor}"), JOBS)
-    res = dict(measured["tt"], **{c: res[c] for c in cells})
+    res = libcheck.measure(bad, pexdir, "mos_tt", cells, os.path.join(BUILD, "libcheck", f"bad-{factor}"), JOBS,
+                           checks_only=True)
+    res = dict(measured["tt"], **{c: dict(measured["tt"][c], checks=res[c]["checks"]) for c in cells})
     _, f0 = libcheck.judge(committed("tt"), measured["tt"])
     fails = [f for f in libcheck.judge(bad, res)[1] if f not in f0]
     named = {(f.split(":")[0], f.split(": ", 1)[1].split()[0]) for f in fails}

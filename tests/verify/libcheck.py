@@ -1837,8 +1837,10 @@ def netlist(pexdir, cell):
     raise CheckError(f"{cell}: no extracted netlist in {pexdir}")
 
 
-def measure(lib_text, pexdir, models, cells, folder, jobs=2):
-    """Simulate what the Liberty claims for each cell; returns the results (JSON-able)."""
+def measure(lib_text, pexdir, models, cells, folder, jobs=2, checks_only=False):
+    """Simulate what the Liberty claims for each cell; returns the results (JSON-able). checks_only:
+    only the setup/hold claims of the cells (results with "checks" alone, to merge into a full
+    measurement of the same cells)."""
     lib = read_liberty(lib_text)
     if models not in CORNERS:
         raise CheckError(f"no corner known for the kit section {models}")
@@ -1871,6 +1873,14 @@ def measure(lib_text, pexdir, models, cells, folder, jobs=2):
             ck_cap = lib_view(cg["jb_prescaler23"])["pins"]["CK"]["capacitance"]
             return cell, measure_clkmode(cell, net, sub, models, temp, vdd, ck_cap, d)
         v = lib_view(cg[cell])
+        if checks_only:
+            arcs = v["arcs"]
+            if not (spec.get("checks") and arcs):
+                raise CheckError(f"{cell}: no setup/hold claim to measure")
+            _, i2, _ = next(iter(arcs[0]["tables"].values()))
+            claims = [(c["pin"], c["kind"], c["ddir"], c["value"]) for c in v["checks"]]
+            return cell, {"checks": measure_checks(cell, spec, net, sub, models, temp, vdd, claims, i2[1],
+                                                   os.path.join(d, "checks"))}
         r = {"order": spec["ins"] + spec["outs"]}
         func = []
         r["leak"] = measure_leakage(cell, spec, net, sub, models, temp, vdd, spec["ins"], os.path.join(d, "leak"), func)

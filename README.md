@@ -80,6 +80,7 @@ How it fits in 2 cores:
 | temperature map | four TT 150 C bands: edges, one step beyond, two seeded points inside; each unmet figure at its two setting edges; the README's guaranteed range by `tests/verify/` (one row) | `make tempmap`, `make tempmap-check`, `make verify` |
 | Monte Carlo | die 0 at VBN 0 and +0.3 V, both modes | `make mc`, `make mc-check` (5 dies) |
 | chain study | each committed band: edges, one step beyond, one seeded point inside; the corner without a band at the other's seeded point; the 4/5 ideal-shifter band re-measured from the report's set-up paragraph by tests/verify/chain_check.py, and a copy silent on the mode-path loads or with an edge moved rejected | `make chain`, `make verify-chain` |
+| reference dividers, divide-by-2 cells (reports/refdiv.md, div2.md) and the README's kit-divider figures | every row's band top (fmax and one step above), the figures that need no run, one seeded inside point per div2 band, one seeded other figure per file (tests/verify/figures.py) | `make verify-figures` |
 | mode cell, row cells, ETSPC loop map (reports/clkmode.md, rowcells.md, etspc23_explore.md) | all 24 DC points, the summary, the high-pass corner, the time constant, 2 of the 6 driving rows; every rowcells row; 12 seeded of the 96 map cells; planted copies of each kind of figure (tests/verify/cellreports.py) | `make figures-cells` |
 | the benches the reports state | each report's last section equals the decks its code builds (no ngspice) | - |
 | prescaler report | both modes' bands at TT and SS under both loads (edges, one step beyond, 2 seeded points inside), the 8 GHz power, one band's levels of Q, the /2 top with wire resistance, damaged copies | `make verify` (every 0.05 GHz point inside) |
@@ -184,6 +185,7 @@ make modecell   # jb_clkmode: kit DRC/LVS, DC test over TT/SS/FF x -40..150 C, h
 make verify     # every claim of reports/prescaler23.md and the README's guaranteed-range table re-measured by tests/verify/ (no code from sim/)
 make figures-cells  # every figure of reports/clkmode.md, rowcells.md and etspc23_explore.md re-measured by tests/verify/cellreports.py (no code from sim/)
 make verify-chain   # every band of reports/chain.md re-measured by tests/verify/chain_check.py from the report's set-up paragraph (no code from sim/)
+make verify-figures # every figure of reports/refdiv.md, reports/div2.md and the README's kit-divider figures re-measured by tests/verify/figures.py (no code from sim/)
 ```
 
 Benches (`sim/prescaler.py`): sine clock with its DC offset as a parameter (an ideal source; `make modecell`
@@ -254,6 +256,40 @@ etspc23_explore 96. The check found two committed figures that did not hold, now
 (only `make figures-cells`); the time constant with the prescaler's clock input (measured on the cell
 alone); a report with another grid of rows, which fails as a changed set-up until the check learns it.
 
+**Re-measured figures of the reference dividers and the divide-by-2 cells.** `tests/verify/figures.py`
+re-measures the figures of `reports/refdiv.md` and `reports/div2.md` and the README's kit-divider
+figures (the kit's dfrbp_1 divide-by-2 "3.20 GHz in the same bench" at TT, "2.00 GHz" at SS). It
+shares no code with `sim/`: its own decks (`tests/verify/figure_cell_point.sp`,
+`figure_kit_div2_point.sp`, `figure_kit_div23_point.sp`) and its own reading of each report's text for
+the bench (the judgment's count, settling and tolerance, Q's hysteresis, the load inverter's swing,
+the clock's amplitude and offsets, VBN, the corners with their supplies, the band grids, the power
+definition, and C(CK)'s run: 1 GHz /2, 2 fF on the load inverter's output, the mean over input periods
+20 to 64); a sentence it cannot read, a missing row, an unknown circuit or a garbled figure is an error
+naming the file. A band top holds when fmax divides and fmax + 0.05 GHz does not (`*` only at the grid's
+end the text states); div2's fmin the same, and every 0.05 GHz point inside divides; powers within 3 %
+(a point marked "(no exact ratio)" must not divide, an unmarked one must); C(CK) within 3 % plus half a
+unit of its last digit; GHz/mW against the claimed fmax and power; areas against `lib/jetbias.lef`, the
+macro's LEF and the kit's LEF; the text's figures against the table ("1.40 against 2.70 GHz", "2.30
+GHz", "4.1x", "7.9x", "about 14 fF against 8 fF", "84 um2 against 114 um2", "1242 um2", "about twice",
+"loses", "cost about a third", "draws less"); the README's kit figures against the row 'kit dfrbp_1,
+Q_N to D' of `reports/prescaler23.md` and re-measured as a band top in that report's bench.
+`tests/test_figures.py` (CI, about 300 s wall and 540 CPU-s on 2 cores: every row's band top alone is
+44 runs, the kit's 2/3 18 s a run) checks every row's band top (fmax and one step above, the power at
+fmax on the same point), every figure that needs no simulation, one seeded inside point per div2 band
+and one seeded figure of the others per file; `make verify-figures` every figure and every inside
+point. It rejects each file of case `c-reported-figures` naming the file and the figure (refdiv's
+jb_tspc23_ref /2 and /3 fmax doubled: 2.80 and 3.70 GHz do not divide; div2's jb_mobius_div2 TT fmax
+5.60; the README's 6.40 GHz: not its report's 3.20 and above the kit's 6 GHz grid), and copies with one
+figure of one row moved just past its limit on each side while every other row holds (band tops one
+step; fmin 0.55 or `0.55*`; powers and C(CK) x1.031 / x0.969 rejected, x1.029 / x0.971 accepted;
+GHz/mW, areas and the text's figures one unit of their last digit; a mark added or removed; each README
+kit figure one step each way). Measured (`python3 tests/verify/figures.py check ... --sample 1`): all
+36 fmax edges reproduce exactly (jb_prescaler23 TT /2 11.10 passes, 11.15 fails; jb_tspc23_ref
+extracted 1.40 / 1.45; kit 2/3 2.70 / 2.75; kit dfrbp_1 3.20 / 3.25, SS 2.00 / 2.05; jb_mobius_div2
+2.80 / 2.85), powers within 1.7 %. What it cannot tell: that refdiv's fmax tops the longest passing
+run (the table states no fmin); the "loop" column (a description); div2's paper line (its GHz/mW is
+checked against its GHz and uW only).
+
 **Worst, least and greatest values.** Each choice of a worst, least or greatest value that a report
 states, a check judges or a Liberty file holds is a named function tested on unequal inputs given in
 both orders, in `tests/test_worst_values.py` (pure Python, about 2 s): the lowest high level and
@@ -272,9 +308,9 @@ slowest die, slowest tenth, 5th percentile and best biases (`mc.low_high`, `slow
 largest values are in `tests/test_libcheck.py`; the Monte Carlo walk in `tests/test_mc.py`. Seven
 deliberate test-bug patches (`tests/cases/worst_*.patch`: min and max exchanged in prescaler_report
 twice, clkmode, prescaler, tempmap, mc and xor_kit) are applied to copies of the modules, and each copy
-must fail the same checks. Not tested this way: the in-band gain of jb_clkmode (a `meas ... max` in an
-ngspice deck) and the OpenSTA slack lines read by `tests/test_block.py` (setup from
-`report_worst_slack -max`, hold from `-min`).
+must fail the same checks. The OpenSTA slacks `tests/test_block.py` reads (setup from `report_worst_slack
+-max`, hold from `-min`) are `worst_slacks`, tested on unequal lines in both orders. Not tested this
+way: the in-band gain of jb_clkmode (a `meas ... max` in an ngspice deck).
 
 **The benches as the reports state them.** Each report whose figures come from ngspice decks ends with a
 section "Bench: the decks of one point" that shows every line of the decks of one representative point,

@@ -1,6 +1,6 @@
 # Reference dividers: IMP prescaler, conventional TSPC divide-by-2/3, the kit's D flip-flop
 
-Band method of `sim/prescaler.py` with one load for every divider, a kit sg13g2_inv_1 (no added capacitance): sine clock 0.6 V amplitude on VDD/2 (VDD/3 for the IMP prescaler's /3: jb_clkmode's levels, 0.60 / 0.40 V at 1.20 V, 0.54 / 0.36 V at 1.08 V), the corner's supply (`sim/corners.py`: TT 1.20 V 27 C, SS 1.08 V 125 C), VBN = 0 V. A point passes when each of 40 output periods after 100 input periods lasts N input periods within 1%, judged on Q with hysteresis (low below 0.25 VDD, high above 0.75 VDD; a level in between is no transition) and at the output of the load inverter (a kit sg13g2_inv_1 on Q, no added capacitance), which must pass 0.1 VDD and 0.9 VDD in every output period. Ours are extracted with Magic (coupling C); the kit's are its schematic netlists (no parasitics, which favours them). fmax: the top of the band (A band is the longest run of passing points on a 0.05 GHz grid from 0.5 to 20 GHz with every point inside simulated (a 0.25 GHz grid finds the passing runs, then every 0.05 GHz point from one coarse step below to one above each run); `*`: the band reaches the grid's end. The kit's grid: 0.5-6 GHz.) The IMP prescaler with the next stage of a chain as its load: `reports/prescaler23.md`. Power: supply, including the load inverter. C(CK): effective clock-input capacitance from the mean clock current at 1 GHz in /2 (2 C w A / pi), in a run of its own whose load inverter carries 2 fF on its output (the deck of `simulate`, last section). The IMP prescaler's /3 has its fmin near 6 GHz, so it cannot divide at 1 GHz (marked).
+Band method of `sim/prescaler.py` with one load for every divider, a kit sg13g2_inv_1 (no added capacitance): sine clock 0.6 V amplitude on VDD/2 (VDD/3 for the IMP prescaler's /3: jb_clkmode's levels, 0.60 / 0.40 V at 1.20 V, 0.54 / 0.36 V at 1.08 V), the corner's supply (`sim/corners.py`: TT 1.20 V 27 C, SS 1.08 V 125 C), VBN = 0 V. A point passes when each of 40 output periods after 100 input periods lasts N input periods within 1%, judged on Q with hysteresis (low below 0.25 VDD, high above 0.75 VDD; a level in between is no transition) and at the output of the load inverter (a kit sg13g2_inv_1 on Q, no added capacitance), which must pass 0.1 VDD and 0.9 VDD in every output period. Ours are extracted with Magic (coupling C); the kit's are its schematic netlists (no parasitics, which favours them). fmax: the top of the band (A band is the longest run of passing points on a 0.05 GHz grid from 0.5 to 20 GHz with every point inside simulated (a 0.25 GHz grid finds the passing runs, then every 0.05 GHz point from one coarse step below to one above each run); `*`: the band reaches the grid's end. The kit's grid: 0.5-6 GHz.) The IMP prescaler with the next stage of a chain as its load: `reports/prescaler23.md`. Power: supply, including the load inverter. C(CK): effective clock-input capacitance from the mean clock current at 1 GHz in /2 (2 C w A / pi), in a run of its own whose load inverter carries 2 fF on its output, its mean over input periods 20 to 64 (the deck of `simulate`, last section). The IMP prescaler's /3 has its fmin near 6 GHz, so it cannot divide at 1 GHz (marked).
 
 | divider | corner | /2 fmax GHz | /3 fmax GHz | P at /2 fmax uW | P at /3 fmax uW | GHz/mW (/2) | P at 1 GHz /2 uW | P at 1 GHz /3 uW | C(CK) fF | area um2 | loop |
 |---|---|---|---|---|---|---|---|---|---|---|---|

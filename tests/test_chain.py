@@ -1,6 +1,8 @@
 """Divide-by-4/5 and 8/9 around the IMP prescaler (sim/chain.py, reports/chain.md): the study's
-bands (the band method, the judgment of sim/prescaler.py, TT 1.20 V 27 C and SS 1.08 V 125 C) hold
-at the edges that set the common band, one 0.05 GHz step beyond each fails; with the shifter's step
+bands (the band method, TT 1.20 V 27 C and SS 1.08 V 125 C) hold at their edges and one 0.05 GHz
+step beyond each fails, re-measured by the independent check from the report's stated set-up
+(tests/verify/chain_check.py); a corner without a band does not work inside the other's (the
+study's own bench), which sets the unmet common widths; with the shifter's step
 removed MC=1 no longer adds a cycle, so the count really comes from the modulus path. The jb_div45
 and jb_div89 macros (OpenROAD from our cells) are DRC clean, LVS-match their hand CDLs, and their
 extracted netlists follow MC and their Verilog models edge by edge; a wrong model is caught."""
@@ -99,30 +101,29 @@ ROWS = {0: "chain45_common_band", 1: "chain89_common_band", 2: "chain45_onchip_c
 
 @pytest.mark.parametrize("ci", sorted(ROWS))
 def test_study_bands_and_common_width(cells, ci):
-    """Each chain of the study (reports/chain.md): its committed band at each corner holds at the
-    CI sample (edges, one seeded point inside, one 0.05 GHz step beyond each edge fails); a corner
-    committed without a band does not work at the other corner band's seeded point. Unmet
-    rows chain45_common_band, chain89_common_band, chain45_onchip_common_band: the width of the band
-    where it works at both TT 1.20 V 27 C and SS 1.08 V 125 C (0 when there is none)."""
+    """Each chain of the study (reports/chain.md): a corner committed without a band does not work
+    (sim/chain.py, the study's own bench) at the seeded point inside the other corner's band. The
+    committed bands themselves are re-measured at their edges, and one step beyond, by the
+    independent check (tests/verify/chain_check.py, test_independent_check_reproduces_each_band).
+    Unmet rows chain45_common_band, chain89_common_band, chain45_onchip_common_band: the width of the
+    band where it works at both TT 1.20 V 27 C and SS 1.08 V 125 C (0 when there is none)."""
     label, n, kw = chain.STUDY[ci]
     kw = tuple(sorted(kw.items()))
     b = study_bands(label)
     assert any(b.values()), f"{label}: no band at any corner"
     want = {}
     for c in chain.CORNERS:
-        if b[c]:
-            want.update({(c, g): ok for g, ok in band_sample(label, *b[c]).items()})
-    for c in chain.CORNERS:
         if not b[c]:
             other = next(x for x in chain.CORNERS if b[x])
             sample = band_sample(label, *b[other])
             inside = [g for g, ok in sample.items() if ok and g not in b[other]]
             want[(c, (inside or [b[other][0]])[0])] = False
-    got = works_at(n, kw, list(want))
+    got = works_at(n, kw, list(want)) if want else {}
     assert got == want, {k: (got[k], want[k]) for k in want if got[k] != want[k]}
     width = 0.0
     if all(b.values()):
-        width = max(0.0, round(min(x[1] for x in b.values()) - max(x[0] for x in b.values()), 2))
+        lo, hi = chain.common_band(b.values())
+        width = max(0.0, round(hi - lo, 2))
     unmet.check(ROWS[ci], width)
 
 
@@ -269,8 +270,8 @@ CHECK = os.path.join(REPO, "tests", "verify", "chain_check.py")
 SECTION = "4/5, ideal shifter"
 
 
-def chain_check(report, cells, *extra):
-    p = subprocess.run([sys.executable, CHECK, str(report), cells, "--section", SECTION, "--jobs",
+def chain_check(report, cells, *extra, section=SECTION):
+    p = subprocess.run([sys.executable, CHECK, str(report), cells, "--section", section, "--jobs",
                         str(min(2, len(os.sched_getaffinity(0)))), "--out", os.path.join(BUILD, "chain_check"),
                         "--cache", os.path.join(BUILD, "chain_check_cache"), *extra],
                        capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
@@ -285,12 +286,18 @@ def copy_report(tmp_path, old, new, name="chain.md"):
     return out
 
 
-def test_independent_check_reproduces_the_band_from_the_stated_set_up(cells):
-    """tests/verify/chain_check.py (no code from sim/) builds the chain from what the report's
-    paragraph states and finds the 4/5 ideal-shifter band at TT: both edges work, one 0.05 GHz
-    step beyond each does not."""
-    rc, out = chain_check(os.path.join(REPO, "reports", "chain.md"), cells)
-    assert rc == 0 and f"{SECTION}, TT 1.20 V 27 C: 5.45-7.50 GHz: holds" in out, out
+@pytest.mark.parametrize("ci", sorted(ROWS))
+def test_independent_check_reproduces_each_band(cells, ci):
+    """tests/verify/chain_check.py (no code from sim/) builds each chain from what the report's
+    paragraph states and re-measures each committed band: both edges work, one 0.05 GHz step
+    beyond each does not."""
+    label = chain.STUDY[ci][0]
+    b = study_bands(label)
+    rc, out = chain_check(os.path.join(REPO, "reports", "chain.md"), cells, section=label)
+    for c in chain.CORNERS:
+        if b[c]:
+            assert f"{label}, {corners.label(c)}: {b[c][0]:.2f}-{b[c][1]:.2f} GHz: holds" in out, out
+    assert rc == 0, out
 
 
 def test_a_report_silent_on_the_mode_loads_is_rejected(cells, tmp_path):
@@ -299,7 +306,7 @@ def test_a_report_silent_on_the_mode_loads_is_rejected(cells, tmp_path):
     and 5.45 GHz does not)."""
     loads = " and ".join(f"{c} fF from {n.upper()} to ground" for _, n, c in chain.MODE_LOADS)
     bad = copy_report(tmp_path, f"), with {loads}: the only loads", "): the only loads")
-    rc, out = chain_check(bad, cells)
+    rc, out = chain_check(bad, cells, "--first")
     assert rc == 1 and f"{SECTION}, TT 1.20 V 27 C: 5.45-7.50 GHz: does not hold" in out, out
 
 

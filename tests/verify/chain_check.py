@@ -39,12 +39,19 @@ does not hold, 2 on an error (a statement missing, a run that failed).
 import argparse
 import concurrent.futures as cf
 import hashlib
+import importlib.util
 import json
 import os
 import re
 import shutil
 import subprocess
 import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+# the suite's edge finders (tests/verify/verify.py, loaded by its file)
+_spec = importlib.util.spec_from_file_location("verify", os.path.join(HERE, "verify.py"))
+verify = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(verify)
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
@@ -221,21 +228,6 @@ wrdata wave.txt v({out}) v(yo)
 """
 
 
-def edges(t, v, low, high, rising):
-    """Crossings of `high` (rising, having been below `low`) or of `low` (falling, having been
-    above `high`), linear between time points."""
-    out, armed = [], False
-    for i, x in enumerate(v):
-        if (x < low) if rising else (x > high):
-            armed = True
-        elif (x > high) if rising else (x < low):
-            if armed and i:
-                lvl = high if rising else low
-                out.append(t[i - 1] + (lvl - v[i - 1]) / (x - v[i - 1]) * (t[i] - t[i - 1]))
-            armed = False
-    return out
-
-
 def divides(setup, t, v, y, T, vdd, ratio):
     """The judgment the paragraph states, on the output and through its load inverter."""
     def ok(es):
@@ -243,8 +235,8 @@ def divides(setup, t, v, y, T, vdd, ratio):
         per = [(b - a) / T for a, b in zip(e, e[1:])]
         return len(per) == setup["count"] and all(abs(p - ratio) <= setup["tol"] * ratio * (1 + 1e-9) for p in per)
     lo, hi = setup["hyst"]
-    return ok(edges(t, v, lo * vdd, hi * vdd, True)) and ok(edges(t, y, setup["swing"][0] * vdd,
-                                                                  setup["swing"][1] * vdd, False))
+    return ok(verify.rises_with_hysteresis(t, v, lo * vdd, hi * vdd)) and \
+        ok(verify.falls_with_hysteresis(t, y, setup["swing"][0] * vdd, setup["swing"][1] * vdd))
 
 
 RUNS = [0]

@@ -75,11 +75,11 @@ How it fits in 2 cores:
 
 | what | CI | in full |
 |---|---|---|
-| Liberty, TT/SS/FF, every cell | regenerated and compared byte for byte; every entry type of every cell, every function, latch and ff attribute and the header's thresholds, units, supply and temperature against the independent check (tests/verify/libcheck.py) | `make lib-char` |
+| Liberty, TT/SS/FF, every cell | each cell regenerated at one corner of a fixed seeded sample (every cell once, jb_prescaler23 beside jb_clkmode) and compared byte for byte with the committed groups and header; every entry type of every cell, every function, latch and ff attribute and the header's thresholds, units, supply and temperature against the independent check (tests/verify/libcheck.py) | `make lib-char` (every cell at every corner) |
 | abutment | each cell beside worst-case neighbours, itself and its mirror (linear) | `make abut-array` (every pair) |
 | temperature map | four TT 150 C bands: edges, one step beyond, two seeded points inside; each unmet figure at its two setting edges; the README's guaranteed range by `tests/verify/` (one row) | `make tempmap`, `make tempmap-check`, `make verify` |
 | Monte Carlo | die 0 at VBN 0 and +0.3 V, both modes | `make mc`, `make mc-check` (5 dies) |
-| chain study | each committed band: edges, one step beyond, one seeded point inside; the corner without a band at the other's seeded point; the 4/5 ideal-shifter band re-measured from the report's set-up paragraph by tests/verify/chain_check.py, and a copy silent on the mode-path loads or with an edge moved rejected | `make chain`, `make verify-chain` |
+| chain study | each committed band re-measured from the report's set-up paragraph by tests/verify/chain_check.py (edges, one step beyond), a copy silent on the mode-path loads or with an edge moved rejected; the corner without a band at the other's seeded point (the study's own bench) | `make chain`, `make verify-chain` |
 | reference dividers, divide-by-2 cells (reports/refdiv.md, div2.md) and the README's kit-divider figures | every row's band top (fmax and one step above), the figures that need no run, one seeded inside point per div2 band, one seeded other figure per file (tests/verify/figures.py) | `make verify-figures` |
 | mode cell, row cells, ETSPC loop map (reports/clkmode.md, rowcells.md, etspc23_explore.md) | all 24 DC points, the summary, the high-pass corner, the time constant, 2 of the 6 driving rows; every rowcells row; 12 seeded of the 96 map cells; planted copies of each kind of figure (tests/verify/cellreports.py) | `make figures-cells` |
 | the benches the reports state | each report's last section equals the decks its code builds (no ngspice) | - |
@@ -397,8 +397,10 @@ make faults     # planted faults on damaged copies; which check catches each -> 
   must have settled (within 2 % of its rail, or at rest) before its edge, else the run stops
   (jb_aoi21_x1 and jb_tspc_ll take 3 ns between edges: at SS with their largest load 1.5 ns left them
   3-6 % short).
-  CI regenerates all three corners of every cell and compares them with `lib/` byte for byte
-  (`tests/test_liberty.py`); that shows only that the characterizer is deterministic. Whether the values
+  CI regenerates every cell at one corner, dealt by a fixed seeded shuffle over TT, SS and FF
+  (jb_clkmode's corner also regenerates jb_prescaler23, its CKP load), and compares each regenerated
+  cell group and the header with `lib/` byte for byte (`tests/test_liberty.py`; `make lib-char`
+  regenerates every cell at every corner); that shows only that the characterizer is deterministic. Whether the values
   are right is `tests/verify/libcheck.py`, which shares no code with `sim/`: its own Liberty reader,
   stimuli written from each cell's function, its own decks and measurements (the netlists are the same
   Magic extraction of each cell's sign-off row). `tests/test_libcheck.py` runs it in CI on all three
@@ -522,10 +524,10 @@ window. The two loads set the 4/5 band's edges: without them (`python3 sim/chain
 (`chain.setup_text`, written from the decks' constants) and shows every line of the decks of one point
 in its last section (`chain.bench_lines`); `tests/test_chain.py` fails when the code's decks differ
 from what the committed report shows. `tests/verify/chain_check.py` (no code from `sim/`) builds the
-chain from that paragraph alone and re-measures a band: CI checks the 4/5 ideal-shifter band (both
-edges work, one step beyond each does not; 6 ngspice runs), and that the same report without its
-sentence on the two loads, or with an edge moved one step either way, is rejected (`make verify-chain`:
-every band, every 0.05 GHz point inside). The timing window's runs now take each corner's temperature:
+chain from that paragraph alone and re-measures a band: CI checks every band of the report (both edges
+work, one step beyond each does not), and that the same report without its sentence on the two loads,
+or with the 4/5 band's edge moved one step either way, is rejected (`make verify-chain`: every band,
+every 0.05 GHz point inside). The timing window's runs now take each corner's temperature:
 its SS table was run at 27 C under an SS 125 C label before; re-run at 125 C it still shows single /3
 periods after a pulse (and some /4 and /5), so the conclusion stands. `make div45` builds
 `jb_div45` (`cells/jb_div45/`), the digital part of the 4/5 as an OpenROAD macro from our cells: kit DRC
@@ -535,9 +537,9 @@ same way: the 4/5 chain, a jb_mobius_div2 on its output, MC gated by that output
 and extracted it follows MC (8, 9, 8) and its model edge by edge at TT 6.125 GHz (clean at TT 5.75-6.5
 GHz on a 0.125 GHz grid). At SS 1.08 V 125 C neither macro divides by N + 1 at any frequency of 3-6 GHz
 (`python3 sim/chain.py sweep NETLIST CELL --corner ss`). Unmet (`UNMET.md`): a band common to TT and SS
-for each chain (none: no SS band), the macros at SS (div45_macro_ss, div89_macro_ss). CI checks each
-committed band at its edges, one seeded point inside and one 0.05 GHz step beyond each edge, and that
-SS does not work at the TT band's seeded point.
+for each chain (none: no SS band), the macros at SS (div45_macro_ss, div89_macro_ss). CI re-measures
+each committed band with the independent check (its edges work, one 0.05 GHz step beyond each does
+not) and checks with the study's own bench that SS does not work at the TT band's seeded point.
 
 **Cells against their models.** `tests/test_models.py` extracts every logic row cell in its sign-off
 row (Magic, coupling C) and drives it in ngspice at TT (1.20 V, 27 C) and SS (1.08 V, 125 C) with

@@ -25,7 +25,7 @@ export RUSTDOC := /usr/bin/rustdoc
 endif
 SAT_RUNNER := $(firstword $(wildcard $(ORTOOLS)/bin/sat_runner /opt/or-tools/bin/sat_runner) $(shell command -v sat_runner))
 
-.PHONY: abut-array abut-compare div45 div89 chain verify-chain verify-figures mc mc-check sta lib-char refdiv block faults port-pairs sim verify modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor release
+.PHONY: abut-array abut-compare div45 div89 chain verify-chain verify-figures block-density mc mc-check sta lib-char refdiv block faults port-pairs sim verify modecell tempmap tempmap-check etspc23 rowcells div2 report all cells lib drc lvs signoff bench test test-rust test-py pictures venv clean check-tools xor release
 
 all: signoff report
 
@@ -240,6 +240,12 @@ port-pairs: lib
 # to the taps, PDN, place, route, fill; merged GDS; kit DRC (no density) and LVS.
 block: lib
 	$(PYTHON_EXE) flow/block.py flow/block.v jb_block build/block
+
+# The same block placed denser, 0.35 and 0.40 (CI places it at 0.40 only): each must route with no
+# violation and pass the kit's DRC and LVS.
+block-density: lib
+	$(PYTHON_EXE) flow/block.py flow/block.v jb_block build/block_d0.35 --density 0.35
+	$(PYTHON_EXE) flow/block.py flow/block.v jb_block build/block_d0.40 --density 0.40
 
 # The conventional TSPC divide-by-2/3 reference as a hard macro from our cells (OpenROAD),
 # kit DRC and LVS against its flat hand CDL, Magic extraction, and the comparison table with

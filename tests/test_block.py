@@ -73,7 +73,6 @@ def _in(*names):
 
 # tool-lane jobs (tests/conftest.py): OpenROAD flows with the kit's DRC and LVS
 LANE = [("block", run_block, lambda item: "block" in item.fixturenames),
-        ("block_d0.35", run_density("0.35"), _in("test_block_routes_at_density[0.35]")),
         ("block_d0.40", run_density("0.40"), _in("test_block_routes_at_density[0.40]")),
         ("lef_pin", run_lef_pin, _in("test_lef_pin_moved_off_its_shape_is_caught")),
         ("refdiv", run_refdiv, lambda item: "refdiv" in item.fixturenames)]
@@ -91,10 +90,11 @@ def test_block_of_every_cell_routes_and_passes_kit_drc_and_lvs(block):
     assert p.returncode == 0
 
 
-@pytest.mark.parametrize("density", ["0.35", "0.40"])
+@pytest.mark.parametrize("density", ["0.40"])
 def test_block_routes_at_density(lib, density):
     """The same block placed denser: routed with no violation, kit DRC 0 and LVS PASS (the pin
-    ports keep only points whose Via1 and Metal2 patch clear the bias stripes)."""
+    ports keep only points whose Via1 and Metal2 patch clear the bias stripes). CI places it at
+    0.40, the densest of the sweep; `make block-density` also at 0.35."""
     p, text = lane(f"block_d{density}", run_density(density), lib).result()
     assert p.returncode == 0 and "route 0 violations, DRC 0, LVS PASS" in text, text
 

@@ -84,15 +84,16 @@ SEED = 1
 
 def sample():
     """{corner: cells}: the CI sample of the regeneration. Every cell of charlib.ORDER once, at the
-    corner a seeded shuffle deals it (round robin over TT, SS, FF); jb_clkmode's corner also
-    regenerates jb_prescaler23, whose CK pin is its CKP load. `make lib-char` regenerates every
+    corner a seeded shuffle deals it (round robin over TT, SS, FF); jb_clkmode goes with
+    jb_prescaler23, whose CK pin is its CKP load. `make lib-char` regenerates every
     cell at every corner."""
     cells = list(charlib.ORDER)
     random.Random(SEED).shuffle(cells)
     dealt = {c: set(cells[i::len(CORNERS)]) for i, c in enumerate(CORNERS)}
     for got in dealt.values():
-        if "jb_clkmode" in got:
-            got.add("jb_prescaler23")
+        got.discard("jb_clkmode")
+        if "jb_prescaler23" in got:
+            got.add("jb_clkmode")
     return {c: [x for x in charlib.ORDER if x in dealt[c]] for c in CORNERS}
 
 

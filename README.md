@@ -75,7 +75,7 @@ How it fits in 2 cores:
 
 | what | CI | in full |
 |---|---|---|
-| Liberty, TT/SS/FF, every cell | each cell regenerated at one corner of a fixed seeded sample (every cell once, jb_prescaler23 beside jb_clkmode) and compared byte for byte with the committed groups and header; every entry type of every cell, every function, latch and ff attribute and the header's thresholds, units, supply and temperature against the independent check (tests/verify/libcheck.py) | `make lib-char` (every cell at every corner) |
+| Liberty, TT/SS/FF, every cell | each cell regenerated at one corner of a fixed seeded sample (every cell once, jb_clkmode with jb_prescaler23) and compared byte for byte with the committed groups and header; every entry type of every cell, every function, latch and ff attribute and the header's thresholds, units, supply and temperature against the independent check (tests/verify/libcheck.py) | `make lib-char` (every cell at every corner) |
 | abutment | each cell beside worst-case neighbours, itself and its mirror (linear) | `make abut-array` (every pair) |
 | temperature map | four TT 150 C bands: edges, one step beyond, two seeded points inside; each unmet figure at its two setting edges; the README's guaranteed range by `tests/verify/` (one row) | `make tempmap`, `make tempmap-check`, `make verify` |
 | Monte Carlo | die 0 at VBN 0 and +0.3 V, both modes | `make mc`, `make mc-check` (5 dies) |
@@ -367,6 +367,7 @@ state a guaranteed range only where both TT and SS ran (else "None stated", nami
 
 ```
 make block      # OpenROAD block of every row cell (flow/block.v) -> merged GDS, kit DRC + LVS
+make block-density  # the same block placed at 0.35 and 0.40 (CI: 0.40)
 make refdiv     # jb_tspc23_ref: TSPC 2/3 with the AOI21 mode gate, a hard macro of our cells -> reports/refdiv.md
 make lib-char   # Liberty (TT 1.20 V 27 C, SS 1.08 V 125 C, FF 1.32 V -40 C) from extracted rows -> lib/*.lib, reports/liberty.md
 make sta        # OpenSTA: the three Liberty corners on the block, generated clocks on the dividers
@@ -381,7 +382,8 @@ make faults     # planted faults on damaged copies; which check catches each -> 
   our GDS (the kit's layer map), adds a substrate tie (SUB) and supply labels; the kit's `run_drc.py`
   (full deck, no density) and `run_lvs.py` (against a CDL from OpenROAD's netlist and our hand CDLs)
   must pass. `reports/block.png` is the routed block. Placement density is 0.30; at 0.35 and 0.40 it
-  routes with no violation and passes DRC and LVS too (tested), since the pin ports keep only points
+  routes with no violation and passes DRC and LVS too (CI places it at 0.40, `make block-density` at
+  both; last run of 0.35 in the CI of 540c26d: route 0 violations, DRC 0, LVS PASS), since the pin ports keep only points
   whose Via1 and Metal2 patch clear the bias stripes (`tech/README.md`, pin access). Its timing
   (`make sta`, no wire parasitics yet) is not met: rows block_setup_slack_ss and block_hold_slack_ff.
 - The reference divider is built the same way from jb_dff_neg x2, jb_inv_x1 and jb_aoi21_x1; its LVS
@@ -398,7 +400,7 @@ make faults     # planted faults on damaged copies; which check catches each -> 
   (jb_aoi21_x1 and jb_tspc_ll take 3 ns between edges: at SS with their largest load 1.5 ns left them
   3-6 % short).
   CI regenerates every cell at one corner, dealt by a fixed seeded shuffle over TT, SS and FF
-  (jb_clkmode's corner also regenerates jb_prescaler23, its CKP load), and compares each regenerated
+  (jb_clkmode goes with jb_prescaler23, its CKP load), and compares each regenerated
   cell group and the header with `lib/` byte for byte (`tests/test_liberty.py`; `make lib-char`
   regenerates every cell at every corner); that shows only that the characterizer is deterministic. Whether the values
   are right is `tests/verify/libcheck.py`, which shares no code with `sim/`: its own Liberty reader,

@@ -47,17 +47,14 @@ used by `tests/test_figures_cells.py` and `tests/test_figures.py`).
 ## CI: what it runs and what it costs
 
 `.ci/run` (= `make test`) on a fresh clone with an empty HOME, limited to 2 cores (`taskset -c 0,1`),
-nothing else running on the machine: **30 min 17 s** at 335364b (the Rust build, the library and the cargo
-tests about 2 min; pytest 28.3 min, 512 tests; 30 min 9 s and 513 tests at dd26707). The independent Liberty check (`test_libcheck`, 234 s
-wall, 355 CPU-s), the larger characterization it asked for (`test_liberty` 594 s wall, 1,307 CPU-s: 603
-ngspice runs, 453 before) and the planted faults' partners, port-order case and PCell read-back (about
-1.5 min) came with that run; the one before them took 32 min 33 s (418 tests). With every other core of the machine busy a run took 31 min 40 s: measure on
-a quiet machine. The run needs about 4,100 CPU-seconds: the full Liberty regeneration about 1,300 and its
-independent check about 360, the independent prescaler suite about 300, the tool lane about 1,100
-(sign-off 300, planted faults 210,
-the blocks at density 0.30/0.35/0.40 49/163/41 s; before the pin ports kept to their access band the
-two denser blocks spent 150-280 s each in the detailed router's stubborn-tile passes and still left a
-violation). The run prints, after pytest's slowest tests, the cells x checks table, the planted faults
+nothing else running on the machine, on this host: **52 min 41 s** at 817baa7 (pytest 48 min 44 s, 823 tests).
+**The 45-minute budget is not met** (the specification allows 60; `UNMET.md` says so below its table).
+This host runs one ngspice job about twice as slowly as the host of the earlier figures (jb_dff_neg's TT
+characterization 115 s here, about 57 s there; 30 min 17 s and 512 tests at 335364b there). On this host:
+540c26d took 73 min 27 s (821 tests: every Liberty corner regenerated, each chain band run by the study's own
+bench as well as by the independent check, the block at three densities); 854f8fa 59 min 8 s (the Liberty
+regenerated as a seeded sample, the chain bands by the independent check only); 817baa7 52 min 41 s (the block
+at 0.30 and 0.40; `make block-density` adds 0.35). The largest families at 817baa7 (wall s): test_figures.py 610, test_chain.py 571, test_libcheck.py 432, test_liberty.py 324, test_verify.py 299, test_tempmap.py 237, test_mc.py 97; the tool lane beside them (one job at a time): abut_planted 38 s, block 69 s, block_d0.40 102 s, lef_pin 77 s, refdiv 90 s, macro:jb_div45 69 s, macro:jb_div89 72 s, faults 485 s, cellreports-lvs 7 s, port_order 16 s, signoff 491 s. The run prints, after pytest's slowest tests, the cells x checks table, the planted faults
 with the check that caught each, the **time per test family** (wall and CPU, this run only: times are
 never committed) and the unmet list.
 
@@ -89,8 +86,8 @@ How it fits in 2 cores:
 
 | one more | adds to CI |
 |---|---|
-| combinational row cell | sign-off: its wrapper's LVS (about 10 s in the lane) and its wrapper and abutment structure in the one DRC run (a few s); Liberty for 3 corners (8-80 CPU-s: inverter 8, AOI21 79, `make lib-char` on 3 jobs) and its independent check (a few CPU-s a corner); model comparison at TT and SS (1-2 s) |
-| latch or flip-flop row cell | the same, with Liberty at 90-300 CPU-s (the setup/hold sweeps: jb_tspc_lh 92, jb_tspc_ll 131, jb_dff_neg 172, jb_imp_latch 301) |
+| combinational row cell | sign-off: its wrapper's LVS (about 10 s in the lane) and its wrapper and abutment structure in the one DRC run (a few s); its Liberty regenerated at the one corner the CI sample deals it (about 3-30 CPU-s on the earlier host: inverter 8, AOI21 79 for all three corners with `make lib-char`) and its independent check at all three (a few CPU-s a corner); model comparison at TT and SS (1-2 s) |
+| latch or flip-flop row cell | the same, with Liberty at 90-300 CPU-s for three corners on the earlier host (the setup/hold sweeps: jb_tspc_lh 92, jb_tspc_ll 131, jb_dff_neg 172, jb_imp_latch 301; about twice that on this one: jb_dff_neg's TT alone 115 s) |
 | parameter set of a primitive | its LVS and DRC share, its abutment structure: about 12 s in the lane |
 | hard macro | OpenROAD, kit DRC and LVS, extraction: 80-160 s in the lane; its model comparison, 10-25 s per corner |
 | band figure of the prescaler | 4 simulations under both loads (an edge and one step beyond at each end): about 10-15 CPU-s; of a chain, 4-8 times that |

@@ -49,3 +49,10 @@ counted on the repository as it stands (`tests/test_spec.py`).
 | spec_reports_slow_corner | (issue 31) figure reports (prescaler23, tempmap, mc, chain, refdiv, div2) whose SS figures are at the kit's slow corner, SS 1.08 V 125 C, under the judgment of `sim/prescaler.py` (mc is not regenerated yet: its judgment is the looser one) | >= 6 | 5 ± 0 | tests/test_spec.py::test_spec_row[spec_reports_slow_corner] |
 | spec_kit_likeness_check | (issue 32) a kit-likeness check that can fail: each cell against every kit cell after alignment, XOR/union per layer against a stated threshold (klayout/kit_likeness.py) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_kit_likeness_check] |
 | spec_lone_contact_fault | (issue 32) the planted fault as named: a VBN net with exactly one contact, that contact removed (a `lone_contact` damage kind in tests/faults.py) | >= 1 | 0 ± 0 | tests/test_spec.py::test_spec_row[spec_lone_contact_fault] |
+
+**Not a row, because no test can time the whole `.ci/run` from inside it: the 2-core CI time.**
+The budget is 45 minutes; the specification allows 60. On this host (2 cores, `taskset -c 0,1`,
+quiet machine) `.ci/run` on a fresh clone took 52 min 41 s at 817baa7: the budget is not met. The same run
+at 854f8fa took 59 min 8 s. This host runs one ngspice job about twice as slowly as the host that
+measured 30 min 17 s at 335364b (jb_dff_neg's TT characterization: 115 s here, about 57 s there).
+Where the time goes: README, "CI: what it runs and what it costs".
